@@ -8,14 +8,15 @@ most, or the measuring window and two cycles more after the lock flag's first ri
 
 Prints, over a window of >= 32 REF cycles after the lock flag rose: spe_ps (mean period of the replaced cycles minus
 the mean of the others, magnitude), dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply
-power of the transistor blocks over the window, >= 20 REF cycles), locked (1), lock_drops (falls of the lock flag
+power of the transistor blocks over the window, >= 20 REF cycles), locked, lock_drops (falls of the lock flag
 from its first rise to the run's end), a_mean (accumulator's mean in the window), and dither_err_ps (largest
 cycle's deviation from the window's mean period) only where an edge code crossed a binary boundary (a 6-bit
 carry) in the window; short_pulses (P0 pulses under 40% of the period in force from the first select window on)
 and min_pulse_pct.
-Exits non-zero, printing nothing, when the loop did not lock: no rise of the lock flag, too few edges in the
-window, or a REF cycle in the window whose select window was not open when REFB's edge reached mux_front (the
-ring's own edge or SEL's rise, not REF, then makes the edge).
+locked is 1 only when the lock flag rose, the window after its first rise holds enough edges, the select window
+was open when REFB's edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not
+REF, makes the edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the
+pulse figures, with the reason on stderr, and no window figures.
 """
 import os
 import shutil
@@ -117,34 +118,16 @@ def body():
     vdd = e["vdd"]
     tab = mm.read_wrdata(os.path.join(wd, "loop.txt"))
     t = tab["time"]
-    lock_up = mm.crossings(t, tab["v(lock)"], vdd, "rise")
-    if lock_up.size == 0:
-        raise dg.BenchError("the loop did not lock (no rise of the lock flag)")
-    t_lock = lock_up[0]
-    drops = mm.crossings(t, tab["v(lock)"], vdd, "fall", start=t_lock).size
-    t0 = t_lock
+    failed = lock_failure(e, t, tab)
+    short_pulses(e, t, tab)
+    if failed:
+        print(f"note: not locked: {failed}", file=sys.stderr)
+        print("locked = 0")
+        return
+    t0 = mm.crossings(t, tab["v(lock)"], vdd, "rise")[0]
     t1 = t0 + WINDOW_CYCLES * REF_PERIOD
-    if t1 > t[-1]:
-        raise dg.BenchError(f"lock at {t_lock * 1e9:.1f} ns leaves less than {WINDOW_CYCLES} REF cycles")
     rises = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t0, window=t1 - t0)
     refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=t1 - t0)
-    if refs.size < WINDOW_CYCLES - 1 or rises.size < e["nmul"] * (WINDOW_CYCLES - 1):
-        raise dg.BenchError("too few REF or P0 edges in the locked window")
-    # injection: in every REF cycle of the window the select window must be open (SEL high) when REFB's edge
-    # (REF's rising edge through ref_buf) reaches mux_front; a window that opens after it, or not at all, lets the
-    # ring's own edge or SEL's rise make P0's edge instead, and the loop is not injection-locked
-    refb_edges = mm.crossings(t, tab["v(xcore.refb)"], vdd, "fall", start=t0, window=t1 - t0)
-    sel_up = mm.crossings(t, tab["v(xcore.sel)"], vdd, "rise")
-    if refb_edges.size < WINDOW_CYCLES - 1:
-        raise dg.BenchError(f"too few REFB edges ({refb_edges.size}) in the locked window for the injection check")
-    late = 0
-    for r in refb_edges:
-        before = sel_up[(sel_up < r) & (sel_up > r - REF_PERIOD / 2)]
-        if before.size == 0 or tab["v(xcore.sel)"][np.searchsorted(t, r)] < vdd / 2:
-            late += 1
-    if late:
-        raise dg.BenchError(f"not injection-locked: in {late} of {refb_edges.size} REF cycles after the lock flag "
-                            "rose the select window was not open at REFB's edge")
     periods = np.diff(rises)
     ends = rises[1:]
     # the replaced cycle ends at the P0 edge injected from REF: the one nearest each REF rising edge
@@ -160,22 +143,9 @@ def body():
     print(f"dj_pp_ps = {(periods.max() - periods.min()) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print("locked = 1")
-    print(f"lock_drops = {drops}")
-    print(f"lock_time_ns = {t_lock * 1e9:.1f}")
+    print(f"lock_time_ns = {t0 * 1e9:.1f}")
     print(f"a_mean = {a_val.mean():.2f}")
     print(f"period_ps = {periods.mean() * 1e12:.3f}")
-    # review case 'injection starts at an arbitrary phase': P0 pulses (high or low) shorter than 40% of the
-    # period in force, from the first select window on (SEL_EN's rise) to the end of the run
-    t_en = mm.crossings(t, tab["v(sel_en)"], vdd, "rise")
-    if t_en.size == 0:
-        raise dg.BenchError("SEL_EN never rose")
-    up = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t_en[0])
-    dn = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=t_en[0])
-    edges = np.sort(np.concatenate([up, dn]))
-    widths = np.diff(edges)
-    t_target = REF_PERIOD / e["nmul"]
-    print(f"short_pulses = {int((widths < 0.4 * t_target).sum())}")
-    print(f"min_pulse_pct = {widths.min() / t_target * 100:.2f}")
     # binary boundary: an edge code of the spread crossed a 6-bit carry (e.g. 31 <-> 32) inside the window; the
     # codes are the logic's registered spread of A (the spread is checked bit for bit by the logic's own bench)
     codes = np.array([dg.spread(int(x)) for x in a_val])
@@ -185,6 +155,61 @@ def body():
     else:
         print("note: no code crossed a binary boundary in the window; dither_err_ps not measured",
               file=sys.stderr)
+
+
+def lock_failure(e, t, tab):
+    """Why the run is not locked, or '' when it is: the lock flag rose, the window after its first rise holds
+    enough edges, the select window was open at REFB's edge in every REF cycle of it, and the flag never fell
+    from its first rise to the run's end."""
+    vdd = e["vdd"]
+    lock_up = mm.crossings(t, tab["v(lock)"], vdd, "rise")
+    if lock_up.size == 0:
+        return "no rise of the lock flag"
+    t0 = lock_up[0]
+    t1 = t0 + WINDOW_CYCLES * REF_PERIOD
+    if t1 > t[-1]:
+        return f"lock at {t0 * 1e9:.1f} ns leaves less than {WINDOW_CYCLES} REF cycles"
+    drops = mm.crossings(t, tab["v(lock)"], vdd, "fall", start=t0).size
+    print(f"lock_drops = {drops}")
+    rises = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t0, window=t1 - t0)
+    refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=t1 - t0)
+    if refs.size < WINDOW_CYCLES - 1 or rises.size < e["nmul"] * (WINDOW_CYCLES - 1):
+        return "too few REF or P0 edges in the locked window"
+    # injection: in every REF cycle of the window the select window must be open (SEL high) when REFB's edge
+    # (REF's rising edge through ref_buf) reaches mux_front; a window that opens after it, or not at all, lets the
+    # ring's own edge or SEL's rise make P0's edge instead, and the loop is not injection-locked
+    refb_edges = mm.crossings(t, tab["v(xcore.refb)"], vdd, "fall", start=t0, window=t1 - t0)
+    sel_up = mm.crossings(t, tab["v(xcore.sel)"], vdd, "rise")
+    if refb_edges.size < WINDOW_CYCLES - 1:
+        return f"too few REFB edges ({refb_edges.size}) in the locked window for the injection check"
+    late = 0
+    for r in refb_edges:
+        before = sel_up[(sel_up < r) & (sel_up > r - REF_PERIOD / 2)]
+        if before.size == 0 or tab["v(xcore.sel)"][np.searchsorted(t, r)] < vdd / 2:
+            late += 1
+    if late:
+        return (f"not injection-locked: in {late} of {refb_edges.size} REF cycles after the lock flag rose the "
+                "select window was not open at REFB's edge")
+    if drops:
+        return f"the lock flag fell {drops} times after its first rise"
+    return ""
+
+
+def short_pulses(e, t, tab):
+    """Review case 'injection starts at an arbitrary phase': P0 pulses (high or low) shorter than 40% of the
+    period in force, from the first select window on (SEL_EN's rise) to the end of the run."""
+    vdd = e["vdd"]
+    t_en = mm.crossings(t, tab["v(sel_en)"], vdd, "rise")
+    if t_en.size == 0:
+        raise dg.BenchError("SEL_EN never rose")
+    up = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t_en[0])
+    dn = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=t_en[0])
+    widths = np.diff(np.sort(np.concatenate([up, dn])))
+    if widths.size == 0:
+        raise dg.BenchError("no P0 edges after SEL_EN rose")
+    t_target = REF_PERIOD / e["nmul"]
+    print(f"short_pulses = {int((widths < 0.4 * t_target).sum())}")
+    print(f"min_pulse_pct = {widths.min() / t_target * 100:.2f}")
 
 
 if __name__ == "__main__":
