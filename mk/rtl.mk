@@ -11,7 +11,7 @@ NGSPICE  ?= ngspice
 RTL_DIR       := rtl
 RTL_BUILD     := build/rtl
 RTL_FLAGS     := -g2012 -Wall
-RTL_CTRL_SRC  := $(RTL_DIR)/accum.sv $(RTL_DIR)/spread.sv $(RTL_DIR)/mdll_ctrl.sv
+RTL_CTRL_SRC  := $(addprefix $(RTL_DIR)/,accum.sv spread.sv freq_count.sv band_search.sv duty_trim.sv lockdet.sv regs.sv seq.sv mdll_ctrl.sv)
 RTL_COSIM_SRC := $(RTL_CTRL_SRC) $(RTL_DIR)/mdll_cosim.sv
 RTL_BENCHES   := tb_accum tb_spread tb_mdll_ctrl
 

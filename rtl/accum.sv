@@ -28,12 +28,13 @@
 `timescale 1ns/1ps
 
 module accum #(
-    parameter int A_MAX    = 504,  // top of the integer part (spread: 8 codes x 63)
-    parameter int RUN_FAST = 32    // same-sign decisions in the locked gear before the 1 LSB step
+    parameter int A_MAX = 504  // top of the integer part (spread: 8 codes x 63)
 ) (
     input  logic       clk,        // REF
     input  logic       rstn,       // active low; clears the history asynchronously, loads the preset
     input  logic [8:0] preset,     // A on reset (loaded on each REF edge while rstn is low)
+    input  logic       load,       // 1: load the preset and clear the history, as in reset
+    input  logic [5:0] run_fast,   // same-sign decisions in the locked gear before the 1 LSB step
     input  logic       en,         // 1: one decision each REF rising edge
     input  logic       early,      // PD vote, 1 = ring early = lower A
     output logic [8:0] a,          // integer part
@@ -46,7 +47,7 @@ module accum #(
 
     localparam int VW    = 14;           // signed width that holds -16 .. 8064+16
     localparam int V_MAX = 16 * A_MAX;   // 8064
-    localparam int RW    = $clog2(RUN_FAST + 1);
+    localparam int RW    = 6;
 
     logic          early_q;   // EARLY captured on REF's falling edge
     logic          have_prev; // a decision has been taken since reset
@@ -69,7 +70,7 @@ module accum #(
     always_comb begin
         alt      = have_prev && (early_q != prev_dn);
         // acquire: 1 LSB until the first alternation; locked: 1 LSB only after RUN_FAST same-sign ones
-        step_big = !alt && (!locked || run >= RW'(RUN_FAST));
+        step_big = !alt && (!locked || run >= run_fast);
         v        = VW'({a, frac});
         v_un     = early_q ? v - (step_big ? VW'(16) : VW'(1))
                            : v + (step_big ? VW'(16) : VW'(1));
@@ -78,20 +79,26 @@ module accum #(
         else if (v_un > VW'(V_MAX)) v_new = 13'(V_MAX);
         else                        v_new = v_trunc;
         if (!have_prev || alt)        run_new = RW'(1);
-        else if (run < RW'(RUN_FAST)) run_new = run + RW'(1);
+        else if (run < run_fast) run_new = run + RW'(1);
         else                          run_new = run;
     end
 
     assign v_trunc = v_un[12:0];
-    assign a_nxt   = !rstn ? preset : en ? v_new[12:4] : a;
+    assign a_nxt   = (!rstn || load) ? preset : en ? v_new[12:4] : a;
 
     // The value: no asynchronous reset; the preset is loaded synchronously in reset.
     always_ff @(posedge clk)
-        if (!rstn)   {a, frac} <= {preset, 4'd0};
+        if (!rstn || load) {a, frac} <= {preset, 4'd0};
         else if (en) {a, frac} <= v_new;
 
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
+            have_prev <= 1'b0;
+            prev_dn   <= 1'b0;
+            run       <= '0;
+            locked    <= 1'b0;
+            end_stop  <= 1'b0;
+        end else if (load) begin
             have_prev <= 1'b0;
             prev_dn   <= 1'b0;
             run       <= '0;
@@ -107,6 +114,6 @@ module accum #(
             end
         end
 
-    assign gear_fast = !locked || (run >= RW'(RUN_FAST));
+    assign gear_fast = !locked || (run >= run_fast);
 
 endmodule

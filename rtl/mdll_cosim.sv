@@ -34,15 +34,27 @@ module mdll_cosim (
     wire [3:0]   frac;
     /* verilator lint_off UNUSEDSIGNAL */
     wire [7:0]   lock_drops;  // not carried to SPICE: a deck counts lock's falls on dout[57]
+    wire [15:0]  rdata;
+    wire         range_err;
     /* verilator lint_on UNUSEDSIGNAL */
 
     mdll_ctrl u_ctrl (
         .ref_clk    (din[0]),
         .early      (din[1]),
+        .duty_hi    (1'b0),
+        .div_gray   (10'd0),
         .rstn       (din[2]),
+        // the loop runs from the preset band and A: skip the band search, trim held at 0, loss of
+        // lock by end stop only (the transistor divider gives no cycle count yet)
+        .strap_run  (1'b1),
+        .strap_ovr  (4'b1011),
         .nsel_in    (din[3]),
         .preset_band(din[8:4]),
         .preset_a   (din[17:9]),
+        .wr_en      (1'b0),
+        .addr       (4'd0),
+        .wdata      (16'd0),
+        .rdata      (rdata),
         .band       (band),
         .codes      (codes),
         .nsel       (nsel),
@@ -50,6 +62,7 @@ module mdll_cosim (
         .div_rstb   (div_rstb),
         .sel_en     (sel_en),
         .lock       (lock),
+        .range_err  (range_err),
         .a          (a),
         .frac       (frac),
         .gear_fast  (gear_fast),

@@ -1,41 +1,28 @@
-// mdll_ctrl: the loop's logic at the REF rate (first landing: start-up sequence, accumulator, spread,
-// lock flag). Band search, duty trim, lock detection by count and the register port come later; for now
-// band = preset_band and nsel = nsel_in.
-//
-// Reset: rstn is asynchronous and active low; its release is synchronised to REF's rising edge by two
-// flip-flops, and all other flip-flops are reset by the synchronised rstn_s. In reset: bias_en = 0,
-// div_rstb = 0, sel_en = 0, the accumulator is disabled, and A = preset_a (fraction 0) and the codes
-// (its spread) are loaded on every REF rising edge: REF must run through reset, and they hold the preset
-// from the first REF edge of the reset on (before that, at power-up, they are unknown while the bias is
-// off).
-//
-// Sequence, counted in REF rising edges from E0, the edge on which rstn_s rises:
-//   E0                 bias_en = 1 (bias settles, the ring runs free at the preset codes, SEL held low)
-//   E0 + SETTLE        div_rstb = 1 and sel_en = 1 together, on this REF rising edge. The TSPC divider
-//                      counts P0 rising edges from its release, so its N-th edge lands within one ring
-//                      period before the next REF rising edge: the first select window opens while REF
-//                      is still low, and P0 waits for REF's edge instead of making a short pulse.
-//   E0 + SETTLE + 1    first REF edge injected; the PD's vote is captured on REF's falling edge after it
-//   E0 + SETTLE + 2    first decision (DEC_DELAY REF cycles after the release); one decision a REF cycle
-//                      from then on.
-// lock = 1 after the first sign alternation plus LOCK_CYCLES REF cycles in the locked gear. It falls only
-// on an end stop (design review R5), one REF cycle after the decision that met the clamp (the edge on
-// which end_stop is seen), and lock_drops counts its falls (saturating monitor). After a drop the count
-// restarts: lock rises again after LOCK_CYCLES REF cycles without an end stop.
+// mdll_ctrl: the loop's logic at the REF rate.
 
 `timescale 1ns/1ps
 
 module mdll_ctrl #(
-    parameter int SETTLE      = 20,  // REF cycles of bias settle before the divider and SEL start
-    parameter int DEC_DELAY   = 2,   // REF cycles from the divider's release to the first decision
-    parameter int LOCK_CYCLES = 32   // REF cycles in the locked gear before lock = 1
+    parameter int SETTLE    = 20,  // REF cycles of bias settle before the divider and SEL start
+    parameter int DEC_DELAY = 2    // REF cycles from the divider's release to the first decision
 ) (
     input  logic        ref_clk,     // REF (the pin 'ref'; ref is a SystemVerilog keyword)
     input  logic        early,       // PD: 1 = the ring's N-th edge came before REF
+    input  logic        duty_hi,     // duty comparator: 1 = DQS high more than half the period
+    input  logic [9:0]  div_gray,    // divider: ring cycles counted, Gray code
     input  logic        rstn,        // asynchronous, active low
+    // straps: the registers' values in reset
+    input  logic        strap_run,
+    input  logic [3:0]  strap_ovr,   // count_off, force_codes, trim_hold, skip_search
     input  logic        nsel_in,     // 1 = divide by 8 (800 MHz), 0 = divide by 6
     input  logic [4:0]  preset_band,
     input  logic [8:0]  preset_a,
+    // register port
+    input  logic        wr_en,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [15:0] rdata,
+    // analog controls
     output logic [4:0]  band,
     output logic [47:0] codes,       // code k (0:R1 1:F1 2:R2 3:F2 4:R3 5:F3 6:R4 7:F4) at [6*k +: 6]
     output logic        nsel,
@@ -43,6 +30,7 @@ module mdll_ctrl #(
     output logic        div_rstb,
     output logic        sel_en,
     output logic        lock,
+    output logic        range_err,
     // monitors
     output logic [8:0]  a,
     output logic [3:0]  frac,
@@ -51,15 +39,8 @@ module mdll_ctrl #(
     output logic [7:0]  lock_drops
 );
 
-    localparam int CNT_END = SETTLE + DEC_DELAY - 1;  // last count the sequence needs
-    localparam int CW      = $clog2(CNT_END + 1);
-    localparam int LW      = $clog2(LOCK_CYCLES + 1);
-
-    assign band = preset_band;
-    assign nsel = nsel_in;
-
-    // Reset synchroniser: asserts with rstn, releases on the second REF rising edge after rstn rises.
-    // rstn_s is the control flip-flops' asynchronous reset and the accumulator's synchronous preset load.
+    // RESET SYNCHRONISER
+    // Releases on the second REF rising edge after rstn rises; rstn_s resets every other flip-flop.
     /* verilator lint_off SYNCASYNCNET */
     logic rstn_m, rstn_s;
     /* verilator lint_on SYNCASYNCNET */
@@ -67,52 +48,118 @@ module mdll_ctrl #(
         if (!rstn) {rstn_s, rstn_m} <= 2'b00;
         else       {rstn_s, rstn_m} <= {rstn_m, 1'b1};
 
-    assign bias_en = rstn_s;
+    // FALLING-EDGE CAPTURE
+    // DUTY_HI settles within the first half of the REF cycle (R9); EARLY is captured in accum.
+    logic duty_q;
+    always_ff @(negedge ref_clk or negedge rstn_s)
+        if (!rstn_s) duty_q <= 1'b0;
+        else         duty_q <= duty_hi;
 
-    // Start-up sequence.
-    logic [CW-1:0] cnt;     // REF edges since E0, saturating at CNT_END
-    logic          acc_en;  // decisions on
-    always_ff @(posedge ref_clk or negedge rstn_s)
-        if (!rstn_s) begin
-            cnt      <= '0;
-            div_rstb <= 1'b0;
-            sel_en   <= 1'b0;
-            acc_en   <= 1'b0;
-        end else begin
-            if (cnt != CW'(CNT_END)) cnt <= cnt + CW'(1);
-            // edge E0 + k sees cnt = k - 1
-            if (cnt == CW'(SETTLE - 1)) begin
-                div_rstb <= 1'b1;
-                sel_en   <= 1'b1;
-            end
-            if (cnt == CW'(SETTLE + DEC_DELAY - 2)) acc_en <= 1'b1;
-        end
+    // REGISTERS
+    logic        run, nsel_req, skip_search, trim_hold, force_codes, count_off;
+    logic [4:0]  reg_band;
+    logic [8:0]  reg_a;
+    logic [5:0]  run_fast, lock_cycles;
+    logic signed [5:0] force_trim, trim;
+    logic [1:0]  kept_valid;
+    logic [1:0][4:0] kept_band;
+    logic [1:0][8:0] kept_a;
+    logic [1:0][5:0] kept_trim;
+    logic        store_en, store_n8, search_fail;
+    logic [3:0]  state;
+    logic [9:0]  cycles;
 
-    // Accumulator and registered spread.
+    regs u_regs (
+        .clk(ref_clk), .rstn(rstn_s),
+        .strap_run(strap_run), .strap_nsel(nsel_in), .strap_ovr(strap_ovr), .strap_band(preset_band),
+        .strap_a(preset_a),
+        .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
+        .run(run), .nsel_req(nsel_req), .skip_search(skip_search), .trim_hold(trim_hold),
+        .force_codes(force_codes), .count_off(count_off), .preset_band(reg_band), .preset_a(reg_a),
+        .run_fast(run_fast), .lock_cycles(lock_cycles), .force_trim(force_trim),
+        .store_en(store_en), .store_n8(store_n8), .store_band(band), .store_a(a), .store_trim(trim),
+        .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a), .kept_trim(kept_trim),
+        .lock(lock), .range_err(range_err), .search_fail(search_fail), .state(state),
+        .lock_drops(lock_drops), .band(band), .a(a), .trim(trim), .count(cycles)
+    );
+
+    // COUNT
+    logic count_start, count_busy, count_done, count_big;
+    logic seq_count_start, bs_count_start;
+    assign count_start = seq_count_start | bs_count_start;
+    freq_count u_count (
+        .clk(ref_clk), .rstn(rstn_s), .start(count_start), .div_gray(div_gray),
+        .busy(count_busy), .done(count_done), .cycles(cycles)
+    );
+    // off by more than 1% of 32 N: 3 cycles at N = 8, 2 at N = 6
+    assign count_big = nsel ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
+
+    // SEARCH
+    logic       bs_full, bs_scan, bs_verify, bs_set, bs_done, bs_ok, bs_range_err, bs_fail, bs_busy;
+    logic [4:0] bs_band, bs_band_set;
+    logic [8:0] bs_a, bs_a_set;
+    band_search u_search (
+        .clk(ref_clk), .rstn(rstn_s), .nsel(nsel),
+        .cmd_full(bs_full), .cmd_scan(bs_scan), .cmd_verify(bs_verify), .cmd_set(bs_set),
+        .set_band(bs_band_set), .set_a(bs_a_set), .count_done(count_done), .cycles(cycles),
+        .count_start(bs_count_start), .band(bs_band), .a(bs_a), .busy(bs_busy), .done(bs_done), .ok(bs_ok),
+        .range_err(bs_range_err), .fail(bs_fail)
+    );
+
+    // SEQUENCE
+    logic       acc_en, acc_load, use_preset, count_on, ld_clear, trim_start, trim_set;
+    logic       trim_busy, trim_done, locked, nsel_q;
+    logic [8:0] acc_preset;
+    logic signed [5:0] trim_value;
+    seq #(.SETTLE(SETTLE), .DEC_DELAY(DEC_DELAY)) u_seq (
+        .clk(ref_clk), .rstn(rstn_s),
+        .run(run), .nsel_req(nsel_req), .strap_nsel(nsel_in), .skip_search(skip_search),
+        .trim_hold(trim_hold), .force_codes(force_codes), .count_off(count_off), .preset_a(reg_a),
+        .force_trim(force_trim), .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a),
+        .kept_trim(kept_trim),
+        .band(band), .a(a), .end_stop(end_stop), .lock(lock), .count_busy(count_busy),
+        .count_done(count_done), .count_big(count_big), .bs_done(bs_done), .bs_ok(bs_ok),
+        .bs_range_err(bs_range_err), .bs_a(bs_a), .trim_busy(trim_busy), .trim_done(trim_done), .trim(trim),
+        .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en), .nsel(nsel_q), .acc_en(acc_en),
+        .acc_load(acc_load), .acc_preset(acc_preset), .use_preset(use_preset),
+        .bs_full(bs_full), .bs_scan(bs_scan), .bs_verify(bs_verify), .bs_set(bs_set), .bs_band(bs_band_set),
+        .bs_a_set(bs_a_set), .count_start(seq_count_start), .count_on(count_on), .ld_clear(ld_clear),
+        .trim_start(trim_start), .trim_set(trim_set), .trim_value(trim_value), .store_en(store_en),
+        .store_n8(store_n8), .range_err(range_err), .search_fail(search_fail), .state_out(state)
+    );
+
+    // band and modulus: the straps in reset, registered after
+    logic [4:0] band_q;
+    always_ff @(posedge ref_clk)
+        if (!rstn_s)         band_q <= preset_band;
+        else if (use_preset) band_q <= reg_band;
+        else                 band_q <= bs_band;
+    assign band = rstn_s ? band_q : preset_band;
+    assign nsel = rstn_s ? nsel_q : nsel_in;
+
+    // ACCUMULATOR AND REGISTERED SPREAD
     logic [8:0] a_nxt;
-    logic       locked;
     accum u_accum (
-        .clk(ref_clk), .rstn(rstn_s), .preset(preset_a), .en(acc_en), .early(early),
+        .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a), .load(acc_load),
+        .run_fast(run_fast), .en(acc_en), .early(early),
         .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .locked(locked), .end_stop(end_stop)
     );
     spread u_spread (
-        .clk(ref_clk), .a_nxt(a_nxt), .codes(codes)
+        .clk(ref_clk), .a_nxt(a_nxt), .trim(trim), .codes(codes)
     );
 
-    // Lock flag.
-    logic [LW-1:0] lk_cnt;  // REF cycles in the locked gear since the last end stop
-    always_ff @(posedge ref_clk or negedge rstn_s)
-        if (!rstn_s) begin
-            lk_cnt     <= '0;
-            lock       <= 1'b0;
-            lock_drops <= '0;
-        end else if (end_stop) begin
-            lk_cnt <= '0;
-            lock   <= 1'b0;
-            if (lock && lock_drops != 8'hff) lock_drops <= lock_drops + 8'd1;
-        end else if (locked && lk_cnt != LW'(LOCK_CYCLES)) begin
-            lk_cnt <= lk_cnt + LW'(1);
-            if (lk_cnt == LW'(LOCK_CYCLES - 1)) lock <= 1'b1;
-        end
+    // DUTY TRIM
+    duty_trim u_trim (
+        .clk(ref_clk), .rstn(rstn_s), .start(trim_start), .set(trim_set), .d_set(trim_value),
+        .duty_hi(duty_q), .d(trim), .busy(trim_busy), .done(trim_done)
+    );
+
+    // LOCK
+    logic lost;
+    lockdet u_lock (
+        .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked), .end_stop(end_stop),
+        .count_on(count_on), .count_done(count_done), .count_off(count_big), .lock_cycles(lock_cycles),
+        .lock(lock), .lost(lost), .lock_drops(lock_drops)
+    );
 
 endmodule

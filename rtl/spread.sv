@@ -16,6 +16,7 @@
 module spread (
     input  logic        clk,    // REF
     input  logic [8:0]  a_nxt,  // A after this edge
+    input  logic signed [5:0] trim,  // duty offset d, -16..16
     output logic [47:0] codes   // code k (0:R1 .. 7:F4) at [6*k +: 6]
 );
 
@@ -30,7 +31,35 @@ module spread (
         return c;
     endfunction
 
+    // DUTY TRIM
+    // F1, F2, F3, R4 move by d, R1 and F4 by 2d the other way; what R1 or F4 cannot take for want of
+    // room, R2 and R3 take in equal shares, so the sum of the codes (the period) holds (R23).
+    function automatic int clamp63(input int v);
+        return (v < 0) ? 0 : (v > 63) ? 63 : v;
+    endfunction
+
+    function automatic logic [47:0] trim_of(input logic [47:0] c, input logic signed [5:0] d);
+        int k, r1, f4, rest, r2, r3;
+        logic [47:0] t;
+        t = c;
+        for (k = 0; k < 8; k++) begin
+            // k = 1:F1 3:F2 5:F3 6:R4
+            if (k == 1 || k == 3 || k == 5 || k == 6)
+                t[6*k +: 6] = 6'(clamp63(int'(c[6*k +: 6]) + int'(d)));
+        end
+        r1   = int'(c[0 +: 6]) - 2 * int'(d);
+        f4   = int'(c[42 +: 6]) - 2 * int'(d);
+        rest = (r1 - clamp63(r1)) + (f4 - clamp63(f4));
+        r2   = int'(c[12 +: 6]) + rest / 2;
+        r3   = int'(c[24 +: 6]) + (rest - rest / 2);
+        t[0 +: 6]  = 6'(clamp63(r1));
+        t[42 +: 6] = 6'(clamp63(f4));
+        t[12 +: 6] = 6'(clamp63(r2));
+        t[24 +: 6] = 6'(clamp63(r3));
+        return t;
+    endfunction
+
     always_ff @(posedge clk)
-        codes <= spread_of(a_nxt);
+        codes <= trim_of(spread_of(a_nxt), trim);
 
 endmodule

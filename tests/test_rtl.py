@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl"
 RTL = ROOT / "rtl"
 TB = ROOT / "tests" / "rtl"
-CTRL_SRC = [RTL / "accum.sv", RTL / "spread.sv", RTL / "mdll_ctrl.sv"]
+CTRL_SRC = [RTL / f"{m}.sv" for m in ("accum", "spread", "freq_count", "band_search", "duty_trim", "lockdet", "regs",
+                                      "seq", "mdll_ctrl")]
 COSIM_SRC = CTRL_SRC + [RTL / "mdll_cosim.sv"]
 BENCH_SRC = {
     "tb_accum": [RTL / "accum.sv"],

@@ -12,7 +12,7 @@ module tb_spread;
     logic [8:0]  a_nxt = 9'd0;
     logic [47:0] codes;
 
-    spread dut (.clk(clk), .a_nxt(a_nxt), .codes(codes));
+    spread dut (.clk(clk), .a_nxt(a_nxt), .trim(6'sd0), .codes(codes));
 
     always #5 clk = ~clk;
 
