@@ -119,3 +119,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: not made yet (listed as sel_window_margin): open the window on FB's rise (3 stage delays before the N-th
   edge, where FB and REFB first sit at the same level) rather than on P0's fall, then drive the gates' second
   halves harder without moving SEL's own edge.
+
+## line_codes: periods read on a 20 ps grid cannot resolve a code step
+- Seen: the free ring of line_codes at band 16, tt, constant codes, read with `tran 20p 30n 0 20p`: cycle periods
+  swing by 6.9 ps peak to peak, and the mean lies 3.5 ps above a run with a 2 ps maximum step (scratch runs of the
+  line_codes deck at A = 0 and A = 1, 17 cycles from 6 ns, 2026-12-22). Leaving out the maximum step changes
+  nothing (ngspice still caps the step at 20 ps); `reltol=1e-4` brings the swing to 0.75 ps.
+- Cause: the step sits at its limit all along, so the error control never acts at the edges (review R13).
+- Fix, not built yet: a 2 ps maximum step over the measured cycles gives a swing of 0.011 ps and an A = 0 to 1 step
+  of 0.068 ps at band 16, tt, at about 5 times the run time of the 20 ps grid (1 CPU-second a simulated ns), so
+  the step rows need edge delays at a fine step in a few runs a band, not every code on the coarse grid.
