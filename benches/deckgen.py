@@ -42,6 +42,17 @@ def includes(e, parents=("line",)):
     return lines
 
 
+BIAS_NETS = ["VBN", "VBPF"]  # bias_beta's outputs, in the order of the line's bias ports
+
+
+def bias_and_line(band_nodes, en, ref_node, sel, code_nodes, taps, ina="INA", inb="INB", prefix=""):
+    """Instance lines of bias_beta and line with their ports in order; the one place that knows them."""
+    bias = [f"{prefix}{n}" for n in BIAS_NETS]
+    return ["Xbias " + " ".join(band_nodes) + f" {en} " + " ".join(bias) + " VDD 0 bias_beta",
+            f"Xline {ref_node} {sel} " + " ".join(code_nodes) + " " + " ".join(bias) + " " + " ".join(taps) +
+            f" {ina} {inb} VDD 0 line"]
+
+
 def spread(a):
     """The accumulator's round-robin spread of A over R1, F1, ..., F4 (as the logic's spread does)."""
     base, extra = divmod(a, 8)

@@ -40,12 +40,10 @@ def deck(e):
     vdd = e["vdd"]
     L = ["* line_codes: free-running line, bands and codes swept"] + dg.includes(e, parents=("line",))
     L += [f"VDD VDD 0 {vdd}", "VREF REF 0 0", "VSEL SEL 0 0", f"VEN EN 0 {vdd}",
-          "Xref REF REFB VDD 0 ref_buf",
-          "Xbias B0 B1 B2 B3 B4 EN VBN VBPF VDD 0 bias_beta"]
+          "Xref REF REFB VDD 0 ref_buf"]
     L += [f"VB{j} B{j} 0 0" for j in range(5)]
     L += dg.code_sources([0] * 8, vdd)
-    L.append("Xline REFB SEL " + " ".join(dg.CODE_NODES) + " VBN VBPF " + " ".join(dg.TAPS) +
-             " INA INB VDD 0 line")
+    L += dg.bias_and_line([f"B{j}" for j in range(5)], "EN", "REFB", "SEL", dg.CODE_NODES, dg.TAPS)
     L += [f"CT{t} {t} 0 {TAP_LOAD}" for t in dg.TAPS]
     # the phase detector on mux_front's inverter outputs, as in the loop: its input buffers load the ring
     L.append("Xpd INA INB EARLY VDD 0 bbpd_sa")
