@@ -1,0 +1,76 @@
+// line_model: the four-stage line with its injection multiplexer, edge delays from band and code.
+
+`timescale 1ps/1fs
+
+module line_model #(
+    // edge delay d = T_NS + K / ((12 + b) + FINE (C0 + b) c / 63), b the band, c the edge's 6-bit code
+    parameter real T_NS_R  = 95.0,     // non-starved part, rising output edge (ps)
+    parameter real T_NS_F  = 95.0,     // non-starved part, falling output edge (ps)
+    parameter real K_R     = 1400.0,   // starved part, rising (ps x band units)
+    parameter real K_F     = 1400.0,   // starved part, falling (ps x band units)
+    parameter real FINE    = 1.0,      // fine current at full code, in (C0 + b) units
+    parameter real C0      = 3.0,      // fixed units of the fine reference
+    parameter real DELTA_R = 30.0,     // INB (and INA) rising edge (ps)
+    parameter real DELTA_F = 30.0,     // INB (and INA) falling edge (ps)
+    parameter real TAP_PS  = 60.0,     // tap buffer; stage k + 1 adds k DELTA / 4
+    parameter real SCALE   = 1.0       // every starved part times this (a line off its fit)
+) (
+    input  logic        en,            // bias on: the ring runs
+    input  logic        refb,
+    input  logic        sel,           // 1: stage 1 follows INA (injection)
+    input  logic [4:0]  band,
+    input  logic [47:0] codes,         // code k (0:R1 1:F1 2:R2 3:F2 4:R3 5:F3 6:R4 7:F4) at [6*k +: 6]
+    output logic        ina,
+    output logic        inb,
+    output logic [3:0]  s,             // stage outputs S1..S4 at s[0]..s[3]
+    output logic        p0, p45, p90, p135, p180, p225, p270, p315
+);
+
+    // EDGE DELAY
+    function automatic real edge_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
+        real units;
+        units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
+        return rising ? T_NS_R + SCALE * K_R / units : T_NS_F + SCALE * K_F / units;
+    endfunction
+
+    // the period at band b with every code c (for a bench's target)
+    function automatic real period_ps(input logic [4:0] b, input logic [5:0] c);
+        return 4.0 * (edge_ps(b, c, 1'b1) + edge_ps(b, c, 1'b0)) + DELTA_R + DELTA_F;
+    endfunction
+
+    // INPUTS
+    always @(band or codes or en)
+        if (en && ((^band) === 1'bx || (^codes) === 1'bx))
+            $error("line_model: band or codes unknown while the ring runs");
+    always @(sel)
+        if (en && (^sel) !== 1'bx && ina !== inb)
+            $error("line_model: SEL moved while INA and INB differ (outside the capture limits)");
+
+    // INVERTERS
+    initial begin
+        ina = 1'b0; inb = 1'b0; s = 4'b0000;
+        {p0, p45, p90, p135} = 4'b0000; {p180, p225, p270, p315} = 4'b1111;
+    end
+    always @(refb) ina <= #(refb ? DELTA_F : DELTA_R) !refb;
+
+    // STAGES
+    // Transport delays: an edge in flight is never dropped, as in the running ring.
+    logic x1;
+    assign x1 = sel ? ina : inb;
+    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)) x1;
+    always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0])) s[0];
+    always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1])) s[1];
+    always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2])) s[2];
+    // with the bias off every stage rests low; INB rises when it comes on, which starts the ring
+    always @(s[3] or en)
+        if (!en)  inb <= 1'b0;
+        else      inb <= #(s[3] ? DELTA_F : DELTA_R) !s[3];
+
+    // TAPS
+    localparam real DQ = (DELTA_R + DELTA_F) / 8.0;  // a quarter of the mean of INB's edges
+    always @(s[0]) begin p0   <= #(TAP_PS)          s[0]; p180 <= #(TAP_PS)          !s[0]; end
+    always @(s[1]) begin p45  <= #(TAP_PS + DQ)     s[1]; p225 <= #(TAP_PS + DQ)     !s[1]; end
+    always @(s[2]) begin p90  <= #(TAP_PS + 2 * DQ) s[2]; p270 <= #(TAP_PS + 2 * DQ) !s[2]; end
+    always @(s[3]) begin p135 <= #(TAP_PS + 3 * DQ) s[3]; p315 <= #(TAP_PS + 3 * DQ) !s[3]; end
+
+endmodule
