@@ -57,7 +57,9 @@ def cosim_lines(e):
         raise dg.BenchError(f"no preset band and code for corner {corner}, N = {e['nmul']}")
     band, a = PRESET[corner][e["nmul"]]
     vdd = e["vdd"]
-    ins = [f"pa{j}" for j in range(8, -1, -1)] + [f"pb{j}" for j in range(4, -1, -1)] + \
+    # trim_run, duty_hi, the divider's Johnson state and Q tied low: the preset path, trim held at 0
+    ties = ["trim_run", "duty_hi_in", "ds3", "ds2", "ds1", "ds0", "div_q"]
+    ins = ties + [f"pa{j}" for j in range(8, -1, -1)] + [f"pb{j}" for j in range(4, -1, -1)] + \
           ["nsel_in", "rstn", "early", "ref"]
     outs = ["frac3", "frac2", "frac1", "frac0"] + [f"a{j}" for j in range(8, -1, -1)] + \
            ["end_stop", "gear_fast", "lock", "bias_en", "div_rstb", "sel_en", "nsel"]
@@ -66,9 +68,11 @@ def cosim_lines(e):
     outs += [f"band{j}" for j in range(4, -1, -1)]
     L = [f"VPA{j} pa{j} 0 {vdd * ((a >> j) & 1):g}" for j in range(9)]
     L += [f"VPB{j} pb{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
+    L.append("VTIE tie_lo 0 0")
     L += [f"VNS nsel_in 0 {vdd if e['nmul'] == 8 else 0:g}",
           f"VRST rstn 0 PWL(0 0 {RSTN_NS}n 0 {RSTN_NS + 0.05}n {vdd})"]
-    L.append("abr_in [" + " ".join(ins) + "] [" + " ".join(n + "_d" for n in ins) + "] adc_vdd2")
+    L.append("abr_in [" + " ".join("tie_lo" if n in ties else n for n in ins) + "] [" +
+             " ".join(n + "_d" for n in ins) + "] adc_vdd2")
     L.append("alogic [" + " ".join(n + "_d" for n in ins) + "] [" + " ".join(n + "_d" for n in outs) +
              "] mdll_logic")
     L.append("abr_out [" + " ".join(n + "_d" for n in outs) + "] [" + " ".join(outs) + "] dac_vdd")

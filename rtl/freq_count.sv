@@ -1,36 +1,78 @@
-// freq_count: ring cycles over 32 REF cycles from the divider's Gray-coded cycle count, read at both ends.
+// freq_count: ring cycles over 32 REF cycles, from the divider's wraps and Johnson state read at both ends.
 
 `timescale 1ns/1ps
 
 module freq_count #(
     parameter int WINDOW = 32  // REF cycles a count
 ) (
-    input  logic       clk,       // REF
+    input  logic       clk,        // REF
     input  logic       rstn,
-    input  logic       start,     // (re)starts a window; a window in flight is dropped
-    input  logic [9:0] div_gray,  // ring cycles counted by the divider, Gray code, ring domain
+    input  logic       ring_rstn,  // low while the divider is held in reset: its counts restart from 0
+    input  logic       start,      // (re)starts a window; a window in flight is dropped
+    input  logic       nsel,       // modulus in force, 1: N = 8
+    input  logic       div_q,      // divider's Q: high through count N-1 (ring domain)
+    input  logic [3:0] div_state,  // Johnson bits q0..q3 (ring domain)
     output logic       busy,
-    output logic       done,      // one REF cycle, with cycles valid
-    output logic [9:0] cycles     // ring cycles in the last window
+    output logic       done,       // one REF cycle, with cycles valid
+    output logic [9:0] cycles      // ring cycles in the last window, saturating
 );
 
-    // SYNCHRONISER
-    // Gray code: a sample taken while the count moves is the old or the new value, never another.
-    logic [9:0] gray_m, gray_s;
-    always_ff @(posedge clk or negedge rstn)
-        if (!rstn) {gray_s, gray_m} <= '0;
-        else       {gray_s, gray_m} <= {gray_m, div_gray};
+    // WRAP COUNTERS (ring domain)
+    // Gray counters of Q's rises (count N-1 entered) and falls (count 0 entered). A sample at count 0 reads the
+    // rise counter, which moved a ring period earlier; any other count reads the fall counter, so neither is
+    // read while it may be moving. Both restart with the divider, so they stay in step with its count.
+    logic [7:0] rise_gray, fall_gray;
 
-    function automatic logic [9:0] bin_of(input logic [9:0] g);
-        logic [9:0] b;
-        b[9] = g[9];
-        for (int k = 8; k >= 0; k--) b[k] = b[k+1] ^ g[k];
+    function automatic logic [7:0] gray_inc(input logic [7:0] g);
+        logic [7:0] b;
+        b[7] = g[7];
+        for (int k = 6; k >= 0; k--) b[k] = b[k+1] ^ g[k];
+        b = b + 8'd1;
+        return b ^ (b >> 1);
+    endfunction
+
+    function automatic logic [7:0] bin_of(input logic [7:0] g);
+        logic [7:0] b;
+        b[7] = g[7];
+        for (int k = 6; k >= 0; k--) b[k] = b[k+1] ^ g[k];
         return b;
     endfunction
 
+    always_ff @(posedge div_q or negedge ring_rstn)
+        if (!ring_rstn) rise_gray <= '0;
+        else       rise_gray <= gray_inc(rise_gray);
+
+    always_ff @(negedge div_q or negedge ring_rstn)
+        if (!ring_rstn) fall_gray <= '0;
+        else       fall_gray <= gray_inc(fall_gray);
+
+    // SYNCHRONISER
+    // One bit of each word moves at a time, so a sample taken while it moves is the old or the new value.
+    logic [19:0] sync_m, sync_s;
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn) {sync_s, sync_m} <= '0;
+        else       {sync_s, sync_m} <= {sync_m, rise_gray, fall_gray, div_state};
+
+    // POSITION
+    // Ring cycles since reset modulo 256 N: wraps times N plus the count within the wrap.
+    logic [3:0]  st;
+    logic [2:0]  ones8, ones6;
+    logic [2:0]  index;
+    logic [7:0]  wraps;
+    logic [10:0] position;
+    assign st    = sync_s[3:0];
+    assign ones8 = 3'(st[0]) + 3'(st[1]) + 3'(st[2]) + 3'(st[3]);
+    assign ones6 = 3'(st[1]) + 3'(st[2]) + 3'(st[3]);
+    // N = 8: 0000 1000 1100 1110 1111 0111 0011 0001 (q0 first); N = 6: q1..q3 alone, q0 outside the ring
+    assign index    = nsel ? (st[0] ? ones8 : 3'(4'd8 - {1'b0, ones8}))
+                           : (st[1] ? ones6 : (ones6 == 3'd0) ? 3'd0 : 3'd6 - ones6);
+    assign wraps    = bin_of((index == 3'd0) ? sync_s[19:12] : sync_s[11:4]);
+    assign position = nsel ? {wraps, 3'd0} + 11'(index) : 11'({wraps, 2'd0}) + 11'({wraps, 1'b0}) + 11'(index);
+
     // WINDOW
-    logic [9:0] first;
-    logic [5:0] left;  // REF cycles to the window's end
+    logic [10:0] first, span;
+    logic [5:0]  left;  // REF cycles to the window's end
+    assign span = (position >= first || nsel) ? position - first : position + 11'd1536 - first;
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             busy   <= 1'b0;
@@ -43,12 +85,12 @@ module freq_count #(
             if (start) begin
                 busy  <= 1'b1;
                 left  <= 6'(WINDOW - 1);
-                first <= bin_of(gray_s);
+                first <= position;
             end else if (busy) begin
                 if (left == 6'd0) begin
                     busy   <= 1'b0;
                     done   <= 1'b1;
-                    cycles <= bin_of(gray_s) - first;  // modulo 1024
+                    cycles <= (span > 11'd1023) ? 10'd1023 : span[9:0];
                 end else begin
                     left <= left - 6'd1;
                 end

@@ -9,7 +9,8 @@ module mdll_ctrl #(
     input  logic        ref_clk,     // REF (the pin 'ref'; ref is a SystemVerilog keyword)
     input  logic        early,       // PD: 1 = the ring's N-th edge came before REF
     input  logic        duty_hi,     // duty comparator: 1 = DQS high more than half the period
-    input  logic [9:0]  div_gray,    // divider: ring cycles counted, Gray code
+    input  logic        div_q,       // divider's Q (ring domain)
+    input  logic [3:0]  div_state,   // divider's Johnson bits q0..q3 (ring domain)
     input  logic        rstn,        // asynchronous, active low
     // straps: the registers' values in reset
     input  logic        strap_run,
@@ -65,7 +66,7 @@ module mdll_ctrl #(
     logic [1:0][4:0] kept_band;
     logic [1:0][8:0] kept_a;
     logic [1:0][5:0] kept_trim;
-    logic        store_en, store_n8, search_fail;
+    logic        store_en, store_n8, search_fail, bs_scanned;
     logic [3:0]  state;
     logic [9:0]  cycles;
 
@@ -79,7 +80,8 @@ module mdll_ctrl #(
         .run_fast(run_fast), .lock_cycles(lock_cycles), .force_trim(force_trim),
         .store_en(store_en), .store_n8(store_n8), .store_band(band), .store_a(a), .store_trim(trim),
         .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a), .kept_trim(kept_trim),
-        .lock(lock), .range_err(range_err), .search_fail(search_fail), .state(state),
+        .lock(lock), .range_err(range_err), .search_fail(search_fail), .scanned(bs_scanned),
+        .state(state),
         .lock_drops(lock_drops), .band(band), .a(a), .trim(trim), .count(cycles)
     );
 
@@ -88,22 +90,22 @@ module mdll_ctrl #(
     logic seq_count_start, bs_count_start;
     assign count_start = seq_count_start | bs_count_start;
     freq_count u_count (
-        .clk(ref_clk), .rstn(rstn_s), .start(count_start), .div_gray(div_gray),
-        .busy(count_busy), .done(count_done), .cycles(cycles)
+        .clk(ref_clk), .rstn(rstn_s), .ring_rstn(rstn_s && div_rstb), .start(count_start), .nsel(nsel),
+        .div_q(div_q), .div_state(div_state), .busy(count_busy), .done(count_done), .cycles(cycles)
     );
     // off by more than 1% of 32 N: 3 cycles at N = 8, 2 at N = 6
     assign count_big = nsel ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
 
     // SEARCH
-    logic       bs_full, bs_scan, bs_verify, bs_set, bs_done, bs_ok, bs_range_err, bs_fail, bs_busy;
+    logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err, bs_fail, bs_busy;
     logic [4:0] bs_band, bs_band_set;
     logic [8:0] bs_a, bs_a_set;
     band_search u_search (
         .clk(ref_clk), .rstn(rstn_s), .nsel(nsel),
-        .cmd_full(bs_full), .cmd_scan(bs_scan), .cmd_verify(bs_verify), .cmd_set(bs_set),
+        .cmd_full(bs_full), .cmd_scan(bs_scan), .cmd_local(bs_local), .cmd_step(bs_step), .cmd_set(bs_set),
         .set_band(bs_band_set), .set_a(bs_a_set), .count_done(count_done), .cycles(cycles),
         .count_start(bs_count_start), .band(bs_band), .a(bs_a), .busy(bs_busy), .done(bs_done), .ok(bs_ok),
-        .range_err(bs_range_err), .fail(bs_fail)
+        .range_err(bs_range_err), .fail(bs_fail), .scanned(bs_scanned)
     );
 
     // SEQUENCE
@@ -119,13 +121,14 @@ module mdll_ctrl #(
         .kept_trim(kept_trim),
         .band(band), .a(a), .end_stop(end_stop), .lock(lock), .count_busy(count_busy),
         .count_done(count_done), .count_big(count_big), .bs_done(bs_done), .bs_ok(bs_ok),
-        .bs_range_err(bs_range_err), .bs_a(bs_a), .trim_busy(trim_busy), .trim_done(trim_done), .trim(trim),
+        .bs_range_err(bs_range_err), .bs_a(bs_a), .trim_busy(trim_busy), .trim_done(trim_done),
         .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en), .nsel(nsel_q), .acc_en(acc_en),
         .acc_load(acc_load), .acc_preset(acc_preset), .use_preset(use_preset),
-        .bs_full(bs_full), .bs_scan(bs_scan), .bs_verify(bs_verify), .bs_set(bs_set), .bs_band(bs_band_set),
-        .bs_a_set(bs_a_set), .count_start(seq_count_start), .count_on(count_on), .ld_clear(ld_clear),
-        .trim_start(trim_start), .trim_set(trim_set), .trim_value(trim_value), .store_en(store_en),
-        .store_n8(store_n8), .range_err(range_err), .search_fail(search_fail), .state_out(state)
+        .bs_full(bs_full), .bs_scan(bs_scan), .bs_local(bs_local), .bs_step(bs_step), .bs_set(bs_set),
+        .bs_band(bs_band_set), .bs_a_set(bs_a_set), .count_start(seq_count_start), .count_on(count_on),
+        .ld_clear(ld_clear), .trim_start(trim_start), .trim_set(trim_set), .trim_value(trim_value),
+        .store_en(store_en), .store_n8(store_n8), .range_err(range_err), .search_fail(search_fail),
+        .state_out(state)
     );
 
     // band and modulus: the straps in reset, registered after

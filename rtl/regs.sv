@@ -42,6 +42,7 @@ module regs (
     input  logic        lock,
     input  logic        range_err,
     input  logic        search_fail,
+    input  logic        scanned,
     input  logic [3:0]  state,
     input  logic [7:0]  lock_drops,
     input  logic [4:0]  band,
@@ -104,7 +105,7 @@ module regs (
             KEPT8:     rdata = {kept_valid[1], 1'b0, kept_a[1], kept_band[1]};
             KEPT6:     rdata = {kept_valid[0], 1'b0, kept_a[0], kept_band[0]};
             KEPT_TRIM: rdata = {2'd0, kept_trim[0], 2'd0, kept_trim[1]};
-            STATUS:    rdata = {lock_drops, state, 1'b0, search_fail, range_err, lock};
+            STATUS:    rdata = {lock_drops, state, scanned, search_fail, range_err, lock};
             LIVE:      rdata = {2'd0, a, band};
             LIVE_TRIM: rdata = {10'd0, trim};
             COUNT:     rdata = {6'd0, count};
