@@ -27,10 +27,12 @@ module line_model #(
 );
 
     // EDGE DELAY
+    real scale = SCALE;  // a bench may move it while the ring runs (drift, a step)
+
     function automatic real edge_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
         real units;
         units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
-        return rising ? T_NS_R + SCALE * K_R / units : T_NS_F + SCALE * K_F / units;
+        return rising ? T_NS_R + scale * K_R / units : T_NS_F + scale * K_F / units;
     endfunction
 
     // the period at band b with every code c (for a bench's target)
@@ -63,7 +65,7 @@ module line_model #(
     always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2])) s[2];
     // with the bias off every stage rests low; INB rises when it comes on, which starts the ring
     always @(s[3] or en)
-        if (!en)  inb <= 1'b0;
+        if (en !== 1'b1) inb <= 1'b0;
         else      inb <= #(s[3] ? DELTA_F : DELTA_R) !s[3];
 
     // TAPS

@@ -110,7 +110,7 @@ module mdll_ctrl #(
 
     // SEQUENCE
     logic       acc_en, acc_load, use_preset, count_on, ld_clear, trim_start, trim_set;
-    logic       trim_busy, trim_done, locked, nsel_q;
+    logic       trim_busy, trim_done, locked, nsel_q, loop_lock, trim_ok;
     logic [8:0] acc_preset;
     logic signed [5:0] trim_value;
     seq #(.SETTLE(SETTLE), .DEC_DELAY(DEC_DELAY)) u_seq (
@@ -119,7 +119,7 @@ module mdll_ctrl #(
         .trim_hold(trim_hold), .force_codes(force_codes), .count_off(count_off), .preset_a(reg_a),
         .force_trim(force_trim), .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a),
         .kept_trim(kept_trim),
-        .band(band), .a(a), .end_stop(end_stop), .lock(lock), .count_busy(count_busy),
+        .band(band), .a(a), .end_stop(end_stop), .lock(loop_lock), .count_busy(count_busy),
         .count_done(count_done), .count_big(count_big), .bs_done(bs_done), .bs_ok(bs_ok),
         .bs_range_err(bs_range_err), .bs_a(bs_a), .trim_busy(trim_busy), .trim_done(trim_done),
         .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en), .nsel(nsel_q), .acc_en(acc_en),
@@ -128,7 +128,7 @@ module mdll_ctrl #(
         .bs_band(bs_band_set), .bs_a_set(bs_a_set), .count_start(seq_count_start), .count_on(count_on),
         .ld_clear(ld_clear), .trim_start(trim_start), .trim_set(trim_set), .trim_value(trim_value),
         .store_en(store_en), .store_n8(store_n8), .range_err(range_err), .search_fail(search_fail),
-        .state_out(state)
+        .trim_ok(trim_ok), .state_out(state)
     );
 
     // band and modulus: the straps in reset, registered after
@@ -158,11 +158,13 @@ module mdll_ctrl #(
     );
 
     // LOCK
+    // The flag rises once the loop has held lock and the trim is in force.
     logic lost;
     lockdet u_lock (
         .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked), .end_stop(end_stop),
         .count_on(count_on), .count_done(count_done), .count_off(count_big), .lock_cycles(lock_cycles),
-        .lock(lock), .lost(lost), .lock_drops(lock_drops)
+        .lock(loop_lock), .lost(lost), .lock_drops(lock_drops)
     );
+    assign lock = loop_lock && trim_ok;
 
 endmodule

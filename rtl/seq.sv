@@ -64,6 +64,7 @@ module seq #(
     output logic        store_n8,       // slot of the store: the modulus in force
     output logic        range_err,
     output logic        search_fail,
+    output logic        trim_ok,        // the trim in force belongs to this lock
     output logic [3:0]  state_out
 );
 
@@ -76,6 +77,7 @@ module seq #(
     logic       nsel_to;   // the modulus a change goes to
 
     assign state_out = state;
+    assign trim_ok   = trimmed || trim_hold;
 
     // OUTPUTS OF THE STATE
     assign bias_en    = rstn && ((state != S_OFF) || run);
@@ -231,7 +233,7 @@ module seq #(
                             state    <= S_SEARCH;
                         end else begin
                             if (count_on && !count_busy && !count_start) count_start <= 1'b1;
-                            if (lock && !trimmed && !trim_busy && !trim_start) begin
+                            if (lock && !trimmed && !trim_busy && !trim_start && !trim_done) begin
                                 if (trim_hold) trimmed <= 1'b1;
                                 else           trim_start <= 1'b1;
                             end

@@ -1,0 +1,338 @@
+// logic_tb: mdll_ctrl in a closed loop around the block models, one case a run, checking itself.
+
+`timescale 1ps/1fs
+
+module logic_tb #(
+    parameter real LINE_FINE = 1.0,    // fine current at full code, in (C0 + band) units
+    parameter real LINE_T_NS = 83.0,   // non-starved part of an edge (ps)
+    parameter real LINE_K    = 2150.0, // starved part of an edge (ps x band units)
+    parameter real DQS_SKEW  = 0.0     // DQS buffer's fall delay minus its rise delay (ps)
+);
+
+    localparam real T_REF = 10000.0;
+
+    // CASE
+    string  name = "unnamed";
+    int     nsel_start = 8;
+    real    scale = 1.0;          // starved parts times this
+    int     edge_band = -1;       // >= 0: scale chosen so that this band and code hold the target
+    int     edge_code = 504;
+    int     expect_range = 0;     // the line cannot reach the target: range_err, never lock
+    int     a_lo = 0, a_hi = 504; // A at the first lock
+    real    lock_us = 10.0;       // the first lock (after trim) from reset
+    int     x_in_reset = 0;       // the analog inputs unknown while rstn is low
+    string  changes = "";         // N after each relock, e.g. "686"
+    real    small_step = 0.0;     // relative step of the starved parts that lock must ride through
+    real    big_step = 0.0;       // relative step that loses lock (windows missed), then relock
+    real    drift = 0.0;          // relative drift of the starved parts a microsecond, until an end stop
+    int     failures = 0;
+
+    task automatic fail(input string msg);
+        failures++;
+        $display("FAIL %s t=%0.3f us: %s", name, $realtime / 1.0e6, msg);
+    endtask
+
+    // CLOCK, MODELS AND LOGIC
+    logic ref_clk = 1'b0;
+    always #(T_REF / 2.0) ref_clk = !ref_clk;
+
+    logic        refb = 1'b1;
+    always @(ref_clk) refb <= #40.0 !ref_clk;  // ref_buf
+
+    logic        rstn = 1'b0;
+    logic        wr_en = 1'b0;
+    logic [3:0]  addr = '0;
+    logic [15:0] wdata = '0;
+    logic [15:0] rdata;
+    logic [4:0]  band;
+    logic [47:0] codes;
+    logic        nsel, bias_en, div_rstb, sel_en, lock, range_err, gear_fast, end_stop;
+    logic [8:0]  a;
+    logic [3:0]  frac;
+    logic [7:0]  lock_drops;
+
+    logic       ina, inb, sel, early_m, q, duty_hi_m, dqs, dqsb;
+    logic [3:0] s, j;
+    logic       p0, p45, p90, p135, p180, p225, p270, p315;
+    logic       early, duty_hi, div_q;
+    logic [3:0] div_state;
+    logic       x_inputs = 1'b0;
+    assign early     = x_inputs ? 1'bx : early_m;
+    assign duty_hi   = x_inputs ? 1'bx : duty_hi_m;
+    assign div_q     = x_inputs ? 1'bx : q;
+    assign div_state = x_inputs ? 4'bxxxx : j;
+
+    line_model #(.T_NS_R(LINE_T_NS), .T_NS_F(LINE_T_NS), .K_R(LINE_K), .K_F(LINE_K), .FINE(LINE_FINE)) line (
+        .en(bias_en), .refb(refb), .sel(sel), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
+        .p0(p0), .p45(p45), .p90(p90), .p135(p135), .p180(p180), .p225(p225), .p270(p270), .p315(p315)
+    );
+    div_model  div (.clk(p0), .nsel(nsel), .rstb(div_rstb), .q(q), .j(j));
+    sel_model  window (.q(q), .p0(p0), .ref_in(ref_clk), .ina(ina), .inb(inb), .en(sel_en), .sel(sel));
+    bbpd_model detector (.ina(ina), .inb(inb), .sel(sel), .early(early_m));
+    dqs_model  #(.T_R(250.0 - DQS_SKEW / 2.0), .T_F(250.0 + DQS_SKEW / 2.0)) buffer (.in(p90), .dqs(dqs), .dqsb(dqsb));
+    duty_model comparator (.dqs(dqs), .clk(ref_clk), .hi(duty_hi_m));
+
+    mdll_ctrl ctrl (
+        .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
+        .strap_run(1'b1), .strap_ovr(4'b0000), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252),
+        .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
+        .band(band), .codes(codes), .nsel(nsel), .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en),
+        .lock(lock), .range_err(range_err), .a(a), .frac(frac), .gear_fast(gear_fast), .end_stop(end_stop),
+        .lock_drops(lock_drops)
+    );
+
+    // MONITORS
+    // Unknown outputs after reset: from the third REF edge in reset on, every output is known.
+    int  edges_in_reset = 0;
+    int  x_reported = 0;
+    always @(posedge ref_clk) begin
+        if (!rstn) edges_in_reset++;
+        if (edges_in_reset >= 3) begin
+            #1000.0;
+            if ((^{rdata, band, codes, nsel, bias_en, div_rstb, sel_en, lock, range_err, a, frac, gear_fast,
+                   end_stop, lock_drops}) === 1'bx && x_reported < 3) begin
+                x_reported++;
+                fail("an output of mdll_ctrl is unknown (X or Z) after reset");
+            end
+        end
+    end
+
+    // The trim keeps the codes' sum (the period) wherever A lies within 128..376 (R23).
+    int sum_reported = 0;
+    always @(negedge ref_clk)
+        if (rstn && a >= 9'd128 && a <= 9'd376 && sum_reported < 3) begin : code_sum
+            int sum;
+            sum = 0;
+            for (int k = 0; k < 8; k++) sum += codes[6*k +: 6];
+            if (sum != a) begin
+                sum_reported++;
+                fail($sformatf("codes sum to %0d at A %0d (trim %0d)", sum, a, $signed(ctrl.trim)));
+            end
+        end
+
+    // P0 and DQS pulses against the period in force, from the first lock on.
+    logic    armed = 1'b0;
+    int      short_pulses = 0;
+    realtime p0_edge = 0.0, dqs_edge = 0.0;
+    function automatic real t_force();
+        return T_REF / (nsel ? 8.0 : 6.0);
+    endfunction
+    always @(p0) begin
+        if (armed && $realtime - p0_edge < 0.4 * t_force() && short_pulses < 3) begin
+            short_pulses++;
+            fail($sformatf("P0 pulse of %0.1f ps against a period of %0.1f ps", $realtime - p0_edge, t_force()));
+        end
+        p0_edge = $realtime;
+    end
+    always @(dqs) begin
+        if (armed && $realtime - dqs_edge < 0.4 * t_force() && short_pulses < 3) begin
+            short_pulses++;
+            fail($sformatf("DQS pulse of %0.1f ps against a period of %0.1f ps", $realtime - dqs_edge, t_force()));
+        end
+        dqs_edge = $realtime;
+    end
+
+    // lock falls only where a case makes it fall
+    logic    drop_ok = 1'b0;
+    int      drops_seen = 0;
+    always @(negedge lock) if (rstn) begin
+        drops_seen++;
+        if (!drop_ok) fail("lock fell");
+    end
+
+    always @(posedge range_err) if (!expect_range) fail("range_err rose");
+
+    // STEPS OF A CASE
+    task automatic write_reg(input logic [3:0] ad, input logic [15:0] value);
+        @(negedge ref_clk);
+        wr_en = 1'b1; addr = ad; wdata = value;
+        @(negedge ref_clk);
+        wr_en = 1'b0;
+    endtask
+
+    // time to lock, or -1 after max_us
+    task automatic wait_lock(input real max_us, output real took_us);
+        realtime t0;
+        t0 = $realtime;
+        took_us = -1.0;
+        while ($realtime - t0 < max_us * 1.0e6) begin
+            @(posedge ref_clk);
+            if (lock) begin
+                took_us = ($realtime - t0) / 1.0e6;
+                return;
+            end
+        end
+    endtask
+
+    // mean P0 period and DQS duty over 32 REF cycles
+    task automatic measure(output real period, output real duty);
+        realtime t_first, t_last, t_rise, high;  // DQS's period stands for P0's: the buffer only delays
+        int      n;
+        high = 0.0; n = 0; t_first = 0.0; t_last = 0.0; t_rise = 0.0;
+        @(posedge dqs);
+        t_first = $realtime;
+        t_rise = $realtime;
+        repeat (32 * (nsel ? 8 : 6)) begin
+            @(negedge dqs);
+            high += $realtime - t_rise;
+            @(posedge dqs);
+            t_rise = $realtime;
+            n++;
+        end
+        t_last = $realtime;
+        period = (t_last - t_first) / n;
+        duty = 100.0 * high / (t_last - t_first);
+    endtask
+
+    // the loop is locked and right: period, trim, codes
+    task automatic check_locked(input string when, input int trim_ran);
+        real period, duty;
+        measure(period, duty);
+        $display("CASE %s %s: band %0d A %0d trim %0d codes R1..F4 %0d %0d %0d %0d %0d %0d %0d %0d period %0.2f ps duty %0.2f%%",
+                 name, when, band, a, $signed(ctrl.trim), codes[5:0], codes[11:6], codes[17:12], codes[23:18],
+                 codes[29:24], codes[35:30], codes[41:36], codes[47:42], period, duty);
+        if ($abs(period - t_force()) > 0.001 * t_force())
+            fail($sformatf("%s: period %0.2f ps, want %0.2f", when, period, t_force()));
+        if (trim_ran && $abs(duty - 50.0) > 0.5)
+            fail($sformatf("%s: DQS duty %0.2f%% after trim", when, duty));
+        if (!lock) fail($sformatf("%s: lock fell while measuring", when));
+    endtask
+
+    // the scale that puts the target at this band and code
+    function automatic real scale_for(input int b, input int c_edge);
+        real p_one, p_zero;
+        line.scale = 1.0;
+        p_one = line.period_ps(5'(b), 6'(c_edge));
+        line.scale = 0.0;
+        p_zero = line.period_ps(5'(b), 6'(c_edge));
+        return (T_REF / nsel_start - p_zero) / (p_one - p_zero);
+    endfunction
+
+    real took;
+    int  n_next;
+
+    initial begin
+        void'($value$plusargs("case=%s", name));
+        void'($value$plusargs("nsel=%d", nsel_start));
+        void'($value$plusargs("scale=%f", scale));
+        void'($value$plusargs("edge_band=%d", edge_band));
+        void'($value$plusargs("edge_code=%d", edge_code));
+        void'($value$plusargs("expect_range=%d", expect_range));
+        void'($value$plusargs("a_lo=%d", a_lo));
+        void'($value$plusargs("a_hi=%d", a_hi));
+        void'($value$plusargs("lock_us=%f", lock_us));
+        void'($value$plusargs("x_in_reset=%d", x_in_reset));
+        void'($value$plusargs("changes=%s", changes));
+        void'($value$plusargs("small_step=%f", small_step));
+        void'($value$plusargs("big_step=%f", big_step));
+        void'($value$plusargs("drift=%f", drift));
+
+        // the edge code is a whole edge's code; every edge the same
+        if (edge_band >= 0) scale = scale_for(edge_band, edge_code / 8);
+        line.scale = scale;
+        $display("CASE %s: N %0d, scale %0.4f, fine %0.3f, periods from %0.1f ps (band 0, code 0) to %0.1f ps", name,
+                 nsel_start, scale, LINE_FINE, line.period_ps(5'd0, 6'd0), line.period_ps(5'd31, 6'd63));
+
+        // RESET
+        x_inputs = x_in_reset != 0;
+        repeat (5) @(posedge ref_clk);
+        #1000.0;
+        x_inputs = 1'b0;
+        @(negedge ref_clk);
+        rstn = 1'b1;
+
+        // FIRST LOCK
+        if (expect_range) begin
+            wait_range(40.0);
+        end else begin
+            wait_lock(lock_us, took);
+            if (took < 0) fail($sformatf("no lock within %0.1f us of reset", lock_us));
+            else begin
+                $display("CASE %s lock %0.2f us after reset, band %0d, A %0d", name, took, band, a);
+                if (a < a_lo || a > a_hi) fail($sformatf("A %0d at lock, want %0d..%0d", a, a_lo, a_hi));
+                armed = 1'b1;
+                check_locked("first lock", 1);
+                events();
+            end
+        end
+
+        $display("CASE %s failures = %0d", name, failures);
+        $finish;
+    end
+
+    task automatic wait_range(input real max_us);
+        realtime t0;
+        t0 = $realtime;
+        while (!range_err && $realtime - t0 < max_us * 1.0e6) @(posedge ref_clk);
+        if (!range_err) fail($sformatf("range_err not set within %0.1f us", max_us));
+        else $display("CASE %s range_err %0.2f us after reset, band %0d, A %0d", name, ($realtime - t0) / 1.0e6,
+                      band, a);
+        repeat (200) @(posedge ref_clk);
+        if (lock) fail("lock with the target out of reach");
+        if (!range_err) fail("range_err fell");
+    endtask
+
+    task automatic events();
+        // N changes, each to relock
+        for (int k = 0; k < changes.len(); k++) begin
+            n_next = changes[k] - "0";
+            drop_ok = 1'b1;
+            write_reg(4'h0, {14'd0, n_next == 8, 1'b1});
+            repeat (4) @(posedge ref_clk);
+            if (lock) fail($sformatf("lock held through the change to N %0d", n_next));
+            wait_lock(40.0, took);
+            drop_ok = 1'b0;
+            if (took < 0) fail($sformatf("no relock within 40 us of the change to N %0d", n_next));
+            else begin
+                if (ctrl.bs_scanned)
+                    $display("CASE %s relock at N %0d %0.2f us after the change, every band from the slow side",
+                             name, n_next, took);
+                else
+                    $display("CASE %s relock at N %0d %0.2f us after the change, from the kept codes", name,
+                             n_next, took);
+                check_locked($sformatf("N %0d", n_next), 1);
+            end
+        end
+
+        // a small step: lock holds (R5)
+        if (small_step != 0.0) begin
+            line.scale = line.scale * (1.0 + small_step);
+            repeat (300) @(posedge ref_clk);
+            check_locked("after a small step", 0);
+        end
+
+        // a large step: windows missed, lock lost by count, then relock. While the ring is that far off, an
+        // injected edge can come as early as the window opens, so pulses are not judged until the relock.
+        if (big_step != 0.0) begin
+            drop_ok = 1'b1;
+            armed   = 1'b0;
+            line.scale = line.scale * (1.0 + big_step);
+            repeat (200) @(posedge ref_clk);
+            if (drops_seen == 0) fail("lock held through the large step");
+            wait_lock(20.0, took);
+            drop_ok = 1'b0;
+            armed = 1'b1;
+            if (took < 0) fail("no relock after the large step");
+            else check_locked("relock after the large step", 0);
+        end
+
+        // a drift to an end stop: one band on, A reloaded, relock
+        if (drift != 0.0) begin : drifting
+            logic [4:0] b0;
+            realtime    t0;
+            b0 = band;
+            t0 = $realtime;
+            drop_ok = 1'b1;
+            while (band == b0 && $realtime - t0 < 50.0e6) begin
+                @(posedge ref_clk);
+                line.scale = line.scale * (1.0 + drift / 1.0e4);  // drift in % a microsecond
+            end
+            if (band == b0) fail("no band step within the run");
+            wait_lock(20.0, took);
+            drop_ok = 1'b0;
+            if (took < 0) fail("no relock after the band step");
+            else check_locked($sformatf("band %0d -> %0d", b0, band), 0);
+        end
+    endtask
+
+endmodule
