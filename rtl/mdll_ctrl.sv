@@ -110,7 +110,7 @@ module mdll_ctrl #(
 
     // SEQUENCE
     logic       acc_en, acc_load, use_preset, count_on, ld_clear, trim_start, trim_set;
-    logic       trim_busy, trim_done, locked, nsel_q, loop_lock, trim_ok;
+    logic       trim_busy, trim_done, locked, nsel_q, loop_lock, trim_ok, sel_rise;
     logic [8:0] acc_preset;
     logic signed [5:0] trim_value;
     seq #(.SETTLE(SETTLE), .DEC_DELAY(DEC_DELAY)) u_seq (
@@ -122,7 +122,7 @@ module mdll_ctrl #(
         .band(band), .a(a), .end_stop(end_stop), .lock(loop_lock), .count_busy(count_busy),
         .count_done(count_done), .count_big(count_big), .bs_done(bs_done), .bs_ok(bs_ok),
         .bs_range_err(bs_range_err), .bs_a(bs_a), .trim_busy(trim_busy), .trim_done(trim_done),
-        .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en), .nsel(nsel_q), .acc_en(acc_en),
+        .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_rise), .nsel(nsel_q), .acc_en(acc_en),
         .acc_load(acc_load), .acc_preset(acc_preset), .use_preset(use_preset),
         .bs_full(bs_full), .bs_scan(bs_scan), .bs_local(bs_local), .bs_step(bs_step), .bs_set(bs_set),
         .bs_band(bs_band_set), .bs_a_set(bs_a_set), .count_start(seq_count_start), .count_on(count_on),
@@ -130,6 +130,15 @@ module mdll_ctrl #(
         .store_en(store_en), .store_n8(store_n8), .range_err(range_err), .search_fail(search_fail),
         .trim_ok(trim_ok), .state_out(state)
     );
+
+    // SELECT ENABLE
+    // SEL_EN rises on REF's rising edge (the divider is still in reset then) but falls only on REF's falling
+    // edge, half a cycle from any select window, so that a window is never cut between INA's and INB's edges.
+    logic sel_fall;
+    always_ff @(negedge ref_clk or negedge rstn_s)
+        if (!rstn_s) sel_fall <= 1'b0;
+        else         sel_fall <= sel_rise;
+    assign sel_en = sel_rise || sel_fall;
 
     // band and modulus: the straps in reset, registered after
     logic [4:0] band_q;
