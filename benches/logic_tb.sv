@@ -117,18 +117,18 @@ module logic_tb #(
     function automatic real t_force();
         return T_REF / (nsel ? 8.0 : 6.0);
     endfunction
-    always @(p0) begin
-        if (armed && $realtime - p0_edge < 0.4 * t_force() && short_pulses < 3) begin
+    task automatic judge_pulse(input real width, input string what);
+        if (armed && width < 0.4 * t_force() && short_pulses < 3) begin
             short_pulses++;
-            fail($sformatf("P0 pulse of %0.1f ps against a period of %0.1f ps", $realtime - p0_edge, t_force()));
+            fail($sformatf("%s pulse of %0.1f ps against a period of %0.1f ps", what, width, t_force()));
         end
+    endtask
+    always @(p0) begin
+        judge_pulse($realtime - p0_edge, "P0");
         p0_edge = $realtime;
     end
     always @(dqs) begin
-        if (armed && $realtime - dqs_edge < 0.4 * t_force() && short_pulses < 3) begin
-            short_pulses++;
-            fail($sformatf("DQS pulse of %0.1f ps against a period of %0.1f ps", $realtime - dqs_edge, t_force()));
-        end
+        judge_pulse($realtime - dqs_edge, "DQS");
         dqs_edge = $realtime;
     end
 

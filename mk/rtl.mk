@@ -2,11 +2,14 @@
 #   make rtl          build/rtl/mdll_cosim.vvp, the image that ngspice's d_cosim runs (simulation="ivlng")
 #   make rtl-bench    builds and runs the Icarus benches in tests/rtl/ (each prints PASS or FAIL lines)
 #   make rtl-smoke    the ngspice co-simulation smoke deck: build/rtl/cosim_smoke.txt (wrdata)
+#   make rtl-lint     Verilator's lint of the logic (every warning an error)
+#   make logic-bench  the closed-loop logic bench (benches/logic.py), as the sign-off runs it
 # Also usable alone: make -f mk/rtl.mk rtl
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
+VERILATOR ?= verilator
 
 RTL_DIR       := rtl
 RTL_BUILD     := build/rtl
@@ -15,7 +18,7 @@ RTL_CTRL_SRC  := $(addprefix $(RTL_DIR)/,accum.sv spread.sv freq_count.sv band_s
 RTL_COSIM_SRC := $(RTL_CTRL_SRC) $(RTL_DIR)/mdll_cosim.sv
 RTL_BENCHES   := tb_accum tb_spread tb_mdll_ctrl
 
-.PHONY: rtl rtl-bench rtl-smoke
+.PHONY: rtl rtl-bench rtl-smoke rtl-lint logic-bench
 
 rtl: $(RTL_BUILD)/mdll_cosim.vvp
 
@@ -45,3 +48,9 @@ rtl-smoke: $(RTL_BUILD)/mdll_cosim.vvp tests/rtl/cosim_smoke.sp
 	$(NGSPICE) -b tests/rtl/cosim_smoke.sp > $(RTL_BUILD)/cosim_smoke.log 2>&1 || \
 	  { cat $(RTL_BUILD)/cosim_smoke.log; exit 1; }
 	@test -s $(RTL_BUILD)/cosim_smoke.txt && echo "rtl-smoke: $(RTL_BUILD)/cosim_smoke.txt"
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module mdll_cosim $(RTL_COSIM_SRC)
+
+logic-bench:
+	python3 benches/logic.py

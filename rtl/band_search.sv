@@ -23,11 +23,9 @@ module band_search #(
     output logic       count_start,
     output logic [4:0] band,
     output logic [8:0] a,
-    output logic       busy,
-    output logic       done,         // one REF cycle; ok, range_err or fail with it
+    output logic       done,         // one REF cycle; ok, range_err or neither (the target between two bands)
     output logic       ok,
     output logic       range_err,
-    output logic       fail,
     output logic       scanned       // the last search fell back to a scan of every band
 );
 
@@ -43,7 +41,7 @@ module band_search #(
     logic [4:0] kept;        // bands kept by the binary search (slow at mid code)
     logic [9:0] c_cur;       // count at the band and code in force
     logic [9:0] c_slow, c_fast, c_prev;
-    logic       have_slow, have_fast;
+    logic       have_slow;
     logic [8:0] step;        // code search: next step of A
     logic       local_mode;  // a band step or a gap falls back to a scan
     logic       stepped;     // a band step has been taken in this search
@@ -84,9 +82,10 @@ module band_search #(
     endfunction
 
     // NEXT CODE OF THE SEARCH
-    logic [9:0] a_up, a_dn;
+    logic [9:0] a_up;
+    logic [8:0] a_dn;
     assign a_up = {1'b0, a} + {1'b0, step};
-    assign a_dn = {1'b0, a} - {1'b0, step};
+    assign a_dn = a - step;
 
     // one trial: the band and code in force, then the settle and the count
     task automatic trial(input logic [4:0] b, input logic [8:0] code, input phase_t p);
@@ -97,13 +96,11 @@ module band_search #(
         state    <= S_SETTLE;
     endtask
 
-    task automatic finish(input logic is_ok, input logic is_range, input logic is_fail);
+    task automatic finish(input logic is_ok, input logic is_range);
         state     <= S_IDLE;
-        busy      <= 1'b0;
         done      <= 1'b1;
         ok        <= is_ok;
         range_err <= is_range;
-        fail      <= is_fail;
     endtask
 
     // the code search in band b from code a0, whose count c is in hand
@@ -128,15 +125,15 @@ module band_search #(
     // the count in hand is outside 3% at the end of a code search: the band cannot reach the target
     task automatic out_of_band();
         if (slow && band == 5'd31) begin
-            if (a == A_MAX) finish(1'b0, 1'b1, 1'b0);
+            if (a == A_MAX) finish(1'b0, 1'b1);
             else            trial(band, A_MAX, P_END);
         end else if (!slow && band == 5'd0) begin
-            if (a == 9'd0) finish(1'b0, 1'b1, 1'b0);
+            if (a == 9'd0) finish(1'b0, 1'b1);
             else           trial(band, 9'd0, P_END);
         end else if ((local_mode && stepped) || (slow && dir == 2'b10) || (!slow && dir == 2'b01)) begin
             // a second band step of a local search, or a gap between two bands
             if (local_mode) scan();
-            else            finish(1'b0, 1'b0, 1'b1);
+            else            finish(1'b0, 1'b0);
         end else begin
             stepped <= 1'b1;
             dir     <= slow ? 2'b01 : 2'b10;
@@ -156,7 +153,6 @@ module band_search #(
             c_fast      <= '0;
             c_prev      <= '0;
             have_slow   <= 1'b0;
-            have_fast   <= 1'b0;
             step        <= '0;
             local_mode  <= 1'b0;
             stepped     <= 1'b0;
@@ -164,11 +160,9 @@ module band_search #(
             band        <= '0;
             a           <= '0;
             count_start <= 1'b0;
-            busy        <= 1'b0;
             done        <= 1'b0;
             ok          <= 1'b0;
             range_err   <= 1'b0;
-            fail        <= 1'b0;
             scanned     <= 1'b0;
         end else begin
             count_start <= 1'b0;
@@ -177,26 +171,22 @@ module band_search #(
                 band  <= set_band;
                 a     <= set_a;
                 state <= S_IDLE;
-                busy  <= 1'b0;
             end else if (cmd_full || cmd_scan || cmd_local || cmd_step) begin
-                busy       <= 1'b1;
                 ok         <= 1'b0;
                 range_err  <= 1'b0;
-                fail       <= 1'b0;
                 scanned    <= 1'b0;
                 local_mode <= cmd_local || cmd_step;
                 stepped    <= cmd_step;
                 dir        <= cmd_step ? ((set_a == 9'd0) ? 2'b10 : 2'b01) : 2'b00;
                 have_slow  <= 1'b0;
-                have_fast  <= 1'b0;
                 kept       <= '0;
                 bit_i      <= 3'd4;
                 if (cmd_full)      trial(5'd16, A_MID, P_BIN);
                 else if (cmd_scan) scan();
                 else if (cmd_local) trial(set_band, set_a, P_LOCAL);
                 // end stop: range error only at band 0 with A = 0 or band 31 with A = 504
-                else if (set_a == 9'd0 && set_band == 5'd0)     finish(1'b0, 1'b1, 1'b0);
-                else if (set_a != 9'd0 && set_band == 5'd31)    finish(1'b0, 1'b1, 1'b0);
+                else if (set_a == 9'd0 && set_band == 5'd0)     finish(1'b0, 1'b1);
+                else if (set_a != 9'd0 && set_band == 5'd31)    finish(1'b0, 1'b1);
                 else if (set_a == 9'd0) trial(set_band - 5'd1, reload(set_band, 1'b0), P_LOCAL);
                 else                    trial(set_band + 5'd1, reload(set_band, 1'b1), P_LOCAL);
             end else
@@ -220,10 +210,8 @@ module band_search #(
                                     kept      <= band;
                                     c_slow    <= c_cur;
                                     have_slow <= 1'b1;
-                                end else begin
-                                    c_fast    <= c_cur;
-                                    have_fast <= 1'b1;
-                                end
+                                end else
+                                    c_fast <= c_cur;
                                 if (bit_i != 3'd0) begin
                                     bit_i <= bit_i - 3'd1;
                                     trial((slow ? band : kept) | (5'd1 << (bit_i - 3'd1)), A_MID, P_BIN);
@@ -252,21 +240,21 @@ module band_search #(
                                 else
                                     code_search(band - 5'd1, A_MID, c_prev);
                             P_LOCAL:
-                                if (near3) finish(1'b1, 1'b0, 1'b0);
+                                if (near3) finish(1'b1, 1'b0);
                                 else       code_search(band, a, c_cur);
                             P_END:
-                                if (near3)                     finish(1'b1, 1'b0, 1'b0);
-                                else if (slow == (a == A_MAX)) finish(1'b0, 1'b1, 1'b0);
-                                else                           finish(1'b0, 1'b0, 1'b1);
+                                if (near3)                     finish(1'b1, 1'b0);
+                                else if (slow == (a == A_MAX)) finish(1'b0, 1'b1);
+                                else                           finish(1'b0, 1'b0);
                             P_CODE:
                                 // successive approximation in steps of 128 down to 16
-                                if (near1 || (near3 && step == 9'd8)) finish(1'b1, 1'b0, 1'b0);
+                                if (near1 || (near3 && step == 9'd8)) finish(1'b1, 1'b0);
                                 else if (step == 9'd8 || (slow && a == A_MAX) || (!slow && a == 9'd0))
                                     out_of_band();
                                 else begin
                                     step <= step >> 1;
                                     trial(band, slow ? ((a_up > 10'(A_MAX)) ? A_MAX : a_up[8:0])
-                                                     : (a < step) ? 9'd0 : a_dn[8:0], P_CODE);
+                                                     : (a < step) ? 9'd0 : a_dn, P_CODE);
                                 end
                             default: ;
                         endcase

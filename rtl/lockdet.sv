@@ -13,7 +13,6 @@ module lockdet (
     input  logic       count_off,    // the last count is off by more than 1%
     input  logic [5:0] lock_cycles,  // REF cycles in the locked gear before lock = 1
     output logic       lock,
-    output logic       lost,         // one REF cycle: lock fell
     output logic [7:0] lock_drops    // saturating
 );
 
@@ -26,10 +25,8 @@ module lockdet (
         if (!rstn) begin
             lk_cnt     <= '0;
             lock       <= 1'b0;
-            lost       <= 1'b0;
             lock_drops <= '0;
         end else begin
-            lost <= fall;
             if (clear) begin
                 lk_cnt <= '0;
                 lock   <= 1'b0;

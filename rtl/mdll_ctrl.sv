@@ -97,15 +97,15 @@ module mdll_ctrl #(
     assign count_big = nsel ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
 
     // SEARCH
-    logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err, bs_fail, bs_busy;
+    logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err;
     logic [4:0] bs_band, bs_band_set;
     logic [8:0] bs_a, bs_a_set;
     band_search u_search (
         .clk(ref_clk), .rstn(rstn_s), .nsel(nsel),
         .cmd_full(bs_full), .cmd_scan(bs_scan), .cmd_local(bs_local), .cmd_step(bs_step), .cmd_set(bs_set),
         .set_band(bs_band_set), .set_a(bs_a_set), .count_done(count_done), .cycles(cycles),
-        .count_start(bs_count_start), .band(bs_band), .a(bs_a), .busy(bs_busy), .done(bs_done), .ok(bs_ok),
-        .range_err(bs_range_err), .fail(bs_fail), .scanned(bs_scanned)
+        .count_start(bs_count_start), .band(bs_band), .a(bs_a), .done(bs_done), .ok(bs_ok),
+        .range_err(bs_range_err), .scanned(bs_scanned)
     );
 
     // SEQUENCE
@@ -168,11 +168,10 @@ module mdll_ctrl #(
 
     // LOCK
     // The flag rises once the loop has held lock and the trim is in force.
-    logic lost;
     lockdet u_lock (
         .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked), .end_stop(end_stop),
         .count_on(count_on), .count_done(count_done), .count_off(count_big), .lock_cycles(lock_cycles),
-        .lock(loop_lock), .lost(lost), .lock_drops(lock_drops)
+        .lock(loop_lock), .lock_drops(lock_drops)
     );
     assign lock = loop_lock && trim_ok;
 

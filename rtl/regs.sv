@@ -14,7 +14,9 @@ module regs (
     // port
     input  logic        wr_en,
     input  logic [3:0]  addr,
-    input  logic [15:0] wdata,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [15:0] wdata,        // bit 14 is written by no register
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic [15:0] rdata,
     // fields
     output logic        run,

@@ -224,3 +224,47 @@ def test_cosim_smoke():
     # lock falls one REF cycle after the end stop that drops it
     n_fall = int(np.where((lock[:-1] == 1) & (lock[1:] == 0))[0][0]) + 1
     assert es[n_fall - 1] == 1 and not es[: n_fall - 1][lock[: n_fall - 1] == 1].any()
+
+
+# ---------------------------------------------------------------- the logic bench's runner
+
+def logic_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_bench_case_reader(tmp_path):
+    bench = logic_bench()
+    good = tmp_path / "good.case"
+    good.write_text("# comment\nnsel = 6   # trailing\nfine = 0.5\n")
+    assert bench.read_case(good) == {"nsel": "6", "fine": "0.5"}
+    for text in ("nsel 6\n", "colour = blue\n", "nsel =\n"):
+        bad = tmp_path / "bad.case"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            bench.read_case(bad)
+    failures, finished, _ = bench.run_case(bad, tmp_path)
+    assert failures == 1 and not finished
+
+
+def test_logic_bench_nominal_case(tmp_path):
+    tool("iverilog")
+    bench = logic_bench()
+    failures, finished, summary = bench.run_case(ROOT / "tests" / "cases" / "logic" / "nominal_n8.case", tmp_path)
+    assert finished and failures == 0, summary
+    assert "period 1250.00 ps" in summary
+
+
+def test_logic_bench_counts_a_wrong_expectation(tmp_path):
+    """The unreachable line without its expectation: no lock, range_err rises, both counted."""
+    tool("iverilog")
+    bench = logic_bench()
+    text = (ROOT / "tests" / "cases" / "logic" / "unreachable_slow.case").read_text()
+    case = tmp_path / "unreachable_slow.case"
+    case.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("expect_range")) + "\n")
+    failures, finished, summary = bench.run_case(case, tmp_path)
+    assert finished and failures >= 2, summary
+    assert "range_err rose" in summary and "no lock" in summary
