@@ -132,6 +132,29 @@ module logic_tb #(
         dqs_edge = $realtime;
     end
 
+    // Every count of ring cycles against the P0 edges in its window (samples 2 and 34 REF edges back), unless
+    // the divider restarted or changed modulus inside it.
+    int p0_rises = 0, ref_edges = 0, last_disturbed = -100, counts_checked = 0, count_reported = 0;
+    int rises_at[0:63];
+    logic nsel_before = 1'b0;
+    always @(posedge p0) p0_rises++;
+    always @(posedge ref_clk) begin : count_check
+        int want;
+        rises_at[ref_edges % 64] = p0_rises;
+        if (!div_rstb || nsel != nsel_before) last_disturbed = ref_edges;
+        nsel_before = nsel;
+        #1000.0;
+        if (rstn && ctrl.count_done && ref_edges - last_disturbed > 36 && ref_edges >= 34) begin
+            want = rises_at[(ref_edges - 2) % 64] - rises_at[(ref_edges - 34) % 64];
+            counts_checked++;
+            if ((int'(ctrl.cycles) - want > 1 || want - int'(ctrl.cycles) > 1) && count_reported < 3) begin
+                count_reported++;
+                fail($sformatf("ring cycles counted %0d, P0 rose %0d times in the window", ctrl.cycles, want));
+            end
+        end
+        ref_edges++;
+    end
+
     // lock falls only where a case makes it fall
     logic    drop_ok = 1'b0;
     int      drops_seen = 0;
@@ -256,6 +279,7 @@ module logic_tb #(
             end
         end
 
+        $display("CASE %s counts checked against the P0 edges %0d", name, counts_checked);
         $display("CASE %s failures = %0d", name, failures);
         $finish;
     end
