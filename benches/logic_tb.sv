@@ -25,6 +25,7 @@ module logic_tb #(
     real    small_step = 0.0;     // relative step of the starved parts that lock must ride through
     real    big_step = 0.0;       // relative step that loses lock (windows missed), then relock
     real    drift = 0.0;          // relative drift of the starved parts a microsecond, until an end stop
+    int     ovr = 0;              // strap of OVR: [0] skip search, [1] trim held at 0, [2] force codes, [3] count off
     int     failures = 0;
 
     task automatic fail(input string msg);
@@ -74,7 +75,7 @@ module logic_tb #(
 
     mdll_ctrl ctrl (
         .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
-        .strap_run(1'b1), .strap_ovr(4'b0000), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252),
+        .strap_run(1'b1), .strap_ovr(4'(ovr)), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252),
         .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .band(band), .codes(codes), .nsel(nsel), .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en),
         .lock(lock), .range_err(range_err), .a(a), .frac(frac), .gear_fast(gear_fast), .end_stop(end_stop),
@@ -249,6 +250,7 @@ module logic_tb #(
         void'($value$plusargs("small_step=%f", small_step));
         void'($value$plusargs("big_step=%f", big_step));
         void'($value$plusargs("drift=%f", drift));
+        void'($value$plusargs("ovr=%d", ovr));
 
         // the edge code is a whole edge's code; every edge the same
         if (edge_band >= 0) scale = scale_for(edge_band, edge_code / 8);
@@ -267,6 +269,8 @@ module logic_tb #(
         // FIRST LOCK
         if (expect_range) begin
             wait_range(40.0);
+        end else if (ovr[2]) begin
+            forced();
         end else begin
             wait_lock(lock_us, took);
             if (took < 0) fail($sformatf("no lock within %0.1f us of reset", lock_us));
@@ -274,7 +278,9 @@ module logic_tb #(
                 $display("CASE %s lock %0.2f us after reset, band %0d, A %0d", name, took, band, a);
                 if (a < a_lo || a > a_hi) fail($sformatf("A %0d at lock, want %0d..%0d", a, a_lo, a_hi));
                 armed = 1'b1;
-                check_locked("first lock", 1);
+                check_locked("first lock", !ovr[1]);
+                if (ovr[1] && ctrl.trim != 0) fail("trim moved while held at 0");
+                check_registers();
                 events();
             end
         end
@@ -283,6 +289,30 @@ module logic_tb #(
         $display("CASE %s failures = %0d", name, failures);
         $finish;
     end
+
+    // STATUS, LIVE and the kept codes of the N in force, read through the register port
+    task automatic check_registers();
+        @(negedge ref_clk);
+        addr = 4'h8;
+        #1.0;
+        if (rdata[0] !== lock || rdata[1] !== range_err) fail($sformatf("STATUS reads %h", rdata));
+        addr = 4'h9;
+        #1.0;
+        if (rdata !== {2'd0, a, band}) fail($sformatf("LIVE reads %h, band %0d A %0d", rdata, band, a));
+        addr = nsel ? 4'h5 : 4'h6;
+        #1.0;
+        if (!ovr[0] && (rdata[15] !== 1'b1 || rdata[4:0] !== band))
+            fail($sformatf("KEPT%0d reads %h at lock, band %0d", nsel ? 8 : 6, rdata, band));
+        addr = 4'h0;
+    endtask
+
+    // codes from the registers, loop open
+    task automatic forced();
+        repeat (200) @(posedge ref_clk);
+        $display("CASE %s forced: band %0d A %0d trim %0d sel_en %b lock %b", name, band, a, $signed(ctrl.trim),
+                 sel_en, lock);
+        if (band != 5'd16 || a != 9'd252 || sel_en || lock) fail("forced codes: not the preset, or the loop ran");
+    endtask
 
     task automatic wait_range(input real max_us);
         realtime t0;
