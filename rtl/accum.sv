@@ -1,29 +1,4 @@
 // accum: the integral accumulator of the fine code, one bang-bang decision a REF cycle.
-//
-// The value is A (integer part, 0..504, one step = one edge LSB of the spread) and 4 fraction bits,
-// held as one number v = 16*A + frac in units of 1/16 LSB (0..8064). EARLY is captured on REF's falling
-// edge (architecture, Codes and budgets, Loop; design review R9: the PD has settled by then) and
-// decided on the next rising edge: EARLY = 1 (the ring's edge came before REF, ring too fast) lowers v,
-// EARLY = 0 raises it. Decisions are taken only while `en` is 1; while it is 0 the value and the
-// decision history hold.
-//
-// Gears (design review R5): 'acquire' steps 1 LSB (16 units) a decision until the first sign alternation;
-// from that decision on the 'locked' gear steps 1/16 LSB (1 unit). In the locked gear, once 32 consecutive
-// decisions have had the same sign, each further decision of that sign steps 1 LSB, until the sign
-// alternates: the alternating decision steps 1/16 LSB again and starts a new run of one. The decision that
-// alternates is always taken in the fine gear (first alternation included).
-//
-// End stops: v is clamped to 0..8064, so at the top the whole value stays at 504.0. A decision whose
-// unclamped result lies outside that range (one that pushes against a clamp) is an end stop: the
-// registered output end_stop is 1 for the REF cycle after it.
-//
-// Reset: while rstn (active low) is low, the decision history and the gear are cleared (asynchronously)
-// and A = preset, frac = 0 are loaded on every REF rising edge: REF runs through reset, so A is at the
-// preset from the first REF edge of the reset on. The value registers have no asynchronous reset, so the
-// preset needs no asynchronous load (a flip-flop with a data-dependent reset value).
-//
-// a_nxt is the integer part that A takes at the next REF rising edge (the preset in reset); the
-// registered spread loads its codes from it on that same edge, so the codes always equal the spread of A.
 
 `timescale 1ns/1ps
 

@@ -1,15 +1,4 @@
-// spread: registered round-robin spread of the accumulator's integer part A over the eight edge codes.
-//
-// Code order (architecture, Codes and budgets, Fine code): k = 0:R1 1:F1 2:R2 3:F2 4:R3 5:F3 6:R4 7:F4,
-// code k at codes[6*k +: 6]. Each code gets floor(A/8) (0..63) and the first (A mod 8) codes of that
-// order one more, so one step of A moves one edge of one cell by one LSB, the codes never part by more
-// than one LSB, and they sum to A.
-//
-// All 48 bits are flip-flops clocked by REF's rising edge, so they change together on one edge (design
-// review R9). They load the spread of a_nxt, the value the accumulator takes on that same edge: the codes
-// always equal the spread of A, and the latency from the EARLY sample (REF's falling edge) to the codes is
-// half a REF cycle (budget: at most 2, R9). They have no reset: in reset a_nxt is the preset, loaded on
-// every REF edge (REF runs through reset).
+// spread: registered round-robin spread of A over the eight edge codes, with the duty trim's offsets.
 
 `timescale 1ns/1ps
 

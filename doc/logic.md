@@ -1,0 +1,126 @@
+# The logic
+
+`mdll_ctrl` runs at the REF rate (100 MHz). It starts the bias, finds the band and the start code by counting
+ring cycles with SEL low, starts injection, closes the bang-bang loop through the integral accumulator, trims
+the DQS duty cycle, and watches the lock. The register map is in the README.
+
+| module | does |
+|---|---|
+| `seq` | start-up, search, injection, trim, loss of lock and N change |
+| `freq_count` | ring cycles over 32 REF cycles, from the divider's Q and Johnson state |
+| `band_search` | binary band search at mid code, code search, band steps, local search, scan from the slow side |
+| `accum` | integral accumulator with its gears and end stops |
+| `spread` | registered round-robin spread of A over the eight edge codes, with the trim's offsets |
+| `duty_trim` | binary search of the duty offset d on DUTY_HI |
+| `lockdet` | lock flag and loss of lock |
+| `regs` | register port, straps, the band, A and trim kept for each N, status |
+
+## Start-up
+
+We release the reset through a two-flop synchroniser; `bias_en` rises on the second REF edge after `rstn`.
+After 20 REF cycles of bias settling the divider is released and the band search starts with SEL low, so the
+ring runs free. The preset codes (band 16, A = 252) are in force until then.
+
+Each trial of the search sets a band and a code, waits 20 REF cycles after a band change (the bias settles in
+200 ns) or 4 after a code change, and counts ring cycles over 32 REF cycles against 32·N:
+
+1. Five trials at A = 252 find, bit by bit, the highest band that is still slow at mid code. The trials of the
+   band above it and of the band itself have both been counted on the way, so the band whose count at mid code
+   lies nearer 32·N is kept without another trial (its lock code lies nearest mid, R3). Only when no band is slow
+   down to band 1 is band 0 counted as well.
+2. A successive approximation of A in steps of 128, 64, 32 and 16 follows, starting from the count in hand. It
+   stops as soon as a count is within 1% of 32·N.
+3. The result is accepted within 3% (7 cycles at N = 8, 5 at N = 6). Outside it the band cannot reach the
+   target: the search steps one band towards it with A reloaded at the equal period and searches the code
+   again. A step back the other way means the target lies between two bands (search failed). In band 31 or
+   band 0 one last trial at A = 504 or A = 0 decides: still slow (fast) there sets `range_err`, and the loop
+   stays in free run without lock.
+
+Injection then starts on a REF rising edge: the divider is held in reset for one REF cycle and released
+together with SEL_EN, so the N-th ring edge falls within one ring period before the next REF edge. The first
+decision is taken two REF cycles later. EARLY and DUTY_HI are captured on REF's falling edge (R9) and decided on
+the next rising edge; the codes change on that edge, all 48 bits at once.
+
+The accumulator steps 1 LSB a decision until the first sign alternation, then 1/16 LSB. After 32 same-sign
+decisions it steps 1 LSB again until the sign alternates (R5). The loop's lock is declared 32 REF cycles after
+the first alternation. The duty trim then runs (5 steps of 10 REF cycles), and the lock flag rises once the trim
+is in force. With the trim held at 0 through OVR the flag rises with the loop's lock.
+
+## Cycle count
+
+Two 8-bit Gray counters in the ring domain count the rises of the divider's Q (count N−1 entered) and its falls
+(count 0 entered). Both are cleared while the divider is held in reset, so they stay in step with its count.
+They and the four Johnson bits pass a two-flop synchroniser at REF; one bit of each word moves at a time, so a
+sample is the old or the new value. The position is wraps·N plus the count within the wrap decoded from the
+Johnson bits. At count 0 the rise counter is read, which moved a ring period earlier; at every other count the
+fall counter is read. Either was clocked one ring period before the count that selects it was entered, less
+Q's decode gate and the counter's clock-to-output delay, so neither is read while it moves as long as that delay
+stays under one ring period (0.8 ns at the fastest code of ff). A window is the position difference over 32 REF
+cycles, resolving one ring cycle (0.4% at N = 8, 0.52% at N = 6). The logic bench checks every count against
+the P0 edges in its window.
+
+## Locked operation
+
+The lock flag falls only on an accumulator end stop or on a count off by more than 1% (R5), and each fall is
+counted in STATUS.
+
+- An end stop at A = 504 (A = 0) steps one band up (down) with A reloaded at the equal period,
+  504·(f(3 + b) − 1)/(f(4 + b)) up or 504/(f(2 + b)) down, f being the fine current at full code in (3 + b)
+  units. The new band and code are checked by count, then injection restarts. An end stop at band 31 with
+  A = 504 or band 0 with A = 0 sets `range_err` (R3).
+- While the loop runs, counts follow one another. Injection holds the count at exactly 32·N, so a count off by
+  more than 1% means the select windows no longer capture REF. The band and code in force are counted again
+  (a local search: the code, then one band, then every band from the slow side), and injection restarts.
+
+SEL_EN rises on REF's rising edge, when the divider is still in reset, but falls only on REF's falling edge,
+half a REF cycle away from any select window. A fall on the rising edge could cut a window between INA's and
+INB's edges and put a short pulse on stage 1.
+
+## N change
+
+SEL is low through the change and the ring is never faster than the period in force (R2).
+
+| change | sequence |
+|---|---|
+| 8 → 6 | load the band and A kept for N = 6 (band 0, A = 0 when none are kept), wait 200 ns, switch the modulus (the divider takes it at its terminal count), wait 2 REF cycles, search |
+| 6 → 8 | switch the modulus, wait 2 REF cycles, search from the codes kept for N = 8 |
+
+With codes kept for the new N the search is a local one (the kept band and A by count, the code, one band).
+With nothing kept, or when the local search fails, every band is counted from band 0 upwards at mid code until
+one is fast, the nearer of the last two is kept, and the code search follows (second review, case 4). The trim
+kept for the new N is loaded at the change; with none kept the trim searches again after lock. The band, A and
+trim of a lock are kept once its flag has risen, and again when N changes.
+
+## Duty trim
+
+A signed offset d (|d| ≤ 16) adds to F1, F2, F3 and R4 and takes 2d from R1 and F4, so the 90° tap's high time
+moves by about 4·d·s while the period and P90's rising edge stay (R4). Where R1 or F4 has no room for 2d, R2
+and R3 take the rest in equal shares, and the codes still sum to A for every A within 128…376 (R23). The search
+steps d by 8, 4, 2, 1 and 1, each after 10 REF cycles for the comparator to settle.
+
+## Block models
+
+`model/*.sv` are real-number models of the analog blocks, timescale 1 ps, each with assertions on its inputs
+(`$error`, which the logic bench counts as a failure). Their parameters are fitted per corner elsewhere; the
+defaults are the typical corner's line fit (line_codes at tt).
+
+| model | parameters | behaviour |
+|---|---|---|
+| `line_model` | `T_NS_R`, `T_NS_F`, `K_R`, `K_F`, `FINE`, `C0`, `DELTA_R`, `DELTA_F`, `TAP_PS`, `SCALE` | each edge T_NS + K/((12 + b) + FINE·(C0 + b)·c/63) with its own code c; stage 1 takes INA while SEL is high; INB and INA one inverter each; taps offset by k·δ/4 |
+| `div_model` | `T_CQ`, `T_MIN` | the Johnson counter of div_tspc, modulus taken at count N−1 or in reset |
+| `sel_model` | `T_OPEN`, `T_CLOSE` | opens T_OPEN after P0's fall at count N−1 if REF was low then and both inputs are low; closes T_CLOSE after both have risen |
+| `bbpd_model` | `OFFSET_PS`, `APERTURE_PS`, `T_RESOLVE`, `SEED` | compares INA's and INB's rises inside a window; closer than the aperture the vote is random |
+| `duty_model` | `TAU_PS`, `OFFSET` | two equal RC poles on DQS, compared on REF's rising edge |
+| `dqs_model` | `T_R`, `T_F` | DQS's rise and fall delays |
+
+## Logic bench
+
+`benches/logic.py` runs one Icarus simulation a case of `tests/cases/logic`, with mdll_ctrl closed round the
+models. Every case checks that no output is unknown from the third REF edge in reset on, that the codes sum to A
+within 128…376, that P0 and DQS pulses stay above 40% of the period in force after the first lock, that every
+count is within one cycle of the P0 edges in its window, and that lock never falls unless the case makes it.
+At lock it checks the period against 10 ns/N (0.1%), the DQS duty after trim (50 ± 0.5%) and the registers.
+
+Measured with the logic bench on this commit (18 cases, 14.6 s of one CPU on this machine): lock 3.9 to 5.2 µs
+after reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, in 5.0 µs (8 → 6) and 8.7 µs (6 → 8) when
+every band is counted from the slow side; the unreachable lines set `range_err` 5.0 and 5.5 µs after reset.
