@@ -6,7 +6,8 @@ module logic_tb #(
     parameter real LINE_FINE = 1.0,    // fine current at full code, in (C0 + band) units
     parameter real LINE_T_NS = 83.0,   // non-starved part of an edge (ps)
     parameter real LINE_K    = 2150.0, // starved part of an edge (ps x band units)
-    parameter real DQS_SKEW  = 0.0     // DQS buffer's fall delay minus its rise delay (ps)
+    parameter real DQS_SKEW  = 0.0,    // DQS buffer's fall delay minus its rise delay (ps)
+    parameter real LINE_RJ   = 0.0     // random jitter of each stage edge, rms (ps)
 );
 
     localparam real T_REF = 10000.0;
@@ -63,7 +64,8 @@ module logic_tb #(
     assign div_q     = x_inputs ? 1'bx : q;
     assign div_state = x_inputs ? 4'bxxxx : j;
 
-    line_model #(.T_NS_R(LINE_T_NS), .T_NS_F(LINE_T_NS), .K_R(LINE_K), .K_F(LINE_K), .FINE(LINE_FINE)) line (
+    line_model #(.T_NS_R(LINE_T_NS), .T_NS_F(LINE_T_NS), .K_R(LINE_K), .K_F(LINE_K), .FINE(LINE_FINE),
+                 .RJ_PS(LINE_RJ)) line (
         .en(bias_en), .refb(refb), .sel(sel), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
         .p0(p0), .p45(p45), .p90(p90), .p135(p135), .p180(p180), .p225(p225), .p270(p270), .p315(p315)
     );

@@ -4,16 +4,18 @@
 
 module line_model #(
     // edge delay d = T_NS + K / ((12 + b) + FINE (C0 + b) c / 63), b the band, c the edge's 6-bit code
-    parameter real T_NS_R  = 95.0,     // non-starved part, rising output edge (ps)
-    parameter real T_NS_F  = 95.0,     // non-starved part, falling output edge (ps)
-    parameter real K_R     = 1400.0,   // starved part, rising (ps x band units)
-    parameter real K_F     = 1400.0,   // starved part, falling (ps x band units)
+    parameter real T_NS_R  = 83.0,     // non-starved part, rising output edge (ps)
+    parameter real T_NS_F  = 83.0,     // non-starved part, falling output edge (ps)
+    parameter real K_R     = 2150.0,   // starved part, rising (ps x band units)
+    parameter real K_F     = 2150.0,   // starved part, falling (ps x band units)
     parameter real FINE    = 1.0,      // fine current at full code, in (C0 + b) units
     parameter real C0      = 3.0,      // fixed units of the fine reference
     parameter real DELTA_R = 30.0,     // INB (and INA) rising edge (ps)
     parameter real DELTA_F = 30.0,     // INB (and INA) falling edge (ps)
     parameter real TAP_PS  = 60.0,     // tap buffer; stage k + 1 adds k DELTA / 4
-    parameter real SCALE   = 1.0       // every starved part times this (a line off its fit)
+    parameter real SCALE   = 1.0,      // every starved part times this (a line off its fit)
+    parameter real RJ_PS   = 0.0,      // random jitter of each stage edge, rms (ps)
+    parameter int  SEED    = 1
 ) (
     input  logic        en,            // bias on: the ring runs
     input  logic        refb,
@@ -27,7 +29,13 @@ module line_model #(
 );
 
     // EDGE DELAY
-    real scale = SCALE;  // a bench may move it while the ring runs (drift, a step)
+    real scale = SCALE;     // a bench may move it while the ring runs (drift, a step)
+    real ref_step = 0.0;    // added to INA's edges (a step in the detector's reference path)
+    int  seed = SEED;
+
+    function automatic real jitter_ps();
+        return (RJ_PS > 0.0) ? RJ_PS * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    endfunction
 
     function automatic real edge_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
         real units;
@@ -53,16 +61,16 @@ module line_model #(
         ina = 1'b0; inb = 1'b0; s = 4'b0000;
         {p0, p45, p90, p135} = 4'b0000; {p180, p225, p270, p315} = 4'b1111;
     end
-    always @(refb) ina <= #(refb ? DELTA_F : DELTA_R) !refb;
+    always @(refb) ina <= #((refb ? DELTA_F : DELTA_R) + ref_step) !refb;
 
     // STAGES
     // Transport delays: an edge in flight is never dropped, as in the running ring.
     logic x1;
     assign x1 = sel ? ina : inb;
-    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)) x1;
-    always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0])) s[0];
-    always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1])) s[1];
-    always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2])) s[2];
+    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + jitter_ps()) x1;
+    always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0]) + jitter_ps()) s[0];
+    always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1]) + jitter_ps()) s[1];
+    always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2]) + jitter_ps()) s[2];
     // with the bias off every stage rests low; INB rises when it comes on, which starts the ring
     always @(s[3] or en)
         if (en !== 1'b1) inb <= 1'b0;
