@@ -23,6 +23,7 @@ module logic_tb #(
     real    lock_us = 10.0;       // the first lock (after trim) from reset
     int     x_in_reset = 0;       // the analog inputs unknown while rstn is low
     string  changes = "";         // N after each relock, e.g. "686"
+    string  changes_after = "";   // the same, after the steps and the drift
     real    small_step = 0.0;     // relative step of the starved parts that lock must ride through
     real    big_step = 0.0;       // relative step that loses lock (windows missed), then relock
     real    drift = 0.0;          // relative drift of the starved parts a microsecond, until an end stop
@@ -249,6 +250,7 @@ module logic_tb #(
         void'($value$plusargs("lock_us=%f", lock_us));
         void'($value$plusargs("x_in_reset=%d", x_in_reset));
         void'($value$plusargs("changes=%s", changes));
+        void'($value$plusargs("changes_after=%s", changes_after));
         void'($value$plusargs("small_step=%f", small_step));
         void'($value$plusargs("big_step=%f", big_step));
         void'($value$plusargs("drift=%f", drift));
@@ -328,10 +330,10 @@ module logic_tb #(
         if (!range_err) fail("range_err fell");
     endtask
 
-    task automatic events();
-        // N changes, each to relock
-        for (int k = 0; k < changes.len(); k++) begin
-            n_next = changes[k] - "0";
+    // N changes, each to relock
+    task automatic change_n(input string order);
+        for (int k = 0; k < order.len(); k++) begin
+            n_next = order[k] - "0";
             drop_ok = 1'b1;
             write_reg(4'h0, {14'd0, n_next == 8, 1'b1});
             repeat (4) @(posedge ref_clk);
@@ -349,6 +351,10 @@ module logic_tb #(
                 check_locked($sformatf("N %0d", n_next), 1);
             end
         end
+    endtask
+
+    task automatic events();
+        change_n(changes);
 
         // a small step: lock holds (R5)
         if (small_step != 0.0) begin
@@ -389,6 +395,8 @@ module logic_tb #(
             if (took < 0) fail("no relock after the band step");
             else check_locked($sformatf("band %0d -> %0d", b0, band), 0);
         end
+
+        change_n(changes_after);
     endtask
 
 endmodule
