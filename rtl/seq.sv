@@ -87,14 +87,25 @@ module seq #(
     assign acc_preset = use_preset ? preset_a : bs_a;
     assign count_on   = (state == S_RUN) && !count_off;
 
+    // MODULUS
+    // Loaded from the strap on every REF edge in reset (REF runs through it), so no flip-flop needs an
+    // asynchronous load of a variable value.
+    always_ff @(posedge clk)
+        if (!rstn || !run) begin
+            nsel    <= rstn ? nsel_req : strap_nsel;
+            nsel_to <= rstn ? nsel_req : strap_nsel;
+        end else if (state == S_RUN && nsel_req != nsel) begin
+            nsel_to <= nsel_req;
+            if (nsel_req) nsel <= 1'b1;  // 6 -> 8: the modulus first
+        end else if (state == S_NC_LOAD && cnt == 6'(NCHG_WAIT - 1))
+            nsel <= nsel_to;             // 8 -> 6: the modulus after the load
+
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             state       <= S_OFF;
             cnt         <= '0;
             trimmed     <= 1'b0;
             stored      <= 1'b0;
-            nsel        <= strap_nsel;
-            nsel_to     <= strap_nsel;
             div_rstb    <= 1'b0;
             sel_en      <= 1'b0;
             bs_full     <= 1'b0;
@@ -133,7 +144,6 @@ module seq #(
                 div_rstb <= 1'b0;
                 sel_en   <= 1'b0;
                 ld_clear <= 1'b1;
-                nsel     <= nsel_req;
             end else
                 case (state)
                     S_OFF: begin
@@ -200,17 +210,15 @@ module seq #(
                             trimmed    <= kept_valid[nsel_req];
                             trim_set   <= 1'b1;
                             trim_value <= kept_valid[nsel_req] ? $signed(kept_trim[nsel_req]) : 6'sd0;
-                            nsel_to    <= nsel_req;
                             cnt        <= '0;
                             if (!nsel_req) begin
-                                // 8 -> 6: the slower codes first, the modulus after 200 ns
+                                // 8 -> 6: the slower codes first, the modulus after 200 ns (S_NC_LOAD)
                                 bs_set   <= 1'b1;
                                 bs_band  <= kept_valid[0] ? kept_band[0] : 5'd0;
                                 bs_a_set <= kept_valid[0] ? kept_a[0] : 9'd0;
                                 state    <= S_NC_LOAD;
                             end else begin
                                 // 6 -> 8: the modulus first
-                                nsel  <= 1'b1;
                                 state <= S_NC_MOD;
                             end
                         end else if (end_stop && !skip_search) begin
@@ -248,7 +256,6 @@ module seq #(
                         cnt <= cnt + 6'd1;
                         if (cnt == 6'(NCHG_WAIT - 1)) begin
                             cnt   <= '0;
-                            nsel  <= nsel_to;
                             state <= S_NC_MOD;
                         end
                     end
