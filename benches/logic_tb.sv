@@ -168,6 +168,7 @@ module logic_tb #(
     end
 
     always @(posedge range_err) if (!expect_range) fail("range_err rose");
+    always @(posedge lock) if (expect_range) fail("lock rose with the target out of reach");
 
     // STEPS OF A CASE
     task automatic write_reg(input logic [3:0] ad, input logic [15:0] value);
@@ -326,7 +327,6 @@ module logic_tb #(
         else $display("CASE %s range_err %0.2f us after reset, band %0d, A %0d", name, ($realtime - t0) / 1.0e6,
                       band, a);
         repeat (200) @(posedge ref_clk);
-        if (lock) fail("lock with the target out of reach");
         if (!range_err) fail("range_err fell");
     endtask
 

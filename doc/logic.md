@@ -101,12 +101,14 @@ steps d by 8, 4, 2, 1 and 1, each after 10 REF cycles for the comparator to sett
 ## Block models
 
 `model/*.sv` are real-number models of the analog blocks, timescale 1 ps, each with assertions on its inputs
-(`$error`, which the logic bench counts as a failure). Their parameters are fitted per corner elsewhere; the
-defaults are the typical corner's line fit (line_codes at tt).
+(`$error`, which the logic bench counts as a failure). Their parameters are to be fitted per corner from the
+block benches; the line's defaults come from the fit T(b, 0) = T0 + K/(12 + b) of line_codes at tt (83 ps of
+non-starved delay an edge), the divider's and the select window's delays from their block benches at tt, the
+rest from the architecture's budgets.
 
 | model | parameters | behaviour |
 |---|---|---|
-| `line_model` | `T_NS_R`, `T_NS_F`, `K_R`, `K_F`, `FINE`, `C0`, `DELTA_R`, `DELTA_F`, `TAP_PS`, `SCALE` | each edge T_NS + K/((12 + b) + FINE·(C0 + b)·c/63) with its own code c; stage 1 takes INA while SEL is high; INB and INA one inverter each; taps offset by k·δ/4 |
+| `line_model` | `T_NS_R`, `T_NS_F`, `K_R`, `K_F`, `FINE`, `C0`, `DELTA_R`, `DELTA_F`, `TAP_PS`, `SCALE`, `RJ_PS`, `SEED` | each edge T_NS + K/((12 + b) + FINE·(C0 + b)·c/63) with its own code c, plus Gaussian jitter of RJ_PS rms; stage 1 takes INA while SEL is high; INB and INA one inverter each; taps offset by k·δ/4; `scale` (starved parts) and `ref_step` (added to INA's edges) may be moved while it runs |
 | `div_model` | `T_CQ`, `T_MIN` | the Johnson counter of div_tspc, modulus taken at count N−1 or in reset |
 | `sel_model` | `T_OPEN`, `T_CLOSE` | opens T_OPEN after P0's fall at count N−1 if REF was low then and both inputs are low; closes T_CLOSE after both have risen |
 | `bbpd_model` | `OFFSET_PS`, `APERTURE_PS`, `T_RESOLVE`, `SEED` | compares INA's and INB's rises inside a window; closer than the aperture the vote is random |
