@@ -250,10 +250,12 @@ def test_logic_bench_case_reader(tmp_path):
     assert failures == 1 and not finished
 
 
-def test_logic_bench_nominal_case(tmp_path):
+@pytest.mark.parametrize("case", ["nominal_n8", "reset_x"])
+def test_logic_bench_case(case, tmp_path):
+    """The typical line locks at 800 MHz; with the analog inputs unknown through reset, no output is unknown."""
     tool("iverilog")
     bench = logic_bench()
-    failures, finished, summary = bench.run_case(ROOT / "tests" / "cases" / "logic" / "nominal_n8.case", tmp_path)
+    failures, finished, summary = bench.run_case(ROOT / "tests" / "cases" / "logic" / f"{case}.case", tmp_path)
     assert finished and failures == 0, summary
     assert "period 1250.00 ps" in summary
 
