@@ -123,6 +123,7 @@ within 128…376, that P0 and DQS pulses stay above 40% of the period in force a
 count is within one cycle of the P0 edges in its window, and that lock never falls unless the case makes it.
 At lock it checks the period against 10 ns/N (0.1%), the DQS duty after trim (50 ± 0.5%) and the registers.
 
-Measured with the logic bench on this commit (18 cases, 14.6 s of one CPU on this machine): lock 3.9 to 5.2 µs
-after reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, in 5.0 µs (8 → 6) and 8.7 µs (6 → 8) when
-every band is counted from the slow side; the unreachable lines set `range_err` 5.0 and 5.5 µs after reset.
+Measured with the logic bench (23 cases, 15.2 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
+reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, and in
+5.0 to 8.7 µs when every band is counted from the slow side; the unreachable lines set `range_err` 5.0 and
+5.5 µs after reset.
