@@ -274,6 +274,10 @@ module logic_tb #(
         // FIRST LOCK
         if (expect_range) begin
             wait_range(40.0);
+            // another N may still be in reach
+            expect_range = 0;
+            armed = 1'b1;
+            change_n(changes);
         end else if (ovr[2]) begin
             forced();
         end else begin

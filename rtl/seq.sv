@@ -94,11 +94,35 @@ module seq #(
         if (!rstn || !run) begin
             nsel    <= rstn ? nsel_req : strap_nsel;
             nsel_to <= rstn ? nsel_req : strap_nsel;
-        end else if (state == S_RUN && nsel_req != nsel) begin
+        end else if ((state == S_RUN || state == S_ERR) && nsel_req != nsel) begin
             nsel_to <= nsel_req;
             if (nsel_req) nsel <= 1'b1;  // 6 -> 8: the modulus first
         end else if (state == S_NC_LOAD && cnt == 6'(NCHG_WAIT - 1))
             nsel <= nsel_to;             // 8 -> 6: the modulus after the load
+
+    // N change: free run, the ring never faster than the period in force
+    task automatic n_change();
+        sel_en      <= 1'b0;
+        ld_clear    <= 1'b1;
+        store_en    <= trimmed && lock;
+        stored      <= 1'b0;
+        trimmed     <= kept_valid[nsel_req];
+        trim_set    <= 1'b1;
+        trim_value  <= kept_valid[nsel_req] ? $signed(kept_trim[nsel_req]) : 6'sd0;
+        cnt         <= '0;
+        range_err   <= 1'b0;
+        search_fail <= 1'b0;
+        if (!nsel_req) begin
+            // 8 -> 6: the slower codes first, the modulus after 200 ns (S_NC_LOAD)
+            bs_set   <= 1'b1;
+            bs_band  <= kept_valid[0] ? kept_band[0] : 5'd0;
+            bs_a_set <= kept_valid[0] ? kept_a[0] : 9'd0;
+            state    <= S_NC_LOAD;
+        end else begin
+            // 6 -> 8: the modulus first
+            state <= S_NC_MOD;
+        end
+    endtask
 
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
@@ -202,25 +226,7 @@ module seq #(
 
                     S_RUN:
                         if (nsel_req != nsel) begin
-                            // N change: free run, the ring never faster than the period in force
-                            sel_en     <= 1'b0;
-                            ld_clear   <= 1'b1;
-                            store_en   <= trimmed && lock;
-                            stored     <= 1'b0;
-                            trimmed    <= kept_valid[nsel_req];
-                            trim_set   <= 1'b1;
-                            trim_value <= kept_valid[nsel_req] ? $signed(kept_trim[nsel_req]) : 6'sd0;
-                            cnt        <= '0;
-                            if (!nsel_req) begin
-                                // 8 -> 6: the slower codes first, the modulus after 200 ns (S_NC_LOAD)
-                                bs_set   <= 1'b1;
-                                bs_band  <= kept_valid[0] ? kept_band[0] : 5'd0;
-                                bs_a_set <= kept_valid[0] ? kept_a[0] : 9'd0;
-                                state    <= S_NC_LOAD;
-                            end else begin
-                                // 6 -> 8: the modulus first
-                                state <= S_NC_MOD;
-                            end
+                            n_change();
                         end else if (end_stop && !skip_search) begin
                             // one band on, A reloaded at the equal period (range error at the ends)
                             sel_en   <= 1'b0;
@@ -282,7 +288,10 @@ module seq #(
                         trim_value <= force_trim;
                     end
 
-                    default: ;  // S_ERR: free run, no lock, until run falls
+                    // free run, no lock, until run falls or N changes
+                    S_ERR: if (nsel_req != nsel) n_change();
+
+                    default: ;
                 endcase
         end
 
