@@ -34,7 +34,7 @@ Each trial of the search sets a band and a code, waits 20 REF cycles after a ban
    target: the search steps one band towards it with A reloaded at the equal period and searches the code
    again. A step back the other way means the target lies between two bands (search failed). In band 31 or
    band 0 one last trial at A = 504 or A = 0 decides: still slow (fast) there sets `range_err`, and the loop
-   stays in free run without lock.
+   stays in free run without lock until `run` falls or N changes.
 
 Injection then starts on a REF rising edge: the divider is held in reset for one REF cycle and released
 together with SEL_EN, so the N-th ring edge falls within one ring period before the next REF edge. The first
@@ -123,7 +123,7 @@ within 128…376, that P0 and DQS pulses stay above 40% of the period in force a
 count is within one cycle of the P0 edges in its window, and that lock never falls unless the case makes it.
 At lock it checks the period against 10 ns/N (0.1%), the DQS duty after trim (50 ± 0.5%) and the registers.
 
-Measured with the logic bench (23 cases, 15.2 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
+Measured with the logic bench (24 cases, 20 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
 reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, and in
-5.0 to 8.7 µs when every band is counted from the slow side; the unreachable lines set `range_err` 5.0 and
+5.0 to 17.0 µs when every band is counted from the slow side (17.0 µs when band 28 is reached from band 0); the unreachable lines set `range_err` 5.0 and
 5.5 µs after reset.
