@@ -57,7 +57,9 @@ fall counter is read. Either was clocked one ring period before the count that s
 Q's decode gate and the counter's clock-to-output delay, so neither is read while it moves as long as that delay
 stays under one ring period (0.8 ns at the fastest code of ff). A window is the position difference over 32 REF
 cycles, resolving one ring cycle (0.4% at N = 8, 0.52% at N = 6). The logic bench checks every count against
-the P0 edges in its window.
+the P0 edges in its window. tb_freq_count does the same over ring periods of 0.76 to 2.4 ns at both N with the
+counters moving 500 ps after the Johnson bits (264 windows within one cycle); with a lag of 1 ns, more than a ring
+period, it finds wrong counts.
 
 ## Locked operation
 
