@@ -19,6 +19,9 @@ module bbpd_model #(
     int      seed = SEED;
     initial early = 1'b0;
 
+    always @(ina or inb or sel)
+        if ((^{ina, inb, sel}) === 1'bx) $error("bbpd_model: INA, INB or SEL unknown");
+
     always @(posedge sel) begin got_a = 1'b0; got_b = 1'b0; end
     always @(posedge ina) if (sel) begin t_a = $realtime; got_a = 1'b1; decide(); end
     always @(posedge inb) if (sel) begin t_b = $realtime; got_b = 1'b1; decide(); end
