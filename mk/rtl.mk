@@ -16,7 +16,7 @@ RTL_BUILD     := build/rtl
 RTL_FLAGS     := -g2012 -Wall
 RTL_CTRL_SRC  := $(addprefix $(RTL_DIR)/,accum.sv spread.sv freq_count.sv band_search.sv duty_trim.sv lockdet.sv regs.sv seq.sv mdll_ctrl.sv)
 RTL_COSIM_SRC := $(RTL_CTRL_SRC) $(RTL_DIR)/mdll_cosim.sv
-RTL_BENCHES   := tb_accum tb_spread tb_freq_count tb_mdll_ctrl
+RTL_BENCHES   := tb_accum tb_spread tb_freq_count tb_mdll_ctrl tb_models
 
 .PHONY: rtl rtl-bench rtl-smoke rtl-lint logic-bench
 
@@ -38,6 +38,10 @@ $(RTL_BUILD)/tb_spread.vvp: $(RTL_DIR)/spread.sv tests/rtl/tb_spread.sv mk/rtl.m
 $(RTL_BUILD)/tb_freq_count.vvp: $(RTL_DIR)/freq_count.sv model/div_model.sv tests/rtl/tb_freq_count.sv mk/rtl.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -s tb_freq_count -o $@ $(RTL_DIR)/freq_count.sv model/div_model.sv tests/rtl/tb_freq_count.sv
+
+$(RTL_BUILD)/tb_models.vvp: $(wildcard model/*.sv) tests/rtl/tb_models.sv mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) $(RTL_FLAGS) -s tb_models -o $@ $(wildcard model/*.sv) tests/rtl/tb_models.sv
 
 $(RTL_BUILD)/tb_mdll_ctrl.vvp: $(RTL_COSIM_SRC) tests/rtl/tb_mdll_ctrl.sv mk/rtl.mk
 	@mkdir -p $(@D)
