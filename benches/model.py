@@ -12,12 +12,24 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import deckgen as dg  # noqa: E402
 from benches import line_codes as lc  # noqa: E402
 from model import fit  # noqa: E402
-import mdll_meas as mm  # noqa: E402
+from model import run as mr  # noqa: E402
+from model import settle as ms  # noqa: E402
 
 REF_PERIOD = 10e-9
 TARGETS = {8: 1250e-12, 6: REF_PERIOD / 6}
 GRID = [(0, 0), (0, 252), (0, 504), (16, 0), (16, 252), (16, 504), (31, 0), (31, 252), (31, 504)]
 TAPS4 = ["v(p0)", "v(p45)", "v(p90)", "v(p135)"]
+RESET_PS = 20000.0          # the model's rstn rises here
+LOCK_LIMIT_US = 40.0
+BW_FREQS_HZ = [0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6]
+BW_PERIODS = 6              # disturbance periods a frequency, the first one dropped
+BW_MIN_US = 4.0
+STEP_PS = 50.0
+STEP_RUN_US = 4.0
+# block parameters not yet taken from a measurement at the corner keep the block models' defaults
+BLOCK_DEFAULTS = {"REFBUF_PS": 60.0, "TAP_PS": 60.0, "DIV_TCQ_PS": 270.0, "SEL_OPEN_PS": 180.0,
+                  "SEL_CLOSE_PS": 120.0, "PD_OFFSET_PS": 0.0, "PD_APERTURE_PS": 1.0, "DQS_TR_PS": 250.0,
+                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0}
 
 
 # LINE: free-running ring, as line_codes runs it
@@ -82,20 +94,177 @@ def fitted_line(e, nmuls):
     return model, lock, worst, check
 
 
+# MODEL RUNS
+def sv_params(model, blocks):
+    """The line model's parameters from the fit (stage 1's constant part and the calibration go to INB's
+    edges, which carry the ring's one extra stage), with the blocks' parameters."""
+    p = {"T_NS_R": model.d["R"] * 1e12, "T_NS_F": model.d["F"] * 1e12,
+         "K_R": model.k["R"] * 1e12, "K_F": model.k["F"] * 1e12, "FINE": model.g["R"], "C0": model.c0,
+         "DELTA_R": (model.s1["R"] + model.t_cal / 2) * 1e12, "DELTA_F": (model.s1["F"] + model.t_cal / 2) * 1e12,
+         "Q1_R": model.q1["R"] * 1e12, "Q1_F": model.q1["F"] * 1e12}
+    p.update(blocks)
+    return p
+
+
+class Context:
+    """What one bench run measured and built: the fitted line, lock points, block parameters, the image."""
+
+    def __init__(self, e, nmuls):
+        self.e = e
+        self.wd = os.path.join(e["SIGNOFF_DIR"], "model")
+        os.makedirs(self.wd, exist_ok=True)
+        self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls)
+        self.blocks = dict(BLOCK_DEFAULTS)
+        self.image = None
+        self.jit_ps = 0.0
+
+    def build(self):
+        self.image = mr.build(self.wd, sv_params(self.line, self.blocks))
+        return self.image
+
+    def run(self, name, **args):
+        if self.image is None:
+            self.build()
+        return mr.run(self.image, self.wd, name, lock_limit_us=LOCK_LIMIT_US, **args)
+
+
+def locked_at(rep):
+    """Time (ps) of the lock flag's rise in a report, or None."""
+    ev = rep.event("lock")
+    return float(ev[1]) if ev and ev[0] == "1" else None
+
+
+def lock_us(ctx, nmul):
+    rep = ctx.run(f"lock_n{nmul}", scen="lock", nsel=int(nmul == 8))
+    t = locked_at(rep)
+    if t is None:
+        raise dg.BenchError(f"the model did not lock at N = {nmul} within {LOCK_LIMIT_US} us "
+                            f"(model/lock_n{nmul}.log)")
+    return (t - RESET_PS) * 1e-6, rep
+
+
+def start_point(e, nmul, ctx=None):
+    """The codes the model locked at for this corner and N, with the trim held at 0 (as the transistor loop
+    starts): band, A, fraction bits and the mean INB - INA at the detector (ps) over the last 32 REF cycles."""
+    ctx = ctx or Context(e, [nmul])
+    rep = ctx.run(f"start_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8), t_wait_us=1.0)
+    if locked_at(rep) is None:
+        raise dg.BenchError(f"the model did not lock at N = {nmul} (model/start_n{nmul}.log)")
+    c = rep.cycles[-32:]
+    return {"band": int(c[-1, 1]), "a": int(c[-1, 2]), "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean())}
+
+
+def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
+    """The model's settling time (ns) after a step of step_ps in the detector's reference input, the trim held
+    at 0 and no random jitter (as on transistors), by model/settle.py's definition."""
+    ctx = ctx or Context(e, [nmul])
+    rep = ctx.run(f"step_n{nmul}", scen="step", step_ps=step_ps, trim_hold=1, nsel=int(nmul == 8),
+                  t_wait_us=1.0, t_end_us=STEP_RUN_US)
+    ev = rep.event("step")
+    if ev is None:
+        raise dg.BenchError(f"the model did not lock before the step at N = {nmul} (model/step_n{nmul}.log)")
+    return ms.settle_time(rep.t_ps * 1e-12, rep.cycles[:, 2], float(ev[0]) * 1e-12) * 1e9
+
+
+def sine_fit(t, y, f):
+    """Complex amplitude of y at frequency f (least squares with an offset)."""
+    w = 2 * np.pi * f * t
+    a = np.column_stack([np.sin(w), np.cos(w), np.ones_like(t)])
+    (s, c, _), *_ = np.linalg.lstsq(a, y, rcond=None)
+    return complex(s, c)
+
+
+def suppression(ctx, nmul, f_hz):
+    """|residual / disturbance| of the period at f_hz: the disturbance is 1 LSB of period step (peak) on the
+    line's starved delay; the correction is the code's period change read from the fitted line."""
+    band, a = ctx.lock[nmul]
+    a0 = int(round(a))
+    step = ctx.line.period(band, a0) - ctx.line.period(band, a0 + 1)
+    starved = sum(ctx.line.k[ed] * fit.starved_x(band, c, ctx.line.g[ed], ctx.line.c0)
+                  + (ctx.line.q1[ed] * fit.starved_x(band, c, ctx.line.g[ed], ctx.line.c0) if s == 1 else 0.0)
+                  for (s, ed), c in fit.stage_codes(a0).items())
+    amp = step / starved
+    run_us = max(BW_MIN_US, BW_PERIODS / f_hz * 1e6)
+    rep = ctx.run(f"sine_n{nmul}_{f_hz / 1e6:g}MHz", scen="sine", nsel=int(nmul == 8), f_hz=f_hz, amp=amp,
+                  t_end_us=run_us, t_wait_us=1.0, jit_ps=ctx.jit_ps, ref_jit_ps=0.3, seed=7)
+    ev = rep.event("sine")
+    if ev is None:
+        raise dg.BenchError(f"the model did not lock before the disturbance at N = {nmul}")
+    t0 = float(ev[0])
+    t = rep.t_ps
+    keep = (t >= t0 + 1e12 / f_hz) & (t < t0 + (BW_PERIODS * 1e12 / f_hz if f_hz * BW_MIN_US * 1e-6 < BW_PERIODS
+                                                else np.floor(f_hz * run_us * 1e-6) * 1e12 / f_hz))
+    if keep.sum() < 16 or (rep.cycles[keep, 1] != band).any():
+        raise dg.BenchError(f"disturbance at {f_hz:g} Hz: too few cycles or the band moved")
+    tt = (t[keep] - t0) * 1e-12
+    corr = np.array([ctx.line.period(band, int(x)) for x in rep.cycles[keep, 2]])
+    dist = amp * starved * np.sin(2 * np.pi * f_hz * tt)
+    d = sine_fit(tt, dist, f_hz)
+    r = sine_fit(tt, dist + corr, f_hz)
+    return abs(r / d)
+
+
+def bandwidth_mhz(ctx, nmul):
+    """The -3 dB frequency of the suppression, interpolated on a log scale between the swept points."""
+    prev = None
+    for f in BW_FREQS_HZ:
+        s = suppression(ctx, nmul, f)
+        print(f"note: N = {nmul}, {f / 1e6:g} MHz: suppression {20 * np.log10(s):.2f} dB", file=sys.stderr)
+        if s >= 1 / np.sqrt(2):
+            if prev is None:
+                raise dg.BenchError(f"suppressed by less than 3 dB already at {f / 1e6:g} MHz")
+            f0, s0 = prev
+            x = (np.log(1 / np.sqrt(2)) - np.log(s0)) / (np.log(s) - np.log(s0))
+            return np.exp(np.log(f0) + x * (np.log(f) - np.log(f0))) / 1e6
+        prev = (f, s)
+    raise dg.BenchError(f"still suppressed by more than 3 dB at {BW_FREQS_HZ[-1] / 1e6:g} MHz")
+
+
+def mode_change(ctx):
+    """Locked at N = 8, changed to 6, relocked, changed back: (glitches, relock failures)."""
+    rep = ctx.run("mode", scen="mode", nsel=1, t_wait_us=1.0)
+    if locked_at(rep) is None:
+        raise dg.BenchError("the model did not lock at N = 8 before the change (model/mode.log)")
+    fails = 0
+    for n in ("6", "8"):
+        evs = [x for x in rep.events if x[0] == "relock" and x[1] == n]
+        if not evs or evs[0][2] != "1":
+            fails += 1
+    g = rep.event("glitches")
+    if g is None:
+        raise dg.BenchError("the mode-change run gave no glitch count")
+    return int(g[0]), fails
+
+
 def body():
     e = dg.env()
-    nmul = int(os.environ.get("SIGNOFF_NMUL") or 0)
-    nmuls = [nmul] if nmul else [8, 6]
-    model, lock, worst, check = fitted_line(e, nmuls)
-    for k, v in model.params().items():
+    nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
+    ctx = Context(e, [nmul] if nmul else [8, 6])
+    for k, v in ctx.line.params().items():
         print(f"fit_{k} = {v:.4f}")
-    print(f"fit_grid_err_max_ps = {worst * 1e12:.3f}")
-    for n in nmuls:
-        band, a = lock[n]
+    print(f"fit_grid_err_max_ps = {ctx.grid_err * 1e12:.3f}")
+    print(f"lockpt_period_ps = {ctx.check['period'] * 1e12:.3f}")
+    for n, (band, a) in ctx.lock.items():
         print(f"lock_band_n{n} = {band}")
         print(f"lock_a_n{n} = {a:.2f}")
-    print(f"lockpt_period_ps = {check['period'] * 1e12:.3f}")
+    if not nmul:
+        glitches, fails = mode_change(ctx)
+        print(f"mode_glitches = {glitches}")
+        print(f"mode_relock_failures = {fails}")
+        return
+    t_lock, rep = lock_us(ctx, nmul)
+    print(f"lock_us = {t_lock:.3f}")
+    print(f"lock_trim = {int(rep.cycles[-1, 7])}")
+    print(f"bw_mhz = {bandwidth_mhz(ctx, nmul):.3f}")
+    print(f"settle_ns = {settle_ns(e, nmul, ctx=ctx):.1f}")
+
+
+def main():
+    try:
+        body()
+    except (fit.FitError, mr.ModelError, ms.SettleError) as err:
+        raise dg.BenchError(str(err))
 
 
 if __name__ == "__main__":
-    dg.main(body)
+    dg.main(main)

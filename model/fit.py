@@ -31,10 +31,10 @@ def starved_x(band, code, g, c0):
 
 
 class LineModel:
-    """Edge delay d(k, e, b, c) = D_e + K_e / (12 + b + G_e (c0 + b) c / 63) + S_ke (seconds).
+    """Edge delay d(k, e, b, c) = D_e + K_e / (12 + b + G (c0 + b) c / 63) + S_ke (seconds).
 
     S_ke is zero for the plain stages 2 to 4; stage 1 carries the input inverter and the multiplexer
-    branch, so its offset is fitted apart as S_e + Q_e x, x the plain edge's 1 / (12 + b + G_e (c0 + b) c / 63). The period is the sum of the eight edge delays plus T_cal,
+    branch, so its offset is fitted apart as S_e + Q_e x, x the plain edge's 1 / (12 + b + G (c0 + b) c / 63). The period is the sum of the eight edge delays plus T_cal,
     a correction fitted at one measured lock point (zero until then)."""
 
     def __init__(self, d, k, g, c0, s1, q1, rms_s=0.0):
@@ -100,8 +100,8 @@ def _linear(xs, ys):
 
 def fit_line(points):
     """LineModel from measured points: each a dict with 'band', 'a' and 'delays' {(stage, edge): seconds}
-    (stages 1..4). Stages 2 to 4 fit D, K, G of each edge and the shared c0 (linear least squares inside a grid
-    over G and c0); stage 1's offset is a straight line in x through its edges' residuals."""
+    (stages 1..4). Stages 2 to 4 fit D and K of each edge and the shared G and c0 (linear least squares inside a
+    grid over G and c0); stage 1's offset is a straight line in x through its edges' residuals."""
     plain = {e: [] for e in EDGES}
     for p in points:
         codes = stage_codes(p["a"])
@@ -113,21 +113,19 @@ def fit_line(points):
     for e in EDGES:
         if len({(b, c) for b, c, _ in plain[e]}) < 4:
             raise FitError(f"edge {e}: fewer than four distinct (band, code) points")
+    data = {e: [np.array(v, dtype=float) for v in zip(*plain[e])] for e in EDGES}
     best = None
     for c0 in C0_GRID:
-        total, per_edge = 0.0, {}
-        for e in EDGES:
-            b, c, y = (np.array(v, dtype=float) for v in zip(*plain[e]))
-            fits = []
-            for g in G_GRID:
-                coef, sse = _linear(starved_x(b, c, g, c0), y)
-                fits.append((sse, g, coef))
-            sse, g, coef = min(fits, key=lambda f: f[0])
-            per_edge[e] = (g, coef)
-            total += sse
-        if best is None or total < best[0]:
-            best = (total, c0, per_edge)
-    total, c0, per_edge = best
+        for g in G_GRID:
+            total, coefs = 0.0, {}
+            for e in EDGES:
+                b, c, y = data[e]
+                coefs[e], sse = _linear(starved_x(b, c, g, c0), y)
+                total += sse
+            if best is None or total < best[0]:
+                best = (total, c0, g, coefs)
+    total, c0, g, coefs = best
+    per_edge = {e: (g, coefs[e]) for e in EDGES}
     n = sum(len(plain[e]) for e in EDGES)
     model = LineModel({e: per_edge[e][1][0] for e in EDGES}, {e: per_edge[e][1][1] for e in EDGES},
                       {e: per_edge[e][0] for e in EDGES}, c0, {e: 0.0 for e in EDGES}, {e: 0.0 for e in EDGES},

@@ -13,7 +13,9 @@ module line_model #(
     parameter real DELTA_R = 30.0,     // INB (and INA) rising edge (ps)
     parameter real DELTA_F = 30.0,     // INB (and INA) falling edge (ps)
     parameter real TAP_PS  = 60.0,     // tap buffer; stage k + 1 adds k DELTA / 4
-    parameter real SCALE   = 1.0       // every starved part times this (a line off its fit)
+    parameter real SCALE   = 1.0,      // every starved part times this (a line off its fit)
+    parameter real Q1_R    = 0.0,      // stage 1's starved part beyond a plain stage's, rising (ps x band units)
+    parameter real Q1_F    = 0.0       // the same, falling
 ) (
     input  logic        en,            // bias on: the ring runs
     input  logic        refb,
@@ -27,10 +29,26 @@ module line_model #(
 );
 
     // EDGE DELAY
+    // disturb (a fraction of the starved part), jit_ps (rms of each edge's random delay) and seed are set by a
+    // bench through the hierarchy; both are zero unless it does
+    real disturb = 0.0;
+    real jit_ps = 0.0;
+    int  seed = 1;
+
     function automatic real edge_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
         real units;
         units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
         return rising ? T_NS_R + SCALE * K_R / units : T_NS_F + SCALE * K_F / units;
+    endfunction
+
+    function automatic real edge_run_ps(input int stage, input logic [4:0] b, input logic [5:0] c,
+                                        input logic rising);
+        real units, d;
+        units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
+        d = edge_ps(b, c, rising) + disturb * SCALE * (rising ? K_R : K_F) / units;
+        if (stage == 1) d = d + (rising ? Q1_R : Q1_F) / units;
+        if (jit_ps > 0.0) d = d + jit_ps * $dist_normal(seed, 0, 1000) / 1000.0;
+        return d;
     endfunction
 
     // the period at band b with every code c (for a bench's target)
@@ -57,10 +75,10 @@ module line_model #(
     // Transport delays: an edge in flight is never dropped, as in the running ring.
     logic x1;
     assign x1 = sel ? ina : inb;
-    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)) x1;
-    always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0])) s[0];
-    always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1])) s[1];
-    always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2])) s[2];
+    always @(x1)   s[0] <= #(edge_run_ps(1, band, codes[6*(x1 ? 0 : 1) +: 6], x1)) x1;
+    always @(s[0]) s[1] <= #(edge_run_ps(2, band, codes[6*(s[0] ? 2 : 3) +: 6], s[0])) s[0];
+    always @(s[1]) s[2] <= #(edge_run_ps(3, band, codes[6*(s[1] ? 4 : 5) +: 6], s[1])) s[1];
+    always @(s[2]) s[3] <= #(edge_run_ps(4, band, codes[6*(s[2] ? 6 : 7) +: 6], s[2])) s[2];
     // with the bias off every stage rests low; INB rises when it comes on, which starts the ring
     always @(s[3] or en)
         if (!en)  inb <= 1'b0;
