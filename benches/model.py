@@ -12,12 +12,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import deckgen as dg  # noqa: E402
 from benches import line_codes as lc  # noqa: E402
 from model import fit  # noqa: E402
+from model import jitter as mj  # noqa: E402
 from model import run as mr  # noqa: E402
 from model import settle as ms  # noqa: E402
+import mdll_meas as mm  # noqa: E402
 
 REF_PERIOD = 10e-9
 TARGETS = {8: 1250e-12, 6: REF_PERIOD / 6}
-GRID = [(0, 0), (0, 252), (0, 504), (16, 0), (16, 252), (16, 504), (31, 0), (31, 252), (31, 504)]
+GRID = [(0, 0), (0, 504), (16, 0), (16, 252), (16, 504), (31, 0), (31, 504)]
 TAPS4 = ["v(p0)", "v(p45)", "v(p90)", "v(p135)"]
 RESET_PS = 20000.0          # the model's rstn rises here
 LOCK_LIMIT_US = 40.0
@@ -33,12 +35,12 @@ BLOCK_DEFAULTS = {"REFBUF_PS": 60.0, "TAP_PS": 60.0, "DIV_TCQ_PS": 270.0, "SEL_O
 
 
 # LINE: free-running ring, as line_codes runs it
-def line_header(e, title):
+def line_header(e, title, band=0, a=0):
     vdd = e["vdd"]
     L = [f"* model: {title}"] + dg.includes(e, parents=("line",))
     L += [f"VDD VDD 0 {vdd}", "VREF REF 0 0", "VSEL SEL 0 0", f"VEN EN 0 {vdd}", "Xref REF REFB VDD 0 ref_buf"]
-    L += [f"VB{j} B{j} 0 0" for j in range(5)]
-    L += dg.code_sources([0] * 8, vdd)
+    L += [f"VB{j} B{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
+    L += dg.code_sources(fit.spread(a), vdd)
     L += dg.bias_and_line([f"B{j}" for j in range(5)], "EN", "REFB", "SEL", dg.CODE_NODES, dg.TAPS)
     L += [f"CT{t} {t} 0 {lc.TAP_LOAD}" for t in dg.TAPS]
     L.append("Xpd INA INB EARLY VDD 0 bbpd_sa")
@@ -46,18 +48,19 @@ def line_header(e, title):
     return L
 
 
-def line_runs(e, runs, name):
-    """One ngspice session: each (band, a) of runs, P0..P135 written to NAME_bBB_aA.txt."""
+def line_runs(e, runs, name, step_ps=20, tstop_ns=lc.TSTOP_NS):
+    """One ngspice session: each (band, a) of runs, P0..P135 written to NAME_bBB_aA.txt. The first run lasts
+    tstop_ns, each after a band's A = 0 run settling and 11 of its periods (the runs go from slow to fast)."""
     vdd = e["vdd"]
     L = line_header(e, "line at bands and codes")
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-          f"set tnext = {lc.TSTOP_NS}n"]
+          f"set tnext = {tstop_ns:.3f}n"]
     files = []
     for band, a in runs:
         L += [f"alter VB{j} dc = {vdd * ((band >> j) & 1):g}" for j in range(5)]
         L += lc.set_codes(a, vdd)
         f = f"{name}_b{band:02d}_a{a}"
-        L += ["tran 20p $tnext 0 20p", f"wrdata {f}.txt " + " ".join(TAPS4)]
+        L += [f"tran {step_ps}p $tnext 0 {step_ps}p", f"wrdata {f}.txt " + " ".join(TAPS4)]
         if a == 0:
             L += lc.next_stop(vdd)
         L.append("destroy all")
@@ -75,23 +78,29 @@ def line_runs(e, runs, name):
     return out
 
 
-def fitted_line(e, nmuls):
-    """The line fitted on the grid, then calibrated at the lock point of the first N in nmuls (measured)."""
+def fitted_line(e, nmuls, measure_lock=True):
+    """The line fitted on the grid and its lock point for each N. With measure_lock, the period at the first N's
+    lock point is measured with fine steps (the grid's 20 ps steps lengthen it by about 1%) and the fit is
+    calibrated to it; otherwise the caller calibrates (the jitter run measures the same point)."""
     points = line_runs(e, GRID, "grid")
     model = fit.fit_line(points)
     worst = max(abs(p["period"] - model.period(p["band"], p["a"])) for p in points)
-    lock = {}
-    for n in nmuls:
-        best = model.choose_band(TARGETS[n])
-        if best is None:
-            raise dg.BenchError(f"the fitted line holds no band for N = {n}")
-        lock[n] = best
-    band, a = lock[nmuls[0]]
-    check = line_runs(e, [(band, int(round(a)))], "lockpt")[0]
-    model.calibrate(band, int(round(a)), check["period"])
-    for n in nmuls:
-        lock[n] = model.choose_band(TARGETS[n])
+    lock = {n: lock_point(model, n) for n in nmuls}
+    check = None
+    if measure_lock:
+        band, a = lock[nmuls[0]]
+        tstop = lc.SETTLE_NS + (lc.STOP_PERIODS + 1) * model.period(band, int(round(a))) * 1e9
+        check = line_runs(e, [(band, int(round(a)))], "lockpt", step_ps=5, tstop_ns=tstop)[0]
+        model.calibrate(band, int(round(a)), check["period"])
+        lock = {n: lock_point(model, n) for n in nmuls}
     return model, lock, worst, check
+
+
+def lock_point(model, n):
+    best = model.choose_band(TARGETS[n])
+    if best is None:
+        raise dg.BenchError(f"the fitted line holds no band for N = {n}")
+    return best
 
 
 # MODEL RUNS
@@ -109,11 +118,11 @@ def sv_params(model, blocks):
 class Context:
     """What one bench run measured and built: the fitted line, lock points, block parameters, the image."""
 
-    def __init__(self, e, nmuls):
+    def __init__(self, e, nmuls, measure_lock=True):
         self.e = e
         self.wd = os.path.join(e["SIGNOFF_DIR"], "model")
         os.makedirs(self.wd, exist_ok=True)
-        self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls)
+        self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls, measure_lock)
         self.blocks = dict(BLOCK_DEFAULTS)
         self.image = None
         self.jit_ps = 0.0
@@ -172,6 +181,37 @@ def sine_fit(t, y, f):
     a = np.column_stack([np.sin(w), np.cos(w), np.ones_like(t)])
     (s, c, _), *_ = np.linalg.lstsq(a, y, rcond=None)
     return complex(s, c)
+
+
+def jitter_runs(ctx, nmul):
+    """ISF and noise at the lock point: (frequencies, dx/dt PSD, ISF samples, period drift of the ISF run)."""
+    e, wd = ctx.e, ctx.e["SIGNOFF_DIR"]
+    vdd = e["vdd"]
+    band, a = ctx.lock[nmul]
+    a0 = int(round(a))
+    period = ctx.line.period(band, a0)
+    header = line_header(e, "line at the lock point", band, a0)
+    deck, times = mj.isf_deck(header, vdd, period)
+    dg.run_ngspice(deck, wd, "isf")
+    tab = mm.read_wrdata(os.path.join(wd, "isf.txt"))
+    isf, drift, measured = mj.isf_from_run(tab["time"], tab["v(p0)"], tab[f"v(xline.s{mj.KICK_STAGE - 1})"],
+                                           tab[f"v({mj.KICK_NODE})"], vdd, times, period)
+    if ctx.check is None:
+        ctx.line.calibrate(band, a0, measured)
+        ctx.check = {"period": measured}
+        ctx.lock[nmul] = lock_point(ctx.line, nmul)
+        period = measured
+    spectra = {}
+    for high in (True, False):
+        for level in mj.levels(vdd):
+            name = f"noise_{'pd' if high else 'pu'}_{level * 1000:.0f}mv"
+            sub = os.path.join(wd, name)
+            os.makedirs(sub, exist_ok=True)
+            dg.run_ngspice(mj.noise_deck(header, vdd, high, level), sub, name)
+            f, own, bias = mj.noise_groups(mj.read_ascii_raw(os.path.join(sub, "noise.raw")))
+            spectra[(high, level)] = (own, bias)
+    s_rate = mj.rate_psd(isf, f, spectra, 1 / period)
+    return f, s_rate, isf, drift, period
 
 
 def suppression(ctx, nmul, f_hz):
@@ -239,7 +279,9 @@ def mode_change(ctx):
 def body():
     e = dg.env()
     nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
-    ctx = Context(e, [nmul] if nmul else [8, 6])
+    ctx = Context(e, [nmul] if nmul else [8, 6], measure_lock=not nmul)
+    if nmul:
+        f, s_rate, isf, drift, period = jitter_runs(ctx, nmul)
     for k, v in ctx.line.params().items():
         print(f"fit_{k} = {v:.4f}")
     print(f"fit_grid_err_max_ps = {ctx.grid_err * 1e12:.3f}")
@@ -252,17 +294,26 @@ def body():
         print(f"mode_glitches = {glitches}")
         print(f"mode_relock_failures = {fails}")
         return
+    ctx.jit_ps = mj.edge_sigma(f, s_rate, 1 / period, period) * 1e12
+    print(f"isf_max_ps_per_fc = {np.abs(isf[:, 1]).max() * 1e-15 * 1e12:.4f}")
+    print(f"isf_period_drift_ps = {drift * 1e12:.4f}")
+    print(f"model_edge_jitter_ps = {ctx.jit_ps:.4f}")
     t_lock, rep = lock_us(ctx, nmul)
     print(f"lock_us = {t_lock:.3f}")
     print(f"lock_trim = {int(rep.cycles[-1, 7])}")
-    print(f"bw_mhz = {bandwidth_mhz(ctx, nmul):.3f}")
+    bw = bandwidth_mhz(ctx, nmul)
+    print(f"bw_mhz = {bw:.3f}")
+    rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
+    print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
+    print(f"rj_ps = {rj * 1e12:.3f}")
+    print(f"rj_no_injection_ps = {mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD, injection=False) * 1e12:.3f}")
     print(f"settle_ns = {settle_ns(e, nmul, ctx=ctx):.1f}")
 
 
 def main():
     try:
         body()
-    except (fit.FitError, mr.ModelError, ms.SettleError) as err:
+    except (fit.FitError, mj.JitterError, mr.ModelError, ms.SettleError) as err:
         raise dg.BenchError(str(err))
 
 

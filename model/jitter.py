@@ -1,0 +1,210 @@
+"""Random jitter of the locked line, an estimate from .noise and the impulse sensitivity function."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import deckgen as dg  # noqa: E402
+import mdll_meas as mm  # noqa: E402
+
+F_LO = 10e3
+F_HI = 50e6
+REF_RJ_S = 0.3e-12
+STAGES = 4
+KICK_STAGE = 2
+KICK_NODE = f"xline.xd{KICK_STAGE}.v1"   # the starved node of a plain stage
+KICK_Q = 1e-15
+KICK_W = 20e-12
+KICKS = 20
+LEAD = 6           # unkicked cycles before the first kick and after the last
+SETTLE_NS = 6.0
+BIAS_INSTANCE = "xbias."
+
+
+class JitterError(Exception):
+    """The runs cannot give an estimate (a kick without its edges, a noise file unread)."""
+
+
+# DECKS
+def isf_deck(header, vdd, period_s):
+    """Free-running line (header: line_header lines with band and codes set) with KICKS charge kicks of KICK_Q
+    into stage KICK_STAGE's starved node, one a cycle, each a 1/KICKS cycle later in phase."""
+    t0 = SETTLE_NS * 1e-9 + LEAD * period_s
+    times = [t0 + k * period_s * (1 + 1 / KICKS) for k in range(KICKS)]
+    peak = 2 * KICK_Q / KICK_W
+    pwl = ["0 0"]
+    for t in times:
+        pwl += [f"{t:.5e} 0", f"{t + KICK_W / 2:.5e} {peak:.5e}", f"{t + KICK_W:.5e} 0"]
+    t_end = times[-1] + (2 + LEAD) * period_s
+    L = list(header)
+    L.append(f"Ikick 0 {KICK_NODE} PWL(" + " ".join(pwl) + ")")
+    step = period_s / 200
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+          f"tran {step:.4e} {t_end:.5e} 0 {step:.4e}", f"wrdata isf.txt v(p0) v(xline.s{KICK_STAGE - 1}) v({KICK_NODE})",
+          "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", times
+
+
+def levels(vdd):
+    """The starved node's bias points for .noise: its two rest levels and mid-swing."""
+    return [0.02, vdd / 2, vdd - 0.02]
+
+
+def noise_deck(header, vdd, ref_high, level):
+    """The line with stage 1 following a static REF through the select branch (SEL high), so stage KICK_STAGE's
+    input rests at a rail, and its starved node held at `level` by a source whose current is the output."""
+    L = [x for x in header if not x.startswith(("VREF ", "VSEL ", ".ic "))]
+    L += [f"VREF REF 0 {vdd if ref_high else 0:g} ac 1", f"VSEL SEL 0 {vdd:g}",
+          f"Vhold {KICK_NODE} 0 {level:g}", "Hsense isense 0 Vhold 1"]
+    L += [".control", "set num_threads=1", "set filetype=ascii", "op",
+          "noise v(isense) VREF dec 5 1k 2g 1", "setplot noise1", "write noise.raw", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_ascii_raw(path):
+    """{name: array} from an ngspice ascii raw file of one real plot."""
+    with open(path) as f:
+        text = f.read()
+    if "Values:" not in text or "Variables:" not in text:
+        raise JitterError(f"{path}: not an ascii raw file")
+    head, values = text.split("Values:", 1)
+    names = []
+    n_var = n_pts = None
+    lines = head.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            n_var = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            n_pts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            names = [lines[i + 1 + k].split()[1] for k in range(n_var)]
+    tok = values.split()
+    if n_var is None or n_pts is None or len(tok) != n_pts * (n_var + 1):
+        raise JitterError(f"{path}: {len(tok)} values where {n_pts} points of {n_var} were announced")
+    data = np.array(tok, dtype=float).reshape(n_pts, n_var + 1)[:, 1:]
+    return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def noise_groups(raw):
+    """(f, own, bias): the current noise (A^2/Hz) into the held node from the devices of the bias generator
+    (shared by every stage) and from all others."""
+    f = raw.get("frequency")
+    if f is None:
+        raise JitterError("noise file has no frequency")
+    own = np.zeros_like(f)
+    bias = np.zeros_like(f)
+    # a device's total, not its parts (NAME.1overf, NAME.id, ... whose NAME is also in the file)
+    devices = [n for n in raw if n.startswith("onoise.") and n.rsplit(".", 1)[0] not in raw]
+    if not devices:
+        raise JitterError("noise file holds no device contributions")
+    for n in devices:
+        if BIAS_INSTANCE in n:
+            bias += raw[n] ** 2
+        else:
+            own += raw[n] ** 2
+    total = raw["onoise_spectrum"] ** 2
+    if not np.allclose(own + bias, total, rtol=0.05):
+        raise JitterError("device contributions do not add up to the total output noise")
+    return f, own, bias
+
+
+# ISF
+def isf_from_run(t, v_p0, v_in, v_node, vdd, times, period_s):
+    """Per kick: (phase in [0, 1) after the kicked stage's input rose, shift of later edges per injected charge
+    (s/C), 1 if the kicked stage's input was high, the starved node's voltage). The unkicked period comes from
+    the lead-in and tail cycles. Returns the rows in kick order, the period's drift over the run and the
+    unkicked period (s)."""
+    e = mm.crossings(t, v_p0, vdd, "rise", start=SETTLE_NS * 1e-9)
+    up = mm.crossings(t, v_in, vdd, "rise", start=SETTLE_NS * 1e-9)
+    lead = e[(e < times[0]) & (e > times[0] - LEAD * period_s * 1.05)]
+    tail = e[e > times[-1] + 1.5 * period_s]
+    if lead.size < LEAD - 2 or tail.size < LEAD - 4:
+        raise JitterError("too few unkicked cycles around the kicks")
+    t_lead, t_tail = np.diff(lead).mean(), np.diff(tail).mean()
+    mid_lead, mid_tail = lead.mean(), tail.mean()
+    out = []
+    for tk in times:
+        j = np.searchsorted(e, tk) - 1
+        per = np.interp(tk, [mid_lead, mid_tail], [t_lead, t_tail])
+        if j < 0 or j + 1 >= e.size or e[j + 1] > tk + per * (1 + 1 / KICKS):
+            raise JitterError(f"kick at {tk:.4e} s has no edges around it before the next kick")
+        # the next edge already carries the whole shift (measured: within 0.03 ps of the edge after it)
+        shift = e[j + 1] - e[j] - per
+        k = np.searchsorted(up, tk) - 1
+        if k < 0:
+            raise JitterError("kick before the stage's first input edge")
+        phase = ((tk - up[k]) / per) % 1.0
+        tp = tk + KICK_W / 2
+        high = float(np.interp(tp, t, v_in) > vdd / 2)
+        out.append((phase, shift / KICK_Q, high, float(np.interp(tp, t, v_node))))
+    return np.array(out), abs(t_tail - t_lead), (t_lead + t_tail) / 2
+
+
+# ESTIMATE
+def phase_weights(phase):
+    """Each sample's share of the cycle: half the phase gaps to its neighbours round the circle (sum 1)."""
+    phase = np.asarray(phase, dtype=float)
+    order = np.argsort(phase)
+    p = phase[order]
+    gaps = np.diff(np.concatenate([p, [p[0] + 1.0]]))
+    share = (gaps + np.roll(gaps, 1)) / 2
+    w = np.empty_like(share)
+    w[order] = share
+    return w
+
+
+def rate_psd(isf, f, spectra, f0):
+    """One-sided PSD (1/Hz) of the line's timing rate dx/dt at offsets f. isf: rows of isf_from_run, one a kick,
+    each weighted by its share of the cycle. spectra: {(input high, node level): (own, bias)}, the current noise (A^2/Hz) into
+    the starved node at that bias point; each kick takes the nearest level of its input state. A group (the
+    node driven by its pull-down, input high, or by its pull-up) enters by the mean of |ISF| x noise amplitude
+    at f and by the rest of its power at f0 (the noise folded down from the harmonics). Own noise is
+    independent between stages and groups; bias noise is common to all and adds in amplitude, so the sum is
+    an upper bound for it."""
+    h = np.abs(isf[:, 1])
+    high = isf[:, 2] > 0.5
+    w = phase_weights(isf[:, 0])
+    lv = np.array(sorted({k[1] for k in spectra}))
+    i0 = np.argmin(np.abs(np.log(f) - np.log(f0)))
+    s_own = np.zeros_like(f)
+    amp_bias = np.zeros_like(f)
+    pow_bias0 = 0.0
+    for g in (True, False):
+        a_own = np.zeros_like(f)
+        p_own0 = 0.0
+        for hk, wk, hi, node in zip(h, w, high, isf[:, 3]):
+            if hi != g:
+                continue
+            own, bias = spectra[(g, lv[np.argmin(np.abs(lv - node))])]
+            a_own += wk * hk * np.sqrt(own)
+            p_own0 += wk * hk ** 2 * own[i0]
+            amp_bias += wk * hk * np.sqrt(bias)
+            pow_bias0 += wk * hk ** 2 * bias[i0]
+        s_own += STAGES * (a_own ** 2 + max(p_own0 - a_own[i0] ** 2, 0.0))
+    return s_own + (STAGES * amp_bias) ** 2 + STAGES * max(pow_bias0 - amp_bias[i0] ** 2, 0.0)
+
+
+def highpass2(f, fc):
+    x = (f / fc) ** 2
+    return x / (1 + x)
+
+
+def integrate_rj(f, s_rate, f_bw, f_ref, ref_rj=REF_RJ_S, injection=True):
+    """rms jitter (s) from F_LO to F_HI: the accumulated timing x = integral of dx/dt, high-passed by the
+    bang-bang loop (first order at f_bw) and, with injection, by the reset of the ring's phase at every REF
+    edge (first order at f_ref / 2 pi, the corner that gives an accumulate-and-dump's mean variance for white
+    noise); REF's own jitter added in power."""
+    g = np.logspace(np.log10(F_LO), np.log10(F_HI), 2000)
+    s = np.exp(np.interp(np.log(g), np.log(f), np.log(s_rate))) / (2 * np.pi * g) ** 2
+    s = s * highpass2(g, f_bw)
+    if injection:
+        s = s * highpass2(g, f_ref / (2 * np.pi))
+    return float(np.sqrt(np.trapezoid(s, g) + ref_rj ** 2))
+
+
+def edge_sigma(f, s_rate, f0, period_s):
+    """rms of each of a cycle's eight edge delays for the model's white period noise: dx/dt's PSD at f0 over a
+    period gives a cycle's variance S T / 2."""
+    s0 = float(np.exp(np.interp(np.log(f0), np.log(f), np.log(s_rate))))
+    return np.sqrt(s0 * period_s / 2 / 8)
