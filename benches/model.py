@@ -103,6 +103,90 @@ def lock_point(model, n):
     return best
 
 
+# BLOCKS
+PD_DT_PS = [-3.0, -1.5, -0.75, -0.3, 0.0, 0.3, 0.75, 1.5, 3.0]
+
+
+def block_header(e, title):
+    return [f"* model: {title}"] + dg.includes(e, parents=()) + [f"VDD VDD 0 {e['vdd']}"]
+
+
+def pd_offset_ps(e):
+    """The detector's flip point: the INB - INA delay (ps) below which it votes early, from single edge pairs
+    with 40 ps ramps at PD_DT_PS; the model's offset is its negative."""
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    L = block_header(e, "detector offset")
+    L += [f"VINA INA 0 PULSE(0 {vdd} 1n 40p 40p 2n 10n)", f"VINB INB 0 PULSE(0 {vdd} 1n 40p 40p 2n 10n)",
+          "Xpd INA INB EARLY VDD 0 bbpd_sa", "CE EARLY 0 2f"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k, dt in enumerate(PD_DT_PS):
+        L += [f"alter @VINB[pulse] = [ 0 {vdd} {1e-9 + dt * 1e-12:.6e} 40p 40p 2n 10n ]",
+              "tran 1p 2.5n 0 1p", f"wrdata pd{k}.txt v(early)", "destroy all"]
+    L += ["quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, "pd")
+    votes = [mm.read_wrdata(os.path.join(wd, f"pd{k}.txt"))["v(early)"][-1] > vdd / 2
+             for k in range(len(PD_DT_PS))]
+    if not votes[0] or votes[-1]:
+        raise dg.BenchError(f"detector: no flip of EARLY between {PD_DT_PS[0]} and {PD_DT_PS[-1]} ps ({votes})")
+    flips = [k for k in range(len(votes) - 1) if votes[k] != votes[k + 1]]
+    if len(flips) != 1:
+        raise dg.BenchError(f"detector: EARLY flips {len(flips)} times over the sweep ({votes})")
+    k = flips[0]
+    return (PD_DT_PS[k] + PD_DT_PS[k + 1]) / 2, PD_DT_PS[k + 1] - PD_DT_PS[k]
+
+
+def dqs_delays_ps(e, period_s):
+    """The tap buffer's output to DQS (0.5 pF), rising and falling edges (ps), at the period in force."""
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    L = block_header(e, "DQS buffer")
+    L += [f"VIN IN 0 PULSE(0 {vdd} 0.2n 60p 60p {period_s / 2 - 60e-12:.5e} {period_s:.5e})",
+          "Xtap IN P90 P270 VDD 0 tap_buf", "CT P270 0 10f", "Xdqs P90 DQS DQSB VDD 0 dqs_buf",
+          "CL DQS 0 0.5p", "CLB DQSB 0 4f"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran 1p {0.2e-9 + 10 * period_s:.5e} 0 2p", "wrdata dqs.txt v(p90) v(dqs)", "quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, "dqs")
+    tab = mm.read_wrdata(os.path.join(wd, "dqs.txt"))
+    t = tab["time"]
+    start = 0.2e-9 + 3 * period_s
+    out = []
+    for edge in ("rise", "fall"):
+        ref = mm.crossings(t, tab["v(p90)"], vdd, edge, start=start, window=5 * period_s)
+        out.append(mm.mean_delay(ref, mm.crossings(t, tab["v(dqs)"], vdd, edge, start=start), period_s, 4,
+                                 f"DQS {edge}")[0] * 1e12)
+    return out
+
+
+def sel_open_ps(e, period_s):
+    """P0's fall to SEL's rise (ps) with Q and EN high and REF low (every P0 low time is a window)."""
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    half = period_s / 2 - 40e-12
+    L = block_header(e, "select window")
+    L += [f"VP0 P0 0 PULSE(0 {vdd} 0.2n 40p 40p {half:.5e} {period_s:.5e})",
+          f"VFB FB 0 PULSE(0 {vdd} {0.2e-9 + 3 * period_s / 8:.5e} 40p 40p {half:.5e} {period_s:.5e})",
+          f"VQ Q 0 {vdd}", "VREF REF 0 0", f"VEN EN 0 {vdd}", "Xsel Q P0 FB REF EN SEL VDD 0 sel_gen",
+          "CS SEL 0 15f"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran 1p {0.2e-9 + 6 * period_s:.5e} 0 2p", "wrdata sel.txt v(p0) v(sel)", "quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, "sel")
+    tab = mm.read_wrdata(os.path.join(wd, "sel.txt"))
+    t = tab["time"]
+    start = 0.2e-9 + 2 * period_s
+    ref = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=start, window=3 * period_s)
+    return mm.mean_delay(ref, mm.crossings(t, tab["v(sel)"], vdd, "rise", start=start), period_s, 2,
+                         "SEL rise")[0] * 1e12
+
+
+def measure_blocks(ctx, nmul):
+    """Block parameters measured at the corner; the others keep the block models' defaults (printed)."""
+    e = ctx.e
+    period = REF_PERIOD / nmul
+    flip, res = pd_offset_ps(e)
+    tr, tf = dqs_delays_ps(e, period)
+    ctx.blocks.update({"PD_OFFSET_PS": -flip, "PD_APERTURE_PS": res, "DQS_TR_PS": tr, "DQS_TF_PS": tf,
+                       "SEL_OPEN_PS": sel_open_ps(e, period)})
+    return ["PD_OFFSET_PS", "PD_APERTURE_PS", "DQS_TR_PS", "DQS_TF_PS", "SEL_OPEN_PS"]
+
+
 # MODEL RUNS
 def sv_params(model, blocks):
     """The line model's parameters from the fit (stage 1's constant part and the calibration go to INB's
@@ -289,6 +373,11 @@ def body():
     for n, (band, a) in ctx.lock.items():
         print(f"lock_band_n{n} = {band}")
         print(f"lock_a_n{n} = {a:.2f}")
+    measured = measure_blocks(ctx, nmul or 8)
+    for k, v in ctx.blocks.items():
+        print(f"block_{k.lower()} = {v:.4f}")
+    print("note: block parameters at the models' defaults (not measured here): " +
+          ", ".join(k for k in ctx.blocks if k not in measured), file=sys.stderr)
     if not nmul:
         glitches, fails = mode_change(ctx)
         print(f"mode_glitches = {glitches}")

@@ -14,9 +14,9 @@ REF_RJ_S = 0.3e-12
 STAGES = 4
 KICK_STAGE = 2
 KICK_NODE = f"xline.xd{KICK_STAGE}.v1"   # the starved node of a plain stage
-KICK_Q = 1e-15
+KICK_Q = 0.5e-15
 KICK_W = 20e-12
-KICKS = 20
+KICKS = 40
 LEAD = 6           # unkicked cycles before the first kick and after the last
 SETTLE_NS = 6.0
 BIAS_INSTANCE = "xbias."
@@ -190,16 +190,21 @@ def highpass2(f, fc):
     return x / (1 + x)
 
 
+def reset_weight(f, t_ref):
+    """Power weight of the phase since the last injected edge (accumulate and dump at every REF edge), averaged
+    over the REF cycle: 2 (1 - sin(2 pi f T) / (2 pi f T)); (2 pi f T)^2 / 3 well below f_ref, 2 above it."""
+    return 2 * (1 - np.sinc(2 * f * t_ref))
+
+
 def integrate_rj(f, s_rate, f_bw, f_ref, ref_rj=REF_RJ_S, injection=True):
-    """rms jitter (s) from F_LO to F_HI: the accumulated timing x = integral of dx/dt, high-passed by the
-    bang-bang loop (first order at f_bw) and, with injection, by the reset of the ring's phase at every REF
-    edge (first order at f_ref / 2 pi, the corner that gives an accumulate-and-dump's mean variance for white
-    noise); REF's own jitter added in power."""
+    """rms jitter (s) from F_LO to F_HI of the accumulated timing x = integral of dx/dt: dx/dt high-passed by the
+    bang-bang loop (first order at f_bw) and, with injection, x weighted by the reset of the ring's phase at
+    every REF edge; REF's own jitter added in power."""
     g = np.logspace(np.log10(F_LO), np.log10(F_HI), 2000)
     s = np.exp(np.interp(np.log(g), np.log(f), np.log(s_rate))) / (2 * np.pi * g) ** 2
     s = s * highpass2(g, f_bw)
     if injection:
-        s = s * highpass2(g, f_ref / (2 * np.pi))
+        s = s * reset_weight(g, 1 / f_ref)
     return float(np.sqrt(np.trapezoid(s, g) + ref_rj ** 2))
 
 
