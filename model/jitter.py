@@ -87,8 +87,8 @@ def read_ascii_raw(path):
 
 
 def noise_groups(raw):
-    """(f, own, bias): the current noise (A^2/Hz) into the held node from the devices of the bias generator
-    (shared by every stage) and from all others."""
+    """(f, own, bias): the current noise (A^2/Hz) into the held node from the bias generator (shared by every
+    stage) and from all other devices."""
     f = raw.get("frequency")
     if f is None:
         raise JitterError("noise file has no frequency")
@@ -103,10 +103,13 @@ def noise_groups(raw):
             bias += raw[n] ** 2
         else:
             own += raw[n] ** 2
+    # ngspice lists no contribution for the kit's resistors: what the devices leave of the total is taken as the
+    # bias resistor's, and counted with the bias (common to every stage), up to a fifth of the total
     total = raw["onoise_spectrum"] ** 2
-    if not np.allclose(own + bias, total, rtol=0.05):
+    rest = total - own - bias
+    if (rest < -0.01 * total).any() or (rest > 0.2 * total).any():
         raise JitterError("device contributions do not add up to the total output noise")
-    return f, own, bias
+    return f, own, bias + np.maximum(rest, 0.0)
 
 
 # ISF
