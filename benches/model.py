@@ -157,7 +157,8 @@ def dqs_delays_ps(e, period_s):
 
 
 def sel_open_ps(e, period_s):
-    """P0's fall to SEL's rise (ps) with Q and EN high and REF low (every P0 low time is a window)."""
+    """P0's fall to SEL's rise (ps, negative when SEL rises first) with Q and EN high and REF low, FB three
+    stages after P0."""
     vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
     half = period_s / 2 - 40e-12
     L = block_header(e, "select window")
@@ -171,9 +172,15 @@ def sel_open_ps(e, period_s):
     tab = mm.read_wrdata(os.path.join(wd, "sel.txt"))
     t = tab["time"]
     start = 0.2e-9 + 2 * period_s
-    ref = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=start, window=3 * period_s)
-    return mm.mean_delay(ref, mm.crossings(t, tab["v(sel)"], vdd, "rise", start=start), period_s, 2,
-                         "SEL rise")[0] * 1e12
+    falls = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=start, window=3 * period_s)
+    rises = mm.crossings(t, tab["v(sel)"], vdd, "rise", start=start - period_s / 2)
+    if falls.size < 2 or rises.size < falls.size:
+        raise dg.BenchError("select window: too few P0 falls or SEL rises")
+    # signed: the nearest SEL rise to each P0 fall, so a window that opens before P0's fall reads negative
+    d = [rises[np.argmin(np.abs(rises - x))] - x for x in falls]
+    if max(abs(x) for x in d) > period_s / 2:
+        raise dg.BenchError("select window: a P0 fall with no SEL rise within half a period")
+    return float(np.mean(d)) * 1e12
 
 
 def measure_blocks(ctx, nmul):
@@ -182,9 +189,17 @@ def measure_blocks(ctx, nmul):
     period = REF_PERIOD / nmul
     flip, res = pd_offset_ps(e)
     tr, tf = dqs_delays_ps(e, period)
-    ctx.blocks.update({"PD_OFFSET_PS": -flip, "PD_APERTURE_PS": res, "DQS_TR_PS": tr, "DQS_TF_PS": tf,
-                       "SEL_OPEN_PS": sel_open_ps(e, period)})
-    return ["PD_OFFSET_PS", "PD_APERTURE_PS", "DQS_TR_PS", "DQS_TF_PS", "SEL_OPEN_PS"]
+    ctx.blocks.update({"PD_OFFSET_PS": -flip, "PD_APERTURE_PS": res, "DQS_TR_PS": tr, "DQS_TF_PS": tf})
+    measured = ["PD_OFFSET_PS", "PD_APERTURE_PS", "DQS_TR_PS", "DQS_TF_PS"]
+    sel = sel_open_ps(e, period)
+    print(f"sel_open_after_p0_fall_ps = {sel:.2f}")
+    # the select model opens its window a delay after P0's fall; a window that opens earlier is not its form
+    if sel > 0:
+        ctx.blocks["SEL_OPEN_PS"] = sel
+        measured.append("SEL_OPEN_PS")
+    else:
+        print("note: SEL rises before P0's fall; the select model keeps its default opening delay", file=sys.stderr)
+    return measured
 
 
 # MODEL RUNS
@@ -256,7 +271,7 @@ def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
     ev = rep.event("step")
     if ev is None:
         raise dg.BenchError(f"the model did not lock before the step at N = {nmul} (model/step_n{nmul}.log)")
-    return ms.settle_time(rep.t_ps * 1e-12, rep.cycles[:, 2], float(ev[0]) * 1e-12) * 1e9
+    return ms.settle_time(rep.t_ps * 1e-12, rep.acc, float(ev[0]) * 1e-12) * 1e9
 
 
 def sine_fit(t, y, f):

@@ -3,7 +3,7 @@ import numpy as np
 
 BAND_LSB = 2      # the accumulator stays within this many LSB of its new mean
 HOLD = 32         # for this many REF cycles
-TAIL = 64         # the new mean: the last TAIL REF cycles of the run
+TAIL = 32         # the new mean: the last TAIL REF cycles of the run
 
 
 class SettleError(Exception):
@@ -12,7 +12,7 @@ class SettleError(Exception):
 
 def settle_time(t_s, acc, t_step_s, tail=TAIL, band=BAND_LSB, hold=HOLD):
     """Seconds from the step to the first REF cycle from which the accumulator stays within `band` LSB of its
-    new mean for `hold` cycles. t_s, acc: one sample a REF cycle (the accumulator's integer code A); the new
+    new mean for `hold` cycles. t_s, acc: one sample a REF cycle (the accumulator A + frac / 16, in LSB); the new
     mean is that of the last `tail` samples, which must all lie after the step and after the settling found."""
     t_s = np.asarray(t_s, dtype=float)
     acc = np.asarray(acc, dtype=float)

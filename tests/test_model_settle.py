@@ -34,7 +34,7 @@ def test_dither_inside_the_band_counts_as_settled_and_an_early_excursion_restart
 
 
 def test_too_short_or_never_settled_fails():
-    t, a = record(n=120)
+    t, a = record(n=100)
     with pytest.raises(ms.SettleError):
         ms.settle_time(t, a, t[50])
     t, a = record()

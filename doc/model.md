@@ -1,0 +1,76 @@
+# The loop's model
+
+The model closes the loop around `mdll_ctrl` with a real-number SystemVerilog model of each block
+(`model/*.sv`, run in Icarus by `model/loop_model.sv`). The `model` bench measures the blocks at the corner
+on transistors, fits the models to them, runs the model and estimates random jitter. Every figure it prints comes
+from that run at that corner; nothing is shared between runs.
+
+## Line
+
+Each edge of a stage is a non-starved delay plus a starved one that falls with the current of its edge:
+
+    d(e, b, c) = D_e + K_e / (12 + b + G (c0 + b) c / 63)
+
+where e is the rising (R) or falling (F) output edge, b the band and c the edge's 6-bit code. The band current is
+(12 + b) units and the fine legs add G (c0 + b) units at full code. Stage 1 also carries the extra inverter INB and
+its input branch, so its edges get S_e + Q_e / (12 + b + ...) on top. The ring's period is the sum of the eight
+edge delays.
+
+The bench runs the free ring at bands 0, 16 and 31 with A = 0 and 504, and at band 16 with A = 252, and reads every
+stage's rising and falling delay from the taps. D and K of each edge come from linear least squares inside a grid
+over G and c0; S and Q of stage 1 come from its residuals. These runs use 20 ps steps, which lengthen the period by
+about 1%, so the period at the model's lock point is measured again with fine steps (5 ps, or the jitter run's
+T/200) and the fit is shifted to it. At tt the fit leaves 3.9 ps rms on an edge and 11 ps on the period over the
+grid, and nothing at the lock point.
+
+In `line_model`, D, K, G and c0 are T_NS, K, FINE and C0; S (with half the calibration each) is DELTA; Q is Q1.
+
+## Other blocks
+
+| parameter | from |
+|---|---|
+| PD_OFFSET_PS, PD_APERTURE_PS | bbpd_sa with single edge pairs 0.3 ps apart near the flip (40 ps ramps); the aperture is the sweep's step there |
+| DQS_TR_PS, DQS_TF_PS | a tap buffer driving dqs_buf into 0.5 pF at the period in force |
+| SEL_OPEN_PS | sel_gen with Q and EN high: P0's fall to SEL's rise |
+| DIV_TCQ_PS, SEL_CLOSE_PS, DUTY_TAU_PS, DUTY_OFFSET, TAP_PS, REFBUF_PS | the block models' defaults, not measured by this bench |
+
+## Runs
+
+- Lock (`lock_us`): from the release of reset with the preset band 16 and A = 252, through band search, fine
+  acquisition and duty trim, to the lock flag.
+- Bandwidth (`bw_mhz`): after lock, the starved delay of every edge is modulated by a sine whose amplitude is one
+  LSB of period step at the lock code. The code's correction is read as the fitted period of each REF cycle's A,
+  and the residual (disturbance plus correction) is fitted to the sine over whole periods. The bandwidth is the
+  frequency where the residual reaches -3 dB of the disturbance, interpolated on a log scale between 0.1, 0.2, 0.4,
+  ... MHz. The line carries seeded random period noise (each edge with the rms of `model_edge_jitter_ps`, from the
+  jitter estimate's white part) and REF 0.3 ps rms.
+- N change (`mode_glitches`, `mode_relock_failures`): locked at N = 8, CTRL is written to N = 6, and after the lock
+  flag rises again, back to N = 8. Every tap and DQS is watched from the first write to 1 us after the last relock;
+  a high or low time under 40% of the period of the N in force is a glitch. A change that does not end in lock
+  within 40 us is a relock failure.
+- Settling (`settle_ns`): locked with the trim held at 0 and no random noise (as on transistors), the detector's
+  reference input is delayed by 50 ps. Settling is the time from the step to the first REF cycle from which the
+  accumulator (A + frac/16, in LSB, sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles;
+  the new mean is that of the run's last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and compares.
+- Start point (`benches/model.py: start_point`): the band, A, fraction bits and detector phase where the model
+  holds lock with the trim at 0, for the loop bench to start from.
+
+## Random jitter (an estimate)
+
+ngspice's devices are silent in a transient, so `rj_ps` is built from device noise and the impulse sensitivity
+function (ISF) of the running line at its lock point.
+
+- ISF: 40 kicks of 0.5 fC (20 ps triangles) into stage 2's starved node, one a cycle, each a fortieth of a cycle
+  later in phase, in one transient at T/200 steps. The shift of the next P0 edge against the unkicked period gives
+  h = shift / charge. Each kick is weighted by its share of the cycle.
+- Noise: `.noise` (default solver) with the starved node held by a source at its two rest levels and at mid-swing,
+  with the stage's input high (pull-down driving) and low (pull-up driving); the source's current is the output.
+  Device contributions split the noise into the stage's own and the bias generator's, which is common to all
+  stages.
+- Rate: the timing x of the line drifts as dx/dt = h(t) i(t). Each kick takes the noise of its nearest bias point.
+  Own noise enters as (mean of |h| sqrt(S(f)))^2 plus the rest of its power at f0, four stages in power; bias noise
+  adds in amplitude over the stages and both edges, an upper bound.
+- Loop: dx/dt is high-passed by the bang-bang loop (first order at `bw_mhz`), and the phase restarts at every
+  injected edge, which weights x by 2 (1 - sin(2 pi f T) / (2 pi f T)) with T the REF period. REF's 0.3 ps rms is
+  added in power. The figure integrates 10 kHz to 50 MHz; `rj_no_injection_ps` is the same without the reset, an
+  upper bound that credits the injection with nothing.
