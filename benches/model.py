@@ -223,17 +223,18 @@ class Context:
         os.makedirs(self.wd, exist_ok=True)
         self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls, measure_lock)
         self.blocks = dict(BLOCK_DEFAULTS)
-        self.image = None
+        self.images = {}
         self.jit_ps = 0.0
 
-    def build(self):
-        self.image = mr.build(self.wd, sv_params(self.line, self.blocks))
-        return self.image
-
-    def run(self, name, **args):
-        if self.image is None:
-            self.build()
-        return mr.run(self.image, self.wd, name, lock_limit_us=LOCK_LIMIT_US, **args)
+    def run(self, name, rj_ps=0.0, **args):
+        """One model run; rj_ps is the line's random jitter of each edge (one build for each value)."""
+        if rj_ps not in self.images:
+            sub = os.path.join(self.wd, f"rj{len(self.images)}")
+            os.makedirs(sub, exist_ok=True)
+            p = sv_params(self.line, self.blocks)
+            p.update({"RJ_PS": rj_ps, "LINE_SEED": 11})
+            self.images[rj_ps] = mr.build(sub, p)
+        return mr.run(self.images[rj_ps], self.wd, name, lock_limit_us=LOCK_LIMIT_US, **args)
 
 
 def locked_at(rep):
@@ -319,13 +320,13 @@ def suppression(ctx, nmul, f_hz):
     band, a = ctx.lock[nmul]
     a0 = int(round(a))
     step = ctx.line.period(band, a0) - ctx.line.period(band, a0 + 1)
+    # the model scales K (not stage 1's own Q) by the disturbance
     starved = sum(ctx.line.k[ed] * fit.starved_x(band, c, ctx.line.g[ed], ctx.line.c0)
-                  + (ctx.line.q1[ed] * fit.starved_x(band, c, ctx.line.g[ed], ctx.line.c0) if s == 1 else 0.0)
                   for (s, ed), c in fit.stage_codes(a0).items())
     amp = step / starved
     run_us = max(BW_MIN_US, BW_PERIODS / f_hz * 1e6)
     rep = ctx.run(f"sine_n{nmul}_{f_hz / 1e6:g}MHz", scen="sine", nsel=int(nmul == 8), f_hz=f_hz, amp=amp,
-                  t_end_us=run_us, t_wait_us=1.0, jit_ps=ctx.jit_ps, ref_jit_ps=0.3, seed=7)
+                  t_end_us=run_us, t_wait_us=1.0, rj_ps=ctx.jit_ps, ref_jit_ps=0.3, seed=7)
     ev = rep.event("sine")
     if ev is None:
         raise dg.BenchError(f"the model did not lock before the disturbance at N = {nmul}")
@@ -410,7 +411,6 @@ def body():
     rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
     print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
     print(f"rj_ps = {rj * 1e12:.3f}")
-    print(f"rj_no_injection_ps = {mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD, injection=False) * 1e12:.3f}")
     print(f"settle_ns = {settle_ns(e, nmul, ctx=ctx):.1f}")
 
 

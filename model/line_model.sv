@@ -4,16 +4,18 @@
 
 module line_model #(
     // edge delay d = T_NS + K / ((12 + b) + FINE (C0 + b) c / 63), b the band, c the edge's 6-bit code
-    parameter real T_NS_R  = 95.0,     // non-starved part, rising output edge (ps)
-    parameter real T_NS_F  = 95.0,     // non-starved part, falling output edge (ps)
-    parameter real K_R     = 1400.0,   // starved part, rising (ps x band units)
-    parameter real K_F     = 1400.0,   // starved part, falling (ps x band units)
+    parameter real T_NS_R  = 83.0,     // non-starved part, rising output edge (ps)
+    parameter real T_NS_F  = 83.0,     // non-starved part, falling output edge (ps)
+    parameter real K_R     = 2150.0,   // starved part, rising (ps x band units)
+    parameter real K_F     = 2150.0,   // starved part, falling (ps x band units)
     parameter real FINE    = 1.0,      // fine current at full code, in (C0 + b) units
     parameter real C0      = 3.0,      // fixed units of the fine reference
     parameter real DELTA_R = 30.0,     // INB (and INA) rising edge (ps)
     parameter real DELTA_F = 30.0,     // INB (and INA) falling edge (ps)
     parameter real TAP_PS  = 60.0,     // tap buffer; stage k + 1 adds k DELTA / 4
     parameter real SCALE   = 1.0,      // every starved part times this (a line off its fit)
+    parameter real RJ_PS   = 0.0,      // random jitter of each stage edge, rms (ps)
+    parameter int  SEED    = 1,
     parameter real Q1_R    = 0.0,      // stage 1's starved part beyond a plain stage's, rising (ps x band units)
     parameter real Q1_F    = 0.0       // the same, falling
 ) (
@@ -29,31 +31,29 @@ module line_model #(
 );
 
     // EDGE DELAY
-    // disturb (a fraction of the starved part), jit_ps (rms of each edge's random delay) and seed are set by a
-    // bench through the hierarchy; both are zero unless it does
-    real disturb = 0.0;
-    real jit_ps = 0.0;
-    int  seed = 1;
+    real scale = SCALE;     // a bench may move it while the ring runs (drift, a step)
+    real ref_step = 0.0;    // added to INA's edges (a step in the detector's reference path)
+    int  seed = SEED;
+
+    function automatic real jitter_ps();
+        return (RJ_PS > 0.0) ? RJ_PS * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    endfunction
 
     function automatic real edge_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
         real units;
         units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
-        return rising ? T_NS_R + SCALE * K_R / units : T_NS_F + SCALE * K_F / units;
+        return rising ? T_NS_R + scale * K_R / units : T_NS_F + scale * K_F / units;
     endfunction
 
-    function automatic real edge_run_ps(input int stage, input logic [4:0] b, input logic [5:0] c,
-                                        input logic rising);
-        real units, d;
-        units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
-        d = edge_ps(b, c, rising) + disturb * SCALE * (rising ? K_R : K_F) / units;
-        if (stage == 1) d = d + (rising ? Q1_R : Q1_F) / units;
-        if (jit_ps > 0.0) d = d + jit_ps * $dist_normal(seed, 0, 1000) / 1000.0;
-        return d;
+    // stage 1's own starved part (its input branch on v1), zero for a stage like the others
+    function automatic real stage1_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
+        return (rising ? Q1_R : Q1_F) / ((12.0 + b) + FINE * (C0 + b) * c / 63.0);
     endfunction
 
     // the period at band b with every code c (for a bench's target)
     function automatic real period_ps(input logic [4:0] b, input logic [5:0] c);
-        return 4.0 * (edge_ps(b, c, 1'b1) + edge_ps(b, c, 1'b0)) + DELTA_R + DELTA_F;
+        return 4.0 * (edge_ps(b, c, 1'b1) + edge_ps(b, c, 1'b0)) + DELTA_R + DELTA_F
+               + stage1_ps(b, c, 1'b1) + stage1_ps(b, c, 1'b0);
     endfunction
 
     // INPUTS
@@ -69,19 +69,20 @@ module line_model #(
         ina = 1'b0; inb = 1'b0; s = 4'b0000;
         {p0, p45, p90, p135} = 4'b0000; {p180, p225, p270, p315} = 4'b1111;
     end
-    always @(refb) ina <= #(refb ? DELTA_F : DELTA_R) !refb;
+    always @(refb) ina <= #((refb ? DELTA_F : DELTA_R) + ref_step) !refb;
 
     // STAGES
     // Transport delays: an edge in flight is never dropped, as in the running ring.
     logic x1;
     assign x1 = sel ? ina : inb;
-    always @(x1)   s[0] <= #(edge_run_ps(1, band, codes[6*(x1 ? 0 : 1) +: 6], x1)) x1;
-    always @(s[0]) s[1] <= #(edge_run_ps(2, band, codes[6*(s[0] ? 2 : 3) +: 6], s[0])) s[0];
-    always @(s[1]) s[2] <= #(edge_run_ps(3, band, codes[6*(s[1] ? 4 : 5) +: 6], s[1])) s[1];
-    always @(s[2]) s[3] <= #(edge_run_ps(4, band, codes[6*(s[2] ? 6 : 7) +: 6], s[2])) s[2];
+    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + stage1_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)
+                             + jitter_ps()) x1;
+    always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0]) + jitter_ps()) s[0];
+    always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1]) + jitter_ps()) s[1];
+    always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2]) + jitter_ps()) s[2];
     // with the bias off every stage rests low; INB rises when it comes on, which starts the ring
     always @(s[3] or en)
-        if (!en)  inb <= 1'b0;
+        if (en !== 1'b1) inb <= 1'b0;
         else      inb <= #(s[3] ? DELTA_F : DELTA_R) !s[3];
 
     // TAPS

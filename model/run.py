@@ -1,4 +1,4 @@
-"""Icarus runs of model/loop_model.sv with the corner's fitted parameters, and their reports read back."""
+"""Icarus runs of benches/model_tb.sv (the block models round mdll_ctrl) with the corner's fitted parameters."""
 import os
 import re
 import subprocess
@@ -6,7 +6,8 @@ import subprocess
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODELS = ["line_model", "div_model", "sel_model", "bbpd_model", "dqs_model", "duty_model", "loop_model"]
+MODELS = ["line_model", "div_model", "sel_model", "bbpd_model", "dqs_model", "duty_model"]
+BENCH = os.path.join(ROOT, "benches", "model_tb.sv")
 REF_PS = 10000.0
 
 
@@ -24,16 +25,17 @@ def rtl_sources():
 
 
 def params_text(values):
-    return "".join(f"localparam real {k} = {v:.6f};\n" for k, v in values.items())
+    return "".join(f"localparam int {k} = {v};\n" if isinstance(v, int) else f"localparam real {k} = {v:.6f};\n"
+                   for k, v in values.items())
 
 
 def build(wd, values):
     """Write fit_params.svh into wd and compile the loop; returns the image's path."""
     with open(os.path.join(wd, "fit_params.svh"), "w") as f:
         f.write(params_text(values))
-    image = os.path.join(wd, "loop_model.vvp")
-    src = rtl_sources() + [os.path.join(ROOT, "model", m + ".sv") for m in MODELS]
-    r = subprocess.run(["iverilog", "-g2012", "-I", wd, "-s", "loop_model", "-o", image] + src,
+    image = os.path.join(wd, "model_tb.vvp")
+    src = rtl_sources() + [os.path.join(ROOT, "model", m + ".sv") for m in MODELS] + [BENCH]
+    r = subprocess.run(["iverilog", "-g2012", "-I", wd, "-s", "model_tb", "-o", image] + src,
                        capture_output=True, text=True)
     if r.returncode != 0:
         raise ModelError("iverilog failed: " + (r.stderr or r.stdout)[:2000])

@@ -97,20 +97,20 @@ module mdll_ctrl #(
     assign count_big = nsel ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
 
     // SEARCH
-    logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err, bs_fail, bs_busy;
+    logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err;
     logic [4:0] bs_band, bs_band_set;
     logic [8:0] bs_a, bs_a_set;
     band_search u_search (
         .clk(ref_clk), .rstn(rstn_s), .nsel(nsel),
         .cmd_full(bs_full), .cmd_scan(bs_scan), .cmd_local(bs_local), .cmd_step(bs_step), .cmd_set(bs_set),
         .set_band(bs_band_set), .set_a(bs_a_set), .count_done(count_done), .cycles(cycles),
-        .count_start(bs_count_start), .band(bs_band), .a(bs_a), .busy(bs_busy), .done(bs_done), .ok(bs_ok),
-        .range_err(bs_range_err), .fail(bs_fail), .scanned(bs_scanned)
+        .count_start(bs_count_start), .band(bs_band), .a(bs_a), .done(bs_done), .ok(bs_ok),
+        .range_err(bs_range_err), .scanned(bs_scanned)
     );
 
     // SEQUENCE
     logic       acc_en, acc_load, use_preset, count_on, ld_clear, trim_start, trim_set;
-    logic       trim_busy, trim_done, locked, nsel_q;
+    logic       trim_busy, trim_done, locked, nsel_q, loop_lock, trim_ok, sel_rise;
     logic [8:0] acc_preset;
     logic signed [5:0] trim_value;
     seq #(.SETTLE(SETTLE), .DEC_DELAY(DEC_DELAY)) u_seq (
@@ -119,17 +119,26 @@ module mdll_ctrl #(
         .trim_hold(trim_hold), .force_codes(force_codes), .count_off(count_off), .preset_a(reg_a),
         .force_trim(force_trim), .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a),
         .kept_trim(kept_trim),
-        .band(band), .a(a), .end_stop(end_stop), .lock(lock), .count_busy(count_busy),
+        .band(band), .a(a), .end_stop(end_stop), .lock(loop_lock), .count_busy(count_busy),
         .count_done(count_done), .count_big(count_big), .bs_done(bs_done), .bs_ok(bs_ok),
         .bs_range_err(bs_range_err), .bs_a(bs_a), .trim_busy(trim_busy), .trim_done(trim_done),
-        .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en), .nsel(nsel_q), .acc_en(acc_en),
+        .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_rise), .nsel(nsel_q), .acc_en(acc_en),
         .acc_load(acc_load), .acc_preset(acc_preset), .use_preset(use_preset),
         .bs_full(bs_full), .bs_scan(bs_scan), .bs_local(bs_local), .bs_step(bs_step), .bs_set(bs_set),
         .bs_band(bs_band_set), .bs_a_set(bs_a_set), .count_start(seq_count_start), .count_on(count_on),
         .ld_clear(ld_clear), .trim_start(trim_start), .trim_set(trim_set), .trim_value(trim_value),
         .store_en(store_en), .store_n8(store_n8), .range_err(range_err), .search_fail(search_fail),
-        .state_out(state)
+        .trim_ok(trim_ok), .state_out(state)
     );
+
+    // SELECT ENABLE
+    // SEL_EN rises on REF's rising edge (the divider is still in reset then) but falls only on REF's falling
+    // edge, half a cycle from any select window, so that a window is never cut between INA's and INB's edges.
+    logic sel_fall;
+    always_ff @(negedge ref_clk or negedge rstn_s)
+        if (!rstn_s) sel_fall <= 1'b0;
+        else         sel_fall <= sel_rise;
+    assign sel_en = sel_rise || sel_fall;
 
     // band and modulus: the straps in reset, registered after
     logic [4:0] band_q;
@@ -158,11 +167,12 @@ module mdll_ctrl #(
     );
 
     // LOCK
-    logic lost;
+    // The flag rises once the loop has held lock and the trim is in force.
     lockdet u_lock (
         .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked), .end_stop(end_stop),
         .count_on(count_on), .count_done(count_done), .count_off(count_big), .lock_cycles(lock_cycles),
-        .lock(lock), .lost(lost), .lock_drops(lock_drops)
+        .lock(loop_lock), .lock_drops(lock_drops)
     );
+    assign lock = loop_lock && trim_ok;
 
 endmodule

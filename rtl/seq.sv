@@ -64,6 +64,7 @@ module seq #(
     output logic        store_n8,       // slot of the store: the modulus in force
     output logic        range_err,
     output logic        search_fail,
+    output logic        trim_ok,        // the trim in force belongs to this lock
     output logic [3:0]  state_out
 );
 
@@ -76,6 +77,7 @@ module seq #(
     logic       nsel_to;   // the modulus a change goes to
 
     assign state_out = state;
+    assign trim_ok   = trimmed || trim_hold;
 
     // OUTPUTS OF THE STATE
     assign bias_en    = rstn && ((state != S_OFF) || run);
@@ -85,14 +87,49 @@ module seq #(
     assign acc_preset = use_preset ? preset_a : bs_a;
     assign count_on   = (state == S_RUN) && !count_off;
 
+    // MODULUS
+    // Loaded from the strap on every REF edge in reset (REF runs through it), so no flip-flop needs an
+    // asynchronous load of a variable value.
+    always_ff @(posedge clk)
+        if (!rstn || !run) begin
+            nsel    <= rstn ? nsel_req : strap_nsel;
+            nsel_to <= rstn ? nsel_req : strap_nsel;
+        end else if ((state == S_RUN || state == S_ERR) && nsel_req != nsel) begin
+            nsel_to <= nsel_req;
+            if (nsel_req) nsel <= 1'b1;  // 6 -> 8: the modulus first
+        end else if (state == S_NC_LOAD && cnt == 6'(NCHG_WAIT - 1))
+            nsel <= nsel_to;             // 8 -> 6: the modulus after the load
+
+    // N change: free run, the ring never faster than the period in force
+    task automatic n_change();
+        sel_en      <= 1'b0;
+        ld_clear    <= 1'b1;
+        store_en    <= trimmed && lock;
+        stored      <= 1'b0;
+        trimmed     <= kept_valid[nsel_req];
+        trim_set    <= 1'b1;
+        trim_value  <= kept_valid[nsel_req] ? $signed(kept_trim[nsel_req]) : 6'sd0;
+        cnt         <= '0;
+        range_err   <= 1'b0;
+        search_fail <= 1'b0;
+        if (!nsel_req) begin
+            // 8 -> 6: the slower codes first, the modulus after 200 ns (S_NC_LOAD)
+            bs_set   <= 1'b1;
+            bs_band  <= kept_valid[0] ? kept_band[0] : 5'd0;
+            bs_a_set <= kept_valid[0] ? kept_a[0] : 9'd0;
+            state    <= S_NC_LOAD;
+        end else begin
+            // 6 -> 8: the modulus first
+            state <= S_NC_MOD;
+        end
+    endtask
+
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             state       <= S_OFF;
             cnt         <= '0;
             trimmed     <= 1'b0;
             stored      <= 1'b0;
-            nsel        <= strap_nsel;
-            nsel_to     <= strap_nsel;
             div_rstb    <= 1'b0;
             sel_en      <= 1'b0;
             bs_full     <= 1'b0;
@@ -131,7 +168,6 @@ module seq #(
                 div_rstb <= 1'b0;
                 sel_en   <= 1'b0;
                 ld_clear <= 1'b1;
-                nsel     <= nsel_req;
             end else
                 case (state)
                     S_OFF: begin
@@ -190,27 +226,7 @@ module seq #(
 
                     S_RUN:
                         if (nsel_req != nsel) begin
-                            // N change: free run, the ring never faster than the period in force
-                            sel_en     <= 1'b0;
-                            ld_clear   <= 1'b1;
-                            store_en   <= trimmed && lock;
-                            stored     <= 1'b0;
-                            trimmed    <= kept_valid[nsel_req];
-                            trim_set   <= 1'b1;
-                            trim_value <= kept_valid[nsel_req] ? $signed(kept_trim[nsel_req]) : 6'sd0;
-                            nsel_to    <= nsel_req;
-                            cnt        <= '0;
-                            if (!nsel_req) begin
-                                // 8 -> 6: the slower codes first, the modulus after 200 ns
-                                bs_set   <= 1'b1;
-                                bs_band  <= kept_valid[0] ? kept_band[0] : 5'd0;
-                                bs_a_set <= kept_valid[0] ? kept_a[0] : 9'd0;
-                                state    <= S_NC_LOAD;
-                            end else begin
-                                // 6 -> 8: the modulus first
-                                nsel  <= 1'b1;
-                                state <= S_NC_MOD;
-                            end
+                            n_change();
                         end else if (end_stop && !skip_search) begin
                             // one band on, A reloaded at the equal period (range error at the ends)
                             sel_en   <= 1'b0;
@@ -231,7 +247,7 @@ module seq #(
                             state    <= S_SEARCH;
                         end else begin
                             if (count_on && !count_busy && !count_start) count_start <= 1'b1;
-                            if (lock && !trimmed && !trim_busy && !trim_start) begin
+                            if (lock && !trimmed && !trim_busy && !trim_start && !trim_done) begin
                                 if (trim_hold) trimmed <= 1'b1;
                                 else           trim_start <= 1'b1;
                             end
@@ -246,7 +262,6 @@ module seq #(
                         cnt <= cnt + 6'd1;
                         if (cnt == 6'(NCHG_WAIT - 1)) begin
                             cnt   <= '0;
-                            nsel  <= nsel_to;
                             state <= S_NC_MOD;
                         end
                     end
@@ -273,7 +288,10 @@ module seq #(
                         trim_value <= force_trim;
                     end
 
-                    default: ;  // S_ERR: free run, no lock, until run falls
+                    // free run, no lock, until run falls or N changes
+                    S_ERR: if (nsel_req != nsel) n_change();
+
+                    default: ;
                 endcase
         end
 

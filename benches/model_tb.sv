@@ -1,8 +1,8 @@
-// loop_model: the block models closed around mdll_ctrl, driven through one run of a bench scenario.
+// model_tb: the block models closed around mdll_ctrl, driven through one run of a bench scenario.
 
 `timescale 1ps/1fs
 
-module loop_model;
+module model_tb;
 
     // fitted parameters of the corner, written by the bench into the run's folder
     `include "fit_params.svh"
@@ -10,7 +10,8 @@ module loop_model;
     // SCENARIO (plusargs)
     //   +scen=lock    reset, preset band 16 and A = 252, search, trim, lock flag
     //   +scen=mode    lock at N = 8, change to 6, relock, change back, relock
-    //   +scen=sine    lock, then a sinusoidal disturbance of the line's starved delay (+f_hz, +amp)
+    //   +scen=sine    lock, then a sinusoidal disturbance of the line's starved delay (+f_hz, +amp); the line's
+    //                 random jitter is the parameter RJ_PS of the build
     //   +scen=step    lock with the trim held at 0, then +step_ps in the detector's reference input
     string scen = "lock";
     int    nsel_strap = 1;
@@ -20,7 +21,6 @@ module loop_model;
     real   f_hz = 1.0e6;
     real   amp = 0.0;        // disturbance: fraction of the starved delay
     real   step_ps = 50.0;
-    real   jit_ps = 0.0;     // rms of each edge's random delay in the line
     real   ref_jit_ps = 0.0; // rms of REF's edges
     real   t_wait_us = 2.0;  // after the lock flag, before the disturbance or step
     int    trim_hold = 0;
@@ -68,7 +68,8 @@ module loop_model;
 
     line_model #(
         .T_NS_R(T_NS_R), .T_NS_F(T_NS_F), .K_R(K_R), .K_F(K_F), .FINE(FINE), .C0(C0),
-        .DELTA_R(DELTA_R), .DELTA_F(DELTA_F), .TAP_PS(TAP_PS), .Q1_R(Q1_R), .Q1_F(Q1_F)
+        .DELTA_R(DELTA_R), .DELTA_F(DELTA_F), .TAP_PS(TAP_PS), .Q1_R(Q1_R), .Q1_F(Q1_F), .RJ_PS(RJ_PS),
+        .SEED(LINE_SEED)
     ) u_line (
         .en(bias_en), .refb(refb), .sel(sel), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
         .p0(p0), .p45(p45), .p90(p90), .p135(p135), .p180(p180), .p225(p225), .p270(p270), .p315(p315)
@@ -134,7 +135,7 @@ module loop_model;
     real phase0 = 0.0;
     realtime t_dist = -1.0;
     always #(100.0) if (t_dist >= 0.0)
-        u_line.disturb = amp * $sin(2.0 * 3.14159265358979 * f_hz * ($realtime - t_dist) * 1.0e-12);
+        u_line.scale = 1.0 + amp * $sin(2.0 * 3.14159265358979 * f_hz * ($realtime - t_dist) * 1.0e-12);
 
     int ok;
     initial begin
@@ -147,13 +148,10 @@ module loop_model;
         void'($value$plusargs("f_hz=%f", f_hz));
         void'($value$plusargs("amp=%f", amp));
         void'($value$plusargs("step_ps=%f", step_ps));
-        void'($value$plusargs("jit_ps=%f", jit_ps));
         void'($value$plusargs("ref_jit_ps=%f", ref_jit_ps));
         void'($value$plusargs("t_wait_us=%f", t_wait_us));
         void'($value$plusargs("trim_hold=%d", trim_hold));
         strap_ovr = trim_hold ? 4'b0010 : 4'b0000;
-        u_line.jit_ps = jit_ps;
-        u_line.seed = seed;
         #(20000.0) rstn = 1'b1;
         wait_lock(lock_limit_us, ok);
         $display("S lock %0d %0.1f", ok, $realtime);

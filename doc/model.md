@@ -1,7 +1,7 @@
 # The loop's model
 
 The model closes the loop around `mdll_ctrl` with a real-number SystemVerilog model of each block
-(`model/*.sv`, run in Icarus by `model/loop_model.sv`). The `model` bench measures the blocks at the corner
+(`model/*.sv`, run in Icarus by `benches/model_tb.sv`). The `model` bench measures the blocks at the corner
 on transistors, fits the models to them, runs the model and estimates random jitter. Every figure it prints comes
 from that run at that corner; nothing is shared between runs.
 
