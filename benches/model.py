@@ -225,6 +225,13 @@ class Context:
         self.blocks = dict(BLOCK_DEFAULTS)
         self.images = {}
         self.jit_ps = 0.0
+        self.measured = None
+
+    def measure(self, nmul):
+        """The blocks' parameters at the corner, once."""
+        if self.measured is None:
+            self.measured = measure_blocks(self, nmul)
+        return self.measured
 
     def run(self, name, rj_ps=0.0, **args):
         """One model run; rj_ps is the line's random jitter of each edge (one build for each value)."""
@@ -256,6 +263,7 @@ def start_point(e, nmul, ctx=None):
     """The codes the model locked at for this corner and N, with the trim held at 0 (as the transistor loop
     starts): band, A, fraction bits and the mean INB - INA at the detector (ps) over the last 32 REF cycles."""
     ctx = ctx or Context(e, [nmul])
+    ctx.measure(nmul)
     rep = ctx.run(f"start_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8), t_wait_us=1.0)
     if locked_at(rep) is None:
         raise dg.BenchError(f"the model did not lock at N = {nmul} (model/start_n{nmul}.log)")
@@ -267,6 +275,7 @@ def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
     """The model's settling time (ns) after a step of step_ps in the detector's reference input, the trim held
     at 0 and no random jitter (as on transistors), by model/settle.py's definition."""
     ctx = ctx or Context(e, [nmul])
+    ctx.measure(nmul)
     rep = ctx.run(f"step_n{nmul}", scen="step", step_ps=step_ps, trim_hold=1, nsel=int(nmul == 8),
                   t_wait_us=1.0, t_end_us=STEP_RUN_US)
     ev = rep.event("step")
@@ -389,7 +398,7 @@ def body():
     for n, (band, a) in ctx.lock.items():
         print(f"lock_band_n{n} = {band}")
         print(f"lock_a_n{n} = {a:.2f}")
-    measured = measure_blocks(ctx, nmul or 8)
+    measured = ctx.measure(nmul or 8)
     for k, v in ctx.blocks.items():
         print(f"block_{k.lower()} = {v:.4f}")
     print("note: block parameters at the models' defaults (not measured here): " +
