@@ -31,7 +31,7 @@ In `line_model`, D, K, G and c0 are T_NS, K, FINE and C0; S (with half the calib
 |---|---|
 | PD_OFFSET_PS, PD_APERTURE_PS | bbpd_sa with single edge pairs 0.3 ps apart near the flip (40 ps ramps); the aperture is the sweep's step there |
 | DQS_TR_PS, DQS_TF_PS | a tap buffer driving dqs_buf into 0.5 pF at the period in force |
-| SEL_OPEN_PS | sel_gen with Q and EN high: P0's fall to SEL's rise |
+| SEL_OPEN_PS | sel_gen with Q and EN high, FB three stages after P0: P0's fall to SEL's rise, measured signed; a window that opens before P0's fall is printed and the model keeps its default, since its select model opens a delay after P0's fall |
 | DIV_TCQ_PS, SEL_CLOSE_PS, DUTY_TAU_PS, DUTY_OFFSET, TAP_PS, REFBUF_PS | the block models' defaults, not measured by this bench |
 
 ## Runs
