@@ -60,7 +60,7 @@ In `line_model`, D, K, G and c0 are T_NS, K, FINE and C0; S (with half the calib
 ngspice's devices are silent in a transient, so `rj_ps` is built from device noise and the impulse sensitivity
 function (ISF) of the running line at its lock point.
 
-- ISF: 40 kicks of 0.5 fC (20 ps triangles) into stage 2's starved node, one a cycle, each a fortieth of a cycle
+- ISF: 30 kicks of 0.5 fC (20 ps triangles) into stage 2's starved node, one a cycle, each a thirtieth of a cycle
   later in phase, in one transient at T/200 steps. The shift of the next P0 edge against the unkicked period gives
   h = shift / charge. Each kick is weighted by its share of the cycle.
 - Noise: `.noise` (default solver) with the starved node held by a source at its two rest levels and at mid-swing,
