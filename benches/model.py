@@ -323,16 +323,19 @@ def jitter_runs(ctx, nmul):
     return f, s_rate, isf, drift, period
 
 
+def starved_s(line, band, a):
+    """The period's starved part (s) that the model's disturbance scales (K, not stage 1's own Q)."""
+    return sum(line.k[ed] * fit.starved_x(band, c, line.g[ed], line.c0) for (s, ed), c in fit.stage_codes(a).items())
+
+
 def suppression(ctx, nmul, f_hz):
-    """|residual / disturbance| of the period at f_hz: the disturbance is 1 LSB of period step (peak) on the
-    line's starved delay; the correction is the code's period change read from the fitted line."""
+    """|residual / disturbance| of the period at f_hz: the disturbance is about one LSB of period step (peak, at
+    the fit's lock point) on the line's starved delay; the correction is the code's period change read from the
+    fitted line in the band the logic locked in."""
     band, a = ctx.lock[nmul]
     a0 = int(round(a))
     step = ctx.line.period(band, a0) - ctx.line.period(band, a0 + 1)
-    # the model scales K (not stage 1's own Q) by the disturbance
-    starved = sum(ctx.line.k[ed] * fit.starved_x(band, c, ctx.line.g[ed], ctx.line.c0)
-                  for (s, ed), c in fit.stage_codes(a0).items())
-    amp = step / starved
+    amp = step / starved_s(ctx.line, band, a0)
     run_us = max(BW_MIN_US, BW_PERIODS / f_hz * 1e6)
     rep = ctx.run(f"sine_n{nmul}_{f_hz / 1e6:g}MHz", scen="sine", nsel=int(nmul == 8), f_hz=f_hz, amp=amp,
                   t_end_us=run_us, t_wait_us=1.0, rj_ps=ctx.jit_ps, ref_jit_ps=0.3, seed=7)
@@ -343,11 +346,13 @@ def suppression(ctx, nmul, f_hz):
     t = rep.t_ps
     keep = (t >= t0 + 1e12 / f_hz) & (t < t0 + (BW_PERIODS * 1e12 / f_hz if f_hz * BW_MIN_US * 1e-6 < BW_PERIODS
                                                 else np.floor(f_hz * run_us * 1e-6) * 1e12 / f_hz))
+    # the band the logic locked in (its search may keep a neighbour of the fit's choice)
+    band = int(rep.cycles[keep, 1][0]) if keep.any() else band
     if keep.sum() < 16 or (rep.cycles[keep, 1] != band).any():
         raise dg.BenchError(f"disturbance at {f_hz:g} Hz: too few cycles or the band moved")
     tt = (t[keep] - t0) * 1e-12
     corr = np.array([ctx.line.period(band, int(x)) for x in rep.cycles[keep, 2]])
-    dist = amp * starved * np.sin(2 * np.pi * f_hz * tt)
+    dist = amp * starved_s(ctx.line, band, int(round(rep.cycles[keep, 2].mean()))) * np.sin(2 * np.pi * f_hz * tt)
     d = sine_fit(tt, dist, f_hz)
     r = sine_fit(tt, dist + corr, f_hz)
     return abs(r / d)
