@@ -74,3 +74,27 @@ function (ISF) of the running line at its lock point.
   injected edge, which weights x by 2 (1 - sin(2 pi f T) / (2 pi f T)) with T the REF period. REF's 0.3 ps rms is
   added in power. The figure integrates 10 kHz to 50 MHz; `rj_no_injection_ps` is the same without the reset, an
   upper bound that credits the injection with nothing.
+
+## Figures
+
+Each column is `signoff sim signoff/mdll.toml model --corner C` on 2026-12-22 (one run at each N and one with no
+N, the N change); tt, ss and ff ran with 40 kicks, fs and sf with 30. N = 8 / N = 6. A run at one N took about
+2 minutes (grid, jitter runs, blocks and Icarus) and the N change's run about 1.3 minutes on this machine with other
+runs beside it (sf); the three runs of a corner took 5.3 to 7.7 CPU-minutes.
+
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| rj_ps, estimate (ps) | 10 (7 stretch) | 3.9 / 20.8 | 4.9 / 18.3 | 4.2 / 12.8 | 5.8 / 3.7 | 6.6 / 6.2 |
+| lock_us (us) | 10 | 3.90 / 4.13 | 3.90 / 4.14 | 3.97 / 4.68 | 3.90 / 5.07 | 4.16 / 3.90 |
+| bw_mhz (MHz) | 2 | 0.96 / 0.34 | 0.78 / 0.39 | 0.91 / 0.33 | 0.84 / 1.11 | 0.21 / 0.36 |
+| settle_ns, 50 ps step (ns) | | 455 / 425 | 445 / 435 | 405 / 465 | 445 / 435 | 695 / 615 |
+| trim at lock (codes) | | -6 / -4 | -2 / not recorded | -2 / -4 | -16 / -16 | -16 / -10 |
+| model_edge_jitter_ps (ps) | | 0.39 / 1.21 | 0.33 / 1.12 | 0.42 / 0.85 | 0.33 / 0.36 | 0.36 / 0.57 |
+| mode_glitches, mode_relock_failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+The jitter estimate misses at N = 6 at tt, ss and ff. There the line runs in bands 3 to 6, where the starved
+current is least and the node's sensitivity highest (15 ps/fC at tt against 9 ps/fC at N = 8), and flicker noise
+dominates: at tt, N = 6 the bias generator's part is 19 ps of the 21 ps (counted as an upper bound, common to all
+edges), the stages' own 9 ps. The model's period noise, sized from the same estimate, also lowers the bang-bang
+loop's bandwidth there (0.33 to 0.39 MHz), which passes more of the flicker. At sf and fs the duty trim ends
+at its stop (-16) at N = 8, which the duty bench judges on transistors.
