@@ -80,6 +80,7 @@ module model_tb;
         .q(q), .p0(p0), .ref_in(ref_clk), .ina(ina), .inb(inb), .en(sel_en), .sel(sel)
     );
     real pd_delay = 0.0;
+    initial ina_pd = 1'b0;  // INA rests low until REF's first edge
     always @(ina) ina_pd <= #(pd_delay) ina;
     bbpd_model #(.OFFSET_PS(PD_OFFSET_PS), .APERTURE_PS(PD_APERTURE_PS), .SEED(3)) u_pd (
         .ina(ina_pd), .inb(inb), .sel(sel), .early(early)
