@@ -15,7 +15,9 @@ module line_model #(
     parameter real TAP_PS  = 60.0,     // tap buffer; stage k + 1 adds k DELTA / 4
     parameter real SCALE   = 1.0,      // every starved part times this (a line off its fit)
     parameter real RJ_PS   = 0.0,      // random jitter of each stage edge, rms (ps)
-    parameter int  SEED    = 1
+    parameter int  SEED    = 1,
+    parameter real Q1_R    = 0.0,      // stage 1's starved part beyond a plain stage's, rising (ps x band units)
+    parameter real Q1_F    = 0.0       // the same, falling
 ) (
     input  logic        en,            // bias on: the ring runs
     input  logic        refb,
@@ -43,9 +45,15 @@ module line_model #(
         return rising ? T_NS_R + scale * K_R / units : T_NS_F + scale * K_F / units;
     endfunction
 
+    // stage 1's own starved part (its input branch on v1), zero for a stage like the others
+    function automatic real stage1_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
+        return (rising ? Q1_R : Q1_F) / ((12.0 + b) + FINE * (C0 + b) * c / 63.0);
+    endfunction
+
     // the period at band b with every code c (for a bench's target)
     function automatic real period_ps(input logic [4:0] b, input logic [5:0] c);
-        return 4.0 * (edge_ps(b, c, 1'b1) + edge_ps(b, c, 1'b0)) + DELTA_R + DELTA_F;
+        return 4.0 * (edge_ps(b, c, 1'b1) + edge_ps(b, c, 1'b0)) + DELTA_R + DELTA_F
+               + stage1_ps(b, c, 1'b1) + stage1_ps(b, c, 1'b0);
     endfunction
 
     // INPUTS
@@ -67,7 +75,8 @@ module line_model #(
     // Transport delays: an edge in flight is never dropped, as in the running ring.
     logic x1;
     assign x1 = sel ? ina : inb;
-    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + jitter_ps()) x1;
+    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + stage1_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)
+                             + jitter_ps()) x1;
     always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0]) + jitter_ps()) s[0];
     always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1]) + jitter_ps()) s[1];
     always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2]) + jitter_ps()) s[2];

@@ -1,0 +1,100 @@
+# The loop's model
+
+The model closes the loop around `mdll_ctrl` with a real-number SystemVerilog model of each block
+(`model/*.sv`, run in Icarus by `benches/model_tb.sv`). The `model` bench measures the blocks at the corner
+on transistors, fits the models to them, runs the model and estimates random jitter. Every figure it prints comes
+from that run at that corner; nothing is shared between runs.
+
+## Line
+
+Each edge of a stage is a non-starved delay plus a starved one that falls with the current of its edge:
+
+    d(e, b, c) = D_e + K_e / (12 + b + G (c0 + b) c / 63)
+
+where e is the rising (R) or falling (F) output edge, b the band and c the edge's 6-bit code. The band current is
+(12 + b) units and the fine legs add G (c0 + b) units at full code. Stage 1 also carries the extra inverter INB and
+its input branch, so its edges get S_e + Q_e / (12 + b + ...) on top. The ring's period is the sum of the eight
+edge delays.
+
+The bench runs the free ring at bands 0, 16 and 31 with A = 0 and 504, and at band 16 with A = 252, and reads every
+stage's rising and falling delay from the taps. D and K of each edge come from linear least squares inside a grid
+over G and c0; S and Q of stage 1 come from its residuals. These runs use 20 ps steps, which lengthen the period by
+about 1%, so the period at the model's lock point is measured again with fine steps (5 ps, or the jitter run's
+T/200) and the fit is shifted to it. At tt the fit leaves 3.9 ps rms on an edge and 11 ps on the period over the
+grid, and nothing at the lock point.
+
+In `line_model`, D, K, G and c0 are T_NS, K, FINE and C0; S (with half the calibration each) is DELTA; Q is Q1.
+
+## Other blocks
+
+| parameter | from |
+|---|---|
+| PD_OFFSET_PS, PD_APERTURE_PS | bbpd_sa with single edge pairs 0.3 ps apart near the flip (40 ps ramps); the aperture is the sweep's step there |
+| DQS_TR_PS, DQS_TF_PS | a tap buffer driving dqs_buf into 0.5 pF at the period in force |
+| SEL_OPEN_PS | sel_gen with Q and EN high, FB three stages after P0: P0's fall to SEL's rise, measured signed; a window that opens before P0's fall is printed and the model keeps its default, since its select model opens a delay after P0's fall |
+| DIV_TCQ_PS, SEL_CLOSE_PS, DUTY_TAU_PS, DUTY_OFFSET, TAP_PS, REFBUF_PS | the block models' defaults, not measured by this bench |
+
+## Runs
+
+- Lock (`lock_us`): from the release of reset with the preset band 16 and A = 252, through band search, fine
+  acquisition and duty trim, to the lock flag.
+- Bandwidth (`bw_mhz`): after lock, the starved delay of every edge is modulated by a sine whose amplitude is one
+  LSB of period step at the lock code. The code's correction is read as the fitted period of each REF cycle's A,
+  and the residual (disturbance plus correction) is fitted to the sine over whole periods. The bandwidth is the
+  frequency where the residual reaches -3 dB of the disturbance, interpolated on a log scale between 0.1, 0.2, 0.4,
+  ... MHz. The line carries seeded random period noise (each edge with the rms of `model_edge_jitter_ps`, from the
+  jitter estimate's white part) and REF 0.3 ps rms.
+- N change (`mode_glitches`, `mode_relock_failures`): locked at N = 8, CTRL is written to N = 6, and after the lock
+  flag rises again, back to N = 8. Every tap and DQS is watched from the first write to 1 us after the last relock;
+  a high or low time under 40% of the period of the N in force is a glitch. A change that does not end in lock
+  within 40 us is a relock failure.
+- Settling (`settle_ns`): locked with the trim held at 0 and no random noise (as on transistors), the detector's
+  reference input is delayed by 50 ps. Settling is the time from the step to the first REF cycle from which the
+  accumulator (A + frac/16, in LSB, sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles;
+  the new mean is that of the run's last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and compares.
+- Start point (`benches/model.py: start_point`): the band, A, fraction bits and detector phase where the model
+  holds lock with the trim at 0, for the loop bench to start from.
+
+## Random jitter (an estimate)
+
+ngspice's devices are silent in a transient, so `rj_ps` is built from device noise and the impulse sensitivity
+function (ISF) of the running line at its lock point.
+
+- ISF: 30 kicks of 0.5 fC (20 ps triangles) into stage 2's starved node, one a cycle, each a thirtieth of a cycle
+  later in phase, in one transient at T/200 steps. The shift of the next P0 edge against the unkicked period gives
+  h = shift / charge. Each kick is weighted by its share of the cycle.
+- Noise: `.noise` (default solver) with the starved node held by a source at its two rest levels and at mid-swing,
+  with the stage's input high (pull-down driving) and low (pull-up driving); the source's current is the output.
+  Device contributions split the noise into the stage's own and the bias generator's, which is common to all
+  stages.
+- Rate: the timing x of the line drifts as dx/dt = h(t) i(t). Each kick takes the noise of its nearest bias point.
+  Own noise enters as (mean of |h| sqrt(S(f)))^2 plus the rest of its power at f0, four stages in power; bias noise
+  adds in amplitude over the stages and both edges, an upper bound.
+- Loop: dx/dt is high-passed by the bang-bang loop (first order at `bw_mhz`), and the phase restarts at every
+  injected edge, which weights x by 2 (1 - sin(2 pi f T) / (2 pi f T)) with T the REF period. REF's 0.3 ps rms is
+  added in power. The figure integrates 10 kHz to 50 MHz; `rj_no_injection_ps` is the same without the reset, an
+  upper bound that credits the injection with nothing.
+
+## Figures
+
+Each column is `signoff sim signoff/mdll.toml model --corner C` on 2026-12-22 (one run at each N and one with no
+N, the N change); tt, ss and ff ran with 40 kicks, fs and sf with 30. N = 8 / N = 6. A run at one N took about
+2 minutes (grid, jitter runs, blocks and Icarus) and the N change's run about 1.3 minutes on this machine with other
+runs beside it (sf); the three runs of a corner took 5.3 to 7.7 CPU-minutes.
+
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| rj_ps, estimate (ps) | 10 (7 stretch) | 3.9 / 20.8 | 4.9 / 18.3 | 4.2 / 12.8 | 5.8 / 3.7 | 6.6 / 6.2 |
+| lock_us (us) | 10 | 3.90 / 4.13 | 3.90 / 4.14 | 3.97 / 4.68 | 3.90 / 5.07 | 4.16 / 3.90 |
+| bw_mhz (MHz) | 2 | 0.96 / 0.34 | 0.78 / 0.39 | 0.91 / 0.33 | 0.84 / 1.11 | 0.21 / 0.36 |
+| settle_ns, 50 ps step (ns) | | 455 / 425 | 445 / 435 | 405 / 465 | 445 / 435 | 695 / 615 |
+| trim at lock (codes) | | -6 / -4 | -2 / not recorded | -2 / -4 | -16 / -16 | -16 / -10 |
+| model_edge_jitter_ps (ps) | | 0.39 / 1.21 | 0.33 / 1.12 | 0.42 / 0.85 | 0.33 / 0.36 | 0.36 / 0.57 |
+| mode_glitches, mode_relock_failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+The jitter estimate misses at N = 6 at tt, ss and ff. There the line runs in bands 3 to 6, where the starved
+current is least and the node's sensitivity highest (15 ps/fC at tt against 9 ps/fC at N = 8), and flicker noise
+dominates: at tt, N = 6 the bias generator's part is 19 ps of the 21 ps (counted as an upper bound, common to all
+edges), the stages' own 9 ps. The model's period noise, sized from the same estimate, also lowers the bang-bang
+loop's bandwidth there (0.33 to 0.39 MHz), which passes more of the flicker. At sf and fs the duty trim ends
+at its stop (-16) at N = 8, which the duty bench judges on transistors.
