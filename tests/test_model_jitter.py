@@ -66,7 +66,7 @@ def test_bias_noise_adds_in_amplitude_over_stages():
 
 
 def test_read_raw_and_groups(root):
-    raw = mj.read_ascii_raw(root / "tests" / "cases" / "model" / "noise.raw")
+    raw = mj.read_ascii_raw(root / "tests" / "cases" / "model" / "noise_listing.txt")
     f, own, bias = mj.noise_groups(raw)
     assert f == pytest.approx([1e3, 1e6, 1e9])
     # what the devices leave of the total goes to the bias
@@ -77,7 +77,7 @@ def test_read_raw_and_groups(root):
 
 
 def test_raw_truncated_or_inconsistent_fails(root, tmp_path):
-    text = (root / "tests" / "cases" / "model" / "noise.raw").read_text()
+    text = (root / "tests" / "cases" / "model" / "noise_listing.txt").read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[: len(text) - 60])
     with pytest.raises(mj.JitterError):
