@@ -1,21 +1,38 @@
-"""line_codes: the transistor line's code sweep at one corner, every band in one ngspice session.
+"""line_codes: the transistor line's bands and codes at one corner, in three ngspice sessions.
 
 The line runs as a free ring (SEL low, REF held low so REFB sits high), biased by bias_beta at each band, with
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
-inverter outputs. For every band b it
-measures the running ring's period T(b, A) at A = 0 (all codes 0), A = 1 (one edge code 1, the steepest step)
-and A = 504 (all codes 63): the ring's own period, averaged over at least 8 cycles, so no summing of edge delays
-is used. At A = 252 in bands 0, 16 and 31 it also measures each stage's rising and falling delay from the taps.
+inverter outputs. Edge times are taken on the stage outputs with the simulator's error control acting at the
+edges (trtol 2, reltol 1e-4): a band-16 ring at tt repeats its period to 0.001 ps a cycle, and its period agrees
+within 0.15 ps with a run at a 0.5 ps step.
 
-Prints: cover_margin_pct, overlap_min_pct, fine_range_min_ps (the specification's definitions), and, as
-figures of its own, fine_step_a0_max_ps (largest T(b,0) - T(b,1)), t_min_ps / t_max_ps (the line's period span),
-stageK_skew_ps (t_R - t_F of each stage at band 16, review R6), stage_delay_ps, and stage 1 (mux_front + dcell)
-against a plain stage at A = 252 in bands 0, 16 and 31 (bandBB_stage1_minus_plain_ps, and the largest magnitude,
-stage1_mismatch_max_ps: review case 'stage 1 cannot match the plain stages'); nonstarved_edge_ps and
-starved_edge_b16_ps from a fit T(b,0) = T0 + K/(12 + b) over the bands (review R7; the spread between corners
-is read across the corners' runs).
-Not measured here (rows left unmeasured on purpose, listed as pending): fine_step over every A and the
-monotonic count, which need T(b, A) at all 505 codes of every band.
+1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
+   code 0..63 in every band (all eight edges at the same code).
+2. Codes (transient, one run a code set, each started alike): in every band T(b, 0) and T(b, 504), each the
+   ring's own period over 8 cycles after 3; and two runs with the codes of stages 1 and 3, then 2 and 4, at 1.
+   From the edge delays in place, compared cycle by cycle with the A = 0 run (cycles 2 and 3), each edge's
+   period step alone, code 0 -> 1: its own delay change plus the change it makes in the next edge of the
+   ring. In bands 0, 16 and 31 also the same at every binary carry (all codes at 2^m - 1, m = 1..5), and the
+   sum check: all eight codes at 1 (A = 8) against T(b, 0) less the eight measured steps.
+3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (the band whose lock code lies nearest
+   mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's delay and stage 1
+   against a plain stage.
+
+Steps at every other code. A step of A moves one edge by one code. An edge's delay falls as 1 / I with its
+current I, so its step at code c is s(r) dI(c) / dI(r) * I(r) I(r + 1) / (I(c) I(c + 1)), r the measured code
+whose step switches the same legs (the carry with the same trailing ones, else code 0). The DC table holds
+dI(c) exactly at every code: where it is positive the step is positive (monotonic), and since I(c) >= I(r)
+for codes with the same trailing ones as a measured carry, the measured carry bounds them. In bands without
+measured carries the scale comes from code 0, whose step is the largest where the legs are binary. The
+figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1 says
+that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
+and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds.
+
+Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, nonmonotonic_steps (the
+specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
+at both lock points), and figures of its own: the line's period span, the non-starved and starved delay of an
+edge from a fit T(b, 0) = T0 + K / (12 + b) (review R7), INB's delay, stage 1 against a plain stage and each
+stage's t_R - t_F at the lock points.
 """
 import os
 import sys
@@ -25,146 +42,304 @@ from benches import deckgen as dg  # noqa: E402
 import mdll_meas as mm  # noqa: E402
 import numpy as np  # noqa: E402
 
+# CELL-SPECIFIC NAMES: stage outputs in ring order, the ring's inverted node, each edge's current
+STAGES = ["xline.s1", "xline.s2", "xline.s3", "xline.s4"]
+INB = "inb"
+EDGE_CURRENT = {f"{e}{k}": f"@m.xline.xd{k}.{dev}.msky130_fd_pr__{fet}_01v8[id]"
+                for k in range(1, 5) for e, dev, fet in (("R", "xdr", "nfet"), ("F", "xdpf", "pfet"))}
+
 BANDS = range(32)
-MID_BANDS = (0, 16, 31)
-POINTS = {"a0": 0, "a1": 1, "a504": 504}
-TSTOP_NS = 45.0        # band 0's A = 0 run: settling plus >= 8 cycles of the slowest band at every corner
-SETTLE_NS = 6.0
-CYCLES = 8
-STOP_PERIODS = 11      # each later run: settling plus 11 periods of the band's A = 0 run (8 measured, 1 cut
-                       # off at the end for the stage delays, 2 spare)
+CARRY_BANDS = (16,)
+SUM_BANDS = (0, 16, 31)
+CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
+TARGETS = {8: 1250e-12, 6: 1666.7e-12}
+STAGE_ODD = ["R1", "F1", "R3", "F3"]
+STAGE_EVEN = ["R2", "F2", "R4", "F4"]
+TRAN = "trtol=2 reltol=1e-4"
+TMAX = "40p"
+LONG = (2, 8)                  # cycles skipped, cycles averaged
+SHORT = (2, 2)
+LOCK = (2, 9)
+MIN_CYCLES = 8                 # the specification's least count of cycles to average
+SETTLE_TOL = 0.3e-12           # a step's spread over its two cycles (edge times scatter by 0.1 ps)
+FIRST_STOP_NS = 36.0           # band 0's A = 0 run: 11.5 cycles of the slowest corner's 2.8 ns
 TAP_LOAD = "10f"
+MIN_GAP = 20e-12
 
 
-def deck(e):
+def circuit(e, code_lines, sel):
     vdd = e["vdd"]
-    L = ["* line_codes: free-running line, bands and codes swept"] + dg.includes(e, parents=("line",))
-    L += [f"VDD VDD 0 {vdd}", "VREF REF 0 0", "VSEL SEL 0 0", f"VEN EN 0 {vdd}",
+    L = dg.includes(e, parents=("line",))
+    L += [f"VDD VDD 0 {vdd}", "VREF REF 0 0", f"VSEL SEL 0 {sel}", f"VEN EN 0 {vdd}",
           "Xref REF REFB VDD 0 ref_buf"]
     L += [f"VB{j} B{j} 0 0" for j in range(5)]
-    L += dg.code_sources([0] * 8, vdd)
+    L += code_lines
     L += dg.bias_and_line([f"B{j}" for j in range(5)], "EN", "REFB", "SEL", dg.CODE_NODES, dg.TAPS)
     L += [f"CT{t} {t} 0 {TAP_LOAD}" for t in dg.TAPS]
     # the phase detector on mux_front's inverter outputs, as in the loop: its input buffers load the ring
     L.append("Xpd INA INB EARLY VDD 0 bbpd_sa")
-    # a defined start for the ring: stage outputs alternate, so it starts at once and the same way every run
-    L.append(".ic v(xline.s1)=0 v(xline.s2)=0 v(xline.s3)=0 v(xline.s4)=0")
+    return L
+
+
+def band_lines(b, vdd):
+    return [f"alter VB{j} dc = {vdd * ((b >> j) & 1):g}" for j in range(5)]
+
+
+def dc_deck(e):
+    """Edge currents at codes 0..63 in every band: a swept source sets every edge's code (bit j of v(code))."""
+    vdd = e["vdd"]
+    codes = ["VC code 0 0"]
+    for node in dg.CODE_NODES:
+        j = int(node[-1])
+        codes.append(f"B{node} {node} 0 V = {vdd:g} * (floor(v(code) / {2 ** j} + 1e-6) - "
+                     f"2 * floor(v(code) / {2 ** (j + 1)} + 1e-6))")
+    L = ["* line_codes: edge currents at every code and band"] + circuit(e, codes, vdd)
+    cur = " ".join(EDGE_CURRENT[x] for x in dg.EDGES)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-          f"set tnext = {TSTOP_NS}n"]
-    runs = []
+          f"save {cur}"]
     for b in BANDS:
-        for j in range(5):
-            L.append(f"alter VB{j} dc = {vdd * ((b >> j) & 1):g}")
-        for tag, a in POINTS.items():
-            L += set_codes(a, vdd)
-            name = f"b{b:02d}_{tag}"
-            L.append("tran 20p $tnext 0 20p")
-            vecs = "v(p0)" if (b, tag) != (16, "a504") else "v(p0) v(p45) v(p90) v(p135)"
-            L.append(f"wrdata {name}.txt {vecs}")
-            if tag == "a0":
-                L += next_stop(vdd)
-            L.append("destroy all")
-            runs.append((b, tag, name))
-        # stage delays at A = 252, from all four taps, in bands 0, 16 and 31
-        if b in MID_BANDS:
-            L += set_codes(252, vdd)
-            L.append("tran 20p $tnext 0 5p")
-            L.append(f"wrdata mid{b:02d}.txt v(p0) v(p45) v(p90) v(p135)")
-            L.append("destroy all")
+        L += band_lines(b, vdd) + ["dc VC 0 63 1", f"wrdata dc{b:02d}.txt {cur}", "destroy all"]
     L += ["quit", ".endc", ".end"]
-    return "\n".join(L) + "\n", runs
+    return "\n".join(L) + "\n"
 
 
-def set_codes(a, vdd):
-    return [f"alter V{edge}_{j} dc = {vdd * ((c >> j) & 1):g}"
-            for edge, c in zip(dg.EDGES, dg.spread(a)) for j in range(6)]
+def code_lines(codes, vdd):
+    return [f"alter V{edge}_{j} dc = {vdd * ((c >> j) & 1):g}" for edge, c in zip(dg.EDGES, codes) for j in range(6)]
 
 
-def next_stop(vdd):
-    """Control lines, after a band's A = 0 run: the stop time of the runs that follow (this band's A = 1, A = 504
-    and A = 252, and the next band's A = 0, all faster or as fast) is SETTLE_NS plus STOP_PERIODS of the period
-    just run, counted from P0's rising edges after SETTLE_NS (an over-estimate of the period by at most one part
-    in the count). With fewer than 3 edges the full TSTOP_NS stands. The measurement itself still counts its
-    cycles and fails a run that holds too few."""
-    return [f"let lc_h = (v(p0) gt {vdd / 2:g}) * (time gt {SETTLE_NS}n)",
-            "let lc_n = length(lc_h)",
-            "let lc_n1 = lc_n - 1",
-            "let lc_n2 = lc_n - 2",
-            "let lc_rises = mean((lc_h[1,$&lc_n1] - lc_h[0,$&lc_n2]) gt 0.5) * lc_n1",
-            f"let lc_next = {TSTOP_NS}n",
-            "if lc_rises >= 3",
-            f"  let lc_next = {SETTLE_NS}n + {STOP_PERIODS} * (time[lc_n1] - {SETTLE_NS}n) / lc_rises",
-            "end",
-            "set tnext = $&lc_next"]
+def uniform(c, moved=(), step=1):
+    return [c + step if edge in moved else c for edge in dg.EDGES]
+
+
+def band_runs(b):
+    """(name, codes, cycles) of the runs of band b; the first is A = 0, whose period sets the others' stops."""
+    runs = [("a0", uniform(0), LONG), ("odd", uniform(0, STAGE_ODD), SHORT), ("even", uniform(0, STAGE_EVEN), SHORT)]
+    if b in SUM_BANDS:
+        runs.append(("a8", uniform(1), SHORT))
+    if b in CARRY_BANDS:
+        for m in CARRIES:
+            c = 2 ** m - 1
+            runs += [(f"c{c}", uniform(c), SHORT), (f"c{c}odd", uniform(c, STAGE_ODD), SHORT),
+                     (f"c{c}even", uniform(c, STAGE_EVEN), SHORT)]
+    runs.append(("a504", uniform(63), LONG))
+    return [(name, codes, cycles, None) for name, codes, cycles in runs]
+
+
+def period_lines(var, vdd, default):
+    """Control lines: the mean period of stage 1's rising edges in the run just made, into the vector `var`
+    (an over-estimate by at most a sample step a cycle; with fewer than 3 edges, `default`)."""
+    s1 = f"v({STAGES[0]})"
+    return [f"let lc_v = {s1}",
+            "let lc_n1 = length(lc_v) - 1",
+            "let lc_n2 = length(lc_v) - 2",
+            f"let lc_up = (lc_v[1,$&lc_n1] gt {vdd / 2:g}) * (lc_v[0,$&lc_n2] le {vdd / 2:g})",
+            "let lc_t = time[1,$&lc_n1]",
+            "let lc_cnt = mean(lc_up) * length(lc_up)",
+            f"let {var} = {default}",
+            "if lc_cnt >= 3",
+            f"  let {var} = (vecmax(lc_up * lc_t) - vecmin(lc_up * lc_t + (1 - lc_up))) / (lc_cnt - 1)",
+            "end"]
+
+
+def tran_deck(e, bands_runs, extra_vecs=()):
+    """One session: each run starts alike (DC bias, the ring's stage outputs at 0) and stops after its count of
+    cycles of the band's A = 0 period (A = 504: scaled by the previous band's ratio), or of its own estimate.
+    bands_runs: [(band, [(name, codes, (skip, count), period estimate or None), ...]), ...]."""
+    vdd = e["vdd"]
+    first = FIRST_STOP_NS * 1e-9 / 11.5
+    L = ["* line_codes: free-running line, bands and codes"] + circuit(e, dg.code_sources([0] * 8, vdd), 0)
+    L.append(".ic " + " ".join(f"v({s})=0" for s in STAGES))
+    vecs = " ".join(f"v({s})" for s in STAGES) + "".join(f" {v}" for v in extra_vecs)
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+          f"option {TRAN}", f"set t0_est = {first:.6e}", "set t0_new = 0", "set r504 = 1"]
+    names = []
+    for b, runs in bands_runs:
+        L += band_lines(b, vdd)
+        for name, codes, (skip, count), est in runs:
+            L += code_lines(codes, vdd)
+            if est is not None:
+                L.append(f"let lc_stop = {est * (skip + count + 0.5):.6e}")
+            else:
+                stretch = " * $r504" if name == "a504" else ""
+                L.append(f"let lc_stop = $t0_est{stretch} * {skip + count + 0.5}")
+            L += ["set tnext = $&lc_stop", f"tran {TMAX} $tnext 0 {TMAX}", f"wrdata b{b:02d}_{name}.txt {vecs}"]
+            if name == "a0":
+                L += period_lines("lc_t0", vdd, "$t0_est") + ["set t0_new = $&lc_t0"]
+            if name == "a504":
+                L += period_lines("lc_t504", vdd, 0) + ["if lc_t504 > 0", "  let lc_r = 1.03 * lc_t504 / $t0_new",
+                                                       "  set r504 = $&lc_r", "end"]
+            L.append("destroy all")
+            if name == "a0":
+                L.append("set t0_est = $t0_new")
+            names.append((b, name, skip, count))
+    L += ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", names
+
+
+def read_ring(wd, name, vdd):
+    tab = mm.read_wrdata(os.path.join(wd, name + ".txt"))
+    return tab, mm.ring_cycles(tab["time"], [tab[f"v({s})"] for s in STAGES], vdd, min_gap=MIN_GAP)
 
 
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    text, runs = deck(e)
-    dg.run_ngspice(text, wd, "line_codes")
     vdd = e["vdd"]
-    T = {}
-    for b, tag, name in runs:
-        tab = mm.read_wrdata(os.path.join(wd, name + ".txt"))
-        p = mm.period(tab["time"], tab["v(p0)"], vdd, CYCLES, start=SETTLE_NS * 1e-9)
-        T[(b, tag)] = p.mean_s
-    ends = [(T[(b, "a0")], T[(b, "a504")]) for b in BANDS]
-    cover = min(mm.cover_margin_pct(ends, 1250e-12), mm.cover_margin_pct(ends, 1666.7e-12))
+
+    # 1. edge currents
+    dg.run_ngspice(dc_deck(e), wd, "line_currents")
+    current = {}
+    for b in BANDS:
+        tab = mm.read_table(os.path.join(wd, f"dc{b:02d}.txt"))
+        if len(tab) != 64:
+            raise mm.MeasError(f"dc{b:02d}.txt: {len(tab)} codes, 64 expected")
+        for edge in dg.EDGES:
+            current[(b, edge)] = np.abs(tab[EDGE_CURRENT[edge]])
+
+    # 2. codes
+    text, names = tran_deck(e, [(b, band_runs(b)) for b in BANDS])
+    dg.run_ngspice(text, wd, "line_codes")
+    rings = {(b, name): read_ring(wd, f"b{b:02d}_{name}", vdd)[1] for b, name, _, _ in names}
+    T0 = {b: mm.window_mean(rings[(b, "a0")], *LONG)[0] for b in BANDS}
+    T504 = {b: mm.window_mean(rings[(b, "a504")], *LONG)[0] for b in BANDS}
+    ends = [(T0[b], T504[b]) for b in BANDS]
+    cover = min(mm.cover_margin_pct(ends, t) for t in TARGETS.values())
     print(f"cover_margin_pct = {cover:.3f}")
     print(f"overlap_min_pct = {mm.overlap_min_pct(ends):.3f}")
     print(f"fine_range_min_ps = {min(t0 - t5 for t0, t5 in ends) * 1e12:.3f}")
-    print(f"fine_step_a0_max_ps = {max(abs(T[(b, 'a0')] - T[(b, 'a1')]) for b in BANDS) * 1e12:.3f}")
-    print(f"t_max_ps = {max(t0 for t0, _ in ends) * 1e12:.2f}")
-    print(f"t_min_ps = {min(t5 for _, t5 in ends) * 1e12:.2f}")
+    print(f"t_max_ps = {max(T0.values()) * 1e12:.2f}")
+    print(f"t_min_ps = {min(T504.values()) * 1e12:.2f}")
+
+    steps, measured_all, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
+    worst = max(steps, key=lambda k: abs(steps[k][0]).max())
+    s, bound = steps[worst]
+    c = int(np.argmax(np.abs(s)))
+    print(f"fine_step_max_ps = {abs(s[c]) * 1e12:.4f}")
+    print(f"nonmonotonic_steps = {sum(int(np.sum(v < 0)) for v, _ in steps.values())}")
+    print(f"fine_step_bound = {int(bound[c])}")
+    print(f"fine_step_max_band = {worst[0]}")
+    print(f"fine_step_max_code = {c}")
+    print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
+    print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
+    print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
+    print(f"fine_step_c0_max_ps = {max(abs(steps[(b, x)][0][0]) for b in BANDS for x in dg.EDGES) * 1e12:.4f}")
+    print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")
+    print(f"step_sum_err_max_pct = {sum_err:.3f}")
+    print(f"carry_scale_err_max_ps = {carry_err * 1e12:.4f}")
+    print(f"superposition_err_max_ps = {superpos * 1e12:.4f}")
+
     # non-starved and starved parts (review R7): T(b, 0) = T0 + K / (12 + b), the band current being (12 + b)
     # units; a least-squares fit over the 32 bands of this corner. T0 / 8 is the non-starved delay of an edge.
     x = np.array([1.0 / (12 + b) for b in BANDS])
-    y = np.array([T[(b, "a0")] for b in BANDS])
+    y = np.array([T0[b] for b in BANDS])
     slope, t0 = np.polyfit(x, y, 1)
-    fit_err = np.abs(y - (t0 + slope * x)).max()
     print(f"nonstarved_edge_ps = {t0 / 8 * 1e12:.2f}")
     print(f"starved_edge_b16_ps = {slope / 28 / 8 * 1e12:.2f}")
-    print(f"starved_fit_err_ps = {fit_err * 1e12:.2f}")
-    for b in (0, 8, 16, 24, 31):
-        print(f"band{b:02d}_t0_ps = {T[(b, 'a0')] * 1e12:.2f}")
-        print(f"band{b:02d}_t504_ps = {T[(b, 'a504')] * 1e12:.2f}")
-    mism = []
-    for b in MID_BANDS:
-        d = stage_delays(os.path.join(wd, f"mid{b:02d}.txt"), vdd)
-        plain = sum(d["rise"][1:] + d["fall"][1:]) / 6
-        stage1 = (d["rise"][0] + d["fall"][0]) / 2
-        mism.append(abs(stage1 - plain))
-        if b == 16:
+    print(f"starved_fit_err_ps = {np.abs(y - (t0 + slope * x)).max() * 1e12:.2f}")
+    for b in [x for x in (0, 8, 16, 24, 31) if x in T0]:
+        print(f"band{b:02d}_t0_ps = {T0[b] * 1e12:.2f}")
+        print(f"band{b:02d}_t504_ps = {T504[b] * 1e12:.2f}")
+
+    # 3. lock points
+    points = {n: lock_point(steps, T0, T504, t) for n, t in TARGETS.items()}
+    taps = [f"v({t.lower()})" for t in dg.TAPS] + [f"v({INB})"]
+    runs = [(b, [(f"n{n}", dg.spread(a), LOCK, 1.02 * TARGETS[n])]) for n, (b, a) in points.items()]
+    text, _ = tran_deck(e, runs, taps)
+    dg.run_ngspice(text, wd, "line_lock_points")
+    errs, mism, deltas = [], [], []
+    for n, (b, a) in points.items():
+        tab, ring = read_ring(wd, f"b{b:02d}_n{n}", vdd)
+        err, fig = lock_figures(tab, ring, vdd)
+        errs.append(err)
+        mism.append(abs(fig["stage1_minus_plain"]))
+        deltas += [fig["delta_rise"], fig["delta_fall"]]
+        print(f"n{n}_band = {b}")
+        print(f"n{n}_code = {a}")
+        for k, v in fig.items():
+            print(f"n{n}_{k}_ps = {v * 1e12:.3f}")
+        print(f"n{n}_tap_phase_err_ps = {err * 1e12:.3f}")
+        if n == 8:
             for k in range(4):
-                print(f"stage{k + 1}_skew_ps = {(d['rise'][k] - d['fall'][k]) * 1e12:.3f}")
-            print(f"stage_delay_ps = {plain * 1e12:.3f}")
-            print(f"mid_period_ps = {d['period'] * 1e12:.3f}")
-        print(f"band{b:02d}_stage1_minus_plain_ps = {(stage1 - plain) * 1e12:.3f}")
+                print(f"stage{k + 1}_skew_ps = {fig[f'stage{k + 1}_skew'] * 1e12:.3f}")
+    print(f"tap_phase_err_max_ps = {max(errs) * 1e12:.3f}")
     print(f"stage1_mismatch_max_ps = {max(mism) * 1e12:.3f}")
+    print(f"delta_ps = {np.mean(deltas) * 1e12:.3f}")
+    print(f"delta_spread_ps = {np.ptp(deltas) * 1e12:.3f}")
 
 
-def stage_delays(path, vdd):
-    """Rising and falling delay of each stage at A = 252, from the taps (equal tap buffers, so their delay
-    cancels). Stage 1 (mux_front + dcell) turns stage 4's falling output into its rising one and the other way."""
-    tab = mm.read_wrdata(path)
+def step_table(rings, current, T0, T504):
+    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps, and
+    the checks of the scaling and of the sum."""
+    steps, measured_all = {}, []
+    sum_err = carry_err = superpos = 0.0
+    for b in BANDS:
+        runs = {name: r for (bb, name), r in rings.items() if bb == b}
+        measured = {edge: {} for edge in dg.EDGES}
+        for c in [0] + ([2 ** m - 1 for m in CARRIES] if b in CARRY_BANDS else []):
+            base = runs["a0"] if c == 0 else runs[f"c{c}"]
+            tag = "" if c == 0 else f"c{c}"
+            for moved, edges in ((f"{tag}odd", STAGE_ODD), (f"{tag}even", STAGE_EVEN)):
+                found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
+                for edge, s in found.items():
+                    measured[edge][c] = s
+                    measured_all.append(s)
+        total = 0.0
+        for edge in dg.EDGES:
+            steps[(b, edge)] = mm.steps_from_currents(current[(b, edge)], measured[edge])
+            total += steps[(b, edge)][0].sum()
+            if len(measured[edge]) > 1:
+                scaled, _ = mm.steps_from_currents(current[(b, edge)], {0: measured[edge][0]})
+                for c, s in measured[edge].items():
+                    carry_err = max(carry_err, abs(scaled[c] - s))
+        sum_err = max(sum_err, abs(total / (T0[b] - T504[b]) - 1) * 100)
+        if "a8" in runs:
+            t0 = mm.window_mean(runs["a0"], *SHORT)[0]
+            t8 = mm.window_mean(runs["a8"], *SHORT)[0]
+            superpos = max(superpos, abs(t0 - sum(measured[x][0] for x in dg.EDGES) - t8))
+    return steps, measured_all, sum_err, carry_err, superpos
+
+
+def lock_point(steps, T0, T504, target):
+    """(band, A) whose period is nearest `target`: of the bands that hold it, the one whose A lies nearest mid.
+    T(b, A) is T(b, 0) less the steps of A's spread, scaled so that the sum over all 504 meets T(b, 504)."""
+    best = None
+    for b in BANDS:
+        if not T504[b] < target < T0[b]:
+            continue
+        order = [steps[(b, dg.EDGES[a % 8])][0][a // 8] for a in range(504)]
+        cum = np.concatenate([[0.0], np.cumsum(order)])
+        period = T0[b] - (T0[b] - T504[b]) * cum / cum[-1]
+        a = int(np.argmin(np.abs(period - target)))
+        if best is None or abs(a - 252) < abs(best[1] - 252):
+            best = (b, a)
+    if best is None:
+        raise mm.MeasError(f"no band holds {target * 1e12:.1f} ps")
+    return best
+
+
+def lock_figures(tab, ring, vdd):
+    """At a lock point: the largest tap phase error against k T / 8, and INB's delay, stage 1 against a plain
+    stage and each stage's t_R - t_F."""
+    skip, count = LOCK
     t = tab["time"]
-    start = SETTLE_NS * 1e-9
-    per = mm.period(t, tab["v(p0)"], vdd, CYCLES, start=start)
-    tend = t[-1] - per.mean_s
-
-    def delay(a, ea, b, eb, name):
-        ref = mm.crossings(t, tab[a], vdd, ea, start=start)
-        ref = ref[ref < tend]
-        return mm.mean_delay(ref, mm.crossings(t, tab[b], vdd, eb, start=start), per.mean_s, CYCLES, name)[0]
-
-    taps = ["v(p135)", "v(p0)", "v(p45)", "v(p90)", "v(p135)"]
-    rise = [delay("v(p135)", "fall", "v(p0)", "rise", "stage1 rise")]
-    fall = [delay("v(p135)", "rise", "v(p0)", "fall", "stage1 fall")]
-    for k in range(2, 5):
-        rise.append(delay(taps[k - 1], "rise", taps[k], "rise", f"stage{k} rise"))
-        fall.append(delay(taps[k - 1], "fall", taps[k], "fall", f"stage{k} fall"))
-    return {"rise": rise, "fall": fall, "period": per.mean_s}
+    period, d = mm.window_mean(ring, skip, count)
+    start = float(np.asarray(t)[0]) + skip * period
+    waves = {x.lower(): tab[f"v({x.lower()})"] for x in dg.TAPS}
+    _, spacing = mm.phases(t, waves, "p0", vdd, MIN_CYCLES, start=start)
+    err = max(s.err_s for s in spacing.values())
+    s4 = tab[f"v({STAGES[3]})"]
+    inb = tab[f"v({INB})"]
+    fall4 = mm.crossings(t, s4, vdd, "fall", start=start, min_gap=MIN_GAP)
+    rise4 = mm.crossings(t, s4, vdd, "rise", start=start, min_gap=MIN_GAP)
+    fall4, rise4 = fall4[fall4 < t[-1] - period], rise4[rise4 < t[-1] - period]
+    delta_rise = mm.mean_delay(fall4, mm.crossings(t, inb, vdd, "rise", min_gap=MIN_GAP), period, MIN_CYCLES, "INB rise")[0]
+    delta_fall = mm.mean_delay(rise4, mm.crossings(t, inb, vdd, "fall", min_gap=MIN_GAP), period, MIN_CYCLES, "INB fall")[0]
+    plain = sum(d[x] for x in dg.EDGES[2:]) / 6
+    fig = {"period": period, "delta_rise": delta_rise, "delta_fall": delta_fall,
+           "stage1_minus_plain": (d["R1"] + d["F1"]) / 2 - plain, "stage_delay": plain}
+    for k in range(1, 5):
+        fig[f"stage{k}_skew"] = d[f"R{k}"] - d[f"F{k}"]
+    return err, fig
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """mdll_meas: measures of period, duty cycle, phase spacing and code monotonicity for doorbell-strobe.
 
 The measures follow the specification, section 2 (How each row is measured): times are taken where a
-waveform crosses VDD/2, interpolated linearly between time steps. Functions take seconds and volts
+waveform crosses VDD/2, interpolated linearly between time steps. An edge is one edge: a crossing counts
+once the wave has gone from one side of a hysteresis band (vdd/10 wide by default) to the other; a runt
+through the level, or two crossings closer than an optional least gap, is an error. Functions take seconds and volts
 and return seconds, or percent where the name says `pct`. A measure that cannot be taken (bad or short
 file, a missing column, too few edges or cycles) raises MeasError; it never returns a figure.
 
@@ -36,9 +38,24 @@ stdout, and exits 2. Times on the command line are seconds, with an optional ngs
       Prints bands, nonmonotonic_steps (count of T(b,A+1) > T(b,A)), fine_step_max_ps (largest
       |T(b,A+1) - T(b,A)|), fine_range_min_ps (least T(b,0) - T(b,n)), cover_margin_pct (the smaller
       over the targets of the best band's margin), and with two bands or more overlap_min_pct.
+  steps BASE MOVED --stages S1 S2 S3 S4 --edges EDGE ... --vdd V [--first I] [--count K] [--start S]
+        [--level V] [--min-gap G] [--settle-tol S]
+      Two runs of a ring of four non-inverting stages closed by one inversion, started alike, the moved
+      run with the named edges (R1..R4, F1..F4; no two neighbours in the ring) one code up. Compared cycle
+      by cycle over cycles first .. first + count - 1. Prints period_base_ps, period_moved_ps,
+      period_step_ps, and step_EDGE_ps for each moved edge: its period step alone (own delay change plus
+      the change it makes in the next edge of the ring).
 """
 
-from .codes import CodeSteps, bands_from_table, code_steps, cover_margin_pct, overlap_min_pct
+from .codes import (
+    CodeSteps,
+    bands_from_table,
+    code_steps,
+    cover_margin_pct,
+    overlap_min_pct,
+    steps_from_currents,
+    trailing_ones,
+)
 from .edges import (
     Duty,
     Period,
@@ -52,13 +69,17 @@ from .edges import (
     phases,
     tap90_error,
 )
+from .steps import CHAIN, EDGES, RingCycles, next_edge, ring_cycles, single_edge_steps, window_mean
 from .table import MeasError, Table, read_table, read_wrdata
 
 __all__ = [
+    "CHAIN",
     "CodeSteps",
+    "EDGES",
     "Duty",
     "MeasError",
     "Period",
+    "RingCycles",
     "Spacing",
     "Table",
     "bands_from_table",
@@ -74,5 +95,11 @@ __all__ = [
     "phases",
     "read_table",
     "read_wrdata",
+    "ring_cycles",
+    "single_edge_steps",
+    "steps_from_currents",
     "tap90_error",
+    "trailing_ones",
+    "window_mean",
+    "next_edge",
 ]

@@ -7,6 +7,7 @@ import sys
 from . import __doc__ as PACKAGE_DOC
 from .codes import bands_from_table, code_steps, cover_margin_pct, overlap_min_pct
 from .edges import duty, period, phases, tap90_error
+from .steps import CHAIN, ring_cycles, single_edge_steps, window_mean
 from .table import MeasError, read_table, read_wrdata
 
 PS = 1e12
@@ -77,6 +78,17 @@ def cmd_codes(a):
     return lines
 
 
+def cmd_steps(a):
+    rings = []
+    for path in (a.base, a.moved):
+        w = read_wrdata(path)
+        rings.append(ring_cycles(w["time"], [w[n] for n in a.stages], a.vdd, a.start, a.level, None, a.min_gap))
+    steps = single_edge_steps(rings[0], rings[1], a.edges, a.first, a.count, a.settle_tol)
+    base, moved = (window_mean(r, a.first, a.count)[0] for r in rings)
+    lines = [("period_base_ps", base * PS), ("period_moved_ps", moved * PS), ("period_step_ps", (base - moved) * PS)]
+    return lines + [(f"step_{e.lower()}_ps", steps[e] * PS) for e in a.edges]
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m mdll_meas", description=PACKAGE_DOC.split("\n")[0],
                                   epilog="See the mdll_meas package docstring for the printed names.")
@@ -105,6 +117,19 @@ def parser():
     p.add_argument("file")
     p.add_argument("--targets", type=seconds, nargs="+", default=[1250e-12, 1666.7e-12], help="target periods (s)")
     p.set_defaults(func=cmd_codes)
+    p = sub.add_parser("steps", help="period step of each moved edge of a ring, from two runs that start alike")
+    p.add_argument("base")
+    p.add_argument("moved")
+    p.add_argument("--stages", nargs=4, required=True, help="the four stage outputs in ring order")
+    p.add_argument("--edges", nargs="+", required=True, choices=CHAIN, help="the edges moved by one code")
+    p.add_argument("--vdd", type=float, required=True)
+    p.add_argument("--first", type=int, default=2, help="first cycle compared (cycles count from 0)")
+    p.add_argument("--count", type=int, default=2, help="cycles compared")
+    p.add_argument("--start", type=seconds, default=None)
+    p.add_argument("--level", type=float, default=None)
+    p.add_argument("--min-gap", type=seconds, default=None, help="least time between two crossings (s)")
+    p.add_argument("--settle-tol", type=seconds, default=None, help="largest spread of a step over the cycles (s)")
+    p.set_defaults(func=cmd_steps)
     return top
 
 

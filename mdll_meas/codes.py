@@ -90,3 +90,49 @@ def _ranges(ends):
     if not lo_hi:
         raise MeasError("no bands given")
     return lo_hi
+
+
+def trailing_ones(code):
+    """Number of low bits of `code` that are 1: the code step code -> code + 1 turns them off and the next on."""
+    m = 0
+    while code >> m & 1:
+        m += 1
+    return m
+
+
+def steps_from_currents(currents, measured):
+    """Period step (s) of one edge at every code c -> c + 1, from its edge current I(c) (A, c = 0..n) and the
+    steps measured in transient at some codes ({c: step}).
+
+    An edge's delay falls as 1/I, so its step at c is s(r) * dI(c) / dI(r) * I(r) I(r+1) / (I(c) I(c+1)),
+    r the measured code with the same trailing ones as c (the same legs switch), else the lowest measured code.
+    Measured codes keep their measured step. Returns (steps, bound), bound[c] True where the step rests on
+    this scaling rather than a measurement.
+    """
+    current = np.asarray(currents, dtype=float)
+    if current.ndim != 1 or current.size < 2:
+        raise MeasError(f"an edge current table needs at least 2 codes, got {current.size}")
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise MeasError("an edge current table holds a current that is not positive and finite")
+    if not measured:
+        raise MeasError("no measured step to scale from")
+    n = current.size - 1
+    for c in measured:
+        if not 0 <= c < n:
+            raise MeasError(f"measured step at code {c} is outside 0..{n - 1}")
+    d_current = np.diff(current)
+    by_ones = {trailing_ones(c): c for c in sorted(measured)}
+    lowest = min(measured)
+    steps = np.empty(n)
+    bound = np.ones(n, dtype=bool)
+    for c in range(n):
+        if c in measured:
+            steps[c] = measured[c]
+            bound[c] = False
+            continue
+        r = by_ones.get(trailing_ones(c), lowest)
+        if d_current[r] == 0:
+            raise MeasError(f"measured code {r} has no current step to scale from")
+        steps[c] = measured[r] * d_current[c] / d_current[r] * \
+            current[r] * current[r + 1] / (current[c] * current[c + 1])
+    return steps, bound

@@ -12,12 +12,15 @@ import numpy as np
 from .table import MeasError
 
 
-def crossings(t, v, vdd, edge="rise", start=None, window=None, level=None):
+def crossings(t, v, vdd, edge="rise", start=None, window=None, level=None, hysteresis=None, min_gap=None):
     """Times (s) where v crosses `level` (default vdd/2), rising or falling, interpolated linearly.
 
-    A rising crossing is a step from below the level to at-or-above it, a falling one the reverse,
-    so rising and falling crossings alternate. Only crossings in [start, start + window] are kept;
-    start defaults to the first sample, window to the rest of the waveform.
+    An edge is one edge. A crossing counts only once the waveform has gone from below level - h/2 to above
+    level + h/2 (or back), h the hysteresis (default vdd/10), and its time is the last passage through the
+    level before the far threshold is reached, so ringing through the level within the band gives one
+    crossing. A runt (through the level and back without reaching the far threshold) is a MeasError, as are
+    two crossings closer than min_gap (s), a glitch. Rising and falling crossings alternate. Only crossings
+    in [start, start + window] are kept; start defaults to the first sample, window to the rest.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -26,15 +29,53 @@ def crossings(t, v, vdd, edge="rise", start=None, window=None, level=None):
     if edge not in ("rise", "fall"):
         raise MeasError(f"edge must be 'rise' or 'fall', not '{edge}'")
     level = vdd / 2 if level is None else level
-    above = v >= level
-    if edge == "rise":
-        i = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        i = np.flatnonzero(above[:-1] & ~above[1:])
-    x = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+    h = vdd / 10 if hysteresis is None else hysteresis
+    if h < 0:
+        raise MeasError(f"hysteresis must not be negative, not {h}")
+    rises, falls = _edges(t, v, level, level - h / 2, level + h / 2)
+    if min_gap:
+        both = np.sort(np.concatenate([rises, falls]))
+        close = np.flatnonzero(np.diff(both) < min_gap)
+        if close.size:
+            i = close[0]
+            raise MeasError(f"glitch: crossings at {both[i]:.6e} s and {both[i + 1]:.6e} s are closer than "
+                            f"{min_gap:.3e} s")
+    x = rises if edge == "rise" else falls
     start = t[0] if start is None else start
     stop = np.inf if window is None else start + window
     return x[(x >= start) & (x <= stop)]
+
+
+def _edges(t, v, level, lo, hi):
+    """Rising and falling crossings of `level`, each confirmed by reaching the far threshold (lo, hi)."""
+    above = v >= level
+    step = np.flatnonzero(above[:-1] != above[1:])
+    x = t[step] + (level - v[step]) / (v[step + 1] - v[step]) * (t[step + 1] - t[step])
+    up = above[step + 1]
+
+    # samples beyond a threshold, and the pairs of them that enclose an excursion
+    marks = np.flatnonzero((v < lo) | (v > hi))
+    if marks.size < 2:
+        return np.empty(0), np.empty(0)
+    high = v[marks] > hi
+    a, b = marks[:-1], marks[1:]
+    moved = high[:-1] != high[1:]
+    first = np.searchsorted(step, a, side="left")  # level crossings between samples a and b
+    last = np.searchsorted(step, b, side="left")
+
+    # runts: back to the same threshold after crossing the level
+    for i in np.flatnonzero(~moved & (b > a + 1) & (last > first)):
+        k = first[i] + np.flatnonzero(up[first[i]:last[i]] != high[i])
+        if k.size:
+            raise MeasError(f"runt: the wave crosses the level at {x[k[0]]:.6e} s and returns without "
+                            "reaching the far threshold")
+
+    # edges: the last passage through the level in the crossing's own direction
+    rises, falls = [], []
+    for i in np.flatnonzero(moved):
+        k = first[i] + np.flatnonzero(up[first[i]:last[i]] == high[i + 1])
+        (rises if high[i + 1] else falls).append(x[k[-1]])
+    return np.array(rises), np.array(falls)
 
 
 @dataclass(frozen=True)

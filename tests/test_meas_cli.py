@@ -181,3 +181,33 @@ def test_ngspice_file(capsys, tmp_path):
     assert f["duty_pct"] == 40  # crossings at 125 ps and 625 ps
     rc, f, _ = run(capsys, "tap90", out, "--p0", "p0", "--p90", "p90", "--vdd", 1.8, "--cycles", 16)
     assert f == {"tap90_rise_error_ps": 3, "tap90_fall_error_ps": 3, "tap90_error_ps": 3}
+
+
+STAGES = ["--stages", "s1", "s2", "s3", "s4"]
+
+
+def test_steps(capsys, cases):
+    rc, f, _ = run(capsys, "steps", cases / "ring_base.txt", cases / "ring_odd.txt", *STAGES,
+                   "--edges", "R1", "F1", "R3", "F3", "--vdd", 1.8, "--settle-tol", "0.01p")
+    assert rc == 0
+    assert f["step_r3_ps"] == pytest.approx(0.7, abs=0.002)
+    assert f["step_f3_ps"] == pytest.approx(0.64, abs=0.002)
+    assert f["step_r1_ps"] == pytest.approx(0.06, abs=0.002)
+    assert f["period_step_ps"] == pytest.approx(0.06 + 0.048 + 0.7 + 0.64, abs=0.002)
+
+
+def test_steps_swapped_runs(capsys, cases):
+    rc, f, _ = run(capsys, "steps", cases / "ring_odd.txt", cases / "ring_base.txt", *STAGES,
+                   "--edges", "R3", "--vdd", 1.8)
+    assert rc == 0 and f["step_r3_ps"] == pytest.approx(-0.7, abs=0.002)
+
+
+@pytest.mark.parametrize("name, message", [("ring_truncated.txt", "cut short"), ("ring_garbled.txt", "non-numeric")])
+def test_steps_bad_file(capsys, cases, name, message):
+    fails(capsys, "steps", cases / "ring_base.txt", cases / name, *STAGES, "--edges", "R3", "--vdd", 1.8,
+          message=message)
+
+
+def test_steps_neighbours(capsys, cases):
+    fails(capsys, "steps", cases / "ring_base.txt", cases / "ring_odd.txt", *STAGES, "--edges", "R3", "R4",
+          "--vdd", 1.8, message="neighbours")

@@ -217,3 +217,43 @@ def test_mean_delay_pairs():
         mean_delay(ref, ref + 100 * PS, T, 11)
     with pytest.raises(MeasError, match="at 1.250000e-08 s"):
         mean_delay(np.append(ref, 10 * T), ref + 100 * PS, T, 10)
+
+
+def test_ringing_through_level_is_one_crossing():
+    t = np.arange(0, 2000 * PS, 1 * PS)
+    v = np.where(t < 500 * PS, 0.0, VDD)
+    # a slow edge that wiggles through VDD/2 three times before it reaches the far threshold
+    ring = (t >= 500 * PS) & (t < 560 * PS)
+    v[ring] = VDD / 2 + 0.04 * np.sin(2 * np.pi * (t[ring] - 500 * PS) / (20 * PS))
+    rise = crossings(t, v, VDD, "rise")
+    assert rise.size == 1
+    assert 540 * PS <= rise[0] <= 560 * PS
+
+
+def test_runt_is_an_error():
+    t = np.arange(0, 3000 * PS, 5 * PS)
+    v = edges_wave(t, [500 * PS, 2000 * PS], [1500 * PS])
+    bump = (t > 1650 * PS) & (t < 1850 * PS)
+    v[bump] = 0.95  # above VDD/2, below VDD/2 + VDD/20
+    with pytest.raises(MeasError, match="runt"):
+        crossings(t, v, VDD, "rise")
+    # the same bump below the level is noise, not an edge
+    v[bump] = 0.85
+    assert crossings(t, v, VDD, "rise").size == 2
+
+
+def test_glitch_caught_by_min_gap():
+    t = np.arange(0, 3000 * PS, 1 * PS)
+    v = edges_wave(t, [500 * PS, 1200 * PS, 2000 * PS], [1000 * PS, 1230 * PS])
+    assert crossings(t, v, VDD, "rise").size == 3  # a full-swing glitch is two edges
+    with pytest.raises(MeasError, match="glitch"):
+        crossings(t, v, VDD, "rise", min_gap=50 * PS)
+    assert crossings(t, v, VDD, "rise", min_gap=20 * PS).size == 3
+
+
+def test_hysteresis_zero_is_plain_level_crossing():
+    t = np.arange(0, 3000 * PS, 5 * PS)
+    v = edges_wave(t, [500 * PS, 2000 * PS], [1500 * PS])
+    bump = (t > 1650 * PS) & (t < 1850 * PS)
+    v[bump] = 0.95
+    assert crossings(t, v, VDD, "rise", hysteresis=0).size == 3
