@@ -2,21 +2,22 @@
 
 The line runs as a free ring (SEL low, REF held low so REFB sits high), biased by bias_beta at each band, with
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
-inverter outputs. Edge times are taken on the stage outputs with the simulator's error control acting at the
-edges (trtol 2, reltol 1e-4): a band-16 ring at tt repeats its period to 0.001 ps a cycle, and its period agrees
-within 0.15 ps with a run at a 0.5 ps step.
+inverter outputs. Edge times are taken on the stage outputs. Periods are read with the error control acting at
+the edges (reltol 1e-4): at band 16, tt, the mean of 8 cycles lies within 0.01 ps of a run at a 0.5 ps step.
+Steps are read at a fixed 3 ps step, so that runs started alike stay comparable cycle by cycle (edge delays
+repeat to about 0.015 ps).
 
 1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
    code 0..63 in every band (all eight edges at the same code).
 2. Codes (transient, one run a code set, each started alike): in every band T(b, 0) and T(b, 504), each the
-   ring's own period over 8 cycles after 3; and two runs with the codes of stages 1 and 3, then 2 and 4, at 1.
-   From the edge delays in place, compared cycle by cycle with the A = 0 run (cycles 2 and 3), each edge's
-   period step alone, code 0 -> 1: its own delay change plus the change it makes in the next edge of the
-   ring. In bands 0, 16 and 31 also the same at every binary carry (all codes at 2^m - 1, m = 1..5), and the
-   sum check: all eight codes at 1 (A = 8) against T(b, 0) less the eight measured steps.
-3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (the band whose lock code lies nearest
-   mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's delay and stage 1
-   against a plain stage.
+   ring's own period over 8 cycles after 2. Then three short runs: all codes 0, the codes of stages 1 and 3 at
+   1, those of stages 2 and 4 at 1. From the edge delays in place, compared cycle by cycle (cycles 1 and 2),
+   each edge's period step alone, code 0 -> 1: its own delay change plus the change it makes in the next edge
+   of the ring. In band 16 also the same at every binary carry (all codes at 2^m - 1, m = 1..5); in bands 0,
+   16 and 31 the sum check: all codes at 1 (A = 8) against the all-0 run less the eight measured steps.
+3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
+   A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
+   delay and stage 1 against a plain stage.
 
 Steps at every other code. A step of A moves one edge by one code. An edge's delay falls as 1 / I with its
 current I, so its step at code c is s(r) dI(c) / dI(r) * I(r) I(r + 1) / (I(c) I(c + 1)), r the measured code
@@ -32,7 +33,7 @@ Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, n
 specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
 at both lock points), and figures of its own: the line's period span, the non-starved and starved delay of an
 edge from a fit T(b, 0) = T0 + K / (12 + b) (review R7), INB's delay, stage 1 against a plain stage and each
-stage's t_R - t_F at the lock points.
+stage's t_R - t_F at the lock points (stageK_skew_ps at N = 8).
 """
 import os
 import sys
@@ -55,13 +56,13 @@ CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
 TARGETS = {8: 1250e-12, 6: 1666.7e-12}
 STAGE_ODD = ["R1", "F1", "R3", "F3"]
 STAGE_EVEN = ["R2", "F2", "R4", "F4"]
-TRAN = "trtol=2 reltol=1e-4"
-TMAX = "40p"
+# periods: error control at the edges; steps: a fixed step, so that runs started alike stay comparable
+TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-3", "3p")}
 LONG = (2, 8)                  # cycles skipped, cycles averaged
-SHORT = (2, 2)
+SHORT = (1, 2)
 LOCK = (2, 9)
 MIN_CYCLES = 8                 # the specification's least count of cycles to average
-SETTLE_TOL = 0.3e-12           # a step's spread over its two cycles (edge times scatter by 0.1 ps)
+SETTLE_TOL = 0.1e-12           # a step's spread over its two cycles
 FIRST_STOP_NS = 36.0           # band 0's A = 0 run: 11.5 cycles of the slowest corner's 2.8 ns
 TAP_LOAD = "10f"
 MIN_GAP = 20e-12
@@ -113,7 +114,8 @@ def uniform(c, moved=(), step=1):
 
 def band_runs(b):
     """(name, codes, cycles) of the runs of band b; the first is A = 0, whose period sets the others' stops."""
-    runs = [("a0", uniform(0), LONG), ("odd", uniform(0, STAGE_ODD), SHORT), ("even", uniform(0, STAGE_EVEN), SHORT)]
+    runs = [("a0", uniform(0), LONG), ("base", uniform(0), SHORT), ("odd", uniform(0, STAGE_ODD), SHORT),
+            ("even", uniform(0, STAGE_EVEN), SHORT)]
     if b in SUM_BANDS:
         runs.append(("a8", uniform(1), SHORT))
     if b in CARRY_BANDS:
@@ -122,7 +124,7 @@ def band_runs(b):
             runs += [(f"c{c}", uniform(c), SHORT), (f"c{c}odd", uniform(c, STAGE_ODD), SHORT),
                      (f"c{c}even", uniform(c, STAGE_EVEN), SHORT)]
     runs.append(("a504", uniform(63), LONG))
-    return [(name, codes, cycles, None) for name, codes, cycles in runs]
+    return [(name, codes, cycles, None, "period" if cycles == LONG else "step") for name, codes, cycles in runs]
 
 
 def period_lines(var, vdd, default):
@@ -144,25 +146,28 @@ def period_lines(var, vdd, default):
 def tran_deck(e, bands_runs, extra_vecs=()):
     """One session: each run starts alike (DC bias, the ring's stage outputs at 0) and stops after its count of
     cycles of the band's A = 0 period (A = 504: scaled by the previous band's ratio), or of its own estimate.
-    bands_runs: [(band, [(name, codes, (skip, count), period estimate or None), ...]), ...]."""
+    bands_runs: [(band, [(name, codes, (skip, count), period estimate or None, kind), ...]), ...], kind a key
+    of TRAN."""
     vdd = e["vdd"]
     first = FIRST_STOP_NS * 1e-9 / 11.5
     L = ["* line_codes: free-running line, bands and codes"] + circuit(e, dg.code_sources([0] * 8, vdd), 0)
     L.append(".ic " + " ".join(f"v({s})=0" for s in STAGES))
     vecs = " ".join(f"v({s})" for s in STAGES) + "".join(f" {v}" for v in extra_vecs)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-          f"option {TRAN}", f"set t0_est = {first:.6e}", "set t0_new = 0", "set r504 = 1"]
+          f"set t0_est = {first:.6e}", "set t0_new = 0", "set r504 = 1"]
     names = []
     for b, runs in bands_runs:
         L += band_lines(b, vdd)
-        for name, codes, (skip, count), est in runs:
+        for name, codes, (skip, count), est, kind in runs:
+            options, step = TRAN[kind]
             L += code_lines(codes, vdd)
             if est is not None:
                 L.append(f"let lc_stop = {est * (skip + count + 0.5):.6e}")
             else:
                 stretch = " * $r504" if name == "a504" else ""
-                L.append(f"let lc_stop = $t0_est{stretch} * {skip + count + 0.5}")
-            L += ["set tnext = $&lc_stop", f"tran {TMAX} $tnext 0 {TMAX}", f"wrdata b{b:02d}_{name}.txt {vecs}"]
+                L.append(f"let lc_stop = $t0_est{stretch} * {skip + count + 0.6}")
+            L += [f"option {options}", "set tnext = $&lc_stop", f"tran {step} $tnext 0 {step}",
+                  f"wrdata b{b:02d}_{name}.txt {vecs}"]
             if name == "a0":
                 L += period_lines("lc_t0", vdd, "$t0_est") + ["set t0_new = $&lc_t0"]
             if name == "a504":
@@ -243,7 +248,7 @@ def body():
     # 3. lock points
     points = {n: lock_point(steps, T0, T504, t) for n, t in TARGETS.items()}
     taps = [f"v({t.lower()})" for t in dg.TAPS] + [f"v({INB})"]
-    runs = [(b, [(f"n{n}", dg.spread(a), LOCK, 1.02 * TARGETS[n])]) for n, (b, a) in points.items()]
+    runs = [(b, [(f"n{n}", dg.spread(a), LOCK, 1.02 * TARGETS[n], "period")]) for n, (b, a) in points.items()]
     text, _ = tran_deck(e, runs, taps)
     dg.run_ngspice(text, wd, "line_lock_points")
     errs, mism, deltas = [], [], []
@@ -276,7 +281,7 @@ def step_table(rings, current, T0, T504):
         runs = {name: r for (bb, name), r in rings.items() if bb == b}
         measured = {edge: {} for edge in dg.EDGES}
         for c in [0] + ([2 ** m - 1 for m in CARRIES] if b in CARRY_BANDS else []):
-            base = runs["a0"] if c == 0 else runs[f"c{c}"]
+            base = runs["base"] if c == 0 else runs[f"c{c}"]
             tag = "" if c == 0 else f"c{c}"
             for moved, edges in ((f"{tag}odd", STAGE_ODD), (f"{tag}even", STAGE_EVEN)):
                 found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
@@ -293,7 +298,7 @@ def step_table(rings, current, T0, T504):
                     carry_err = max(carry_err, abs(scaled[c] - s))
         sum_err = max(sum_err, abs(total / (T0[b] - T504[b]) - 1) * 100)
         if "a8" in runs:
-            t0 = mm.window_mean(runs["a0"], *SHORT)[0]
+            t0 = mm.window_mean(runs["base"], *SHORT)[0]
             t8 = mm.window_mean(runs["a8"], *SHORT)[0]
             superpos = max(superpos, abs(t0 - sum(measured[x][0] for x in dg.EDGES) - t8))
     return steps, measured_all, sum_err, carry_err, superpos

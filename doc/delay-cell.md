@@ -85,6 +85,41 @@ gives 106 ps non-starved and 76 ps starved at band 16 (line_codes ss, fit error 
 loads and the real taps the non-starved part is well above the ring deck's 79 ps and the budget's 45 ps. The
 period at band 16, code 0 spans 1202 ps (ff) to 1625 ps (sf) over the five corners, 1.35x (line_codes).
 
+## Measuring the code steps
+The rows fine_step and monotonic cover all 504 steps of A in every band, and a step of A moves one edge by one
+code, so line_codes measures each edge's step rather than 505 periods a band. We take three kinds of run:
+
+- Edge currents. With the ring held open (SEL high), a DC sweep sets all eight edges to each code 0 to 63 in
+  every band and reads the drain current of each edge's mirror diode. This table is exact at transistor level
+  and shows every carry that could turn the current back.
+- Steps in place. Runs that start alike (DC bias, the same initial stage outputs) differ only in some codes, and
+  are compared cycle by cycle on the stage outputs, at a fixed 3 ps step. Stages 1 and 3, then 2 and 4, go
+  one code up together. No two of those edges follow each other
+  in the ring, so the step of an edge alone is the change of its own delay plus the change it makes in the next
+  edge (through its output slope), and the four of a run add up exactly to the change of the period. This is
+  done at code 0 in every band, and at every binary carry (all codes at 2^m - 1, m = 1 to 5) in band 16.
+- The sum check. With all eight codes at 1 (A = 8), the ring's period must equal T(b, 0) less the eight
+  measured steps; this shows that an edge's step does not depend on its neighbours' codes.
+
+Why the measured steps bound the others. An edge's delay is its starved part, a charge over the edge current,
+plus a fixed part, so its step at code c is close to s(r) dI(c) / dI(r) x I(r) I(r + 1) / (I(c) I(c + 1)), with r
+a measured code. A step from c to c + 1 turns off the low bits that are 1 and turns on the next, so codes with
+the same trailing ones switch the same legs and have the same dI, which the current table confirms at every
+code. Their base current I(c) is at least that of the carry 2^m - 1, so the measured carry bounds them; where
+dI(c) > 0 the step has the sign of a shorter period. Codes whose carry is not measured scale from code 0, where
+the current is least. The bench prints which figure rests on this scaling (fine_step_bound), how far the code-0
+scaling misses the measured carries (carry_scale_err_max_ps) and how well the 504 scaled steps of each band add
+up to T(b, 0) - T(b, 504) (step_sum_err_max_pct).
+
+Resolution. On a 20 ps grid the error control never acts and a band-16 ring at tt swings by 6.9 ps a cycle at
+constant codes. With reltol 1e-4 the mean of 8 cycles lies within 0.01 ps of a run at a 0.5 ps step, which is
+what T(b, 0) and T(b, 504) use. Error control alone does not keep two runs comparable edge by edge: their time
+steps fall differently, and at trtol 2 the edge delays of runs one code apart scattered by up to 0.3 ps from
+cycle to cycle over bands 0 to 9 (line_codes tt). At a fixed step they repeat to about 0.005 ps at 2 ps and
+0.015 ps at 3 ps from the second cycle, and a 4 ps step scatters by 0.03 ps, so the step runs use 3 ps (scratch
+runs, bands 0 and 16, tt). The A = 0 to 1 step of one edge at band 16 reads 0.807 ps at 2 ps and 0.806 ps at
+5 ps.
+
 ## Still to do
 Non-starved delay 63 ps an edge at tt and 79 at ss (ring deck), 106 ps at ss on the line (line_codes ss) against
 the architecture's 45 ps at ss; t_R - t_F
