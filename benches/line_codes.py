@@ -227,6 +227,7 @@ def body():
     print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
     print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
     print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
+    print(f"fine_step_a0_max_ps = {max(abs(steps[(b, 'R1')][0][0]) for b in BANDS) * 1e12:.4f}")
     print(f"fine_step_c0_max_ps = {max(abs(steps[(b, x)][0][0]) for b in BANDS for x in dg.EDGES) * 1e12:.4f}")
     print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")
     print(f"step_sum_err_max_pct = {sum_err:.3f}")
@@ -266,6 +267,7 @@ def body():
         if n == 8:
             for k in range(4):
                 print(f"stage{k + 1}_skew_ps = {fig[f'stage{k + 1}_skew'] * 1e12:.3f}")
+            print(f"stage_delay_ps = {fig['stage_delay'] * 1e12:.3f}")
     print(f"tap_phase_err_max_ps = {max(errs) * 1e12:.3f}")
     print(f"stage1_mismatch_max_ps = {max(mism) * 1e12:.3f}")
     print(f"delta_ps = {np.mean(deltas) * 1e12:.3f}")
