@@ -112,8 +112,8 @@ scaling misses the measured carries (carry_scale_err_max_ps) and how well the 50
 up to T(b, 0) - T(b, 504) (step_sum_err_max_pct).
 
 Resolution. On a 20 ps grid the error control never acts and a band-16 ring at tt swings by 6.9 ps a cycle at
-constant codes. With reltol 1e-4 the mean of 8 cycles lies within 0.01 ps of a run at a 0.5 ps step, which is
-what T(b, 0) and T(b, 504) use. Error control alone does not keep two runs comparable edge by edge: their time
+constant codes. With reltol 1e-4 the cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a run at a 0.5 ps step
+(0.08 ps at band 16, tt), which is what T(b, 0) and T(b, 504) use. Error control alone does not keep two runs comparable edge by edge: their time
 steps fall differently, and at trtol 2 the edge delays of runs one code apart scattered by up to 0.3 ps from
 cycle to cycle over bands 0 to 9 (line_codes tt). At a fixed step they repeat to about 0.005 ps at 2 ps and
 0.015 ps at 3 ps from the second cycle, and a 4 ps step scatters by 0.03 ps, so the step runs use 3 ps (scratch
