@@ -4,9 +4,8 @@ The line runs as a free ring (SEL low, REF held low so REFB sits high), biased b
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
 inverter outputs. Edge times are taken on the stage outputs. Periods are read with the error control acting at
 the edges (reltol 1e-4): at band 16, tt, cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a
-run at a 0.5 ps step.
-Steps are read at a fixed 3 ps step, so that runs started alike stay comparable cycle by cycle (edge delays
-repeat to about 0.015 ps).
+run at a 0.5 ps step. Steps are read at a fixed 3 ps step, so that runs started alike stay comparable cycle by
+cycle (edge delays repeat to about 0.015 ps).
 
 1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
    code 0..63 in every band (all eight edges at the same code).
