@@ -122,7 +122,8 @@ runs, bands 0 and 16, tt). The A = 0 to 1 step of one edge at band 16 reads 0.80
 
 Results (line_codes tt, ff and sf, signoff sim, 2026-12-22). The largest step is measured, not scaled: 0.89 ps
 at tt and ff, edge F4 at code 0 (bands 7 and 6), and 1.30 ps at sf, edge R4 at code 0 (band 11), against the
-specification's 1.2 ps, so fine_step misses at sf. No step turns the period back at any of the three corners, and no edge current falls with code at any code of any band. The smallest measured steps are stage 1's
+specification's 1.2 ps, so fine_step misses at sf. No step turns the period back at any of the three
+corners, and no edge current falls with code at any code of any band. The smallest measured steps are stage 1's
 (0.021, 0.012 and 0.028 ps at tt, ff and sf), whose band current is three times the others'. The sum check holds
 within 0.016, 0.013 and 0.013 ps; the code-0 scaling misses the measured carries of band 16 by at most 0.028,
 0.038 and 0.050 ps; the 504 scaled steps of a band add up to its fine range within 3.7%, 3.9% and 4.1%.
