@@ -1,5 +1,6 @@
 # The logic (mdll_ctrl and its d_cosim wrapper) with Icarus Verilog; paths from the project root.
-#   make rtl          build/rtl/mdll_cosim.vvp, the image that ngspice's d_cosim runs (simulation="ivlng")
+#   make rtl          build/rtl/mdll_cosim.vvp, the image that ngspice's d_cosim runs (simulation="ivlng"), and
+#                     build/rtl/duty_cosim.vvp, the duty trim and spread alone (the duty bench)
 #   make rtl-bench    builds and runs the Icarus benches in tests/rtl/ (each prints PASS or FAIL lines)
 #   make rtl-smoke    the ngspice co-simulation smoke deck: build/rtl/cosim_smoke.txt (wrdata)
 # Also usable alone: make -f mk/rtl.mk rtl
@@ -13,15 +14,20 @@ RTL_BUILD     := build/rtl
 RTL_FLAGS     := -g2012 -Wall
 RTL_CTRL_SRC  := $(addprefix $(RTL_DIR)/,accum.sv spread.sv freq_count.sv band_search.sv duty_trim.sv lockdet.sv regs.sv seq.sv mdll_ctrl.sv)
 RTL_COSIM_SRC := $(RTL_CTRL_SRC) $(RTL_DIR)/mdll_cosim.sv
+RTL_DUTY_SRC  := $(addprefix $(RTL_DIR)/,duty_trim.sv spread.sv duty_cosim.sv)
 RTL_BENCHES   := tb_accum tb_spread tb_mdll_ctrl
 
 .PHONY: rtl rtl-bench rtl-smoke
 
-rtl: $(RTL_BUILD)/mdll_cosim.vvp
+rtl: $(RTL_BUILD)/mdll_cosim.vvp $(RTL_BUILD)/duty_cosim.vvp
 
 $(RTL_BUILD)/mdll_cosim.vvp: $(RTL_COSIM_SRC) mk/rtl.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -s mdll_cosim -o $@ $(RTL_COSIM_SRC)
+
+$(RTL_BUILD)/duty_cosim.vvp: $(RTL_DUTY_SRC) mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) $(RTL_FLAGS) -s duty_cosim -o $@ $(RTL_DUTY_SRC)
 
 # Each bench with the sources it needs.
 $(RTL_BUILD)/tb_accum.vvp: $(RTL_DIR)/accum.sv tests/rtl/tb_accum.sv mk/rtl.mk

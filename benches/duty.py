@@ -1,0 +1,140 @@
+"""duty: DQS duty cycle before and after the duty trim, the trim logic co-simulated, one mismatch sample a run.
+
+The whole core runs as a free ring (no injection) with REF at 100 MHz clocking duty_cmp; DQS drives 0.5 pF from
+the 90-degree tap through dqs_buf. A first ngspice run searches the code for the period REF / N (benches/
+lockcode.py, on the 20 ps step). The second holds that band and A, and the logic's duty_trim and spread (rtl/
+duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes: trim 0 for the untrimmed window, then the five-step
+search on DUTY_HI started by a pulse, then the trimmed window from one REF cycle after the search's done.
+duty_cmp's averages start at VDD/2 (settled, the duty near 50%).
+
+Prints duty_untrimmed_pct and duty_trimmed_pct (DQS high time / period, mean over 32 cycles or more), trim_code
+(d), band, code (A), period_ps (P0 in the trimmed window) and trimmed_period_shift_ps (its change from the
+untrimmed window: the trim holds the period).
+"""
+import math
+import os
+import shutil
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import deckgen as dg  # noqa: E402
+from benches import lockcode as lc  # noqa: E402
+import mdll_meas as mm  # noqa: E402
+
+REF_PERIOD = 10e-9
+CYCLES = 32
+SETTLE_NS = 12.0       # the first REF edge loads the codes at 1 ns; the fine bias settles after it
+TRIM_CYCLES = 60       # REF cycles allowed for the search: five steps of the logic's ten, and spare
+DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
+
+
+def search_deck(e):
+    L = [f"* duty: code search at N = {e['nmul']}, {e['SIGNOFF_CORNER']}"]
+    L += dg.includes(e, parents=("line", "mdll_core"))
+    L += lc.free_core(e, nsel=e["nmul"] == 8)
+    L += [".control", "set num_threads=1", "option noinit"]
+    L += lc.search(e, REF_PERIOD / e["nmul"])
+    L += ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def cosim_lines(e, code):
+    vvp = os.path.join(dg.ROOT, "build", "rtl", "duty_cosim.vvp")
+    if not os.path.isfile(vvp):
+        raise dg.BenchError(f"{vvp} is missing: run 'make rtl' first")
+    # d_cosim lowercases its sim_args: the image goes into the run's folder under a lowercase name
+    shutil.copyfile(vvp, os.path.join(e["SIGNOFF_DIR"], "duty_cosim.vvp"))
+    vdd = e["vdd"]
+    ins = [f"a{j}" for j in range(8, -1, -1)] + ["start", "rstn", "duty_hi", "ref"]
+    outs = ["done", "busy"] + [f"d{j}" for j in range(5, -1, -1)]
+    outs += [f"{dg.EDGES[k]}_{j}" for k in range(7, -1, -1) for j in range(5, -1, -1)]
+    L = [f"VA{j} a{j} 0 {vdd * ((code >> j) & 1):g}" for j in range(9)]
+    L.append("abr_in [" + " ".join(ins) + "] [" + " ".join(n + "_d" for n in ins) + "] adc_vdd2")
+    L.append("alogic [" + " ".join(n + "_d" for n in ins) + "] [" + " ".join(n + "_d" for n in outs) +
+             "] duty_logic")
+    L.append("abr_out [" + " ".join(n + "_d" for n in outs) + "] [" + " ".join(outs) + "] dac_vdd")
+    L.append(f".model adc_vdd2 adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)")
+    L.append(f".model dac_vdd dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f "
+             "t_rise=20p t_fall=20p)")
+    L.append('.model duty_logic d_cosim(simulation="ivlng" sim_args=["duty_cosim.vvp"] delay=20p)')
+    return L
+
+
+def t_start(e):
+    """Start of the trim: after the untrimmed window, on a REF low phase."""
+    t = SETTLE_NS * 1e-9 + (CYCLES + 3) * REF_PERIOD / e["nmul"]
+    return math.ceil(t / REF_PERIOD) * REF_PERIOD + 8e-9
+
+
+def trim_deck(e, band, code):
+    vdd = e["vdd"]
+    L = [f"* duty: trim run at N = {e['nmul']}, {e['SIGNOFF_CORNER']}, band {band}, A = {code}"]
+    L += dg.includes(e, parents=("line", "mdll_core"))
+    L += [f"VDD VDD 0 {vdd}", f"VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
+          f"VNSEL NSEL 0 {vdd if e['nmul'] == 8 else 0:g}",
+          f"VRSTB RSTB 0 PWL(0 0 {lc.RESET_NS}n 0 {lc.RESET_NS + 0.05:g}n {vdd})",
+          "VSELEN SELEN 0 0", f"VBIASEN BIASEN 0 {vdd}",
+          f"VRSTN rstn 0 PWL(0 0 0.5n 0 0.55n {vdd})"]
+    ts = t_start(e)
+    L.append(f"VSTART start 0 PWL(0 0 {ts:.4g} 0 {ts + 50e-12:.4g} {vdd})")
+    L += [f"VB{j} BAND{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
+    L += cosim_lines(e, code)
+    L.append(lc.core_instance({"REF": "ref", "NSEL": "NSEL", "DIV_RSTB": "RSTB", "SEL_EN": "SELEN",
+                               "BIAS_EN": "BIASEN", "DUTY_HI": "duty_hi", "DQS": "dqs"}))
+    ic = " ".join(f"v(xcore.xduty.{n})={vdd / 2:g}" for n in DUTY_CMP_NODES)
+    L += [lc.CORE_IC, f".ic {ic}"]
+    t_max = ts + TRIM_CYCLES * REF_PERIOD
+    t_more = 1.2 * REF_PERIOD + (CYCLES + 3) * REF_PERIOD / e["nmul"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"stop when v(done) > {vdd / 2:g}",
+          f"tran 20p {t_max:.4g} 0 20p",
+          "let t_halt = time[length(time) - 1]",
+          f"if t_halt < {t_max - 1e-9:.4g}",
+          "  delete all",
+          f"  let t_end = t_halt + {t_more:.4g}",
+          "  stop when time > $&t_end",
+          "  resume",
+          "end",
+          "wrdata duty.txt v(dqs) v(p0) v(done) v(ref) " + " ".join(f"v(d{j})" for j in range(6)),
+          "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", ts
+
+
+def body():
+    e = dg.env()
+    wd = e["SIGNOFF_DIR"]
+    vdd = e["vdd"]
+    log = dg.run_ngspice(search_deck(e), wd, "duty_search")
+    band, code, _ = lc.found(log)
+    text, ts = trim_deck(e, band, code)
+    dg.run_ngspice(text, wd, "duty", stops=True)
+    with open(os.path.join(wd, "duty.log")) as f:
+        if "co-simulator input counts" in f.read():
+            raise dg.BenchError("the logic was not loaded by d_cosim (see duty.log)")
+    tab = mm.read_wrdata(os.path.join(wd, "duty.txt"))
+    t = tab["time"]
+    done = mm.crossings(t, tab["v(done)"], vdd, "rise", start=ts)
+    if done.size == 0:
+        raise dg.BenchError(f"the trim did not finish within {TRIM_CYCLES} REF cycles")
+    # the codes take the last d one REF edge after done; one more REF cycle for the bias
+    t_trim = done[0] + 1.5 * REF_PERIOD
+    t0 = SETTLE_NS * 1e-9
+    untrimmed = mm.duty(t, tab["v(dqs)"], vdd, CYCLES, start=t0, window=ts - t0)
+    trimmed = mm.duty(t, tab["v(dqs)"], vdd, CYCLES, start=t_trim)
+    p_un = mm.period(t, tab["v(p0)"], vdd, CYCLES, start=t0, window=ts - t0)
+    p_tr = mm.period(t, tab["v(p0)"], vdd, CYCLES, start=t_trim)
+    i = t.size - 1
+    bits = [int(tab[f"v(d{j})"][i] > vdd / 2) for j in range(6)]
+    d = sum(b << j for j, b in enumerate(bits)) - (64 if bits[5] else 0)
+    print(f"duty_untrimmed_pct = {untrimmed.mean_pct:.3f}")
+    print(f"duty_trimmed_pct = {trimmed.mean_pct:.3f}")
+    print(f"trim_code = {d}")
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"period_ps = {p_tr.mean_s * 1e12:.3f}")
+    print(f"trimmed_period_shift_ps = {(p_tr.mean_s - p_un.mean_s) * 1e12:.3f}")
+    print(f"trim_done_ns = {done[0] * 1e9:.1f}")
+
+
+if __name__ == "__main__":
+    dg.main(body)
