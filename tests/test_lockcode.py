@@ -101,3 +101,61 @@ def test_found_missing_fails(tmp_path):
     log.write_text("search band 15 period 1.3E-09\nsearch code 252 period 1.25E-09\n")
     with pytest.raises(dg.BenchError):
         lc.found(str(log))
+
+
+def model_period_ns(band, a, jump_band=None):
+    """The synthetic line's period: a band term and a fine term; in jump_band, a step of 3 ps at A = 256."""
+    t = 0.6 + 25.0 / (12 + band) / (1 + 0.25 * a / 504)
+    return t - (0.003 if band == jump_band and a >= 256 else 0.0)
+
+
+def model_deck(target_s, jump_band=None):
+    """A line of behavioural sources whose P0 period follows model_period_ns from the band and code sources,
+    searched with the measuring runs as line_taps does."""
+    bits = " + ".join(f"u(v({n}) - 0.9) * {1 << (i % 6)}" for i, n in enumerate(dg.CODE_NODES))
+    band = " + ".join(f"u(v(BAND{j}) - 0.9) * {1 << j}" for j in range(5))
+    jump = "0" if jump_band is None else f"0.003 * u(v(aa) - 255.5) * u(0.5 - abs(v(bb) - {jump_band}))"
+    lines = ["* synthetic line"] + dg.code_sources([0] * 8, VDD) + [f"VB{j} BAND{j} 0 0" for j in range(5)]
+    lines += [f"Baa aa 0 V = {bits}", f"Bbb bb 0 V = {band}",
+              f"Bper per 0 V = 0.6 + 25 / (12 + v(bb)) / (1 + 0.25 * v(aa) / 504) - {jump}",
+              "Bp p0 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "R1 p0 0 1k"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += lc.search({"vdd": VDD}, target_s, final=(16.5, "final.txt", ["v(p0)"], 3.0))
+    return lines + [".endc", ".end"]
+
+
+def expected(target_ns, jump_band=None):
+    """The band the search must keep (of the pair around the target at A = 252, the nearer) and its best code."""
+    b = min(x for x in range(32) if model_period_ns(x, 252) <= target_ns)
+    pair = [b, b - 1]
+    pair.sort(key=lambda x: abs(model_period_ns(x, 252) - target_ns))
+    out = []
+    for band in pair:
+        best = min(range(505), key=lambda a: abs(model_period_ns(band, a, jump_band) - target_ns))
+        out.append((band, best, model_period_ns(band, best, jump_band)))
+    return out
+
+
+@pytest.mark.parametrize("target_ps", [1250.0, 1666.7])
+def test_search_known_answer(tmp_path, target_ps):
+    out = ngspice(tmp_path, model_deck(target_ps * 1e-12))
+    (band, code, period), _ = expected(target_ps / 1e3)
+    (log := tmp_path / "run.log").write_text(out)
+    got_band, got_code, got_period = lc.found(str(log))
+    assert got_band == band
+    assert abs(got_code - code) <= 1
+    assert got_period == pytest.approx(target_ps * 1e-12, abs=0.35e-12)
+
+
+def test_search_takes_the_other_band_past_a_step(tmp_path):
+    # a 3 ps step at A = 256 in the nearer band leaves no code of it within the tolerance
+    target = 1250.0
+    (near, _, _), (other, code, _) = expected(target / 1e3)
+    near_codes = [model_period_ns(near, a, near) for a in range(505)]
+    assert min(abs(t - target / 1e3) for t in near_codes) > 0.35e-3, "the test's step must leave a gap"
+    out = ngspice(tmp_path, model_deck(target * 1e-12, jump_band=near))
+    (log := tmp_path / "run.log").write_text(out)
+    got_band, got_code, got_period = lc.found(str(log))
+    assert got_band == other
+    assert abs(got_code - code) <= 1
+    assert got_period == pytest.approx(target * 1e-12, abs=0.35e-12)
