@@ -25,7 +25,7 @@ TOL_PS = 0.25          # the search on the 20 ps step stops within this
 # tap error within 0.05 ps of a run on a 2.5 ps step, with fewer points than a plain 5 ps step
 ACCURATE = "trtol=1 reltol=1e-4"
 PLAIN = "trtol=7 reltol=1e-3"
-FINAL_TOL_PS = 0.35    # the measuring runs stop within this; line_taps' own limit is 0.5 ps
+FINAL_TOL_PS = 0.45    # the measuring runs stop within this; line_taps' own limit is 0.5 ps
 FINAL_RUNS = 2
 
 # ports of mdll_core that a free-running core leaves open (its own outputs)
@@ -147,7 +147,7 @@ def search(e, target_s, final=None):
          "let ls_tp = 0", "let ls_bb = 0", "let ls_band = 0", "let ls_code = 0", "let ls_tfound = 0",
          "let ls_tcoarse = 0", "let ls_a1 = 0", "let ls_t1 = 0", "let ls_next = 0", "let ls_k = 0",
          "let ls_up = 0", "let ls_dn = 0", "let ls_alo = 0", "let ls_ahi = 0", "let ls_tlo = 0", "let ls_thi = 0",
-         "let ls_has_lo = 0", "let ls_has_hi = 0", "let ls_k2 = 0"]
+         "let ls_has_lo = 0", "let ls_has_hi = 0", "let ls_k2 = 0", "let ls_prev = 0"]
     L += set_code("ls_acode", vdd)
     # bands: bisection for the slowest band not slower than the target at A = 252; the period scales about as
     # 1 / (12 + band), which bounds the next trial's length from the last one's
@@ -218,9 +218,14 @@ def search(e, target_s, final=None):
                  "  let ls_off = ls_tfound - ls_tcoarse",
                  "  let ls_goal = ls_target - ls_off",
                  "  let ls_k2 = ls_k2 + 1",
+                 "  let ls_prev = ls_code",
                  f"  if ls_k2 lt {FINAL_RUNS}"]
         body += ["    " + x for x in codes(vdd)]
-        body += ["  end",
+        # the same code again: no code of this band comes nearer
+        body += ["    if ls_code eq ls_prev",
+                 "      break",
+                 "    end",
+                 "  end",
                  "end"]
         L += ["let ls_try = 0", "let ls_done = 0", "let ls_off = 0",
               "while ls_try lt 2"]
