@@ -3,8 +3,9 @@
 The whole core runs as a free ring (no injection) with REF at 100 MHz clocking duty_cmp; DQS drives 0.5 pF from
 the 90-degree tap through dqs_buf. A first ngspice run searches the code for the period REF / N (benches/
 lockcode.py, on the 20 ps step). The second holds that band and A, and the logic's duty_trim and spread (rtl/
-duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes: trim 0 for the untrimmed window, then the five-step
-search on DUTY_HI started by a pulse, then the trimmed window from one REF cycle after the search's done.
+duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes. The five-step search on DUTY_HI starts right after
+settling and holds d = 0 for its first step's wait, where the untrimmed window lies; the trimmed window starts
+one REF cycle after the search's done (the codes take the last d at the next REF edge).
 duty_cmp's averages start at VDD/2 (settled, the duty near 50%).
 
 Prints duty_untrimmed_pct and duty_trimmed_pct (DQS high time / period, mean over 32 cycles or more), trim_code
@@ -25,6 +26,7 @@ REF_PERIOD = 10e-9
 CYCLES = 32
 SETTLE_NS = 12.0       # the first REF edge loads the codes at 1 ns; the fine bias settles after it
 TRIM_CYCLES = 60       # REF cycles allowed for the search: five steps of the logic's ten, and spare
+WAIT = 10              # duty_trim's REF cycles a step (its parameter's default, as mdll_ctrl uses it)
 DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
 
 
@@ -61,9 +63,17 @@ def cosim_lines(e, code):
 
 
 def t_start(e):
-    """Start of the trim: after the untrimmed window, on a REF low phase."""
-    t = SETTLE_NS * 1e-9 + (CYCLES + 3) * REF_PERIOD / e["nmul"]
-    return math.ceil(t / REF_PERIOD) * REF_PERIOD + 8e-9
+    """Start of the trim, on the REF low phase after settling. The search holds d = 0 for its first WAIT REF
+    cycles, so the untrimmed window lies inside them."""
+    return math.ceil(SETTLE_NS * 1e-9 / REF_PERIOD) * REF_PERIOD + 8e-9
+
+
+def untrimmed_window(e):
+    """(start, length) of the untrimmed window: CYCLES + 1 periods from settling, before the first step."""
+    length = (CYCLES + 1.5) * REF_PERIOD / e["nmul"]
+    if SETTLE_NS * 1e-9 + length > t_start(e) + WAIT * REF_PERIOD:
+        raise dg.BenchError("the untrimmed window does not end before the trim's first step")
+    return SETTLE_NS * 1e-9, length
 
 
 def trim_deck(e, band, code):
@@ -84,7 +94,7 @@ def trim_deck(e, band, code):
     ic = " ".join(f"v(xcore.xduty.{n})={vdd / 2:g}" for n in DUTY_CMP_NODES)
     L += [lc.CORE_IC, f".ic {ic}"]
     t_max = ts + TRIM_CYCLES * REF_PERIOD
-    t_more = 1.2 * REF_PERIOD + (CYCLES + 3) * REF_PERIOD / e["nmul"]
+    t_more = 2 * REF_PERIOD + (CYCLES + 3) * REF_PERIOD / e["nmul"]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"stop when v(done) > {vdd / 2:g}",
           f"tran 20p {t_max:.4g} 0 20p",
@@ -118,10 +128,10 @@ def body():
         raise dg.BenchError(f"the trim did not finish within {TRIM_CYCLES} REF cycles")
     # the codes take the last d one REF edge after done; one more REF cycle for the bias
     t_trim = done[0] + 1.5 * REF_PERIOD
-    t0 = SETTLE_NS * 1e-9
-    untrimmed = mm.duty(t, tab["v(dqs)"], vdd, CYCLES, start=t0, window=ts - t0)
+    t0, length = untrimmed_window(e)
+    untrimmed = mm.duty(t, tab["v(dqs)"], vdd, CYCLES, start=t0, window=length)
     trimmed = mm.duty(t, tab["v(dqs)"], vdd, CYCLES, start=t_trim)
-    p_un = mm.period(t, tab["v(p0)"], vdd, CYCLES, start=t0, window=ts - t0)
+    p_un = mm.period(t, tab["v(p0)"], vdd, CYCLES, start=t0, window=length)
     p_tr = mm.period(t, tab["v(p0)"], vdd, CYCLES, start=t_trim)
     i = t.size - 1
     bits = [int(tab[f"v(d{j})"][i] > vdd / 2) for j in range(6)]
