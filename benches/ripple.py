@@ -35,11 +35,15 @@ def deck(e):
     text = text.replace(supply, f"VDD VDD 0 SIN({vdd} {AMPLITUDE} {FREQUENCY:g} 0 0 0)\n")
     text = text[:text.index("\n.control\n") + 1]
     t_more = WINDOW + 2 * loop.REF_PERIOD
+    # the transient's own stop leaves room for the window after the latest lock; without a lock by the loop
+    # bench's TSTOP_US the run halts there and is not resumed
+    t_acq = loop.TSTOP_US * 1e-6
     L = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
          f"stop when v(lock) > {vdd / 2:g}",
-         f"tran 20p {loop.TSTOP_US}u 0 20p uic",
+         f"stop when time > {t_acq:g}",
+         f"tran 20p {t_acq + t_more + 10e-9:g} 0 20p uic",
          "let t_halt = time[length(time) - 1]",
-         f"if t_halt < {loop.TSTOP_US * 1e-6 - 1e-9:g}",
+         f"if t_halt < {t_acq - 1e-9:g}",
          "  delete all",
          f"  let t_end = t_halt + {t_more:g}",
          "  stop when time > $&t_end",
