@@ -26,44 +26,44 @@
 *
 * ---- clock buffer ----
 * P/N 1.0/0.5: small first stage, the tap's load (same size as sel_gen's P0/FB input inverters)
-XMCB1P ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XMCB1N ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XMCB1P ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB1N ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * P/N 2.0/1.0: drives 16 clock gates (about 20 fF) with edges near 40 ps at tt
-XMCB2P ck ckb VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15
-XMCB2N ck ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+XMCB2P ck ckb VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB2N ck ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * ---- reset inverter ----
 * minimum: static input, no timing
-XMRIP rb RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMRIN rb RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMRIP rb RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIN rb RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- D0 = NOR(O3, RB): feedback q0 <- NOT q3, reset q0 = 0 ----
 * series PMOS 1.0: pulls D0 up through the two-high stack fast enough (a scratch run at ss still divided
 * right at 2.2 GHz)
-XMD0P1 d0m O3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XMD0P2 d0 rb d0m VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XMD0P1 d0m O3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD0P2 d0 rb d0m VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * parallel NMOS 0.42: one device pulls down alone, minimum is fast enough
-XMD0N1 d0 O3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMD0N2 d0 rb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMD0N1 d0 O3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD0N2 d0 rb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- D1 = NAND3(NAND(NS,O0), NAND(NSB,O3), RSTB) = NS.O0 + NSB.O3 + NOT RSTB ----
 * NAND2 a = NAND(NS,O0): series NMOS 0.84 (two high); PMOS 0.42, a single device, minimum is fast enough
-XMAP1 ma NS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMAP2 ma O0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMAN1 ma O0 man VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMAN2 man NS VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMAP1 ma NS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAP2 ma O0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN1 ma O0 man VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMAN2 man NS VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * NAND2 b = NAND(NSB,O3): same as a, so both mux inputs have equal delay
-XMBP1 mb NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMBP2 mb O3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMBN1 mb O3 mbn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMBN2 mbn NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMBP1 mb NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP2 mb O3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN1 mb O3 mbn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBN2 mbn NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * NAND3: series NMOS 1.0 (three high) keeps the fall near a NAND2's; PMOS 0.5 single
-XMCP1 d1 ma VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15
-XMCP2 d1 mb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15
-XMCP3 d1 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15
-XMCN1 d1 ma mc1 VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-XMCN2 mc1 mb mc2 VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
-XMCN3 mc2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+XMCP1 d1 ma VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCP2 d1 mb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCP3 d1 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCN1 d1 ma mc1 VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN2 mc1 mb mc2 VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN3 mc2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * ---- four TSPC flip-flops, O = NOT D at ck rising; FF0 D=d0, FF1 D=d1, FF2 D=O1, FF3 D=O2 ----
 * Same sizes in all four (reasons given on FF0):
@@ -73,79 +73,79 @@ XMCN3 mc2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 * stage 3 (n latch): PMOS 0.84 to pull O up against its load; NMOS 0.84 x2 stacked, the ck device at the bottom
 *   so the middle node stays charged while ck is low, which keeps the TSPC output dip (a high O held across an
 *   edge) shallow
-XMF0P1 f0a d0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF0P2 f0x ck f0a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF0N1 f0x d0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMF0P3 f0y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF0N2 f0y f0x f0b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF0N3 f0b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF0P4 O0 f0y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF0N4 O0 f0y f0c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF0N5 f0c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMF0P1 f0a d0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0P2 f0x ck f0a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0N1 f0x d0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF0P3 f0y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0N2 f0y f0x f0b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0N3 f0b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0P4 O0 f0y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0N4 O0 f0y f0c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF0N5 f0c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * FF1: as FF0
-XMF1P1 f1a d1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF1P2 f1x ck f1a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF1N1 f1x d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMF1P3 f1y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF1N2 f1y f1x f1b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF1N3 f1b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF1P4 O1 f1y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF1N4 O1 f1y f1c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF1N5 f1c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMF1P1 f1a d1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1P2 f1x ck f1a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1N1 f1x d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF1P3 f1y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1N2 f1y f1x f1b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1N3 f1b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1P4 O1 f1y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1N4 O1 f1y f1c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF1N5 f1c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * FF2: as FF0
-XMF2P1 f2a O1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF2P2 f2x ck f2a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF2N1 f2x O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMF2P3 f2y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF2N2 f2y f2x f2b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF2N3 f2b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF2P4 O2 f2y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF2N4 O2 f2y f2c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF2N5 f2c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMF2P1 f2a O1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2P2 f2x ck f2a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2N1 f2x O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF2P3 f2y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2N2 f2y f2x f2b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2N3 f2b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2P4 O2 f2y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2N4 O2 f2y f2c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF2N5 f2c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * FF3: as FF0
-XMF3P1 f3a O2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF3P2 f3x ck f3a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF3N1 f3x O2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMF3P3 f3y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF3N2 f3y f3x f3b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF3N3 f3b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF3P4 O3 f3y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMF3N4 O3 f3y f3c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XMF3N5 f3c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMF3P1 f3a O2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3P2 f3x ck f3a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3N1 f3x O2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMF3P3 f3y ck VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3N2 f3y f3x f3b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3N3 f3b ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3P4 O3 f3y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3N4 O3 f3y f3c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMF3N5 f3c ck VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 *
 * ---- terminal-count decode Q = O2 AND O3 AND RSTB (q2=0, q3=1; held low in reset while the state flushes) ----
 * NAND3: series NMOS 1.26 (three high) and PMOS 0.84 so qn has edges near 40 ps; it also opens the NSEL latch.
 * O2 at the top of the stack (next to qn): O2's rise starts each Q pulse, and the nodes below it are already low
-XMQP1 qn O2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMQP2 qn O3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMQP3 qn RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMQN1 qn O2 mq1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-XMQN2 mq1 O3 mq2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-XMQN3 mq2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+XMQP1 qn O2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMQP2 qn O3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMQP3 qn RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMQN1 qn O2 mq1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMQN2 mq1 O3 mq2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMQN3 mq2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * output inverter P/N 1.68/0.84: Q drives sel_gen's input gate and a wire (about 10 fF) with ~40 ps edges
-XMQIP Q qn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XMQIN Q qn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XMQIP Q qn VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMQIN Q qn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 *
 * ---- NSEL latch, transparent while E = Q OR NOT RSTB = NAND(qn, RSTB) ----
 * enable NAND2 and its inverter: minimum sizes, the latch has a whole CLK period to settle
-XMEP1 le qn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMEP2 le RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMEN1 le qn men VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMEN2 men RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMEIP leb le VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMEIN leb le VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMEP1 le qn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEP2 le RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN1 le qn men VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN2 men RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEIP leb le VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEIN leb le VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * transmission gate NSEL -> nl (on while le=1): minimum, static input
-XMLTN nl le NSEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMLTP nl leb NSEL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMLTN nl le NSEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLTP nl leb NSEL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * latch inverter nl -> NSB (drives one mux NAND): minimum
-XMLIP NSB nl VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMLIN NSB nl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMLIP NSB nl VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLIN NSB nl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clocked feedback inverter NSB -> nl (on while le=0): minimum, it only holds the level
-XMLFP1 lfp NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMLFP2 nl le lfp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMLFN2 nl leb lfn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMLFN1 lfn NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMLFP1 lfp NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFP2 nl le lfp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFN2 nl leb lfn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFN1 lfn NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NS = NOT NSB, buffered so nl is not loaded by the mux: minimum
-XMNSP NS NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMNSN NS NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMNSP NS NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNSN NS NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends div_tspc

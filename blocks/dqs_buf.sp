@@ -11,22 +11,22 @@
 * duty_cmp's RC input (a few fF); V2 adds about 1 fF to node A.
 * Widths were set by simulating all five corners together at 800 MHz (IN from a tap_buf, OUT into 0.5 pF,
 * OUTB into 4 fF); benches/blocks/dqs_buf_tb.sp prints duty in and out, edges, OUTB's duty error and power.
-* Devices: S2, S3, S4 are m parallel fingers with shared diffusions (ad = as = 0.15*W, pd = ps = 0.6 per finger);
-* single devices have 0.29 um diffusions (ad = as = 0.29*W, pd = ps = 2*W + 0.58). Fingers stay under 6 um: the
-* kit's nfet bin for 5-7 um total width with nf > 1 fails parameter checks, hence m rather than nf.
+* Devices: S2, S3, S4 are m parallel fingers; every finger carries the project's junction areas (ad = as = 0.29*W,
+* pd = ps = 2*W + 0.58), as a single device does. Fingers stay under 6 um: the kit's nfet bin for 5-7 um total
+* width with nf > 1 fails parameter checks, hence m rather than nf.
 .subckt dqs_buf IN OUT OUTB VDD VSS
 * ---- S1: the only load on the tap (about 6 fF); slow stage of the t1 + t3 = t2 + t4 balance ----
 XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8 W=1.24 L=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
 XP1 A IN VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=0.15 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 * ---- S2: fast stage (fan-out about 2.2 into S3); 2 fingers ----
-XN2 B A VSS VSS sky130_fd_pr__nfet_01v8 W=1.59 L=0.15 m=2 ad=0.2385 as=0.2385 pd=0.6 ps=0.6
-XP2 B A VDD VDD sky130_fd_pr__pfet_01v8 W=2.85 L=0.15 m=2 ad=0.4275 as=0.4275 pd=0.6 ps=0.6
+XN2 B A VSS VSS sky130_fd_pr__nfet_01v8 W=1.59 L=0.15 m=2 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XP2 B A VDD VDD sky130_fd_pr__pfet_01v8 W=2.85 L=0.15 m=2 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
 * ---- S3: slow stage (fan-out about 4.5 into S4); P/N 2.6 for equal rise and fall of C; 4 fingers ----
-XN3 C B VSS VSS sky130_fd_pr__nfet_01v8 W=1.37 L=0.15 m=4 ad=0.2055 as=0.2055 pd=0.6 ps=0.6
-XP3 C B VDD VDD sky130_fd_pr__pfet_01v8 W=3.61 L=0.15 m=4 ad=0.5415 as=0.5415 pd=0.6 ps=0.6
+XN3 C B VSS VSS sky130_fd_pr__nfet_01v8 W=1.37 L=0.15 m=4 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+XP3 C B VDD VDD sky130_fd_pr__pfet_01v8 W=3.61 L=0.15 m=4 ad=1.0469 as=1.0469 pd=7.8 ps=7.8
 * ---- S4: output stage into 0.5 pF; P 69 um for the rise time at sf and ss, N 20.9 um for the fall time at ss; 12 fingers ----
-XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8 W=1.74 L=0.15 m=12 ad=0.261 as=0.261 pd=0.6 ps=0.6
-XP4 OUT C VDD VDD sky130_fd_pr__pfet_01v8 W=5.75 L=0.15 m=12 ad=0.8625 as=0.8625 pd=0.6 ps=0.6
+XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8 W=1.74 L=0.15 m=12 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+XP4 OUT C VDD VDD sky130_fd_pr__pfet_01v8 W=5.75 L=0.15 m=12 ad=1.6675 as=1.6675 pd=12.08 ps=12.08
 * ---- OUTB path, V2: slow stage (minimum N, L 0.22) so that t_V2 = t1 + t_V3 ----
 XN5 V A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP5 V A VDD VDD sky130_fd_pr__pfet_01v8 W=0.73 L=0.22 ad=0.2117 as=0.2117 pd=2.04 ps=2.04

@@ -31,57 +31,57 @@
 *
 * ---- P0 input buffer: ckn = NOT P0 (SEL's gate and the latch), ckp = P0 (the latch) ----
 * P/N 1.0/0.5: the tap's load (as div_tspc's CLK input); drives the NAND3 gate and the second inverter, ~35 ps
-XMI1P ckn P0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XMI1N ckn P0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XMI1P ckn P0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1N ckn P0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * P/N 0.84/0.42: only the latch's two clock gates
-XMI2P ckp ckn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMI2N ckp ckn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMI2P ckp ckn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI2N ckp ckn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- FB dummy load: same two inverters as the P0 buffer, second output left open ----
 * P/N 1.0/0.5: equal gate load (and equal Miller swing) to P0's first inverter
-XMD1P fbn FB VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XMD1N fbn FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XMD1P fbn FB VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1N fbn FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * P/N 0.84/0.42: the same second inverter as ckn drives
-XMD2P fbx fbn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMD2N fbx fbn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMD2P fbx fbn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2N fbx fbn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- window permit: ENR = EN AND NOT REF, so a window opens only while REF is still low (review case: injection
 *      must not start at an arbitrary phase; with REF already high, P0 would rise at once, a short pulse).
 *      The latch below samples it at P0's fall, when the window would open; REF rising inside an open window is
 *      the injection itself and does not close it. REF is taken before ref_buf, so REFB keeps FB's load. ----
 * EN inverter and NOR2(enb, REF): minimum, static and 100 MHz inputs with a whole P0 high time to settle
-XMEIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMEIN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMRP1 enr1 enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMRP2 ENR REF enr1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMRN1 ENR enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMRN2 ENR REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMEIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEIN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRP1 enr1 enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRP2 ENR REF enr1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRN1 ENR enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN2 ENR REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- ENR latch: transparent while P0 is high (ckp=1), holds while P0 is low ----
 * transmission gate ENR -> la: minimum
-XMLTN la ckp ENR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMLTP la ckn ENR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMLTN la ckp ENR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLTP la ckn ENR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * la -> lab: minimum
-XMLIP lab la VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMLIN lab la VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMLIP lab la VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLIN lab la VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clocked keeper lab -> la, on while P0 is low: minimum, it only holds the level
-XMLFP1 lfp lab VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMLFP2 la ckp lfp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMLFN2 la ckn lfn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMLFN1 lfn lab VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMLFP1 lfp lab VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFP2 la ckp lfp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFN2 la ckn lfn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFN1 lfn lab VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ENL = NOT lab, drives one NAND3 gate: P/N 0.84/0.42
-XMLOP ENL lab VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMLON ENL lab VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMLOP ENL lab VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLON ENL lab VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *
 * ---- SEL = NOT NAND3(ckn, Q, ENL) ----
 * NAND3: series NMOS 1.26 (three high), PMOS 0.84 each: seln falls and rises in ~40 ps into the output inverter.
 * ckn (the only input that moves while the others are high) at the top of the stack, next to seln
-XMS1P seln ckn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMS2P seln Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMS3P seln ENL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XMS1N seln ckn ms1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-XMS2N ms1 Q ms2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
-XMS3N ms2 ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15
+XMS1P seln ckn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMS2P seln Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMS3P seln ENL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMS1N seln ckn ms1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMS2N ms1 Q ms2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMS3N ms2 ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * output inverter P/N 2.0/1.0: SEL drives mux_front's select (7.3 um of gate; 15 fF with wire) with ~45 ps edges
-XMSOP SEL seln VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15
-XMSON SEL seln VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
+XMSOP SEL seln VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSON SEL seln VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sel_gen
