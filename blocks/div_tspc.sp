@@ -17,12 +17,13 @@
 * stay low for at least 3 CLK rising edges. Count 0 = q 0000. At the first edge after RSTB rises only the
 * ring's first bit (q0 at N=8, q1 at N=6; q0 is outside the N=6 ring and is rewritten every edge) depends on
 * RSTB, so an RSTB release asynchronous to CLK gives count 0 or count 1, never an illegal state.
+* J0..J3 are q0..q3 through buffers, for the logic's count of ring cycles.
 * CLK enters through a two-inverter buffer so that the P0 tap sees one small gate (equal to sel_gen's P0 and FB
 * inputs) and the 16 clock gates get sharp edges. The TSPC nodes are dynamic: CLK must run (the ring always does
 * while the divider counts).
 * Measured by div_tspc_tb: ratio 8 and 6, Q high one CLK period, no glitch, at tt, ss and ff with 800 MHz and
 * 1.111 GHz clocks; Q 0.27 ns after CLK at tt (0.34 ns at ss); supply 94 uW at tt, 800 MHz.
-.subckt div_tspc CLK NSEL RSTB Q VDD VSS
+.subckt div_tspc CLK NSEL RSTB Q J0 J1 J2 J3 VDD VSS
 *
 * ---- clock buffer ----
 * P/N 1.0/0.5: small first stage, the tap's load (same size as sel_gen's P0/FB input inverters)
@@ -148,4 +149,31 @@ XMLFN1 lfn NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218
 * NS = NOT NSB, buffered so nl is not loaded by the mux: minimum
 XMNSP NS NSB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNSN NS NSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*
+* ---- Johnson state outputs J0..J3 = q0..q3 (true polarity) for the logic's cycle count ----
+* One bit changes a CLK edge, so a sample taken while it moves reads the old or the new state. At N = 6, q0
+* follows NOT q3 as q1 does, so J0 equals J1 and the count is read from J1..J3.
+* input inverters N/P 0.42/0.84 on every flip-flop output: minimum, the same load on all four
+XMJ0AN ja0 O0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ0AP ja0 O0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ1AN ja1 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ1AP ja1 O1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ2AN ja2 O2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ2AP ja2 O2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ3AN ja3 O3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ3AP ja3 O3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* O0 = NOT q0 and O2 = NOT q2 take one more minimum inverter for the polarity; output inverters N/P 0.84/1.68
+* drive a wire to the logic's synchroniser (about 10 fF)
+XMJ0BN jb0 ja0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ0BP jb0 ja0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ0CN J0 jb0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ0CP J0 jb0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMJ1CN J1 ja1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ1CP J1 ja1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMJ2BN jb2 ja2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ2BP jb2 ja2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ2CN J2 jb2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ2CP J2 jb2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMJ3CN J3 ja3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ3CP J3 ja3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends div_tspc

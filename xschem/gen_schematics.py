@@ -43,8 +43,8 @@ LEAVES = {
     "tap_buf": [("IN", "in"), ("OUT", "out"), ("OUTB", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "bias_beta": [(f"BAND{k}", "in") for k in range(5)]
                  + [("EN", "in"), ("VBN", "out"), ("VBPF", "out"), ("VDD", "inout"), ("VSS", "inout")],
-    "div_tspc": [("CLK", "in"), ("NSEL", "in"), ("RSTB", "in"), ("Q", "out"), ("VDD", "inout"),
-                 ("VSS", "inout")],
+    "div_tspc": [("CLK", "in"), ("NSEL", "in"), ("RSTB", "in"), ("Q", "out")]
+                + [(f"J{k}", "out") for k in range(4)] + [("VDD", "inout"), ("VSS", "inout")],
     "sel_gen": [("Q", "in"), ("P0", "in"), ("FB", "in"), ("REF", "in"), ("EN", "in"), ("SEL", "out"), ("VDD", "inout"),
                 ("VSS", "inout")],
     "bbpd_sa": [("INA", "in"), ("INB", "in"), ("EARLY", "out"), ("VDD", "inout"), ("VSS", "inout")],
@@ -72,7 +72,8 @@ LINE_PORTS = ([("REFB", "in"), ("SEL", "in")] + [(p, "in") for p in CODE_PORTS]
               + [("INA", "out"), ("INB", "out"), ("VDD", "inout"), ("VSS", "inout")])
 MDLL_PORTS = ([("REF", "in"), ("NSEL", "in"), ("DIV_RSTB", "in"), ("SEL_EN", "in"), ("BIAS_EN", "in")]
               + [(f"BAND{k}", "in") for k in range(5)] + [(p, "in") for p in CODE_PORTS]
-              + [("EARLY", "out"), ("DUTY_HI", "out"), ("DQS", "out"), ("DQSB", "out")]
+              + [("EARLY", "out"), ("DUTY_HI", "out")] + [(f"DJ{k}", "out") for k in range(4)]
+              + [("DQS", "out"), ("DQSB", "out")]
               + [(p, "out") for p in TAPS] + [("VDD", "inout"), ("VSS", "inout")])
 
 
@@ -259,7 +260,8 @@ def gen_mdll_core():
     line_conn = {p: p for p, _ in LINE_PORTS}
     s.inst("line", LINE_PORTS, "xline", 0, 0, line_conn)
     s.inst("div_tspc", LEAVES["div_tspc"], "xdiv", 600, -700,
-           {"CLK": "P0", "NSEL": "NSEL", "RSTB": "DIV_RSTB", "Q": "Q", **sup})
+           {"CLK": "P0", "NSEL": "NSEL", "RSTB": "DIV_RSTB", "Q": "Q", **{f"J{k}": f"DJ{k}" for k in range(4)},
+            **sup})
     s.inst("sel_gen", LEAVES["sel_gen"], "xsel", 600, -400,
            {"Q": "Q", "P0": "P0", "FB": "P135", "REF": "REF", "EN": "SEL_EN", "SEL": "SEL", **sup})
     s.inst("bbpd_sa", LEAVES["bbpd_sa"], "xpd", 600, -100,

@@ -16,6 +16,9 @@
 * Q's rise and fall after CLK's rise (50% points), rising crossings of 10/50/90% of VDD from edge #1 to edge #19
 * of the second count against the 13 expected (equal = full swing, no glitch crossing 10% or 90%), and supply
 * power over three N=8 periods. Measures are preset to -1 and measures_ok says whether all succeeded.
+* The Johnson outputs J0..J3 carry 10 fF each (a wire to the logic): their rises (3 each) and toggles (one a CLK
+* edge: 24 over three N=8 periods, 18 of J1..J3 over three N=6 periods), the one-period shift from J(k-1) to J(k)
+* (error in periods), J0 against J1 at N=6 (equal by design), and the latest J rise after its CLK edge.
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -50,8 +53,12 @@ VRA rstba 0 PWL(0 0 {e1a-0.5*pa} 0 {e1a-0.5*pa+40p} {vdd} {e1a+74.5*pa} {vdd} {e
 + {e1a+78.5*pa} 0 {e1a+78.5*pa+40p} {vdd})
 VNA nsela 0 PWL(0 {vdd} {e1a+26.5*pa} {vdd} {e1a+26.5*pa+40p} 0 {e1a+50.5*pa} 0 {e1a+50.5*pa+40p} {vdd}
 + {e1a+72.5*pa} {vdd} {e1a+72.5*pa+40p} 0)
-X800 clka nsela rstba qa vdda 0 div_tspc
+X800 clka nsela rstba qa j0a j1a j2a j3a vdda 0 div_tspc
 CQA qa 0 10f
+CJ0A j0a 0 10f
+CJ1A j1a 0 10f
+CJ2A j2a 0 10f
+CJ3A j3a 0 10f
 
 VDDB vddb 0 {vdd}
 VCKB clkb 0 PULSE(0 {vdd} {tc0} 40p 40p {pb/2-40p} {pb})
@@ -59,8 +66,12 @@ VRB rstbb 0 PWL(0 0 {e1b-0.5*pb} 0 {e1b-0.5*pb+40p} {vdd} {e1b+74.5*pb} {vdd} {e
 + {e1b+78.5*pb} 0 {e1b+78.5*pb+40p} {vdd})
 VNB nselb 0 PWL(0 {vdd} {e1b+26.5*pb} {vdd} {e1b+26.5*pb+40p} 0 {e1b+50.5*pb} 0 {e1b+50.5*pb+40p} {vdd}
 + {e1b+72.5*pb} {vdd} {e1b+72.5*pb+40p} 0)
-X1G1 clkb nselb rstbb qb vddb 0 div_tspc
+X1G1 clkb nselb rstbb qb j0b j1b j2b j3b vddb 0 div_tspc
 CQB qb 0 10f
+CJ0B j0b 0 10f
+CJ1B j1b 0 10f
+CJ2B j2b 0 10f
+CJ3B j3b 0 10f
 
 .tran 2p {tc0+6*pa+100*pa}
 
@@ -128,6 +139,46 @@ foreach s a b
   let x50 = mean(((h[1,$&nm1] - h[0,$&nm2]) gt 0.5) * w) * length(w)
   let h = v(q$s) gt 0.9*vd
   let x90 = mean(((h[1,$&nm1] - h[0,$&nm2]) gt 0.5) * w) * length(w)
+  * Johnson outputs: rises of each J in three N = 8 periods (r1..r4) and three N = 6 periods (r5..r8), 3 each;
+  * toggles of all four (N = 8) or of J1..J3 (N = 6) over those periods, one an edge (24 and 18); J(k) rises one
+  * CLK period after J(k-1) (N = 8: J0 to J3; N = 6: J1 to J3); latest J edge after its CLK edge
+  let jmax = 0
+  let jtog8 = 0
+  let jtog6 = 0
+  let jr8min = 99
+  let jr8max = 0
+  let jr6min = 99
+  let jr6max = 0
+  let wj8 = (tw gt r1) * (tw lt r4)
+  let wj6 = (tw gt r5) * (tw lt r8)
+  foreach j 0 1 2 3
+    let h = v(j$j$s) gt 0.5*vd
+    let dh = h[1,$&nm1] - h[0,$&nm2]
+    let up8 = mean((dh gt 0.5) * wj8) * length(wj8)
+    let tog8 = mean((abs(dh) gt 0.5) * wj8) * length(wj8)
+    let up6 = mean((dh gt 0.5) * wj6) * length(wj6)
+    let tog6 = mean((abs(dh) gt 0.5) * wj6) * length(wj6)
+    let jtog8 = jtog8 + tog8
+    if $j > 0
+      let jtog6 = jtog6 + tog6
+    end
+    let jr8min = min(jr8min, up8)
+    let jr8max = max(jr8max, up8)
+    let jr6min = min(jr6min, up6)
+    let jr6max = max(jr6max, up6)
+    let jt = -1
+    meas tran jt when v(j$j$s)=$&vh rise=1 td=$&r1
+    let jd = (jt - e1) - floor((jt - e1)/per)*per
+    let jmax = max(jmax, jd)
+    let jt8_$j = jt
+    let jt = -1
+    meas tran jt when v(j$j$s)=$&vh rise=1 td=$&r5
+    let jt6_$j = jt
+  end
+  let js8 = max(abs((jt8_1 - jt8_0)/per - 1), max(abs((jt8_2 - jt8_1)/per - 1), abs((jt8_3 - jt8_2)/per - 1)))
+  let js6 = max(abs((jt6_2 - jt6_1)/per - 1), abs((jt6_3 - jt6_2)/per - 1))
+  let jmax = jmax*1e12
+  let jd01 = abs(jt6_1 - jt6_0)*1e12
   let fmhz = 1e-6/per
   echo
   echo div_clk_mhz = $&fmhz
@@ -148,6 +199,17 @@ foreach s a b
   echo div_q_rises_50pct = $&x50
   echo div_q_rises_90pct = $&x90
   echo div_n8_power_uw = $&pwr
+  echo div_j_rises_expected = 3
+  echo div_n8_j_rises_min = $&jr8min
+  echo div_n8_j_rises_max = $&jr8max
+  echo div_n6_j_rises_min = $&jr6min
+  echo div_n6_j_rises_max = $&jr6max
+  echo div_n8_j_toggles = $&jtog8 (24 expected)
+  echo div_n6_j_toggles = $&jtog6 (18 expected)
+  echo div_n8_j_shift_err_periods = $&js8
+  echo div_n6_j_shift_err_periods = $&js6
+  echo div_n6_j0_j1_skew_ps = $&jd01
+  echo div_j_after_clk_max_ps = $&jmax
   let k = k + 1
 end
 quit
