@@ -5,17 +5,17 @@
 * P0 is an ideal 800 MHz clock with 40 ps edges; FB is P0 delayed by 3d = 468.75 ps. Q comes from a div_tspc
 * (N=8) clocked by P0, so Q's delay after P0's rise is the real one at each corner. SEL carries 15 fF
 * (mux_front's select: 7.3 um of gate, about 13 fF, and a wire). P0 rise k (k = 0, 1, ...) starts at
-* tc0 + k*T; the divider's RSTB rises between k=5 and 6, so its edge #1 is k=6 and windows open at P0's falls
+* tc0 + k*T; the divider's RSTB rises between k=5 and 6, so its edge #1 is k=6 and windows open at FB's rises
 * after k = 12, 20, 28, 36, ... and close after k+1.
 * Window 3 is the late-REF case: P0's rise k=29 (the injected edge) comes dly = 2 ns late (P0 stays low, as it
 * does while SEL passes a late REF); all later edges are shifted by dly. FB follows P0 three stages later.
 * EN falls 0.3 ns after rise k=40 and rises 0.3 ns after k=56: windows 5 and 6 must not open. REF is high at
-* P0's fall after k=60: window 7 must not open (the REF permit); window 8 (after k=68) must.
-* Printed: SEL's rise after P0's fall and fall after P0's rise (window 2); SEL's margins to FB's fall (7d) and
+* P0's rise k=60 and FB's rise after it: window 7 must not open (the REF permit); window 8 (after k=68) must.
+* Printed: SEL's rise after FB's rise and after P0's fall, and its fall after P0's rise (window 2); SEL's margins to FB's fall (7d) and
 * rise (11d); the same for the late window, with SEL's high time; the highest SEL voltage while EN is low and
 * while REF is high; SEL's rise in window 8; the
 * count of SEL pulses crossing 10% and 90% of VDD (5 expected); Q's delays after P0's rise (they must stay well
-* inside P0's high time, 625 ps, since sel_gen gates Q with NOT P0); sel_gen's supply power over two windows
+* inside 3d = 469 ps, where FB OR NOT P0 is low, since sel_gen gates Q with it); sel_gen's supply power over two windows
 * (16 P0 cycles, EN high). Measures are preset to -1; measures_ok = 1 when all succeeded.
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
@@ -55,7 +55,7 @@ VNS nsel 0 {vdd}
 VR rstb 0 PWL(0 0 {tc0+5.5*T} 0 {tc0+5.5*T+40p} {vdd})
 VEN en 0 PWL(0 {vdd} {tc0+40*T+dly+0.3n} {vdd} {tc0+40*T+dly+0.3n+40p} 0 {tc0+56*T+dly+0.3n} 0
 + {tc0+56*T+dly+0.3n+40p} {vdd})
-XDIV p0 nsel rstb q vdd 0 div_tspc
+XDIV p0 nsel rstb q j0 j1 j2 j3 vdd 0 div_tspc
 VDDS vdds 0 {vdd}
 * REF low but for one pulse around window 7 (P0's fall after rise k=60): REF is high at that fall, so window 7
 * must not open (the REF permit); REF falls again before rise k=68, so window 8 must open
@@ -110,6 +110,8 @@ let fall_ps = (sf2 - tr2)*1e12
 let m_fbf_ps = (tf2 + 3*d - sr2)*1e12
 let m_fbr_ps = (tr2 + 3*d - sf2)*1e12
 let lrise_ps = (sr3 - tf3)*1e12
+let fbrise_ps = (sr2 - tf2 + d)*1e12
+let lfbrise_ps = (sr3 - tf3 + d)*1e12
 let lfall_ps = (sf3 - tr3)*1e12
 let lhigh_ns = (sf3 - sr3)*1e9
 let n = length(time)
@@ -133,10 +135,12 @@ let h = v(sel) gt 0.9*vd
 let x90 = mean((h[1,$&nm1] - h[0,$&nm2]) gt 0.5) * (n - 1)
 echo
 echo sel_measures_ok = $&ok
+echo sel_rise_after_fb_rise_ps = $&fbrise_ps
 echo sel_rise_after_p0_fall_ps = $&rise_ps
 echo sel_fall_after_p0_rise_ps = $&fall_ps
 echo sel_rise_before_fb_fall_ps = $&m_fbf_ps
 echo sel_fall_before_fb_rise_ps = $&m_fbr_ps
+echo sel_late_ref_rise_after_fb_rise_ps = $&lfbrise_ps
 echo sel_late_ref_rise_after_p0_fall_ps = $&lrise_ps
 echo sel_late_ref_fall_after_p0_rise_ps = $&lfall_ps
 echo sel_late_ref_high_ns = $&lhigh_ns
