@@ -27,7 +27,10 @@ def env():
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
     e = {n: os.environ[n] for n in need}
     e["vdd"] = float(e["SIGNOFF_VDD"])
-    e["nmul"] = int(os.environ.get("SIGNOFF_NMUL") or 8)
+    nmul = float(os.environ.get("SIGNOFF_NMUL") or 8)   # '8.0' when set by signoff's --at
+    if nmul not in (6, 8):
+        raise BenchError(f"SIGNOFF_NMUL = {nmul:g}: N is 6 or 8")
+    e["nmul"] = int(nmul)
     return e
 
 

@@ -20,8 +20,12 @@
 * Window: right for one INB pulse from 400 ps before INA (the hold keeps B's grant) to any time after INA (A
 * holds while INA is high, 5 ns). With the ring's pulse train the previous INB pulse still holds B if it ends
 * less than a release time (0.1 to 0.2 ns) before INA: that sets the upper end (R1's limit, bbpd_sa_tb part 4).
-* Measured by bbpd_sa_tb: offset +0.11 to +0.23 ps over tt, ss, ff, sf, fs; grant 110 to 180 ps after the later
-* input at 1 ps from the flip point (up to 350 ps at 0.01 ps, sf); EARLY valid 0.41 to 0.74 ns after INA.
+* Measured by bbpd_sa_tb before junction areas: offset +0.11 to +0.23 ps over tt, ss, ff, sf, fs; grant 110 to
+* 180 ps after the later input at 1 ps from the flip point (up to 350 ps at 0.01 ps, sf); EARLY valid 0.41 to
+* 0.74 ns after INA. With junction areas (bbpd_sa_tb at tt and ss): offset +0.08 ps (tt) and +0.14 ps (ss);
+* resolution at 0.01 ps 382 and 508 ps (from 323 and 422); capture margin 154 and 218 ps; EARLY valid 0.70 and
+* 0.96 ns after INA; the ring-train window -774 to +454 ps at tt and -814 to +409 ps at ss (from -736 to +498 and
+* -763 to +467).
 .subckt bbpd_sa INA INB EARLY VDD VSS
 *
 * ---- input isolation: each input through two inverters (first one small), so that the mutex's state-dependent

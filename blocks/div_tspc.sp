@@ -21,8 +21,12 @@
 * CLK enters through a two-inverter buffer so that the P0 tap sees one small gate (equal to sel_gen's P0 and FB
 * inputs) and the 16 clock gates get sharp edges. The TSPC nodes are dynamic: CLK must run (the ring always does
 * while the divider counts).
-* Measured by div_tspc_tb: ratio 8 and 6, Q high one CLK period, no glitch, at tt, ss and ff with 800 MHz and
-* 1.111 GHz clocks; Q 0.27 ns after CLK at tt (0.34 ns at ss); supply 94 uW at tt, 800 MHz.
+* Measured by div_tspc_tb (before junction areas): ratio 8 and 6, Q high one CLK period, no glitch, at tt, ss and
+* ff with 800 MHz and 1.111 GHz clocks; Q 0.27 ns after CLK at tt (0.34 ns at ss); 94 uW at tt, 800 MHz. With
+* junction areas and the J outputs (div_tspc_tb at tt and ss, both clocks): the same ratios, no glitch; Q 0.31 ns
+* after CLK at tt, 0.40 ns at ss; each J rises one CLK period after the one before within 0.06 periods, one
+* toggle a CLK edge (24 in three N=8 periods, 18 of J1..J3 in three N=6); J0 24 ps after J1 at N=6; the latest J
+* edge 0.32 ns after CLK at tt; 135 uW at tt, 125 uW at ss (800 MHz).
 .subckt div_tspc CLK NSEL RSTB Q J0 J1 J2 J3 VDD VSS
 *
 * ---- clock buffer ----

@@ -11,6 +11,8 @@
 * duty_cmp's RC input (a few fF); V2 adds about 1 fF to node A.
 * Widths were set by simulating all five corners together at 800 MHz (IN from a tap_buf, OUT into 0.5 pF,
 * OUTB into 4 fF); benches/blocks/dqs_buf_tb.sp prints duty in and out, edges, OUTB's duty error and power.
+* With the junction areas per finger (dqs_buf_tb, tt and ss): distortion +0.03 and -0.13% (from +0.06 and -0.11%),
+* 10-90% edges 102/106 ps and 125/143 ps (rise/fall; 3 to 4 ps slower), 1.98 mW at tt.
 * Devices: S2, S3, S4 are m parallel fingers; every finger carries the project's junction areas (ad = as = 0.29*W,
 * pd = ps = 2*W + 0.58), as a single device does. Fingers stay under 6 um: the kit's nfet bin for 5-7 um total
 * width with nf > 1 fails parameter checks, hence m rather than nf.

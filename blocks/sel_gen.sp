@@ -21,6 +21,10 @@
 * EN low holds SEL low from the next window on; a window already open completes. An EN or REF edge right at FB's
 * rise can leave the latch metastable; SEL then rises late, harmless while it resolves before FB's fall.
 * The cell is static: it needs no running clock. P0 and FB each see one inverter of the same size.
+* Measured by sel_gen_tb (junction areas, SEL into 15 fF), tt and ss: SEL rises 190 and 250 ps after FB's rise (34
+* and 94 ps after P0's fall; the window opened on P0's fall rose 155 and 195 ps after it), 435 and 375 ps before
+* FB's fall, and falls 208 and 274 ps after P0's rise; no window while EN is low or REF high at FB's rise; 72 and
+* 67 uW (from 38 and 36 uW: the enable NOR, fbx and the dummy switch at 800 MHz).
 .subckt sel_gen Q P0 FB REF EN SEL VDD VSS
 *
 * ---- P0 and FB input inverters: ckn = NOT P0, fbn = NOT FB; fbx = FB for the gate and the latch's enable ----
