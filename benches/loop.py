@@ -1,22 +1,31 @@
 """loop: the whole MDLL on transistors at one corner and N, with the logic co-simulated (d_cosim on Icarus).
 
-mdll_core (every analog block as transistors) with REF at 100 MHz, the accumulator and its registered spread in
-SystemVerilog, started from preset codes (band and A below, for each corner from the line bench's runs). The
-logic holds the ring in free run for 20 REF cycles, restarts the divider on a REF rising edge with injection
-enabled, acquires in the 1 LSB gear and locks in the 1/16 LSB gear. The run ends by a count of REF cycles: 160 at
-most, or the measuring window and two cycles more after the lock flag's first rise.
+mdll_core (every analog block as transistors) with REF at 100 MHz and mdll_ctrl co-simulated, started from preset
+codes (band and A below, for each corner from the line bench's runs; the model's start point is not there yet),
+the band search skipped and the duty trim held at 0 by the logic's straps. The logic holds the ring in free run
+for 20 REF cycles, restarts the divider on a REF rising edge with injection enabled, acquires in the 1 LSB gear
+and locks in the 1/16 LSB gear; the lock flag rises after 32 REF cycles in that gear.
 
-Prints, over a window of >= 32 REF cycles after the lock flag rose: spe_ps (mean period of the replaced cycles minus
-the mean of the others, magnitude), dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply
-power of the transistor blocks over the window, >= 20 REF cycles), locked, lock_drops (falls of the lock flag
-from its first rise to the run's end), a_mean (accumulator's mean in the window), and dither_err_ps (largest
-cycle's deviation from the window's mean period) only where an edge code crossed a binary boundary (a 6-bit
-carry) in the window; short_pulses (P0 pulses under 40% of the period in force from the first select window on)
-and min_pulse_pct.
-locked is 1 only when the lock flag rose, the window after its first rise holds enough edges, the select window
-was open when REFB's edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not
-REF, makes the edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the
-pulse figures, with the reason on stderr, and no window figures.
+The measuring window is those 32 REF cycles, the lock flag's own, ending at its rise. At the first step-clock
+edge after the rise (the middle of REF's high time, when INA is steady) the detector's reference input is
+delayed by a 50 ps step: the detector reads INA through a switch from a direct copy to a copy through an ideal
+50 ps line, while INA keeps its load (a second bbpd_sa on its own supply); the injected edge is not moved. The
+run ends STEP_CYCLES REF cycles after the lock flag's rise (or at LOCK_MAX_US without a rise).
+
+Prints, over the window: spe_ps (mean period of the replaced cycles minus the mean of the others, magnitude),
+dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply power of the transistor blocks),
+a_mean, period_ps, dither_err_ps (largest cycle's deviation from the window's mean period, only where an edge code
+crossed a binary boundary in the window), trim_code (the largest difference between an edge code and the plain
+spread of A, at the window's end and at the run's end: 0 while the duty trim is held at 0), locked, lock_drops
+(falls of the lock flag from its first rise to the run's end, the step included); after the step settle_ns (time
+from the step until the accumulator, A + frac/16 sampled once a REF cycle, stays within +-2 LSB of its new mean
+for 32 cycles; the new mean is that of the run's last 32 cycles) and step_a_shift (new mean minus the window's);
+short_pulses (P0 pulses under 40% of the period in force from the first select window on) and min_pulse_pct.
+settle_mismatch_pct needs the model's settling, which is not there yet: the bench says so and does not print it.
+locked is 1 only when the lock flag rose, the window holds enough edges, the select window was open when REFB's
+edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not REF, makes the
+edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the pulse figures,
+with the reason on stderr, and no window figures.
 """
 import os
 import shutil
@@ -40,9 +49,15 @@ PRESET = {
     "fs": {8: (28, 258), 6: (10, 329)},   # lock codes 218 and 289
 }
 REF_PERIOD = 10e-9
+REF_DELAY_NS = 2.0     # REF's first rising edge
 RSTN_NS = 20.0
-WINDOW_CYCLES = 32
-TSTOP_US = 1.6
+WINDOW_CYCLES = 32     # the lock flag's count (the logic's GEAR register at reset)
+LOCK_MAX_US = 1.6      # the run ends here when the lock flag has not risen
+STEP_PS = 50.0
+STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of INA's high time
+STEP_CYCLES = 100      # REF cycles from the lock flag's rise to the run's end
+SETTLE_BAND_LSB = 2.0
+SETTLE_HOLD = 32
 
 
 def cosim_lines(e):
@@ -79,40 +94,156 @@ def cosim_lines(e):
     return L
 
 
+def core_with_pd_step(wd):
+    """mdll_core's netlist with the detector's reference input brought out: a copy named mdll_core_pdstep in the
+    run folder, with INA and PDREF added to its ports and the detector's INA pin on PDREF."""
+    path = os.path.join(dg.ROOT, "build", "netlist", "mdll_core.spice")
+    if not os.path.isfile(path):
+        raise dg.BenchError(f"{path} is missing: run 'make netlist' first")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    head = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt mdll_core ")]
+    pd = [i for i, l in enumerate(lines) if l.split()[:3] == ["xpd", "INA", "INB"]]
+    if len(head) != 1 or len(pd) != 1:
+        raise dg.BenchError("mdll_core's netlist has no single .subckt line and detector 'xpd INA INB'")
+    lines[pd[0]] = lines[pd[0]].replace("xpd INA INB", "xpd PDREF INB", 1)
+    end = head[0]
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    lines[head[0]] = lines[head[0]].replace(".subckt mdll_core ", ".subckt mdll_core_pdstep ", 1)
+    lines[end] += " INA PDREF"
+    out = os.path.join(wd, "mdll_core_pdstep.spice")
+    with open(out, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return out
+
+
+def pd_step_lines(vdd):
+    """The detector's reference path: INA (loaded by a second bbpd_sa on its own supply, so its load is the
+    detector's) copied to PDREF directly, or through an ideal 50 ps line from the step on. The step is set once,
+    at the first step-clock edge (STEP_AT_NS after REF's rise) after the lock flag rose."""
+    t_ck = REF_DELAY_NS + STEP_AT_NS
+    return [
+        f"VDDL vddl 0 {vdd}",
+        "Xpdload ina 0 pdload_early vddl 0 bbpd_sa",
+        "Eina ina_c 0 ina 0 1",
+        "Rina ina_c ina_t 50",
+        f"Tina ina_t 0 ina_d 0 Z0=50 TD={STEP_PS:g}p",
+        "Rinad ina_d 0 50",
+        "Bpdref pdref 0 V = (1 - v(ustep)) * v(ina) + v(ustep) * 2 * v(ina_d)",
+        f"VCKS cks 0 PULSE(0 {vdd} {t_ck}n 50p 50p 4.95n 10n)",
+        f"VONE one 0 {vdd}",
+        "abr_step [lock cks one] [lock_s cks_s one_s] adc_vdd2",
+        "astep1 lock_s cks_s NULL NULL q1_s NULL dff_step",
+        "astep2 one_s q1_s NULL NULL q2_s NULL dff_step",
+        "abr_ustep [q2_s] [ustep] dac_step",
+        ".model dff_step d_dff(clk_delay=10p rise_delay=10p fall_delay=10p)",
+        ".model dac_step dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)",
+    ]
+
+
 def deck(e):
     vdd = e["vdd"]
+    wd = e["SIGNOFF_DIR"]
     L = [f"* loop: transistor MDLL, {e['SIGNOFF_CORNER']}, N = {e['nmul']}"]
-    L += dg.includes(e, parents=("line", "mdll_core"))
-    L += [f"VDD VDD 0 {vdd}", f"VREF REF 0 PULSE(0 {vdd} 2n 50p 50p 4.95n 10n)"]
+    L += dg.includes(e, parents=("line",))
+    L.append(f".include {core_with_pd_step(wd)}")
+    L += [f"VDD VDD 0 {vdd}", f"VREF REF 0 PULSE(0 {vdd} {REF_DELAY_NS:g}n 50p 50p 4.95n 10n)"]
     L += cosim_lines(e)
+    L += pd_step_lines(vdd)
     codes = [f"{edge}_{j}" for k in range(1, 5) for edge in (f"r{k}", f"f{k}") for j in range(6)]
+    # DJ0..DJ3 (the divider's state) stay open until the logic's co-simulation takes them
     L.append("Xcore REF nsel div_rstb sel_en bias_en " + " ".join(f"band{j}" for j in range(5)) + " " +
-             " ".join(codes) + " early duty_hi dqs dqsb " + " ".join(dg.TAPS) + " VDD 0 mdll_core")
+             " ".join(codes) + " early duty_hi dj0 dj1 dj2 dj3 dqs dqsb " + " ".join(dg.TAPS) +
+             " VDD 0 ina pdref mdll_core_pdstep")
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
-    # The run ends by counts of REF cycles: at most TSTOP_US (160 cycles); once the lock flag first rises, the
-    # transient halts there and resumes for the measuring window and two cycles more, then stops.
-    t_more = (WINDOW_CYCLES + 2) * REF_PERIOD
+    # The run ends by counts of REF cycles: at the lock flag's first rise the transient halts and resumes for
+    # STEP_CYCLES more; without a rise it ends at LOCK_MAX_US.
+    t_more = STEP_CYCLES * REF_PERIOD
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"stop when v(lock) > {vdd / 2:g}",
-          f"tran 20p {TSTOP_US}u 0 20p uic",
+          f"tran 20p {LOCK_MAX_US}u 0 20p uic",
           "let t_halt = time[length(time) - 1]",
-          f"if t_halt < {TSTOP_US * 1e-6 - 1e-9:g}",
+          f"if t_halt < {LOCK_MAX_US * 1e-6 - 1e-9:g}",
           "  delete all",
           f"  let t_end = t_halt + {t_more:g}",
           "  stop when time > $&t_end",
           "  resume",
           "end",
-          "wrdata loop.txt v(ref) v(p0) v(lock) v(sel_en) i(VDD) v(xcore.sel) v(xcore.refb) " +
-          " ".join(f"v(a{j})" for j in range(9)),
+          "wrdata loop.txt v(ref) v(p0) v(lock) v(sel_en) i(VDD) v(xcore.sel) v(xcore.refb) v(ustep) " +
+          " ".join(f"v(a{j})" for j in range(9)) + " " + " ".join(f"v(frac{j})" for j in range(4)),
+          # the edge codes 5 ns before the lock flag's rise and before the run's end (they change only on
+          # REF's rising edge), printed one bit a line for trim_code; a failed measure prints -1
+          "let t_c1 = t_halt - 5e-9",
+          "let t_c2 = time[length(time) - 1] - 5e-9",
+          f"foreach n {' '.join(codes)}",
+          "  let cv1 = -1",
+          "  let cv2 = -1",
+          "  meas tran cv1 find v($n) at=$&t_c1",
+          "  meas tran cv2 find v($n) at=$&t_c2",
+          "  echo codebit 1 $n $&cv1",
+          "  echo codebit 2 $n $&cv2",
+          "end",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def codes_from_log(log):
+    """{1: [8 codes], 2: [8 codes]}: the edge codes at the window's end (1) and the run's end (2), from the
+    deck's 'codebit' lines; a missing or failed bit is a BenchError."""
+    bits = {}
+    with open(log) as f:
+        for line in f:
+            w = line.split()
+            if len(w) == 4 and w[0] == "codebit":
+                bits[(int(w[1]), w[2].upper())] = float(w[3])
+    out = {}
+    for k in (1, 2):
+        codes = []
+        for edge in dg.EDGES:
+            c = 0
+            for j in range(6):
+                v = bits.get((k, f"{edge}_{j}"))
+                if v is None or v < 0:
+                    raise dg.BenchError(f"code bit {edge}_{j} not measured at sample {k} (loop.log)")
+                c |= (v > 0.5) << j
+            codes.append(c)
+        out[k] = codes
+    return out
+
+
+def accumulator(t, tab, vdd):
+    """A + frac/16 as a function of time (the logic's outputs through the bridges)."""
+    a = sum((tab[f"v(a{j})"] > vdd / 2).astype(int) << j for j in range(9))
+    frac = sum((tab[f"v(frac{j})"] > vdd / 2).astype(int) << j for j in range(4))
+    return a, a + frac / 16.0
+
+
+def settling(t, acc, refs, t_step):
+    """Time from the step until the accumulator (sampled once a REF cycle, 5 ns after REF's rise) stays within
+    SETTLE_BAND_LSB of its new mean for SETTLE_HOLD cycles; the new mean is that of the last SETTLE_HOLD samples.
+    Returns (settle_s, new_mean) or raises MeasError when the run's end is not settled."""
+    ts = refs[refs > t_step] + REF_PERIOD / 2
+    ts = ts[ts < t[-1]]
+    if ts.size < 2 * SETTLE_HOLD:
+        raise mm.MeasError(f"{ts.size} REF cycles after the step, {2 * SETTLE_HOLD} needed")
+    x = acc[np.searchsorted(t, ts)]
+    new = x[-SETTLE_HOLD:].mean()
+    inside = np.abs(x - new) <= SETTLE_BAND_LSB
+    if not inside[-SETTLE_HOLD:].all():
+        raise mm.MeasError("the accumulator's last 32 samples are not within 2 LSB of their mean")
+    for k in range(ts.size - SETTLE_HOLD + 1):
+        if inside[k:k + SETTLE_HOLD].all():
+            # the cycle of sample k began at its REF edge
+            return ts[k] - REF_PERIOD / 2 - t_step, new
+    raise mm.MeasError("no 32 settled cycles after the step")
 
 
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    dg.run_ngspice(deck(e), wd, "loop", stops=True)
-    with open(os.path.join(wd, "loop.log")) as f:
+    log = dg.run_ngspice(deck(e), wd, "loop", stops=True)
+    with open(log) as f:
         if "co-simulator input counts" in f.read():
             raise dg.BenchError("the logic was not loaded by d_cosim (see loop.log)")
     vdd = e["vdd"]
@@ -124,8 +255,8 @@ def body():
         print(f"note: not locked: {failed}", file=sys.stderr)
         print("locked = 0")
         return
-    t0 = mm.crossings(t, tab["v(lock)"], vdd, "rise")[0]
-    t1 = t0 + WINDOW_CYCLES * REF_PERIOD
+    t1 = mm.crossings(t, tab["v(lock)"], vdd, "rise")[0]
+    t0 = t1 - WINDOW_CYCLES * REF_PERIOD
     rises = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t0, window=t1 - t0)
     refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=t1 - t0)
     periods = np.diff(rises)
@@ -137,39 +268,59 @@ def body():
     spe = abs(periods[replaced].mean() - periods[~replaced].mean())
     i = np.flatnonzero((t >= t0) & (t <= t1))
     power = -np.trapezoid(tab["i(vdd)"][i], t[i]) / (t[i[-1]] - t[i[0]]) * vdd
-    abits = np.array([tab[f"v(a{j})"][i] > vdd / 2 for j in range(9)])
-    a_val = sum(abits[j].astype(int) << j for j in range(9))
+    a_all, acc = accumulator(t, tab, vdd)
+    a_val = a_all[i]
+    codes = codes_from_log(log)
+    trim = max(abs(c - s) for k in (1, 2) for c, s in
+               zip(codes[k], dg.spread(int(a_all[np.searchsorted(t, t1 - 5e-9 if k == 1 else t[-1] - 5e-9)]))))
     print(f"spe_ps = {spe * 1e12:.3f}")
     print(f"dj_pp_ps = {(periods.max() - periods.min()) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print("locked = 1")
-    print(f"lock_time_ns = {t0 * 1e9:.1f}")
+    print(f"lock_time_ns = {t1 * 1e9:.1f}")
     print(f"a_mean = {a_val.mean():.2f}")
     print(f"period_ps = {periods.mean() * 1e12:.3f}")
+    print(f"trim_code = {trim}")
     # binary boundary: an edge code of the spread crossed a 6-bit carry (e.g. 31 <-> 32) inside the window; the
     # codes are the logic's registered spread of A (the spread is checked bit for bit by the logic's own bench)
-    codes = np.array([dg.spread(int(x)) for x in a_val])
-    carried = any((((codes[1:, k] ^ codes[:-1, k]) & ~1) != 0).any() for k in range(8))
+    spread = np.array([dg.spread(int(x)) for x in a_val])
+    carried = any((((spread[1:, k] ^ spread[:-1, k]) & ~1) != 0).any() for k in range(8))
     if carried:
         print(f"dither_err_ps = {np.abs(periods - periods.mean()).max() * 1e12:.3f}")
     else:
         print("note: no code crossed a binary boundary in the window; dither_err_ps not measured",
               file=sys.stderr)
+    # the step in the detector's reference path and the accumulator's settling
+    up = mm.crossings(t, tab["v(ustep)"], 1.0, "rise", start=t1)
+    if up.size != 1:
+        raise dg.BenchError(f"the 50 ps step was applied {up.size} times after the lock flag rose, once expected")
+    t_step = up[0]
+    all_refs = mm.crossings(t, tab["v(ref)"], vdd, "rise")
+    print(f"step_at_ns = {t_step * 1e9:.2f}")
+    try:
+        settle_s, new = settling(t, acc, all_refs, t_step)
+    except mm.MeasError as err:
+        print(f"note: settle_ns not measured: {err}", file=sys.stderr)
+    else:
+        print(f"settle_ns = {settle_s * 1e9:.1f}")
+        print(f"step_a_shift = {new - acc[i].mean():.2f}")
+    print("note: settle_mismatch_pct not measured: the model's settling after the step (benches/model.py) is "
+          "not there yet", file=sys.stderr)
 
 
 def lock_failure(e, t, tab):
-    """Why the run is not locked, or '' when it is: the lock flag rose, the window after its first rise holds
-    enough edges, the select window was open at REFB's edge in every REF cycle of it, and the flag never fell
-    from its first rise to the run's end."""
+    """Why the run is not locked, or '' when it is: the lock flag rose, the window (the lock flag's own 32 REF
+    cycles before its rise) holds enough edges, the select window was open at REFB's edge in every REF cycle of
+    it, and the flag never fell from its first rise to the run's end."""
     vdd = e["vdd"]
     lock_up = mm.crossings(t, tab["v(lock)"], vdd, "rise")
     if lock_up.size == 0:
         return "no rise of the lock flag"
-    t0 = lock_up[0]
-    t1 = t0 + WINDOW_CYCLES * REF_PERIOD
-    if t1 > t[-1]:
-        return f"lock at {t0 * 1e9:.1f} ns leaves less than {WINDOW_CYCLES} REF cycles"
-    drops = mm.crossings(t, tab["v(lock)"], vdd, "fall", start=t0).size
+    t1 = lock_up[0]
+    t0 = t1 - WINDOW_CYCLES * REF_PERIOD
+    if t[-1] < t1 + (STEP_CYCLES - 1) * REF_PERIOD:
+        return f"the run ended {(t[-1] - t1) * 1e9:.0f} ns after the lock flag rose, short of the step's cycles"
+    drops = mm.crossings(t, tab["v(lock)"], vdd, "fall", start=t1).size
     print(f"lock_drops = {drops}")
     rises = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t0, window=t1 - t0)
     refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=t1 - t0)
@@ -188,7 +339,7 @@ def lock_failure(e, t, tab):
         if before.size == 0 or tab["v(xcore.sel)"][np.searchsorted(t, r)] < vdd / 2:
             late += 1
     if late:
-        return (f"not injection-locked: in {late} of {refb_edges.size} REF cycles after the lock flag rose the "
+        return (f"not injection-locked: in {late} of {refb_edges.size} REF cycles of the lock flag's window the "
                 "select window was not open at REFB's edge")
     if drops:
         return f"the lock flag fell {drops} times after its first rise"
