@@ -116,9 +116,23 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   before), and the replaced cycle 141 ps at ff, N = 8 (13 ps before). Why faster gate switching moved the
   phase error at sf and ff is not known yet (not simulated: where the gates' switching charge lands on Y near
   the injected edge). Reverted; attempts at the row in doc/attempts/spe.md.
-- Fix: not made yet (listed as sel_window_margin): open the window on FB's rise (3 stage delays before the N-th
-  edge, where FB and REFB first sit at the same level) rather than on P0's fall, then drive the gates' second
-  halves harder without moving SEL's own edge.
+- Seen again with the window opened on FB's rise through two inverters (sel_gen of commit 87ebfc5; loop at ss,
+  N = 8, `signoff sim signoff/mdll.toml loop --corner ss --at nmul=8`): the lock flag rose at 582 ns on a loop
+  whose windows opened 5 to 189 ps after REFB's edge (SEL's rise made P0's edge, 600 to 700 ps after REFB). After
+  the bench's 50 ps step the accumulator climbed from A = 290 to 321 and the loop injection-locked, SEL rising 87
+  to 129 ps before REFB's edge, up to the run's end. There REFB to P0 took 420 ps, against about 190 ps from FB to
+  P0 in free run, and P0's high time after the injected edge was 779 ps against 604 ps in the cycle before.
+- Cause, from those waveforms: both edges near a select change are slow at ss. The injected edge passes A's gate
+  while its PMOS (gate selb, from mux_front's minimum select inverter loading 12 um of gate) is still turning on;
+  the ring's next edge passes B's gate just after SEL's fall, while B's NMOS is still turning on. The injected
+  edge's 230 ps loss must be made up by the ring's own cycles, so the loop's lock code at ss, N = 8 lies near
+  A = 314, not at the line's 251; a start 38 codes above the line's lock code is still on the slow side, where
+  the windows open late and the accumulator settles on SEL's edge instead of REF's.
+- Fix: not made yet (listed as sel_window_margin). Tried: the window opened on FB's rise (above). Under test: the
+  window made by one complex gate on the taps themselves (P135 and P180), two gates from FB to SEL. The select's
+  own speed belongs to stage 1's input (mux_front, merged into the cell by the cell's redesign): SEL and its
+  complement both driven hard, so neither branch waits on a minimum inverter. The start point from the model
+  must carry the injected edge's own delay, not the line's free-running code.
 
 ## line_codes: periods read on a 20 ps grid cannot resolve a code step
 - Seen: the free ring of line_codes at band 16, tt, constant codes, read with `tran 20p 30n 0 20p`: cycle periods

@@ -7,5 +7,13 @@ windows of the measuring window open after REFB's edge. The same three runs are 
 1. Preset at the line's own lock code: the ring ran free, every window skipped.
 2. Start code 1% fast: windows at or after REFB's edge in 32 of 32 REF cycles of the window.
 3. A select buffer in mux_front: locked at ss, N = 8, but moved sf, N = 8 and ff, N = 8 out of their rows; reverted.
-
-Next, not tried: open the select window on FB's rise, one stage delay earlier.
+4. sel_gen opens the window on FB's rise through two input inverters (commit 87ebfc5; sel_gen_tb at ss: SEL 250 ps
+   after FB's rise, 94 ps after P0's fall where the old window rose 195 ps after it). Loop at ss, N = 8
+   (`signoff sim signoff/mdll.toml loop --corner ss --at nmul=8`, 1781 s): locked = 0. The lock flag rose at
+   582 ns, but in 30 of the 32 cycles of its window SEL rose 5 to 189 ps after REFB's edge, so SEL's rise made P0's
+   edge (600 to 700 ps after REFB). The 50 ps step at 587 ns pushed the accumulator from A = 290 to 321 and the
+   loop into injection lock: SEL then rose 87 to 129 ps before REFB's edge and held there to the run's end
+   (1582 ns, A = 313 to 314, no drop of the lock flag). What the waveforms show is in the design failures
+   ('Loop at ss, N = 8'): the injected edge takes 420 ps from REFB to P0 against about 190 ps for a ring edge, so
+   the ring's own cycles must run faster than the line's lock code says (A near 314, not 251), and the preset
+   start (A = 289) lies on the side where the windows open late.

@@ -14,4 +14,6 @@ injection-lock in this landing; doc/failures.md ('Loop at ss, N = 8') has the wa
    loop injection-locked at ss, N = 8 with 21.7 ps, but sf, N = 8 went from 2.3 to 29.2 ps and the replaced cycle
    at ff, N = 8 from 13 to 141 ps (clean-clone CI run of 38893e9). Reverted.
 
-Next, not tried: open the select window on FB's rise, one stage delay earlier (sel_window_margin).
+4. The select window opened on FB's rise (sel_gen, commit 87ebfc5): not injection-locked in the lock flag's window
+   (locked = 0, no figures), though the loop reached injection lock after the 50 ps step (lock row's attempts,
+   attempt 4; loop at ss, N = 8 of that commit).
