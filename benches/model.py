@@ -1,0 +1,434 @@
+"""model: the loop's blocks measured at the corner, the model fitted to them and run with the logic.
+
+Prints the fitted line (fit_*), the lock point, rj_ps (jitter estimate, model/jitter.py), lock_us, bw_mhz,
+mode_glitches and mode_relock_failures where the model run makes them.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import deckgen as dg  # noqa: E402
+from benches import line_codes as lc  # noqa: E402
+from model import fit  # noqa: E402
+from model import jitter as mj  # noqa: E402
+from model import run as mr  # noqa: E402
+from model import settle as ms  # noqa: E402
+import mdll_meas as mm  # noqa: E402
+
+REF_PERIOD = 10e-9
+TARGETS = {8: 1250e-12, 6: REF_PERIOD / 6}
+GRID = [(0, 0), (0, 504), (16, 0), (16, 252), (16, 504), (31, 0), (31, 504)]
+TAPS4 = ["v(p0)", "v(p45)", "v(p90)", "v(p135)"]
+RESET_PS = 20000.0          # the model's rstn rises here
+LOCK_LIMIT_US = 40.0
+BW_FREQS_HZ = [0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6]
+BW_PERIODS = 6              # disturbance periods a frequency, the first one dropped
+BW_MIN_US = 4.0
+STEP_PS = 50.0
+STEP_RUN_US = 4.0
+# block parameters not yet taken from a measurement at the corner keep the block models' defaults
+BLOCK_DEFAULTS = {"REFBUF_PS": 60.0, "TAP_PS": 60.0, "DIV_TCQ_PS": 270.0, "SEL_OPEN_PS": 180.0,
+                  "SEL_CLOSE_PS": 120.0, "PD_OFFSET_PS": 0.0, "PD_APERTURE_PS": 1.0, "DQS_TR_PS": 250.0,
+                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0}
+
+
+# LINE: free-running ring, as line_codes runs it
+def line_header(e, title, band=0, a=0):
+    vdd = e["vdd"]
+    L = [f"* model: {title}"] + dg.includes(e, parents=("line",))
+    L += [f"VDD VDD 0 {vdd}", "VREF REF 0 0", "VSEL SEL 0 0", f"VEN EN 0 {vdd}", "Xref REF REFB VDD 0 ref_buf"]
+    L += [f"VB{j} B{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
+    L += dg.code_sources(fit.spread(a), vdd)
+    L += dg.bias_and_line([f"B{j}" for j in range(5)], "EN", "REFB", "SEL", dg.CODE_NODES, dg.TAPS)
+    L += [f"CT{t} {t} 0 {lc.TAP_LOAD}" for t in dg.TAPS]
+    L.append("Xpd INA INB EARLY VDD 0 bbpd_sa")
+    L.append(".ic v(xline.s1)=0 v(xline.s2)=0 v(xline.s3)=0 v(xline.s4)=0")
+    return L
+
+
+def line_runs(e, runs, name, step_ps=20, tstop_ns=lc.TSTOP_NS):
+    """One ngspice session: each (band, a) of runs, P0..P135 written to NAME_bBB_aA.txt. The first run lasts
+    tstop_ns, each after a band's A = 0 run settling and 11 of its periods (the runs go from slow to fast)."""
+    vdd = e["vdd"]
+    L = line_header(e, "line at bands and codes")
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+          f"set tnext = {tstop_ns:.3f}n"]
+    files = []
+    for band, a in runs:
+        L += [f"alter VB{j} dc = {vdd * ((band >> j) & 1):g}" for j in range(5)]
+        L += lc.set_codes(a, vdd)
+        f = f"{name}_b{band:02d}_a{a}"
+        L += [f"tran {step_ps}p $tnext 0 {step_ps}p", f"wrdata {f}.txt " + " ".join(TAPS4)]
+        if a == 0:
+            L += lc.next_stop(vdd)
+        L.append("destroy all")
+        files.append(f)
+    L += ["quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", e["SIGNOFF_DIR"], name)
+    out = []
+    for (band, a), f in zip(runs, files):
+        d = lc.stage_delays(os.path.join(e["SIGNOFF_DIR"], f + ".txt"), vdd)
+        delays = {}
+        for k in range(4):
+            delays[(k + 1, "R")] = d["rise"][k]
+            delays[(k + 1, "F")] = d["fall"][k]
+        out.append({"band": band, "a": a, "delays": delays, "period": d["period"]})
+    return out
+
+
+def fitted_line(e, nmuls, measure_lock=True):
+    """The line fitted on the grid and its lock point for each N. With measure_lock, the period at the first N's
+    lock point is measured with fine steps (the grid's 20 ps steps lengthen it by about 1%) and the fit is
+    calibrated to it; otherwise the caller calibrates (the jitter run measures the same point)."""
+    points = line_runs(e, GRID, "grid")
+    model = fit.fit_line(points)
+    worst = max(abs(p["period"] - model.period(p["band"], p["a"])) for p in points)
+    lock = {n: lock_point(model, n) for n in nmuls}
+    check = None
+    if measure_lock:
+        band, a = lock[nmuls[0]]
+        tstop = lc.SETTLE_NS + (lc.STOP_PERIODS + 1) * model.period(band, int(round(a))) * 1e9
+        check = line_runs(e, [(band, int(round(a)))], "lockpt", step_ps=5, tstop_ns=tstop)[0]
+        model.calibrate(band, int(round(a)), check["period"])
+        lock = {n: lock_point(model, n) for n in nmuls}
+    return model, lock, worst, check
+
+
+def lock_point(model, n):
+    best = model.choose_band(TARGETS[n])
+    if best is None:
+        raise dg.BenchError(f"the fitted line holds no band for N = {n}")
+    return best
+
+
+# BLOCKS
+PD_DT_PS = [-3.0, -1.5, -0.75, -0.3, 0.0, 0.3, 0.75, 1.5, 3.0]
+
+
+def block_header(e, title):
+    return [f"* model: {title}"] + dg.includes(e, parents=()) + [f"VDD VDD 0 {e['vdd']}"]
+
+
+def pd_offset_ps(e):
+    """The detector's flip point: the INB - INA delay (ps) below which it votes early, from single edge pairs
+    with 40 ps ramps at PD_DT_PS; the model's offset is its negative."""
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    L = block_header(e, "detector offset")
+    L += [f"VINA INA 0 PULSE(0 {vdd} 1n 40p 40p 2n 10n)", f"VINB INB 0 PULSE(0 {vdd} 1n 40p 40p 2n 10n)",
+          "Xpd INA INB EARLY VDD 0 bbpd_sa", "CE EARLY 0 2f"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k, dt in enumerate(PD_DT_PS):
+        L += [f"alter @VINB[pulse] = [ 0 {vdd} {1e-9 + dt * 1e-12:.6e} 40p 40p 2n 10n ]",
+              "tran 1p 2.5n 0 1p", f"wrdata pd{k}.txt v(early)", "destroy all"]
+    L += ["quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, "pd")
+    votes = [mm.read_wrdata(os.path.join(wd, f"pd{k}.txt"))["v(early)"][-1] > vdd / 2
+             for k in range(len(PD_DT_PS))]
+    if not votes[0] or votes[-1]:
+        raise dg.BenchError(f"detector: no flip of EARLY between {PD_DT_PS[0]} and {PD_DT_PS[-1]} ps ({votes})")
+    flips = [k for k in range(len(votes) - 1) if votes[k] != votes[k + 1]]
+    if len(flips) != 1:
+        raise dg.BenchError(f"detector: EARLY flips {len(flips)} times over the sweep ({votes})")
+    k = flips[0]
+    return (PD_DT_PS[k] + PD_DT_PS[k + 1]) / 2, PD_DT_PS[k + 1] - PD_DT_PS[k]
+
+
+def dqs_delays_ps(e, period_s):
+    """The tap buffer's output to DQS (0.5 pF), rising and falling edges (ps), at the period in force."""
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    L = block_header(e, "DQS buffer")
+    L += [f"VIN IN 0 PULSE(0 {vdd} 0.2n 60p 60p {period_s / 2 - 60e-12:.5e} {period_s:.5e})",
+          "Xtap IN P90 P270 VDD 0 tap_buf", "CT P270 0 10f", "Xdqs P90 DQS DQSB VDD 0 dqs_buf",
+          "CL DQS 0 0.5p", "CLB DQSB 0 4f"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran 1p {0.2e-9 + 10 * period_s:.5e} 0 2p", "wrdata dqs.txt v(p90) v(dqs)", "quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, "dqs")
+    tab = mm.read_wrdata(os.path.join(wd, "dqs.txt"))
+    t = tab["time"]
+    start = 0.2e-9 + 3 * period_s
+    out = []
+    for edge in ("rise", "fall"):
+        ref = mm.crossings(t, tab["v(p90)"], vdd, edge, start=start, window=5 * period_s)
+        out.append(mm.mean_delay(ref, mm.crossings(t, tab["v(dqs)"], vdd, edge, start=start), period_s, 4,
+                                 f"DQS {edge}")[0] * 1e12)
+    return out
+
+
+def sel_open_ps(e, period_s):
+    """P0's fall to SEL's rise (ps, negative when SEL rises first) with Q and EN high and REF low, FB three
+    stages after P0."""
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    half = period_s / 2 - 40e-12
+    L = block_header(e, "select window")
+    L += [f"VP0 P0 0 PULSE(0 {vdd} 0.2n 40p 40p {half:.5e} {period_s:.5e})",
+          f"VFB FB 0 PULSE(0 {vdd} {0.2e-9 + 3 * period_s / 8:.5e} 40p 40p {half:.5e} {period_s:.5e})",
+          f"VQ Q 0 {vdd}", "VREF REF 0 0", f"VEN EN 0 {vdd}", "Xsel Q P0 FB REF EN SEL VDD 0 sel_gen",
+          "CS SEL 0 15f"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          f"tran 1p {0.2e-9 + 6 * period_s:.5e} 0 2p", "wrdata sel.txt v(p0) v(sel)", "quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, "sel")
+    tab = mm.read_wrdata(os.path.join(wd, "sel.txt"))
+    t = tab["time"]
+    start = 0.2e-9 + 2 * period_s
+    falls = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=start, window=3 * period_s)
+    rises = mm.crossings(t, tab["v(sel)"], vdd, "rise", start=start - period_s / 2)
+    if falls.size < 2 or rises.size < falls.size:
+        raise dg.BenchError("select window: too few P0 falls or SEL rises")
+    # signed: the nearest SEL rise to each P0 fall, so a window that opens before P0's fall reads negative
+    d = [rises[np.argmin(np.abs(rises - x))] - x for x in falls]
+    if max(abs(x) for x in d) > period_s / 2:
+        raise dg.BenchError("select window: a P0 fall with no SEL rise within half a period")
+    return float(np.mean(d)) * 1e12
+
+
+def measure_blocks(ctx, nmul):
+    """Block parameters measured at the corner; the others keep the block models' defaults (printed)."""
+    e = ctx.e
+    period = REF_PERIOD / nmul
+    flip, res = pd_offset_ps(e)
+    tr, tf = dqs_delays_ps(e, period)
+    ctx.blocks.update({"PD_OFFSET_PS": -flip, "PD_APERTURE_PS": res, "DQS_TR_PS": tr, "DQS_TF_PS": tf})
+    measured = ["PD_OFFSET_PS", "PD_APERTURE_PS", "DQS_TR_PS", "DQS_TF_PS"]
+    sel = sel_open_ps(e, period)
+    print(f"sel_open_after_p0_fall_ps = {sel:.2f}")
+    # the select model opens its window a delay after P0's fall; a window that opens earlier is not its form
+    if sel > 0:
+        ctx.blocks["SEL_OPEN_PS"] = sel
+        measured.append("SEL_OPEN_PS")
+    else:
+        print("note: SEL rises before P0's fall; the select model keeps its default opening delay", file=sys.stderr)
+    return measured
+
+
+# MODEL RUNS
+def sv_params(model, blocks):
+    """The line model's parameters from the fit (stage 1's constant part and the calibration go to INB's
+    edges, which carry the ring's one extra stage), with the blocks' parameters."""
+    p = {"T_NS_R": model.d["R"] * 1e12, "T_NS_F": model.d["F"] * 1e12,
+         "K_R": model.k["R"] * 1e12, "K_F": model.k["F"] * 1e12, "FINE": model.g["R"], "C0": model.c0,
+         "DELTA_R": (model.s1["R"] + model.t_cal / 2) * 1e12, "DELTA_F": (model.s1["F"] + model.t_cal / 2) * 1e12,
+         "Q1_R": model.q1["R"] * 1e12, "Q1_F": model.q1["F"] * 1e12}
+    p.update(blocks)
+    return p
+
+
+class Context:
+    """What one bench run measured and built: the fitted line, lock points, block parameters, the image."""
+
+    def __init__(self, e, nmuls, measure_lock=True):
+        self.e = e
+        self.wd = os.path.join(e["SIGNOFF_DIR"], "model")
+        os.makedirs(self.wd, exist_ok=True)
+        self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls, measure_lock)
+        self.blocks = dict(BLOCK_DEFAULTS)
+        self.images = {}
+        self.jit_ps = 0.0
+        self.measured = None
+
+    def measure(self, nmul):
+        """The blocks' parameters at the corner, once."""
+        if self.measured is None:
+            self.measured = measure_blocks(self, nmul)
+        return self.measured
+
+    def run(self, name, rj_ps=0.0, **args):
+        """One model run; rj_ps is the line's random jitter of each edge (one build for each value)."""
+        if rj_ps not in self.images:
+            sub = os.path.join(self.wd, f"rj{len(self.images)}")
+            os.makedirs(sub, exist_ok=True)
+            p = sv_params(self.line, self.blocks)
+            p.update({"RJ_PS": rj_ps, "LINE_SEED": 11})
+            self.images[rj_ps] = mr.build(sub, p)
+        return mr.run(self.images[rj_ps], self.wd, name, lock_limit_us=LOCK_LIMIT_US, **args)
+
+
+def locked_at(rep):
+    """Time (ps) of the lock flag's rise in a report, or None."""
+    ev = rep.event("lock")
+    return float(ev[1]) if ev and ev[0] == "1" else None
+
+
+def lock_us(ctx, nmul):
+    rep = ctx.run(f"lock_n{nmul}", scen="lock", nsel=int(nmul == 8))
+    t = locked_at(rep)
+    if t is None:
+        raise dg.BenchError(f"the model did not lock at N = {nmul} within {LOCK_LIMIT_US} us "
+                            f"(model/lock_n{nmul}.log)")
+    return (t - RESET_PS) * 1e-6, rep
+
+
+def start_point(e, nmul, ctx=None):
+    """The codes the model locked at for this corner and N, with the trim held at 0 (as the transistor loop
+    starts): band, A, fraction bits and the mean INB - INA at the detector (ps) over the last 32 REF cycles."""
+    ctx = ctx or Context(e, [nmul])
+    ctx.measure(nmul)
+    rep = ctx.run(f"start_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8), t_wait_us=1.0)
+    if locked_at(rep) is None:
+        raise dg.BenchError(f"the model did not lock at N = {nmul} (model/start_n{nmul}.log)")
+    c = rep.cycles[-32:]
+    return {"band": int(c[-1, 1]), "a": int(c[-1, 2]), "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean())}
+
+
+def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
+    """The model's settling time (ns) after a step of step_ps in the detector's reference input, the trim held
+    at 0 and no random jitter (as on transistors), by model/settle.py's definition."""
+    ctx = ctx or Context(e, [nmul])
+    ctx.measure(nmul)
+    rep = ctx.run(f"step_n{nmul}", scen="step", step_ps=step_ps, trim_hold=1, nsel=int(nmul == 8),
+                  t_wait_us=1.0, t_end_us=STEP_RUN_US)
+    ev = rep.event("step")
+    if ev is None:
+        raise dg.BenchError(f"the model did not lock before the step at N = {nmul} (model/step_n{nmul}.log)")
+    return ms.settle_time(rep.t_ps * 1e-12, rep.acc, float(ev[0]) * 1e-12) * 1e9
+
+
+def sine_fit(t, y, f):
+    """Complex amplitude of y at frequency f (least squares with an offset)."""
+    w = 2 * np.pi * f * t
+    a = np.column_stack([np.sin(w), np.cos(w), np.ones_like(t)])
+    (s, c, _), *_ = np.linalg.lstsq(a, y, rcond=None)
+    return complex(s, c)
+
+
+def jitter_runs(ctx, nmul):
+    """ISF and noise at the lock point: (frequencies, dx/dt PSD, ISF samples, period drift of the ISF run)."""
+    e, wd = ctx.e, ctx.e["SIGNOFF_DIR"]
+    vdd = e["vdd"]
+    band, a = ctx.lock[nmul]
+    a0 = int(round(a))
+    period = ctx.line.period(band, a0)
+    header = line_header(e, "line at the lock point", band, a0)
+    deck, times = mj.isf_deck(header, vdd, period)
+    dg.run_ngspice(deck, wd, "isf")
+    tab = mm.read_wrdata(os.path.join(wd, "isf.txt"))
+    isf, drift, measured = mj.isf_from_run(tab["time"], tab["v(p0)"], tab[f"v(xline.s{mj.KICK_STAGE - 1})"],
+                                           tab[f"v({mj.KICK_NODE})"], vdd, times, period)
+    if ctx.check is None:
+        ctx.line.calibrate(band, a0, measured)
+        ctx.check = {"period": measured}
+        ctx.lock[nmul] = lock_point(ctx.line, nmul)
+        period = measured
+    spectra = {}
+    for high in (True, False):
+        for level in mj.levels(vdd):
+            name = f"noise_{'pd' if high else 'pu'}_{level * 1000:.0f}mv"
+            sub = os.path.join(wd, name)
+            os.makedirs(sub, exist_ok=True)
+            dg.run_ngspice(mj.noise_deck(header, vdd, high, level), sub, name)
+            f, own, bias = mj.noise_groups(mj.read_ascii_raw(os.path.join(sub, "noise.raw")))
+            spectra[(high, level)] = (own, bias)
+    s_rate = mj.rate_psd(isf, f, spectra, 1 / period)
+    return f, s_rate, isf, drift, period
+
+
+def suppression(ctx, nmul, f_hz):
+    """|residual / disturbance| of the period at f_hz: the disturbance is 1 LSB of period step (peak) on the
+    line's starved delay; the correction is the code's period change read from the fitted line."""
+    band, a = ctx.lock[nmul]
+    a0 = int(round(a))
+    step = ctx.line.period(band, a0) - ctx.line.period(band, a0 + 1)
+    # the model scales K (not stage 1's own Q) by the disturbance
+    starved = sum(ctx.line.k[ed] * fit.starved_x(band, c, ctx.line.g[ed], ctx.line.c0)
+                  for (s, ed), c in fit.stage_codes(a0).items())
+    amp = step / starved
+    run_us = max(BW_MIN_US, BW_PERIODS / f_hz * 1e6)
+    rep = ctx.run(f"sine_n{nmul}_{f_hz / 1e6:g}MHz", scen="sine", nsel=int(nmul == 8), f_hz=f_hz, amp=amp,
+                  t_end_us=run_us, t_wait_us=1.0, rj_ps=ctx.jit_ps, ref_jit_ps=0.3, seed=7)
+    ev = rep.event("sine")
+    if ev is None:
+        raise dg.BenchError(f"the model did not lock before the disturbance at N = {nmul}")
+    t0 = float(ev[0])
+    t = rep.t_ps
+    keep = (t >= t0 + 1e12 / f_hz) & (t < t0 + (BW_PERIODS * 1e12 / f_hz if f_hz * BW_MIN_US * 1e-6 < BW_PERIODS
+                                                else np.floor(f_hz * run_us * 1e-6) * 1e12 / f_hz))
+    if keep.sum() < 16 or (rep.cycles[keep, 1] != band).any():
+        raise dg.BenchError(f"disturbance at {f_hz:g} Hz: too few cycles or the band moved")
+    tt = (t[keep] - t0) * 1e-12
+    corr = np.array([ctx.line.period(band, int(x)) for x in rep.cycles[keep, 2]])
+    dist = amp * starved * np.sin(2 * np.pi * f_hz * tt)
+    d = sine_fit(tt, dist, f_hz)
+    r = sine_fit(tt, dist + corr, f_hz)
+    return abs(r / d)
+
+
+def bandwidth_mhz(ctx, nmul):
+    """The -3 dB frequency of the suppression, interpolated on a log scale between the swept points."""
+    prev = None
+    for f in BW_FREQS_HZ:
+        s = suppression(ctx, nmul, f)
+        print(f"note: N = {nmul}, {f / 1e6:g} MHz: suppression {20 * np.log10(s):.2f} dB", file=sys.stderr)
+        if s >= 1 / np.sqrt(2):
+            if prev is None:
+                raise dg.BenchError(f"suppressed by less than 3 dB already at {f / 1e6:g} MHz")
+            f0, s0 = prev
+            x = (np.log(1 / np.sqrt(2)) - np.log(s0)) / (np.log(s) - np.log(s0))
+            return np.exp(np.log(f0) + x * (np.log(f) - np.log(f0))) / 1e6
+        prev = (f, s)
+    raise dg.BenchError(f"still suppressed by more than 3 dB at {BW_FREQS_HZ[-1] / 1e6:g} MHz")
+
+
+def mode_change(ctx):
+    """Locked at N = 8, changed to 6, relocked, changed back: (glitches, relock failures)."""
+    rep = ctx.run("mode", scen="mode", nsel=1, t_wait_us=1.0)
+    if locked_at(rep) is None:
+        raise dg.BenchError("the model did not lock at N = 8 before the change (model/mode.log)")
+    fails = 0
+    for n in ("6", "8"):
+        evs = [x for x in rep.events if x[0] == "relock" and x[1] == n]
+        if not evs or evs[0][2] != "1":
+            fails += 1
+    g = rep.event("glitches")
+    if g is None:
+        raise dg.BenchError("the mode-change run gave no glitch count")
+    return int(g[0]), fails
+
+
+def body():
+    e = dg.env()
+    nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
+    ctx = Context(e, [nmul] if nmul else [8, 6], measure_lock=not nmul)
+    if nmul:
+        f, s_rate, isf, drift, period = jitter_runs(ctx, nmul)
+    for k, v in ctx.line.params().items():
+        print(f"fit_{k} = {v:.4f}")
+    print(f"fit_grid_err_max_ps = {ctx.grid_err * 1e12:.3f}")
+    print(f"lockpt_period_ps = {ctx.check['period'] * 1e12:.3f}")
+    for n, (band, a) in ctx.lock.items():
+        print(f"lock_band_n{n} = {band}")
+        print(f"lock_a_n{n} = {a:.2f}")
+    measured = ctx.measure(nmul or 8)
+    for k, v in ctx.blocks.items():
+        print(f"block_{k.lower()} = {v:.4f}")
+    print("note: block parameters at the models' defaults (not measured here): " +
+          ", ".join(k for k in ctx.blocks if k not in measured), file=sys.stderr)
+    if not nmul:
+        glitches, fails = mode_change(ctx)
+        print(f"mode_glitches = {glitches}")
+        print(f"mode_relock_failures = {fails}")
+        return
+    ctx.jit_ps = mj.edge_sigma(f, s_rate, 1 / period, period) * 1e12
+    print(f"isf_max_ps_per_fc = {np.abs(isf[:, 1]).max() * 1e-15 * 1e12:.4f}")
+    print(f"isf_period_drift_ps = {drift * 1e12:.4f}")
+    print(f"model_edge_jitter_ps = {ctx.jit_ps:.4f}")
+    t_lock, rep = lock_us(ctx, nmul)
+    print(f"lock_us = {t_lock:.3f}")
+    print(f"lock_trim = {int(rep.cycles[-1, 7])}")
+    bw = bandwidth_mhz(ctx, nmul)
+    print(f"bw_mhz = {bw:.3f}")
+    rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
+    print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
+    print(f"rj_ps = {rj * 1e12:.3f}")
+    print(f"settle_ns = {settle_ns(e, nmul, ctx=ctx):.1f}")
+
+
+def main():
+    try:
+        body()
+    except (fit.FitError, mj.JitterError, mr.ModelError, ms.SettleError) as err:
+        raise dg.BenchError(str(err))
+
+
+if __name__ == "__main__":
+    dg.main(main)
