@@ -19,9 +19,10 @@ crossed a binary boundary in the window), trim_code (the largest difference betw
 spread of A, at the window's end and at the run's end: 0 while the duty trim is held at 0), locked, lock_drops
 (falls of the lock flag from its first rise to the run's end, the step included); after the step settle_ns (time
 from the step until the accumulator, A + frac/16 sampled once a REF cycle, stays within +-2 LSB of its new mean
-for 32 cycles; the new mean is that of the run's last 32 cycles) and step_a_shift (new mean minus the window's);
+for 32 cycles; the new mean is that of the run's last 32 cycles: model/settle.py, the model's own definition),
+step_a_shift (new mean minus the window's), settle_model_ns (benches/model.py's settling after the same step at
+the corner, the blocks measured there first) and settle_mismatch_pct (abs(model - transistors) / transistors);
 short_pulses (P0 pulses under 40% of the period in force from the first select window on) and min_pulse_pct.
-settle_mismatch_pct needs the model's settling, which is not there yet: the bench says so and does not print it.
 locked is 1 only when the lock flag rose, the window holds enough edges, the select window was open when REFB's
 edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not REF, makes the
 edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the pulse figures,
@@ -35,6 +36,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import deckgen as dg  # noqa: E402
+from model import settle as ms  # noqa: E402
 import mdll_meas as mm  # noqa: E402
 
 # Preset band and start code A for each corner and N, in place of the band search (not built yet): printed by
@@ -56,8 +58,6 @@ LOCK_MAX_US = 1.6      # the run ends here when the lock flag has not risen
 STEP_PS = 50.0
 STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of INA's high time
 STEP_CYCLES = 100      # REF cycles from the lock flag's rise to the run's end
-SETTLE_BAND_LSB = 2.0
-SETTLE_HOLD = 32
 
 
 def cosim_lines(e):
@@ -224,23 +224,27 @@ def accumulator(t, tab, vdd):
 
 
 def settling(t, acc, refs, t_step):
-    """Time from the step until the accumulator (sampled once a REF cycle, 5 ns after REF's rise) stays within
-    SETTLE_BAND_LSB of its new mean for SETTLE_HOLD cycles; the new mean is that of the last SETTLE_HOLD samples.
-    Returns (settle_s, new_mean) or raises MeasError when the run's end is not settled."""
-    ts = refs[refs > t_step] + REF_PERIOD / 2
-    ts = ts[ts < t[-1]]
-    if ts.size < 2 * SETTLE_HOLD:
-        raise mm.MeasError(f"{ts.size} REF cycles after the step, {2 * SETTLE_HOLD} needed")
-    x = acc[np.searchsorted(t, ts)]
-    new = x[-SETTLE_HOLD:].mean()
-    inside = np.abs(x - new) <= SETTLE_BAND_LSB
-    if not inside[-SETTLE_HOLD:].all():
-        raise mm.MeasError("the accumulator's last 32 samples are not within 2 LSB of their mean")
-    for k in range(ts.size - SETTLE_HOLD + 1):
-        if inside[k:k + SETTLE_HOLD].all():
-            # the cycle of sample k began at its REF edge
-            return ts[k] - REF_PERIOD / 2 - t_step, new
-    raise mm.MeasError("no 32 settled cycles after the step")
+    """Settling after the step by the one definition the model uses (model/settle.py), on the accumulator
+    sampled once a REF cycle (half a cycle after REF's rise, dated at that rise). Returns (settle_s, new mean);
+    a record that cannot give it raises MeasError."""
+    refs = refs[refs + REF_PERIOD / 2 < t[-1]]
+    x = acc[np.searchsorted(t, refs + REF_PERIOD / 2)]
+    try:
+        settle = ms.settle_time(refs, x, t_step)
+    except ms.SettleError as err:
+        raise mm.MeasError(str(err))
+    return settle, x[-ms.TAIL:].mean()
+
+
+def model_settle_ns(e):
+    """The model's settling after the same step at this corner and N (benches/model.py, which measures the
+    blocks at the corner first)."""
+    from benches import model as mb
+    from model import fit, run as mr
+    try:
+        return mb.settle_ns(e, e["nmul"], ctx=mb.Context(e, [e["nmul"]]))
+    except (fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError) as err:
+        raise dg.BenchError(f"the model's settling: {err}")
 
 
 def body():
@@ -305,11 +309,16 @@ def body():
         settle_s, new = settling(t, acc, all_refs, t_step)
     except mm.MeasError as err:
         print(f"note: settle_ns not measured: {err}", file=sys.stderr)
-    else:
-        print(f"settle_ns = {settle_s * 1e9:.1f}")
-        print(f"step_a_shift = {new - acc[i].mean():.2f}")
-    print("note: settle_mismatch_pct not measured: the model's settling after the step (benches/model.py) is "
-          "not there yet", file=sys.stderr)
+        return
+    print(f"settle_ns = {settle_s * 1e9:.1f}")
+    print(f"step_a_shift = {new - acc[i].mean():.2f}")
+    try:
+        model_ns = model_settle_ns(e)
+    except dg.BenchError as err:
+        print(f"note: settle_mismatch_pct not measured: {err}", file=sys.stderr)
+        return
+    print(f"settle_model_ns = {model_ns:.1f}")
+    print(f"settle_mismatch_pct = {abs(model_ns - settle_s * 1e9) / (settle_s * 1e9) * 100:.2f}")
 
 
 def lock_failure(e, t, tab):
