@@ -158,13 +158,14 @@ def dqs_delays_ps(e, period_s):
 
 def sel_open_ps(e, period_s):
     """P0's fall to SEL's rise (ps, negative when SEL rises first) with Q and EN high and REF low, FB three
-    stages after P0."""
+    stages after P0; sel_gen takes P0's complement tap (P0B), here P0's ideal complement."""
     vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
     half = period_s / 2 - 40e-12
     L = block_header(e, "select window")
     L += [f"VP0 P0 0 PULSE(0 {vdd} 0.2n 40p 40p {half:.5e} {period_s:.5e})",
           f"VFB FB 0 PULSE(0 {vdd} {0.2e-9 + 3 * period_s / 8:.5e} 40p 40p {half:.5e} {period_s:.5e})",
-          f"VQ Q 0 {vdd}", "VREF REF 0 0", f"VEN EN 0 {vdd}", "Xsel Q P0 FB REF EN SEL VDD 0 sel_gen",
+          f"BP0B P0B 0 V = {vdd} - v(P0)", f"VQ Q 0 {vdd}", "VREF REF 0 0", f"VEN EN 0 {vdd}",
+          "Xsel Q P0B FB REF EN SEL VDD 0 sel_gen",
           "CS SEL 0 15f"]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"tran 1p {0.2e-9 + 6 * period_s:.5e} 0 2p", "wrdata sel.txt v(p0) v(sel)", "quit", ".endc", ".end"]

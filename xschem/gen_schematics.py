@@ -45,7 +45,7 @@ LEAVES = {
                  + [("EN", "in"), ("VBN", "out"), ("VBPF", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "div_tspc": [("CLK", "in"), ("NSEL", "in"), ("RSTB", "in"), ("Q", "out")]
                 + [(f"J{k}", "out") for k in range(4)] + [("VDD", "inout"), ("VSS", "inout")],
-    "sel_gen": [("Q", "in"), ("P0", "in"), ("FB", "in"), ("REF", "in"), ("EN", "in"), ("SEL", "out"), ("VDD", "inout"),
+    "sel_gen": [("Q", "in"), ("P0B", "in"), ("FB", "in"), ("REF", "in"), ("EN", "in"), ("SEL", "out"), ("VDD", "inout"),
                 ("VSS", "inout")],
     "bbpd_sa": [("INA", "in"), ("INB", "in"), ("EARLY", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "duty_cmp": [("DQS", "in"), ("DQSB", "in"), ("CLK", "in"), ("HI", "out"), ("VDD", "inout"),
@@ -263,7 +263,7 @@ def gen_mdll_core():
            {"CLK": "P0", "NSEL": "NSEL", "RSTB": "DIV_RSTB", "Q": "Q", **{f"J{k}": f"DJ{k}" for k in range(4)},
             **sup})
     s.inst("sel_gen", LEAVES["sel_gen"], "xsel", 600, -400,
-           {"Q": "Q", "P0": "P0", "FB": "P135", "REF": "REF", "EN": "SEL_EN", "SEL": "SEL", **sup})
+           {"Q": "Q", "P0B": "P180", "FB": "P135", "REF": "REF", "EN": "SEL_EN", "SEL": "SEL", **sup})
     s.inst("bbpd_sa", LEAVES["bbpd_sa"], "xpd", 600, -100,
            {"INA": "INA", "INB": "INB", "EARLY": "EARLY", **sup})
     s.inst("dqs_buf", LEAVES["dqs_buf"], "xdqs", 600, 200, {"IN": "P90", "OUT": "DQS", "OUTB": "DQSB", **sup})
@@ -274,10 +274,10 @@ def gen_mdll_core():
            450, 340, 0.2)
 
     # padding of the loaded taps up to the standard 10 fF: their real loads, estimated from the gates they drive
-    # (div_tspc's and sel_gen's P0 inverters, 1.5 um each; sel_gen's FB dummy, 1.5 um) and measured for dqs_buf's
-    # input (5.4 fF, dqs_buf_tb)
-    loaded = {"P0": ("5.5f", "div_tspc CLK + sel_gen P0, about 4.5 fF"), "P90": ("4.6f", "dqs_buf IN, 5.4 fF"),
-              "P135": ("7.8f", "sel_gen FB, about 2.2 fF")}
+    # (div_tspc's CLK inverter, 1.5 um; sel_gen's gate on FB and on P0B, 4.2 um each, scaled from dqs_buf's input
+    # of 4.3 um, 5.4 fF) and measured for dqs_buf's input (5.4 fF, dqs_buf_tb)
+    loaded = {"P0": ("7.8f", "div_tspc CLK, about 2.2 fF"), "P90": ("4.6f", "dqs_buf IN, 5.4 fF"),
+              "P135": ("4.7f", "sel_gen FB, about 5.3 fF"), "P180": ("4.7f", "sel_gen P0B, about 5.3 fF")}
     x = 500
     for tap in TAPS:
         if tap in loaded:
@@ -288,9 +288,9 @@ def gen_mdll_core():
         x += 160
     s.text("Equal tap loads (design review of the architecture, R10): the standard tap load is 10 fF.",
            450, 950, 0.2)
-    s.text("Every tap output without a real load carries a 10 fF dummy (CD_*); P0 (div_tspc + sel_gen),",
+    s.text("Every tap output without a real load carries a 10 fF dummy (CD_*); P0 (div_tspc), P90 (dqs_buf),",
            450, 970, 0.2)
-    s.text("P90 (dqs_buf) and P135 (sel_gen FB) carry padding up to 10 fF: 5.5, 4.6 and 7.8 fF.",
+    s.text("P135 and P180 (sel_gen) carry padding up to 10 fF: 7.8, 4.6, 4.7 and 4.7 fF.",
            450, 990, 0.2)
     s.write(HERE / "mdll_core.sch")
 

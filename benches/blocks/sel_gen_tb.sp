@@ -2,8 +2,9 @@
 *
 * Models for tt below. Other corners: replace tt in the three tt names, the res/cap pair (ss: res_high__cap_high,
 * ff: res_low__cap_low), .temp and vdd (ss: 1.71 V, 105 C; ff: 1.89 V, -40 C).
-* P0 is an ideal 800 MHz clock with 40 ps edges; FB is P0 delayed by 3d = 468.75 ps. Q comes from a div_tspc
-* (N=8) clocked by P0, so Q's delay after P0's rise is the real one at each corner. SEL carries 15 fF
+* P0 is an ideal 800 MHz clock with 40 ps edges, P0B its ideal complement (sel_gen's input); FB is P0 delayed by
+* 3d = 468.75 ps. Q comes from a div_tspc (N=8) clocked by P0, so Q's delay after P0's rise is the real one at
+* each corner. SEL carries 15 fF
 * (mux_front's select: 7.3 um of gate, about 13 fF, and a wire). P0 rise k (k = 0, 1, ...) starts at
 * tc0 + k*T; the divider's RSTB rises between k=5 and 6, so its edge #1 is k=6 and windows open at FB's rises
 * after k = 12, 20, 28, 36, ... and close after k+1.
@@ -47,6 +48,8 @@
 VPE pe 0 PULSE(0 {vdd} {tc0} 40p 40p {T/2-40p} {T})
 VPL pl 0 PULSE(0 {vdd} {tc0+29*T+dly} 40p 40p {T/2-40p} {T})
 BP0 p0 0 V = time < ts ? v(pe) : v(pl)
+* P0B: the complement tap, ideal here
+BP0B p0b 0 V = {vdd} - v(p0)
 VFE fe 0 PULSE(0 {vdd} {tc0+3*d} 40p 40p {T/2-40p} {T})
 VFL fl 0 PULSE(0 {vdd} {tc0+29*T+dly+3*d} 40p 40p {T/2-40p} {T})
 BFB fb 0 V = time < ts+3*d ? v(fe) : v(fl)
@@ -61,7 +64,7 @@ VDDS vdds 0 {vdd}
 * must not open (the REF permit); REF falls again before rise k=68, so window 8 must open
 VREFIN refin 0 PWL(0 0 {tc0+60*T+dly-0.2n} 0 {tc0+60*T+dly-0.2n+40p} {vdd} {tc0+62*T+dly} {vdd}
 + {tc0+62*T+dly+40p} 0)
-XDUT q p0 fb refin en sel vdds 0 sel_gen
+XDUT q p0b fb refin en sel vdds 0 sel_gen
 CSEL sel 0 15f
 
 .tran 1p {tc0+72*T+dly}
