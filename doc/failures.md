@@ -128,11 +128,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   edge's 230 ps loss must be made up by the ring's own cycles, so the loop's lock code at ss, N = 8 lies near
   A = 314, not at the line's 251; a start 38 codes above the line's lock code is still on the slow side, where
   the windows open late and the accumulator settles on SEL's edge instead of REF's.
-- Fix: not made yet (listed as sel_window_margin). Tried: the window opened on FB's rise (above). Under test: the
-  window made by one complex gate on the taps themselves (P135 and P180), two gates from FB to SEL. The select's
-  own speed belongs to stage 1's input (mux_front, merged into the cell by the cell's redesign): SEL and its
-  complement both driven hard, so neither branch waits on a minimum inverter. The start point from the model
-  must carry the injected edge's own delay, not the line's free-running code.
+- Fix, in part: the window made by one complex gate on the taps themselves (sel_gen on P135 and P180, commit
+  9691ea2), two gates from FB's rise to SEL: at ss, N = 8 SEL rises 209 to 243 ps before REFB's edge and the
+  loop holds injection lock (locked = 1, loop at ss, N = 8). Still open: the edges next to SEL's changes stay slow
+  (REFB to P0 409 ps; the cycle after the injected edge 1335 ps), so spe is 39.4 ps and the replaced cycle 124 ps
+  there. That is the select's own speed, which belongs to stage 1's input (mux_front, merged into the cell by the
+  cell's redesign): SEL and its complement both driven hard, so neither branch waits on a minimum inverter. The
+  start point from the model must carry the injected edge's own delay, not the line's free-running code.
 
 ## line_codes: periods read on a 20 ps grid cannot resolve a code step
 - Seen: the free ring of line_codes at band 16, tt, constant codes, read with `tran 20p 30n 0 20p`: cycle periods

@@ -1,7 +1,7 @@
 # Attempts at the row lock at ss, N = 8
 
-The loop holds lock at every other corner and N. At ss, N = 8 the bench prints locked = 0, because the select
-windows of the measuring window open after REFB's edge. The same three runs are recorded under the row spe
+The loop held lock at every other corner and N. At ss, N = 8 the bench printed locked = 0, because the select
+windows of the measuring window opened after REFB's edge, until attempt 5. The same three runs are recorded under the row spe
 (its attempts note), since the two rows fail for the one cause:
 
 1. Preset at the line's own lock code: the ring ran free, every window skipped.
@@ -17,3 +17,8 @@ windows of the measuring window open after REFB's edge. The same three runs are 
    ('Loop at ss, N = 8'): the injected edge takes 420 ps from REFB to P0 against about 190 ps for a ring edge, so
    the ring's own cycles must run faster than the line's lock code says (A near 314, not 251), and the preset
    start (A = 289) lies on the side where the windows open late.
+5. sel_gen's window gate on the taps themselves (FB = P135, P0B = P180; commit 9691ea2, the run made on its files
+   before the commit): two gates from FB's rise to SEL. Loop at ss, N = 8 (`signoff sim signoff/mdll.toml loop
+   --corner ss --at nmul=8`, 1872 s): locked = 1, the lock flag up at 602 ns and never down to the run's end
+   (1600 ns, through the 50 ps step at 607 ns); SEL rose 209 to 243 ps before REFB's edge in every cycle. The
+   row is met there; spe (39.4 ps) and replaced_cycle (124 ps) are not (their attempts notes).

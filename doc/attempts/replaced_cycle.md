@@ -11,3 +11,6 @@
    from the band-16 code of the first landing the figure had been 13.3 ps, and from band 13 at the lock code
    itself 25.2 ps, with the accumulator wandering over 8 codes in the window: the figure follows the
    accumulator's limit cycle as much as the circuit.
+4. At ss, N = 8 with the window gate on the taps (sel_gen, commit 9691ea2): injection-locked, 124 ps p-p (loop at
+   ss, N = 8): the cycle after the injected edge is 1335 ps, slowed by mux_front's late select inverter (spe
+   attempts, attempt 5). sf not run on this commit.

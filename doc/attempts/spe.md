@@ -17,3 +17,10 @@ injection-lock in this landing; doc/failures.md ('Loop at ss, N = 8') has the wa
 4. The select window opened on FB's rise (sel_gen, commit 87ebfc5): not injection-locked in the lock flag's window
    (locked = 0, no figures), though the loop reached injection lock after the 50 ps step (lock row's attempts,
    attempt 4; loop at ss, N = 8 of that commit).
+5. The window gate on the taps themselves (sel_gen, commit 9691ea2): injection-locked at ss, N = 8 (locked = 1),
+   spe 39.4 ps, replaced cycle 124 ps (loop at ss, N = 8, 1872 s). The replaced cycle is 1217 ps and the one after
+   it 1335 ps against about 1255 ps for the others: SEL falls 183 ps after the injected P0 rise, and mux_front's
+   minimum select inverter turns B's NMOS on late, so INB's fall (about 480 ps after P0's rise) reaches stage 1
+   slowly and P0's high time after the injected edge is 704 ps (604 ps before it). Next: SEL's complement driven
+   as hard as SEL itself (the stage-1 cell's select devices in the cell's redesign), so neither branch waits on a
+   minimum inverter; not a change of sel_gen's window.
