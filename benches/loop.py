@@ -165,8 +165,11 @@ def deck(e):
     # STEP_CYCLES more; without a rise it ends at LOCK_MAX_US.
     t_more = STEP_CYCLES * REF_PERIOD
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          # the transient's end leaves room for the step's cycles after a lock as late as LOCK_MAX_US; without
+          # a rise it halts at LOCK_MAX_US and ends there
           f"stop when v(lock) > {vdd / 2:g}",
-          f"tran 20p {LOCK_MAX_US}u 0 20p uic",
+          f"stop when time > {LOCK_MAX_US * 1e-6:g}",
+          f"tran 20p {LOCK_MAX_US * 1e-6 + t_more + 1e-8:g} 0 20p uic",
           "let t_halt = time[length(time) - 1]",
           f"if t_halt < {LOCK_MAX_US * 1e-6 - 1e-9:g}",
           "  delete all",
