@@ -22,3 +22,7 @@ windows of the measuring window opened after REFB's edge, until attempt 5. The s
    --corner ss --at nmul=8`, 1872 s): locked = 1, the lock flag up at 602 ns and never down to the run's end
    (1600 ns, through the 50 ps step at 607 ns); SEL rose 209 to 243 ps before REFB's edge in every cycle. The
    row is met there; spe (39.4 ps) and replaced_cycle (124 ps) are not (their attempts notes).
+   At tt, N = 8 on the same commit (`signoff sim signoff/mdll.toml loop --corner tt --at nmul=8`, 2332 s) the loop
+   injection-locked (SEL 278 to 409 ps before REFB's edge), the lock flag rose at 872 ns, and the run was cut at
+   1.6 us, 728 ns after it, short of the step's 100 cycles, so the bench printed locked = 0: the bench's own
+   length, fixed in the next commit (the transient ends LOCK_MAX_US plus the step's cycles); not re-run.
