@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import deckgen as dg  # noqa: E402
-from benches import line_codes as lc  # noqa: E402
+from benches import ring_runs as lc  # noqa: E402
 from model import fit  # noqa: E402
 from model import jitter as mj  # noqa: E402
 from model import run as mr  # noqa: E402

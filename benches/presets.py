@@ -25,7 +25,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from benches import line_codes as lc  # noqa: E402
+from benches import ring_runs as lc  # noqa: E402
 import mdll_meas as mm  # noqa: E402
 
 # the corners' supplies, from the locked limits file

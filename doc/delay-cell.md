@@ -128,6 +128,54 @@ corners, and no edge current falls with code at any code of any band. The smalle
 within 0.016, 0.013 and 0.013 ps; the code-0 scaling misses the measured carries of band 16 by at most 0.028,
 0.038 and 0.050 ps; the 504 scaled steps of a band add up to its fine range within 3.7%, 3.9% and 4.1%.
 
+## The candidate with the multiplexer in the cell (measured, not adopted)
+The repair the architecture asks for (R12, R14 to R16, R20, R21) was built as a candidate and measured
+(branch cell, 211f64a; its netlists are kept as the ring bench's inputs in `benches/blocks/cell_mux_in_cell/`):
+every cell with two input branches, each an input device on v1 with its select device stacked on the mirror side;
+stage 1 on INA/INB with SEL/SELB, stages 2 to 4 on the previous stage with the dummy branch off; KF gone; INA and
+INB one identical inverter each (`in_inv`); the rising edge's band current from VBP through one mirror; fine legs
+switched by PMOS devices at their supply side; lvt pull-downs; junction areas on every device; wire loads from a
+2 x 2 floorplan estimate (6 fF on stage outputs, 3 fF on INA/INB). 'ring' is `benches/blocks/ring.py CORNER RUN`
+(four cells as a free ring with the line's loads and wires, bias_beta at band 31 codes 0 and 63, bands 16 and 0 at
+code 0); non-starved is T0 / 8 of the fit T(b, 0) = T0 + K / (12 + b).
+
+| ring at ss | b31 c0 | b31 c63 | b16 c0 | b0 c0 | non-starved (ps an edge) |
+|---|---|---|---|---|---|
+| landed cell with junction areas, stage 1 behind INB (`--old`) | 1362 | 1188 | 1592 | 2384 | 122 |
+| one branch, no select (reference) | 1247 | 1083 | 1452 | 2168 | 112 |
+| source-switched mirrors with replica switches, two branches | 3291 | 2856 | | | |
+| the Schmitt alone at alpha = beta = 0.5 | 3358 | 2995 | | | |
+| the candidate as built | 1526 | 1364 | 1689 | 2265 | 156 |
+| best of the speed attempts (selects N 4 / P 7, smaller output inverter, VBPF 16) | 1335 | 1212 | 1422 | 1612 | 152 |
+
+- Source switching puts the edge mirrors' drains on v1: 2.4 times the period of the drain-switched cell. With
+  the switch open the output device's source rises to its gate less a threshold and is dumped into v1 at the next
+  edge; the replica switches remove the static drop, not this. The specification's form stays open
+  (dcell_source_switching).
+- The 6T Schmitt alone, with the stacks it needs to drive the next stage, made every edge 2.5 times slower; its
+  thresholds (transient sweep) were V_H 0.88 to 0.97 V and V_L 0.70 to 0.74 V at tt and V_L about 0.5 V at sf,
+  far from the derived ones (dcell_schmitt_thresholds).
+- The stacked selects cost the speed: any select on v1 loads it, and at the mirror side the charge that the select
+  nodes share into v1 is a fixed share of every edge. The candidate's non-starved part, 156 ps an edge at ss
+  (8 x 156 = 1248 ps), leaves no starved part for band 31 at 800 MHz: the fastest code ran at 1364 ps against
+  the budget's 1050 ps, and INB's delay was 59 / 47 ps against 40 ps.
+- Fifteen speed attempts (doc/attempts/band_cover.md) reached 1212 ps only by starving less, which took band 0 at
+  ff from 1610 to about 1050 ps, while band 0 at ff must hold 1666.7 ps: the ratio that must be met is band 0
+  code 0 at ff over band 31 code 63 at ss, at least 1.33, and it fell from 1.18 to 0.86 as ss sped up. A lower
+  non-starved floor and a wider band span are both needed; no change of the cell tried moved the floor.
+- On the line (line_codes on that branch, 2026-12-22): band cover -70.4% at ss and -31.5% at ff (800 MHz in no
+  band at ss, 600 MHz in no band at ff), 47.7 / 16.9 / 45.6% at tt / sf / fs; least fine range 188.1 ps tt, 160.8
+  ss, 161.5 ff, 298.0 sf, 254.0 fs; stage 1 against a plain stage 3.6 ps at tt and 15.0 at ff; stage t_R - t_F +10
+  to +22 ps at tt, ff, sf and fs. The loop at tt locked at both N with 25.3 / 54.2 ps of static phase error and
+  36.8 / 72.9 ps replaced cycle (N = 8 / 6), against 2.1 / 0.4 and 10.9 / 17.9 ps with the landed line.
+- dcell_op (fine legs at code 63, every corner): every leg keeps V_SD >= 0.55 V, so R14's choke is gone; fine
+  current -1.3 to -2.8% of its design value in band 0, -6.3 to -8.7% in band 16 and -8.6 to -11.5% in band 31
+  (worst at sf), against 5%.
+So the candidate would lose the rows band_cover (ss, ff), spe and replaced_cycle at tt that the landed line meets;
+the landed line stays, and the repair is open on the pending list with these figures. The next form to weigh is
+the architecture's fallback, the pseudo-differential line, whose single-ended stages need no extra inversion and
+no select branch in stages 2 to 4.
+
 ## Still to do
 Non-starved delay 63 ps an edge at tt and 79 at ss (ring deck), 106 ps at ss on the line (line_codes ss) against
 the architecture's 45 ps at ss; t_R - t_F

@@ -142,6 +142,86 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   line_codes deck at A = 0 and A = 1, 17 cycles from 6 ns, 2026-12-22). Leaving out the maximum step changes
   nothing (ngspice still caps the step at 20 ps); `reltol=1e-4` brings the swing to 0.75 ps.
 - Cause: the step sits at its limit all along, so the error control never acts at the edges (review R13).
-- Fix, not built yet: a 2 ps maximum step over the measured cycles gives a swing of 0.011 ps and an A = 0 to 1 step
-  of 0.068 ps at band 16, tt, at about 5 times the run time of the 20 ps grid (1 CPU-second a simulated ns), so
-  the step rows need edge delays at a fine step in a few runs a band, not every code on the coarse grid.
+- Fix, built: line_codes reads periods under error control (reltol 1e-4, the 8-cycle mean within 0.1 ps of a
+  0.5 ps-step run) and code steps as edge delays at a fixed 3 ps step (below); a 2 ps maximum step had given a
+  swing of 0.011 ps and an A = 0 to 1 step of 0.068 ps at band 16, tt.
+
+## line_codes: error control alone leaves runs one code apart not comparable
+- Seen: at trtol 2, reltol 1e-4, edge delays of runs one code apart scattered by up to 0.32 ps cycle to cycle over
+  bands 0 to 9 at tt; stage 1's F1 step read -0.014 ps at band 0, which would have counted as non-monotonic
+  (line_codes tt, branch meas, 2026-12-22).
+- Cause: the time steps the error control picks fall differently in each run and do not lock to the ring.
+- Fix: step runs at a fixed 3 ps step (edge delays repeat to 0.015 ps; 2 ps gives 0.005, 4 ps 0.03).
+
+## Model: line periods read on 20 ps steps run about 1.4% long
+- Seen: tt, band 13, A = 275: the free ring read 1263.9 ps with `tran 20p` and 1246.8 ps with 3 ps steps
+  (scratch runs of the model bench's decks, 2026-12-22); line_taps saw 2 to 6 ps too long, varying by about
+  +-1 ps from code to code.
+- Cause: the step sits at its 20 ps limit and the integration error lengthens every edge.
+- Fix: the model's fit is shifted to a run at the lock point with a 5 ps or T/200 step; line_taps and duty measure
+  with trtol=1 reltol=1e-4. benches/presets.py still reads the line's periods on the 20 ps grid.
+
+## Model: the noise sum check passed anything
+- Cause: `np.allclose`'s default atol of 1e-8 lies far above noise densities in A^2/Hz. Fix: atol = 0; ngspice
+  lists no per-device noise for the kit's resistors (up to about 7% of the total), so the remainder is counted
+  with the bias, at most 20% of the total.
+
+## Model: the bandwidth run at sf read the wrong band
+- Cause: the logic locked in band 25 while the fit chose band 26, and the bench read the fit's band. Fix: it reads
+  the band the run locked in.
+
+## Logic: SEL_EN cut a select window
+- Cause: SEL_EN fell on REF's rising edge, while a window can be open between INA's and INB's edges; the line
+  model's assertion caught SEL moving while they differed (logic bench). Fix: SEL_EN falls only on REF's falling
+  edge.
+
+## Logic: the trim restarted on the cycle its done pulse arrived
+- Cause: `seq` checked only that the trim was not busy; the lock flag's window saw a half-finished trim (duty
+  50.67% in the case nominal_n8). Fix: no start on `trim_done`.
+
+## Logic: wrong reload code on a downward band step
+- Cause: the code used (1 + b) units instead of (C0 + b - 1). Fix: the equal-period formula in `band_search`.
+
+## Logic: modulus flip-flops with an asynchronous load of a variable
+- Cause: `seq` loaded the modulus from its strap inside the asynchronous reset; synthesis made latches of it.
+  Fix: synchronous load in reset.
+
+## Logic bench: Icarus 13's `$isunknown` is wrong on a concatenation
+- Cause: it returns 1 for known bits. Fix: the models test `(^x) === 1'bx` instead.
+
+## line_taps and duty: ring stuck at start under mismatch
+- Cause: sel_gen's enable latch settled high at the DC point while P0 was low, and with the divider's Q high SEL
+  held the free ring still. Fix: the benches hold the divider in reset for 2.5 ns. The loop is not affected: its
+  reset holds DIV_RSTB low.
+
+## line_taps: a 2.6 ps code step left a band with no code near 1250 ps
+- Seen: tt, sample 2, band 18, A = 254 to 255 (line_taps run of 2026-12-22). Cause: mismatch on the edge mirrors.
+  Fix: the search tries the other band of the pair.
+
+## duty: the trim moves the period
+- Seen: d = -16 moved the period by 13 to 15 ps at tt (duty runs of 2026-12-22). Cause: the eight edges' LSBs are
+  not equal (stage 1's are a fraction of the others', R12), so the trim's opposite moves do not cancel. At N = 6
+  the search drove d to -16 from an untrimmed 49.18% and ended at 50.12%, which points at duty_cmp's settling or
+  offset (R18). Fix: the cell with equal LSBs (open: the candidate was not adopted, delay-cell note).
+
+## Loop: run cut at 1.6 us
+- Cause: the transient ended at 1.6 us and cut a late lock short (tt, N = 8 locked at 872 ns and printed
+  locked = 0). Fix: the run's end leaves room for the step's 100 cycles after the lock flag's rise.
+
+## Candidate cell: speed at ss bought by starving less
+- Seen: wider selects, a smaller output inverter and more fine current shortened band 31 at ss (1364 to 1212 ps)
+  and took band 0 at ff from 1610 to about 1050 ps (ring runs, doc/attempts/band_cover.md).
+- Cause: they cut the starved share (charge shared from the select nodes into v1, less gate on v1), not the
+  non-starved floor of about 155 ps an edge.
+- Fix: none found in that cell; judge a cell by band 0 at ff over band 31 code 63 at ss (at least 1.33), not by
+  ss alone. The landed line stays.
+
+## Candidate cell: loop phase error after merging the multiplexer
+- Seen: with the multiplexer in the cell the loop at tt locked with 25.3 / 54.2 ps of static phase error (N = 8 /
+  6), against 2.1 / 0.4 ps with the landed line (loop tt on branch cell).
+- Cause, not confirmed in waveforms: the deselected branch's input device has a floating source, so INB's load
+  depends on SEL. Fix to try: a dummy load on the off branch, or the detector on inverters of its own.
+
+## Tools: `signoff sim` empties its default run folder at start
+- Seen: a second corner started into the same default folder wiped the first run's finished results. Fix: every
+  run while designing gets its own `--out`.

@@ -1,0 +1,56 @@
+# Attempts at the ss speed of the line (row band_cover: 800 MHz inside a band at ss)
+
+Each attempt is one change against the cell as committed by the cell's design (blocks/dcell.sp at the start of
+this list) unless it says 'on top of'. Figures: ring at ss (`benches/blocks/ring.py ss RUN --blocks DIR`), periods
+in ps at band 31 codes 0 / 63, band 16 and band 0 at code 0, and the non-starved part an edge (fit over bands 0, 16,
+31). Aim: band 31 at code 63 near 1200 ps with a fine range near 190 ps; budget 1050 ps and 95 ps an edge.
+
+1. The committed cell (baseline, run r01_base): 1526 / 1364, 1689, 2265; non-starved 156 ps. t_R - t_F of stages
+   2 to 4 +2.5 / -19.6 ps at codes 0 / 63.
+2. Dummy branch of stages 2 to 4 with A high instead of low (na hangs on v1 through XINA instead of pa through
+   XIPA; run r02_dummyVDD): 1508 / 1366, 1647, 2150; non-starved 158 ps. No gain at code 63, and t_R - t_F of
+   stages 2 to 4 moves to -44 / -53 ps. Not kept.
+3. Output inverter at 70%, N 1.4 lvt / P 3.6 (less gate on v1; run r_c04_outsmall): 1458 / 1323, 1591, 2045;
+   non-starved 155 ps; t_R - t_F +3.5 / -15.5 ps. Kept for the next steps.
+4. Input devices 1.5 times (N 1.5 lvt / P 3, in_inv alike; run r_c05_inwide): 1636 / 1380, 1874, 2703;
+   non-starved 154 ps. Slower: their drains and the dummy's add to v1 more than their drive gains. Not kept.
+5. Edge mirror XN and its diode XDR as nfet_01v8_lvt (run r_c03_mirlvt): 1527 / 1364, 1690, 2268; non-starved
+   156 ps. No change: at these currents the mirror is not what limits the edge. Not kept.
+6. Output inverter at 50%, N 1 lvt / P 2.6 (run r_c06_out1): 1481 / 1360, 1600, 2011; non-starved 160 ps. Faster
+   starved part but a slower output edge: worse than attempt 3 at code 63. Not kept.
+7. On top of attempt 3: VBPF's diode of 16 units instead of 24 (fine current at full code 1.5 times more; run
+   r_c07_vbpf16): 1458 / 1305, 1591, 2045; non-starved 155 ps; band 31's fine range 152 ps (135 in attempt 3).
+   Split of an edge at code 63 (scratch run of attempt 3's ring, v1 of stage 2 probed): input to v1 83 / 90 ps,
+   v1 to output 62 / 71 ps (rising / falling output): code 63 sits 65 ps of period above the non-starved floor,
+   so more current cannot reach 1200 ps.
+8. On top of attempt 3: PMOS selects W 5 instead of 3.5 (run r_c08_psel5): 1426 / 1292, 1558, 1988; non-starved
+   152 ps; t_R - t_F of stages 2 to 4 +18.6 / -2.7 ps. Kept for the next steps.
+9. On top of attempt 7: NMOS selects W 3 instead of 2 (run r_c09_nsel3): 1418 / 1278, 1528, 1866; non-starved
+   157 ps; t_R - t_F -5.8 / -24.0 ps. Kept for the next steps.
+10. Attempts 3, 7 and 8 together (run r_c10): 1426 / 1274, 1558, 1988; non-starved 152 ps; band 31's fine range
+    151 ps; t_R - t_F +18.3 / -5.4 ps.
+11. Attempts 3, 7, 8 and 9 together: output inverter N 1.4 lvt / P 3.6, selects N 3 lvt / P 5, VBPF 16 units (run
+    r_c11): 1385 / 1247, 1494, 1800; non-starved 155 ps (fit error 14 ps); fine range 138 ps; t_R - t_F +8.8 /
+    -11.9 ps. Band 0 is now only 1.30 times band 31 (1.48 in attempt 1): the wider selects share more charge
+    into v1 and starve less.
+12. As attempt 11 with selects N 4 lvt / P 7 (run r_c12): 1335 / 1212, 1422, 1612; non-starved 156 ps (fit error
+    18 ps); fine range 123 ps; t_R - t_F +14.4 / -5.5 ps. Band 31 at code 63 nearly reaches 1200 ps, but band 0 is
+    only 1.21 times band 31's code 0.
+13. Attempt 11 at ff (ring ff, run r_c11_ff): 871 / 717 at band 31, 972 at band 16, 1067 at band 0. The slow end
+    of the line at ff, which must hold 1666.7 ps, is lost by far: the committed cell already gives 1615.5 ps at
+    band 0, code 0 at ff (line_codes ff, the cell's design's run of 17:37 UTC), under 1666.7 ps. What the wider
+    selects and the smaller output inverter buy at ss is less starving, not a lower floor.
+14. The committed cell and attempt 3 at ff (runs r_base_ff, r_c04_ff): band 31 1010 / 805 and 933 / 770, band 16
+    1190 and 1071, band 0 1610 and 1386. Attempt 3 buys 41 ps at band 31, code 63 at ss and costs 224 ps of the slow
+    end at ff. The ratio that band_cover needs between band 0, code 0 at ff and band 31, code 63 at ss is at least
+    1666.7 / 1250 = 1.33 before the margins; it is 1610 / 1364 = 1.18 for the committed cell, 1.05 for attempt 3
+    and 0.86 for attempt 11. No attempt is kept; the cell stays as committed.
+15. Attempt 12 with bias_beta's fixed band units 3 instead of 12 (band 0 at a quarter of its current; runs
+    r_c14_ss, r_c14_ff): at ss 1379 / 1217 at band 31, 1519 at band 16, 1491 at band 0 (band 0 faster than band
+    16: not understood, not looked into); at ff 864 / 702, 939, 1042. The wide selects' shared charge sets band
+    0's edge, not its current: a wider band span does not bring the slow end back with this cell. Not kept (the
+    fit of the non-starved part assumes 12 fixed units and is void here).
+
+Result: nothing reaches 1200 ps at code 63 while keeping the slow end; the best figure at ss is 1212 ps (attempt
+12), at the cost of band 0 at ff (about 1050 ps against 1666.7 ps). The committed cell (1364 ps at ss, 1610 ps for
+band 0 at ff) is kept; band_cover stays unmet at both ends.
