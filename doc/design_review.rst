@@ -1,43 +1,218 @@
-Second review of the plan: cases that held
-===========================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, checked against the design. Each entry says what held,
-what was run, and where the case now stands.
+One row for each finding of the project's three reviews (the review of the architecture, R1 to R11; of the first
+transistor loop, R12 to R19; of the amended plan, R20 to R25) and each case of the second review of the plan
+(C1 to C4): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
+its result. Runs: 'line_codes C' is ``signoff sim signoff/mdll.toml line_codes --corner C``, 'loop C' likewise;
+'CI' is the clean-clone ``.ci/run`` named in the README; block benches are in ``benches/blocks``. Severity:
+*high* loses a row of the specification at some corner, *medium* costs budget or run time, *low* costs a figure's
+trust.
 
-1. Stage 1 cannot match the plain stages by scaling its fixed legs
------------------------------------------------------------------
-Held. mux_front adds a fixed gate delay (inverter, transmission gate, the detector's input load), while KF takes
-away a share of the starved delay, so one KF cannot match both ends of the band range. Measured on the line at tt
-(scratch line deck, A = 252, KF = 3): stage 1 is about 28 ps slower than a plain stage at band 16 and about 58 ps
-faster at band 0; KF above 3 barely moves the band-16 figure. The line bench now prints stage 1 against a plain
-stage in bands 0, 16 and 31 at every corner, held by the project's row ``stage1_match`` (3 ps): in CI it reads
--78 / +9 / +35 ps at tt and up to 125 ps at sf, so the row is pending. Open: a front end
-for stages 2 to 4 that tracks mux_front needs a non-inverting stage with the same gate content, not built yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 24 20 20
 
-2. Injection starts at an arbitrary phase to REF
-------------------------------------------------
-Held. A scratch loop run at tt, before the fix, opened its first window 0.9 ns after REF had risen: P0 rose at
-once (a 1.09 ns cycle at N = 8), and the same short cycle came back every REF cycle while the ring ran 3% slow;
-the static phase error read 203 ps. Fixed in two parts: the logic restarts the divider on a REF rising edge,
-so the N-th edge falls within one ring period before the next REF edge; and sel_gen opens a window only if REF
-was still low when P0 fell (REF is taken before ref_buf, so REFB keeps FB's load). If REF is late, P0 waits for
-it: a long pulse, never a short one. Held by the project's row ``injection_start`` (no P0 pulse under 40% of
-the period from the first window on, tt, both N); sel_gen_tb shows the permit at tt (a window with REF high at
-P0's fall stays shut, the next one opens). The permit has a cost found later: a ring that runs slow reaches its
-windows after REF has risen and is never pulled in, so the loop starts from a code that runs the ring 1% fast;
-at ss, N = 8 the window still opens too late (listed: sel_window_margin).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - result
+   * - R1
+     - PD vote wrong for a slow ring: a band trial 10-27% slow walks the search the wrong way
+     - high
+     - acquisition by a count of ring cycles over 32 REF cycles with SEL low; injection only within +-3%
+     - logic bench cases too_slow_start, too_fast_start, unreachable_slow/fast (signoff sim logic); the transistor loop starts from presets, not the search
+     - logic bench: failures = 0 over 24 cases; not run on transistors (logic_cosim_inputs)
+   * - R2
+     - the N change makes short pulses (8 -> 6 stalls the ring)
+     - high
+     - codes kept for each N, SEL low through the change, the ring never faster than the period in force
+     - logic bench case n_change; model bench mode_change and mode_relock
+     - model tt: mode_glitches 0, relock failures 0 (lead's run of 104cfc2); every corner in this commit's CI
+   * - R3
+     - band chosen at mid code hangs at an end stop
+     - high
+     - nearest-mid band, one-band step with A reloaded at the equal period, range_err only at the band ends
+     - logic bench cases band_edge_slow/fast, end_stop_drift, unreachable_*
+     - failures = 0
+   * - R4
+     - duty trim gain and clipping
+     - medium
+     - F1 F2 F3 R4 one way, R1 F4 twice the other (4 d s / T)
+     - logic bench trim cases; duty bench (built, out of the sign-off: bench_budget)
+     - duty tt: 49.985% (N = 8) and 50.123% (N = 6), both at d = -16; the trim moves the period 13-15 ps (unequal LSBs, R12)
+   * - R5
+     - loss of lock inside the loop's own slew
+     - high
+     - 32 same-sign decisions raise the gear; loss of lock on an end stop or a count off by > 1%
+     - logic bench loss_relock; loop bench lock_drops through the 50 ps step
+     - loop tt: lock_drops 0 at both N with the step (lead's run of 104cfc2)
+   * - R6
+     - 90-degree tap error from stage rise/fall skew
+     - high
+     - |t_R - t_F| <= 3 ps a stage
+     - line_codes stage skews; line_taps
+     - open: landed line 12 ps stage 1 at tt, 23-45 ps at sf (stage_skew); line_taps tt 8.0 / 14.9 ps, ss 28.3 ps
+   * - R7
+     - fine range, step and band cover over corners
+     - high
+     - non-starved budget, fine reference (c0 + BAND), bias spread measured
+     - line_codes every corner
+     - band cover and overlap met (landed line); fine_range 163.9-226.7 ps (pending); fine_step 0.89 tt / ff, 1.30 sf
+   * - R8
+     - SPE from unequal mux and PD paths
+     - high
+     - identical INA/INB paths, symmetric arbiter, dummy loads
+     - loop spe every corner
+     - loop tt: 3.76 / 2.80 ps (N = 8 / 6, lead's run of 104cfc2); ss, N = 8 39.35 ps (pending spe)
+   * - R9
+     - codes change on the running ring; EARLY read unsettled
+     - medium
+     - registered spread, EARLY and DUTY_HI on REF's fall
+     - tb_spread, tb_mdll_ctrl; loop dither_err_ps
+     - tests pass; loop tt dither_err 7.3 / 9.8 ps
+   * - R10
+     - unequal stage loads; benches without the loop's loads
+     - medium
+     - every loop load on tap buffers; benches carry the loads
+     - line_codes and line_taps with the loop's loads (line_taps runs the whole core free)
+     - built
+   * - R11
+     - sign-off time without margin
+     - medium
+     - runs end by counts, settled starts
+     - README minutes; bench_budget
+     - open: line_codes, loop, line_taps, duty, ripple over their lines (bench_budget); the last three out of the sign-off
+   * - R12
+     - stage 1 a different circuit (mux_front, KF = 3)
+     - high
+     - multiplexer inside every cell, KF gone
+     - ring and line_codes on the candidate (branch cell)
+     - candidate: stage 1 within 3.6 ps tt; lost band_cover at ss, ff and spe at tt: not adopted (line_repair)
+   * - R13
+     - code steps unresolved on a 20 ps grid
+     - high
+     - edge delays at a fixed 3 ps step, currents at every code, carries, sum check
+     - line_codes fine_step, monotonic; mdll_meas step tests (known answer, one-LSB error, swapped, truncated)
+     - tt / ff / sf: steps resolved to 0.015 ps, sum check within 0.016 ps, nonmonotonic 0; tests pass
+   * - R14
+     - NMOS leg switches choke at fs, cold
+     - high
+     - PMOS supply-side switches
+     - dcell_op on the candidate
+     - candidate: V_SD >= 0.55 V, current 11.5% short at sf band 31 (5% limit); landed line unchanged (dcell_fine_current)
+   * - R15
+     - rising edge through two mirrors
+     - medium
+     - VBP straight to the rising edge
+     - candidate's bias_beta and dcell
+     - built in the candidate only
+   * - R16
+     - no junction areas
+     - high
+     - ad, as, pd, ps on every device
+     - block benches at tt and ss
+     - on ref_buf, bbpd_sa, div_tspc, sel_gen, dqs_buf, duty_cmp; missing on the landed line (junction_areas)
+   * - R17
+     - Schmitt thresholds set by a parallel inverter
+     - medium
+     - the cell at its derived thresholds
+     - threshold sweep in the candidate ring
+     - 6T alone 2.5x slower; thresholds 0.88-0.97 / 0.70-0.74 V at tt: open (dcell_schmitt_thresholds)
+   * - R18
+     - sign-off run time
+     - medium
+     - budget about 500 CPU-minutes
+     - README minutes
+     - open (bench_budget)
+   * - R19
+     - no speed margin for the drawn line
+     - high
+     - band 31 at ss <= 1050 ps
+     - ring ss
+     - landed cell with areas 1188 ps; candidate 1364 ps; best attempt 1212 ps (doc/attempts/band_cover.md)
+   * - R20
+     - amended cell misses the ss budget
+     - high
+     - ring at ss first, speed levers
+     - ring ss, fifteen attempts
+     - non-starved 152-156 ps an edge against 95: unmet (line_repair)
+   * - R21
+     - delta cannot be cancelled by sizing stage 1
+     - high
+     - delta at the taps (k delta / 4)
+     - line_codes tap_phases
+     - tap_phases 39.8 tt, 63.6 ff, 66.4 sf on the landed line; tap_buf K built in the candidate only
+   * - R22
+     - tap mismatch budget 2.4x too small
+     - high
+     - edge mirrors near 1.7%
+     - line_taps 10 samples
+     - open: line_taps 8.0 / 14.9 ps tt, 28.3 ss (edge_mismatch)
+   * - R23
+     - duty trim's doubled edges clip
+     - medium
+     - R2 and R3 take the rest
+     - logic bench trim_a128, trim_a376
+     - failures = 0; duty run at A's extremes not built (duty_extremes)
+   * - R24
+     - loop run too short for the step
+     - medium
+     - window inside the lock flag's 32 cycles, then the step
+     - loop bench
+     - built: settle_mismatch 4.4% (N = 6) and 28.9% (N = 8) at tt (lead's run of 104cfc2); runs 40-50 CPU-minutes against 12
+   * - R25
+     - delta moves with the lock point; tap buffers' mismatch left out
+     - high
+     - offsets sized at both N's lock points
+     - line_codes delta_ps at both lock points
+     - delta 50.2 / 40.5 ps at tt, N = 8 (rise / fall): spread at the two N not yet judged
+   * - C1
+     - stage 1 cannot match by KF
+     - high
+     - as R12, R21
+     - as R12
+     - as R12
+   * - C2
+     - injection starts at an arbitrary phase
+     - high
+     - divider restart on REF's edge; window only with REF low at P0's fall
+     - row injection_start (tt, both N)
+     - short_pulses 0 at tt (lead's run of 104cfc2)
+   * - C3
+     - terminal counts resolve 3.1%
+     - high
+     - count ring cycles from the divider's Johnson state and Gray wrap counters
+     - tb_freq_count; logic bench
+     - 264 windows within one cycle; count check in every logic case
+   * - C4
+     - first change to an unused N has no codes
+     - high
+     - full search from the slow side
+     - logic bench n_change; model mode_relock
+     - failures = 0; relock failures 0 at tt
 
-3. Counting divider terminal counts resolves 3.1%, not 0.4%
------------------------------------------------------------
-Held by reading: 32 REF cycles hold about 32 terminal counts, so one count is 3.1%; 0.4% needs 256 REF cycles a
-trial. Not built yet (the frequency count and band search come with the next issue). The rule for it: count ring
-cycles, not terminal counts, and compare with 32 x N, capturing the divider's state safely at both ends of the
-window. On the pending list.
+Second review of the plan: the cases
+------------------------------------
 
-4. The first change to an unused N has no stored codes
-------------------------------------------------------
-Held by reading: with nothing stored for the new N, a local search of one band either side of a default covers
-about +-3.6% of current, against the 1.4x spread of the starved delay over corners. Not built yet (the N-change
-sequencer comes later). The rule for it: with no valid stored result, or when the local search fails, search all
-bands from the slow side in free run, then inject and trim; the mode-change bench must require relock. On the
-pending list.
+C1. Stage 1 cannot match the plain stages by scaling its fixed legs. Measured on the line at tt (scratch line deck,
+A = 252, KF = 3): stage 1 about 28 ps slower than a plain stage at band 16 and about 58 ps faster at band 0; KF
+above 3 barely moved the band-16 figure. The fix is R12's and R21's (row C1 above).
+
+C2. Injection started at an arbitrary phase to REF. A scratch loop run at tt, before the fix, opened its first
+window 0.9 ns after REF had risen: P0 rose at once (a 1.09 ns cycle at N = 8), and the same short cycle came back
+every REF cycle while the ring ran 3% slow; the static phase error read 203 ps. Fixed in two parts: the logic
+restarts the divider on a REF rising edge, so the N-th edge falls within one ring period before the next REF
+edge; and sel_gen opens a window only if REF was still low when P0 fell. If REF is late, P0 waits for it: a long
+pulse, never a short one. The permit's cost: a ring that runs slow reaches its windows after REF has risen and is
+never pulled in (sel_window_margin on the pending list).
+
+C3. Counting divider terminal counts resolves 3.1%, not 0.4%: 32 REF cycles hold about 32 terminal counts. Rule:
+count ring cycles, compare with 32 x N, and capture the divider's state at both ends of the window.
+
+C4. The first change to an unused N has no stored codes: a local search of one band either side of a default
+covers about +-3.6% of current, against the 1.4x spread of the starved delay over corners. Rule: with no valid
+stored result, or when the local search fails, search all bands from the slow side in free run, then inject and
+trim; the mode-change bench requires relock.
