@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding of the project's three reviews (the review of the architecture, R1 to R11; of the first
 transistor loop, R12 to R19; of the amended plan, R20 to R25) and each case of the second review of the plan
-(C1 to C4): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
+(C1 to C4), and of the pseudo-differential plan (P1 to P11): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
 its result. Runs: 'line_codes C' is ``signoff sim signoff/mdll.toml line_codes --corner C``, 'loop C' likewise;
 'CI' is the clean-clone ``.ci/run`` named in the README; block benches are in ``benches/blocks``. Severity:
 *high* loses a row of the specification at some corner, *medium* costs budget or run time, *low* costs a figure's
@@ -193,6 +193,72 @@ trust.
      - full search from the slow side
      - logic bench n_change; model mode_relock
      - failures = 0; relock failures 0 at tt
+   * - P1
+     - pseudo-differential line: removing INB saves two deltas (about 106 ps a period at ss), but the weak pair and the dummy inverters on every output add more back
+     - high
+     - not built: no form of this cell found that fits; an edge must fall from about 170 to about 100 ps at ss before a pair fits
+     - review's stage chain at ss, band 31, code 63 (three stages of the candidate cell a rail, scratch)
+     - about 181 ps a stage with a quarter-strength pair, about 1450 ps a period, against 1250 needed and 1050 budgeted (the single-ended candidate ring: 1364 ps)
+   * - P2
+     - both rails equal is a stable state: eight non-inverting cells hold all-high or all-low and a pair up to full strength does not break it, so a free-running count reads 0
+     - high
+     - not built; a fix would hold SEL high for a REF half-cycle after reset and before every count, restart on a count of 0, and start simulations from T = 0, C = VDD
+     - review's stage chain (equal-rail pulse through three stages at pair strengths 0.25, 0.5 and 1)
+     - the pulse passed unchanged at every strength tried
+   * - P3
+     - third-harmonic mode T = 1010, C = 0101 satisfies every pair (period 8d/3)
+     - medium
+     - the SEL hold of P2 would clear it; the single-ended ring shares the mode
+     - hand analysis only
+     - not run
+   * - P4
+     - DQS high time becomes T/2 - s with s the pair's steady T/C skew; a weak pair makes s larger than the single-ended line's stage skew
+     - high
+     - a pair with f >= 0.25 needs half strength (+28.5 ps a stage at ss), or |t_R - t_F| <= 3 ps first (R6)
+     - review's stage chain, tt and ss
+     - duty error 1.8% tt and 3.7% ss against 0.85% and 1.9% for the single-ended line
+   * - P5
+     - injection resets stage 1's T/C skew from s to the REFT - REFC skew x; the detector sees one rail only and cannot cancel it
+     - high
+     - small s (P4) and x <= 3 ps at every corner, or a detector that sees both rails
+     - hand analysis from the chain's f and s
+     - x = 0: about 8 ps p-p and 5.5 ps SPE at tt, 16 and 11 at ss; x of one inverter at ss: about 34 ps replaced cycle and 24 ps SPE
+   * - P6
+     - REFT and REFC cannot come through identical paths from a single-ended REF: one more inversion on one side
+     - medium
+     - a splitter balanced by a pass gate, or a latched splitter, with a dummy equal to INA on REFC
+     - hand analysis
+     - x about one gate, 47 to 59 ps at ss, unbalanced
+   * - P7
+     - SEL and SELB each drive two cells, and the window needs four inputs quiet
+     - medium
+     - larger SEL drivers; open the window on an earlier tap
+     - hand analysis against sel_window_margin
+     - window about 46 ps shorter at ss against a 25 ps margin today
+   * - P8
+     - pairing two cells scales an edge's sigma by sqrt((1 - f)^2 + f^2), about 0.85 at the measured f, not 1/sqrt(2)
+     - high
+     - R22's mirror area in eight cells, which slows the ring further (P1)
+     - hand analysis from the chain's f
+     - tap sigma about 4.5 to 5 ps against 2.5
+   * - P9
+     - power: four more cells, four more tap buffers, the pairs and dummies
+     - low
+     - none needed
+     - hand estimate
+     - about 6.0 to 6.5 mW of 8 at tt, N = 8, before the logic
+   * - P10
+     - run time: the line's instances about double (loop deck 1.56 times)
+     - medium
+     - none found
+     - hand count of instances
+     - about 250 to 300 CPU-minutes more over the sign-off, already over its budget
+   * - P11
+     - VBPF drives twice the unit gates: its settling doubles
+     - low
+     - wait 300 ns after a band step
+     - hand estimate
+     - lock from preset about 5.4 to 6.4 us, inside 10
 
 Second review of the plan: the cases
 ------------------------------------
@@ -216,3 +282,23 @@ C4. The first change to an unused N has no stored codes: a local search of one b
 covers about +-3.6% of current, against the 1.4x spread of the starved delay over corners. Rule: with no valid
 stored result, or when the local search fails, search all bands from the slow side in free run, then inject and
 trim; the mode-change bench requires relock.
+
+The pseudo-differential plan
+----------------------------
+
+The architecture names a pseudo-differential line as the fallback for the tap phases: four stages of a true and a
+complement dcell with a weak cross-coupled pair between their outputs, the rails crossed at the ring's end so that
+no inverter sits in the ring, REF injected as a true and a complement copy, and the eight phases taken from the
+rising edges of the eight cells. Before building it, one fresh reviewer read the specification, the plan and the
+changed plan and hunted failing cases (rows P1 to P11). Its runs were three-stage chains of the candidate cell
+(``benches/blocks/cell_mux_in_cell``) a rail with the plan's loads at tt and ss, band 31, code 63, at pair
+strengths 0, 0.25, 0.5 and 1 of the cell's output inverter (scratch, 2026-12-22, about 16 CPU-minutes); sf, fs
+and a closed ring were not run.
+
+The pair corrects a fraction f of the T/C skew a stage (0.16 at a quarter strength, 0.40 at full strength, ss), so
+its steady skew is 46 ps at a quarter strength and 5.7 ps at full strength, while the stage delay grows from 170 to
+181 and 243 ps. The gains are real (no delta, the eight phases equal by symmetry) but smaller than three faults
+that block rows: the ring is slower at ss than the single-ended candidate (P1), both rails equal is a stable
+state (P2), and duty and injection errors at a quarter-strength pair are about twice the single-ended line's
+(P4, P5). We did not build it. The line stays single-ended, and the work goes to what blocks any form of the line:
+the cell's speed floor (about 170 ps an edge at ss with its loads) and its rise/fall difference (R6).

@@ -172,9 +172,16 @@ code 0); non-starved is T0 / 8 of the fit T(b, 0) = T0 + K / (12 + b).
   current -1.3 to -2.8% of its design value in band 0, -6.3 to -8.7% in band 16 and -8.6 to -11.5% in band 31
   (worst at sf), against 5%.
 So the candidate would lose the rows band_cover (ss, ff), spe and replaced_cycle at tt that the landed line meets;
-the landed line stays, and the repair is open on the pending list with these figures. The next form to weigh is
-the architecture's fallback, the pseudo-differential line, whose single-ended stages need no extra inversion and
-no select branch in stages 2 to 4.
+the landed line stays, and the repair is open on the pending list with these figures.
+
+The architecture's fallback, a pseudo-differential line (a true and a complement cell a stage, a weak
+cross-coupled pair between them, the rails crossed at the ring's end), was reviewed before building and not built
+(review table, P1 to P11). In three-stage chains of the candidate cell a rail at ss, band 31, code 63, a stage
+took 170 ps without a pair and 181 ps with a quarter-strength pair (about 1450 ps a period), while the pair
+corrected only 16% of the rails' skew a stage, which leaves about 46 ps of steady skew for the duty cycle and the
+injected edge; a pair strong enough to hold the skew at 5.7 ps made a stage 243 ps. Both rails equal also proved a
+stable state. Any form of the line first needs a faster cell: about 100 ps an edge at ss with its loads, against
+the 156 to 170 ps measured.
 
 ## Still to do
 Non-starved delay 63 ps an edge at tt and 79 at ss (ring deck), 106 ps at ss on the line (line_codes ss) against
