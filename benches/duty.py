@@ -1,8 +1,10 @@
 """duty: DQS duty cycle before and after the duty trim, the trim logic co-simulated, one mismatch sample a run.
 
-The whole core runs as a free ring (no injection) with REF at 100 MHz clocking duty_cmp; DQS drives 0.5 pF from
-the 90-degree tap through dqs_buf. A first ngspice run searches the code for the period REF / N (benches/
-lockcode.py, on the 20 ps step). The second holds that band and A, and the logic's duty_trim and spread (rtl/
+The core runs as a free ring (no injection) with REF at 100 MHz clocking duty_cmp; DQS drives 0.5 pF from
+the 90-degree tap through dqs_buf. The divider, the select generator and the phase detector, which the row does
+not name, are left out (lockcode's duty core): they load P0, P135, P180 and the line's INA and INB, not P90.
+A first ngspice run searches the code for the period REF / N (benches/lockcode.py, on the 20 ps step). The
+second holds that band and A, and the logic's duty_trim and spread (rtl/
 duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes. The five-step search on DUTY_HI starts right after
 settling and holds d = 0 for its first step's wait, where the untrimmed window lies; the trimmed window starts
 one REF cycle after the search's done (the codes take the last d at the next REF edge).
@@ -30,10 +32,21 @@ WAIT = 10              # duty_trim's REF cycles a step (its parameter's default,
 DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
 
 
+def core_lines(e):
+    """The include of the duty core, written into the run's folder, and its (name, ports)."""
+    ports, text = lc.duty_core()
+    path = os.path.join(e["SIGNOFF_DIR"], lc.DUTY_CORE + ".spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return [f".include {path}"], (lc.DUTY_CORE, ports)
+
+
 def search_deck(e):
     L = [f"* duty: code search at N = {e['nmul']}, {e['SIGNOFF_CORNER']}"]
-    L += dg.includes(e, parents=("line", "mdll_core"))
-    L += lc.free_core(e, nsel=e["nmul"] == 8)
+    L += dg.includes(e, parents=("line",))
+    inc, core = core_lines(e)
+    L += inc
+    L += lc.free_core(e, nsel=e["nmul"] == 8, core=core)
     L += [".control", "set num_threads=1", "option noinit"]
     L += lc.search(e, REF_PERIOD / e["nmul"])
     L += ["quit", ".endc", ".end"]
@@ -79,7 +92,9 @@ def untrimmed_window(e):
 def trim_deck(e, band, code):
     vdd = e["vdd"]
     L = [f"* duty: trim run at N = {e['nmul']}, {e['SIGNOFF_CORNER']}, band {band}, A = {code}"]
-    L += dg.includes(e, parents=("line", "mdll_core"))
+    L += dg.includes(e, parents=("line",))
+    inc, core = core_lines(e)
+    L += inc
     L += [f"VDD VDD 0 {vdd}", f"VREF ref 0 PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)",
           f"VNSEL NSEL 0 {vdd if e['nmul'] == 8 else 0:g}",
           f"VRSTB RSTB 0 PWL(0 0 {lc.RESET_NS}n 0 {lc.RESET_NS + 0.05:g}n {vdd})",
@@ -90,7 +105,7 @@ def trim_deck(e, band, code):
     L += [f"VB{j} BAND{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
     L += cosim_lines(e, code)
     L.append(lc.core_instance({"REF": "ref", "NSEL": "NSEL", "DIV_RSTB": "RSTB", "SEL_EN": "SELEN",
-                               "BIAS_EN": "BIASEN", "DUTY_HI": "duty_hi", "DQS": "dqs"}))
+                               "BIAS_EN": "BIASEN", "DUTY_HI": "duty_hi", "DQS": "dqs"}, core))
     ic = " ".join(f"v(xcore.xduty.{n})={vdd / 2:g}" for n in DUTY_CMP_NODES)
     L += [lc.CORE_IC, f".ic {ic}"]
     t_max = ts + TRIM_CYCLES * REF_PERIOD

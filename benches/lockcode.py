@@ -1,9 +1,9 @@
 """The free-running core and the search of its band and code for a target period, in one ngspice session.
 
 The core (mdll_core, every block as in the loop, so every tap carries the loop's own load) runs as a free ring:
-SEL_EN low holds SEL low, REF low leaves REFB high. The search is a control script: a bisection over the 32
-bands at A = 252, then a secant search of A in the band whose period at A = 252 lies nearest the target. Its
-periods are read in the script from short runs and serve only to choose the code; a bench measures the period
+SEL_EN low holds SEL low, REF low leaves REFB high. The search is a control script: an interpolating search over
+the 32 bands at A = 252, then a secant search of A in the band whose period at A = 252 lies nearest the target.
+Its periods are read in the script from short runs and serve only to choose the code; a bench measures the period
 of its own final run again with mdll_meas and fails when it is off the target.
 """
 import os
@@ -16,11 +16,20 @@ RESET_NS = 2.5         # divider held in reset at the start: Q low keeps SEL low
 SEARCH_A = 252         # mid code: the band search compares the bands there
 SETTLE_NS = 3.0        # ring start-up from the stage outputs' initial condition; the bias starts at its DC point
 BAND_CYCLES = 4        # cycles a band trial: 1% is enough to pick the band
-CODE_CYCLES = 8        # cycles a code trial
-CODE_TRIALS = 8
+FIRST_BAND = 15
+FIRST_TMAX = 1.6       # bound of the first band trial's period, times the target; a slower band reads as slow
+BAND_SLOPE = 0.02      # relative period step of one band near the targets (1.9 to 2.2% at tt under mismatch)
+BAND_LEAP = 6          # bands stepped from a band too slow to read
+BAND_TRIALS = 8
+PLAIN_CYCLES = 4       # cycles a code trial on the 20 ps step
+PLAIN_TRIALS = 3
+SHORT_CYCLES = 3       # cycles a code trial under ACCURATE: the ring's period holds within 0.05 ps from 4 ns on
+CODE_TRIALS = 6
 SLOWEST_PS = 2600      # longest period of any band at A = 252 and any corner (line_codes: 2250 ps at ss, band 0)
 STEP_GUESS_PS = 0.35   # period step of one code, for the secant's first step (fine range about 175 ps / 504)
-TOL_PS = 0.25          # the search on the 20 ps step stops within this
+MIN_SLOPE_PS = 0.15    # least slope taken from two trials: a flat pair would send the next trial far off
+PLAIN_LONG = 0.002     # the 20 ps step's usual lengthening of the period (2.3 ps at tt, band 18, A = 261)
+TOL_PS = 0.25          # a code search stops within this
 # measuring runs: the error control acts at the edges (20 ps step otherwise); at tt this gave the period and the
 # tap error within 0.05 ps of a run on a 2.5 ps step, with fewer points than a plain 5 ps step
 ACCURATE = "trtol=1 reltol=1e-4"
@@ -34,23 +43,56 @@ OPEN_PORTS = ("EARLY", "DUTY_HI", "DQSB", "DJ0", "DJ1", "DJ2", "DJ3", "Q")
 
 def core_ports():
     """Port names of mdll_core, in order, from its generated netlist."""
+    return _core_subckt()[0]
+
+
+def _core_subckt():
+    """(ports, body lines) of mdll_core from its generated netlist, continuation lines joined."""
     path = os.path.join(dg.ROOT, "build", "netlist", "mdll_core.spice")
     if not os.path.isfile(path):
         raise dg.BenchError(f"{path} is missing: run 'make netlist' first")
     text = open(path).read().replace("\n+", " ")
-    m = re.search(r"^\.subckt\s+mdll_core\s+(.*)$", text, re.M | re.I)
+    m = re.search(r"^\.subckt\s+mdll_core\s+([^\n]*)$(.*?)^\.ends", text, re.M | re.I | re.S)
     if not m:
         raise dg.BenchError(f"{path} holds no .subckt mdll_core")
-    return m.group(1).split()
+    return m.group(1).split(), [x for x in m.group(2).splitlines() if x.strip() and not x.startswith("*")]
 
 
-def core_instance(nets):
-    """Instance line of mdll_core with its ports connected by name: nets maps a port to a node, codes
-    (R1_0 .. F4_5), bands (BAND0..4), taps and supplies default to nodes of their own name, the open outputs
-    to nodes of their own; any other port left unnamed is an error, never a floating input."""
+# the duty row's core: line, bias, REF buffer, tap buffers and their dummies, dqs_buf into 0.5 pF and duty_cmp;
+# the divider, the select generator and the phase detector are left out, SEL is held low as SEL_EN low holds it
+DUTY_CORE = "duty_core"
+DUTY_LEFT_OUT = {"xdiv": ("DJ0", "DJ1", "DJ2", "DJ3"), "xsel": (), "xpd": ("EARLY",)}
+
+
+def duty_core():
+    """(ports, subckt text) of DUTY_CORE, cut from mdll_core's netlist: the instances of DUTY_LEFT_OUT and the
+    ports they alone drove are removed, and SEL is tied to VSS. An instance not found is an error."""
+    ports, body = _core_subckt()
+    found = set()
+    keep = []
+    for line in body:
+        name = line.split()[0].lower()
+        if name in DUTY_LEFT_OUT:
+            found.add(name)
+        else:
+            keep.append(line)
+    missing = sorted(set(DUTY_LEFT_OUT) - found)
+    if missing:
+        raise dg.BenchError("mdll_core holds no instance " + ", ".join(missing) + ": the duty core cannot be cut")
+    dropped = {p for v in DUTY_LEFT_OUT.values() for p in v}
+    ports = [p for p in ports if p not in dropped]
+    text = "\n".join([f".subckt {DUTY_CORE} " + " ".join(ports)] + keep + ["VSELLOW SEL VSS 0", ".ends"])
+    return ports, text + "\n"
+
+
+def core_instance(nets, core=None):
+    """Instance line of mdll_core (or of core = (name, ports)) with its ports connected by name: nets maps a port
+    to a node, codes (R1_0 .. F4_5), bands (BAND0..4), taps and supplies default to nodes of their own name, the
+    open outputs to nodes of their own; any other port left unnamed is an error, never a floating input."""
+    name, ports = core if core else ("mdll_core", None)
     own = set(dg.CODE_NODES) | {f"BAND{j}" for j in range(5)} | set(dg.TAPS) | {"DQS", "VDD"} | set(OPEN_PORTS)
     out = []
-    for p in core_ports():
+    for p in ports or core_ports():
         if p in nets:
             out.append(nets[p])
         elif p == "VSS":
@@ -59,10 +101,10 @@ def core_instance(nets):
             out.append(p)
         else:
             raise dg.BenchError(f"mdll_core port {p} has no connection in this bench")
-    return "Xcore " + " ".join(out) + " mdll_core"
+    return "Xcore " + " ".join(out) + " " + name
 
 
-def free_core(e, nsel, code_sources=True):
+def free_core(e, nsel, code_sources=True, core=None):
     """Circuit lines: supply, REF low, free-running core with constant band and code sources (altered by the
     search), the ring's stage outputs started alternating."""
     vdd = e["vdd"]
@@ -72,7 +114,7 @@ def free_core(e, nsel, code_sources=True):
     if code_sources:
         L += dg.code_sources([0] * 8, vdd)
     L.append(core_instance({"REF": "REF", "NSEL": "NSEL", "DIV_RSTB": "RSTB", "SEL_EN": "SELEN",
-                            "BIAS_EN": "BIASEN"}))
+                            "BIAS_EN": "BIASEN"}, core))
     L.append(CORE_IC)
     return L
 
@@ -136,37 +178,22 @@ def search(e, target_s, final=None):
     """Control lines of the search; at the end the vectors ls_band and ls_code hold the code found and
     ls_tfound its period, and the code sources are set to it. Each trial is echoed to the log.
 
-    The search runs on the 20 ps step. With final = (cycles, file, vectors, settle_ns) it goes on to measuring
-    runs of `cycles` periods under ACCURATE, which write their waveforms: the period there is 1 to 3 ps shorter
-    than on the plain 20 ps step (1247.6 against 1249.9 ps at tt, band 18, A = 261; 1247.55 ps on a 2.5 ps
-    step). A short run under ACCURATE first moves the 20 ps search's goal by that offset; while a measuring run
-    is off the target by more than FINAL_TOL_PS, the goal moves again (at most FINAL_RUNS measuring runs)."""
+    The band search runs on the 20 ps step. Without final the code search does too, in at most PLAIN_TRIALS
+    short runs: the 20 ps step reads periods 1 to 3 ps long and scatters them by about 1 ps from code to code
+    (failures note), which the duty runs do not need to resolve. With final = (cycles, file, vectors, settle_ns)
+    every code trial runs under ACCURATE, short, and the code found goes on to measuring runs of `cycles` periods,
+    which write their waveforms. A measuring run off the target by TOL_PS or more starts the code search again from
+    its own period; the last measuring run stands if it is within FINAL_TOL_PS (at most FINAL_RUNS in a band, then
+    the other band of the pair)."""
     vdd = e["vdd"]
-    L = ["let ls_lo = 0", "let ls_hi = 31", "let ls_tb = vector(32) * 0", f"let ls_target = {target_s:g}",
+    L = ["let ls_tb = vector(32) * 0", f"let ls_target = {target_s:g}",
          "let ls_goal = ls_target", f"let ls_tmax = {SLOWEST_PS}p", f"let ls_acode = {SEARCH_A}",
          "let ls_tp = 0", "let ls_bb = 0", "let ls_band = 0", "let ls_code = 0", "let ls_tfound = 0",
          "let ls_tcoarse = 0", "let ls_a1 = 0", "let ls_t1 = 0", "let ls_next = 0", "let ls_k = 0",
          "let ls_up = 0", "let ls_dn = 0", "let ls_alo = 0", "let ls_ahi = 0", "let ls_tlo = 0", "let ls_thi = 0",
-         "let ls_has_lo = 0", "let ls_has_hi = 0", "let ls_k2 = 0", "let ls_prev = 0"]
+         "let ls_has_lo = 0", "let ls_has_hi = 0", "let ls_k2 = 0", "let ls_prev = 0", "let ls_lo = 0"]
     L += set_code("ls_acode", vdd)
-    # bands: bisection for the slowest band not slower than the target at A = 252; the period scales about as
-    # 1 / (12 + band), which bounds the next trial's length from the last one's
-    L += ["while ls_lo < ls_hi",
-          "  let ls_bb = floor((ls_lo + ls_hi) / 2)"]
-    L += ["  " + x for x in set_band("ls_bb", vdd)]
-    L += ["  " + x for x in trial(vdd, BAND_CYCLES, "ls_tp")]
-    L += ["  let ls_tb[ls_bb] = ls_tp",
-          "  echo search band $&ls_bb period $&ls_tp",
-          "  if ls_tp le ls_target",
-          "    let ls_hi = ls_bb",
-          "  else",
-          "    let ls_lo = ls_bb + 1",
-          "  end",
-          f"  let ls_tmax = {SLOWEST_PS}p",
-          "  if ls_tp lt 1",
-          "    let ls_tmax = 1.3 * ls_tp * (12 + ls_bb) / (12 + ls_lo)",
-          "  end",
-          "end"]
+    L += bands(vdd, target_s)
     # the bracketing pair (lo - 1 slower, lo faster); a band not yet run is run now; the nearer is kept
     L += ["let ls_up = ls_lo", "let ls_dn = ls_lo - 1", "if ls_dn lt 0", "  let ls_dn = 0", "end"]
     for band in ("ls_up", "ls_dn"):
@@ -184,50 +211,55 @@ def search(e, target_s, final=None):
     if not final:
         L += set_band("ls_band", vdd)
         L += [f"let ls_code = {SEARCH_A}", "let ls_tcoarse = ls_tb[ls_band]"]
-        L += codes(vdd)
+        L += codes(vdd, PLAIN_CYCLES, PLAIN_TRIALS)
         L += ["let ls_tfound = ls_tcoarse"]
     else:
         # each band of the pair in turn, the nearer first: a code step of several ps (a carry under mismatch)
         # can leave no code of a band within the tolerance
         cycles, path, vectors, settle = final
         body = set_band("ls_band", vdd)
-        body += [f"let ls_code = {SEARCH_A}", "let ls_tcoarse = ls_tb[ls_band]", "let ls_goal = ls_target - ls_off"]
-        body += codes(vdd)
-        # a short run under ACCURATE gives the offset from the 20 ps step; the search moves its goal by it
-        body += set_code("ls_code", vdd)
-        body += ["let ls_tmax = 1.05 * ls_target", f"option {ACCURATE}"]
-        body += trial(vdd, CODE_CYCLES, "ls_tfound")
-        body += [f"option {PLAIN}",
-                 "echo search accurate band $&ls_band code $&ls_code period $&ls_tfound",
-                 f"if abs(ls_tfound - ls_target) ge {FINAL_TOL_PS}p",
-                 "  let ls_off = ls_tfound - ls_tcoarse",
-                 "  let ls_goal = ls_target - ls_off"]
-        body += ["  " + x for x in codes(vdd)]
-        body += ["end",
-                 "let ls_k2 = 0",
+        # first code from the band's period at A = 252 on the 20 ps step, less that step's usual lengthening
+        body += [f"let ls_a1 = floor({SEARCH_A} + (ls_tb[ls_band] * {1 - PLAIN_LONG:g} - ls_target) / "
+                 f"{STEP_GUESS_PS}p + 0.5)"]
+        body += clamp("ls_a1")
+        body += set_code("ls_a1", vdd)
+        body += ["let ls_tmax = 1.1 * ls_tb[ls_band]", "if ls_tmax lt 1.1 * ls_target",
+                 "  let ls_tmax = 1.1 * ls_target", "end", f"option {ACCURATE}"]
+        body += trial(vdd, SHORT_CYCLES, "ls_t1")
+        body += ["echo search code $&ls_a1 period $&ls_t1",
+                 "let ls_code = ls_a1", "let ls_tcoarse = ls_t1"]
+        body += codes(vdd, SHORT_CYCLES, CODE_TRIALS)
+        # the first band's best short trial already misses: its measuring run would too (a carry step)
+        body += ["let ls_k2 = 0",
+                 f"if (ls_try eq 0) * (abs(ls_tcoarse - ls_target) ge {FINAL_TOL_PS}p)",
+                 f"  let ls_k2 = {FINAL_RUNS}",
+                 "  echo search band $&ls_band has no code within the tolerance",
+                 "end",
                  f"while ls_k2 < {FINAL_RUNS}"]
         body += ["  " + x for x in set_code("ls_code", vdd)]
-        body += ["  let ls_tmax = 1.05 * ls_target", f"  option {ACCURATE}"]
+        body += ["  let ls_tmax = 1.05 * ls_target"]
         body += ["  " + x for x in trial(vdd, cycles, "ls_tfound", settle_ns=settle, save=(path, vectors))]
-        body += [f"  option {PLAIN}",
-                 "  echo search measured band $&ls_band code $&ls_code period $&ls_tfound",
-                 f"  if abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
+        body += ["  echo search measured band $&ls_band code $&ls_code period $&ls_tfound",
+                 "  let ls_k2 = ls_k2 + 1",
+                 f"  if abs(ls_tfound - ls_target) lt {TOL_PS}p",
                  "    let ls_done = 1",
                  "    break",
                  "  end",
-                 "  let ls_off = ls_tfound - ls_tcoarse",
-                 "  let ls_goal = ls_target - ls_off",
-                 "  let ls_k2 = ls_k2 + 1",
-                 "  let ls_prev = ls_code",
-                 f"  if ls_k2 lt {FINAL_RUNS}"]
-        body += ["    " + x for x in codes(vdd)]
-        # the same code again: no code of this band comes nearer
-        body += ["    if ls_code eq ls_prev",
-                 "      break",
-                 "    end",
+                 f"  if ls_k2 ge {FINAL_RUNS}",
+                 f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
+                 "    break",
                  "  end",
-                 "end"]
-        L += ["let ls_try = 0", "let ls_done = 0", "let ls_off = 0",
+                 "  let ls_prev = ls_code",
+                 "  let ls_tcoarse = ls_tfound"]
+        body += ["  " + x for x in codes(vdd, SHORT_CYCLES, CODE_TRIALS)]
+        # the same code again: no code of this band comes nearer, and the run just made is the measuring run
+        body += ["  if ls_code eq ls_prev",
+                 f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
+                 "    break",
+                 "  end",
+                 "end",
+                 f"option {PLAIN}"]
+        L += ["let ls_try = 0", "let ls_done = 0",
               "while ls_try lt 2"]
         L += ["  " + x for x in body]
         L += ["  if ls_done",
@@ -241,15 +273,98 @@ def search(e, target_s, final=None):
     return L
 
 
-def codes(vdd):
-    """Control lines: the code search on the 20 ps step for the period ls_goal, from ls_code whose period
-    ls_tcoarse is known. Codes that run slower and faster than the goal bracket it; the next code is
+def bands(vdd, target_s):
+    """Control lines: ls_lo, the slowest band not slower than the target at A = 252 (31 when none
+    is), as a bisection would find it, in fewer runs: each trial's band is interpolated between the nearest
+    slower and faster bands run so far, or stepped from one of them by BAND_SLOPE until both are known. The
+    search ends when they are adjacent. ls_tb holds every period read."""
+    first = min(SLOWEST_PS * 1e-12, FIRST_TMAX * target_s)
+    L = ["let ls_bs = -1", "let ls_ts = 0", "let ls_bf = 32", "let ls_tf = 0", f"let ls_bb = {FIRST_BAND}",
+         f"let ls_tmax = {first:g}", "let ls_k = 0", "let ls_step = 0",
+         f"while ls_k < {BAND_TRIALS}"]
+    L += ["  " + x for x in set_band("ls_bb", vdd)]
+    L += ["  " + x for x in trial(vdd, BAND_CYCLES, "ls_tp")]
+    L += ["  let ls_tb[ls_bb] = ls_tp",
+          "  echo search band $&ls_bb period $&ls_tp",
+          "  if ls_tp le ls_target",
+          "    if ls_bb lt ls_bf",
+          "      let ls_bf = ls_bb",
+          "      let ls_tf = ls_tp",
+          "    end",
+          "  else",
+          "    if ls_bb gt ls_bs",
+          "      let ls_bs = ls_bb",
+          "      let ls_ts = ls_tp",
+          "    end",
+          "  end",
+          "  if ls_bf - ls_bs le 1",
+          "    break",
+          "  end",
+          f"  let ls_tmax = {SLOWEST_PS}p",
+          "  if ls_ts lt 1",
+          "    if ls_ts gt 0",
+          "      let ls_tmax = 1.1 * ls_ts",
+          "    end",
+          "  end",
+          "  if (ls_bs ge 0) * (ls_bf le 31)",
+          "    let ls_next = floor((ls_bs + ls_bf) / 2)",
+          "    if ls_ts lt 1",
+          "      let ls_next = floor(ls_bs + (ls_ts - ls_target) / (ls_ts - ls_tf) * (ls_bf - ls_bs) + 0.5)",
+          "    end",
+          "    if ls_next le ls_bs",
+          "      let ls_next = ls_bs + 1",
+          "    end",
+          "    if ls_next ge ls_bf",
+          "      let ls_next = ls_bf - 1",
+          "    end",
+          "  else",
+          "    if ls_bs ge 0",
+          f"      let ls_step = {BAND_LEAP}",
+          "      if ls_ts lt 1",
+          f"        let ls_step = floor((ls_ts - ls_target) / ({BAND_SLOPE:g} * ls_ts) + 0.5)",
+          "      end",
+          "      if ls_step lt 1",
+          "        let ls_step = 1",
+          "      end",
+          "      let ls_next = ls_bs + ls_step",
+          "      if ls_next gt 31",
+          "        let ls_next = 31",
+          "      end",
+          "    else",
+          f"      let ls_step = floor((ls_target - ls_tf) / ({BAND_SLOPE:g} * ls_tf) + 0.5)",
+          "      if ls_step lt 1",
+          "        let ls_step = 1",
+          "      end",
+          "      let ls_next = ls_bf - ls_step",
+          "      if ls_next lt 0",
+          "        let ls_next = 0",
+          "      end",
+          f"      let ls_tmax = 1.3 * ls_tf * (1 + {2 * BAND_SLOPE:g} * (ls_bf - ls_next))",
+          "      if ls_tmax lt 1.3 * ls_target",
+          "        let ls_tmax = 1.3 * ls_target",
+          "      end",
+          "    end",
+          "  end",
+          "  let ls_bb = ls_next",
+          "  let ls_k = ls_k + 1",
+          "end",
+          "let ls_lo = ls_bf",
+          "if ls_lo gt 31",
+          "  let ls_lo = 31",
+          "end"]
+    return L
+
+
+def codes(vdd, cycles, trials):
+    """Control lines: the code search for the period ls_goal in runs of `cycles` periods under the options set,
+    from ls_code whose period ls_tcoarse is known. Codes that run slower and faster than the goal bracket it; the next code is
     interpolated between them, or stepped by a typical slope until both are found. A code step of the line can be
     far from the typical one (about 1.3 ps at a mid-code carry under mismatch), so the bracket, not a slope,
     ends the search: within TOL_PS, or two adjacent codes. ls_code, ls_tcoarse: the nearest code to the goal."""
     L = ["let ls_has_lo = 0", "let ls_has_hi = 0", "let ls_a1 = ls_code", "let ls_t1 = ls_tcoarse",
+         "let ls_ap = ls_code", "let ls_tpv = ls_tcoarse", "let ls_slope = 0",
          "let ls_k = 0",
-         f"while ls_k < {CODE_TRIALS}",
+         f"while ls_k < {trials}",
          "  if ls_t1 gt ls_goal",
          "    let ls_alo = ls_a1",
          "    let ls_tlo = ls_t1",
@@ -278,7 +393,15 @@ def codes(vdd):
          "      let ls_next = ls_ahi - 1",
          "    end",
          "  else",
-         f"    let ls_next = floor(ls_a1 + (ls_t1 - ls_goal) / {STEP_GUESS_PS}p + 0.5)",
+         # one side only: the slope of the last two trials, else the typical one
+         f"    let ls_slope = {STEP_GUESS_PS}p",
+         "    if ls_k gt 0",
+         "      let ls_slope = (ls_tpv - ls_t1) / (ls_a1 - ls_ap)",
+         f"      if ls_slope lt {MIN_SLOPE_PS}p",
+         f"        let ls_slope = {MIN_SLOPE_PS}p",
+         "      end",
+         "    end",
+         "    let ls_next = floor(ls_a1 + (ls_t1 - ls_goal) / ls_slope + 0.5)",
          "    if ls_next eq ls_a1",
          "      let ls_next = ls_a1 + 1 - 2 * (ls_t1 lt ls_goal)",
          "    end"]
@@ -287,10 +410,12 @@ def codes(vdd):
           "      break",
           "    end",
           "  end",
+          "  let ls_ap = ls_a1",
+          "  let ls_tpv = ls_t1",
           "  let ls_a1 = ls_next"]
     L += ["  " + x for x in set_code("ls_a1", vdd)]
     L += ["  let ls_tmax = 1.05 * ls_target"]
-    L += ["  " + x for x in trial(vdd, CODE_CYCLES, "ls_t1")]
+    L += ["  " + x for x in trial(vdd, cycles, "ls_t1")]
     L += ["  echo search code $&ls_a1 period $&ls_t1",
           "  let ls_k = ls_k + 1",
           "end",

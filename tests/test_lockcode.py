@@ -118,7 +118,8 @@ def model_deck(target_s, jump_band=None):
     lines = ["* synthetic line"] + dg.code_sources([0] * 8, VDD) + [f"VB{j} BAND{j} 0 0" for j in range(5)]
     lines += [f"Baa aa 0 V = {bits}", f"Bbb bb 0 V = {band}",
               f"Bper per 0 V = 0.6 + 25 / (12 + v(bb)) / (1 + 0.25 * v(aa) / 504) - {jump}",
-              "Bp p0 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "R1 p0 0 1k"]
+              "Bp pd 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "Rp pd p0 100",
+              "Cp p0 0 10f"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += lc.search({"vdd": VDD}, target_s, final=(16.5, "final.txt", ["v(p0)"], 3.0))
     return lines + [".endc", ".end"]
