@@ -198,6 +198,25 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Seen: tt, sample 2, band 18, A = 254 to 255 (line_taps run of 2026-12-22). Cause: mismatch on the edge mirrors.
   Fix: the search tries the other band of the pair.
 
+## line_taps: the code search on the 20 ps step ended off the period
+- Seen: tt, sample 2: the search kept band 19, A = 221, whose measuring run read 1251.37 ps, and the run failed
+  (signoff sim line_taps at tt, 2026-12-22). On the 20 ps step neighbouring codes read 1252.06 ps (A = 254),
+  1257.73 ps (253) and 1266.96 ps (250); under the accurate options the same band steps by 0.3 to 0.5 ps a code.
+- Cause: on the 20 ps step the period's error moves by several ps from code to code, so a secant search on it
+  wanders, and the offset to the accurate run is not one number.
+- Fix: every code trial runs under the accurate options, 3 cycles after the 3 ns start (the ring's period holds
+  within 0.05 ps from 4 ns on), and a band whose best trial misses by 0.45 ps is left before its measuring run.
+  Samples 1 and 2 at tt then pass the period check (6.217 and 12.808 ps, runs of 2026-12-22).
+
+## duty_cmp settles in 173 ns, the trim waits 100 ns a step
+- Seen: duty_cmp_tb at tt gave settle_ns = 173 for a 2% duty step (scratch run, 2026-12-22); R18 asks for 60 ns
+  and duty_trim waits 10 REF cycles. Every duty run so far ends at d = -16, the end of the range, also where
+  the trimmed duty overshoots 50% (50.13% at tt, N = 8, sample 1).
+- Cause: the ladder's slow pole (about 50 ns with both stages) needs three time constants for 0.1% of a 2% step,
+  so each step decides on an average still moving from the step before.
+- Fix: open. A faster ladder that still filters the ripple, or a wait of at least 18 REF cycles, which adds
+  about 400 ns of co-simulated trim to each duty run.
+
 ## duty: the trim moves the period
 - Seen: d = -16 moved the period by 13 to 15 ps at tt (duty runs of 2026-12-22). Cause: the eight edges' LSBs are
   not equal (stage 1's are a fraction of the others', R12), so the trim's opposite moves do not cancel. At N = 6
