@@ -160,3 +160,32 @@ def test_search_takes_the_other_band_past_a_step(tmp_path):
     assert got_band == other
     assert abs(got_code - code) <= 1
     assert got_period == pytest.approx(target * 1e-12, abs=0.35e-12)
+
+
+def fake_core(monkeypatch, names):
+    ports = ["REF", "SEL_EN", "EARLY", "DJ0", "DJ1", "DJ2", "DJ3", "DQS", "P90", "VDD", "VSS"]
+    body = {"xref": "xref REF REFB VDD VSS ref_buf", "xline": "xline REFB SEL P90 INA INB VDD VSS line",
+            "xdiv": "xdiv P0 DJ0 DJ1 DJ2 DJ3 VDD VSS div_tspc", "xsel": "xsel Q REF SEL_EN SEL VDD VSS sel_gen",
+            "xpd": "xpd INA INB EARLY VDD VSS bbpd_sa", "xdqs": "xdqs P90 DQS DQSB VDD VSS dqs_buf"}
+    monkeypatch.setattr(lc, "_core_subckt", lambda: (ports, [body[n] for n in names]))
+
+
+def test_duty_core_leaves_out_the_loop_blocks(monkeypatch):
+    fake_core(monkeypatch, ["xref", "xline", "xdiv", "xsel", "xpd", "xdqs"])
+    ports, text = lc.duty_core()
+    assert ports == ["REF", "SEL_EN", "DQS", "P90", "VDD", "VSS"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt duty_core REF SEL_EN DQS P90 VDD VSS"
+    assert [x.split()[0] for x in lines[1:-1]] == ["xref", "xline", "xdqs", "VSELLOW"]
+    assert "VSELLOW SEL VSS 0" in lines and lines[-1] == ".ends"
+
+
+def test_duty_core_missing_block_fails(monkeypatch):
+    fake_core(monkeypatch, ["xref", "xline", "xdiv", "xpd", "xdqs"])
+    with pytest.raises(dg.BenchError, match="xsel"):
+        lc.duty_core()
+
+
+def test_core_instance_of_the_duty_core():
+    line = lc.core_instance({"REF": "ref"}, ("duty_core", ["REF", "DQS", "P90", "VDD", "VSS"]))
+    assert line == "Xcore ref DQS P90 VDD 0 duty_core"
