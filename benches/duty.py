@@ -3,6 +3,8 @@
 The core runs as a free ring (no injection) with REF at 100 MHz clocking duty_cmp; DQS drives 0.5 pF from
 the 90-degree tap through dqs_buf. The divider, the select generator and the phase detector, which the row does
 not name, are left out (lockcode's duty core): they load P0, P135, P180 and the line's INA and INB, not P90.
+With the same mismatch draws and code, DQS duty moved by 0.013% at tt (scratch runs, 2026-12-22). The draws follow
+the device order, so dqs_buf and duty_cmp here take other draws than in mdll_core under the same sample number.
 A first ngspice run searches the code for the period REF / N (benches/lockcode.py, on the 20 ps step). The
 second holds that band and A, and the logic's duty_trim and spread (rtl/
 duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes. The five-step search on DUTY_HI starts right after
