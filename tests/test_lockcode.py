@@ -118,7 +118,8 @@ def model_deck(target_s, jump_band=None):
     lines = ["* synthetic line"] + dg.code_sources([0] * 8, VDD) + [f"VB{j} BAND{j} 0 0" for j in range(5)]
     lines += [f"Baa aa 0 V = {bits}", f"Bbb bb 0 V = {band}",
               f"Bper per 0 V = 0.6 + 25 / (12 + v(bb)) / (1 + 0.25 * v(aa) / 504) - {jump}",
-              "Bp p0 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "R1 p0 0 1k"]
+              "Bp pd 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "Rp pd p0 100",
+              "Cp p0 0 10f"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += lc.search({"vdd": VDD}, target_s, final=(16.5, "final.txt", ["v(p0)"], 3.0))
     return lines + [".endc", ".end"]
@@ -159,3 +160,32 @@ def test_search_takes_the_other_band_past_a_step(tmp_path):
     assert got_band == other
     assert abs(got_code - code) <= 1
     assert got_period == pytest.approx(target * 1e-12, abs=0.35e-12)
+
+
+def fake_core(monkeypatch, names):
+    ports = ["REF", "SEL_EN", "EARLY", "DJ0", "DJ1", "DJ2", "DJ3", "DQS", "P90", "VDD", "VSS"]
+    body = {"xref": "xref REF REFB VDD VSS ref_buf", "xline": "xline REFB SEL P90 INA INB VDD VSS line",
+            "xdiv": "xdiv P0 DJ0 DJ1 DJ2 DJ3 VDD VSS div_tspc", "xsel": "xsel Q REF SEL_EN SEL VDD VSS sel_gen",
+            "xpd": "xpd INA INB EARLY VDD VSS bbpd_sa", "xdqs": "xdqs P90 DQS DQSB VDD VSS dqs_buf"}
+    monkeypatch.setattr(lc, "_core_subckt", lambda: (ports, [body[n] for n in names]))
+
+
+def test_duty_core_leaves_out_the_loop_blocks(monkeypatch):
+    fake_core(monkeypatch, ["xref", "xline", "xdiv", "xsel", "xpd", "xdqs"])
+    ports, text = lc.duty_core()
+    assert ports == ["REF", "SEL_EN", "DQS", "P90", "VDD", "VSS"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt duty_core REF SEL_EN DQS P90 VDD VSS"
+    assert [x.split()[0] for x in lines[1:-1]] == ["xref", "xline", "xdqs", "VSELLOW"]
+    assert "VSELLOW SEL VSS 0" in lines and lines[-1] == ".ends"
+
+
+def test_duty_core_missing_block_fails(monkeypatch):
+    fake_core(monkeypatch, ["xref", "xline", "xdiv", "xpd", "xdqs"])
+    with pytest.raises(dg.BenchError, match="xsel"):
+        lc.duty_core()
+
+
+def test_core_instance_of_the_duty_core():
+    line = lc.core_instance({"REF": "ref"}, ("duty_core", ["REF", "DQS", "P90", "VDD", "VSS"]))
+    assert line == "Xcore ref DQS P90 VDD 0 duty_core"
