@@ -32,7 +32,6 @@ SETTLE_NS = 12.0       # the first REF edge loads the codes at 1 ns; the fine bi
 TRIM_CYCLES = 60       # REF cycles allowed for the search: five steps of the logic's ten, and spare
 WAIT = 10              # duty_trim's REF cycles a step (its parameter's default, as mdll_ctrl uses it)
 DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
-XTRTOL = 7
 
 
 def core_lines(e):
@@ -113,9 +112,7 @@ def trim_deck(e, band, code):
     L += [lc.CORE_IC, f".ic {ic}"]
     t_max = ts + TRIM_CYCLES * REF_PERIOD
     t_more = 2 * REF_PERIOD + (CYCLES + 3) * REF_PERIOD / e["nmul"]
-    # ngspice drops trtol to 1 when XSPICE devices are present, which doubled the time points; xtrtol keeps the
-    # default of the other runs (untrimmed DQS duty 48.743% against 48.700% at tt, N = 8, sample 1)
-    L += [".control", "set num_threads=1", f"set xtrtol={XTRTOL}", "set wr_singlescale", "set wr_vecnames",
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           f"stop when v(done) > {vdd / 2:g}",
           f"tran 20p {t_max:.4g} 0 20p",
           "let t_halt = time[length(time) - 1]",
