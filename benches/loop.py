@@ -1,16 +1,21 @@
 """loop: the whole MDLL on transistors at one corner and N, with the logic co-simulated (d_cosim on Icarus).
 
-mdll_core (every analog block as transistors) with REF at 100 MHz and mdll_ctrl co-simulated, started from preset
-codes (band and A below, for each corner from the line bench's runs; the model's start point is not there yet),
-the band search skipped and the duty trim held at 0 by the logic's straps. The logic holds the ring in free run
-for 20 REF cycles, restarts the divider on a REF rising edge with injection enabled, acquires in the 1 LSB gear
-and locks in the 1/16 LSB gear; the lock flag rises after 32 REF cycles in that gear.
+The model (benches/model.py) runs first at the corner: the blocks measured, the line fitted, and the model locked
+with the trim held at 0. Its start point (band, A, fraction and the mean INB - INA at the detector) starts
+mdll_core (every analog block as transistors) in lock, with a phase error: the DC operating point holds the bias
+up and the start codes on the blocks' inputs, the ring is launched from its stage nodes so that its edge falls
+where REF's would in lock, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the locked
+gear, the band search skipped, the trim held at 0 by the straps). The deck hands the blocks' inputs to the logic
+once its reset has ended. The divider and the select window start on a REF rising edge; the lock flag rises after
+its own 32 REF cycles of decisions.
 
-The measuring window is those 32 REF cycles, the lock flag's own, ending at its rise. At the first step-clock
-edge after the rise (the middle of REF's high time, when INA is steady) the detector's reference input is
-delayed by a 50 ps step: the detector reads INA through a switch from a direct copy to a copy through an ideal
-50 ps line, while INA keeps its load (a second bbpd_sa on its own supply); the injected edge is not moved. The
-run ends STEP_CYCLES REF cycles after the lock flag's rise (or at LOCK_MAX_US without a rise).
+The measuring window is those 32 REF cycles, ending at the flag's rise. At the first step-clock edge after the
+rise (the middle of REF's high time, when INA is steady) the detector's reference input is delayed by a 50 ps
+step: the detector reads INA through a switch from a direct copy to a copy through an ideal 50 ps line, while INA
+keeps its load (a second bbpd_sa on its own supply); the injected edge is not moved. The run ends a count of REF
+cycles after the flag's rise: the model's settling after the same step, 1.3 times, and the 32 cycles the settling
+must hold (model/settle.py), at most STEP_CYCLES; a transistor loop slower than that is more than 25% slower than
+the model and fails the agreement row with no figure. Without a rise the run ends at LOCK_MAX_US.
 
 Prints, over the window: spe_ps (mean period of the replaced cycles minus the mean of the others, magnitude),
 dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply power of the transistor blocks),
@@ -20,13 +25,13 @@ spread of A, at the window's end and at the run's end: 0 while the duty trim is 
 (falls of the lock flag from its first rise to the run's end, the step included); after the step settle_ns (time
 from the step until the accumulator, A + frac/16 sampled once a REF cycle, stays within +-2 LSB of its new mean
 for 32 cycles; the new mean is that of the run's last 32 cycles: model/settle.py, the model's own definition),
-step_a_shift (new mean minus the window's), settle_model_ns (benches/model.py's settling after the same step at
-the corner, the blocks measured there first) and settle_mismatch_pct (abs(model - transistors) / transistors);
-short_pulses (P0 pulses under 40% of the period in force from the first select window on) and min_pulse_pct.
-locked is 1 only when the lock flag rose, the window holds enough edges, the select window was open when REFB's
-edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not REF, makes the
-edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the pulse figures,
-with the reason on stderr, and no window figures.
+step_a_shift (new mean minus the window's), settle_model_ns (the model's settling after the same step) and
+settle_mismatch_pct (abs(model - transistors) / transistors); short_pulses (P0 pulses under 40% of the period in
+force from the first select window on) and min_pulse_pct; the start point (start_band, start_a, start_frac,
+start_phase_ps). locked is 1 only when the lock flag rose, the window holds enough edges, the select window was
+open when REFB's edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not REF,
+makes the edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the pulse
+figures, with the reason on stderr, and no window figures.
 """
 import os
 import shutil
@@ -39,43 +44,44 @@ from benches import deckgen as dg  # noqa: E402
 from model import settle as ms  # noqa: E402
 import mdll_meas as mm  # noqa: E402
 
-# Preset band and start code A for each corner and N, in place of the band search (not built yet): printed by
-# benches/presets.py from the line_codes run folders named in the README: the band whose lock code is nearest
-# mid-range, and a start code that runs the ring 1% fast (at most 40 codes above the lock code), so that the first
-# select windows open before REF's edge (review R1).
-PRESET = {
-    "tt": {8: (13, 299), 6: (4, 271)},   # lock codes 268 and 235
-    "ss": {8: (20, 289), 6: (6, 256)},   # lock codes 251 and 220
-    "ff": {8: (10, 275), 6: (3, 234)},   # lock codes 247 and 199
-    "sf": {8: (25, 295), 6: (11, 246)},   # lock codes 267 and 218
-    "fs": {8: (28, 258), 6: (10, 329)},   # lock codes 218 and 289
-}
 REF_PERIOD = 10e-9
-REF_DELAY_NS = 2.0     # REF's first rising edge
-RSTN_NS = 20.0
+RSTN_NS = 1.0
 WINDOW_CYCLES = 32     # the lock flag's count (the logic's GEAR register at reset)
-LOCK_MAX_US = 1.6      # the run ends here when the lock flag has not risen
+LOCK_MAX_US = 0.6      # the run ends here when the lock flag has not risen (it rises near 0.37 us)
 STEP_PS = 50.0
 STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of INA's high time
-STEP_CYCLES = 100      # REF cycles from the lock flag's rise to the run's end
+STEP_CYCLES = 100      # at most this many REF cycles from the lock flag's rise to the run's end
+SETTLE_MARGIN = 1.3    # the run after the step covers the model's settling times this
+HAND_NS = 1.0          # the blocks' inputs go to the logic this long after its reset ends
 
 
-def cosim_lines(e):
+HANDED = ["nsel", "bias_en"] + [f"band{j}" for j in range(5)] + \
+    [f"{edge}_{j}" for k in range(1, 5) for edge in (f"r{k}", f"f{k}") for j in range(6)]
+
+
+def start_values(start, nmul):
+    """The logic's outputs that the blocks see at the operating point, from the start point: bias up, the start
+    band and the plain spread of A (trim 0)."""
+    v = {"nsel": int(nmul == 8), "bias_en": 1}
+    v.update({f"band{j}": (start["band"] >> j) & 1 for j in range(5)})
+    for edge, c in zip(dg.EDGES, dg.spread(start["a"])):
+        v.update({f"{edge.lower()}_{j}": (c >> j) & 1 for j in range(6)})
+    return v
+
+
+def cosim_lines(e, start, t_ref_ns):
     vvp = os.path.join(dg.ROOT, "build", "rtl", "mdll_cosim.vvp")
     if not os.path.isfile(vvp):
         raise dg.BenchError(f"{vvp} is missing: run 'make rtl' first")
     # ngspice lowercases d_cosim's sim_args, so a path with capitals (a clone in a folder named by mktemp) is not
     # found: the image is copied into this run's own folder under a lowercase name
     shutil.copyfile(vvp, os.path.join(e["SIGNOFF_DIR"], "mdll_cosim.vvp"))
-    corner = e["SIGNOFF_CORNER"]
-    if corner not in PRESET or e["nmul"] not in PRESET[corner]:
-        raise dg.BenchError(f"no preset band and code for corner {corner}, N = {e['nmul']}")
-    band, a = PRESET[corner][e["nmul"]]
     vdd = e["vdd"]
+    band, a, frac = start["band"], start["a"], start["frac"]
     # trim_run, duty_hi, the divider's Johnson state and Q tied low: the preset path, trim held at 0
     ties = ["trim_run", "duty_hi_in", "ds3", "ds2", "ds1", "ds0", "div_q"]
-    ins = ties + [f"pa{j}" for j in range(8, -1, -1)] + [f"pb{j}" for j in range(4, -1, -1)] + \
-          ["nsel_in", "rstn", "early", "ref"]
+    ins = [f"pw{j}" for j in range(4, -1, -1)] + ties + [f"pa{j}" for j in range(8, -1, -1)] + \
+        [f"pb{j}" for j in range(4, -1, -1)] + ["nsel_in", "rstn", "early", "ref"]
     outs = ["frac3", "frac2", "frac1", "frac0"] + [f"a{j}" for j in range(8, -1, -1)] + \
            ["end_stop", "gear_fast", "lock", "bias_en", "div_rstb", "sel_en", "nsel"]
     for k in range(4, 0, -1):
@@ -83,6 +89,9 @@ def cosim_lines(e):
     outs += [f"band{j}" for j in range(4, -1, -1)]
     L = [f"VPA{j} pa{j} 0 {vdd * ((a >> j) & 1):g}" for j in range(9)]
     L += [f"VPB{j} pb{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
+    # warm start: bit 0, then the fraction in bits 1 to 4
+    warm = 1 | (frac << 1)
+    L += [f"VPW{j} pw{j} 0 {vdd * ((warm >> j) & 1):g}" for j in range(5)]
     L.append("VTIE tie_lo 0 0")
     L += [f"VNS nsel_in 0 {vdd if e['nmul'] == 8 else 0:g}",
           f"VRST rstn 0 PWL(0 0 {RSTN_NS}n 0 {RSTN_NS + 0.05}n {vdd})"]
@@ -90,12 +99,21 @@ def cosim_lines(e):
              " ".join(n + "_d" for n in ins) + "] adc_vdd2")
     L.append("alogic [" + " ".join(n + "_d" for n in ins) + "] [" + " ".join(n + "_d" for n in outs) +
              "] mdll_logic")
-    L.append("abr_out [" + " ".join(n + "_d" for n in outs) + "] [" + " ".join(outs) + "] dac_vdd")
+    L.append("abr_out [" + " ".join(n + "_d" for n in outs) + "] [" +
+             " ".join(n + "_l" if n in HANDED else n for n in outs) + "] dac_vdd")
+    # HAND OVER
+    # d_cosim's outputs read 0 at the operating point and the bias is off until the logic's reset ends (its second
+    # REF edge), so the blocks see the start values until HAND_NS after that edge and the logic's own outputs from
+    # then on; the two agree there (the logic holds the same straps)
+    t_hand = t_ref_ns + REF_PERIOD * 1e9 + HAND_NS
+    L.append(f"VHAND hand 0 PWL(0 0 {t_hand:.4f}n 0 {t_hand + 0.05:.4f}n 1)")
+    for n, bit in start_values(start, e["nmul"]).items():
+        L.append(f"B_{n} {n} 0 V = v(hand) * v({n}_l) + (1 - v(hand)) * {vdd * bit:g}")
     L.append(f".model adc_vdd2 adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p)")
     L.append(f".model dac_vdd dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f "
              "t_rise=20p t_fall=20p)")
     L.append('.model mdll_logic d_cosim(simulation="ivlng" sim_args=["mdll_cosim.vvp"] delay=20p)')
-    return L
+    return L, t_hand
 
 
 def core_with_pd_step(wd):
@@ -122,11 +140,11 @@ def core_with_pd_step(wd):
     return out
 
 
-def pd_step_lines(vdd):
+def pd_step_lines(vdd, t_ref_ns):
     """The detector's reference path: INA (loaded by a second bbpd_sa on its own supply, so its load is the
     detector's) copied to PDREF directly, or through an ideal 50 ps line from the step on. The step is set once,
     at the first step-clock edge (STEP_AT_NS after REF's rise) after the lock flag rose."""
-    t_ck = REF_DELAY_NS + STEP_AT_NS
+    t_ck = t_ref_ns + STEP_AT_NS
     return [
         f"VDDL vddl 0 {vdd}",
         "Xpdload ina 0 pdload_early vddl 0 bbpd_sa",
@@ -146,30 +164,40 @@ def pd_step_lines(vdd):
     ]
 
 
-def deck(e):
+def ref_delay_ns(start, refbuf_ps):
+    """REF's first rising edge: the ring is launched at t = 0 from its stage nodes (stage 1's input high, every
+    stage output low), its own edge at the mux; in lock that edge comes the start point's INB - INA after REFB's,
+    which follows REF by the REF buffer's delay. REF's edges are placed there, one REF period on."""
+    return REF_PERIOD * 1e9 - (start["phase_ps"] + refbuf_ps) * 1e-3
+
+
+def deck(e, start, t_ref_ns, step_cycles):
     vdd = e["vdd"]
     wd = e["SIGNOFF_DIR"]
     L = [f"* loop: transistor MDLL, {e['SIGNOFF_CORNER']}, N = {e['nmul']}"]
     L += dg.includes(e, parents=("line",))
     L.append(f".include {core_with_pd_step(wd)}")
-    L += [f"VDD VDD 0 {vdd}", f"VREF REF 0 PULSE(0 {vdd} {REF_DELAY_NS:g}n 50p 50p 4.95n 10n)"]
-    L += cosim_lines(e)
-    L += pd_step_lines(vdd)
+    L += [f"VDD VDD 0 {vdd}", f"VREF REF 0 PULSE(0 {vdd} {t_ref_ns:.4f}n 50p 50p 4.95n 10n)"]
+    logic, t_hand = cosim_lines(e, start, t_ref_ns)
+    L += logic
+    L += pd_step_lines(vdd, t_ref_ns)
     codes = [f"{edge}_{j}" for k in range(1, 5) for edge in (f"r{k}", f"f{k}") for j in range(6)]
     # DJ0..DJ3 (the divider's state) stay open until the logic's co-simulation takes them
     L.append("Xcore REF nsel div_rstb sel_en bias_en " + " ".join(f"band{j}" for j in range(5)) + " " +
              " ".join(codes) + " early duty_hi dj0 dj1 dj2 dj3 dqs dqsb " + " ".join(dg.TAPS) +
              " VDD 0 ina pdref mdll_core_pdstep")
+    # the operating point with the stage outputs held low (stage 1's input high), released at t = 0
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
     # The run ends by counts of REF cycles: at the lock flag's first rise the transient halts and resumes for
-    # STEP_CYCLES more; without a rise it ends at LOCK_MAX_US.
-    t_more = STEP_CYCLES * REF_PERIOD
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # step_cycles more; without a rise it ends at LOCK_MAX_US.
+    t_more = step_cycles * REF_PERIOD
+    # KLU: the same time points as the default solver, about a tenth less CPU (doc/failures.md)
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
           # the transient's end leaves room for the step's cycles after a lock as late as LOCK_MAX_US; without
           # a rise it halts at LOCK_MAX_US and ends there
           f"stop when v(lock) > {vdd / 2:g}",
           f"stop when time > {LOCK_MAX_US * 1e-6:g}",
-          f"tran 20p {LOCK_MAX_US * 1e-6 + t_more + 1e-8:g} 0 20p uic",
+          f"tran 20p {LOCK_MAX_US * 1e-6 + t_more + 1e-8:g} 0 20p",
           "let t_halt = time[length(time) - 1]",
           f"if t_halt < {LOCK_MAX_US * 1e-6 - 1e-9:g}",
           "  delete all",
@@ -177,7 +205,7 @@ def deck(e):
           "  stop when time > $&t_end",
           "  resume",
           "end",
-          "wrdata loop.txt v(ref) v(p0) v(lock) v(sel_en) i(VDD) v(xcore.sel) v(xcore.refb) v(ustep) " +
+          "wrdata loop.txt v(ref) v(p0) v(lock) v(sel_en) i(VDD) v(xcore.sel) v(xcore.refb) v(ustep) v(hand) " +
           " ".join(f"v(a{j})" for j in range(9)) + " " + " ".join(f"v(frac{j})" for j in range(4)),
           # the edge codes 5 ns before the lock flag's rise and before the run's end (they change only on
           # REF's rising edge), printed one bit a line for trim_code; a failed measure prints -1
@@ -239,28 +267,52 @@ def settling(t, acc, refs, t_step):
     return settle, x[-ms.TAIL:].mean()
 
 
-def model_settle_ns(e):
-    """The model's settling after the same step at this corner and N (benches/model.py, which measures the
-    blocks at the corner first)."""
+def model_runs(e):
+    """The model at this corner and N (benches/model.py, which measures the blocks at the corner first): its start
+    point, REF buffer delay and settling after the same step (ns, None with the reason when it gave none)."""
     from benches import model as mb
     from model import fit, run as mr
     try:
-        return mb.settle_ns(e, e["nmul"], ctx=mb.Context(e, [e["nmul"]]))
+        ctx = mb.Context(e, [e["nmul"]])
+        start = mb.start_point(e, e["nmul"], ctx=ctx)
     except (fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError) as err:
-        raise dg.BenchError(f"the model's settling: {err}")
+        raise dg.BenchError(f"the model's start point: {err}")
+    try:
+        settle = mb.settle_ns(e, e["nmul"], ctx=ctx)
+    except (dg.BenchError, fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError) as err:
+        settle = None
+        print(f"note: the model's settling not measured: {err}", file=sys.stderr)
+    return start, ctx.blocks["REFBUF_PS"], settle
+
+
+def step_cycles_for(settle_model_ns):
+    """REF cycles from the lock flag's rise to the run's end: the model's settling SETTLE_MARGIN times and the
+    cycles the settling must hold, at most STEP_CYCLES."""
+    if settle_model_ns is None:
+        return STEP_CYCLES
+    n = int(np.ceil(settle_model_ns * 1e-9 * SETTLE_MARGIN / REF_PERIOD)) + ms.HOLD + 2
+    return min(STEP_CYCLES, n)
 
 
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    log = dg.run_ngspice(deck(e), wd, "loop", stops=True)
+    start, refbuf_ps, model_ns = model_runs(e)
+    print(f"start_band = {start['band']}")
+    print(f"start_a = {start['a']}")
+    print(f"start_frac = {start['frac']}")
+    print(f"start_phase_ps = {start['phase_ps']:.2f}")
+    step_cycles = step_cycles_for(model_ns)
+    print(f"step_cycles = {step_cycles}")
+    t_ref = ref_delay_ns(start, refbuf_ps)
+    log = dg.run_ngspice(deck(e, start, t_ref, step_cycles), wd, "loop", stops=True)
     with open(log) as f:
         if "co-simulator input counts" in f.read():
             raise dg.BenchError("the logic was not loaded by d_cosim (see loop.log)")
     vdd = e["vdd"]
     tab = mm.read_wrdata(os.path.join(wd, "loop.txt"))
     t = tab["time"]
-    failed = lock_failure(e, t, tab)
+    failed = lock_failure(e, t, tab, step_cycles)
     short_pulses(e, t, tab)
     if failed:
         print(f"note: not locked: {failed}", file=sys.stderr)
@@ -315,16 +367,14 @@ def body():
         return
     print(f"settle_ns = {settle_s * 1e9:.1f}")
     print(f"step_a_shift = {new - acc[i].mean():.2f}")
-    try:
-        model_ns = model_settle_ns(e)
-    except dg.BenchError as err:
-        print(f"note: settle_mismatch_pct not measured: {err}", file=sys.stderr)
+    if model_ns is None:
+        print("note: settle_mismatch_pct not measured: the model gave no settling", file=sys.stderr)
         return
     print(f"settle_model_ns = {model_ns:.1f}")
     print(f"settle_mismatch_pct = {abs(model_ns - settle_s * 1e9) / (settle_s * 1e9) * 100:.2f}")
 
 
-def lock_failure(e, t, tab):
+def lock_failure(e, t, tab, step_cycles):
     """Why the run is not locked, or '' when it is: the lock flag rose, the window (the lock flag's own 32 REF
     cycles before its rise) holds enough edges, the select window was open at REFB's edge in every REF cycle of
     it, and the flag never fell from its first rise to the run's end."""
@@ -334,7 +384,7 @@ def lock_failure(e, t, tab):
         return "no rise of the lock flag"
     t1 = lock_up[0]
     t0 = t1 - WINDOW_CYCLES * REF_PERIOD
-    if t[-1] < t1 + (STEP_CYCLES - 1) * REF_PERIOD:
+    if t[-1] < t1 + (step_cycles - 1) * REF_PERIOD:
         return f"the run ended {(t[-1] - t1) * 1e9:.0f} ns after the lock flag rose, short of the step's cycles"
     drops = mm.crossings(t, tab["v(lock)"], vdd, "fall", start=t1).size
     print(f"lock_drops = {drops}")

@@ -8,6 +8,8 @@ module accum #(
     input  logic       clk,        // REF
     input  logic       rstn,       // active low; clears the history asynchronously, loads the preset
     input  logic [8:0] preset,     // A on reset (loaded on each REF edge while rstn is low)
+    input  logic [3:0] preset_frac,
+    input  logic       preset_locked, // the preset starts in the locked gear
     input  logic       load,       // 1: load the preset and clear the history, as in reset
     input  logic [5:0] run_fast,   // same-sign decisions in the locked gear before the 1 LSB step
     input  logic       en,         // 1: one decision each REF rising edge
@@ -63,7 +65,7 @@ module accum #(
 
     // The value: no asynchronous reset; the preset is loaded synchronously in reset.
     always_ff @(posedge clk)
-        if (!rstn || load) {a, frac} <= {preset, 4'd0};
+        if (!rstn || load) {a, frac} <= {preset, preset_frac};
         else if (en) {a, frac} <= v_new;
 
     always_ff @(posedge clk or negedge rstn)
@@ -77,7 +79,7 @@ module accum #(
             have_prev <= 1'b0;
             prev_dn   <= 1'b0;
             run       <= '0;
-            locked    <= 1'b0;
+            locked    <= preset_locked;
             end_stop  <= 1'b0;
         end else begin
             end_stop <= en && hit;

@@ -1,8 +1,9 @@
 // mdll_cosim: mdll_ctrl wrapped for ngspice's d_cosim on Icarus Verilog (simulation="ivlng").
 //
 // One input vector and one output vector:
-//   din[24:0]   [0] ref  [1] early  [2] rstn  [3] nsel_in  [8:4] preset_band  [17:9] preset_a
+//   din[29:0]   [0] ref  [1] early  [2] rstn  [3] nsel_in  [8:4] preset_band  [17:9] preset_a
 //               [18] div_q  [22:19] div_state (q0..q3)  [23] duty_hi  [24] trim_run
+//               [25] warm  [29:26] warm fraction (a warm start: no bias settle, the preset in the locked gear)
 //               (a deck that ties [24:18] low runs the preset path alone: trim held at 0, no count)
 //   dout[72:0]  [4:0]   band
 //               [52:5]  codes: dout[5 + 6*k + j] = bit j of code k,
@@ -15,15 +16,15 @@
 // 32-bit word a port (a probe module with a 33-bit output port hung ngspice 45 on this machine; 32 bits
 // worked), so dout leaves the module as three ports, dout[72:64], dout[63:32] and dout[31:0], declared in
 // that order: d_cosim still sees one vector of 73 bits, most significant first. In a SPICE instance line:
-//   input  position p (0..24) is din[24 - p]:  [trim_run, duty_hi, div_state 3..0, div_q,
-//                                               preset_a 8..0, preset_band 4..0, nsel_in, rstn, early, ref]
+//   input  position p (0..29) is din[29 - p]:  [warm fraction 3..0, warm, trim_run, duty_hi, div_state 3..0,
+//                                               div_q, preset_a 8..0, preset_band 4..0, nsel_in, rstn, early, ref]
 //   output position p (0..72) is dout[72 - p]: [frac 3..0, a 8..0, end_stop, gear_fast, ..., band 4..0]
 // Icarus needs a timescale on the top module; d_cosim steps it at its precision (1 ps).
 
 `timescale 1ns/1ps
 
 module mdll_cosim (
-    input  wire  [24:0] din,
+    input  wire  [29:0] din,
     output wire  [72:64] dout_hi,
     output wire  [63:32] dout_mid,
     output wire  [31:0]  dout_lo
@@ -55,6 +56,7 @@ module mdll_cosim (
         .nsel_in    (din[3]),
         .preset_band(din[8:4]),
         .preset_a   (din[17:9]),
+        .strap_warm (din[29:25]),
         .wr_en      (1'b0),
         .addr       (4'd0),
         .wdata      (16'd0),

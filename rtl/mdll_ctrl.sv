@@ -18,6 +18,7 @@ module mdll_ctrl #(
     input  logic        nsel_in,     // 1 = divide by 8 (800 MHz), 0 = divide by 6
     input  logic [4:0]  preset_band,
     input  logic [8:0]  preset_a,
+    input  logic [4:0]  strap_warm,  // [0] warm start, [4:1] its fraction
     // register port
     input  logic        wr_en,
     input  logic [3:0]  addr,
@@ -57,7 +58,8 @@ module mdll_ctrl #(
         else         duty_q <= duty_hi;
 
     // REGISTERS
-    logic        run, nsel_req, skip_search, trim_hold, force_codes, count_off;
+    logic        run, nsel_req, skip_search, trim_hold, force_codes, count_off, warm;
+    logic [3:0]  warm_frac;
     logic [4:0]  reg_band;
     logic [8:0]  reg_a;
     logic [5:0]  run_fast, lock_cycles;
@@ -73,11 +75,12 @@ module mdll_ctrl #(
     regs u_regs (
         .clk(ref_clk), .rstn(rstn_s),
         .strap_run(strap_run), .strap_nsel(nsel_in), .strap_ovr(strap_ovr), .strap_band(preset_band),
-        .strap_a(preset_a),
+        .strap_a(preset_a), .strap_warm(strap_warm),
         .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .run(run), .nsel_req(nsel_req), .skip_search(skip_search), .trim_hold(trim_hold),
         .force_codes(force_codes), .count_off(count_off), .preset_band(reg_band), .preset_a(reg_a),
-        .run_fast(run_fast), .lock_cycles(lock_cycles), .force_trim(force_trim),
+        .run_fast(run_fast), .lock_cycles(lock_cycles), .force_trim(force_trim), .warm(warm),
+        .warm_frac(warm_frac),
         .store_en(store_en), .store_n8(store_n8), .store_band(band), .store_a(a), .store_trim(trim),
         .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a), .kept_trim(kept_trim),
         .lock(lock), .range_err(range_err), .search_fail(search_fail), .scanned(bs_scanned),
@@ -116,7 +119,7 @@ module mdll_ctrl #(
     seq #(.SETTLE(SETTLE), .DEC_DELAY(DEC_DELAY)) u_seq (
         .clk(ref_clk), .rstn(rstn_s),
         .run(run), .nsel_req(nsel_req), .strap_nsel(nsel_in), .skip_search(skip_search),
-        .trim_hold(trim_hold), .force_codes(force_codes), .count_off(count_off), .preset_a(reg_a),
+        .trim_hold(trim_hold), .force_codes(force_codes), .count_off(count_off), .warm(warm), .preset_a(reg_a),
         .force_trim(force_trim), .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a),
         .kept_trim(kept_trim),
         .band(band), .a(a), .end_stop(end_stop), .lock(loop_lock), .count_busy(count_busy),
@@ -150,9 +153,14 @@ module mdll_ctrl #(
     assign nsel = rstn_s ? nsel_q : nsel_in;
 
     // ACCUMULATOR AND REGISTERED SPREAD
+    // A warm start loads the preset's fraction in the locked gear; any other load starts at 1 LSB steps.
     logic [8:0] a_nxt;
+    logic       warm_load;
+    assign warm_load = rstn_s ? warm && use_preset : strap_warm[0];
     accum u_accum (
-        .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a), .load(acc_load),
+        .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a),
+        .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .preset_locked(warm_load),
+        .load(acc_load),
         .run_fast(run_fast), .en(acc_en), .early(early),
         .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .locked(locked), .end_stop(end_stop)
     );
@@ -169,7 +177,7 @@ module mdll_ctrl #(
     // LOCK
     // The flag rises once the loop has held lock and the trim is in force.
     lockdet u_lock (
-        .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked), .end_stop(end_stop),
+        .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked && acc_en), .end_stop(end_stop),
         .count_on(count_on), .count_done(count_done), .count_off(count_big), .lock_cycles(lock_cycles),
         .lock(loop_lock), .lock_drops(lock_drops)
     );

@@ -11,6 +11,7 @@ module regs (
     input  logic [3:0]  strap_ovr,
     input  logic [4:0]  strap_band,
     input  logic [8:0]  strap_a,
+    input  logic [4:0]  strap_warm,   // [0] warm start, [4:1] its fraction
     // port
     input  logic        wr_en,
     input  logic [3:0]  addr,
@@ -30,6 +31,8 @@ module regs (
     output logic [5:0]  run_fast,
     output logic [5:0]  lock_cycles,
     output logic signed [5:0] force_trim,
+    output logic        warm,         // start from the preset in the locked gear, no bias settle
+    output logic [3:0]  warm_frac,    // the accumulator's fraction at a warm start
     // kept for each N: index 1 is N = 8, 0 is N = 6
     input  logic        store_en,
     input  logic        store_n8,
@@ -56,7 +59,7 @@ module regs (
     // ADDRESS MAP
     localparam logic [3:0] CTRL = 4'h0, OVR = 4'h1, PRESET = 4'h2, GEAR = 4'h3, FORCE = 4'h4,
                            KEPT8 = 4'h5, KEPT6 = 4'h6, KEPT_TRIM = 4'h7, STATUS = 4'h8, LIVE = 4'h9,
-                           LIVE_TRIM = 4'hA, COUNT = 4'hB;
+                           LIVE_TRIM = 4'hA, COUNT = 4'hB, WARM = 4'hC;
 
     always_ff @(posedge clk)
         if (!rstn) begin
@@ -68,6 +71,7 @@ module regs (
             run_fast                     <= 6'd32;
             lock_cycles                  <= 6'd32;
             force_trim                   <= '0;
+            {warm_frac, warm}            <= strap_warm;
             kept_valid                   <= '0;
             kept_band[0]                 <= '0;
             kept_band[1]                 <= '0;
@@ -86,6 +90,7 @@ module regs (
                     KEPT8:     {kept_valid[1], kept_a[1], kept_band[1]} <= {wdata[15], wdata[13:0]};
                     KEPT6:     {kept_valid[0], kept_a[0], kept_band[0]} <= {wdata[15], wdata[13:0]};
                     KEPT_TRIM: {kept_trim[0], kept_trim[1]} <= {wdata[13:8], wdata[5:0]};
+                    WARM:      {warm_frac, warm} <= wdata[4:0];
                     default: ;
                 endcase
             // the logic's own store wins over a write in the same cycle
@@ -111,6 +116,7 @@ module regs (
             LIVE:      rdata = {2'd0, a, band};
             LIVE_TRIM: rdata = {10'd0, trim};
             COUNT:     rdata = {6'd0, count};
+            WARM:      rdata = {11'd0, warm_frac, warm};
             default:   rdata = 16'd0;
         endcase
 

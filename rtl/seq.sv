@@ -18,6 +18,7 @@ module seq #(
     input  logic        trim_hold,
     input  logic        force_codes,
     input  logic        count_off,
+    input  logic        warm,           // no bias settle: the ring's bias is already up
     input  logic [8:0]  preset_a,
     input  logic signed [5:0] force_trim,
     input  logic [1:0]  kept_valid,
@@ -180,7 +181,7 @@ module seq #(
 
                     S_BIAS: begin
                         cnt <= cnt + 6'd1;
-                        if (cnt == 6'(SETTLE - 1)) begin
+                        if (cnt == 6'(SETTLE - 1) || warm) begin
                             cnt      <= '0;
                             div_rstb <= 1'b1;
                             if (force_codes) begin

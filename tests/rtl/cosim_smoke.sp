@@ -18,7 +18,7 @@ vref     ref     0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 vrstn    rstn    0 pwl(0 0 50n 0 50.05n {vdd})
 vearly   early   0 pwl(0 0 600n 0 600.05n {vdd} 1100n {vdd} 1100.05n 0)
 vnsel    nsel_in 0 {vdd}
-* divider, duty comparator and trim_run tied low, as in the transistor loop
+* divider, duty comparator, trim_run and the warm start tied low: a cold start
 vtie     tie_lo  0 0
 vpa8 pa8 0 {vdd*(floor(pa/256)-2*floor(pa/512))}
 vpa7 pa7 0 {vdd*(floor(pa/128)-2*floor(pa/256))}
@@ -36,15 +36,18 @@ vpb1 pb1 0 {vdd*(floor(pb/2)-2*floor(pb/4))}
 vpb0 pb0 0 {vdd*(pb-2*floor(pb/2))}
 
 * ---- the logic: bridges and d_cosim (the lines a transistor deck copies) ----
-* d_cosim bit order: input list position p is din[24-p], output list position p is dout[72-p]
+* d_cosim bit order: input list position p is din[29-p], output list position p is dout[72-p]
 * (most significant first; see the header of mdll_cosim.sv for the index map).
-abr_in [tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
+abr_in [tie_lo tie_lo tie_lo tie_lo tie_lo
++       tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
 +       pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0
 +       pb4 pb3 pb2 pb1 pb0 nsel_in rstn early ref]
-+      [trim_run_d duty_hi_d ds3_d ds2_d ds1_d ds0_d div_q_d
++      [pw4_d pw3_d pw2_d pw1_d pw0_d
++       trim_run_d duty_hi_d ds3_d ds2_d ds1_d ds0_d div_q_d
 +       pa8_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
 +       pb4_d pb3_d pb2_d pb1_d pb0_d nsel_in_d rstn_d early_d ref_d] adc_vdd2
-alogic [trim_run_d duty_hi_d ds3_d ds2_d ds1_d ds0_d div_q_d
+alogic [pw4_d pw3_d pw2_d pw1_d pw0_d
++       trim_run_d duty_hi_d ds3_d ds2_d ds1_d ds0_d div_q_d
 +       pa8_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
 +       pb4_d pb3_d pb2_d pb1_d pb0_d nsel_in_d rstn_d early_d ref_d]
 +      [frac3_d frac2_d frac1_d frac0_d

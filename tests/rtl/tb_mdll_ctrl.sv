@@ -21,7 +21,7 @@ module tb_mdll_ctrl;
     logic       nsel_in = 1'b1;
     logic [4:0] preset_band = 5'd21;
     logic [8:0] preset_a = 9'd123;
-    wire [24:0] din;
+    wire [29:0] din;
     assign din[0]    = ref_clk;
     assign din[1]    = early;
     assign din[2]    = rstn;
@@ -29,6 +29,7 @@ module tb_mdll_ctrl;
     assign din[8:4]  = preset_band;
     assign din[17:9] = preset_a;
     assign din[24:18] = '0;          // divider, duty comparator and trim_run tied low, as in the loop deck
+    assign din[29:25] = '0;          // a cold start
 
     wire [72:64] dout_hi;
     wire [63:32] dout_mid;
