@@ -21,6 +21,7 @@ module tb_mdll_ctrl;
     logic       nsel_in = 1'b1;
     logic [4:0] preset_band = 5'd21;
     logic [8:0] preset_a = 9'd123;
+    logic [4:0] warm = 5'd0;         // [0] warm start, [4:1] its fraction
     wire [29:0] din;
     assign din[0]    = ref_clk;
     assign din[1]    = early;
@@ -29,7 +30,7 @@ module tb_mdll_ctrl;
     assign din[8:4]  = preset_band;
     assign din[17:9] = preset_a;
     assign din[24:18] = '0;          // divider, duty comparator and trim_run tied low, as in the loop deck
-    assign din[29:25] = '0;          // a cold start
+    assign din[29:25] = warm;
 
     wire [72:64] dout_hi;
     wire [63:32] dout_mid;
@@ -208,6 +209,28 @@ module tb_mdll_ctrl;
         rise();
         check(a === 9'd130 && frac === 0, "reset: A not back at the preset on the next REF edge");
         check_codes_and_map("second reset");
+
+        // ---- warm start: the preset's fraction in the locked gear, SEL and the divider on E0 + 2 ----
+        warm = {4'd5, 1'b1};
+        early = 1'b0;
+        rise(); rise();
+        check(a === 9'd130 && frac === 4'd5, "warm reset: A or fraction");
+        @(negedge ref_clk); #2.3;
+        rstn = 1'b1;
+        rise(); rise();
+        check(bias_en === 1, "warm: bias_en not 1 on the second REF edge after the release");
+        for (i = 1; i <= 40; i++) begin
+            early = (i > 4) && (i % 2);
+            @(posedge ref_clk); #0.001;
+            check(div_rstb === (i >= 2) && sel_en === (i >= 2),
+                  $sformatf("warm E0+%0d: div_rstb=%b sel_en=%b", i, div_rstb, sel_en));
+            check(gear_fast === 0, $sformatf("warm E0+%0d: not in the locked gear", i));
+            // the first decision (EARLY = 0: +1/16) on E0 + 4, then a dither
+            if (i < 4) check(a === 9'd130 && frac === 4'd5, $sformatf("warm E0+%0d: A or fraction moved", i));
+            if (i == 4) check(a === 9'd130 && frac === 4'd6, "warm E0+4: first decision not 1/16 up");
+            check(lock === (i >= 35), $sformatf("warm E0+%0d: lock=%b (due on E0+35, 32 decisions)", i, lock));
+        end
+        warm = 5'd0;
 
         if (errors == 0) $display("PASS tb_mdll_ctrl (%0d checks)", checks);
         else $fatal(1, "FAIL tb_mdll_ctrl: %0d failures", errors);
