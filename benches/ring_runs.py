@@ -1,4 +1,4 @@
-"""Free-ring runs on the 20 ps grid that the model's fit and the presets' generator take from the first line bench:
+"""Free-ring runs on the 20 ps grid that the model's fit takes from the first line bench:
 code setting, a stop time counted from the run just made, and the stages' delays from the taps."""
 import os
 import sys

@@ -21,6 +21,13 @@ We release the reset through a two-flop synchroniser; `bias_en` rises on the sec
 After 20 REF cycles of bias settling the divider is released and the band search starts with SEL low, so the
 ring runs free. The preset codes (band 16, A = 252) are in force until then.
 
+A warm start (the strap and register WARM at 0xC: [0] warm, [4:1] fraction) skips the bias settling and the
+search. The transistor loop bench uses it to start in lock from the model's codes: the divider and SEL_EN start
+on the second REF edge after the reset ends, the accumulator holds the preset A with the given fraction in the
+locked gear, and the first decision steps 1/16 LSB. The lock flag then rises on the 32nd decision. We count the
+lock flag's cycles only while the accumulator decides, so the warm gear is not counted before injection. The
+bias is the bench's to settle: its deck starts from an operating point with the bias up.
+
 Each trial of the search sets a band and a code, waits 20 REF cycles after a band change (the bias settles in
 200 ns) or 4 after a code change, and counts ring cycles over 32 REF cycles against 32·N:
 
