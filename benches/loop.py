@@ -191,8 +191,9 @@ def deck(e, start, t_ref_ns, step_cycles):
     # The run ends by counts of REF cycles: at the lock flag's first rise the transient halts and resumes for
     # step_cycles more; without a rise it ends at LOCK_MAX_US.
     t_more = step_cycles * REF_PERIOD
-    # KLU: the same time points as the default solver, about a tenth less CPU (doc/failures.md)
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+    # the default solver, not KLU: KLU's time step collapsed at ss with the ring stalled in a select window
+    # (doc/failures.md)
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           # the transient's end leaves room for the step's cycles after a lock as late as LOCK_MAX_US; without
           # a rise it halts at LOCK_MAX_US and ends there
           f"stop when v(lock) > {vdd / 2:g}",
