@@ -225,3 +225,22 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 ## Tools: `signoff sim` empties its default run folder at start
 - Seen: a second corner started into the same default folder wiped the first run's finished results. Fix: every
   run while designing gets its own `--out`.
+
+## Loop: KLU's time step collapsed at ss
+- Seen: the warm-started loop at ss, N = 8 stopped at 49.9 ns with 'Timestep too small' at bpdref#branch, while
+  the ring stood still in the first select window waiting for REF's edge (signoff sim loop, ss, 2026-12-22). The
+  same deck to 52 ns with the default solver ran through. At tt, N = 8 KLU had saved 7.5% of the run's CPU
+  (1545 s against 1670 s) with spe_ps 8.68 against 8.49 and dj_pp_ps 19.1 against 20.2.
+- Cause: not found. The steps shrank from 20 ps to under 0.1 ps over half a nanosecond in which no node moved.
+- Fix: the loop bench keeps ngspice's default solver.
+
+## Loop: the warm start's window holds the model's code error
+- Seen: started from the model's codes, the lock flag's window at tt, N = 6 read spe_ps 13.5 and dj_pp_ps 24.5,
+  against 2.8 and 13.1 when the loop acquired its own code first (loop tt, 2026-12-22, both). The ring's own cycles
+  ran 1668.5 ps, about 1.8 ps long, and the accumulator climbed 1/16 LSB a cycle from A = 228.9 to 230.8 through
+  the whole window, turning only after it.
+- Cause: the model's lock code lies about 2 LSB below the transistor loop's at tt, N = 6 (1.5 LSB at N = 8), and
+  the locked gear moves 1/16 LSB a decision, so the 32 cycles are a ramp, not a dither.
+- Fix: none yet. The figures are the loop's while it pulls in from the model's code, an upper bound on its static
+  phase error. A closer start point (the model's fit against the loop's 20 ps steps) or a few decisions in the
+  1 LSB gear before the window would take it out.
