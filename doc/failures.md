@@ -239,8 +239,8 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   against 2.8 and 13.1 when the loop acquired its own code first (loop tt, 2026-12-22, both). The ring's own cycles
   ran 1668.5 ps, about 1.8 ps long, and the accumulator climbed 1/16 LSB a cycle from A = 228.9 to 230.8 through
   the whole window, turning only after it.
-- Cause: the model's lock code lies about 2 LSB below the transistor loop's at tt, N = 6 (1.8 LSB at N = 8, A = 267.9 to 269.8), and
-  the locked gear moves 1/16 LSB a decision, so the 32 cycles are a ramp, not a dither.
+- Cause: the model's lock code lies about 2 LSB below the transistor loop's at tt, N = 6 (1.8 LSB at N = 8,
+  A = 267.9 to 269.8), and the locked gear moves 1/16 LSB a decision, so the 32 cycles are a ramp, not a dither.
 - Fix: none yet. The figures are the loop's while it pulls in from the model's code, an upper bound on its static
   phase error. A closer start point (the model's fit against the loop's 20 ps steps) or a few decisions in the
   1 LSB gear before the window would take it out.
