@@ -78,7 +78,8 @@ module logic_tb #(
 
     mdll_ctrl ctrl (
         .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
-        .strap_run(1'b1), .strap_ovr(4'(ovr)), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252), .strap_warm(5'd0),
+        .strap_run(1'b1), .strap_ovr(4'(ovr)), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252),
+        .strap_warm(5'd0),
         .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .band(band), .codes(codes), .nsel(nsel), .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en),
         .lock(lock), .range_err(range_err), .a(a), .frac(frac), .gear_fast(gear_fast), .end_stop(end_stop),
