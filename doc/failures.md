@@ -241,6 +241,10 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   the whole window, turning only after it.
 - Cause: the model's lock code lies about 2 LSB below the transistor loop's at tt, N = 6 (1.8 LSB at N = 8,
   A = 267.9 to 269.8), and the locked gear moves 1/16 LSB a decision, so the 32 cycles are a ramp, not a dither.
+- The step is read on the same ramp: at sf, N = 8 the accumulator rose from 267.9 to 269.8 in the window, then in
+  the 1 LSB gear to 272.8 after 32 same-sign decisions, and dithered about 271 from 500 ns on; the 50 ps step at
+  374.5 ns was lost in that pull-in and settle_ns read 5.4 ns against the model's 445 (loop sf, 2026-12-22). At
+  ss, N = 8 the window ramped from 259.0 to 260.9 and settle_ns read 175 ns against 465.
 - Fix: none yet. The figures are the loop's while it pulls in from the model's code, an upper bound on its static
-  phase error. A closer start point (the model's fit against the loop's 20 ps steps) or a few decisions in the
-  1 LSB gear before the window would take it out.
+  phase error, and the settling after the step is not the step's. A closer start point (the model's fit against the
+  loop's 20 ps steps) or a few decisions in the 1 LSB gear before the lock flag's count would take it out.
