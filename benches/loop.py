@@ -3,7 +3,7 @@
 The model (benches/model.py) runs first at the corner: the blocks measured, the line fitted, and the model locked
 with the trim held at 0. Its start point (band, A, fraction and the mean INB - INA at the detector) starts
 mdll_core (every analog block as transistors) in lock, with a phase error: the DC operating point holds the bias
-up and the start codes on the blocks' inputs, the ring is launched from its stage nodes so that its edge falls
+up and the start codes on the blocks' inputs, the ring is launched from its stage nodes so that its edge falls near
 where REF's would in lock, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the locked
 gear, the band search skipped, the trim held at 0 by the straps). The deck hands the blocks' inputs to the logic
 once its reset has ended. The divider and the select window start on a REF rising edge; the lock flag rises after
