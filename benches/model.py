@@ -1,7 +1,7 @@
 """model: the loop's blocks measured at the corner, the model fitted to them and run with the logic.
 
-Prints the fitted line (fit_*), the lock point, rj_ps (jitter estimate, model/jitter.py), lock_us, bw_mhz,
-mode_glitches and mode_relock_failures where the model run makes them.
+Prints the fitted line (fit_*), the lock point, rj_ps (jitter estimate, model/jitter.py) with its parts by source
+(rj_*_ps), lock_us, bw_mhz, mode_glitches and mode_relock_failures where the model run makes them.
 """
 import os
 import sys
@@ -294,34 +294,40 @@ def sine_fit(t, y, f):
 
 
 def jitter_runs(ctx, nmul):
-    """ISF and noise at the lock point: (frequencies, dx/dt PSD, ISF samples, period drift of the ISF run)."""
+    """ISF and noise at the lock point: (frequencies, dx/dt PSD, its parts by source, ISF samples, period drift of
+    the ISF run, period, the largest phase gap between kicks)."""
     e, wd = ctx.e, ctx.e["SIGNOFF_DIR"]
     vdd = e["vdd"]
     band, a = ctx.lock[nmul]
     a0 = int(round(a))
-    period = ctx.line.period(band, a0)
     header = line_header(e, "line at the lock point", band, a0)
+    # the kicks step by a thirtieth of the running period, so the fitted period (about 1% off) is not good enough
+    dg.run_ngspice(mj.period_deck(header, ctx.line.period(band, a0)), wd, "period")
+    tab = mm.read_wrdata(os.path.join(wd, "period.txt"))
+    period = mj.period_from_run(tab["time"], tab["v(p0)"], vdd)
     deck, times = mj.isf_deck(header, vdd, period)
     dg.run_ngspice(deck, wd, "isf")
     tab = mm.read_wrdata(os.path.join(wd, "isf.txt"))
     isf, drift, measured = mj.isf_from_run(tab["time"], tab["v(p0)"], tab[f"v(xline.s{mj.KICK_STAGE - 1})"],
                                            tab[f"v({mj.KICK_NODE})"], vdd, times, period)
+    gap = mj.check_coverage(isf[:, 0])
     if ctx.check is None:
         ctx.line.calibrate(band, a0, measured)
         ctx.check = {"period": measured}
         ctx.lock[nmul] = lock_point(ctx.line, nmul)
         period = measured
-    spectra = {}
+    spectra, parts = {}, {}
     for high in (True, False):
         for level in mj.levels(vdd):
             name = f"noise_{'pd' if high else 'pu'}_{level * 1000:.0f}mv"
             sub = os.path.join(wd, name)
             os.makedirs(sub, exist_ok=True)
             dg.run_ngspice(mj.noise_deck(header, vdd, high, level), sub, name)
-            f, own, bias = mj.noise_groups(mj.read_ascii_raw(os.path.join(sub, "noise.raw")))
-            spectra[(high, level)] = (own, bias)
+            f, p = mj.noise_parts(mj.read_ascii_raw(os.path.join(sub, "noise.raw")))
+            parts[(high, level)] = p
+            spectra[(high, level)] = tuple(p[(g, "flicker")] + p[(g, "white")] for g in mj.GROUPS)
     s_rate = mj.rate_psd(isf, f, spectra, 1 / period)
-    return f, s_rate, isf, drift, period
+    return f, s_rate, mj.rate_parts(isf, f, parts, 1 / period), isf, drift, period, gap
 
 
 def starved_s(line, band, a):
@@ -396,7 +402,7 @@ def body():
     nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
     ctx = Context(e, [nmul] if nmul else [8, 6], measure_lock=not nmul)
     if nmul:
-        f, s_rate, isf, drift, period = jitter_runs(ctx, nmul)
+        f, s_rate, rates, isf, drift, period, gap = jitter_runs(ctx, nmul)
     for k, v in ctx.line.params().items():
         print(f"fit_{k} = {v:.4f}")
     print(f"fit_grid_err_max_ps = {ctx.grid_err * 1e12:.3f}")
@@ -417,6 +423,7 @@ def body():
     ctx.jit_ps = mj.edge_sigma(f, s_rate, 1 / period, period) * 1e12
     print(f"isf_max_ps_per_fc = {np.abs(isf[:, 1]).max() * 1e-15 * 1e12:.4f}")
     print(f"isf_period_drift_ps = {drift * 1e12:.4f}")
+    print(f"isf_largest_gap = {gap:.4f}")
     print(f"model_edge_jitter_ps = {ctx.jit_ps:.4f}")
     t_lock, rep = lock_us(ctx, nmul)
     print(f"lock_us = {t_lock:.3f}")
@@ -426,6 +433,13 @@ def body():
     rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
     print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
     print(f"rj_ps = {rj * 1e12:.3f}")
+    split = mj.split_rj(f, rates, bw * 1e6, 1 / REF_PERIOD)
+    for name in ("own", "own_flicker", "own_white", "bias", "bias_flicker", "bias_white", "ref"):
+        print(f"rj_{name}_ps = {split[name] * 1e12:.3f}")
+    total = np.sqrt(split["own"] ** 2 + split["bias"] ** 2 + split["ref"] ** 2)
+    print(f"rj_parts_ps = {total * 1e12:.3f}")
+    if abs(total / rj - 1) > mj.SPLIT_TOLERANCE:
+        raise mj.JitterError(f"own, bias and REF add up to {total * 1e12:.3f} ps in power, not rj_ps")
     print(f"settle_ns = {settle_ns(e, nmul, ctx=ctx):.1f}")
 
 

@@ -19,7 +19,12 @@ KICK_W = 20e-12
 KICKS = 30
 LEAD = 6           # unkicked cycles before the first kick and after the last
 SETTLE_NS = 6.0
+PERIOD_CYCLES = 8  # cycles of the run that measures the period before the kicks are placed
+MAX_GAP = 2.0 / KICKS
+SPLIT_TOLERANCE = 0.01  # own, bias and REF against rj_ps in power; the log interpolation of a sum is not exact
 BIAS_INSTANCE = "xbias."
+GROUPS = ("own", "bias")
+KINDS = ("flicker", "white")
 
 
 class JitterError(Exception):
@@ -44,6 +49,34 @@ def isf_deck(header, vdd, period_s):
           f"tran {step:.4e} {t_end:.5e} 0 {step:.4e}", f"wrdata isf.txt v(p0) v(xline.s{KICK_STAGE - 1}) v({KICK_NODE})",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", times
+
+
+def period_deck(header, period_s):
+    """The same free-running line for SETTLE_NS and PERIOD_CYCLES cycles of period_s (an estimate), at the ISF
+    run's step, to measure the period that spaces the kicks."""
+    step = period_s / 200
+    L = list(header)
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+          f"tran {step:.4e} {SETTLE_NS * 1e-9 + (PERIOD_CYCLES + 1) * period_s:.5e} 0 {step:.4e}",
+          "wrdata period.txt v(p0)", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def period_from_run(t, v_p0, vdd):
+    """Mean period (s) of P0's rising edges after SETTLE_NS."""
+    e = mm.crossings(t, v_p0, vdd, "rise", start=SETTLE_NS * 1e-9)
+    if e.size < PERIOD_CYCLES - 2:
+        raise JitterError(f"{e.size} P0 edges where {PERIOD_CYCLES} cycles were run")
+    return float(np.diff(e).mean())
+
+
+def check_coverage(phase):
+    """The kicks must sample the whole cycle: phase_weights spreads a gap over the samples beside it."""
+    p = np.sort(np.asarray(phase, dtype=float))
+    gaps = np.diff(np.concatenate([p, [p[0] + 1.0]]))
+    if gaps.max() > MAX_GAP:
+        raise JitterError(f"the kicks leave a gap of {gaps.max():.3f} of the cycle (at most {MAX_GAP:.3f})")
+    return float(gaps.max())
 
 
 def levels(vdd):
@@ -86,30 +119,41 @@ def read_ascii_raw(path):
     return {n: data[:, k] for k, n in enumerate(names)}
 
 
-def noise_groups(raw):
-    """(f, own, bias): the current noise (A^2/Hz) into the held node from the bias generator (shared by every
-    stage) and from all other devices."""
+def noise_parts(raw):
+    """(f, {(group, kind): current noise (A^2/Hz) into the held node}): group "bias" for the bias generator
+    (shared by every stage), "own" for all other devices; kind "flicker" for a device's 1/f part, "white" for
+    the rest of it."""
     f = raw.get("frequency")
     if f is None:
         raise JitterError("noise file has no frequency")
-    own = np.zeros_like(f)
-    bias = np.zeros_like(f)
+    parts = {(g, k): np.zeros_like(f) for g in GROUPS for k in KINDS}
     # a device's total, not its parts (NAME.1overf, NAME.id, ... whose NAME is also in the file)
     devices = [n for n in raw if n.startswith("onoise.") and n.rsplit(".", 1)[0] not in raw]
     if not devices:
         raise JitterError("noise file holds no device contributions")
     for n in devices:
-        if BIAS_INSTANCE in n:
-            bias += raw[n] ** 2
-        else:
-            own += raw[n] ** 2
+        g = "bias" if BIAS_INSTANCE in n else "own"
+        total = raw[n] ** 2
+        flicker = raw[n + ".1overf"] ** 2 if n + ".1overf" in raw else np.zeros_like(f)
+        if (flicker > total * (1 + 1e-6)).any():
+            raise JitterError(f"{n}: its 1/f part exceeds its total")
+        parts[(g, "flicker")] += flicker
+        parts[(g, "white")] += total - np.minimum(flicker, total)
     # ngspice lists no contribution for the kit's resistors: what the devices leave of the total is taken as the
-    # bias resistor's, and counted with the bias (common to every stage), up to a fifth of the total
+    # bias resistor's (thermal, white), and counted with the bias (common to every stage), up to a fifth of the
+    # total
     total = raw["onoise_spectrum"] ** 2
-    rest = total - own - bias
+    rest = total - sum(parts.values())
     if (rest < -0.01 * total).any() or (rest > 0.2 * total).any():
         raise JitterError("device contributions do not add up to the total output noise")
-    return f, own, bias + np.maximum(rest, 0.0)
+    parts[("bias", "white")] += np.maximum(rest, 0.0)
+    return f, parts
+
+
+def noise_groups(raw):
+    """(f, own, bias): noise_parts summed over flicker and white."""
+    f, parts = noise_parts(raw)
+    return f, parts[("own", "flicker")] + parts[("own", "white")], parts[("bias", "flicker")] + parts[("bias", "white")]
 
 
 # ISF
@@ -209,6 +253,34 @@ def integrate_rj(f, s_rate, f_bw, f_ref, ref_rj=REF_RJ_S, injection=True):
     if injection:
         s = s * reset_weight(g, 1 / f_ref)
     return float(np.sqrt(np.trapezoid(s, g) + ref_rj ** 2))
+
+
+def rate_parts(isf, f, parts, f0):
+    """dx/dt's PSD of each source alone, {(group, kind): PSD} with kind "all" for a group's total, from parts
+    {(input high, node level): noise_parts}. Own and bias add up to rate_psd exactly. Flicker and white of a
+    group do not quite, since each enters by its amplitude summed over the cycle and by the rest of its power
+    at f0, but where one of them rules it is nearly the group's total."""
+    zero = np.zeros_like(f)
+    out = {}
+    for g in GROUPS:
+        for k in KINDS + ("all",):
+            spectra = {}
+            for point, p in parts.items():
+                s = p[(g, "flicker")] + p[(g, "white")] if k == "all" else p[(g, k)]
+                spectra[point] = (s, zero) if g == "own" else (zero, s)
+            out[(g, k)] = rate_psd(isf, f, spectra, f0)
+    return out
+
+
+def split_rj(f, rates, f_bw, f_ref, ref_rj=REF_RJ_S):
+    """rms jitter (s) of each source as integrate_rj makes it, {name: s}: own, own_flicker, own_white, bias,
+    bias_flicker, bias_white and ref; a source that is silent gives 0."""
+    out = {}
+    for (g, k), s in rates.items():
+        name = g if k == "all" else f"{g}_{k}"
+        out[name] = integrate_rj(f, np.maximum(s, 1e-300), f_bw, f_ref, ref_rj=0.0) if s.max() > 0 else 0.0
+    out["ref"] = ref_rj
+    return out
 
 
 def edge_sigma(f, s_rate, f0, period_s):

@@ -115,3 +115,100 @@ def test_isf_from_a_synthetic_edge_train():
     isf, drift, per = mj.isf_from_run(t, p0, vin, np.zeros_like(t), vdd, kicks, T)
     assert per == pytest.approx(T, rel=1e-6)
     assert isf[:, 1] * mj.KICK_Q == pytest.approx(shifts, abs=1e-15)
+
+
+def test_noise_parts_split_flicker_from_white(root):
+    raw = mj.read_ascii_raw(root / "tests" / "cases" / "model" / "noise_listing.txt")
+    f, parts = mj.noise_parts(raw)
+    assert parts[("bias", "flicker")] == pytest.approx(np.array([3e-10, 2e-11, 1e-13]) ** 2)
+    assert parts[("bias", "white")] == pytest.approx(np.array([0.0, 3e-11 ** 2 - 2e-11 ** 2, 3e-12 ** 2 - 1e-13 ** 2]))
+    # a device with no 1/f part in the file is white
+    assert parts[("own", "flicker")] == pytest.approx(np.zeros(3))
+    assert parts[("own", "white")] == pytest.approx(np.array([4e-10, 4e-11, 4e-12]) ** 2)
+    _, own, bias = mj.noise_groups(raw)
+    assert own == pytest.approx(parts[("own", "white")])
+    assert bias == pytest.approx(parts[("bias", "flicker")] + parts[("bias", "white")])
+
+
+def test_noise_parts_flicker_above_its_total_fails(root):
+    raw = mj.read_ascii_raw(root / "tests" / "cases" / "model" / "noise_listing.txt")
+    raw["onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8.1overf"] = raw["onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8"] * 2
+    with pytest.raises(mj.JitterError):
+        mj.noise_parts(raw)
+
+
+def split_case():
+    """ISF with a pull-down and a pull-up window; flicker and white of unequal size in both groups."""
+    f = np.logspace(3, 10, 36)
+    flicker = 1e-20 * 1e3 / f
+    white = np.full_like(f, 3e-23)
+    parts = {}
+    for hi in (True, False):
+        for k, lv in enumerate((0.02, 0.9, 1.78)):
+            scale = 1 + k + 2 * hi
+            parts[(hi, lv)] = {("own", "flicker"): flicker * scale, ("own", "white"): white * scale,
+                               ("bias", "flicker"): flicker * 4, ("bias", "white"): white / scale}
+    isf = np.array([[k / 20, (3e3 if k % 10 < 3 else 50.0) * (1 if k < 10 else -1), float(k < 10),
+                     (0.02, 0.9, 1.78)[k % 3]] for k in range(20)])
+    return f, parts, isf
+
+
+def test_rate_parts_add_up_to_rate_psd():
+    f, parts, isf = split_case()
+    spectra = {bp: (p[("own", "flicker")] + p[("own", "white")], p[("bias", "flicker")] + p[("bias", "white")])
+               for bp, p in parts.items()}
+    total = mj.rate_psd(isf, f, spectra, 1e8)
+    rates = mj.rate_parts(isf, f, parts, 1e8)
+    assert rates[("own", "all")] + rates[("bias", "all")] == pytest.approx(total, rel=1e-12)
+    for g in mj.GROUPS:
+        # flicker rules the low offsets, white the high ones, and there each alone is nearly the group's total
+        assert rates[(g, "flicker")][0] > 10 * rates[(g, "white")][0]
+        assert rates[(g, "flicker")][0] == pytest.approx(rates[(g, "all")][0], rel=0.2)
+        assert rates[(g, "white")][-1] > 10 * rates[(g, "flicker")][-1]
+        assert rates[(g, "white")][-1] == pytest.approx(rates[(g, "all")][-1], rel=0.2)
+    # bias adds in amplitude over the four stages: four times the bias of one stage, not two
+    one = {bp: {k: (v if k[0] == "bias" else 0 * v) for k, v in p.items()} for bp, p in parts.items()}
+    single = mj.rate_psd(isf, f, {bp: (0 * f, p[("bias", "flicker")]) for bp, p in parts.items()}, 1e8)
+    assert mj.rate_parts(isf, f, one, 1e8)[("bias", "flicker")] == pytest.approx(single)
+
+
+def test_split_adds_up_in_power():
+    f, parts, isf = split_case()
+    spectra = {bp: (p[("own", "flicker")] + p[("own", "white")], p[("bias", "flicker")] + p[("bias", "white")])
+               for bp, p in parts.items()}
+    total = mj.integrate_rj(f, mj.rate_psd(isf, f, spectra, 1e8), 0.5e6, 1e8)
+    split = mj.split_rj(f, mj.rate_parts(isf, f, parts, 1e8), 0.5e6, 1e8)
+    assert split["ref"] == mj.REF_RJ_S
+    assert np.sqrt(split["own"] ** 2 + split["bias"] ** 2 + split["ref"] ** 2) == pytest.approx(total, rel=mj.SPLIT_TOLERANCE)
+    assert abs(split["own"] / split["bias"] - 1) > 0.1
+    for g in mj.GROUPS:
+        assert np.hypot(split[f"{g}_flicker"], split[f"{g}_white"]) == pytest.approx(split[g], rel=0.05)
+        assert min(split[f"{g}_flicker"], split[f"{g}_white"]) > 0
+
+
+def test_split_of_a_silent_source_is_zero():
+    f, parts, isf = split_case()
+    for p in parts.values():
+        p[("own", "flicker")] = np.zeros_like(f)
+    split = mj.split_rj(f, mj.rate_parts(isf, f, parts, 1e8), 0.5e6, 1e8)
+    assert split["own_flicker"] == 0.0
+    assert split["own_white"] == pytest.approx(split["own"], rel=1e-9)
+
+
+def test_coverage_of_the_cycle():
+    assert mj.check_coverage((np.arange(mj.KICKS) + 0.5) / mj.KICKS) == pytest.approx(1 / mj.KICKS)
+    # seven tenths of the cycle, as kicks spaced by a period 1% short leave it
+    with pytest.raises(mj.JitterError):
+        mj.check_coverage(np.arange(mj.KICKS) * 0.7 / mj.KICKS)
+    # the gap that wraps round the cycle's end counts too
+    with pytest.raises(mj.JitterError):
+        mj.check_coverage(0.1 + np.arange(mj.KICKS) * 0.85 / mj.KICKS)
+
+
+def test_period_from_run(wave):
+    T = 1.6831e-9
+    t = np.arange(0, mj.SETTLE_NS * 1e-9 + (mj.PERIOD_CYCLES + 1) * T, T / 200)
+    v = wave(t, T, 0.5, 0.3e-9, 40e-12, 1.8)
+    assert mj.period_from_run(t, v, 1.8) == pytest.approx(T, rel=1e-4)
+    with pytest.raises(mj.JitterError):
+        mj.period_from_run(t[: t.size // 2], v[: t.size // 2], 1.8)
