@@ -433,6 +433,7 @@ def body():
     rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
     print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
     print(f"rj_ps = {rj * 1e12:.3f}")
+    print(f"rj_no_injection_ps = {mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD, injection=False) * 1e12:.3f}")
     split = mj.split_rj(f, rates, bw * 1e6, 1 / REF_PERIOD)
     for name in ("own", "own_flicker", "own_white", "bias", "bias_flicker", "bias_white", "ref"):
         print(f"rj_{name}_ps = {split[name] * 1e12:.3f}")

@@ -62,7 +62,10 @@ function (ISF) of the running line at its lock point.
 
 - ISF: 30 kicks of 0.5 fC (20 ps triangles) into stage 2's starved node, one a cycle, each a thirtieth of a cycle
   later in phase, in one transient at T/200 steps. The shift of the next P0 edge against the unkicked period gives
-  h = shift / charge. Each kick is weighted by its share of the cycle.
+  h = shift / charge. Each kick is weighted by its share of the cycle. The kicks are spaced by the period of a
+  short run of the same line (eight cycles at the same step), since the fitted period is about 1% off and a 1%
+  error moves each kick by a third of its spacing, so 30 kicks then cover only 70 to 76% of the cycle. The
+  estimate fails when two neighbouring kicks lie more than two spacings apart.
 - Noise: `.noise` (default solver) with the starved node held by a source at its two rest levels and at mid-swing,
   with the stage's input high (pull-down driving) and low (pull-up driving); the source's current is the output.
   Device contributions split the noise into the stage's own and the bias generator's, which is common to all
@@ -74,6 +77,13 @@ function (ISF) of the running line at its lock point.
   injected edge, which weights x by 2 (1 - sin(2 pi f T) / (2 pi f T)) with T the REF period. REF's 0.3 ps rms is
   added in power. The figure integrates 10 kHz to 50 MHz; `rj_no_injection_ps` is the same without the reset, an
   upper bound that credits the injection with nothing.
+- Parts: `rj_own_ps`, `rj_bias_ps` and `rj_ref_ps` are the same integral with one source alone, and they add up
+  to `rj_ps` in power (`rj_parts_ps`; the bench fails beyond 1%, the log interpolation of a sum not being exact).
+  Each device's noise is split into its 1/f part (ngspice's `.1overf`) and the rest, which is white
+  (`rj_own_flicker_ps`, `rj_own_white_ps`, `rj_bias_flicker_ps`, `rj_bias_white_ps`). Flicker and white of a
+  group do not add up exactly, since each enters by its amplitude summed over the cycle, but each rules its own
+  end of the band. The kit's resistors list no contribution, so what the devices leave of the total counts as
+  bias white.
 
 ## Figures
 
