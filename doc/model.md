@@ -102,9 +102,19 @@ runs beside it (sf); the three runs of a corner took 5.3 to 7.7 CPU-minutes.
 | model_edge_jitter_ps (ps) | | 0.39 / 1.21 | 0.33 / 1.12 | 0.42 / 0.85 | 0.33 / 0.36 | 0.36 / 0.57 |
 | mode_glitches, mode_relock_failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The jitter estimate misses at N = 6 at tt, ss and ff. There the line runs in bands 3 to 6, where the starved
-current is least and the node's sensitivity highest (15 ps/fC at tt against 9 ps/fC at N = 8), and flicker noise
-dominates: at tt, N = 6 the bias generator's part is 19 ps of the 21 ps (counted as an upper bound, common to all
-edges), the stages' own 9 ps. The model's period noise, sized from the same estimate, also lowers the bang-bang
-loop's bandwidth there (0.33 to 0.39 MHz), which passes more of the flicker. At sf and fs the duty trim ends
-at its stop (-16) at N = 8, which the duty bench judges on transistors.
+The rj_ps row above came before the ISF's kicks were spaced by the measured period. Those runs sampled 70 to 76%
+of the cycle: at N = 8 they missed the pull-up edge's sensitive window, and at N = 6 one kick took a sixth of
+the cycle's weight, which made N = 6 read 2.5 to 3 times N = 8. With the measured spacing the model bench gives
+(ps, `signoff sim signoff/mdll.toml model --corner C --at nmul=N`, 2026-12-22, one run each):
+
+| N | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 8 | 6.43 | 4.67 | 6.26 | 5.14 | 6.53 |
+| 6 | 7.04 | 6.83 | 7.18 | 7.03 | 7.53 |
+
+The limit holds at every corner and N. The bias generator's part rules (5.4 to 6.6 ps of 6.3 to 7.5 ps at tt,
+ff and fs), and most of it is the white noise of its beta-multiplier core on the DAC's gate line. The attempts'
+note on the jitter row has the breakdown and the attempts at it. The model's period noise comes from the same
+estimate, so bw_mhz and model_edge_jitter_ps moved as well (tt, N = 6: 0.60 MHz and 0.67 ps; N = 8: 0.87 MHz
+and 0.46 ps). At sf and fs the duty trim ends at its stop (-16) at N = 8, which the duty bench judges on
+transistors.
