@@ -83,3 +83,44 @@ Each was a scratch copy of the project with one change to bias_beta, run with th
 The settling after EN was measured on a scratch deck of the same line at the tt lock point (the bench's
 period run with EN stepped at 10 ns, 20 ps steps): the time after EN from which every cycle stays within 0.1%
 of the final period. The sequencer waits 20 REF cycles (200 ns) for the bias, and a band step moves only VBN.
+
+| run | rj_ps | bias (flicker, white) | after EN: within 1%, 0.2% | band 4 to 5: within 0.2%, 0.1% |
+|---|---|---|---|---|
+| bias_beta as it is | 7.04 | 6.01 (3.14, 5.12) | 210, 782 ns | 112, 114 ns |
+| 1. 33 kOhm to the DAC's gates | 6.03 | 4.79 (2.81, 3.88) | 514, 784 ns | 195, 222 ns |
+| 2. 150 kOhm to the DAC's gates | 5.00 | 3.41 (2.33, 2.48) | 755 ns, not within 0.2% by 800 ns | not judged |
+| 3. core NMOS at W 2, L 2 | 6.92 | 5.90 (2.48, 5.35) | 267, 386 ns | 208 ns, not within 0.1% by 700 ns |
+
+1. A resistor (res_xhigh_po_0p35, L = 5, about 33 kOhm) from the core's vp to a new node that carries the gates
+   of the 43 DAC units and XFC, so the DAC's own 1.6 pF filters the core's noise; VBN and VBPF carry no new
+   capacitance, and the DC point is unchanged (lock period 1683.11 ps, band 4, A = 229.42 as before). The bias
+   part fell from 6.01 to 4.79 ps and rj_ps from 7.04 to 6.03 ps, which meets the stretch row at tt. It costs
+   settling. At 200 ns after EN the ring still ran 65% slow (2785 ps against 1670 ps without the resistor), and
+   a band step took 222 ns to come within 0.1%, against 114 ns. The DAC switches' drains couple into the
+   filtered gate line and it now recovers through the resistor. The sequencer's 20 REF cycles after a band step
+   would no longer cover it, so we did not commit it.
+2. The same with about 150 kOhm (L = 24), a pole near 0.7 MHz. rj_ps fell to 5.00 ps and XDBN became the
+   largest bias source (2.2 ps), but 800 ns after EN the ring was still 12% slow.
+3. The core's NMOS pair (XMN1, XMN2) at W 2, L 2, the same W/L in four times the area, against its flicker. The
+   bias flicker fell from 3.14 to 2.48 ps but rj_ps only to 6.92 ps. The longer channel moved u, so the line
+   locked in band 5 (A = 280) with a bandwidth of 0.44 MHz, and every band's period moved. That would need the
+   line bench at every corner, so we did not commit it.
+
+The runs are the model bench at tt, N = 6, on scratch copies with one change each (/tmp/jitter/a1_tt_n6,
+a2_tt_n6 and a3c_tt_n6, from commit c74d5fe). The settling runs were scratch decks (/tmp/jitter/settle_*).
+
+Without the resistor the ring comes within 1% of its period 210 ns after EN but within 0.2% only after 782 ns.
+So the sequencer's 200 ns for the bias already leaves the first band count with up to about 1% of error. The
+first count only decides the search's first bit, far from the target at either N.
+
+## What is open
+
+- The row holds at every corner and N with the ISF's new spacing. The stretch row misses at N = 6 at tt, ff,
+  sf and fs by up to 0.53 ps.
+- The filter of attempt 1 meets the stretch row at tt if the sequencer waits longer after EN and after a band
+  step. With BAND_SETTLE at 25 REF cycles and SETTLE at about 60, lock would take about 0.65 us longer (five
+  band steps of 50 ns more and 0.4 us more after EN), well inside the lock row. That is a change to the logic
+  and to the lock budget, which we leave for a decision. Neither attempt 1 nor the others were run at other corners or on the line and loop
+  benches.
+- XDBN (the VBN diode, four units the size of the cells' band device) is the largest bias source once the core
+  is filtered. Its area is tied to the cell's mirror ratio, so it changes only with the cell.
