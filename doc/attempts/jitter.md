@@ -60,7 +60,8 @@ The row is met at every corner and N. The stretch row (7 ps) is missed at tt, ff
 0.53 ps. The runs are /tmp/jitter/fix_C_nN (commit c74d5fe).
 
 The bias part rules everywhere, and its white part is the larger. Taking bias_beta's devices one at a time at
-tt, N = 6 (the same integral with one device's noise alone):
+tt, N = 6 (the same integral with one device's noise alone, computed by a scratch script from that run's noise
+files):
 
 | device | flicker (ps) | white (ps) |
 |---|---|---|
