@@ -7,10 +7,11 @@ registered round-robin spread of its code over the line's eight edges.
 
 Every analog block is a transistor circuit, the whole logic (`rtl/`) runs in SystemVerilog co-simulated in
 ngspice (d_cosim on Icarus), real-number models of every block close the loop round the same logic (`model/`,
-the `model` and `logic` benches), and the whole transistor loop, started from preset codes for each corner,
-injection-locks. The line's repair asked for by the reviews (the multiplexer inside every cell and the rest) was
-built and measured as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note); the open
-items, the logic's flow and the layout are on `signoff/pending`.
+the `model` and `logic` benches), and the whole transistor loop, started warm from the codes its model run locked
+at, injection-locks. The line's repair asked for by the reviews (the multiplexer inside every cell and the rest)
+was built and measured as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note), and the
+pseudo-differential fallback was reviewed and not built (review table, P1 to P11); the open items, the logic's
+flow and the layout are on `signoff/pending`.
 
 ## Block diagram
 
@@ -39,21 +40,45 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ## Results
 
-### This landing (commit 104cfc2), measured by single benches
+### This landing, measured by single benches
 
-| figure | limit | tt, N = 8 / 6 | run |
-|---|---|---|---|
-| locked | 1 | 1 / 1 | `signoff sim signoff/mdll.toml loop --corner tt`, 2026-12-22 |
-| static phase error (ps) | 15 | 3.76 / 2.80 | same |
-| replaced cycle p-p (ps) | 25 | 12.8 / 13.1 | same |
-| supply power (mW) | 8 at N = 8 | 4.42 / 3.20 | same |
-| settling after a 50 ps step, transistors / model (ns) | | 625 / 445, 465 / 445 | same |
-| settle mismatch (%) | 20 | 28.9 / 4.4 | same |
-| random jitter, estimate (ps) | 10 | 3.95 / 12.1 | `signoff sim signoff/mdll.toml model --corner tt`, 2026-12-22 |
-| lock from preset with search and trim (us) | 10 | 3.90 / 4.13 | same |
-| loop bandwidth (MHz) | 2 | 0.87 / 0.54 | same |
-| N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | same |
-| logic bench failures | 0 | 0 (24 cases) | `signoff sim signoff/mdll.toml logic` |
+The loop bench starts warm: the model bench's run at the corner gives the band, A, fraction and phase it locked
+at, the blocks start from their DC operating point with those codes, and the logic takes over from the same codes
+in the 1/16 LSB gear (WARM strap). Its window is the lock flag's own 32 REF cycles, then the 50 ps step. Runs:
+`signoff sim signoff/mdll.toml loop --corner C` on branch loopfast, 2026-12-22.
+
+| figure | limit | tt, N = 8 / 6 | ss, N = 8 | sf, N = 8 |
+|---|---|---|---|---|
+| locked | 1 | 1 / 1 | 1 | 1 |
+| static phase error (ps) | 15 | 8.68 / 13.3 | 110.2 | 59.7 |
+| replaced cycle p-p (ps) | 25 | 19.1 / 24.5 | 195.9 | 98.8 |
+| supply power (mW) | 8 at N = 8 | 4.42 / 3.19 | 4.36 | 4.13 |
+| settling after a 50 ps step, transistors / model (ns) | | 485 / 445, 415 / 445 | 175 / 465 | 5.4 / 445 |
+| settle mismatch (%) | 20 | 8.3 / 7.1 | 165 | 8112 |
+| P0 pulses under 40% of the period | 0 | 0 / 0 | 0 | 0 |
+| CPU-minutes a run | 12 | 26 to 28 / 23 to 30 | 25 | 32 |
+
+The window is not yet a steady dither: the model's lock code lies 1.8 to 3 LSB below the transistor loop's, so
+in the 1/16 LSB gear the 32 cycles hold a slow ramp, which the static phase error and the replaced cycle take in
+(from reset the same line gave 3.76 / 2.80 ps and 12.8 / 13.1 ps at tt); at sf the step landed in the pull-in
+(signoff/pending: loop_warm_window).
+
+The model bench (`signoff sim signoff/mdll.toml model --corner C`, 2026-12-22; jitter with the impulse
+sensitivity's kicks spaced by the measured period, branch jitter; lock and bandwidth from the lead's runs of the
+merged bench at tt):
+
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| random jitter, estimate, N = 8 / 6 (ps) | 10 (7 stretch) | 6.43 / 7.04 | 4.67 / 6.83 | 6.26 / 7.18 | 5.14 / 7.03 | 6.53 / 7.53 |
+| lock from preset with search and trim, N = 8 / 6 (us) | 10 | 3.90 / 4.13 | | | | |
+| loop bandwidth, N = 8 / 6 (MHz) | 2 | 0.87 / 0.60 | | | | |
+| N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | | | | |
+
+The logic bench (`signoff sim signoff/mdll.toml logic`): failures = 0 over 24 cases. The tap and duty benches are
+built and not yet in the sign-off (run time, signoff/pending: bench_budget); on branch tapsfast they gave a
+90-degree tap error of 6.2 and 12.8 ps at tt and 30.7 and 20.9 ps at ss (samples 1 and 2, limit 12), and DQS duty
+of 48.7 / 50.0% untrimmed / trimmed at tt, N = 8, every run ending at the trim's end (duty_cmp settles in 173 ns
+against 60).
 
 The line bench (line_codes, landed line) on branch meas before its merge, 2026-12-22, one run a corner:
 
@@ -66,36 +91,8 @@ The line bench (line_codes, landed line) on branch meas before its merge, 2026-1
 | non-monotonic steps | 0 | 0 | 0 | 0 |
 | tap phases against k T / 8 (ps) | 3 (own row) | 39.8 | 63.6 | 66.4 |
 
-Every corner of every row is in the CI run of this commit (below). The tables that follow are the previous
-landing's CI (commit 7c91d67), kept for comparison: the loop bench then had no 50 ps step and the select window
-opened on P0's fall.
-
-The whole loop on transistors (CI: loop at each corner), from reset and the preset band and start code of each
-corner (below), over 32 REF cycles from the lock flag's first rise. A run counts as locked only if the select
-window was open at REFB's edge in every one of those cycles; at ss, N = 8 it was not (doc/failures.md).
-
-| figure | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| static phase error, N = 8 / 6 (ps) | 15 | 2.06 / 0.40 | not locked / 0.26 | 3.32 / 2.92 | 2.34 / 0.18 | 2.09 / 0.71 |
-| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 10.9 / 17.9 | not locked / 16.1 | 13.0 / 11.6 | 34.7 / 35.2 | 12.1 / 5.8 |
-| largest cycle error, window with a 6-bit carry, N = 8 / 6 (ps) | (R9) | 5.5 / 10.2 | not locked / 11.9 | no carry / no carry | 26.3 / 19.2 | 8.1 / no carry |
-| lock flag from reset, N = 8 / 6 (ns) |  | 872 / 932 | not locked / 932 | 862 / 912 | 712 / 872 | 682 / 1122 |
-| accumulator's mean in the window, N = 8 / 6 |  | 270.5 / 236.4 | not locked / 222.2 | 247.8 / 199.6 | 282.6 / 219.2 | 260.2 / 274.7 |
-| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.33 / 3.12 | not locked / 2.96 | 4.53 / 3.34 | 4.07 / 2.88 | 4.11 / 2.89 |
-| P0 pulses under 40% of the period, N = 8 / 6 | 0 (own row, tt) | 0 / 0 | not locked / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| lock drops, N = 8 / 6 |  | 0 / 0 | not locked / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-
-Preset band and start code (in place of the band search, not built yet), printed by `benches/presets.py` from
-line_codes runs of 2026-12-22 (`signoff sim` at tt, ff and sf; at ss and fs the clean-clone sign-off of commit
-05ac007, the same line with the earlier fixed-length runs): the band whose lock code is nearest mid-range, and a
-start code that runs the ring 1% fast (at most 40 codes above the lock code) so that the first select windows
-open before REF's edge (review R1). Printed from the CI's own line_codes folders the table is the same but at fs,
-where the band's fine range is 33 ps: band 28 from 251 (lock code 211) and band 10 from 328 (288).
-
-| N | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| 8: band, start code (lock code) | 13, 299 (268) | 20, 289 (251) | 10, 275 (247) | 25, 295 (267) | 28, 258 (218) |
-| 6: band, start code (lock code) | 4, 271 (235) | 6, 256 (220) | 3, 234 (199) | 11, 246 (218) | 10, 329 (289) |
+Every corner of every row is in the CI run of this commit (below). The line table that follows is from the CI of
+commit 7c91d67, the same line with the earlier line bench.
 
 The line at every corner (CI: line_codes at each corner):
 
@@ -111,16 +108,17 @@ The line at every corner (CI: line_codes at each corner):
 | period step A = 0 to 1, largest band (ps) | 1.2 (all codes) | 0.46 | 0.21 | 2.60 | 0.56 | 0.57 |
 
 ![tuning range by band and corner](doc/tuning.png)
-![loop from reset to lock, tt, N = 8](doc/lock_tt.png)
+![loop from reset to lock, tt, N = 8, cold start (CI of 7c91d67)](doc/lock_tt.png)
 
-The two plots are generated by `doc/plots.py` from the CI run's folders (line_codes at every corner, loop tt N = 8).
+The two plots were generated by `doc/plots.py` from the folders of the CI run of commit 7c91d67 (line_codes at every
+corner, loop tt N = 8, then started from reset).
 
 ## Register map
 
 The logic (`rtl/`: `seq`, `freq_count`, `band_search`, `accum`, `spread`, `duty_trim`, `lockdet`, `regs`, tied in
 `mdll_ctrl`) has a 4-bit address, 16-bit register port, written on REF's rising edge and read combinationally.
-Reset values of CTRL, OVR and PRESET come from strap inputs.
-The transistor loop co-simulates the preset path (band search skipped, trim held at 0); the logic bench (`logic`)
+Reset values of CTRL, OVR, PRESET and WARM come from strap inputs.
+The transistor loop co-simulates the warm start (band search skipped, trim held at 0); the logic bench (`logic`)
 runs the search, trim, N change and loss of lock round the block models (doc/logic.md).
 
 | addr | name | bits |
@@ -136,6 +134,7 @@ runs the search, trim, N change and loss of lock round the block models (doc/log
 | 0x9 | LIVE (read) | [4:0] band, [13:5] A |
 | 0xA | LIVE_TRIM (read) | [5:0] d |
 | 0xB | COUNT (read) | [9:0] ring cycles in the last 32 REF cycles, saturating |
+| 0xC | WARM | [0] warm start (no bias settle, the preset loaded in the 1/16 LSB gear), [4:1] its fraction |
 
 ## CI
 
