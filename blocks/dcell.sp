@@ -19,66 +19,66 @@
 * ---- input switches: carry the edge current (about 120 uA at band 16, mid code) with a small drop; wider ones
 *      load the previous stage, narrower ones limit the current (measured: 1.5/3 and 2/4 alike, 0.6/1.2 lost
 *      half the range) ----
-XSN  v1  IN  sn  VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-XSP  v1  IN  sp  VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15
+XSN  v1  IN  sn  VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSP  v1  IN  sp  VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---- output mirror devices: 3 units each (ratio 3 to the local diodes; 1250 ps at band 16, mid code needs a unit
 *      bias u near 4.8 uA at tt; ratio 2 with u near 9 uA measured 20 ps less fine range in band 31 at tt but 45 ps
 *      less at ss, and 1.6x the static current); L = 0.3 (twice minimum): output resistance, flicker; W 3 / 6 for
 *      low overdrive (W 1 / 2 at L 0.3 leaves saturation early in the ramp and lost 2/3 of the fine range) ----
-XN   sn  vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=3
-XP   sp  vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=3
+XN   sn  vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP   sp  vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---- local band reference: VBN (bias_beta's unit diode, W=1 L=0.5) sinks the band unit current ----
-XNPB vpb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
-XDPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m=1
+XNPB vpb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- pull-down diode vnr (1 unit of XN): band copy (x KF) + R fine legs ----
-XDR  vnr vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=1
-XPBR vnr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m={KF}
+XDR  vnr vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPBR vnr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m={KF} ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fine units: L = 1 (gate area on VBPF: 504 unit gates of the four cells load bias_beta's fine reference, so
 * its settling time is set by their area; L = 2 measured a 160 ns drift of the ring after start-up)
-XLR0 lr0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1
-XLR1 lr1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2
-XLR2 lr2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4
-XLR3 lr3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8
-XLR4 lr4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16
-XLR5 lr5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32
+XLR0 lr0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR1 lr1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR2 lr2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR3 lr3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR4 lr4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR5 lr5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg switches: minimum size, scaled with the leg so each leg sees the same drop
-XWR0 vnr R0 lr0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1
-XWR1 vnr R1 lr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2
-XWR2 vnr R2 lr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
-XWR3 vnr R3 lr3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8
-XWR4 vnr R4 lr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16
-XWR5 vnr R5 lr5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32
+XWR0 vnr R0 lr0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR1 vnr R1 lr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR2 vnr R2 lr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR3 vnr R3 lr3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR4 vnr R4 lr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR5 vnr R5 lr5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- pull-up diode vpf (1 unit of XP): band copy (x KF) + F fine legs through the NMOS mirror vnf ----
-XDPF vpf vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=1
-XNBF vpf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m={KF}
-XNMF vpf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1
-XDNF vnf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1
-XLF0 lf0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1
-XLF1 lf1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2
-XLF2 lf2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4
-XLF3 lf3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8
-XLF4 lf4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16
-XLF5 lf5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32
-XWF0 vnf F0 lf0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1
-XWF1 vnf F1 lf1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2
-XWF2 vnf F2 lf2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4
-XWF3 vnf F3 lf3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8
-XWF4 vnf F4 lf4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16
-XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32
+XDPF vpf vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNBF vpf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m={KF} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNMF vpf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNF vnf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF0 lf0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF1 lf1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF2 lf2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF3 lf3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF4 lf4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF5 lf5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF0 vnf F0 lf0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF1 vnf F1 lf1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF2 vnf F2 lf2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF3 vnf F3 lf3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF4 vnf F4 lf4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- diode decoupling (25 um2 MOS caps, ~200 fF): hold vnr/vpf against the edge kick and filter the skew of
 *      the code bits (review R9) ----
-XCNR VSS vnr VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5
-XCPF VDD vpf VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5
+XCNR VSS vnr VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCPF VDD vpf VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---- Schmitt output stage v1 -> OUT ----
 * 6T Schmitt core at minimum size (stacks N 0.42 / P 1, feedback 0.42): provides the hysteresis
-XM13 x   v1  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XM14 OUT v1  x   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XM18 VDD OUT x   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XM16 y   v1  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XM15 OUT v1  y   VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XM17 VSS OUT y   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XM13 x   v1  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 OUT v1  x   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM18 VDD OUT x   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 y   v1  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 OUT v1  y   VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 VSS OUT y   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parallel inverter: drives the next stage's switches (1.5 + 3 um), its tap and the wire; P/N 2.6 puts
 * t_R - t_F between tt (+1 to +4 ps) and ss (-2 to -5 ps); sf and fs move it by about +10 / -10 ps (open, R6)
-XMIN OUT v1  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XMIP OUT v1  VDD VDD sky130_fd_pr__pfet_01v8 W=5.2 L=0.15
+XMIN OUT v1  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP OUT v1  VDD VDD sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends dcell
