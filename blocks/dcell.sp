@@ -18,8 +18,9 @@
 .subckt dcell IN OUT R0 R1 R2 R3 R4 R5 F0 F1 F2 F3 F4 F5 VBN VBPF VDD VSS KF=1
 * ---- input switches: carry the edge current (about 120 uA at band 16, mid code) with a small drop; wider ones
 *      load the previous stage, narrower ones limit the current (measured: 1.5/3 and 2/4 alike, 0.6/1.2 lost
-*      half the range) ----
-XSN  v1  IN  sn  VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+*      half the range); XSN lvt, like the Schmitt's N stack: with junction areas the regular devices ran
+*      band 31 at ss above 1250 ps (delay-cell note, 'Speed at ss') ----
+XSN  v1  IN  sn  VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XSP  v1  IN  sp  VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---- output mirror devices: 3 units each (ratio 3 to the local diodes; 1250 ps at band 16, mid code needs a unit
 *      bias u near 4.8 uA at tt; ratio 2 with u near 9 uA measured 20 ps less fine range in band 31 at tt but 45 ps
@@ -70,15 +71,18 @@ XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.12
 XCNR VSS vnr VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCPF VDD vpf VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---- Schmitt output stage v1 -> OUT ----
-* 6T Schmitt core at minimum size (stacks N 0.42 / P 1, feedback 0.42): provides the hysteresis
-XM13 x   v1  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM14 OUT v1  x   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 6T Schmitt core at minimum size (stacks N 0.42 / P 1, feedback 0.42): provides the hysteresis; the N stack
+* lvt for speed; the feedback device XM18 stays regular (not tried as lvt)
+XM13 x   v1  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 OUT v1  x   VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM18 VDD OUT x   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 y   v1  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM15 OUT v1  y   VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM17 VSS OUT y   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parallel inverter: drives the next stage's switches (1.5 + 3 um), its tap and the wire; P/N 2.6 puts
-* t_R - t_F between tt (+1 to +4 ps) and ss (-2 to -5 ps); sf and fs move it by about +10 / -10 ps (open, R6)
+* t_R - t_F between tt (+1 to +4 ps) and ss (-2 to -5 ps); sf and fs move it by about +10 / -10 ps (open, R6).
+* N stays regular: as lvt it gained 52 ps of period at ss but lowered the threshold, and t_R - t_F at ff rose
+* from about 17 to 55 ps a stage (ring runs, band 6)
 XMIN OUT v1  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP OUT v1  VDD VDD sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends dcell

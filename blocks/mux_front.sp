@@ -15,21 +15,21 @@ XPB INB B VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 XNS selb SEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPS selb SEL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * transmission gates into Y (the stage 1 dcell input, 4.5 um of gate): W 2 + 4 keeps the gate's resistance
-* below the inverters' so the pass adds little delay
-XTNA INA SEL  Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* below the inverters' so the pass adds little delay; N lvt for speed at ss
+XTNA INA SEL  Y VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPA INA selb Y VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTNB INB selb Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB INB selb Y VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPB INB SEL  Y VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummy gates, on in the opposite state: INA drives YDA while SEL = 0, INB drives YDB while SEL = 1
-XDNA INA selb YDA VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDNA INA selb YDA VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPA INA SEL  YDA VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDNB INB SEL  YDB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDNB INB SEL  YDB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPB INB selb YDB VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dummy stage inputs: the gate area of a dcell input (XSN 1.5, XSP 3 um), and the 2 fF wire stand-in that line puts
-* on Y (until the line is drawn)
-XLNA VSS YDA VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* dummy stage inputs: the gate area and devices of a dcell input (XSN 1.5 lvt, XSP 3 um), and the 2 fF wire
+* stand-in that line puts on Y (until the line is drawn)
+XLNA VSS YDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPA VDD YDA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLNB VSS YDB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLNB VSS YDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPB VDD YDB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CWA YDA VSS 2f
 CWB YDB VSS 2f

@@ -176,6 +176,27 @@ the landed line stays, and the repair is open on the pending list with these fig
 the architecture's fallback, the pseudo-differential line, whose single-ended stages need no extra inversion and
 no select branch in stages 2 to 4.
 
+## Junction areas and lvt pull-downs
+Every device of dcell, bias_beta and mux_front now carries its junction areas (ad = as = 0.29 W, pd = ps =
+2 W + 0.58 um, per unit where m is set), as tap_buf and the other blocks did. On the line at ss they raised the
+non-starved delay from 106 to 133 ps an edge and took band 31 at A = 504 to 1250.4 ps, just outside 1250 ps
+(line_codes ss, 2026-12-22): 800 MHz lay in no band. We took back the speed inside the landed form with
+nfet_01v8_lvt for the input switch XSN and the Schmitt's N stack (and ref_buf's replica of it), and for
+mux_front's pass gates and its dummy stage inputs. The output inverter's N stays regular: as lvt it gained a
+further 52 ps at ss in the ring but raised stage t_R - t_F at ff to 48 to 82 ps (doc/attempts/band_cover.md,
+attempts 16 to 22).
+
+| line_codes (2026-12-22) | cover (%) | overlap (%) | least fine range (ps) | largest step (ps) | non-starved (ps an edge) | tap phases (ps) |
+|---|---|---|---|---|---|---|
+| ss, junction areas only | -0.3 | 42.2 | 126.6 | 0.73 | 133.3 | not reached |
+| ff, junction areas only | 36.4 | 38.7 | 141.4 | 0.77 | 80.9 | 75.2 |
+| ss, with the lvt pull-downs | 38.4 | 42.1 | 122.9 | 0.71 | 125.6 | 83.4 |
+| ff, with the lvt pull-downs | 43.9 | 36.2 | 136.8 | 0.77 | 74.7 | 71.6 |
+
+At ss with the lvt pull-downs, one measured step of stage 1 (KF = 3, whose steps are the smallest) read
+-0.0015 ps, within the step runs' repeatability of about 0.015 ps, and the bench's scaling turns it into 63
+non-monotonic steps; the row monotonic misses there until stage 1's LSB is brought up to the others' (R12).
+
 ## Still to do
 Non-starved delay 63 ps an edge at tt and 79 at ss (ring deck), 106 ps at ss on the line (line_codes ss) against
 the architecture's 45 ps at ss; t_R - t_F

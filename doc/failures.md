@@ -225,3 +225,20 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 ## Tools: `signoff sim` empties its default run folder at start
 - Seen: a second corner started into the same default folder wiped the first run's finished results. Fix: every
   run while designing gets its own `--out`.
+
+## Line: 800 MHz lost at ss once junction areas were added
+- Seen: with junction areas on every device of dcell, bias_beta and mux_front, band 31 at ss ran at 1250.4 ps at
+  A = 504 (line_codes ss, 2026-12-22): cover -0.31%, and the bench stopped before the lock points.
+- Cause: the drain junctions on v1 and on the stage outputs raise the non-starved floor from 106 to 133 ps an
+  edge (same run).
+- Fix: nfet_01v8_lvt for the input switch XSN and the Schmitt's N stack, and for mux_front's pass gates. Band 31
+  at ss then reaches 1182.1 ps and the cover is 38.4% (line_codes ss, doc/attempts/band_cover.md, attempt 22).
+
+## dcell: an lvt output pull-down skews the edges at ff
+- Seen: with the parallel inverter's XMIN as lvt as well, stage t_R - t_F at ff rose to 47.7 ps at the N = 8
+  lock point and 81.8 ps at N = 6, and the tap phases to 158.2 ps (line_codes ff, 2026-12-22), against 19.2,
+  33.4 and 75.2 ps with regular devices.
+- Cause, read from ring runs and not probed: an lvt N lowers the output stage's threshold against its regular P,
+  so v1's falling (starved) ramp has further to go and the rising output edge comes later; cold and fast, the
+  shift is largest.
+- Fix: XMIN stays regular; XSN and the stack alone gave 17.3 / 10.8 ps in the ring at ff, band 6 (attempt 21).

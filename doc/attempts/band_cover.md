@@ -54,3 +54,46 @@ in ps at band 31 codes 0 / 63, band 16 and band 0 at code 0, and the non-starved
 Result: nothing reaches 1200 ps at code 63 while keeping the slow end; the best figure at ss is 1212 ps (attempt
 12), at the cost of band 0 at ff (about 1050 ps against 1666.7 ps). The committed cell (1364 ps at ss, 1610 ps for
 band 0 at ff) is kept; band_cover stays unmet at both ends.
+
+## The landed line with junction areas
+
+From here the subject is the landed line (single-ended cell, mux_front and stage 1 at KF = 3), with junction areas
+on every device of dcell, bias_beta and mux_front (036afcd; tap_buf had them). Ring figures are
+`benches/blocks/ring.py CORNER RUN --old` on blocks in a scratch tree (stage 1 a plain cell behind an inverter,
+so they rank the cell's levers and are not the line's periods): periods in ps at band 31 codes 0 / 63, band 16
+and band 0 at code 0, and the non-starved part an edge. Line figures are `signoff sim signoff/mdll.toml line_codes`.
+
+16. Junction areas alone (line_codes ss, run ss0; ff, run ff0; 2026-12-22). At ss band 31 ran at 1377.0 ps at
+    A = 0 and 1250.4 ps at A = 504: cover -0.31%, 800 MHz in no band, and the bench stopped before the lock
+    points. Non-starved 133.3 ps an edge (106 before), least fine range 126.6 ps, overlap 42.2%, largest step
+    0.73 ps. At ff cover held at 36.4% (band 0 at A = 0 1894.8 ps), fine range 141.4 ps, tap phases 75.2 ps,
+    stage t_R - t_F 13.5 to 19.2 ps at the N = 8 lock point and 21.2 to 33.4 at N = 6.
+17. Ring of the same blocks (runs r_base_ss, r_base_ff): ss 1386.0 / 1215.9, 1611.8, 2396.1, non-starved 125.6;
+    ff 1064.1 / 876.0, 1317.3, 2166.0, non-starved 81.6.
+18. nfet_01v8_lvt for XSN, the Schmitt's N stack XM13 / XM14 and the output inverter's XMIN (runs r_lvtn_ss,
+    r_lvtn_ff): ss 1271.7 / 1113.4, 1473.0, 2181.6, non-starved 115.9; ff 959.9 / 790.6, 1194.2, 2010.2. Band 0
+    over band 31 code 63 stays near 1.96 at ss, so the floor fell, not the starving. Band 31's fine range 158 ps
+    against 170.
+19. Output inverter at 70%, N 1.4 / P 3.6 (run r_out70_ss): 1341.2 / 1203.0, 1528.6, 2167.6, non-starved 128.9;
+    on top of attempt 18 (run r_lvtn_out70_ss): 1224.4 / 1095.3, 1390.3, 1949.9, non-starved 119.1, band 31's
+    fine range 129 ps against 158. Less gate on v1 starves less and costs fine range, which already misses.
+    Not kept.
+20. Attempt 18 on the line, with mux_front's NMOS (inverters, pass gates, dummy inputs) and ref_buf's replica
+    devices lvt as well (line_codes ss1, ff1): cover 35.5% at ss and 42.4% at ff, but at ff stage t_R - t_F rose
+    to 26.8 to 47.7 ps at the N = 8 lock point and 43.5 to 81.8 ps at N = 6, tap phases 158.2 ps (75.2 in
+    attempt 16); at ss tap phases 63.1 ps, and one measured step of stage 1 came out at -0.0015 ps, which the
+    bench scales to 126 non-monotonic steps. Not kept.
+21. Ring at ff at the lock band (band 6, `--band 6`) and at ss: XMIN lvt is what skews the edges at ff. t_R - t_F
+    of stage 2 at codes 0 / 63: 54.9 / 40.0 ps with attempt 18 (r_lvtn_ffb6), 15.5 / 9.4 with XSN alone lvt
+    (r_xsnlvt_ffb6), 17.3 / 10.8 with XSN and the stack lvt (r_xsnstack_ffb6). At ss: XSN alone 1343.6 / 1175.8
+    (r_xsnlvt_ss), XSN and the stack 1331.3 / 1165.4, 1549.0, 2307.1, non-starved 120.4 (r_xsnstack_ssb31); at
+    ff, band 0 2107.5 ps. XMIN lvt buys 52 ps of band 31 at ss; we read the skew at ff as its lower output
+    threshold (not probed).
+22. Kept: XSN and the Schmitt's N stack lvt, XMIN regular; in mux_front the pass gates and the dummy stage inputs
+    lvt, the inverters INA / INB regular; ref_buf's N stack lvt as the replica of the output stage (line_codes
+    ss2, ff2). At ss band 31 runs 1304.9 / 1182.1 ps (A = 0 / 504), cover 38.4%, overlap 42.1%, least fine range
+    122.9 ps, largest step 0.71 ps, non-starved 125.6 ps an edge, tap phases 83.4 ps, stage t_R - t_F -12.0 to
+    -16.3 ps at the N = 8 lock point; stage 1's measured step of -0.0015 ps again scales to 63 non-monotonic
+    steps. At ff band 0 runs 1823.5 / 1686.7 ps, cover 43.9%, overlap 36.2%, fine range 136.8 ps, largest step
+    0.77 ps, non-starved 74.7 ps, tap phases 71.6 ps, stage t_R - t_F 1.1 to 16.3 ps (N = 8) and 8.7 to 28.9 ps
+    (N = 6).
