@@ -80,7 +80,8 @@ XM16 y   v1  VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XM15 OUT v1  y   VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM17 VSS OUT y   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parallel inverter: drives the next stage's switches (1.5 + 3 um), its tap and the wire; P/N 2.6 puts
-* t_R - t_F between tt (+1 to +4 ps) and ss (-2 to -5 ps); sf and fs move it by about +10 / -10 ps (open, R6).
+* t_R - t_F between tt (+1 to +4 ps) and ss (-2 to -5 ps) in the ring deck; on the line with the lvt stack, at the
+* N = 8 lock point, -7 to +4 ps at tt, -12 to -16 at ss, +1 to +16 at ff (line_codes, 2026-12-22; open, R6).
 * N stays regular: as lvt it gained 52 ps of period at ss but lowered the threshold, and t_R - t_F at ff rose
 * from about 17 to 55 ps a stage (ring runs, band 6)
 XMIN OUT v1  VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

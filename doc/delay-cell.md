@@ -192,10 +192,13 @@ attempts 16 to 22).
 | ff, junction areas only | 36.4 | 38.7 | 141.4 | 0.77 | 80.9 | 75.2 |
 | ss, with the lvt pull-downs | 38.4 | 42.1 | 122.9 | 0.71 | 125.6 | 83.4 |
 | ff, with the lvt pull-downs | 43.9 | 36.2 | 136.8 | 0.77 | 74.7 | 71.6 |
+| tt, with the lvt pull-downs | 33.9 | 39.7 | 135.4 | 0.74 | 96.8 | 27.0 |
+| fs, with the lvt pull-downs | 42.7 | 40.5 | 28.2 | 0.86 | 102.6 | 31.3 |
 
 At ss with the lvt pull-downs, one measured step of stage 1 (KF = 3, whose steps are the smallest) read
 -0.0015 ps, within the step runs' repeatability of about 0.015 ps, and the bench's scaling turns it into 63
-non-monotonic steps; the row monotonic misses there until stage 1's LSB is brought up to the others' (R12).
+non-monotonic steps; at fs a measured step of -0.01 ps gives 751 (sf was not run). The row monotonic misses at
+both until stage 1's LSB is brought up to the others' (R12).
 
 ## Still to do
 Non-starved delay 63 ps an edge at tt and 79 at ss (ring deck), 106 ps at ss on the line (line_codes ss) against

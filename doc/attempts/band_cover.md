@@ -97,3 +97,8 @@ and band 0 at code 0, and the non-starved part an edge. Line figures are `signof
     steps. At ff band 0 runs 1823.5 / 1686.7 ps, cover 43.9%, overlap 36.2%, fine range 136.8 ps, largest step
     0.77 ps, non-starved 74.7 ps, tap phases 71.6 ps, stage t_R - t_F 1.1 to 16.3 ps (N = 8) and 8.7 to 28.9 ps
     (N = 6).
+    At tt (tt2): cover 33.9%, overlap 39.7%, fine range 135.4 ps, largest step 0.74 ps, monotonic 0,
+    non-starved 96.8 ps, tap phases 27.0 ps, band 31 1094.5 / 956.1 ps. At fs (fs2): cover 42.7%, overlap
+    40.5%, fine range 28.2 ps, largest step 0.86 ps, tap phases 31.3 ps, band 31 1253.1 / 1224.9 ps; a measured
+    step of -0.01 ps scales to 751 non-monotonic steps (the landed line's fs figure for this row is not on
+    record here). sf was not run.
