@@ -80,19 +80,24 @@ built and not yet in the sign-off (run time, signoff/pending: bench_budget); on 
 of 48.7 / 50.0% untrimmed / trimmed at tt, N = 8, every run ending at the trim's end (duty_cmp settles in 173 ns
 against 60).
 
-The line bench (line_codes, landed line) on branch meas before its merge, 2026-12-22, one run a corner:
+The line bench (line_codes) on the line with junction areas on every device and lvt pull-downs in the cell's
+input switch and Schmitt stack (branch jarea, 2026-12-22, one run a corner; sf in CI only):
 
-| figure | limit | tt | ff | sf |
-|---|---|---|---|---|
-| band cover margin (%) | 0 | 47.2 | 43.2 | 49.8 |
-| band overlap (%) | 20 | 40.9 | 41.0 | 38.4 |
-| fine range, least band (ps) | 187.5 | 166.3 | 163.9 | 226.7 |
-| largest fine step, every band and A (ps) | 1.2 | 0.891 | 0.894 | 1.296 |
-| non-monotonic steps | 0 | 0 | 0 | 0 |
-| tap phases against k T / 8 (ps) | 3 (own row) | 39.8 | 63.6 | 66.4 |
+| figure | limit | tt | ss | ff | fs |
+|---|---|---|---|---|---|
+| band cover margin (%) | 0 | 33.9 | 38.4 | 43.9 | 42.7 |
+| band overlap (%) | 20 | 39.7 | 42.1 | 36.2 | 40.5 |
+| fine range, least band (ps) | 187.5 | 135.4 | 122.9 | 136.8 | 28.2 |
+| largest fine step, every band and A (ps) | 1.2 | 0.74 | 0.71 | 0.77 | 0.86 |
+| non-monotonic steps | 0 | 0 | 63 | 0 | 751 |
+| tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 31.3 |
+| non-starved delay an edge (ps) | | 96.8 | 125.6 | 74.7 | 102.6 |
+
+The non-monotonic counts come from single measured steps of stage 1 of -0.0015 ps (ss) and -0.01 ps (fs),
+within the step runs' repeatability of about 0.015 ps (delay-cell note).
 
 Every corner of every row is in the CI run of this commit (below). The line table that follows is from the CI of
-commit 7c91d67, the same line with the earlier line bench.
+commit 7c91d67: the line before junction areas and the lvt pull-downs, with the earlier line bench.
 
 The line at every corner (CI: line_codes at each corner):
 
