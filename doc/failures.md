@@ -267,6 +267,7 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: none yet. The figures are the loop's while it pulls in from the model's code, an upper bound on its static
   phase error, and the settling after the step is not the step's. A closer start point (the model's fit against the
   loop's 20 ps steps) or a few decisions in the 1 LSB gear before the lock flag's count would take it out.
+
 ## Line: 800 MHz lost at ss once junction areas were added
 - Seen: with junction areas on every device of dcell, bias_beta and mux_front, band 31 at ss ran at 1250.4 ps at
   A = 504 (line_codes ss, 2026-12-22): cover -0.31%, and the bench stopped before the lock points.
