@@ -1,0 +1,20 @@
+# Runs of the row settle_agreement (transistor settling after a 50 ps step against the model's, <= 20%)
+
+The loop bench steps the detector's reference input by 50 ps after the lock flag's window and reads the settling
+of the accumulator (within 2 LSB of its new mean for 32 REF cycles) on transistors and in the model at the same
+corner. None of the runs below was a design change aimed at this row: each is the row as the bench stood, and
+the figure moved with the start of the run more than with anything else.
+
+| run | start | tt, N = 8 | tt, N = 6 | ss, N = 8 | sf, N = 8 |
+|---|---|---|---|---|---|
+| 1. commit 104cfc2, lead's runs | from reset, preset codes | 625 / 445 ns, 28.9% | 465 / 445 ns, 4.4% | | |
+| 2. branch loopfast, helper's runs | warm, from the model's codes | 485 / 445 ns, 8.3% | 415 / 445 ns, 7.1% | 175 / 465 ns, 165% | 5.4 / 445 ns, 8112% |
+| 3. commit 00f854c (line with junction areas), lead's runs | warm, from the model's codes | 195 / 435 ns, 122.6% | 1.97% | | |
+
+Figures are transistors / model; runs are `signoff sim signoff/mdll.toml loop --corner C` on 2026-12-22.
+
+From the warm start, the model's lock code lies 1.8 to 3 LSB below the transistor loop's, so the accumulator
+still ramps in the 1/16 LSB gear when the step comes. At sf the step landed inside the pull-in and the settling
+read is not the step's; at tt, N = 8 on the line with junction areas the step was taken up within 195 ns, less
+than half the model's. The next attempt is at the start, not the loop: a few decisions in the 1 LSB gear before
+the lock flag's count, or a start point fitted on the loop's own time step (signoff/pending: loop_warm_window).
