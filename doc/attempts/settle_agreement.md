@@ -9,7 +9,7 @@ the figure moved with the start of the run more than with anything else.
 |---|---|---|---|---|---|
 | 1. commit 104cfc2, lead's runs | from reset, preset codes | 625 / 445 ns, 28.9% | 465 / 445 ns, 4.4% | | |
 | 2. branch loopfast, helper's runs | warm, from the model's codes | 485 / 445 ns, 8.3% | 415 / 445 ns, 7.1% | 175 / 465 ns, 165% | 5.4 / 445 ns, 8112% |
-| 3. commit 00f854c (line with junction areas), lead's runs | warm, from the model's codes | 195 / 435 ns, 122.6% | 1.97% | | |
+| 3. commit 00f854c (line with junction areas), lead's runs | warm, from the model's codes | 195 / 435 ns, 122.6% | 485 / 495 ns, 1.97% | | |
 
 Figures are transistors / model; runs are `signoff sim signoff/mdll.toml loop --corner C` on 2026-12-22.
 
