@@ -208,6 +208,11 @@ non-monotonic steps; at fs a measured step of -0.01 ps gives 751 (sf was not run
 both until stage 1's LSB is brought up to the others' (R12).
 
 ## Still to do
-Non-starved delay 63 ps an edge at tt and 79 at ss (ring deck), 106 ps at ss on the line (line_codes ss) against
-the architecture's 45 ps at ss; t_R - t_F
-of +1 to +4 ps at tt, -2 to -5 at ss, about +11 at sf and -9 at fs (ring deck) against 3 ps (review R6).
+- Speed: the non-starved part is 96.8 ps an edge at tt and 125.6 ps at ss on the line with junction areas
+  (line_codes, branch jarea), against the architecture's 95 ps at ss; band 31 at ss reaches 1182 ps at A = 504
+  against the budget's 1050 ps, so the drawn line's wires will take 800 MHz at ss unless the floor comes down.
+- Stage 1: mux_front and KF = 3 keep stage 1 off a plain stage (91.7 ps at ss, N = 8) and its LSB at a fraction of
+  the others', which costs the tap phases, the fine range and, at ss and fs, the monotonic count (R12, R21).
+- Stage t_R - t_F: -12 to -16 ps at ss and up to +16 ps at ff at the N = 8 lock point, against 3 ps (R6).
+- The specification's form (source-switched mirrors, a Schmitt at its derived thresholds) stays open, with the
+  figures above.
