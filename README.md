@@ -40,39 +40,38 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ## Results
 
-### This landing, measured by single benches
+### This landing (commit 00f854c, clean-clone CI)
 
 The loop bench starts warm: the model bench's run at the corner gives the band, A, fraction and phase it locked
 at, the blocks start from their DC operating point with those codes, and the logic takes over from the same codes
-in the 1/16 LSB gear (WARM strap). Its window is the lock flag's own 32 REF cycles, then the 50 ps step. Runs:
-`signoff sim signoff/mdll.toml loop --corner C` on branch loopfast, 2026-12-22.
-
-| figure | limit | tt, N = 8 / 6 | ss, N = 8 | sf, N = 8 |
-|---|---|---|---|---|
-| locked | 1 | 1 / 1 | 1 | 1 |
-| static phase error (ps) | 15 | 8.68 / 13.3 | 110.2 | 59.7 |
-| replaced cycle p-p (ps) | 25 | 19.1 / 24.5 | 195.9 | 98.8 |
-| supply power (mW) | 8 at N = 8 | 4.42 / 3.19 | 4.36 | 4.13 |
-| settling after a 50 ps step, transistors / model (ns) | | 485 / 445, 415 / 445 | 175 / 465 | 5.4 / 445 |
-| settle mismatch (%) | 20 | 8.3 / 7.1 | 165 | 8112 |
-| P0 pulses under 40% of the period | 0 | 0 / 0 | 0 | 0 |
-| CPU-minutes a run | 12 | 26 to 28 / 23 to 30 | 25 | 32 |
-
-The window is not yet a steady dither: the model's lock code lies 1.8 to 3 LSB below the transistor loop's, so
-in the 1/16 LSB gear the 32 cycles hold a slow ramp, which the static phase error and the replaced cycle take in
-(from reset the same line gave 3.76 / 2.80 ps and 12.8 / 13.1 ps at tt); at sf the step landed in the pull-in
-(signoff/pending: loop_warm_window).
-
-The model bench (`signoff sim signoff/mdll.toml model --corner C`, 2026-12-22; jitter with the impulse
-sensitivity's kicks spaced by the measured period, branch jitter; lock and bandwidth from the lead's runs of the
-merged bench at tt):
+in the 1/16 LSB gear (WARM strap). Its window is the lock flag's own 32 REF cycles, then the 50 ps step. Every
+figure of this table is from the CI run of commit 00f854c (loop at each corner and N), on the line with junction
+areas on every device.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| random jitter, estimate, N = 8 / 6 (ps) | 10 (7 stretch) | 6.43 / 7.04 | 4.67 / 6.83 | 6.26 / 7.18 | 5.14 / 7.03 | 6.53 / 7.53 |
-| lock from preset with search and trim, N = 8 / 6 (us) | 10 | 3.90 / 4.13 | | | | |
-| loop bandwidth, N = 8 / 6 (MHz) | 2 | 0.87 / 0.60 | | | | |
-| N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | | | | |
+| locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / no figure | 1 / 1 | 1 / 1 |
+| static phase error, N = 8 / 6 (ps) | 15 | 4.69 / 20.6 | 133.9 / 29.9 | 9.28 / - | 58.9 / 22.4 | 43.7 / 16.3 |
+| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.9 / 28.7 | 229.4 / 37.6 | 27.9 / - | 94.4 / 34.9 | 55.3 / 31.9 |
+| settling after 50 ps, transistors / model, N = 8 (ns) | | 195 / 435 | 345 / 505 | 355 / 425 | 5.4 / 435 | 565 / 805 |
+| settle mismatch, N = 8 / 6 (%) | 20 | 122.6 / 1.97 | 46.2 / 13.7 | 19.6 / - | 7919 / 0.10 | 42.4 / 12.5 |
+| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.69 / 3.05 | 4.58 / - | 4.30 / 2.97 | 4.28 / 2.94 |
+| P0 pulses under 40% of the period, N = 8 / 6 | 0 (own row, tt) | 0 / 0 | 0 / 0 | 0 / - | 0 / 0 | 0 / 0 |
+
+At ff, N = 6 the transient did not converge when it resumed after the lock flag's stop, and the run gave no
+figures (signoff/pending: loop_ff_n6_convergence). The window is not yet a steady dither: the model's lock code
+lies 1.8 to 3 LSB below the transistor loop's, so in the 1/16 LSB gear the 32 cycles hold a slow ramp, which the
+static phase error and the replaced cycle take in (from reset the line before junction areas gave 3.76 / 2.80 ps
+and 12.8 / 13.1 ps at tt), and at sf, N = 8 the step landed in the pull-in (loop_warm_window).
+
+The model bench (CI of 00f854c; the impulse sensitivity's kicks are spaced by the measured period):
+
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| random jitter, estimate, N = 8 / 6 (ps) | 10 (7 stretch) | 6.11 / 7.23 | 4.03 / 6.40 | 6.74 / 8.30 | 4.78 / 7.38 | 5.59 / 6.93 |
+| lock from preset with search and trim, N = 8 / 6 (us) | 10 | 4.06 / 4.84 | 3.90 / 3.90 | 3.98 / 5.23 | 3.97 / 5.09 | 3.97 / 4.29 |
+| loop bandwidth, N = 8 / 6 (MHz) | 2 | 0.79 / 0.36 | 0.46 / 0.42 | 0.64 / 0.39 | 0.93 / 0.65 | 0.45 / 0.27 |
+| N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
 The logic bench (`signoff sim signoff/mdll.toml logic`): failures = 0 over 24 cases. The tap and duty benches are
 built and not yet in the sign-off (run time, signoff/pending: bench_budget); on branch tapsfast they gave a
@@ -80,24 +79,23 @@ built and not yet in the sign-off (run time, signoff/pending: bench_budget); on 
 of 48.7 / 50.0% untrimmed / trimmed at tt, N = 8, every run ending at the trim's end (duty_cmp settles in 173 ns
 against 60).
 
-The line bench (line_codes) on the line with junction areas on every device and lvt pull-downs in the cell's
-input switch and Schmitt stack (branch jarea, 2026-12-22, one run a corner; sf in CI only):
+The line bench (line_codes at each corner, CI of 00f854c), the line with junction areas on every device and lvt
+pull-downs in the cell's input switch and Schmitt stack:
 
-| figure | limit | tt | ss | ff | fs |
-|---|---|---|---|---|---|
-| band cover margin (%) | 0 | 33.9 | 38.4 | 43.9 | 42.7 |
-| band overlap (%) | 20 | 39.7 | 42.1 | 36.2 | 40.5 |
-| fine range, least band (ps) | 187.5 | 135.4 | 122.9 | 136.8 | 28.2 |
-| largest fine step, every band and A (ps) | 1.2 | 0.74 | 0.71 | 0.77 | 0.86 |
-| non-monotonic steps | 0 | 0 | 63 | 0 | 751 |
-| tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 31.3 |
-| non-starved delay an edge (ps) | | 96.8 | 125.6 | 74.7 | 102.6 |
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| band cover margin (%) | 0 | 33.9 | 38.4 | 43.9 | 48.0 | 42.7 |
+| band overlap (%) | 20 | 39.7 | 42.1 | 36.2 | 36.8 | 40.5 |
+| fine range, least band (ps) | 187.5 | 135.4 | 122.9 | 136.8 | 203.4 | 28.2 |
+| largest fine step, every band and A (ps) | 1.2 | 0.74 | 0.71 | 0.77 | 1.26 | 0.86 |
+| non-monotonic steps | 0 | 0 | 63 | 0 | 0 | 751 |
+| tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 64.2 | 31.3 |
 
 The non-monotonic counts come from single measured steps of stage 1 of -0.0015 ps (ss) and -0.01 ps (fs),
 within the step runs' repeatability of about 0.015 ps (delay-cell note).
 
-Every corner of every row is in the CI run of this commit (below). The line table that follows is from the CI of
-commit 7c91d67: the line before junction areas and the lvt pull-downs, with the earlier line bench.
+The line table that follows is from the CI of commit 7c91d67: the line before junction areas and the lvt
+pull-downs, with the earlier line bench.
 
 The line at every corner (CI: line_codes at each corner):
 
@@ -143,26 +141,15 @@ runs the search, trim, N change and loss of lock round the block models (doc/log
 
 ## CI
 
-`.ci/run` on a clean clone of commit 104cfc2 (empty HOME, shared/ beside it, 8 cores) was started at 19:49 UTC on
-2026-12-22 with the loop's 50 ps step, the model and logic benches and the new line bench in the sign-off; its
-verdict and minutes go in the issue's closing note and here once read. line_taps, duty and ripple are built but
-left out of the sign-off: their runs take 2 to 5 times their run-time lines (signoff/pending, bench_budget).
-The paragraphs below are the previous landing's CI.
-
-`.ci/run` on a clean clone of commit 7c91d67 (empty HOME, shared/ beside it), 8 cores, 2026-12-22: pytest 73
-passed; the sign-off's last line SIGNOFF OPEN (exit 0): the project's own rows spe_tt_n8 and injection_start and
-the locked rows power, band_cover and band_overlap met, every other item on the pending list (`signoff/pending`).
-`make check` took 31.8 minutes (the sign-off's spec check 1902 s). The other benches of this landing (the block
-benches in `benches/blocks`) are run by hand at the corners their headers name; CI does not run them.
-
-Run times in that CI, 8 runs at once on 8 cores (from the run folders' file times): line_codes 9.6 to 11.1
-minutes a corner (32 bands at A = 0, 1 and 504, and A = 252 in bands 0, 16 and 31, in one ngspice session, each
-run ending 11 periods after settling); loop 12 to 21 minutes a run (reset to the lock flag's first rise and 34
-REF cycles more: 0.9 to 1.5 us of the transistor loop with the logic co-simulated; 8.8 minutes at ss, N = 8,
-which fails its injection check). The earlier fixed-length benches took 8 to 9 minutes (line_codes) and 14
-minutes (loop) here on 2026-12-21, and line_codes hit its 30-minute time-out on 2026-12-22 (doc/failures.md):
-the machine's speed moved by about two between the two days. The sign-off starts `sh mk/jobs.sh` runs at once:
-the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
+`.ci/run` on a clean clone of commit 00f854c (empty HOME, shared/ beside it, 8 cores, 2026-12-22): pytest 174
+passed; the sign-off's last line SIGNOFF OPEN (exit 0). Met: band_cover, band_overlap, jitter, lock_time,
+bandwidth, mode_change, power (4.47 mW at tt, N = 8), lock_tt, logic_bench and the project's rows spe_tt_n8
+(4.69 ps), injection_start and mode_relock; every other item is on the pending list (`signoff/pending`). `make
+check` took 56 minutes (the sign-off's spec check 3345 s). Run times, 8 runs at once (from the run folders' file
+times): line_codes 18 to 24 minutes a corner, loop 19 to 34 minutes a run (the model's part about a minute of
+it), model 1 to 2 minutes a run. line_taps, duty and ripple are built but left out of the sign-off: their
+runs take 1.3 to 4 times their run-time lines (signoff/pending, bench_budget). The sign-off starts
+`sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
 
 ## Set-up and use
 
@@ -172,6 +159,6 @@ project's sign-off tool (on this machine image). On a fresh machine:
     make loop      # the whole transistor loop at tt, N = 6 and 8, as the sign-off runs it
     make check     # the tests: pytest, then the whole sign-off (signoff run signoff/mdll.toml)
 
-`make loop` runs both N at tt and exits non-zero when a row it touches misses: at tt, N = 8 the row
-settle_agreement misses (28.9%, listed on the pending list), so it exits 1 with every figure printed. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+`make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss, such as
+settle_agreement at tt, N = 8, stay on the pending list and are judged by the sign-off). `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.
