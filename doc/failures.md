@@ -284,3 +284,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   so v1's falling (starved) ramp has further to go and the rising output edge comes later; cold and fast, the
   shift is largest.
 - Fix: XMIN stays regular; XSN and the stack alone gave 17.3 / 10.8 ps in the ring at ff, band 6 (attempt 21).
+
+## The pending list held rows on stretch rows (CI of eddfdc7)
+- The CI of eddfdc7 ended SIGNOFF FAIL: the sign-off judges a stretch row as a printed note, so the pending rows
+  under mdll:spec:jitter_stretch, duty_untrimmed and ripple_stretch had nothing failing under them. The same CI's
+  ff, N = 6 loop run locked, so the row under mdll:spec:lock had nothing failing under it either, where the CI of
+  00f854c had stopped that run on a convergence failure.
+- Cause: a pending row must cover a failing item; a stretch row never fails, and the ff, N = 6 run converges on
+  one machine and not on another.
+- Fix: the stretch rows stay on the list under the project's own keys; the ff, N = 6 run is made to converge
+  (loop_ff_n6_convergence) before the row under the lock is taken off.
