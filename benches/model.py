@@ -135,6 +135,14 @@ def pd_offset_ps(e):
     return (PD_DT_PS[k] + PD_DT_PS[k + 1]) / 2, PD_DT_PS[k + 1] - PD_DT_PS[k]
 
 
+def fine_transient(L, wd, name, t_stop, vectors):
+    """Runs the deck L as a transient on a 2 ps grid to t_stop and returns its table of the named vectors."""
+    L = L + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {t_stop:.5e} 0 2p", f"wrdata {name}.txt {vectors}", "quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, name)
+    return mm.read_wrdata(os.path.join(wd, f"{name}.txt"))
+
+
 def dqs_delays_ps(e, period_s):
     """The tap buffer's output to DQS (0.5 pF), rising and falling edges (ps), at the period in force."""
     vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
@@ -142,10 +150,7 @@ def dqs_delays_ps(e, period_s):
     L += [f"VIN IN 0 PULSE(0 {vdd} 0.2n 60p 60p {period_s / 2 - 60e-12:.5e} {period_s:.5e})",
           "Xtap IN P90 P270 VDD 0 tap_buf", "CT P270 0 10f", "Xdqs P90 DQS DQSB VDD 0 dqs_buf",
           "CL DQS 0 0.5p", "CLB DQSB 0 4f"]
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          f"tran 1p {0.2e-9 + 10 * period_s:.5e} 0 2p", "wrdata dqs.txt v(p90) v(dqs)", "quit", ".endc", ".end"]
-    dg.run_ngspice("\n".join(L) + "\n", wd, "dqs")
-    tab = mm.read_wrdata(os.path.join(wd, "dqs.txt"))
+    tab = fine_transient(L, wd, "dqs", 0.2e-9 + 10 * period_s, "v(p90) v(dqs)")
     t = tab["time"]
     start = 0.2e-9 + 3 * period_s
     out = []
@@ -167,10 +172,7 @@ def sel_open_ps(e, period_s):
           f"BP0B P0B 0 V = {vdd} - v(P0)", f"VQ Q 0 {vdd}", "VREF REF 0 0", f"VEN EN 0 {vdd}",
           "Xsel Q P0B FB REF EN SEL VDD 0 sel_gen",
           "CS SEL 0 15f"]
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          f"tran 1p {0.2e-9 + 6 * period_s:.5e} 0 2p", "wrdata sel.txt v(p0) v(sel)", "quit", ".endc", ".end"]
-    dg.run_ngspice("\n".join(L) + "\n", wd, "sel")
-    tab = mm.read_wrdata(os.path.join(wd, "sel.txt"))
+    tab = fine_transient(L, wd, "sel", 0.2e-9 + 6 * period_s, "v(p0) v(sel)")
     t = tab["time"]
     start = 0.2e-9 + 2 * period_s
     falls = mm.crossings(t, tab["v(p0)"], vdd, "fall", start=start, window=3 * period_s)
