@@ -294,3 +294,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   one machine and not on another.
 - Fix: the stretch rows stay on the list under the project's own keys; the ff, N = 6 run is made to converge
   (loop_ff_n6_convergence) before the row under the lock is taken off.
+
+## Line: the band span misses the temperature crossings
+- The model bench run once outside CI at the crossings (2026-12-23): at ss, -40 C, 1.71 V the line's fastest
+  period is 1433.9 ps against the 1250 ps of N = 8; at ff, 105 C, 1.71 V its slowest is 1601.6 ps against the
+  1666.7 ps of N = 6. Both N lock at the passive crossings.
+- Cause: bias_beta's current rises with temperature faster than the cells slow, so the line's whole range moves
+  by about 15% between the ends of the temperature range, and the corners' own points already sit near the ends
+  of the bands (band 27 of 31 at ss for N = 8, band 1 at ff for N = 6).
+- Fix, not made: a bias whose current tracks the cell's delay over temperature, or a wider band span; until
+  then the crossings stay on the pending list.
