@@ -299,8 +299,9 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - The model bench run once outside CI at the crossings (2026-12-23): at ss, -40 C, 1.71 V the line's fastest
   period is 1433.9 ps against the 1250 ps of N = 8; at ff, 105 C, 1.71 V its slowest is 1601.6 ps against the
   1666.7 ps of N = 6. Both N lock at the passive crossings.
-- Cause: bias_beta's current rises with temperature faster than the cells slow, so the line's whole range moves
-  by about 15% between the ends of the temperature range, and the corners' own points already sit near the ends
+- Cause, read from the periods and not probed: the line runs faster hot than cold at 1.71 V (the bias current's
+  rise with temperature outweighs the cells' own slowing), so its whole range moves by about 15% between the ends
+  of the temperature range, and the corners' own points already sit near the ends
   of the bands (band 27 of 31 at ss for N = 8, band 1 at ff for N = 6).
 - Fix, not made: a bias whose current tracks the cell's delay over temperature, or a wider band span; until
   then the crossings stay on the pending list.
