@@ -28,6 +28,7 @@ module logic_tb #(
     real    big_step = 0.0;       // relative step that loses lock (windows missed), then relock
     real    drift = 0.0;          // relative drift of the starved parts a microsecond, until an end stop
     int     ovr = 0;              // strap of OVR: [0] skip search, [1] trim held at 0, [2] force codes, [3] count off
+    int     warm = 0;             // strap of WARM: [0] warm start, [4:1] its fraction
     int     failures = 0;
 
     task automatic fail(input string msg);
@@ -79,7 +80,7 @@ module logic_tb #(
     mdll_ctrl ctrl (
         .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
         .strap_run(1'b1), .strap_ovr(4'(ovr)), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252),
-        .strap_warm(5'd0),
+        .strap_warm(5'(warm)),
         .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .band(band), .codes(codes), .nsel(nsel), .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en),
         .lock(lock), .range_err(range_err), .a(a), .frac(frac), .gear_fast(gear_fast), .end_stop(end_stop),
@@ -158,6 +159,53 @@ module logic_tb #(
             end
         end
         ref_edges++;
+    end
+
+    // WARM START
+    // From a warm start the accumulator pulls in by 1 LSB steps like any start, and the lock flag waits for
+    // the first sign alternation and then its own count. The decisions are read from A and the fraction alone.
+    int   decisions = 0, alternation_at = -1, edge_now = 0;
+    int   last_sign = 0, warm_reported = 0;
+    logic [12:0] v_before = '0;
+    logic lock_before = 1'b0;
+    always @(posedge ref_clk) begin : warm_check
+        logic [12:0] v_now;
+        int sign;
+        #1000.0;
+        edge_now++;
+        v_now = {a, frac};
+        if (!rstn || !warm[0]) begin
+            decisions = 0;
+            alternation_at = -1;
+            last_sign = 0;
+        end else if (v_now != v_before) begin
+            sign = v_now > v_before ? 1 : -1;
+            decisions++;
+            if (decisions == 1 && (v_now > v_before ? v_now - v_before : v_before - v_now) != 13'd16 &&
+                warm_reported < 3) begin
+                warm_reported++;
+                fail($sformatf("warm start: the first decision moved A + frac/16 by %0d/16, not 1 LSB",
+                               int'(v_now) - int'(v_before)));
+            end
+            if (alternation_at < 0 && last_sign != 0 && sign != last_sign) begin
+                alternation_at = edge_now;
+                $display("CASE %s warm start: first alternation after %0d decisions, A %0d frac %0d", name,
+                         decisions, a, frac);
+            end
+            last_sign = sign;
+        end
+        if (rstn && warm[0] && lock && !lock_before && warm_reported < 3) begin
+            if (alternation_at < 0) begin
+                warm_reported++;
+                fail("warm start: the lock flag rose before the first sign alternation");
+            end else if (edge_now - alternation_at < int'(ctrl.lock_cycles)) begin
+                warm_reported++;
+                fail($sformatf("warm start: the lock flag rose %0d REF cycles after the first alternation, want %0d",
+                               edge_now - alternation_at, ctrl.lock_cycles));
+            end
+        end
+        v_before = v_now;
+        lock_before = lock;
     end
 
     // lock falls only where a case makes it fall
@@ -257,6 +305,7 @@ module logic_tb #(
         void'($value$plusargs("big_step=%f", big_step));
         void'($value$plusargs("drift=%f", drift));
         void'($value$plusargs("ovr=%d", ovr));
+        void'($value$plusargs("warm=%d", warm));
 
         // the edge code is a whole edge's code; every edge the same
         if (edge_band >= 0) scale = scale_for(edge_band, edge_code / 8);

@@ -9,7 +9,6 @@ module accum #(
     input  logic       rstn,       // active low; clears the history asynchronously, loads the preset
     input  logic [8:0] preset,     // A on reset (loaded on each REF edge while rstn is low)
     input  logic [3:0] preset_frac,
-    input  logic       preset_locked, // the preset starts in the locked gear
     input  logic       load,       // 1: load the preset and clear the history, as in reset
     input  logic [5:0] run_fast,   // same-sign decisions in the locked gear before the 1 LSB step
     input  logic       en,         // 1: one decision each REF rising edge
@@ -79,7 +78,7 @@ module accum #(
             have_prev <= 1'b0;
             prev_dn   <= 1'b0;
             run       <= '0;
-            locked    <= preset_locked;
+            locked    <= 1'b0;
             end_stop  <= 1'b0;
         end else begin
             end_stop <= en && hit;

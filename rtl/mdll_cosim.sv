@@ -3,7 +3,7 @@
 // One input vector and one output vector:
 //   din[29:0]   [0] ref  [1] early  [2] rstn  [3] nsel_in  [8:4] preset_band  [17:9] preset_a
 //               [18] div_q  [22:19] div_state (q0..q3)  [23] duty_hi  [24] trim_run
-//               [25] warm  [29:26] warm fraction (a warm start: no bias settle, the preset in the locked gear)
+//               [25] warm  [29:26] warm fraction (a warm start: no bias settle, the preset with its fraction)
 //               (a deck that ties [24:18] low runs the preset path alone: trim held at 0, no count)
 //   dout[72:0]  [4:0]   band
 //               [52:5]  codes: dout[5 + 6*k + j] = bit j of code k,

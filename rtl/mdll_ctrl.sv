@@ -4,7 +4,7 @@
 
 module mdll_ctrl #(
     parameter int SETTLE    = 20,  // REF cycles of bias settle before the divider and SEL start
-    parameter int DEC_DELAY = 2    // REF cycles from the divider's release to the first decision
+    parameter int DEC_DELAY = 3    // REF cycles from the divider's release to the first decision
 ) (
     input  logic        ref_clk,     // REF (the pin 'ref'; ref is a SystemVerilog keyword)
     input  logic        early,       // PD: 1 = the ring's N-th edge came before REF
@@ -153,14 +153,13 @@ module mdll_ctrl #(
     assign nsel = rstn_s ? nsel_q : nsel_in;
 
     // ACCUMULATOR AND REGISTERED SPREAD
-    // A warm start loads the preset's fraction in the locked gear; any other load starts at 1 LSB steps.
+    // A warm start loads the preset with its fraction; every load, warm or not, starts in the 1 LSB gear.
     logic [8:0] a_nxt;
     logic       warm_load;
     assign warm_load = rstn_s ? warm && use_preset : strap_warm[0];
     accum u_accum (
         .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a),
-        .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .preset_locked(warm_load),
-        .load(acc_load),
+        .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .load(acc_load),
         .run_fast(run_fast), .en(acc_en), .early(early),
         .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .locked(locked), .end_stop(end_stop)
     );

@@ -31,7 +31,7 @@ module regs (
     output logic [5:0]  run_fast,
     output logic [5:0]  lock_cycles,
     output logic signed [5:0] force_trim,
-    output logic        warm,         // start from the preset in the locked gear, no bias settle
+    output logic        warm,         // test start: no bias settle, the preset with its fraction
     output logic [3:0]  warm_frac,    // the accumulator's fraction at a warm start
     // kept for each N: index 1 is N = 8, 0 is N = 6
     input  logic        store_en,

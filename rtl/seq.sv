@@ -4,7 +4,7 @@
 
 module seq #(
     parameter int SETTLE    = 20,  // REF cycles of bias settle before the divider and SEL start
-    parameter int DEC_DELAY = 2,   // REF cycles from the divider's release to the first decision
+    parameter int DEC_DELAY = 3,   // REF cycles from the divider's release to the first decision
     parameter int NCHG_WAIT = 20,  // REF cycles (200 ns) between the load and the modulus at 8 -> 6
     parameter int MOD_WAIT  = 2    // REF cycles for the divider to take a new modulus at its terminal count
 ) (

@@ -65,7 +65,7 @@ def test_makefile_fragment_builds_the_image():
 
 # ---------------------------------------------------------------- the smoke deck's model
 
-SETTLE, DEC_DELAY, LOCK_CYCLES, RUN_FAST, V_MAX = 20, 2, 32, 32, 16 * 504
+SETTLE, DEC_DELAY, LOCK_CYCLES, RUN_FAST, V_MAX = 20, 3, 32, 32, 16 * 504
 
 
 def spread(a):
@@ -203,7 +203,7 @@ def test_cosim_smoke():
         assert np.all(word("band_val", when) == 19) and np.all(bit("nsel", when) == 1)
 
     # the sequence in time: bias_en on the second REF rising edge after rstn's release, div_rstb and
-    # sel_en together on a REF rising edge SETTLE cycles later, the first decision 2 cycles after that
+    # sel_en together on a REF rising edge SETTLE cycles later, the first decision DEC_DELAY cycles after that
     t_rstn = crossings(t, w["rstn"], VDD / 2)[0]
     e_after = rises[rises > t_rstn]
     t_bias = crossings(t, w["bias_en"], VDD / 2)[0]

@@ -15,7 +15,7 @@ module tb_accum;
     logic [3:0] frac;
     logic       gear_fast, locked, end_stop;
 
-    accum dut (.clk(clk), .rstn(rstn), .preset(preset), .preset_frac(4'd0), .preset_locked(1'b0), .load(1'b0),
+    accum dut (.clk(clk), .rstn(rstn), .preset(preset), .preset_frac(4'd0), .load(1'b0),
                .run_fast(6'd32), .en(en), .early(early), .a(a), .frac(frac),
                .a_nxt(a_nxt), .gear_fast(gear_fast), .locked(locked), .end_stop(end_stop));
 

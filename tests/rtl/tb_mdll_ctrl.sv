@@ -3,7 +3,7 @@
 // specification, and compared with mdll_ctrl's own ports).
 // Checks: reset state and pass-throughs; bias_en on the second REF rising edge after rstn's release;
 // div_rstb and sel_en together on the REF rising edge SETTLE = 20 cycles later; the first decision
-// 2 REF cycles after that; EARLY taken at REF's falling edge and the codes changing with A on the next
+// DEC_DELAY = 3 REF cycles after that; EARLY taken at REF's falling edge and the codes changing with A on the next
 // rising edge (latency half a REF cycle, budget 2); lock 32 REF cycles after the first alternation;
 // lock held through 100 same-sign decisions (gear raised, design review R5); lock falling on an end
 // stop, counted; relock; asynchronous reset. Prints 'PASS tb_mdll_ctrl' or the failures.
@@ -13,6 +13,7 @@
 module tb_mdll_ctrl;
 
     localparam int SETTLE = 20;
+    localparam int DEC_DELAY = 3;
 
     // inputs, packed into din by the wrapper's index map
     logic       ref_clk = 1'b0;
@@ -122,23 +123,23 @@ module tb_mdll_ctrl;
         rise(); check(bias_en === 1, "bias_en not 1 on the second REF edge after the release");
         e0 = n_edge;
         // ---- SETTLE cycles, then div_rstb and sel_en together on a rising edge ----
-        for (i = 1; i <= SETTLE + 4; i++) begin
+        for (i = 1; i <= SETTLE + DEC_DELAY + 2; i++) begin
             @(posedge ref_clk);
             #0.001;
             // sampled 1 ps after the edge: changed on the edge itself (zero-delay logic), not later
             check(div_rstb === (i >= SETTLE) && sel_en === (i >= SETTLE),
                   $sformatf("E0+%0d: div_rstb=%b sel_en=%b", i, div_rstb, sel_en));
             check(bias_en === 1, "bias_en fell");
-            // the first decision (EARLY = 0: +1 LSB) on E0 + SETTLE + 2
-            check(a === ((i >= SETTLE + 2) ? 9'd130 + (i - SETTLE - 1) : 9'd130),
-                  $sformatf("E0+%0d: A=%0d (first decision due on E0+%0d)", i, a, SETTLE + 2));
+            // the first decision (EARLY = 0: +1 LSB) on E0 + SETTLE + DEC_DELAY
+            check(a === ((i >= SETTLE + DEC_DELAY) ? 9'd130 + (i - SETTLE - DEC_DELAY + 1) : 9'd130),
+                  $sformatf("E0+%0d: A=%0d (first decision due on E0+%0d)", i, a, SETTLE + DEC_DELAY));
             #4;  // mid-cycle: no change on the falling edge either
             @(negedge ref_clk); #0.001;
             check(div_rstb === (i >= SETTLE) && sel_en === (i >= SETTLE),
                   "div_rstb or sel_en moved on a falling edge");
             check_codes_and_map($sformatf("E0+%0d", i));
         end
-        // now just after the falling edge of cycle E0+SETTLE+4; A = 133, acquire gear
+        // now just after the falling edge of cycle E0+SETTLE+DEC_DELAY+2; A = 133, acquire gear
 
         // ---- EARLY is taken at REF's falling edge; codes follow A on the next rising edge ----
         // EARLY set 1 ns after a falling edge: the next rising edge still decides on the old vote
@@ -210,7 +211,7 @@ module tb_mdll_ctrl;
         check(a === 9'd130 && frac === 0, "reset: A not back at the preset on the next REF edge");
         check_codes_and_map("second reset");
 
-        // ---- warm start: the preset's fraction in the locked gear, SEL and the divider on E0 + 2 ----
+        // ---- warm start: the preset's fraction, SEL and the divider on E0 + 2, then the normal pull-in ----
         warm = {4'd5, 1'b1};
         early = 1'b0;
         rise(); rise();
@@ -219,16 +220,22 @@ module tb_mdll_ctrl;
         rstn = 1'b1;
         rise(); rise();
         check(bias_en === 1, "warm: bias_en not 1 on the second REF edge after the release");
-        for (i = 1; i <= 40; i++) begin
-            early = (i > 4) && (i % 2);
+        // three up decisions from E0 + 2 + DEC_DELAY on, the first alternation on the fourth, then a dither
+        x = 2 + DEC_DELAY;
+        for (i = 1; i <= x + 40; i++) begin
+            early = (i >= x + 3) && ((i - x) % 2 == 1);
             @(posedge ref_clk); #0.001;
             check(div_rstb === (i >= 2) && sel_en === (i >= 2),
                   $sformatf("warm E0+%0d: div_rstb=%b sel_en=%b", i, div_rstb, sel_en));
-            check(gear_fast === 0, $sformatf("warm E0+%0d: not in the locked gear", i));
-            // the first decision (EARLY = 0: +1/16) on E0 + 4, then a dither
-            if (i < 4) check(a === 9'd130 && frac === 4'd5, $sformatf("warm E0+%0d: A or fraction moved", i));
-            if (i == 4) check(a === 9'd130 && frac === 4'd6, "warm E0+4: first decision not 1/16 up");
-            check(lock === (i >= 35), $sformatf("warm E0+%0d: lock=%b (due on E0+35, 32 decisions)", i, lock));
+            check(gear_fast === (i < x + 3), $sformatf("warm E0+%0d: gear_fast=%b (locked gear from E0+%0d)", i,
+                                                       gear_fast, x + 3));
+            if (i < x) check(a === 9'd130 && frac === 4'd5, $sformatf("warm E0+%0d: A or fraction moved", i));
+            if (i >= x && i < x + 3)
+                check(a === 9'(131 + i - x) && frac === 4'd5, $sformatf("warm E0+%0d: not 1 LSB up", i));
+            if (i == x + 3) check(a === 9'd133 && frac === 4'd4, "warm: the alternation not 1/16 down");
+            if (i == x + 4) check(a === 9'd133 && frac === 4'd5, "warm: not 1/16 up after the alternation");
+            check(lock === (i >= x + 35), $sformatf("warm E0+%0d: lock=%b (due on E0+%0d, 32 after the alternation)",
+                                                    i, lock, x + 35));
         end
         warm = 5'd0;
 

@@ -22,11 +22,12 @@ After 20 REF cycles of bias settling the divider is released and the band search
 ring runs free. The preset codes (band 16, A = 252) are in force until then.
 
 A warm start (the strap and register WARM at 0xC: [0] warm, [4:1] fraction) skips the bias settling and the
-search. The transistor loop bench uses it to start in lock from the model's codes: the divider and SEL_EN start
-on the second REF edge after the reset ends, the accumulator holds the preset A with the given fraction in the
-locked gear, and the first decision steps 1/16 LSB. The lock flag then rises on the 32nd decision. We count the
-lock flag's cycles only while the accumulator decides, so the warm gear is not counted before injection. The
-bias is the bench's to settle: its deck starts from an operating point with the bias up.
+search. It is a test start, for benches that begin from known codes: the transistor loop bench starts it from
+the model's codes. The divider and SEL_EN start on the second REF edge after the reset ends, and the accumulator
+holds the preset A with the given fraction. From there the loop acquires exactly as after a search, in the 1 LSB
+gear until the first sign alternation, and the lock flag rises 32 REF cycles after that alternation. So the flag's
+window never holds the pull-in from a start code that is a few LSB off the loop's own. The bias is the bench's to
+settle: its deck starts from an operating point with the bias up.
 
 Each trial of the search sets a band and a code, waits 20 REF cycles after a band change (the bias settles in
 200 ns) or 4 after a code change, and counts ring cycles over 32 REF cycles against 32·N:
@@ -45,7 +46,8 @@ Each trial of the search sets a band and a code, waits 20 REF cycles after a ban
 
 Injection then starts on a REF rising edge: the divider is held in reset for one REF cycle and released
 together with SEL_EN, so the N-th ring edge falls within one ring period before the next REF edge. The first
-decision is taken two REF cycles later. EARLY and DUTY_HI are captured on REF's falling edge (R9) and decided on
+decision is taken three REF cycles later. The first select window's vote is not used: it compares the phase the
+ring reached while it ran free, not its period, and taken as a decision it could end the 1 LSB gear at once. EARLY and DUTY_HI are captured on REF's falling edge (R9) and decided on
 the next rising edge; the codes change on that edge, all 48 bits at once.
 
 The accumulator steps 1 LSB a decision until the first sign alternation, then 1/16 LSB. After 32 same-sign
