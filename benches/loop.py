@@ -4,10 +4,11 @@ The model (benches/model.py) runs first at the corner: the blocks measured, the 
 with the trim held at 0. Its start point (band, A, fraction and the mean INB - INA at the detector) starts
 mdll_core (every analog block as transistors) in lock, with a phase error: the DC operating point holds the bias
 up and the start codes on the blocks' inputs, the ring is launched from its stage nodes so that its edge falls near
-where REF's would in lock, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the locked
-gear, the band search skipped, the trim held at 0 by the straps). The deck hands the blocks' inputs to the logic
-once its reset has ended. The divider and the select window start on a REF rising edge; the lock flag rises after
-its own 32 REF cycles of decisions.
+where REF's would in lock, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the band
+search skipped, the trim held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset
+has ended. The divider and the select window start on a REF rising edge; from there the logic acquires as after a
+search: 1 LSB steps until the first sign alternation, then the locked gear, and the lock flag rises 32 REF cycles
+after that alternation.
 
 The measuring window is those 32 REF cycles, ending at the flag's rise. At the first step-clock edge after the
 rise (the middle of REF's high time, when INA is steady) the detector's reference input is delayed by a 50 ps
@@ -47,7 +48,7 @@ import mdll_meas as mm  # noqa: E402
 REF_PERIOD = 10e-9
 RSTN_NS = 1.0
 WINDOW_CYCLES = 32     # the lock flag's count (the logic's GEAR register at reset)
-LOCK_MAX_US = 0.6      # the run ends here when the lock flag has not risen (it rises near 0.37 us)
+LOCK_MAX_US = 1.5      # the run ends here when the lock flag has not risen (doc/failures.md: the pull-in at ss)
 STEP_PS = 50.0
 STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of INA's high time
 STEP_CYCLES = 100      # at most this many REF cycles from the lock flag's rise to the run's end
@@ -193,7 +194,12 @@ def deck(e, start, t_ref_ns, step_cycles):
     t_more = step_cycles * REF_PERIOD
     # the default solver, not KLU: KLU's time step collapsed at ss with the ring stalled in a select window
     # (doc/failures.md)
+    kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", "v(xcore.refb)", "v(ustep)",
+            "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
+    # Only the vectors read are saved. With every node kept, a run held about 4 GB by the lock flag's rise, and
+    # the CI's parallel loop runs ran the machine out of memory (doc/failures.md).
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          "save " + " ".join(kept + [f"v({n})" for n in codes]),
           # the transient's end leaves room for the step's cycles after a lock as late as LOCK_MAX_US; without
           # a rise it halts at LOCK_MAX_US and ends there
           f"stop when v(lock) > {vdd / 2:g}",
@@ -206,8 +212,7 @@ def deck(e, start, t_ref_ns, step_cycles):
           "  stop when time > $&t_end",
           "  resume",
           "end",
-          "wrdata loop.txt v(ref) v(p0) v(lock) v(sel_en) i(VDD) v(xcore.sel) v(xcore.refb) v(ustep) v(hand) " +
-          " ".join(f"v(a{j})" for j in range(9)) + " " + " ".join(f"v(frac{j})" for j in range(4)),
+          "wrdata loop.txt " + " ".join(kept),
           # the edge codes 5 ns before the lock flag's rise and before the run's end (they change only on
           # REF's rising edge), printed one bit a line for trim_code; a failed measure prints -1
           "let t_c1 = t_halt - 5e-9",
