@@ -264,9 +264,12 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   the 1 LSB gear to 272.8 after 32 same-sign decisions, and dithered about 271 from 500 ns on; the 50 ps step at
   374.5 ns was lost in that pull-in and settle_ns read 5.4 ns against the model's 445 (loop sf, 2026-12-22). At
   ss, N = 8 the window ramped from 259.0 to 260.9 and settle_ns read 175 ns against 465.
-- Fix: none yet. The figures are the loop's while it pulls in from the model's code, an upper bound on its static
-  phase error, and the settling after the step is not the step's. A closer start point (the model's fit against the
-  loop's 20 ps steps) or a few decisions in the 1 LSB gear before the lock flag's count would take it out.
+- Fix: the warm start now acquires as any start does. The accumulator is loaded in the 1 LSB gear, takes the
+  locked gear at its first sign alternation, and the lock flag counts its 32 REF cycles from there (the logic's own
+  path; the logic bench's case warm_start holds it). At tt, N = 8 the loop stepped from the model's A = 236.0 down
+  to 229.0 in 7 decisions, and settle_mismatch_pct went from 122.6 to 6.54 (loop tt on branch warmgear,
+  2026-12-23). The window may still hold up to about 2 LSB of the locked gear's ramp after the 1 LSB gear's
+  overshoot, as after a search.
 
 ## Line: 800 MHz lost at ss once junction areas were added
 - Seen: with junction areas on every device of dcell, bias_beta and mux_front, band 31 at ss ran at 1250.4 ps at
@@ -294,3 +297,49 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   one machine and not on another.
 - Fix: the stretch rows stay on the list under the project's own keys; the ff, N = 6 run is made to converge
   (loop_ff_n6_convergence) before the row under the lock is taken off.
+
+## Loop: the ff, N = 6 run was killed for memory, not for convergence
+- Seen: in the CI of 00f854c the loop at ff, N = 6 ended with 'ngspice failed on loop (exit -9)'. Its log ended
+  with the lock flag's stop, 'doAnalyses: Too many iterations without convergence' and 'tran simulation
+  interrupted'. In the CI of eddfdc7 the same run locked.
+- Cause: exit -9 is a kill. The kernel's log holds an out-of-memory kill of that ngspice at the log's time, with
+  3.7 GB resident, while the CI's loop runs went side by side on a machine of 23 GB without swap. The deck kept
+  every node of mdll_core. The convergence line is not the cause: ngspice prints its last stored message at a
+  'stop when' halt whenever the operating point needed gmin stepping, and the ff, N = 8 and sf, N = 8 runs of the
+  same CI printed it too and finished.
+- Fix: the deck saves only the vectors the bench reads (its wrdata list and the 48 code bits). The saved list is
+  output only and changes neither a figure nor the time step. A loop run now peaks at 0.80 to 0.84 GB, and the
+  ff, N = 6 run locked with every figure (loop ff --at nmul=6 on branch warmgear, 2026-12-23).
+
+## Logic: the first decision took the free-running ring's phase
+- Seen: in the logic bench, a warm start at A = 252 with the line's target at A = 256 to 272 took its first
+  decision down and its second up. The accumulator left the 1 LSB gear after two decisions, and the lock flag rose
+  at A = 254 with the target at 264 or 272 (case warm_start with edge_code varied, 2026-12-23).
+- Cause: the first decision, two REF cycles after the divider's release, took the first select window's vote. In
+  that window the ring's edge is its own, at whatever phase it reached while running free (1.1 ns before REF in
+  that run), so the vote says nothing of the period. A start after the search has the same first window.
+- Fix: the first decision is taken three REF cycles after the release (DEC_DELAY = 3), on the second window's
+  vote, which follows an injected edge. The same cases then alternated after 6 to 23 decisions, at the target.
+  Every lock comes one REF cycle later.
+
+## Loop: at ss, N = 8 the loop locks 65 LSB above the model's code
+- Seen: from the model's start (band 27, A = 244.8) the ss, N = 8 loop stepped 1 LSB up in every one of 67 cycles,
+  alternated at A = 311.8 at 730 ns and raised the lock flag at 1060 ns (loop ss on branch warmgear,
+  2026-12-23). The earlier limit of 0.6 us for the flag's rise ended the run unlocked at A = 297.
+- Cause: the cycle that follows the injected edge runs about 1350 ps against 1240 to 1253 ps for the others
+  (sel_window_margin: mux_front's late select). The model does not hold that cycle, so its code lies far from the
+  transistor loop's. The old warm start hid it: its 32 cycles of 1/16 LSB steps ramped 2 LSB and raised the flag.
+- Fix: the bench waits up to 1.5 us for the flag's rise (LOCK_MAX_US), 44 REF cycles beyond the slowest lock
+  measured. The ss run then took 25.6 CPU-minutes, within half the loop's time-out of 60 minutes.
+
+## Loop: at fs, N = 8 the loop does not lock within 1.5 us of the warm start
+- Seen: from the model's start (band 29, A = 245.8) the accumulator rose 1 LSB in every REF cycle to A = 388.8
+  at 1.5 us without one alternation, and the run ended unlocked. The ring's cycles moved only from 1254 to
+  1249 ps over those 143 LSB (loop fs on branch warmgear, 2026-12-23). The CI of 00f854c had printed spe 43.7 ps
+  at fs, N = 8, read on the old warm start's ramp of 1/16 LSB steps.
+- Cause, read from the run and not probed further: the fine range at fs is small (fine_range 28.2 ps), so a
+  period error of about 4 ps between the model's fit and the transistor line puts the loop's own code more than
+  140 LSB above the model's.
+- Fix: none yet. Waiting longer would cost about 50 CPU-minutes a run. A start point nearer the loop's own code at
+  fs, or more fine range, would take it out.
+

@@ -14,3 +14,20 @@
 4. At ss, N = 8 with the window gate on the taps (sel_gen, commit 9691ea2): injection-locked, 124 ps p-p (loop at
    ss, N = 8): the cycle after the injected edge is 1335 ps, slowed by mux_front's late select inverter (spe
    attempts, attempt 5). sf not run on this commit.
+5. The warm start acquiring as any start does, and the first decision on the second select window's vote (logic,
+   commit 4cf0252, branch warmgear; runs as in the spe attempts, attempt 6). dj_pp_ps over the lock flag's window:
+
+   | corner, N | before: CI of 00f854c (ps) | branch warmgear (ps) | run folder (/tmp/warmgear/) |
+   |---|---|---|---|
+   | tt, 8 | 14.9 | 14.46 | tt_8_d3 |
+   | tt, 6 | 28.7 | 20.45 | tt_6 |
+   | ss, 8 | 229.4 | 115.6 | ss_8_m15 |
+   | ss, 6 | 37.6 | 20.7 | ss_6 |
+   | sf, 8 | 94.4 | 50.73 | sf_8 |
+   | ff, 6 | no figure | 21.60 | ff_6_d3 |
+   | fs, 8 | 55.3 | not locked by 1.5 us | fs_8 |
+
+   The windows no longer hold the start's ramp, and the row is met at tt and ss for N = 6 and at ff, N = 6. At
+   ss, N = 8 the cycle after the injected edge runs about 1350 ps against 1240 to 1253 ps (attempt 4), and sf,
+   N = 8 stays at 50.7 ps.
+

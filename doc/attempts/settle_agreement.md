@@ -10,11 +10,16 @@ the figure moved with the start of the run more than with anything else.
 | 1. commit 104cfc2, lead's runs | from reset, preset codes | 625 / 445 ns, 28.9% | 465 / 445 ns, 4.4% | | |
 | 2. branch loopfast, helper's runs | warm, from the model's codes | 485 / 445 ns, 8.3% | 415 / 445 ns, 7.1% | 175 / 465 ns, 165% | 5.4 / 445 ns, 8112% |
 | 3. commit 00f854c (line with junction areas), lead's runs | warm, from the model's codes | 195 / 435 ns, 122.6% | 485 / 495 ns, 1.97% | | |
+| 4. branch warmgear, helper's runs | warm, 1 LSB gear to the first alternation | 465 / 435 ns, 6.54% | 525 / 495 ns, 5.79% | 565 / 505 ns, 10.69% | 455 / 435 ns, 4.48% |
 
-Figures are transistors / model; runs are `signoff sim signoff/mdll.toml loop --corner C` on 2026-12-22.
+Figures are transistors / model; runs are `signoff sim signoff/mdll.toml loop --corner C` on 2026-12-22, and for
+run 4 `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/warmgear/FOLDER` on 2026-12-23
+(folders tt_8_d3, tt_6, ss_8_m15, sf_8). Run 4 also gave 535 / 505 ns, 5.68% at ss, N = 6 (ss_6) and
+575 / 525 ns, 8.76% at ff, N = 6 (ff_6_d3). At fs, N = 8 the loop did not lock by 1.5 us (fs_8), so no figure.
 
-From the warm start, the model's lock code lies 1.8 to 3 LSB below the transistor loop's, so the accumulator
-still ramps in the 1/16 LSB gear when the step comes. At sf the step landed inside the pull-in and the settling
+In runs 2 and 3, from the warm start, the model's lock code lay 1.8 to 3 LSB below the transistor loop's, so the
+accumulator still ramped in the 1/16 LSB gear when the step came. At sf the step landed inside the pull-in and the settling
 read is not the step's; at tt, N = 8 on the line with junction areas the step was taken up within 195 ns, less
-than half the model's. The next attempt is at the start, not the loop: a few decisions in the 1 LSB gear before
-the lock flag's count, or a start point fitted on the loop's own time step (signoff/pending: loop_warm_window).
+than half the model's. In run 4 the warm start acquires as any start does, in the 1 LSB gear until the first sign
+alternation, and the step comes after the lock flag's 32 cycles in the locked gear: the row is met wherever the
+loop locked.

@@ -24,3 +24,25 @@ injection-lock in this landing; doc/failures.md ('Loop at ss, N = 8') has the wa
    slowly and P0's high time after the injected edge is 704 ps (604 ps before it). Next: SEL's complement driven
    as hard as SEL itself (the stage-1 cell's select devices in the cell's redesign), so neither branch waits on a
    minimum inverter; not a change of sel_gen's window.
+6. The warm start acquiring as any start does (1 LSB steps to the first sign alternation, the lock flag 32 REF
+   cycles after it) and the first decision on the second select window's vote (logic, commit 4cf0252, branch
+   warmgear). At ss, N = 8 the loop stepped 65 LSB up from the model's code and locked at A = 310.4, 1060 ns
+   after the start: spe 18.3 ps, against 133.9 ps read on the old warm start's ramp. The other corners:
+
+   | corner, N | before: CI of 00f854c (ps) | branch warmgear (ps) | run folder (/tmp/warmgear/) |
+   |---|---|---|---|
+   | tt, 8 | 4.69 | 7.58 | tt_8_d3 |
+   | tt, 6 | 20.6 | 12.87 | tt_6 |
+   | ss, 8 | 133.9 | 18.33 | ss_8_m15 |
+   | ss, 6 | 29.9 | 7.15 | ss_6 |
+   | sf, 8 | 58.9 | 13.65 | sf_8 |
+   | ff, 6 | no figure | 3.30 | ff_6_d3 |
+   | fs, 8 | 43.7 | not locked by 1.5 us | fs_8 |
+
+   Each run is `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/warmgear/FOLDER`
+   (2026-12-23). At fs, N = 8 the accumulator rose 1 LSB a cycle from A = 245.8 to 388.8 without an alternation
+   while the ring's period moved only from 1254 to 1249 ps, so its lock lies well above A = 388 (fine_range is
+   28.2 ps at fs); the 43.7 ps before was read on a ramp. At ss, N = 8 the cycle after the injected edge is still
+   about 100 ps long (attempt 5), and the window holds 2 LSB of the locked gear's ramp after the pull-in's
+   overshoot.
+
