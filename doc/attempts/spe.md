@@ -37,7 +37,9 @@ injection-lock in this landing; doc/failures.md ('Loop at ss, N = 8') has the wa
    | ss, 6 | 29.9 | 7.15 | ss_6 |
    | sf, 8 | 58.9 | 13.65 | sf_8 |
    | ff, 6 | no figure | 3.30 | ff_6_d3 |
+   | sf, 6 | 22.4 | 15.54 | sf_6 |
    | fs, 8 | 43.7 | not locked by 1.5 us | fs_8 |
+   | fs, 6 | 16.3 | 4.16 | fs_6 |
 
    Each run is `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/warmgear/FOLDER`
    (2026-12-23). At fs, N = 8 the accumulator rose 1 LSB a cycle from A = 245.8 to 388.8 without an alternation
