@@ -24,12 +24,13 @@
    | ss, 8 | 229.4 | 115.6 | ss_8_m15 |
    | ss, 6 | 37.6 | 20.7 | ss_6 |
    | sf, 8 | 94.4 | 50.73 | sf_8 |
+   | ff, 8 | 27.9 | 18.26 | ff_8 |
    | ff, 6 | no figure | 21.60 | ff_6_d3 |
    | sf, 6 | 34.9 | 31.86 | sf_6 |
    | fs, 8 | 55.3 | not locked by 1.5 us | fs_8 |
    | fs, 6 | 31.9 | 11.10 | fs_6 |
 
-   The windows no longer hold the start's ramp, and the row is met at tt, ss, ff and fs for N = 6. At
+   The windows no longer hold the start's ramp, and the row is met at tt and ff for both N and at ss and fs for N = 6. At
    ss, N = 8 the cycle after the injected edge runs about 1350 ps against 1240 to 1253 ps (attempt 4), and sf,
    N = 8 and 6 stay at 50.7 and 31.9 ps.
 

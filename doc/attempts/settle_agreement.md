@@ -15,7 +15,7 @@ the figure moved with the start of the run more than with anything else.
 Figures are transistors / model; runs are `signoff sim signoff/mdll.toml loop --corner C` on 2026-12-22, and for
 run 4 `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/warmgear/FOLDER` on 2026-12-23
 (folders tt_8_d3, tt_6, ss_8_m15, sf_8). Run 4 also gave 535 / 505 ns, 5.68% at ss, N = 6 (ss_6) and
-575 / 525 ns, 8.76% at ff, N = 6 (ff_6_d3) and 435 / 425 ns, 2.39% at sf, N = 6 (sf_6). At fs, N = 8 the loop
+575 / 525 ns, 8.76% at ff, N = 6 (ff_6_d3), 485 / 425 ns, 12.45% at ff, N = 8 (ff_8) and 435 / 425 ns, 2.39% at sf, N = 6 (sf_6). At fs, N = 8 the loop
 did not lock by 1.5 us (fs_8), so no figure. At fs, N = 6 the step moved A by about -42 LSB, and the accumulator
 was still within 2 LSB of its new mean for fewer than 32 cycles when the record ended, 100 REF cycles after the
 lock flag (STEP_CYCLES, the cap the model's settling 1.3 times and 34 cycles reached there): no figure (fs_6).

@@ -36,6 +36,7 @@ injection-lock in this landing; doc/failures.md ('Loop at ss, N = 8') has the wa
    | ss, 8 | 133.9 | 18.33 | ss_8_m15 |
    | ss, 6 | 29.9 | 7.15 | ss_6 |
    | sf, 8 | 58.9 | 13.65 | sf_8 |
+   | ff, 8 | 9.28 | 10.45 | ff_8 |
    | ff, 6 | no figure | 3.30 | ff_6_d3 |
    | sf, 6 | 22.4 | 15.54 | sf_6 |
    | fs, 8 | 43.7 | not locked by 1.5 us | fs_8 |
