@@ -330,7 +330,7 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   (sel_window_margin: mux_front's late select). The model does not hold that cycle, so its code lies far from the
   transistor loop's. The old warm start hid it: its 32 cycles of 1/16 LSB steps ramped 2 LSB and raised the flag.
 - Fix: the bench waits up to 1.5 us for the flag's rise (LOCK_MAX_US), 44 REF cycles beyond the slowest lock
-  measured. The ss run then took 25.6 CPU-minutes. The longest run, fs at N = 6, took 32.7, so the loop's
+  measured. The ss run then took 25.6 CPU-minutes. The longest run, ff at N = 8, took 33.8, so the loop's
   time-out goes from 60 to 70 minutes.
 
 ## Loop: at fs, N = 8 the loop does not lock within 1.5 us of the warm start
