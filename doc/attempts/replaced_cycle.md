@@ -31,6 +31,6 @@
    | fs, 6 | 31.9 | 11.10 | fs_6 |
 
    The windows no longer hold the start's ramp, and the row is met at tt and ff for both N and at ss and fs for
-   N = 6. At ss, N = 8 the cycle after the injected edge runs about 1350 ps against 1240 to 1253 ps (attempt 4), and sf,
-   N = 8 and 6 stay at 50.7 and 31.9 ps.
+   N = 6. At ss, N = 8 the cycle after the injected edge runs about 1350 ps against 1240 to 1253 ps
+   (attempt 4), and sf, N = 8 and 6 stay at 50.7 and 31.9 ps.
 
