@@ -40,29 +40,33 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ## Results
 
-### This landing (commit 00f854c, clean-clone CI)
+### This landing
 
 The loop bench starts warm: the model bench's run at the corner gives the band, A, fraction and phase it locked
 at, the blocks start from their DC operating point with those codes, and the logic takes over from the same codes
-in the 1/16 LSB gear (WARM strap). Its window is the lock flag's own 32 REF cycles, then the 50 ps step. Every
-figure of this table is from the CI run of commit 00f854c (loop at each corner and N), on the line with junction
-areas on every device.
+(WARM register) and acquires as after a search: 1 LSB steps to the first sign alternation, then the locked gear,
+then the lock flag's own 32 REF cycles, which are the window. Then the 50 ps step. The loop's figures below are
+from `signoff sim signoff/mdll.toml loop --corner C --at nmul=N` on branch warmgear (2026-12-23), one run at each
+corner and N; the other tables are from the CI of commit 00f854c.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / no figure | 1 / 1 | 1 / 1 |
-| static phase error, N = 8 / 6 (ps) | 15 | 4.69 / 20.6 | 133.9 / 29.9 | 9.28 / - | 58.9 / 22.4 | 43.7 / 16.3 |
-| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.9 / 28.7 | 229.4 / 37.6 | 27.9 / - | 94.4 / 34.9 | 55.3 / 31.9 |
-| settling after 50 ps, transistors / model, N = 8 (ns) | | 195 / 435 | 345 / 505 | 355 / 425 | 5.4 / 435 | 565 / 805 |
-| settle mismatch, N = 8 / 6 (%) | 20 | 122.6 / 1.97 | 46.2 / 13.7 | 19.6 / - | 7919 / 0.10 | 42.4 / 12.5 |
-| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.69 / 3.05 | 4.58 / - | 4.30 / 2.97 | 4.28 / 2.94 |
-| P0 pulses under 40% of the period, N = 8 / 6 | 0 (own row, tt) | 0 / 0 | 0 / 0 | 0 / - | 0 / 0 | 0 / 0 |
+| locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 0 / 1 |
+| lock flag's rise, N = 8 / 6 (ns) | | 460 / 430 | 1060 / 500 | 480 / 410 | 570 / 410 | - / 580 |
+| static phase error, N = 8 / 6 (ps) | 15 | 7.58 / 12.87 | 18.33 / 7.15 | 10.45 / 3.30 | 13.65 / 15.54 | - / 4.16 |
+| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.46 / 20.45 | 115.6 / 20.7 | 18.26 / 21.60 | 50.73 / 31.86 | - / 11.10 |
+| settle mismatch, N = 8 / 6 (%) | 20 | 6.54 / 5.79 | 10.69 / 5.68 | 12.45 / 8.76 | 4.48 / 2.39 | - / no figure |
+| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.75 / 3.06 | 4.58 / 3.38 | 4.32 / 2.98 | - / 2.94 |
+| P0 pulses under 40% of the period, N = 8 / 6 | 0 (own row, tt) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| CPU-minutes a run, N = 8 / 6 | | 19.8 / 25.8 | 25.6 / 20.8 | 33.8 / 28.8 | 26.3 / 25.9 | 25.9 / 32.7 |
 
-At ff, N = 6 the transient did not converge when it resumed after the lock flag's stop, and the run gave no
-figures (signoff/pending: loop_ff_n6_convergence). The window is not yet a steady dither: the model's lock code
-lies 1.8 to 3 LSB below the transistor loop's, so in the 1/16 LSB gear the 32 cycles hold a slow ramp, which the
-static phase error and the replaced cycle take in (from reset the line before junction areas gave 3.76 / 2.80 ps
-and 12.8 / 13.1 ps at tt), and at sf, N = 8 the step landed in the pull-in (loop_warm_window).
+At fs, N = 8 the loop did not lock within 1.5 us: A climbed 1 LSB a cycle from the model's 245.8 to 388.8 while
+the period moved from 1254 to 1249 ps only (the least band's fine range is 28.2 ps at fs). At ss, N = 8 the cycle
+after the injected edge runs about 1350 ps against 1240 to 1253 ps for the others, so the loop locks 65 LSB above
+the model's code and that cycle sets the replaced cycle (sel_window_margin). At fs, N = 6 the step moved A by
+about 42 LSB and the record ended before the 32-cycle hold, so no settling figure. The CI of 00f854c's loop at
+ff, N = 6 was killed for memory (3.7 GB, every node saved); the deck now saves only what the bench reads, 0.8 to
+0.87 GB a run.
 
 The model bench (CI of 00f854c; the impulse sensitivity's kicks are spaced by the measured period):
 
@@ -137,7 +141,7 @@ runs the search, trim, N change and loss of lock round the block models (doc/log
 | 0x9 | LIVE (read) | [4:0] band, [13:5] A |
 | 0xA | LIVE_TRIM (read) | [5:0] d |
 | 0xB | COUNT (read) | [9:0] ring cycles in the last 32 REF cycles, saturating |
-| 0xC | WARM | [0] warm start (no bias settle, the preset loaded in the 1/16 LSB gear), [4:1] its fraction |
+| 0xC | WARM | [0] warm start, a test and bench start (no bias settle, the preset loaded with its fraction, acquiring in the 1 LSB gear as after a search), [4:1] its fraction |
 
 ## CI
 
