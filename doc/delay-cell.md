@@ -78,6 +78,31 @@ delay, while KF removes a share of the starved delay, so the two do not track: i
 plain stage at A = 252 is -78, +9 and +35 ps in bands 0, 16 and 31 at tt, and up to 125 ps at sf (second review,
 case 1). Open.
 
+## Tap phases
+We split each tap's error against k T / 8 into the mean of its rising and falling errors, which a shift of the
+tap's delay can cancel, and half their difference, which follows the stages' t_R - t_F. Both were measured at the
+lock points of both N at every corner with `benches/blocks/tap_phases.py`, which runs line_codes' lock-point deck
+and gives its tt figures within 0.03 ps (attempts at the tap phases, runs of 2026-12-23).
+
+- Stage 1 against a plain stage, INB's delta included, moves by 31 to 39 ps between the two N at KF = 3 and runs
+  from +92 ps (ss, band 27) to -32 ps (ff, band 1). KF takes away starved delay, which follows the band, so a
+  fixed shift at the taps cannot cancel it: delta / 4 a stage made the row worse at four corners, and the best
+  fixed shifts left its worst figure at 76.7 ps.
+- At KF = 1 the offset is a gate delay, 64 to 112 ps over the corners and within 5 ps between the N. A chain of
+  four inverters after each tap's INV1, loaded on two nodes (`benches/blocks/tap_comp/`), shifts both edges alike
+  and follows that offset over the corners; the mean error then stays within 4.2 ps everywhere. KF = 1 however
+  takes band 31 at fs to 1311 ps at A = 504 (its fine range there is 36 ps, R14), so the line would lose 800 MHz
+  at fs.
+- The half difference is left: up to 24 ps at ss and 47 ps at sf, N = 6, from stage t_R - t_F of -15 and +29 ps
+  a stage at those points. The row needs R6 in any form of the line, the pseudo-differential one included.
+
+| tap phases (ps), N = 8 / 6 | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| landed line | 21.9 / 27.0 | 83.4 / 39.6 | 27.6 / 71.6 | 31.3 / 25.9 | 55.3 / 64.2 |
+| KF = 1 with shifts (not adopted) | 5.2 / 14.2 | 25.8 / 18.3 | 15.4 / 33.7 | 8.2 (1310.5 ps) / 14.9 | 27.5 / 47.6 |
+
+Nothing of this is adopted: the line and its taps are as landed.
+
 ## Bias spread and non-starved delay (review R7)
 line_codes fits T(b, 0) = T0 + K / (12 + b) over the 32 bands of its corner and prints T0 / 8, the non-starved
 delay of an edge, and the starved delay of an edge at band 16 (README results, each corner's run). At ss the fit
@@ -212,7 +237,8 @@ both until stage 1's LSB is brought up to the others' (R12).
   (line_codes, branch jarea), against the architecture's 95 ps at ss; band 31 at ss reaches 1182 ps at A = 504
   against the budget's 1050 ps, so the drawn line's wires will take 800 MHz at ss unless the floor comes down.
 - Stage 1: mux_front and KF = 3 keep stage 1 off a plain stage (91.7 ps at ss, N = 8) and its LSB at a fraction of
-  the others', which costs the tap phases, the fine range and, at ss and fs, the monotonic count (R12, R21).
+  the others', which costs the tap phases, the fine range and, at ss and fs, the monotonic count (R12, R21). At
+  KF = 1 the taps' shifts cancel its offset ('Tap phases') once band 31 reaches 1250 ps at fs.
 - Stage t_R - t_F: -12 to -16 ps at ss and up to +16 ps at ff at the N = 8 lock point, against 3 ps (R6).
 - The specification's form (source-switched mirrors, a Schmitt at its derived thresholds) stays open, with the
   figures above.

@@ -294,3 +294,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   one machine and not on another.
 - Fix: the stretch rows stay on the list under the project's own keys; the ff, N = 6 run is made to converge
   (loop_ff_n6_convergence) before the row under the lock is taken off.
+
+## Taps: delta shifted at the taps made the tap phases worse
+- Seen: shifts of delta / 4, delta / 2 and 3 delta / 4 (15 ps a stage at tt) on the taps of stages 2, 3 and 4,
+  as R21 plans, took the tap phases at N = 6 from 27.0 to 68.9 ps at tt and from 64.2 to 110.6 ps at sf
+  (benches/blocks/tap_phases.py; attempts at the tap phases, attempt 1).
+- Cause: with KF = 3 stage 1 is not a plain stage plus delta. KF takes two thirds of its starved part away, which
+  more than cancels delta in the low bands (stage 1 - plain +4.6 ps at tt, band 2, -32.0 ps at ff, band 1) and not
+  in the high ones (+91.7 ps at ss, band 27). The remainder follows the band, and no fixed shift follows it.
+- Fix: none adopted. With stage 1 at KF = 1 its offset is a gate delay and the shifts cancel it (mean error within
+  4.2 ps at every corner), but the line then misses 800 MHz at fs (band 31 at 1311 ps at A = 504).
