@@ -47,6 +47,11 @@ offset (1.34, 0.79, 1.06, 1.01). A first form, a pair of inverters with all the 
 the rising edge up to 7 ps more than the falling one (sf) and 6 ps less (ss), which added to the split; its
 figures are not listed.
 
+The chain is slow: in `benches/blocks/tap_buf_tb.sp` with the candidate (scratch runs, LW = 0 and 1.4 um) it adds
+109 (ff) to 187 ps (ss) to every tap's delay at LW = 0, and it moves the tap's own rise/fall difference by -1 to
+-12 ps (ss the most), which every tap output's duty would carry. OUT against OUTB stays within 1.7 ps as landed.
+The select window, the divider and the DQS duty were not run with it; a faster chain would come first.
+
 ## Attempts
 Row figure (the larger of rising and falling errors over the seven taps) at N = 8 / N = 6, ps; runs
 /tmp/taps2/tp2_ATTEMPT_CORNER (tp_base_CORNER for the landed line):
