@@ -94,7 +94,8 @@ and gives its tt figures within 0.03 ps (attempts at the tap phases, runs of 202
   takes band 31 at fs to 1311 ps at A = 504 (its fine range there is 36 ps, R14), so the line would lose 800 MHz
   at fs.
 - The half difference is left: up to 24 ps at ss and 47 ps at sf, N = 6, from stage t_R - t_F of -15 and +29 ps
-  a stage at those points. The row needs R6 in any form of the line, the pseudo-differential one included.
+  a stage at those points. The row needs R6 in any form of the line; the pseudo-differential pair corrected only
+  16% of the rails' skew a stage (above).
 
 | tap phases (ps), N = 8 / 6 | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|

@@ -102,5 +102,7 @@ Largest mean and largest split over the taps, N = 8 / N = 6, ps:
 In attempts 3 and 4 the split is what is left: 16 to 24 ps at ss and 46 to 47 ps at sf, N = 6. It grows with the
 stages' t_R - t_F at the lock point (-15 ps a stage at ss, N = 8; +29 to +44 ps a stage at sf, N = 6) and differs
 between the two N, so no shift of a tap removes it. The row needs R6 (t_R - t_F within 3 ps a stage) in any form
-of the line; the pseudo-differential fallback would carry the same term, as the review found for its duty (R21).
-With R6 met, attempt 3 would leave about 4 ps of mean error, once stage 1 can be a plain cell at fs.
+of the line. The pseudo-differential fallback would carry most of it: in the review's stage chains its
+cross-coupled pair corrected only 16% of the rails' skew a stage (delay-cell note).
+With R6 met, attempt 3 would still leave up to 4.2 ps of mean error against the row's 3 ps, and it needs
+stage 1 as a plain cell at fs.
