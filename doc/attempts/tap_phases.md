@@ -88,6 +88,18 @@ Largest mean and largest split over the taps, N = 8 / N = 6, ps:
    delay. KF = 1 costs 800 MHz at fs: band 31 runs at 1347.6 ps at A = 0 and 1311.4 ps at A = 504 (run
    tp_k1_fs_b31), since band 31's fine range at fs is only 36 ps (the leg switches' choke, R14), so the row
    band_cover would fail at fs. At ss band 31 spans 1362.9 to 1209.6 ps and still holds 1250 ps.
+   line_codes on a copy of the line with KF = 1 and the first form of the shift (LW = 0, 0.73, 1.49 and 2.26 um;
+   `signoff sim signoff/mdll.toml line_codes --corner tt` and `--corner fs`, runs /tmp/taps2/lc_kf1_tt and
+   lc_kf1_fs, 2026-12-23) confirms both sides:
+
+   | line_codes, KF = 1 | cover (%) | overlap (%) | least fine range (ps) | largest step (ps) | non-monotonic steps | tap phases (ps) |
+   |---|---|---|---|---|---|---|
+   | tt | 46.3 | 44.2 | 173.7 | 0.74 | 0 | 3.0 / 12.8 |
+   | fs | -174.6 (fastest 1311.6 ps) | 45.0 | 35.3 | 0.85 | 0 | not reached |
+
+   Against the landed line (tt 33.9%, 39.7%, 135.4 ps, 0.74 ps, 0, 27.0 ps; fs 42.7%, 40.5%, 28.2 ps, 0.86 ps,
+   751 steps) stage 1 as a plain cell widens the fine range, takes the non-monotonic steps at fs to none, and at
+   tt leaves the tap phases at 3.0 ps for N = 8 (band 17, A = 232), the rest being the split at N = 6.
 4. A shift that follows the band, with KF = 3 (`tap_comp/tap_buf_starved.sp`): each tap's INV1 starved by mirror
    devices on VBN, MS = 1.77, 2.36, 3.54 and 7.08 units of the band current on stages 1 to 4 (non-integer
    multiplicities stand for widths), so that the taps hold starved delays in the ratio 4 : 3 : 2 : 1 that follow
