@@ -100,6 +100,10 @@ Largest mean and largest split over the taps, N = 8 / N = 6, ps:
    Against the landed line (tt 33.9%, 39.7%, 135.4 ps, 0.74 ps, 0, 27.0 ps; fs 42.7%, 40.5%, 28.2 ps, 0.86 ps,
    751 steps) stage 1 as a plain cell widens the fine range, takes the non-monotonic steps at fs to none, and at
    tt leaves the tap phases at 3.0 ps for N = 8 (band 17, A = 232), the rest being the split at N = 6.
+   KF = 2 lies between: band 31 at fs spans 1272.5 to 1243.4 ps and still holds 1250 ps (runs tp_k2_fs_b31,
+   tp_k2_CORNER), but stage 1's offset still moves by 18 to 25 ps between the two N (P135's mean error, all
+   corners), and the best fixed shifts, from the shift a micron at each corner, would leave a worst error of
+   about 63 ps (estimate, not run).
 4. A shift that follows the band, with KF = 3 (`tap_comp/tap_buf_starved.sp`): each tap's INV1 starved by mirror
    devices on VBN, MS = 1.77, 2.36, 3.54 and 7.08 units of the band current on stages 1 to 4 (non-integer
    multiplicities stand for widths), so that the taps hold starved delays in the ratio 4 : 3 : 2 : 1 that follow
