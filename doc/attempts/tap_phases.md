@@ -31,7 +31,7 @@ transmission gate and whatever KF takes off the starved part.
 | fs, KF = 1 | 31, 504 (1311.4 ps) | 64.2 / 54.2 | 87.4 | 12, 497 | 69.8 / 60.9 | 91.0 |
 | sf, KF = 1 | 30, 385 | 80.1 / 42.6 | 82.8 | 13, 321 | 85.2 / 48.5 | 86.6 |
 
-Delta itself moves by 6 to 8 ps between the two N and by 10 to 37 ps between its edges (sf the most). At KF = 3,
+Delta itself moves by 6 to 10 ps between the two N and by 5 to 37 ps between its edges (sf the most). At KF = 3,
 stage 1's offset moves by 31 to 39 ps between the two N at every corner and changes sign at ff: it is mostly
 starved delay, because KF = 3 takes two thirds of stage 1's starved part away, and that part follows the band. At
 KF = 1 the offset moves by 1 to 5 ps between the N: it is then a gate delay, 64 to 112 ps over the corners.
@@ -39,7 +39,7 @@ KF = 1 the offset moves by 1 to 5 ps between the N: it is then a gate delay, 64 
 ## The shift
 The shift is a chain of four inverters after each tap's input inverter INV1, with a load of idle inverter gates
 (LW / 2 um of N, twice that of P) on each of its first two nodes (`benches/blocks/tap_comp/tap_buf.sp`). INV1 is
-unchanged, so the ring hardly sees the shift (the periods moved by 2 ps at most). Every edge crosses one loaded
+unchanged, but it now drives E1 alone, and the periods moved by 5 ps at most (ff, N = 6). Every edge crosses one loaded
 node pulled up and one pulled down, so both edges shift alike: 0.8 um on the tap of stage 2 moved its rising and
 falling edges by 24.6 / 23.8 ps at tt, 32.1 / 33.5 at ss, 20.4 / 19.0 at ff, 27.1 / 26.5 at fs and 27.2 / 25.4 at
 sf (scratch runs, KF = 1, N = 8). Against tt these shifts (1.37, 0.81, 1.12, 1.09) follow stage 1's KF = 1
