@@ -94,9 +94,9 @@ and gives its tt figures within 0.03 ps (attempts at the tap phases, runs of 202
   takes band 31 at fs to 1311 ps at A = 504 (its fine range there is 36 ps, R14), so the line would lose 800 MHz
   at fs. line_codes on a copy of the line with KF = 1 found the same at fs (cover -174.6%), and with it tt's least
   fine range went from 135.4 to 173.7 ps and fs's non-monotonic steps from 751 to none (runs of 2026-12-23).
-- The half difference is left: up to 24 ps at ss and 47 ps at sf, N = 6, from stage t_R - t_F of -15 and +29 ps
-  a stage at those points. The row needs R6 in any form of the line; the pseudo-differential pair corrected only
-  16% of the rails' skew a stage (above).
+- The half difference is left: up to 24 ps at ss, N = 8, and 47 ps at sf, N = 6, where the stages' t_R - t_F is
+  -15 and +29 ps a stage. The row needs R6 in any form of the line; the pseudo-differential pair corrected only
+  16% of the rails' skew a stage ('The candidate with the multiplexer in the cell', below).
 
 | tap phases (ps), N = 8 / 6 | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
