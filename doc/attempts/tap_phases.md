@@ -88,18 +88,20 @@ Largest mean and largest split over the taps, N = 8 / N = 6, ps:
    delay. KF = 1 costs 800 MHz at fs: band 31 runs at 1347.6 ps at A = 0 and 1311.4 ps at A = 504 (run
    tp_k1_fs_b31), since band 31's fine range at fs is only 36 ps (the leg switches' choke, R14), so the row
    band_cover would fail at fs. At ss band 31 spans 1362.9 to 1209.6 ps and still holds 1250 ps.
-   line_codes on a copy of the line with KF = 1 and the first form of the shift (LW = 0, 0.73, 1.49 and 2.26 um;
-   `signoff sim signoff/mdll.toml line_codes --corner tt` and `--corner fs`, runs /tmp/taps2/lc_kf1_tt and
-   lc_kf1_fs, 2026-12-23) confirms both sides:
+   line_codes on copies of the line with KF = 1 (`signoff sim signoff/mdll.toml line_codes --corner C`, runs
+   /tmp/taps2/lc_kf1_tt and lc_kf1_fs with the first form of the shift, LW = 0, 0.73, 1.49 and 2.26 um, and
+   lc_kf1b_ss with the chain above, 2026-12-23) confirms both sides:
 
    | line_codes, KF = 1 | cover (%) | overlap (%) | least fine range (ps) | largest step (ps) | non-monotonic steps | tap phases (ps) |
    |---|---|---|---|---|---|---|
    | tt | 46.3 | 44.2 | 173.7 | 0.74 | 0 | 3.0 / 12.8 |
+   | ss | 25.8 | 46.4 | 153.7 | 0.71 | 0 | 24.3 / 17.6 |
    | fs | -174.6 (fastest 1311.6 ps) | 45.0 | 35.3 | 0.85 | 0 | not reached |
 
-   Against the landed line (tt 33.9%, 39.7%, 135.4 ps, 0.74 ps, 0, 27.0 ps; fs 42.7%, 40.5%, 28.2 ps, 0.86 ps,
-   751 steps) stage 1 as a plain cell widens the fine range, takes the non-monotonic steps at fs to none, and at
-   tt leaves the tap phases at 3.0 ps for N = 8 (band 17, A = 232), the rest being the split at N = 6.
+   Against the landed line (tt 33.9%, 39.7%, 135.4 ps, 0.74 ps, 0, 27.0 ps; ss 38.4%, 42.1%, 122.9 ps, 0.71 ps,
+   63, 83.4 ps; fs 42.7%, 40.5%, 28.2 ps, 0.86 ps, 751) stage 1 as a plain cell widens the fine range, takes the
+   non-monotonic steps at ss and fs to none, and at tt leaves the tap phases at 3.0 ps for N = 8 (band 17,
+   A = 232), the rest being the split at N = 6. It narrows the cover at ss from 38.4 to 25.8%.
    KF = 2 lies between: band 31 at fs spans 1272.5 to 1243.4 ps and still holds 1250 ps (runs tp_k2_fs_b31,
    tp_k2_CORNER), but stage 1's offset still moves by 18 to 25 ps between the two N (P135's mean error, all
    corners), and the best fixed shifts, from the shift a micron at each corner, would leave a worst error of
