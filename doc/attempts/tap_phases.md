@@ -102,6 +102,10 @@ Largest mean and largest split over the taps, N = 8 / N = 6, ps:
    63, 83.4 ps; fs 42.7%, 40.5%, 28.2 ps, 0.86 ps, 751) stage 1 as a plain cell widens the fine range, takes the
    non-monotonic steps at ss and fs to none, and at tt leaves the tap phases at 3.0 ps for N = 8 (band 17,
    A = 232), the rest being the split at N = 6. It narrows the cover at ss from 38.4 to 25.8%.
+   The loop at tt, N = 8 on the ss copy (KF = 1 and the chain, `signoff sim signoff/mdll.toml loop --corner tt
+   --at nmul=8`, run /tmp/taps2/loop_kf1_tt8) locked, but with 91.7 ps of static phase error and 189.3 ps
+   replaced cycle, against 4.69 and 14.9 ps for the landed line (CI of 00f854c): the chain's own delay on P0 and
+   P135, which clock the divider and open the select window, is the first suspect, not checked.
    KF = 2 lies between: band 31 at fs spans 1272.5 to 1243.4 ps and still holds 1250 ps (runs tp_k2_fs_b31,
    tp_k2_CORNER), but stage 1's offset still moves by 18 to 25 ps between the two N (P135's mean error, all
    corners), and the best fixed shifts, from the shift a micron at each corner, would leave a worst error of
