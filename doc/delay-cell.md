@@ -95,7 +95,8 @@ and gives its tt figures within 0.03 ps (attempts at the tap phases, runs of 202
   at fs. line_codes on copies of the line with KF = 1 found the same at fs (cover -174.6%); with it the least fine
   range went from 135.4 to 173.7 ps at tt and from 122.9 to 153.7 ps at ss, the non-monotonic steps from 63 (ss)
   and 751 (fs) to none, and the cover at ss from 38.4 to 25.8% (runs of 2026-12-23). The loop at tt, N = 8 with
-  KF = 1 and the chain locked with 91.7 ps of static phase error, against 4.69 ps landed.
+  KF = 1 and the chain locked with 91.7 ps of static phase error, and with KF = 1 and the landed taps with 4.695 ps
+  (4.69 ps landed): the chain's own delay on P0 and P135 must come down before any shift is adopted.
 - The half difference is left: up to 24 ps at ss, N = 8, and 47 ps at sf, N = 6, where the stages' t_R - t_F is
   -15 and +29 ps a stage. The row needs R6 in any form of the line; the pseudo-differential pair corrected only
   16% of the rails' skew a stage ('The candidate with the multiplexer in the cell', below).

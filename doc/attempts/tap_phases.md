@@ -105,7 +105,9 @@ Largest mean and largest split over the taps, N = 8 / N = 6, ps:
    The loop at tt, N = 8 on the ss copy (KF = 1 and the chain, `signoff sim signoff/mdll.toml loop --corner tt
    --at nmul=8`, run /tmp/taps2/loop_kf1_tt8) locked, but with 91.7 ps of static phase error and 189.3 ps
    replaced cycle, against 4.69 and 14.9 ps for the landed line (CI of 00f854c): the chain's own delay on P0 and
-   P135, which clock the divider and open the select window, is the first suspect, not checked.
+   P135, which clock the divider and open the select window, is the cause: the same loop with KF = 1 and the
+   landed taps (run /tmp/taps2/loop_kf1only_tt8) locked with 4.695 ps of static phase error and 17.5 ps
+   replaced cycle.
    KF = 2 lies between: band 31 at fs spans 1272.5 to 1243.4 ps and still holds 1250 ps (runs tp_k2_fs_b31,
    tp_k2_CORNER), but stage 1's offset still moves by 18 to 25 ps between the two N (P135's mean error, all
    corners), and the best fixed shifts, from the shift a micron at each corner, would leave a worst error of
