@@ -1,9 +1,9 @@
 """ripple: the locked transistor loop's period under supply ripple, 20 mV at 1 MHz on VDD (a stretch row).
 
-The loop bench's own deck (benches/loop.py: mdll_core with the logic co-simulated, from the corner's preset
-codes), with a sine of 20 mV amplitude (40 mV peak to peak) at 1 MHz on VDD from time 0, so the loop also
-acquires under ripple. The run halts at the lock flag's first rise and goes on for two ripple periods and two
-REF cycles more.
+The loop bench's own deck (benches/loop.py: mdll_core with the logic co-simulated, started warm from the model's
+start point at the corner), with a sine of 20 mV amplitude (40 mV peak to peak) at 1 MHz on VDD from time 0, so
+the loop also acquires under ripple, and without the loop bench's 50 ps step. The run halts at the lock flag's
+first rise and goes on for two ripple periods and two REF cycles more.
 
 Prints period_dev_pp_ps (largest minus smallest cycle period at P0 over the two ripple periods from the lock
 flag's first rise), period_dev_pp_other_ps (the same without the replaced cycles, the ones ending at an edge
@@ -24,47 +24,38 @@ import mdll_meas as mm  # noqa: E402
 AMPLITUDE = 0.02
 FREQUENCY = 1e6
 WINDOW = 2 / FREQUENCY
+RUN_CYCLES = int(round(WINDOW / loop.REF_PERIOD)) + 2
 
 
-def deck(e):
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        raise dg.BenchError(f"the loop bench's deck has changed: its {what} is not found once")
+    return text.replace(old, new)
+
+
+def deck(e, start, t_ref_ns):
+    """The loop bench's deck run RUN_CYCLES REF cycles past the lock flag's rise, with the ripple on VDD from
+    time 0 and the detector's reference path held at INA (no 50 ps step)."""
     vdd = e["vdd"]
-    text = loop.deck(e)
-    supply = f"VDD VDD 0 {vdd}\n"
-    if text.count(supply) != 1 or text.count("\n.control\n") != 1:
-        raise dg.BenchError("the loop bench's deck has changed: its supply or control lines are not found")
-    text = text.replace(supply, f"VDD VDD 0 SIN({vdd} {AMPLITUDE} {FREQUENCY:g} 0 0 0)\n")
-    text = text[:text.index("\n.control\n") + 1]
-    t_more = WINDOW + 2 * loop.REF_PERIOD
-    # the transient's own stop leaves room for the window after the latest lock; without a lock by the loop
-    # bench's TSTOP_US the run halts there and is not resumed
-    t_acq = loop.TSTOP_US * 1e-6
-    L = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-         f"stop when v(lock) > {vdd / 2:g}",
-         f"stop when time > {t_acq:g}",
-         f"tran 20p {t_acq + t_more + 10e-9:g} 0 20p uic",
-         "let t_halt = time[length(time) - 1]",
-         f"if t_halt < {t_acq - 1e-9:g}",
-         "  delete all",
-         f"  let t_end = t_halt + {t_more:g}",
-         "  stop when time > $&t_end",
-         "  resume",
-         "end",
-         "wrdata ripple.txt v(ref) v(p0) v(lock) v(sel_en) v(xcore.sel) v(xcore.refb)",
-         "quit", ".endc", ".end"]
-    return text + "\n".join(L) + "\n"
+    text = loop.deck(e, start, t_ref_ns, RUN_CYCLES)
+    text = replace_once(text, f"VDD VDD 0 {vdd}\n", f"VDD VDD 0 SIN({vdd} {AMPLITUDE} {FREQUENCY:g} 0 0 0)\n",
+                        "supply")
+    return replace_once(text, "Bpdref pdref 0 V = (1 - v(ustep)) * v(ina) + v(ustep) * 2 * v(ina_d)",
+                        "Bpdref pdref 0 V = v(ina)", "step")
 
 
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    dg.run_ngspice(deck(e), wd, "ripple", stops=True)
-    with open(os.path.join(wd, "ripple.log")) as f:
+    start, refbuf_ps, _ = loop.model_runs(e)
+    log = dg.run_ngspice(deck(e, start, loop.ref_delay_ns(start, refbuf_ps)), wd, "ripple", stops=True)
+    with open(log) as f:
         if "co-simulator input counts" in f.read():
             raise dg.BenchError("the logic was not loaded by d_cosim (see ripple.log)")
     vdd = e["vdd"]
-    tab = mm.read_wrdata(os.path.join(wd, "ripple.txt"))
+    tab = mm.read_wrdata(os.path.join(wd, "loop.txt"))
     t = tab["time"]
-    failed = loop.lock_failure(e, t, tab)
+    failed = loop.lock_failure(e, t, tab, RUN_CYCLES)
     if not failed:
         t0 = mm.crossings(t, tab["v(lock)"], vdd, "rise")[0]
         if t0 + WINDOW > t[-1]:

@@ -1,7 +1,8 @@
 # Tests and sign-off.
 #   make loop     the whole transistor loop at tt (N = 6 and 8), as the sign-off runs it; ends 0 when both lock
+#   make ripple   the locked loop under 20 mV of supply ripple at 1 MHz, tt, N = 8 (a stretch row, outside CI)
 #   make check    the tests (pytest) and then the whole sign-off; its last line is the verdict
-.PHONY: check test loop signoff
+.PHONY: check test loop ripple signoff
 
 test: netlist rtl
 	python3 -m pytest -q tests
@@ -10,6 +11,9 @@ test: netlist rtl
 loop: netlist rtl
 	-signoff sim signoff/mdll.toml loop --corner tt --out build/loop
 	python3 mk/locked.py build/loop/spec/values.csv
+
+ripple: netlist rtl
+	signoff sim mk/ripple.toml ripple --corner tt --at nmul=8 --out build/ripple
 
 signoff: netlist rtl
 	signoff run signoff/mdll.toml -j $$(sh mk/jobs.sh)
