@@ -356,11 +356,6 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   fs, or more fine range, would take it out.
 
 
-- Cause: a pending row must cover a failing item; a stretch row never fails, and the ff, N = 6 run converges on
-  one machine and not on another.
-- Fix: the stretch rows stay on the list under the project's own keys; the ff, N = 6 run is made to converge
-  (loop_ff_n6_convergence) before the row under the lock is taken off.
-
 ## Taps: delta shifted at the taps made the tap phases worse
 - Seen: shifts of delta / 4, delta / 2 and 3 delta / 4 (15 ps a stage at tt) on the taps of stages 2, 3 and 4,
   as R21 plans, took the tap phases at N = 6 from 27.0 to 68.9 ps at tt and from 64.2 to 110.6 ps at sf
