@@ -57,7 +57,7 @@ TARGETS = {8: 1250e-12, 6: 1666.7e-12}
 STAGE_ODD = ["R1", "F1", "R3", "F3"]
 STAGE_EVEN = ["R2", "F2", "R4", "F4"]
 # periods: error control at the edges; steps: a fixed step, so that runs started alike stay comparable
-TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-3", "3p")}
+TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-5", "3p")}
 LONG = (2, 8)                  # cycles skipped, cycles averaged
 SHORT = (1, 2)
 LOCK = (2, 9)
@@ -66,6 +66,10 @@ SETTLE_TOL = 0.1e-12           # a step's spread over its two cycles
 FIRST_STOP_NS = 36.0           # band 0's A = 0 run: 11.5 cycles of the slowest corner's 2.8 ns
 TAP_LOAD = "10f"
 MIN_GAP = 20e-12
+# the step pairs: two copies of the line in one deck, each with its own reference buffer, bias and loads; these
+# nodes and their sources are shared
+SHARED_NODES = {"0", "VDD", "REF", "SEL", "EN"} | {f"B{j}" for j in range(5)}
+PAIR_TAGS = ("a", "b")
 
 
 def circuit(e, code_lines, sel):
@@ -113,18 +117,25 @@ def uniform(c, moved=(), step=1):
 
 
 def band_runs(b):
-    """(name, codes, cycles) of the runs of band b; the first is A = 0, whose period sets the others' stops."""
-    runs = [("a0", uniform(0), LONG), ("base", uniform(0), SHORT), ("odd", uniform(0, STAGE_ODD), SHORT),
-            ("even", uniform(0, STAGE_EVEN), SHORT)]
+    """(name, codes, cycles) of the single runs of band b; the first is A = 0, whose period sets the others'
+    stops. The bases and stages 1 and 3 one code up run as pairs (band_pairs)."""
+    runs = [("a0", uniform(0), LONG), ("even", uniform(0, STAGE_EVEN), SHORT)]
     if b in SUM_BANDS:
         runs.append(("a8", uniform(1), SHORT))
     if b in CARRY_BANDS:
-        for m in CARRIES:
-            c = 2 ** m - 1
-            runs += [(f"c{c}", uniform(c), SHORT), (f"c{c}odd", uniform(c, STAGE_ODD), SHORT),
-                     (f"c{c}even", uniform(c, STAGE_EVEN), SHORT)]
+        runs += [(f"c{2 ** m - 1}even", uniform(2 ** m - 1, STAGE_EVEN), SHORT) for m in CARRIES]
     runs.append(("a504", uniform(63), LONG))
     return [(name, codes, cycles, None, "period" if cycles == LONG else "step") for name, codes, cycles in runs]
+
+
+def band_pairs(b):
+    """(name, codes) of copy a and of copy b for each pair of band b: a base, and stages 1 and 3 one code up."""
+    pairs = [("base", uniform(0), "odd", uniform(0, STAGE_ODD))]
+    if b in CARRY_BANDS:
+        for m in CARRIES:
+            c = 2 ** m - 1
+            pairs.append((f"c{c}", uniform(c), f"c{c}odd", uniform(c, STAGE_ODD)))
+    return pairs
 
 
 def period_lines(var, vdd, default):
@@ -181,6 +192,76 @@ def tran_deck(e, bands_runs, extra_vecs=()):
     return "\n".join(L) + "\n", names
 
 
+def copy_of(lines, tag):
+    """One copy of the circuit's elements: instances and nodes renamed with `tag`, the shared nodes kept and
+    the sources that drive them left out (the deck holds them once)."""
+    out = []
+    for line in lines:
+        tok = line.split()
+        kind = tok[0][0].upper()
+        if kind == "X":
+            rest = [t for t in tok[1:] if "=" not in t]
+            nodes = rest[:-1]
+        elif kind in "VCR":
+            nodes = tok[1:3]
+        else:
+            raise dg.BenchError(f"copy_of: no rule for the element '{tok[0]}'")
+        if kind == "V" and nodes[0] in SHARED_NODES:
+            continue
+        renamed = [n if n in SHARED_NODES else f"{n}_{tag}" for n in nodes]
+        out.append(" ".join([f"{tok[0]}_{tag}"] + renamed + tok[1 + len(nodes):]))
+    return out
+
+
+def copy_node(node, tag):
+    """A node of the line in copy `tag`: xline.s1 -> xline_a.s1."""
+    head, _, tail = node.partition(".")
+    return f"{head}_{tag}.{tail}" if tail else f"{node}_{tag}"
+
+
+def pair_deck(e, bands_pairs):
+    """One session with two copies of the line on one time grid: copy b one code above copy a in the edges it
+    moves, every other code alike. Each pair starts alike and stops after SHORT of the band's A = 0 period.
+    bands_pairs: [(band, period, [(name_a, codes_a, name_b, codes_b), ...]), ...]."""
+    vdd = e["vdd"]
+    lines = circuit(e, dg.code_sources([0] * 8, vdd), 0)
+    own = [x for x in lines if not x.startswith(".")]
+    L = ["* line_codes: two copies of the line, code steps on one time grid"]
+    L += [x for x in lines if x.startswith(".")]
+    L += [x for x in own if x.split()[0][0].upper() == "V" and x.split()[1] in SHARED_NODES]
+    for tag in PAIR_TAGS:
+        L += copy_of(own, tag)
+    L.append(".ic " + " ".join(f"v({copy_node(s, t)})=0" for t in PAIR_TAGS for s in STAGES))
+    vecs = " ".join(f"v({copy_node(s, t)})" for t in PAIR_TAGS for s in STAGES)
+    options, step = TRAN["step"]
+    skip, count = SHORT
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+          f"option {options}"]
+    names = []
+    for b, period, pairs in bands_pairs:
+        L += band_lines(b, vdd)
+        for name_a, codes_a, name_b, codes_b in pairs:
+            moved = [x - y for x, y in zip(codes_b, codes_a)]
+            if any(d not in (0, 1) for d in moved) or not any(moved):
+                raise dg.BenchError(f"pair {name_a}/{name_b}: copy b must be one code above copy a in the "
+                                    f"edges it moves, got {moved}")
+            for tag, codes in zip(PAIR_TAGS, (codes_a, codes_b)):
+                L += [f"alter V{edge}_{j}_{tag} dc = {vdd * ((c >> j) & 1):g}"
+                      for edge, c in zip(dg.EDGES, codes) for j in range(6)]
+            L += [f"tran {step} {period * (skip + count + 0.5):.6e} 0 {step}",
+                  f"wrdata b{b:02d}_{name_a}_{name_b}.txt {vecs}", "destroy all"]
+            names.append((b, name_a, name_b))
+    L += ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", names
+
+
+def read_pair(path, vdd):
+    """RingCycles of copies a and b from a pair's waveform file."""
+    tab = mm.read_wrdata(path)
+    return [mm.ring_cycles(tab["time"], [tab[f"v({copy_node(s, t)})"] for s in STAGES], vdd, min_gap=MIN_GAP)
+            for t in PAIR_TAGS]
+
+
 def read_ring(wd, name, vdd):
     tab = mm.read_wrdata(os.path.join(wd, name + ".txt"))
     return tab, mm.ring_cycles(tab["time"], [tab[f"v({s})"] for s in STAGES], vdd, min_gap=MIN_GAP)
@@ -207,6 +288,11 @@ def body():
     rings = {(b, name): read_ring(wd, f"b{b:02d}_{name}", vdd)[1] for b, name, _, _ in names}
     T0 = {b: mm.window_mean(rings[(b, "a0")], *LONG)[0] for b in BANDS}
     T504 = {b: mm.window_mean(rings[(b, "a504")], *LONG)[0] for b in BANDS}
+    text, pairs = pair_deck(e, [(b, T0[b], band_pairs(b)) for b in BANDS])
+    dg.run_ngspice(text, wd, "line_steps")
+    for b, name_a, name_b in pairs:
+        ring_a, ring_b = read_pair(os.path.join(wd, f"b{b:02d}_{name_a}_{name_b}.txt"), vdd)
+        rings[(b, name_a)], rings[(b, name_b)] = ring_a, ring_b
     ends = [(T0[b], T504[b]) for b in BANDS]
     cover = min(mm.cover_margin_pct(ends, t) for t in TARGETS.values())
     print(f"cover_margin_pct = {cover:.3f}")
@@ -227,6 +313,10 @@ def body():
     print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
     print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
     print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
+    first = {(b, x): steps[(b, x)][0][0] for b in BANDS for x in ("R1", "F1")}
+    low = min(first, key=first.get)
+    print(f"stage1_step_min_ps = {first[low] * 1e12:.4f}")
+    print(f"stage1_step_min_band = {low[0]}")
     print(f"fine_step_a0_max_ps = {max(abs(steps[(b, 'R1')][0][0]) for b in BANDS) * 1e12:.4f}")
     print(f"fine_step_c0_max_ps = {max(abs(steps[(b, x)][0][0]) for b in BANDS for x in dg.EDGES) * 1e12:.4f}")
     print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")

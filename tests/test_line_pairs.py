@@ -1,0 +1,111 @@
+"""The line bench's step pairs: two copies of the line in one deck, and their steps read on one time grid."""
+
+import numpy as np
+import pytest
+
+from benches import deckgen as dg
+from benches import line_codes as lc
+from mdll_meas import CHAIN, single_edge_steps
+
+PS = 1e-12
+VDD = 1.8
+RAMP = 40 * PS
+BASE = {"R2": 150, "R3": 152, "R4": 149, "F1": 160, "F2": 151, "F3": 150, "F4": 148, "R1": 165}  # ps
+STAGE_OF = {"R1": 0, "R2": 1, "R3": 2, "R4": 3, "F1": 0, "F2": 1, "F3": 2, "F4": 3}
+
+
+def stage_waves(t, delays, cycles=5, start=50 * PS):
+    """Four stage outputs of a ring with the eight edge delays (ps, by name): linear ramps, so that a crossing
+    read between grid points is exact."""
+    points = [[(t[0], 0.0)] for _ in range(4)]
+    now = start
+    points[0] += [(now - RAMP / 2, 0.0), (now + RAMP / 2, VDD)]
+    for _ in range(cycles):
+        for name in CHAIN:
+            now += delays[name] * PS
+            lo, hi = (0.0, VDD) if name[0] == "R" else (VDD, 0.0)
+            points[STAGE_OF[name]] += [(now - RAMP / 2, lo), (now + RAMP / 2, hi)]
+    out = []
+    for p in points:
+        p.append((t[-1], p[-1][1]))
+        x, y = zip(*p)
+        out.append(np.interp(t, x, y))
+    return out
+
+
+def write_pair(path, wrdata, delays_a, delays_b):
+    t = np.arange(0, 6500 * PS, 3 * PS)
+    columns = {}
+    for tag, delays in zip(lc.PAIR_TAGS, (delays_a, delays_b)):
+        for s, v in zip(lc.STAGES, stage_waves(t, delays)):
+            columns[f"v({lc.copy_node(s, tag)})"] = v
+    return wrdata(path, t, columns)
+
+
+def with_change(changes):
+    return {n: BASE[n] + changes.get(n, 0.0) for n in BASE}
+
+
+def pair_steps(tmp_path, wrdata, changes):
+    a, b = lc.read_pair(write_pair(tmp_path / "pair.txt", wrdata, BASE, with_change(changes)), VDD)
+    return single_edge_steps(a, b, lc.STAGE_ODD, *lc.SHORT, settle_tol=lc.SETTLE_TOL)
+
+
+def test_copy_of_renames_all_but_shared_nodes():
+    lines = ["VDD VDD 0 1.8", "VB0 B0 0 0", "VR1_0 R1_0 0 0", "Xref REF REFB VDD 0 ref_buf",
+             "CTP0 P0 0 10f", "Xd IN OUT VDD 0 dcell KF=3"]
+    assert lc.copy_of(lines, "b") == ["VR1_0_b R1_0_b 0 0", "Xref_b REF REFB_b VDD 0 ref_buf",
+                                      "CTP0_b P0_b 0 10f", "Xd_b IN_b OUT_b VDD 0 dcell KF=3"]
+    assert lc.copy_node("xline.s1", "a") == "xline_a.s1"
+
+
+def test_copy_of_refuses_an_unknown_element():
+    with pytest.raises(dg.BenchError, match="no rule"):
+        lc.copy_of(["Bx n1 0 V = 1"], "a")
+
+
+def deck(monkeypatch, pairs):
+    monkeypatch.setattr(lc.dg, "includes", lambda e, parents=(): [".include header", ".include cells"])
+    return lc.pair_deck({"vdd": VDD}, [(7, 1.3e-9, pairs)])
+
+
+def altered_codes(text, tag):
+    bits = {}
+    for line in text.splitlines():
+        tok = line.split()
+        if tok[:1] == ["alter"] and tok[1].endswith(f"_{tag}"):
+            edge, j, _ = tok[1][1:].split("_")
+            bits[(edge, int(j))] = float(tok[-1]) > VDD / 2
+    return [sum(bits[(edge, j)] << j for j in range(6)) for edge in dg.EDGES]
+
+
+def test_pair_deck_known_codes(monkeypatch):
+    text, names = deck(monkeypatch, lc.band_pairs(16))
+    assert names[0] == (7, "base", "odd") and len(names) == 1 + len(lc.CARRIES)
+    assert altered_codes(text, "a") == [31] * 8
+    assert altered_codes(text, "b") == [32 if e in lc.STAGE_ODD else 31 for e in dg.EDGES]
+    first = text.split("tran ")[1]
+    assert altered_codes(text.split("tran ")[0], "b") == [1 if e in lc.STAGE_ODD else 0 for e in dg.EDGES]
+    assert first.split()[1] == f"{1.3e-9 * 3.5:.6e}"
+    assert text.count("Xline_a ") == 1 and text.count("Xline_b ") == 1 and text.count("\nVDD ") == 1
+
+
+@pytest.mark.parametrize("codes_b", [lc.uniform(0, lc.STAGE_ODD, step=2), lc.uniform(0)])
+def test_pair_deck_refuses_other_than_one_code(monkeypatch, codes_b):
+    with pytest.raises(dg.BenchError, match="one code above"):
+        deck(monkeypatch, [("base", lc.uniform(0), "odd", codes_b)])
+
+
+def test_pair_step_known_answer(tmp_path, wrdata):
+    # stage 1's rising edge 3 fs shorter and the next edge 1 fs longer: a step of 2 fs, on a 3 ps grid
+    found = pair_steps(tmp_path, wrdata, {"R1": -0.003, "R2": 0.001, "R3": -0.6})
+    assert found["R1"] == pytest.approx(0.002 * PS, abs=1e-5 * PS)
+    assert found["R3"] == pytest.approx(0.6 * PS, abs=1e-5 * PS)
+    assert found["F1"] == pytest.approx(0.0, abs=1e-5 * PS)
+
+
+def test_pair_one_fs_turn_back_caught(tmp_path, wrdata):
+    # stage 1's code step lengthens the next edge by 1 fs more than it shortens its own: a negative step
+    found = pair_steps(tmp_path, wrdata, {"R1": -0.001, "R2": 0.002})
+    assert found["R1"] == pytest.approx(-0.001 * PS, abs=1e-5 * PS)
+    assert found["R1"] < 0
