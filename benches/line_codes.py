@@ -1,20 +1,22 @@
-"""line_codes: the transistor line's bands and codes at one corner, in three ngspice sessions.
+"""line_codes: the transistor line's bands and codes at one corner, in four ngspice sessions.
 
 The line runs as a free ring (SEL low, REF held low so REFB sits high), biased by bias_beta at each band, with
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
 inverter outputs. Edge times are taken on the stage outputs. Periods are read with the error control acting at
 the edges (reltol 1e-4): at band 16, tt, cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a
-run at a 0.5 ps step. Steps are read at a fixed 3 ps step, so that runs started alike stay comparable cycle by
-cycle (edge delays repeat to about 0.015 ps).
+run at a 0.5 ps step. Steps are read at a fixed 3 ps step (reltol 1e-5), so that runs started alike stay
+comparable cycle by cycle (edge delays repeat to about 0.015 ps).
 
 1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
    code 0..63 in every band (all eight edges at the same code).
 2. Codes (transient, one run a code set, each started alike): in every band T(b, 0) and T(b, 504), each the
-   ring's own period over 8 cycles after 2. Then three short runs: all codes 0, the codes of stages 1 and 3 at
-   1, those of stages 2 and 4 at 1. From the edge delays in place, compared cycle by cycle (cycles 1 and 2),
-   each edge's period step alone, code 0 -> 1: its own delay change plus the change it makes in the next edge
-   of the ring. In band 16 also the same at every binary carry (all codes at 2^m - 1, m = 1..5); in bands 0,
-   16 and 31 the sum check: all codes at 1 (A = 8) against the all-0 run less the eight measured steps.
+   ring's own period over 8 cycles after 2. Then the step runs, compared cycle by cycle (cycles 1 and 2) on
+   the edge delays in place: each edge's period step alone, its own delay change plus the change it makes in
+   the next edge of the ring. A pair deck holds two copies of the line on one time grid, each with its own
+   reference buffer, bias and loads: copy a at all codes 0, copy b with stage 3's codes at 1 and stage 1's at
+   63. One run sets stages 2 and 4 at 1 and is read against copy a. In band 16 also the same at every binary
+   carry (all codes at 2^m - 1, m = 1..5; stage 1 not moved); in bands 0, 16 and 31 the sum check: all codes
+   at 1 (A = 8) against copy a less the eight steps at code 0.
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -24,10 +26,19 @@ current I, so its step at code c is s(r) dI(c) / dI(r) * I(r) I(r + 1) / (I(c) I
 whose step switches the same legs (the carry with the same trailing ones, else code 0). The DC table holds
 dI(c) exactly at every code: where it is positive the step is positive (monotonic), and since I(c) >= I(r)
 for codes with the same trailing ones as a measured carry, the measured carry bounds them. In bands without
-measured carries the scale comes from code 0, whose step is the largest where the legs are binary. The
-figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1 says
-that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
-and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds.
+measured carries the scale comes from code 0, whose step is the largest where the legs are binary.
+
+Stage 1 (band current times KF) has the smallest steps: 0.003 to 0.1 ps, and no more than 0.00002 ps in the
+upper bands at fs, where its rising edge is not starved. Runs one code apart resolve about 0.015 ps at a 3 ps
+step, and two copies one code apart on one grid still scatter by up to 0.01 ps at fs, so stage 1's edges are
+measured over their whole range on one grid, where copies repeat to about 0.0005 ps, and each step is that
+span scaled by the same 1 / I model: s(c) = S (1 / I(c) - 1 / I(c + 1)) / (1 / I(0) - 1 / I(63)). All of
+stage 1's steps rest on this scaling, and each has the sign of S where the current rises.
+
+The figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1
+says that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
+and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds, and
+stage1_span_min_ps is the least span of stage 1's edges.
 
 Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, nonmonotonic_steps (the
 specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
@@ -55,6 +66,8 @@ SUM_BANDS = (0, 16, 31)
 CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
 TARGETS = {8: 1250e-12, 6: 1666.7e-12}
 STAGE_ODD = ["R1", "F1", "R3", "F3"]
+STAGE1 = ["R1", "F1"]
+SPAN = 63                      # stage 1's codes in the odd copy: its whole range
 STAGE_EVEN = ["R2", "F2", "R4", "F4"]
 # periods: error control at the edges; steps: a fixed step, so that runs started alike stay comparable
 TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-5", "3p")}
@@ -129,12 +142,14 @@ def band_runs(b):
 
 
 def band_pairs(b):
-    """(name, codes) of copy a and of copy b for each pair of band b: a base, and stages 1 and 3 one code up."""
-    pairs = [("base", uniform(0), "odd", uniform(0, STAGE_ODD))]
+    """(name, codes) of copy a and of copy b for each pair of band b: a base, and stage 3 one code up with
+    stage 1 over its whole range (at code 0); at the carries stage 3 alone."""
+    pairs = [("base", uniform(0), "odd", [SPAN if edge in STAGE1 else c for edge, c in
+                                          zip(dg.EDGES, uniform(0, STAGE_ODD))])]
     if b in CARRY_BANDS:
         for m in CARRIES:
             c = 2 ** m - 1
-            pairs.append((f"c{c}", uniform(c), f"c{c}odd", uniform(c, STAGE_ODD)))
+            pairs.append((f"c{c}", uniform(c), f"c{c}odd", uniform(c, STAGE_ODD[2:])))
     return pairs
 
 
@@ -220,8 +235,8 @@ def copy_node(node, tag):
 
 
 def pair_deck(e, bands_pairs):
-    """One session with two copies of the line on one time grid: copy b one code above copy a in the edges it
-    moves, every other code alike. Each pair starts alike and stops after SHORT of the band's A = 0 period.
+    """One session with two copies of the line on one time grid: copy b above copy a in the edges it moves,
+    every other code alike. Each pair starts alike and stops after SHORT of the band's A = 0 period.
     bands_pairs: [(band, period, [(name_a, codes_a, name_b, codes_b), ...]), ...]."""
     vdd = e["vdd"]
     lines = circuit(e, dg.code_sources([0] * 8, vdd), 0)
@@ -242,9 +257,9 @@ def pair_deck(e, bands_pairs):
         L += band_lines(b, vdd)
         for name_a, codes_a, name_b, codes_b in pairs:
             moved = [x - y for x, y in zip(codes_b, codes_a)]
-            if any(d not in (0, 1) for d in moved) or not any(moved):
-                raise dg.BenchError(f"pair {name_a}/{name_b}: copy b must be one code above copy a in the "
-                                    f"edges it moves, got {moved}")
+            if any(d < 0 for d in moved) or not any(moved) or max(codes_b) > SPAN:
+                raise dg.BenchError(f"pair {name_a}/{name_b}: copy b must lie above copy a in the edges it "
+                                    f"moves, within 0..{SPAN}, got {moved}")
             for tag, codes in zip(PAIR_TAGS, (codes_a, codes_b)):
                 L += [f"alter V{edge}_{j}_{tag} dc = {vdd * ((c >> j) & 1):g}"
                       for edge, c in zip(dg.EDGES, codes) for j in range(6)]
@@ -301,7 +316,7 @@ def body():
     print(f"t_max_ps = {max(T0.values()) * 1e12:.2f}")
     print(f"t_min_ps = {min(T504.values()) * 1e12:.2f}")
 
-    steps, measured_all, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
+    steps, measured_all, spans, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
     worst = max(steps, key=lambda k: abs(steps[k][0]).max())
     s, bound = steps[worst]
     c = int(np.argmax(np.abs(s)))
@@ -313,10 +328,10 @@ def body():
     print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
     print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
     print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
-    first = {(b, x): steps[(b, x)][0][0] for b in BANDS for x in ("R1", "F1")}
-    low = min(first, key=first.get)
-    print(f"stage1_step_min_ps = {first[low] * 1e12:.4f}")
-    print(f"stage1_step_min_band = {low[0]}")
+    low = min(spans, key=spans.get)
+    print(f"stage1_span_min_ps = {spans[low] * 1e12:.4f}")
+    print(f"stage1_span_min_band = {low[0]}")
+    print(f"stage1_span_min_edge = {dg.EDGES.index(low[1])}")
     print(f"fine_step_a0_max_ps = {max(abs(steps[(b, 'R1')][0][0]) for b in BANDS) * 1e12:.4f}")
     print(f"fine_step_c0_max_ps = {max(abs(steps[(b, x)][0][0]) for b in BANDS for x in dg.EDGES) * 1e12:.4f}")
     print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")
@@ -365,9 +380,9 @@ def body():
 
 
 def step_table(rings, current, T0, T504):
-    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps, and
-    the checks of the scaling and of the sum."""
-    steps, measured_all = {}, []
+    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured single
+    steps, stage 1's measured spans, and the checks of the scaling and of the sum."""
+    steps, measured_all, spans = {}, [], {}
     sum_err = carry_err = superpos = 0.0
     for b in BANDS:
         runs = {name: r for (bb, name), r in rings.items() if bb == b}
@@ -375,14 +390,21 @@ def step_table(rings, current, T0, T504):
         for c in [0] + ([2 ** m - 1 for m in CARRIES] if b in CARRY_BANDS else []):
             base = runs["base"] if c == 0 else runs[f"c{c}"]
             tag = "" if c == 0 else f"c{c}"
-            for moved, edges in ((f"{tag}odd", STAGE_ODD), (f"{tag}even", STAGE_EVEN)):
+            odd = STAGE_ODD if c == 0 else STAGE_ODD[2:]
+            for moved, edges in ((f"{tag}odd", odd), (f"{tag}even", STAGE_EVEN)):
                 found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
                 for edge, s in found.items():
+                    if edge in STAGE1:
+                        spans[(b, edge)] = s
+                        continue
                     measured[edge][c] = s
                     measured_all.append(s)
         total = 0.0
         for edge in dg.EDGES:
-            steps[(b, edge)] = mm.steps_from_currents(current[(b, edge)], measured[edge])
+            if edge in STAGE1:
+                steps[(b, edge)] = mm.steps_from_span(current[(b, edge)], spans[(b, edge)])
+            else:
+                steps[(b, edge)] = mm.steps_from_currents(current[(b, edge)], measured[edge])
             total += steps[(b, edge)][0].sum()
             if len(measured[edge]) > 1:
                 scaled, _ = mm.steps_from_currents(current[(b, edge)], {0: measured[edge][0]})
@@ -392,8 +414,8 @@ def step_table(rings, current, T0, T504):
         if "a8" in runs:
             t0 = mm.window_mean(runs["base"], *SHORT)[0]
             t8 = mm.window_mean(runs["a8"], *SHORT)[0]
-            superpos = max(superpos, abs(t0 - sum(measured[x][0] for x in dg.EDGES) - t8))
-    return steps, measured_all, sum_err, carry_err, superpos
+            superpos = max(superpos, abs(t0 - sum(steps[(b, x)][0][0] for x in dg.EDGES) - t8))
+    return steps, measured_all, spans, sum_err, carry_err, superpos
 
 
 def lock_point(steps, T0, T504, target):

@@ -83,17 +83,18 @@ def test_pair_deck_known_codes(monkeypatch):
     text, names = deck(monkeypatch, lc.band_pairs(16))
     assert names[0] == (7, "base", "odd") and len(names) == 1 + len(lc.CARRIES)
     assert altered_codes(text, "a") == [31] * 8
-    assert altered_codes(text, "b") == [32 if e in lc.STAGE_ODD else 31 for e in dg.EDGES]
+    assert altered_codes(text, "b") == [32 if e in ("R3", "F3") else 31 for e in dg.EDGES]
     first = text.split("tran ")[1]
-    assert altered_codes(text.split("tran ")[0], "b") == [1 if e in lc.STAGE_ODD else 0 for e in dg.EDGES]
+    odd = {"R1": 63, "F1": 63, "R3": 1, "F3": 1}
+    assert altered_codes(text.split("tran ")[0], "b") == [odd.get(e, 0) for e in dg.EDGES]
     assert first.split()[1] == f"{1.3e-9 * 3.5:.6e}"
     assert text.count("Xline_a ") == 1 and text.count("Xline_b ") == 1 and text.count("\nVDD ") == 1
 
 
-@pytest.mark.parametrize("codes_b", [lc.uniform(0, lc.STAGE_ODD, step=2), lc.uniform(0)])
-def test_pair_deck_refuses_other_than_one_code(monkeypatch, codes_b):
-    with pytest.raises(dg.BenchError, match="one code above"):
-        deck(monkeypatch, [("base", lc.uniform(0), "odd", codes_b)])
+@pytest.mark.parametrize("codes_b", [lc.uniform(1, lc.STAGE_ODD, step=-1), lc.uniform(1), lc.uniform(63, ["R1"])])
+def test_pair_deck_refuses_a_copy_not_above(monkeypatch, codes_b):
+    with pytest.raises(dg.BenchError, match="must lie above"):
+        deck(monkeypatch, [("base", lc.uniform(1), "odd", codes_b)])
 
 
 def test_pair_step_known_answer(tmp_path, wrdata):
