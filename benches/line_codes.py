@@ -1,22 +1,23 @@
-"""line_codes: the transistor line's bands and codes at one corner, in four ngspice sessions.
+"""line_codes: the transistor line's bands and codes at one corner, in five ngspice sessions.
 
 The line runs as a free ring (SEL low, REF held low so REFB sits high), biased by bias_beta at each band, with
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
 inverter outputs. Edge times are taken on the stage outputs. Periods are read with the error control acting at
 the edges (reltol 1e-4): at band 16, tt, cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a
-run at a 0.5 ps step. Steps are read at a fixed 3 ps step (reltol 1e-5), so that runs started alike stay
-comparable cycle by cycle (edge delays repeat to about 0.015 ps).
+run at a 0.5 ps step. Steps are read at a fixed 3 ps step (reltol 1e-5) on copies of the line in one deck, so
+that they share one time grid: separate runs started alike repeat to about 0.015 ps, copies on one grid to about
+0.001 ps at ss and 0.01 ps at fs.
 
 1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
    code 0..63 in every band (all eight edges at the same code).
-2. Codes (transient, one run a code set, each started alike): in every band T(b, 0) and T(b, 504), each the
-   ring's own period over 8 cycles after 2. Then the step runs, compared cycle by cycle (cycles 1 and 2) on
-   the edge delays in place: each edge's period step alone, its own delay change plus the change it makes in
-   the next edge of the ring. A pair deck holds two copies of the line on one time grid, each with its own
+2. Codes (transient, each run started alike): in every band T(b, 0) and T(b, 504), each the ring's own period
+   over 8 cycles after 2. Then the step runs, compared cycle by cycle (cycles 1 and 2) on the edge delays in
+   place: each edge's period step alone, its own delay change plus the change it makes in the next edge of the
+   ring. The step runs of a band share one deck of copies of the line on one time grid, each copy with its own
    reference buffer, bias and loads: copy a at all codes 0, copy b with stage 3's codes at 1 and stage 1's at
-   63. One run sets stages 2 and 4 at 1 and is read against copy a. In band 16 also the same at every binary
-   carry (all codes at 2^m - 1, m = 1..5; stage 1 not moved); in bands 0, 16 and 31 the sum check: all codes
-   at 1 (A = 8) against copy a less the eight steps at code 0.
+   63, copy c with stages 2 and 4 at 1. In band 16 also the same at every binary carry (all codes at 2^m - 1,
+   m = 1..5; stage 1 not moved); in bands 0, 16 and 31 the sum check, a copy d with all codes at 1 (A = 8)
+   against copy a less the eight steps at code 0.
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -79,10 +80,10 @@ SETTLE_TOL = 0.1e-12           # a step's spread over its two cycles
 FIRST_STOP_NS = 36.0           # band 0's A = 0 run: 11.5 cycles of the slowest corner's 2.8 ns
 TAP_LOAD = "10f"
 MIN_GAP = 20e-12
-# the step pairs: two copies of the line in one deck, each with its own reference buffer, bias and loads; these
+# the step decks: copies of the line in one deck, each with its own reference buffer, bias and loads; these
 # nodes and their sources are shared
 SHARED_NODES = {"0", "VDD", "REF", "SEL", "EN"} | {f"B{j}" for j in range(5)}
-PAIR_TAGS = ("a", "b")
+COPY_TAGS = "abcd"
 
 
 def circuit(e, code_lines, sel):
@@ -130,27 +131,26 @@ def uniform(c, moved=(), step=1):
 
 
 def band_runs(b):
-    """(name, codes, cycles) of the single runs of band b; the first is A = 0, whose period sets the others'
-    stops. The bases and stages 1 and 3 one code up run as pairs (band_pairs)."""
-    runs = [("a0", uniform(0), LONG), ("even", uniform(0, STAGE_EVEN), SHORT)]
+    """(name, codes) of the single runs of band b: A = 0, whose period sets the others' stops, and A = 504."""
+    runs = [("a0", uniform(0), LONG), ("a504", uniform(63), LONG)]
+    return [(name, codes, cycles, None, "period") for name, codes, cycles in runs]
+
+
+def band_sets(b):
+    """The step runs of band b, each set [(name, codes), ...] one deck of copies, copy a first: the base, stages
+    1 and 3 moved (stage 1 over its whole range), stages 2 and 4 one code up, and in the sum bands all codes at
+    1; at each carry of band 16 the same with stage 1 left where it is."""
+    odd = [SPAN if edge in STAGE1 else c for edge, c in zip(dg.EDGES, uniform(0, STAGE_ODD))]
+    first = [("base", uniform(0)), ("odd", odd), ("even", uniform(0, STAGE_EVEN))]
     if b in SUM_BANDS:
-        runs.append(("a8", uniform(1), SHORT))
-    if b in CARRY_BANDS:
-        runs += [(f"c{2 ** m - 1}even", uniform(2 ** m - 1, STAGE_EVEN), SHORT) for m in CARRIES]
-    runs.append(("a504", uniform(63), LONG))
-    return [(name, codes, cycles, None, "period" if cycles == LONG else "step") for name, codes, cycles in runs]
-
-
-def band_pairs(b):
-    """(name, codes) of copy a and of copy b for each pair of band b: a base, and stage 3 one code up with
-    stage 1 over its whole range (at code 0); at the carries stage 3 alone."""
-    pairs = [("base", uniform(0), "odd", [SPAN if edge in STAGE1 else c for edge, c in
-                                          zip(dg.EDGES, uniform(0, STAGE_ODD))])]
+        first.append(("a8", uniform(1)))
+    sets = [first]
     if b in CARRY_BANDS:
         for m in CARRIES:
             c = 2 ** m - 1
-            pairs.append((f"c{c}", uniform(c), f"c{c}odd", uniform(c, STAGE_ODD[2:])))
-    return pairs
+            sets.append([(f"c{c}", uniform(c)), (f"c{c}odd", uniform(c, STAGE_ODD[2:])),
+                         (f"c{c}even", uniform(c, STAGE_EVEN))])
+    return sets
 
 
 def period_lines(var, vdd, default):
@@ -234,47 +234,54 @@ def copy_node(node, tag):
     return f"{head}_{tag}.{tail}" if tail else f"{node}_{tag}"
 
 
-def pair_deck(e, bands_pairs):
-    """One session with two copies of the line on one time grid: copy b above copy a in the edges it moves,
-    every other code alike. Each pair starts alike and stops after SHORT of the band's A = 0 period.
-    bands_pairs: [(band, period, [(name_a, codes_a, name_b, codes_b), ...]), ...]."""
+def copies_deck(e, bands_sets):
+    """One session with copies of the line on one time grid, as many as each set holds: every copy after the
+    first lies above copy a in the codes it moves, every other code alike. Each set starts alike and stops after
+    SHORT of the band's A = 0 period. bands_sets: [(band, period, [(name, codes), ...]), ...]."""
     vdd = e["vdd"]
+    count = len(bands_sets[0][2])
+    if not 2 <= count <= len(COPY_TAGS):
+        raise dg.BenchError(f"copies_deck: {count} copies, 2 to {len(COPY_TAGS)} expected")
+    tags = COPY_TAGS[:count]
     lines = circuit(e, dg.code_sources([0] * 8, vdd), 0)
     own = [x for x in lines if not x.startswith(".")]
-    L = ["* line_codes: two copies of the line, code steps on one time grid"]
+    L = ["* line_codes: copies of the line, code steps on one time grid"]
     L += [x for x in lines if x.startswith(".")]
     L += [x for x in own if x.split()[0][0].upper() == "V" and x.split()[1] in SHARED_NODES]
-    for tag in PAIR_TAGS:
+    for tag in tags:
         L += copy_of(own, tag)
-    L.append(".ic " + " ".join(f"v({copy_node(s, t)})=0" for t in PAIR_TAGS for s in STAGES))
-    vecs = " ".join(f"v({copy_node(s, t)})" for t in PAIR_TAGS for s in STAGES)
+    L.append(".ic " + " ".join(f"v({copy_node(s, t)})=0" for t in tags for s in STAGES))
+    vecs = " ".join(f"v({copy_node(s, t)})" for t in tags for s in STAGES)
     options, step = TRAN["step"]
-    skip, count = SHORT
+    skip, count_cycles = SHORT
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
           f"option {options}"]
     names = []
-    for b, period, pairs in bands_pairs:
+    for b, period, runs in bands_sets:
+        if len(runs) != count:
+            raise dg.BenchError(f"band {b}: a set of {len(runs)} runs in a deck of {count} copies")
+        base = runs[0][1]
+        for name, codes in runs[1:]:
+            moved = [x - y for x, y in zip(codes, base)]
+            if any(d < 0 for d in moved) or not any(moved) or max(codes) > SPAN:
+                raise dg.BenchError(f"run {name}: each copy must lie above copy a in the codes it moves, within "
+                                    f"0..{SPAN}, got {moved}")
         L += band_lines(b, vdd)
-        for name_a, codes_a, name_b, codes_b in pairs:
-            moved = [x - y for x, y in zip(codes_b, codes_a)]
-            if any(d < 0 for d in moved) or not any(moved) or max(codes_b) > SPAN:
-                raise dg.BenchError(f"pair {name_a}/{name_b}: copy b must lie above copy a in the edges it "
-                                    f"moves, within 0..{SPAN}, got {moved}")
-            for tag, codes in zip(PAIR_TAGS, (codes_a, codes_b)):
-                L += [f"alter V{edge}_{j}_{tag} dc = {vdd * ((c >> j) & 1):g}"
-                      for edge, c in zip(dg.EDGES, codes) for j in range(6)]
-            L += [f"tran {step} {period * (skip + count + 0.5):.6e} 0 {step}",
-                  f"wrdata b{b:02d}_{name_a}_{name_b}.txt {vecs}", "destroy all"]
-            names.append((b, name_a, name_b))
+        for tag, (_, codes) in zip(tags, runs):
+            L += [f"alter V{edge}_{j}_{tag} dc = {vdd * ((c >> j) & 1):g}"
+                  for edge, c in zip(dg.EDGES, codes) for j in range(6)]
+        L += [f"tran {step} {period * (skip + count_cycles + 0.5):.6e} 0 {step}",
+              f"wrdata b{b:02d}_{runs[0][0]}.txt {vecs}", "destroy all"]
+        names.append((b, [name for name, _ in runs]))
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n", names
 
 
-def read_pair(path, vdd):
-    """RingCycles of copies a and b from a pair's waveform file."""
+def read_copies(path, vdd, count):
+    """RingCycles of each copy from a deck's waveform file, copy a first."""
     tab = mm.read_wrdata(path)
     return [mm.ring_cycles(tab["time"], [tab[f"v({copy_node(s, t)})"] for s in STAGES], vdd, min_gap=MIN_GAP)
-            for t in PAIR_TAGS]
+            for t in COPY_TAGS[:count]]
 
 
 def read_ring(wd, name, vdd):
@@ -303,11 +310,16 @@ def body():
     rings = {(b, name): read_ring(wd, f"b{b:02d}_{name}", vdd)[1] for b, name, _, _ in names}
     T0 = {b: mm.window_mean(rings[(b, "a0")], *LONG)[0] for b in BANDS}
     T504 = {b: mm.window_mean(rings[(b, "a504")], *LONG)[0] for b in BANDS}
-    text, pairs = pair_deck(e, [(b, T0[b], band_pairs(b)) for b in BANDS])
-    dg.run_ngspice(text, wd, "line_steps")
-    for b, name_a, name_b in pairs:
-        ring_a, ring_b = read_pair(os.path.join(wd, f"b{b:02d}_{name_a}_{name_b}.txt"), vdd)
-        rings[(b, name_a)], rings[(b, name_b)] = ring_a, ring_b
+    groups = {}
+    for b in BANDS:
+        for runs in band_sets(b):
+            groups.setdefault(len(runs), []).append((b, T0[b], runs))
+    for count, sets in sorted(groups.items()):
+        text, sets_names = copies_deck(e, sets)
+        dg.run_ngspice(text, wd, f"line_steps{count}")
+        for b, run_names in sets_names:
+            found = read_copies(os.path.join(wd, f"b{b:02d}_{run_names[0]}.txt"), vdd, count)
+            rings.update({(b, name): r for name, r in zip(run_names, found)})
     ends = [(T0[b], T504[b]) for b in BANDS]
     cover = min(mm.cover_margin_pct(ends, t) for t in TARGETS.values())
     print(f"cover_margin_pct = {cover:.3f}")

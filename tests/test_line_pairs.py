@@ -1,4 +1,4 @@
-"""The line bench's step pairs: two copies of the line in one deck, and their steps read on one time grid."""
+"""The line bench's step decks: copies of the line in one deck, and their steps read on one time grid."""
 
 import numpy as np
 import pytest
@@ -36,7 +36,7 @@ def stage_waves(t, delays, cycles=5, start=50 * PS):
 def write_pair(path, wrdata, delays_a, delays_b):
     t = np.arange(0, 6500 * PS, 3 * PS)
     columns = {}
-    for tag, delays in zip(lc.PAIR_TAGS, (delays_a, delays_b)):
+    for tag, delays in zip(lc.COPY_TAGS, (delays_a, delays_b)):
         for s, v in zip(lc.STAGES, stage_waves(t, delays)):
             columns[f"v({lc.copy_node(s, tag)})"] = v
     return wrdata(path, t, columns)
@@ -47,7 +47,7 @@ def with_change(changes):
 
 
 def pair_steps(tmp_path, wrdata, changes):
-    a, b = lc.read_pair(write_pair(tmp_path / "pair.txt", wrdata, BASE, with_change(changes)), VDD)
+    a, b = lc.read_copies(write_pair(tmp_path / "pair.txt", wrdata, BASE, with_change(changes)), VDD, 2)
     return single_edge_steps(a, b, lc.STAGE_ODD, *lc.SHORT, settle_tol=lc.SETTLE_TOL)
 
 
@@ -64,9 +64,9 @@ def test_copy_of_refuses_an_unknown_element():
         lc.copy_of(["Bx n1 0 V = 1"], "a")
 
 
-def deck(monkeypatch, pairs):
+def deck(monkeypatch, sets):
     monkeypatch.setattr(lc.dg, "includes", lambda e, parents=(): [".include header", ".include cells"])
-    return lc.pair_deck({"vdd": VDD}, [(7, 1.3e-9, pairs)])
+    return lc.copies_deck({"vdd": VDD}, [(7, 1.3e-9, runs) for runs in sets])
 
 
 def altered_codes(text, tag):
@@ -79,22 +79,38 @@ def altered_codes(text, tag):
     return [sum(bits[(edge, j)] << j for j in range(6)) for edge in dg.EDGES]
 
 
-def test_pair_deck_known_codes(monkeypatch):
-    text, names = deck(monkeypatch, lc.band_pairs(16))
-    assert names[0] == (7, "base", "odd") and len(names) == 1 + len(lc.CARRIES)
+def test_sets_of_a_sum_band_and_the_carries():
+    first = lc.band_sets(16)[0]
+    assert [name for name, _ in first] == ["base", "odd", "even", "a8"]
+    assert len(lc.band_sets(16)) == 1 + len(lc.CARRIES) and len(lc.band_sets(5)) == 1
+    assert [name for name, _ in lc.band_sets(5)[0]] == ["base", "odd", "even"]
+
+
+def test_deck_known_codes(monkeypatch):
+    text, names = deck(monkeypatch, lc.band_sets(16)[1:])
+    assert names[0] == (7, ["c1", "c1odd", "c1even"]) and len(names) == len(lc.CARRIES)
     assert altered_codes(text, "a") == [31] * 8
     assert altered_codes(text, "b") == [32 if e in ("R3", "F3") else 31 for e in dg.EDGES]
-    first = text.split("tran ")[1]
+    assert altered_codes(text, "c") == [32 if e in lc.STAGE_EVEN else 31 for e in dg.EDGES]
+    assert "Xline_d " not in text
+    text, names = deck(monkeypatch, lc.band_sets(5))
     odd = {"R1": 63, "F1": 63, "R3": 1, "F3": 1}
-    assert altered_codes(text.split("tran ")[0], "b") == [odd.get(e, 0) for e in dg.EDGES]
-    assert first.split()[1] == f"{1.3e-9 * 3.5:.6e}"
-    assert text.count("Xline_a ") == 1 and text.count("Xline_b ") == 1 and text.count("\nVDD ") == 1
+    assert altered_codes(text, "b") == [odd.get(e, 0) for e in dg.EDGES]
+    assert altered_codes(text, "c") == [1 if e in lc.STAGE_EVEN else 0 for e in dg.EDGES]
+    assert text.split("tran ")[1].split()[1] == f"{1.3e-9 * 3.5:.6e}"
+    assert text.count("Xline_a ") == 1 and text.count("Xline_c ") == 1 and text.count("\nVDD ") == 1
+    assert "wrdata b07_base.txt" in text
 
 
 @pytest.mark.parametrize("codes_b", [lc.uniform(1, lc.STAGE_ODD, step=-1), lc.uniform(1), lc.uniform(63, ["R1"])])
-def test_pair_deck_refuses_a_copy_not_above(monkeypatch, codes_b):
+def test_deck_refuses_a_copy_not_above(monkeypatch, codes_b):
     with pytest.raises(dg.BenchError, match="must lie above"):
-        deck(monkeypatch, [("base", lc.uniform(1), "odd", codes_b)])
+        deck(monkeypatch, [[("base", lc.uniform(1)), ("odd", codes_b)]])
+
+
+def test_deck_refuses_sets_of_other_sizes(monkeypatch):
+    with pytest.raises(dg.BenchError, match="a set of 3 runs in a deck of 4"):
+        deck(monkeypatch, [lc.band_sets(16)[0], lc.band_sets(5)[0]])
 
 
 def test_pair_step_known_answer(tmp_path, wrdata):
