@@ -39,7 +39,9 @@ stage 1's steps rest on this scaling, and each has the sign of S where the curre
 The figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1
 says that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
 and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds, and
-stage1_span_min_ps is the least span of stage 1's edges.
+stage1_span_min_ps is the least span of stage 1's edges. A measured step or span no larger than its spread
+over the two cycles does not show its sign: all the steps of that edge in that band count as non-monotonic, and
+unresolved_steps says how many.
 
 Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, nonmonotonic_steps (the
 specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
@@ -77,6 +79,7 @@ SHORT = (1, 2)
 LOCK = (2, 9)
 MIN_CYCLES = 8                 # the specification's least count of cycles to average
 SETTLE_TOL = 0.1e-12           # a step's spread over its two cycles
+NO_STEP = 1e-18                # a step below 1e-6 ps is rounding, not a step
 FIRST_STOP_NS = 36.0           # band 0's A = 0 run: 11.5 cycles of the slowest corner's 2.8 ns
 TAP_LOAD = "10f"
 MIN_GAP = 20e-12
@@ -328,12 +331,15 @@ def body():
     print(f"t_max_ps = {max(T0.values()) * 1e12:.2f}")
     print(f"t_min_ps = {min(T504.values()) * 1e12:.2f}")
 
-    steps, measured_all, spans, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
+    steps, measured_all, spans, blind, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
     worst = max(steps, key=lambda k: abs(steps[k][0]).max())
     s, bound = steps[worst]
     c = int(np.argmax(np.abs(s)))
     print(f"fine_step_max_ps = {abs(s[c]) * 1e12:.4f}")
-    print(f"nonmonotonic_steps = {sum(int(np.sum(v < 0)) for v, _ in steps.values())}")
+    # a step whose sign the runs do not show counts against the row, like a negative one
+    counted = {k: v.size if k in blind else int(np.sum(v < 0)) for k, (v, _) in steps.items()}
+    print(f"nonmonotonic_steps = {sum(counted.values())}")
+    print(f"unresolved_steps = {sum(steps[k][0].size for k in blind)}")
     print(f"fine_step_bound = {int(bound[c])}")
     print(f"fine_step_max_band = {worst[0]}")
     print(f"fine_step_max_code = {c}")
@@ -391,10 +397,19 @@ def body():
     print(f"delta_spread_ps = {np.ptp(deltas) * 1e12:.3f}")
 
 
+def unresolved(base, moved, edges):
+    """Edges whose measured step is no larger than its spread over the window's cycles: its sign is not shown."""
+    first, count = SHORT
+    per_cycle = [mm.single_edge_steps(base, moved, edges, first + i, 1) for i in range(count)]
+    mean = mm.single_edge_steps(base, moved, edges, first, count)
+    return {e for e in edges if not abs(mean[e]) > max(np.ptp([c[e] for c in per_cycle]), NO_STEP)}
+
+
 def step_table(rings, current, T0, T504):
     """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured single
-    steps, stage 1's measured spans, and the checks of the scaling and of the sum."""
-    steps, measured_all, spans = {}, [], {}
+    steps, stage 1's measured spans, the (band, edge) whose measured step or span the runs do not resolve, and
+    the checks of the scaling and of the sum."""
+    steps, measured_all, spans, blind = {}, [], {}, set()
     sum_err = carry_err = superpos = 0.0
     for b in BANDS:
         runs = {name: r for (bb, name), r in rings.items() if bb == b}
@@ -405,6 +420,7 @@ def step_table(rings, current, T0, T504):
             odd = STAGE_ODD if c == 0 else STAGE_ODD[2:]
             for moved, edges in ((f"{tag}odd", odd), (f"{tag}even", STAGE_EVEN)):
                 found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
+                blind |= {(b, edge) for edge in unresolved(base, runs[moved], edges)}
                 for edge, s in found.items():
                     if edge in STAGE1:
                         spans[(b, edge)] = s
@@ -427,7 +443,7 @@ def step_table(rings, current, T0, T504):
             t0 = mm.window_mean(runs["base"], *SHORT)[0]
             t8 = mm.window_mean(runs["a8"], *SHORT)[0]
             superpos = max(superpos, abs(t0 - sum(steps[(b, x)][0][0] for x in dg.EDGES) - t8))
-    return steps, measured_all, spans, sum_err, carry_err, superpos
+    return steps, measured_all, spans, blind, sum_err, carry_err, superpos
 
 
 def lock_point(steps, T0, T504, target):

@@ -14,15 +14,15 @@ BASE = {"R2": 150, "R3": 152, "R4": 149, "F1": 160, "F2": 151, "F3": 150, "F4": 
 STAGE_OF = {"R1": 0, "R2": 1, "R3": 2, "R4": 3, "F1": 0, "F2": 1, "F3": 2, "F4": 3}
 
 
-def stage_waves(t, delays, cycles=5, start=50 * PS):
+def stage_waves(t, delays, cycles=5, start=50 * PS, wobble=None):
     """Four stage outputs of a ring with the eight edge delays (ps, by name): linear ramps, so that a crossing
-    read between grid points is exact."""
+    read between grid points is exact. wobble: {edge: ps} added to that edge's delay in odd cycles."""
     points = [[(t[0], 0.0)] for _ in range(4)]
     now = start
     points[0] += [(now - RAMP / 2, 0.0), (now + RAMP / 2, VDD)]
-    for _ in range(cycles):
+    for i in range(cycles):
         for name in CHAIN:
-            now += delays[name] * PS
+            now += (delays[name] + (wobble or {}).get(name, 0.0) * (i % 2)) * PS
             lo, hi = (0.0, VDD) if name[0] == "R" else (VDD, 0.0)
             points[STAGE_OF[name]] += [(now - RAMP / 2, lo), (now + RAMP / 2, hi)]
     out = []
@@ -33,11 +33,11 @@ def stage_waves(t, delays, cycles=5, start=50 * PS):
     return out
 
 
-def write_pair(path, wrdata, delays_a, delays_b):
+def write_pair(path, wrdata, delays_a, delays_b, wobble=None):
     t = np.arange(0, 6500 * PS, 3 * PS)
     columns = {}
-    for tag, delays in zip(lc.COPY_TAGS, (delays_a, delays_b)):
-        for s, v in zip(lc.STAGES, stage_waves(t, delays)):
+    for tag, delays, w in zip(lc.COPY_TAGS, (delays_a, delays_b), (None, wobble)):
+        for s, v in zip(lc.STAGES, stage_waves(t, delays, wobble=w)):
             columns[f"v({lc.copy_node(s, tag)})"] = v
     return wrdata(path, t, columns)
 
@@ -126,3 +126,15 @@ def test_pair_one_fs_turn_back_caught(tmp_path, wrdata):
     found = pair_steps(tmp_path, wrdata, {"R1": -0.001, "R2": 0.002})
     assert found["R1"] == pytest.approx(-0.001 * PS, abs=1e-5 * PS)
     assert found["R1"] < 0
+
+
+def test_unresolved_step_is_named(tmp_path, wrdata):
+    # R1 2 fs shorter in copy b, its next edge wobbling by 5 fs from cycle to cycle: the sign is not shown
+    moved = with_change({"R1": -0.002, "F1": -0.05, "R3": -0.6, "F3": -0.5})
+    a, b = lc.read_copies(write_pair(tmp_path / "p1.txt", wrdata, BASE, moved, {"R2": 0.005}), VDD, 2)
+    assert lc.unresolved(a, b, lc.STAGE_ODD) == {"R1"}
+    a, b = lc.read_copies(write_pair(tmp_path / "p2.txt", wrdata, BASE, moved), VDD, 2)
+    assert lc.unresolved(a, b, lc.STAGE_ODD) == set()
+    # an edge that did not move shows no sign either
+    a, b = lc.read_copies(write_pair(tmp_path / "p3.txt", wrdata, BASE, with_change({"R3": -0.6})), VDD, 2)
+    assert lc.unresolved(a, b, lc.STAGE_ODD) == {"R1", "F1", "F3"}
