@@ -29,19 +29,19 @@ dI(c) exactly at every code: where it is positive the step is positive (monotoni
 for codes with the same trailing ones as a measured carry, the measured carry bounds them. In bands without
 measured carries the scale comes from code 0, whose step is the largest where the legs are binary.
 
-Stage 1 (band current times KF) has the smallest steps: 0.003 to 0.1 ps, and no more than 0.00002 ps in the
-upper bands at fs, where its rising edge is not starved. Runs one code apart resolve about 0.015 ps at a 3 ps
-step, and two copies one code apart on one grid still scatter by up to 0.01 ps at fs, so stage 1's edges are
-measured over their whole range on one grid, where copies repeat to about 0.0005 ps, and each step is that
-span scaled by the same 1 / I model: s(c) = S (1 / I(c) - 1 / I(c + 1)) / (1 / I(0) - 1 / I(63)). All of
-stage 1's steps rest on this scaling, and each has the sign of S where the current rises.
+Stage 1 (band current times KF) has the smallest steps: about 0.003 ps at ss in the upper bands, and at fs
+in the upper bands its rising edge is not starved, so that all 63 codes move the period by less than 0.005 ps.
+Separate runs one code apart repeat to about 0.015 ps; copies one code apart on one grid to about 0.001 ps at
+ss and 0.01 ps at fs. A step measured over a wider range of codes is no cure: in one copy, stage 1 moved over its
+whole range changed the edges two stages on as well (stage 3's step at band 0, ss, read 0.42 against 0.34 ps
+in runs one code apart).
 
 The figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1
 says that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
-and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds, and
-stage1_span_min_ps is the least span of stage 1's edges. A measured step or span no larger than its spread
-over the two cycles does not show its sign: all the steps of that edge in that band count as non-monotonic, and
-unresolved_steps says how many.
+and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds. A
+measured step no larger than its spread over the two cycles does not show its sign: all the steps of that edge
+in that band count as non-monotonic, and unresolved_steps says how many. stage1_step_min_ps is the least of
+stage 1's steps at code 0.
 
 Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, nonmonotonic_steps (the
 specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
@@ -70,7 +70,6 @@ CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
 TARGETS = {8: 1250e-12, 6: 1666.7e-12}
 STAGE_ODD = ["R1", "F1", "R3", "F3"]
 STAGE1 = ["R1", "F1"]
-SPAN = 63                      # stage 1's codes in the odd copy: its whole range
 STAGE_EVEN = ["R2", "F2", "R4", "F4"]
 # periods: error control at the edges; steps: a fixed step, so that runs started alike stay comparable
 TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-5", "3p")}
@@ -141,17 +140,16 @@ def band_runs(b):
 
 def band_sets(b):
     """The step runs of band b, each set [(name, codes), ...] one deck of copies, copy a first: the base, stages
-    1 and 3 moved (stage 1 over its whole range), stages 2 and 4 one code up, and in the sum bands all codes at
-    1; at each carry of band 16 the same with stage 1 left where it is."""
-    odd = [SPAN if edge in STAGE1 else c for edge, c in zip(dg.EDGES, uniform(0, STAGE_ODD))]
-    first = [("base", uniform(0)), ("odd", odd), ("even", uniform(0, STAGE_EVEN))]
+    1 and 3 one code up, stages 2 and 4 one code up, and in the sum bands all codes at 1; the same at each carry
+    of band 16."""
+    first = [("base", uniform(0)), ("odd", uniform(0, STAGE_ODD)), ("even", uniform(0, STAGE_EVEN))]
     if b in SUM_BANDS:
         first.append(("a8", uniform(1)))
     sets = [first]
     if b in CARRY_BANDS:
         for m in CARRIES:
             c = 2 ** m - 1
-            sets.append([(f"c{c}", uniform(c)), (f"c{c}odd", uniform(c, STAGE_ODD[2:])),
+            sets.append([(f"c{c}", uniform(c)), (f"c{c}odd", uniform(c, STAGE_ODD)),
                          (f"c{c}even", uniform(c, STAGE_EVEN))])
     return sets
 
@@ -239,7 +237,7 @@ def copy_node(node, tag):
 
 def copies_deck(e, bands_sets):
     """One session with copies of the line on one time grid, as many as each set holds: every copy after the
-    first lies above copy a in the codes it moves, every other code alike. Each set starts alike and stops after
+    first one code above copy a in the codes it moves, every other code alike. Each set starts alike and stops after
     SHORT of the band's A = 0 period. bands_sets: [(band, period, [(name, codes), ...]), ...]."""
     vdd = e["vdd"]
     count = len(bands_sets[0][2])
@@ -266,9 +264,9 @@ def copies_deck(e, bands_sets):
         base = runs[0][1]
         for name, codes in runs[1:]:
             moved = [x - y for x, y in zip(codes, base)]
-            if any(d < 0 for d in moved) or not any(moved) or max(codes) > SPAN:
-                raise dg.BenchError(f"run {name}: each copy must lie above copy a in the codes it moves, within "
-                                    f"0..{SPAN}, got {moved}")
+            if any(d not in (0, 1) for d in moved) or not any(moved):
+                raise dg.BenchError(f"run {name}: each copy must lie one code above copy a in the codes it "
+                                    f"moves, got {moved}")
         L += band_lines(b, vdd)
         for tag, (_, codes) in zip(tags, runs):
             L += [f"alter V{edge}_{j}_{tag} dc = {vdd * ((c >> j) & 1):g}"
@@ -331,7 +329,7 @@ def body():
     print(f"t_max_ps = {max(T0.values()) * 1e12:.2f}")
     print(f"t_min_ps = {min(T504.values()) * 1e12:.2f}")
 
-    steps, measured_all, spans, blind, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
+    steps, measured_all, blind, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
     worst = max(steps, key=lambda k: abs(steps[k][0]).max())
     s, bound = steps[worst]
     c = int(np.argmax(np.abs(s)))
@@ -346,10 +344,11 @@ def body():
     print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
     print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
     print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
-    low = min(spans, key=spans.get)
-    print(f"stage1_span_min_ps = {spans[low] * 1e12:.4f}")
-    print(f"stage1_span_min_band = {low[0]}")
-    print(f"stage1_span_min_edge = {dg.EDGES.index(low[1])}")
+    first = {(b, x): steps[(b, x)][0][0] for b in BANDS for x in STAGE1}
+    low = min(first, key=first.get)
+    print(f"stage1_step_min_ps = {first[low] * 1e12:.4f}")
+    print(f"stage1_step_min_band = {low[0]}")
+    print(f"stage1_step_min_edge = {dg.EDGES.index(low[1])}")
     print(f"fine_step_a0_max_ps = {max(abs(steps[(b, 'R1')][0][0]) for b in BANDS) * 1e12:.4f}")
     print(f"fine_step_c0_max_ps = {max(abs(steps[(b, x)][0][0]) for b in BANDS for x in dg.EDGES) * 1e12:.4f}")
     print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")
@@ -406,10 +405,9 @@ def unresolved(base, moved, edges):
 
 
 def step_table(rings, current, T0, T504):
-    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured single
-    steps, stage 1's measured spans, the (band, edge) whose measured step or span the runs do not resolve, and
-    the checks of the scaling and of the sum."""
-    steps, measured_all, spans, blind = {}, [], {}, set()
+    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps, the
+    (band, edge) whose measured step the runs do not resolve, and the checks of the scaling and of the sum."""
+    steps, measured_all, blind = {}, [], set()
     sum_err = carry_err = superpos = 0.0
     for b in BANDS:
         runs = {name: r for (bb, name), r in rings.items() if bb == b}
@@ -417,22 +415,15 @@ def step_table(rings, current, T0, T504):
         for c in [0] + ([2 ** m - 1 for m in CARRIES] if b in CARRY_BANDS else []):
             base = runs["base"] if c == 0 else runs[f"c{c}"]
             tag = "" if c == 0 else f"c{c}"
-            odd = STAGE_ODD if c == 0 else STAGE_ODD[2:]
-            for moved, edges in ((f"{tag}odd", odd), (f"{tag}even", STAGE_EVEN)):
+            for moved, edges in ((f"{tag}odd", STAGE_ODD), (f"{tag}even", STAGE_EVEN)):
                 found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
                 blind |= {(b, edge) for edge in unresolved(base, runs[moved], edges)}
                 for edge, s in found.items():
-                    if edge in STAGE1:
-                        spans[(b, edge)] = s
-                        continue
                     measured[edge][c] = s
                     measured_all.append(s)
         total = 0.0
         for edge in dg.EDGES:
-            if edge in STAGE1:
-                steps[(b, edge)] = mm.steps_from_span(current[(b, edge)], spans[(b, edge)])
-            else:
-                steps[(b, edge)] = mm.steps_from_currents(current[(b, edge)], measured[edge])
+            steps[(b, edge)] = mm.steps_from_currents(current[(b, edge)], measured[edge])
             total += steps[(b, edge)][0].sum()
             if len(measured[edge]) > 1:
                 scaled, _ = mm.steps_from_currents(current[(b, edge)], {0: measured[edge][0]})
@@ -442,8 +433,8 @@ def step_table(rings, current, T0, T504):
         if "a8" in runs:
             t0 = mm.window_mean(runs["base"], *SHORT)[0]
             t8 = mm.window_mean(runs["a8"], *SHORT)[0]
-            superpos = max(superpos, abs(t0 - sum(steps[(b, x)][0][0] for x in dg.EDGES) - t8))
-    return steps, measured_all, spans, blind, sum_err, carry_err, superpos
+            superpos = max(superpos, abs(t0 - sum(measured[x][0] for x in dg.EDGES) - t8))
+    return steps, measured_all, blind, sum_err, carry_err, superpos
 
 
 def lock_point(steps, T0, T504, target):

@@ -5,9 +5,7 @@
 *   and OUT rises. IN falls: v1 is charged through XSP by XP (3 units of XDPF: band plus F-code fine
 *   current); OUT falls.
 * Fine legs: binary-weighted PMOS unit sources on VBPF (m = 2^k, identical units), each switched by an NMOS on its
-* code bit into the diode; bit 1 = leg on = more current = shorter delay. KF scales the band share and the fine
-* legs of both edges alike, so that stage 1's step keeps the same share of its edge current (R12); LR is the
-* length of the R fine legs.
+* code bit into the diode; bit 1 = leg on = more current = shorter delay. KF scales the band share of both edges.
 * Speed (measured at tt and ss by a scratch 4-stage ring deck with ideal bias, mirrors forced on and band sweeps):
 *  - the input switches are drain-side (between v1 and the mirror drains), as in the previous cell: a source-switched
 *    version with the same devices was 2-3x slower (mirror drains and the idle source node load v1);
@@ -17,7 +15,7 @@
 *    full-size 6T alone doubles the non-starved delay (its middle node must slew before the output moves), the
 *    parallel inverter sets the speed and the 6T core keeps a small hysteresis (about 60 mV at tt).
 * Fine range at tt with 1250 ps at band 16, mid code: >= 211 ps in bands 0, 16 and 31; at ss (same u) >= 189 ps.
-.subckt dcell IN OUT R0 R1 R2 R3 R4 R5 F0 F1 F2 F3 F4 F5 VBN VBPF VDD VSS KF=1 LR=1
+.subckt dcell IN OUT R0 R1 R2 R3 R4 R5 F0 F1 F2 F3 F4 F5 VBN VBPF VDD VSS KF=1
 * ---- input switches: carry the edge current (about 120 uA at band 16, mid code) with a small drop; wider ones
 *      load the previous stage, narrower ones limit the current (measured: 1.5/3 and 2/4 alike, 0.6/1.2 lost
 *      half the range); XSN lvt, like the Schmitt's N stack: with junction areas the regular devices ran
@@ -36,41 +34,38 @@ XDPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m=1 ad=0.58 as=0.58 pd=4.
 * ---- pull-down diode vnr (1 unit of XN): band copy (x KF) + R fine legs ----
 XDR  vnr vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPBR vnr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m={KF} ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fine units: L = 1 (gate area on VBPF: 756 unit gates of the four cells load bias_beta's fine reference, so
-* its settling time is set by their area; L = 2 measured a 160 ns drift of the ring after start-up). Stage 4's
-* R legs are longer (LR = 1.2 in the line): S4 drives mux_front, whose delay follows S4's slope, which adds
-* about 0.12 ps to stage 4's rising step at sf; at L = 1 it was the largest step (1.256 ps)
-XLR0 lr0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L={LR} m={1*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR1 lr1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L={LR} m={2*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR2 lr2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L={LR} m={4*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR3 lr3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L={LR} m={8*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR4 lr4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L={LR} m={16*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR5 lr5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L={LR} m={32*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fine units: L = 1 (gate area on VBPF: 504 unit gates of the four cells load bias_beta's fine reference, so
+* its settling time is set by their area; L = 2 measured a 160 ns drift of the ring after start-up)
+XLR0 lr0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR1 lr1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR2 lr2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR3 lr3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR4 lr4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR5 lr5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg switches: minimum size, scaled with the leg so each leg sees the same drop
-XWR0 vnr R0 lr0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={1*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR1 vnr R1 lr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={2*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR2 vnr R2 lr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={4*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR3 vnr R3 lr3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={8*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR4 vnr R4 lr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={16*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR5 vnr R5 lr5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={32*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- pull-up diode vpf (1 unit of XP): band copy (x KF) + F fine legs through the NMOS mirror vnf (x KF, so
-*      that vnf sits where it does in a plain stage and the legs keep their drop) ----
+XWR0 vnr R0 lr0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR1 vnr R1 lr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR2 vnr R2 lr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR3 vnr R3 lr3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR4 vnr R4 lr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR5 vnr R5 lr5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- pull-up diode vpf (1 unit of XP): band copy (x KF) + F fine legs through the NMOS mirror vnf ----
 XDPF vpf vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNBF vpf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m={KF} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNMF vpf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m={KF} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDNF vnf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m={KF} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF0 lf0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m={1*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF1 lf1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m={2*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF2 lf2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m={4*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF3 lf3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m={8*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF4 lf4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m={16*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF5 lf5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m={32*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF0 vnf F0 lf0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={1*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF1 vnf F1 lf1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={2*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF2 vnf F2 lf2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={4*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF3 vnf F3 lf3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={8*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF4 vnf F4 lf4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={16*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m={32*KF} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNMF vpf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNF vnf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF0 lf0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF1 lf1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF2 lf2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF3 lf3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF4 lf4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF5 lf5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF0 vnf F0 lf0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF1 vnf F1 lf1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF2 vnf F2 lf2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF3 vnf F3 lf3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF4 vnf F4 lf4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- diode decoupling (25 um2 MOS caps, ~200 fF): hold vnr/vpf against the edge kick and filter the skew of
 *      the code bits (review R9) ----
 XCNR VSS vnr VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -54,7 +54,6 @@ from .codes import (
     cover_margin_pct,
     overlap_min_pct,
     steps_from_currents,
-    steps_from_span,
     trailing_ones,
 )
 from .edges import (
@@ -99,7 +98,6 @@ __all__ = [
     "ring_cycles",
     "single_edge_steps",
     "steps_from_currents",
-    "steps_from_span",
     "tap90_error",
     "trailing_ones",
     "window_mean",

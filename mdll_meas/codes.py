@@ -136,26 +136,3 @@ def steps_from_currents(currents, measured):
         steps[c] = measured[r] * d_current[c] / d_current[r] * \
             current[r] * current[r + 1] / (current[c] * current[c + 1])
     return steps, bound
-
-
-def steps_from_span(currents, span):
-    """Period step (s) of one edge at every code c -> c + 1, from its edge current I(c) (A, c = 0..n) and the
-    change of period measured from code 0 to code n (span, s).
-
-    An edge's delay falls as 1/I, so its step at c is span * (1/I(c) - 1/I(c+1)) / (1/I(0) - 1/I(n)): the
-    steps add up to the span, and a step has the sign of the span where the current rises. For an edge whose
-    single steps lie below what a transient resolves. Returns (steps, bound), every step resting on this
-    scaling.
-    """
-    current = np.asarray(currents, dtype=float)
-    if current.ndim != 1 or current.size < 2:
-        raise MeasError(f"an edge current table needs at least 2 codes, got {current.size}")
-    if not np.all(np.isfinite(current)) or np.any(current <= 0):
-        raise MeasError("an edge current table holds a current that is not positive and finite")
-    if not np.isfinite(span):
-        raise MeasError("the measured span is not finite")
-    whole = 1 / current[0] - 1 / current[-1]
-    if not whole > 0:
-        raise MeasError("the edge current at the last code is not above that at code 0: no span to scale")
-    steps = span * -np.diff(1 / current) / whole
-    return steps, np.ones(steps.size, dtype=bool)

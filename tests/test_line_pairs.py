@@ -90,21 +90,21 @@ def test_deck_known_codes(monkeypatch):
     text, names = deck(monkeypatch, lc.band_sets(16)[1:])
     assert names[0] == (7, ["c1", "c1odd", "c1even"]) and len(names) == len(lc.CARRIES)
     assert altered_codes(text, "a") == [31] * 8
-    assert altered_codes(text, "b") == [32 if e in ("R3", "F3") else 31 for e in dg.EDGES]
+    assert altered_codes(text, "b") == [32 if e in lc.STAGE_ODD else 31 for e in dg.EDGES]
     assert altered_codes(text, "c") == [32 if e in lc.STAGE_EVEN else 31 for e in dg.EDGES]
     assert "Xline_d " not in text
     text, names = deck(monkeypatch, lc.band_sets(5))
-    odd = {"R1": 63, "F1": 63, "R3": 1, "F3": 1}
-    assert altered_codes(text, "b") == [odd.get(e, 0) for e in dg.EDGES]
+    assert altered_codes(text, "b") == [1 if e in lc.STAGE_ODD else 0 for e in dg.EDGES]
     assert altered_codes(text, "c") == [1 if e in lc.STAGE_EVEN else 0 for e in dg.EDGES]
     assert text.split("tran ")[1].split()[1] == f"{1.3e-9 * 3.5:.6e}"
     assert text.count("Xline_a ") == 1 and text.count("Xline_c ") == 1 and text.count("\nVDD ") == 1
     assert "wrdata b07_base.txt" in text
 
 
-@pytest.mark.parametrize("codes_b", [lc.uniform(1, lc.STAGE_ODD, step=-1), lc.uniform(1), lc.uniform(63, ["R1"])])
-def test_deck_refuses_a_copy_not_above(monkeypatch, codes_b):
-    with pytest.raises(dg.BenchError, match="must lie above"):
+@pytest.mark.parametrize("codes_b", [lc.uniform(1, lc.STAGE_ODD, step=-1), lc.uniform(1),
+                                     lc.uniform(1, lc.STAGE_ODD, step=2)])
+def test_deck_refuses_a_copy_not_one_code_above(monkeypatch, codes_b):
+    with pytest.raises(dg.BenchError, match="one code above"):
         deck(monkeypatch, [[("base", lc.uniform(1)), ("odd", codes_b)]])
 
 

@@ -11,7 +11,6 @@ from mdll_meas import (
     ring_cycles,
     single_edge_steps,
     steps_from_currents,
-    steps_from_span,
     trailing_ones,
     window_mean,
 )
@@ -222,37 +221,3 @@ def test_one_lsb_current_error_caught():
 def test_current_table_errors(table, measured, message):
     with pytest.raises(MeasError, match=message):
         steps_from_currents(table, measured)
-
-
-def test_span_scales_as_one_over_current():
-    i = currents()
-    span = 1.3 * PS
-    steps, bound = steps_from_span(i, span)
-    assert steps.size == 63 and bound.all()
-    assert steps.sum() == pytest.approx(span, rel=1e-12)
-    assert np.allclose(steps, span * (1 / i[:-1] - 1 / i[1:]) / (1 / i[0] - 1 / i[-1]), rtol=1e-12)
-    # the same model as a measured code-0 step: both give the same table
-    scaled, _ = steps_from_currents(i, {0: steps[0]})
-    assert np.allclose(steps, scaled, rtol=1e-9)
-
-
-def test_span_one_lsb_current_error_caught():
-    """Leg 5 two units short: the carry 31 -> 32 turns the period back, and a span that turned back makes every
-    step negative."""
-    i = currents()
-    i[32:] -= 2 * UNIT
-    steps, _ = steps_from_span(i, 0.5 * PS)
-    assert np.sum(steps < 0) == 1 and steps[31] < 0
-    steps, _ = steps_from_span(currents(), -0.001 * PS)
-    assert np.sum(steps < 0) == 63
-
-
-@pytest.mark.parametrize("table, span, message", [
-    ([14e-6], 1e-12, "at least 2"),
-    ([14e-6, 0.0, 15e-6], 1e-12, "positive and finite"),
-    ([14e-6, 14.1e-6], np.nan, "not finite"),
-    ([14e-6, 14.1e-6, 14e-6], 1e-12, "no span"),
-])
-def test_span_errors(table, span, message):
-    with pytest.raises(MeasError, match=message):
-        steps_from_span(table, span)

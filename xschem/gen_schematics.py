@@ -21,9 +21,6 @@ XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2\n%s}\n"
 # Stage 1's dcell: its fixed legs are scaled up so that mux_front + dcell 1 equals a plain stage
 # (design review of the architecture, R8). First guess; the lead tunes it here.
 KF_STAGE1 = "3.0"
-# Stage 4's rising-edge fine legs at L = 1.2 um: the mux_front inverter after S4 adds about 0.12 ps to stage 4's
-# rising step (F1 follows S4's slope), which made it the largest step at sf (line_codes sf, 1.256 ps)
-LR_STAGE4 = "1.2"
 C_WIRE = "2f"     # wire-load stand-in on each line node until the line is drawn
 C_TAP = "10f"     # the standard tap load (design review of the architecture, R10)
 C_DQS = "0.5p"    # strobe-tree load on DQS (specification, section 1)
@@ -56,7 +53,7 @@ LEAVES = {
     "dqs_buf": [("IN", "in"), ("OUT", "out"), ("OUTB", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "ref_buf": [("REF", "in"), ("REFB", "out"), ("VDD", "inout"), ("VSS", "inout")],
 }
-LEAF_PARAMS = {"dcell": [("KF", "1"), ("LR", "1")]}
+LEAF_PARAMS = {"dcell": [("KF", "1")]}
 LEAF_TEXT = {
     "dcell": "dcell: programmable delay stage, non-inverting",
     "mux_front": "mux_front: stage 1 input, SEL=1 passes A",
@@ -215,9 +212,9 @@ def gen_line():
         for b in range(6):
             conn[f"R{b}"] = f"R{k}_{b}"
             conn[f"F{b}"] = f"F{k}_{b}"
-        attrs = {1: f"KF={KF_STAGE1}", 4: f"LR={LR_STAGE4}"}.get(k, "")
+        attrs = f"KF={KF_STAGE1}" if k == 1 else ""
         s.inst("dcell", LEAVES["dcell"], f"xd{k}", -400 + 400 * (k - 1), 0, conn, attrs)
-    s.text(f"xd1: KF={KF_STAGE1}, band share and fine legs scaled up so that mux_front + dcell 1", -540, -260, 0.2)
+    s.text(f"xd1: KF={KF_STAGE1}, fixed legs scaled up so that mux_front + dcell 1", -540, -260, 0.2)
     s.text("equals a plain stage (design review of the architecture, R8); to be tuned", -540, -240, 0.2)
 
     tap_out = [("P0", "P180"), ("P45", "P225"), ("P90", "P270"), ("P135", "P315")]
