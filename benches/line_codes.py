@@ -14,10 +14,10 @@ that they share one time grid: separate runs started alike repeat to about 0.015
    over 8 cycles after 2. Then the step runs, compared cycle by cycle (cycles 1 and 2) on the edge delays in
    place: each edge's period step alone, its own delay change plus the change it makes in the next edge of the
    ring. The step runs of a band share one deck of copies of the line on one time grid, each copy with its own
-   reference buffer, bias and loads: copy a at all codes 0, copy b with stage 3's codes at 1 and stage 1's at
-   63, copy c with stages 2 and 4 at 1. In band 16 also the same at every binary carry (all codes at 2^m - 1,
-   m = 1..5; stage 1 not moved); in bands 0, 16 and 31 the sum check, a copy d with all codes at 1 (A = 8)
-   against copy a less the eight steps at code 0.
+   reference buffer, bias and loads: copy a at all codes 0, copy b with stages 1 and 3 at 1, copy c with
+   stages 2 and 4 at 1. In band 16 also the same at every binary carry (all codes at 2^m - 1, m = 1..5); in
+   bands 0, 16 and 31 the sum check, a copy d with all codes at 1 (A = 8) against copy a less the eight
+   measured steps.
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -237,8 +237,8 @@ def copy_node(node, tag):
 
 def copies_deck(e, bands_sets):
     """One session with copies of the line on one time grid, as many as each set holds: every copy after the
-    first one code above copy a in the codes it moves, every other code alike. Each set starts alike and stops after
-    SHORT of the band's A = 0 period. bands_sets: [(band, period, [(name, codes), ...]), ...]."""
+    first one code above copy a in the codes it moves, every other code alike. Each set starts alike and stops
+    after SHORT of the band's A = 0 period. bands_sets: [(band, period, [(name, codes), ...]), ...]."""
     vdd = e["vdd"]
     count = len(bands_sets[0][2])
     if not 2 <= count <= len(COPY_TAGS):

@@ -93,13 +93,21 @@ code, so line_codes measures each edge's step rather than 505 periods a band. We
   every band and reads the drain current of each edge's mirror diode. This table is exact at transistor level
   and shows every carry that could turn the current back.
 - Steps in place. Runs that start alike (DC bias, the same initial stage outputs) differ only in some codes, and
-  are compared cycle by cycle on the stage outputs, at a fixed 3 ps step. Stages 1 and 3, then 2 and 4, go
-  one code up together. No two of those edges follow each other
+  are compared cycle by cycle on the stage outputs, at a fixed 3 ps step (reltol 1e-5). Stages 1 and 3, then 2
+  and 4, go one code up together. No two of those edges follow each other
   in the ring, so the step of an edge alone is the change of its own delay plus the change it makes in the next
   edge (through its output slope), and the four of a run add up exactly to the change of the period. This is
   done at code 0 in every band, and at every binary carry (all codes at 2^m - 1, m = 1 to 5) in band 16.
-- The sum check. With all eight codes at 1 (A = 8), the ring's period must equal T(b, 0) less the eight
-  measured steps; this shows that an edge's step does not depend on its neighbours' codes.
+  The step runs of a band are copies of the line in one deck, so that they share one time grid: separate runs
+  repeat to about 0.015 ps, copies to about 0.001 ps at ss and 0.01 ps at fs. A step no larger than its spread
+  over the two cycles does not show its sign, and all the steps of that edge in that band then count against
+  the row.
+- Stage 1. Its steps are the smallest (about 0.003 ps at ss in the upper bands); at fs its rising edge is not
+  starved in the upper bands, and its whole range moves the period by less than 0.005 ps there
+  (Attempts at the row monotonic, items 2 to 4).
+- The sum check. With all eight codes at 1 (A = 8, a fourth copy in bands 0, 16 and 31), the ring's period must
+  equal T(b, 0) less the eight measured steps; this shows that an edge's step does not depend on its
+  neighbours' codes.
 
 Why the measured steps bound the others. An edge's delay is its starved part, a charge over the edge current,
 plus a fixed part, so its step at code c is close to s(r) dI(c) / dI(r) x I(r) I(r + 1) / (I(c) I(c + 1)), with r

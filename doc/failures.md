@@ -294,3 +294,21 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   one machine and not on another.
 - Fix: the stretch rows stay on the list under the project's own keys; the ff, N = 6 run is made to converge
   (loop_ff_n6_convergence) before the row under the lock is taken off.
+
+## line_codes: stage 1's code steps read below the runs' resolution
+- Seen: 63 non-monotonic steps at ss and 751 at fs (line_codes on branch jarea, 2026-12-22), each from one
+  measured code-0 step of stage 1 between -0.0015 and -0.01 ps, spread by the bench's scaling over the band.
+- Cause: stage 1's band current is KF = 3 times the others', so its steps are a tenth of theirs or less, about
+  0.003 ps at ss in the upper bands. Single runs one code apart repeat to about 0.015 ps (Attempts at the row
+  monotonic, items 1 and 2).
+- Fix: the step runs of a band are copies of the line in one deck, on one time grid; a step no larger than its
+  spread over the cycles counts against the row rather than for it.
+
+## dcell: stage 1's rising edge has no fine control at fs
+- Seen: at fs, band 24, stage 1's rising edge moved the period by 0.001 ps from code 0 to 63, where stage 3's
+  moved it by 3.2 ps (scratch decks of copies of the line, Attempts at the row monotonic, item 4); its code-0
+  step is within the runs' 0.01 ps of zero from about band 20 up.
+- Cause, read from these runs and not probed: with KF = 3 the edge current of stage 1 is three times a plain
+  stage's, and at fs (fast NMOS) its rising edge is no longer starved, so the fine current does not move it.
+- Fix: none yet. The row monotonic cannot be shown at fs while an eighth of A moves nothing; stage 1's band
+  share on the rising edge, or its mux_front, needs to change (R12, R21).
