@@ -6,7 +6,7 @@ inverter outputs. Edge times are taken on the stage outputs. Periods are read wi
 the edges (reltol 1e-4): at band 16, tt, cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a
 run at a 0.5 ps step. Steps are read at a fixed 3 ps step (reltol 1e-5) on copies of the line in one deck, so
 that they share one time grid: separate runs started alike repeat to about 0.015 ps, copies on one grid to about
-0.001 ps at ss and 0.01 ps at fs.
+0.005 ps at ss and 0.01 ps at fs.
 
 1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
    code 0..63 in every band (all eight edges at the same code).
@@ -31,7 +31,7 @@ measured carries the scale comes from code 0, whose step is the largest where th
 
 Stage 1 (band current times KF) has the smallest steps: about 0.003 ps at ss in the upper bands, and at fs
 in the upper bands its rising edge is not starved, so that all 63 codes move the period by less than 0.005 ps.
-Separate runs one code apart repeat to about 0.015 ps; copies one code apart on one grid to about 0.001 ps at
+Separate runs one code apart repeat to about 0.015 ps; copies one code apart on one grid to about 0.005 ps at
 ss and 0.01 ps at fs. A step measured over a wider range of codes is no cure: in one copy, stage 1 moved over its
 whole range changed the edges two stages on as well (stage 3's step at band 0, ss, read 0.42 against 0.34 ps
 in runs one code apart).

@@ -99,7 +99,7 @@ code, so line_codes measures each edge's step rather than 505 periods a band. We
   edge (through its output slope), and the four of a run add up exactly to the change of the period. This is
   done at code 0 in every band, and at every binary carry (all codes at 2^m - 1, m = 1 to 5) in band 16.
   The step runs of a band are copies of the line in one deck, so that they share one time grid: separate runs
-  repeat to about 0.015 ps, copies to about 0.001 ps at ss and 0.01 ps at fs. A step no larger than its spread
+  repeat to about 0.015 ps, copies to about 0.005 ps at ss and 0.01 ps at fs. A step no larger than its spread
   over the two cycles does not show its sign, and all the steps of that edge in that band then count against
   the row.
 - Stage 1. Its steps are the smallest (about 0.003 ps at ss in the upper bands); at fs its rising edge is not
@@ -211,16 +211,31 @@ attempts 16 to 22).
 | fs, with the lvt pull-downs | 42.7 | 40.5 | 28.2 | 0.86 | 102.6 | 31.3 |
 
 At ss with the lvt pull-downs, one measured step of stage 1 (KF = 3, whose steps are the smallest) read
--0.0015 ps, within the step runs' repeatability of about 0.015 ps, and the bench's scaling turns it into 63
-non-monotonic steps; at fs a measured step of -0.01 ps gives 751 (sf was not run). The row monotonic misses at
-both until stage 1's LSB is brought up to the others' (R12).
+-0.0015 ps, within the step runs' repeatability of about 0.015 ps, and the bench's scaling turned it into 63
+non-monotonic steps; at fs a measured step of -0.01 ps gave 751. line_codes now takes the step runs of a band
+as copies of the line in one deck and counts a step it does not resolve against the row (Attempts at the row
+monotonic). With the landed cell (line_codes ss and fs, branch mono, 2026-12-23):
+
+| corner | non-monotonic | of them unresolved | least stage-1 step (ps) | sum check (ps) |
+|---|---|---|---|---|
+| ss | 252 | 252 | -0.0014 (band 27, R1) | 0.003 |
+| fs | 1449 | 1323 | -0.0132 (band 24, R1) | 0.004 |
+
+All of them are stage 1's rising edge. At ss its code-0 step is about 0.003 ps in the upper bands (scratch
+copies at 1 ps, reltol 1e-6), positive, but copies on a 3 ps grid still scatter by about 0.005 ps and leave
+four bands unresolved. At fs the edge is not starved from about band 20 up (its whole range moves the period
+by 0.001 ps at band 24), and no run resolves its steps; the -0.0132 ps of band 24 repeats over both cycles and
+is the grid's error (finer runs read -0.001 ps). The row monotonic therefore stays open at ss (a finer step for
+stage 1's copies would show it, at about three times the step runs' time) and at fs (the cell: stage 1's rising
+edge needs fine control, R12).
 
 ## Still to do
 - Speed: the non-starved part is 96.8 ps an edge at tt and 125.6 ps at ss on the line with junction areas
   (line_codes, branch jarea), against the architecture's 95 ps at ss; band 31 at ss reaches 1182 ps at A = 504
   against the budget's 1050 ps, so the drawn line's wires will take 800 MHz at ss unless the floor comes down.
 - Stage 1: mux_front and KF = 3 keep stage 1 off a plain stage (91.7 ps at ss, N = 8) and its LSB at a fraction of
-  the others', which costs the tap phases, the fine range and, at ss and fs, the monotonic count (R12, R21).
+  the others', which costs the tap phases, the fine range and, at ss and fs, the monotonic count (R12, R21); at
+  fs its rising edge has no fine control in the upper bands.
 - Stage t_R - t_F: -12 to -16 ps at ss and up to +16 ps at ff at the N = 8 lock point, against 3 ps (R6).
 - The specification's form (source-switched mirrors, a Schmitt at its derived thresholds) stays open, with the
   figures above.
