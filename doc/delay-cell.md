@@ -214,10 +214,11 @@ At ss with the lvt pull-downs, one measured step of stage 1 (KF = 3, whose steps
 -0.0015 ps, within the step runs' repeatability of about 0.015 ps, and the bench's scaling turned it into 63
 non-monotonic steps; at fs a measured step of -0.01 ps gave 751. line_codes now takes the step runs of a band
 as copies of the line in one deck and counts a step it does not resolve against the row (Attempts at the row
-monotonic). With the landed cell (line_codes ss and fs, branch mono, 2026-12-23):
+monotonic). With the landed cell (line_codes tt, ss and fs, branch mono, 2026-12-23):
 
 | corner | non-monotonic | of them unresolved | least stage-1 step (ps) | sum check (ps) |
 |---|---|---|---|---|
+| tt | 0 | 0 | 0.0196 (band 27, F1) | 0.002 |
 | ss | 252 | 252 | -0.0014 (band 27, R1) | 0.003 |
 | fs | 1449 | 1323 | -0.0132 (band 24, R1) | 0.004 |
 
