@@ -44,7 +44,7 @@ step. The rising steps at sf run 1.0 to 1.25 ps from band 5 to 31; the falling o
    range (band 31) fell by 0.64 ps: there stage 1's rising edge gains little from its legs (it is barely
    starved) while stage 4's rising step lost 15% at code 0 (0.70 to 0.59 ps at band 16), more than the 6% seen
    at sf. The attempt therefore fails the condition that band_cover, band_overlap and fine_range stay at least
-   where they are at every corner, and is not adopted: the cell stays as landed (commit ff9ab27). tt, ff and fs
+   where they are at every corner, and is not adopted: the cell stays as landed (commit ee49590). tt, ff and fs
    were not run on it. The margin it left at sf (0.011 ps) is also within what two runs of a step repeat to.
 
 Still open. The excess of stage 4's step comes from mux_front's input following S4's slope; a fix there (an

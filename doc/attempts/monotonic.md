@@ -35,7 +35,7 @@ read on cycles 0 to 2 as the bench reads its step runs. Steps are in ps, one fig
 6. Adopted: every step run of a band as a copy in one deck (copy a base, b stages 1 and 3 one code up, c stages
    2 and 4 one code up, d all codes at 1 in the sum bands), 3 ps, reltol 1e-5; a measured step no larger than
    its spread over the two cycles counts all of that edge's steps in that band against the row (commits
-   89169c0, 6c010bf, ff9ab27). line_codes ss and fs on the landed cell (branch mono, 2026-12-23, runs ss4 and
+   89169c0, 6c010bf, ee49590). line_codes ss and fs on the landed cell (branch mono, 2026-12-23, runs ss4 and
    fs4): ss 252 non-monotonic, all unresolved (stage 1's rising edge in bands 23, 27, 28 and 31, per-cycle
    readings -0.0077 to +0.005 ps), the sum check within 0.003 ps; fs 1449, 1323 of them unresolved and 126 from
    two steps of stage 1's rising edge read negative on both cycles (-0.0132 ps at band 24, where finer runs
