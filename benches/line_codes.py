@@ -1,20 +1,23 @@
-"""line_codes: the transistor line's bands and codes at one corner, in three ngspice sessions.
+"""line_codes: the transistor line's bands and codes at one corner, in five ngspice sessions.
 
 The line runs as a free ring (SEL low, REF held low so REFB sits high), biased by bias_beta at each band, with
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
 inverter outputs. Edge times are taken on the stage outputs. Periods are read with the error control acting at
 the edges (reltol 1e-4): at band 16, tt, cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a
-run at a 0.5 ps step. Steps are read at a fixed 3 ps step, so that runs started alike stay comparable cycle by
-cycle (edge delays repeat to about 0.015 ps).
+run at a 0.5 ps step. Steps are read at a fixed 3 ps step (reltol 1e-5) on copies of the line in one deck, so
+that they share one time grid: separate runs started alike repeat to about 0.015 ps, copies on one grid to about
+0.005 ps at ss and 0.01 ps at fs.
 
 1. Currents (DC, ring held open by SEL): each edge's current, the drain current of its mirror diode, at every
    code 0..63 in every band (all eight edges at the same code).
-2. Codes (transient, one run a code set, each started alike): in every band T(b, 0) and T(b, 504), each the
-   ring's own period over 8 cycles after 2. Then three short runs: all codes 0, the codes of stages 1 and 3 at
-   1, those of stages 2 and 4 at 1. From the edge delays in place, compared cycle by cycle (cycles 1 and 2),
-   each edge's period step alone, code 0 -> 1: its own delay change plus the change it makes in the next edge
-   of the ring. In band 16 also the same at every binary carry (all codes at 2^m - 1, m = 1..5); in bands 0,
-   16 and 31 the sum check: all codes at 1 (A = 8) against the all-0 run less the eight measured steps.
+2. Codes (transient, each run started alike): in every band T(b, 0) and T(b, 504), each the ring's own period
+   over 8 cycles after 2. Then the step runs, compared cycle by cycle (cycles 1 and 2) on the edge delays in
+   place: each edge's period step alone, its own delay change plus the change it makes in the next edge of the
+   ring. The step runs of a band share one deck of copies of the line on one time grid, each copy with its own
+   reference buffer, bias and loads: copy a at all codes 0, copy b with stages 1 and 3 at 1, copy c with
+   stages 2 and 4 at 1. In band 16 also the same at every binary carry (all codes at 2^m - 1, m = 1..5); in
+   bands 0, 16 and 31 the sum check, a copy d with all codes at 1 (A = 8) against copy a less the eight
+   measured steps.
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -24,10 +27,21 @@ current I, so its step at code c is s(r) dI(c) / dI(r) * I(r) I(r + 1) / (I(c) I
 whose step switches the same legs (the carry with the same trailing ones, else code 0). The DC table holds
 dI(c) exactly at every code: where it is positive the step is positive (monotonic), and since I(c) >= I(r)
 for codes with the same trailing ones as a measured carry, the measured carry bounds them. In bands without
-measured carries the scale comes from code 0, whose step is the largest where the legs are binary. The
-figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1 says
-that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
-and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds.
+measured carries the scale comes from code 0, whose step is the largest where the legs are binary.
+
+Stage 1 (band current times KF) has the smallest steps: about 0.003 ps at ss in the upper bands, and at fs
+in the upper bands its rising edge is not starved, so that all 63 codes move the period by less than 0.005 ps.
+Separate runs one code apart repeat to about 0.015 ps; copies one code apart on one grid to about 0.005 ps at
+ss and 0.01 ps at fs. A step measured over a wider range of codes is no cure: in one copy, stage 1 moved over its
+whole range changed the edges two stages on as well (stage 3's step at band 0, ss, read 0.42 against 0.34 ps
+in runs one code apart).
+
+The figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1
+says that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
+and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds. A
+measured step no larger than its spread over the two cycles does not show its sign: all the steps of that edge
+in that band count as non-monotonic, and unresolved_steps says how many. stage1_step_min_ps is the least of
+stage 1's steps at code 0.
 
 Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, nonmonotonic_steps (the
 specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
@@ -55,17 +69,23 @@ SUM_BANDS = (0, 16, 31)
 CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
 TARGETS = {8: 1250e-12, 6: 1666.7e-12}
 STAGE_ODD = ["R1", "F1", "R3", "F3"]
+STAGE1 = ["R1", "F1"]
 STAGE_EVEN = ["R2", "F2", "R4", "F4"]
 # periods: error control at the edges; steps: a fixed step, so that runs started alike stay comparable
-TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-3", "3p")}
+TRAN = {"period": ("reltol=1e-4", "20p"), "step": ("reltol=1e-5", "3p")}
 LONG = (2, 8)                  # cycles skipped, cycles averaged
 SHORT = (1, 2)
 LOCK = (2, 9)
 MIN_CYCLES = 8                 # the specification's least count of cycles to average
 SETTLE_TOL = 0.1e-12           # a step's spread over its two cycles
+NO_STEP = 1e-18                # a step below 1e-6 ps is rounding, not a step
 FIRST_STOP_NS = 36.0           # band 0's A = 0 run: 11.5 cycles of the slowest corner's 2.8 ns
 TAP_LOAD = "10f"
 MIN_GAP = 20e-12
+# the step decks: copies of the line in one deck, each with its own reference buffer, bias and loads; these
+# nodes and their sources are shared
+SHARED_NODES = {"0", "VDD", "REF", "SEL", "EN"} | {f"B{j}" for j in range(5)}
+COPY_TAGS = "abcd"
 
 
 def circuit(e, code_lines, sel):
@@ -113,18 +133,25 @@ def uniform(c, moved=(), step=1):
 
 
 def band_runs(b):
-    """(name, codes, cycles) of the runs of band b; the first is A = 0, whose period sets the others' stops."""
-    runs = [("a0", uniform(0), LONG), ("base", uniform(0), SHORT), ("odd", uniform(0, STAGE_ODD), SHORT),
-            ("even", uniform(0, STAGE_EVEN), SHORT)]
+    """(name, codes) of the single runs of band b: A = 0, whose period sets the others' stops, and A = 504."""
+    runs = [("a0", uniform(0), LONG), ("a504", uniform(63), LONG)]
+    return [(name, codes, cycles, None, "period") for name, codes, cycles in runs]
+
+
+def band_sets(b):
+    """The step runs of band b, each set [(name, codes), ...] one deck of copies, copy a first: the base, stages
+    1 and 3 one code up, stages 2 and 4 one code up, and in the sum bands all codes at 1; the same at each carry
+    of band 16."""
+    first = [("base", uniform(0)), ("odd", uniform(0, STAGE_ODD)), ("even", uniform(0, STAGE_EVEN))]
     if b in SUM_BANDS:
-        runs.append(("a8", uniform(1), SHORT))
+        first.append(("a8", uniform(1)))
+    sets = [first]
     if b in CARRY_BANDS:
         for m in CARRIES:
             c = 2 ** m - 1
-            runs += [(f"c{c}", uniform(c), SHORT), (f"c{c}odd", uniform(c, STAGE_ODD), SHORT),
-                     (f"c{c}even", uniform(c, STAGE_EVEN), SHORT)]
-    runs.append(("a504", uniform(63), LONG))
-    return [(name, codes, cycles, None, "period" if cycles == LONG else "step") for name, codes, cycles in runs]
+            sets.append([(f"c{c}", uniform(c)), (f"c{c}odd", uniform(c, STAGE_ODD)),
+                         (f"c{c}even", uniform(c, STAGE_EVEN))])
+    return sets
 
 
 def period_lines(var, vdd, default):
@@ -181,6 +208,83 @@ def tran_deck(e, bands_runs, extra_vecs=()):
     return "\n".join(L) + "\n", names
 
 
+def copy_of(lines, tag):
+    """One copy of the circuit's elements: instances and nodes renamed with `tag`, the shared nodes kept and
+    the sources that drive them left out (the deck holds them once)."""
+    out = []
+    for line in lines:
+        tok = line.split()
+        kind = tok[0][0].upper()
+        if kind == "X":
+            rest = [t for t in tok[1:] if "=" not in t]
+            nodes = rest[:-1]
+        elif kind in "VCR":
+            nodes = tok[1:3]
+        else:
+            raise dg.BenchError(f"copy_of: no rule for the element '{tok[0]}'")
+        if kind == "V" and nodes[0] in SHARED_NODES:
+            continue
+        renamed = [n if n in SHARED_NODES else f"{n}_{tag}" for n in nodes]
+        out.append(" ".join([f"{tok[0]}_{tag}"] + renamed + tok[1 + len(nodes):]))
+    return out
+
+
+def copy_node(node, tag):
+    """A node of the line in copy `tag`: xline.s1 -> xline_a.s1."""
+    head, _, tail = node.partition(".")
+    return f"{head}_{tag}.{tail}" if tail else f"{node}_{tag}"
+
+
+def copies_deck(e, bands_sets):
+    """One session with copies of the line on one time grid, as many as each set holds: every copy after the
+    first one code above copy a in the codes it moves, every other code alike. Each set starts alike and stops
+    after SHORT of the band's A = 0 period. bands_sets: [(band, period, [(name, codes), ...]), ...]."""
+    vdd = e["vdd"]
+    count = len(bands_sets[0][2])
+    if not 2 <= count <= len(COPY_TAGS):
+        raise dg.BenchError(f"copies_deck: {count} copies, 2 to {len(COPY_TAGS)} expected")
+    tags = COPY_TAGS[:count]
+    lines = circuit(e, dg.code_sources([0] * 8, vdd), 0)
+    own = [x for x in lines if not x.startswith(".")]
+    L = ["* line_codes: copies of the line, code steps on one time grid"]
+    L += [x for x in lines if x.startswith(".")]
+    L += [x for x in own if x.split()[0][0].upper() == "V" and x.split()[1] in SHARED_NODES]
+    for tag in tags:
+        L += copy_of(own, tag)
+    L.append(".ic " + " ".join(f"v({copy_node(s, t)})=0" for t in tags for s in STAGES))
+    vecs = " ".join(f"v({copy_node(s, t)})" for t in tags for s in STAGES)
+    options, step = TRAN["step"]
+    skip, count_cycles = SHORT
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+          f"option {options}"]
+    names = []
+    for b, period, runs in bands_sets:
+        if len(runs) != count:
+            raise dg.BenchError(f"band {b}: a set of {len(runs)} runs in a deck of {count} copies")
+        base = runs[0][1]
+        for name, codes in runs[1:]:
+            moved = [x - y for x, y in zip(codes, base)]
+            if any(d not in (0, 1) for d in moved) or not any(moved):
+                raise dg.BenchError(f"run {name}: each copy must lie one code above copy a in the codes it "
+                                    f"moves, got {moved}")
+        L += band_lines(b, vdd)
+        for tag, (_, codes) in zip(tags, runs):
+            L += [f"alter V{edge}_{j}_{tag} dc = {vdd * ((c >> j) & 1):g}"
+                  for edge, c in zip(dg.EDGES, codes) for j in range(6)]
+        L += [f"tran {step} {period * (skip + count_cycles + 0.5):.6e} 0 {step}",
+              f"wrdata b{b:02d}_{runs[0][0]}.txt {vecs}", "destroy all"]
+        names.append((b, [name for name, _ in runs]))
+    L += ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", names
+
+
+def read_copies(path, vdd, count):
+    """RingCycles of each copy from a deck's waveform file, copy a first."""
+    tab = mm.read_wrdata(path)
+    return [mm.ring_cycles(tab["time"], [tab[f"v({copy_node(s, t)})"] for s in STAGES], vdd, min_gap=MIN_GAP)
+            for t in COPY_TAGS[:count]]
+
+
 def read_ring(wd, name, vdd):
     tab = mm.read_wrdata(os.path.join(wd, name + ".txt"))
     return tab, mm.ring_cycles(tab["time"], [tab[f"v({s})"] for s in STAGES], vdd, min_gap=MIN_GAP)
@@ -207,6 +311,16 @@ def body():
     rings = {(b, name): read_ring(wd, f"b{b:02d}_{name}", vdd)[1] for b, name, _, _ in names}
     T0 = {b: mm.window_mean(rings[(b, "a0")], *LONG)[0] for b in BANDS}
     T504 = {b: mm.window_mean(rings[(b, "a504")], *LONG)[0] for b in BANDS}
+    groups = {}
+    for b in BANDS:
+        for runs in band_sets(b):
+            groups.setdefault(len(runs), []).append((b, T0[b], runs))
+    for count, sets in sorted(groups.items()):
+        text, sets_names = copies_deck(e, sets)
+        dg.run_ngspice(text, wd, f"line_steps{count}")
+        for b, run_names in sets_names:
+            found = read_copies(os.path.join(wd, f"b{b:02d}_{run_names[0]}.txt"), vdd, count)
+            rings.update({(b, name): r for name, r in zip(run_names, found)})
     ends = [(T0[b], T504[b]) for b in BANDS]
     cover = min(mm.cover_margin_pct(ends, t) for t in TARGETS.values())
     print(f"cover_margin_pct = {cover:.3f}")
@@ -215,18 +329,26 @@ def body():
     print(f"t_max_ps = {max(T0.values()) * 1e12:.2f}")
     print(f"t_min_ps = {min(T504.values()) * 1e12:.2f}")
 
-    steps, measured_all, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
+    steps, measured_all, blind, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
     worst = max(steps, key=lambda k: abs(steps[k][0]).max())
     s, bound = steps[worst]
     c = int(np.argmax(np.abs(s)))
     print(f"fine_step_max_ps = {abs(s[c]) * 1e12:.4f}")
-    print(f"nonmonotonic_steps = {sum(int(np.sum(v < 0)) for v, _ in steps.values())}")
+    # a step whose sign the runs do not show counts against the row, like a negative one
+    counted = {k: v.size if k in blind else int(np.sum(v < 0)) for k, (v, _) in steps.items()}
+    print(f"nonmonotonic_steps = {sum(counted.values())}")
+    print(f"unresolved_steps = {sum(steps[k][0].size for k in blind)}")
     print(f"fine_step_bound = {int(bound[c])}")
     print(f"fine_step_max_band = {worst[0]}")
     print(f"fine_step_max_code = {c}")
     print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
     print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
     print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
+    first = {(b, x): steps[(b, x)][0][0] for b in BANDS for x in STAGE1}
+    low = min(first, key=first.get)
+    print(f"stage1_step_min_ps = {first[low] * 1e12:.4f}")
+    print(f"stage1_step_min_band = {low[0]}")
+    print(f"stage1_step_min_edge = {dg.EDGES.index(low[1])}")
     print(f"fine_step_a0_max_ps = {max(abs(steps[(b, 'R1')][0][0]) for b in BANDS) * 1e12:.4f}")
     print(f"fine_step_c0_max_ps = {max(abs(steps[(b, x)][0][0]) for b in BANDS for x in dg.EDGES) * 1e12:.4f}")
     print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")
@@ -274,10 +396,18 @@ def body():
     print(f"delta_spread_ps = {np.ptp(deltas) * 1e12:.3f}")
 
 
+def unresolved(base, moved, edges):
+    """Edges whose measured step is no larger than its spread over the window's cycles: its sign is not shown."""
+    first, count = SHORT
+    per_cycle = [mm.single_edge_steps(base, moved, edges, first + i, 1) for i in range(count)]
+    mean = mm.single_edge_steps(base, moved, edges, first, count)
+    return {e for e in edges if not abs(mean[e]) > max(np.ptp([c[e] for c in per_cycle]), NO_STEP)}
+
+
 def step_table(rings, current, T0, T504):
-    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps, and
-    the checks of the scaling and of the sum."""
-    steps, measured_all = {}, []
+    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps, the
+    (band, edge) whose measured step the runs do not resolve, and the checks of the scaling and of the sum."""
+    steps, measured_all, blind = {}, [], set()
     sum_err = carry_err = superpos = 0.0
     for b in BANDS:
         runs = {name: r for (bb, name), r in rings.items() if bb == b}
@@ -287,6 +417,7 @@ def step_table(rings, current, T0, T504):
             tag = "" if c == 0 else f"c{c}"
             for moved, edges in ((f"{tag}odd", STAGE_ODD), (f"{tag}even", STAGE_EVEN)):
                 found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
+                blind |= {(b, edge) for edge in unresolved(base, runs[moved], edges)}
                 for edge, s in found.items():
                     measured[edge][c] = s
                     measured_all.append(s)
@@ -303,7 +434,7 @@ def step_table(rings, current, T0, T504):
             t0 = mm.window_mean(runs["base"], *SHORT)[0]
             t8 = mm.window_mean(runs["a8"], *SHORT)[0]
             superpos = max(superpos, abs(t0 - sum(measured[x][0] for x in dg.EDGES) - t8))
-    return steps, measured_all, sum_err, carry_err, superpos
+    return steps, measured_all, blind, sum_err, carry_err, superpos
 
 
 def lock_point(steps, T0, T504, target):
