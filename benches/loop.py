@@ -48,7 +48,7 @@ import mdll_meas as mm  # noqa: E402
 REF_PERIOD = 10e-9
 RSTN_NS = 1.0
 WINDOW_CYCLES = 32     # the lock flag's count (the logic's GEAR register at reset)
-LOCK_MAX_US = 1.5      # the run ends here when the lock flag has not risen (doc/failures.md: the pull-in at ss)
+LOCK_MAX_US = 1.5      # the run ends here when the lock flag has not risen ('Design failures': the pull-in at ss)
 STEP_PS = 50.0
 STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of INA's high time
 STEP_CYCLES = 100      # at most this many REF cycles from the lock flag's rise to the run's end
@@ -193,11 +193,11 @@ def deck(e, start, t_ref_ns, step_cycles):
     # step_cycles more; without a rise it ends at LOCK_MAX_US.
     t_more = step_cycles * REF_PERIOD
     # the default solver, not KLU: KLU's time step collapsed at ss with the ring stalled in a select window
-    # (doc/failures.md)
+    # ('Design failures')
     kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", "v(xcore.refb)", "v(ustep)",
             "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
     # Only the vectors read are saved. With every node kept, a run held about 4 GB by the lock flag's rise, and
-    # the CI's parallel loop runs ran the machine out of memory (doc/failures.md).
+    # the CI's parallel loop runs ran the machine out of memory ('Design failures').
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "save " + " ".join(kept + [f"v({n})" for n in codes]),
           # the transient's end leaves room for the step's cycles after a lock as late as LOCK_MAX_US; without

@@ -132,7 +132,7 @@ trust.
      - high
      - band 31 at ss <= 1050 ps
      - ring ss
-     - landed cell with areas 1188 ps; candidate 1364 ps; best attempt 1212 ps (doc/attempts/band_cover.md)
+     - landed cell with areas 1188 ps; candidate 1364 ps; best attempt 1212 ps ('Attempts at the ss speed of the line')
    * - R20
      - amended cell misses the ss budget
      - high

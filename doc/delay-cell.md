@@ -197,7 +197,7 @@ code 0); non-starved is T0 / 8 of the fit T(b, 0) = T0 + K / (12 + b).
   nodes share into v1 is a fixed share of every edge. The candidate's non-starved part, 156 ps an edge at ss
   (8 x 156 = 1248 ps), leaves no starved part for band 31 at 800 MHz: the fastest code ran at 1364 ps against
   the budget's 1050 ps, and INB's delay was 59 / 47 ps against 40 ps.
-- Fifteen speed attempts (doc/attempts/band_cover.md) reached 1212 ps only by starving less, which took band 0 at
+- Fifteen speed attempts ('Attempts at the ss speed of the line') reached 1212 ps only by starving less, which took band 0 at
   ff from 1610 to about 1050 ps, while band 0 at ff must hold 1666.7 ps: the ratio that must be met is band 0
   code 0 at ff over band 31 code 63 at ss, at least 1.33, and it fell from 1.18 to 0.86 as ss sped up. A lower
   non-starved floor and a wider band span are both needed; no change of the cell tried moved the floor.
@@ -228,7 +228,7 @@ non-starved delay from 106 to 133 ps an edge and took band 31 at A = 504 to 1250
 (line_codes ss, 2026-12-22): 800 MHz lay in no band. We took back the speed inside the landed form with
 nfet_01v8_lvt for the input switch XSN and the Schmitt's N stack (and ref_buf's replica of it), and for
 mux_front's pass gates and its dummy stage inputs. The output inverter's N stays regular: as lvt it gained a
-further 52 ps at ss in the ring but raised stage t_R - t_F at ff to 48 to 82 ps (doc/attempts/band_cover.md,
+further 52 ps at ss in the ring but raised stage t_R - t_F at ff to 48 to 82 ps ('Attempts at the ss speed of the line',
 attempts 16 to 22).
 
 | line_codes (2026-12-22) | cover (%) | overlap (%) | least fine range (ps) | largest step (ps) | non-starved (ps an edge) | tap phases (ps) |

@@ -115,7 +115,7 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   N, ss, N = 8 included, but the static phase error became 21.7 ps at ss, N = 8 and 29.2 ps at sf, N = 8 (2.3 ps
   before), and the replaced cycle 141 ps at ff, N = 8 (13 ps before). Why faster gate switching moved the
   phase error at sf and ff is not known yet (not simulated: where the gates' switching charge lands on Y near
-  the injected edge). Reverted; attempts at the row in doc/attempts/spe.md.
+  the injected edge). Reverted; attempts in 'Attempts at the row spe'.
 - Seen again with the window opened on FB's rise through two inverters (sel_gen of commit 87ebfc5; loop at ss,
   N = 8, `signoff sim signoff/mdll.toml loop --corner ss --at nmul=8`): the lock flag rose at 582 ns on a loop
   whose windows opened 5 to 189 ps after REFB's edge (SEL's rise made P0's edge, 600 to 700 ps after REFB). After
@@ -229,7 +229,7 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 
 ## Candidate cell: speed at ss bought by starving less
 - Seen: wider selects, a smaller output inverter and more fine current shortened band 31 at ss (1364 to 1212 ps)
-  and took band 0 at ff from 1610 to about 1050 ps (ring runs, doc/attempts/band_cover.md).
+  and took band 0 at ff from 1610 to about 1050 ps (ring runs, 'Attempts at the ss speed of the line').
 - Cause: they cut the starved share (charge shared from the select nodes into v1, less gate on v1), not the
   non-starved floor of about 155 ps an edge.
 - Fix: none found in that cell; judge a cell by band 0 at ff over band 31 code 63 at ss (at least 1.33), not by
@@ -277,7 +277,7 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Cause: the drain junctions on v1 and on the stage outputs raise the non-starved floor from 106 to 133 ps an
   edge (same run).
 - Fix: nfet_01v8_lvt for the input switch XSN and the Schmitt's N stack, and for mux_front's pass gates. Band 31
-  at ss then reaches 1182.1 ps and the cover is 38.4% (line_codes ss, doc/attempts/band_cover.md, attempt 22).
+  at ss then reaches 1182.1 ps and the cover is 38.4% (line_codes ss, 'Attempts at the ss speed of the line', attempt 22).
 
 ## dcell: an lvt output pull-down skews the edges at ff
 - Seen: with the parallel inverter's XMIN as lvt as well, stage t_R - t_F at ff rose to 47.7 ps at the N = 8

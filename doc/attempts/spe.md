@@ -1,7 +1,7 @@
 # Attempts at the row spe (static phase error, injected edge against the others, <= 15 ps), at ss, N = 8
 
 The row is met at every other corner and N (loop runs named in the README). At ss, N = 8 the loop did not
-injection-lock in this landing; doc/failures.md ('Loop at ss, N = 8') has the waveforms' account.
+injection-lock in this landing; 'Design failures' ('Loop at ss, N = 8') has the waveforms' account.
 
 1. Preset band and code at the line's own lock code (band 20, A = 251; benches/presets.py without the fast start):
    the ring, 0.5% slower than the line's, ran free at 1256 ps; every select window found REF already high and
