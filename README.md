@@ -95,8 +95,12 @@ pull-downs in the cell's input switch and Schmitt stack:
 | non-monotonic steps | 0 | 0 | 63 | 0 | 0 | 751 |
 | tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 64.2 | 31.3 |
 
-The non-monotonic counts come from single measured steps of stage 1 of -0.0015 ps (ss) and -0.01 ps (fs),
-within the step runs' repeatability of about 0.015 ps (delay-cell note).
+The line bench now measures every code step of a band on one deck of copies of the line, one code apart, on one
+time grid, and a step no larger than its spread over the cycles counts against monotonic. On branch mono
+(line_codes at tt, ss and fs, 2026-12-23) it read 0 / 252 / 1449 non-monotonic steps at tt / ss / fs, with cover,
+overlap and fine range as above: at ss stage 1's rising-edge steps are about +0.003 ps and unresolved on its 3 ps
+grid, and at fs stage 1's rising edge has no fine control from about band 20 up (delay-cell note). The tap phases
+were tried four ways at the taps (branch taps2), none adopted ('Attempts at the tap phases').
 
 The line table that follows is from the CI of commit 7c91d67: the line before junction areas and the lvt
 pull-downs, with the earlier line bench.
