@@ -96,7 +96,7 @@ trust.
      - high
      - edge delays at a fixed 3 ps step, currents at every code, carries, sum check
      - line_codes fine_step, monotonic; mdll_meas step tests (known answer, one-LSB error, swapped, truncated)
-     - tt / ff / sf: steps resolved to 0.015 ps, sum check within 0.016 ps, nonmonotonic 0; tests pass
+     - every step of a band on one deck of copies at 3 ps (branch mono, 2026-12-23): sum check within 0.004 ps, monotonic 0 tt, 252 ss (stage 1's +0.003 ps steps unresolved), 1449 fs (stage 1's rising edge without fine control); tests pass
    * - R14
      - NMOS leg switches choke at fs, cold
      - high
@@ -114,7 +114,7 @@ trust.
      - high
      - ad, as, pd, ps on every device
      - block benches at tt and ss
-     - on ref_buf, bbpd_sa, div_tspc, sel_gen, dqs_buf, duty_cmp; missing on the landed line (junction_areas)
+     - on every device of every block (branch jarea, 2026-12-22); band 31 at ss 1182.1 ps with the lvt pull-downs
    * - R17
      - Schmitt thresholds set by a parallel inverter
      - medium
@@ -144,7 +144,7 @@ trust.
      - high
      - delta at the taps (k delta / 4)
      - line_codes tap_phases
-     - tap_phases 39.8 tt, 63.6 ff, 66.4 sf on the landed line; tap_buf K built in the candidate only
+     - four attempts at the taps (benches/blocks/tap_phases.py, branch taps2): k delta / 4 worse (up to 110.6 ps at sf) with KF = 3; with KF = 1 within 4.2 ps mean but 800 MHz lost at fs; not adopted (tap_phases)
    * - R22
      - tap mismatch budget 2.4x too small
      - high
@@ -162,13 +162,13 @@ trust.
      - medium
      - window inside the lock flag's 32 cycles, then the step
      - loop bench
-     - built: settle_mismatch 4.4% (N = 6) and 28.9% (N = 8) at tt (lead's run of 104cfc2); runs 40-50 CPU-minutes against 12
+     - warm start acquiring in the 1 LSB gear (branch warmgear, 2026-12-23): settle mismatch 2.4 to 12.5% where measured; fs, N = 8 not locked, fs, N = 6 no figure; runs 19.8 to 33.8 CPU-minutes against 12
    * - R25
      - delta moves with the lock point; tap buffers' mismatch left out
      - high
      - offsets sized at both N's lock points
      - line_codes delta_ps at both lock points
-     - delta 50.2 / 40.5 ps at tt, N = 8 (rise / fall): spread at the two N not yet judged
+     - stage 1 against a plain stage moves 31 to 39 ps between the two N (+92 ps at ss to -32 ps at ff; 'Attempts at the tap phases'): more than the +-4 ps, the fallback reviewed (P1 to P11) and not built
    * - C1
      - stage 1 cannot match by KF
      - high
