@@ -168,7 +168,7 @@ trust.
      - high
      - offsets sized at both N's lock points
      - line_codes delta_ps at both lock points
-     - stage 1 against a plain stage moves 31 to 39 ps between the two N (+92 ps at ss to -32 ps at ff; 'Attempts at the tap phases'): more than the +-4 ps, the fallback reviewed (P1 to P11) and not built
+     - delta moves 6 to 10 ps between the two N and 5 to 37 ps between its edges, stage 1 against a plain stage 31 to 39 ps ('Attempts at the tap phases', branch taps2): beyond the +-4 ps; the fallback reviewed (P1 to P11) and not built
    * - C1
      - stage 1 cannot match by KF
      - high
