@@ -20,6 +20,16 @@ def trapezoid(t, period, duty, delay, ramp, vdd):
     return np.interp(x, xp, fp)
 
 
+def held_waves(t, points):
+    """One wave a list of (time, level) corners, linear between them and held from the last to t's end."""
+    out = []
+    for p in points:
+        p.append((t[-1], p[-1][1]))
+        x, y = zip(*p)
+        out.append(np.interp(t, x, y))
+    return out
+
+
 def write_wrdata(path, t, columns):
     """Write a file as ngspice wrdata does with wr_singlescale and wr_vecnames."""
     names = ["time"] + list(columns)

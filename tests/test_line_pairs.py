@@ -6,6 +6,7 @@ import pytest
 from benches import deckgen as dg
 from benches import line_codes as lc
 from mdll_meas import CHAIN, single_edge_steps
+from conftest import held_waves
 
 PS = 1e-12
 VDD = 1.8
@@ -25,12 +26,7 @@ def stage_waves(t, delays, cycles=5, start=50 * PS, wobble=None):
             now += (delays[name] + (wobble or {}).get(name, 0.0) * (i % 2)) * PS
             lo, hi = (0.0, VDD) if name[0] == "R" else (VDD, 0.0)
             points[STAGE_OF[name]] += [(now - RAMP / 2, lo), (now + RAMP / 2, hi)]
-    out = []
-    for p in points:
-        p.append((t[-1], p[-1][1]))
-        x, y = zip(*p)
-        out.append(np.interp(t, x, y))
-    return out
+    return held_waves(t, points)
 
 
 def write_pair(path, wrdata, delays_a, delays_b, wobble=None):

@@ -14,6 +14,7 @@ from mdll_meas import (
     trailing_ones,
     window_mean,
 )
+from conftest import held_waves
 
 PS = 1e-12
 VDD = 1.8
@@ -44,12 +45,7 @@ def ring_waves(t, delays, cycles=7, start=100 * PS):
     for when, stage, rising in edges:
         lo, hi = (0.0, VDD) if rising else (VDD, 0.0)
         points[stage] += [(when - RAMP / 2, lo), (when + RAMP / 2, hi)]
-    out = []
-    for p in points:
-        p.append((t[-1], p[-1][1]))
-        x, y = zip(*p)
-        out.append(np.interp(t, x, y))
-    return out
+    return held_waves(t, points)
 
 
 def moved(changes, scale=1.0):
