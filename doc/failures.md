@@ -383,3 +383,11 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   stage's, and at fs (fast NMOS) its rising edge is no longer starved, so the fine current does not move it.
 - Fix: none yet. The row monotonic cannot be shown at fs while an eighth of A moves nothing; stage 1's band
   share on the rising edge, or its mux_front, needs to change (R12, R21).
+
+## Loop: the period swings by 306 ps under 20 mV of supply ripple
+- Seen: with 20 mV at 1 MHz on VDD the loop at tt, N = 8 locked and held lock, but the cycle period at P0 swung
+  by 305.8 ps p-p over two ripple periods, and by 46.5 ps p-p without the replaced cycles, against the stretch
+  row's 10 ps (make ripple, 2026-12-23).
+- Cause, not yet analysed: the ring's own cycles move by 46.5 ps p-p for 40 mV p-p of supply, and the phase they
+  gather over the eight cycles between injections is likely what falls into the replaced cycle.
+- Fix: none yet; the stretch row stays on the pending list.
