@@ -167,6 +167,7 @@ project's sign-off tool (on this machine image). On a fresh machine:
     make loop      # the whole transistor loop at tt, N = 6 and 8, as the sign-off runs it
     make check     # the tests: pytest, then the whole sign-off (signoff run signoff/mdll.toml)
 
-`make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss, such as
-settle_agreement at tt, N = 8, stay on the pending list and are judged by the sign-off). `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+`make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss stay on the
+pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
+time, at tt, N = 8 (about an hour of one CPU). `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.
