@@ -45,9 +45,10 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 The loop bench starts warm: the model bench's run at the corner gives the band, A, fraction and phase it locked
 at, the blocks start from their DC operating point with those codes, and the logic takes over from the same codes
 (WARM register) and acquires as after a search: 1 LSB steps to the first sign alternation, then the locked gear,
-then the lock flag's own 32 REF cycles, which are the window. Then the 50 ps step. The loop's figures below are
-from `signoff sim signoff/mdll.toml loop --corner C --at nmul=N` on branch warmgear (2026-12-23), one run at each
-corner and N; the other tables are from the CI of commit 00f854c.
+then the lock flag's own 32 REF cycles, which are the window. Then the 50 ps step. Every figure of the tables
+below is from the clean-clone CI of commit 9c7d400 (2026-12-23) but the CPU-minutes a run, which are from the same
+runs on branch warmgear, three at a time (CI runs eight at once); the loop's figures are the same to the last digit
+in both.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -68,13 +69,13 @@ about 42 LSB and the record ended before the 32-cycle hold, so no settling figur
 ff, N = 6 was killed for memory (3.7 GB, every node saved); the deck now saves only what the bench reads, 0.8 to
 0.87 GB a run.
 
-The model bench (CI of 00f854c; the impulse sensitivity's kicks are spaced by the measured period):
+The model bench (CI of 9c7d400; the impulse sensitivity's kicks are spaced by the measured period):
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| random jitter, estimate, N = 8 / 6 (ps) | 10 (7 stretch) | 6.11 / 7.23 | 4.03 / 6.40 | 6.74 / 8.30 | 4.78 / 7.38 | 5.59 / 6.93 |
-| lock from preset with search and trim, N = 8 / 6 (us) | 10 | 4.06 / 4.84 | 3.90 / 3.90 | 3.98 / 5.23 | 3.97 / 5.09 | 3.97 / 4.29 |
-| loop bandwidth, N = 8 / 6 (MHz) | 2 | 0.79 / 0.36 | 0.46 / 0.42 | 0.64 / 0.39 | 0.93 / 0.65 | 0.45 / 0.27 |
+| random jitter, estimate, N = 8 / 6 (ps) | 10 (7 stretch) | 6.15 / 7.23 | 3.55 / 6.47 | 6.76 / 8.28 | 4.77 / 7.38 | 5.59 / 7.02 |
+| lock from preset with search and trim, N = 8 / 6 (us) | 10 | 4.07 / 4.85 | 4.12 / 4.14 | 3.99 / 5.35 | 3.98 / 5.10 | 3.98 / 4.79 |
+| loop bandwidth, N = 8 / 6 (MHz) | 2 | 0.75 / 0.36 | 1.37 / 0.36 | 0.62 / 0.40 | 0.94 / 0.66 | 0.46 / 0.21 |
 | N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
 The logic bench (`signoff sim signoff/mdll.toml logic`): failures = 0 over 24 cases. The tap and duty benches are
@@ -83,7 +84,7 @@ built and not yet in the sign-off (run time, signoff/pending: bench_budget); on 
 of 48.7 / 50.0% untrimmed / trimmed at tt, N = 8, every run ending at the trim's end (duty_cmp settles in 173 ns
 against 60).
 
-The line bench (line_codes at each corner, CI of 00f854c), the line with junction areas on every device and lvt
+The line bench (line_codes at each corner, CI of 9c7d400), the line with junction areas on every device and lvt
 pull-downs in the cell's input switch and Schmitt stack:
 
 | figure | limit | tt | ss | ff | sf | fs |
@@ -91,14 +92,13 @@ pull-downs in the cell's input switch and Schmitt stack:
 | band cover margin (%) | 0 | 33.9 | 38.4 | 43.9 | 48.0 | 42.7 |
 | band overlap (%) | 20 | 39.7 | 42.1 | 36.2 | 36.8 | 40.5 |
 | fine range, least band (ps) | 187.5 | 135.4 | 122.9 | 136.8 | 203.4 | 28.2 |
-| largest fine step, every band and A (ps) | 1.2 | 0.74 | 0.71 | 0.77 | 1.26 | 0.86 |
-| non-monotonic steps | 0 | 0 | 63 | 0 | 0 | 751 |
-| tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 64.2 | 31.3 |
+| largest fine step, every band and A (ps) | 1.2 | 0.74 | 0.71 | 0.76 | 1.26 | 0.86 |
+| non-monotonic steps | 0 | 0 | 252 | 0 | 0 | 1449 |
+| tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 64.2 | 31.2 |
 
 The line bench now measures every code step of a band on one deck of copies of the line, one code apart, on one
-time grid, and a step no larger than its spread over the cycles counts against monotonic. On branch mono
-(line_codes at tt, ss and fs, 2026-12-23) it read 0 / 252 / 1449 non-monotonic steps at tt / ss / fs, with cover,
-overlap and fine range as above: at ss stage 1's rising-edge steps are about +0.003 ps and unresolved on its 3 ps
+time grid, and a step no larger than its spread over the cycles counts against monotonic (the CI of 00f854c,
+with single runs, read 63 at ss and 751 at fs). At ss stage 1's rising-edge steps are about +0.003 ps and unresolved on its 3 ps
 grid, and at fs stage 1's rising edge has no fine control from about band 20 up (delay-cell note). The tap phases
 were tried four ways at the taps (branch taps2), none adopted ('Attempts at the tap phases').
 
@@ -149,15 +149,15 @@ runs the search, trim, N change and loss of lock round the block models (doc/log
 
 ## CI
 
-`.ci/run` on a clean clone of commit 00f854c (empty HOME, shared/ beside it, 8 cores, 2026-12-22): pytest 174
+`.ci/run` on a clean clone of commit 9c7d400 (empty HOME, shared/ beside it, 8 cores, 2026-12-23): pytest 189
 passed; the sign-off's last line SIGNOFF OPEN (exit 0). Met: band_cover, band_overlap, jitter, lock_time,
 bandwidth, mode_change, power (4.47 mW at tt, N = 8), lock_tt, logic_bench and the project's rows spe_tt_n8
-(4.69 ps), injection_start and mode_relock; every other item is on the pending list (`signoff/pending`). `make
-check` took 56 minutes (the sign-off's spec check 3345 s). Run times, 8 runs at once (from the run folders' file
-times): line_codes 18 to 24 minutes a corner, loop 19 to 34 minutes a run (the model's part about a minute of
-it), model 1 to 2 minutes a run. line_taps, duty and ripple are built but left out of the sign-off: their
-runs take 1.3 to 4 times their run-time lines (signoff/pending, bench_budget). The sign-off starts
-`sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
+(7.58 ps), injection_start and mode_relock; every other item is on the pending list (`signoff/pending`). `make
+check` took 59 minutes (the sign-off's spec check 3541 s), with one ripple run of this machine's beside it. Run
+times on branches mono and warmgear: line_codes 24 to 31 CPU-minutes a corner, loop 20 to 34 a run (the model's
+part about a minute of it); model 1 to 2 a run. line_taps, duty and ripple are built but left out of the sign-off: their runs take 1.3 to 5
+times their run-time lines (signoff/pending, bench_budget). The commits after 9c7d400 change README, the pending
+list and notes in doc/ only. The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
 
 ## Set-up and use
 
