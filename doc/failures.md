@@ -349,11 +349,31 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   at 1.5 us without one alternation, and the run ended unlocked. The ring's cycles moved only from 1254 to
   1249 ps over those 143 LSB (loop fs on branch warmgear, 2026-12-23). The CI of 00f854c had printed spe 43.7 ps
   at fs, N = 8, read on the old warm start's ramp of 1/16 LSB steps.
-- Cause, read from the run and not probed further: the fine range at fs is small (fine_range 28.2 ps), so a
-  period error of about 4 ps between the model's fit and the transistor line puts the loop's own code more than
-  140 LSB above the model's.
-- Fix: none yet. Waiting longer would cost about 50 CPU-minutes a run. A start point nearer the loop's own code at
-  fs, or more fine range, would take it out.
+- Cause: the start lies about 155 LSB below the loop's own code, 112 LSB of it from the model's fit and 43 LSB
+  from the injection. We read the loop run at fs, N = 8 of the CI of 9c7d400 cycle by cycle and ran the model
+  bench's period deck (line alone, 6.25 ps steps) at other bands and codes (scratch runs at fs, 2026-12-23).
+  - Fit: the model calibrates its fit once, at its first lock point (band 31, A = 220, measured 1233.15 ps, a shift
+    of -16.8 ps), and then picks band 29 at A = 245.3 for 1250 ps. The line alone runs 1254.05 ps there and reaches
+    1250 ps only at A = 357. The fitted curve is almost straight and spans 59 ps across band 29, where the line
+    spans 31 ps and is strongly concave (band 30 moves 14.4 ps from A = 0 to 100 and 15.1 ps from 100 to 504).
+  - Injection: in lock the cycle after the injected edge runs 9.5 ps longer than the ring's plain cycles, and the
+    cycle that holds REF's falling edge 4.5 ps longer (read from the edge times, not probed). The other five
+    differ by less than 1 ps. The 14.0 ps sum held from A = 246 to 383, so the plain cycles must run
+    (10000 - 14.0) / 8 = 1248.25 ps. In the loop they run 0.3 to 0.5 ps faster than the line alone, so the line's
+    own period at the lock is about 1248.65 ps.
+  - Lock code: we take the detector's zero where the replaced cycle equals a plain one (INA and INB matched). That
+    gives band 29, A = 399 from the line's periods. The replaced cycle's shortfall against the plain cycles
+    fell from 41.8 ps at A = 246 to 6.6 ps at A = 377 (0.26 ps/LSB), which extrapolates to zero at A = 403. Band 29
+    ends at A = 504 only 3 ps faster than that, so the code sits near the band's fast end, where one LSB moves the
+    period by 0.031 ps. Band 30 holds the same period at A = 120, with 15.8 ps of range above it and 13.7 ps below.
+  - Time: at 1 LSB a REF cycle the run would need about 155 decisions to its first alternation (near 1.6 us) and
+    the flag would rise near 1.9 us, against the run's 1.5 us. From a start within 10 LSB of the loop's own code the
+    flag rises about 50 REF cycles after the release, near 0.5 us.
+- Fix, proposed and not made: the model measures the line alone at its chosen band and code and corrects the code
+  there (one or two secant steps on runs of about 12 s at fs), and picks the band by period range, the band whose
+  range puts the target farthest from either end (band 30 at fs). Its target for the line alone becomes 1250 ps
+  less an eighth of the cycles' excess under injection, measured on an injected deck at the corner (14.0 ps at fs,
+  far more at ss, 'Loop at ss, N = 8'). Waiting longer would cost about 50 CPU-minutes a run.
 
 
 ## Taps: delta shifted at the taps made the tap phases worse

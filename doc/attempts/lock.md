@@ -1,4 +1,6 @@
-# Attempts at the row lock at ss, N = 8
+# Attempts at the row lock
+
+## ss, N = 8
 
 The loop held lock at every other corner and N. At ss, N = 8 the bench printed locked = 0, because the select
 windows of the measuring window opened after REFB's edge, until attempt 5. The same three runs are recorded under the row spe
@@ -26,3 +28,33 @@ windows of the measuring window opened after REFB's edge, until attempt 5. The s
    injection-locked (SEL 278 to 409 ps before REFB's edge), the lock flag rose at 872 ns, and the run was cut at
    1.6 us, 728 ns after it, short of the step's 100 cycles, so the bench printed locked = 0: the bench's own
    length, fixed in the next commit (the transient ends LOCK_MAX_US plus the step's cycles); not re-run.
+
+## fs, N = 8
+
+At fs, N = 8 the loop climbed 1 LSB a REF cycle from the model's start (band 29, A = 245.8) to A = 388.8 and did
+not lock within the run's 1.5 us (design failures, 'Loop: at fs, N = 8 the loop does not lock within 1.5 us of
+the warm start').
+
+6. Analysis, not a design change (2026-12-23). We read the loop run at fs, N = 8 of the CI of 9c7d400 cycle by
+   cycle and ran the model bench's period deck (line alone, band and codes changed, 6.25 ps steps, one thread) at
+   the points below. The run at band 31, A = 220 repeats the model's 1233.15 ps to 0.02 ps.
+
+   | band | A | line alone (ps) | model's calibrated fit (ps) |
+   |---|---|---|---|
+   | 29 | 245 | 1254.05 | 1250.04 |
+   | 29 | 366 | 1249.68 | 1236.33 |
+   | 29 | 403 | 1248.54 | 1232.39 |
+   | 29 | 504 | 1245.58 | 1221.74 |
+   | 30 | 0 | 1264.40 | 1269.83 |
+   | 30 | 100 | 1250.00 | 1257.19 |
+   | 30 | 120 | 1248.63 | 1254.64 |
+   | 30 | 504 | 1234.93 | 1212.32 |
+   | 31 | 220 | 1233.17 | 1233.15 |
+
+   In the loop the cycle after the injected edge ran 9.5 ps longer than the plain cycles and the cycle holding
+   REF's falling edge 4.5 ps longer, 14.0 ps in all from A = 246 to 383. With the detector's zero where the
+   replaced cycle equals a plain one, the loop's own code is band 29, A = 399 to 403, about 155 LSB above the
+   start: 112 LSB of fit error (the line alone gives 1250 ps at A = 357) and 43 LSB of the injection's excess.
+   From that start the flag would have risen near 1.9 us. A start at band 29, A = 400 or band 30, A = 120, the
+   second with 13.7 ps of fine range left on its fast side against 3 ps for the first, would lock in about
+   50 REF cycles. Not run on the loop.
