@@ -260,6 +260,41 @@ is the grid's error (finer runs read -0.001 ps). The row monotonic therefore sta
 stage 1's copies would show it, at about three times the step runs' time) and at fs (the cell: stage 1's rising
 edge needs fine control, R12).
 
+## Supply ripple
+Under 20 mV at 1 MHz on VDD the loop's replaced cycle swings by 306 ps p-p, because it takes up the phase of the
+seven free cycles before it ('Design failures', the ripple entry). Those cycles moved at -0.98 ps/mV (make ripple,
+tt, N = 8, 2026-12-23). We split that sensitivity in scratch decks of the model's lock-point ring (the ripple
+run's own deck: band 12, A = 241, tt, the ring free with 10 fF on each tap, 2026-12-23), with the supply held at
+1.78, 1.80 and 1.82 V. The period went from 1286.5 through 1268.9 to 1252.3 ps, -0.86 ps/mV, close to the
+loop's figure, so the 1 MHz ripple acts on the ring as a slow supply change. For the split, bias_beta was
+replaced by ideal sources at its 1.8 V operating point (VBN fixed, VBPF a fixed drop below VDD), and one group
+of devices at a time was put on its own supply.
+
+| moved by 40 mV | ps/mV | share |
+|---|---|---|
+| bias_beta (whole line minus ideal bias) | -0.12 | 14% |
+| dcell input switches, mirrors and legs | -0.26 | 31% |
+| dcell Schmitt and output inverter | -0.36 | 42% |
+| mux_front | -0.12 | 14% |
+| tap_buf | +0.01 | 0% |
+| whole line, bias_beta on VDD | -0.86 | |
+
+Every group in the ring speeds up with the supply, the starved input as well. The row needs seven free cycles to move by
+less than 10 ps over 40 mV p-p, which is 0.036 ps/mV, 24 times (28 dB) below the line's. Less is left in fact,
+since the loop's static phase error (7.58 ps at tt, N = 8, CI of 9c7d400) sits in the same figure. None of the following is
+built.
+
+- Bias supply rejection (a cascoded beta multiplier, for example) takes out at most the bias's 14%.
+- A regulated supply for the line and its bias, with a replica of the line's load and about 30 dB of rejection at
+  1 MHz, covers every group. The line then runs below 1.8 V and slower, which it cannot afford at ss while band
+  31 reaches only 1182 ps against 1050 ps ('Still to do').
+- A band current that falls with the supply could make the starved part cancel the rest. At tt it would have to
+  slow each period by 0.86 ps/mV, and nothing measured says it would hold over the corners.
+- The loop's gear cannot do it alone. At 0.35 ps an LSB, cancelling 19.5 ps a cycle at 1 MHz needs +-56 LSB and
+  up to 3.5 LSB a REF cycle. Even a linear loop that corrected each REF cycle from the one before would leave
+  2 sin(pi x 1 MHz x 10 ns), 6% of the swing, about 17 ps p-p over seven cycles. The bang-bang gear (1/16 LSB
+  for 32 decisions, then 1 LSB) is much slower than that.
+
 ## Still to do
 - Speed: the non-starved part is 96.8 ps an edge at tt and 125.6 ps at ss on the line with junction areas
   (line_codes, branch jarea), against the architecture's 95 ps at ss; band 31 at ss reaches 1182 ps at A = 504

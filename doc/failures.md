@@ -388,6 +388,22 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Seen: with 20 mV at 1 MHz on VDD the loop at tt, N = 8 locked and held lock, but the cycle period at P0 swung
   by 305.8 ps p-p over two ripple periods, and by 46.5 ps p-p without the replaced cycles, against the stretch
   row's 10 ps (make ripple, 2026-12-23).
-- Cause, not yet analysed: the ring's own cycles move by 46.5 ps p-p for 40 mV p-p of supply, and the phase they
-  gather over the eight cycles between injections is likely what falls into the replaced cycle.
-- Fix: none yet; the stretch row stays on the pending list.
+- Cause, measured on that run's waveforms (P0, REF, REFB, SEL and the accumulator, read by a scratch script):
+  the replaced cycle takes up the phase that the seven free cycles before it gathered. In each of the 199 REF
+  cycles of the window the replaced cycle and the seven before it add up to 10000 ps within 1.4 ps, and the
+  replaced cycle's deviation is minus the sum of the seven others' deviations, less 18.5 ps, to 0.4 ps rms.
+- The free cycles follow the supply at -0.98 ps/mV (-0.97 and -0.98 in the two ripple periods), so seven of
+  them gather 7 x 0.98 x 40 = 273 ps p-p. The replaced cycles ran from 1073 ps with VDD 20 mV low to
+  1379 ps with VDD 20 mV high, 289 and 281 ps p-p in the two ripple periods and 306 ps over both, as A's mean
+  moved between them. The free cycles ran from 1230.5 to 1277.0 ps.
+- The loop does not follow the ripple. The detector's sign follows the supply's: A rises while VDD is below
+  1.8 V and falls while it is above, 32 decisions of 1/16 LSB after each change of sign and then 1 LSB a REF
+  cycle. It swings about 20 LSB p-p (217.8 to 238.0 in the second ripple period) and turns at the supply's zero
+  crossings, 90 degrees behind it. At 0.35 ps an LSB (fitted on the free cycles together with the supply) that
+  moves a free cycle by about 7 ps p-p, in quadrature with the supply's 39 ps p-p.
+- The injection held. SEL was open at REFB's edge in all 200 REF cycles, opening 159 to 499 ps before it (least
+  with VDD 20 mV low, where the free cycles are slowest) and closing 470 to 502 ps after it. The opening margin
+  shrinks by 7.6 ps a mV of supply drop, so it would run out near 40 mV of amplitude (extrapolated, not run).
+- Fix: none built. The loop cannot take the swing out, and the line's supply sensitivity has to fall about 24
+  times; the delay-cell design note, 'Supply ripple', splits it by block and lists the options. The stretch row
+  stays on the pending list.
