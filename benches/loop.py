@@ -329,11 +329,7 @@ def body():
     rises = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t0, window=t1 - t0)
     refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=t1 - t0)
     periods = np.diff(rises)
-    ends = rises[1:]
-    # the replaced cycle ends at the P0 edge injected from REF: the one nearest each REF rising edge
-    replaced = np.zeros(periods.size, dtype=bool)
-    for r in refs:
-        replaced[np.argmin(np.abs(ends - r))] = True
+    replaced = replaced_cycles(rises[1:], refs, periods.mean())
     spe = abs(periods[replaced].mean() - periods[~replaced].mean())
     i = np.flatnonzero((t >= t0) & (t <= t1))
     power = -np.trapezoid(tab["i(vdd)"][i], t[i]) / (t[i[-1]] - t[i[0]]) * vdd
@@ -378,6 +374,18 @@ def body():
         return
     print(f"settle_model_ns = {model_ns:.1f}")
     print(f"settle_mismatch_pct = {abs(model_ns - settle_s * 1e9) / (settle_s * 1e9) * 100:.2f}")
+
+
+def replaced_cycles(ends, refs, period):
+    """Which cycles are replaced, from their end times: a replaced cycle ends at the P0 edge injected from REF,
+    the first P0 edge after a REF rising edge and less than a period after it. A REF edge whose injected edge
+    falls past the last end (the window closing in between) marks no cycle."""
+    replaced = np.zeros(ends.size, dtype=bool)
+    for r in refs:
+        k = np.searchsorted(ends, r)
+        if k < ends.size and ends[k] - r < period:
+            replaced[k] = True
+    return replaced
 
 
 def lock_failure(e, t, tab, step_cycles):

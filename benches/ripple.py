@@ -67,10 +67,7 @@ def body():
     rises = mm.crossings(t, tab["v(p0)"], vdd, "rise", start=t0, window=WINDOW)
     refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=WINDOW)
     per = mm.period_from_edges(rises, int(WINDOW / loop.REF_PERIOD) * e["nmul"] - 2)
-    ends = rises[1:]
-    replaced = np.zeros(per.periods_s.size, dtype=bool)
-    for r in refs:
-        replaced[np.argmin(np.abs(ends - r))] = True
+    replaced = loop.replaced_cycles(rises[1:], refs, per.mean_s)
     other = per.periods_s[~replaced]
     print(f"period_dev_pp_ps = {per.pp_s * 1e12:.3f}")
     print(f"period_dev_pp_other_ps = {(other.max() - other.min()) * 1e12:.3f}")

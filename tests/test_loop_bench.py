@@ -81,3 +81,20 @@ def test_core_with_pd_step(tmp_path, monkeypatch):
     (net / "mdll_core.spice").write_text(".subckt mdll_core REF\n.ends\n")
     with pytest.raises(dg.BenchError):
         loop.core_with_pd_step(str(tmp_path))
+
+
+def test_replaced_cycles_at_the_window_edges():
+    period, lag = 1250e-12, 360e-12
+    refs = np.arange(1, 5) * 10e-9
+    rises = np.concatenate([r + lag + np.arange(-7, 1) * period for r in refs])
+    t1 = refs[-1] + 45e-12
+    rises = np.sort(rises[rises < t1])
+    ends = rises[1:]
+    replaced = loop.replaced_cycles(ends, refs, period)
+    assert replaced.sum() == refs.size - 1
+    assert np.allclose(ends[replaced], refs[:-1] + lag)
+
+
+def test_replaced_cycles_none_without_injected_edges():
+    ends = np.array([1e-9, 2.25e-9])
+    assert not loop.replaced_cycles(ends, np.array([5e-9]), 1.25e-9).any()

@@ -427,3 +427,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: none built. The loop cannot take the swing out, and the line's supply sensitivity has to fall about 24
   times; the delay-cell design note, 'Supply ripple', splits it by block and lists the options. The stretch row
   stays on the pending list.
+
+## Loop: a free cycle marked as replaced at the window's end
+- Seen: in the ripple run's waveforms the window's last REF edge came about 45 ps before the window's end and its
+  injected P0 edge about 360 ps after it, and the bench had marked the cycle ending at 2739.23 ns as replaced,
+  where the injected edge was at 2740.33 ns (branch ripan, 2026-12-23).
+- Cause: the loop and ripple benches marked as replaced the cycle ending nearest each REF edge of the window; for
+  the last REF edge that is the free cycle before it. One of the 32 cycles was misplaced, which pulls spe_ps
+  towards zero by about a 32nd.
+- Fix: a replaced cycle ends at the first P0 edge after a REF edge and less than a period after it; a REF edge
+  whose injected edge falls past the window marks none (tests of the loop bench).
