@@ -46,15 +46,15 @@ The loop bench starts warm: the model bench's run at the corner gives the band, 
 at, the blocks start from their DC operating point with those codes, and the logic takes over from the same codes
 (WARM register) and acquires as after a search: 1 LSB steps to the first sign alternation, then the locked gear,
 then the lock flag's own 32 REF cycles, which are the window. Then the 50 ps step. Every figure of the tables
-below is from the clean-clone CI of commit 9c7d400 (2026-12-23) but the CPU-minutes a run, which are from the same
-runs on branch warmgear, three at a time (CI runs eight at once); the loop's figures are the same to the last digit
-in both.
+below is from the clean-clone CI of commit 9c7d400 (2026-12-23) but the static phase error at tt, ss and sf, which
+is from the CI of commit 270d421 (a free cycle was marked as replaced at the window's end, 'Design failures'),
+and the CPU-minutes a run, from the same runs on branch warmgear, three at a time.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 0 / 1 |
 | lock flag's rise, N = 8 / 6 (ns) | | 460 / 430 | 1060 / 500 | 480 / 410 | 570 / 410 | - / 580 |
-| static phase error, N = 8 / 6 (ps) | 15 | 7.58 / 12.87 | 18.33 / 7.15 | 10.45 / 3.30 | 13.65 / 15.54 | - / 4.16 |
+| static phase error, N = 8 / 6 (ps) | 15 | 7.76 / 13.23 | 18.34 / 7.29 | 10.45 / 3.30 (9c7d400) | 13.87 / 15.93 | - / 4.16 (9c7d400) |
 | replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.46 / 20.45 | 115.6 / 20.7 | 18.26 / 21.60 | 50.73 / 31.86 | - / 11.10 |
 | settle mismatch, N = 8 / 6 (%) | 20 | 6.54 / 5.79 | 10.69 / 5.68 | 12.45 / 8.76 | 4.48 / 2.39 | - / no figure |
 | supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.75 / 3.06 | 4.58 / 3.38 | 4.32 / 2.98 | - / 2.94 |
@@ -152,7 +152,7 @@ runs the search, trim, N change and loss of lock round the block models (doc/log
 `.ci/run` on a clean clone of commit 9c7d400 (empty HOME, shared/ beside it, 8 cores, 2026-12-23): pytest 189
 passed; the sign-off's last line SIGNOFF OPEN (exit 0). Met: band_cover, band_overlap, jitter, lock_time,
 bandwidth, mode_change, power (4.47 mW at tt, N = 8), lock_tt, logic_bench and the project's rows spe_tt_n8
-(7.58 ps), injection_start and mode_relock; every other item is on the pending list (`signoff/pending`). `make
+(7.58 ps; 7.76 in the CI of 270d421), injection_start and mode_relock; every other item is on the pending list (`signoff/pending`). `make
 check` took 59 minutes (the sign-off's spec check 3541 s), with one ripple run of this machine's beside it. Run
 times on branches mono and warmgear: line_codes 24 to 31 CPU-minutes a corner, loop 20 to 34 a run (the model's
 part about a minute of it); model 1 to 2 a run. line_taps, duty and ripple are built but left out of the sign-off: their runs take 1.3 to 5
