@@ -15,8 +15,7 @@ rise (the middle of REF's high time, when INA is steady) the detector's referenc
 step: the detector reads INA through a switch from a direct copy to a copy through an ideal 50 ps line, while INA
 keeps its load (a second bbpd_sa on its own supply); the injected edge is not moved. The run ends a count of REF
 cycles after the flag's rise: the model's settling after the same step, 1.3 times, and the 32 cycles the settling
-must hold (model/settle.py), at most STEP_CYCLES; a transistor loop slower than that is more than 25% slower than
-the model and fails the agreement row with no figure. Without a rise the run ends at LOCK_MAX_US.
+must hold (model/settle.py), at most STEP_CYCLES. Without a rise the run ends at LOCK_MAX_US.
 
 Prints, over the window: spe_ps (mean period of the replaced cycles minus the mean of the others, magnitude),
 dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply power of the transistor blocks),
@@ -27,12 +26,16 @@ spread of A, at the window's end and at the run's end: 0 while the duty trim is 
 from the step until the accumulator, A + frac/16 sampled once a REF cycle, stays within +-2 LSB of its new mean
 for 32 cycles; the new mean is that of the run's last 32 cycles: model/settle.py, the model's own definition),
 step_a_shift (new mean minus the window's), settle_model_ns (the model's settling after the same step) and
-settle_mismatch_pct (abs(model - transistors) / transistors); short_pulses (P0 pulses under 40% of the period in
-force from the first select window on) and min_pulse_pct; the start point (start_band, start_a, start_frac,
-start_phase_ps). locked is 1 only when the lock flag rose, the window holds enough edges, the select window was
-open when REFB's edge reached mux_front in every REF cycle of it (else the ring's own edge or SEL's rise, not REF,
-makes the edge), and the flag never fell to the run's end. Otherwise the bench prints locked = 0 and the pulse
-figures, with the reason on stderr, and no window figures.
+settle_mismatch_pct (abs(model - transistors) / transistors). A record in which the accumulator does not settle
+gives settle_least_ns instead of settle_ns: the least settling it allows, from the first cycle after which the
+accumulator stays within the band to the record's end. Where that reaches the model's settling SETTLE_MARGIN
+times (every record not cut at STEP_CYCLES) settle_mismatch_pct is the least mismatch it allows, a lower bound
+(a note says so) that fails the agreement row; a record cut shorter gives no figure. Then short_pulses (P0
+pulses under 40% of the period in force from the first select window on) and min_pulse_pct; the start point
+(start_band, start_a, start_frac, start_phase_ps). locked is 1 only when the lock flag rose, the window holds
+enough edges, the select window was open when REFB's edge reached mux_front in every REF cycle of it (else the
+ring's own edge or SEL's rise, not REF, makes the edge), and the flag never fell to the run's end. Otherwise the
+bench prints locked = 0 and the pulse figures, with the reason on stderr, and no window figures.
 """
 import os
 import shutil
@@ -273,6 +276,56 @@ def settling(t, acc, refs, t_step):
     return settle, x[-ms.TAIL:].mean()
 
 
+def least_settling(t, acc, refs, t_step):
+    """The least settling time (s) that a record showing none allows: from the first REF cycle after the step
+    from which the accumulator stays within the band of the record's new mean to the record's end (a hold that
+    runs past the end counted as held), or from the cycle after the end. A longer record with the same new mean
+    cannot settle earlier. Raises MeasError when the record is too short for a new mean."""
+    refs = refs[refs + REF_PERIOD / 2 < t[-1]]
+    x = acc[np.searchsorted(t, refs + REF_PERIOD / 2)]
+    after = np.flatnonzero(refs >= t_step)
+    if after.size < ms.TAIL + ms.HOLD:
+        raise mm.MeasError(f"{after.size} REF cycles after the step, {ms.TAIL + ms.HOLD} needed for a bound")
+    outside = np.flatnonzero(np.abs(x - x[-ms.TAIL:].mean()) > ms.BAND_LSB)
+    last_out = outside[-1] if outside.size else after[0] - 1
+    if last_out + 1 < x.size:
+        return refs[max(last_out + 1, after[0])] - t_step
+    return refs[-1] + REF_PERIOD - t_step
+
+
+def mismatch_bound_pct(model_ns, least_ns):
+    """The least settle mismatch (%) against the model that a transistor settling of at least least_ns allows,
+    or None when the record is too short to tell: least_ns must reach the model's settling SETTLE_MARGIN times,
+    as every record not cut at STEP_CYCLES does."""
+    if least_ns < model_ns * SETTLE_MARGIN:
+        return None
+    return (least_ns - model_ns) / least_ns * 100
+
+
+def settle_bound(t, acc, refs, t_step, model_ns):
+    """Prints the least settling and, where it tells, the least mismatch as settle_mismatch_pct, for a record in
+    which the accumulator did not settle."""
+    try:
+        least_ns = least_settling(t, acc, refs, t_step) * 1e9
+    except mm.MeasError as err:
+        print(f"note: settle_mismatch_pct not measured: {err}", file=sys.stderr)
+        return
+    print(f"settle_least_ns = {least_ns:.1f}")
+    if model_ns is None:
+        print("note: settle_mismatch_pct not measured: the model gave no settling", file=sys.stderr)
+        return
+    print(f"settle_model_ns = {model_ns:.1f}")
+    bound = mismatch_bound_pct(model_ns, least_ns)
+    if bound is None:
+        print(f"note: settle_mismatch_pct not measured: the record, cut at {STEP_CYCLES} REF cycles, allows a "
+              f"settling of {least_ns:.1f} ns, within {SETTLE_MARGIN} times the model's", file=sys.stderr)
+        return
+    print(f"settle_mismatch_pct = {bound:.2f}")
+    print(f"note: settle_mismatch_pct is a lower bound: the transistors settled no earlier than {least_ns:.1f} ns "
+          "after the step (settle_least_ns), if the accumulator's new mean is that of the record's last "
+          f"{ms.TAIL} cycles", file=sys.stderr)
+
+
 def model_runs(e):
     """The model at this corner and N (benches/model.py, which measures the blocks at the corner first): its start
     point, REF buffer delay and settling after the same step (ns, None with the reason when it gave none)."""
@@ -366,6 +419,7 @@ def body():
         settle_s, new = settling(t, acc, all_refs, t_step)
     except mm.MeasError as err:
         print(f"note: settle_ns not measured: {err}", file=sys.stderr)
+        settle_bound(t, acc, all_refs, t_step, model_ns)
         return
     print(f"settle_ns = {settle_s * 1e9:.1f}")
     print(f"step_a_shift = {new - acc[i].mean():.2f}")

@@ -45,6 +45,59 @@ def test_settling_too_few_cycles():
         loop.settling(t, acc, refs, refs[0] + 4.5e-9)
 
 
+def settled_two_cycles_late():
+    """72 cycles of 1 LSB a cycle from 100, then 28 at 172: within 2 LSB of the new mean from cycle 70 on, too
+    late for a 32-cycle hold that ends inside the record."""
+    return staircase([100 + k for k in range(72)] + [172] * 28)
+
+
+def test_least_settling_when_the_hold_runs_past_the_end():
+    t, acc, refs = settled_two_cycles_late()
+    t_step = refs[0] + 4.5e-9
+    with pytest.raises(MeasError):
+        loop.settling(t, acc, refs, t_step)
+    assert loop.least_settling(t, acc, refs, t_step) == pytest.approx(refs[70] - t_step)
+
+
+def test_least_settling_still_moving_at_the_end():
+    t, acc, refs = staircase([100 + k for k in range(100)])
+    t_step = refs[0] + 4.5e-9
+    assert loop.least_settling(t, acc, refs, t_step) == pytest.approx(refs[-1] + T_REF - t_step)
+
+
+def test_least_settling_too_few_cycles():
+    t, acc, refs = staircase([100] * 40)
+    with pytest.raises(MeasError):
+        loop.least_settling(t, acc, refs, refs[0] + 4.5e-9)
+
+
+def test_mismatch_bound():
+    # settled no earlier than 695.5 ns: against a model of 500 ns at least 28.1%
+    assert loop.mismatch_bound_pct(500.0, 695.5) == pytest.approx(195.5 / 695.5 * 100)
+    # a record cut short of the model's settling times SETTLE_MARGIN tells nothing
+    assert loop.mismatch_bound_pct(600.0, 695.5) is None
+    assert loop.mismatch_bound_pct(695.5 / loop.SETTLE_MARGIN, 695.5) == pytest.approx(
+        (1 - 1 / loop.SETTLE_MARGIN) * 100)
+
+
+def test_settle_bound_prints_a_bound_or_nothing(capsys):
+    t, acc, refs = settled_two_cycles_late()
+    t_step = refs[0] + 4.5e-9
+    least = (refs[70] - t_step) * 1e9
+    loop.settle_bound(t, acc, refs, t_step, 500.0)
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["settle_least_ns"]) == pytest.approx(least, abs=0.05)
+    assert float(figures["settle_mismatch_pct"]) == pytest.approx((least - 500) / least * 100, abs=0.005)
+    assert "lower bound" in err
+    loop.settle_bound(t, acc, refs, t_step, 600.0)
+    out, err = capsys.readouterr()
+    assert "settle_mismatch_pct" not in out and "settle_mismatch_pct not measured" in err
+    loop.settle_bound(t, acc, refs, t_step, None)
+    out, err = capsys.readouterr()
+    assert "settle_mismatch_pct" not in out and "the model gave no settling" in err
+
+
 def test_codes_from_log(tmp_path):
     codes1 = [31, 32, 31, 31, 31, 31, 31, 31]
     codes2 = [0, 63, 1, 2, 4, 8, 16, 32]
