@@ -197,6 +197,9 @@ def deck(e, start, t_ref_ns, step_cycles):
     t_more = step_cycles * REF_PERIOD
     # the default solver, not KLU: KLU's time step collapsed at ss with the ring stalled in a select window
     # ('Design failures')
+    # trtol stays at the 1 that ngspice sets with XSPICE devices. On the first 300 ns at tt, N = 8, xtrtol=7 cut
+    # the CPU by 35% but put P0's edges 4.5 ps late on average, and xtrtol=2 changed the detector's decisions
+    # from REF cycle 13 on ('Design failures', faster time-step options)
     kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", "v(xcore.refb)", "v(ustep)",
             "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
     # Only the vectors read are saved. With every node kept, a run held about 4 GB by the lock flag's rise, and
@@ -216,6 +219,8 @@ def deck(e, start, t_ref_ns, step_cycles):
           "  resume",
           "end",
           "wrdata loop.txt " + " ".join(kept),
+          # time points and CPU seconds into loop.log, for the bench's minutes
+          "rusage all",
           # the edge codes 5 ns before the lock flag's rise and before the run's end (they change only on
           # REF's rising edge), printed one bit a line for trim_code; a failed measure prints -1
           "let t_c1 = t_halt - 5e-9",

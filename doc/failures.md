@@ -437,3 +437,22 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   towards zero by about a 32nd.
 - Fix: a replaced cycle ends at the first P0 edge after a REF edge and less than a period after it; a REF edge
   whose injected edge falls past the window marks none (tests of the loop bench).
+
+## Loop: faster time-step options move the window's figures
+- Seen: pairs on the CI's loop deck at tt, N = 8 (commit 270d421), its first 300 ns, one thread, each against the
+  CI's own options (trtol 1, 20 ps maximum step), 2026-12-23. Figures over 140 to 300 ns, read as the bench reads
+  its window.
+
+| options | time points (rejected) | CPU s | spe_ps | dj_pp_ps | against the CI's options |
+|---|---|---|---|---|---|
+| CI's | 41878 (8876) | 398 | 9.03 | 13.99 | identical to the CI's run |
+| `set xtrtol=7` | 24561 (709) | 257 | 13.91 | 20.89 | same decisions, P0's edges 4.5 ps late on average |
+| `set xtrtol=2` | 32099 (4819) | 364 | 9.99 | 16.48 | decisions differ from REF cycle 13 on |
+| 5 ps maximum step | 67690 (103) | 742 | 10.69 | 15.47 | decisions differ from REF cycle 13 on |
+| `option bypass=1` | | | | | the step stalled at 0.42 ns, stopped after 14 minutes |
+
+- Cause: in lock the detector decides on edges a fraction of a picosecond apart, so any change of the time
+  points changes the dither sequence within a few REF cycles. The window's figures then moved by 1.0 to 2.5 ps,
+  by up to 1.7 ps for the finer run. xtrtol=7 keeps the decisions but adds its integration error to every edge.
+- Fix: none adopted; the loop keeps the CI's options. A change of options cannot meet the 0.2 ps agreement with
+  the CI's figures, and one run's spe_ps and dj_pp_ps carry about that much numerical scatter.
