@@ -28,7 +28,7 @@ def deck(e):
     L += dg.includes(e, parents=("line", "mdll_core"))
     L += lc.free_core(e, nsel=True)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
-    L += lc.search(e, TARGET_S, final=(CYCLES + 0.5, "taps.txt", ["v(p0)", "v(p90)"], SETTLE_NS))
+    L += lc.search(e, TARGET_S, final=(CYCLES, "taps.txt", ["v(p0)", "v(p90)"], SETTLE_NS))
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -36,7 +36,7 @@ def deck(e):
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    log = dg.run_ngspice(deck(e), wd, "line_taps")
+    log = dg.run_ngspice(deck(e), wd, "line_taps", stops=True)
     band, code, t_search = lc.found(log)
     vdd = e["vdd"]
     tab = mm.read_wrdata(os.path.join(wd, "taps.txt"))

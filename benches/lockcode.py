@@ -36,6 +36,11 @@ ACCURATE = "trtol=1 reltol=1e-4"
 PLAIN = "trtol=7 reltol=1e-3"
 FINAL_TOL_PS = 0.45    # the measuring runs stop within this; line_taps' own limit is 0.5 ps
 FINAL_RUNS = 2
+# searches with measuring runs: every period of the free ring holds each of the eight edges once, and from 3 ns on
+# one period reads within 0.07 ps of the later ones, so one period resolves a code trial
+FINAL_BAND_CYCLES = 2
+HELD_CYCLES = 1
+EDGE_MARGIN_NS = 0.1   # past the last edge a run needs: the crossing's far threshold
 
 # ports of mdll_core that a free-running core leaves open (its own outputs)
 OPEN_PORTS = ("EARLY", "DUTY_HI", "DQSB", "DJ0", "DJ1", "DJ2", "DJ3", "Q")
@@ -143,35 +148,86 @@ def set_code(var, vdd, sources=True):
     return L
 
 
-def trial(vdd, cycles, result, step_ps=20, settle_ns=None, save=None):
+def trial(vdd, cycles, result, step_ps=20, settle_ns=None, save=None, edges=4):
     """Control lines: one run of the free ring for settle_ns plus `cycles` periods of the bound in ls_tmax, its
-    P0 period into the vector `result` (1 s when fewer than four rising edges were seen), the waveforms `save`
+    P0 period into the vector `result` (1 s when fewer than `edges` rising edges were seen), the waveforms `save`
     (file, vectors) written, then the plot freed."""
-    h = vdd / 2
     settle = SETTLE_NS if settle_ns is None else settle_ns
     L = [f"let ls_stop = {settle}n + ({cycles} + 1.5) * ls_tmax",
          "set ls_stop = $&ls_stop",
-         f"tran {step_ps}p $ls_stop 0 {step_ps}p",
-         "let ls_v = v(p0)",
-         "let ls_n = length(ls_v)",
-         "let ls_n1 = ls_n - 1",
-         "let ls_n2 = ls_n - 2",
-         "let ls_a = ls_v[0,$&ls_n2]",
-         "let ls_b = ls_v[1,$&ls_n1]",
-         "let ls_ua = time[0,$&ls_n2]",
-         "let ls_ub = time[1,$&ls_n1]",
-         f"let ls_m = (ls_a lt {h:g}) * (ls_b ge {h:g}) * (ls_ua ge {settle}n)",
-         f"let ls_tc = ls_ua + ({h:g} - ls_a) * (ls_ub - ls_ua) / (ls_b - ls_a + (ls_b eq ls_a))",
-         "let ls_count = floor(mean(ls_m) * ls_n1 + 0.5)",
-         f"let {result} = 1",
-         "if ls_count >= 4",
-         "  let ls_first = vecmin(ls_m * ls_tc + (1 - ls_m))",
-         "  let ls_last = vecmax(ls_m * ls_tc)",
-         f"  let {result} = (ls_last - ls_first) / (ls_count - 1)",
-         "end"]
+         f"tran {step_ps}p $ls_stop 0 {step_ps}p"]
+    L += read_period(vdd, result, settle, edges)
     if save:
         L.append(f"wrdata {save[0]} " + " ".join(save[1]))
     return L + ["destroy all"]
+
+
+def read_period(vdd, result, settle, edges=4):
+    """Control lines: the mean P0 period of the current plot from its rising edges after settle (ns) into the
+    vector `result`, 1 s when fewer than `edges` were seen."""
+    h = vdd / 2
+    return ["let ls_v = v(p0)",
+            "let ls_n = length(ls_v)",
+            "let ls_n1 = ls_n - 1",
+            "let ls_n2 = ls_n - 2",
+            "let ls_a = ls_v[0,$&ls_n2]",
+            "let ls_b = ls_v[1,$&ls_n1]",
+            "let ls_ua = time[0,$&ls_n2]",
+            "let ls_ub = time[1,$&ls_n1]",
+            f"let ls_m = (ls_a lt {h:g}) * (ls_b ge {h:g}) * (ls_ua ge {settle}n)",
+            f"let ls_tc = ls_ua + ({h:g} - ls_a) * (ls_ub - ls_ua) / (ls_b - ls_a + (ls_b eq ls_a))",
+            "let ls_count = floor(mean(ls_m) * ls_n1 + 0.5)",
+            f"let {result} = 1",
+            f"if ls_count >= {edges}",
+            "  let ls_first = vecmin(ls_m * ls_tc + (1 - ls_m))",
+            "  let ls_last = vecmax(ls_m * ls_tc)",
+            f"  let {result} = (ls_last - ls_first) / (ls_count - 1)",
+            "end"]
+
+
+def held_trial(vdd, cycles, result, settle, step_ps=20):
+    """Control lines: a run from the operating point to the measuring length $ls_end, halted after settle (ns)
+    plus `cycles` periods of the bound in ls_tmax, its P0 period into `result` (1 s when fewer than cycles + 1
+    rising edges were seen). The halted run stays the current plot: measure() resumes it when its code is kept.
+    The plot before it is freed first. ngspice warns of a breakpoint in the past when the run before went past
+    ls_stop (the circuit keeps its time until the next tran); the stop still acts."""
+    return ["destroy all",
+            "delete all",
+            f"let ls_stop = {settle}n + ({cycles} + 1) * ls_tmax + {EDGE_MARGIN_NS}n",
+            "set ls_stop = $&ls_stop",
+            "stop when time > $ls_stop",
+            f"tran {step_ps}p $ls_end 0 {step_ps}p"] + read_period(vdd, result, settle, cycles + 1)
+
+
+def held_code(vdd, settle):
+    """Control lines: the held trial of code ls_a1 in band ls_band into ls_t1, or its period from ls_seen when
+    that code ran before (a run from the operating point repeats)."""
+    L = ["let ls_idx = 505 * ls_band + ls_a1",
+         "if ls_seen[ls_idx] gt 0",
+         "  let ls_t1 = ls_seen[ls_idx]",
+         "else"]
+    L += ["  " + x for x in set_code("ls_a1", vdd)]
+    L += ["  " + x for x in held_trial(vdd, HELD_CYCLES, "ls_t1", settle)]
+    L += ["  let ls_seen[ls_idx] = ls_t1",
+          "  let ls_live = ls_a1",
+          "end"]
+    return L
+
+
+def measure(vdd, settle, save, step_ps=20):
+    """Control lines: the measuring run of ls_code, the held trial resumed when it ran that code, else a run from
+    the operating point, to $ls_end; its period into ls_tfound and its waveforms `save` (file, vectors) written."""
+    L = ["if ls_live eq ls_code",
+         "  delete all",
+         "  resume",
+         "else"]
+    L += ["  " + x for x in set_code("ls_code", vdd)]
+    L += ["  destroy all",
+          f"  tran {step_ps}p $ls_end 0 {step_ps}p",
+          "end",
+          "let ls_live = -1"]
+    L += read_period(vdd, "ls_tfound", settle)
+    return L + [f"wrdata {save[0]} " + " ".join(save[1])]
 
 
 def search(e, target_s, final=None):
@@ -181,10 +237,10 @@ def search(e, target_s, final=None):
     The band search runs on the 20 ps step. Without final the code search does too, in at most PLAIN_TRIALS
     short runs: the 20 ps step reads periods 1 to 3 ps long and scatters them by about 1 ps from code to code
     (failures note), which the duty runs do not need to resolve. With final = (cycles, file, vectors, settle_ns)
-    every code trial runs under ACCURATE, short, and the code found goes on to measuring runs of `cycles` periods,
-    which write their waveforms. A measuring run off the target by TOL_PS or more starts the code search again from
-    its own period; the last measuring run stands if it is within FINAL_TOL_PS (at most FINAL_RUNS in a band, then
-    the other band of the pair)."""
+    the band trials read FINAL_BAND_CYCLES periods, every code trial runs under ACCURATE, short, and the code found
+    goes on to measuring runs of `cycles` periods, which write their waveforms (final_search). A measuring run
+    within FINAL_TOL_PS of the target stands; one further off starts the code search again from its own period
+    (at most FINAL_RUNS in a band, then the other band of the pair)."""
     vdd = e["vdd"]
     L = ["let ls_tb = vector(32) * 0", f"let ls_target = {target_s:g}",
          "let ls_goal = ls_target", f"let ls_tmax = {SLOWEST_PS}p", f"let ls_acode = {SEARCH_A}",
@@ -193,14 +249,15 @@ def search(e, target_s, final=None):
          "let ls_up = 0", "let ls_dn = 0", "let ls_alo = 0", "let ls_ahi = 0", "let ls_tlo = 0", "let ls_thi = 0",
          "let ls_has_lo = 0", "let ls_has_hi = 0", "let ls_k2 = 0", "let ls_prev = 0", "let ls_lo = 0"]
     L += set_code("ls_acode", vdd)
-    L += bands(vdd, target_s)
+    band_cycles, band_edges = (FINAL_BAND_CYCLES, FINAL_BAND_CYCLES + 1) if final else (BAND_CYCLES, 4)
+    L += bands(vdd, target_s, band_cycles, band_edges, secant=bool(final))
     # the bracketing pair (lo - 1 slower, lo faster); a band not yet run is run now; the nearer is kept
     L += ["let ls_up = ls_lo", "let ls_dn = ls_lo - 1", "if ls_dn lt 0", "  let ls_dn = 0", "end"]
     for band in ("ls_up", "ls_dn"):
         L += [f"if ls_tb[{band}] eq 0"]
         L += ["  " + x for x in set_band(band, vdd)]
         L += [f"  let ls_tmax = {SLOWEST_PS}p"]
-        L += ["  " + x for x in trial(vdd, BAND_CYCLES, "ls_tp")]
+        L += ["  " + x for x in trial(vdd, band_cycles, "ls_tp", edges=band_edges)]
         L += [f"  let ls_tb[{band}] = ls_tp", f"  echo search band $&{band} period $&ls_tp", "end"]
     L += ["let ls_band = ls_up",
           "let ls_other = ls_dn",
@@ -214,86 +271,111 @@ def search(e, target_s, final=None):
         L += codes(vdd, PLAIN_CYCLES, PLAIN_TRIALS)
         L += ["let ls_tfound = ls_tcoarse"]
     else:
-        # each band of the pair in turn, the nearer first: a code step of several ps (a carry under mismatch)
-        # can leave no code of a band within the tolerance
-        cycles, path, vectors, settle = final
-        body = set_band("ls_band", vdd)
-        # first code from the band's period at A = 252 on the 20 ps step, less that step's usual lengthening
-        body += [f"let ls_a1 = floor({SEARCH_A} + (ls_tb[ls_band] * {1 - PLAIN_LONG:g} - ls_target) / "
-                 f"{STEP_GUESS_PS}p + 0.5)"]
-        body += clamp("ls_a1")
-        body += set_code("ls_a1", vdd)
-        body += ["let ls_tmax = 1.1 * ls_tb[ls_band]", "if ls_tmax lt 1.1 * ls_target",
-                 "  let ls_tmax = 1.1 * ls_target", "end", f"option {ACCURATE}"]
-        body += trial(vdd, SHORT_CYCLES, "ls_t1")
-        body += ["echo search code $&ls_a1 period $&ls_t1",
-                 "let ls_code = ls_a1", "let ls_tcoarse = ls_t1"]
-        body += codes(vdd, SHORT_CYCLES, CODE_TRIALS)
-        # the first band's best short trial already misses: its measuring run would too (a carry step)
-        body += ["let ls_k2 = 0",
-                 f"if (ls_try eq 0) * (abs(ls_tcoarse - ls_target) ge {FINAL_TOL_PS}p)",
-                 f"  let ls_k2 = {FINAL_RUNS}",
-                 "  echo search band $&ls_band has no code within the tolerance",
-                 "end",
-                 f"while ls_k2 < {FINAL_RUNS}"]
-        body += ["  " + x for x in set_code("ls_code", vdd)]
-        body += ["  let ls_tmax = 1.05 * ls_target"]
-        body += ["  " + x for x in trial(vdd, cycles, "ls_tfound", settle_ns=settle, save=(path, vectors))]
-        body += ["  echo search measured band $&ls_band code $&ls_code period $&ls_tfound",
-                 "  let ls_k2 = ls_k2 + 1",
-                 f"  if abs(ls_tfound - ls_target) lt {TOL_PS}p",
-                 "    let ls_done = 1",
-                 "    break",
-                 "  end",
-                 f"  if ls_k2 ge {FINAL_RUNS}",
-                 f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
-                 "    break",
-                 "  end",
-                 "  let ls_prev = ls_code",
-                 "  let ls_tcoarse = ls_tfound"]
-        body += ["  " + x for x in codes(vdd, SHORT_CYCLES, CODE_TRIALS)]
-        # the same code again: no code of this band comes nearer, and the run just made is the measuring run
-        body += ["  if ls_code eq ls_prev",
-                 f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
-                 "    break",
-                 "  end",
-                 "end",
-                 f"option {PLAIN}"]
-        L += ["let ls_try = 0", "let ls_done = 0",
-              "while ls_try lt 2"]
-        L += ["  " + x for x in body]
-        L += ["  if ls_done",
-              "    break",
-              "  end",
-              "  let ls_band = ls_other",
-              "  let ls_try = ls_try + 1",
-              "end"]
+        L += final_search(vdd, *final)
     L += set_code("ls_code", vdd)
     L.append("echo search found band $&ls_band code $&ls_code period $&ls_tfound")
     return L
 
 
-def bands(vdd, target_s):
+def final_search(vdd, cycles, path, vectors, settle):
+    """Control lines: the code search with measuring runs, in each band of the pair in turn, the nearer first (a
+    code step of several ps, a carry under mismatch, can leave no code of a band within the tolerance).
+
+    Every code trial is a held trial under ACCURATE: a run from the operating point towards the measuring length,
+    halted after one period. A run from the operating point repeats its waveform, so the measuring run of a code
+    is its held trial resumed when that trial is the last one run, and a code run before is not run again
+    (ls_seen). The measuring run reads within about 0.05 ps of its trial, so one within FINAL_TOL_PS stands: a
+    search again would only try the codes next to it. A code change inside a run does not serve: the fine bias takes tens of ns to settle after it. The
+    measuring run lasts cycles + 1 periods of the target plus the tolerance after settle (ns), enough for
+    `cycles` periods and as many edge pairs whatever the ring's phase at settle."""
+    L = ["let ls_seen = vector(32 * 505) * 0", "let ls_idx = 0", "let ls_live = -1", "let ls_ap = 0",
+         "let ls_tpv = 0", "let ls_slope = 0",
+         f"let ls_end = {settle}n + ({cycles} + 1) * (ls_target + {FINAL_TOL_PS}p) + {EDGE_MARGIN_NS}n",
+         "set ls_end = $&ls_end"]
+    body = set_band("ls_band", vdd)
+    body += ["let ls_live = -1"]
+    # first code from the band's period at A = 252 on the 20 ps step, less that step's usual lengthening
+    body += [f"let ls_a1 = floor({SEARCH_A} + (ls_tb[ls_band] * {1 - PLAIN_LONG:g} - ls_target) / "
+             f"{STEP_GUESS_PS}p + 0.5)"]
+    body += clamp("ls_a1")
+    body += ["let ls_tmax = 1.1 * ls_tb[ls_band]", "if ls_tmax lt 1.1 * ls_target",
+             "  let ls_tmax = 1.1 * ls_target", "end", f"option {ACCURATE}"]
+    body += held_code(vdd, settle)
+    body += ["echo search code $&ls_a1 period $&ls_t1",
+             "let ls_code = ls_a1", "let ls_tcoarse = ls_t1"]
+    run = ["let ls_tmax = 1.05 * ls_target"] + held_code(vdd, settle)
+    body += codes(vdd, HELD_CYCLES, CODE_TRIALS, run)
+    # the first band's best trial already misses: its measuring run would too (a carry step)
+    body += ["let ls_k2 = 0",
+             f"if (ls_try eq 0) * (abs(ls_tcoarse - ls_target) ge {FINAL_TOL_PS}p)",
+             f"  let ls_k2 = {FINAL_RUNS}",
+             "  echo search band $&ls_band has no code within the tolerance",
+             "end",
+             f"while ls_k2 < {FINAL_RUNS}"]
+    body += ["  " + x for x in measure(vdd, settle, (path, vectors))]
+    body += ["  echo search measured band $&ls_band code $&ls_code period $&ls_tfound",
+             "  let ls_k2 = ls_k2 + 1",
+             f"  if abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
+             "    let ls_done = 1",
+             "    break",
+             "  end",
+             f"  if ls_k2 ge {FINAL_RUNS}",
+             f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
+             "    break",
+             "  end",
+             "  let ls_prev = ls_code",
+             "  let ls_tcoarse = ls_tfound"]
+    body += ["  " + x for x in codes(vdd, HELD_CYCLES, CODE_TRIALS, run)]
+    # the same code again: no code of this band comes nearer, and the run just made is the measuring run
+    body += ["  if ls_code eq ls_prev",
+             f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
+             "    break",
+             "  end",
+             "end",
+             f"option {PLAIN}"]
+    L += ["let ls_try = 0", "let ls_done = 0",
+          "while ls_try lt 2"]
+    L += ["  " + x for x in body]
+    L += ["  if ls_done",
+          "    break",
+          "  end",
+          "  let ls_band = ls_other",
+          "  let ls_try = ls_try + 1",
+          "end"]
+    return L
+
+
+def bands(vdd, target_s, cycles=BAND_CYCLES, edges=4, secant=False):
     """Control lines: ls_lo, the slowest band not slower than the target at A = 252 (31 when none
     is), as a bisection would find it, in fewer runs: each trial's band is interpolated between the nearest
     slower and faster bands run so far, or stepped from one of them by BAND_SLOPE until both are known. The
-    search ends when they are adjacent. ls_tb holds every period read."""
+    search ends when they are adjacent. ls_tb holds every period read.
+
+    With secant, a step from one side takes its slope from the last two bands read on that side, when both
+    read: the band step falls from about 2% to 0.6% of the period in the upper bands at ss, where steps of 2%
+    walked one band a trial (8 trials, all of BAND_TRIALS, ss sample 1)."""
     first = min(SLOWEST_PS * 1e-12, FIRST_TMAX * target_s)
     L = ["let ls_bs = -1", "let ls_ts = 0", "let ls_bf = 32", "let ls_tf = 0", f"let ls_bb = {FIRST_BAND}",
-         f"let ls_tmax = {first:g}", "let ls_k = 0", "let ls_step = 0",
-         f"while ls_k < {BAND_TRIALS}"]
+         f"let ls_tmax = {first:g}", "let ls_k = 0", "let ls_step = 0"]
+    if secant:
+        L += ["let ls_bs2 = -1", "let ls_ts2 = 0", "let ls_bf2 = 32", "let ls_tf2 = 0", "let ls_sb = 0"]
+    L += [f"while ls_k < {BAND_TRIALS}"]
     L += ["  " + x for x in set_band("ls_bb", vdd)]
-    L += ["  " + x for x in trial(vdd, BAND_CYCLES, "ls_tp")]
+    L += ["  " + x for x in trial(vdd, cycles, "ls_tp", edges=edges)]
     L += ["  let ls_tb[ls_bb] = ls_tp",
           "  echo search band $&ls_bb period $&ls_tp",
           "  if ls_tp le ls_target",
-          "    if ls_bb lt ls_bf",
-          "      let ls_bf = ls_bb",
+          "    if ls_bb lt ls_bf"]
+    if secant:
+        L += ["      let ls_bf2 = ls_bf", "      let ls_tf2 = ls_tf"]
+    L += ["      let ls_bf = ls_bb",
           "      let ls_tf = ls_tp",
           "    end",
           "  else",
-          "    if ls_bb gt ls_bs",
-          "      let ls_bs = ls_bb",
+          "    if ls_bb gt ls_bs"]
+    if secant:
+        L += ["      let ls_bs2 = ls_bs", "      let ls_ts2 = ls_ts"]
+    L += ["      let ls_bs = ls_bb",
           "      let ls_ts = ls_tp",
           "    end",
           "  end",
@@ -322,8 +404,13 @@ def bands(vdd, target_s):
           f"      let ls_step = {BAND_LEAP}",
           "      if ls_ts lt 1",
           f"        let ls_step = floor((ls_ts - ls_target) / ({BAND_SLOPE:g} * ls_ts) + 0.5)",
-          "      end",
-          "      if ls_step lt 1",
+          "      end"]
+    if secant:
+        L += ["      if (ls_bs2 ge 0) * (ls_ts lt 1) * (ls_ts2 lt 1) * (ls_ts2 gt ls_ts)",
+              "        let ls_sb = (ls_ts2 - ls_ts) / (ls_bs - ls_bs2)",
+              "        let ls_step = floor((ls_ts - ls_target) / ls_sb + 0.5)",
+              "      end"]
+    L += ["      if ls_step lt 1",
           "        let ls_step = 1",
           "      end",
           "      let ls_next = ls_bs + ls_step",
@@ -331,8 +418,13 @@ def bands(vdd, target_s):
           "        let ls_next = 31",
           "      end",
           "    else",
-          f"      let ls_step = floor((ls_target - ls_tf) / ({BAND_SLOPE:g} * ls_tf) + 0.5)",
-          "      if ls_step lt 1",
+          f"      let ls_step = floor((ls_target - ls_tf) / ({BAND_SLOPE:g} * ls_tf) + 0.5)"]
+    if secant:
+        L += ["      if (ls_bf2 le 31) * (ls_tf gt ls_tf2)",
+              "        let ls_sb = (ls_tf - ls_tf2) / (ls_bf2 - ls_bf)",
+              "        let ls_step = floor((ls_target - ls_tf) / ls_sb + 0.5)",
+              "      end"]
+    L += ["      if ls_step lt 1",
           "        let ls_step = 1",
           "      end",
           "      let ls_next = ls_bf - ls_step",
@@ -355,7 +447,7 @@ def bands(vdd, target_s):
     return L
 
 
-def codes(vdd, cycles, trials):
+def codes(vdd, cycles, trials, run=None):
     """Control lines: the code search for the period ls_goal in runs of `cycles` periods under the options set,
     from ls_code whose period ls_tcoarse is known. Codes that run slower and faster than the goal bracket it; the next code is
     interpolated between them, or stepped by a typical slope until both are found. A code step of the line can be
@@ -413,9 +505,9 @@ def codes(vdd, cycles, trials):
           "  let ls_ap = ls_a1",
           "  let ls_tpv = ls_t1",
           "  let ls_a1 = ls_next"]
-    L += ["  " + x for x in set_code("ls_a1", vdd)]
-    L += ["  let ls_tmax = 1.05 * ls_target"]
-    L += ["  " + x for x in trial(vdd, cycles, "ls_t1")]
+    if run is None:
+        run = set_code("ls_a1", vdd) + ["let ls_tmax = 1.05 * ls_target"] + trial(vdd, cycles, "ls_t1")
+    L += ["  " + x for x in run]
     L += ["  echo search code $&ls_a1 period $&ls_t1",
           "  let ls_k = ls_k + 1",
           "end",

@@ -121,7 +121,7 @@ def model_deck(target_s, jump_band=None):
               "Bp pd 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "Rp pd p0 100",
               "Cp p0 0 10f"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += lc.search({"vdd": VDD}, target_s, final=(16.5, "final.txt", ["v(p0)"], 3.0))
+    lines += lc.search({"vdd": VDD}, target_s, final=(16, "final.txt", ["v(p0)"], 3.0))
     return lines + [".endc", ".end"]
 
 
@@ -160,6 +160,26 @@ def test_search_takes_the_other_band_past_a_step(tmp_path):
     assert got_band == other
     assert abs(got_code - code) <= 1
     assert got_period == pytest.approx(target * 1e-12, abs=0.35e-12)
+
+
+def test_search_measures_on_its_held_trial(tmp_path):
+    # no code runs twice in a band, and the measuring run is the last trial resumed: it starts at 0 and lasts
+    # 3 ns plus 17 periods of the target and the tolerance
+    target = 1250.0
+    (near, _, _), _ = expected(target / 1e3)
+    out = ngspice(tmp_path, model_deck(target * 1e-12, jump_band=near))
+    runs, codes = {}, []
+    for line in out.splitlines():
+        if line.startswith("search code "):
+            codes.append(int(float(line.split()[2])))
+        elif line.startswith("search coarse band"):
+            runs.setdefault(line.split()[3], []).extend(codes)
+            codes = []
+    assert len(runs) == 2 and all(len(c) == len(set(c)) for c in runs.values()), runs
+    t = [float(x.split()[0]) for x in (tmp_path / "final.txt").read_text().splitlines()[1:]]
+    assert t[0] == 0
+    assert t[-1] == pytest.approx(3e-9 + 17 * (target + lc.FINAL_TOL_PS) * 1e-12 + lc.EDGE_MARGIN_NS * 1e-9,
+                                  rel=1e-6)
 
 
 def fake_core(monkeypatch, names):
