@@ -38,6 +38,10 @@ def body():
     wd = e["SIGNOFF_DIR"]
     log = dg.run_ngspice(deck(e), wd, "line_taps", stops=True)
     band, code, t_search = lc.found(log)
+    # the measuring run lasts 16 periods of the target and the tolerance: a slower run misses the period first
+    if abs(t_search - TARGET_S) > TOL_S:
+        raise dg.BenchError(f"the code found (band {band}, A = {code}) runs at {t_search * 1e12:.2f} ps, not "
+                            f"within {TOL_S * 1e12:g} ps of {TARGET_S * 1e12:g} ps")
     vdd = e["vdd"]
     tab = mm.read_wrdata(os.path.join(wd, "taps.txt"))
     t = tab["time"]

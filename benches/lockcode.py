@@ -40,6 +40,7 @@ FINAL_RUNS = 2
 # one period reads within 0.07 ps of the later ones, so one period resolves a code trial
 FINAL_BAND_CYCLES = 2
 HELD_CYCLES = 1
+HELD_MIN_SLOPE_PS = 0.02   # a held trial reads within about 0.02 ps; the fine step falls to 0.03 ps at fs, band 27
 EDGE_MARGIN_NS = 0.1   # past the last edge a run needs: the crossing's far threshold
 
 # ports of mdll_core that a free-running core leaves open (its own outputs)
@@ -223,6 +224,7 @@ def measure(vdd, settle, save, step_ps=20):
          "else"]
     L += ["  " + x for x in set_code("ls_code", vdd)]
     L += ["  destroy all",
+          "  delete all",
           f"  tran {step_ps}p $ls_end 0 {step_ps}p",
           "end",
           "let ls_live = -1"]
@@ -288,8 +290,8 @@ def final_search(vdd, cycles, path, vectors, settle):
     search again would only try the codes next to it. A code change inside a run does not serve: the fine bias takes tens of ns to settle after it. The
     measuring run lasts cycles + 1 periods of the target plus the tolerance after settle (ns), enough for
     `cycles` periods and as many edge pairs whatever the ring's phase at settle."""
-    L = ["let ls_seen = vector(32 * 505) * 0", "let ls_idx = 0", "let ls_live = -1", "let ls_ap = 0",
-         "let ls_tpv = 0", "let ls_slope = 0",
+    L = ["let ls_seen = vector(32 * 505) * 0", "let ls_idx = 0", "let ls_live = -1", "let ls_range_end = 0",
+         "let ls_ap = 0", "let ls_tpv = 0", "let ls_slope = 0",
          f"let ls_end = {settle}n + ({cycles} + 1) * (ls_target + {FINAL_TOL_PS}p) + {EDGE_MARGIN_NS}n",
          "set ls_end = $&ls_end"]
     body = set_band("ls_band", vdd)
@@ -304,10 +306,14 @@ def final_search(vdd, cycles, path, vectors, settle):
     body += ["echo search code $&ls_a1 period $&ls_t1",
              "let ls_code = ls_a1", "let ls_tcoarse = ls_t1"]
     run = ["let ls_tmax = 1.05 * ls_target"] + held_code(vdd, settle)
-    body += codes(vdd, HELD_CYCLES, CODE_TRIALS, run)
+    body += codes(vdd, HELD_CYCLES, CODE_TRIALS, run, HELD_MIN_SLOPE_PS)
+    # the band ends short of the target on the side of the other band: the other cannot reach it either, and the
+    # measuring run of this one tells by how much
+    body += ["let ls_range_end = (ls_code eq 504) * (ls_tcoarse gt ls_target) * (ls_other lt ls_band)"
+             " + (ls_code eq 0) * (ls_tcoarse lt ls_target) * (ls_other gt ls_band)"]
     # the first band's best trial already misses: its measuring run would too (a carry step)
     body += ["let ls_k2 = 0",
-             f"if (ls_try eq 0) * (abs(ls_tcoarse - ls_target) ge {FINAL_TOL_PS}p)",
+             f"if (ls_try eq 0) * (abs(ls_tcoarse - ls_target) ge {FINAL_TOL_PS}p) * (ls_range_end eq 0)",
              f"  let ls_k2 = {FINAL_RUNS}",
              "  echo search band $&ls_band has no code within the tolerance",
              "end",
@@ -325,12 +331,16 @@ def final_search(vdd, cycles, path, vectors, settle):
              "  end",
              "  let ls_prev = ls_code",
              "  let ls_tcoarse = ls_tfound"]
-    body += ["  " + x for x in codes(vdd, HELD_CYCLES, CODE_TRIALS, run)]
+    body += ["  " + x for x in codes(vdd, HELD_CYCLES, CODE_TRIALS, run, HELD_MIN_SLOPE_PS)]
     # the same code again: no code of this band comes nearer, and the run just made is the measuring run
     body += ["  if ls_code eq ls_prev",
              f"    let ls_done = abs(ls_tfound - ls_target) lt {FINAL_TOL_PS}p",
              "    break",
              "  end",
+             "end",
+             "if ls_range_end",
+             "  echo search band $&ls_band ends at code $&ls_code short of the target",
+             "  let ls_done = 1",
              "end",
              f"option {PLAIN}"]
     L += ["let ls_try = 0", "let ls_done = 0",
@@ -447,7 +457,7 @@ def bands(vdd, target_s, cycles=BAND_CYCLES, edges=4, secant=False):
     return L
 
 
-def codes(vdd, cycles, trials, run=None):
+def codes(vdd, cycles, trials, run=None, min_slope_ps=MIN_SLOPE_PS):
     """Control lines: the code search for the period ls_goal in runs of `cycles` periods under the options set,
     from ls_code whose period ls_tcoarse is known. Codes that run slower and faster than the goal bracket it; the next code is
     interpolated between them, or stepped by a typical slope until both are found. A code step of the line can be
@@ -489,8 +499,8 @@ def codes(vdd, cycles, trials, run=None):
          f"    let ls_slope = {STEP_GUESS_PS}p",
          "    if ls_k gt 0",
          "      let ls_slope = (ls_tpv - ls_t1) / (ls_a1 - ls_ap)",
-         f"      if ls_slope lt {MIN_SLOPE_PS}p",
-         f"        let ls_slope = {MIN_SLOPE_PS}p",
+         f"      if ls_slope lt {min_slope_ps}p",
+         f"        let ls_slope = {min_slope_ps}p",
          "      end",
          "    end",
          "    let ls_next = floor(ls_a1 + (ls_t1 - ls_goal) / ls_slope + 0.5)",

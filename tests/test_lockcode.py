@@ -182,6 +182,34 @@ def test_search_measures_on_its_held_trial(tmp_path):
                                   rel=1e-6)
 
 
+@pytest.mark.parametrize("code", [7, 9])
+def test_measure_runs_to_the_end(tmp_path, code):
+    # after a held trial of code 7, the measuring run of `code` (the trial resumed, or a run of its own) goes on
+    # to the measuring length whatever stop the trial set
+    lines = ["* measure", f"Vp p0 0 PULSE(0 {VDD} 0.13n 40p 40p 585p 1.25n)", "R1 p0 0 1k"]
+    lines += dg.code_sources([0] * 8, VDD) + [f"R{n} {n} 0 1k" for n in dg.CODE_NODES]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "let ls_seen = vector(505) * 0",
+              "let ls_band = 0", "let ls_a1 = 7", "let ls_idx = 0", "let ls_t1 = 0", "let ls_live = -1",
+              f"let ls_code = {code}", "let ls_tfound = 0", "let ls_tmax = 1.3n", "let ls_end = 12n",
+              "set ls_end = $&ls_end"]
+    lines += lc.held_code(VDD, 3.0) + ["echo trial $&ls_t1"]
+    lines += lc.measure(VDD, 3.0, ("m.txt", ["v(p0)"])) + ["echo measured $&ls_tfound", ".endc", ".end"]
+    out = ngspice(tmp_path, lines)
+    assert values(out, "trial") == [pytest.approx(1.25e-9, abs=0.05e-12)]
+    assert values(out, "measured") == [pytest.approx(1.25e-9, abs=0.05e-12)]
+    t = [float(x.split()[0]) for x in (tmp_path / "m.txt").read_text().splitlines()[1:]]
+    assert t[0] == 0 and t[-1] == pytest.approx(12e-9)
+
+
+def test_search_stops_at_the_end_of_the_range(tmp_path):
+    # 1 ns lies beyond band 31 at A = 504 (1.065 ns): the search measures that code and tries no slower band
+    out = ngspice(tmp_path, model_deck(1e-9))
+    (log := tmp_path / "run.log").write_text(out)
+    assert lc.found(str(log)) == (31, 504, pytest.approx(model_period_ns(31, 504) * 1e-9, rel=1e-3))
+    assert "search band 31 ends at code 504 short of the target" in out
+    assert "search band 30 " not in out.split("search band 31 ends")[1]
+
+
 def fake_core(monkeypatch, names):
     ports = ["REF", "SEL_EN", "EARLY", "DJ0", "DJ1", "DJ2", "DJ3", "DQS", "P90", "VDD", "VSS"]
     body = {"xref": "xref REF REFB VDD VSS ref_buf", "xline": "xline REFB SEL P90 INA INB VDD VSS line",
