@@ -38,7 +38,7 @@ def body():
     wd = e["SIGNOFF_DIR"]
     log = dg.run_ngspice(deck(e), wd, "line_taps", stops=True)
     band, code, t_search = lc.found(log)
-    # the measuring run lasts 16 periods of the target and the tolerance: a slower run misses the period first
+    # a run slower than the tolerance holds fewer than 16 periods: the search's reading of it tells by how much
     if abs(t_search - TARGET_S) > TOL_S:
         raise dg.BenchError(f"the code found (band {band}, A = {code}) runs at {t_search * 1e12:.2f} ps, not "
                             f"within {TOL_S * 1e12:g} ps of {TARGET_S * 1e12:g} ps")

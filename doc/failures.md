@@ -437,3 +437,34 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   towards zero by about a 32nd.
 - Fix: a replaced cycle ends at the first P0 edge after a REF edge and less than a period after it; a REF edge
   whose injected edge falls past the window marks none (tests of the loop bench).
+
+## Line: the period overshoots a code change and settles over about 25 ns
+- Seen: the line_taps core at tt, sample 1, band 11, stepped from A = 246 to 239 inside one run at 8 ns. The
+  period, 1254.04 ps before, rose to 1257.30 ps within 8 ns and came back to 1256.62 ps by 39 ns, where A = 239
+  started from its operating point runs at 1256.57 ps. A step from 239 to 300 read 1237.5 ps 8 ns after it
+  against 1235.2 ps (scratch decks of the line_taps core, 2026-12-23).
+- Cause, measured on the first run: VBPF, the fine legs' common gate, rose by 0.6 mV in the 6 ns after the step
+  and fell back with a time constant near 10 ns, and the period followed it at about 1.2 ps a mV. The step of
+  2.5 ps overshot by about 30%. Where the charge comes from was not probed (likely the switched legs' drain
+  nodes, through the legs' gate-drain capacitance).
+- Fix: none in the line. line_taps runs every code trial from its operating point. The loop moves A every REF
+  cycle, so each of its steps arrives with this overshoot over two to three cycles, which the model does not hold.
+
+## line_taps: the band search walked one band a trial at ss
+- Seen: ss, sample 1 read bands 15, 19, 21, 22, 23, 24, 25 and 26, all eight of its band trials, before the pair
+  was bracketed (signoff sim line_taps at ss, 2026-12-23). At fs, sample 1, the code search walked band 27 in
+  steps of 17 to 35 codes where the band moves 0.03 to 0.12 ps a code.
+- Cause: a step from one side took 2% of the period a band, where the upper bands at ss step by 0.6% (band 21 to
+  26 from 1287 to 1248 ps). The code search's least slope of 0.15 ps a code sat above fs's fine step.
+- Fix: in the runs with a measuring run, a band step from one side takes the slope of the last two bands read on
+  that side, and the code search's least slope is 0.02 ps a code (a code trial under the accurate options reads within about 0.02 ps). The
+  duty runs' search is unchanged.
+
+## Line: at fs, sample 2 the fastest code runs at 1285.5 ps
+- Seen: line_taps at fs, sample 2 searched up to band 31 and A = 504, whose measuring run read 1285.52 ps against
+  1250 ps; band 31 read 1304.3 ps at A = 252 (20 ps step), and the run failed (signoff sim line_taps at fs,
+  2026-12-23). Sample 1 reached 1250 ps in band 27.
+- Cause, read from the run and not probed: with this sample's mismatch at fs, band 31 at A = 504, the line's
+  fastest setting, runs 2.8% slower than the target.
+- Fix: none. The row tap90_error cannot be measured at fs until the line reaches 1250 ps in every sample (a
+  faster cell, as listed for the line's repair on the pending list).
