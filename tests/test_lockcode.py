@@ -121,7 +121,7 @@ def model_deck(target_s, jump_band=None):
               "Bp pd 0 V = 0.9 + 0.9 * tanh(20 * sin(6.283185307 * time / (v(per) * 1e-9)))", "Rp pd p0 100",
               "Cp p0 0 10f"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += lc.search({"vdd": VDD}, target_s, final=(16.5, "final.txt", ["v(p0)"], 3.0))
+    lines += lc.search({"vdd": VDD}, target_s, final=(16, "final.txt", ["v(p0)"], 3.0))
     return lines + [".endc", ".end"]
 
 
@@ -160,6 +160,54 @@ def test_search_takes_the_other_band_past_a_step(tmp_path):
     assert got_band == other
     assert abs(got_code - code) <= 1
     assert got_period == pytest.approx(target * 1e-12, abs=0.35e-12)
+
+
+def test_search_measures_on_its_held_trial(tmp_path):
+    # no code runs twice in a band, and the measuring run is the last trial resumed: it starts at 0 and lasts
+    # 3 ns plus 17 periods of the target and the tolerance
+    target = 1250.0
+    (near, _, _), _ = expected(target / 1e3)
+    out = ngspice(tmp_path, model_deck(target * 1e-12, jump_band=near))
+    runs, codes = {}, []
+    for line in out.splitlines():
+        if line.startswith("search code "):
+            codes.append(int(float(line.split()[2])))
+        elif line.startswith("search coarse band"):
+            runs.setdefault(line.split()[3], []).extend(codes)
+            codes = []
+    assert len(runs) == 2 and all(len(c) == len(set(c)) for c in runs.values()), runs
+    t = [float(x.split()[0]) for x in (tmp_path / "final.txt").read_text().splitlines()[1:]]
+    assert t[0] == 0
+    assert t[-1] == pytest.approx(3e-9 + 17 * (target + lc.FINAL_TOL_PS) * 1e-12 + lc.EDGE_MARGIN_NS * 1e-9,
+                                  rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [7, 9])
+def test_measure_runs_to_the_end(tmp_path, code):
+    # after a held trial of code 7, the measuring run of `code` (the trial resumed, or a run of its own) goes on
+    # to the measuring length whatever stop the trial set
+    lines = ["* measure", f"Vp p0 0 PULSE(0 {VDD} 0.13n 40p 40p 585p 1.25n)", "R1 p0 0 1k"]
+    lines += dg.code_sources([0] * 8, VDD) + [f"R{n} {n} 0 1k" for n in dg.CODE_NODES]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "let ls_seen = vector(505) * 0",
+              "let ls_band = 0", "let ls_a1 = 7", "let ls_idx = 0", "let ls_t1 = 0", "let ls_live = -1",
+              f"let ls_code = {code}", "let ls_tfound = 0", "let ls_tmax = 1.3n", "let ls_end = 12n",
+              "set ls_end = $&ls_end"]
+    lines += lc.held_code(VDD, 3.0) + ["echo trial $&ls_t1"]
+    lines += lc.measure(VDD, 3.0, ("m.txt", ["v(p0)"])) + ["echo measured $&ls_tfound", ".endc", ".end"]
+    out = ngspice(tmp_path, lines)
+    assert values(out, "trial") == [pytest.approx(1.25e-9, abs=0.05e-12)]
+    assert values(out, "measured") == [pytest.approx(1.25e-9, abs=0.05e-12)]
+    t = [float(x.split()[0]) for x in (tmp_path / "m.txt").read_text().splitlines()[1:]]
+    assert t[0] == 0 and t[-1] == pytest.approx(12e-9)
+
+
+def test_search_stops_at_the_end_of_the_range(tmp_path):
+    # 1 ns lies beyond band 31 at A = 504 (1.065 ns): the search measures that code and tries no slower band
+    out = ngspice(tmp_path, model_deck(1e-9))
+    (log := tmp_path / "run.log").write_text(out)
+    assert lc.found(str(log)) == (31, 504, pytest.approx(model_period_ns(31, 504) * 1e-9, rel=1e-3))
+    assert "search band 31 ends at code 504 short of the target" in out
+    assert "search band 30 " not in out.split("search band 31 ends")[1]
 
 
 def fake_core(monkeypatch, names):
