@@ -14,6 +14,8 @@
 *   settle_ns      after the +1% -> -1% step at 400 ns: time to the first CLK edge from which every sampled
 *                  VA - VB (just before the edge) is within 0.1% of duty (2 * VDD * 0.001) of its final value
 *   vdiff_final_mv sampled VA - VB at the end of the -1% level (ideal 2 * VDD * -0.01)
+*   ripple_mv      VA - VB peak to peak over the last strobe period before that sampling instant; the edge
+*                  samples it at a fixed phase, so up to half of it adds to the offset at another phase
 *   trip_up_pct, trip_dn_pct   D at which HI rises / falls on the ramp (each lags by the ramp rate x filter delay)
 *   offset_pct     (trip_up + trip_dn) / 2, the comparator's offset in duty;  hyst_pct = trip_up - trip_dn
 * Measures are preset to impossible values; measures_ok = 1 only if all succeeded (the deck exits 1 otherwise).
@@ -43,6 +45,7 @@
 .param per=1250p ckd=3n
 .csparam vsup={vdd}
 .csparam tckd={ckd}
+.csparam tper={per}
 VDD VDD 0 {vdd}
 VTRI TRI 0 pulse(0 1 0 {per/2} {per/2} 1f {per})
 * D(t) = duty - 50%, as a fraction
@@ -91,6 +94,17 @@ if fa < -1 or fb > 5
   let ok = 0
 end
 let dfin = fa - fb
+* ripple before the sampling instant
+let vdiff = v(xd.va) - v(xd.vb)
+let tr0 = tfin - tper
+let rmax = -10
+let rmin = 10
+meas tran rmax max vdiff from=$&tr0 to=$&tfin
+meas tran rmin min vdiff from=$&tr0 to=$&tfin
+if rmax < -1 or rmin > 1
+  let ok = 0
+end
+let rpmv = (rmax - rmin)*1e3
 let band = 2*vsup*0.001
 let k = 0
 let tlast = 400e-9 + tckd - 10e-9
@@ -131,6 +145,7 @@ echo "hi_m02 = $&h6"
 echo "hi_levels_ok = $&lv"
 echo "settle_ns = $&settle"
 echo "vdiff_final_mv = $&dfmv"
+echo "ripple_mv = $&rpmv"
 echo "trip_up_pct = $&dup"
 echo "trip_dn_pct = $&ddn"
 echo "offset_pct = $&offs"
