@@ -214,8 +214,24 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   the trimmed duty overshoots 50% (50.13% at tt, N = 8, sample 1).
 - Cause: the ladder's slow pole (about 50 ns with both stages) needs three time constants for 0.1% of a 2% step,
   so each step decides on an average still moving from the step before.
-- Fix: open. A faster ladder that still filters the ripple, or a wait of at least 18 REF cycles, which adds
-  about 400 ns of co-simulated trim to each duty run.
+- Fix: a ladder whose second stage has six times the first one's resistance and about a sixth of its
+  capacitance (100 kohm / 65 fF, then 600 kohm / 2.6 fF with the gate), so its two poles stay close. duty_cmp_tb
+  (2026-12-23) settles in 43, 53 and 33 ns at tt, ss and ff at 600 and 800 MHz, offset at most 0.16%. duty_trim
+  waits 8 REF cycles a step, which leaves the comparator its 60 ns.
+
+## duty_cmp: the averages are not the duty the rows measure
+- Seen: a duty run at tt, N = 8, sample 2 (branch dutyfast, first resistor 30 kohm) trimmed to 49.47% with the
+  comparator calling d = 4 high. duty_path_tb (tap_buf, dqs_buf and duty_cmp as in mdll_core, no mismatch,
+  2026-12-23) put the sampled VA - VB 0.91% of duty above the crossing duty at tt with that ladder, and 0.42%
+  below it with the first ladder (400 kohm; a scratch copy of the deck gave 0.80% below at sf).
+- Cause: the comparator averages waveforms while the rows measure VDD/2 crossings. DQS's edges into 0.5 pF and
+  OUTB's fast ones are not shaped alike, and the ladder's input current loads OUTB's last inverter (N 1.02, P 0.8
+  um, sized for a few fF), whose weak pull-up moves OUTB's edges and levels. duty_cmp_tb drives both inputs with
+  exact complements and cannot see either.
+- Fix: partial. The first resistor is 100 kohm, where the two effects partly cancel: duty_path_tb gives -0.12,
+  -0.06, +0.02, -0.46 and -0.12% at tt, ss, ff, sf and fs, so sf stays outside the 0.3% offset. Open: OUTB's
+  last stage sized for the ladder's current, with V2 resized to keep t_V2 = t1 + t_V3 (V3 at 2 / 6 um alone
+  moved OUTB's duty by 6%, scratch run), or the averages' error carried in the offset budget.
 
 ## duty: the trim moves the period
 - Seen: d = -16 moved the period by 13 to 15 ps at tt (duty runs of 2026-12-22). Cause: the eight edges' LSBs are
