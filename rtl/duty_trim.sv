@@ -3,7 +3,9 @@
 `timescale 1ns/1ps
 
 module duty_trim #(
-    parameter int WAIT = 10  // REF cycles a step: the comparator settles to 0.1% in 60 ns
+    // REF cycles a step. The codes take d one edge after it moves and DUTY_HI is taken one edge before the
+    // next step, so the comparator gets WAIT - 2 cycles, the 60 ns it needs to settle to 0.1%.
+    parameter int WAIT = 8
 ) (
     input  logic              clk,      // REF
     input  logic              rstn,

@@ -52,7 +52,7 @@ the next rising edge; the codes change on that edge, all 48 bits at once.
 
 The accumulator steps 1 LSB a decision until the first sign alternation, then 1/16 LSB. After 32 same-sign
 decisions it steps 1 LSB again until the sign alternates (R5). The loop's lock is declared 32 REF cycles after
-the first alternation. The duty trim then runs (5 steps of 10 REF cycles), and the lock flag rises once the trim
+the first alternation. The duty trim then runs (5 steps of 8 REF cycles), and the lock flag rises once the trim
 is in force. With the trim held at 0 through OVR the flag rises with the loop's lock.
 
 ## Cycle count
@@ -107,7 +107,8 @@ trim of a lock are kept once its flag has risen, and again when N changes.
 A signed offset d (|d| ≤ 16) adds to F1, F2, F3 and R4 and takes 2d from R1 and F4, so the 90° tap's high time
 moves by about 4·d·s while the period and P90's rising edge stay (R4). Where R1 or F4 has no room for 2d, R2
 and R3 take the rest in equal shares, and the codes still sum to A for every A within 128…376 (R23). The search
-steps d by 8, 4, 2, 1 and 1, each after 10 REF cycles for the comparator to settle.
+steps d by 8, 4, 2, 1 and 1, each after 8 REF cycles. The codes take a new d at the next REF edge and
+DUTY_HI is taken one edge before the step, so the comparator has its 60 ns to settle.
 
 ## Block models
 
