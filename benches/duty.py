@@ -7,9 +7,9 @@ With the same mismatch draws and code, DQS duty moved by 0.013% at tt (scratch r
 the device order, so dqs_buf and duty_cmp here take other draws than in mdll_core under the same sample number.
 A first ngspice run searches the code for the period REF / N (benches/lockcode.py, on the 20 ps step). The
 second holds that band and A, and the logic's duty_trim and spread (rtl/
-duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes. The five-step search on DUTY_HI starts right after
-settling and holds d = 0 for its first step's wait, where the untrimmed window lies; the trimmed window starts
-one REF cycle after the search's done (the codes take the last d at the next REF edge).
+duty_cosim.sv, d_cosim on Icarus) set the 48 edge codes. The five-step search on DUTY_HI starts on
+REF's first low phase and holds d = 0 for its first step's wait, where settling and the untrimmed window lie; the
+trimmed window starts one REF cycle after the search's done (the codes take the last d at the next REF edge).
 duty_cmp's averages start at VDD/2 (settled, the duty near 50%).
 
 Prints duty_untrimmed_pct and duty_trimmed_pct (DQS high time / period, mean over 32 cycles or more), trim_code
@@ -29,8 +29,10 @@ import mdll_meas as mm  # noqa: E402
 REF_PERIOD = 10e-9
 CYCLES = 32
 SETTLE_NS = 12.0       # the first REF edge loads the codes at 1 ns; the fine bias settles after it
-TRIM_CYCLES = 60       # REF cycles allowed for the search: five steps of the logic's ten, and spare
-WAIT = 10              # duty_trim's REF cycles a step (its parameter's default, as mdll_ctrl uses it)
+TRIM_CYCLES = 48       # REF cycles allowed for the search: five steps of the logic's eight, and spare
+WAIT = 8               # duty_trim's REF cycles a step (its parameter's default, as mdll_ctrl uses it)
+START_NS = 8.0         # the trim's start, on REF's first low phase (REF rises at 1 ns)
+CMP_SETTLE_NS = 60.0   # duty_cmp's settling to 0.1% (its budget)
 DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
 
 
@@ -78,9 +80,13 @@ def cosim_lines(e, code):
 
 
 def t_start(e):
-    """Start of the trim, on the REF low phase after settling. The search holds d = 0 for its first WAIT REF
-    cycles, so the untrimmed window lies inside them."""
-    return math.ceil(SETTLE_NS * 1e-9 / REF_PERIOD) * REF_PERIOD + 8e-9
+    """Start of the trim, on REF's first low phase. The search holds d = 0 for its first WAIT REF cycles, over
+    the settling and the untrimmed window, and its first decision comes CMP_SETTLE_NS after settling or later."""
+    ts = START_NS * 1e-9
+    first = (math.floor((ts - 1e-9) / REF_PERIOD) + 1) * REF_PERIOD + 1e-9 + (WAIT - 1) * REF_PERIOD
+    if first < (SETTLE_NS + CMP_SETTLE_NS) * 1e-9:
+        raise dg.BenchError("the trim's first decision comes before duty_cmp has settled")
+    return ts
 
 
 def untrimmed_window(e):
@@ -112,7 +118,9 @@ def trim_deck(e, band, code):
     L += [lc.CORE_IC, f".ic {ic}"]
     t_max = ts + TRIM_CYCLES * REF_PERIOD
     t_more = 2 * REF_PERIOD + (CYCLES + 3) * REF_PERIOD / e["nmul"]
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    kept = ["v(dqs)", "v(p0)", "v(done)", "v(ref)"] + [f"v(d{j})" for j in range(6)]
+    # only the vectors read are saved; the run keeps the simulator's trtol = 1 (set with XSPICE devices present)
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(kept),
           f"stop when v(done) > {vdd / 2:g}",
           f"tran 20p {t_max:.4g} 0 20p",
           "let t_halt = time[length(time) - 1]",
@@ -122,7 +130,7 @@ def trim_deck(e, band, code):
           "  stop when time > $&t_end",
           "  resume",
           "end",
-          "wrdata duty.txt v(dqs) v(p0) v(done) v(ref) " + " ".join(f"v(d{j})" for j in range(6)),
+          "wrdata duty.txt " + " ".join(kept),
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", ts
 
