@@ -308,6 +308,8 @@ def body():
     print(f"start_a = {start['a']}")
     print(f"start_frac = {start['frac']}")
     print(f"start_phase_ps = {start['phase_ps']:.2f}")
+    for k, v in start["code"].items():
+        print(f"start_code_{k} = {v:.4f}")
     step_cycles = step_cycles_for(model_ns)
     print(f"step_cycles = {step_cycles}")
     t_ref = ref_delay_ns(start, refbuf_ps)

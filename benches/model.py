@@ -19,7 +19,8 @@ import mdll_meas as mm  # noqa: E402
 
 REF_PERIOD = 10e-9
 TARGETS = {8: 1250e-12, 6: REF_PERIOD / 6}
-GRID = [(0, 0), (0, 504), (16, 0), (16, 252), (16, 504), (31, 0), (31, 504)]
+# low codes at each band: the fine current bends over the code, most in the high bands at fs
+GRID = [(b, a) for b in (0, 16, 31) for a in (0, 64, 252, 504)]
 TAPS4 = ["v(p0)", "v(p45)", "v(p90)", "v(p135)"]
 RESET_PS = 20000.0          # the model's rstn rises here
 LOCK_LIMIT_US = 40.0
@@ -96,11 +97,171 @@ def fitted_line(e, nmuls, measure_lock=True):
     return model, lock, worst, check
 
 
-def lock_point(model, n):
-    best = model.choose_band(TARGETS[n])
+def lock_point(model, n, target=None):
+    best = model.choose_band(TARGETS[n] if target is None else target)
     if best is None:
         raise dg.BenchError(f"the fitted line holds no band for N = {n}")
     return best
+
+
+# LOCK CODE ON THE LINE
+FINE_STEP_PS = 5          # the line-alone runs near the lock code (the grid's 20 ps steps lengthen the period)
+GAIN_HALF = 16            # the line's gain is read over A +- this
+INJ_CYCLES = 2            # REF cycles read on the injected deck, after the release and two windows
+# On 20 ps steps the ring's cycles ran about 2 ps long against the loop bench's run at the same code (tt, A = 229),
+# on 5 ps steps within 0.3 ps of them.
+INJ_STEP_PS = 5
+
+
+def alone_periods(ctx, band, codes, name):
+    """The line alone at band and each A of codes on fine steps, one ngspice session: {A: period (s)}; with band
+    None, codes are (band, A) pairs and so are the keys."""
+    pairs = sorted(set(codes)) if band is None else [(band, a) for a in sorted(set(codes))]
+    slow = max(ctx.line.period(b, a) for b, a in pairs)
+    tstop = lc.SETTLE_NS + (lc.STOP_PERIODS + 1) * slow * 1.05e9
+    runs = line_runs(ctx.e, pairs, name, step_ps=FINE_STEP_PS, tstop_ns=tstop)
+    return {((r["band"], r["a"]) if band is None else r["a"]): r["period"] for r in runs}
+
+
+def injected_phase(ctx, nmul, band, a, name):
+    """INB - INA at the detector (s), the mean over INJ_CYCLES REF cycles, and their spread: mdll_core with its
+    codes held at (band, a) and no logic. The ring starts from its stage nodes with its edge where REFB's falls,
+    and the divider and the select window are released just after REF's first rising edge, as the logic
+    releases them on one; the first window's edge (the ring's free-running phase) is not read."""
+    e = ctx.e
+    vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
+    core = os.path.join(dg.ROOT, "build", "netlist", "mdll_core.spice")
+    if not os.path.isfile(core):
+        raise dg.BenchError(f"{core} is missing: run 'make netlist' first")
+    t_ref = REF_PERIOD * 1e9 - ctx.blocks["REFBUF_PS"] * 1e-3
+    t_rel = t_ref + 0.04
+    # the first window comes a REF cycle after the release, and the second cycle's phase is still off by 3 ps
+    t_read = t_rel + 3 * REF_PERIOD * 1e9 - 1.0
+    t_stop = t_read + INJ_CYCLES * REF_PERIOD * 1e9 + 1.0
+    L = [f"* model: mdll_core injected, codes held at band {band}, A = {a}"] + dg.includes(e, parents=("line",))
+    L += [f".include {core}", f"VDD VDD 0 {vdd}", f"VREF REF 0 PULSE(0 {vdd} {t_ref:.4f}n 50p 50p 4.95n 10n)",
+          f"VNSEL NSEL 0 {vdd if nmul == 8 else 0:g}", f"VBIAS BIAS_EN 0 {vdd}"]
+    L += [f"VB{j} BAND{j} 0 {vdd * ((band >> j) & 1):g}" for j in range(5)]
+    L += dg.code_sources(fit.spread(a), vdd)
+    L += [f"V{n} {n} 0 PWL(0 0 {t_rel:.4f}n 0 {t_rel + 0.02:.4f}n {vdd})" for n in ("DIV_RSTB", "SEL_EN")]
+    L.append("Xcore REF NSEL DIV_RSTB SEL_EN BIAS_EN " + " ".join(f"BAND{j}" for j in range(5)) + " " +
+             " ".join(dg.CODE_NODES) + " EARLY DUTY_HI DJ0 DJ1 DJ2 DJ3 DQS DQSB " + " ".join(dg.TAPS) +
+             " VDD 0 mdll_core")
+    L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
+    kept = "v(ref) v(xcore.ina) v(xcore.inb) v(xcore.sel)"
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {kept}",
+          f"tran {INJ_STEP_PS}p {t_stop:.4f}n 0 {INJ_STEP_PS}p", f"wrdata {name}.txt {kept}", "quit", ".endc", ".end"]
+    dg.run_ngspice("\n".join(L) + "\n", wd, name)
+    tab = mm.read_wrdata(os.path.join(wd, f"{name}.txt"))
+    t = tab["time"]
+    refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t_read * 1e-9)[:INJ_CYCLES]
+    ina = mm.crossings(t, tab["v(xcore.ina)"], vdd, "rise")
+    inb = mm.crossings(t, tab["v(xcore.inb)"], vdd, "rise")
+    half = REF_PERIOD / nmul / 2
+    phases = []
+    for r in refs:
+        after = ina[(ina > r) & (ina < r + half)]
+        if after.size != 1:
+            raise dg.BenchError(f"injected deck: {after.size} INA rises within half a period of REF's at "
+                                f"{r * 1e9:.2f} ns")
+        near = inb[np.abs(inb - after[0]) < half]
+        if near.size != 1:
+            raise dg.BenchError(f"injected deck: {near.size} INB rises near INA's at {after[0] * 1e9:.2f} ns")
+        if tab["v(xcore.sel)"][np.searchsorted(t, after[0])] < vdd / 2:
+            raise dg.BenchError(f"injected deck: the select window closed at INA's rise at {after[0] * 1e9:.2f} ns")
+        phases.append(near[0] - after[0])
+    if len(phases) < INJ_CYCLES:
+        raise dg.BenchError(f"injected deck: {len(phases)} REF cycles read, {INJ_CYCLES} run")
+    return float(np.mean(phases)), float(np.ptp(phases))
+
+
+def band_by_range(ctx, target, count=2):
+    """Of the count bands whose fitted range puts target farthest from either end, the one whose range does so
+    with its slow end (A = 0) measured on the line alone: where the fine current bends the fit is least sure
+    there. Returns the band and the period measured at its A = 0."""
+    bands = sorted(range(32), key=lambda b: -ctx.line.margin(b, target))[:count]
+    slow = alone_periods(ctx, None, [(b, 0) for b in sorted(bands)], "bands")
+    t_cal = ctx.line.t_cal
+
+    def margin(b):
+        ctx.line.calibrate(b, 0, slow[(b, 0)])
+        return ctx.line.margin(b, target)
+
+    best = max(bands, key=margin)
+    if margin(best) < 0:
+        raise dg.BenchError(f"no band measured holds {target * 1e12:.2f} ps (bands {sorted(bands)})")
+    ctx.line.t_cal = t_cal
+    return best, slow[(best, 0)]
+
+
+def loop_code(ctx, nmul, injection=True):
+    """The code at which the transistor loop's detector reads zero, found on the line (once for each N): the
+    band chosen by period range (band_by_range); the line alone at the fit's code; INB - INA on the injected deck
+    there, which turns the REF period into the line alone's own aim; then one Newton step on the fit's gain
+    and one secant step on the line alone, a step on the line's gain measured over A +- 16, and the injected
+    deck again at that code for the last correction on the same gain. Without injection the line alone aims at
+    the REF period over N and no injected deck runs (about 4 minutes less).
+    The model then takes the line's gain there (through G) and is shifted so that it locks at that code.
+    Returns a dict of the figures."""
+    if nmul in ctx.codes:
+        return ctx.codes[nmul]
+    ctx.measure(nmul)
+    target = TARGETS[nmul]
+    flip = -ctx.blocks["PD_OFFSET_PS"] * 1e-12
+    band, slow = band_by_range(ctx, target)
+    ctx.line.calibrate(band, 0, slow)
+    a_fit = ctx.line.lock_code(band, target)
+    if a_fit is None:
+        raise dg.BenchError(f"the fit shifted to band {band}'s slow end holds no code for {target * 1e12:.2f} ps")
+    a0 = int(round(a_fit))
+    p0 = alone_periods(ctx, band, [a0], f"code0_n{nmul}")[a0]
+    out = {"band": band, "a_fit": a_fit, "a0": a0}
+    aim = target
+    if injection:
+        phase, spread = injected_phase(ctx, nmul, band, a0, f"inject0_n{nmul}")
+        # the detector's zero, moved to the line alone: every REF cycle gathers N of its periods
+        aim = p0 - (phase - flip) / nmul
+        out.update({"inject_phase_ps": phase * 1e12, "inject_phase_spread_ps": spread * 1e12,
+                    "inject_excess_ps": (phase - flip + target * nmul - p0 * nmul) * 1e12})
+    ctx.line.calibrate(band, a0, p0)
+    a1 = int(np.clip(round(a0 + (p0 - aim) / ctx.line.gain(band, a0)), 0, fit.A_MAX))
+    points = {a0: p0}
+    if a1 != a0:
+        points.update(alone_periods(ctx, band, [a1], f"code1_n{nmul}"))
+        a2 = int(np.clip(round(a1 + (points[a1] - aim) * (a1 - a0) / (p0 - points[a1])), 0, fit.A_MAX))
+    else:
+        a2 = a1
+    lo, hi = max(0, a2 - GAIN_HALF), min(fit.A_MAX, a2 + GAIN_HALF)
+    points.update(alone_periods(ctx, band, [lo, hi], f"code2_n{nmul}"))
+    line_gain = (points[lo] - points[hi]) / (hi - lo)
+    # the bend over 2 x 16 LSB moves the mid point by a few hundredths of a ps
+    p2 = points[lo] + (points[hi] - points[lo]) * (a2 - lo) / (hi - lo)
+    if line_gain <= 0:
+        raise dg.BenchError(f"the line's period does not fall with A at band {band}, A = {lo} to {hi}")
+    a_line = a2 + (p2 - aim) / line_gain
+    if injection:
+        # the injection's share moves with the code: the injected deck read again there sets the last correction
+        a3 = int(np.clip(round(a_line), 0, fit.A_MAX))
+        phase3, spread3 = injected_phase(ctx, nmul, band, a3, f"inject1_n{nmul}")
+        a_line = a3 + (phase3 - flip) / (nmul * line_gain)
+        out.update({"a3": a3, "inject_phase_a3_ps": phase3 * 1e12, "inject_phase_a3_spread_ps": spread3 * 1e12})
+    if not 0 <= a_line <= fit.A_MAX:
+        raise dg.BenchError(f"band {band} holds no code for the loop's lock (A = {a_line:.1f})")
+    # the fit's own gain on the same span; the model then takes the line's, through G
+    ctx.line.calibrate(band, lo, points[lo])
+    fit_gain = (ctx.line.period(band, lo) - ctx.line.period(band, hi)) / (hi - lo)
+    ctx.line.match_gain(band, lo, hi, line_gain)
+    model_gain = (ctx.line.period(band, lo) - ctx.line.period(band, hi)) / (hi - lo)
+    # the model has no injection: it locks where its period is the REF period over N
+    ctx.line.t_cal = 0.0
+    ctx.line.t_cal = target - ctx.line.period_at(band, a_line)
+    ctx.lock[nmul] = (band, a_line)
+    ctx.check = {"period": p2}
+    out.update({"a": a_line, "aim_ps": aim * 1e12, "fit_gain_ps_lsb": fit_gain * 1e12,
+                "line_gain_ps_lsb": line_gain * 1e12, "model_gain_ps_lsb": model_gain * 1e12, "gain_lo": lo,
+                "gain_hi": hi, "model_g": ctx.line.g["R"]})
+    ctx.codes[nmul] = out
+    return out
 
 
 # BLOCKS
@@ -210,7 +371,8 @@ def sv_params(model, blocks):
     """The line model's parameters from the fit (stage 1's constant part and the calibration go to INB's
     edges, which carry the ring's one extra stage), with the blocks' parameters."""
     p = {"T_NS_R": model.d["R"] * 1e12, "T_NS_F": model.d["F"] * 1e12,
-         "K_R": model.k["R"] * 1e12, "K_F": model.k["F"] * 1e12, "FINE": model.g["R"], "C0": model.c0,
+         "K_R": model.k["R"] * 1e12, "K_F": model.k["F"] * 1e12, "FINE": model.g["R"], "FINE_EXP": model.p,
+         "FINE_EXP31": model.p31, "C0": model.c0,
          "DELTA_R": (model.s1["R"] + model.t_cal / 2) * 1e12, "DELTA_F": (model.s1["F"] + model.t_cal / 2) * 1e12,
          "Q1_R": model.q1["R"] * 1e12, "Q1_F": model.q1["F"] * 1e12}
     p.update(blocks)
@@ -229,6 +391,7 @@ class Context:
         self.images = {}
         self.jit_ps = 0.0
         self.measured = None
+        self.codes = {}
 
     def measure(self, nmul):
         """The blocks' parameters at the corner, once."""
@@ -262,25 +425,38 @@ def lock_us(ctx, nmul):
     return (t - RESET_PS) * 1e-6, rep
 
 
+def warm_args(ctx, nmul):
+    """Plusargs that start the model as the loop bench starts its logic: warm, at the line's lock code under
+    injection (loop_code), in the 1 LSB gear, no search, the trim held at 0."""
+    code = loop_code(ctx, nmul)
+    a = int(np.floor(code["a"]))
+    frac = min(15, int(round((code["a"] - a) * 16)))
+    return {"warm": 1, "warm_band": code["band"], "warm_a": a, "warm_frac": frac}
+
+
 def start_point(e, nmul, ctx=None):
-    """The codes the model locked at for this corner and N, with the trim held at 0 (as the transistor loop
-    starts): band, A, fraction bits and the mean INB - INA at the detector (ps) over the last 32 REF cycles."""
+    """The codes the model locked at for this corner and N, started warm at the line's lock code under injection
+    with the trim held at 0 (as the transistor loop starts): band, A, fraction bits and the mean INB - INA at the
+    detector (ps) over the last 32 REF cycles."""
     ctx = ctx or Context(e, [nmul])
     ctx.measure(nmul)
-    rep = ctx.run(f"start_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8), t_wait_us=1.0)
+    rep = ctx.run(f"start_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8), t_wait_us=1.0,
+                  **warm_args(ctx, nmul))
     if locked_at(rep) is None:
         raise dg.BenchError(f"the model did not lock at N = {nmul} (model/start_n{nmul}.log)")
     c = rep.cycles[-32:]
-    return {"band": int(c[-1, 1]), "a": int(c[-1, 2]), "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean())}
+    return {"band": int(c[-1, 1]), "a": int(c[-1, 2]), "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean()),
+            "code": loop_code(ctx, nmul)}
 
 
 def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
-    """The model's settling time (ns) after a step of step_ps in the detector's reference input, the trim held
-    at 0 and no random jitter (as on transistors), by model/settle.py's definition."""
+    """The model's settling time (ns) after a step of step_ps in the detector's reference input, started as the
+    transistor loop starts (warm_args), the trim held at 0 and no random jitter, by model/settle.py's
+    definition."""
     ctx = ctx or Context(e, [nmul])
     ctx.measure(nmul)
     rep = ctx.run(f"step_n{nmul}", scen="step", step_ps=step_ps, trim_hold=1, nsel=int(nmul == 8),
-                  t_wait_us=1.0, t_end_us=STEP_RUN_US)
+                  t_wait_us=1.0, t_end_us=STEP_RUN_US, **warm_args(ctx, nmul))
     ev = rep.event("step")
     if ev is None:
         raise dg.BenchError(f"the model did not lock before the step at N = {nmul} (model/step_n{nmul}.log)")
@@ -334,7 +510,7 @@ def jitter_runs(ctx, nmul):
 
 def starved_s(line, band, a):
     """The period's starved part (s) that the model's disturbance scales (K, not stage 1's own Q)."""
-    return sum(line.k[ed] * fit.starved_x(band, c, line.g[ed], line.c0) for (s, ed), c in fit.stage_codes(a).items())
+    return sum(line.k[ed] * line.x(ed, band, c) for (s, ed), c in fit.stage_codes(a).items())
 
 
 def suppression(ctx, nmul, f_hz):
@@ -404,6 +580,7 @@ def body():
     nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
     ctx = Context(e, [nmul] if nmul else [8, 6], measure_lock=not nmul)
     if nmul:
+        code = loop_code(ctx, nmul, injection=False)
         f, s_rate, rates, isf, drift, period, gap = jitter_runs(ctx, nmul)
     for k, v in ctx.line.params().items():
         print(f"fit_{k} = {v:.4f}")
@@ -412,6 +589,9 @@ def body():
     for n, (band, a) in ctx.lock.items():
         print(f"lock_band_n{n} = {band}")
         print(f"lock_a_n{n} = {a:.2f}")
+    if nmul:
+        for k, v in code.items():
+            print(f"{k if k.endswith('gain_ps_lsb') else 'code_' + k} = {v:.4f}")
     measured = ctx.measure(nmul or 8)
     for k, v in ctx.blocks.items():
         print(f"block_{k.lower()} = {v:.4f}")

@@ -13,6 +13,8 @@ module model_tb;
     //   +scen=sine    lock, then a sinusoidal disturbance of the line's starved delay (+f_hz, +amp); the line's
     //                 random jitter is the parameter RJ_PS of the build
     //   +scen=step    lock with the trim held at 0, then +step_ps in the detector's reference input
+    //   +warm=1       start warm from +warm_band, +warm_a and +warm_frac with the transistor loop's straps (no
+    //                 search, trim held at 0, no count), as the loop bench starts its logic
     string scen = "lock";
     int    nsel_strap = 1;
     int    seed = 1;
@@ -24,6 +26,13 @@ module model_tb;
     real   ref_jit_ps = 0.0; // rms of REF's edges
     real   t_wait_us = 2.0;  // after the lock flag, before the disturbance or step
     int    trim_hold = 0;
+    int    warm = 0;
+    int    warm_band = 16;
+    int    warm_a = 252;
+    int    warm_frac = 0;
+    logic [4:0] preset_band = 5'd16;
+    logic [8:0] preset_a = 9'd252;
+    logic [4:0] strap_warm = 5'd0;
 
     // REF
     logic ref_clk = 1'b0;
@@ -54,8 +63,8 @@ module model_tb;
 
     mdll_ctrl u_ctrl (
         .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
-        .strap_run(1'b1), .strap_ovr(strap_ovr), .nsel_in(nsel_strap[0]), .preset_band(5'd16),
-        .preset_a(9'd252), .strap_warm(5'd0), .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
+        .strap_run(1'b1), .strap_ovr(strap_ovr), .nsel_in(nsel_strap[0]), .preset_band(preset_band),
+        .preset_a(preset_a), .strap_warm(strap_warm), .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .band(band), .codes(codes), .nsel(nsel), .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en),
         .lock(lock), .range_err(range_err), .a(a), .frac(frac), .gear_fast(gear_fast), .end_stop(end_stop),
         .lock_drops(lock_drops)
@@ -67,7 +76,8 @@ module model_tb;
     logic       p0, p45, p90, p135, p180, p225, p270, p315;
 
     line_model #(
-        .T_NS_R(T_NS_R), .T_NS_F(T_NS_F), .K_R(K_R), .K_F(K_F), .FINE(FINE), .C0(C0),
+        .T_NS_R(T_NS_R), .T_NS_F(T_NS_F), .K_R(K_R), .K_F(K_F), .FINE(FINE), .FINE_EXP(FINE_EXP),
+        .FINE_EXP31(FINE_EXP31), .C0(C0),
         .DELTA_R(DELTA_R), .DELTA_F(DELTA_F), .TAP_PS(TAP_PS), .Q1_R(Q1_R), .Q1_F(Q1_F), .RJ_PS(RJ_PS),
         .SEED(LINE_SEED)
     ) u_line (
@@ -152,7 +162,17 @@ module model_tb;
         void'($value$plusargs("ref_jit_ps=%f", ref_jit_ps));
         void'($value$plusargs("t_wait_us=%f", t_wait_us));
         void'($value$plusargs("trim_hold=%d", trim_hold));
+        void'($value$plusargs("warm=%d", warm));
+        void'($value$plusargs("warm_band=%d", warm_band));
+        void'($value$plusargs("warm_a=%d", warm_a));
+        void'($value$plusargs("warm_frac=%d", warm_frac));
         strap_ovr = trim_hold ? 4'b0010 : 4'b0000;
+        if (warm) begin
+            preset_band = 5'(warm_band);
+            preset_a = 9'(warm_a);
+            strap_warm = {4'(warm_frac), 1'b1};
+            strap_ovr = 4'b1011;
+        end
         #(20000.0) rstn = 1'b1;
         wait_lock(lock_limit_us, ok);
         $display("S lock %0d %0.1f", ok, $realtime);

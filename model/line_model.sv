@@ -3,12 +3,15 @@
 `timescale 1ps/1fs
 
 module line_model #(
-    // edge delay d = T_NS + K / ((12 + b) + FINE (C0 + b) c / 63), b the band, c the edge's 6-bit code
+    // edge delay d = T_NS + K / ((12 + b) + FINE (C0 + b) (c / 63)^q), b the band, c the edge's 6-bit code,
+    // q from FINE_EXP at band 0 to FINE_EXP31 at band 31
     parameter real T_NS_R  = 83.0,     // non-starved part, rising output edge (ps)
     parameter real T_NS_F  = 83.0,     // non-starved part, falling output edge (ps)
     parameter real K_R     = 2150.0,   // starved part, rising (ps x band units)
     parameter real K_F     = 2150.0,   // starved part, falling (ps x band units)
     parameter real FINE    = 1.0,      // fine current at full code, in (C0 + b) units
+    parameter real FINE_EXP = 1.0,     // the fine current goes as (c / 63) to this power at band 0
+    parameter real FINE_EXP31 = 1.0,   // and to this one at band 31
     parameter real C0      = 3.0,      // fixed units of the fine reference
     parameter real DELTA_R = 30.0,     // INB (and INA) rising edge (ps)
     parameter real DELTA_F = 30.0,     // INB (and INA) falling edge (ps)
@@ -39,15 +42,19 @@ module line_model #(
         return (RJ_PS > 0.0) ? RJ_PS * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
     endfunction
 
+    function automatic real units_of(input logic [4:0] b, input logic [5:0] c);
+        return (12.0 + b) + FINE * (C0 + b) * ((c / 63.0) ** (FINE_EXP + (FINE_EXP31 - FINE_EXP) * b / 31.0));
+    endfunction
+
     function automatic real edge_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
         real units;
-        units = (12.0 + b) + FINE * (C0 + b) * c / 63.0;
+        units = units_of(b, c);
         return rising ? T_NS_R + scale * K_R / units : T_NS_F + scale * K_F / units;
     endfunction
 
     // stage 1's own starved part (its input branch on v1), zero for a stage like the others
     function automatic real stage1_ps(input logic [4:0] b, input logic [5:0] c, input logic rising);
-        return (rising ? Q1_R : Q1_F) / ((12.0 + b) + FINE * (C0 + b) * c / 63.0);
+        return (rising ? Q1_R : Q1_F) / units_of(b, c);
     endfunction
 
     // the period at band b with every code c (for a bench's target)

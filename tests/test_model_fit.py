@@ -58,9 +58,31 @@ def test_lock_code_and_band_choice():
     assert m.lock_code(10, target) == pytest.approx(300, abs=0.01)
     assert m.lock_code(31, m.period(0, 0) + 1e-12) is None
     band, a = m.choose_band(target)
-    others = [m.lock_code(b, target) for b in range(32)]
-    assert abs(a - 252) == min(abs(x - 252) for x in others if x is not None)
+    margins = [min(m.period(b, 0) - target, target - m.period(b, 504)) for b in range(32)]
+    assert margins[band] == max(margins)
+    assert a == pytest.approx(m.lock_code(band, target))
     assert m.choose_band(10e-9) is None
+
+
+def test_fit_recovers_a_bent_fine_current():
+    bent = truth()
+    bent.p = 0.5
+    m = fit.fit_line(points(bent, fit_grid()))
+    assert m.p == pytest.approx(0.5)
+    assert m.c0 == pytest.approx(3.0)
+    assert m.gain(16, 300) == pytest.approx(bent.gain(16, 300), rel=1e-6)
+
+
+def fit_grid():
+    return [(b, a) for b in (0, 16, 31) for a in (0, 64, 252, 504)]
+
+
+def test_period_between_codes_and_gain():
+    m = truth()
+    assert m.period_at(16, 100.25) == pytest.approx(m.period(16, 100) + 0.25 * (m.period(16, 101) - m.period(16, 100)))
+    assert m.period_at(16, 504) == pytest.approx(m.period(16, 504))
+    assert m.gain(16, 100) == pytest.approx((m.period(16, 84) - m.period(16, 116)) / 32)
+    assert m.gain(16, 500) == pytest.approx((m.period(16, 484) - m.period(16, 504)) / 20)
 
 
 def test_fit_refuses_bad_points():

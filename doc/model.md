@@ -9,21 +9,55 @@ from that run at that corner; nothing is shared between runs.
 
 Each edge of a stage is a non-starved delay plus a starved one that falls with the current of its edge:
 
-    d(e, b, c) = D_e + K_e / (12 + b + G (c0 + b) c / 63)
+    d(e, b, c) = D_e + K_e / (12 + b + G (c0 + b) (c / 63)^q(b))
 
 where e is the rising (R) or falling (F) output edge, b the band and c the edge's 6-bit code. The band current is
-(12 + b) units and the fine legs add G (c0 + b) units at full code. Stage 1 also carries the extra inverter INB and
-its input branch, so its edges get S_e + Q_e / (12 + b + ...) on top. The ring's period is the sum of the eight
-edge delays.
+(12 + b) units and the fine legs add G (c0 + b) units at full code. The fine current bends over the code: its
+exponent q goes linearly from p at band 0 to p31 at band 31. At tt it is close to 1 in every band. At fs the legs
+of the high code bits deliver far less than their share in the high bands (the delay-cell note's NMOS leg
+switches, cold), and band 30 moves 14.4 ps from A = 0 to 100 and only 15.1 ps from 100 to 504. Stage 1 also
+carries the extra inverter INB and its input branch, so its edges get S_e + Q_e / (12 + b + ...) on top. The
+ring's period is the sum of the eight edge delays.
 
-The bench runs the free ring at bands 0, 16 and 31 with A = 0 and 504, and at band 16 with A = 252, and reads every
-stage's rising and falling delay from the taps. D and K of each edge come from linear least squares inside a grid
-over G and c0; S and Q of stage 1 come from its residuals. These runs use 20 ps steps, which lengthen the period by
+The bench runs the free ring at bands 0, 16 and 31 with A = 0, 64, 252 and 504, and reads every stage's rising
+and falling delay from the taps. D and K of each edge come from linear least squares inside a grid over G, c0, p
+and p31; S and Q of stage 1 come from its residuals. These runs use 20 ps steps, which lengthen the period by
 about 1%, so the period at the model's lock point is measured again with fine steps (5 ps, or the jitter run's
-T/200) and the fit is shifted to it. At tt the fit leaves 3.9 ps rms on an edge and 11 ps on the period over the
-grid, and nothing at the lock point.
+T/200) and the fit is shifted to it.
 
-In `line_model`, D, K, G and c0 are T_NS, K, FINE and C0; S (with half the calibration each) is DELTA; Q is Q1.
+In `line_model`, D, K, G, c0, p and p31 are T_NS, K, FINE, C0, FINE_EXP and FINE_EXP31; S (with half the
+calibration each) is DELTA; Q is Q1.
+
+## Lock code on the line
+
+The model's line has no injection, and the fit is a few ps off near any one code, so the code where the model
+locks is not where the transistor loop locks. For the loop's warm start, and for the model runs that are compared
+with it, the bench finds that code on the line itself (`loop_code`):
+
+1. Band. The two bands whose fitted range puts the target farthest from either end are run alone at A = 0
+   (5 ps steps), the fit is shifted to each measured slow end in turn, and the band whose range then puts the
+   target farthest from either end is kept.
+2. Injection. mdll_core runs with its codes held at the fit's code in that band (no logic; the divider and the
+   select window released on a REF edge, as the logic releases them; 5 ps steps), and INB - INA at the detector
+   is read over 2 REF cycles after the first two windows. The cycle after the injected edge and the one that
+   holds REF's falling edge run long, so the loop locks where the line alone runs faster than the REF period
+   over N. The line alone's aim is its period at that code less (INB - INA - the detector's flip) / N.
+3. Code. One step on the fit's gain and one secant step on the line alone towards the aim, the line's gain
+   measured over A +- 16 (5 ps steps) and a step on it. The injected deck runs again at that code, and its
+   INB - INA sets the last correction on the same gain.
+4. Model. The fit's G is scaled so that its gain over the same span is the line's, and the fit is shifted so
+   that the model locks at that code.
+
+The loop bench runs every step. The model bench, at one N, skips the injected decks (about 4 minutes) and aims
+the line alone at the REF period over N, so its lock code lies the injection's share away from the loop's
+(about 30 LSB at fs, N = 8). It prints the fit's gain before the scaling (`fit_gain_ps_lsb`), the line's
+(`line_gain_ps_lsb`) and the model's after it (`model_gain_ps_lsb`), with the code's other figures (`code_*`).
+The model's start and step runs begin warm at that code, as the loop bench's logic does.
+
+On 20 ps steps the injected ring's plain cycles ran about 2 ps longer than in the loop bench's run at the same
+code (tt, band 13, A = 229), which moved INB - INA by about 20 ps. On 5 ps steps they ran within 0.3 ps of the
+loop's, and INB - INA read +3.2 ps, which puts the lock at A = 230.1 against the loop's 229.4 (the loop bench at
+tt, N = 8 in the CI of 9c7d400).
 
 ## Other blocks
 
@@ -48,12 +82,12 @@ In `line_model`, D, K, G and c0 are T_NS, K, FINE and C0; S (with half the calib
   flag rises again, back to N = 8. Every tap and DQS is watched from the first write to 1 us after the last relock;
   a high or low time under 40% of the period of the N in force is a glitch. A change that does not end in lock
   within 40 us is a relock failure.
-- Settling (`settle_ns`): locked with the trim held at 0 and no random noise (as on transistors), the detector's
-  reference input is delayed by 50 ps. Settling is the time from the step to the first REF cycle from which the
+- Settling (`settle_ns`): started warm at the lock code on the line, as the loop bench starts, and locked with
+  the trim held at 0 and no random noise (as on transistors), the detector's reference input is delayed by 50 ps. Settling is the time from the step to the first REF cycle from which the
   accumulator (A + frac/16, in LSB, sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles;
   the new mean is that of the run's last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and compares.
 - Start point (`benches/model.py: start_point`): the band, A, fraction bits and detector phase where the model
-  holds lock with the trim at 0, for the loop bench to start from.
+  holds lock with the trim at 0, started warm at the lock code on the line, for the loop bench to start from.
 
 ## Random jitter (an estimate)
 
