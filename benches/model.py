@@ -24,7 +24,8 @@ GRID = [(b, a) for b in (0, 16, 31) for a in (0, 64, 252, 504)]
 TAPS4 = ["v(p0)", "v(p45)", "v(p90)", "v(p135)"]
 RESET_PS = 20000.0          # the model's rstn rises here
 LOCK_LIMIT_US = 40.0
-BW_FREQS_HZ = [0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6]
+# from 25 kHz: at fs, N = 8 the search locks where the line moves 0.03 ps an LSB, below 0.1 MHz
+BW_FREQS_HZ = [0.025e6, 0.05e6, 0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6]
 BW_PERIODS = 5              # disturbance periods a frequency, the first one dropped
 BW_MIN_US = 4.0
 STEP_PS = 50.0
@@ -392,6 +393,7 @@ class Context:
         self.jit_ps = 0.0
         self.measured = None
         self.codes = {}
+        self.searched = {}
 
     def measure(self, nmul):
         """The blocks' parameters at the corner, once."""
@@ -464,10 +466,11 @@ def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
 
 
 def sine_fit(t, y, f):
-    """Complex amplitude of y at frequency f (least squares with an offset)."""
+    """Complex amplitude of y at frequency f (least squares with an offset and a drift: after the trim the code
+    may still be pulling in slowly, and a ramp over whole periods is not the disturbance's)."""
     w = 2 * np.pi * f * t
-    a = np.column_stack([np.sin(w), np.cos(w), np.ones_like(t)])
-    (s, c, _), *_ = np.linalg.lstsq(a, y, rcond=None)
+    a = np.column_stack([np.sin(w), np.cos(w), np.ones_like(t), t - t.mean()])
+    (s, c, _, _), *_ = np.linalg.lstsq(a, y, rcond=None)
     return complex(s, c)
 
 
@@ -515,9 +518,11 @@ def starved_s(line, band, a):
 
 def suppression(ctx, nmul, f_hz):
     """|residual / disturbance| of the period at f_hz: the disturbance is about one LSB of period step (peak, at
-    the fit's lock point) on the line's starved delay; the correction is the code's period change read from the
-    fitted line in the band the logic locked in."""
-    band, a = ctx.lock[nmul]
+    the code where the logic's own search locked in the lock run, else the fit's lock point) on the line's starved
+    delay; the correction is the code's period change read from the fitted line in the band the logic locked in.
+    The search may keep another band than the loop's start: at fs, N = 8 it locks in band 29 near A = 370, where
+    one LSB moves the period a third as much as at band 30's code."""
+    band, a = ctx.searched.get(nmul, ctx.lock[nmul])
     a0 = int(round(a))
     step = ctx.line.period(band, a0) - ctx.line.period(band, a0 + 1)
     amp = step / starved_s(ctx.line, band, a0)
@@ -608,7 +613,10 @@ def body():
     print(f"isf_largest_gap = {gap:.4f}")
     print(f"model_edge_jitter_ps = {ctx.jit_ps:.4f}")
     t_lock, rep = lock_us(ctx, nmul)
+    ctx.searched[nmul] = (int(rep.cycles[-1, 1]), float(rep.acc[-32:].mean()))
     print(f"lock_us = {t_lock:.3f}")
+    print(f"searched_band = {ctx.searched[nmul][0]}")
+    print(f"searched_a = {ctx.searched[nmul][1]:.2f}")
     print(f"lock_trim = {int(rep.cycles[-1, 7])}")
     bw = bandwidth_mhz(ctx, nmul)
     print(f"bw_mhz = {bw:.3f}")

@@ -369,12 +369,23 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   - Time: at 1 LSB a REF cycle the run would need about 155 decisions to its first alternation (near 1.6 us) and
     the flag would rise near 1.9 us, against the run's 1.5 us. From a start within 10 LSB of the loop's own code the
     flag rises about 50 REF cycles after the release, near 0.5 us.
-- Fix, proposed and not made: the model measures the line alone at its chosen band and code and corrects the code
-  there (one or two secant steps on runs of about 12 s at fs), and picks the band by period range, the band whose
-  range puts the target farthest from either end (band 30 at fs). Its target for the line alone becomes 1250 ps
-  less an eighth of the cycles' excess under injection, measured on an injected deck at the corner (14.0 ps at fs,
-  far more at ss, 'Loop at ss, N = 8'). Waiting longer would cost about 50 CPU-minutes a run.
-
+- Fix: the model bench finds the loop's code on the line before the model runs (the model note, 'Lock code on
+  the line'). It picks the band by period range with the slow ends of the two best bands run alone, reads
+  INB - INA on mdll_core injected at fixed codes (5 ps steps), aims the line alone at its period less that phase
+  over N, and corrects the code by a Newton and a secant step on the line alone, a step on the line's gain over
+  A +- 16, and the injected deck again at that code. The fit's fine current now bends over the code, and the
+  model takes the line's gain at the code and starts warm there, as the loop does.
+- Measured (`signoff sim signoff/mdll.toml loop --corner fs --at nmul=8 --out /tmp/fsfit/l_fs8` on branch fsfit,
+  2026-12-23, 41 minutes with the model's part): band 30 (its range 1264.3 to 1234.8 ps, band 29's slow end
+  1276.7), the injected deck at the fit's A = 19 read INB - INA 97.4 ps, an excess of 14.8 ps over eight line-alone
+  periods, and at A = 120 it read 4.5 ps, which put the code at A = 127.1. The model started the loop at A = 128.
+  The loop stepped down to A = 117 in 11 decisions, alternated, and raised the lock flag at 500 ns (locked = 1,
+  spe_ps 6.11, dj_pp_ps 15.55, a_mean 117.0, no drop of the flag). The code lay 10 LSB above the loop's, about
+  6 ps of INB - INA at the line's 0.08 ps an LSB there. At tt, N = 8 the same steps put the code at A = 230.1 and
+  the loop locked at 229.4 (the model started it at 231).
+- Still open: the 50 ps step moves A by about 80 LSB at fs, N = 8 (the model 81.5), about 110 REF cycles in the
+  1 LSB gear before the 32-cycle hold. The record's 100 REF cycles after the flag end with A still falling
+  (51.9 at 1.5 us), so the run gives no settling figure.
 
 ## Taps: delta shifted at the taps made the tap phases worse
 - Seen: shifts of delta / 4, delta / 2 and 3 delta / 4 (15 ps a stage at tt) on the taps of stages 2, 3 and 4,

@@ -54,6 +54,23 @@ the line alone at the REF period over N, so its lock code lies the injection's s
 (`line_gain_ps_lsb`) and the model's after it (`model_gain_ps_lsb`), with the code's other figures (`code_*`).
 The model's start and step runs begin warm at that code, as the loop bench's logic does.
 
+The fit's gain against the line's, over A +- 16 about the code (ps an LSB, branch fsfit, 2026-12-23; model
+runs `signoff sim signoff/mdll.toml model --corner C --at nmul=N --out /tmp/fsfit/m4_CN`, loop runs
+`... loop ... --out /tmp/fsfit/l_CN`, which aim with the injection's share):
+
+| corner, N | bench | band, A | fit | line |
+|---|---|---|---|---|
+| fs, 8 | model | 30, 94.3 | 0.102 | 0.090 |
+| fs, 8 | loop | 30, 127.1 | 0.093 | 0.082 |
+| fs, 6 | model | 10, 83.7 | 0.218 | 0.401 |
+| fs, 6 | loop | 9, 191.2 | 0.171 | 0.268 |
+| tt, 8 | model | 13, 228.9 | 0.377 | 0.351 |
+| tt, 8 | loop | 13, 230.1 | 0.377 | 0.351 |
+
+Before the bend was fitted, the fit gave 0.11 ps an LSB at fs, N = 8 (band 29, A = 245) where the line moves
+0.031. With the bend the fit holds band 29 and 30 within about 1 ps from A = 64 up, but it still misses the low
+bands at fs by a factor of up to 1.8 (band 9 and 10), so the model takes the line's gain through G at the code.
+
 On 20 ps steps the injected ring's plain cycles ran about 2 ps longer than in the loop bench's run at the same
 code (tt, band 13, A = 229), which moved INB - INA by about 20 ps. On 5 ps steps they ran within 0.3 ps of the
 loop's, and INB - INA read +3.2 ps, which puts the lock at A = 230.1 against the loop's 229.4 (the loop bench at
@@ -73,19 +90,24 @@ tt, N = 8 in the CI of 9c7d400).
 - Lock (`lock_us`): from the release of reset with the preset band 16 and A = 252, through band search, fine
   acquisition and duty trim, to the lock flag.
 - Bandwidth (`bw_mhz`): after lock, the starved delay of every edge is modulated by a sine whose amplitude is one
-  LSB of period step at the lock code. The code's correction is read as the fitted period of each REF cycle's A,
-  and the residual (disturbance plus correction) is fitted to the sine over whole periods. The bandwidth is the
-  frequency where the residual reaches -3 dB of the disturbance, interpolated on a log scale between 0.1, 0.2, 0.4,
-  ... MHz. The line carries seeded random period noise (each edge with the rms of `model_edge_jitter_ps`, from the
+  LSB of period step at the code where the lock run's own search locked (`searched_band`, `searched_a`). The
+  search keeps the band whose count at mid code lies nearest, which at fs, N = 8 is band 29 near A = 370, not
+  the loop's start in band 30. The code's correction is read as the fitted period of each REF cycle's A, and the
+  residual (disturbance plus correction) is fitted to the sine over whole periods, with an offset and a linear
+  drift, since at fs the code still pulls in slowly after the trim's last step. The bandwidth is the frequency
+  where the residual reaches -3 dB of the disturbance, interpolated on a log scale between 0.025, 0.05, 0.1, ...
+  MHz. The line carries seeded random period noise (each edge with the rms of `model_edge_jitter_ps`, from the
   jitter estimate's white part) and REF 0.3 ps rms.
 - N change (`mode_glitches`, `mode_relock_failures`): locked at N = 8, CTRL is written to N = 6, and after the lock
   flag rises again, back to N = 8. Every tap and DQS is watched from the first write to 1 us after the last relock;
   a high or low time under 40% of the period of the N in force is a glitch. A change that does not end in lock
   within 40 us is a relock failure.
 - Settling (`settle_ns`): started warm at the lock code on the line, as the loop bench starts, and locked with
-  the trim held at 0 and no random noise (as on transistors), the detector's reference input is delayed by 50 ps. Settling is the time from the step to the first REF cycle from which the
-  accumulator (A + frac/16, in LSB, sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles;
-  the new mean is that of the run's last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and compares.
+  the trim held at 0 and no random noise (as on transistors), the detector's reference input is delayed by 50 ps.
+  Settling is the time from the step to the first REF cycle from which the accumulator (A + frac/16, in LSB,
+  sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles; the new mean is that of the run's
+  last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and
+  compares.
 - Start point (`benches/model.py: start_point`): the band, A, fraction bits and detector phase where the model
   holds lock with the trim at 0, started warm at the lock code on the line, for the loop bench to start from.
 

@@ -58,3 +58,21 @@ the warm start').
    From that start the flag would have risen near 1.9 us. A start at band 29, A = 400 or band 30, A = 120, the
    second with 13.7 ps of fine range left on its fast side against 3 ps for the first, would lock in about
    50 REF cycles. Not run on the loop.
+
+7. The lock code found on the line (branch fsfit, 2026-12-23; the model note, 'Lock code on the line'). The model
+   bench picks the band by period range with the slow ends measured, measures INB - INA on mdll_core injected at
+   fixed codes, and corrects the code on the line alone and on a second injected deck; the model then starts
+   warm there. The fit's fine current bends over the code, with an exponent from p at band 0 to p31 at band 31.
+   Runs `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/fsfit/l_CN`, three side by side:
+
+   | corner, N | start band, A (model) | code on the line | loop's a_mean | locked | flag (ns) | spe_ps | dj_pp_ps | settle_mismatch_pct | minutes |
+   |---|---|---|---|---|---|---|---|---|---|
+   | fs, 8 | 30, 128 | 127.1 | 117.0 | 1 | 500 | 6.11 | 15.55 | no figure | 41.0 |
+   | fs, 6 | 9, 191 | 191.2 | 185.5 | 1 | 460 | 5.31 | 11.14 | 5.52 | 38.5 |
+   | tt, 8 | 13, 231 | 230.1 | 229.4 | 1 | 410 | 7.64 | 14.93 | 2.06 | 36.9 |
+
+   The row is met at fs, N = 8 (band 30 against band 29 before; the fit's code there was A = 19, the line's
+   127). At fs, N = 8 the record ends before the settling's 32-cycle hold (the design failures entry). The
+   minutes hold about 8 of the model's part (grid, band ends, line-alone runs and two injected decks of about
+   2 minutes each).
+

@@ -26,3 +26,11 @@ read is not the step's; at tt, N = 8 on the line with junction areas the step wa
 than half the model's. In run 4 the warm start acquires as any start does, in the 1 LSB gear until the first sign
 alternation, and the step comes after the lock flag's 32 cycles in the locked gear: the row is met wherever the
 loop locked.
+
+Run 5 (branch fsfit, `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/fsfit/l_CN`,
+2026-12-23) starts the loop and the model's step run warm at the lock code found on the line, the model with the
+line's gain there: 465.4 / 475 ns, 2.06% at tt, N = 8 and 535.4 / 565 ns, 5.52% at fs, N = 6 (A moved by -22.0
+LSB on transistors, -28 in the model). At fs, N = 8 the loop locked, but the step moved A by about 80 LSB in the
+1 LSB gear (the model 81.5, settling in 1115 ns) and the record's 100 REF cycles ended with A still falling, so no
+figure.
+
