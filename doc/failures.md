@@ -376,8 +376,8 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   A +- 16, and the injected deck again at that code. The fit's fine current now bends over the code, and the
   model takes the line's gain at the code and starts warm there, as the loop does.
 - Measured (`signoff sim signoff/mdll.toml loop --corner fs --at nmul=8 --out /tmp/fsfit/l_fs8` on branch fsfit,
-  2026-12-23, 41 minutes with the model's part): band 30 (its range 1264.3 to 1234.8 ps, band 29's slow end
-  1276.7), the injected deck at the fit's A = 19 read INB - INA 97.4 ps, an excess of 14.8 ps over eight line-alone
+  2026-12-23, 41 minutes of one core with the model's part): band 30, whose slow end ran 1264.3 ps against
+  band 31's 1252.6, 2.6 ps from the target, the injected deck at the fit's A = 19 read INB - INA 97.4 ps, an excess of 14.8 ps over eight line-alone
   periods, and at A = 120 it read 4.5 ps, which put the code at A = 127.1. The model started the loop at A = 128.
   The loop stepped down to A = 117 in 11 decisions, alternated, and raised the lock flag at 500 ns (locked = 1,
   spe_ps 6.11, dj_pp_ps 15.55, a_mean 117.0, no drop of the flag). The code lay 10 LSB above the loop's, about

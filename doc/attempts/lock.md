@@ -65,7 +65,7 @@ the warm start').
    warm there. The fit's fine current bends over the code, with an exponent from p at band 0 to p31 at band 31.
    Runs `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/fsfit/l_CN`, three side by side:
 
-   | corner, N | start band, A (model) | code on the line | loop's a_mean | locked | flag (ns) | spe_ps | dj_pp_ps | settle_mismatch_pct | minutes |
+   | corner, N | start band, A (model) | code on the line | loop's a_mean | locked | flag (ns) | spe_ps | dj_pp_ps | settle_mismatch_pct | minutes of one core |
    |---|---|---|---|---|---|---|---|---|---|
    | fs, 8 | 30, 128 | 127.1 | 117.0 | 1 | 500 | 6.11 | 15.55 | no figure | 41.0 |
    | fs, 6 | 9, 191 | 191.2 | 185.5 | 1 | 460 | 5.31 | 11.14 | 5.52 | 38.5 |
