@@ -150,8 +150,10 @@ def injected_phase(ctx, nmul, band, a, name):
              " VDD 0 mdll_core")
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
     kept = "v(ref) v(xcore.ina) v(xcore.inb) v(xcore.sel)"
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {kept}",
-          f"tran {INJ_STEP_PS}p {t_stop:.4f}n 0 {INJ_STEP_PS}p", f"wrdata {name}.txt {kept}", "quit", ".endc", ".end"]
+    # 1 Tohm from every node to ground: at tt, N = 6 (band 2, A = 251) the transient failed at its first time
+    # point without it ('Design failures'); it draws 2 pA at most
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option rshunt=1e12",
+          f"save {kept}", f"tran {INJ_STEP_PS}p {t_stop:.4f}n 0 {INJ_STEP_PS}p", f"wrdata {name}.txt {kept}", "quit", ".endc", ".end"]
     dg.run_ngspice("\n".join(L) + "\n", wd, name)
     tab = mm.read_wrdata(os.path.join(wd, f"{name}.txt"))
     t = tab["time"]

@@ -514,3 +514,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   fastest setting, runs 2.8% slower than the target.
 - Fix: none. The row tap90_error cannot be measured at fs until the line reaches 1250 ps in every sample (a
   faster cell, as listed for the line's repair on the pending list).
+
+## Model bench: the injected deck failed at its first time point at tt, N = 6
+- Seen: the loop bench at tt, N = 6 stopped in the model's part: the injected deck of mdll_core (band 2, A = 251,
+  codes held, no logic) ended 'Timestep too small; initial timepoint' after dynamic gmin stepping at the
+  operating point (signoff sim loop at tt, N = 6 on commit 8d45a28, 2026-12-23). The same deck ran at fs and at
+  tt, N = 8. The same deck with the method set to gear, with tstep 20 ps or with gmin 1e-13 failed the same way.
+- Cause: not found. The operating point with the stage outputs held low leaves a node the first step cannot
+  settle; we did not name the node.
+- Fix: 1 Tohm from every node to ground in that deck (option rshunt), which ran it through (scratch copy,
+  2026-12-23). It draws 2 pA at most against the microamperes of any branch.
