@@ -42,32 +42,33 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ### This landing
 
-The loop bench starts warm: the model bench's run at the corner gives the band, A, fraction and phase it locked
-at, the blocks start from their DC operating point with those codes, and the logic takes over from the same codes
-(WARM register) and acquires as after a search: 1 LSB steps to the first sign alternation, then the locked gear,
-then the lock flag's own 32 REF cycles, which are the window. Then the 50 ps step. Every figure of the tables
-below is from the clean-clone CI of commit 9c7d400 (2026-12-23) but the static phase error at tt, ss and sf, which
-is from the CI of commit 270d421 (a free cycle was marked as replaced at the window's end, 'Design failures'),
-and the CPU-minutes a run, from the same runs on branch warmgear, three at a time.
+The loop bench starts warm: the model's part of the run finds the code at which the transistor loop's detector
+reads zero on the line itself (the band chosen by period range, the line alone at the fit's code, INB - INA on an
+injected deck of mdll_core, secant steps on the line's own gain), the blocks start from their DC operating point
+with those codes, and the logic takes over from the same codes (WARM register) and acquires as after a search:
+1 LSB steps to the first sign alternation, then the locked gear, then the lock flag's own 32 REF cycles, which are
+the window. Then the 50 ps step. The figures below are from single runs, `signoff sim signoff/mdll.toml loop
+--corner C --at nmul=N` on commit 8d45a28 (ss, ff, sf, 2026-12-23) and on branch fsfit (tt, N = 8 and fs,
+2026-12-23, before the duty comparator's new ladder); tt, N = 6 is from the CI of 270d421, before the start on
+the line. The clean-clone CI of this landing is named in the closing note.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 0 / 1 |
-| lock flag's rise, N = 8 / 6 (ns) | | 460 / 430 | 1060 / 500 | 480 / 410 | 570 / 410 | - / 580 |
-| static phase error, N = 8 / 6 (ps) | 15 | 7.76 / 13.23 | 18.34 / 7.29 | 10.45 / 3.30 (9c7d400) | 13.87 / 15.93 | - / 4.16 (9c7d400) |
-| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.46 / 20.45 | 115.6 / 20.7 | 18.26 / 21.60 | 50.73 / 31.86 | - / 11.10 |
-| settle mismatch, N = 8 / 6 (%) | 20 | 6.54 / 5.79 | 10.69 / 5.68 | 12.45 / 8.76 | 4.48 / 2.39 | - / no figure |
-| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.75 / 3.06 | 4.58 / 3.38 | 4.32 / 2.98 | - / 2.94 |
-| P0 pulses under 40% of the period, N = 8 / 6 | 0 (own row, tt) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| CPU-minutes a run, N = 8 / 6 | | 19.8 / 25.8 | 25.6 / 20.8 | 33.8 / 28.8 | 26.3 / 25.9 | 25.9 / 32.7 |
+| locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| lock flag's rise, N = 8 / 6 (ns) | | 410 / 430 | 450 / 450 | 400 / 400 | 420 / 430 | 500 / 460 |
+| static phase error, N = 8 / 6 (ps) | 15 | 7.64 / 13.23 | 20.04 / 15.78 | 10.91 / 10.93 | 14.26 / 15.32 | 6.11 / 5.31 |
+| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.93 / 20.45 | 116.3 / 23.84 | 17.91 / 21.21 | 51.06 / 26.23 | 15.55 / 11.14 |
+| settle mismatch, N = 8 / 6 (%) | 20 | 2.06 / 5.79 | 7.03 / 1.83 | 13.40 / 1.73 | 2.29 / 4.71 | no figure / 5.52 |
+| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.79 / 3.06 | 4.59 / 3.39 | 4.35 / 2.99 | 4.30 / 2.95 |
+| CPU-minutes a run, N = 8 / 6 | | 36.9 / 25.8 | | | | 41.0 / 38.5 |
 
-At fs, N = 8 the loop did not lock within 1.5 us: A climbed 1 LSB a cycle from the model's 245.8 to 388.8 while
-the period moved from 1254 to 1249 ps only (the least band's fine range is 28.2 ps at fs). At ss, N = 8 the cycle
-after the injected edge runs about 1350 ps against 1240 to 1253 ps for the others, so the loop locks 65 LSB above
-the model's code and that cycle sets the replaced cycle (sel_window_margin). At fs, N = 6 the step moved A by
-about 42 LSB and the record ended before the 32-cycle hold, so no settling figure. The CI of 00f854c's loop at
-ff, N = 6 was killed for memory (3.7 GB, every node saved); the deck now saves only what the bench reads, 0.8 to
-0.87 GB a run.
+Each run's spe and replaced cycle carry 1 to 2.5 ps of numerical scatter: any change of the time points changes
+the detector's decisions within about 13 REF cycles ('Design failures', faster time-step options), so ss and sf
+at N = 6 moved from 7.29 and 15.93 ps to 15.78 and 15.32 ps with the new start. At ss, N = 8 the cycle after the
+injected edge runs about 1350 ps against 1240 to 1253 ps for the others (sel_window_margin). At fs, N = 8 the
+50 ps step moves A by about 80 LSB and the model settles in 1115 ns: the record, cut at 100 REF cycles, ends
+before the accumulator settles, so no figure. The runs at ss, ff and sf took about 30 to 40 minutes each, seven
+side by side.
 
 The model bench (CI of 9c7d400; the impulse sensitivity's kicks are spaced by the measured period):
 
