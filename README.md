@@ -67,8 +67,8 @@ the detector's decisions within about 13 REF cycles ('Design failures', faster t
 at N = 6 moved from 7.29 and 15.93 ps to 15.78 and 15.32 ps with the new start. At ss, N = 8 the cycle after the
 injected edge runs about 1350 ps against 1240 to 1253 ps for the others (sel_window_margin). At fs, N = 8 the
 50 ps step moves A by about 80 LSB and the model settles in 1115 ns: the record, cut at 100 REF cycles, ends
-before the accumulator settles, so no figure. The runs at ss, ff and sf took about 30 to 40 minutes each, seven
-side by side.
+before the accumulator settles, so no figure. The runs at ss, ff and sf took 27 to 39 minutes of wall time each,
+seven side by side.
 
 The model bench (CI of 9c7d400; the impulse sensitivity's kicks are spaced by the measured period):
 
