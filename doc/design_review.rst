@@ -42,7 +42,7 @@ trust.
      - medium
      - F1 F2 F3 R4 one way, R1 F4 twice the other (4 d s / T)
      - logic bench trim cases; duty bench (built, out of the sign-off: bench_budget)
-     - duty tt: 49.985% (N = 8) and 50.123% (N = 6), both at d = -16; the trim moves the period 13-15 ps (unequal LSBs, R12)
+     - duty with duty_cmp settling in 33 to 53 ns (branch dutyfast, 2026-12-23): trimmed 49.76 / 50.64% tt, N = 8, 48.61 / 50.25% tt, N = 6, 50.43 / 50.64% ss, N = 8 (samples 1 / 2), trim codes -16 to 0; earlier runs all ended at d = -16 (duty_cmp settled in 173 ns)
    * - R5
      - loss of lock inside the loop's own slew
      - high
@@ -84,7 +84,7 @@ trust.
      - medium
      - runs end by counts, settled starts
      - README minutes; bench_budget
-     - open: line_codes, loop, line_taps, duty, ripple over their lines (bench_budget); the last three out of the sign-off
+     - open: line_codes, loop, line_taps, duty, ripple over their lines (bench_budget); the last three out of the sign-off; no faster time-step option keeps the loop's figures (branch loopspeed, 2026-12-23)
    * - R12
      - stage 1 a different circuit (mux_front, KF = 3)
      - high
@@ -150,7 +150,7 @@ trust.
      - high
      - edge mirrors near 1.7%
      - line_taps 10 samples
-     - open: line_taps 8.0 / 14.9 ps tt, 28.3 ss (edge_mismatch)
+     - open: line_taps 18.8 / 24.5 ps tt, 47.0 / 63.8 ss, 15.4 fs, samples 1 / 2 (branch tapsfast2, 2026-12-23; edge_mismatch)
    * - R23
      - duty trim's doubled edges clip
      - medium
@@ -162,7 +162,7 @@ trust.
      - medium
      - window inside the lock flag's 32 cycles, then the step
      - loop bench
-     - warm start acquiring in the 1 LSB gear (branch warmgear, 2026-12-23): settle mismatch 2.4 to 12.5% where measured; fs, N = 8 not locked, fs, N = 6 no figure; runs 19.8 to 33.8 CPU-minutes against 12
+     - started at the lock code found on the line (commit 8d45a28 and branch fsfit, 2026-12-23): every corner and N locked, settle mismatch 1.7 to 13.4% where measured; fs, N = 8 no figure (its record would need about 179 REF cycles against the cap of 100); runs 37 to 41 CPU-minutes against 12
    * - R25
      - delta moves with the lock point; tap buffers' mismatch left out
      - high
