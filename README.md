@@ -49,18 +49,18 @@ with those codes, and the logic takes over from the same codes (WARM register) a
 1 LSB steps to the first sign alternation, then the locked gear, then the lock flag's own 32 REF cycles, which are
 the window. Then the 50 ps step. The figures below are from single runs, `signoff sim signoff/mdll.toml loop
 --corner C --at nmul=N` on commit 8d45a28 (ss, ff, sf, 2026-12-23) and on branch fsfit (tt, N = 8 and fs,
-2026-12-23, before the duty comparator's new ladder); tt, N = 6 is from the CI of 270d421, before the start on
-the line. The clean-clone CI of this landing is named in the closing note.
+2026-12-23, before the duty comparator's new ladder); tt, N = 6 on commit f1844d0 (1 Tohm from
+every node of the injected deck, 'Design failures'). The clean-clone CI of this landing is named in the closing note.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock flag's rise, N = 8 / 6 (ns) | | 410 / 430 | 450 / 450 | 400 / 400 | 420 / 430 | 500 / 460 |
-| static phase error, N = 8 / 6 (ps) | 15 | 7.64 / 13.23 | 20.04 / 15.78 | 10.91 / 10.93 | 14.26 / 15.32 | 6.11 / 5.31 |
-| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.93 / 20.45 | 116.3 / 23.84 | 17.91 / 21.21 | 51.06 / 26.23 | 15.55 / 11.14 |
-| settle mismatch, N = 8 / 6 (%) | 20 | 2.06 / 5.79 | 7.03 / 1.83 | 13.40 / 1.73 | 2.29 / 4.71 | no figure / 5.52 |
-| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.16 | 4.79 / 3.06 | 4.59 / 3.39 | 4.35 / 2.99 | 4.30 / 2.95 |
-| CPU-minutes a run, N = 8 / 6 | | 36.9 / 25.8 | | | | 41.0 / 38.5 |
+| lock flag's rise, N = 8 / 6 (ns) | | 410 / 400 | 450 / 450 | 400 / 400 | 420 / 430 | 500 / 460 |
+| static phase error, N = 8 / 6 (ps) | 15 | 7.64 / 8.52 | 20.04 / 15.78 | 10.91 / 10.93 | 14.26 / 15.32 | 6.11 / 5.31 |
+| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.93 / 15.01 | 116.3 / 23.84 | 17.91 / 21.21 | 51.06 / 26.23 | 15.55 / 11.14 |
+| settle mismatch, N = 8 / 6 (%) | 20 | 2.06 / 1.73 | 7.03 / 1.83 | 13.40 / 1.73 | 2.29 / 4.71 | no figure / 5.52 |
+| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.17 | 4.79 / 3.06 | 4.59 / 3.39 | 4.35 / 2.99 | 4.30 / 2.95 |
+| CPU-minutes a run, N = 8 / 6 | | 36.9 / | | | | 41.0 / 38.5 |
 
 Each run's spe and replaced cycle carry 1 to 2.5 ps of numerical scatter: any change of the time points changes
 the detector's decisions within about 13 REF cycles ('Design failures', faster time-step options), so ss and sf
