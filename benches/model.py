@@ -26,6 +26,8 @@ RESET_PS = 20000.0          # the model's rstn rises here
 LOCK_LIMIT_US = 40.0
 # from 25 kHz: at fs, N = 8 the search locks where the line moves 0.03 ps an LSB, below 0.1 MHz
 BW_FREQS_HZ = [0.025e6, 0.05e6, 0.1e6, 0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6, 6.4e6]
+# run only where 25 kHz is suppressed by less than 3 dB (fs, N = 8 in the CI of 02c8293: -2.09 dB)
+BW_LOW_HZ = [12.5e3, 6.25e3]
 BW_PERIODS = 5              # disturbance periods a frequency, the first one dropped
 BW_MIN_US = 4.0
 STEP_PS = 50.0
@@ -551,17 +553,30 @@ def suppression(ctx, nmul, f_hz):
 
 
 def bandwidth_mhz(ctx, nmul):
-    """The -3 dB frequency of the suppression, interpolated on a log scale between the swept points."""
-    prev = None
-    for f in BW_FREQS_HZ:
+    """The -3 dB frequency of the suppression, interpolated on a log scale between the swept points. Where the
+    first point is suppressed by less than 3 dB the sweep goes down by octaves (BW_LOW_HZ) first."""
+    def at(f):
         s = suppression(ctx, nmul, f)
         print(f"note: N = {nmul}, {f / 1e6:g} MHz: suppression {20 * np.log10(s):.2f} dB", file=sys.stderr)
+        return s
+
+    def cross(f0, s0, f, s):
+        x = (np.log(1 / np.sqrt(2)) - np.log(s0)) / (np.log(s) - np.log(s0))
+        return np.exp(np.log(f0) + x * (np.log(f) - np.log(f0))) / 1e6
+
+    f_hi, s_hi = BW_FREQS_HZ[0], at(BW_FREQS_HZ[0])
+    if s_hi >= 1 / np.sqrt(2):
+        for f in BW_LOW_HZ:
+            s = at(f)
+            if s < 1 / np.sqrt(2):
+                return cross(f, s, f_hi, s_hi)
+            f_hi, s_hi = f, s
+        raise dg.BenchError(f"suppressed by less than 3 dB already at {BW_LOW_HZ[-1] / 1e6:g} MHz")
+    prev = (f_hi, s_hi)
+    for f in BW_FREQS_HZ[1:]:
+        s = at(f)
         if s >= 1 / np.sqrt(2):
-            if prev is None:
-                raise dg.BenchError(f"suppressed by less than 3 dB already at {f / 1e6:g} MHz")
-            f0, s0 = prev
-            x = (np.log(1 / np.sqrt(2)) - np.log(s0)) / (np.log(s) - np.log(s0))
-            return np.exp(np.log(f0) + x * (np.log(f) - np.log(f0))) / 1e6
+            return cross(*prev, f, s)
         prev = (f, s)
     raise dg.BenchError(f"still suppressed by more than 3 dB at {BW_FREQS_HZ[-1] / 1e6:g} MHz")
 

@@ -47,24 +47,22 @@ reads zero on the line itself (the band chosen by period range, the line alone a
 injected deck of mdll_core, secant steps on the line's own gain), the blocks start from their DC operating point
 with those codes, and the logic takes over from the same codes (WARM register) and acquires as after a search:
 1 LSB steps to the first sign alternation, then the locked gear, then the lock flag's own 32 REF cycles, which are
-the window. Then the 50 ps step. The figures below are from single runs, `signoff sim signoff/mdll.toml loop
---corner C --at nmul=N` on commit 8d45a28 (ss, ff, sf, 2026-12-23) and on branch fsfit (tt, N = 8 and fs,
-2026-12-23, before the duty comparator's new ladder); tt, N = 6 on commit f1844d0 (1 Tohm from
-every node of the injected deck, 'Design failures'). The clean-clone CI of this landing is named in the closing note.
+the window. Then the 50 ps step. Every figure below is from the clean-clone CI of commit 02c8293 (2026-12-23), whose sign-off failed on the model
+bench at fs, N = 8 alone (see CI below); the CPU-minutes are from single runs on branch fsfit.
 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock flag's rise, N = 8 / 6 (ns) | | 410 / 400 | 450 / 450 | 400 / 400 | 420 / 430 | 500 / 460 |
-| static phase error, N = 8 / 6 (ps) | 15 | 7.64 / 8.52 | 20.04 / 15.78 | 10.91 / 10.93 | 14.26 / 15.32 | 6.11 / 5.31 |
-| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 14.93 / 15.01 | 116.3 / 23.84 | 17.91 / 21.21 | 51.06 / 26.23 | 15.55 / 11.14 |
-| settle mismatch, N = 8 / 6 (%) | 20 | 2.06 / 1.73 | 7.03 / 1.83 | 13.40 / 1.73 | 2.29 / 4.71 | no figure / 5.52 |
-| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.17 | 4.79 / 3.06 | 4.59 / 3.39 | 4.35 / 2.99 | 4.30 / 2.95 |
+| lock flag's rise, N = 8 / 6 (ns) | | 420 / 400 | 450 / 450 | 400 / 400 | 420 / 430 | 530 / 450 |
+| static phase error, N = 8 / 6 (ps) | 15 | 10.59 / 8.52 | 20.04 / 15.78 | 11.00 / 10.93 | 14.26 / 15.09 | 6.26 / 4.38 |
+| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 18.42 / 15.01 | 116.3 / 23.84 | 17.62 / 21.21 | 51.06 / 25.69 | 16.03 / 11.32 |
+| settle mismatch, N = 8 / 6 (%) | 20 | 2.06 / 1.73 | 7.03 / 1.83 | 13.40 / 1.73 | 2.29 / 4.71 | no figure / 11.79 |
+| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.17 | 4.79 / 3.06 | 4.59 / 3.39 | 4.35 / 2.99 | 4.31 / 2.96 |
 | CPU-minutes a run, N = 8 / 6 | | 36.9 / | | | | 41.0 / 38.5 |
 
 Each run's spe and replaced cycle carry 1 to 2.5 ps of numerical scatter: any change of the time points changes
-the detector's decisions within about 13 REF cycles ('Design failures', faster time-step options), so ss and sf
-at N = 6 moved from 7.29 and 15.93 ps to 15.78 and 15.32 ps with the new start. At ss, N = 8 the cycle after the
+the detector's decisions within about 13 REF cycles ('Design failures', faster time-step options), so ss at N = 6
+moved from 7.29 to 15.78 ps with the new start. At ss, N = 8 the cycle after the
 injected edge runs about 1350 ps against 1240 to 1253 ps for the others (sel_window_margin). At fs, N = 8 the
 50 ps step moves A by about 80 LSB and the model settles in 1115 ns: the record, cut at 100 REF cycles, ends
 before the accumulator settles, so no figure. The runs at ss, ff and sf took 27 to 39 minutes of wall time each,
@@ -150,15 +148,17 @@ runs the search, trim, N change and loss of lock round the block models (doc/log
 
 ## CI
 
-`.ci/run` on a clean clone of commit 9c7d400 (empty HOME, shared/ beside it, 8 cores, 2026-12-23): pytest 189
-passed; the sign-off's last line SIGNOFF OPEN (exit 0). Met: band_cover, band_overlap, jitter, lock_time,
-bandwidth, mode_change, power (4.47 mW at tt, N = 8), lock_tt, logic_bench and the project's rows spe_tt_n8
-(7.58 ps; 7.76 in the CI of 270d421), injection_start and mode_relock; every other item is on the pending list (`signoff/pending`). `make
-check` took 59 minutes (the sign-off's spec check 3541 s), with one ripple run of this machine's beside it. Run
-times on branches mono and warmgear: line_codes 24 to 31 CPU-minutes a corner, loop 20 to 34 a run (the model's
-part about a minute of it); model 1 to 2 a run. line_taps, duty and ripple are built but left out of the sign-off: their runs take 1.3 to 5
-times their run-time lines (signoff/pending, bench_budget). The commits after 9c7d400 change README, the pending
-list and notes in doc/ only. The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
+`.ci/run` on a clean clone of commit 02c8293 (empty HOME, shared/ beside it, 8 cores, 2026-12-23): pytest 202
+passed; the sign-off's last line SIGNOFF FAIL (exit 2), its spec check 3823 s. Every failed item was on the
+pending list but three: jitter, lock_time and bandwidth gave no value at fs, N = 8, where the model bench stopped
+with 'suppressed by less than 3 dB already at 0.025 MHz' (the logic's search keeps band 29 near its fast end there,
+where one LSB moves the period about 0.03 ps). The bandwidth sweep now goes down by octaves to 6.25 kHz where
+25 kHz is not suppressed by 3 dB (commit named in the closing note; that run alone was repeated, the whole CI was
+not). Met in that CI: band_cover, band_overlap, lock (every corner and N), lock_tt, power (4.47 mW at tt, N = 8),
+mode_change, logic_bench and the project's rows spe_tt_n8 (10.59 ps), injection_start and mode_relock.
+line_taps, duty and ripple are built but left out of the sign-off: their runs take 1.3 to 5 times their run-time
+lines (signoff/pending, bench_budget), and the loop's runs take 37 to 41 CPU-minutes against 12.
+The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
 
 ## Set-up and use
 

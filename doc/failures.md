@@ -524,3 +524,11 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   settle; we did not name the node.
 - Fix: 1 Tohm from every node to ground in that deck (option rshunt), which ran it through (scratch copy,
   2026-12-23). It draws 2 pA at most against the microamperes of any branch.
+
+## Model bench: the bandwidth sweep ended above the loop's bandwidth at fs, N = 8
+- Seen: in the CI of 02c8293 the model bench at fs, N = 8 stopped with 'suppressed by less than 3 dB already at
+  0.025 MHz' (-2.09 dB), so jitter, lock time and bandwidth gave no value there. The logic's search keeps band 29
+  near A = 353, near the band's fast end, where one LSB moves the period about 0.03 ps.
+- Fix: where the first point is not suppressed by 3 dB the sweep goes down by octaves to 6.25 kHz. signoff sim
+  model at fs, N = 8 then read -26.40 dB at 12.5 kHz and bw_mhz = 0.024, rj_ps 7.115, lock_us 4.805
+  (2026-12-23). The loop's gain there stays low (model_fit_fs, band choice).
