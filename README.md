@@ -153,7 +153,7 @@ passed; the sign-off's last line SIGNOFF FAIL (exit 2), its spec check 3823 s. E
 pending list but three: jitter, lock_time and bandwidth gave no value at fs, N = 8, where the model bench stopped
 with 'suppressed by less than 3 dB already at 0.025 MHz' (the logic's search keeps band 29 near its fast end there,
 where one LSB moves the period about 0.03 ps). The bandwidth sweep now goes down by octaves to 6.25 kHz where
-25 kHz is not suppressed by 3 dB (commit named in the closing note; that run alone was repeated, the whole CI was
+25 kHz is not suppressed by 3 dB (commit 3caefda; that run alone was repeated, the whole CI was
 not). Met in that CI: band_cover, band_overlap, lock (every corner and N), lock_tt, power (4.47 mW at tt, N = 8),
 mode_change, logic_bench and the project's rows spe_tt_n8 (10.59 ps), injection_start and mode_relock.
 line_taps, duty and ripple are built but left out of the sign-off: their runs take 1.3 to 5 times their run-time
