@@ -1,14 +1,21 @@
 """loop: the whole MDLL on transistors at one corner and N, with the logic co-simulated (d_cosim on Icarus).
 
-The model (benches/model.py) runs first at the corner: the blocks measured, the line fitted, and the model locked
-with the trim held at 0. Its start point (band, A, fraction and the mean INB - INA at the detector) starts
-mdll_core (every analog block as transistors) in lock, with a phase error: the DC operating point holds the bias
-up and the start codes on the blocks' inputs, the ring is launched from its stage nodes so that its edge falls near
-where REF's would in lock, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the band
-search skipped, the trim held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset
-has ended. The divider and the select window start on a REF rising edge; from there the logic acquires as after a
-search: 1 LSB steps until the first sign alternation, then the locked gear, and the lock flag rises 32 REF cycles
-after that alternation.
+The model (benches/model.py) runs first at the corner: the blocks measured, the line fitted from its block runs
+alone, and the injection excess measured. It finds where the count search leaves the loop (the search's band and
+the code at which the free ring runs at the target period, search_band and search_a) and pulls in from there with
+the trim held at 0 (model_lock_*). At a PULL_IN corner (tt) mdll_core (every analog block as transistors) starts
+at that same search start with a phase error of its own (START_PHASE_PS), so that the transistor loop must pull in
+and lock within the run; at the other corners it starts at the model's lock code, with the model's INB - INA as
+its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
+operating point holds the bias up and the start codes on the blocks' inputs, the ring is launched from its stage
+nodes, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the band search skipped, the trim
+held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset has ended. The divider and
+the select window start on a REF rising edge; from there the logic acquires as after a search: 1 LSB steps until
+the first sign alternation, then the locked gear, and the lock flag rises after its own count of REF cycles.
+lock_a (the window's mean of A + frac/16) is the transistors' lock code; lock_code_diff_ps is the fitted line's
+period at the model's lock code less its period there, in magnitude; step_traj_diff_lsb is the largest difference
+of the accumulator after the step, transistors against the model, each against its own mean before the step, over
+the step_traj_cycles REF cycles both records hold.
 
 The measuring window is those 32 REF cycles, ending at the flag's rise. At the first step-clock edge after the
 rise (the middle of REF's high time, when INA is steady) the detector's reference input is delayed by a 50 ps
@@ -57,6 +64,8 @@ STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of 
 STEP_CYCLES = 100      # at most this many REF cycles from the lock flag's rise to the run's end
 SETTLE_MARGIN = 1.3    # the run after the step covers the model's settling times this
 HAND_NS = 1.0          # the blocks' inputs go to the logic this long after its reset ends
+PULL_IN = ("tt",)      # corners whose transistor loop starts where the count search leaves it
+START_PHASE_PS = 100.0 # the pull-in start's own phase error: the ring's edge this late on REFB's
 
 
 HANDED = ["nsel", "bias_en"] + [f"band{j}" for j in range(5)] + \
@@ -268,12 +277,17 @@ def accumulator(t, tab, vdd):
     return a, a + frac / 16.0
 
 
+def per_cycle(t, acc, refs):
+    """The accumulator once a REF cycle, half a cycle after REF's rise, dated at that rise."""
+    refs = refs[refs + REF_PERIOD / 2 < t[-1]]
+    return refs, acc[np.searchsorted(t, refs + REF_PERIOD / 2)]
+
+
 def settling(t, acc, refs, t_step):
     """Settling after the step by the one definition the model uses (model/settle.py), on the accumulator
     sampled once a REF cycle (half a cycle after REF's rise, dated at that rise). Returns (settle_s, new mean);
     a record that cannot give it raises MeasError."""
-    refs = refs[refs + REF_PERIOD / 2 < t[-1]]
-    x = acc[np.searchsorted(t, refs + REF_PERIOD / 2)]
+    refs, x = per_cycle(t, acc, refs)
     try:
         settle = ms.settle_time(refs, x, t_step)
     except ms.SettleError as err:
@@ -281,13 +295,29 @@ def settling(t, acc, refs, t_step):
     return settle, x[-ms.TAIL:].mean()
 
 
+def trajectory_diff(t, acc, refs, t_step, model_step):
+    """Largest difference (LSB) between the transistors' and the model's accumulator over the REF cycles after
+    the step that both records hold, each taken against its own mean over the HOLD cycles before the step, and the
+    number of cycles compared. model_step is (t_s, acc, t_step_s) of the model's run, one sample a REF cycle."""
+    refs, x = per_cycle(t, acc, refs)
+    t_m, x_m, t_step_m = (np.asarray(v, dtype=float) for v in model_step)
+    pairs = []
+    for tt, xx, ts in ((refs, x, t_step), (t_m, x_m, t_step_m)):
+        before = np.flatnonzero(tt < ts)[-ms.HOLD:]
+        after = np.flatnonzero(tt >= ts)
+        if before.size < ms.HOLD or after.size == 0:
+            raise mm.MeasError(f"{before.size} REF cycles before the step and {after.size} after it in a record")
+        pairs.append(xx[after] - xx[before].mean())
+    n = min(p.size for p in pairs)
+    return float(np.abs(pairs[0][:n] - pairs[1][:n]).max()), n
+
+
 def least_settling(t, acc, refs, t_step):
     """The least settling time (s) that a record showing none allows: from the first REF cycle after the step
     from which the accumulator stays within the band of the record's new mean to the record's end (a hold that
     runs past the end counted as held), or from the cycle after the end. A longer record with the same new mean
     cannot settle earlier. Raises MeasError when the record is too short for a new mean."""
-    refs = refs[refs + REF_PERIOD / 2 < t[-1]]
-    x = acc[np.searchsorted(t, refs + REF_PERIOD / 2)]
+    refs, x = per_cycle(t, acc, refs)
     after = np.flatnonzero(refs >= t_step)
     if after.size < ms.TAIL + ms.HOLD:
         raise mm.MeasError(f"{after.size} REF cycles after the step, {ms.TAIL + ms.HOLD} needed for a bound")
@@ -332,21 +362,32 @@ def settle_bound(t, acc, refs, t_step, model_ns):
 
 
 def model_runs(e):
-    """The model at this corner and N (benches/model.py, which measures the blocks at the corner first): its start
-    point, REF buffer delay and settling after the same step (ns, None with the reason when it gave none)."""
+    """The model at this corner and N (benches/model.py, which measures the blocks at the corner first): where the
+    count search leaves the loop, the model's pull-in and lock from there, the transistors' start (the search's
+    start with a phase error of its own at a PULL_IN corner, the model's lock code elsewhere) and the model's step
+    run from the transistors' start. Returns (ctx, search, lock, start, step), step being (settle_ns, t_s, acc,
+    t_step_s) or None with the reason printed."""
     from benches import model as mb
     from model import fit, run as mr
+    nmul = e["nmul"]
+    errors = (dg.BenchError, fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError)
     try:
-        ctx = mb.Context(e, [e["nmul"]])
-        start = mb.start_point(e, e["nmul"], ctx=ctx)
-    except (fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError) as err:
-        raise dg.BenchError(f"the model's start point: {err}")
+        ctx = mb.Context(e, [nmul])
+        search = mb.search_start(ctx, nmul)
+        lock = mb.model_lock(ctx, nmul, search)
+    except errors as err:
+        raise dg.BenchError(f"the model's pull-in: {err}")
+    if e["SIGNOFF_CORNER"] in PULL_IN:
+        start = {"band": search["band"], "a": int(search["a"]), "frac": int(search["frac"]),
+                 "phase_ps": START_PHASE_PS}
+    else:
+        start = {"band": lock["band"], "a": lock["a_int"], "frac": lock["frac"], "phase_ps": lock["phase_ps"]}
     try:
-        settle = mb.settle_ns(e, e["nmul"], ctx=ctx)
-    except (dg.BenchError, fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError) as err:
-        settle = None
+        step = mb.settle_run(ctx, nmul, start)
+    except errors as err:
+        step = None
         print(f"note: the model's settling not measured: {err}", file=sys.stderr)
-    return start, ctx.blocks["REFBUF_PS"], settle
+    return ctx, search, lock, start, step
 
 
 def step_cycles_for(settle_model_ns):
@@ -361,13 +402,22 @@ def step_cycles_for(settle_model_ns):
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    start, refbuf_ps, model_ns = model_runs(e)
+    from benches import model as mb
+    ctx, search, lock, start, step = model_runs(e)
+    model_ns = step[0] if step else None
+    refbuf_ps = ctx.blocks["REFBUF_PS"]
+    print(f"search_band = {search['band']}")
+    print(f"search_a = {search['a']}")
+    print(f"model_inj_excess_ps = {mb.excess_ps(ctx, e['nmul']):.2f}")
+    print(f"model_lock_band = {lock['band']}")
+    print(f"model_lock_a = {lock['a']:.2f}")
+    print(f"model_lock_ns = {lock['lock_ns']:.1f}")
+    print(f"model_lock_phase_ps = {lock['phase_ps']:.2f}")
+    print(f"pull_in = {int(e['SIGNOFF_CORNER'] in PULL_IN)}")
     print(f"start_band = {start['band']}")
     print(f"start_a = {start['a']}")
     print(f"start_frac = {start['frac']}")
     print(f"start_phase_ps = {start['phase_ps']:.2f}")
-    for k, v in start["code"].items():
-        print(f"start_code_{k} = {v:.4f}")
     step_cycles = step_cycles_for(model_ns)
     print(f"step_cycles = {step_cycles}")
     t_ref = ref_delay_ns(start, refbuf_ps)
@@ -404,6 +454,11 @@ def body():
     print("locked = 1")
     print(f"lock_time_ns = {t1 * 1e9:.1f}")
     print(f"a_mean = {a_val.mean():.2f}")
+    # the transistors' lock code against the model's, as periods of the fitted line
+    lock_a = acc[i].mean()
+    print(f"lock_a = {lock_a:.2f}")
+    diff = abs(mb.period_ps(ctx, lock["band"], lock["a"]) - mb.period_ps(ctx, start["band"], lock_a))
+    print(f"lock_code_diff_ps = {diff:.3f}")
     print(f"period_ps = {periods.mean() * 1e12:.3f}")
     print(f"trim_code = {trim}")
     # binary boundary: an edge code of the spread crossed a 6-bit carry (e.g. 31 <-> 32) inside the window; the
@@ -422,6 +477,15 @@ def body():
     t_step = up[0]
     all_refs = mm.crossings(t, tab["v(ref)"], vdd, "rise")
     print(f"step_at_ns = {t_step * 1e9:.2f}")
+    if step is None:
+        print("note: step_traj_diff_lsb not measured: the model gave no step run", file=sys.stderr)
+    else:
+        try:
+            worst, cycles = trajectory_diff(t, acc, all_refs, t_step, step[1:])
+            print(f"step_traj_diff_lsb = {worst:.2f}")
+            print(f"step_traj_cycles = {cycles}")
+        except mm.MeasError as err:
+            print(f"note: step_traj_diff_lsb not measured: {err}", file=sys.stderr)
     try:
         settle_s, new = settling(t, acc, all_refs, t_step)
     except mm.MeasError as err:

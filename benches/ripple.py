@@ -1,7 +1,7 @@
 """ripple: the locked transistor loop's period under supply ripple, 20 mV at 1 MHz on VDD (a stretch row).
 
-The loop bench's own deck (benches/loop.py: mdll_core with the logic co-simulated, started warm from the model's
-start point at the corner), with a sine of 20 mV amplitude (40 mV peak to peak) at 1 MHz on VDD from time 0, so
+The loop bench's own deck (benches/loop.py: mdll_core with the logic co-simulated, started as that bench starts it at the
+corner), with a sine of 20 mV amplitude (40 mV peak to peak) at 1 MHz on VDD from time 0, so
 the loop also acquires under ripple, and without the loop bench's 50 ps step. The run halts at the lock flag's
 first rise and goes on for two ripple periods and two REF cycles more.
 
@@ -47,8 +47,9 @@ def deck(e, start, t_ref_ns):
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
-    start, refbuf_ps, _ = loop.model_runs(e)
-    log = dg.run_ngspice(deck(e, start, loop.ref_delay_ns(start, refbuf_ps)), wd, "ripple", stops=True)
+    ctx, _, _, start, _ = loop.model_runs(e)
+    log = dg.run_ngspice(deck(e, start, loop.ref_delay_ns(start, ctx.blocks["REFBUF_PS"])), wd, "ripple",
+                         stops=True)
     with open(log) as f:
         if "co-simulator input counts" in f.read():
             raise dg.BenchError("the logic was not loaded by d_cosim (see ripple.log)")
