@@ -1,8 +1,8 @@
 """ripple: the locked transistor loop's period under supply ripple, 20 mV at 1 MHz on VDD (a stretch row).
 
-The loop bench's own deck (benches/loop.py: mdll_core with the logic co-simulated, started as that bench starts it at the
-corner), with a sine of 20 mV amplitude (40 mV peak to peak) at 1 MHz on VDD from time 0, so
-the loop also acquires under ripple, and without the loop bench's 50 ps step. The run halts at the lock flag's
+The loop bench's own deck (benches/loop.py: mdll_core with the logic co-simulated, started as that bench starts it
+at the corner), with a sine of 20 mV amplitude (40 mV peak to peak) at 1 MHz on VDD from time 0, so the loop also
+acquires under ripple, and without the loop bench's 50 ps step. The run halts at the lock flag's
 first rise and goes on for two ripple periods and two REF cycles more.
 
 Prints period_dev_pp_ps (largest minus smallest cycle period at P0 over the two ripple periods from the lock
