@@ -151,3 +151,36 @@ def test_replaced_cycles_at_the_window_edges():
 def test_replaced_cycles_none_without_injected_edges():
     ends = np.array([1e-9, 2.25e-9])
     assert not loop.replaced_cycles(ends, np.array([5e-9]), 1.25e-9).any()
+
+
+def model_record(values, t_step_index=40):
+    """One sample a REF cycle, as the model's step run returns it, with the step in cycle t_step_index."""
+    t = np.arange(len(values)) * T_REF + 20e-9
+    return t, np.asarray(values, dtype=float), t[t_step_index] - 1e-9
+
+
+def test_trajectory_diff_known_answer():
+    # transistors: 40 cycles at 200, then +1 LSB a cycle; model: 40 at 150, then +1.5 LSB a cycle
+    t, acc, refs = staircase([200] * 40 + [200 + k for k in range(1, 31)])
+    model = model_record([150] * 40 + [150 + 1.5 * k for k in range(1, 41)])
+    worst, cycles = loop.trajectory_diff(t, acc, refs, refs[40] - 1e-9, model)
+    # the records' own offsets drop out; 30 cycles after the step are held by both, the last differs by 15
+    assert cycles == 30
+    assert worst == pytest.approx(15.0, abs=1e-9)
+
+
+def test_trajectory_diff_both_orders():
+    t, acc, refs = staircase([200] * 40 + [200 + 2 * k for k in range(1, 31)])
+    model = model_record([150] * 40 + [150 + k for k in range(1, 31)])
+    worst, _ = loop.trajectory_diff(t, acc, refs, refs[40] - 1e-9, model)
+    t2, acc2, refs2 = staircase([150] * 40 + [150 + k for k in range(1, 31)])
+    model2 = model_record([200] * 40 + [200 + 2 * k for k in range(1, 31)])
+    worst2, _ = loop.trajectory_diff(t2, acc2, refs2, refs2[40] - 1e-9, model2)
+    assert worst == pytest.approx(30.0) and worst2 == pytest.approx(30.0)
+
+
+def test_trajectory_diff_too_little_before_the_step():
+    t, acc, refs = staircase([200] * 10 + [210] * 40)
+    model = model_record([150] * 40 + [160] * 40)
+    with pytest.raises(MeasError):
+        loop.trajectory_diff(t, acc, refs, refs[10] - 1e-9, model)
