@@ -29,6 +29,10 @@ module logic_tb #(
     real    drift = 0.0;          // relative drift of the starved parts a microsecond, until an end stop
     int     ovr = 0;              // strap of OVR: [0] skip search, [1] trim held at 0, [2] force codes, [3] count off
     int     warm = 0;             // strap of WARM: [0] warm start, [4:1] its fraction
+    real    period_off = 0.0;     // with edge_band: the ring this much slower than the target (relative)
+    int     free_ring = 0;        // stage 1 never takes INA: the ring runs free, no injection
+    int     no_lock_cycles = 0;   // > 0: lock must not rise within this many REF cycles of reset's end
+    int     stuck_early = 0;      // EARLY stuck from the first sign alternation on: lock must fall, counted
     int     failures = 0;
 
     task automatic fail(input string msg);
@@ -55,30 +59,33 @@ module logic_tb #(
     logic [3:0]  frac;
     logic [7:0]  lock_drops;
 
-    logic       ina, inb, sel, early_m, q, duty_hi_m, dqs, dqsb;
+    logic       ina, inb, sel, inj_m, early_m, q, duty_hi_m, dqs, dqsb;
+    logic       stuck = 1'b0, stuck_vote = 1'b0;
     logic [3:0] s, j;
     logic       p0, p45, p90, p135, p180, p225, p270, p315;
-    logic       early, duty_hi, div_q;
+    logic       early, duty_hi, div_q, inj;
     logic [3:0] div_state;
     logic       x_inputs = 1'b0;
-    assign early     = x_inputs ? 1'bx : early_m;
+    assign early     = x_inputs ? 1'bx : stuck ? stuck_vote : early_m;
+    assign inj       = x_inputs ? 1'bx : inj_m;
     assign duty_hi   = x_inputs ? 1'bx : duty_hi_m;
     assign div_q     = x_inputs ? 1'bx : q;
     assign div_state = x_inputs ? 4'bxxxx : j;
 
     line_model #(.T_NS_R(LINE_T_NS), .T_NS_F(LINE_T_NS), .K_R(LINE_K), .K_F(LINE_K), .FINE(LINE_FINE),
                  .RJ_PS(LINE_RJ)) line (
-        .en(bias_en), .refb(refb), .sel(sel), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
+        .en(bias_en), .refb(refb), .sel(sel && free_ring == 0), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
         .p0(p0), .p45(p45), .p90(p90), .p135(p135), .p180(p180), .p225(p225), .p270(p270), .p315(p315)
     );
     div_model  div (.clk(p0), .nsel(nsel), .rstb(div_rstb), .q(q), .j(j));
-    sel_model  window (.q(q), .p0(p0), .ref_in(ref_clk), .ina(ina), .inb(inb), .en(sel_en), .sel(sel));
+    sel_model  window (.q(q), .p0(p0), .ref_in(ref_clk), .ina(ina), .inb(inb), .en(sel_en), .refb(refb), .sel(sel),
+                       .inj(inj_m));
     bbpd_model detector (.ina(ina), .inb(inb), .sel(sel), .early(early_m));
     dqs_model  #(.T_R(250.0 - DQS_SKEW / 2.0), .T_F(250.0 + DQS_SKEW / 2.0)) buffer (.in(p90), .dqs(dqs), .dqsb(dqsb));
     duty_model comparator (.dqs(dqs), .clk(ref_clk), .hi(duty_hi_m));
 
     mdll_ctrl ctrl (
-        .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
+        .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .inj(inj), .div_q(div_q), .div_state(div_state), .rstn(rstn),
         .strap_run(1'b1), .strap_ovr(4'(ovr)), .nsel_in(nsel_start == 8), .preset_band(5'd16), .preset_a(9'd252),
         .strap_warm(5'(warm)),
         .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
@@ -218,6 +225,15 @@ module logic_tb #(
 
     always @(posedge range_err) if (!expect_range) fail("range_err rose");
     always @(posedge lock) if (expect_range) fail("lock rose with the target out of reach");
+    always @(posedge lock) if (rstn && no_lock_cycles > 0) fail("lock rose on a ring that is not injected");
+
+    // The lock rule before proof of injection: lock_cycles REF cycles in the locked gear, for the report.
+    int old_rule_at = -1, locked_run = 0, cycles_run = 0;
+    always @(posedge ref_clk) if (rstn) begin
+        cycles_run++;
+        locked_run = (ctrl.locked && ctrl.acc_en && !ctrl.ld_clear) ? locked_run + 1 : 0;
+        if (old_rule_at < 0 && locked_run > int'(ctrl.lock_cycles)) old_rule_at = cycles_run;
+    end
 
     // STEPS OF A CASE
     task automatic write_reg(input logic [3:0] ad, input logic [15:0] value);
@@ -282,7 +298,7 @@ module logic_tb #(
         p_one = line.period_ps(5'(b), 6'(c_edge));
         line.scale = 0.0;
         p_zero = line.period_ps(5'(b), 6'(c_edge));
-        return (T_REF / nsel_start - p_zero) / (p_one - p_zero);
+        return (T_REF / nsel_start * (1.0 + period_off) - p_zero) / (p_one - p_zero);
     endfunction
 
     real took;
@@ -306,6 +322,10 @@ module logic_tb #(
         void'($value$plusargs("drift=%f", drift));
         void'($value$plusargs("ovr=%d", ovr));
         void'($value$plusargs("warm=%d", warm));
+        void'($value$plusargs("period_off=%f", period_off));
+        void'($value$plusargs("free_ring=%d", free_ring));
+        void'($value$plusargs("no_lock_cycles=%d", no_lock_cycles));
+        void'($value$plusargs("stuck_early=%d", stuck_early));
 
         // the edge code is a whole edge's code; every edge the same
         if (edge_band >= 0) scale = scale_for(edge_band, edge_code / 8);
@@ -330,6 +350,14 @@ module logic_tb #(
             change_n(changes);
         end else if (ovr[2]) begin
             forced();
+        end else if (no_lock_cycles > 0) begin
+            repeat (no_lock_cycles) @(posedge ref_clk);
+            $display("CASE %s no lock in %0d REF cycles; the rule without injection would have locked at REF cycle %0d (-1: never)",
+                     name, no_lock_cycles, old_rule_at);
+            if (old_rule_at < 0 || no_lock_cycles - old_rule_at < 400)
+                fail("the run does not reach 400 REF cycles past the old rule's lock");
+        end else if (stuck_early) begin
+            stuck_detector();
         end else begin
             wait_lock(lock_us, took);
             if (took < 0) fail($sformatf("no lock within %0.1f us of reset", lock_us));
@@ -405,6 +433,34 @@ module logic_tb #(
                 check_locked($sformatf("N %0d", n_next), 1);
             end
         end
+    endtask
+
+    // EARLY stuck at its vote from the first sign alternation on: lock rises, then falls on the run of 1 LSB
+    // decisions within lock_cycles + run_fast + the drop run + 8 REF cycles of the onset, and the fall is counted
+    task automatic stuck_detector();
+        int onset, limit, n;
+        wait (ctrl.locked === 1'b1);
+        @(negedge ref_clk);
+        stuck_vote = early_m;
+        stuck = 1'b1;
+        onset = cycles_run;
+        limit = int'(ctrl.lock_cycles) + int'(ctrl.run_fast) + 8 * int'(ctrl.drop_run) + 8;
+        drop_ok = 1'b1;
+        n = 0;
+        while (!lock && n < limit) begin @(posedge ref_clk); n++; end
+        if (!lock) fail("lock did not rise after the first alternation");
+        else $display("CASE %s lock rose %0d REF cycles after EARLY stuck at %b", name, cycles_run - onset,
+                      stuck_vote);
+        while (lock && cycles_run - onset < limit + 100) @(posedge ref_clk);
+        if (lock) fail($sformatf("lock held %0d REF cycles after EARLY stuck", cycles_run - onset));
+        else begin
+            $display("CASE %s lock fell %0d REF cycles after EARLY stuck (limit %0d), A %0d, drops %0d", name,
+                     cycles_run - onset, limit, a, lock_drops);
+            if (cycles_run - onset > limit) fail($sformatf("lock fell later than %0d REF cycles", limit));
+            if (lock_drops == 0) fail("the fall was not counted");
+        end
+        repeat (100) @(posedge ref_clk);
+        if (lock) fail("lock rose again with EARLY stuck");
     endtask
 
     task automatic events();

@@ -62,8 +62,8 @@ module model_tb;
     logic [3:0]  strap_ovr;
 
     mdll_ctrl u_ctrl (
-        .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .div_q(div_q), .div_state(div_state), .rstn(rstn),
-        .strap_run(1'b1), .strap_ovr(strap_ovr), .nsel_in(nsel_strap[0]), .preset_band(preset_band),
+        .ref_clk(ref_clk), .early(early), .duty_hi(duty_hi), .inj(inj), .div_q(div_q), .div_state(div_state),
+        .rstn(rstn), .strap_run(1'b1), .strap_ovr(strap_ovr), .nsel_in(nsel_strap[0]), .preset_band(preset_band),
         .preset_a(preset_a), .strap_warm(strap_warm), .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .band(band), .codes(codes), .nsel(nsel), .bias_en(bias_en), .div_rstb(div_rstb), .sel_en(sel_en),
         .lock(lock), .range_err(range_err), .a(a), .frac(frac), .gear_fast(gear_fast), .end_stop(end_stop),
@@ -71,7 +71,7 @@ module model_tb;
     );
 
     // BLOCKS
-    logic       ina, inb, ina_pd, sel, q, dqs, dqsb;
+    logic       ina, inb, ina_pd, sel, inj, q, dqs, dqsb;
     logic [3:0] s;
     logic       p0, p45, p90, p135, p180, p225, p270, p315;
 
@@ -87,7 +87,7 @@ module model_tb;
     div_model #(.T_CQ(DIV_TCQ_PS)) u_div (.clk(p0), .nsel(nsel), .rstb(div_rstb), .q(q), .j(div_state));
     assign div_q = q;
     sel_model #(.T_OPEN(SEL_OPEN_PS), .T_CLOSE(SEL_CLOSE_PS)) u_sel (
-        .q(q), .p0(p0), .ref_in(ref_clk), .ina(ina), .inb(inb), .en(sel_en), .sel(sel)
+        .q(q), .p0(p0), .ref_in(ref_clk), .ina(ina), .inb(inb), .en(sel_en), .refb(refb), .sel(sel), .inj(inj)
     );
     real pd_delay = 0.0;
     initial ina_pd = 1'b0;  // INA rests low until REF's first edge

@@ -21,7 +21,12 @@
 * rise can leave the latch metastable; SEL then rises late, harmless while it resolves before FB's fall.
 * The cell is static: it needs no running clock. FB and P0B each carry 4.2 um of gate (the complex gate and the
 * enable NOR), padded in mdll_core to the standard tap load.
-.subckt sel_gen Q P0B FB REF EN SEL VDD VSS
+* INJ is SEL taken at REF's rising edge and held to the next one: the proof of injection that the logic reads on
+* REF's falling edge. The flip-flop is clocked by REF, not REFB: REFB's load is matched to stage 4's (R10) and a
+* clock gate there would move the detector's reference edge. REF already drives ref_buf, this cell's permit and
+* duty_cmp from outside the line, and its two clock inverters sample SEL about as late as ref_buf's delay.
+* In lock SEL has been high for about five stage delays at REFB's edge, so the sampling instant needs no trim.
+.subckt sel_gen Q P0B FB REF EN SEL INJ VDD VSS
 *
 * ---- latch enable le = P0 AND NOT FB = NOR(P0B, FB); leb = NOT le ----
 * NOR2 and inverter: minimum, the latch has a third of the cycle to settle
@@ -71,4 +76,37 @@ XMS3P seln ENL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436
 * output inverter P/N 2.0/1.0: SEL drives mux_front's select (7.3 um of gate; 15 fF with wire) with ~45 ps edges
 XMSOP SEL seln VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSON SEL seln VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*
+* ---- INJ: static master-slave flip-flop, SEL sampled on REF's rise ----
+* clock inverters ckb = NOT REF, ck = NOT ckb: minimum, they set the sampling instant near ref_buf's delay
+XMKBP ckb REF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKBN ckb REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP ck ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN ck ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SEL's input inverter: minimum, 0.84 um of gate (about 1.3 fF) added to SEL's 15 fF
+XMDP di SEL VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN di SEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master: transmission gate di -> mt, open while REF is low; minimum
+XMMTN mt ckb di VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMTP mt ck di VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMIP mb mt VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMIN mb mt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master keeper mb -> mt, on while REF is high: minimum
+XMMFP1 mfp mb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMFP2 mt ckb mfp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMFN2 mt ck mfn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMMFN1 mfn mb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave: transmission gate mb -> st, open while REF is high; minimum
+XMSTN st ck mb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSTP st ckb mb VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSIP sb st VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSIN sb st VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave keeper sb -> st, on while REF is low: minimum
+XMSFP1 sfp sb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSFP2 st ck sfp VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSFN2 st ckb sfn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSFN1 sfn sb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output inverter P/N 0.84/0.42: INJ drives only the logic's input
+XMIOP INJ sb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMION INJ sb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sel_gen

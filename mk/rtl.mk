@@ -49,9 +49,9 @@ $(RTL_BUILD)/tb_models.vvp: $(wildcard model/*.sv) tests/rtl/tb_models.sv mk/rtl
 	@mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -s tb_models -o $@ $(wildcard model/*.sv) tests/rtl/tb_models.sv
 
-$(RTL_BUILD)/tb_mdll_ctrl.vvp: $(RTL_COSIM_SRC) tests/rtl/tb_mdll_ctrl.sv mk/rtl.mk
+$(RTL_BUILD)/tb_mdll_ctrl.vvp: $(RTL_COSIM_SRC) model/div_model.sv tests/rtl/tb_mdll_ctrl.sv mk/rtl.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) $(RTL_FLAGS) -s tb_mdll_ctrl -o $@ $(RTL_COSIM_SRC) tests/rtl/tb_mdll_ctrl.sv
+	$(IVERILOG) $(RTL_FLAGS) -s tb_mdll_ctrl -o $@ $(RTL_COSIM_SRC) model/div_model.sv tests/rtl/tb_mdll_ctrl.sv
 
 # One vvp at a time; a bench fails by $fatal (non-zero exit).
 rtl-bench: $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)

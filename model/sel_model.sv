@@ -12,11 +12,16 @@ module sel_model #(
     input  logic ina,
     input  logic inb,
     input  logic en,     // low: SEL held low (free run)
-    output logic sel
+    input  logic refb,   // REF after ref_buf: INJ's capture edge is its fall
+    output logic sel,
+    output logic inj     // SEL at REFB's last falling edge
 );
 
     logic permit = 1'b0;
     initial sel = 1'b0;
+    initial inj = 1'b0;
+
+    always @(negedge refb) inj <= sel;
 
     always @(negedge p0) begin
         if ((^{q, ref_in, en}) === 1'bx) $error("sel_model: Q, REF or EN unknown at P0's fall");

@@ -17,6 +17,7 @@ module accum #(
     output logic [3:0] frac,       // fraction, 1/16 LSB
     output logic [8:0] a_nxt,      // A after the decision at the next REF rising edge
     output logic       gear_fast,  // 1: a decision of the present run's sign steps 1 LSB
+    output logic       step_big,   // the decision at the next REF rising edge steps 1 LSB
     output logic       locked,     // 1: past the first sign alternation (locked gear)
     output logic       end_stop    // 1 for the REF cycle after a decision that met a clamp
 );
@@ -37,7 +38,6 @@ module accum #(
 
     // The decision taken at the next rising edge.
     logic                 alt;       // this decision's sign differs from the last one
-    logic                 step_big;  // this decision steps 1 LSB
     logic signed [VW-1:0] v, v_un;
     logic        [12:0]   v_new, v_trunc;
     logic                 hit;       // this decision meets a clamp

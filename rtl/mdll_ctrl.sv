@@ -9,6 +9,7 @@ module mdll_ctrl #(
     input  logic        ref_clk,     // REF (the pin 'ref'; ref is a SystemVerilog keyword)
     input  logic        early,       // PD: 1 = the ring's N-th edge came before REF
     input  logic        duty_hi,     // duty comparator: 1 = DQS high more than half the period
+    input  logic        inj,         // sel_gen: the select window was open at REFB's edge
     input  logic        div_q,       // divider's Q (ring domain)
     input  logic [3:0]  div_state,   // divider's Johnson bits q0..q3 (ring domain)
     input  logic        rstn,        // asynchronous, active low
@@ -51,11 +52,12 @@ module mdll_ctrl #(
         else       {rstn_s, rstn_m} <= {rstn_m, 1'b1};
 
     // FALLING-EDGE CAPTURE
-    // DUTY_HI settles within the first half of the REF cycle (R9); EARLY is captured in accum.
-    logic duty_q;
+    // DUTY_HI settles within the first half of the REF cycle (R9), INJ within a few hundred ps of REF's rise;
+    // EARLY is captured in accum.
+    logic duty_q, inj_q;
     always_ff @(negedge ref_clk or negedge rstn_s)
-        if (!rstn_s) duty_q <= 1'b0;
-        else         duty_q <= duty_hi;
+        if (!rstn_s) {inj_q, duty_q} <= 2'b00;
+        else         {inj_q, duty_q} <= {inj, duty_hi};
 
     // REGISTERS
     logic        run, nsel_req, skip_search, trim_hold, force_codes, count_off, warm;
@@ -63,6 +65,7 @@ module mdll_ctrl #(
     logic [4:0]  reg_band;
     logic [8:0]  reg_a;
     logic [5:0]  run_fast, lock_cycles;
+    logic [3:0]  drop_run;
     logic signed [5:0] force_trim, trim;
     logic [1:0]  kept_valid;
     logic [1:0][4:0] kept_band;
@@ -79,7 +82,8 @@ module mdll_ctrl #(
         .wr_en(wr_en), .addr(addr), .wdata(wdata), .rdata(rdata),
         .run(run), .nsel_req(nsel_req), .skip_search(skip_search), .trim_hold(trim_hold),
         .force_codes(force_codes), .count_off(count_off), .preset_band(reg_band), .preset_a(reg_a),
-        .run_fast(run_fast), .lock_cycles(lock_cycles), .force_trim(force_trim), .warm(warm),
+        .run_fast(run_fast), .lock_cycles(lock_cycles), .drop_run(drop_run), .force_trim(force_trim),
+        .warm(warm),
         .warm_frac(warm_frac),
         .store_en(store_en), .store_n8(store_n8), .store_band(band), .store_a(a), .store_trim(trim),
         .kept_valid(kept_valid), .kept_band(kept_band), .kept_a(kept_a), .kept_trim(kept_trim),
@@ -89,7 +93,7 @@ module mdll_ctrl #(
     );
 
     // COUNT
-    logic count_start, count_busy, count_done, count_big;
+    logic count_start, count_busy, count_done, count_big, count_exact;
     logic seq_count_start, bs_count_start;
     assign count_start = seq_count_start | bs_count_start;
     freq_count u_count (
@@ -98,6 +102,7 @@ module mdll_ctrl #(
     );
     // off by more than 1% of 32 N: 3 cycles at N = 8, 2 at N = 6
     assign count_big = nsel ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
+    assign count_exact = cycles == (nsel ? 10'd256 : 10'd192);
 
     // SEARCH
     logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err;
@@ -155,13 +160,14 @@ module mdll_ctrl #(
     // ACCUMULATOR AND REGISTERED SPREAD
     // A warm start loads the preset with its fraction; every load, warm or not, starts in the 1 LSB gear.
     logic [8:0] a_nxt;
-    logic       warm_load;
+    logic       warm_load, step_big;
     assign warm_load = rstn_s ? warm && use_preset : strap_warm[0];
     accum u_accum (
         .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a),
         .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .load(acc_load),
         .run_fast(run_fast), .en(acc_en), .early(early),
-        .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .locked(locked), .end_stop(end_stop)
+        .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .step_big(step_big), .locked(locked),
+        .end_stop(end_stop)
     );
     spread u_spread (
         .clk(ref_clk), .a_nxt(a_nxt), .trim(trim), .codes(codes)
@@ -174,11 +180,12 @@ module mdll_ctrl #(
     );
 
     // LOCK
-    // The flag rises once the loop has held lock and the trim is in force.
+    // The flag rises once the loop has held injected lock and the trim is in force.
     lockdet u_lock (
-        .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked && acc_en), .end_stop(end_stop),
-        .count_on(count_on), .count_done(count_done), .count_off(count_big), .lock_cycles(lock_cycles),
-        .lock(loop_lock), .lock_drops(lock_drops)
+        .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked && acc_en), .decision(acc_en),
+        .step_big(step_big), .inj(inj_q), .end_stop(end_stop), .count_on(count_on), .count_done(count_done),
+        .count_off(count_big), .count_exact(count_exact), .lock_cycles(lock_cycles),
+        .drop_run({drop_run, 3'd0}), .lock(loop_lock), .lock_drops(lock_drops)
     );
     assign lock = loop_lock && trim_ok;
 

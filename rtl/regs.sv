@@ -15,9 +15,7 @@ module regs (
     // port
     input  logic        wr_en,
     input  logic [3:0]  addr,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [15:0] wdata,        // bit 14 is written by no register
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [15:0] wdata,
     output logic [15:0] rdata,
     // fields
     output logic        run,
@@ -30,6 +28,7 @@ module regs (
     output logic [8:0]  preset_a,
     output logic [5:0]  run_fast,
     output logic [5:0]  lock_cycles,
+    output logic [3:0]  drop_run,     // 1 LSB decisions of one sign in the locked gear that lock survives, / 8
     output logic signed [5:0] force_trim,
     output logic        warm,         // test start: no bias settle, the preset with its fraction
     output logic [3:0]  warm_frac,    // the accumulator's fraction at a warm start
@@ -70,6 +69,7 @@ module regs (
             preset_a                     <= strap_a;
             run_fast                     <= 6'd32;
             lock_cycles                  <= 6'd32;
+            drop_run                     <= 4'd12;
             force_trim                   <= '0;
             {warm_frac, warm}            <= strap_warm;
             kept_valid                   <= '0;
@@ -85,7 +85,7 @@ module regs (
                     CTRL:      {nsel_req, run} <= wdata[1:0];
                     OVR:       {count_off, force_codes, trim_hold, skip_search} <= wdata[3:0];
                     PRESET:    {preset_a, preset_band} <= wdata[13:0];
-                    GEAR:      {lock_cycles, run_fast} <= wdata[11:0];
+                    GEAR:      {drop_run, lock_cycles, run_fast} <= wdata;
                     FORCE:     force_trim <= wdata[5:0];
                     KEPT8:     {kept_valid[1], kept_a[1], kept_band[1]} <= {wdata[15], wdata[13:0]};
                     KEPT6:     {kept_valid[0], kept_a[0], kept_band[0]} <= {wdata[15], wdata[13:0]};
@@ -107,7 +107,7 @@ module regs (
             CTRL:      rdata = {14'd0, nsel_req, run};
             OVR:       rdata = {12'd0, count_off, force_codes, trim_hold, skip_search};
             PRESET:    rdata = {2'd0, preset_a, preset_band};
-            GEAR:      rdata = {4'd0, lock_cycles, run_fast};
+            GEAR:      rdata = {drop_run, lock_cycles, run_fast};
             FORCE:     rdata = {10'd0, force_trim};
             KEPT8:     rdata = {kept_valid[1], 1'b0, kept_a[1], kept_band[1]};
             KEPT6:     rdata = {kept_valid[0], 1'b0, kept_a[0], kept_band[0]};

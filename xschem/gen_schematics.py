@@ -45,8 +45,8 @@ LEAVES = {
                  + [("EN", "in"), ("VBN", "out"), ("VBPF", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "div_tspc": [("CLK", "in"), ("NSEL", "in"), ("RSTB", "in"), ("Q", "out")]
                 + [(f"J{k}", "out") for k in range(4)] + [("VDD", "inout"), ("VSS", "inout")],
-    "sel_gen": [("Q", "in"), ("P0B", "in"), ("FB", "in"), ("REF", "in"), ("EN", "in"), ("SEL", "out"), ("VDD", "inout"),
-                ("VSS", "inout")],
+    "sel_gen": [("Q", "in"), ("P0B", "in"), ("FB", "in"), ("REF", "in"), ("EN", "in"), ("SEL", "out"), ("INJ", "out"),
+                ("VDD", "inout"), ("VSS", "inout")],
     "bbpd_sa": [("INA", "in"), ("INB", "in"), ("EARLY", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "duty_cmp": [("DQS", "in"), ("DQSB", "in"), ("CLK", "in"), ("HI", "out"), ("VDD", "inout"),
                  ("VSS", "inout")],
@@ -73,7 +73,7 @@ LINE_PORTS = ([("REFB", "in"), ("SEL", "in")] + [(p, "in") for p in CODE_PORTS]
 MDLL_PORTS = ([("REF", "in"), ("NSEL", "in"), ("DIV_RSTB", "in"), ("SEL_EN", "in"), ("BIAS_EN", "in")]
               + [(f"BAND{k}", "in") for k in range(5)] + [(p, "in") for p in CODE_PORTS]
               + [("EARLY", "out"), ("DUTY_HI", "out")] + [(f"DJ{k}", "out") for k in range(4)]
-              + [("DQS", "out"), ("DQSB", "out")]
+              + [("DIVQ", "out"), ("INJ", "out"), ("DQS", "out"), ("DQSB", "out")]
               + [(p, "out") for p in TAPS] + [("VDD", "inout"), ("VSS", "inout")])
 
 
@@ -260,10 +260,11 @@ def gen_mdll_core():
     line_conn = {p: p for p, _ in LINE_PORTS}
     s.inst("line", LINE_PORTS, "xline", 0, 0, line_conn)
     s.inst("div_tspc", LEAVES["div_tspc"], "xdiv", 600, -700,
-           {"CLK": "P0", "NSEL": "NSEL", "RSTB": "DIV_RSTB", "Q": "Q", **{f"J{k}": f"DJ{k}" for k in range(4)},
+           {"CLK": "P0", "NSEL": "NSEL", "RSTB": "DIV_RSTB", "Q": "DIVQ", **{f"J{k}": f"DJ{k}" for k in range(4)},
             **sup})
     s.inst("sel_gen", LEAVES["sel_gen"], "xsel", 600, -400,
-           {"Q": "Q", "P0B": "P180", "FB": "P135", "REF": "REF", "EN": "SEL_EN", "SEL": "SEL", **sup})
+           {"Q": "DIVQ", "P0B": "P180", "FB": "P135", "REF": "REF", "EN": "SEL_EN", "SEL": "SEL", "INJ": "INJ",
+            **sup})
     s.inst("bbpd_sa", LEAVES["bbpd_sa"], "xpd", 600, -100,
            {"INA": "INA", "INB": "INB", "EARLY": "EARLY", **sup})
     s.inst("dqs_buf", LEAVES["dqs_buf"], "xdqs", 600, 200, {"IN": "P90", "OUT": "DQS", "OUTB": "DQSB", **sup})

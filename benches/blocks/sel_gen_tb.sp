@@ -60,11 +60,31 @@ VEN en 0 PWL(0 {vdd} {tc0+40*T+dly+0.3n} {vdd} {tc0+40*T+dly+0.3n+40p} 0 {tc0+56
 + {tc0+56*T+dly+0.3n+40p} {vdd})
 XDIV p0 nsel rstb q j0 j1 j2 j3 vdd 0 div_tspc
 VDDS vdds 0 {vdd}
-* REF low but for one pulse around window 7 (P0's fall after rise k=60): REF is high at that fall, so window 7
-* must not open (the REF permit); REF falls again before rise k=68, so window 8 must open
-VREFIN refin 0 PWL(0 0 {tc0+60*T+dly-0.2n} 0 {tc0+60*T+dly-0.2n+40p} {vdd} {tc0+62*T+dly} {vdd}
-+ {tc0+62*T+dly+40p} 0)
-XDUT q p0b fb refin en sel vdds 0 sel_gen
+* REF: one pulse round window 7 (P0's fall after rise k=60): REF is high at that fall, so window 7 must not open
+* (the REF permit); REF falls again before rise k=68, so window 8 must open. The other pulses rise where the
+* injection would come and test INJ: 150 ps before P0's rise k=13 (window 1 open, INJ = 1), before the late rise
+* k=29 (window 3 open, 1), 100 ps after FB's rise after k=36 with Q 400 ps late there, so window 4 opens after
+* REF's edge (0), before rise k=45 with EN low (no window, 0), at the window 7 pulse (no window, 0) and before
+* rise k=69 (window 8 open, 1). Each pulse but the last is 2 ns long.
+.param tj1={tc0+13*T-150p} tj2={tc0+29*T+dly-150p} tj3={tc0+36*T+dly+3*d+100p} tj4={tc0+45*T+dly-150p}
+.param tj5={tc0+60*T+dly-0.2n} tj6={tc0+69*T+dly-150p}
+VREFIN refin 0 PWL(0 0 {tj1} 0 {tj1+40p} {vdd} {tj1+2n} {vdd} {tj1+2n+40p} 0
++ {tj2} 0 {tj2+40p} {vdd} {tj2+2n} {vdd} {tj2+2n+40p} 0
++ {tj3} 0 {tj3+40p} {vdd} {tj3+2n} {vdd} {tj3+2n+40p} 0
++ {tj4} 0 {tj4+40p} {vdd} {tj4+2n} {vdd} {tj4+2n+40p} 0
++ {tj5} 0 {tj5+40p} {vdd} {tc0+62*T+dly} {vdd} {tc0+62*T+dly+40p} 0
++ {tj6} 0 {tj6+40p} {vdd})
+* Q 400 ps late round window 4 only: an ideal copy of its edges there (rise and fall 0.35 ns after P0's), taken
+* over from the divider's Q while both are low
+VQL ql 0 PWL(0 0 {tc0+36*T+dly+0.75n} 0 {tc0+36*T+dly+0.79n} {vdd} {tc0+37*T+dly+0.75n} {vdd}
++ {tc0+37*T+dly+0.79n} 0)
+VQSW qsw 0 PWL(0 0 {tc0+33*T+dly} 0 {tc0+33*T+dly+50p} 1 {tc0+40*T+dly} 1 {tc0+40*T+dly+50p} 0)
+BQS qs 0 V = (1 - v(qsw)) * v(q) + v(qsw) * v(ql)
+* the divider's Q keeps its load: the gates it drives in sel_gen (XMS2N, XMS2P)
+XQLN 0 q 0 0 sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XQLP vdd q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDUT qs p0b fb refin en sel inj vdds 0 sel_gen
+CINJ inj 0 2f
 CSEL sel 0 15f
 
 .tran 1p {tc0+72*T+dly}
@@ -136,6 +156,53 @@ let h = v(sel) gt 0.1*vd
 let x10 = mean((h[1,$&nm1] - h[0,$&nm2]) gt 0.5) * (n - 1)
 let h = v(sel) gt 0.9*vd
 let x90 = mean((h[1,$&nm1] - h[0,$&nm2]) gt 0.5) * (n - 1)
+* INJ 3 ns after each REF rise, against 1 0 ... expected; INJ's delay after REF's rise where it changes
+let tj = vector(6)
+let tj[0] = tc0 + 13*T - 150e-12
+let tj[1] = tc0 + 29*T + dly - 150e-12
+let tj[2] = tc0 + 36*T + dly + 3*d + 100e-12
+let tj[3] = tc0 + 45*T + dly - 150e-12
+let tj[4] = tc0 + 60*T + dly - 0.2e-9
+let tj[5] = tc0 + 69*T + dly - 150e-12
+let injwant = vector(6)
+let injwant[0] = 1
+let injwant[1] = 1
+let injwant[2] = 0
+let injwant[3] = 0
+let injwant[4] = 0
+let injwant[5] = 1
+let injv = vector(6)
+let selv = vector(6)
+let inj_ok = 1
+let inj_wrong = 0
+let k = 0
+while k < 6
+  let ts = tj[k] + 3e-9
+  let tr = tj[k] + 20e-12
+  let vi = -1
+  let vs = -1
+  meas tran vi find v(inj) at=$&ts
+  meas tran vs find v(sel) at=$&tr
+  let inj_ok = inj_ok and (vi gt -0.5) and (vs gt -0.5)
+  let injv[k] = vi
+  let selv[k] = vs
+  let inj_wrong = inj_wrong + ((vi gt vh) ne injwant[k])
+  let k = k + 1
+end
+let tc3 = tj[2] + 20e-12
+let tc6 = tj[5] + 20e-12
+let ifall = -1
+let irise = -1
+meas tran ifall when v(inj)=$&vh fall=1 td=$&tc3
+meas tran irise when v(inj)=$&vh rise=1 td=$&tc6
+let inj_ok = inj_ok and (ifall gt 0) and (irise gt 0)
+let ifall_ps = (ifall - tc3)*1e12
+let irise_ps = (irise - tc6)*1e12
+let tw4 = tj[2] - 0.3e-9
+let sr4 = -1
+meas tran sr4 when v(sel)=$&vh rise=1 td=$&tw4
+let inj_ok = inj_ok and (sr4 gt 0)
+let w4open_ps = (sr4 - tj[2] - 20e-12)*1e12
 echo
 echo sel_measures_ok = $&ok
 echo sel_rise_after_fb_rise_ps = $&fbrise_ps
@@ -156,6 +223,14 @@ echo sel_power_uw = $&psel
 echo sel_pulses_expected = 5
 echo sel_pulses_10pct = $&x10
 echo sel_pulses_90pct = $&x90
+echo inj_measures_ok = $&inj_ok
+echo inj_expected = 1 1 0 0 0 1
+echo inj_v_3ns_after_ref = $&injv
+echo sel_v_at_ref = $&selv
+echo inj_wrong = $&inj_wrong
+echo inj_fall_after_ref_ps = $&ifall_ps
+echo inj_rise_after_ref_ps = $&irise_ps
+echo window4_open_after_ref_ps = $&w4open_ps
 quit
 .endc
 .end

@@ -5,8 +5,9 @@
 // div_rstb and sel_en together on the REF rising edge SETTLE = 20 cycles later; the first decision
 // DEC_DELAY = 3 REF cycles after that; EARLY taken at REF's falling edge and the codes changing with A on the next
 // rising edge (latency half a REF cycle, budget 2); lock 32 REF cycles after the first alternation;
-// lock held through 100 same-sign decisions (gear raised, design review R5); lock falling on an end
-// stop, counted; relock; asynchronous reset. Prints 'PASS tb_mdll_ctrl' or the failures.
+// lock held through 100 same-sign decisions (gear raised, design review R5); lock falling after 96 same-sign
+// 1 LSB decisions, counted; held low through the end stop; relock; no lock without INJ; asynchronous reset.
+// Prints 'PASS tb_mdll_ctrl' or the failures.
 
 `timescale 1ns/1ps
 
@@ -23,15 +24,22 @@ module tb_mdll_ctrl;
     logic [4:0] preset_band = 5'd21;
     logic [8:0] preset_a = 9'd123;
     logic [4:0] warm = 5'd0;         // [0] warm start, [4:1] its fraction
-    wire [29:0] din;
+    logic       inj = 1'b1;
+    logic       div_q;
+    logic [3:0] div_j;
+    wire [30:0] din;
     assign din[0]    = ref_clk;
     assign din[1]    = early;
     assign din[2]    = rstn;
     assign din[3]    = nsel_in;
     assign din[8:4]  = preset_band;
     assign din[17:9] = preset_a;
-    assign din[24:18] = '0;          // divider, duty comparator and trim_run tied low, as in the loop deck
+    assign din[18]    = div_q;
+    assign din[22:19] = div_j;
+    assign din[24:23] = '0;          // duty comparator and trim_run tied low, as in the loop deck
     assign din[29:25] = warm;
+    assign din[30]    = inj;
+
 
     wire [72:64] dout_hi;
     wire [63:32] dout_mid;
@@ -39,6 +47,14 @@ module tb_mdll_ctrl;
     wire [72:0]  dout = {dout_hi, dout_mid, dout_lo};
 
     mdll_cosim dut (.din(din), .dout_hi(dout_hi), .dout_mid(dout_mid), .dout_lo(dout_lo));
+
+    // ideal injected ring: eight P0 rises a REF cycle, the first 0.3 ns after REF's rise, so every count is 256
+    logic p0 = 1'b0;
+    initial begin
+        #5.3;
+        forever #0.625 p0 = ~p0;
+    end
+    div_model u_div (.clk(p0), .nsel(1'b1), .rstb(dout[55]), .q(div_q), .j(div_j));
 
     // outputs decoded by the index map
     wire [4:0] band      = dout[4:0];
@@ -171,17 +187,23 @@ module tb_mdll_ctrl;
             check(end_stop === 0, "end stop in mid range");
         end
         check(lock_drops === drops0 && lock_drops === 0, "lock drops counted without an end stop");
-        // ---- run down into the bottom clamp: an end stop drops lock one REF cycle later ----
+        // ---- the run goes on: lock falls after 96 same-sign 1 LSB decisions, counted ----
+        // decisions 33 on step 1 LSB; the 97th of them (run decision 129) is one too many, lock falls on the next
+        for (i = 101; i <= 130; i++) begin
+            @(posedge ref_clk); #0.001;
+            check(lock === (i < 130), $sformatf("run decision %0d: lock=%b (due to fall on 130)", i, lock));
+        end
+        check(lock_drops === 1, $sformatf("stuck run: lock_drops=%0d, want 1", lock_drops));
+        // ---- run down into the bottom clamp: lock stays low, the end stop is not a second drop ----
         x = -1;
         for (i = 0; i < 200 && x < 0; i++) begin
             @(posedge ref_clk); #0.001;
             if (end_stop === 1) x = n_edge;
-            else check(lock === 1, "lock fell before an end stop");
+            check(lock === 0, "lock rose again during a stuck run");
         end
         check(x >= 0 && a === 0 && frac === 0, "no end stop at the bottom clamp");
-        check(lock === 1, "lock fell on the end-stop edge itself (expected one REF cycle later)");
         @(posedge ref_clk); #0.001;
-        check(lock === 0, "lock did not fall one REF cycle after the end stop");
+        check(lock === 0, "lock rose at the end stop");
         check(lock_drops === 1, $sformatf("lock_drops=%0d, want 1", lock_drops));
         repeat (10) begin
             @(posedge ref_clk); #0.001;
@@ -200,6 +222,14 @@ module tb_mdll_ctrl;
             early = i % 2 ? 1'b1 : 1'b0;
             @(posedge ref_clk); #0.001;
             check(lock === (i >= 32), $sformatf("relock Y+%0d: lock=%b (due on Y+32)", i, lock));
+        end
+        // ---- INJ low for one REF cycle: lock holds, but a new rise needs 32 injected cycles ----
+        @(negedge ref_clk); #1 inj = 1'b0;
+        @(negedge ref_clk); #1 inj = 1'b1;
+        for (i = 1; i <= 8; i++) begin
+            early = i % 2 ? 1'b1 : 1'b0;
+            @(posedge ref_clk); #0.001;
+            check(lock === 1, "lock fell on one REF cycle without INJ");
         end
         // ---- asynchronous reset mid-cycle ----
         #2.2 rstn = 1'b0;
