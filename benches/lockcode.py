@@ -44,7 +44,7 @@ HELD_MIN_SLOPE_PS = 0.02   # a held trial reads within about 0.02 ps; the fine s
 EDGE_MARGIN_NS = 0.1   # past the last edge a run needs: the crossing's far threshold
 
 # ports of mdll_core that a free-running core leaves open (its own outputs)
-OPEN_PORTS = ("EARLY", "DUTY_HI", "DQSB", "DJ0", "DJ1", "DJ2", "DJ3", "Q")
+OPEN_PORTS = ("EARLY", "DUTY_HI", "DQSB", "DJ0", "DJ1", "DJ2", "DJ3", "DIVQ", "INJ", "Q")
 
 
 def core_ports():
@@ -67,7 +67,7 @@ def _core_subckt():
 # the duty row's core: line, bias, REF buffer, tap buffers and their dummies, dqs_buf into 0.5 pF and duty_cmp;
 # the divider, the select generator and the phase detector are left out, SEL is held low as SEL_EN low holds it
 DUTY_CORE = "duty_core"
-DUTY_LEFT_OUT = {"xdiv": ("DJ0", "DJ1", "DJ2", "DJ3"), "xsel": (), "xpd": ("EARLY",)}
+DUTY_LEFT_OUT = {"xdiv": ("DJ0", "DJ1", "DJ2", "DJ3", "DIVQ"), "xsel": ("INJ",), "xpd": ("EARLY",)}
 
 
 def duty_core():

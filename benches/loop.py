@@ -82,10 +82,12 @@ def cosim_lines(e, start, t_ref_ns):
     shutil.copyfile(vvp, os.path.join(e["SIGNOFF_DIR"], "mdll_cosim.vvp"))
     vdd = e["vdd"]
     band, a, frac = start["band"], start["a"], start["frac"]
-    # trim_run, duty_hi, the divider's Johnson state and Q tied low: the preset path, trim held at 0
-    ties = ["trim_run", "duty_hi_in", "ds3", "ds2", "ds1", "ds0", "div_q"]
-    ins = [f"pw{j}" for j in range(4, -1, -1)] + ties + [f"pa{j}" for j in range(8, -1, -1)] + \
-        [f"pb{j}" for j in range(4, -1, -1)] + ["nsel_in", "rstn", "early", "ref"]
+    # trim_run and duty_hi tied low: trim held at 0; the divider's Q and Johnson state and sel_gen's INJ from the
+    # core, so that the count's loss of lock is live
+    ties = ["trim_run", "duty_hi_in"]
+    ins = ["inj"] + [f"pw{j}" for j in range(4, -1, -1)] + ties + ["dj3", "dj2", "dj1", "dj0", "divq"] + \
+        [f"pa{j}" for j in range(8, -1, -1)] + [f"pb{j}" for j in range(4, -1, -1)] + \
+        ["nsel_in", "rstn", "early", "ref"]
     outs = ["frac3", "frac2", "frac1", "frac0"] + [f"a{j}" for j in range(8, -1, -1)] + \
            ["end_stop", "gear_fast", "lock", "bias_en", "div_rstb", "sel_en", "nsel"]
     for k in range(4, 0, -1):
@@ -186,9 +188,8 @@ def deck(e, start, t_ref_ns, step_cycles):
     L += logic
     L += pd_step_lines(vdd, t_ref_ns)
     codes = [f"{edge}_{j}" for k in range(1, 5) for edge in (f"r{k}", f"f{k}") for j in range(6)]
-    # DJ0..DJ3 (the divider's state) stay open until the logic's co-simulation takes them
     L.append("Xcore REF nsel div_rstb sel_en bias_en " + " ".join(f"band{j}" for j in range(5)) + " " +
-             " ".join(codes) + " early duty_hi dj0 dj1 dj2 dj3 dqs dqsb " + " ".join(dg.TAPS) +
+             " ".join(codes) + " early duty_hi dj0 dj1 dj2 dj3 divq inj dqs dqsb " + " ".join(dg.TAPS) +
              " VDD 0 ina pdref mdll_core_pdstep")
     # the operating point with the stage outputs held low (stage 1's input high), released at t = 0
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")

@@ -148,7 +148,7 @@ def injected_phase(ctx, nmul, band, a, name):
     L += dg.code_sources(fit.spread(a), vdd)
     L += [f"V{n} {n} 0 PWL(0 0 {t_rel:.4f}n 0 {t_rel + 0.02:.4f}n {vdd})" for n in ("DIV_RSTB", "SEL_EN")]
     L.append("Xcore REF NSEL DIV_RSTB SEL_EN BIAS_EN " + " ".join(f"BAND{j}" for j in range(5)) + " " +
-             " ".join(dg.CODE_NODES) + " EARLY DUTY_HI DJ0 DJ1 DJ2 DJ3 DQS DQSB " + " ".join(dg.TAPS) +
+             " ".join(dg.CODE_NODES) + " EARLY DUTY_HI DJ0 DJ1 DJ2 DJ3 DIVQ INJ DQS DQSB " + " ".join(dg.TAPS) +
              " VDD 0 mdll_core")
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
     kept = "v(ref) v(xcore.ina) v(xcore.inb) v(xcore.sel)"
@@ -336,7 +336,7 @@ def sel_open_ps(e, period_s):
     L += [f"VP0 P0 0 PULSE(0 {vdd} 0.2n 40p 40p {half:.5e} {period_s:.5e})",
           f"VFB FB 0 PULSE(0 {vdd} {0.2e-9 + 3 * period_s / 8:.5e} 40p 40p {half:.5e} {period_s:.5e})",
           f"BP0B P0B 0 V = {vdd} - v(P0)", f"VQ Q 0 {vdd}", "VREF REF 0 0", f"VEN EN 0 {vdd}",
-          "Xsel Q P0B FB REF EN SEL VDD 0 sel_gen",
+          "Xsel Q P0B FB REF EN SEL INJ VDD 0 sel_gen",
           "CS SEL 0 15f"]
     tab = fine_transient(L, wd, "sel", 0.2e-9 + 6 * period_s, "v(p0) v(sel)")
     t = tab["time"]

@@ -23,7 +23,7 @@ BENCH_SRC = {
     "tb_spread": [RTL / "spread.sv"],
     "tb_freq_count": [RTL / "freq_count.sv", ROOT / "model" / "div_model.sv"],
     "tb_models": sorted((ROOT / "model").glob("*.sv")),
-    "tb_mdll_ctrl": COSIM_SRC,
+    "tb_mdll_ctrl": COSIM_SRC + [ROOT / "model" / "div_model.sv"],
 }
 VDD = 1.8
 
@@ -65,7 +65,7 @@ def test_makefile_fragment_builds_the_image():
 
 # ---------------------------------------------------------------- the smoke deck's model
 
-SETTLE, DEC_DELAY, LOCK_CYCLES, RUN_FAST, V_MAX = 20, 3, 32, 32, 16 * 504
+SETTLE, DEC_DELAY, LOCK_CYCLES, RUN_FAST, DROP_RUN, V_MAX = 20, 3, 32, 32, 96, 16 * 504
 
 
 def spread(a):
@@ -81,7 +81,7 @@ def model(rstn_at_edge, early_at_fall, preset):
     def fresh():
         """The state at reset (and before the first edge)."""
         return SimpleNamespace(sync_m=0, sync_s=0, cnt=0, div=0, sel=0, acc=0, v=16 * preset, have=0, prev=0,
-                               run_len=0, locked=0, es=0, lk=0, lock=0, drops=0, early_q=0)
+                               run_len=0, locked=0, es=0, lk=0, lock=0, drops=0, early_q=0, fast=0)
 
     s = fresh()
     rows = []
@@ -97,18 +97,24 @@ def model(rstn_at_edge, early_at_fall, preset):
                 s.v = 16 * preset
             else:
                 # lock flag, from the registered end_stop and locked of the last edge
-                if s.es:
+                # every count reads 32 N and INJ is high: only the end stop and the run of 1 LSB steps act
+                stuck = s.fast > DROP_RUN
+                if s.es or (s.lock and stuck):
                     s.lk, s.drops = 0, s.drops + (1 if s.lock else 0)
                     s.lock = 0
+                elif s.locked and s.acc and stuck:
+                    s.lk = 0
                 elif s.locked and s.lk != LOCK_CYCLES:
                     s.lk += 1
                     if s.lk == LOCK_CYCLES:
                         s.lock = 1
                 # accumulator
                 new_es = 0
+                fast = 0
                 if s.acc:
                     alt = s.have and s.early_q != s.prev
                     big = (not alt) and ((not s.locked) or s.run_len >= RUN_FAST)
+                    fast = min(s.fast + 1, 127) if (s.locked and big) else 0
                     step = 16 if big else 1
                     vu = s.v - step if s.early_q else s.v + step
                     new_es = int(vu < 0 or vu > V_MAX)
@@ -117,6 +123,7 @@ def model(rstn_at_edge, early_at_fall, preset):
                     s.locked = 1 if alt else s.locked
                     s.have, s.prev = 1, s.early_q
                 s.es = new_es
+                s.fast = fast
                 # sequence: edge E0 + k sees cnt = k - 1
                 if s.cnt == SETTLE - 1:
                     s.div = s.sel = 1

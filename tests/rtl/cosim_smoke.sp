@@ -7,6 +7,8 @@ mdll_cosim smoke deck: the logic co-simulated in ngspice (d_cosim on Icarus) wit
 * 1100 ns, 0 after. From preset 480 the acquire gear climbs into the top clamp (end stops), EARLY's rise
 * is the first sign alternation (locked gear, lock 32 REF cycles later), the long runs raise the gear to
 * 1 LSB, and the climb after 1100 ns meets the top clamp again while locked: an end stop drops lock.
+* The divider is an ideal Johnson counter on an 800 MHz clock whose rises come 0.3 ns after REF's, so every count
+* reads 32 N and the count's loss of lock, live in the wrapper, never acts; INJ is tied high.
 * tests/test_rtl.py reads the file and checks these events against the logic's rules.
 
 .param vdd=1.8
@@ -18,8 +20,10 @@ vref     ref     0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 vrstn    rstn    0 pwl(0 0 50n 0 50.05n {vdd})
 vearly   early   0 pwl(0 0 600n 0 600.05n {vdd} 1100n {vdd} 1100.05n 0)
 vnsel    nsel_in 0 {vdd}
-* divider, duty comparator, trim_run and the warm start tied low: a cold start
+* duty comparator, trim_run and the warm start tied low: a cold start
 vtie     tie_lo  0 0
+vinj     inj     0 {vdd}
+vp0      p0      0 pulse(0 {vdd} 2.3n 50p 50p 0.575n 1.25n)
 vpa8 pa8 0 {vdd*(floor(pa/256)-2*floor(pa/512))}
 vpa7 pa7 0 {vdd*(floor(pa/128)-2*floor(pa/256))}
 vpa6 pa6 0 {vdd*(floor(pa/64)-2*floor(pa/128))}
@@ -36,17 +40,27 @@ vpb1 pb1 0 {vdd*(floor(pb/2)-2*floor(pb/4))}
 vpb0 pb0 0 {vdd*(pb-2*floor(pb/2))}
 
 * ---- the logic: bridges and d_cosim (the lines a transistor deck copies) ----
-* d_cosim bit order: input list position p is din[29-p], output list position p is dout[72-p]
+* d_cosim bit order: input list position p is din[30-p], output list position p is dout[72-p]
 * (most significant first; see the header of mdll_cosim.sv for the index map).
-abr_in [tie_lo tie_lo tie_lo tie_lo tie_lo
-+       tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
+abr_in [inj tie_lo tie_lo tie_lo tie_lo tie_lo
++       tie_lo tie_lo
 +       pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0
-+       pb4 pb3 pb2 pb1 pb0 nsel_in rstn early ref]
-+      [pw4_d pw3_d pw2_d pw1_d pw0_d
-+       trim_run_d duty_hi_d ds3_d ds2_d ds1_d ds0_d div_q_d
++       pb4 pb3 pb2 pb1 pb0 nsel_in rstn early ref p0]
++      [inj_d pw4_d pw3_d pw2_d pw1_d pw0_d
++       trim_run_d duty_hi_d
 +       pa8_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
-+       pb4_d pb3_d pb2_d pb1_d pb0_d nsel_in_d rstn_d early_d ref_d] adc_vdd2
-alogic [pw4_d pw3_d pw2_d pw1_d pw0_d
++       pb4_d pb3_d pb2_d pb1_d pb0_d nsel_in_d rstn_d early_d ref_d p0_d] adc_vdd2
+* ideal divider by 8: q0 <- NOT q3, q1 <- q0, q2 <- q1, q3 <- q2, Q = q3 AND NOT q2, held in reset by div_rstb
+adrst div_rstb_d drst_d inv
+adj0 nq3_d p0_d NULL drst_d ds0_d NULL dff
+adj1 ds0_d p0_d NULL drst_d ds1_d NULL dff
+adj2 ds1_d p0_d NULL drst_d ds2_d nq2_d dff
+adj3 ds2_d p0_d NULL drst_d ds3_d nq3_d dff
+adq [ds3_d nq2_d] div_q_d and2
+.model dff  d_dff(clk_delay=20p set_delay=20p reset_delay=20p)
+.model inv  d_inverter(rise_delay=10p fall_delay=10p)
+.model and2 d_and(rise_delay=10p fall_delay=10p)
+alogic [inj_d pw4_d pw3_d pw2_d pw1_d pw0_d
 +       trim_run_d duty_hi_d ds3_d ds2_d ds1_d ds0_d div_q_d
 +       pa8_d pa7_d pa6_d pa5_d pa4_d pa3_d pa2_d pa1_d pa0_d
 +       pb4_d pb3_d pb2_d pb1_d pb0_d nsel_in_d rstn_d early_d ref_d]
