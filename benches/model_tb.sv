@@ -48,7 +48,7 @@ module model_tb;
     assign #(REFBUF_PS) refb = !ref_clk;
 
     // LOGIC
-    logic        rstn, early, duty_hi, div_q;
+    logic        rstn, early, duty_hi, inj, div_q;
     logic [3:0]  div_state;
     logic        wr_en = 1'b0;
     logic [3:0]  addr = 4'h0;
@@ -71,7 +71,7 @@ module model_tb;
     );
 
     // BLOCKS
-    logic       ina, inb, ina_pd, sel, inj, q, dqs, dqsb;
+    logic       ina, inb, ina_pd, sel, q, dqs, dqsb;
     logic [3:0] s;
     logic       p0, p45, p90, p135, p180, p225, p270, p315;
 

@@ -12,7 +12,7 @@ the DQS duty cycle, and watches the lock. The register map is in the README.
 | `accum` | integral accumulator with its gears and end stops |
 | `spread` | registered round-robin spread of A over the eight edge codes, with the trim's offsets |
 | `duty_trim` | binary search of the duty offset d on DUTY_HI |
-| `lockdet` | lock flag and loss of lock |
+| `lockdet` | lock flag on proof of injection, and loss of lock |
 | `regs` | register port, straps, the band, A and trim kept for each N, status |
 
 ## Start-up
@@ -25,7 +25,7 @@ A warm start (the strap and register WARM at 0xC: [0] warm, [4:1] fraction) skip
 search. It is a test start, for benches that begin from known codes: the transistor loop bench starts it from
 the model's codes. The divider and SEL_EN start on the second REF edge after the reset ends, and the accumulator
 holds the preset A with the given fraction. From there the loop acquires exactly as after a search, in the 1 LSB
-gear until the first sign alternation, and the lock flag rises 32 REF cycles after that alternation. So the flag's
+gear until the first sign alternation, and the lock flag rises 32 injected REF cycles after that alternation. So the flag's
 window never holds the pull-in from a start code that is a few LSB off the loop's own. The bias is the bench's to
 settle: its deck starts from an operating point with the bias up.
 
@@ -51,8 +51,8 @@ ring reached while it ran free, not its period, and taken as a decision it could
 the next rising edge; the codes change on that edge, all 48 bits at once.
 
 The accumulator steps 1 LSB a decision until the first sign alternation, then 1/16 LSB. After 32 same-sign
-decisions it steps 1 LSB again until the sign alternates (R5). The loop's lock is declared 32 REF cycles after
-the first alternation. The duty trim then runs (5 steps of 8 REF cycles), and the lock flag rises once the trim
+decisions it steps 1 LSB again until the sign alternates (R5). The loop's lock is declared after 32 injected REF
+cycles past the first alternation (see Lock flag). The duty trim then runs (5 steps of 8 REF cycles), and the lock flag rises once the trim
 is in force. With the trim held at 0 through OVR the flag rises with the loop's lock.
 
 ## Cycle count
@@ -72,8 +72,8 @@ period, it finds wrong counts.
 
 ## Locked operation
 
-The lock flag falls only on an accumulator end stop or on a count off by more than 1% (R5), and each fall is
-counted in STATUS.
+The lock flag falls on an accumulator end stop, on a count off by more than 1% (R5) or on a stuck detector
+(see Lock flag), and each fall is counted in STATUS.
 
 - An end stop at A = 504 (A = 0) steps one band up (down) with A reloaded at the equal period,
   504·(f(3 + b) − 1)/(f(4 + b)) up or 504/(f(2 + b)) down, f being the fine current at full code in (3 + b)
@@ -82,6 +82,49 @@ counted in STATUS.
 - While the loop runs, counts follow one another. Injection holds the count at exactly 32·N, so a count off by
   more than 1% means the select windows no longer capture REF. The band and code in force are counted again
   (a local search: the code, then one band, then every band from the slow side), and injection restarts.
+
+## Lock flag
+
+A loop that is not injection-locked can still look locked to the accumulator. With the ring free and 0.5% slow
+the detector's vote alternates as the phase walks, so the accumulator enters its locked gear, and the count reads
+254 or 255 of 256, inside its 1% (review R26). The flag therefore asks the analog side for proof of injection.
+
+sel_gen's output INJ is SEL taken at REF's rising edge by a static flip-flop and held to the next edge. Its two
+clock inverters put the sampling instant about where REFB's edge reaches mux_front (ref_buf's delay). We clock it
+from REF and not REFB because REFB's load is matched to stage 4's (R10), and a clock gate there would move the
+detector's reference. REF is driven from outside the line and already feeds ref_buf, the window's permit and
+duty_cmp. SEL gains 1.3 fF (a minimum inverter) on its 15 fF, which moves its edges by about 3 ps (the block bench
+below). In lock SEL has been high for about five stage delays when REFB's edge comes, so this instant needs no
+trim. The logic captures INJ on REF's falling edge, as it does EARLY, and uses it on the next rising edge.
+
+The flag rises after `lock_cycles` (32) consecutive REF cycles in the locked gear in each of which INJ read 1. A
+cycle without it restarts the count. While the count is live, every count that completes inside that span must
+read exactly 32·N (256 or 192), and any other value restarts the count as well. Once up, the flag falls, and the
+fall is counted, on
+
+- an accumulator end stop,
+- a count off by more than 1%,
+- more than X consecutive 1 LSB decisions in the locked gear, all of one sign by the gear rule (a stuck detector).
+  The run is counted from the first 1 LSB step after `run_fast` (32) same-sign 1/16 LSB steps, and any 1/16 LSB
+  step ends it. While such a run lasts past X the flag cannot rise again.
+
+A missing INJ while the flag is up does not drop it. It only holds off the next rise.
+
+X is 96 by default, set in GEAR[15:12] in units of 8 decisions (reset value 12). The loop bench applies a 50 ps
+step to the detector's reference input after the flag's first rise and counts any fall of the flag after that
+as "not locked". That step needs a run of about 50 ps / (N·g) LSB in the fast gear, g being the line's period
+step an LSB at the lock code. With the gains measured on the line at the loop's lock codes (the loop's model, 'Lock code
+on the line') this is about 18 LSB at tt, N = 8 (g = 0.35 ps), 31 at fs, N = 6 (0.27 ps) and 76 at fs, N = 8
+(0.082 ps), the largest. X = 96 leaves about 25% over that. A bare reading of R26, a stuck detector dropped
+within about 40 REF cycles, would leave 8 fast decisions after the 32 slow ones, and the flag would fall on the
+step even at tt. A stuck detector is therefore dropped within `lock_cycles` + `run_fast` + X + a few REF cycles
+of its onset, about 1.7 µs, or sooner by an end stop.
+
+| GEAR bits | field | reset |
+|---|---|---|
+| [5:0] | same-sign decisions before the 1 LSB gear (`run_fast`) | 32 |
+| [11:6] | injected REF cycles before the flag (`lock_cycles`) | 32 |
+| [15:12] | 1 LSB decisions of one sign that the flag survives, in units of 8 (X / 8) | 12 |
 
 SEL_EN rises on REF's rising edge, when the divider is still in reset, but falls only on REF's falling edge,
 half a REF cycle away from any select window. A fall on the rising edge could cut a window between INA's and
@@ -122,7 +165,7 @@ rest from the architecture's budgets.
 |---|---|---|
 | `line_model` | `T_NS_R`, `T_NS_F`, `K_R`, `K_F`, `FINE`, `C0`, `DELTA_R`, `DELTA_F`, `TAP_PS`, `SCALE`, `RJ_PS`, `SEED` | each edge T_NS + K/((12 + b) + FINE·(C0 + b)·c/63) with its own code c, plus Gaussian jitter of RJ_PS rms; stage 1 takes INA while SEL is high; INB and INA one inverter each; taps offset by k·δ/4; `scale` (starved parts) and `ref_step` (added to INA's edges) may be moved while it runs |
 | `div_model` | `T_CQ`, `T_MIN` | the Johnson counter of div_tspc, modulus taken at count N−1 or in reset |
-| `sel_model` | `T_OPEN`, `T_CLOSE` | opens T_OPEN after P0's fall at count N−1 if REF was low then and both inputs are low; closes T_CLOSE after both have risen |
+| `sel_model` | `T_OPEN`, `T_CLOSE` | opens T_OPEN after P0's fall at count N−1 if REF was low then and both inputs are low; closes T_CLOSE after both have risen; INJ is SEL at REFB's fall |
 | `bbpd_model` | `OFFSET_PS`, `APERTURE_PS`, `T_RESOLVE`, `SEED` | compares INA's and INB's rises inside a window; closer than the aperture the vote is random |
 | `duty_model` | `TAU_PS`, `OFFSET` | two equal RC poles on DQS, compared on REF's rising edge |
 | `dqs_model` | `T_R`, `T_F` | DQS's rise and fall delays |
