@@ -17,7 +17,10 @@
 * while REF is high; SEL's rise in window 8; the
 * count of SEL pulses crossing 10% and 90% of VDD (5 expected); Q's delays after P0's rise (they must stay well
 * inside 3d = 469 ps, where FB OR NOT P0 is low, since sel_gen gates Q with it); sel_gen's supply power over two windows
-* (16 P0 cycles, EN high). Measures are preset to -1; measures_ok = 1 when all succeeded.
+* (16 P0 cycles, EN high), now with INJ's flip-flop. Measures are preset to -1; measures_ok = 1 when all succeeded.
+* INJ (2 fF): its level 3 ns after each REF rise against 1 1 0 0 0 1 (inj_wrong counts the misses), SEL at
+* 20 ps after each REF rise, INJ's fall and rise after REF's rise, and how late window 4 opens after REF's rise.
+* Q reaches sel_gen through a B source (for window 4's late copy), so Q carries a stand-in for sel_gen's gates.
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1

@@ -532,3 +532,9 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: where the first point is not suppressed by 3 dB the sweep goes down by octaves to 6.25 kHz. signoff sim
   model at fs, N = 8 then read -26.40 dB at 12.5 kHz and bw_mhz = 0.024, rj_ps 7.115, lock_us 4.805
   (2026-12-23). The loop's gain there stays low (model_fit_fs, band choice).
+
+## Loop bench: the model's start did not compile after INJ was wired
+- Seen: the first loop run with the injection flag (signoff sim loop at tt, N = 8, 2026-12-23) stopped in the
+  model's start point: iverilog could not bind `inj` in model_tb.
+- Cause: `inj` was declared with the block nets, below mdll_ctrl's instance that uses it.
+- Fix: `inj` declared with the logic's nets above the instance. model_tb then compiled with the run's fit header.
