@@ -178,7 +178,31 @@ within 128…376, that P0 and DQS pulses stay above 40% of the period in force a
 count is within one cycle of the P0 edges in its window, and that lock never falls unless the case makes it.
 At lock it checks the period against 10 ns/N (0.1%), the DQS duty after trim (50 ± 0.5%) and the registers.
 
-Measured with the logic bench (24 cases, 20 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
+Two cases test the lock flag's proof of injection (review R26):
+
+- `free_ring_slow`: a warm start at the preset with the ring 0.5% slow and stage 1 never taking INA, so the ring
+  runs free while the window and the detector work on. The count is live. The flag must not rise within 1000
+  REF cycles, and the case fails unless that is at least 400 cycles past the cycle where the rule without
+  injection (32 cycles in the locked gear) would have raised it. It would have at REF cycle 58.
+- `stuck_detector`: EARLY stuck at its vote from the first sign alternation on, with injection working and a
+  quarter of the fine range, so that the ring stays injected through the run. The flag must rise, then fall
+  within `lock_cycles` + `run_fast` + X + 8 REF cycles (168) of the onset, and the fall must be counted.
+
+Results (`signoff sim signoff/mdll.toml logic --out /tmp/lock/logic2`, 2026-12-23, 26 cases, failures = 0, 17 s of
+one CPU):
+
+| case | result |
+|---|---|
+| free_ring_slow | no lock in 1000 REF cycles; the old rule would have locked at REF cycle 58 |
+| stuck_detector | lock 32 REF cycles after the onset, fall 130 cycles after it (limit 168), counted once |
+
+On a copy with the new conditions taken out (no INJ or exact-count qualification, no stuck run), the logic bench
+ran both cases by hand (2026-12-23): free_ring_slow failed 14 checks (the flag rose at 0.615 µs and kept falling
+and rising), and stuck_detector failed with the flag falling 232 REF cycles after the onset. With the full fine
+range the count dropped that copy's flag 130 cycles after the onset as well, which is why the case narrows the
+fine range.
+
+Measured with the logic bench before these two cases (24 cases, 20 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
 reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, and in
 5.0 to 17.0 µs when every band is counted from the slow side (17.0 µs when band 28 is reached from band 0); the unreachable lines set `range_err` 5.0 and
 5.5 µs after reset.
