@@ -120,6 +120,25 @@ within about 40 REF cycles, would leave 8 fast decisions after the 32 slow ones,
 step even at tt. A stuck detector is therefore dropped within `lock_cycles` + `run_fast` + X + a few REF cycles
 of its onset, about 1.7 µs, or sooner by an end stop.
 
+sel_gen's block bench places six REF edges: in open windows 1 and 3 (the late one) and 8, where INJ must read
+1; 100 ps after FB's rise in window 4 with Q made 400 ps late there, so that the window opens after REF's edge;
+in window 5 with EN low; and at the window 7 pulse that the REF permit skips. The last three must read 0. The
+same bench on the project's main line gives the SEL timing before the flip-flop (no REF edge falls in its power
+span, so the power figures do not compare).
+
+| figure (ngspice -b benches/blocks/sel_gen_tb.sp, 2026-12-23) | tt | ss |
+|---|---|---|
+| INJ 3 ns after the six REF edges, want 1 1 0 0 0 1 | 1 1 0 0 0 1 | 1 1 0 0 0 1 |
+| INJ's fall, rise after REF's rise (ps) | 210, 182 | 297, 256 |
+| window 4 opens after REF's rise (ps) | 299 | 337 |
+| SEL's rise after FB's rise, with INJ / before (ps) | 112.3 / 109.3 | 147.8 / 144.3 |
+| SEL's fall after P0's rise, with INJ / before (ps) | 154.1 / 151.8 | 196.5 / 193.4 |
+| Q's rise after P0's rise, with INJ / before (ps) | 282.7 / 282.0 | 367.8 / 367.0 |
+
+The ss deck is the tt deck with the ss models, res_high__cap_high, 105 C and 1.71 V, as its header says. At ss,
+N = 8, where the window's opening is the tightest (the design failures, 'Loop at ss, N = 8'), SEL now opens
+3.5 ps later. We have not run the loop at ss with it.
+
 | GEAR bits | field | reset |
 |---|---|---|
 | [5:0] | same-sign decisions before the 1 LSB gear (`run_fast`) | 32 |
