@@ -136,8 +136,8 @@ span, so the power figures do not compare).
 | Q's rise after P0's rise, with INJ / before (ps) | 282.7 / 282.0 | 367.8 / 367.0 |
 
 The ss deck is the tt deck with the ss models, res_high__cap_high, 105 C and 1.71 V, as its header says. At ss,
-N = 8, where the window's opening is the tightest (Design failures, 'Loop at ss, N = 8: the select window opens after REF's edge'), SEL now opens
-3.5 ps later. We have not run the loop at ss with it.
+N = 8 the window's opening is the tightest (Design failures, 'Loop at ss, N = 8: the select window opens after
+REF's edge'), and SEL now opens 3.5 ps later there. We have not run the loop at ss with it.
 
 | GEAR bits | field | reset |
 |---|---|---|
