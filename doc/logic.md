@@ -225,3 +225,32 @@ Measured with the logic bench before these two cases (24 cases, 20 s of one CPU 
 reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, and in
 5.0 to 17.0 µs when every band is counted from the slow side (17.0 µs when band 28 is reached from band 0); the unreachable lines set `range_err` 5.0 and
 5.5 µs after reset.
+
+## The logic in the transistor loop
+
+The loop bench co-simulates mdll_ctrl through `mdll_cosim` (d_cosim on Icarus). The wrapper now takes INJ and
+the divider's Q and Johnson state from mdll_core (its ports INJ, DIVQ and DJ0 to DJ3) at the ring's rate, and the
+count's loss of lock is live (OVR[3] count_off = 0). The trim stays held at 0 and DUTY_HI tied low, since the
+static phase error is specified untrimmed. The input vector is 31 bits and the outputs stay in three ports of at
+most 32 bits.
+
+One run at tt, N = 8 (`signoff sim signoff/mdll.toml loop --corner tt --at nmul=8 --out /tmp/lock/loop_tt8`,
+2026-12-23), against the CI of 02c8293 before the change:
+
+| figure | this run | CI of 02c8293 |
+|---|---|---|
+| locked | 1 | 1 |
+| lock flag's rise (ns) | 400 | 420 |
+| lock drops after the first rise, 50 ps step included | 0 | 0 |
+| static phase error (ps) | 7.38 | 10.59 |
+| replaced cycle p-p (ps) | 16.385 | 18.42 |
+| settle, transistors / model (ns) | 435.4 / 475.0 | |
+| settle mismatch (%) | 9.09 | 2.06 |
+| supply power (mW) | 4.482 | 4.47 |
+| short pulses | 0 | 0 |
+| period (ps) | 1250.024 | |
+
+The start was band 13, A = 230, fraction 14 (the model's start at the lock code found on the line). Each run's
+spe and replaced cycle carry 1 to 2.5 ps of numerical scatter (Design failures, faster time-step options), and
+the settling of a bang-bang loop moves by whole REF cycles with its decisions, so we read these as unchanged
+within that scatter except the settle mismatch, which stays under its 20% limit.
