@@ -24,8 +24,9 @@
 * INJ is SEL taken at REF's rising edge and held to the next one: the proof of injection that the logic reads on
 * REF's falling edge. The flip-flop is clocked by REF, not REFB: REFB's load is matched to stage 4's (R10) and a
 * clock gate there would move the detector's reference edge. REF already drives ref_buf, this cell's permit and
-* duty_cmp from outside the line, and its two clock inverters sample SEL about as late as ref_buf's delay.
-* In lock SEL has been high for about five stage delays at REFB's edge, so the sampling instant needs no trim.
+* duty_cmp from outside the line. Its two clock inverters put the sampling instant a gate or two after REF's rise,
+* near ref_buf's delay (not measured against it). In lock SEL has been high for about five stage delays at REFB's
+* edge, so the instant needs no trim.
 .subckt sel_gen Q P0B FB REF EN SEL INJ VDD VSS
 *
 * ---- latch enable le = P0 AND NOT FB = NOR(P0B, FB); leb = NOT le ----

@@ -90,7 +90,8 @@ the detector's vote alternates as the phase walks, so the accumulator enters its
 254 or 255 of 256, inside its 1% (review R26). The flag therefore asks the analog side for proof of injection.
 
 sel_gen's output INJ is SEL taken at REF's rising edge by a static flip-flop and held to the next edge. Its two
-clock inverters put the sampling instant about where REFB's edge reaches mux_front (ref_buf's delay). We clock it
+clock inverters put the sampling instant a gate or two after REF's rise, near where REFB's edge reaches
+mux_front. We have not measured that instant against ref_buf's delay. We clock it
 from REF and not REFB because REFB's load is matched to stage 4's (R10), and a clock gate there would move the
 detector's reference. REF is driven from outside the line and already feeds ref_buf, the window's permit and
 duty_cmp. SEL gains 1.3 fF (a minimum inverter) on its 15 fF, which moves its edges by about 3 ps (the block bench
