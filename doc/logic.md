@@ -12,7 +12,7 @@ the DQS duty cycle, and watches the lock. The register map is in the README.
 | `accum` | integral accumulator with its gears and end stops |
 | `spread` | registered round-robin spread of A over the eight edge codes, with the trim's offsets |
 | `duty_trim` | binary search of the duty offset d on DUTY_HI |
-| `lockdet` | lock flag and loss of lock |
+| `lockdet` | lock flag on proof of injection, and loss of lock |
 | `regs` | register port, straps, the band, A and trim kept for each N, status |
 
 ## Start-up
@@ -25,7 +25,7 @@ A warm start (the strap and register WARM at 0xC: [0] warm, [4:1] fraction) skip
 search. It is a test start, for benches that begin from known codes: the transistor loop bench starts it from
 the model's codes. The divider and SEL_EN start on the second REF edge after the reset ends, and the accumulator
 holds the preset A with the given fraction. From there the loop acquires exactly as after a search, in the 1 LSB
-gear until the first sign alternation, and the lock flag rises 32 REF cycles after that alternation. So the flag's
+gear until the first sign alternation, and the lock flag rises 32 injected REF cycles after that alternation. So the flag's
 window never holds the pull-in from a start code that is a few LSB off the loop's own. The bias is the bench's to
 settle: its deck starts from an operating point with the bias up.
 
@@ -51,8 +51,8 @@ ring reached while it ran free, not its period, and taken as a decision it could
 the next rising edge; the codes change on that edge, all 48 bits at once.
 
 The accumulator steps 1 LSB a decision until the first sign alternation, then 1/16 LSB. After 32 same-sign
-decisions it steps 1 LSB again until the sign alternates (R5). The loop's lock is declared 32 REF cycles after
-the first alternation. The duty trim then runs (5 steps of 8 REF cycles), and the lock flag rises once the trim
+decisions it steps 1 LSB again until the sign alternates (R5). The loop's lock is declared after 32 injected REF
+cycles past the first alternation (see Lock flag). The duty trim then runs (5 steps of 8 REF cycles), and the lock flag rises once the trim
 is in force. With the trim held at 0 through OVR the flag rises with the loop's lock.
 
 ## Cycle count
@@ -72,8 +72,8 @@ period, it finds wrong counts.
 
 ## Locked operation
 
-The lock flag falls only on an accumulator end stop or on a count off by more than 1% (R5), and each fall is
-counted in STATUS.
+The lock flag falls on an accumulator end stop, on a count off by more than 1% (R5) or on a stuck detector
+(see Lock flag), and each fall is counted in STATUS.
 
 - An end stop at A = 504 (A = 0) steps one band up (down) with A reloaded at the equal period,
   504·(f(3 + b) − 1)/(f(4 + b)) up or 504/(f(2 + b)) down, f being the fine current at full code in (3 + b)
@@ -82,6 +82,69 @@ counted in STATUS.
 - While the loop runs, counts follow one another. Injection holds the count at exactly 32·N, so a count off by
   more than 1% means the select windows no longer capture REF. The band and code in force are counted again
   (a local search: the code, then one band, then every band from the slow side), and injection restarts.
+
+## Lock flag
+
+A loop that is not injection-locked can still look locked to the accumulator. With the ring free and 0.5% slow
+the detector's vote alternates as the phase walks, so the accumulator enters its locked gear, and the count reads
+254 or 255 of 256, inside its 1% (review R26). The flag therefore asks the analog side for proof of injection.
+
+sel_gen's output INJ is SEL taken at REF's rising edge by a static flip-flop and held to the next edge. Its two
+clock inverters put the sampling instant a gate or two after REF's rise, near where REFB's edge reaches
+mux_front. We have not measured that instant against ref_buf's delay. We clock it
+from REF and not REFB because REFB's load is matched to stage 4's (R10), and a clock gate there would move the
+detector's reference. REF is driven from outside the line and already feeds ref_buf, the window's permit and
+duty_cmp. SEL gains 1.3 fF (a minimum inverter) on its 15 fF, which moves its edges by about 3 ps (the block bench
+below). In lock SEL has been high for about five stage delays when REFB's edge comes, so this instant needs no
+trim. The logic captures INJ on REF's falling edge, as it does EARLY, and uses it on the next rising edge.
+
+The flag rises after `lock_cycles` (32) consecutive REF cycles in the locked gear in each of which INJ read 1. A
+cycle without it restarts the count. While the count is live, every count that completes inside that span must
+read exactly 32·N (256 or 192), and any other value restarts the count as well. Once up, the flag falls, and the
+fall is counted, on
+
+- an accumulator end stop,
+- a count off by more than 1%,
+- more than X consecutive 1 LSB decisions in the locked gear, all of one sign by the gear rule (a stuck detector).
+  The run is counted from the first 1 LSB step after `run_fast` (32) same-sign 1/16 LSB steps, and any 1/16 LSB
+  step ends it. While such a run lasts past X the flag cannot rise again.
+
+A missing INJ while the flag is up does not drop it. It only holds off the next rise.
+
+X is 96 by default, set in GEAR[15:12] in units of 8 decisions (reset value 12). The loop bench applies a 50 ps
+step to the detector's reference input after the flag's first rise and counts any fall of the flag after that
+as "not locked". That step needs a run of about 50 ps / (N·g) LSB in the fast gear, g being the line's period
+step an LSB at the lock code. With the gains measured on the line at the loop's lock codes (the loop's model, 'Lock code
+on the line') this is about 18 LSB at tt, N = 8 (g = 0.35 ps), 31 at fs, N = 6 (0.27 ps) and 76 at fs, N = 8
+(0.082 ps), the largest. X = 96 leaves about 25% over that. A bare reading of R26, a stuck detector dropped
+within about 40 REF cycles, would leave 8 fast decisions after the 32 slow ones, and the flag would fall on the
+step even at tt. A stuck detector is therefore dropped within `lock_cycles` + `run_fast` + X + a few REF cycles
+of its onset, about 1.7 µs, or sooner by an end stop.
+
+sel_gen's block bench places six REF edges: in open windows 1 and 3 (the late one) and 8, where INJ must read
+1; 100 ps after FB's rise in window 4 with Q made 400 ps late there, so that the window opens after REF's edge;
+in window 5 with EN low; and at the window 7 pulse that the REF permit skips. The last three must read 0. The
+same bench on the project's main line gives the SEL timing before the flip-flop (no REF edge falls in its power
+span, so the power figures do not compare).
+
+| figure (ngspice -b benches/blocks/sel_gen_tb.sp, 2026-12-23) | tt | ss |
+|---|---|---|
+| INJ 3 ns after the six REF edges, want 1 1 0 0 0 1 | 1 1 0 0 0 1 | 1 1 0 0 0 1 |
+| INJ's fall, rise after REF's rise (ps) | 210, 182 | 297, 256 |
+| window 4 opens after REF's rise (ps) | 299 | 337 |
+| SEL's rise after FB's rise, with INJ / before (ps) | 112.3 / 109.3 | 147.8 / 144.3 |
+| SEL's fall after P0's rise, with INJ / before (ps) | 154.1 / 151.8 | 196.5 / 193.4 |
+| Q's rise after P0's rise, with INJ / before (ps) | 282.7 / 282.0 | 367.8 / 367.0 |
+
+The ss deck is the tt deck with the ss models, res_high__cap_high, 105 C and 1.71 V, as its header says. At ss,
+N = 8 the window's opening is the tightest (Design failures, 'Loop at ss, N = 8: the select window opens after
+REF's edge'), and SEL now opens 3.5 ps later there. We have not run the loop at ss with it.
+
+| GEAR bits | field | reset |
+|---|---|---|
+| [5:0] | same-sign decisions before the 1 LSB gear (`run_fast`) | 32 |
+| [11:6] | injected REF cycles before the flag (`lock_cycles`) | 32 |
+| [15:12] | 1 LSB decisions of one sign that the flag survives, in units of 8 (X / 8) | 12 |
 
 SEL_EN rises on REF's rising edge, when the divider is still in reset, but falls only on REF's falling edge,
 half a REF cycle away from any select window. A fall on the rising edge could cut a window between INA's and
@@ -122,7 +185,7 @@ rest from the architecture's budgets.
 |---|---|---|
 | `line_model` | `T_NS_R`, `T_NS_F`, `K_R`, `K_F`, `FINE`, `C0`, `DELTA_R`, `DELTA_F`, `TAP_PS`, `SCALE`, `RJ_PS`, `SEED` | each edge T_NS + K/((12 + b) + FINE·(C0 + b)·c/63) with its own code c, plus Gaussian jitter of RJ_PS rms; stage 1 takes INA while SEL is high; INB and INA one inverter each; taps offset by k·δ/4; `scale` (starved parts) and `ref_step` (added to INA's edges) may be moved while it runs |
 | `div_model` | `T_CQ`, `T_MIN` | the Johnson counter of div_tspc, modulus taken at count N−1 or in reset |
-| `sel_model` | `T_OPEN`, `T_CLOSE` | opens T_OPEN after P0's fall at count N−1 if REF was low then and both inputs are low; closes T_CLOSE after both have risen |
+| `sel_model` | `T_OPEN`, `T_CLOSE` | opens T_OPEN after P0's fall at count N−1 if REF was low then and both inputs are low; closes T_CLOSE after both have risen; INJ is SEL at REFB's fall |
 | `bbpd_model` | `OFFSET_PS`, `APERTURE_PS`, `T_RESOLVE`, `SEED` | compares INA's and INB's rises inside a window; closer than the aperture the vote is random |
 | `duty_model` | `TAU_PS`, `OFFSET` | two equal RC poles on DQS, compared on REF's rising edge |
 | `dqs_model` | `T_R`, `T_F` | DQS's rise and fall delays |
@@ -135,7 +198,60 @@ within 128…376, that P0 and DQS pulses stay above 40% of the period in force a
 count is within one cycle of the P0 edges in its window, and that lock never falls unless the case makes it.
 At lock it checks the period against 10 ns/N (0.1%), the DQS duty after trim (50 ± 0.5%) and the registers.
 
-Measured with the logic bench (24 cases, 20 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
+Two cases test the lock flag's proof of injection (review R26):
+
+- `free_ring_slow`: a warm start at the preset with the ring 0.5% slow and stage 1 never taking INA, so the ring
+  runs free while the window and the detector work on. The count is live. The flag must not rise within 1000
+  REF cycles, and the case fails unless that is at least 400 cycles past the cycle where the rule without
+  injection (32 cycles in the locked gear) would have raised it. It would have at REF cycle 58.
+- `stuck_detector`: EARLY stuck at its vote from the first sign alternation on, with injection working and a
+  quarter of the fine range, so that the ring stays injected through the run. The flag must rise, then fall
+  within `lock_cycles` + `run_fast` + X + 8 REF cycles (168) of the onset, and the fall must be counted.
+
+Results (`signoff sim signoff/mdll.toml logic --out /tmp/lock/logic2`, 2026-12-23, 26 cases, failures = 0, 17 s of
+one CPU):
+
+| case | result |
+|---|---|
+| free_ring_slow | no lock in 1000 REF cycles; the old rule would have locked at REF cycle 58 |
+| stuck_detector | lock 32 REF cycles after the onset, fall 130 cycles after it (limit 168), counted once |
+
+On a copy with the new conditions taken out (no INJ or exact-count qualification, no stuck run), the logic bench
+ran both cases by hand (2026-12-23): free_ring_slow failed 14 checks (the flag rose at 0.615 µs and kept falling
+and rising), and stuck_detector failed with the flag falling 232 REF cycles after the onset. With the full fine
+range the count dropped that copy's flag 130 cycles after the onset as well, which is why the case narrows the
+fine range.
+
+Measured with the logic bench before these two cases (24 cases, 20 s of one CPU on this machine, 2026-12-22): lock 3.9 to 5.2 µs after
 reset with the search (0.6 µs on the preset path); the N change relocks in 0.9 to 1.0 µs from kept codes, and in
 5.0 to 17.0 µs when every band is counted from the slow side (17.0 µs when band 28 is reached from band 0); the unreachable lines set `range_err` 5.0 and
 5.5 µs after reset.
+
+## The logic in the transistor loop
+
+The loop bench co-simulates mdll_ctrl through `mdll_cosim` (d_cosim on Icarus). The wrapper now takes INJ and
+the divider's Q and Johnson state from mdll_core (its ports INJ, DIVQ and DJ0 to DJ3) at the ring's rate, and the
+count's loss of lock is live (OVR[3] count_off = 0). The trim stays held at 0 and DUTY_HI tied low, since the
+static phase error is specified untrimmed. The input vector is 31 bits and the outputs stay in three ports of at
+most 32 bits.
+
+One run at tt, N = 8 (`signoff sim signoff/mdll.toml loop --corner tt --at nmul=8 --out /tmp/lock/loop_tt8`,
+2026-12-23), against the CI of 02c8293 before the change:
+
+| figure | this run | CI of 02c8293 |
+|---|---|---|
+| locked | 1 | 1 |
+| lock flag's rise (ns) | 400 | 420 |
+| lock drops after the first rise, 50 ps step included | 0 | 0 |
+| static phase error (ps) | 7.38 | 10.59 |
+| replaced cycle p-p (ps) | 16.385 | 18.42 |
+| settle, transistors / model (ns) | 435.4 / 475.0 | |
+| settle mismatch (%) | 9.09 | 2.06 |
+| supply power (mW) | 4.482 | 4.47 |
+| short pulses | 0 | 0 |
+| period (ps) | 1250.024 | |
+
+The start was band 13, A = 230, fraction 14 (the model's start at the lock code found on the line). Each run's
+spe and replaced cycle carry 1 to 2.5 ps of numerical scatter (Design failures, faster time-step options), and
+the settling of a bang-bang loop moves by whole REF cycles with its decisions, so we read these as unchanged
+within that scatter except the settle mismatch, which stays under its 20% limit.
