@@ -251,7 +251,26 @@ One run at tt, N = 8 (`signoff sim signoff/mdll.toml loop --corner tt --at nmul=
 | short pulses | 0 | 0 |
 | period (ps) | 1250.024 | |
 
-The start was band 13, A = 230, fraction 14 (the model's start at the lock code found on the line). Each run's
-spe and replaced cycle carry 1 to 2.5 ps of numerical scatter (Design failures, faster time-step options), and
-the settling of a bang-bang loop moves by whole REF cycles with its decisions, so we read these as unchanged
-within that scatter except the settle mismatch, which stays under its 20% limit.
+The start was band 13, A = 230, fraction 14 (the model's start at the lock code found on the line).
+
+To separate the logic from the rest we ran the same deck by hand on the same day as a control
+(`ngspice -b loop_ctrl.sp` in /tmp/lock/ctrl, 2026-12-23): the logic of the main line built from its sources,
+INJ left out, the divider's inputs tied low and the count's loss of lock off, as before this change, with the
+same netlists (sel_gen with its flip-flop). Its record, read with the loop bench's own functions, gave the lock
+flag's rise at 400.0 ns, no fall, A from 230.44 at the rise to 213.06 at the end, and a settling of 465.4 ns
+(2.0% from the model's 475). Our run gave 400.0 ns, no fall, 230.06 to 212.94 and 435.4 ns. So the new rule did
+not delay the flag here (INJ read 1 and every count in its span read 256), and the 20 ns against the CI come
+with the netlist. The accumulator's rules are the same in both logics, and the 30 ns of settling between the
+two runs are three REF cycles of decisions that moved with the time points (Design failures, faster time-step
+options).
+
+| ngspice run of the loop deck (loop.log, rusage) | elapsed s | accepted points | rejected points |
+|---|---|---|---|
+| this change: INJ, Q and DJ0 to DJ3 into d_cosim | 1350.6 | 150098 | 40853 |
+| control: those inputs tied low | 1224.5 | 150372 | 40799 |
+
+Both runs had one thread each beside other runs on the machine. The ring-rate inputs cost about 10% of the
+deck's run (2.1 minutes) at almost the same time points, so the cost is d_cosim's event handling and not the
+solver. The whole bench, with the model's start, took 26.9 minutes of wall time against the 36.9 CPU-minutes of
+the earlier run at tt, N = 8 on another day. The machine's speed moves by about two between days, so only the
+control compares.
