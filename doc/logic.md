@@ -259,8 +259,8 @@ INJ left out, the divider's inputs tied low and the count's loss of lock off, as
 same netlists (sel_gen with its flip-flop). Its record, read with the loop bench's own functions, gave the lock
 flag's rise at 400.0 ns, no fall, A from 230.44 at the rise to 213.06 at the end, and a settling of 465.4 ns
 (2.0% from the model's 475). Our run gave 400.0 ns, no fall, 230.06 to 212.94 and 435.4 ns. So the new rule did
-not delay the flag here (INJ read 1 and every count in its span read 256), and the 20 ns against the CI come
-with the netlist. The accumulator's rules are the same in both logics, and the 30 ns of settling between the
+not delay the flag here (no missing INJ and no count other than 256 restarted its span), and the 20 ns against
+the CI come from the netlist or the day's start, not from the rule. The accumulator's rules are the same in both logics, and the 30 ns of settling between the
 two runs are three REF cycles of decisions that moved with the time points (Design failures, faster time-step
 options).
 
