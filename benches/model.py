@@ -3,6 +3,7 @@
 Prints the fitted line (fit_*), the lock point, rj_ps (jitter estimate, model/jitter.py) with its parts by source
 (rj_*_ps), lock_us, bw_mhz, mode_glitches and mode_relock_failures where the model run makes them.
 """
+import copy
 import os
 import sys
 
@@ -32,10 +33,11 @@ BW_PERIODS = 5              # disturbance periods a frequency, the first one dro
 BW_MIN_US = 4.0
 STEP_PS = 50.0
 STEP_RUN_US = 4.0
+LOCK_HOLD = 32              # REF cycles after the lock flag's rise that give the model's lock code
 # block parameters not yet taken from a measurement at the corner keep the block models' defaults
 BLOCK_DEFAULTS = {"REFBUF_PS": 60.0, "TAP_PS": 60.0, "DIV_TCQ_PS": 270.0, "SEL_OPEN_PS": 180.0,
                   "SEL_CLOSE_PS": 120.0, "PD_OFFSET_PS": 0.0, "PD_APERTURE_PS": 1.0, "DQS_TR_PS": 250.0,
-                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0}
+                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0, "INJ_EXCESS_PS": 0.0}
 
 
 # LINE: free-running ring, as line_codes runs it
@@ -82,21 +84,18 @@ def line_runs(e, runs, name, step_ps=20, tstop_ns=lc.TSTOP_NS):
     return out
 
 
-def fitted_line(e, nmuls, measure_lock=True):
-    """The line fitted on the grid and its lock point for each N. With measure_lock, the period at the first N's
-    lock point is measured with fine steps (the grid's 20 ps steps lengthen it by about 1%) and the fit is
-    calibrated to it; otherwise the caller calibrates (the jitter run measures the same point)."""
+def fitted_line(e, nmuls):
+    """The line fitted on the grid and its lock point for each N. The period at the first N's lock point is
+    measured with fine steps (the grid's 20 ps steps lengthen it by about 1%) and the fit is calibrated to it."""
     points = line_runs(e, GRID, "grid")
     model = fit.fit_line(points)
     worst = max(abs(p["period"] - model.period(p["band"], p["a"])) for p in points)
     lock = {n: lock_point(model, n) for n in nmuls}
-    check = None
-    if measure_lock:
-        band, a = lock[nmuls[0]]
-        tstop = lc.SETTLE_NS + (lc.STOP_PERIODS + 1) * model.period(band, int(round(a))) * 1e9
-        check = line_runs(e, [(band, int(round(a)))], "lockpt", step_ps=5, tstop_ns=tstop)[0]
-        model.calibrate(band, int(round(a)), check["period"])
-        lock = {n: lock_point(model, n) for n in nmuls}
+    band, a = lock[nmuls[0]]
+    tstop = lc.SETTLE_NS + (lc.STOP_PERIODS + 1) * model.period(band, int(round(a))) * 1e9
+    check = line_runs(e, [(band, int(round(a)))], "lockpt", step_ps=5, tstop_ns=tstop)[0]
+    model.calibrate(band, int(round(a)), check["period"])
+    lock = {n: lock_point(model, n) for n in nmuls}
     return model, lock, worst, check
 
 
@@ -107,7 +106,7 @@ def lock_point(model, n, target=None):
     return best
 
 
-# LOCK CODE ON THE LINE
+# LINE ALONE AND INJECTED
 FINE_STEP_PS = 5          # the line-alone runs near the lock code (the grid's 20 ps steps lengthen the period)
 GAIN_HALF = 16            # the line's gain is read over A +- this
 INJ_CYCLES = 2            # REF cycles read on the injected deck, after the release and two windows
@@ -180,93 +179,79 @@ def injected_phase(ctx, nmul, band, a, name):
     return float(np.mean(phases)), float(np.ptp(phases))
 
 
-def band_by_range(ctx, target, count=2):
-    """Of the count bands whose fitted range puts target farthest from either end, the one whose range does so
-    with its slow end (A = 0) measured on the line alone: where the fine current bends the fit is least sure
-    there. Returns the band and the period measured at its A = 0."""
-    bands = sorted(range(32), key=lambda b: -ctx.line.margin(b, target))[:count]
-    slow = alone_periods(ctx, None, [(b, 0) for b in sorted(bands)], "bands")
-    t_cal = ctx.line.t_cal
+def excess_ps(ctx, nmul):
+    """The injection excess (ps): what a REF cycle with injection gathers beyond N cycles of the free ring at the
+    same code. INB - INA on the injected deck at the fit's lock code, plus the REF period, less N periods of the
+    line alone there (both on 5 ps steps). Kept in the blocks' parameters, which the model's build takes. The
+    line-alone run calibrates the fit again, and the lock points follow."""
+    if nmul in ctx.excess:
+        return ctx.excess[nmul]["excess_ps"]
+    if ctx.images:
+        raise dg.BenchError("the injection excess must be measured before the model is built")
+    band, a = ctx.lock[nmul]
+    code = int(round(a))
+    # the same run calibrates the fit once more, now at its own lock point
+    alone = alone_periods(ctx, band, [code], f"excess_n{nmul}")[code]
+    ctx.line.calibrate(band, code, alone)
+    ctx.check = {"period": alone}
+    ctx.lock = {n: lock_point(ctx.line, n) for n in ctx.lock}
+    phase, spread = injected_phase(ctx, nmul, band, code, f"inject_n{nmul}")
+    value = (phase + REF_PERIOD - nmul * alone) * 1e12
+    ctx.excess[nmul] = {"band": band, "a": code, "phase_ps": phase * 1e12, "phase_spread_ps": spread * 1e12,
+                        "alone_period_ps": alone * 1e12, "excess_ps": value}
+    ctx.blocks["INJ_EXCESS_PS"] = value
+    return value
 
-    def margin(b):
-        ctx.line.calibrate(b, 0, slow[(b, 0)])
-        return ctx.line.margin(b, target)
 
-    best = max(bands, key=margin)
-    if margin(best) < 0:
-        raise dg.BenchError(f"no band measured holds {target * 1e12:.2f} ps (bands {sorted(bands)})")
-    ctx.line.t_cal = t_cal
-    return best, slow[(best, 0)]
-
-
-def loop_code(ctx, nmul, injection=True):
-    """The code at which the transistor loop's detector reads zero, found on the line (once for each N): the
-    band chosen by period range (band_by_range); the line alone at the fit's code; INB - INA on the injected deck
-    there, which turns the REF period into the line alone's own aim; then one Newton step on the fit's gain
-    and one secant step on the line alone, a step on the line's gain measured over A +- 16, and the injected
-    deck again at that code for the last correction on the same gain. Without injection the line alone aims at
-    the REF period over N and no injected deck runs (about 4 minutes less).
-    The model then takes the line's gain there (through G) and is shifted so that it locks at that code.
-    Returns a dict of the figures."""
-    if nmul in ctx.codes:
-        return ctx.codes[nmul]
-    ctx.measure(nmul)
+def line_code(ctx, nmul, band):
+    """The code at which the line alone runs at the REF period over N in band (5 ps steps): one step on the fit's
+    gain from the fit's code, one secant step on the line's periods, then a step on the line's gain over A +- 16.
+    The fit is calibrated on a copy, so the model keeps its own. Returns a dict of the figures."""
     target = TARGETS[nmul]
-    flip = -ctx.blocks["PD_OFFSET_PS"] * 1e-12
-    band, slow = band_by_range(ctx, target)
-    ctx.line.calibrate(band, 0, slow)
-    a_fit = ctx.line.lock_code(band, target)
+    line = copy.deepcopy(ctx.line)
+    a_fit = line.lock_code(band, target)
     if a_fit is None:
-        raise dg.BenchError(f"the fit shifted to band {band}'s slow end holds no code for {target * 1e12:.2f} ps")
+        raise dg.BenchError(f"the fit holds no code for {target * 1e12:.2f} ps in band {band}")
     a0 = int(round(a_fit))
-    p0 = alone_periods(ctx, band, [a0], f"code0_n{nmul}")[a0]
-    out = {"band": band, "a_fit": a_fit, "a0": a0}
-    aim = target
-    if injection:
-        phase, spread = injected_phase(ctx, nmul, band, a0, f"inject0_n{nmul}")
-        # the detector's zero, moved to the line alone: every REF cycle gathers N of its periods
-        aim = p0 - (phase - flip) / nmul
-        out.update({"inject_phase_ps": phase * 1e12, "inject_phase_spread_ps": spread * 1e12,
-                    "inject_excess_ps": (phase - flip + target * nmul - p0 * nmul) * 1e12})
-    ctx.line.calibrate(band, a0, p0)
-    a1 = int(np.clip(round(a0 + (p0 - aim) / ctx.line.gain(band, a0)), 0, fit.A_MAX))
+    p0 = alone_periods(ctx, band, [a0], f"start0_n{nmul}")[a0]
+    line.calibrate(band, a0, p0)
+    a1 = int(np.clip(round(a0 + (p0 - target) / line.gain(band, a0)), 0, fit.A_MAX))
     points = {a0: p0}
     if a1 != a0:
-        points.update(alone_periods(ctx, band, [a1], f"code1_n{nmul}"))
-        a2 = int(np.clip(round(a1 + (points[a1] - aim) * (a1 - a0) / (p0 - points[a1])), 0, fit.A_MAX))
+        points.update(alone_periods(ctx, band, [a1], f"start1_n{nmul}"))
+        a2 = int(np.clip(round(a1 + (points[a1] - target) * (a1 - a0) / (p0 - points[a1])), 0, fit.A_MAX))
     else:
         a2 = a1
     lo, hi = max(0, a2 - GAIN_HALF), min(fit.A_MAX, a2 + GAIN_HALF)
-    points.update(alone_periods(ctx, band, [lo, hi], f"code2_n{nmul}"))
+    points.update(alone_periods(ctx, band, [lo, hi], f"start2_n{nmul}"))
     line_gain = (points[lo] - points[hi]) / (hi - lo)
-    # the bend over 2 x 16 LSB moves the mid point by a few hundredths of a ps
-    p2 = points[lo] + (points[hi] - points[lo]) * (a2 - lo) / (hi - lo)
     if line_gain <= 0:
         raise dg.BenchError(f"the line's period does not fall with A at band {band}, A = {lo} to {hi}")
-    a_line = a2 + (p2 - aim) / line_gain
-    if injection:
-        # the injection's share moves with the code: the injected deck read again there sets the last correction
-        a3 = int(np.clip(round(a_line), 0, fit.A_MAX))
-        phase3, spread3 = injected_phase(ctx, nmul, band, a3, f"inject1_n{nmul}")
-        a_line = a3 + (phase3 - flip) / (nmul * line_gain)
-        out.update({"a3": a3, "inject_phase_a3_ps": phase3 * 1e12, "inject_phase_a3_spread_ps": spread3 * 1e12})
+    # the bend over 2 x 16 LSB moves the mid point by a few hundredths of a ps
+    p2 = points[lo] + (points[hi] - points[lo]) * (a2 - lo) / (hi - lo)
+    a_line = a2 + (p2 - target) / line_gain
     if not 0 <= a_line <= fit.A_MAX:
-        raise dg.BenchError(f"band {band} holds no code for the loop's lock (A = {a_line:.1f})")
-    # the fit's own gain on the same span; the model then takes the line's, through G
-    ctx.line.calibrate(band, lo, points[lo])
+        raise dg.BenchError(f"band {band} holds no code for the line alone at {target * 1e12:.2f} ps "
+                            f"(A = {a_line:.1f})")
     fit_gain = (ctx.line.period(band, lo) - ctx.line.period(band, hi)) / (hi - lo)
-    ctx.line.match_gain(band, lo, hi, line_gain)
-    model_gain = (ctx.line.period(band, lo) - ctx.line.period(band, hi)) / (hi - lo)
-    # the model has no injection: it locks where its period is the REF period over N
-    ctx.line.t_cal = 0.0
-    ctx.line.t_cal = target - ctx.line.period_at(band, a_line)
-    ctx.lock[nmul] = (band, a_line)
-    ctx.check = {"period": p2}
-    out.update({"a": a_line, "aim_ps": aim * 1e12, "fit_gain_ps_lsb": fit_gain * 1e12,
-                "line_gain_ps_lsb": line_gain * 1e12, "model_gain_ps_lsb": model_gain * 1e12, "gain_lo": lo,
-                "gain_hi": hi, "model_g": ctx.line.g["R"]})
-    ctx.codes[nmul] = out
-    return out
+    return {"a_fit": a_fit, "a0": a0, "a1": a1, "a2": a2, "a_line": a_line, "line_gain_ps_lsb": line_gain * 1e12,
+            "fit_gain_ps_lsb": fit_gain * 1e12}
+
+
+def search_start(ctx, nmul):
+    """Where the count search leaves the loop: the band the logic's own search keeps round the fitted model (the
+    model's lock run, lock_us) and the code at which the line alone runs at the REF period over N in that band.
+    Returns dict(band, a, frac, phase_ps=None)."""
+    if nmul in ctx.starts:
+        return ctx.starts[nmul]
+    prepare(ctx, nmul)
+    if nmul not in ctx.searched:
+        lock_us(ctx, nmul)
+    band = ctx.searched[nmul][0]
+    code = line_code(ctx, nmul, band)
+    ctx.start_code[nmul] = code
+    ctx.starts[nmul] = {"band": band, "a": int(round(code["a_line"])), "frac": 0, "phase_ps": None}
+    return ctx.starts[nmul]
 
 
 # BLOCKS
@@ -387,17 +372,19 @@ def sv_params(model, blocks):
 class Context:
     """What one bench run measured and built: the fitted line, lock points, block parameters, the image."""
 
-    def __init__(self, e, nmuls, measure_lock=True):
+    def __init__(self, e, nmuls):
         self.e = e
         self.wd = os.path.join(e["SIGNOFF_DIR"], "model")
         os.makedirs(self.wd, exist_ok=True)
-        self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls, measure_lock)
+        self.line, self.lock, self.grid_err, self.check = fitted_line(e, nmuls)
         self.blocks = dict(BLOCK_DEFAULTS)
         self.images = {}
         self.jit_ps = 0.0
         self.measured = None
-        self.codes = {}
+        self.excess = {}
         self.searched = {}
+        self.starts = {}
+        self.start_code = {}
 
     def measure(self, nmul):
         """The blocks' parameters at the corner, once."""
@@ -423,50 +410,71 @@ def locked_at(rep):
 
 
 def lock_us(ctx, nmul):
+    """From the release of reset with the preset codes, through the search and the trim, to the lock flag: the
+    time (us) and the report. The band and mean code it locked at go to ctx.searched."""
     rep = ctx.run(f"lock_n{nmul}", scen="lock", nsel=int(nmul == 8))
     t = locked_at(rep)
     if t is None:
         raise dg.BenchError(f"the model did not lock at N = {nmul} within {LOCK_LIMIT_US} us "
                             f"(model/lock_n{nmul}.log)")
+    ctx.searched[nmul] = (int(rep.cycles[-1, 1]), float(rep.acc[-32:].mean()))
     return (t - RESET_PS) * 1e-6, rep
 
 
-def warm_args(ctx, nmul):
-    """Plusargs that start the model as the loop bench starts its logic: warm, at the line's lock code under
-    injection (loop_code), in the 1 LSB gear, no search, the trim held at 0."""
-    code = loop_code(ctx, nmul)
-    a = int(np.floor(code["a"]))
-    frac = min(15, int(round((code["a"] - a) * 16)))
-    return {"warm": 1, "warm_band": code["band"], "warm_a": a, "warm_frac": frac}
-
-
-def start_point(e, nmul, ctx=None):
-    """The codes the model locked at for this corner and N, started warm at the line's lock code under injection
-    with the trim held at 0 (as the transistor loop starts): band, A, fraction bits and the mean INB - INA at the
-    detector (ps) over the last 32 REF cycles."""
-    ctx = ctx or Context(e, [nmul])
+def prepare(ctx, nmul):
+    """The blocks and the injection excess at this N, measured before the model is built."""
     ctx.measure(nmul)
-    rep = ctx.run(f"start_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8), t_wait_us=1.0,
-                  **warm_args(ctx, nmul))
-    if locked_at(rep) is None:
-        raise dg.BenchError(f"the model did not lock at N = {nmul} (model/start_n{nmul}.log)")
-    c = rep.cycles[-32:]
-    return {"band": int(c[-1, 1]), "a": int(c[-1, 2]), "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean()),
-            "code": loop_code(ctx, nmul)}
+    excess_ps(ctx, nmul)
 
 
-def settle_ns(e, nmul, step_ps=STEP_PS, ctx=None):
-    """The model's settling time (ns) after a step of step_ps in the detector's reference input, started as the
-    transistor loop starts (warm_args), the trim held at 0 and no random jitter, by model/settle.py's
-    definition."""
-    ctx = ctx or Context(e, [nmul])
-    ctx.measure(nmul)
+def start_args(start):
+    """Plusargs that start the model warm from a start point, as the loop bench starts its logic: in the 1 LSB
+    gear, no search, the trim held at 0."""
+    return {"warm": 1, "warm_band": start["band"], "warm_a": int(start["a"]), "warm_frac": int(start["frac"])}
+
+
+def model_lock(ctx, nmul, start):
+    """The model with its injection excess, started warm from start with the trim held at 0, run until the lock
+    flag rises and 32 REF cycles more: band, a (the mean of A + frac/16 over those cycles), a_int and frac (the
+    last cycle's), phase_ps (the mean INB - INA at the detector over them) and lock_ns (the flag's rise after the
+    release of reset)."""
+    prepare(ctx, nmul)
+    rep = ctx.run(f"model_lock_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8),
+                  t_wait_us=LOCK_HOLD * REF_PERIOD * 1e6, t_end_us=0.0, **start_args(start))
+    t = locked_at(rep)
+    if t is None:
+        raise dg.BenchError(f"the model did not lock at N = {nmul} from band {start['band']}, A = {start['a']} "
+                            f"(model/model_lock_n{nmul}.log)")
+    c = rep.cycles[rep.t_ps > t]
+    if c.shape[0] < LOCK_HOLD or (c[-LOCK_HOLD:, 4] != 1).any():
+        raise dg.BenchError(f"the model's lock flag did not hold for {LOCK_HOLD} REF cycles at N = {nmul}")
+    c = c[-LOCK_HOLD:]
+    return {"band": int(c[-1, 1]), "a": float((c[:, 2] + c[:, 3] / 16.0).mean()), "a_int": int(c[-1, 2]),
+            "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean()), "lock_ns": (t - RESET_PS) * 1e-3}
+
+
+def settle_run(ctx, nmul, start, step_ps=STEP_PS):
+    """The model's settling after a step of step_ps in the detector's reference input, started warm from start,
+    the trim held at 0 and no random jitter, by model/settle.py's definition: (settle_ns or None, t_s, acc,
+    t_step_s), acc being A + frac/16 once a REF cycle."""
+    prepare(ctx, nmul)
     rep = ctx.run(f"step_n{nmul}", scen="step", step_ps=step_ps, trim_hold=1, nsel=int(nmul == 8),
-                  t_wait_us=1.0, t_end_us=STEP_RUN_US, **warm_args(ctx, nmul))
+                  t_wait_us=1.0, t_end_us=STEP_RUN_US, **start_args(start))
     ev = rep.event("step")
     if ev is None:
         raise dg.BenchError(f"the model did not lock before the step at N = {nmul} (model/step_n{nmul}.log)")
-    return ms.settle_time(rep.t_ps * 1e-12, rep.acc, float(ev[0]) * 1e-12) * 1e9
+    t_s, acc, t_step = rep.t_ps * 1e-12, rep.acc, float(ev[0]) * 1e-12
+    try:
+        settle = ms.settle_time(t_s, acc, t_step) * 1e9
+    except ms.SettleError as err:
+        print(f"note: the model's settling not measured at N = {nmul}: {err}", file=sys.stderr)
+        settle = None
+    return settle, t_s, acc, t_step
+
+
+def period_ps(ctx, band, a):
+    """The fitted line's period (ps) at a real A, as the model runs it."""
+    return ctx.line.period_at(band, a) * 1e12
 
 
 def sine_fit(t, y, f):
@@ -493,14 +501,9 @@ def jitter_runs(ctx, nmul):
     deck, times = mj.isf_deck(header, vdd, period)
     dg.run_ngspice(deck, wd, "isf")
     tab = mm.read_wrdata(os.path.join(wd, "isf.txt"))
-    isf, drift, measured = mj.isf_from_run(tab["time"], tab["v(p0)"], tab[f"v(xline.s{mj.KICK_STAGE - 1})"],
-                                           tab[f"v({mj.KICK_NODE})"], vdd, times, period)
+    isf, drift, _ = mj.isf_from_run(tab["time"], tab["v(p0)"], tab[f"v(xline.s{mj.KICK_STAGE - 1})"],
+                                    tab[f"v({mj.KICK_NODE})"], vdd, times, period)
     gap = mj.check_coverage(isf[:, 0])
-    if ctx.check is None:
-        ctx.line.calibrate(band, a0, measured)
-        ctx.check = {"period": measured}
-        ctx.lock[nmul] = lock_point(ctx.line, nmul)
-        period = measured
     spectra, parts = {}, {}
     for high in (True, False):
         for level in mj.levels(vdd):
@@ -600,9 +603,9 @@ def mode_change(ctx):
 def body():
     e = dg.env()
     nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
-    ctx = Context(e, [nmul] if nmul else [8, 6], measure_lock=not nmul)
+    ctx = Context(e, [nmul] if nmul else [8, 6])
     if nmul:
-        code = loop_code(ctx, nmul, injection=False)
+        excess_ps(ctx, nmul)
         f, s_rate, rates, isf, drift, period, gap = jitter_runs(ctx, nmul)
     for k, v in ctx.line.params().items():
         print(f"fit_{k} = {v:.4f}")
@@ -612,9 +615,11 @@ def body():
         print(f"lock_band_n{n} = {band}")
         print(f"lock_a_n{n} = {a:.2f}")
     if nmul:
-        for k, v in code.items():
-            print(f"{k if k.endswith('gain_ps_lsb') else 'code_' + k} = {v:.4f}")
+        for k, v in ctx.excess[nmul].items():
+            print(f"inj_{k} = {v:.4f}" if k != "excess_ps" else f"inj_excess_ps = {v:.3f}")
     measured = ctx.measure(nmul or 8)
+    if nmul:
+        measured.append("INJ_EXCESS_PS")
     for k, v in ctx.blocks.items():
         print(f"block_{k.lower()} = {v:.4f}")
     print("note: block parameters at the models' defaults (not measured here): " +
@@ -630,7 +635,6 @@ def body():
     print(f"isf_largest_gap = {gap:.4f}")
     print(f"model_edge_jitter_ps = {ctx.jit_ps:.4f}")
     t_lock, rep = lock_us(ctx, nmul)
-    ctx.searched[nmul] = (int(rep.cycles[-1, 1]), float(rep.acc[-32:].mean()))
     print(f"lock_us = {t_lock:.3f}")
     print(f"searched_band = {ctx.searched[nmul][0]}")
     print(f"searched_a = {ctx.searched[nmul][1]:.2f}")
@@ -648,7 +652,23 @@ def body():
     print(f"rj_parts_ps = {total * 1e12:.3f}")
     if abs(total / rj - 1) > mj.SPLIT_TOLERANCE:
         raise mj.JitterError(f"own, bias and REF add up to {total * 1e12:.3f} ps in power, not rj_ps")
-    print(f"settle_ns = {settle_ns(e, nmul, ctx=ctx):.1f}")
+
+    # the model's pull-in from where the count search leaves the loop
+    start = search_start(ctx, nmul)
+    print(f"start_band = {start['band']}")
+    print(f"start_a = {start['a']}")
+    for k, v in ctx.start_code[nmul].items():
+        print(f"{k if k.endswith('gain_ps_lsb') else 'start_' + k} = {v:.4f}")
+    lock = model_lock(ctx, nmul, start)
+    print(f"model_lock_band = {lock['band']}")
+    print(f"model_lock_a = {lock['a']:.2f}")
+    print(f"model_lock_phase_ps = {lock['phase_ps']:.2f}")
+    print(f"model_lock_ns = {lock['lock_ns']:.1f}")
+    print(f"model_lock_period_ps = {period_ps(ctx, lock['band'], lock['a']):.3f}")
+    settle = settle_run(ctx, nmul, start)[0]
+    if settle is None:
+        raise dg.BenchError(f"the model did not settle after the {STEP_PS:g} ps step (model/step_n{nmul}.log)")
+    print(f"settle_ns = {settle:.1f}")
 
 
 def main():

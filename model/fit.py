@@ -76,27 +76,6 @@ class LineModel:
         lo, hi = max(0, int(round(a)) - half), min(A_MAX, int(round(a)) + half)
         return (self.period(band, lo) - self.period(band, hi)) / (hi - lo)
 
-    def match_gain(self, band, lo, hi, gain_s):
-        """Scale G of both edges, within a factor of 8 either way, so that the period falls by gain_s a unit of A
-        from A = lo to hi."""
-        g0 = dict(self.g)
-
-        def excess(log_scale):
-            self.g = {e: g0[e] * np.exp(log_scale) for e in EDGES}
-            return (self.period(band, lo) - self.period(band, hi)) / (hi - lo) - gain_s
-
-        left, right = -np.log(8.0), np.log(8.0)
-        if excess(left) * excess(right) > 0:
-            self.g = g0
-            raise FitError(f"no G within a factor of 8 gives {gain_s * 1e12:.4f} ps a unit of A at band {band}")
-        for _ in range(40):
-            mid = (left + right) / 2
-            if excess(mid) * excess(left) > 0:
-                left = mid
-            else:
-                right = mid
-        excess((left + right) / 2)
-
     def lock_code(self, band, target_s):
         """Real A in [0, 504] where the period equals target_s, or None outside the band's range."""
         lo, hi = 0, A_MAX

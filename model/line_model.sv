@@ -20,7 +20,8 @@ module line_model #(
     parameter real RJ_PS   = 0.0,      // random jitter of each stage edge, rms (ps)
     parameter int  SEED    = 1,
     parameter real Q1_R    = 0.0,      // stage 1's starved part beyond a plain stage's, rising (ps x band units)
-    parameter real Q1_F    = 0.0       // the same, falling
+    parameter real Q1_F    = 0.0,      // the same, falling
+    parameter real INJ_EXCESS_PS = 0.0 // a REF cycle with injection against N free cycles at the same code (ps)
 ) (
     input  logic        en,            // bias on: the ring runs
     input  logic        refb,
@@ -80,10 +81,16 @@ module line_model #(
 
     // STAGES
     // Transport delays: an edge in flight is never dropped, as in the running ring.
+    // On transistors the cycle after the injected edge and the one that holds REF's fall run long. The whole
+    // excess goes on the ring's first own edge after the injected one, so the detector's zero moves as theirs.
     logic x1;
+    logic injected = 1'b0;
     assign x1 = sel ? ina : inb;
-    always @(x1)   s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + stage1_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)
-                             + jitter_ps()) x1;
+    always @(x1) begin
+        s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + stage1_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)
+                  + jitter_ps() + (injected ? INJ_EXCESS_PS : 0.0)) x1;
+        injected = sel && x1;
+    end
     always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0]) + jitter_ps()) s[0];
     always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1]) + jitter_ps()) s[1];
     always @(s[2]) s[3] <= #(edge_ps(band, codes[6*(s[2] ? 6 : 7) +: 6], s[2]) + jitter_ps()) s[2];
