@@ -3,7 +3,6 @@
 Prints the fitted line (fit_*), the lock point, rj_ps (jitter estimate, model/jitter.py) with its parts by source
 (rj_*_ps), lock_us, bw_mhz, mode_glitches and mode_relock_failures where the model run makes them.
 """
-import copy
 import os
 import sys
 
@@ -113,6 +112,7 @@ INJ_CYCLES = 2            # REF cycles read on the injected deck, after the rele
 # On 20 ps steps the ring's cycles ran about 2 ps long against the loop bench's run at the same code (tt, A = 229),
 # on 5 ps steps within 0.3 ps of them.
 INJ_STEP_PS = 5
+SEARCH_TRIES = 3
 
 
 def alone_periods(ctx, band, codes, name):
@@ -179,22 +179,63 @@ def injected_phase(ctx, nmul, band, a, name):
     return float(np.mean(phases)), float(np.ptp(phases))
 
 
+def search_band(ctx, nmul):
+    """The band the logic's own search keeps round the fitted model (the model's lock run from the preset codes,
+    the search counting the free ring, which the injection excess does not touch), and the fit calibrated in it:
+    the line alone at the fit's code there (5 ps steps). Returns the band; ctx.calibrated[nmul] holds (band, A,
+    period).
+
+    The count resolves 0.4% at N = 8, so two bands can lie about equally near, and a calibration a few ps off in
+    the other band can move the choice. The search runs again after each calibration, up to SEARCH_TRIES times,
+    until it keeps the band it was calibrated in. When it goes back to a band already calibrated instead, the band
+    whose code for the REF period over N lies nearest mid code (the search's own rule) is kept, its code taken from
+    the line's period at the calibrated code and the fit's gain."""
+    if nmul in ctx.search:
+        return ctx.search[nmul]
+    ctx.measure(nmul)
+    target = TARGETS[nmul]
+    bands, cals, current = [], {}, None
+    for k in range(SEARCH_TRIES):
+        name = f"search{k}_n{nmul}"
+        rep = ctx.run(name, scen="lock", nsel=int(nmul == 8))
+        if locked_at(rep) is None:
+            raise dg.BenchError(f"the model's search run did not lock at N = {nmul} (model/{name}.log)")
+        band = int(rep.cycles[-1, 1])
+        bands.append(band)
+        if band == current or band in cals:
+            break
+        a = ctx.line.lock_code(band, target)
+        if a is None:
+            raise dg.BenchError(f"the fit holds no code for N = {nmul} in band {band}, which the model's search "
+                                "keeps")
+        code = int(round(a))
+        cals[band] = (code, alone_periods(ctx, band, [code], f"cal{k}_n{nmul}")[code])
+        ctx.line.calibrate(band, code, cals[band][1])
+        current = band
+    if bands[-1] != current:
+        def from_mid(b):
+            code, period = cals[b]
+            return abs(code + (period - target) / ctx.line.gain(b, code) - fit.A_MID)
+
+        current = min(cals, key=from_mid)
+        ctx.line.calibrate(current, *cals[current])
+        print(f"note: the model's search went through bands {bands} as the fit was calibrated in each; band "
+              f"{current} lies nearest mid code and is kept", file=sys.stderr)
+    ctx.calibrated[nmul] = (current, *cals[current])
+    ctx.search[nmul] = current
+    ctx.search_bands[nmul] = bands
+    return current
+
+
 def excess_ps(ctx, nmul):
     """The injection excess (ps): what a REF cycle with injection gathers beyond N cycles of the free ring at the
-    same code. INB - INA on the injected deck at the fit's lock code, plus the REF period, less N periods of the
-    line alone there (both on 5 ps steps). Kept in the blocks' parameters, which the model's build takes. The
-    line-alone run calibrates the fit again, and the lock points follow."""
+    same code, measured at the fit's lock code in the band of the model's search (search_band). INB - INA on the
+    injected deck there, plus the REF period, less N periods of the line alone at the same code (both on 5 ps
+    steps). It is kept in the blocks' parameters, which the model's build takes."""
     if nmul in ctx.excess:
         return ctx.excess[nmul]["excess_ps"]
-    if ctx.images:
-        raise dg.BenchError("the injection excess must be measured before the model is built")
-    band, a = ctx.lock[nmul]
-    code = int(round(a))
-    # the same run calibrates the fit once more, now at its own lock point
-    alone = alone_periods(ctx, band, [code], f"excess_n{nmul}")[code]
-    ctx.line.calibrate(band, code, alone)
-    ctx.check = {"period": alone}
-    ctx.lock = {n: lock_point(ctx.line, n) for n in ctx.lock}
+    search_band(ctx, nmul)
+    band, code, alone = ctx.calibrated[nmul]
     phase, spread = injected_phase(ctx, nmul, band, code, f"inject_n{nmul}")
     value = (phase + REF_PERIOD - nmul * alone) * 1e12
     ctx.excess[nmul] = {"band": band, "a": code, "phase_ps": phase * 1e12, "phase_spread_ps": spread * 1e12,
@@ -203,19 +244,15 @@ def excess_ps(ctx, nmul):
     return value
 
 
-def line_code(ctx, nmul, band):
-    """The code at which the line alone runs at the REF period over N in band (5 ps steps): one step on the fit's
-    gain from the fit's code, one secant step on the line's periods, then a step on the line's gain over A +- 16.
-    The fit is calibrated on a copy, so the model keeps its own. Returns a dict of the figures."""
+def line_code(ctx, nmul):
+    """The code at which the line alone runs at the REF period over N in the band of the model's search (5 ps
+    steps): from the excess's line-alone run at the fit's code, one step on the fit's gain, one secant step on the
+    line's periods, then a step on the line's gain over A +- 16. Returns a dict of the figures."""
     target = TARGETS[nmul]
-    line = copy.deepcopy(ctx.line)
-    a_fit = line.lock_code(band, target)
-    if a_fit is None:
-        raise dg.BenchError(f"the fit holds no code for {target * 1e12:.2f} ps in band {band}")
-    a0 = int(round(a_fit))
-    p0 = alone_periods(ctx, band, [a0], f"start0_n{nmul}")[a0]
-    line.calibrate(band, a0, p0)
-    a1 = int(np.clip(round(a0 + (p0 - target) / line.gain(band, a0)), 0, fit.A_MAX))
+    excess_ps(ctx, nmul)
+    x = ctx.excess[nmul]
+    band, a0, p0 = x["band"], x["a"], x["alone_period_ps"] * 1e-12
+    a1 = int(np.clip(round(a0 + (p0 - target) / ctx.line.gain(band, a0)), 0, fit.A_MAX))
     points = {a0: p0}
     if a1 != a0:
         points.update(alone_periods(ctx, band, [a1], f"start1_n{nmul}"))
@@ -234,21 +271,19 @@ def line_code(ctx, nmul, band):
         raise dg.BenchError(f"band {band} holds no code for the line alone at {target * 1e12:.2f} ps "
                             f"(A = {a_line:.1f})")
     fit_gain = (ctx.line.period(band, lo) - ctx.line.period(band, hi)) / (hi - lo)
-    return {"a_fit": a_fit, "a0": a0, "a1": a1, "a2": a2, "a_line": a_line, "line_gain_ps_lsb": line_gain * 1e12,
+    return {"a0": a0, "a1": a1, "a2": a2, "a_line": a_line, "line_gain_ps_lsb": line_gain * 1e12,
             "fit_gain_ps_lsb": fit_gain * 1e12}
 
 
 def search_start(ctx, nmul):
-    """Where the count search leaves the loop: the band the logic's own search keeps round the fitted model (the
-    model's lock run, lock_us) and the code at which the line alone runs at the REF period over N in that band.
+    """Where the count search leaves the loop: the band the logic's own search keeps round the fitted model
+    (search_band) and the code at which the line alone runs at the REF period over N in that band (line_code).
     Returns dict(band, a, frac, phase_ps=None)."""
     if nmul in ctx.starts:
         return ctx.starts[nmul]
     prepare(ctx, nmul)
-    if nmul not in ctx.searched:
-        lock_us(ctx, nmul)
-    band = ctx.searched[nmul][0]
-    code = line_code(ctx, nmul, band)
+    band = search_band(ctx, nmul)
+    code = line_code(ctx, nmul)
     ctx.start_code[nmul] = code
     ctx.starts[nmul] = {"band": band, "a": int(round(code["a_line"])), "frac": 0, "phase_ps": None}
     return ctx.starts[nmul]
@@ -382,6 +417,9 @@ class Context:
         self.jit_ps = 0.0
         self.measured = None
         self.excess = {}
+        self.search = {}
+        self.search_bands = {}
+        self.calibrated = {}
         self.searched = {}
         self.starts = {}
         self.start_code = {}
@@ -393,14 +431,16 @@ class Context:
         return self.measured
 
     def run(self, name, rj_ps=0.0, **args):
-        """One model run; rj_ps is the line's random jitter of each edge (one build for each value)."""
-        if rj_ps not in self.images:
-            sub = os.path.join(self.wd, f"rj{len(self.images)}")
+        """One model run; rj_ps is the line's random jitter of each edge. One build for each set of parameters:
+        the calibration and the injection excess change after the search run."""
+        p = sv_params(self.line, self.blocks)
+        p.update({"RJ_PS": rj_ps, "LINE_SEED": 11})
+        key = tuple(sorted(p.items()))
+        if key not in self.images:
+            sub = os.path.join(self.wd, f"build{len(self.images)}")
             os.makedirs(sub, exist_ok=True)
-            p = sv_params(self.line, self.blocks)
-            p.update({"RJ_PS": rj_ps, "LINE_SEED": 11})
-            self.images[rj_ps] = mr.build(sub, p)
-        return mr.run(self.images[rj_ps], self.wd, name, lock_limit_us=LOCK_LIMIT_US, **args)
+            self.images[key] = mr.build(sub, p)
+        return mr.run(self.images[key], self.wd, name, lock_limit_us=LOCK_LIMIT_US, **args)
 
 
 def locked_at(rep):
@@ -433,24 +473,34 @@ def start_args(start):
     return {"warm": 1, "warm_band": start["band"], "warm_a": int(start["a"]), "warm_frac": int(start["frac"])}
 
 
-def model_lock(ctx, nmul, start):
-    """The model with its injection excess, started warm from start with the trim held at 0, run until the lock
-    flag rises and 32 REF cycles more: band, a (the mean of A + frac/16 over those cycles), a_int and frac (the
-    last cycle's), phase_ps (the mean INB - INA at the detector over them) and lock_ns (the flag's rise after the
-    release of reset)."""
-    prepare(ctx, nmul)
-    rep = ctx.run(f"model_lock_n{nmul}", scen="step", step_ps=0.0, trim_hold=1, nsel=int(nmul == 8),
-                  t_wait_us=LOCK_HOLD * REF_PERIOD * 1e6, t_end_us=0.0, **start_args(start))
+def lock_args(nmul, start):
+    """Plusargs of the model's lock run from start: warm, the trim held at 0, no step, and LOCK_HOLD REF cycles
+    after the lock flag's rise."""
+    return {"scen": "step", "step_ps": 0.0, "trim_hold": 1, "nsel": int(nmul == 8),
+            "t_wait_us": LOCK_HOLD * REF_PERIOD * 1e6, "t_end_us": 0.0, **start_args(start)}
+
+
+def lock_summary(rep, nmul, name):
+    """The lock code of a lock run's report: band, a (the mean of A + frac/16 over the LOCK_HOLD REF cycles after
+    the lock flag's rise), a_int and frac (the last cycle's), phase_ps (the mean INB - INA at the detector over
+    them) and lock_ns (the flag's rise after the release of reset)."""
     t = locked_at(rep)
     if t is None:
-        raise dg.BenchError(f"the model did not lock at N = {nmul} from band {start['band']}, A = {start['a']} "
-                            f"(model/model_lock_n{nmul}.log)")
+        raise dg.BenchError(f"the model did not lock at N = {nmul} (model/{name}.log)")
     c = rep.cycles[rep.t_ps > t]
     if c.shape[0] < LOCK_HOLD or (c[-LOCK_HOLD:, 4] != 1).any():
         raise dg.BenchError(f"the model's lock flag did not hold for {LOCK_HOLD} REF cycles at N = {nmul}")
     c = c[-LOCK_HOLD:]
     return {"band": int(c[-1, 1]), "a": float((c[:, 2] + c[:, 3] / 16.0).mean()), "a_int": int(c[-1, 2]),
             "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean()), "lock_ns": (t - RESET_PS) * 1e-3}
+
+
+def model_lock(ctx, nmul, start):
+    """The model with its injection excess, started warm from start with the trim held at 0, run until the lock
+    flag rises and LOCK_HOLD REF cycles more: its lock code (lock_summary)."""
+    prepare(ctx, nmul)
+    name = f"model_lock_n{nmul}"
+    return lock_summary(ctx.run(name, **lock_args(nmul, start)), nmul, name)
 
 
 def settle_run(ctx, nmul, start, step_ps=STEP_PS):
@@ -615,8 +665,14 @@ def body():
         print(f"lock_band_n{n} = {band}")
         print(f"lock_a_n{n} = {a:.2f}")
     if nmul:
-        for k, v in ctx.excess[nmul].items():
-            print(f"inj_{k} = {v:.4f}" if k != "excess_ps" else f"inj_excess_ps = {v:.3f}")
+        x = ctx.excess[nmul]
+        print(f"search_band = {ctx.search[nmul]}")
+        print(f"search_tries = {len(ctx.search_bands[nmul])}")
+        print(f"inj_band = {x['band']}")
+        print(f"inj_a = {x['a']}")
+        for k in ("phase_ps", "phase_spread_ps", "alone_period_ps"):
+            print(f"inj_{k} = {x[k]:.4f}")
+        print(f"inj_excess_ps = {x['excess_ps']:.3f}")
     measured = ctx.measure(nmul or 8)
     if nmul:
         measured.append("INJ_EXCESS_PS")

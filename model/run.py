@@ -29,12 +29,14 @@ def params_text(values):
                    for k, v in values.items())
 
 
-def build(wd, values):
-    """Write fit_params.svh into wd and compile the loop; returns the image's path."""
+def build(wd, values, models=None):
+    """Write fit_params.svh into wd and compile the loop; returns the image's path. models maps a block model's
+    name to another source file (a patched copy)."""
     with open(os.path.join(wd, "fit_params.svh"), "w") as f:
         f.write(params_text(values))
     image = os.path.join(wd, "model_tb.vvp")
-    src = rtl_sources() + [os.path.join(ROOT, "model", m + ".sv") for m in MODELS] + [BENCH]
+    models = models or {}
+    src = rtl_sources() + [models.get(m, os.path.join(ROOT, "model", m + ".sv")) for m in MODELS] + [BENCH]
     r = subprocess.run(["iverilog", "-g2012", "-I", wd, "-s", "model_tb", "-o", image] + src,
                        capture_output=True, text=True)
     if r.returncode != 0:
