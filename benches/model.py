@@ -1,7 +1,9 @@
 """model: the loop's blocks measured at the corner, the model fitted to them and run with the logic.
 
-Prints the fitted line (fit_*), the lock point, rj_ps (jitter estimate, model/jitter.py) with its parts by source
-(rj_*_ps), lock_us, bw_mhz, mode_glitches and mode_relock_failures where the model run makes them.
+Prints the fitted line (fit_*), the lock point, the injection excess (inj_excess_ps), rj_ps (jitter estimate,
+model/jitter.py) with its parts by source (rj_*_ps), lock_us, bw_mhz, the model's lock from where the count search
+leaves the loop (model_lock_band, model_lock_a), settle_ns, mode_glitches and mode_relock_failures where the model
+run makes them.
 """
 import os
 import sys

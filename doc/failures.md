@@ -532,3 +532,23 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: where the first point is not suppressed by 3 dB the sweep goes down by octaves to 6.25 kHz. signoff sim
   model at fs, N = 8 then read -26.40 dB at 12.5 kHz and bw_mhz = 0.024, rj_ps 7.115, lock_us 4.805
   (2026-12-23). The loop's gain there stays low (model_fit_fs, band choice).
+
+## Model bench: the model shifted in one band and locked in another
+- Seen: with the injection excess in the model and its gain from the fit alone, the first cut shifted the fit at
+  the fit's own lock point (band 13 at tt, N = 8; band 29 at ss, N = 8), while the model's count search kept
+  band 12 at tt and band 27 at ss (`model` at tt and ss, N = 8, commit 99c5df2, 2026-12-23). In band 12 the
+  fit ran 3.4 ps fast against the line alone (its code for 1250 ps at A = 285.9, the line's at 296.2), which
+  would put the model's lock code about 10 LSB from the transistors' in that band.
+- Cause: the shift holds only near the code where it was measured. Across bands the fit is off by a few ps
+  (grid error up to 15.9 ps at tt).
+- Fix: the fit is shifted in the band the model's search keeps, at the fit's code there, and the excess is
+  measured at the same code ('Gain and calibration' in the model note).
+
+## Model bench: the search went back and forth between two bands at tt, N = 8
+- Seen: shifted in band 13 the model's search kept band 12, and shifted in band 12 it kept band 13 (`model` at
+  tt, N = 8 on this branch, 2026-12-23).
+- Cause: the count resolves one ring cycle in 256 (0.4%, 5 ps), and bands 12 and 13 put the target about equally
+  near mid code (line codes 296 and 229). A shift a few ps off in the other band moves the choice.
+- Fix: the search runs again after each shift, three times at most, and where it goes back to a band already
+  shifted in, the band whose code lies nearest mid code is kept (band 13 at tt, N = 8), with a note. The model's
+  lock run with search and trim (lock_us) still keeps band 12 there.

@@ -22,59 +22,105 @@ ring's period is the sum of the eight edge delays.
 The bench runs the free ring at bands 0, 16 and 31 with A = 0, 64, 252 and 504, and reads every stage's rising
 and falling delay from the taps. D and K of each edge come from linear least squares inside a grid over G, c0, p
 and p31; S and Q of stage 1 come from its residuals. These runs use 20 ps steps, which lengthen the period by
-about 1%, so the period at the model's lock point is measured again with fine steps (5 ps, or the jitter run's
-T/200) and the fit is shifted to it.
+about 1%, so the period at the model's lock point is measured again with fine steps (5 ps) and the fit is
+shifted to it. The model bench then shifts it once more, to the line alone at the fit's code in the band where the
+model's own search locks ('Gain and calibration').
 
 In `line_model`, D, K, G, c0, p and p31 are T_NS, K, FINE, C0, FINE_EXP and FINE_EXP31; S (with half the
 calibration each) is DELTA; Q is Q1.
 
-## Lock code on the line
+## Gain and calibration
 
-The model's line has no injection, and the fit is a few ps off near any one code, so the code where the model
-locks is not where the transistor loop locks. For the loop's warm start, and for the model runs that are compared
-with it, the bench finds that code on the line itself (`loop_code`):
+The model's line is the fitted equation and nothing else. Its gain (period change an LSB) is the fit's at the
+code where the model runs, and no figure of the transistor loop's lock point enters it. The one correction is a
+shift of the whole period (T_cal, carried by DELTA), set by the line alone on 5 ps steps at a code the model
+itself chooses:
 
-1. Band. The two bands whose fitted range puts the target farthest from either end are run alone at A = 0
-   (5 ps steps), the fit is shifted to each measured slow end in turn, and the band whose range then puts the
-   target farthest from either end is kept.
-2. Injection. mdll_core runs with its codes held at the fit's code in that band (no logic; the divider and the
-   select window released on a REF edge, as the logic releases them; 5 ps steps), and INB - INA at the detector
-   is read over 2 REF cycles after the first two windows. The cycle after the injected edge and the one that
-   holds REF's falling edge run long, so the loop locks where the line alone runs faster than the REF period
-   over N. The line alone's aim is its period at that code less (INB - INA - the detector's flip) / N.
-3. Code. One step on the fit's gain and one secant step on the line alone towards the aim, the line's gain
-   measured over A +- 16 (5 ps steps) and a step on it. The injected deck runs again at that code, and its
-   INB - INA sets the last correction on the same gain.
-4. Model. The fit's G is scaled so that its gain over the same span is the line's, and the fit is shifted so
-   that the model locks at that code.
+1. Search. The model runs from reset with the preset codes, through its count search (`search_band`). The
+   search counts the free ring, which the injection excess does not touch, so this run needs no excess.
+2. Calibration. The line alone runs at the fit's code for the REF period over N in the band the search kept,
+   and the fit is shifted to it.
+3. Again. The count resolves 0.4% at N = 8, so two bands can lie about equally near, and the fit is a few ps off
+   in a band it was not shifted in. The search therefore runs again after the shift, up to three times, until it
+   keeps the band the fit was shifted in. At tt, N = 8 it went 13, 12, 13: shifted in band 13 it keeps 12 (the
+   fit runs band 12 about 3.4 ps fast there), and shifted in 12 it keeps 13. Where it goes back to a band already
+   shifted in, the bench keeps the band whose code for the target lies nearest mid code, which is the search's
+   own rule, and says so in a note.
 
-The loop bench runs every step. The model bench, at one N, skips the injected decks (about 4 minutes) and aims
-the line alone at the REF period over N, so its lock code lies the injection's share away from the loop's
-(about 30 LSB at fs, N = 8). It prints the fit's gain before the scaling (`fit_gain_ps_lsb`), the line's
-(`line_gain_ps_lsb`) and the model's after it (`model_gain_ps_lsb`), with the code's other figures (`code_*`).
-The model's start and step runs begin warm at that code, as the loop bench's logic does.
+The bench prints the fit's gain and the line's over A +- 16 about the search start (`fit_gain_ps_lsb`,
+`line_gain_ps_lsb`), but the model does not take the line's. Where the two differ, the model's settling after a
+step differs from the transistors' as the loop's gain does. At tt and ss they agree within 7% (table below). At
+fs, N = 6 an earlier run found the fit's gain about half the line's in bands 9 and 10 (0.218 against 0.401 ps an
+LSB, branch fsfit), which this change leaves as it is.
 
-The fit's gain against the line's, over A +- 16 about the code (ps an LSB, branch fsfit, 2026-12-23; model
-runs `signoff sim signoff/mdll.toml model --corner C --at nmul=N --out /tmp/fsfit/m4_CN`, loop runs
-`... loop ... --out /tmp/fsfit/l_CN`, which aim with the injection's share):
+## Injection excess
 
-| corner, N | bench | band, A | fit | line |
+In a REF cycle with injection the transistor ring's cycles do not add up to N free cycles at the same code. The
+cycle after the injected edge and the one that holds REF's falling edge run long (at fs, N = 8 by 9.5 and 4.5 ps
+in the loop's run, 'Design failures'), and the injected edge itself has its own delay from REFB. We call the sum
+the injection excess. The detector then reads zero where N free periods plus the excess make the REF period, so
+the transistor loop locks where the line alone runs the excess over N faster than the REF period over N.
+
+`line_model` carries it as INJ_EXCESS_PS. The whole excess goes on the ring's first own edge after the injected
+one (stage 1's next edge, from INB). Only the sum counts for the detector, and splitting it between the two long
+cycles would need a second figure that no block bench reads apart.
+
+The bench measures it at the code where the model was shifted (`excess_ps`): mdll_core with its codes held there
+and no logic (the injected deck, 5 ps steps, INB - INA over 2 REF cycles after the first two windows). The
+excess is that INB - INA plus the REF period, less N periods of the line alone at the same code (the calibration's
+own run). It does not include the detector's flip, which the detector model carries. The deck took 47 s at ss; we
+did not try a smaller deck of line, ref_buf, sel_gen and divider, which could save only part of that.
+
+The excess moves little with the code. At tt, N = 8, band 13, it read 1.9 ps at A = 195 (the loop bench's own
+injected deck, `loop` at tt on commit 83f7b24, less the flip of -0.15 ps), 3.4 ps at A = 225 and 4.0 ps at
+A = 238 (model bench runs on this branch). That is 0.05 ps an LSB, 0.006 ps of period, so one figure serves. At
+ss, N = 8 it read 98.9 ps in band 29 (A = 192) and 99.9 ps in band 27 (A = 244).
+
+## Search start and the model's lock
+
+For the transistor loop's start the bench gives where the count search leaves it (`search_start`): the band the
+model's search kept, and the code at which the line alone runs at the REF period over N in that band. That code
+is found from the calibration's run by one step on the fit's gain, one secant step on the line alone and a step on
+the line's gain over A +- 16 (5 ps steps). The fraction is 0.
+
+The model then pulls in from that start as the transistors must (`model_lock`): warm, in the 1 LSB gear, trim
+held at 0, to the lock flag and 32 REF cycles more. Its lock code (`model_lock_band`, `model_lock_a`, the mean of
+A + frac/16 over those cycles) is compared with the transistors' in period, on the fitted line
+(`model_lock_period_ps`; `period_ps`). The settling run (`settle_run`) starts from the same start.
+
+Figures of `signoff sim signoff/mdll.toml model --corner C --at nmul=N --out /tmp/model/m_CN` (2026-12-23, on
+this branch with the code of the commit that adds this table; tt, N = 8 gave the same fit, shift and excess on
+commit 99c5df2). Codes are band, A; gains in ps an LSB over A +- 16 about the start.
+
+| figure | tt, 8 | tt, 6 | ss, 8 | fs, 8 |
 |---|---|---|---|---|
-| fs, 8 | model | 30, 94.3 | 0.102 | 0.090 |
-| fs, 8 | loop | 30, 127.1 | 0.093 | 0.082 |
-| fs, 6 | model | 10, 83.7 | 0.218 | 0.401 |
-| fs, 6 | loop | 9, 191.2 | 0.171 | 0.268 |
-| tt, 8 | model | 13, 228.9 | 0.377 | 0.351 |
-| tt, 8 | loop | 13, 230.1 | 0.377 | 0.351 |
+| search's band (runs of the search) | 13 (3) | 2 (2) | 27 (2) | 29 (2) |
+| code of the shift and the excess | 13, 225 | 2, 299 | 27, 244 | 29, 307 |
+| line alone there (ps) | 1251.35 | 1669.66 | 1251.60 | 1251.64 |
+| INB - INA on the injected deck (ps) | 14.20 | 16.50 | 112.75 | 28.11 |
+| injection excess, `inj_excess_ps` (ps) | 3.42 | -1.47 | 99.93 | 14.99 |
+| search start (line alone at T / N) | 13, 229 | 2, 308 | 27, 250 | 29, 355 |
+| fit's gain / line's gain | 0.377 / 0.351 | 0.370 / 0.319 | 0.250 / 0.268 | 0.0324 / 0.0331 |
+| model's lock, `model_lock_a` | 13, 229.97 | 2, 307.21 | 27, 302.97 | 29, 418.56 |
+| its period on the fit (ps) | 1249.42 | 1666.60 | 1237.36 | 1248.08 |
+| lock flag after release (ns) | 415 | 425 | 935 | 1045 |
+| settle_ns, 50 ps step | 465 | 495 | 565 | 2105 |
+| lock with search and trim: band, A | 12, 287.92 | 2, 308.22 | 27, 303.17 | 29, 419.74 |
+| CPU-minutes of the run | 4.8 | 6.6 | 6.4 | 5.1 |
 
-Before the bend was fitted, the fit gave 0.11 ps an LSB at fs, N = 8 (band 29, A = 245) where the line moves
-0.031. With the bend the fit holds band 29 and 30 within about 1 ps from A = 64 up, but it still misses the low
-bands at fs by a factor of up to 1.8 (band 9 and 10), so the model takes the line's gain through G at the code.
+The excess pulls the model's code from the start by its share: 53.0 LSB at ss (99.9 ps over 8 at the line's
+0.268 ps an LSB would be 46.6) and 63.6 LSB at fs (56.6 at the line's 0.033 ps an LSB, near the band's fast end). At tt it is
+about 1 LSB either way. At fs the 50 ps step moves A by some 190 LSB at that gain, hence the model's 2105 ns.
+The runs took 4.8 to 6.6 CPU-minutes, against 4.4 to 5.5 before, with two or three of them side by side and
+other runs beside them. The injected deck took 47 s of it at ss, the extra search runs in Icarus a few seconds.
 
-On 20 ps steps the injected ring's plain cycles ran about 2 ps longer than in the loop bench's run at the same
-code (tt, band 13, A = 229), which moved INB - INA by about 20 ps. On 5 ps steps they ran within 0.3 ps of the
-loop's, and INB - INA read +3.2 ps, which puts the lock at A = 230.1 against the loop's 229.4 (the loop bench at
-tt, N = 8 in the CI of 9c7d400).
+Against the transistors at tt, N = 8 (`signoff sim signoff/mdll.toml loop --corner tt --at nmul=8` on commit
+83f7b24, 2026-12-23, started at band 13, A = 231 with today's start): the loop locked at A = 228.56 (a_mean). The
+model with the recorded figures, started at the same code, locks at 229.96, 0.62 ps of period away on the fit
+(tests/test_model_patch.py). With the fine current's exponent one step of the fit's grid low (0.05) it locks at
+220.96, 2.84 ps away. Without the excess it locks at 228.96, 0.20 ps away: at tt, N = 8 the excess is worth only
+0.43 ps of period, less than the 1 ps the comparison allows, so that patch cannot fail there. At ss, N = 8 it is
+worth 12.5 ps, but no transistor lock code at ss from the search start was run here.
 
 ## Other blocks
 
@@ -102,14 +148,13 @@ tt, N = 8 in the CI of 9c7d400).
   flag rises again, back to N = 8. Every tap and DQS is watched from the first write to 1 us after the last relock;
   a high or low time under 40% of the period of the N in force is a glitch. A change that does not end in lock
   within 40 us is a relock failure.
-- Settling (`settle_ns`): started warm at the lock code on the line, as the loop bench starts, and locked with
+- Settling (`settle_ns`): started warm from the search start (as the transistor loop starts) and locked with
   the trim held at 0 and no random noise (as on transistors), the detector's reference input is delayed by 50 ps.
   Settling is the time from the step to the first REF cycle from which the accumulator (A + frac/16, in LSB,
   sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles; the new mean is that of the run's
   last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and
   compares.
-- Start point (`benches/model.py: start_point`): the band, A, fraction bits and detector phase where the model
-  holds lock with the trim at 0, started warm at the lock code on the line, for the loop bench to start from.
+- N change: this run has no N of its own, so it measures no injection excess, and its model runs with none.
 
 ## Random jitter (an estimate)
 
