@@ -89,8 +89,7 @@ A + frac/16 over those cycles) is compared with the transistors' in period, on t
 (`model_lock_period_ps`; `period_ps`). The settling run (`settle_run`) starts from the same start.
 
 Figures of `signoff sim signoff/mdll.toml model --corner C --at nmul=N --out /tmp/model/m_CN` (2026-12-23, on
-this branch with the code of the commit that adds this table; tt, N = 8 gave the same fit, shift and excess on
-commit 99c5df2). Codes are band, A; gains in ps an LSB over A +- 16 about the start.
+commit e07f7f4; tt, N = 8 gave the same fit, shift and excess on commit 99c5df2). Codes are band, A; gains in ps an LSB over A +- 16 about the start.
 
 | figure | tt, 8 | tt, 6 | ss, 8 | fs, 8 |
 |---|---|---|---|---|
