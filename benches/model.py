@@ -229,31 +229,17 @@ def search_band(ctx, nmul):
     return current
 
 
-def excess_ps(ctx, nmul):
-    """The injection excess (ps): what a REF cycle with injection gathers beyond N cycles of the free ring at the
-    same code, measured at the fit's lock code in the band of the model's search (search_band). INB - INA on the
-    injected deck there, plus the REF period, less N periods of the line alone at the same code (both on 5 ps
-    steps). It is kept in the blocks' parameters, which the model's build takes."""
-    if nmul in ctx.excess:
-        return ctx.excess[nmul]["excess_ps"]
-    search_band(ctx, nmul)
-    band, code, alone = ctx.calibrated[nmul]
-    phase, spread = injected_phase(ctx, nmul, band, code, f"inject_n{nmul}")
-    value = (phase + REF_PERIOD - nmul * alone) * 1e12
-    ctx.excess[nmul] = {"band": band, "a": code, "phase_ps": phase * 1e12, "phase_spread_ps": spread * 1e12,
-                        "alone_period_ps": alone * 1e12, "excess_ps": value}
-    ctx.blocks["INJ_EXCESS_PS"] = value
-    return value
-
-
 def line_code(ctx, nmul):
     """The code at which the line alone runs at the REF period over N in the band of the model's search (5 ps
-    steps): from the excess's line-alone run at the fit's code, one step on the fit's gain, one secant step on the
-    line's periods, then a step on the line's gain over A +- 16. Returns a dict of the figures."""
+    steps): from the search's shift at the fit's code, one step on the fit's gain, one secant step on the line's
+    periods, then a step on the line's gain over A +- 16. The line alone runs once more at the nearest integer code
+    and the fit is shifted there, so that the fit's own lock point (without injection) is that code. Returns a
+    dict of the figures."""
+    if nmul in ctx.start_code:
+        return ctx.start_code[nmul]
     target = TARGETS[nmul]
-    excess_ps(ctx, nmul)
-    x = ctx.excess[nmul]
-    band, a0, p0 = x["band"], x["a"], x["alone_period_ps"] * 1e-12
+    band = search_band(ctx, nmul)
+    _, a0, p0 = ctx.calibrated[nmul]
     a1 = int(np.clip(round(a0 + (p0 - target) / ctx.line.gain(band, a0)), 0, fit.A_MAX))
     points = {a0: p0}
     if a1 != a0:
@@ -273,8 +259,34 @@ def line_code(ctx, nmul):
         raise dg.BenchError(f"band {band} holds no code for the line alone at {target * 1e12:.2f} ps "
                             f"(A = {a_line:.1f})")
     fit_gain = (ctx.line.period(band, lo) - ctx.line.period(band, hi)) / (hi - lo)
-    return {"a0": a0, "a1": a1, "a2": a2, "a_line": a_line, "line_gain_ps_lsb": line_gain * 1e12,
-            "fit_gain_ps_lsb": fit_gain * 1e12}
+    # the fit's gain misses the line's by up to a factor of 1.9 in the low bands at fs, so a shift at the fit's
+    # first code would leave the model's lock tens of LSB from the line's
+    a3 = int(round(a_line))
+    if a3 not in points:
+        points.update(alone_periods(ctx, band, [a3], f"start3_n{nmul}"))
+    ctx.line.calibrate(band, a3, points[a3])
+    ctx.calibrated[nmul] = (band, a3, points[a3])
+    ctx.start_code[nmul] = {"a0": a0, "a1": a1, "a2": a2, "a_line": a_line, "a3": a3,
+                            "a3_period_ps": points[a3] * 1e12, "line_gain_ps_lsb": line_gain * 1e12,
+                            "fit_gain_ps_lsb": fit_gain * 1e12}
+    return ctx.start_code[nmul]
+
+
+def excess_ps(ctx, nmul):
+    """The injection excess (ps): what a REF cycle with injection gathers beyond N cycles of the free ring at the
+    same code, measured where the fit was shifted last (line_code: the fit's and the line's lock point without
+    injection). INB - INA on the injected deck there, plus the REF period, less N periods of the line alone at the
+    same code (both on 5 ps steps). It is kept in the blocks' parameters, which the model's build takes."""
+    if nmul in ctx.excess:
+        return ctx.excess[nmul]["excess_ps"]
+    line_code(ctx, nmul)
+    band, code, alone = ctx.calibrated[nmul]
+    phase, spread = injected_phase(ctx, nmul, band, code, f"inject_n{nmul}")
+    value = (phase + REF_PERIOD - nmul * alone) * 1e12
+    ctx.excess[nmul] = {"band": band, "a": code, "phase_ps": phase * 1e12, "phase_spread_ps": spread * 1e12,
+                        "alone_period_ps": alone * 1e12, "excess_ps": value}
+    ctx.blocks["INJ_EXCESS_PS"] = value
+    return value
 
 
 def search_start(ctx, nmul):
@@ -284,10 +296,8 @@ def search_start(ctx, nmul):
     if nmul in ctx.starts:
         return ctx.starts[nmul]
     prepare(ctx, nmul)
-    band = search_band(ctx, nmul)
-    code = line_code(ctx, nmul)
-    ctx.start_code[nmul] = code
-    ctx.starts[nmul] = {"band": band, "a": int(round(code["a_line"])), "frac": 0, "phase_ps": None}
+    band, a, _ = ctx.calibrated[nmul]
+    ctx.starts[nmul] = {"band": band, "a": a, "frac": 0, "phase_ps": None}
     return ctx.starts[nmul]
 
 
