@@ -707,20 +707,6 @@ def body():
     print(f"searched_band = {ctx.searched[nmul][0]}")
     print(f"searched_a = {ctx.searched[nmul][1]:.2f}")
     print(f"lock_trim = {int(rep.cycles[-1, 7])}")
-    bw = bandwidth_mhz(ctx, nmul)
-    print(f"bw_mhz = {bw:.3f}")
-    rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
-    print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
-    print(f"rj_ps = {rj * 1e12:.3f}")
-    print(f"rj_no_injection_ps = {mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD, injection=False) * 1e12:.3f}")
-    split = mj.split_rj(f, rates, bw * 1e6, 1 / REF_PERIOD)
-    for name in ("own", "own_flicker", "own_white", "bias", "bias_flicker", "bias_white", "ref"):
-        print(f"rj_{name}_ps = {split[name] * 1e12:.3f}")
-    total = np.sqrt(split["own"] ** 2 + split["bias"] ** 2 + split["ref"] ** 2)
-    print(f"rj_parts_ps = {total * 1e12:.3f}")
-    if abs(total / rj - 1) > mj.SPLIT_TOLERANCE:
-        raise mj.JitterError(f"own, bias and REF add up to {total * 1e12:.3f} ps in power, not rj_ps")
-
     # the model's pull-in from where the count search leaves the loop
     start = search_start(ctx, nmul)
     print(f"start_band = {start['band']}")
@@ -737,6 +723,20 @@ def body():
     if settle is None:
         raise dg.BenchError(f"the model did not settle after the {STEP_PS:g} ps step (model/step_n{nmul}.log)")
     print(f"settle_ns = {settle:.1f}")
+
+    bw = bandwidth_mhz(ctx, nmul)
+    print(f"bw_mhz = {bw:.3f}")
+    rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
+    print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)
+    print(f"rj_ps = {rj * 1e12:.3f}")
+    print(f"rj_no_injection_ps = {mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD, injection=False) * 1e12:.3f}")
+    split = mj.split_rj(f, rates, bw * 1e6, 1 / REF_PERIOD)
+    for name in ("own", "own_flicker", "own_white", "bias", "bias_flicker", "bias_white", "ref"):
+        print(f"rj_{name}_ps = {split[name] * 1e12:.3f}")
+    total = np.sqrt(split["own"] ** 2 + split["bias"] ** 2 + split["ref"] ** 2)
+    print(f"rj_parts_ps = {total * 1e12:.3f}")
+    if abs(total / rj - 1) > mj.SPLIT_TOLERANCE:
+        raise mj.JitterError(f"own, bias and REF add up to {total * 1e12:.3f} ps in power, not rj_ps")
 
 
 def main():
