@@ -38,7 +38,8 @@ LOCK_HOLD = 32              # REF cycles after the lock flag's rise that give th
 # block parameters not yet taken from a measurement at the corner keep the block models' defaults
 BLOCK_DEFAULTS = {"REFBUF_PS": 60.0, "TAP_PS": 60.0, "DIV_TCQ_PS": 270.0, "SEL_OPEN_PS": 180.0,
                   "SEL_CLOSE_PS": 120.0, "PD_OFFSET_PS": 0.0, "PD_APERTURE_PS": 1.0, "DQS_TR_PS": 250.0,
-                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0, "INJ_EXCESS_PS": 0.0}
+                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0, "INJ_EXCESS_PS": 0.0,
+                  "INJ_EXCESS_A": 0.0, "INJ_EXCESS_SLOPE": 0.0}
 
 
 # LINE: free-running ring, as line_codes runs it
@@ -115,6 +116,7 @@ INJ_CYCLES = 2            # REF cycles read on the injected deck, after the rele
 # on 5 ps steps within 0.3 ps of them.
 INJ_STEP_PS = 5
 SEARCH_TRIES = 3
+EXCESS_SPAN = 8            # LSB between the excess's code and the model's lock code that asks for a second reading
 
 
 def alone_periods(ctx, band, codes, name):
@@ -276,16 +278,31 @@ def excess_ps(ctx, nmul):
     """The injection excess (ps): what a REF cycle with injection gathers beyond N cycles of the free ring at the
     same code, measured where the fit was shifted last (line_code: the fit's and the line's lock point without
     injection). INB - INA on the injected deck there, plus the REF period, less N periods of the line alone at the
-    same code (both on 5 ps steps). It is kept in the blocks' parameters, which the model's build takes."""
+    same code (both on 5 ps steps). Where that excess puts the model's own lock code EXCESS_SPAN or more LSB
+    away, the excess is read there too and taken as a straight line in A between the two codes. The figures go
+    to the blocks' parameters, which the model's build takes."""
     if nmul in ctx.excess:
         return ctx.excess[nmul]["excess_ps"]
     line_code(ctx, nmul)
-    band, code, alone = ctx.calibrated[nmul]
-    phase, spread = injected_phase(ctx, nmul, band, code, f"inject_n{nmul}")
-    value = (phase + REF_PERIOD - nmul * alone) * 1e12
-    ctx.excess[nmul] = {"band": band, "a": code, "phase_ps": phase * 1e12, "phase_spread_ps": spread * 1e12,
-                        "alone_period_ps": alone * 1e12, "excess_ps": value}
-    ctx.blocks["INJ_EXCESS_PS"] = value
+    band, a0, alone = ctx.calibrated[nmul]
+
+    def read(a, p, name):
+        phase, spread = injected_phase(ctx, nmul, band, a, name)
+        return (phase + REF_PERIOD - nmul * p) * 1e12, phase * 1e12, spread * 1e12
+
+    value, phase, spread = read(a0, alone, f"inject_n{nmul}")
+    out = {"band": band, "a": a0, "phase_ps": phase, "phase_spread_ps": spread, "alone_period_ps": alone * 1e12,
+           "excess_ps": value, "slope_ps_lsb": 0.0}
+    # at ss, N = 8 the excess rose from 99.8 to 107.7 ps between A = 179 and 218 of band 30, 1 ps of period
+    a_model = ctx.line.lock_code(band, TARGETS[nmul] - value * 1e-12 / nmul)
+    if a_model is not None and abs(round(a_model) - a0) >= EXCESS_SPAN:
+        a1 = int(round(a_model))
+        p1 = alone_periods(ctx, band, [a1], f"excess1_n{nmul}")[a1]
+        value1, phase1, _ = read(a1, p1, f"inject1_n{nmul}")
+        out.update({"a1": a1, "phase1_ps": phase1, "alone_period1_ps": p1 * 1e12, "excess1_ps": value1,
+                    "slope_ps_lsb": (value1 - value) / (a1 - a0)})
+    ctx.excess[nmul] = out
+    ctx.blocks.update({"INJ_EXCESS_PS": value, "INJ_EXCESS_A": float(a0), "INJ_EXCESS_SLOPE": out["slope_ps_lsb"]})
     return value
 
 
@@ -685,9 +702,13 @@ def body():
         for k in ("phase_ps", "phase_spread_ps", "alone_period_ps"):
             print(f"inj_{k} = {x[k]:.4f}")
         print(f"inj_excess_ps = {x['excess_ps']:.3f}")
+        for k in ("a1", "phase1_ps", "alone_period1_ps", "excess1_ps"):
+            if k in x:
+                print(f"inj_{k} = {x[k]:.4f}")
+        print(f"inj_excess_slope_ps_lsb = {x['slope_ps_lsb']:.4f}")
     measured = ctx.measure(nmul or 8)
     if nmul:
-        measured.append("INJ_EXCESS_PS")
+        measured += ["INJ_EXCESS_PS", "INJ_EXCESS_A", "INJ_EXCESS_SLOPE"]
     for k, v in ctx.blocks.items():
         print(f"block_{k.lower()} = {v:.4f}")
     print("note: block parameters at the models' defaults (not measured here): " +

@@ -79,7 +79,8 @@ module model_tb;
         .T_NS_R(T_NS_R), .T_NS_F(T_NS_F), .K_R(K_R), .K_F(K_F), .FINE(FINE), .FINE_EXP(FINE_EXP),
         .FINE_EXP31(FINE_EXP31), .C0(C0),
         .DELTA_R(DELTA_R), .DELTA_F(DELTA_F), .TAP_PS(TAP_PS), .Q1_R(Q1_R), .Q1_F(Q1_F), .RJ_PS(RJ_PS),
-        .SEED(LINE_SEED), .INJ_EXCESS_PS(INJ_EXCESS_PS)
+        .SEED(LINE_SEED), .INJ_EXCESS_PS(INJ_EXCESS_PS),
+        .INJ_EXCESS_A(INJ_EXCESS_A), .INJ_EXCESS_SLOPE(INJ_EXCESS_SLOPE)
     ) u_line (
         .en(bias_en), .refb(refb), .sel(sel), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
         .p0(p0), .p45(p45), .p90(p90), .p135(p135), .p180(p180), .p225(p225), .p270(p270), .p315(p315)

@@ -21,7 +21,9 @@ module line_model #(
     parameter int  SEED    = 1,
     parameter real Q1_R    = 0.0,      // stage 1's starved part beyond a plain stage's, rising (ps x band units)
     parameter real Q1_F    = 0.0,      // the same, falling
-    parameter real INJ_EXCESS_PS = 0.0 // a REF cycle with injection against N free cycles at the same code (ps)
+    parameter real INJ_EXCESS_PS = 0.0, // a REF cycle with injection against N free cycles at the same code (ps)
+    parameter real INJ_EXCESS_A = 0.0,  // the code A (sum of the eight edge codes) where INJ_EXCESS_PS holds
+    parameter real INJ_EXCESS_SLOPE = 0.0 // its change a unit of A (ps)
 ) (
     input  logic        en,            // bias on: the ring runs
     input  logic        refb,
@@ -86,9 +88,17 @@ module line_model #(
     logic x1;
     logic injected = 1'b0;
     assign x1 = sel ? ina : inb;
+
+    function automatic real excess_ps(input logic [47:0] c);
+        real a;
+        a = 0.0;
+        for (int k = 0; k < 8; k++) a += c[6*k +: 6];
+        return INJ_EXCESS_PS + INJ_EXCESS_SLOPE * (a - INJ_EXCESS_A);
+    endfunction
+
     always @(x1) begin
         s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + stage1_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)
-                  + jitter_ps() + (injected ? INJ_EXCESS_PS : 0.0)) x1;
+                  + jitter_ps() + (injected ? excess_ps(codes) : 0.0)) x1;
         injected = sel && x1;
     end
     always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0]) + jitter_ps()) s[0];
