@@ -552,3 +552,31 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: the search runs again after each shift, three times at most, and where it goes back to a band already
   shifted in, the band whose code lies nearest mid code is kept (band 13 at tt, N = 8), with a note. The model's
   lock run with search and trim (lock_us) still keeps band 12 there.
+
+## Model: the fit shifted at its own first code missed the line's lock by 46 LSB at fs, N = 6
+- Seen: shifted at the fit's code for 1666.7 ps in band 9 (A = 145), the model started from the line's code
+  (A = 186) and locked at A = 232, where the line alone would need about 189 (`model` at fs, N = 6, commit
+  e07f7f4, 2026-12-23).
+- Cause: at fs the fit's gain in band 9 is about half the line's (0.18 against 0.34 ps an LSB), so 41 LSB from
+  its shift the fit runs several ps off.
+- Fix: the fit is shifted once more at the line's own code for the target (`line_code`), where the excess is
+  read too. The model then locked at A = 192 (commit 625cc35).
+
+## Model: a single excess figure left ss, N = 8 1.6 ps from the transistors
+- Seen: with the excess read at band 30, A = 179 (99.8 ps), the model started where the transistor loop started
+  (A = 222) locked at 220.2, against the transistors' 226.75 (`loop` at ss, N = 8, commit 83f7b24, 2026-12-23).
+- Cause: the excess grows with the code at ss, to 107.7 ps at A = 218 (0.20 ps an LSB), 1.2 ps of period over
+  the pull-in.
+- Fix: where the model's lock code lies 8 LSB or more from the excess's code, the excess is read there too and
+  taken as a straight line in A (INJ_EXCESS_SLOPE). The same model then locked at 224.0, 0.41 ps of period away.
+- Still open: in band 27 (the model's own search at ss) the model locks 7 LSB above the code where the injected
+  deck reads zero, 1.7 ps of period, from the fit's gain 7% low over the 60 LSB pull-in.
+
+## Model bench: the bandwidth sweep at fs, N = 8 gave no figure on one commit
+- Seen: on commits 625cc35 and 7ba4927 the sweep read +2.00, +1.03 and +0.15 dB at 25, 12.5 and 6.25 kHz and
+  stopped ('suppressed by less than 3 dB already at 0.00625 MHz'); on e07f7f4 it read 0.020 MHz and on fe2e9d5
+  0.040 MHz (`model` at fs, N = 8, 2026-12-23).
+- Cause, not probed: the model locks near band 29's fast end, where an LSB moves the period 0.033 ps against
+  0.34 ps of random jitter an edge, so the correction's part at the disturbance's frequency is mostly noise, and a
+  small change of the model moves the reading by several dB.
+- Fix: none here. The row stands on a figure that the run's noise can move across its end.

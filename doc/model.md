@@ -38,7 +38,7 @@ itself chooses:
 
 1. Search. The model runs from reset with the preset codes, through its count search (`search_band`). The
    search counts the free ring, which the injection excess does not touch, so this run needs no excess.
-2. Calibration. The line alone runs at the fit's code for the REF period over N in the band the search kept,
+2. First shift. The line alone runs at the fit's code for the REF period over N in the band the search kept,
    and the fit is shifted to it.
 3. Again. The count resolves 0.4% at N = 8, so two bands can lie about equally near, and the fit is a few ps off
    in a band it was not shifted in. The search therefore runs again after the shift, up to three times, until it
@@ -46,80 +46,114 @@ itself chooses:
    fit runs band 12 about 3.4 ps fast there), and shifted in 12 it keeps 13. Where it goes back to a band already
    shifted in, the bench keeps the band whose code for the target lies nearest mid code, which is the search's
    own rule, and says so in a note.
+4. Last shift. From the first shift's run, one step on the fit's gain, one secant step on the line alone and a
+   step on the line's gain over A +- 16 find the code where the line alone runs at the REF period over N
+   (`line_code`). The line alone runs at that code, and the fit is shifted there. The fit's own lock point
+   without injection is then the line's. A shift at the fit's first code is not enough where the fit's gain is
+   poor: at fs, N = 6 the fit's code in band 9 was A = 145 and the line's 186, and the model locked at 232.
 
 The bench prints the fit's gain and the line's over A +- 16 about the search start (`fit_gain_ps_lsb`,
 `line_gain_ps_lsb`), but the model does not take the line's. Where the two differ, the model's settling after a
-step differs from the transistors' as the loop's gain does. At tt and ss they agree within 7% (table below). At
-fs, N = 6 an earlier run found the fit's gain about half the line's in bands 9 and 10 (0.218 against 0.401 ps an
-LSB, branch fsfit), which this change leaves as it is.
+step differs from the transistors' as the loop's gain does. At tt, ss and fs, N = 8 they agree within 8%, at
+tt, N = 6 within 16%. At fs, N = 6 the fit's gain is about half the line's in band 9 (0.18 against 0.34 ps
+an LSB), which this change leaves as it is.
 
 ## Injection excess
 
 In a REF cycle with injection the transistor ring's cycles do not add up to N free cycles at the same code. The
 cycle after the injected edge and the one that holds REF's falling edge run long (at fs, N = 8 by 9.5 and 4.5 ps
-in the loop's run, 'Design failures'), and the injected edge itself has its own delay from REFB. We call the sum
-the injection excess. The detector then reads zero where N free periods plus the excess make the REF period, so
-the transistor loop locks where the line alone runs the excess over N faster than the REF period over N.
+in the loop's run, 'Design failures'), and the injected edge has its own delay from REFB. We call the sum the
+injection excess. The detector reads zero where N free periods plus the excess make the REF period, so the
+transistor loop locks where the line alone runs the excess over N faster than the REF period over N.
 
-`line_model` carries it as INJ_EXCESS_PS. The whole excess goes on the ring's first own edge after the injected
+`line_model` carries it as INJ_EXCESS_PS at the code INJ_EXCESS_A, with a change of INJ_EXCESS_SLOPE a unit of
+A (A being the sum of the eight edge codes). The whole excess goes on the ring's first own edge after the injected
 one (stage 1's next edge, from INB). Only the sum counts for the detector, and splitting it between the two long
 cycles would need a second figure that no block bench reads apart.
 
-The bench measures it at the code where the model was shifted (`excess_ps`): mdll_core with its codes held there
-and no logic (the injected deck, 5 ps steps, INB - INA over 2 REF cycles after the first two windows). The
-excess is that INB - INA plus the REF period, less N periods of the line alone at the same code (the calibration's
-own run). It does not include the detector's flip, which the detector model carries. The deck took 47 s at ss; we
+The bench measures it where the fit was shifted last (`excess_ps`): mdll_core with its codes held there and no
+logic (the injected deck, 5 ps steps, INB - INA over 2 REF cycles after the first two windows). The excess is
+that INB - INA plus the REF period, less N periods of the line alone at the same code (the shift's own run). It
+does not include the detector's flip, which the detector model carries. Where that excess puts the model's own
+lock code on the fit 8 LSB or more away, the bench reads the excess there too (the line alone and the injected
+deck once more) and takes a straight line in A between the two codes. Each injected deck took under a minute; we
 did not try a smaller deck of line, ref_buf, sel_gen and divider, which could save only part of that.
 
-The excess moves little with the code. At tt, N = 8, band 13, it read 1.9 ps at A = 195 (the loop bench's own
-injected deck, `loop` at tt on commit 83f7b24, less the flip of -0.15 ps), 3.4 ps at A = 225 and 4.0 ps at
-A = 238 (model bench runs on this branch). That is 0.05 ps an LSB, 0.006 ps of period, so one figure serves. At
-ss, N = 8 it read 98.9 ps in band 29 (A = 192) and 99.9 ps in band 27 (A = 244).
+How much it moves with the code:
+
+| corner, N, band | A, excess (ps) | A, excess (ps) | slope (ps an LSB) | of period over the pull-in |
+|---|---|---|---|---|
+| tt, 8, 13 | 195, 1.9 | 229, 3.7 | 0.05 | 0.01 ps over 2 LSB |
+| ss, 8, 30 | 179, 99.8 | 218, 107.7 | 0.20 | 1.2 ps over 48 LSB |
+| ss, 8, 27 | 250, 100.7 | 303, 111.0 | 0.19 | 1.5 ps over 60 LSB |
+
+The tt figure at A = 195 and the band 30 figures at ss come from the loop bench's own injected decks (`loop` at
+tt and ss, N = 8, commit 83f7b24, 2026-12-23, less the flip of -0.15 ps), the others from the model bench on this
+branch. At tt the slope does not matter. At ss it does, which is why the second reading exists.
 
 ## Search start and the model's lock
 
 For the transistor loop's start the bench gives where the count search leaves it (`search_start`): the band the
-model's search kept, and the code at which the line alone runs at the REF period over N in that band. That code
-is found from the calibration's run by one step on the fit's gain, one secant step on the line alone and a step on
-the line's gain over A +- 16 (5 ps steps). The fraction is 0.
+model's search kept, and the code of the last shift, where the line alone runs at the REF period over N in that
+band. The fraction is 0.
 
 The model then pulls in from that start as the transistors must (`model_lock`): warm, in the 1 LSB gear, trim
 held at 0, to the lock flag and 32 REF cycles more. Its lock code (`model_lock_band`, `model_lock_a`, the mean of
 A + frac/16 over those cycles) is compared with the transistors' in period, on the fitted line
-(`model_lock_period_ps`; `period_ps`). The settling run (`settle_run`) starts from the same start.
+(`model_lock_period_ps`; `period_ps`). The settling run (`settle_run`) starts from the same start. The bench
+prints these before the bandwidth sweep, so that a failed sweep leaves them.
 
-Figures of `signoff sim signoff/mdll.toml model --corner C --at nmul=N --out /tmp/model/m_CN` (2026-12-23, on
-commit e07f7f4; tt, N = 8 gave the same fit, shift and excess on commit 99c5df2). Codes are band, A; gains in ps an LSB over A +- 16 about the start.
+Figures of `signoff sim signoff/mdll.toml model --corner C --at nmul=N` (2026-12-23): tt and fs, N = 6 and tt,
+N = 8 on commit 625cc35 (the second excess reading changes nothing there, the pull-in being under 8 LSB), ss and
+fs, N = 8 on commit fe2e9d5. Codes are band, A; gains in ps an LSB over A +- 16 about the start.
 
-| figure | tt, 8 | tt, 6 | ss, 8 | fs, 8 |
-|---|---|---|---|---|
-| search's band (runs of the search) | 13 (3) | 2 (2) | 27 (2) | 29 (2) |
-| code of the shift and the excess | 13, 225 | 2, 299 | 27, 244 | 29, 307 |
-| line alone there (ps) | 1251.35 | 1669.66 | 1251.60 | 1251.64 |
-| INB - INA on the injected deck (ps) | 14.20 | 16.50 | 112.75 | 28.11 |
-| injection excess, `inj_excess_ps` (ps) | 3.42 | -1.47 | 99.93 | 14.99 |
-| search start (line alone at T / N) | 13, 229 | 2, 308 | 27, 250 | 29, 355 |
-| fit's gain / line's gain | 0.377 / 0.351 | 0.370 / 0.319 | 0.250 / 0.268 | 0.0324 / 0.0331 |
-| model's lock, `model_lock_a` | 13, 229.97 | 2, 307.21 | 27, 302.97 | 29, 418.56 |
-| its period on the fit (ps) | 1249.42 | 1666.60 | 1237.36 | 1248.08 |
-| lock flag after release (ns) | 415 | 425 | 935 | 1045 |
-| settle_ns, 50 ps step | 465 | 495 | 565 | 2105 |
-| lock with search and trim: band, A | 12, 287.92 | 2, 308.22 | 27, 303.17 | 29, 419.74 |
-| CPU-minutes of the run | 4.8 | 6.6 | 6.4 | 5.1 |
+| figure | tt, 8 | tt, 6 | ss, 8 | fs, 8 | fs, 6 |
+|---|---|---|---|---|---|
+| search's band (runs of the search) | 13 (3) | 2 (2) | 27 (2) | 29 (2) | 9 (2) |
+| search start and shift: line alone at T / N | 13, 229 | 2, 308 | 27, 250 | 29, 355 | 9, 186 |
+| line alone there (ps) | 1249.94 | 1666.76 | 1250.14 | 1250.00 | 1666.73 |
+| INB - INA on the injected deck (ps) | 3.21 | -0.13 | 101.76 | 15.24 | 6.67 |
+| injection excess, `inj_excess_ps` (ps) | 3.71 | -0.69 | 100.67 | 15.27 | 6.30 |
+| second reading: A, excess (ps) | | | 303, 110.97 | 417, 15.78 | |
+| slope (ps an LSB) | 0 | 0 | 0.194 | 0.008 | 0 |
+| fit's gain / line's gain | 0.377 / 0.351 | 0.370 / 0.319 | 0.250 / 0.268 | 0.0324 / 0.0331 | 0.182 / 0.343 |
+| model's lock, `model_lock_a` | 13, 230.58 | 2, 308.57 | 27, 309.97 | 29, 420.58 | 9, 191.97 |
+| its period on the fit (ps) | 1249.24 | 1666.49 | 1235.79 | 1248.00 | 1665.45 |
+| lock flag after release (ns) | 425 | 415 | 1005 | 1065 | 465 |
+| settle_ns, 50 ps step | 465 | 505 | 615 | 2155 | 745 |
+| lock with search and trim (lock_us): band, A | 12, 288.92 | 2, 309.03 | 27, 310.17 | 29, 421.56 | 9, 193.14 |
+| lock_us (us) | 4.165 | 4.665 | 4.385 | 5.495 | 4.415 |
+| bw_mhz (MHz) | 0.318 | 0.395 | 0.337 | 0.040 | 0.075 |
+| rj_ps (ps) | 6.467 | 6.264 | 4.137 | 7.051 | 7.066 |
+| CPU-minutes of the run | 5.6 | 5.5 | 6.6 | 7.0 | 5.7 |
 
-The excess pulls the model's code from the start by its share: 53.0 LSB at ss (99.9 ps over 8 at the line's
-0.268 ps an LSB would be 46.6) and 63.6 LSB at fs (56.6 at the line's 0.033 ps an LSB, near the band's fast end). At tt it is
-about 1 LSB either way. At fs the 50 ps step moves A by some 190 LSB at that gain, hence the model's 2105 ns.
-The runs took 4.8 to 6.6 CPU-minutes, against 4.4 to 5.5 before, with two or three of them side by side and
-other runs beside them. The injected deck took 47 s of it at ss, the extra search runs in Icarus a few seconds.
+The excess pulls the model's code from the start by its share: about 1 LSB at tt, 60 LSB at ss and 66 LSB at
+fs, N = 8, where band 29's fast end moves 0.033 ps an LSB. There the 50 ps step moves A by some 190 LSB, hence
+the model's 2155 ns. Two readings tell how near the model comes to the transistors by the blocks alone: the
+injected deck at the second code read INB - INA of 0.08 ps at ss (A = 303) and -0.12 ps at fs (A = 417), within
+0.2 ps of the detector's flip, so the transistors' detector reads zero there. The model locks 7.0 LSB above that
+at ss (1.7 ps of period on the fit, whose gain is 7% low over the 60 LSB from its shift) and 3.6 LSB above at fs
+(0.12 ps). At fs, N = 6 the search start moved from A = 145 (the fit's code) to 186 with the last shift, and the
+model now locks at 192 instead of 232. The runs took 5.5 to 7.0 CPU-minutes, against 4.4 to 5.5 before, two or
+three side by side with other runs beside them; the N change (`model --corner tt`, no N) took about 2.
 
-Against the transistors at tt, N = 8 (`signoff sim signoff/mdll.toml loop --corner tt --at nmul=8` on commit
-83f7b24, 2026-12-23, started at band 13, A = 231 with today's start): the loop locked at A = 228.56 (a_mean). The
-model with the recorded figures, started at the same code, locks at 229.96, 0.62 ps of period away on the fit
-(tests/test_model_patch.py). With the fine current's exponent one step of the fit's grid low (0.05) it locks at
-220.96, 2.84 ps away. Without the excess it locks at 228.96, 0.20 ps away: at tt, N = 8 the excess is worth only
-0.43 ps of period, less than the 1 ps the comparison allows, so that patch cannot fail there. At ss, N = 8 it is
-worth 12.5 ps, but no transistor lock code at ss from the search start was run here.
+Against the transistors (`signoff sim signoff/mdll.toml loop --corner C --at nmul=8` on commit 83f7b24,
+2026-12-23, each started where that commit's loop bench starts, near its own lock code). The model is built from
+the block figures of the same corner, shifted and its excess read as the bench does but in the transistors' band,
+and started at the same code (tests/test_model_patch.py, which holds the figures and names their runs). Periods
+are on the fitted line.
+
+| corner | transistors' start | transistors' lock | model's lock | apart (ps) | fine exponent 0.05 low | no excess |
+|---|---|---|---|---|---|---|
+| tt | 13, 231 | 228.56 | 230.11 | -0.68 | 2.84 ps | -0.20 ps |
+| ss | 30, 222 | 226.75 | 223.97 | 0.41 | 2.96 ps | 13.88 ps |
+
+The unpatched model lies within 1 ps of period at both. A fine exponent one step of the fit's grid low fails at
+both. The model without the excess fails at ss, and at tt it cannot, the excess there being worth 0.46 ps of
+period. The ss model is shifted at the fit's code (A = 179), not at the line's, since that run held no line-alone
+run at the line's code. With the excess at A = 179 alone, the model locked at 220.2, 1.6 ps from the
+transistors, which is what the slope fixed. No transistor run from the search start (the lead's change to the loop
+bench) was made here.
 
 ## Other blocks
 
