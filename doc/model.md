@@ -22,59 +22,138 @@ ring's period is the sum of the eight edge delays.
 The bench runs the free ring at bands 0, 16 and 31 with A = 0, 64, 252 and 504, and reads every stage's rising
 and falling delay from the taps. D and K of each edge come from linear least squares inside a grid over G, c0, p
 and p31; S and Q of stage 1 come from its residuals. These runs use 20 ps steps, which lengthen the period by
-about 1%, so the period at the model's lock point is measured again with fine steps (5 ps, or the jitter run's
-T/200) and the fit is shifted to it.
+about 1%, so the period at the model's lock point is measured again with fine steps (5 ps) and the fit is
+shifted to it. The model bench then shifts it once more, to the line alone at the fit's code in the band where the
+model's own search locks ('Gain and calibration').
 
 In `line_model`, D, K, G, c0, p and p31 are T_NS, K, FINE, C0, FINE_EXP and FINE_EXP31; S (with half the
 calibration each) is DELTA; Q is Q1.
 
-## Lock code on the line
+## Gain and calibration
 
-The model's line has no injection, and the fit is a few ps off near any one code, so the code where the model
-locks is not where the transistor loop locks. For the loop's warm start, and for the model runs that are compared
-with it, the bench finds that code on the line itself (`loop_code`):
+The model's line is the fitted equation and nothing else. Its gain (period change an LSB) is the fit's at the
+code where the model runs, and no figure of the transistor loop's lock point enters it. The one correction is a
+shift of the whole period (T_cal, carried by DELTA), set by the line alone on 5 ps steps at a code the model
+itself chooses:
 
-1. Band. The two bands whose fitted range puts the target farthest from either end are run alone at A = 0
-   (5 ps steps), the fit is shifted to each measured slow end in turn, and the band whose range then puts the
-   target farthest from either end is kept.
-2. Injection. mdll_core runs with its codes held at the fit's code in that band (no logic; the divider and the
-   select window released on a REF edge, as the logic releases them; 5 ps steps), and INB - INA at the detector
-   is read over 2 REF cycles after the first two windows. The cycle after the injected edge and the one that
-   holds REF's falling edge run long, so the loop locks where the line alone runs faster than the REF period
-   over N. The line alone's aim is its period at that code less (INB - INA - the detector's flip) / N.
-3. Code. One step on the fit's gain and one secant step on the line alone towards the aim, the line's gain
-   measured over A +- 16 (5 ps steps) and a step on it. The injected deck runs again at that code, and its
-   INB - INA sets the last correction on the same gain.
-4. Model. The fit's G is scaled so that its gain over the same span is the line's, and the fit is shifted so
-   that the model locks at that code.
+1. Search. The model runs from reset with the preset codes, through its count search (`search_band`). The
+   search counts the free ring, which the injection excess does not touch, so this run needs no excess.
+2. First shift. The line alone runs at the fit's code for the REF period over N in the band the search kept,
+   and the fit is shifted to it.
+3. Again. The count resolves 0.4% at N = 8, so two bands can lie about equally near, and the fit is a few ps off
+   in a band it was not shifted in. The search therefore runs again after the shift, up to three times, until it
+   keeps the band the fit was shifted in. At tt, N = 8 it went 13, 12, 13: shifted in band 13 it keeps 12 (the
+   fit runs band 12 about 3.4 ps fast there), and shifted in 12 it keeps 13. Where it goes back to a band already
+   shifted in, the bench keeps the band whose code for the target lies nearest mid code, which is the search's
+   own rule, and says so in a note.
+4. Last shift. From the first shift's run, one step on the fit's gain, one secant step on the line alone and a
+   step on the line's gain over A +- 16 find the code where the line alone runs at the REF period over N
+   (`line_code`). The line alone runs at that code, and the fit is shifted there. The fit's own lock point
+   without injection is then the line's. A shift at the fit's first code is not enough where the fit's gain is
+   poor: at fs, N = 6 the fit's code in band 9 was A = 145 and the line's 186, and the model locked at 232.
 
-The loop bench runs every step. The model bench, at one N, skips the injected decks (about 4 minutes) and aims
-the line alone at the REF period over N, so its lock code lies the injection's share away from the loop's
-(about 30 LSB at fs, N = 8). It prints the fit's gain before the scaling (`fit_gain_ps_lsb`), the line's
-(`line_gain_ps_lsb`) and the model's after it (`model_gain_ps_lsb`), with the code's other figures (`code_*`).
-The model's start and step runs begin warm at that code, as the loop bench's logic does.
+The bench prints the fit's gain and the line's over A +- 16 about the search start (`fit_gain_ps_lsb`,
+`line_gain_ps_lsb`), but the model does not take the line's. Where the two differ, the model's settling after a
+step differs from the transistors' as the loop's gain does. At tt, ss and fs, N = 8 they agree within 8%, at
+tt, N = 6 within 16%. At fs, N = 6 the fit's gain is about half the line's in band 9 (0.18 against 0.34 ps
+an LSB), which this change leaves as it is.
 
-The fit's gain against the line's, over A +- 16 about the code (ps an LSB, branch fsfit, 2026-12-23; model
-runs `signoff sim signoff/mdll.toml model --corner C --at nmul=N --out /tmp/fsfit/m4_CN`, loop runs
-`... loop ... --out /tmp/fsfit/l_CN`, which aim with the injection's share):
+## Injection excess
 
-| corner, N | bench | band, A | fit | line |
+In a REF cycle with injection the transistor ring's cycles do not add up to N free cycles at the same code. The
+cycle after the injected edge and the one that holds REF's falling edge run long (at fs, N = 8 by 9.5 and 4.5 ps
+in the loop's run, 'Design failures'), and the injected edge has its own delay from REFB. We call the sum the
+injection excess. The detector reads zero where N free periods plus the excess make the REF period, so the
+transistor loop locks where the line alone runs the excess over N faster than the REF period over N.
+
+`line_model` carries it as INJ_EXCESS_PS at the code INJ_EXCESS_A, with a change of INJ_EXCESS_SLOPE a unit of
+A (A being the sum of the eight edge codes). The whole excess goes on the ring's first own edge after the injected
+one (stage 1's next edge, from INB). Only the sum counts for the detector, and splitting it between the two long
+cycles would need a second figure that no block bench reads apart.
+
+The bench measures it where the fit was shifted last (`excess_ps`): mdll_core with its codes held there and no
+logic (the injected deck, 5 ps steps, INB - INA over 2 REF cycles after the first two windows). The excess is
+that INB - INA plus the REF period, less N periods of the line alone at the same code (the shift's own run). It
+does not include the detector's flip, which the detector model carries. Where that excess puts the model's own
+lock code on the fit 8 LSB or more away, the bench reads the excess there too (the line alone and the injected
+deck once more) and takes a straight line in A between the two codes. Each injected deck took under a minute; we
+did not try a smaller deck of line, ref_buf, sel_gen and divider, which could save only part of that.
+
+How much it moves with the code:
+
+| corner, N, band | A, excess (ps) | A, excess (ps) | slope (ps an LSB) | of period over the pull-in |
 |---|---|---|---|---|
-| fs, 8 | model | 30, 94.3 | 0.102 | 0.090 |
-| fs, 8 | loop | 30, 127.1 | 0.093 | 0.082 |
-| fs, 6 | model | 10, 83.7 | 0.218 | 0.401 |
-| fs, 6 | loop | 9, 191.2 | 0.171 | 0.268 |
-| tt, 8 | model | 13, 228.9 | 0.377 | 0.351 |
-| tt, 8 | loop | 13, 230.1 | 0.377 | 0.351 |
+| tt, 8, 13 | 195, 1.9 | 229, 3.7 | 0.05 | 0.01 ps over 2 LSB |
+| ss, 8, 30 | 179, 99.8 | 218, 107.7 | 0.20 | 1.2 ps over 48 LSB |
+| ss, 8, 27 | 250, 100.7 | 303, 111.0 | 0.19 | 1.5 ps over 60 LSB |
 
-Before the bend was fitted, the fit gave 0.11 ps an LSB at fs, N = 8 (band 29, A = 245) where the line moves
-0.031. With the bend the fit holds band 29 and 30 within about 1 ps from A = 64 up, but it still misses the low
-bands at fs by a factor of up to 1.8 (band 9 and 10), so the model takes the line's gain through G at the code.
+The tt figure at A = 195 and the band 30 figures at ss come from the loop bench's own injected decks (`loop` at
+tt and ss, N = 8, commit 83f7b24, 2026-12-23, less the flip of -0.15 ps), the others from the model bench on this
+branch. At tt the slope does not matter. At ss it does, which is why the second reading exists.
 
-On 20 ps steps the injected ring's plain cycles ran about 2 ps longer than in the loop bench's run at the same
-code (tt, band 13, A = 229), which moved INB - INA by about 20 ps. On 5 ps steps they ran within 0.3 ps of the
-loop's, and INB - INA read +3.2 ps, which puts the lock at A = 230.1 against the loop's 229.4 (the loop bench at
-tt, N = 8 in the CI of 9c7d400).
+## Search start and the model's lock
+
+For the transistor loop's start the bench gives where the count search leaves it (`search_start`): the band the
+model's search kept, and the code of the last shift, where the line alone runs at the REF period over N in that
+band. The fraction is 0.
+
+The model then pulls in from that start as the transistors must (`model_lock`): warm, in the 1 LSB gear, trim
+held at 0, to the lock flag and 32 REF cycles more. Its lock code (`model_lock_band`, `model_lock_a`, the mean of
+A + frac/16 over those cycles) is compared with the transistors' in period, on the fitted line
+(`model_lock_period_ps`; `period_ps`). The settling run (`settle_run`) starts from the same start. The bench
+prints these before the bandwidth sweep, so that a failed sweep leaves them.
+
+Figures of `signoff sim signoff/mdll.toml model --corner C --at nmul=N` (2026-12-23): tt and fs, N = 6 and tt,
+N = 8 on commit 625cc35 (the second excess reading changes nothing there, the pull-in being under 8 LSB), ss and
+fs, N = 8 on commit fe2e9d5. Codes are band, A; gains in ps an LSB over A +- 16 about the start.
+
+| figure | tt, 8 | tt, 6 | ss, 8 | fs, 8 | fs, 6 |
+|---|---|---|---|---|---|
+| search's band (runs of the search) | 13 (3) | 2 (2) | 27 (2) | 29 (2) | 9 (2) |
+| search start and shift: line alone at T / N | 13, 229 | 2, 308 | 27, 250 | 29, 355 | 9, 186 |
+| line alone there (ps) | 1249.94 | 1666.76 | 1250.14 | 1250.00 | 1666.73 |
+| INB - INA on the injected deck (ps) | 3.21 | -0.13 | 101.76 | 15.24 | 6.67 |
+| injection excess, `inj_excess_ps` (ps) | 3.71 | -0.69 | 100.67 | 15.27 | 6.30 |
+| second reading: A, excess (ps) | | | 303, 110.97 | 417, 15.78 | |
+| slope (ps an LSB) | 0 | 0 | 0.194 | 0.008 | 0 |
+| fit's gain / line's gain | 0.377 / 0.351 | 0.370 / 0.319 | 0.250 / 0.268 | 0.0324 / 0.0331 | 0.182 / 0.343 |
+| model's lock, `model_lock_a` | 13, 230.58 | 2, 308.57 | 27, 309.97 | 29, 420.58 | 9, 191.97 |
+| its period on the fit (ps) | 1249.24 | 1666.49 | 1235.79 | 1248.00 | 1665.45 |
+| lock flag after release (ns) | 425 | 415 | 1005 | 1065 | 465 |
+| settle_ns, 50 ps step | 465 | 505 | 615 | 2155 | 745 |
+| lock with search and trim (lock_us): band, A | 12, 288.92 | 2, 309.03 | 27, 310.17 | 29, 421.56 | 9, 193.14 |
+| lock_us (us) | 4.165 | 4.665 | 4.385 | 5.495 | 4.415 |
+| bw_mhz (MHz) | 0.318 | 0.395 | 0.337 | 0.040 | 0.075 |
+| rj_ps (ps) | 6.467 | 6.264 | 4.137 | 7.051 | 7.066 |
+| CPU-minutes of the run | 5.6 | 5.5 | 6.6 | 7.0 | 5.7 |
+
+The excess pulls the model's code from the start by its share: about 1 LSB at tt, 60 LSB at ss and 66 LSB at
+fs, N = 8, where band 29's fast end moves 0.033 ps an LSB. There the 50 ps step moves A by some 190 LSB, hence
+the model's 2155 ns. Two readings tell how near the model comes to the transistors by the blocks alone: the
+injected deck at the second code read INB - INA of 0.08 ps at ss (A = 303) and -0.12 ps at fs (A = 417), within
+0.2 ps of the detector's flip, so the transistors' detector reads zero there. The model locks 7.0 LSB above that
+at ss (1.7 ps of period on the fit, whose gain is 7% low over the 60 LSB from its shift) and 3.6 LSB above at fs
+(0.12 ps). At fs, N = 6 the search start moved from A = 145 (the fit's code) to 186 with the last shift, and the
+model now locks at 192 instead of 232. The runs took 5.5 to 7.0 CPU-minutes, against 4.4 to 5.5 before, two or
+three side by side with other runs beside them; the N change (`model --corner tt`, no N) took about 2.
+
+Against the transistors (`signoff sim signoff/mdll.toml loop --corner C --at nmul=8` on commit 83f7b24,
+2026-12-23, each started where that commit's loop bench starts, near its own lock code). The model is built from
+the block figures of the same corner, shifted and its excess read as the bench does but in the transistors' band,
+and started at the same code (tests/test_model_patch.py, which holds the figures and names their runs). Periods
+are on the fitted line.
+
+| corner | transistors' start | transistors' lock | model's lock | apart (ps) | fine exponent 0.05 low | no excess |
+|---|---|---|---|---|---|---|
+| tt | 13, 231 | 228.56 | 230.11 | -0.68 | 2.84 ps | -0.20 ps |
+| ss | 30, 222 | 226.75 | 223.97 | 0.41 | 2.96 ps | 13.88 ps |
+
+The unpatched model lies within 1 ps of period at both. A fine exponent one step of the fit's grid low fails at
+both. The model without the excess fails at ss, and at tt it cannot, the excess there being worth 0.46 ps of
+period. The ss model is shifted at the fit's code (A = 179), not at the line's, since that run held no line-alone
+run at the line's code. With the excess at A = 179 alone, the model locked at 220.2, 1.6 ps from the
+transistors, which is what the slope fixed. No transistor run from the search start (the lead's change to the loop
+bench) was made here.
 
 ## Other blocks
 
@@ -102,14 +181,13 @@ tt, N = 8 in the CI of 9c7d400).
   flag rises again, back to N = 8. Every tap and DQS is watched from the first write to 1 us after the last relock;
   a high or low time under 40% of the period of the N in force is a glitch. A change that does not end in lock
   within 40 us is a relock failure.
-- Settling (`settle_ns`): started warm at the lock code on the line, as the loop bench starts, and locked with
+- Settling (`settle_ns`): started warm from the search start (as the transistor loop starts) and locked with
   the trim held at 0 and no random noise (as on transistors), the detector's reference input is delayed by 50 ps.
   Settling is the time from the step to the first REF cycle from which the accumulator (A + frac/16, in LSB,
   sampled once a REF cycle) stays within 2 LSB of its new mean for 32 cycles; the new mean is that of the run's
   last 32 cycles. The loop bench applies the same definition (`model/settle.py`) to its transistor run and
   compares.
-- Start point (`benches/model.py: start_point`): the band, A, fraction bits and detector phase where the model
-  holds lock with the trim at 0, started warm at the lock code on the line, for the loop bench to start from.
+- N change: this run has no N of its own, so it measures no injection excess, and its model runs with none.
 
 ## Random jitter (an estimate)
 
