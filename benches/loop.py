@@ -9,9 +9,11 @@ and lock within the run; at the other corners it starts at the model's lock code
 its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
 operating point holds the bias up and the start codes on the blocks' inputs, the ring is launched from its stage
 nodes, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the band search skipped, the trim
-held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset has ended. The divider and
-the select window start on a REF rising edge; from there the logic acquires as after a search: 1 LSB steps until
-the first sign alternation, then the locked gear, and the lock flag rises after its own count of REF cycles.
+held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset has ended, and the logic
+reads the divider's state and sel_gen's INJ from the core, so the count and the count's loss of lock are live.
+The divider and the select window start on a REF rising edge; from there the logic acquires as after a search:
+1 LSB steps until the first sign alternation, then the locked gear, and the lock flag rises after its own count
+of injected REF cycles.
 lock_a (the window's mean of A + frac/16) is the transistors' lock code; lock_code_diff_ps is the fitted line's
 period at the model's lock code less its period there, in magnitude; step_traj_diff_lsb is the largest difference
 of the accumulator after the step, transistors against the model, each against its own mean before the step, over
@@ -65,7 +67,7 @@ STEP_CYCLES = 100      # at most this many REF cycles from the lock flag's rise 
 SETTLE_MARGIN = 1.3    # the run after the step covers the model's settling times this
 HAND_NS = 1.0          # the blocks' inputs go to the logic this long after its reset ends
 PULL_IN = ("tt",)      # corners whose transistor loop starts where the count search leaves it
-START_PHASE_PS = 100.0 # the pull-in start's own phase error: the ring's edge this late on REFB's
+START_PHASE_PS = 100.0 # the pull-in start's own phase error: the ring's edge this much later than in lock
 
 
 HANDED = ["nsel", "bias_en"] + [f"band{j}" for j in range(5)] + \
@@ -380,7 +382,7 @@ def model_runs(e):
         raise dg.BenchError(f"the model's pull-in: {err}")
     if e["SIGNOFF_CORNER"] in PULL_IN:
         start = {"band": search["band"], "a": int(search["a"]), "frac": int(search["frac"]),
-                 "phase_ps": START_PHASE_PS}
+                 "phase_ps": lock["phase_ps"] + START_PHASE_PS}
     else:
         start = {"band": lock["band"], "a": lock["a_int"], "frac": lock["frac"], "phase_ps": lock["phase_ps"]}
     try:
