@@ -128,15 +128,23 @@ corner, loop tt N = 8, then started from reset).
 The logic (`rtl/`: `seq`, `freq_count`, `band_search`, `accum`, `spread`, `duty_trim`, `lockdet`, `regs`, tied in
 `mdll_ctrl`) has a 4-bit address, 16-bit register port, written on REF's rising edge and read combinationally.
 Reset values of CTRL, OVR, PRESET and WARM come from strap inputs.
-The transistor loop co-simulates the warm start (band search skipped, trim held at 0); the logic bench (`logic`)
-runs the search, trim, N change and loss of lock round the block models (doc/logic.md).
+The transistor loop co-simulates the warm start (band search skipped, trim held at 0) with the divider's count
+and sel_gen's proof of injection live; the logic bench (`logic`) runs the search, trim, N change and loss of lock
+round the block models (doc/logic.md).
+
+The lock flag (STATUS[0], the pin `lock`) rises after 32 consecutive REF cycles in the locked gear (GEAR[11:6]) in
+each of which sel_gen's INJ showed the select window open at REF's edge, every count completed in that span
+reading exactly 32·N, and then once the trim is in force. It falls, and STATUS[15:8] counts the fall, on an
+accumulator end stop, on a count off by more than 1%, or after more than 96 same-sign 1 LSB decisions in the
+locked gear (GEAR[15:12], a stuck detector). The 96 keeps the flag through the loop bench's 50 ps step at every
+corner (about 76 LSB at fs, N = 8), so a stuck detector is dropped within about 1.7 µs (doc/logic.md).
 
 | addr | name | bits |
 |---|---|---|
 | 0x0 | CTRL | [0] run, [1] nsel (1: N = 8) |
 | 0x1 | OVR | [0] skip band search, [1] hold trim at 0, [2] force codes, [3] loss of lock by end stop only |
 | 0x2 | PRESET | [4:0] band, [13:5] A |
-| 0x3 | GEAR | [5:0] same-sign decisions before the 1 LSB gear (32), [11:6] lock cycles (32) |
+| 0x3 | GEAR | [5:0] same-sign decisions before the 1 LSB gear (32), [11:6] injected lock cycles (32), [15:12] 1 LSB decisions of one sign that the lock flag survives, in units of 8 (12, so 96) |
 | 0x4 | FORCE | [5:0] trim d when forcing codes |
 | 0x5, 0x6 | KEPT8, KEPT6 | [4:0] band, [13:5] A, [15] valid |
 | 0x7 | KEPT_TRIM | [5:0] d at N = 8, [13:8] d at N = 6 |
