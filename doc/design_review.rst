@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-One row for each finding of the project's three reviews (the review of the architecture, R1 to R11; of the first
-transistor loop, R12 to R19; of the amended plan, R20 to R25) and each case of the second review of the plan
+One row for each finding of the project's four reviews (the review of the architecture, R1 to R11; of the first
+transistor loop, R12 to R19; of the amended plan, R20 to R25; of the whole logic, the model and the benches, R26 to
+R29, of which R28 is not yet built) and each case of the second review of the plan
 (C1 to C4), and of the pseudo-differential plan (P1 to P11): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
 its result. Runs: 'line_codes C' is ``signoff sim signoff/mdll.toml line_codes --corner C``, 'loop C' likewise;
 'CI' is the clean-clone ``.ci/run`` named in the README; block benches are in ``benches/blocks``. Severity:
@@ -30,7 +31,7 @@ trust.
      - high
      - codes kept for each N, SEL low through the change, the ring never faster than the period in force
      - logic bench case n_change; model bench mode_change and mode_relock
-     - model tt: mode_glitches 0, relock failures 0 (lead's run of 104cfc2); every corner in this commit's CI
+     - model tt: mode_glitches 0, relock failures 0 (model tt on commit 104cfc2); every corner in this commit's CI
    * - R3
      - band chosen at mid code hangs at an end stop
      - high
@@ -48,7 +49,7 @@ trust.
      - high
      - 32 same-sign decisions raise the gear; loss of lock on an end stop or a count off by > 1%
      - logic bench loss_relock; loop bench lock_drops through the 50 ps step
-     - loop tt: lock_drops 0 at both N with the step (lead's run of 104cfc2)
+     - loop tt: lock_drops 0 at both N with the step (loop tt on commit 104cfc2)
    * - R6
      - 90-degree tap error from stage rise/fall skew
      - high
@@ -66,7 +67,7 @@ trust.
      - high
      - identical INA/INB paths, symmetric arbiter, dummy loads
      - loop spe every corner
-     - loop tt: 3.76 / 2.80 ps (N = 8 / 6, lead's run of 104cfc2); ss, N = 8 39.35 ps (pending spe)
+     - loop tt: 3.76 / 2.80 ps (N = 8 / 6, loop tt on commit 104cfc2); ss, N = 8 39.35 ps (pending spe)
    * - R9
      - codes change on the running ring; EARLY read unsettled
      - medium
@@ -169,6 +170,24 @@ trust.
      - offsets sized at both N's lock points
      - line_codes delta_ps at both lock points
      - delta moves 6 to 10 ps between the two N and 5 to 37 ps between its edges, stage 1 against a plain stage 31 to 39 ps ('Attempts at the tap phases', branch taps2): beyond the +-4 ps; the fallback reviewed (P1 to P11) and not built
+   * - R26
+     - the lock flag rises on a ring that is not injection-locked: free and 0.5% slow, the detector's vote alternates as the phase walks and the counts read 254 and 255 of 256; with the detector stuck after one alternation the flag stays up while A runs to its end stop
+     - high
+     - the flag rises only after 32 REF cycles in the locked gear each with sel_gen's INJ (SEL taken at REF's edge, a new output of the block) and every count in that span exactly 32 N; it falls after more than 96 same-sign 1 LSB decisions (GEAR[15:12]); the transistor decks feed the divider's state and INJ to the logic, the count's loss of lock live. 96 and not the 8 that would drop a stuck detector within about 40 REF cycles: the loop bench's 50 ps step needs about 18 such decisions at tt, N = 8 and 76 at fs, N = 8, and the flag must hold through it
+     - logic bench cases free_ring_slow and stuck_detector; sel_gen_tb (INJ at six REF edges, tt and ss); loop at every corner with the count and INJ live (CI)
+     - logic: failures = 0 over 26 cases, free_ring_slow never locks in 1000 REF cycles (the old rule locked at cycle 58), stuck_detector drops the flag 130 cycles after the stuck onset (logic, 2026-12-23); sel_gen_tb reads INJ 1 1 0 0 0 1 as wanted at tt and ss; the loop results are in R27's row
+   * - R27
+     - the transistor loop starts at the code where its detector already reads zero, 35 to 189 LSB from the free ring's code, with the count tied low, so lock and lock_tt cannot fail for a loop that does not acquire; the model has no injection excess and cannot stand in for the pull-in
+     - high
+     - at tt, both N, the transistors start where the count search leaves the loop (the model's search band and the code at which the line alone runs at the target period) with a 100 ps phase error of its own and the count live, and must pull in; at the other corners the model pulls in from the same start with its injection excess (line_model INJ_EXCESS_PS, measured on the injected core deck at the model's own code) and the transistors start at the model's lock code; both lock codes printed, and their period difference on the fitted line
+     - loop at every corner and N (lock_code_diff_ps, pull_in), model bench (inj_excess_ps, model_lock_a)
+     - RESULT_R27
+   * - R29
+     - settle_agreement agrees by construction: the model takes its LSB gain from the transistor line at the loop's own lock code, and the shared gear rule then fixes the settling
+     - high
+     - the model's line is its block fit alone (match_gain and the shift to the loop's lock code removed), its excess from the injected core deck at its own code; the loop bench also prints the accumulator's trajectory after the step, transistors against the model, in LSB (step_traj_diff_lsb); a test applies a patch to a copy of the model
+     - tests/test_model_patch.py (no injection excess, fine exponent one grid step low, on recorded tt and ss figures); loop at every corner (settle_mismatch_pct, step_traj_diff_lsb)
+     - RESULT_R29
    * - C1
      - stage 1 cannot match by KF
      - high
@@ -180,7 +199,7 @@ trust.
      - high
      - divider restart on REF's edge; window only with REF low at P0's fall
      - row injection_start (tt, both N)
-     - short_pulses 0 at tt (lead's run of 104cfc2)
+     - short_pulses 0 at tt (loop tt on commit 104cfc2)
    * - C3
      - terminal counts resolve 3.1%
      - high
