@@ -181,13 +181,13 @@ trust.
      - high
      - at tt, both N, the transistors start where the count search leaves the loop (the model's search band and the code at which the line alone runs at the target period) with a 100 ps phase error of its own and the count live, and must pull in; at the other corners the model pulls in from the same start with its injection excess (line_model INJ_EXCESS_PS, measured on the injected core deck at the model's own code) and the transistors start at the model's lock code; both lock codes printed, and their period difference on the fitted line
      - loop at every corner and N (lock_code_diff_ps, pull_in), model bench (inj_excess_ps, model_lock_a)
-     - RESULT_R27
+     - CI of 3051990 (2026-12-23): every corner and N locked with the count and INJ live, lock_drops 0; tt pulled in from the search's start (band 13, A = 229 and band 2, A = 308, 100 ps off) and locked at A = 230.92 and 307.97, the flag at 409.9 and 399.9 ns; lock_code_diff_ps 0.025 to 0.652 at seven points, missed at sf, N = 6 (1.595), fs, N = 6 (1.130) and fs, N = 8 (1.023), listed as lock_code_agreement; the injected decks went from two a loop run to one or two a corner at the model's own code (inj_excess_ps -2.4 to 106.2)
    * - R29
      - settle_agreement agrees by construction: the model takes its LSB gain from the transistor line at the loop's own lock code, and the shared gear rule then fixes the settling
      - high
      - the model's line is its block fit alone (match_gain and the shift to the loop's lock code removed), its excess from the injected core deck at its own code; the loop bench also prints the accumulator's trajectory after the step, transistors against the model, in LSB (step_traj_diff_lsb); a test applies a patch to a copy of the model
      - tests/test_model_patch.py (no injection excess, fine exponent one grid step low, on recorded tt and ss figures); loop at every corner (settle_mismatch_pct, step_traj_diff_lsb)
-     - RESULT_R29
+     - test_model_patch: the fine exponent one grid step low fails the 1 ps agreement at tt (2.84 ps) and ss (2.96); the excess removed fails at ss (13.88 ps) and cannot fail at tt, where the excess is worth 0.46 ps of period; CI of 3051990: settle mismatch 0.09 to 12.45% at eight points, 41.79% at fs, N = 6 (the fit's gain about half the line's, now listed), fs, N = 8 no figure as before; step_traj_diff_lsb 0.56 to 4.36, 23.14 at fs, N = 6
    * - C1
      - stage 1 cannot match by KF
      - high

@@ -7,8 +7,8 @@ registered round-robin spread of its code over the line's eight edges.
 
 Every analog block is a transistor circuit, the whole logic (`rtl/`) runs in SystemVerilog co-simulated in
 ngspice (d_cosim on Icarus), real-number models of every block close the loop round the same logic (`model/`,
-the `model` and `logic` benches), and the whole transistor loop, started warm from the codes its model run locked
-at, injection-locks. The line's repair asked for by the reviews (the multiplexer inside every cell and the rest)
+the `model` and `logic` benches), and the whole transistor loop injection-locks at every corner, at tt pulling in from where the
+count search leaves it. The line's repair asked for by the reviews (the multiplexer inside every cell and the rest)
 was built and measured as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note), and the
 pseudo-differential fallback was reviewed and not built (review table, P1 to P11); the open items, the logic's
 flow and the layout are on `signoff/pending`.
@@ -27,7 +27,7 @@ REF ─┬─[ref_buf]─ REFB ────────────────�
      │        P90 tap ─► [dqs_buf] ─► DQS (0.5 pF) ─► [duty_cmp] (clocked by REF) ─► DUTY_HI
      │        [bias_beta] ─ VBN (band), VBPF (fine) ─► every dcell
      └─► mdll_ctrl (SystemVerilog, REF clock): accumulator, registered spread ─► BAND, R1..R4, F1..F4,
-         DIV_RSTB, SEL_EN, BIAS_EN; EARLY captured on REF's falling edge
+         DIV_RSTB, SEL_EN, BIAS_EN; EARLY and sel_gen's INJ captured on REF's falling edge, DIVQ and DJ0..3 counted
 ```
 
 Leaf blocks are SPICE subcircuits in `blocks/`, one a file, with the reason for each size beside the device.
@@ -42,48 +42,59 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ### This landing
 
-The loop bench starts warm: the model's part of the run finds the code at which the transistor loop's detector
-reads zero on the line itself (the band chosen by period range, the line alone at the fit's code, INB - INA on an
-injected deck of mdll_core, secant steps on the line's own gain), the blocks start from their DC operating point
-with those codes, and the logic takes over from the same codes (WARM register) and acquires as after a search:
-1 LSB steps to the first sign alternation, then the locked gear, then the lock flag's own 32 REF cycles, which are
-the window. Then the 50 ps step. Every figure below is from the clean-clone CI of commit 02c8293 (2026-12-23), whose sign-off failed on the model
-bench at fs, N = 8 alone (see CI below); the CPU-minutes are from single runs on branch fsfit.
+The lock flag now needs proof of injection (sel_gen's INJ and the exact count, see the register map), the loop
+decks feed the divider's count and INJ to the co-simulated logic, and the model is its block fit alone with the
+injection excess measured on the injected core deck at the model's own code. At tt the transistor loop starts
+where the count search leaves it (the model's search band, the code at which the line alone runs at the target
+period, 100 ps of phase error) and pulls in on transistors. At the other corners the model pulls in from that
+same start and the transistors start at the model's lock code. Every figure below is from the clean-clone CI of
+commit 3051990 (2026-12-23, make check 62 minutes on 8 cores), all on the schematic, whose sign-off failed only on
+the bandwidth at ss and sf, N = 8 (now on the pending list, see CI below).
 
-| figure | limit | tt | ss | ff | sf | fs |
+| figure (loop bench, N = 8 / 6) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| locked, N = 8 / 6 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock flag's rise, N = 8 / 6 (ns) | | 420 / 400 | 450 / 450 | 400 / 400 | 420 / 430 | 530 / 450 |
-| static phase error, N = 8 / 6 (ps) | 15 | 10.59 / 8.52 | 20.04 / 15.78 | 11.00 / 10.93 | 14.26 / 15.09 | 6.26 / 4.38 |
-| replaced cycle p-p, N = 8 / 6 (ps) | 25 | 18.42 / 15.01 | 116.3 / 23.84 | 17.62 / 21.21 | 51.06 / 25.69 | 16.03 / 11.32 |
-| settle mismatch, N = 8 / 6 (%) | 20 | 2.06 / 1.73 | 7.03 / 1.83 | 13.40 / 1.73 | 2.29 / 4.71 | no figure / 11.79 |
-| supply power of the blocks, N = 8 / 6 (mW) | 8 at tt, N = 8 | 4.47 / 3.17 | 4.79 / 3.06 | 4.59 / 3.39 | 4.35 / 2.99 | 4.31 / 2.96 |
-| CPU-minutes a run, N = 8 / 6 | | 36.9 / | | | | 41.0 / 38.5 |
+| started at | | search | model lock | model lock | model lock | model lock |
+| locked | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| lock flag's rise (ns) | | 409.9 / 399.9 | 410.0 / 400.0 | 410.0 / 400.0 | 420.0 / 420.0 | 730.0 / 450.0 |
+| static phase error (ps) | 15 | 5.67 / 8.57 | 20.02 / 6.68 | 11.32 / 9.25 | 12.43 / 11.97 | 5.28 / 4.80 |
+| replaced cycle p-p (ps) | 25 | 13.74 / 14.85 | 119.74 / 19.20 | 18.76 / 19.67 | 49.21 / 28.75 | 15.59 / 11.12 |
+| settle mismatch (%) | 20 | 0.09 / 10.68 | 5.23 / 3.74 | 12.45 / 10.88 | 4.21 / 2.34 | no figure / 41.79 |
+| step trajectory, largest difference (LSB) | | 1.08 / 4.36 | 2.91 / 2.58 | 3.50 / 3.62 | 1.88 / 1.39 | 0.56 / 23.14 |
+| transistors' lock code, A | | 230.92 / 307.97 | 312.91 / 285.45 | 235.97 / 197.97 | 264.91 / 285.50 | 389.17 / 186.73 |
+| model's lock code, band and A | | 13, 230.97 / 2, 308.57 | 27, 311.97 / 5, 285.97 | 8, 237.21 / 1, 198.21 | 29, 262.97 / 10, 287.97 | 29, 423.58 / 9, 191.97 |
+| lock codes apart, fitted period (ps) | 1 (own) | 0.025 / 0.282 | 0.085 / 0.236 | 0.652 / 0.114 | 0.555 / 1.595 | 1.023 / 1.130 |
+| injection excess (ps) | | 3.99 / -0.66 | 106.19 / 6.94 | -2.40 / -1.37 | 39.82 / 5.15 | 15.98 / 6.34 |
+| supply power of the blocks (mW) | 8 at tt, N = 8 | 4.48 / 3.18 | 4.76 / 3.07 | 4.60 / 3.39 | 4.33 / 2.99 | 4.30 / 2.96 |
+| loop deck's ngspice minutes | | 20.5 / 20.2 | 18.1 / 15.7 | 30.0 / 28.6 | 25.1 / 22.8 | 28.8 / 24.5 |
 
-Each run's spe and replaced cycle carry 1 to 2.5 ps of numerical scatter: any change of the time points changes
-the detector's decisions within about 13 REF cycles ('Design failures', faster time-step options), so ss at N = 6
-moved from 7.29 to 15.78 ps with the new start. At ss, N = 8 the cycle after the
-injected edge runs about 1350 ps against 1240 to 1253 ps for the others (sel_window_margin). At fs, N = 8 the
-50 ps step moves A by about 80 LSB and the model settles in 1115 ns: the record, cut at 100 REF cycles, ends
-before the accumulator settles, so no figure. The runs at ss, ff and sf took 27 to 39 minutes of wall time each,
-seven side by side.
+At ss, N = 8 the cycle after the injected edge still runs about 100 ps long (sel_window_margin). At fs, N = 6 the
+fit's gain in band 9 is about half the line's, so the model settles in 745 ns against 525 and the lock codes lie
+1.1 ps apart. At fs, N = 8 the search keeps band 29, where one LSB moves the period about 0.03 ps, so the model
+settles in 2135 ns and the record, cut at 100 REF cycles, gives no settling figure. The loop deck's minutes are
+ngspice's elapsed time in loop.log with eight runs side by side; each run's model part took 3 to 8 minutes more.
 
-The model bench (CI of 9c7d400; the impulse sensitivity's kicks are spaced by the measured period):
+The model bench (same CI):
 
-| figure | limit | tt | ss | ff | sf | fs |
+| figure, N = 8 / 6 | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| random jitter, estimate, N = 8 / 6 (ps) | 10 (7 stretch) | 6.15 / 7.23 | 3.55 / 6.47 | 6.76 / 8.28 | 4.77 / 7.38 | 5.59 / 7.02 |
-| lock from preset with search and trim, N = 8 / 6 (us) | 10 | 4.07 / 4.85 | 4.12 / 4.14 | 3.99 / 5.35 | 3.98 / 5.10 | 3.98 / 4.79 |
-| loop bandwidth, N = 8 / 6 (MHz) | 2 | 0.75 / 0.36 | 1.37 / 0.36 | 0.62 / 0.40 | 0.94 / 0.66 | 0.46 / 0.21 |
+| random jitter, estimate (ps) | 10 (7 stretch) | 6.41 / 6.20 | 3.23 / 5.99 | 6.38 / 7.89 | 4.03 / 5.70 | 7.21 / 7.06 |
+| lock from preset with search and trim (us) | 10 | 4.17 / 4.67 | 4.41 / 5.00 | 3.97 / 5.24 | 3.92 / 4.88 | 5.53 / 4.42 |
+| loop bandwidth (MHz) | 2 | 0.36 / 0.46 | 2.33 / 0.70 | 0.79 / 0.50 | 2.36 / 1.81 | 0.015 / 0.078 |
 | N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The logic bench (`signoff sim signoff/mdll.toml logic`): failures = 0 over 24 cases. The tap and duty benches are
+The bandwidth at ss and sf, N = 8 comes from sweeps that are not monotonic, and the same model at ss, N = 8 read
+0.337 MHz on the branch before the lock flag's rule, whose only difference there was a flag four REF cycles earlier
+(signoff/pending, bandwidth).
+
+The logic bench (`signoff sim signoff/mdll.toml logic`): failures = 0 over 26 cases (CI of 3051990), among them
+free_ring_slow (a ring 0.5% slow with no injection never locks) and stuck_detector (the flag falls 130 REF cycles
+after EARLY sticks). The tap and duty benches are
 built and not yet in the sign-off (run time, signoff/pending: bench_budget); on branch tapsfast they gave a
 90-degree tap error of 6.2 and 12.8 ps at tt and 30.7 and 20.9 ps at ss (samples 1 and 2, limit 12), and DQS duty
 of 48.7 / 50.0% untrimmed / trimmed at tt, N = 8, every run ending at the trim's end (duty_cmp settles in 173 ns
 against 60).
 
-The line bench (line_codes at each corner, CI of 9c7d400), the line with junction areas on every device and lvt
+The line bench (line_codes at each corner, CI of 9c7d400; the CI of 3051990 gave the same figures), the line with junction areas on every device and lvt
 pull-downs in the cell's input switch and Schmitt stack:
 
 | figure | limit | tt | ss | ff | sf | fs |
@@ -136,8 +147,9 @@ The lock flag (STATUS[0], the pin `lock`) rises after 32 consecutive REF cycles 
 each of which sel_gen's INJ showed the select window open at REF's edge, every count completed in that span
 reading exactly 32·N, and then once the trim is in force. It falls, and STATUS[15:8] counts the fall, on an
 accumulator end stop, on a count off by more than 1%, or after more than 96 same-sign 1 LSB decisions in the
-locked gear (GEAR[15:12], a stuck detector). The 96 keeps the flag through the loop bench's 50 ps step at every
-corner (about 76 LSB at fs, N = 8), so a stuck detector is dropped within about 1.7 µs (doc/logic.md).
+locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop bench's 50 ps step, which needs about
+76 such decisions at fs, N = 8 in band 30, and the flag held through the step at every corner and N in the CI of
+3051990; a stuck detector is dropped within about 1.7 µs (doc/logic.md).
 
 | addr | name | bits |
 |---|---|---|
@@ -156,17 +168,16 @@ corner (about 76 LSB at fs, N = 8), so a stuck detector is dropped within about 
 
 ## CI
 
-`.ci/run` on a clean clone of commit 02c8293 (empty HOME, shared/ beside it, 8 cores, 2026-12-23): pytest 202
-passed; the sign-off's last line SIGNOFF FAIL (exit 2), its spec check 3823 s. Every failed item was on the
-pending list but three: jitter, lock_time and bandwidth gave no value at fs, N = 8, where the model bench stopped
-with 'suppressed by less than 3 dB already at 0.025 MHz' (the logic's search keeps band 29 near its fast end there,
-where one LSB moves the period about 0.03 ps). The bandwidth sweep now goes down by octaves to 6.25 kHz where
-25 kHz is not suppressed by 3 dB (commit 3caefda; that run alone was repeated, the whole CI was
-not). Met in that CI: band_cover, band_overlap, lock (every corner and N), lock_tt, power (4.47 mW at tt, N = 8),
-mode_change, logic_bench and the project's rows spe_tt_n8 (10.59 ps), injection_start and mode_relock.
-line_taps, duty and ripple are built but left out of the sign-off: their runs take 1.3 to 5 times their run-time
-lines (signoff/pending, bench_budget), and the loop's runs take 37 to 41 CPU-minutes against 12.
-The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set.
+`.ci/run` on a clean clone of commit 3051990 (empty HOME, shared/ beside it, 8 cores, 2026-12-23, 18:40 to 19:42
+UTC): pytest 211 passed; the sign-off's last line SIGNOFF FAIL, its spec check 3679 s. Every failed item was on
+the pending list but one: the bandwidth at ss and sf, N = 8 (2.325 and 2.355 MHz), which the model's new lock
+timing moved (pending, bandwidth). The commits after it change the README, the pending list and the review table
+only; their clean-clone CI was not run in this session. Met in that CI: band_cover, band_overlap, lock (every
+corner and N), lock_tt (on a pull-in from the search's start), jitter, lock_time, mode_change, power (4.48 mW at
+tt, N = 8), logic_bench and the project's rows spe_tt_n8 (5.67 ps), injection_start and mode_relock. line_taps,
+duty and ripple are built but left out of the sign-off for their run time (signoff/pending, bench_budget).
+The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where
+one is set.
 
 ## Set-up and use
 
