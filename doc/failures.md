@@ -586,3 +586,14 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   0.34 ps of random jitter an edge, so the correction's part at the disturbance's frequency is mostly noise, and a
   small change of the model moves the reading by several dB.
 - Fix: none here. The row stands on a figure that the run's noise can move across its end.
+
+## Model bench: the bandwidth at ss and sf, N = 8 past its limit
+- Seen: the CI of 3051990 read bw_mhz 2.325 at ss, N = 8 and 2.355 at sf, N = 8 against the limit of 2 MHz, where
+  the same model at ss, N = 8 on the branch before the lock flag's injection rule had read 0.337 MHz
+  (signoff sim model --corner ss --at nmul=8 on commits 8ae5460 and 3051990, 2026-12-23).
+- Cause: the two runs differ only in the lock flag's rise, four REF cycles later with the new rule, and so in where
+  the sweep's disturbance and the line's random jitter fall against the accumulator. The disturbance is one LSB
+  of period, and the accumulator dithers between two codes (323 and 324 at 25 kHz), so the suppression reads -7.76
+  dB in one run and -15.43 dB in the other, and the sweep is not monotonic (-3.43 dB at 0.1 MHz, -10.70 at 0.8).
+- Fix: none yet. The row is on the pending list; a larger or averaged disturbance is a change of the measurement
+  and is to be reviewed on its own.
