@@ -171,8 +171,9 @@ locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop benc
 `.ci/run` on a clean clone of commit 3051990 (empty HOME, shared/ beside it, 8 cores, 2026-12-23, 18:40 to 19:42
 UTC): pytest 211 passed; the sign-off's last line SIGNOFF FAIL, its spec check 3679 s. Every failed item was on
 the pending list but one: the bandwidth at ss and sf, N = 8 (2.325 and 2.355 MHz), which the model's new lock
-timing moved (pending, bandwidth). The commits after it change the README, the pending list and the review table
-only; their clean-clone CI was not run in this session. Met in that CI: band_cover, band_overlap, lock (every
+timing moved (pending, bandwidth). The commits after it change the README, the pending list, the review table and the failures
+note only; the clean-clone CI of c3541da (20:29 to 21:35 UTC, 66 minutes) ended SIGNOFF OPEN, exit 0, with
+pytest 211 passed. Met in that CI: band_cover, band_overlap, lock (every
 corner and N), lock_tt (on a pull-in from the search's start), jitter, lock_time, mode_change, power (4.48 mW at
 tt, N = 8), logic_bench and the project's rows spe_tt_n8 (5.67 ps), injection_start and mode_relock. line_taps,
 duty and ripple are built but left out of the sign-off for their run time (signoff/pending, bench_budget).
