@@ -1,0 +1,109 @@
+# Coordinates are microns on the 5 nm grid. A transistor is drawn with its diffusion along x and its gates
+# vertical, every source and drain column contacted up to metal1, and its gates joined by a poly strip above the
+# diffusion that ends in one contact at the left. The caller joins the metal1 columns with its own straps.
+
+namespace eval dev {
+    variable sd 0.29      ;# source/drain region: 0.17 contact and 0.06 to each gate
+    variable cut 0.17
+}
+
+proc dev::q {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc dev::rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc dev::label {name layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $name c $layer
+    port make
+}
+
+# MOS CHANNEL TYPES
+proc dev::types {kind} {
+    switch $kind {
+        n    {return {ndiff ndiffc nfet}}
+        nlvt {return {ndiff ndiffc nfetlvt}}
+        p    {return {pdiff pdiffc pfet}}
+        default {error "unknown device kind $kind"}
+    }
+}
+
+# Draws one transistor with its diffusion's lower left corner at (x, y) and returns a dict: columns (the x
+# centres of the nf+1 source/drain columns, left first; even ones are sources), gate (the centre of the gate
+# pad's metal1), width and the diffusion's top. The metal1 columns run from the contact to ys (sources) or yd
+# (drains); give ys below and yd above the device.
+proc dev::mos {kind x y w l nf ys yd} {
+    variable sd
+    variable cut
+    lassign [types $kind] diff contact channel
+    set length [expr {$nf * $l + ($nf + 1) * $sd}]
+    rect $diff $x $y [expr {$x + $length}] [expr {$y + $w}]
+
+    # gates and their strip
+    set strip_lo [expr {$y + $w + 0.15}]
+    set strip_hi [expr {$strip_lo + 0.27}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x + $sd + $i * ($l + $sd)}]
+        rect poly $gx [expr {$y - 0.13}] [expr {$gx + $l}] $strip_hi
+        rect $channel $gx $y [expr {$gx + $l}] [expr {$y + $w}]
+    }
+    rect poly [expr {$x - 0.44}] $strip_lo [expr {$x + $length - $sd}] $strip_hi
+    set px1 [expr {$x - 0.36}]
+    rect polycont $px1 [expr {$strip_lo + 0.05}] [expr {$px1 + $cut}] [expr {$strip_lo + 0.22}]
+    rect li [expr {$px1 - 0.08}] [expr {$strip_lo + 0.05}] [expr {$px1 + $cut + 0.08}] [expr {$strip_lo + 0.22}]
+    rect viali $px1 [expr {$strip_lo + 0.05}] [expr {$px1 + $cut}] [expr {$strip_lo + 0.22}]
+    rect m1 [expr {$px1 - 0.03}] [expr {$strip_lo - 0.05}] [expr {$px1 + $cut + 0.03}] [expr {$strip_lo + 0.32}]
+
+    # source and drain columns
+    set columns {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x + $i * ($l + $sd) + $sd / 2.0}]
+        lappend columns [q $cx]
+        set c1 [expr {$cx - $cut / 2.0}]
+        set c2 [expr {$cx + $cut / 2.0}]
+        set cy1 [expr {$y + 0.06}]
+        set cy2 [expr {$y + $w - 0.06}]
+        rect $contact $c1 $cy1 $c2 $cy2
+        rect li $c1 [expr {$cy1 - 0.08}] $c2 [expr {$cy2 + 0.08}]
+        rect viali $c1 $cy1 $c2 $cy2
+        if {$i % 2 == 0} {
+            rect m1 [expr {$c1 - 0.03}] $ys [expr {$c2 + 0.03}] [expr {$cy2 + 0.06}]
+        } else {
+            rect m1 [expr {$c1 - 0.03}] [expr {$cy1 - 0.06}] [expr {$c2 + 0.03}] $yd
+        }
+    }
+    return [dict create columns $columns gate [list [q [expr {$px1 + $cut / 2.0}]] [q [expr {$strip_lo + 0.135}]]] \
+        length [q $length] top [q [expr {$y + $w}]]]
+}
+
+# Body tie row: a tap diffusion from x1 to x2 at y, contacted along its length, with li and metal1 over it.
+proc dev::tap {kind x1 y x2} {
+    if {$kind eq "n"} {
+        set diff nsubdiff; set contact nsubdiffcont
+    } else {
+        set diff psubdiff; set contact psubdiffcont
+    }
+    rect $diff $x1 $y $x2 [expr {$y + 0.29}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y + 0.06}] [expr {$x2 - 0.12}] [expr {$y + 0.23}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.02}] [expr {$x2 - 0.12}] [expr {$y + 0.31}]
+    rect viali [expr {$x1 + 0.12}] [expr {$y + 0.06}] [expr {$x2 - 0.12}] [expr {$y + 0.23}]
+    rect m1 [expr {$x1 + 0.03}] $y [expr {$x2 - 0.03}] [expr {$y + 0.29}]
+}
+
+# Metal1 to metal2 via at (x, y), with both metals' enclosures.
+proc dev::via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.075}] [expr {$y - 0.075}] [expr {$x + 0.075}] [expr {$y + 0.075}]
+}
+
+# Metal2 to metal3 via at (x, y).
+proc dev::via2 {x y} {
+    rect m2 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
