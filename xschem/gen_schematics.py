@@ -3,7 +3,7 @@
 
 Writes, from the port and connection tables below:
   - one symbol NAME.sym for each leaf cell (dcell, mux_front, tap_buf, bias_beta, div_tspc, sel_gen,
-    bbpd_sa, duty_cmp, dqs_buf, ref_buf): type=primitive, so the netlist holds only the instance line and
+    bbpd_sa, duty_cmp, dqs_buf, ref_buf, line_loads): type=primitive, so the netlist holds only the instance line and
     the leaf's .subckt comes from blocks/NAME.sp at simulation time;
   - line.sch and line.sym, mdll_core.sch and mdll_core.sym: the two parent cells. Their symbols are
     type=primitive too, so mdll_core's netlist instantiates line without holding line's .subckt; a deck
@@ -21,7 +21,6 @@ XSCHEM_VERSION = "v {xschem version=3.4.7 file_version=1.2\n%s}\n"
 # Stage 1's dcell: its fixed legs are scaled up so that mux_front + dcell 1 equals a plain stage
 # (design review of the architecture, R8). First guess; the lead tunes it here.
 KF_STAGE1 = "3.0"
-C_WIRE = "2f"     # wire-load stand-in on each line node until the line is drawn
 C_TAP = "10f"     # the standard tap load (design review of the architecture, R10)
 C_DQS = "0.5p"    # strobe-tree load on DQS (specification, section 1)
 
@@ -52,6 +51,7 @@ LEAVES = {
                  ("VSS", "inout")],
     "dqs_buf": [("IN", "in"), ("OUT", "out"), ("OUTB", "out"), ("VDD", "inout"), ("VSS", "inout")],
     "ref_buf": [("REF", "in"), ("REFB", "out"), ("VDD", "inout"), ("VSS", "inout")],
+    "line_loads": [("T", "in"), ("C", "in"), ("VBN", "in"), ("VBPF", "in"), ("VDD", "inout"), ("VSS", "inout")],
 }
 LEAF_PARAMS = {"dcell": [("KF", "1")]}
 LEAF_TEXT = {
@@ -65,6 +65,7 @@ LEAF_TEXT = {
     "duty_cmp": "duty_cmp: DQS duty comparator",
     "dqs_buf": "dqs_buf: DQS driver into 0.5 pF",
     "ref_buf": "ref_buf: REF input buffer, stage 4 replica",
+    "line_loads": "line_loads: dummy tap loads, bias decoupling",
 }
 
 LINE_PORTS = ([("REFB", "in"), ("SEL", "in")] + [(p, "in") for p in CODE_PORTS]
@@ -229,17 +230,14 @@ def gen_line():
     # whose outputs carry the standard tap load.
     s.inst("tap_buf", LEAVES["tap_buf"], "xtapref", -800, 400,
            {"IN": "REFB", "OUT": "REFB_T", "OUTB": "REFB_C", **sup})
-    s.cap("CD_REFB_T", -700, 700, "REFB_T", C_TAP, "10 fF: standard tap load")
-    s.cap("CD_REFB_C", -620, 700, "REFB_C", C_TAP, "10 fF: standard tap load")
+    s.inst("line_loads", LEAVES["line_loads"], "xloads", -700, 700,
+           {"T": "REFB_T", "C": "REFB_C", "VBN": "VBN", "VBPF": "VBPF", **sup})
     s.text("xtapref: dummy tap on REFB, so that REFB sees the load S4 sees (mux input + one tap_buf);",
            -1000, 800, 0.2)
     s.text("ref_buf replicates stage 4's output stage (architecture, Blocks and ports).", -1000, 820, 0.2)
-
-    # wire-load stand-ins
-    for i, node in enumerate(["REFB", "Y1", "S1", "S2", "S3", "S4"]):
-        s.cap(f"CW_{node}", -850 + 200 * i, -500, node, C_WIRE, "2 fF: wire stand-in")
-    s.text("CW_*: wire-load stand-ins of 2 fF for the line's future layout; they go when the line is drawn.",
-           -850, -620, 0.2)
+    s.text("xloads: the dummy tap's 10 fF loads and the bias lines' decoupling, as MOS capacitors;", -1000, 840, 0.2)
+    s.text("the line is drawn, so its wires come from the extracted layout and carry no stand-ins here.",
+           -1000, 860, 0.2)
     s.write(HERE / "line.sch")
 
 
