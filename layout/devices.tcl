@@ -18,8 +18,8 @@ proc dev::rect {layer x1 y1 x2 y2} {
 
 proc dev::label {name layer x1 y1 x2 y2} {
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    ::label $name center $layer
-    port make
+    magic::label $name center $layer
+    magic::port make
 }
 
 # MOS CHANNEL TYPES
