@@ -4,6 +4,7 @@ A command bench starts in the project's root with SIGNOFF_HEADER (models, corner
 (the leaf cells) and SIGNOFF_DIR (its own run folder) set; it writes its decks and waveforms there only.
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -34,10 +35,20 @@ def env():
     return e
 
 
+def supplied_cells(e):
+    """Names of the subcircuits in signoff's netlist of the bench's cells (lower case)."""
+    with open(e["SIGNOFF_NETLIST"]) as f:
+        return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", f.read(), re.M | re.I)}
+
+
 def includes(e, parents=("line",)):
-    """Models and corner, the leaf cells, then the parents' generated netlists (make netlist)."""
+    """Models and corner, the leaf cells, then the parents' generated netlists (make netlist). A parent that
+    signoff supplies itself (the drawn line, extracted) is not included again."""
     lines = [f".include {e['SIGNOFF_HEADER']}", f".include {e['SIGNOFF_NETLIST']}"]
+    supplied = supplied_cells(e)
     for p in parents:
+        if p.lower() in supplied:
+            continue
         path = os.path.join(ROOT, "build", "netlist", f"{p}.spice")
         if not os.path.isfile(path):
             raise BenchError(f"{path} is missing: run 'make netlist' first")
@@ -48,12 +59,33 @@ def includes(e, parents=("line",)):
 BIAS_NETS = ["VBN", "VBPF"]  # bias_beta's outputs, in the order of the line's bias ports
 
 
-def bias_and_line(band_nodes, en, ref_node, sel, code_nodes, taps, ina="INA", inb="INB", prefix=""):
+def bias_and_line(band_nodes, en, ref_node, sel, code_nodes, taps, ina="INA", inb="INB", prefix="", line="line"):
     """Instance lines of bias_beta and line with their ports in order; the one place that knows them."""
     bias = [f"{prefix}{n}" for n in BIAS_NETS]
     return ["Xbias " + " ".join(band_nodes) + f" {en} " + " ".join(bias) + " VDD 0 bias_beta",
             f"Xline {ref_node} {sel} " + " ".join(code_nodes) + " " + " ".join(bias) + " " + " ".join(taps) +
-            f" {ina} {inb} VDD 0 line"]
+            f" {ina} {inb} VDD 0 {line}"]
+
+
+SCHEMATIC_LINE = "line_schematic"
+
+
+def schematic_line(e):
+    """(include lines, subcircuit name) of the line's schematic for a DC deck that probes its devices by name.
+    Where signoff supplies the drawn line, its extraction holds capacitors only (no resistance), so the schematic
+    has the same DC point; its netlist (make netlist) is copied into the run folder as line_schematic."""
+    if "line" not in supplied_cells(e):
+        return includes(e, parents=("line",)), "line"
+    path = os.path.join(ROOT, "build", "netlist", "line_lvs.spice")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing: run 'make netlist' first")
+    text, n = re.subn(r"^\.subckt\s+line\s", f".subckt {SCHEMATIC_LINE} ", open(path).read(), flags=re.M | re.I)
+    if n != 1:
+        raise BenchError(f"{path} holds {n} .subckt line, not one")
+    copy = os.path.join(e["SIGNOFF_DIR"], "line_schematic.spice")
+    with open(copy, "w") as f:
+        f.write(text)
+    return includes(e, parents=()) + [f".include {copy}"], SCHEMATIC_LINE
 
 
 def spread(a):

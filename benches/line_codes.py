@@ -88,14 +88,17 @@ SHARED_NODES = {"0", "VDD", "REF", "SEL", "EN"} | {f"B{j}" for j in range(5)}
 COPY_TAGS = "abcd"
 
 
-def circuit(e, code_lines, sel):
+def circuit(e, code_lines, sel, schematic=False):
     vdd = e["vdd"]
-    L = dg.includes(e, parents=("line",))
+    if schematic:
+        L, line = dg.schematic_line(e)
+    else:
+        L, line = dg.includes(e, parents=("line",)), "line"
     L += [f"VDD VDD 0 {vdd}", "VREF REF 0 0", f"VSEL SEL 0 {sel}", f"VEN EN 0 {vdd}",
           "Xref REF REFB VDD 0 ref_buf"]
     L += [f"VB{j} B{j} 0 0" for j in range(5)]
     L += code_lines
-    L += dg.bias_and_line([f"B{j}" for j in range(5)], "EN", "REFB", "SEL", dg.CODE_NODES, dg.TAPS)
+    L += dg.bias_and_line([f"B{j}" for j in range(5)], "EN", "REFB", "SEL", dg.CODE_NODES, dg.TAPS, line=line)
     L += [f"CT{t} {t} 0 {TAP_LOAD}" for t in dg.TAPS]
     # the phase detector on mux_front's inverter outputs, as in the loop: its input buffers load the ring
     L.append("Xpd INA INB EARLY VDD 0 bbpd_sa")
@@ -114,7 +117,7 @@ def dc_deck(e):
         j = int(node[-1])
         codes.append(f"B{node} {node} 0 V = {vdd:g} * (floor(v(code) / {2 ** j} + 1e-6) - "
                      f"2 * floor(v(code) / {2 ** (j + 1)} + 1e-6))")
-    L = ["* line_codes: edge currents at every code and band"] + circuit(e, codes, vdd)
+    L = ["* line_codes: edge currents at every code and band"] + circuit(e, codes, vdd, schematic=True)
     cur = " ".join(EDGE_CURRENT[x] for x in dg.EDGES)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
           f"save {cur}"]

@@ -22,21 +22,21 @@ CYCLES = 16
 SETTLE_NS = 3.0
 
 
-def deck(e):
-    vdd = e["vdd"]
-    L = [f"* line_taps: free-running core at 1250 ps, {e['SIGNOFF_CORNER']}"]
-    L += dg.includes(e, parents=("line", "mdll_core"))
-    L += lc.free_core(e, nsel=True)
+def deck(e, title="line_taps", includes=None, circuit=None):
+    """The search and measuring deck; title, includes and circuit default to the free-running core."""
+    L = [f"* {title}: free-running ring at 1250 ps, {e['SIGNOFF_CORNER']}"]
+    L += includes if includes is not None else dg.includes(e, parents=("line", "mdll_core"))
+    L += circuit if circuit is not None else lc.free_core(e, nsel=True)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     L += lc.search(e, TARGET_S, final=(CYCLES, "taps.txt", ["v(p0)", "v(p90)"], SETTLE_NS))
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def body():
-    e = dg.env()
+def measure(e, text, name):
+    """Runs the deck, checks the code's period and prints the tap figures; a miss of the target is an error."""
     wd = e["SIGNOFF_DIR"]
-    log = dg.run_ngspice(deck(e), wd, "line_taps", stops=True)
+    log = dg.run_ngspice(text, wd, name, stops=True)
     band, code, t_search = lc.found(log)
     # a run slower than the tolerance holds fewer than 16 periods: the search's reading of it tells by how much
     if abs(t_search - TARGET_S) > TOL_S:
@@ -58,6 +58,11 @@ def body():
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"search_period_ps = {t_search * 1e12:.3f}")
+
+
+def body():
+    e = dg.env()
+    measure(e, deck(e), "line_taps")
 
 
 if __name__ == "__main__":

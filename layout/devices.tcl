@@ -12,7 +12,8 @@ proc dev::q {v} {
 }
 
 proc dev::rect {layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um [q [expr {max($x1, $x2)}]]um \
+        [q [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -34,8 +35,8 @@ proc dev::types {kind} {
 
 # Draws one transistor with its diffusion's lower left corner at (x, y) and returns a dict: columns (the x
 # centres of the nf+1 source/drain columns, left first; even ones are sources), gate (the centre of the gate
-# pad's metal1), width and the diffusion's top. The metal1 columns run from the contact to ys (sources) or yd
-# (drains); give ys below and yd above the device.
+# pad's metal1), width and the diffusion's top. The metal1 columns cover their contact and run on to ys
+# (sources) or yd (drains).
 proc dev::mos {kind x y w l nf ys yd} {
     variable sd
     variable cut
@@ -70,11 +71,8 @@ proc dev::mos {kind x y w l nf ys yd} {
         rect $contact $c1 $cy1 $c2 $cy2
         rect li $c1 [expr {$cy1 - 0.08}] $c2 [expr {$cy2 + 0.08}]
         rect viali $c1 $cy1 $c2 $cy2
-        if {$i % 2 == 0} {
-            rect m1 [expr {$c1 - 0.03}] $ys [expr {$c2 + 0.03}] [expr {$cy2 + 0.06}]
-        } else {
-            rect m1 [expr {$c1 - 0.03}] [expr {$cy1 - 0.06}] [expr {$c2 + 0.03}] $yd
-        }
+        set end [expr {$i % 2 == 0 ? $ys : $yd}]
+        rect m1 [expr {$c1 - 0.03}] [expr {min($end, $cy1 - 0.06)}] [expr {$c2 + 0.03}] [expr {max($end, $cy2 + 0.06)}]
     }
     return [dict create columns $columns gate [list [q [expr {$px1 + $cut / 2.0}]] [q [expr {$strip_lo + 0.135}]]] \
         length [q $length] top [q [expr {$y + $w}]]]
@@ -94,16 +92,16 @@ proc dev::tap {kind x1 y x2} {
     rect m1 [expr {$x1 + 0.03}] $y [expr {$x2 - 0.03}] [expr {$y + 0.29}]
 }
 
-# Metal1 to metal2 via at (x, y), with both metals' enclosures.
+# Metal1 to metal2 via at (x, y). Magic's contact area holds the cut and the metals' least enclosure.
 proc dev::via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.075}] [expr {$y - 0.075}] [expr {$x + 0.075}] [expr {$y + 0.075}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Metal2 to metal3 via at (x, y).
 proc dev::via2 {x y} {
-    rect m2 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
