@@ -153,7 +153,7 @@ foreach k {1 2 3 4} {
     m2 $xo($k) $yrow $ychan
 }
 set len(S1) [net S1 [list $xo(1) $xi(2)] {} {} $longest right]
-set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} $longest right]
+set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} $longest left]
 set len(S3) [net S3 [list $xo(3) $xi(4)] {} {} $longest left]
 set len(S4) [net S4 [list $xo(4) $xi(B)] {} {} $longest left]
 set len(Y1) [net Y1 [list [pin mux_front Y] $xi(1)] {}]
