@@ -18,7 +18,7 @@ proc dev::rect {layer x1 y1 x2 y2} {
 
 proc dev::label {name layer x1 y1 x2 y2} {
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    label $name c $layer
+    ::magic::label $name c $layer
     port make
 }
 
@@ -94,11 +94,12 @@ proc dev::tap {kind x1 y x2} {
     rect m1 [expr {$x1 + 0.03}] $y [expr {$x2 - 0.03}] [expr {$y + 0.29}]
 }
 
-# Metal1 to metal2 via at (x, y), with both metals' enclosures.
+# Metal1 to metal2 via at (x, y), with both metals' enclosures. Magic paints via1 at 0.26 (the cut and its
+# 0.055 enclosure); both metals reach 0.03 further left and right.
 proc dev::via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.075}] [expr {$y - 0.075}] [expr {$x + 0.075}] [expr {$y + 0.075}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Metal2 to metal3 via at (x, y).
@@ -106,4 +107,31 @@ proc dev::via2 {x y} {
     rect m2 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Net name on a wire, not a port.
+proc dev::name {name layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    ::magic::label $name c $layer
+}
+
+# Runs body in the caller's frame with every rect, label and name reflected about the line x = axis, so that
+# one drawing procedure gives both halves of a mirrored layout.
+proc dev::mirror {axis body} {
+    variable mirror_axis $axis
+    foreach command {rect label name} {
+        rename $command ${command}_direct
+        proc $command {args} [string map [list COMMAND ${command}_direct] {
+            variable mirror_axis
+            lassign [lrange $args end-3 end] x1 y1 x2 y2
+            COMMAND {*}[lrange $args 0 end-4] [expr {2.0 * $mirror_axis - $x2}] $y1 \
+                [expr {2.0 * $mirror_axis - $x1}] $y2
+        }]
+    }
+    catch {uplevel 1 $body} result options
+    foreach command {rect label name} {
+        rename $command {}
+        rename ${command}_direct $command
+    }
+    return -options $options $result
 }
