@@ -2,7 +2,7 @@
 * the phase detector compares these two nodes, where the injection race happens); SEL = 1 passes INA to Y, SEL = 0
 * passes INB. With the following dcell, P0 follows REF (SEL = 1) or NOT FB (SEL = 0).
 * Balanced: each inverter output always drives exactly one transmission gate into a stage input, the real one (Y) or
-* a dummy (YDA, YDB: the same gate load and wire stand-in as Y). Without the dummies INA drove Y during every
+* a dummy (YDA, YDB: the same gate load as Y). Without the dummies INA drove Y during every
 * select window while INB drove nothing, so the detector compared a loaded edge with an unloaded one: the loop at
 * tt measured 26 ps of static phase error from that alone.
 .subckt mux_front A B SEL Y INA INB VDD VSS
@@ -25,12 +25,10 @@ XDNA INA selb YDA VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=
 XDPA INA SEL  YDA VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDNB INB SEL  YDB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPB INB selb YDB VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dummy stage inputs: the gate area and devices of a dcell input (XSN 1.5 lvt, XSP 3 um), and the 2 fF wire
-* stand-in that line puts on Y (until the line is drawn)
+* dummy stage inputs: the gate area and devices of a dcell input (XSN 1.5 lvt, XSP 3 um); in the layout each
+* dummy output carries a metal2 wire as long as Y's lane and pin, and no wire stand-in remains here
 XLNA VSS YDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPA VDD YDA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLNB VSS YDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPB VDD YDB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CWA YDA VSS 2f
-CWB YDB VSS 2f
 .ends mux_front

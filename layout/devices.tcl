@@ -116,22 +116,31 @@ proc dev::name {name layer x1 y1 x2 y2} {
 }
 
 # Runs body in the caller's frame with every rect, label and name reflected about the line x = axis, so that
-# one drawing procedure gives both halves of a mirrored layout.
+# one drawing procedure gives both halves of a mirrored layout. Calls nest: the innermost axis applies first.
 proc dev::mirror {axis body} {
-    variable mirror_axis $axis
-    foreach command {rect label name} {
-        rename $command ${command}_direct
-        proc $command {args} [string map [list COMMAND ${command}_direct] {
-            variable mirror_axis
-            lassign [lrange $args end-3 end] x1 y1 x2 y2
-            COMMAND {*}[lrange $args 0 end-4] [expr {2.0 * $mirror_axis - $x2}] $y1 \
-                [expr {2.0 * $mirror_axis - $x1}] $y2
-        }]
+    variable mirror_axes
+    if {![info exists mirror_axes] || [llength $mirror_axes] == 0} {
+        set mirror_axes {}
+        foreach command {rect label name} {
+            rename $command ${command}_direct
+            proc $command {args} [string map [list COMMAND ${command}_direct] {
+                variable mirror_axes
+                lassign [lrange $args end-3 end] x1 y1 x2 y2
+                foreach a [lreverse $mirror_axes] {
+                    lassign [list [expr {2.0 * $a - $x2}] [expr {2.0 * $a - $x1}]] x1 x2
+                }
+                COMMAND {*}[lrange $args 0 end-4] $x1 $y1 $x2 $y2
+            }]
+        }
     }
+    lappend mirror_axes $axis
     catch {uplevel 1 $body} result options
-    foreach command {rect label name} {
-        rename $command {}
-        rename ${command}_direct $command
+    set mirror_axes [lrange $mirror_axes 0 end-1]
+    if {[llength $mirror_axes] == 0} {
+        foreach command {rect label name} {
+            rename $command {}
+            rename ${command}_direct $command
+        }
     }
     return -options $options $result
 }
