@@ -1,6 +1,5 @@
-# Rows: nmos bottoms, the INA/INB strap in metal2 over the nmos row, the lane for Y and the dummy outputs, the
-# well edge, pmos tops, and the SEL and selb tracks in metal2 over the pmos row.
 namespace eval mux_front {
+    # rows: nmos bottoms, INA/INB strap, Y lane, well edge, pmos tops, select tracks
     variable bottom 0.69
     variable strap 1.15
     variable lane 1.68
@@ -16,14 +15,16 @@ proc mux_front::reflect {axis x} {
     return [expr {2.0 * $axis - $x}]
 }
 
-# Transmission gate at x, nmos 4 x 0.5 under pmos 4 x 1, every column joined from bottom to top. Even columns
-# (the inverter's side) reach the strap, odd columns the lane. The nmos gate rises at its pad to its track, the
-# pmos gate comes down 0.46 further out.
-proc mux_front::gate {x n_track p_track} {
+# Transmission gate at x, nmos 4 x 0.5 under pmos 4 x 1, each column joined from bottom to top: even columns
+# to the strap, odd ones to the lane. The nmos gate rises along its pad line to its track, the pmos gate comes
+# down to its track 0.46 further out.
+proc mux_front::gate {x nmos_track pmos_track} {
     variable bottom
     variable strap
     variable lane
     variable top
+    variable sel_track
+    variable selb_track
     dev::mos nlvt $x $bottom 0.5 0.15 4 $bottom [expr {$bottom + 0.5}]
     set p [dev::mos p $x [expr {$top - 1.0}] 1.0 0.15 4 [expr {$top - 1.0}] $top]
     set columns [dict get $p columns]
@@ -39,8 +40,6 @@ proc mux_front::gate {x n_track p_track} {
 
     # Both lines cross both tracks with a via landing at each, whichever track they take, so that the two
     # sides keep the same metal1 next to INA and INB.
-    variable sel_track
-    variable selb_track
     set low [expr {min($sel_track, $selb_track)}]
     set high [expr {max($sel_track, $selb_track)}]
     dev::rect m1 [expr {$x - 0.39}] [expr {$bottom + 0.6}] [expr {$x - 0.16}] $high
@@ -51,8 +50,8 @@ proc mux_front::gate {x n_track p_track} {
             dev::rect m1 [expr {$line_x - 0.16}] [expr {$track - 0.13}] [expr {$line_x + 0.16}] [expr {$track + 0.13}]
         }
     }
-    dev::via1 [expr {$x - 0.275}] $n_track
-    dev::via1 [expr {$x - 0.735}] $p_track
+    dev::via1 [expr {$x - 0.275}] $nmos_track
+    dev::via1 [expr {$x - 0.735}] $pmos_track
     return $columns
 }
 
@@ -90,56 +89,57 @@ proc mux_front::pair {x kind wn nf load} {
     return [dict create n [dict get $n columns] p $columns]
 }
 
-# Input from a bottom pin: metal2 up to 0.75, then metal1 along the pad line to the nmos gate pad.
+# Input from a bottom pin: metal2 up to a via at 0.75 (below the strap), metal1 on along the pad line.
 proc mux_front::input {name x top_y} {
-    set px [expr {$x - 0.275}]
-    dev::rect m2 [expr {$px - 0.15}] 0 [expr {$px + 0.15}] 0.88
-    dev::label $name m2 [expr {$px - 0.15}] 0 [expr {$px + 0.15}] 0.88
-    dev::via1 $px 0.75
+    set pad_x [expr {$x - 0.275}]
+    dev::rect m2 [expr {$pad_x - 0.15}] 0 [expr {$pad_x + 0.15}] 0.88
+    dev::label $name m2 [expr {$pad_x - 0.15}] 0 [expr {$pad_x + 0.15}] 0.88
+    dev::via1 $pad_x 0.75
     dev::rect m1 [expr {$x - 0.39}] 0.62 [expr {$x - 0.16}] $top_y
-    return $px
+    return $pad_x
 }
 
-# One side, drawn for B right of the axis; A is its mirror image. From the axis out: the gate into Y (mirrored,
-# its pads outside so that Y stays short), the dummy gate, the input inverter and the dummy stage input. The
-# dummy output's wire is as long as Y's lane and pin together.
+# positions from the axis out
 proc mux_front::places {axis y_wire} {
     variable gap
-    set y_x [expr {$axis + 1.0}]
-    set d_x [expr {$y_x + 4.0}]
-    set inv_x [expr {$d_x + 2.05 + $gap + 0.44}]
-    set load_x [expr {$inv_x + 1.61 + $gap + 0.44}]
-    set dummy_left [expr {$d_x + 0.585 - 0.16}]
+    set pass_x [expr {$axis + 1.0}]
+    set dummy_x [expr {$pass_x + 4.0}]
+    set inverter_x [expr {$dummy_x + 2.05 + $gap + 0.44}]
+    set load_x [expr {$inverter_x + 1.61 + $gap + 0.44}]
+    set dummy_left [expr {$dummy_x + 0.585 - 0.16}]
     set dummy_right [expr {$dummy_left + $y_wire}]
-    return [dict create y_x $y_x d_x $d_x inv_x $inv_x load_x $load_x dummy_left $dummy_left \
-        dummy_right $dummy_right end [expr {max($dummy_right, $load_x + 1.61)}]]
+    return [dict create pass_x $pass_x dummy_x $dummy_x inverter_x $inverter_x load_x $load_x \
+        dummy_left $dummy_left dummy_right $dummy_right end [expr {max($dummy_right, $load_x + 1.61)}]]
 }
 
-proc mux_front::side {axis in out dummy y_n y_p d_n d_p y_wire} {
+# One side, drawn as B's to the right of the axis; A's is its mirror image. From the axis out: the pass gate
+# into Y (mirrored, its gate lines outside so that Y stays short), the dummy gate, the input inverter and the
+# dummy stage input. The dummy output's wire is as long as Y's lane and pin together.
+proc mux_front::side {axis in out dummy pass_nmos pass_pmos dummy_nmos dummy_pmos y_wire} {
     variable bottom
     variable strap
     variable lane
     set place [places $axis $y_wire]
     dict with place {}
 
-    set centre [expr {$y_x + 1.025}]
+    set centre [expr {$pass_x + 1.025}]
     dev::mirror $centre {
-        set y_local [gate $y_x $y_n $y_p]
+        set local [gate $pass_x $pass_nmos $pass_pmos]
     }
-    set y_columns {}
-    foreach cx $y_local {
-        lappend y_columns [reflect $centre $cx]
+    set pass_columns {}
+    foreach column $local {
+        lappend pass_columns [reflect $centre $column]
     }
-    set d_columns [gate $d_x $d_n $d_p]
-    set inv [pair $inv_x n 0.75 2 0]
-    set load [pair $load_x nlvt 0.75 2 1]
+    gate $dummy_x $dummy_nmos $dummy_pmos
+    set inverter [pair $inverter_x n 0.75 2 0]
+    pair $load_x nlvt 0.75 2 1
 
     # input and output of the inverter
-    set in_x [input $in $inv_x [expr {$bottom + 0.75 + 0.3}]]
-    set inv_out [lindex [dict get $inv n] 1]
-    dev::via1 $inv_out $strap
-    set strap_left [expr {[lindex $y_columns 4] - 0.16}]
-    set strap_right [expr {$inv_out + 0.16}]
+    set in_x [input $in $inverter_x [expr {$bottom + 0.75 + 0.3}]]
+    set inverter_out [lindex [dict get $inverter n] 1]
+    dev::via1 $inverter_out $strap
+    set strap_left [expr {[lindex $pass_columns 4] - 0.16}]
+    set strap_right [expr {$inverter_out + 0.16}]
     dev::rect m2 $strap_left [expr {$strap - 0.13}] $strap_right [expr {$strap + 0.13}]
     set out_x [dev::q [expr {($strap_left + $strap_right) / 2.0}]]
     dev::rect m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] [expr {$strap - 0.13}]
@@ -151,12 +151,13 @@ proc mux_front::side {axis in out dummy y_n y_p d_n d_p y_wire} {
     dev::rect m2 $dummy_left [expr {$lane - 0.13}] $dummy_right [expr {$lane + 0.13}]
     dev::name $dummy m2 $dummy_left [expr {$lane - 0.13}] $dummy_right [expr {$lane + 0.13}]
 
-    return [dict create y_outer [expr {[lindex $y_columns 1] + 0.16}] d_pad [expr {$d_x - 0.275}] \
+    return [dict create y_outer [expr {[lindex $pass_columns 1] + 0.16}] dummy_pad [expr {$dummy_x - 0.275}] \
         in $in_x out $out_x]
 }
 
 proc mux_front::draw {name} {
     variable bottom
+    variable strap
     variable lane
     variable well
     variable top
@@ -179,16 +180,17 @@ proc mux_front::draw {name} {
     }
 
     # select inverter on the axis
-    set s_x [expr {$axis - 0.365}]
-    dev::mos n $s_x $bottom 0.42 0.15 1 0.24 [expr {$lane + 0.115}]
-    set s_p [dev::mos p $s_x [expr {$top - 0.84}] 0.84 0.15 1 [expr {$top - 0.84}] $top]
-    lassign [dict get $s_p columns] s_source s_drain
-    dev::rect m1 [expr {$s_source - 0.115}] [expr {$top - 0.1}] [expr {$s_source + 0.115}] [expr {$height - 0.24}]
-    dev::rect m1 [expr {$s_drain - 0.115}] [expr {$lane - 0.115}] [expr {$s_drain + 0.115}] [expr {$top - 0.74}]
-    dev::rect poly [expr {$s_x + 0.29}] [expr {$bottom + 0.42 + 0.3}] [expr {$s_x + 0.44}] [expr {$top - 0.89}]
-    set sel_x [input SEL $s_x $sel_track]
+    set select_x [expr {$axis - 0.365}]
+    dev::mos n $select_x $bottom 0.42 0.15 1 0.24 [expr {$lane + 0.115}]
+    set select_pmos [dev::mos p $select_x [expr {$top - 0.84}] 0.84 0.15 1 [expr {$top - 0.84}] $top]
+    lassign [dict get $select_pmos columns] source drain
+    dev::rect m1 [expr {$source - 0.115}] [expr {$top - 0.1}] [expr {$source + 0.115}] [expr {$height - 0.24}]
+    dev::rect m1 [expr {$drain - 0.115}] [expr {$lane - 0.115}] [expr {$drain + 0.115}] [expr {$top - 0.74}]
+    dev::rect poly [expr {$select_x + 0.29}] [expr {$bottom + 0.42 + 0.3}] [expr {$select_x + 0.44}] \
+        [expr {$top - 0.89}]
+    set sel_x [input SEL $select_x $sel_track]
     dev::via1 $sel_x $sel_track
-    dev::via1 $s_drain $selb_track
+    dev::via1 $drain $selb_track
 
     # selb repeats SEL's line on the other side of the axis, so that INA and INB see the same metal1
     set selb_x [reflect $axis $sel_x]
@@ -196,10 +198,10 @@ proc mux_front::draw {name} {
     foreach y [list 0.75 $sel_track] {
         dev::rect m1 [expr {$selb_x - 0.16}] [expr {$y - 0.13}] [expr {$selb_x + 0.16}] [expr {$y + 0.13}]
     }
-    dev::rect m1 $s_drain [expr {$bottom}] $selb_x [expr {$bottom + 0.23}]
+    dev::rect m1 $drain $bottom $selb_x [expr {$bottom + 0.23}]
 
     # tracks
-    set track_end [expr {[dict get $b d_pad] + 0.16}]
+    set track_end [expr {[dict get $b dummy_pad] + 0.16}]
     foreach track [list $sel_track $selb_track] {
         dev::rect m2 [reflect $axis $track_end] [expr {$track - 0.13}] $track_end [expr {$track + 0.13}]
     }
@@ -220,12 +222,12 @@ proc mux_front::draw {name} {
     dev::label VSS m1 0 0 $width 0.48
     dev::label VDD m1 0 [expr {$height - 0.48}] $width $height
 
-    set low [dev::q 0.44]
-    set strap_pin [dev::q [expr {(1.15 - 0.13) / 2.0}]]
+    set input_pin [dev::q 0.44]
+    set strap_pin [dev::q [expr {($strap - 0.13) / 2.0}]]
     return [dict create width $width height $height pins [dict create \
-        A [list [dev::q [reflect $axis [dict get $a in]]] $low metal2] \
-        B [list [dev::q [dict get $b in]] $low metal2] \
-        SEL [list [dev::q $sel_x] $low metal2] \
+        A [list [dev::q [reflect $axis [dict get $a in]]] $input_pin metal2] \
+        B [list [dev::q [dict get $b in]] $input_pin metal2] \
+        SEL [list [dev::q $sel_x] $input_pin metal2] \
         Y [list [dev::q $axis] [dev::q [expr {($lane + 0.13) / 2.0}]] metal2] \
         INA [list [dev::q [reflect $axis [dict get $a out]]] $strap_pin metal2] \
         INB [list [dev::q [dict get $b out]] $strap_pin metal2]]]

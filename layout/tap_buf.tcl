@@ -1,6 +1,5 @@
-# Rows: nmos bottoms, the m1 lane for drains and inputs, the well edge, pmos tops. The p-tap sits 0.13 up so
-# that its implant stays inside the tile.
 namespace eval tap_buf {
+    # rows: nmos bottoms, drain lane, well edge, pmos tops
     variable bottom 0.69
     variable lane_low [expr {$bottom + 0.8 + 0.14}]
     variable lane_high [expr {$lane_low + 0.23}]
@@ -9,9 +8,8 @@ namespace eval tap_buf {
     variable height [dev::q [expr {$top + 1.09}]]
 }
 
-# One inverter at x: the NMOS on the common bottom line, the PMOS hanging from the common top line, their gates
-# joined in poly, every drain brought to the lane. Returns the output column, the input pad's x and the PMOS
-# gate pad.
+# Inverter at x: nmos standing on the bottom row, pmos hanging from the top row, gates joined in poly, drains
+# on the lane.
 proc tap_buf::inverter {x l wn nfn wp nfp {to_lane 1}} {
     variable bottom
     variable lane_low
@@ -73,7 +71,7 @@ proc tap_buf::draw {name} {
     set pitch 0.6
     cellname create $name
     load $name
-    set x1 5.1
+    set x1 [dev::q [expr {0.7 + 2 * 0.69 + 0.805 + $pitch + 1.61}]]
 
     # input inverter and the out path
     set inv1 [inverter $x1 0.15 0.52 1 0.99 1 0]
@@ -102,7 +100,7 @@ proc tap_buf::draw {name} {
     set lane_y [expr {($lane_low + $lane_high) / 2.0}]
     dev::via1 [dict get $inv1 out] $lane_y
     dev::via1 $a_pad $lane_y
-    dev::rect m2 [expr {$a_pad - 0.13}] [expr {$lane_y - 0.13}] [expr {[dict get $inv1 out] + 0.13}] [expr {$lane_y + 0.13}]
+    dev::rect m2 [expr {$a_pad - 0.16}] [expr {$lane_y - 0.13}] [expr {[dict get $inv1 out] + 0.16}] [expr {$lane_y + 0.13}]
 
     # IN from the top edge onto the input inverter's pmos gate pad
     lassign [dict get $inv1 gate] in_x in_y
@@ -111,6 +109,7 @@ proc tap_buf::draw {name} {
     dev::label IN m2 [expr {$in_x - 0.15}] [expr {$in_y - 0.13}] [expr {$in_x + 0.15}] $height
 
     # wells, taps and rails
+    # The p-tap sits 0.13 up so that its implant stays inside the tile.
     dev::rect nwell 0 $well $width $height
     dev::tap p 0.7 0.13 [expr {$width - 0.7}]
     dev::tap n 0.7 [expr {$height - 0.47}] [expr {$width - 0.7}]
