@@ -46,6 +46,21 @@ proc tap_buf::inverter {x l wn nfn wp nfp {to_lane 1}} {
         end [expr {$x + max([dict get $n length], [dict get $p length])}]]
 }
 
+# Takes away the gate strip and pad that dev::mos draws beside a one-finger nmos at x, whose gate is then
+# driven through the pmos's poly only. On the input inverter they would add 0.2 fF to the stage output.
+proc tap_buf::unpad {x wn} {
+    variable bottom
+    set strip [expr {$bottom + $wn + 0.15}]
+    box values [dev::q [expr {$x - 0.5}]]um [dev::q [expr {$strip - 0.1}]]um [dev::q [expr {$x - 0.1}]]um \
+        [dev::q [expr {$strip + 0.4}]]um
+    foreach layer {poly polycont li viali m1} {
+        erase $layer
+    }
+    box values [dev::q [expr {$x - 0.1}]]um [dev::q $strip]um [dev::q [expr {$x + 0.29}]]um \
+        [dev::q [expr {$strip + 0.27}]]um
+    erase poly
+}
+
 # Output to the next inverter's pad along the lane.
 proc tap_buf::bridge {from to net} {
     variable lane_low
@@ -75,6 +90,7 @@ proc tap_buf::draw {name} {
 
     # input inverter and the out path
     set inv1 [inverter $x1 0.15 0.52 1 0.99 1 0]
+    unpad $x1 0.52
     set p [inverter [expr {[dict get $inv1 end] + $pitch}] 0.16 0.43 1 0.75 1]
     set q [inverter [expr {[dict get $p end] + $pitch}] 0.15 0.65 1 1.16 1]
     set d [inverter [expr {[dict get $q end] + $pitch}] 0.15 0.525 2 0.87 2]
