@@ -92,10 +92,11 @@ proc dev::tap {kind x1 y x2} {
     rect m1 [expr {$x1 + 0.03}] $y [expr {$x2 - 0.03}] [expr {$y + 0.29}]
 }
 
-# Metal1 to metal2 via at (x, y). Magic's contact area holds the cut and the metals' least enclosure.
+# Metal1 to metal2 via at (x, y), with both metals' enclosures. Magic paints via1 at 0.26 (the cut and its
+# 0.055 enclosure); both metals reach 0.03 further left and right.
 proc dev::via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -104,4 +105,40 @@ proc dev::via2 {x y} {
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Net name on a wire, not a port.
+proc dev::name {name layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    magic::label $name center $layer
+}
+
+# Runs body in the caller's frame with every rect, label and name reflected about the line x = axis, so that
+# one drawing procedure gives both halves of a mirrored layout. Calls nest: the innermost axis applies first.
+proc dev::mirror {axis body} {
+    variable mirror_axes
+    if {![info exists mirror_axes] || [llength $mirror_axes] == 0} {
+        set mirror_axes {}
+        foreach command {rect label name} {
+            rename $command ${command}_direct
+            proc $command {args} [string map [list COMMAND ${command}_direct] {
+                variable mirror_axes
+                lassign [lrange $args end-3 end] x1 y1 x2 y2
+                foreach a [lreverse $mirror_axes] {
+                    lassign [list [expr {2.0 * $a - $x2}] [expr {2.0 * $a - $x1}]] x1 x2
+                }
+                COMMAND {*}[lrange $args 0 end-4] $x1 $y1 $x2 $y2
+            }]
+        }
+    }
+    lappend mirror_axes $axis
+    catch {uplevel 1 $body} result options
+    set mirror_axes [lrange $mirror_axes 0 end-1]
+    if {[llength $mirror_axes] == 0} {
+        foreach command {rect label name} {
+            rename $command {}
+            rename ${command}_direct $command
+        }
+    }
+    return -options $options $result
 }
