@@ -18,7 +18,7 @@ proc dev::rect {layer x1 y1 x2 y2} {
 
 proc dev::label {name layer x1 y1 x2 y2} {
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    label $name c $layer
+    magic::label $name c $layer
     port make
 }
 
@@ -94,16 +94,17 @@ proc dev::tap {kind x1 y x2} {
     rect m1 [expr {$x1 + 0.03}] $y [expr {$x2 - 0.03}] [expr {$y + 0.29}]
 }
 
-# Metal1 to metal2 via at (x, y), with both metals' enclosures.
+# Metal1 to metal2 via at (x, y), with both metals' enclosures: the metal1 pad is long in x, the metal2
+# pad long in y. Magic draws a via at the size of its enclosure and cuts it on output.
 proc dev::via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.075}] [expr {$y - 0.075}] [expr {$x + 0.075}] [expr {$y + 0.075}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Metal2 to metal3 via at (x, y).
 proc dev::via2 {x y} {
-    rect m2 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
