@@ -119,7 +119,7 @@ proc dcell::draw {name kf} {
     set pins [dict create]
 
     # ---------------- output stage, input switches and mirrors ----------------
-    dev::tap p 0.7 0.1 [expr {$w - 0.7}]
+    dev::tap p 0.825 0.13 [expr {$w - 0.825}]
 
     # starved inverter column: XN, XSN, XSP, XP stacked from VSS to VDD
     set xn [dev::mos n 1.2 1.0 1.5 0.3 6 0.2 2.84]
@@ -193,7 +193,7 @@ proc dcell::draw {name kf} {
     dev::label OUT m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] 1.0
     dict set pins OUT [list $out_x 0.5 m2]
 
-    dev::tap n 0.7 $ntap_bottom [expr {$w - 0.7}]
+    dev::tap n 0.825 $ntap_bottom [expr {$w - 0.825}]
     dev::rect nwell 0 4.5 $w [expr {$ntap_bottom + 3.49}]
 
     # ---------------- local diodes, band copies and their decoupling ----------------
@@ -271,14 +271,14 @@ proc dcell::draw {name kf} {
         above 15 $r3210 {4.6 8 3 13.6 4 2 16.8 2 1 20.9 1 0}]
     set pairs {}
     set t $t0
-    dev::tap p 0.7 $t [expr {$w - 0.7}]
+    dev::tap p 0.825 $t [expr {$w - 0.825}]
     set ptaps [list $t]
     set ntaps {}
     foreach {orient pnf legs nmos} $specs {
         if {$orient eq "below"} {
             set p [pair_below $t $pnf $legs $nmos]
             set u [dict get $p ntap]
-            dev::tap n 0.7 $u [expr {$w - 0.7}]
+            dev::tap n 0.825 $u [expr {$w - 0.825}]
             dev::rect nwell 0 [expr {$t + 2.08}] $w [expr {$u + 1.2}]
             lappend ntaps $u
         } else {
@@ -290,9 +290,9 @@ proc dcell::draw {name kf} {
     }
     set top_ptap [lindex $ptaps end]
     foreach y [lrange $ptaps 1 end-1] {
-        dev::tap p 0.7 $y [expr {$w - 0.7}]
+        dev::tap p 0.825 $y [expr {$w - 0.825}]
     }
-    dev::tap p 0.7 $top_ptap 22.65
+    dev::tap p 0.825 $top_ptap 22.65
     set h [expr {$top_ptap + 0.29 + 1.08}]
 
     # code bits: one m2 column from each pin down to its switch gates
@@ -314,7 +314,7 @@ proc dcell::draw {name kf} {
             }
             m2v $x [expr {$lowest - 0.13}] $h 0.15
             dev::label $edge$leg m2 [expr {$x - 0.15}] [expr {$h - 1.0}] [expr {$x + 0.15}] $h
-            dict set pins $edge$leg [list $x [expr {$h - 0.5}] m2]
+            dict set pins $edge$leg [list $x [dev::q [expr {$h - 0.5}]] m2]
         }
     }
 
@@ -383,16 +383,16 @@ proc dcell::draw {name kf} {
     }
     dev::label VBN m3 0 [expr {$vbn_y - 0.2}] $w [expr {$vbn_y + 0.2}]
     dev::label VBPF m3 0 [expr {$vbpf_y - 0.2}] $w [expr {$vbpf_y + 0.2}]
-    dict set pins VBN [list [expr {$w / 2}] $vbn_y m3]
-    dict set pins VBPF [list [expr {$w / 2}] $vbpf_y m3]
+    dict set pins VBN [list [dev::q [expr {$w / 2}]] [dev::q $vbn_y] m3]
+    dict set pins VBPF [list [dev::q [expr {$w / 2}]] [dev::q $vbpf_y] m3]
 
     # supply rails
     dev::rect m1 0 0 $w 0.48
     dev::label VSS m1 0 0 $w 0.48
     dev::rect m1 0 [expr {$h - 0.48}] $w $h
     dev::label VDD m1 0 [expr {$h - 0.48}] $w $h
-    dict set pins VSS [list [expr {$w / 2}] 0.24 m1]
-    dict set pins VDD [list [expr {$w / 2}] [dev::q [expr {$h - 0.24}]] m1]
+    dict set pins VSS [list [dev::q [expr {$w / 2}]] 0.24 m1]
+    dict set pins VDD [list [dev::q [expr {$w / 2}]] [dev::q [expr {$h - 0.24}]] m1]
 
-    return [dict create width $w height [dev::q $h] pins $pins]
+    return [dict create width [dev::q $w] height [dev::q $h] pins $pins]
 }
