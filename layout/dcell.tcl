@@ -121,7 +121,8 @@ proc dcell::draw {name kf} {
     # ---------------- output stage, input switches and mirrors ----------------
     dev::tap p 0.825 0.13 [expr {$w - 0.825}]
 
-    # starved inverter column: XN, XSN, XSP, XP stacked from VSS to VDD
+    # starved inverter column: XN, XSN, XSP, XP stacked from VSS to VDD; the switches sit at the
+    # right end of their mirrors, next to the output stage, to keep v1 short
     set xn [dev::mos n 1.2 1.0 1.5 0.3 6 0.2 2.84]
     set xsn [dev::mos nlvt 3.86 3.3 0.75 0.15 2 2.64 4.6]
     dev::rect m1 1.82 2.64 5.0 2.84
@@ -194,11 +195,11 @@ proc dcell::draw {name kf} {
     dict set pins OUT [list $out_x 0.5 m2]
 
     dev::tap n 0.825 $ntap_bottom [expr {$w - 0.825}]
-    dev::rect nwell 0 4.5 $w [expr {$ntap_bottom + 3.49}]
 
     # ---------------- local diodes, band copies and their decoupling ----------------
-    # PMOS row: tops at 13.97, sources on the n-tap below
+    # PMOS row: tops aligned for the poly bridges, sources on the n-tap below
     set pt [expr {$ntap_top + 0.27 + 2.5}]
+    dev::rect nwell 0 4.5 $w [expr {$pt + 0.43}]
     set level1 [expr {$pt + 0.61}]
     set level2 [expr {$pt + 1.01}]
     set xpbr [dev::mos p 1.2 [expr {$pt - 2.0}] 2.0 0.3 $kf $ntap_bottom [expr {$level1 + 0.26}]]
@@ -213,7 +214,7 @@ proc dcell::draw {name kf} {
         dev::rect m1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] [expr {$level1 + 0.1}]
     }
 
-    # NMOS row: bottoms at 15.38, sources up to the p-tap
+    # NMOS row: bottoms aligned above the channel, sources up to the p-tap
     set nb [expr {$pt + 1.41}]
     set t0 [expr {$nb + 3.11}]
     set xdr [dev::mos n 1.2 $nb 1.5 0.3 2 $level1 $t0]
@@ -233,12 +234,14 @@ proc dcell::draw {name kf} {
     set vnf_x [lindex [pad $xnm] 0]
     strap [expr {$vnf_x - 0.13}] [expr {[col $xnm 0] + 0.115}] $level2
 
-    # vnr: XDR diode and the XN gate; vpf: the XP gate
+    # vnr to the XDR diode and the XN gate
     set vnr_x [lindex [pad $xdr] 0]
     dev::via1 $vnr_x [lindex [pad $xdr] 1]
     dev::via1 $vnr_x [expr {$level1 + 0.13}]
     dev::via1 $vnr_x [lindex [pad $xn] 1]
     m2v $vnr_x [expr {[lindex [pad $xn] 1] - 0.13}] [expr {[lindex [pad $xdr] 1] + 0.13}]
+
+    # vpf to the XP gate
     set vpf_x 5.6
     dev::via1 $vpf_x [expr {$level1 + 0.13}]
     lassign [pad $xp] gx gy
@@ -250,7 +253,7 @@ proc dcell::draw {name kf} {
     dev::via1 $vnf_x [lindex [pad $xnm] 1]
     dev::via1 $vnf_x [expr {$level2 + 0.13}]
 
-    # VBN and its VSS shields
+    # VBN down to the band copies
     set vbn_y [expr {$nb + 2.02}]
     lassign [pad $xnb] gx gy
     dev::via1 $gx $gy
@@ -258,8 +261,8 @@ proc dcell::draw {name kf} {
     dev::via2 $gx $vbn_y
 
     # ---------------- fine legs and code switches ----------------
+    # pairs from the bottom: R5 in two halves, R4, R3 to R0, then the F legs alike
     set r3210 {3 3 3 3 2 2 1 0}
-    set period 6.71
     set specs [list \
         below 16 {5 5 5 5 5 5 5 5 5} {6.275 16 5} \
         above 16 {5 5 5 5 5 5 5 5} {6.275 16 5} \
