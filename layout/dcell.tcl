@@ -198,14 +198,15 @@ proc dcell::draw {name kf} {
 
     # ---------------- local diodes, band copies and their decoupling ----------------
     # PMOS row: tops aligned for the poly bridges, sources on the n-tap below
-    set pt [expr {$ntap_top + 0.27 + 2.5}]
+    set pt [expr {$ntap_top + 0.27 + 3.0}]
     dev::rect nwell 0 4.5 $w [expr {$pt + 0.43}]
     set level1 [expr {$pt + 0.61}]
     set level2 [expr {$pt + 1.01}]
     set xpbr [dev::mos p 1.2 [expr {$pt - 2.0}] 2.0 0.3 $kf $ntap_bottom [expr {$level1 + 0.26}]]
     set xdpb [dev::mos p 3.85 [expr {$pt - 2.0}] 2.0 0.3 1 $ntap_bottom [expr {$level1 + 0.26}]]
     poly_bridge $xpbr $xdpb $pt
-    set xdpf [dev::mos p 5.4 [expr {$pt - 1.5}] 1.5 0.3 4 $ntap_bottom [expr {$level1 + 0.26}]]
+    # diodes in the finger width of their mirrors (W 3 and 1.5 fingers bin differently)
+    set xdpf [dev::mos p 5.4 [expr {$pt - 3.0}] 3.0 0.3 2 $ntap_bottom [expr {$level1 + 0.26}]]
     set xcpf [dev::mos p 8.7 [expr {$pt - 2.5}] 2.5 5.0 2 $ntap_bottom $pt]
     column [col $xcpf 1] $ntap_bottom [expr {$pt - 2.4}]
     poly_bridge $xdpf $xcpf $pt
