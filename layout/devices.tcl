@@ -18,7 +18,7 @@ proc dev::rect {layer x1 y1 x2 y2} {
 
 proc dev::label {name layer x1 y1 x2 y2} {
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    magic::label $name c $layer
+    ::magic::label $name c $layer
     port make
 }
 
@@ -94,11 +94,11 @@ proc dev::tap {kind x1 y x2} {
     rect m1 [expr {$x1 + 0.03}] $y [expr {$x2 - 0.03}] [expr {$y + 0.29}]
 }
 
-# Metal1 to metal2 via at (x, y), with both metals' enclosures: the metal1 pad is long in x, the metal2
-# pad long in y. Magic draws a via at the size of its enclosure and cuts it on output.
+# Metal1 to metal2 via at (x, y), with both metals' enclosures. Magic paints via1 at 0.26 (the cut and its
+# 0.055 enclosure); both metals reach 0.03 further left and right.
 proc dev::via1 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
