@@ -36,7 +36,7 @@ proc dcell::poly_bridge {left right top} {
     dev::rect poly $x1 [expr {$top + 0.15}] $x2 [expr {$top + 0.42}]
 }
 
-# Extends every gate finger of a PMOS down to the strip of the NMOS below it (shared gate).
+# Joins each gate finger of an NMOS to the finger of the PMOS drawn above it at the same x (shared gate).
 proc dcell::gate_riser {device l ybottom ytop} {
     foreach x [lrange [dict get $device columns] 0 end-1] {
         set gx [expr {$x + 0.145}]
@@ -187,12 +187,12 @@ proc dcell::draw {name kf} {
     dev::via1 $in_x [lindex [pad $xsp] 1]
     m2v $in_x 0 [expr {[lindex [pad $xsp] 1] + 0.13}] 0.15
     dev::label IN m2 [expr {$in_x - 0.15}] 0 [expr {$in_x + 0.15}] 1.0
-    dict set pins IN [list $in_x 0.5 m2]
+    dict set pins IN [list [dev::q $in_x] 0.500 m2]
     set out_x [col $xmin 1]
     dev::via1 $out_x 4.79
     m2v $out_x 0 4.92 0.15
     dev::label OUT m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] 1.0
-    dict set pins OUT [list $out_x 0.5 m2]
+    dict set pins OUT [list [dev::q $out_x] 0.500 m2]
 
     dev::tap n 0.825 $ntap_bottom [expr {$w - 0.825}]
 
@@ -318,7 +318,7 @@ proc dcell::draw {name kf} {
             }
             m2v $x [expr {$lowest - 0.13}] $h 0.15
             dev::label $edge$leg m2 [expr {$x - 0.15}] [expr {$h - 1.0}] [expr {$x + 0.15}] $h
-            dict set pins $edge$leg [list $x [dev::q [expr {$h - 0.5}]] m2]
+            dict set pins $edge$leg [list [dev::q $x] [dev::q [expr {$h - 0.5}]] m2]
         }
     }
 
@@ -395,7 +395,7 @@ proc dcell::draw {name kf} {
     dev::label VSS m1 0 0 $w 0.48
     dev::rect m1 0 [expr {$h - 0.48}] $w $h
     dev::label VDD m1 0 [expr {$h - 0.48}] $w $h
-    dict set pins VSS [list [dev::q [expr {$w / 2}]] 0.24 m1]
+    dict set pins VSS [list [dev::q [expr {$w / 2}]] 0.240 m1]
     dict set pins VDD [list [dev::q [expr {$w / 2}]] [dev::q [expr {$h - 0.24}]] m1]
 
     return [dict create width [dev::q $w] height [dev::q $h] pins $pins]
