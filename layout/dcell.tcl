@@ -137,11 +137,11 @@ proc dcell::draw {name kf} {
     dev::rect m1 3.89 4.3 [expr {$xo - 0.16}] 4.6
 
     # output stage: inverter (XMIN/XMIP), Schmitt stacks, feedback devices
-    set xmin [dev::mos n $xo 3.05 1.0 0.15 2 0.2 4.92]
-    set xmip [dev::mos p $xo 5.06 2.6 0.15 2 4.66 $ntap_top]
+    set xmin [dev::mos n $xo 2.05 2.0 0.15 1 0.2 4.92]
+    set xmip [dev::mos p $xo 5.06 5.2 0.15 1 4.66 $ntap_top]
     gate_riser $xmin 0.15 4.4 5.0
 
-    set x1 [expr {$xo + 1.8}]
+    set x1 [expr {$xo + 1.4}]
     set schn [dev::mos nlvt $x1 3.63 0.42 0.15 2 3.63 4.05]
     set schp [dev::mos p $x1 5.06 1.0 0.15 2 5.06 6.06]
     gate_riser $schn 0.15 4.4 5.0
