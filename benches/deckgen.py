@@ -67,6 +67,12 @@ def bias_and_line(band_nodes, en, ref_node, sel, code_nodes, taps, ina="INA", in
             f" {ina} {inb} VDD 0 {line}"]
 
 
+def line_net(e, instance, net):
+    """A net inside one of the line's blocks as this run's line names it: xd2.v1 in the schematic, xd2_v1 in
+    signoff's extraction of the drawn line (flat, with the path joined by '_')."""
+    return f"{instance}_{net}" if "line" in supplied_cells(e) else f"{instance}.{net}"
+
+
 SCHEMATIC_LINE = "line_schematic"
 
 

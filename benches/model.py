@@ -577,11 +577,12 @@ def jitter_runs(ctx, nmul):
     dg.run_ngspice(mj.period_deck(header, ctx.line.period(band, a0)), wd, "period")
     tab = mm.read_wrdata(os.path.join(wd, "period.txt"))
     period = mj.period_from_run(tab["time"], tab["v(p0)"], vdd)
-    deck, times = mj.isf_deck(header, vdd, period)
+    node = mj.kick_node(e)
+    deck, times = mj.isf_deck(header, vdd, period, node)
     dg.run_ngspice(deck, wd, "isf")
     tab = mm.read_wrdata(os.path.join(wd, "isf.txt"))
     isf, drift, _ = mj.isf_from_run(tab["time"], tab["v(p0)"], tab[f"v(xline.s{mj.KICK_STAGE - 1})"],
-                                    tab[f"v({mj.KICK_NODE})"], vdd, times, period)
+                                    tab[f"v({node})"], vdd, times, period)
     gap = mj.check_coverage(isf[:, 0])
     spectra, parts = {}, {}
     for high in (True, False):
@@ -589,7 +590,7 @@ def jitter_runs(ctx, nmul):
             name = f"noise_{'pd' if high else 'pu'}_{level * 1000:.0f}mv"
             sub = os.path.join(wd, name)
             os.makedirs(sub, exist_ok=True)
-            dg.run_ngspice(mj.noise_deck(header, vdd, high, level), sub, name)
+            dg.run_ngspice(mj.noise_deck(header, vdd, high, level, node), sub, name)
             f, p = mj.noise_parts(mj.read_ascii_raw(os.path.join(sub, "noise.raw")))
             parts[(high, level)] = p
             spectra[(high, level)] = tuple(p[(g, "flicker")] + p[(g, "white")] for g in mj.GROUPS)

@@ -398,5 +398,9 @@ proc dcell::draw {name kf} {
     dict set pins VSS [list [dev::q [expr {$w / 2}]] 0.240 m1]
     dict set pins VDD [list [dev::q [expr {$w / 2}]] [dev::q [expr {$h - 0.24}]] m1]
 
-    return [dict create width [dev::q $w] height [dev::q $h] pins $pins]
+    set span {{y} {list [dev::q [expr {$y - 0.2}]] [dev::q [expr {$y + 0.2}]]}}
+    set rails [dict create VBN [list [apply $span $vbn_y]] VBPF [list [apply $span $vbpf_y]] \
+        VSS [list [apply $span [expr {$vbn_y - 0.7}]] [apply $span [expr {$vbn_y + 0.7}]]] \
+        VDD [list [apply $span [expr {$vbpf_y - 0.7}]] [apply $span [expr {$vbpf_y + 0.7}]]]]
+    return [dict create width [dev::q $w] height [dev::q $h] pins $pins rails $rails]
 }

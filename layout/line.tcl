@@ -45,7 +45,8 @@ foreach t $tracks {
     incr i
 }
 
-set xstage0 $wm
+# the multiplexer's and stage 1's wells need 1.27 um between them
+set xstage0 [expr {$wm + 1.3}]
 foreach k {1 2 3 4} {
     set xs($k) [expr {$xstage0 + [lsearch $slots $k] * $wd}]
     set cell($k) [expr {$k == 1 ? "dcell_kf3" : "dcell_kf1"}]
@@ -84,7 +85,7 @@ foreach k {1 2 3 4} {
 }
 
 # taps under their stages, IN below the stage's OUT; the REFB dummy under the multiplexer
-set xtref 0.0
+set xtref [expr {[pin mux_front A] - [pin tap_buf IN]}]
 set spans [list [list $xtref [expr {$xtref + $wt}]]]
 foreach k {1 2 3 4} {
     set xt($k) [expr {$xs($k) + [pin $cell($k) OUT] - [pin tap_buf IN]}]
@@ -249,8 +250,8 @@ m2 $gx $gy $ybias(VBN)
 dev::via2 $gx $ybias(VBN)
 set ytop_rail [expr {$yrow + $hd - 0.24}]
 set yp [expr {$yrow + $hd - 0.48 - 1.0 - 3.5}]
-dev::rect nwell [expr {$xrow_end + 0.7}] [expr {$yp - 1.2}] [expr {$xcore2 - 0.2}] [expr {$yrow + $hd}]
-dev::tap n [expr {$xrow_end + 1.0}] [expr {$yrow + $hd - 0.47}] [expr {$xcore2 - 0.5}]
+dev::rect nwell [expr {$xrow_end + 1.3}] [expr {$yp - 1.2}] [expr {$xcore2 - 0.2}] [expr {$yrow + $hd}]
+dev::tap n [expr {$xrow_end + 1.6}] [expr {$yrow + $hd - 0.47}] [expr {$xcore2 - 0.5}]
 set g [mos_cap p [expr {$xdec + 1.0}] $yp 3.5 3.5 $ytop_rail]
 lassign $g gx gy
 dev::via1 $gx $gy
@@ -299,7 +300,7 @@ foreach {y1 y2} [list $ytap [expr {$ytap + 0.48}] $yrow [expr {$yrow + 0.48}]] {
     dev::rect m1 $xp1 $y1 $xp2 $y2
 }
 set vdd_rails [list [list [expr {$ytap + $ht - 0.48}] [expr {$xp1 + 0.59}] [expr {$xp2 - 0.59}]] \
-    [list [expr {$yrow + $hd - 0.48}] [expr {$xp1 + 0.59}] 0.55] [list [expr {$yrow + $hd - 0.48}] $wm [expr {$xp2 - 0.59}]]]
+    [list [expr {$yrow + $hd - 0.48}] [expr {$xp1 + 0.59}] 0.55] [list [expr {$yrow + $hd - 0.48}] $xstage0 [expr {$xp2 - 0.59}]]]
 foreach rail $vdd_rails {
     lassign $rail y1 xa xb
     dev::rect m1 $xa $y1 $xb [expr {$y1 + 0.48}]

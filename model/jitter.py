@@ -13,7 +13,7 @@ F_HI = 50e6
 REF_RJ_S = 0.3e-12
 STAGES = 4
 KICK_STAGE = 2
-KICK_NODE = f"xline.xd{KICK_STAGE}.v1"   # the starved node of a plain stage
+KICK_NET = "v1"     # the starved node of a plain stage
 KICK_Q = 0.5e-15
 KICK_W = 20e-12
 KICKS = 30
@@ -32,9 +32,14 @@ class JitterError(Exception):
 
 
 # DECKS
-def isf_deck(header, vdd, period_s):
+def kick_node(e):
+    """Stage KICK_STAGE's starved node, as the line of this run names it."""
+    return "xline." + dg.line_net(e, f"xd{KICK_STAGE}", KICK_NET)
+
+
+def isf_deck(header, vdd, period_s, node):
     """Free-running line (header: line_header lines with band and codes set) with KICKS charge kicks of KICK_Q
-    into stage KICK_STAGE's starved node, one a cycle, each a 1/KICKS cycle later in phase."""
+    into stage KICK_STAGE's starved node (node), one a cycle, each a 1/KICKS cycle later in phase."""
     t0 = SETTLE_NS * 1e-9 + LEAD * period_s
     times = [t0 + k * period_s * (1 + 1 / KICKS) for k in range(KICKS)]
     peak = 2 * KICK_Q / KICK_W
@@ -43,10 +48,10 @@ def isf_deck(header, vdd, period_s):
         pwl += [f"{t:.5e} 0", f"{t + KICK_W / 2:.5e} {peak:.5e}", f"{t + KICK_W:.5e} 0"]
     t_end = times[-1] + (2 + LEAD) * period_s
     L = list(header)
-    L.append(f"Ikick 0 {KICK_NODE} PWL(" + " ".join(pwl) + ")")
+    L.append(f"Ikick 0 {node} PWL(" + " ".join(pwl) + ")")
     step = period_s / 200
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-          f"tran {step:.4e} {t_end:.5e} 0 {step:.4e}", f"wrdata isf.txt v(p0) v(xline.s{KICK_STAGE - 1}) v({KICK_NODE})",
+          f"tran {step:.4e} {t_end:.5e} 0 {step:.4e}", f"wrdata isf.txt v(p0) v(xline.s{KICK_STAGE - 1}) v({node})",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", times
 
@@ -84,12 +89,12 @@ def levels(vdd):
     return [0.02, vdd / 2, vdd - 0.02]
 
 
-def noise_deck(header, vdd, ref_high, level):
+def noise_deck(header, vdd, ref_high, level, node):
     """The line with stage 1 following a static REF through the select branch (SEL high), so stage KICK_STAGE's
     input rests at a rail, and its starved node held at `level` by a source whose current is the output."""
     L = [x for x in header if not x.startswith(("VREF ", "VSEL ", ".ic "))]
     L += [f"VREF REF 0 {vdd if ref_high else 0:g} ac 1", f"VSEL SEL 0 {vdd:g}",
-          f"Vhold {KICK_NODE} 0 {level:g}", "Hsense isense 0 Vhold 1"]
+          f"Vhold {node} 0 {level:g}", "Hsense isense 0 Vhold 1"]
     L += [".control", "set num_threads=1", "set filetype=ascii", "op",
           "noise v(isense) VREF dec 5 1k 2g 1", "setplot noise1", "write noise.raw", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
