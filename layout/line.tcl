@@ -32,20 +32,18 @@ set wm [size mux_front width]
 set ht [size tap_buf height]
 set wt [size tap_buf width]
 
-# channel tracks on metal3, from the stage row down
-set tracks {S1 S2 S3 S4 REFB Y1 SEL INA INB}
-set pitch 0.9
-set hc [expr {[llength $tracks] * $pitch + 1.2}]
+# channel tracks on metal3, levels from the stage row down: the multiplexer's own nets (left of the stages) share
+# levels with the stage hops, so the channel, which every stage output crosses to its tap, stays short
+set level {S1 0 SEL 0 S2 1 INA 1 S3 2 INB 2 S4 3 Y1 4 REFB 5}
+set pitch 1.0
+set hc [expr {0.9 + 5 * $pitch + 1.0}]
 set ytap 0.0
 set ychan [expr {$ytap + $ht}]
 set yrow [expr {$ychan + $hc}]
-set i 0
-foreach t $tracks {
-    set ytrack($t) [expr {$yrow - 0.9 - $i * $pitch}]
-    incr i
+foreach {t n} $level {
+    set ytrack($t) [expr {$yrow - 0.9 - $n * $pitch}]
+    set used($n) {}
 }
-
-# the multiplexer's and stage 1's wells need 1.27 um between them
 set xstage0 [expr {$wm + 1.3}]
 foreach k {1 2 3 4} {
     set xs($k) [expr {$xstage0 + [lsearch $slots $k] * $wd}]
@@ -136,6 +134,14 @@ proc net {track tops bottoms {ends {}} {length 0} {stretch right}} {
             set x1 [expr {$x2 - $length}]
         }
     }
+    set n [dict get $::level $track]
+    foreach span $::used($n) {
+        lassign $span a b
+        if {$x1 < $b + 0.5 && $x2 > $a - 0.5} {
+            error "track $track runs into another net on its level"
+        }
+    }
+    lappend ::used($n) [list $x1 $x2]
     m3 $x1 $x2 $y
     return [expr {$x2 - $x1}]
 }
