@@ -1,5 +1,6 @@
 # The drawn line: Magic draws it from layout/*.tcl into build/layout/line.gds (never committed).
-#   make layout   the GDS, and the line's LVS schematic build/netlist/line_lvs.spice (also built by make netlist)
+#   make layout   the GDS, its extraction with the fingers merged (build/layout/line.spice, the netlist that the
+#                 sign-off simulates), and the line's LVS schematic build/netlist/line_lvs.spice (also made by make netlist)
 
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -8,7 +9,7 @@ LINE_LEAVES := mux_front dcell tap_buf line_loads
 
 .PHONY: layout
 
-layout: $(LAYOUT_DIR)/line.gds build/netlist/line_lvs.spice
+layout: $(LAYOUT_DIR)/line.gds $(LAYOUT_DIR)/line.spice build/netlist/line_lvs.spice
 
 netlist: build/netlist/line_lvs.spice
 
@@ -26,3 +27,8 @@ $(LAYOUT_DIR)/line.gds: $(wildcard layout/*.tcl) mk/layout.mk
 build/netlist/line_lvs.spice: build/netlist/line.spice $(LINE_LEAVES:%=blocks/%.sp) mk/layout.mk
 	@mkdir -p $(@D)
 	cat $(filter %.spice %.sp,$^) | grep -v '^\.end$$' > $@.tmp && mv -f $@.tmp $@
+
+# Magic's C-only extraction by signoff (it matches the schematic and names the nets as there), then merged
+$(LAYOUT_DIR)/line.spice: $(LAYOUT_DIR)/line.gds build/netlist/line_lvs.spice layout/merge_fingers.py mk/extract.toml
+	signoff extract mk/extract.toml line
+	python3 layout/merge_fingers.py build/extracted/line.spice $@
