@@ -1,5 +1,5 @@
 # doorbell-strobe: top-level Makefile. Each tool's rules live in mk/NAME.mk.
-#   make              the parent cells' netlists and the logic (rtl)
+#   make              the parent cells' netlists, the logic (rtl) and the drawn line (layout)
 #   make netlist      build/netlist/line.spice and build/netlist/mdll_core.spice from xschem/
 #   make schematics   regenerates xschem/ (symbols, line.sch, mdll_core.sch) from xschem/gen_schematics.py
 #   make clean        removes build/
@@ -8,7 +8,7 @@
 .DEFAULT_GOAL := all
 .PHONY: all clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 include mk/*.mk
 

@@ -1,21 +1,23 @@
 # Tests and sign-off.
 #   make loop     the whole transistor loop at tt (N = 6 and 8), as the sign-off runs it; ends 0 when both lock
 #   make ripple   the locked loop under 20 mV of supply ripple at 1 MHz, tt, N = 8 (a stretch row, outside CI)
-#   make check    the tests (pytest) and then the whole sign-off; its last line is the verdict
+#   make check    the tests (pytest) and then the whole sign-off: the drawn line's configuration first (DRC, LVS,
+#                 extraction, its ring bench), then the core's; the last line is the core's verdict
 .PHONY: check test loop ripple signoff
 
-test: netlist rtl
+test: netlist rtl layout
 	python3 -m pytest -q tests
 
 # signoff sim exits 1 on any missed row; this target asks only that both runs locked and printed their figures
-loop: netlist rtl
+loop: netlist rtl layout
 	-signoff sim signoff/mdll.toml loop --corner tt --out build/loop
 	python3 mk/locked.py build/loop/spec/values.csv
 
-ripple: netlist rtl
+ripple: netlist rtl layout
 	signoff sim mk/ripple.toml ripple --corner tt --at nmul=8 --out build/ripple
 
-signoff: netlist rtl
+signoff: netlist rtl layout
+	signoff run signoff/line.toml -j $$(sh mk/jobs.sh)
 	signoff run signoff/mdll.toml -j $$(sh mk/jobs.sh)
 
 check: test signoff

@@ -3,6 +3,7 @@
 #                 sign-off simulates), and the line's LVS schematic build/netlist/line_lvs.spice (also made by make netlist)
 
 MAGIC      ?= magic
+PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 LINE_LEAVES := mux_front dcell tap_buf line_loads
