@@ -73,6 +73,14 @@ def line_net(e, instance, net):
     return f"{instance}_{net}" if "line" in supplied_cells(e) else f"{instance}.{net}"
 
 
+def leaf(e, name):
+    """Include lines of one of the line's own blocks (blocks/NAME.sp) for a block bench that drives with it,
+    unless signoff's netlist holds it already (the line's schematic, with --schematic)."""
+    if name.lower() in supplied_cells(e):
+        return []
+    return [f".include {os.path.join(ROOT, 'blocks', name + '.sp')}"]
+
+
 SCHEMATIC_LINE = "line_schematic"
 
 

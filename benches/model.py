@@ -361,7 +361,8 @@ def fine_transient(L, wd, name, t_stop, vectors):
 def dqs_delays_ps(e, period_s):
     """The tap buffer's output to DQS (0.5 pF), rising and falling edges (ps), at the period in force."""
     vdd, wd = e["vdd"], e["SIGNOFF_DIR"]
-    L = block_header(e, "DQS buffer")
+    # the tap buffer is the line's, drawn inside it: its schematic drives dqs_buf here
+    L = block_header(e, "DQS buffer") + dg.leaf(e, "tap_buf")
     L += [f"VIN IN 0 PULSE(0 {vdd} 0.2n 60p 60p {period_s / 2 - 60e-12:.5e} {period_s:.5e})",
           "Xtap IN P90 P270 VDD 0 tap_buf", "CT P270 0 10f", "Xdqs P90 DQS DQSB VDD 0 dqs_buf",
           "CL DQS 0 0.5p", "CLB DQSB 0 4f"]
