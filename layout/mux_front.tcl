@@ -1,220 +1,243 @@
 namespace eval mux_front {
-    # rows: nmos bottoms, INA/INB strap, Y lane, well edge, pmos tops, select tracks
-    variable bottom 0.69
-    variable strap 1.15
-    variable lane 1.68
-    variable well [expr {$bottom + 0.75 + 0.34}]
-    variable top [expr {$well + 0.18 + 1.0}]
-    variable height [dev::q [expr {$top + 1.09}]]
-    variable sel_track 2.2
-    variable selb_track 2.62
-    variable gap 0.6
+    # rows: nmos bottoms, the pass gates' nmos top, pmos bottoms, height
+    variable yn 1.15
+    variable tn [expr {$yn + 2.0}]
+    variable yp [expr {$tn + 3.51}]
+    variable height 11.5
+
+    # gate tracks above the pass gates' nmos: selb, SEL, selb
+    variable track [dict create lower [expr {$tn + 1.325}] mid [expr {$tn + 1.755}] upper [expr {$tn + 2.185}]]
+
+    # x from the axis (Y's column) out, drawn for B's side: the pass gates' columns, the input inverter, the
+    # dummy stage input, and the select inverter (drawn on A's side only)
+    variable inverter 1.47
+    variable load 2.5
+    variable select 3.53
+    variable half_left [expr {$select + 0.66 + 0.7}]
+    variable half_right [expr {$load + 0.585 + 0.7}]
 }
 
-proc mux_front::reflect {axis x} {
-    return [expr {2.0 * $axis - $x}]
-}
-
-# Transmission gate at x, nmos 4 x 0.5 under pmos 4 x 1, each column joined from bottom to top: even columns
-# to the strap, odd ones to the lane. The nmos gate rises along its pad line to its track, the pmos gate comes
-# down to its track 0.46 further out.
-proc mux_front::gate {x nmos_track pmos_track} {
-    variable bottom
-    variable strap
-    variable lane
-    variable top
-    variable sel_track
-    variable selb_track
-    dev::mos nlvt $x $bottom 0.5 0.15 4 $bottom [expr {$bottom + 0.5}]
-    set p [dev::mos p $x [expr {$top - 1.0}] 1.0 0.15 4 [expr {$top - 1.0}] $top]
-    set columns [dict get $p columns]
-    for {set i 0} {$i < 5} {incr i} {
-        set cx [lindex $columns $i]
-        dev::rect m1 [expr {$cx - 0.115}] $bottom [expr {$cx + 0.115}] $top
-        if {$i % 2 == 0} {
-            dev::via1 $cx $strap
-        } else {
-            dev::via1 $cx $lane
-        }
+proc mux_front::types {kind} {
+    switch $kind {
+        n    {return {ndiff ndiffc nfet}}
+        nlvt {return {ndiff ndiffc nfetlvt}}
+        p    {return {pdiff pdiffc pfet}}
     }
-
-    # Both lines cross both tracks with a via landing at each, whichever track they take, so that the two
-    # sides keep the same metal1 next to INA and INB.
-    set low [expr {min($sel_track, $selb_track)}]
-    set high [expr {max($sel_track, $selb_track)}]
-    dev::rect m1 [expr {$x - 0.39}] [expr {$bottom + 0.6}] [expr {$x - 0.16}] $high
-    dev::rect m1 [expr {$x - 0.85}] [expr {$top + 0.1}] [expr {$x - 0.16}] [expr {$top + 0.33}]
-    dev::rect m1 [expr {$x - 0.85}] $low [expr {$x - 0.62}] [expr {$top + 0.33}]
-    foreach line_x [list [expr {$x - 0.275}] [expr {$x - 0.735}]] {
-        foreach track [list $low $high] {
-            dev::rect m1 [expr {$line_x - 0.16}] [expr {$track - 0.13}] [expr {$line_x + 0.16}] [expr {$track + 0.13}]
-        }
-    }
-    dev::via1 [expr {$x - 0.275}] $nmos_track
-    dev::via1 [expr {$x - 0.735}] $pmos_track
-    return $columns
 }
 
-# Inverter or dummy load at x: nmos nf x wn on the bottom line, pmos 3 x 1 from the top line, gates joined in
-# poly. An inverter brings its drains to the lane, a load ties every column to its rail.
-proc mux_front::pair {x kind wn nf load} {
-    variable bottom
-    variable lane
-    variable top
+# Source/drain column at x over a diffusion from y1 to y2: contacts and li, and metal1 the diffusion's height
+# unless the column is li only.
+proc mux_front::column {kind x y1 y2 metal} {
+    lassign [types $kind] diff contact
+    set c1 [expr {$x - 0.085}]
+    set c2 [expr {$x + 0.085}]
+    dev::rect $contact $c1 [expr {$y1 + 0.06}] $c2 [expr {$y2 - 0.06}]
+    dev::rect li $c1 [expr {$y1 - 0.02}] $c2 [expr {$y2 + 0.02}]
+    if {$metal} {
+        dev::rect viali $c1 [expr {$y1 + 0.06}] $c2 [expr {$y2 - 0.06}]
+        dev::rect m1 [expr {$c1 - 0.03}] $y1 [expr {$c2 + 0.03}] $y2
+    }
+}
+
+# Single-finger transistors in one diffusion from y to y + w: columns at the given x, a gate centred
+# between each pair; the gate poly reaches 0.13 past both diffusion edges. Metal: 1 or 0 per column (li only).
+proc mux_front::row {kind columns y w metal} {
+    lassign [types $kind] diff contact channel
+    set y2 [expr {$y + $w}]
+    dev::rect $diff [expr {[lindex $columns 0] - 0.145}] $y [expr {[lindex $columns end] + 0.145}] $y2
+    foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
+        set g [expr {($a + $b) / 2.0}]
+        dev::rect poly [expr {$g - 0.075}] [expr {$y - 0.13}] [expr {$g + 0.075}] [expr {$y2 + 0.13}]
+        dev::rect $channel [expr {$g - 0.075}] $y [expr {$g + 0.075}] $y2
+    }
+    foreach x $columns m $metal {
+        column $kind $x $y $y2 $m
+    }
+}
+
+# Poly contact centred at (x, y) with its li, 0.27 wide and 0.33 tall; with m1, also the li-metal1 cut.
+proc mux_front::poly_contact {x y {m1 0}} {
+    dev::rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    dev::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    dev::rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    if {$m1} {
+        dev::rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# Via1 with its long enclosure vertical, for columns at the 0.44 pitch; with li, on a li-only column.
+proc mux_front::via {x y {li 0}} {
+    if {$li} {
+        dev::rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    dev::rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    dev::rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    dev::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Inverter with its drain column at x, gate at x + 0.22 and source at x + 0.44; the input contact sits below
+# the nmos, drawn toward the drain to clear the source's li down to the tap. Returns the input's x.
+proc mux_front::inverter {x wn wp drain_metal} {
+    variable yn
+    variable yp
     variable height
-    set n [dev::mos $kind $x $bottom $wn 0.15 $nf 0.24 [expr {$load ? $bottom + $wn : $lane + 0.115}]]
-    set yp [expr {$top - 1.0}]
-    set p [dev::mos p $x $yp 1.0 0.15 3 $yp $top]
-    set columns [dict get $p columns]
-    for {set i 0} {$i < 4} {incr i} {
-        set cx [lindex $columns $i]
-        if {$i % 2 == 0 || $load} {
-            dev::rect m1 [expr {$cx - 0.115}] [expr {$top - 0.1}] [expr {$cx + 0.115}] [expr {$height - 0.24}]
-        } else {
-            dev::rect m1 [expr {$cx - 0.115}] [expr {$lane - 0.1}] [expr {$cx + 0.115}] [expr {$yp + 0.1}]
+    set s [expr {$x + 0.44}]
+    set g [expr {$x + 0.22}]
+    row n [list $x $s] $yn $wn [list $drain_metal 1]
+    row p [list $x $s] $yp $wp [list $drain_metal 1]
+    dev::rect poly [expr {$g - 0.075}] [expr {$yn + $wn}] [expr {$g + 0.075}] $yp
+
+    # The gate's run between the rows is 0.3 wide, to halve its resistance to the pmos.
+    dev::rect poly [expr {$g - 0.075}] [expr {$yn + $wn + 0.2}] [expr {$g + 0.225}] [expr {$yp - 0.2}]
+
+    dev::rect li [expr {$s - 0.085}] 0.31 [expr {$s + 0.215}] [expr {$yn + 0.06}]
+    dev::rect m1 [expr {$s - 0.115}] [expr {$yp + $wp}] [expr {$s + 0.115}] [expr {$height - 0.24}]
+
+    set in_x [expr {$g - 0.12}]
+    poly_contact $in_x 0.785 1
+    dev::rect poly [expr {$g - 0.075}] 0.785 [expr {$g + 0.075}] $yn
+    via $in_x 0.785
+    return $in_x
+}
+
+# One side, drawn as B's to the right of the axis; A's is its mirror image. Gate nets by position (inner gates
+# beside Y, outer ones beside the dummy output), each taken by a li riser to its track: selb to the lower
+# track from the nmos and the upper one from the pmos, SEL to the middle one from either.
+proc mux_front::side {axis in out dummy gates} {
+    variable yn
+    variable tn
+    variable yp
+    variable height
+    variable track
+    variable inverter
+    variable load
+    set y_x $axis
+    set in_tg [expr {$axis + 0.44}]
+    set dummy_x [expr {$axis + 0.88}]
+
+    # pass gate and dummy gate in one diffusion, sharing the input's column
+    row nlvt [list $y_x $in_tg $dummy_x] $yn 2.0 {0 0 0}
+    row p [list $y_x $in_tg $dummy_x] $yp 4.0 {0 0 0}
+
+    foreach {position offset} {inner 0.24 outer 0.66} {
+        set x [expr {$axis + $offset}]
+        set g [expr {$axis + ($position eq "inner" ? 0.22 : 0.66)}]
+        set ny [expr {$tn + ($position eq "inner" ? 0.365 : 0.905)}]
+        set py [expr {$tn + ($position eq "inner" ? 3.145 : 2.605)}]
+        dev::rect poly [expr {$g - 0.075}] [expr {$tn + 0.13}] [expr {$g + 0.075}] $ny
+        dev::rect poly [expr {$g - 0.075}] $py [expr {$g + 0.075}] [expr {$yp - 0.13}]
+        poly_contact $x $ny
+        poly_contact $x $py
+        set n_track [expr {[dict get $gates n $position] eq "SEL" ? "mid" : "lower"}]
+        set p_track [expr {[dict get $gates p $position] eq "SEL" ? "mid" : "upper"}]
+        set nt [dict get $track $n_track]
+        set pt [dict get $track $p_track]
+        dev::rect li [expr {$x - 0.085}] $ny [expr {$x + 0.085}] [expr {$nt + 0.115}]
+        dev::rect li [expr {$x - 0.085}] [expr {$pt - 0.115}] [expr {$x + 0.085}] $py
+        foreach t [list $nt $pt] {
+            dev::rect viali [expr {$x - 0.085}] [expr {$t - 0.085}] [expr {$x + 0.085}] [expr {$t + 0.085}]
         }
     }
-    if {$load} {
-        foreach cx [lindex [dict get $n columns] 1] {
-            dev::rect m1 [expr {$cx - 0.115}] 0.24 [expr {$cx + 0.115}] [expr {$bottom + 0.1}]
-        }
-    } else {
-        dev::rect m1 [expr {[lindex $columns 1] - 0.115}] [expr {$lane - 0.1}] \
-            [expr {[lindex $columns 3] + 0.115}] [expr {$lane + 0.13}]
+
+    # input inverter
+    set in_x [inverter [expr {$axis + $inverter}] 1.5 3.0 0]
+    dev::rect m2 [expr {$in_x - 0.15}] 0 [expr {$in_x + 0.15}] 0.945
+    dev::label $in m2 [expr {$in_x - 0.15}] 0 [expr {$in_x + 0.15}] 0.945
+
+    # inverter output: straps across the dummy column at the middle of both rows, the riser on the inverter's
+    # drain
+    set drain [expr {$axis + $inverter}]
+    set ys [expr {$yn + 1.0}]
+    set yps [expr {$yp + 2.0}]
+    foreach y [list $ys $yps] {
+        via $in_tg $y 1
+        via $drain $y 1
+        dev::rect m2 [expr {$in_tg - 0.13}] [expr {$y - 0.13}] [expr {$drain + 0.13}] [expr {$y + 0.13}]
     }
-    for {set i 0} {$i < min($nf, 3)} {incr i} {
-        set gx [expr {$x + 0.29 + $i * 0.44}]
-        dev::rect poly $gx [expr {$bottom + $wn + 0.3}] [expr {$gx + 0.15}] [expr {$yp - 0.05}]
+    dev::rect m2 [expr {$drain - 0.07}] $ys [expr {$drain + 0.07}] $yps
+    set out_x [expr {$axis + 0.95}]
+    dev::rect m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] [expr {$ys + 0.13}]
+    dev::label $out m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] [expr {$ys + 0.13}]
+
+    # dummy output: riser between the rows, and metal1 out to the dummy stage input's gate
+    via $dummy_x [expr {$tn - 0.16}] 1
+    via $dummy_x [expr {$yp + 0.16}] 1
+    dev::rect m2 [expr {$dummy_x - 0.07}] [expr {$tn - 0.16}] [expr {$dummy_x + 0.07}] [expr {$yp + 0.16}]
+    dev::name $dummy m2 [expr {$dummy_x - 0.07}] [expr {$tn - 0.16}] [expr {$dummy_x + 0.07}] [expr {$yp + 0.16}]
+    set yd [expr {$tn + 0.915}]
+    dev::via1 $dummy_x $yd
+
+    # dummy stage input: gate on the dummy output, both columns on the rails
+    set l1 [expr {$axis + $load}]
+    set l2 [expr {$l1 + 0.44}]
+    set lg [expr {$l1 + 0.22}]
+    row nlvt [list $l1 $l2] $yn 1.5 {1 1}
+    row p [list $l1 $l2] $yp 3.0 {1 1}
+    dev::rect poly [expr {$lg - 0.075}] [expr {$yn + 1.5}] [expr {$lg + 0.075}] $yp
+    poly_contact $lg $yd 1
+    dev::rect m1 [expr {$dummy_x - 0.16}] [expr {$yd - 0.115}] [expr {$lg + 0.145}] [expr {$yd + 0.115}]
+    foreach x [list $l1 $l2] {
+        dev::rect li [expr {$x - 0.085}] 0.31 [expr {$x + 0.085}] [expr {$yn + 0.06}]
+        dev::rect m1 [expr {$x - 0.115}] [expr {$yp + 3.0}] [expr {$x + 0.115}] [expr {$height - 0.24}]
     }
-    return [dict create n [dict get $n columns] p $columns]
-}
-
-# Input from a bottom pin: metal2 up to a via at 0.75 (below the strap), metal1 on along the pad line.
-proc mux_front::input {name x top_y} {
-    set pad_x [expr {$x - 0.275}]
-    dev::rect m2 [expr {$pad_x - 0.15}] 0 [expr {$pad_x + 0.15}] 0.88
-    dev::label $name m2 [expr {$pad_x - 0.15}] 0 [expr {$pad_x + 0.15}] 0.88
-    dev::via1 $pad_x 0.75
-    dev::rect m1 [expr {$x - 0.39}] 0.62 [expr {$x - 0.16}] $top_y
-    return $pad_x
-}
-
-# positions from the axis out
-proc mux_front::places {axis y_wire} {
-    variable gap
-    set pass_x [expr {$axis + 1.0}]
-    set dummy_x [expr {$pass_x + 4.0}]
-    set inverter_x [expr {$dummy_x + 2.05 + $gap + 0.44}]
-    set load_x [expr {$inverter_x + 1.61 + $gap + 0.44}]
-    set dummy_left [expr {$dummy_x + 0.585 - 0.16}]
-    set dummy_right [expr {$dummy_left + $y_wire}]
-    return [dict create pass_x $pass_x dummy_x $dummy_x inverter_x $inverter_x load_x $load_x \
-        dummy_left $dummy_left dummy_right $dummy_right end [expr {max($dummy_right, $load_x + 1.61)}]]
-}
-
-# One side, drawn as B's to the right of the axis; A's is its mirror image. From the axis out: the pass gate
-# into Y (mirrored, its gate lines outside so that Y stays short), the dummy gate, the input inverter and the
-# dummy stage input. The dummy output's wire is as long as Y's lane and pin together.
-proc mux_front::side {axis in out dummy pass_nmos pass_pmos dummy_nmos dummy_pmos y_wire} {
-    variable bottom
-    variable strap
-    variable lane
-    set place [places $axis $y_wire]
-    dict with place {}
-
-    set centre [expr {$pass_x + 1.025}]
-    dev::mirror $centre {
-        set local [gate $pass_x $pass_nmos $pass_pmos]
-    }
-    set pass_columns {}
-    foreach column $local {
-        lappend pass_columns [reflect $centre $column]
-    }
-    gate $dummy_x $dummy_nmos $dummy_pmos
-    set inverter [pair $inverter_x n 0.75 2 0]
-    pair $load_x nlvt 0.75 2 1
-
-    # input and output of the inverter
-    set in_x [input $in $inverter_x [expr {$bottom + 0.75 + 0.3}]]
-    set inverter_out [lindex [dict get $inverter n] 1]
-    dev::via1 $inverter_out $strap
-    set strap_left [expr {[lindex $pass_columns 4] - 0.16}]
-    set strap_right [expr {$inverter_out + 0.16}]
-    dev::rect m2 $strap_left [expr {$strap - 0.13}] $strap_right [expr {$strap + 0.13}]
-    set out_x [dev::q [expr {($strap_left + $strap_right) / 2.0}]]
-    dev::rect m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] [expr {$strap - 0.13}]
-    dev::label $out m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] [expr {$strap - 0.13}]
-
-    # dummy output to the dummy stage input
-    set load_pad [expr {$load_x - 0.275}]
-    dev::via1 $load_pad $lane
-    dev::rect m2 $dummy_left [expr {$lane - 0.13}] $dummy_right [expr {$lane + 0.13}]
-    dev::name $dummy m2 $dummy_left [expr {$lane - 0.13}] $dummy_right [expr {$lane + 0.13}]
-
-    return [dict create y_outer [expr {[lindex $pass_columns 1] + 0.16}] dummy_pad [expr {$dummy_x - 0.275}] \
-        in $in_x out $out_x]
+    return [dict create in $in_x out $out_x]
 }
 
 proc mux_front::draw {name} {
-    variable bottom
-    variable strap
-    variable lane
-    variable well
-    variable top
+    variable yn
+    variable tn
+    variable yp
     variable height
-    variable sel_track
-    variable selb_track
+    variable track
+    variable select
+    variable half_left
+    variable half_right
     cellname create $name
     load $name
 
-    # Y's wire: the lane out to the outer columns and the pin below it
-    set y_half [expr {1.0 + 2.05 - 0.145 - 0.44 + 0.16}]
-    set y_wire [expr {2.0 * $y_half + $lane - 0.13}]
-    set half [expr {[dict get [places 0 $y_wire] end] + 0.7}]
-    set axis [dev::q $half]
-    set width [dev::q [expr {2.0 * $half}]]
+    set axis [dev::q $half_left]
+    set width [dev::q [expr {$half_left + $half_right}]]
 
-    set b [side $axis B INB YDB $selb_track $sel_track $sel_track $selb_track $y_wire]
+    set b [side $axis B INB YDB {n {inner selb outer SEL} p {inner SEL outer selb}}]
     dev::mirror $axis {
-        set a [side $axis A INA YDA $sel_track $selb_track $selb_track $sel_track $y_wire]
+        set a [side $axis A INA YDA {n {inner SEL outer selb} p {inner selb outer SEL}}]
     }
 
-    # select inverter on the axis
-    set select_x [expr {$axis - 0.365}]
-    dev::mos n $select_x $bottom 0.42 0.15 1 0.24 [expr {$lane + 0.115}]
-    set select_pmos [dev::mos p $select_x [expr {$top - 0.84}] 0.84 0.15 1 [expr {$top - 0.84}] $top]
-    lassign [dict get $select_pmos columns] source drain
-    dev::rect m1 [expr {$source - 0.115}] [expr {$top - 0.1}] [expr {$source + 0.115}] [expr {$height - 0.24}]
-    dev::rect m1 [expr {$drain - 0.115}] [expr {$lane - 0.115}] [expr {$drain + 0.115}] [expr {$top - 0.74}]
-    dev::rect poly [expr {$select_x + 0.29}] [expr {$bottom + 0.42 + 0.3}] [expr {$select_x + 0.44}] \
-        [expr {$top - 0.89}]
-    set sel_x [input SEL $select_x $sel_track]
-    dev::via1 $sel_x $sel_track
-    dev::via1 $drain $selb_track
-
-    # selb repeats SEL's line on the other side of the axis, so that INA and INB see the same metal1
-    set selb_x [reflect $axis $sel_x]
-    dev::rect m1 [expr {$selb_x - 0.115}] 0.62 [expr {$selb_x + 0.115}] [expr {$sel_track + 0.13}]
-    foreach y [list 0.75 $sel_track] {
-        dev::rect m1 [expr {$selb_x - 0.16}] [expr {$y - 0.13}] [expr {$selb_x + 0.16}] [expr {$y + 0.13}]
+    # Y: metal2 from its pin over both li columns, which it takes at their ends
+    foreach y [list [expr {$yn + 0.16}] [expr {$tn - 0.16}] [expr {$yp + 0.16}] [expr {$yp + 3.84}]] {
+        via $axis $y 1
     }
-    dev::rect m1 $drain $bottom $selb_x [expr {$bottom + 0.23}]
+    dev::rect m2 [expr {$axis - 0.07}] [expr {$yn + 0.16}] [expr {$axis + 0.07}] [expr {$yp + 3.84}]
+    dev::rect m2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] [expr {$yn + 0.32}]
+    dev::label Y m2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] [expr {$yn + 0.32}]
 
-    # tracks
-    set track_end [expr {[dict get $b dummy_pad] + 0.16}]
-    foreach track [list $sel_track $selb_track] {
-        dev::rect m2 [reflect $axis $track_end] [expr {$track - 0.13}] $track_end [expr {$track + 0.13}]
+    # select inverter, left of A's dummy stage input; its output rises across the tracks
+    dev::mirror $axis {
+        set sel_x [inverter [expr {$axis + $select}] 0.42 0.84 1]
+        set drain [expr {$axis + $select}]
+        via $drain [expr {$yn + 0.21}]
+        via $drain [expr {$yp + 0.16}]
+        dev::rect m2 [expr {$drain - 0.07}] [expr {$yn + 0.21}] [expr {$drain + 0.07}] [expr {$yp + 0.16}]
+        dev::via1 $drain [dict get $track lower]
+        dev::via1 $drain [dict get $track upper]
+        poly_contact [expr {$drain + 0.22}] [dict get $track mid] 1
+        dev::rect m2 [expr {$sel_x - 0.15}] 0 [expr {$sel_x + 0.15}] 0.945
+        dev::label SEL m2 [expr {$sel_x - 0.15}] 0 [expr {$sel_x + 0.15}] 0.945
     }
-    dev::name selb m2 [reflect $axis $track_end] [expr {$selb_track - 0.13}] $track_end [expr {$selb_track + 0.13}]
+    set sel_x [expr {2.0 * $axis - $sel_x}]
 
-    # Y: the lane across the axis and the pin on it
-    set y_end [dict get $b y_outer]
-    dev::rect m2 [reflect $axis $y_end] [expr {$lane - 0.13}] $y_end [expr {$lane + 0.13}]
-    dev::rect m2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] [expr {$lane + 0.13}]
-    dev::label Y m2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] [expr {$lane + 0.13}]
+    # Tracks: the same on both sides of the axis as far as the loads, so that INA and INB cross the same metal.
+    set left [expr {$axis - $select - 0.37}]
+    set right [expr {$axis + $half_right - 0.7}]
+    foreach t {lower mid upper} {
+        set y [dict get $track $t]
+        dev::rect m1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+    }
+    set y [dict get $track lower]
+    dev::name selb m1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
 
     # wells, taps and rails
-    dev::rect nwell 0 $well $width $height
+    dev::rect nwell 0 [expr {$tn + 1.5}] $width $height
     dev::tap p 0.7 0.13 [expr {$width - 0.7}]
     dev::tap n 0.7 [expr {$height - 0.47}] [expr {$width - 0.7}]
     dev::rect m1 0 0 $width 0.48
@@ -222,13 +245,13 @@ proc mux_front::draw {name} {
     dev::label VSS m1 0 0 $width 0.48
     dev::label VDD m1 0 [expr {$height - 0.48}] $width $height
 
-    set input_pin [dev::q 0.44]
-    set strap_pin [dev::q [expr {($strap - 0.13) / 2.0}]]
-    return [dict create width $width height $height pins [dict create \
-        A [list [dev::q [reflect $axis [dict get $a in]]] $input_pin metal2] \
+    set input_pin [dev::q 0.4725]
+    set out_pin [dev::q [expr {($yn + 1.13) / 2.0}]]
+    return [dict create width $width height [dev::q $height] pins [dict create \
+        A [list [dev::q [expr {2.0 * $axis - [dict get $a in]}]] $input_pin metal2] \
         B [list [dev::q [dict get $b in]] $input_pin metal2] \
         SEL [list [dev::q $sel_x] $input_pin metal2] \
-        Y [list [dev::q $axis] [dev::q [expr {($lane + 0.13) / 2.0}]] metal2] \
-        INA [list [dev::q [reflect $axis [dict get $a out]]] $strap_pin metal2] \
-        INB [list [dev::q [dict get $b out]] $strap_pin metal2]]]
+        Y [list [dev::q $axis] [dev::q [expr {($yn + 0.32) / 2.0}]] metal2] \
+        INA [list [dev::q [expr {2.0 * $axis - [dict get $a out]}]] $out_pin metal2] \
+        INB [list [dev::q [dict get $b out]] $out_pin metal2]]]
 }
