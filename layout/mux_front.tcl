@@ -13,7 +13,9 @@ namespace eval mux_front {
     variable inverter 1.47
     variable load 2.5
     variable select 3.53
-    variable half_left [expr {$select + 0.66 + 0.7}]
+    # The left margin keeps A at least 3.6 from the edge: the line hangs its reference tap on A's pin, and
+    # that tap's left edge would meet the dummy tap loads beside the multiplexer.
+    variable half_left [expr {max($select + 0.66 + 0.7, $inverter + 0.1 + 3.6)}]
     variable half_right [expr {$load + 0.585 + 0.7}]
 }
 
@@ -203,11 +205,12 @@ proc mux_front::draw {name} {
         set a [side $axis A INA YDA {n {inner SEL outer selb} p {inner selb outer SEL}}]
     }
 
-    # Y: metal2 from its pin over both li columns, which it takes at their ends
-    foreach y [list [expr {$yn + 0.16}] [expr {$tn - 0.16}] [expr {$yp + 0.16}] [expr {$yp + 3.84}]] {
+    # Y: metal2 from its pin over the nmos column, which it takes at both ends, to the pmos column's foot. A
+    # riser on along the pmos column would add more capacitance than its li's 100 ohm cost in delay.
+    foreach y [list [expr {$yn + 0.16}] [expr {$tn - 0.16}] [expr {$yp + 0.16}]] {
         via $axis $y 1
     }
-    dev::rect m2 [expr {$axis - 0.07}] [expr {$yn + 0.16}] [expr {$axis + 0.07}] [expr {$yp + 3.84}]
+    dev::rect m2 [expr {$axis - 0.07}] [expr {$yn + 0.16}] [expr {$axis + 0.07}] [expr {$yp + 0.16}]
     dev::rect m2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] [expr {$yn + 0.32}]
     dev::label Y m2 [expr {$axis - 0.15}] 0 [expr {$axis + 0.15}] [expr {$yn + 0.32}]
 
