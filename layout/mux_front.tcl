@@ -89,8 +89,12 @@ proc mux_front::inverter {x wn wp drain_metal} {
     row p [list $x $s] $yp $wp [list $drain_metal 1]
     dev::rect poly [expr {$g - 0.075}] [expr {$yn + $wn}] [expr {$g + 0.075}] $yp
 
-    # The gate's run between the rows is 0.3 wide, to halve its resistance to the pmos.
-    dev::rect poly [expr {$g - 0.075}] [expr {$yn + $wn + 0.2}] [expr {$g + 0.225}] [expr {$yp - 0.2}]
+    # The gate's run between the rows has li over it, contacted at both ends: in poly alone the 4 um run would
+    # put some 1.2 kohm before the pmos gate.
+    foreach cy [list [expr {$yn + $wn + 0.4}] [expr {$yp - 0.4}]] {
+        poly_contact $g $cy
+    }
+    dev::rect li [expr {$g - 0.085}] [expr {$yn + $wn + 0.4}] [expr {$g + 0.085}] [expr {$yp - 0.4}]
 
     dev::rect li [expr {$s - 0.085}] 0.31 [expr {$s + 0.215}] [expr {$yn + 0.06}]
     dev::rect m1 [expr {$s - 0.115}] [expr {$yp + $wp}] [expr {$s + 0.115}] [expr {$height - 0.24}]
@@ -113,6 +117,7 @@ proc mux_front::side {axis in out dummy gates} {
     variable track
     variable inverter
     variable load
+    variable half_right
     set y_x $axis
     set in_tg [expr {$axis + 0.44}]
     set dummy_x [expr {$axis + 0.88}]
@@ -178,6 +183,9 @@ proc mux_front::side {axis in out dummy gates} {
     dev::rect poly [expr {$lg - 0.075}] [expr {$yn + 1.5}] [expr {$lg + 0.075}] $yp
     poly_contact $lg $yd 1
     dev::rect m1 [expr {$dummy_x - 0.16}] [expr {$yd - 0.115}] [expr {$lg + 0.145}] [expr {$yd + 0.115}]
+    # A poly plate between the rows on the dummy output, which carries less wire than Y does in the line.
+    dev::rect poly [expr {$axis + $inverter + 0.82}] [expr {$tn + 0.2}] [expr {$axis + $half_right - 0.7}] \
+        [expr {$yp - 0.2}]
     foreach x [list $l1 $l2] {
         dev::rect li [expr {$x - 0.085}] 0.31 [expr {$x + 0.085}] [expr {$yn + 0.06}]
         dev::rect m1 [expr {$x - 0.115}] [expr {$yp + 3.0}] [expr {$x + 0.115}] [expr {$height - 0.24}]
