@@ -8,29 +8,20 @@ namespace eval mux_front {
     # gate tracks above the pass gates' nmos: selb, SEL, selb
     variable track [dict create lower [expr {$tn + 1.325}] mid [expr {$tn + 1.755}] upper [expr {$tn + 2.185}]]
 
-    # x from the axis (Y's column) out, drawn for B's side: the pass gates' columns, the input inverter, the
-    # dummy stage input, and the select inverter (drawn on A's side only)
+    # columns from the axis out, B's side
     variable inverter 1.47
     variable load 2.5
     variable select 3.53
-    # The left margin keeps A at least 3.6 from the edge: the line hangs its reference tap on A's pin, and
-    # that tap's left edge would meet the dummy tap loads beside the multiplexer.
+    # The left margin keeps A's pin 3.6 um from the edge. The line places its reference tap by A's pin, and a
+    # tap further left would meet the dummy tap loads beside the multiplexer.
     variable half_left [expr {max($select + 0.66 + 0.7, $inverter + 0.1 + 3.6)}]
     variable half_right [expr {$load + 0.585 + 0.7}]
-}
-
-proc mux_front::types {kind} {
-    switch $kind {
-        n    {return {ndiff ndiffc nfet}}
-        nlvt {return {ndiff ndiffc nfetlvt}}
-        p    {return {pdiff pdiffc pfet}}
-    }
 }
 
 # Source/drain column at x over a diffusion from y1 to y2: contacts and li, and metal1 the diffusion's height
 # unless the column is li only.
 proc mux_front::column {kind x y1 y2 metal} {
-    lassign [types $kind] diff contact
+    lassign [dev::types $kind] diff contact
     set c1 [expr {$x - 0.085}]
     set c2 [expr {$x + 0.085}]
     dev::rect $contact $c1 [expr {$y1 + 0.06}] $c2 [expr {$y2 - 0.06}]
@@ -44,7 +35,7 @@ proc mux_front::column {kind x y1 y2 metal} {
 # Single-finger transistors in one diffusion from y to y + w: columns at the given x, a gate centred
 # between each pair; the gate poly reaches 0.13 past both diffusion edges. Metal: 1 or 0 per column (li only).
 proc mux_front::row {kind columns y w metal} {
-    lassign [types $kind] diff contact channel
+    lassign [dev::types $kind] diff contact channel
     set y2 [expr {$y + $w}]
     dev::rect $diff [expr {[lindex $columns 0] - 0.145}] $y [expr {[lindex $columns end] + 0.145}] $y2
     foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
@@ -89,8 +80,8 @@ proc mux_front::inverter {x wn wp drain_metal} {
     row p [list $x $s] $yp $wp [list $drain_metal 1]
     dev::rect poly [expr {$g - 0.075}] [expr {$yn + $wn}] [expr {$g + 0.075}] $yp
 
-    # The gate's run between the rows has li over it, contacted at both ends: in poly alone the 4 um run would
-    # put some 1.2 kohm before the pmos gate.
+    # Li over the gate's run between the rows, contacted at both ends. In poly alone the 4 um run would put
+    # about 1.3 kohm before the pmos gate.
     foreach cy [list [expr {$yn + $wn + 0.4}] [expr {$yp - 0.4}]] {
         poly_contact $g $cy
     }
@@ -106,9 +97,9 @@ proc mux_front::inverter {x wn wp drain_metal} {
     return $in_x
 }
 
-# One side, drawn as B's to the right of the axis; A's is its mirror image. Gate nets by position (inner gates
-# beside Y, outer ones beside the dummy output), each taken by a li riser to its track: selb to the lower
-# track from the nmos and the upper one from the pmos, SEL to the middle one from either.
+# One side, drawn as B's to the right of the axis; A's is its mirror image. The gates dict names each gate's
+# net by row and position (inner beside Y, outer beside the dummy output). A li riser takes each gate to its
+# track, selb to the lower track from the nmos and to the upper one from the pmos, SEL to the middle one.
 proc mux_front::side {axis in out dummy gates} {
     variable yn
     variable tn
@@ -183,7 +174,7 @@ proc mux_front::side {axis in out dummy gates} {
     dev::rect poly [expr {$lg - 0.075}] [expr {$yn + 1.5}] [expr {$lg + 0.075}] $yp
     poly_contact $lg $yd 1
     dev::rect m1 [expr {$dummy_x - 0.16}] [expr {$yd - 0.115}] [expr {$lg + 0.145}] [expr {$yd + 0.115}]
-    # A poly plate between the rows on the dummy output, which carries less wire than Y does in the line.
+    # A poly plate between the rows adds to the dummy output, which carries less wire than Y does in the line.
     dev::rect poly [expr {$axis + $inverter + 0.82}] [expr {$tn + 0.2}] [expr {$axis + $half_right - 0.7}] \
         [expr {$yp - 0.2}]
     foreach x [list $l1 $l2] {
@@ -213,8 +204,9 @@ proc mux_front::draw {name} {
         set a [side $axis A INA YDA {n {inner SEL outer selb} p {inner selb outer SEL}}]
     }
 
-    # Y: metal2 from its pin over the nmos column, which it takes at both ends, to the pmos column's foot. A
-    # riser on along the pmos column would add more capacitance than its li's 100 ohm cost in delay.
+    # Y's metal2 runs from its pin over the nmos column, taken at both ends, to the pmos column's foot. The
+    # pmos column's li carries its current to the foot (about 100 ohm), which costs less delay than metal2
+    # along the column would in capacitance.
     foreach y [list [expr {$yn + 0.16}] [expr {$tn - 0.16}] [expr {$yp + 0.16}]] {
         via $axis $y 1
     }
@@ -237,7 +229,7 @@ proc mux_front::draw {name} {
     }
     set sel_x [expr {2.0 * $axis - $sel_x}]
 
-    # Tracks: the same on both sides of the axis as far as the loads, so that INA and INB cross the same metal.
+    # The tracks run as far on both sides of the axis as the loads, so that INA and INB cross the same metal.
     set left [expr {$axis - $select - 0.37}]
     set right [expr {$axis + $half_right - 0.7}]
     foreach t {lower mid upper} {
