@@ -34,7 +34,7 @@ set wt [size tap_buf width]
 
 # channel tracks on metal3, levels from the stage row down: the multiplexer's own nets (left of the stages) share
 # levels with the stage hops, so the channel, which every stage output crosses to its tap, stays short
-set level {S1 0 SEL 0 S2 1 INA 1 S3 2 INB 2 S4 3 Y1 4 REFB 5}
+set level {S1 0 SEL 0 S2 1 INB 1 S3 2 INA 2 S4 3 Y1 4 REFB 5}
 set pitch 1.0
 set hc [expr {0.9 + 5 * $pitch + 1.0}]
 set ytap 0.0
@@ -171,10 +171,10 @@ set xport $xout1
 set xref_in [expr {$xtref + [pin tap_buf IN]}]
 set len(REFB) [net REFB [list [pin mux_front A]] [list $xref_in] [list $xport] $len(S4) right]
 set len(SEL) [net SEL [list [pin mux_front SEL]] {} [list $xport]]
-set run [tcl::mathfunc::max [expr {[pin mux_front INA] - $xport}] [expr {[pin mux_front INB] - $xport}]]
-foreach t {INA INB} {
-    set len($t) [net $t [list [pin mux_front $t]] {} [list $xport] $run right]
-}
+# INA drops one level further than INB, across INB's track (a crossing that both nets see alike); two pitches
+# off its track give the two detector inputs equal wire (6.30 and 6.32 fF in the extraction)
+set len(INB) [net INB [list [pin mux_front INB]] {} [list $xport]]
+set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport] [expr {$len(INB) - 2 * $pitch}] right]
 
 proc port {name layer x y} {
     if {$layer eq "m2"} {
