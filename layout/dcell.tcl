@@ -110,6 +110,52 @@ proc dcell::pair_above {u pnf legs nmos} {
         switches $pads ptap [expr {$yn + 1.43}]]
 }
 
+# A bare row of L = 0.15 devices with its lower left corner at (x, y): the diffusion, the channels and every
+# column contacted to local interconnect, up to metal1 only for the columns listed in metal; the gates' poly is
+# drawn by the caller. Returns the column x centres, left first.
+proc dcell::row {kind x y w gates metal} {
+    lassign [dev::types $kind] diff contact channel
+    dev::rect $diff $x $y [expr {$x + $gates * 0.15 + ($gates + 1) * 0.29}] [expr {$y + $w}]
+    set columns {}
+    for {set i 0} {$i <= $gates} {incr i} {
+        set cx [expr {$x + 0.145 + $i * 0.44}]
+        lappend columns [dev::q $cx]
+        if {$i < $gates} {
+            dev::rect $channel [expr {$cx + 0.145}] $y [expr {$cx + 0.295}] [expr {$y + $w}]
+        }
+        set c1 [expr {$cx - 0.085}]
+        set c2 [expr {$cx + 0.085}]
+        dev::rect $contact $c1 [expr {$y + 0.06}] $c2 [expr {$y + $w - 0.06}]
+        dev::rect li $c1 [expr {$y - 0.02}] $c2 [expr {$y + $w + 0.02}]
+        if {$i in $metal} {
+            dev::rect viali $c1 [expr {$y + 0.06}] $c2 [expr {$y + $w - 0.06}]
+            dev::rect m1 [expr {$c1 - 0.03}] $y [expr {$c2 + 0.03}] [expr {$y + $w}]
+        }
+    }
+    return $columns
+}
+
+# Local interconnect column from y1 to y2
+proc dcell::li_column {x y1 y2} {
+    dev::rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# Local interconnect to metal1 at (x, y)
+proc dcell::li_via {x y} {
+    dev::rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    dev::rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# Poly contact at (x, y) up to local interconnect, and to a metal1 pad if metal is set; the caller draws the
+# poly around it.
+proc dcell::contact {x y {metal 1}} {
+    dev::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    dev::rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    if {$metal} {
+        li_via $x $y
+    }
+}
+
 proc dcell::draw {name kf} {
     variable width
     variable x0
@@ -121,85 +167,109 @@ proc dcell::draw {name kf} {
     # ---------------- output stage, input switches and mirrors ----------------
     dev::tap p 0.825 0.13 [expr {$w - 0.825}]
 
-    # starved inverter column: XN, XSN, XSP, XP stacked from VSS to VDD; the switches sit at the
-    # right end of their mirrors, next to the output stage, to keep v1 short
-    set xn [dev::mos n 1.2 1.0 1.5 0.3 6 0.2 2.84]
-    set xsn [dev::mos nlvt 3.86 3.3 0.75 0.15 2 2.64 4.6]
-    dev::rect m1 1.82 2.64 5.0 2.84
+    # mirrors at the left, their drains strapped to the switches' outer columns
+    set xn [dev::mos n 1.2 1.0 1.5 0.3 6 0.2 2.9]
     set ntap_bottom 10.97
     set ntap_top [expr {$ntap_bottom + 0.29}]
-    set xsp [dev::mos p 3.86 4.85 1.5 0.15 2 4.3 7.22]
-    set xp [dev::mos p 1.79 7.36 3.0 0.3 6 6.96 $ntap_top]
-    strap 1.82 5.59 6.96
+    set xp [dev::mos p 1.79 4.55 3.0 0.3 6 4.15 $ntap_top]
+    strap 1.82 [expr {6.045 + 0.145}] 2.64
+    strap 1.82 [expr {6.045 + 0.145}] 4.15
 
-    # v1: switch drains to the output stage gates, kept to one short strap
-    set xo 6.25
-    dev::rect m1 3.89 4.3 [expr {$xo - 0.16}] 4.6
+    # The signal devices are bare rows with their gates drawn as long poly lines: every v1 gate runs from its
+    # NMOS to its PMOS, so v1 is the switches' drain column and one poly join in the gap between the rows.
+    set yn 3.2
+    set yp 4.55
+    set lines {6.19 7.19 8.19 8.63 9.63 10.07}
+    lassign $lines g_in g_min g_14 g_13 g_18 g_17
+    set top_in [expr {$yp + 3.0 + 0.13}]
+    dev::rect poly $g_in 1.15 [expr {$g_in + 0.15}] $top_in
+    dev::rect poly $g_min [expr {$yn - 2.0 - 0.13}] [expr {$g_min + 0.15}] [expr {$yp + 5.2 + 0.13}]
+    foreach g [list $g_14 $g_13] {
+        dev::rect poly $g [expr {$yn - 0.42 - 0.28}] [expr {$g + 0.15}] [expr {$yp + 1.0 + 0.13}]
+    }
+    dev::rect poly $g_14 [expr {$yn - 0.42 - 0.28}] [expr {$g_13 + 0.15}] [expr {$yn - 0.42 - 0.13}]
+    dev::rect poly $g_18 [expr {$yn - 0.42 - 0.13}] [expr {$g_18 + 0.15}] 4.01
+    dev::rect poly $g_17 3.74 [expr {$g_17 + 0.15}] [expr {$yp + 0.42 + 0.13}]
+    dev::rect poly $g_18 3.74 [expr {$g_17 + 0.15}] 4.01
 
-    # output stage: inverter (XMIN/XMIP), Schmitt stacks, feedback devices
-    set xmin [dev::mos n $xo 2.05 2.0 0.15 1 0.2 4.92]
-    set xmip [dev::mos p $xo 5.06 5.2 0.15 1 4.66 $ntap_top]
-    gate_riser $xmin 0.15 4.4 5.0
+    # NMOS row, tops at yn; PMOS row, bottoms at yp. The supply columns stay on local interconnect, so that no
+    # metal1 supply runs beside the signal columns.
+    set xsn [row nlvt [expr {$g_in - 0.29}] [expr {$yn - 1.5}] 1.5 1 {}]
+    set xmin [row n [expr {$g_min - 0.29}] [expr {$yn - 2.0}] 2.0 1 {1}]
+    set schn [row nlvt [expr {$g_14 - 0.29}] [expr {$yn - 0.42}] 0.42 2 {1}]
+    set xm18 [row n [expr {$g_18 - 0.29}] [expr {$yn - 0.42}] 0.42 1 {0 1}]
+    set xsp [row p [expr {$g_in - 0.29}] $yp 3.0 1 {}]
+    set xmip [row p [expr {$g_min - 0.29}] $yp 5.2 1 {1}]
+    set schp [row p [expr {$g_14 - 0.29}] $yp 1.0 2 {1}]
+    set xm17 [row p [expr {$g_17 - 0.29}] $yp 0.42 1 {0 1}]
 
-    set x1 [expr {$xo + 1.4}]
-    set schn [dev::mos nlvt $x1 3.63 0.42 0.15 2 3.63 4.05]
-    set schp [dev::mos p $x1 5.06 1.0 0.15 2 5.06 6.06]
-    gate_riser $schn 0.15 4.4 5.0
-    poly_bridge $xmin $schn 4.05
-    column [col $schn 0] 0.2 3.7
-    column [col $schn 1] 3.14 3.7
-    column [col $schn 2] 4.0 4.92
-    column [col $schp 0] 5.1 $ntap_top
-    column [col $schp 1] 5.1 6.96
-    column [col $schp 2] 4.66 5.2
+    # v1: the switches' shared drain column and the join to the gate lines, all on local interconnect
+    set v1_x [lindex $xsn 1]
+    li_column $v1_x [expr {$yn - 0.1}] [expr {$yp + 0.1}]
+    dev::name v1 li [expr {$v1_x - 0.08}] 3.8 [expr {$v1_x + 0.08}] 4.0
+    set pc_x [expr {$g_in + 0.15 + 0.21 + 0.165}]
+    dev::rect poly [expr {$pc_x - 0.165}] 3.4 [expr {$g_14 + 0.15}] 3.67
+    contact $pc_x 3.535 0
+    li_column [expr {$v1_x + 0.085}] 3.45 3.62
 
-    set x2 [expr {$x1 + 1.9}]
-    set xm18 [dev::mos n $x2 3.63 0.42 0.15 1 3.63 4.05]
-    column [col $xm18 0] 3.14 3.7
-    column [col $xm18 1] 2.8 3.7
-    strap [expr {[col $schn 1] - 0.115}] [expr {[col $xm18 0] + 0.115}] 3.14
-    lassign [pad $xm18] gx gy
-    dev::rect m1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] 4.8
-    set vdd_x [col $xm18 1]
-    dev::via1 $vdd_x 2.93
-    m2v $vdd_x 2.8 [expr {$ntap_top - 0.01}]
+    # sn and sp: the switches' outer columns to the mirror straps
+    set sn_x [lindex $xsn 0]
+    li_via $sn_x 2.77
+    set sp_x [lindex $xsp 0]
+    li_column $sp_x 4.15 [expr {$yp + 0.1}]
+    li_via $sp_x 4.28
+
+    # OUT: both inverter drains, the Schmitt outputs and the feedback gates
+    set out_x [lindex $xmin 1]
+    column $out_x 0.67 4.0
+    dev::rect li [expr {$out_x - 0.085}] [expr {$yn - 0.3}] [expr {[lindex $schn 0] + 0.085}] [expr {$yn - 0.06}]
+    column [lindex $xmip 1] 3.74 [expr {$yp + 5.2}]
+    dev::rect li [expr {$out_x - 0.085}] [expr {$yp + 0.06}] [expr {[lindex $schp 0] + 0.085}] [expr {$yp + 0.3}]
+    set fb_x [expr {($g_18 + $g_17 + 0.15) / 2.0}]
+    contact $fb_x 3.875
+    dev::rect m1 [expr {$out_x - 0.115}] 3.74 [expr {$fb_x + 0.145}] 4.0
+
+    # x and y links to the feedback devices
+    column [lindex $schn 1] [expr {$yn - 0.42}] 3.6
+    column [lindex $xm18 0] [expr {$yn - 0.42}] 3.6
+    strap [expr {[lindex $schn 1] - 0.115}] [expr {[lindex $xm18 0] + 0.115}] 3.34
+    column [lindex $schp 1] 4.14 [expr {$yp + 1.0}]
+    column [lindex $xm17 0] 4.14 [expr {$yp + 0.42}]
+    strap [expr {[lindex $schp 1] - 0.115}] [expr {[lindex $xm17 0] + 0.115}] 4.14
+
+    # supplies: the row ends to the taps; the feedback devices' far columns on metal2
+    li_column [lindex $xmin 0] 0.3 $yn
+    li_column [lindex $schn 2] 0.3 $yn
+    li_column [lindex $xmip 0] $yp [expr {$ntap_bottom + 0.1}]
+    li_column [lindex $schp 2] $yp [expr {$ntap_bottom + 0.1}]
+    set vdd_x [lindex $xm18 1]
+    dev::via1 $vdd_x [expr {$yn - 0.21}]
+    m2v $vdd_x [expr {$yn - 0.34}] [expr {$ntap_top - 0.01}]
     dev::via1 $vdd_x [expr {$ntap_bottom + 0.145}]
-
-    set x3 [expr {$x2 + 1.3}]
-    set xm17 [dev::mos p $x3 5.06 0.42 0.15 1 5.06 5.48]
-    column [col $xm17 0] 5.1 6.96
-    column [col $xm17 1] 5.1 7.33
-    lassign [pad $xm17] gx gy
-    dev::rect m1 [expr {$gx - 0.115}] 4.8 [expr {$gx + 0.115}] $gy
-    strap [expr {[col $schp 1] - 0.115}] [expr {[col $xm17 0] + 0.115}] 6.7
-    set vss_x [col $xm17 1]
-    dev::via1 $vss_x 7.2
-    m2v $vss_x 1.17 7.33
+    set vss_x [lindex $xm17 1]
+    dev::via1 $vss_x [expr {$yp + 0.21}]
+    m2v $vss_x 1.17 [expr {$yp + 0.34}]
     dev::via1 $vss_x 1.3
     dev::rect m1 [expr {$vss_x - 0.13}] 0.2 [expr {$vss_x + 0.13}] 1.43
 
-    # OUT strap over the gate band
-    strap [expr {[col $xmip 0] - 0.115}] [expr {[lindex [pad $xm17] 0] + 0.115}] 4.66
-
-    # IN and OUT pins, and their wires
-    set in_x [lindex [pad $xsn] 0]
-    dev::via1 $in_x [lindex [pad $xsn] 1]
-    dev::via1 $in_x [lindex [pad $xsp] 1]
-    m2v $in_x 0 [expr {[lindex [pad $xsp] 1] + 0.13}] 0.15
+    # IN and OUT pins, right under the switch gates and the inverter drains
+    set in_x [expr {$g_in + 0.075}]
+    dev::rect poly [expr {$in_x - 0.135}] 1.135 [expr {$in_x + 0.135}] 1.465
+    contact $in_x 1.3
+    dev::via1 $in_x 1.3
+    m2v $in_x 0 1.43 0.15
     dev::label IN m2 [expr {$in_x - 0.15}] 0 [expr {$in_x + 0.15}] 1.0
     dict set pins IN [list [dev::q $in_x] 0.500 m2]
-    set out_x [col $xmin 1]
-    dev::via1 $out_x 4.79
-    m2v $out_x 0 4.92 0.15
-    dev::label OUT m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] 1.0
-    dict set pins OUT [list [dev::q $out_x] 0.500 m2]
-
+    dev::via1 $out_x 0.8
+    m2v $out_x 0 0.93 0.15
+    dev::label OUT m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] 0.93
+    dict set pins OUT [list [dev::q $out_x] 0.465 m2]
     dev::tap n 0.825 $ntap_bottom [expr {$w - 0.825}]
 
     # ---------------- local diodes, band copies and their decoupling ----------------
     # PMOS row: tops aligned for the poly bridges, sources on the n-tap below
     set pt [expr {$ntap_top + 0.27 + 3.0}]
-    dev::rect nwell 0 4.5 $w [expr {$pt + 0.43}]
+    dev::rect nwell 0 4.0 $w [expr {$pt + 0.43}]
     set level1 [expr {$pt + 0.61}]
     set level2 [expr {$pt + 1.01}]
     set xpbr [dev::mos p 1.2 [expr {$pt - 2.0}] 2.0 0.3 $kf $ntap_bottom [expr {$level1 + 0.26}]]
