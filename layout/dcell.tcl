@@ -171,23 +171,22 @@ proc dcell::draw {name kf} {
     set xn [dev::mos n 1.2 1.0 1.5 0.3 6 0.2 2.9]
     set ntap_bottom 10.97
     set ntap_top [expr {$ntap_bottom + 0.29}]
-    set xp [dev::mos p 1.79 4.55 3.0 0.3 6 4.15 $ntap_top]
+    set xp [dev::mos p 1.79 4.2 3.0 0.3 6 3.8 $ntap_top]
     strap 1.82 [expr {6.045 + 0.145}] 2.64
-    strap 1.82 [expr {6.045 + 0.145}] 4.15
+    strap 1.82 [expr {6.045 + 0.145}] 3.8
 
     # The signal devices are bare rows with their gates drawn as long poly lines: every v1 gate runs from its
     # NMOS to its PMOS, so v1 is the switches' drain column and one poly join in the gap between the rows.
     set yn 3.2
-    set yp 4.55
+    set yp 4.2
     set lines {6.19 7.19 8.19 8.63 9.63 10.07}
     lassign $lines g_in g_min g_14 g_13 g_18 g_17
     set top_in [expr {$yp + 3.0 + 0.13}]
     dev::rect poly $g_in 1.15 [expr {$g_in + 0.15}] $top_in
     dev::rect poly $g_min [expr {$yn - 2.0 - 0.13}] [expr {$g_min + 0.15}] [expr {$yp + 5.2 + 0.13}]
     foreach g [list $g_14 $g_13] {
-        dev::rect poly $g [expr {$yn - 0.42 - 0.28}] [expr {$g + 0.15}] [expr {$yp + 1.0 + 0.13}]
+        dev::rect poly $g [expr {$yn - 0.42 - 0.13}] [expr {$g + 0.15}] [expr {$yp + 1.0 + 0.13}]
     }
-    dev::rect poly $g_14 [expr {$yn - 0.42 - 0.28}] [expr {$g_13 + 0.15}] [expr {$yn - 0.42 - 0.13}]
     dev::rect poly $g_18 [expr {$yn - 0.42 - 0.13}] [expr {$g_18 + 0.15}] 4.01
     dev::rect poly $g_17 3.74 [expr {$g_17 + 0.15}] [expr {$yp + 0.42 + 0.13}]
     dev::rect poly $g_18 3.74 [expr {$g_17 + 0.15}] 4.01
@@ -208,7 +207,7 @@ proc dcell::draw {name kf} {
     li_column $v1_x [expr {$yn - 0.1}] [expr {$yp + 0.1}]
     dev::name v1 li [expr {$v1_x - 0.08}] 3.8 [expr {$v1_x + 0.08}] 4.0
     set pc_x [expr {$g_in + 0.15 + 0.21 + 0.165}]
-    dev::rect poly [expr {$pc_x - 0.165}] 3.4 [expr {$g_14 + 0.15}] 3.67
+    dev::rect poly [expr {$pc_x - 0.165}] 3.4 [expr {$g_13 + 0.15}] 3.67
     contact $pc_x 3.535 0
     li_column [expr {$v1_x + 0.085}] 3.45 3.62
 
@@ -216,8 +215,8 @@ proc dcell::draw {name kf} {
     set sn_x [lindex $xsn 0]
     li_via $sn_x 2.77
     set sp_x [lindex $xsp 0]
-    li_column $sp_x 4.15 [expr {$yp + 0.1}]
-    li_via $sp_x 4.28
+    li_column $sp_x 3.8 [expr {$yp + 0.1}]
+    li_via $sp_x 3.93
 
     # OUT: both inverter drains, the Schmitt outputs and the feedback gates
     set out_x [lindex $xmin 1]
@@ -229,13 +228,14 @@ proc dcell::draw {name kf} {
     contact $fb_x 3.875
     dev::rect m1 [expr {$out_x - 0.115}] 3.74 [expr {$fb_x + 0.145}] 4.0
 
-    # x and y links to the feedback devices
-    column [lindex $schn 1] [expr {$yn - 0.42}] 3.6
-    column [lindex $xm18 0] [expr {$yn - 0.42}] 3.6
-    strap [expr {[lindex $schn 1] - 0.115}] [expr {[lindex $xm18 0] + 0.115}] 3.34
-    column [lindex $schp 1] 4.14 [expr {$yp + 1.0}]
-    column [lindex $xm17 0] 4.14 [expr {$yp + 0.42}]
-    strap [expr {[lindex $schp 1] - 0.115}] [expr {[lindex $xm17 0] + 0.115}] 4.14
+    # x below the NMOS rows and y above the PMOS rows, off the gap
+    column [lindex $schn 1] 2.3 $yn
+    column [lindex $xm18 0] 2.3 $yn
+    strap [expr {[lindex $schn 1] - 0.115}] [expr {[lindex $xm18 0] + 0.115}] 2.3
+    set y_strap [expr {$yp + 1.14}]
+    column [lindex $schp 1] $yp [expr {$y_strap + 0.26}]
+    column [lindex $xm17 0] $yp [expr {$y_strap + 0.26}]
+    strap [expr {[lindex $schp 1] - 0.115}] [expr {[lindex $xm17 0] + 0.115}] $y_strap
 
     # supplies: the row ends to the taps; the feedback devices' far columns on metal2
     li_column [lindex $xmin 0] 0.3 $yn
