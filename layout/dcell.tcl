@@ -1,5 +1,5 @@
 namespace eval dcell {
-    variable width 24.0
+    variable width 16.0
     variable x0 1.2           ;# left edge of the fine PMOS rows
 }
 
@@ -57,11 +57,12 @@ proc dcell::segments {columns y} {
 # even PMOS column (left first) to its leg.
 proc dcell::pair_below {t pnf legs nmos} {
     variable x0
+    variable width
     set yn [expr {$t + 0.83}]
     set yp [expr {$yn + 1.43}]
     set rail [expr {$t + 0.43}]
     set link [expr {$yn + 1.03}]
-    strap 1.0 22.4 $rail
+    strap 1.0 [expr {$width - 1.6}] $rail
 
     set segments [dict create]
     set pads {}
@@ -85,6 +86,7 @@ proc dcell::pair_below {t pnf legs nmos} {
 # p-tap above (returned as ptap) is drawn by the caller. legs maps each odd PMOS column.
 proc dcell::pair_above {u pnf legs nmos} {
     variable x0
+    variable width
     set yp [expr {$u + 0.56}]
     set link [expr {$yp + 1.03}]
     set yn [expr {$yp + 1.43}]
@@ -105,7 +107,7 @@ proc dcell::pair_above {u pnf legs nmos} {
         }
     }
     segments $segments $link
-    strap 1.0 22.4 $rail
+    strap 1.0 [expr {$width - 1.6}] $rail
     return [dict create rail [expr {$rail + 0.13}] link [expr {$link + 0.13}] bias $bias \
         switches $pads ptap [expr {$yn + 1.43}]]
 }
@@ -268,7 +270,7 @@ proc dcell::draw {name kf} {
 
     # ---------------- local diodes, band copies and their decoupling ----------------
     # PMOS row: tops aligned for the poly bridges, sources on the n-tap below
-    set pt [expr {$ntap_top + 0.27 + 3.0}]
+    set pt [expr {$ntap_top + 0.27 + 5.0}]
     dev::rect nwell 0 4.0 $w [expr {$pt + 0.43}]
     set level1 [expr {$pt + 0.61}]
     set level2 [expr {$pt + 1.01}]
@@ -277,8 +279,7 @@ proc dcell::draw {name kf} {
     poly_bridge $xpbr $xdpb $pt
     # diodes in the finger width of their mirrors (W 3 and 1.5 fingers bin differently)
     set xdpf [dev::mos p 5.4 [expr {$pt - 3.0}] 3.0 0.3 2 $ntap_bottom [expr {$level1 + 0.26}]]
-    set xcpf [dev::mos p 8.7 [expr {$pt - 2.5}] 2.5 5.0 2 $ntap_bottom $pt]
-    column [col $xcpf 1] $ntap_bottom [expr {$pt - 2.4}]
+    set xcpf [dev::mos p 8.7 [expr {$pt - 5.0}] 5.0 5.0 1 $ntap_bottom $ntap_bottom]
     poly_bridge $xdpf $xcpf $pt
     foreach d [list $xdpb $xdpf] {
         lassign [pad $d] gx gy
@@ -293,10 +294,6 @@ proc dcell::draw {name kf} {
     set xnm [dev::mos n 8.95 $nb 1.0 0.3 2 $nb $t0]
     column [col $xnm 0] $level2 [expr {$nb + 0.1}]
     column [col $xnm 2] $level1 [expr {$nb + 0.1}]
-    # XCNR: both diffusion columns and the body on VSS
-    set xcnr [dev::mos n 11.5 $nb 2.5 5.0 2 $nb $t0]
-    column [col $xcnr 0] [expr {$nb + 2.4}] $t0
-    column [col $xcnr 2] [expr {$nb + 2.4}] $t0
 
     # channel straps
     strap 0.795 3.23 $level1
@@ -331,22 +328,33 @@ proc dcell::draw {name kf} {
     m2v $gx [expr {$gy - 0.13}] $vbn_y
     dev::via2 $gx $vbn_y
 
-    # ---------------- fine legs and code switches ----------------
-    # pairs from the bottom: R5 in two halves, R4, R3 to R0, then the F legs alike
-    set r3210 {3 3 3 3 2 2 1 0}
+    # ---------------- vnr decoupling, fine legs and code switches ----------------
+    # XCNR in one finger in its own row, its gate on the vnr column; diffusions and body on VSS
+    dev::tap p 0.825 $t0 [expr {$w - 0.825}]
+    set xcnr [dev::mos n 3.275 [expr {$t0 + 0.6}] 5.0 5.0 1 [expr {$t0 + 0.1}] [expr {$t0 + 0.1}]]
+
+    # rows of 8 units from the bottom: R5 in four, R4 in two, R3, R2 to R0, then the F legs alike
     set specs [list \
-        below 16 {5 5 5 5 5 5 5 5 5} {6.275 16 5} \
-        above 16 {5 5 5 5 5 5 5 5} {6.275 16 5} \
-        below 16 {4 4 4 4 4 4 4 4 4} {10.275 16 4} \
-        above 15 $r3210 {2.6 8 3 12.6 4 2 17.6 2 1 20.2 1 0} \
-        below 16 {5 5 5 5 5 5 5 5 5} {7.275 16 5} \
-        above 16 {5 5 5 5 5 5 5 5} {7.275 16 5} \
-        below 16 {4 4 4 4 4 4 4 4 4} {14.275 16 4} \
-        above 15 $r3210 {4.6 8 3 13.6 4 2 16.8 2 1 20.9 1 0}]
+        below 8 {5 5 5 5 5} {1.875 8 5} \
+        above 8 {5 5 5 5} {1.875 8 5} \
+        below 8 {5 5 5 5 5} {1.875 8 5} \
+        above 8 {5 5 5 5} {1.875 8 5} \
+        below 8 {4 4 4 4 4} {4.275 8 4} \
+        above 8 {4 4 4 4} {4.275 8 4} \
+        below 8 {3 3 3 3 3} {5.775 8 3} \
+        above 7 {2 2 1 0} {2.575 4 2 6.675 2 1 9.875 1 0} \
+        below 8 {5 5 5 5 5} {3.575 8 5} \
+        above 8 {5 5 5 5} {3.575 8 5} \
+        below 8 {5 5 5 5 5} {3.575 8 5} \
+        above 8 {5 5 5 5} {3.575 8 5} \
+        below 8 {4 4 4 4 4} {5.025 8 4} \
+        above 8 {4 4 4 4} {5.025 8 4} \
+        below 8 {3 3 3 3 3} {7.975 8 3} \
+        above 7 {2 2 1 0} {3.075 4 2 7.175 2 1 10.375 1 0}]
     set pairs {}
-    set t $t0
+    set t [expr {$t0 + 6.3}]
     dev::tap p 0.825 $t [expr {$w - 0.825}]
-    set ptaps [list $t]
+    set ptaps [list $t0 $t]
     set ntaps {}
     foreach {orient pnf legs nmos} $specs {
         if {$orient eq "below"} {
@@ -363,21 +371,21 @@ proc dcell::draw {name kf} {
         lappend pairs $p
     }
     set top_ptap [lindex $ptaps end]
-    foreach y [lrange $ptaps 1 end-1] {
+    foreach y [lrange $ptaps 2 end-1] {
         dev::tap p 0.825 $y [expr {$w - 0.825}]
     }
-    dev::tap p 0.825 $top_ptap 22.65
+    dev::tap p 0.825 $top_ptap [expr {$w - 1.35}]
     set h [expr {$top_ptap + 0.29 + 1.08}]
 
     # code bits: one m2 column from each pin down to its switch gates
     set bits {
-        R {5 6.0 4 10.0 3 2.325 2 12.325 1 17.325 0 19.925}
-        F {5 7.0 4 14.0 3 4.325 2 13.325 1 16.525 0 20.625}
+        R {5 1.6 4 4.0 3 5.5 2 2.3 1 6.4 0 9.6}
+        F {5 3.3 4 4.75 3 7.7 2 2.8 1 6.9 0 10.1}
     }
-    foreach {edge columns} $bits first {0 4} {
+    foreach {edge columns} $bits first {0 8} {
         foreach {leg x} $columns {
             set lowest $h
-            foreach p [lrange $pairs $first [expr {$first + 3}]] {
+            foreach p [lrange $pairs $first [expr {$first + 7}]] {
                 foreach {l xy} [dict get $p switches] {
                     if {$l != $leg} continue
                     lassign $xy gx gy
@@ -402,33 +410,31 @@ proc dcell::draw {name kf} {
     m2v $gx [expr {[lindex $ys 0] - 0.13}] [expr {[lindex $ys end] + 0.13}]
     set bias_x $gx
 
-    # vnr and vnf columns through the rows; lr5 links between the two halves of leg 5
+    # vnr and vnf columns through the rows; links between the rows of legs 5 and 4
     set vnr_trunk 3.0
     dev::via1 $vnr_trunk [expr {$level1 + 0.13}]
-    foreach p [lrange $pairs 0 3] {
+    foreach p [lrange $pairs 0 7] {
         dev::via1 $vnr_trunk [dict get $p rail]
     }
-    m2v $vnr_trunk $level1 [expr {[dict get [lindex $pairs 3] rail] + 0.13}]
-    set xcnr_gate [pad $xcnr]
-    dev::via1 [lindex $xcnr_gate 0] [lindex $xcnr_gate 1]
-    dev::via1 [lindex $xcnr_gate 0] [dict get [lindex $pairs 0] rail]
-    m2v [lindex $xcnr_gate 0] [expr {[lindex $xcnr_gate 1] - 0.13}] \
-        [expr {[dict get [lindex $pairs 0] rail] + 0.13}]
-    foreach p [lrange $pairs 4 7] {
+    m2v $vnr_trunk $level1 [expr {[dict get [lindex $pairs 7] rail] + 0.13}]
+    lassign [pad $xcnr] gx gy
+    if {abs($gx - $vnr_trunk) > 0.001} {error "XCNR gate at $gx, vnr column at $vnr_trunk"}
+    dev::via1 $gx $gy
+    foreach p [lrange $pairs 8 15] {
         dev::via1 $vnf_x [dict get $p rail]
     }
-    m2v $vnf_x $level2 [expr {[dict get [lindex $pairs 7] rail] + 0.13}]
-    foreach {first x} {0 14.5 4 18.5} {
-        set y1 [dict get [lindex $pairs $first] link]
-        set y2 [dict get [lindex $pairs [expr {$first + 1}]] link]
-        dev::via1 $x $y1
-        dev::via1 $x $y2
-        m2v $x $y1 $y2
+    m2v $vnf_x $level2 [expr {[dict get [lindex $pairs 15] rail] + 0.13}]
+    set link_x 8.2
+    foreach {first last} {0 3 4 5 8 11 12 13} {
+        for {set i $first} {$i <= $last} {incr i} {
+            dev::via1 $link_x [dict get [lindex $pairs $i] link]
+        }
+        m2v $link_x [dict get [lindex $pairs $first] link] [dict get [lindex $pairs $last] link]
     }
 
-    # supply columns: VSS at 22.55, VDD at 23.02, tied to every tap row and to both rails
-    set vss_trunk 22.55
-    set vdd_trunk 23.02
+    # supply columns near the right edge, tied to every tap row and to both rails
+    set vss_trunk [expr {$w - 1.45}]
+    set vdd_trunk [expr {$w - 0.98}]
     dev::rect m1 [expr {$vss_trunk - 0.13}] 0.2 [expr {$vss_trunk + 0.13}] 1.43
     dev::via1 $vss_trunk 1.3
     foreach y $ptaps {
