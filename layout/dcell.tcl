@@ -114,16 +114,17 @@ proc dcell::pair_above {u pnf legs nmos} {
 
 # A bare row of L = 0.15 devices with its lower left corner at (x, y): the diffusion, the channels and every
 # column contacted to local interconnect, up to metal1 only for the columns listed in metal; the gates' poly is
-# drawn by the caller. Returns the column x centres, left first.
-proc dcell::row {kind x y w gates metal} {
+# drawn by the caller. The first region is lead longer. Returns the column x centres, left first.
+proc dcell::row {kind x y w gates metal {lead 0.0}} {
     lassign [dev::types $kind] diff contact channel
-    dev::rect $diff $x $y [expr {$x + $gates * 0.15 + ($gates + 1) * 0.29}] [expr {$y + $w}]
+    dev::rect $diff $x $y [expr {$x + $lead + $gates * 0.15 + ($gates + 1) * 0.29}] [expr {$y + $w}]
     set columns {}
     for {set i 0} {$i <= $gates} {incr i} {
-        set cx [expr {$x + 0.145 + $i * 0.44}]
+        set cx [expr {$x + 0.145 + $i * 0.44 + ($i > 0 ? $lead : 0.0)}]
         lappend columns [dev::q $cx]
         if {$i < $gates} {
-            dev::rect $channel [expr {$cx + 0.145}] $y [expr {$cx + 0.295}] [expr {$y + $w}]
+            set gx [expr {$x + $lead + 0.29 + $i * 0.44}]
+            dev::rect $channel $gx $y [expr {$gx + 0.15}] [expr {$y + $w}]
         }
         set c1 [expr {$cx - 0.085}]
         set c2 [expr {$cx + 0.085}]
@@ -181,7 +182,10 @@ proc dcell::draw {name kf} {
     # NMOS to its PMOS, so v1 is the switches' drain column and one poly join in the gap between the rows.
     set yn 3.2
     set yp 4.2
-    set lines {6.19 7.19 8.19 8.63 9.63 10.07}
+    # the inverter's supply regions are drawn longer, to keep its supply columns off the OUT columns
+    set lead 0.31
+    set lines [list 6.19 [expr {7.19 + $lead}] [expr {8.19 + $lead}] [expr {8.63 + $lead}] [expr {9.63 + $lead}] \
+        [expr {10.07 + $lead}]]
     lassign $lines g_in g_min g_14 g_13 g_18 g_17
     set top_in [expr {$yp + 3.0 + 0.13}]
     dev::rect poly $g_in 1.15 [expr {$g_in + 0.15}] $top_in
@@ -196,13 +200,13 @@ proc dcell::draw {name kf} {
     # NMOS row, tops at yn; PMOS row, bottoms at yp. The supply columns stay on local interconnect, so that no
     # metal1 supply runs beside the signal columns.
     set xsn [row nlvt [expr {$g_in - 0.29}] [expr {$yn - 1.5}] 1.5 1 {}]
-    set xmin [row n [expr {$g_min - 0.29}] [expr {$yn - 2.0}] 2.0 1 {1}]
-    set schn [row nlvt [expr {$g_14 - 0.29}] [expr {$yn - 0.42}] 0.42 2 {1}]
-    set xm18 [row n [expr {$g_18 - 0.29}] [expr {$yn - 0.42}] 0.42 1 {0 1}]
+    set xmin [row n [expr {$g_min - 0.29 - $lead}] [expr {$yn - 2.0}] 2.0 1 {0 1} $lead]
+    set schn [row nlvt [expr {$g_14 - 0.29}] [expr {$yn - 0.42}] 0.42 2 {}]
+    set xm18 [row n [expr {$g_18 - 0.29}] [expr {$yn - 0.42}] 0.42 1 {1}]
     set xsp [row p [expr {$g_in - 0.29}] $yp 3.0 1 {}]
-    set xmip [row p [expr {$g_min - 0.29}] $yp 5.2 1 {1}]
-    set schp [row p [expr {$g_14 - 0.29}] $yp 1.0 2 {1}]
-    set xm17 [row p [expr {$g_17 - 0.29}] $yp 0.42 1 {0 1}]
+    set xmip [row p [expr {$g_min - 0.29 - $lead}] $yp 5.2 1 {0 1} $lead]
+    set schp [row p [expr {$g_14 - 0.29}] $yp 1.0 2 {}]
+    set xm17 [row p [expr {$g_17 - 0.29}] $yp 0.42 1 {1}]
 
     # v1: the switches' shared drain column and the join to the gate lines, all on local interconnect
     set v1_x [lindex $xsn 1]
@@ -222,7 +226,7 @@ proc dcell::draw {name kf} {
 
     # OUT: both inverter drains, the Schmitt outputs and the feedback gates
     set out_x [lindex $xmin 1]
-    column $out_x 0.67 4.0
+    column $out_x [expr {$yn - 2.0}] 4.0
     dev::rect li [expr {$out_x - 0.085}] [expr {$yn - 0.3}] [expr {[lindex $schn 0] + 0.085}] [expr {$yn - 0.06}]
     column [lindex $xmip 1] 3.74 [expr {$yp + 5.2}]
     dev::rect li [expr {$out_x - 0.085}] [expr {$yp + 0.06}] [expr {[lindex $schp 0] + 0.085}] [expr {$yp + 0.3}]
@@ -230,21 +234,31 @@ proc dcell::draw {name kf} {
     contact $fb_x 3.875
     dev::rect m1 [expr {$out_x - 0.115}] 3.74 [expr {$fb_x + 0.145}] 4.0
 
-    # x below the NMOS rows and y above the PMOS rows, off the gap
-    column [lindex $schn 1] 2.3 $yn
-    column [lindex $xm18 0] 2.3 $yn
-    strap [expr {[lindex $schn 1] - 0.115}] [expr {[lindex $xm18 0] + 0.115}] 2.3
+    # x below the NMOS rows and y above the PMOS rows, off the gap, on metal1 only between the devices
+    set x_strap 2.3
     set y_strap [expr {$yp + 1.14}]
-    column [lindex $schp 1] $yp [expr {$y_strap + 0.26}]
-    column [lindex $xm17 0] $yp [expr {$y_strap + 0.26}]
-    strap [expr {[lindex $schp 1] - 0.115}] [expr {[lindex $xm17 0] + 0.115}] $y_strap
+    foreach column [list [lindex $schn 1] [lindex $xm18 0]] {
+        li_column $column $x_strap [expr {$yn - 0.3}]
+        li_via $column [expr {$x_strap + 0.13}]
+    }
+    foreach column [list [lindex $schp 1] [lindex $xm17 0]] {
+        li_column $column [expr {$yp + 0.3}] [expr {$y_strap + 0.26}]
+        li_via $column [expr {$y_strap + 0.13}]
+    }
+    strap [expr {[lindex $schn 1] - 0.145}] [expr {[lindex $xm18 0] + 0.145}] $x_strap
+    strap [expr {[lindex $schp 1] - 0.145}] [expr {[lindex $xm17 0] + 0.145}] $y_strap
 
     # supplies: the row ends to the taps; the feedback devices' far columns on metal2
-    li_column [lindex $xmin 0] 0.3 $yn
+    column [lindex $xmin 0] 0.2 $yn
     li_column [lindex $schn 2] 0.3 $yn
-    li_column [lindex $xmip 0] $yp [expr {$ntap_bottom + 0.1}]
-    li_column [lindex $schp 2] $yp [expr {$ntap_bottom + 0.1}]
-    set vdd_x [lindex $xm18 1]
+    column [lindex $xmip 0] $yp $ntap_top
+    set vdd_via [expr {$y_strap + 0.26 + 0.255}]
+    li_column [lindex $schp 2] $yp [expr {$vdd_via + 0.1}]
+    li_via [lindex $schp 2] $vdd_via
+    column [lindex $schp 2] [expr {$vdd_via - 0.115}] $ntap_top
+    # XM18's supply goes up right of XM17, not over the OUT strap
+    set vdd_x [expr {[lindex $xm17 1] + 0.435}]
+    dev::rect m1 [lindex $xm18 1] [expr {$yn - 0.34}] $vdd_x [expr {$yn - 0.08}]
     dev::via1 $vdd_x [expr {$yn - 0.21}]
     m2v $vdd_x [expr {$yn - 0.34}] [expr {$ntap_top - 0.01}]
     dev::via1 $vdd_x [expr {$ntap_bottom + 0.145}]
@@ -262,10 +276,10 @@ proc dcell::draw {name kf} {
     m2v $in_x 0 1.43 0.15
     dev::label IN m2 [expr {$in_x - 0.15}] 0 [expr {$in_x + 0.15}] 1.0
     dict set pins IN [list [dev::q $in_x] 0.500 m2]
-    dev::via1 $out_x 0.8
-    m2v $out_x 0 0.93 0.15
-    dev::label OUT m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] 0.93
-    dict set pins OUT [list [dev::q $out_x] 0.465 m2]
+    dev::via1 $out_x 1.33
+    m2v $out_x 0 1.46 0.15
+    dev::label OUT m2 [expr {$out_x - 0.15}] 0 [expr {$out_x + 0.15}] 1.0
+    dict set pins OUT [list [dev::q $out_x] 0.500 m2]
     dev::tap n 0.825 $ntap_bottom [expr {$w - 0.825}]
 
     # ---------------- local diodes, band copies and their decoupling ----------------
