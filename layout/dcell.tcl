@@ -213,7 +213,8 @@ proc dcell::draw {name kf} {
     li_column $v1_x [expr {$yn - 0.1}] [expr {$yp + 0.1}]
     dev::name v1 li [expr {$v1_x - 0.08}] 3.8 [expr {$v1_x + 0.08}] 4.0
     set pc_x [expr {$g_in + 0.15 + 0.21 + 0.165}]
-    dev::rect poly [expr {$pc_x - 0.165}] 3.4 [expr {$g_13 + 0.15}] 3.67
+    dev::rect poly [expr {$pc_x - 0.165}] 3.4 [expr {$pc_x + 0.165}] 3.67
+    dev::rect poly $pc_x 3.46 [expr {$g_13 + 0.15}] 3.61
     contact $pc_x 3.535 0
     li_column [expr {$v1_x + 0.085}] 3.45 3.62
 
