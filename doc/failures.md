@@ -597,3 +597,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   dB in one run and -15.43 dB in the other, and the sweep is not monotonic (-3.43 dB at 0.1 MHz, -10.70 at 0.8).
 - Fix: none yet. The row is on the pending list; a larger or averaged disturbance is a change of the measurement
   and is to be reviewed on its own.
+
+## dcell layout: the output inverter's columns on local interconnect
+- Seen: with XMIN's and XMIP's supply columns and XMIP's OUT column on local interconnect alone, the tile's OUT
+  read 2.32 fF in Magic's C-only extraction, against 3.17 fF with the same columns on metal1 (dcell_kf1 alone,
+  2026-12-23). The line's extraction reads no wire resistance, so the thin layer looked free.
+- Cause: a 5.2 um column of local interconnect (about 72 ohm per um at 0.17 um) puts on the order of 100 ohm in
+  series with XMIP's source and drain, a large part of its on-resistance. This is a hand estimate, not simulated.
+- Fix: the inverter's columns stay on metal1, and the supply regions of XMIN and XMIP are drawn 0.31 um longer so
+  that the supply columns sit farther from OUT (OUT 2.62 fF). Only the Schmitt core's small devices keep their
+  x, y and supply links on local interconnect.
