@@ -175,8 +175,6 @@ proc dcell::draw {name kf} {
     set ntap_bottom 10.97
     set ntap_top [expr {$ntap_bottom + 0.29}]
     set xp [dev::mos p 1.79 4.2 3.0 0.3 6 3.8 $ntap_top]
-    strap 1.82 [expr {6.045 + 0.145}] 2.64
-    strap 1.82 [expr {6.045 + 0.145}] 3.8
 
     # The signal devices are bare rows with their gates drawn as long poly lines: every v1 gate runs from its
     # NMOS to its PMOS, so v1 is the switches' drain column and one poly join in the gap between the rows.
@@ -197,8 +195,8 @@ proc dcell::draw {name kf} {
     dev::rect poly $g_17 3.74 [expr {$g_17 + 0.15}] [expr {$yp + 0.42 + 0.13}]
     dev::rect poly $g_18 3.74 [expr {$g_17 + 0.15}] 4.01
 
-    # NMOS row, tops at yn; PMOS row, bottoms at yp. The supply columns stay on local interconnect, so that no
-    # metal1 supply runs beside the signal columns.
+    # NMOS row, tops at yn; PMOS row, bottoms at yp. Columns go up to metal1 only where listed, so that the
+    # Schmitt core's nodes and supplies stay on local interconnect beside the signal columns.
     set xsn [row nlvt [expr {$g_in - 0.29}] [expr {$yn - 1.5}] 1.5 1 {}]
     set xmin [row n [expr {$g_min - 0.29 - $lead}] [expr {$yn - 2.0}] 2.0 1 {0 1} $lead]
     set schn [row nlvt [expr {$g_14 - 0.29}] [expr {$yn - 0.42}] 0.42 2 {}]
@@ -220,8 +218,10 @@ proc dcell::draw {name kf} {
 
     # sn and sp: the switches' outer columns to the mirror straps
     set sn_x [lindex $xsn 0]
+    strap 1.82 [expr {$sn_x + 0.145}] 2.64
     li_via $sn_x 2.77
     set sp_x [lindex $xsp 0]
+    strap 1.82 [expr {$sp_x + 0.145}] 3.8
     li_column $sp_x 3.8 [expr {$yp + 0.1}]
     li_via $sp_x 3.93
 
