@@ -181,7 +181,7 @@ proc dcell::draw {name kf} {
     set yn 3.2
     set yp 4.2
     # the inverter's supply regions are drawn longer, to keep its supply columns off the OUT columns
-    set lead 0.31
+    set lead 0.6
     set lines [list 6.19 [expr {7.19 + $lead}] [expr {8.19 + $lead}] [expr {8.63 + $lead}] [expr {9.63 + $lead}] \
         [expr {10.07 + $lead}]]
     lassign $lines g_in g_min g_14 g_13 g_18 g_17

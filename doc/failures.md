@@ -604,6 +604,6 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   2026-12-23). The line's extraction reads no wire resistance, so the thin layer looked free.
 - Cause: a 5.2 um column of local interconnect (about 72 ohm per um at 0.17 um) puts on the order of 100 ohm in
   series with XMIP's source and drain, a large part of its on-resistance. This is a hand estimate, not simulated.
-- Fix: the inverter's columns stay on metal1, and the supply regions of XMIN and XMIP are drawn 0.31 um longer so
-  that the supply columns sit farther from OUT (OUT 2.62 fF). Only the Schmitt core's small devices keep their
+- Fix: the inverter's columns stay on metal1, and the supply regions of XMIN and XMIP are drawn 0.6 um longer so
+  that the supply columns sit farther from OUT (OUT 2.50 fF). Only the Schmitt core's small devices keep their
   x, y and supply links on local interconnect.
