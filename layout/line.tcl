@@ -162,7 +162,7 @@ foreach k {1 2 3 4} {
 set len(S1) [net S1 [list $xo(1) $xi(2)] {} {} $longest right]
 set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} $longest left]
 set len(S3) [net S3 [list $xo(3) $xi(4)] {} {} $longest left]
-set len(S4) [net S4 [list $xo(4) $xi(B)] {} {} $longest left]
+set len(S4) [net S4 [list $xo(4) $xi(B)] {} {} $longest right]
 set len(Y1) [net Y1 [list [pin mux_front Y] $xi(1)] {}]
 
 # LEFT PORTS
@@ -171,10 +171,10 @@ set xport $xout1
 set xref_in [expr {$xtref + [pin tap_buf IN]}]
 set len(REFB) [net REFB [list [pin mux_front A]] [list $xref_in] [list $xport] $len(S4) right]
 set len(SEL) [net SEL [list [pin mux_front SEL]] {} [list $xport]]
-# INA drops one level further than INB, across INB's track (a crossing that both nets see alike); two pitches
-# off its track give the two detector inputs equal wire (6.30 and 6.32 fF in the extraction)
+# INA drops one level further than INB, across INB's track (a crossing that both nets see alike). The two tracks
+# have other neighbours, and 2 um more on INA's gives the detector inputs equal wire (extraction: 6.38, 6.37 fF)
 set len(INB) [net INB [list [pin mux_front INB]] {} [list $xport]]
-set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport] [expr {$len(INB) - 2 * $pitch}] right]
+set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport] [expr {$len(INB) + 2.0}] right]
 
 proc port {name layer x y} {
     if {$layer eq "m2"} {
