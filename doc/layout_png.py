@@ -22,7 +22,7 @@ def main():
         view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(os.path.join(HERE, "layout.png"), 1400, 700)
+    view.save_image(os.path.join(HERE, "layout.png"), 900, 1000)
 
 
 if __name__ == "__main__":
