@@ -371,8 +371,17 @@ def body():
         print(f"band{b:02d}_t0_ps = {T0[b] * 1e12:.2f}")
         print(f"band{b:02d}_t504_ps = {T504[b] * 1e12:.2f}")
 
-    # 3. lock points
-    points = {n: lock_point(steps, T0, T504, t) for n, t in TARGETS.items()}
+    # 3. lock points; a target that no band holds has none (its cover margin above is negative), and the tap
+    # figures that need both points are not printed, so their rows read as not measured
+    points = {}
+    for n, t in TARGETS.items():
+        try:
+            points[n] = lock_point(steps, T0, T504, t)
+        except mm.MeasError:
+            pass
+        print(f"n{n}_lock_point_found = {int(n in points)}")
+    if not points:
+        return
     taps = [f"v({t.lower()})" for t in dg.TAPS] + [f"v({INB})"]
     runs = [(b, [(f"n{n}", dg.spread(a), LOCK, 1.02 * TARGETS[n], "period")]) for n, (b, a) in points.items()]
     text, _ = tran_deck(e, runs, taps)
@@ -393,6 +402,8 @@ def body():
             for k in range(4):
                 print(f"stage{k + 1}_skew_ps = {fig[f'stage{k + 1}_skew'] * 1e12:.3f}")
             print(f"stage_delay_ps = {fig['stage_delay'] * 1e12:.3f}")
+    if len(points) < len(TARGETS):
+        return
     print(f"tap_phase_err_max_ps = {max(errs) * 1e12:.3f}")
     print(f"stage1_mismatch_max_ps = {max(mism) * 1e12:.3f}")
     print(f"delta_ps = {np.mean(deltas) * 1e12:.3f}")

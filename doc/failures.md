@@ -607,3 +607,50 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: the inverter's columns stay on metal1, and the supply regions of XMIN and XMIP are drawn 0.6 um longer so
   that the supply columns sit farther from OUT (OUT 2.50 fF). Only the Schmitt core's small devices keep their
   x, y and supply links on local interconnect.
+
+## Line layout: the first drawn line missed 800 MHz at tt
+- Seen: the first layout that passed DRC and LVS ran the ring at 1376 ps at its fastest code (band 31, A = 504)
+  at tt, against 1250 ps; at band 15, all codes 31, 1728 ps against 1153 ps on the schematic (line_ring at tt and a
+  scratch deck of the extracted line, 2026-12-23).
+- Cause: wiring on the ring's own nodes. The stage outputs carried 14 to 16 fF each (7.5 fF of it inside the
+  stage tile, from the output inverter to a pin at the tile's far side) and each v1 3.5 fF. Removing the
+  capacitors of the v1 nodes alone gave 1465 ps, of the stage outputs alone 1326 ps, of all 1186 ps: about 19 ps of
+  period for each femtofarad on a v1 and 6.4 ps on a stage output.
+- Fix: the stage tile was redrawn for its signal nodes (v1 on local interconnect between shared gate lines, 1.9 fF;
+  OUT 2.5 fF; IN 0.7 fF) and narrowed from 24 to 16 um, which shortens every hop of the channel; the multiplexer
+  tile was redrawn from 26.1 x 4.05 um to 8.96 x 11.5 um (INA and INB 3.4 fF each in the tile, Y 2.2 fF); the
+  channel's nets share levels. The stage outputs now carry 8.9 to 9.9 fF, of which 6 to 7 fF is the channel's.
+
+## Line layout: labels failed inside the layout procedures
+- Seen: every port label of a tile drawn by a procedure in a Tcl namespace failed with an empty error message.
+- Cause: inside namespace dev the bare name label resolved to dev::label itself, and ::label also fails there in
+  Magic 8.3.629; magic::label and magic::port do not.
+- Fix: the device procedures call magic::label and magic::port.
+
+## Line layout: every via flagged by Magic's full rules
+- Seen: drc(full) flagged each via1 and via2 ('Via1 width < 0.26um', 'via2 width < 0.28um').
+- Cause: Magic paints a via type at the size of the cut with its least enclosure (0.26 um for via1, 0.28 um for
+  via2), not at the cut's own 0.15 or 0.2 um.
+- Fix: the via procedures paint the contact area at that size, with the metals' extra enclosure around it.
+
+## Line layout: the multiplexer's well beside stage 1's
+- Seen: 'N-well spacing < 1.27um' between the multiplexer tile and stage 1 when they abutted.
+- Cause: the two tiles' wells end at their shared edge at different heights, so they neither merge nor keep
+  the well-to-well spacing.
+- Fix: the stages start 1.3 um right of the multiplexer tile.
+
+## Line layout: the extracted line simulated five times slower than the schematic
+- Seen: a 14 ns run of the free ring took 62 s on Magic's extraction and 11 s on the schematic (one run each,
+  tt, 2026-12-23).
+- Cause: the extraction lists every finger as a device of its own (1307 devices against 266 instances, many with
+  m = 32), and ngspice evaluates each.
+- Fix: make layout merges parallel fingers into one instance with m and the mean of their junction areas
+  (layout/merge_fingers.py), the netlist the sign-off simulates through the cell's extracted key: the same period to
+  0.1 ps (1730.0 ps both) in 12 s.
+
+## Line layout: INA and INB unequal in the line
+- Seen: with the detector inputs on neighbouring levels of the channel, INB read 0.27 fF more than INA (6.63
+  against 6.36 fF), later 0.47 fF after S4's track was lengthened under INA.
+- Cause: INB's drop crossed INA's track, and the two tracks had different neighbours.
+- Fix: INA drops one level past INB's track, S4's stretch goes right, clear of them, and INA's track is 2 um
+  longer than INB's: 6.38 and 6.37 fF.
