@@ -10,8 +10,9 @@ ngspice (d_cosim on Icarus), real-number models of every block close the loop ro
 the `model` and `logic` benches), and the whole transistor loop injection-locks at every corner, at tt pulling in from where the
 count search leaves it. The line's repair asked for by the reviews (the multiplexer inside every cell and the rest)
 was built and measured as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note), and the
-pseudo-differential fallback was reviewed and not built (review table, P1 to P11); the open items, the logic's
-flow and the layout are on `signoff/pending`.
+pseudo-differential fallback was reviewed and not built (review table, P1 to P11). The line is drawn in Magic
+(`layout/`, doc/layout.md), checked on its own (`signoff/line.toml`) and simulated as its extraction in every line
+and loop bench; the open items and the logic's flow are on `signoff/pending`.
 
 ## Block diagram
 
@@ -32,7 +33,8 @@ REF ─┬─[ref_buf]─ REFB ────────────────�
 
 Leaf blocks are SPICE subcircuits in `blocks/`, one a file, with the reason for each size beside the device.
 The parents `line` and `mdll_core` are xschem schematics in `xschem/` (generated, with their symbols, by
-`xschem/gen_schematics.py`), netlisted by `make netlist`. The logic is in `rtl/`, the measurements (period, duty
+`xschem/gen_schematics.py`), netlisted by `make netlist`. The line is drawn by the Magic scripts in `layout/`
+(`make layout`: the GDS and the extraction that the benches simulate, in `build/layout/`). The logic is in `rtl/`, the measurements (period, duty
 cycle, phase spacing, code monotonicity) in the Python package `mdll_meas/`, the sign-off benches in `benches/`.
 Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic.md` (sequences and timing),
 `doc/model.md` (the model's equations and fit), `doc/failures.md`, `doc/design_review.rst` (the review table),
@@ -182,11 +184,12 @@ one is set.
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog, xschem, Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off tool (on this machine image). On a fresh machine:
+The project needs ngspice 45, Icarus Verilog, xschem, Magic, netgen, KLayout, the sky130A kit in `$PDK_ROOT`
+(default /opt/pdk), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool (on this machine
+image). On a fresh machine:
 
     make loop      # the whole transistor loop at tt, N = 6 and 8, as the sign-off runs it
-    make check     # the tests: pytest, then the whole sign-off (signoff run signoff/mdll.toml)
+    make check     # the tests: pytest, then the whole sign-off (signoff/line.toml, then signoff/mdll.toml)
 
 `make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss stay on the
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run

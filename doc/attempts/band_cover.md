@@ -102,3 +102,24 @@ and band 0 at code 0, and the non-starved part an edge. Line figures are `signof
     40.5%, fine range 28.2 ps, largest step 0.86 ps, tap phases 31.3 ps, band 31 1253.1 / 1224.9 ps; a measured
     step of -0.01 ps scales to 751 non-monotonic steps (the landed line's fs figure for this row is not on
     record here). sf was not run.
+
+## The drawn line (800 MHz at ss, sf and fs)
+
+The line as drawn in Magic and extracted (capacitance only), with the ring bench's search for 1250 ps
+(`signoff sim signoff/line.toml line_ring --corner C`, one run a corner, 2026-12-23 and 24); the schematic at the
+same commit, which carries no wire stand-ins, finds 1250 ps in band 21 at ss, 25 at sf and 25 at fs.
+
+1. The first drawn line: the fastest code runs at 1376.2 ps at tt itself; the stage outputs carried 14 to 16 fF of
+   wiring and each v1 3.5 fF ('Design failures', the first drawn line).
+2. The stage tile redrawn for its signal nodes and narrowed from 24 to 16 um: tt reaches 1250 ps (band 31,
+   A = 393); ss's fastest code 1528.4 ps.
+3. The multiplexer redrawn and the channel's levels shared: tt band 30, A = 246; ff band 17, A = 219; the fastest
+   codes run at 1450.8 ps at ss, 1401.3 at sf and 1507.0 at fs.
+
+Analysis. On a scratch deck of the first line (tt, band 15, all codes 31) a femtofarad on a v1 cost about 19 ps
+of period and one on a stage output about 6.4 ps. After attempt 3 the stage outputs carry 8.9 to 9.9 fF, of which
+6 to 7 fF is the channel's; were the whole channel free of capacitance, the four stage outputs would gain about
+4 x 6.5 x 6.4 = 166 ps of period at tt, band 15, some 12%, while ss lacks 200 ps (14%) at its fastest code and fs
+257 ps. The layout alone cannot give 800 MHz at ss, sf and fs: the cell's fixed delay (two gates an edge, the
+delay-cell note) with the drawn wires is the limit, and the remedy is the cell's speed, the architecture's next
+step after this one.
