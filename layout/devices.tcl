@@ -142,3 +142,15 @@ proc dev::mirror {axis body} {
     }
     return -options $options $result
 }
+
+# A row tile's frame: its nwell from well_y to the top, the p-tap 0.13 up (its implant stays inside), the n-tap
+# at the top, and the labelled supply rails.
+proc dev::frame {width height well_y} {
+    rect nwell 0 $well_y $width $height
+    tap p 0.7 0.13 [expr {$width - 0.7}]
+    tap n 0.7 [expr {$height - 0.47}] [expr {$width - 0.7}]
+    rect m1 0 0 $width 0.48
+    rect m1 0 [expr {$height - 0.48}] $width $height
+    label VSS m1 0 0 $width 0.48
+    label VDD m1 0 [expr {$height - 0.48}] $width $height
+}

@@ -244,13 +244,7 @@ proc mux_front::draw {name} {
     dev::name selb m1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
 
     # wells, taps and rails
-    dev::rect nwell 0 [expr {$tn + 1.5}] $width $height
-    dev::tap p 0.7 0.13 [expr {$width - 0.7}]
-    dev::tap n 0.7 [expr {$height - 0.47}] [expr {$width - 0.7}]
-    dev::rect m1 0 0 $width 0.48
-    dev::rect m1 0 [expr {$height - 0.48}] $width $height
-    dev::label VSS m1 0 0 $width 0.48
-    dev::label VDD m1 0 [expr {$height - 0.48}] $width $height
+    dev::frame $width $height [expr {$tn + 1.5}]
 
     set input_pin [dev::q 0.4725]
     set out_pin [dev::q [expr {($yn + 1.13) / 2.0}]]

@@ -125,14 +125,7 @@ proc tap_buf::draw {name} {
     dev::label IN m2 [expr {$in_x - 0.15}] [expr {$in_y - 0.13}] [expr {$in_x + 0.15}] $height
 
     # wells, taps and rails
-    # The p-tap sits 0.13 up so that its implant stays inside the tile.
-    dev::rect nwell 0 $well $width $height
-    dev::tap p 0.7 0.13 [expr {$width - 0.7}]
-    dev::tap n 0.7 [expr {$height - 0.47}] [expr {$width - 0.7}]
-    dev::rect m1 0 0 $width 0.48
-    dev::rect m1 0 [expr {$height - 0.48}] $width $height
-    dev::label VSS m1 0 0 $width 0.48
-    dev::label VDD m1 0 [expr {$height - 0.48}] $width $height
+    dev::frame $width $height $well
 
     set pin_top [expr {$lane_y + 0.13}]
     return [dict create width $width height $height pins [dict create \
