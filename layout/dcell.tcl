@@ -463,7 +463,9 @@ proc dcell::draw {name kf} {
     set spur [expr {$h - 1.35}]
     dev::rect m1 [expr {$vdd_trunk - 0.13}] [expr {$spur - 0.13}] [expr {$vdd_trunk + 0.13}] $h
     dev::via1 $vdd_trunk $spur
+    # widened to the right: the signal devices at the bottom draw the stage's current through it
     m2v $vdd_trunk [expr {$ntap_bottom + 0.015}] [expr {$spur + 0.13}]
+    dev::rect m2 $vdd_trunk [expr {$ntap_bottom + 0.015}] [expr {$vdd_trunk + 0.26}] [expr {$spur + 0.13}]
 
     # bias rails on metal3, each between two shields
     set vbpf_y [expr {[lindex $ptaps 2] + 0.145}]

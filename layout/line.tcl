@@ -155,24 +155,30 @@ set xi(B) [pin mux_front B]
 set longest [tcl::mathfunc::max [expr {abs($xi(2) - $xo(1))}] [expr {abs($xi(3) - $xo(2))}] \
     [expr {abs($xi(4) - $xo(3))}] [expr {abs($xi(B) - $xo(4))}]]
 
-# each OUT straight down to its tap's IN, through the channel; every hop's track stretched to the longest
+# each OUT straight down to its tap's IN, through the channel; every hop's track stretched to about the longest
 foreach k {1 2 3 4} {
     m2 $xo($k) $yrow $ychan
 }
-set len(S1) [net S1 [list $xo(1) $xi(2)] {} {} $longest right]
-set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} $longest left]
-set len(S3) [net S3 [list $xo(3) $xi(4)] {} {} $longest left]
-set len(S4) [net S4 [list $xo(4) $xi(B)] {} {} $longest right]
+# trims (um) on the longest hop's length, set from the extraction so that the four stage outputs carry equal
+# wire: the hops' neighbours on the channel differ
+set trim {S1 4.8 S2 -3.1 S3 3.9 S4 -5.2}
+set len(S1) [net S1 [list $xo(1) $xi(2)] {} {} [expr {$longest + [dict get $trim S1]}] right]
+set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} [expr {$longest + [dict get $trim S2]}] left]
+set len(S3) [net S3 [list $xo(3) $xi(4)] {} {} [expr {$longest + [dict get $trim S3]}] left]
+set len(S4) [net S4 [list $xo(4) $xi(B)] {} {} [expr {$longest + [dict get $trim S4]}] right]
 set len(Y1) [net Y1 [list [pin mux_front Y] $xi(1)] {}]
 
 # LEFT PORTS
-# REFB feeds multiplexer input A and the dummy tap, on a track as long as S4's, so that it carries S4's wire
+# REFB feeds multiplexer input A and the dummy tap, on a track longer than S4's by refb_more, so that it carries
+# S4's wire (S4 also carries its stage's output column and the hop's drops)
+set refb_more 32.0
 set xport $xout1
 set xref_in [expr {$xtref + [pin tap_buf IN]}]
-set len(REFB) [net REFB [list [pin mux_front A]] [list $xref_in] [list $xport] $len(S4) right]
+set len(REFB) [net REFB [list [pin mux_front A]] [list $xref_in] [list $xport] [expr {$len(S4) + $refb_more}] right]
 set len(SEL) [net SEL [list [pin mux_front SEL]] {} [list $xport]]
 # INA drops one level further than INB, across INB's track (a crossing that both nets see alike). The two tracks
-# have other neighbours, and 2 um more on INA's gives the detector inputs equal wire (extraction: 6.38, 6.37 fF)
+# have other neighbours, and 2 um more on INA's gives the detector inputs equal totals (extraction: 6.38 and
+# 6.37 fF); what each drives through the multiplexer is not equal (Y1 against YDB)
 set len(INB) [net INB [list [pin mux_front INB]] {} [list $xport]]
 set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport] [expr {$len(INB) + 2.0}] right]
 
@@ -218,9 +224,13 @@ proc mos_cap {kind x y w l rail} {
 }
 set xt_ref_out [expr {$xtref + [pin tap_buf OUT]}]
 set xt_ref_outb [expr {$xtref + [pin tap_buf OUTB]}]
-dev::tap p -7.6 0.1 -0.9
-set gate_t [mos_cap n -3.4 1.2 1.1 1 0.24]
-set gate_c [mos_cap n -6.4 1.2 1.1 1 0.24]
+set xl [expr {$xtref - 0.6}]
+if {$xl - 6.0 < $xcore1} {
+    error "the dummy tap's loads run past the core's left edge"
+}
+dev::tap p [expr {$xl - 6.0}] 0.1 $xl
+set gate_t [mos_cap n [expr {$xl - 2.5}] 1.2 1.1 1 0.24]
+set gate_c [mos_cap n [expr {$xl - 5.3}] 1.2 1.1 1 0.24]
 lassign $gate_t gx gy
 dev::via1 $gx $gy
 m2 $gx $gy -1.0
@@ -305,20 +315,50 @@ set xn2 [lindex $nring 2]
 foreach {y1 y2} [list $ytap [expr {$ytap + 0.48}] $yrow [expr {$yrow + 0.48}]] {
     dev::rect m1 $xp1 $y1 $xp2 $y2
 }
-set vdd_rails [list [list [expr {$ytap + $ht - 0.48}] [expr {$xp1 + 0.59}] [expr {$xp2 - 0.59}]] \
-    [list [expr {$yrow + $hd - 0.48}] [expr {$xp1 + 0.59}] 0.55] [list [expr {$yrow + $hd - 0.48}] $xstage0 [expr {$xp2 - 0.59}]]]
+# the stage row's VDD rail passes over the multiplexer where that tile is lower than a stage
+if {$hm < $hd} {
+    set row_vdd [list [list [expr {$yrow + $hd - 0.48}] [expr {$xp1 + 0.59}] [expr {$xp2 - 0.59}]]]
+} else {
+    set row_vdd [list [list [expr {$yrow + $hd - 0.48}] [expr {$xp1 + 0.59}] 0.55] \
+        [list [expr {$yrow + $hd - 0.48}] $xstage0 [expr {$xp2 - 0.59}]]]
+}
+set vdd_rails [concat [list [list [expr {$ytap + $ht - 0.48}] [expr {$xp1 + 0.59}] [expr {$xp2 - 0.59}]]] $row_vdd]
 foreach rail $vdd_rails {
     lassign $rail y1 xa xb
     dev::rect m1 $xa $y1 $xb [expr {$y1 + 0.48}]
 }
+
+# each bridge: three cuts on the rail, three along the ring
+proc bridge {x_ring x_rail ym} {
+    set dir [expr {$x_rail > $x_ring ? 1 : -1}]
+    foreach k {0 1 2} {
+        dev::via1 [expr {$x_rail + $dir * 0.45 * $k}] $ym
+        dev::via1 $x_ring [expr {$ym + 0.4 * ($k - 1)}]
+    }
+    dev::rect m2 $x_ring [expr {$ym - 0.13}] [expr {$x_rail + $dir * 0.9}] [expr {$ym + 0.13}]
+    dev::rect m2 [expr {$x_ring - 0.16}] [expr {$ym - 0.56}] [expr {$x_ring + 0.16}] [expr {$ym + 0.56}]
+}
 foreach y1 [list [expr {$ytap + $ht - 0.48}] [expr {$yrow + $hd - 0.48}]] {
     set ym [expr {$y1 + 0.24}]
-    foreach {xa xb} [list [expr {$xn1 + 0.145}] [expr {$xp1 + 0.29 + 0.45}] [expr {$xp2 - 0.29 - 0.45}] [expr {$xn2 - 0.145}]] {
-        dev::via1 $xa $ym
-        dev::via1 $xb $ym
-        dev::rect m2 $xa [expr {$ym - 0.13}] $xb [expr {$ym + 0.13}]
+    bridge [expr {$xn1 + 0.145}] [expr {$xp1 + 0.29 + 0.45}] $ym
+    bridge [expr {$xn2 - 0.145}] [expr {$xp2 - 0.29 - 0.45}] $ym
+}
+
+# the stages' metal3 shields run on to both rings, VSS's to the inner one, VDD's to the outer, each end on a stack
+foreach net {VSS VDD} {
+    set x1 [expr {$net eq "VSS" ? $xp1 + 0.145 : $xn1 + 0.145}]
+    set x2 [expr {$net eq "VSS" ? $xp2 - 0.145 : $xn2 - 0.145}]
+    foreach span [dict get $rails $net] {
+        lassign $span a b
+        set y [expr {$yrow + ($a + $b) / 2.0}]
+        dev::rect m3 [expr {$x1 - 0.165}] [expr {$yrow + $a}] $xstage0 [expr {$yrow + $b}]
+        foreach x [list $x1 $x2] {
+            dev::via2 $x $y
+            dev::via1 $x $y
+        }
     }
 }
+
 # the multiplexer's own VDD rail, when its tile is shorter or taller than a stage's
 if {$hm != $hd} {
     dev::rect m1 0.05 [expr {$yrow + min($hm, $hd) - 0.48}] 0.55 [expr {$yrow + max($hm, $hd)}]

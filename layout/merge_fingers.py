@@ -1,10 +1,6 @@
-"""Merges the parallel fingers of an extracted netlist into one instance each, for faster simulation.
+"""Merges an extracted netlist's parallel fingers into one instance each (m and mult), keeping every net's sums.
 
-Usage: python3 layout/merge_fingers.py IN.spice OUT.spice. Devices of one model, W and L whose gate and bulk are on
-the same nets and whose drain and source are the same pair of nets (in either order) become one instance with
-m = their count and the mean of their junction areas and perimeters, taken on the first finger's drain and
-source, so that every net keeps its sum; every other line,
-the capacitors among them, is copied as it is. The output says that it is generated, and by what.
+Usage: python3 layout/merge_fingers.py IN.spice OUT.spice
 """
 import re
 import sys
@@ -44,7 +40,8 @@ def merge(text):
             group = groups[item]
             n = group["count"]
             areas = " ".join(f"{p}={group[p] / n:.6g}" for p in PARAMS)
-            text_out.append(f"{group['name']} {group['d']} {g} {group['s']} {b} {model} {areas} w={w} l={l} m={n}")
+            # mult as well as m: the kit's mismatch scales with mult, which ngspice's m leaves at 1
+            text_out.append(f"{group['name']} {group['d']} {g} {group['s']} {b} {model} {areas} w={w} l={l} m={n} mult={n}")
         else:
             text_out.append(item)
     return "\n".join(text_out) + "\n", len(order), sum(groups[k]["count"] for k in order)

@@ -28,7 +28,7 @@ def test_swapped_fingers_merge_with_their_sums():
     text, kept, total = mf.merge(NETLIST)
     assert (kept, total) == (3, 4)
     d = devices(text)
-    assert d["X0"]["m"] == "2"
+    assert d["X0"]["m"] == "2" and d["X0"]["mult"] == "2"
     # X1's drain is X0's source: its areas go to the other side
     assert float(d["X0"]["ad"]) == pytest.approx((0.1 + 0.4) / 2)
     assert float(d["X0"]["as"]) == pytest.approx((0.2 + 0.3) / 2)
