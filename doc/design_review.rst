@@ -321,3 +321,95 @@ that block rows: the ring is slower at ss than the single-ended candidate (P1), 
 state (P2), and duty and injection errors at a quarter-strength pair are about twice the single-ended line's
 (P4, P5). We did not build it. The line stays single-ended, and the work goes to what blocks any form of the line:
 the cell's speed floor (about 170 ps an edge at ss with its loads) and its rise/fall difference (R6).
+
+Review of the drawn line
+------------------------
+
+A reviewer who had no part in the layout read the scripts in ``layout/``, the extracted netlists and the figures,
+and ran scratch decks of its own (copy of the tree at commit 1fba893, 2026-12-24). Its findings, L0 to L9, with the
+fix made on the commit that follows it (branch layfix) or the reason for none:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - result
+   * - L0
+     - the C-only extraction hides period: the free ring at tt, band 16, codes 31 runs 1480 ps on it, 1765 ps on
+       Magic's RC extraction of the same GDS (1570 ps with ideal supply networks); the 90-degree tap's rising error
+       moves from -4.1 to -21.2 ps
+     - high
+     - the line is signed off on capacitance only, as its configuration asks; the supply network's share is cut
+       by L6. An RC comparison at every corner is not built (its runs take about 13 times the C-only ones)
+     - open: listed as layout_rc on the pending list
+   * - L1
+     - the merged netlist wrote m without mult, and the kit scales mismatch with mult: sigma(dI/I) of XN's form
+       read 20.7% as m = 6 against 8.3% as six devices (tt_mm, 60 seeds); the schematic's own W = 3, m = 3 reads
+       13.1%
+     - high
+     - the merge writes mult beside m (m = 6 mult = 6 read 8.7%); the schematic's m devices are not yet mended
+     - merge fixed; the schematic's mismatch runs (tap90_error, duty) carry the overstatement until issue of the
+       tap rows mends blocks/ (edge_mismatch on the pending list)
+   * - L2
+     - INA and INB have equal totals but unequal paths: with SEL high INA drives Y1 (5.84 fF) and INB YDB
+       (4.39 fF), and they couple to REFB and S4 unequally; a race bench of the multiplexer with the extracted
+       devices puts INA 4 to 11 ps behind INB over the corners, against 0.9 to 3.1 ps without wire
+     - medium
+     - not mended here: YDA and YDB need a dummy run as long as Y1's track, which needs the tile to bring them
+       out
+     - open: listed as inab_paths; the loop's static phase error carries it
+   * - L3
+     - REFB carried 6.89 fF of wire against S4's 9.91, so REFB's edges arrive 3 to 6 ps early
+     - medium
+     - REFB's track runs 32 um longer than S4's (it lacks the stage's output column and the hop's drops)
+     - REFB 9.53 fF, S4 9.54 fF in the extraction
+   * - L4
+     - the stage outputs were equal in track length, not in capacitance: 8.89, 9.71, 9.30, 9.91 fF, from the
+       hops' different neighbours (S2 beside S1 and S3)
+     - medium
+     - each hop's track is trimmed from the extraction
+     - 9.43, 9.40, 9.51, 9.54 fF
+   * - L5
+     - VBPF's metal2 column runs 0.4 um beside R5's through the leg array: 4.34 fF of coupling, so an R5 carry
+       kicks VBPF by 4.4 mV and leaves it 1.64 mV high 10 ns later (about 0.7 LSB on every edge for a REF cycle)
+     - medium
+     - not mended here: the column's neighbours are fixed by the leg rows; a shield or a move of R5 is a redraw of
+       the leg array
+     - open: listed as vbpf_coupling
+   * - L6
+     - the supply straps were too thin: the stage row's VDD rail met the ring through single cuts, the left bridge
+       fed only the multiplexer, and each stage's VDD came through one cut and a 0.26 um trunk 70 um long (about
+       34 ohm) at about four times a cut's average current rating
+     - high
+     - three cuts on each bridge at both ends of both rows, the stage row's VDD rail over the multiplexer, the
+       metal3 VSS and VDD shields tied to their rings at both ends, the stage's VDD trunk widened to 0.39 um
+     - DRC and LVS clean; not simulated with resistance (L0)
+   * - L7
+     - the drawn line is about 27% slower than its schematic (tt, band 16: 1480 against 1164 ps) and misses
+       800 MHz at ss
+     - high
+     - the cell's speed, the next step of the architecture's order of work; the layout's own share was cut as far
+       as this floorplan goes (doc/layout.md)
+     - band_cover on the pending list, with its attempts
+   * - L8
+     - the dummy tap's loads sat at fixed x, so a tap buffer whose input moved 1.3 um right would land on them
+     - low
+     - the loads are placed from the dummy tap, with a check against the core's edge
+     - DRC and LVS clean
+   * - L9
+     - header summaries in the merge script; the INA/INB comment implied equal paths
+     - low
+     - the docstring cut to its first line and usage, the comment reworded
+     - done
+
+The reviewer found sound: the fault entry (LVS refuses the patched layout for the reason it gives), the merge
+script apart from L1 (every net's areas, perimeters, widths and capacitors kept, only parallel devices merged, a
+garbled line refused, the same period and tap errors as Magic's netlist within 0.01 ps), the four v1 nodes (1.884
+to 1.893 fF each, no code bit, SEL or other stage within 0.015 fF), VBN (22.46 of its 24.87 fF on its shields,
+0.04 mV p-p in the running ring), the multiplexer's equal diffusions, and the taps and rings (no diffusion more than
+6.8 um from a tap, both rings closed). It did not check antennas, the RC netlist at corners other than tt, or
+which signal resistances move the tap.
