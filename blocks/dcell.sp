@@ -26,46 +26,46 @@ XSP  v1  IN  sp  VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 
 *      bias u near 4.8 uA at tt; ratio 2 with u near 9 uA measured 20 ps less fine range in band 31 at tt but 45 ps
 *      less at ss, and 1.6x the static current); L = 0.3 (twice minimum): output resistance, flicker; W 3 / 6 for
 *      low overdrive (W 1 / 2 at L 0.3 leaves saturation early in the ramp and lost 2/3 of the fine range) ----
-XN   sn  vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP   sp  vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN   sn  vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP   sp  vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---- local band reference: VBN (bias_beta's unit diode, W=1 L=0.5) sinks the band unit current ----
-XNPB vpb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPB vpb VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPB vpb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- pull-down diode vnr (1 unit of XN): band copy (x KF) + R fine legs ----
-XDR  vnr vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPBR vnr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m={KF} ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDR  vnr vnr VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.3 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPBR vnr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.3 m={KF} mult={KF} ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fine units: L = 1 (gate area on VBPF: 504 unit gates of the four cells load bias_beta's fine reference, so
 * its settling time is set by their area; L = 2 measured a 160 ns drift of the ring after start-up)
-XLR0 lr0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR1 lr1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR2 lr2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR3 lr3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR4 lr4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLR5 lr5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR0 lr0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR1 lr1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR2 lr2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR3 lr3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR4 lr4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLR5 lr5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg switches: minimum size, scaled with the leg so each leg sees the same drop
-XWR0 vnr R0 lr0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR1 vnr R1 lr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR2 vnr R2 lr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR3 vnr R3 lr3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR4 vnr R4 lr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWR5 vnr R5 lr5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR0 vnr R0 lr0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR1 vnr R1 lr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR2 vnr R2 lr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR3 vnr R3 lr3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR4 vnr R4 lr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWR5 vnr R5 lr5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- pull-up diode vpf (1 unit of XP): band copy (x KF) + F fine legs through the NMOS mirror vnf ----
-XDPF vpf vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNBF vpf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m={KF} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNMF vpf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDNF vnf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLF0 lf0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF1 lf1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF2 lf2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF3 lf3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF4 lf4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLF5 lf5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF0 vnf F0 lf0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF1 vnf F1 lf1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF2 vnf F2 lf2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF3 vnf F3 lf3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF4 vnf F4 lf4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDPF vpf vpf VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.3 m=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNBF vpf VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 m={KF} mult={KF} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNMF vpf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNF vnf vnf VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLF0 lf0 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF1 lf1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF2 lf2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF3 lf3 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF4 lf4 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLF5 lf5 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF0 vnf F0 lf0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF1 vnf F1 lf1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF2 vnf F2 lf2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF3 vnf F3 lf3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF4 vnf F4 lf4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWF5 vnf F5 lf5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- diode decoupling (25 um2 MOS caps, ~200 fF): hold vnr/vpf against the edge kick and filter the skew of
 *      the code bits (review R9) ----
 XCNR VSS vnr VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

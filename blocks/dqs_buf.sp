@@ -21,14 +21,14 @@
 XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8 W=1.24 L=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
 XP1 A IN VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=0.15 ad=0.8932 as=0.8932 pd=6.74 ps=6.74
 * ---- S2: fast stage (fan-out about 2.2 into S3); 2 fingers ----
-XN2 B A VSS VSS sky130_fd_pr__nfet_01v8 W=1.59 L=0.15 m=2 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
-XP2 B A VDD VDD sky130_fd_pr__pfet_01v8 W=2.85 L=0.15 m=2 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+XN2 B A VSS VSS sky130_fd_pr__nfet_01v8 W=1.59 L=0.15 m=2 mult=2 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
+XP2 B A VDD VDD sky130_fd_pr__pfet_01v8 W=2.85 L=0.15 m=2 mult=2 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
 * ---- S3: slow stage (fan-out about 4.5 into S4); P/N 2.6 for equal rise and fall of C; 4 fingers ----
-XN3 C B VSS VSS sky130_fd_pr__nfet_01v8 W=1.37 L=0.15 m=4 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
-XP3 C B VDD VDD sky130_fd_pr__pfet_01v8 W=3.61 L=0.15 m=4 ad=1.0469 as=1.0469 pd=7.8 ps=7.8
+XN3 C B VSS VSS sky130_fd_pr__nfet_01v8 W=1.37 L=0.15 m=4 mult=4 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+XP3 C B VDD VDD sky130_fd_pr__pfet_01v8 W=3.61 L=0.15 m=4 mult=4 ad=1.0469 as=1.0469 pd=7.8 ps=7.8
 * ---- S4: output stage into 0.5 pF; P 69 um for the rise time at sf and ss, N 20.9 um for the fall time at ss; 12 fingers ----
-XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8 W=1.74 L=0.15 m=12 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
-XP4 OUT C VDD VDD sky130_fd_pr__pfet_01v8 W=5.75 L=0.15 m=12 ad=1.6675 as=1.6675 pd=12.08 ps=12.08
+XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8 W=1.74 L=0.15 m=12 mult=12 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+XP4 OUT C VDD VDD sky130_fd_pr__pfet_01v8 W=5.75 L=0.15 m=12 mult=12 ad=1.6675 as=1.6675 pd=12.08 ps=12.08
 * ---- OUTB path, V2: slow stage (minimum N, L 0.22) so that t_V2 = t1 + t_V3 ----
 XN5 V A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP5 V A VDD VDD sky130_fd_pr__pfet_01v8 W=0.73 L=0.22 ad=0.2117 as=0.2117 pd=2.04 ps=2.04

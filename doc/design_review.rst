@@ -351,9 +351,11 @@ fix made on the commit that follows it (branch layfix) or the reason for none:
        read 20.7% as m = 6 against 8.3% as six devices (tt_mm, 60 seeds); the schematic's own W = 3, m = 3 reads
        13.1%
      - high
-     - the merge writes mult beside m (m = 6 mult = 6 read 8.7%); the schematic's m devices are not yet mended
-     - merge fixed; the schematic's mismatch runs (tap90_error, duty) carry the overstatement until issue of the
-       tap rows mends blocks/ (edge_mismatch on the pending list)
+     - the merge writes mult beside m (m = 6 mult = 6 read 8.7%), and every kit device with m in blocks/ now
+       carries the same mult (bias_beta, dcell, dqs_buf); nominal currents do not move (m = 6 and m = 6 mult = 6
+       give the same drain current, scratch deck at tt)
+     - fixed; the mismatch figures on the pending list (tap90_error, edge_mismatch, duty) were taken before the
+       fix and are to be measured again
    * - L2
      - INA and INB have equal totals but unequal paths: with SEL high INA drives Y1 (5.84 fF) and INB YDB
        (4.39 fF), and they couple to REFB and S4 unequally; a race bench of the multiplexer with the extracted
