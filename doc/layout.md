@@ -42,18 +42,31 @@ their mean junction areas (`layout/merge_fingers.py`). The merged netlist has th
 gives the same period to 0.1 ps, and a 14 ns ring run takes 12 s on it against 62 s on Magic's 1307 separate
 fingers. The sign-off simulates it through the cell's `extracted` key.
 
-The wiring on the ring's nodes (sum of every capacitor on the net, extraction of commit TBD):
+The wiring on the ring's nodes (sum of every capacitor on the net in build/extracted/line.spice, the layout of
+this commit):
 
-| Net | Extracted (fF) | Schematic stand-in (fF) |
+| Net | Extracted (fF) | Schematic stand-in before the layout (fF) |
 |---|---|---|
-| S1, S2, S3, S4 | 8.9, 9.7, 9.3, 9.9 | 2 each |
-| Y1 | 5.8 | 2 |
-| REFB | 6.9 | 2 |
+| S1, S2, S3, S4 | 9.43, 9.40, 9.51, 9.54 | 2 each |
+| Y1 | 5.84 | 2 |
+| REFB | 9.53 | 2 |
 | INA, INB | 6.38, 6.37 | none |
-| v1 of each stage | 1.9 | none |
+| SEL | 6.99 | none |
+| v1 of each stage | 1.88 to 1.89 | none |
 
 About 6 to 7 fF of each stage output is the channel's (its coupling to VSS, VDD and the neighbouring hops); the
-rest is the tiles'.
+rest is the tiles'. Each hop's track is trimmed from the extraction so that the four stage outputs carry equal
+wire (R10), and REFB's track runs longer than S4's so that REFB carries what S4 does. The line's whole wiring is
+1499 fF (signoff's pex figure), most of it on the supplies and on VBPF's 504 unit gates.
+
+The multiplexer's select inverter is three times minimum in the drawn line: at minimum size selb's wire (6.1 fF,
+2.3 of it beside SEL) opened the select window late, and the model's injection excess at tt, N = 8 read 94.6 ps
+against 6.0 with the larger inverter ('Attempts at the row spe').
+
+The supplies: each row's VDD rail reaches the VDD ring through bridges of three cuts at both ends, the stages'
+metal3 VSS and VDD shields are tied to their rings at both ends, and each stage's VDD trunk is 0.39 um wide. The
+sign-off extracts capacitance only; the review's RC extraction of the layout before these repairs ran 19% slower
+(review L0, layout_rc on the pending list).
 
 ## What the extraction changed
 

@@ -49,3 +49,18 @@ injection-lock in this landing; 'Design failures' ('Loop at ss, N = 8') has the 
    about 100 ps long (attempt 5), and the window holds 2 LSB of the locked gear's ramp after the pull-in's
    overshoot.
 
+
+## The drawn line
+
+The loop on the extracted line (signoff run signoff/mdll.toml on branch drawn at 1fba893, 2026-12-24): spe 31.08 /
+23.28 ps at tt (N = 8 / 6), 40.27 at ss, N = 6, 15.24 / 27.32 at ff, 32.18 at sf, N = 6 and 18.97 at fs, N = 6;
+no lock at ss, sf and fs, N = 8, where the line reaches no 800 MHz (band_cover). At tt, N = 8 the model's
+injection excess (the injected deck at the model's own code) read 92.9 ps against 3.99 on the schematic: the
+cycle after the injected edge runs long, as at ss, N = 8 on the schematic (sel_window_margin).
+
+1. The same model run at tt, N = 8 on a copy whose extraction has the capacitors of SEL and the multiplexer's
+   selb removed (7.1 and 6.1 fF, 2.3 of it between the two): excess 19.9 ps against 94.6 with them
+   (`signoff sim signoff/mdll.toml model --corner tt --at nmul=8` on each copy, 2026-12-24). The select edges,
+   slowed by the drawn wire, open the window late.
+2. The multiplexer's select inverter three times minimum (N 1.26, P 2.52 um, drawn): excess 5.97 ps. Kept.
+3. Attempt 2 with sel_gen's SEL driver twice as wide as well: 5.70 ps. Not kept: no gain worth the load on seln.
