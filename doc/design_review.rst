@@ -4,7 +4,7 @@ Design review table
 One row for each finding of the project's four reviews (the review of the architecture, R1 to R11; of the first
 transistor loop, R12 to R19; of the amended plan, R20 to R25; of the whole logic, the model and the benches, R26 to
 R29, of which R28 is not yet built) and each case of the second review of the plan
-(C1 to C4), and of the pseudo-differential plan (P1 to P11): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
+(C1 to C4), of the pseudo-differential plan (P1 to P11) and of the drawn line (L0 to L9, in its own table below): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
 its result. Runs: 'line_codes C' is ``signoff sim signoff/mdll.toml line_codes --corner C``, 'loop C' likewise;
 'CI' is the clean-clone ``.ci/run`` named in the README; block benches are in ``benches/blocks``. Severity:
 *high* loses a row of the specification at some corner, *medium* costs budget or run time, *low* costs a figure's
@@ -327,7 +327,7 @@ Review of the drawn line
 
 A reviewer who had no part in the layout read the scripts in ``layout/``, the extracted netlists and the figures,
 and ran scratch decks of its own (copy of the tree at commit 1fba893, 2026-12-24). Its findings, L0 to L9, with the
-fix made on the commit that follows it (branch layfix) or the reason for none:
+fix made on the commits that follow it (branch layfix, landed with the line) or the reason for none:
 
 .. list-table::
    :header-rows: 1

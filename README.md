@@ -44,97 +44,81 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ### This landing
 
-The lock flag now needs proof of injection (sel_gen's INJ and the exact count, see the register map), the loop
-decks feed the divider's count and INJ to the co-simulated logic, and the model is its block fit alone with the
-injection excess measured on the injected core deck at the model's own code. At tt the transistor loop starts
-where the count search leaves it (the model's search band, the code at which the line alone runs at the target
-period, 100 ps of phase error) and pulls in on transistors. At the other corners the model pulls in from that
-same start and the transistors start at the model's lock code. Every figure below is from the clean-clone CI of
-commit 3051990 (2026-12-23, make check 62 minutes on 8 cores), all on the schematic, whose sign-off failed only on
-the bandwidth at ss and sf, N = 8 (now on the pending list, see CI below).
+The line is drawn in Magic (`layout/`, doc/layout.md): the multiplexer, four stages in the order 1, 4, 2, 3 so
+that every hop spans two slots, a tap buffer under each stage, the bias rails shielded and decoupled, two guard
+rings. Its own configuration (`signoff/line.toml`) checks it with Magic's full rules and the kit's KLayout deck,
+LVS by Magic and netgen, and a capacitance-only extraction, and runs the ring bench `line_ring` at 800 MHz; a
+planted layout fault (a via left out) must be caught by LVS. The core's configuration simulates that extraction
+(its parallel fingers merged, which runs five times faster and gives the same period) in every line and loop
+bench, and the band cover, fine range, start codes and the model's fit come from it at each corner. Every figure
+below is of the extracted line (the other blocks are schematics), from the clean-clone CI of commit b78fe16
+(2026-12-24, make check 01:58 to 02:52 UTC, 8 cores, empty HOME), unless it says otherwise.
 
-| figure (loop bench, N = 8 / 6) | limit | tt | ss | ff | sf | fs |
+| the drawn line (signoff/line.toml) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| started at | | search | model lock | model lock | model lock | model lock |
-| locked | 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| lock flag's rise (ns) | | 409.9 / 399.9 | 410.0 / 400.0 | 410.0 / 400.0 | 420.0 / 420.0 | 730.0 / 450.0 |
-| static phase error (ps) | 15 | 5.67 / 8.57 | 20.02 / 6.68 | 11.32 / 9.25 | 12.43 / 11.97 | 5.28 / 4.80 |
-| replaced cycle p-p (ps) | 25 | 13.74 / 14.85 | 119.74 / 19.20 | 18.76 / 19.67 | 49.21 / 28.75 | 15.59 / 11.12 |
-| settle mismatch (%) | 20 | 0.09 / 10.68 | 5.23 / 3.74 | 12.45 / 10.88 | 4.21 / 2.34 | no figure / 41.79 |
-| step trajectory, largest difference (LSB) | | 1.08 / 4.36 | 2.91 / 2.58 | 3.50 / 3.62 | 1.88 / 1.39 | 0.56 / 23.14 |
-| transistors' lock code, A | | 230.92 / 307.97 | 312.91 / 285.45 | 235.97 / 197.97 | 264.91 / 285.50 | 389.17 / 186.73 |
-| model's lock code, band and A | | 13, 230.97 / 2, 308.57 | 27, 311.97 / 5, 285.97 | 8, 237.21 / 1, 198.21 | 29, 262.97 / 10, 287.97 | 29, 423.58 / 9, 191.97 |
-| lock codes apart, fitted period (ps) | 1 (own) | 0.025 / 0.282 | 0.085 / 0.236 | 0.652 / 0.114 | 0.555 / 1.595 | 1.023 / 1.130 |
-| injection excess (ps) | | 3.99 / -0.66 | 106.19 / 6.94 | -2.40 / -1.37 | 39.82 / 5.15 | 15.98 / 6.34 |
-| supply power of the blocks (mW) | 8 at tt, N = 8 | 4.48 / 3.18 | 4.76 / 3.07 | 4.60 / 3.39 | 4.33 / 2.99 | 4.30 / 2.96 |
-| loop deck's ngspice minutes | | 20.5 / 20.2 | 18.1 / 15.7 | 30.0 / 28.6 | 25.1 / 22.8 | 28.8 / 24.5 |
+| 90-degree tap error at 800 MHz, no mismatch (ps) | 12 | 31.98 (band 30, A = 250) | none: fastest 1452.2 ps | 21.73 (band 17, A = 221) | none: fastest 1404.7 ps | none: fastest 1508.0 ps |
+| DRC (Magic, KLayout), LVS, the layout fault | 0, match, caught | 0, match, caught (one check, no corner) | | | | |
+| area, wiring capacitance | | 9789 um2 (95.8 x 102.2 um), 1506 fF | | | | |
 
-At ss, N = 8 the cycle after the injected edge still runs about 100 ps long (sel_window_margin). At fs, N = 6 the
-fit's gain in band 9 is about half the line's, so the model settles in 745 ns against 525 and the lock codes lie
-1.1 ps apart. At fs, N = 8 the search keeps band 29, where one LSB moves the period about 0.03 ps, so the model
-settles in 2135 ns and the record, cut at 100 REF cycles, gives no settling figure. The loop deck's minutes are
-ngspice's elapsed time in loop.log with eight runs side by side; each run's model part took 3 to 8 minutes more.
+![the drawn line](doc/layout.png)
 
-The model bench (same CI):
+The drawn line is 15 to 25% slower than its schematic, and at ss, sf and fs its fastest code no longer reaches
+800 MHz (band cover below), so the loop and the model at N = 8 find no band there and give no figures; at N = 6
+every corner locks. The tiles were redrawn for their signal nodes after the first drawn line missed 800 MHz at tt
+itself, and the layout was reviewed (review table, L0 to L9) and repaired: supply bridges and shields, equal wire
+on the four stage outputs and on REFB, mult beside m for the kit's mismatch, and the multiplexer's select inverter
+three times minimum, because selb's drawn wire opened the select window late (the cycle after the injected edge
+ran 121 ps long at tt, N = 8, 44 ps with the larger inverter). The rows that the drawn line misses are on the
+pending list with their attempts; the remedy for 800 MHz at ss, sf and fs is the cell's speed, the next step of
+the architecture's order of work.
 
-| figure, N = 8 / 6 | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| random jitter, estimate (ps) | 10 (7 stretch) | 6.41 / 6.20 | 3.23 / 5.99 | 6.38 / 7.89 | 4.03 / 5.70 | 7.21 / 7.06 |
-| lock from preset with search and trim (us) | 10 | 4.17 / 4.67 | 4.41 / 5.00 | 3.97 / 5.24 | 3.92 / 4.88 | 5.53 / 4.42 |
-| loop bandwidth (MHz) | 2 | 0.36 / 0.46 | 2.33 / 0.70 | 0.79 / 0.50 | 2.36 / 1.81 | 0.015 / 0.078 |
-| N change 8 -> 6 -> 8: short pulses, relock failures | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| loop bench, extracted line, N = 8 / 6 | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| locked (limit 1) | 1 / 1 | none / 1 | 1 / 1 | none / 1 | none / 1 |
+| static phase error (ps, limit 15) | 23.044 / 24.239 | none / 31.085 | 16.389 / 26.622 | none / 19.026 | none / 26.531 |
+| replaced cycle p-p (ps, limit 25) | 43.982 / 36.267 | none / 46.693 | 32.409 / 42.866 | none / 167.376 | none / 36.529 |
+| settle mismatch, model against transistors (%, limit 20) | 0.08 / 4.48 | none / 8.15 | 4.58 / 4.48 | none / 6.68 | none / none |
+| lock codes apart (ps) | 0.164 / 0.923 | none / 0.544 | 0.833 / 2.272 | none / 0.610 | none / 0.639 |
+| injection excess, model (ps) | 5.97 / -8.50 | none / 4.55 | -8.63 / -8.58 | none / -6.32 | none / -5.19 |
+| supply power of the blocks (mW, limit 8 at tt, N = 8) | 5.528 / 3.688 | none / 3.765 | 5.303 / 3.795 | none / 3.546 | none / 3.537 |
+| model's lock band | 30 / 9 | none / 17 | 16 / 5 | none / 21 | none / 21 |
 
-The bandwidth at ss and sf, N = 8 comes from sweeps that are not monotonic, and the same model at ss, N = 8 read
-0.337 MHz on the branch before the lock flag's rule, whose only difference there was a flag four REF cycles earlier
-(signoff/pending, bandwidth).
+'none': no figure; at ss, sf and fs, N = 8 the fitted line holds no band for 1250 ps. The loop decks took 17 to 28
+minutes each (command folders' times, eight runs side by side), those without a band about 1.
 
-The logic bench (`signoff sim signoff/mdll.toml logic`): failures = 0 over 26 cases (CI of 3051990), among them
-free_ring_slow (a ring 0.5% slow with no injection never locks) and stuck_detector (the flag falls 130 REF cycles
-after EARLY sticks). The tap and duty benches are
-built and not yet in the sign-off (run time, signoff/pending: bench_budget); on branch tapsfast they gave a
-90-degree tap error of 6.2 and 12.8 ps at tt and 30.7 and 20.9 ps at ss (samples 1 and 2, limit 12), and DQS duty
-of 48.7 / 50.0% untrimmed / trimmed at tt, N = 8, every run ending at the trim's end (duty_cmp settles in 173 ns
-against 60).
+| model bench, fitted to the extracted line, N = 8 / 6 | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| random jitter, estimate (ps, limit 10) | 4.554 / 6.502 | none / 4.858 | 5.282 / 6.249 | none / 5.395 | none / 7.327 |
+| lock from preset with search and trim (us, limit 10) | 3.815 / 5.065 | none / 3.895 | 4.005 / 4.125 | none / 3.825 | none / 4.785 |
+| loop bandwidth (MHz, limit 2) | 0.748 / 0.669 | none / 0.413 | 0.954 / 0.754 | none / 0.711 | none / 0.089 |
+| N change 8 -> 6 -> 8: short pulses | 0 | none | 0 | none | none |
+| N change: relock failures | 0 | none | 0 | none | none |
 
-The line bench (line_codes at each corner, CI of 9c7d400; the CI of 3051990 gave the same figures), the line with junction areas on every device and lvt
-pull-downs in the cell's input switch and Schmitt stack:
+| line bench, extracted line | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| band cover margin (%, limit 0) | 44.722 | -133.472 | 47.898 | -63.665 | -389.432 |
+| band overlap (%, limit 20) | 40.463 | 42.673 | 38.442 | 37.743 | 40.296 |
+| fine range, least band (ps, limit 187.5) | 166.602 | 148.610 | 162.970 | 245.350 | 28.960 |
+| largest fine step (ps, limit 1.2) | 0.9491 | 0.9410 | 0.9558 | 1.5425 | 1.0702 |
+| non-monotonic steps (limit 0) | 0 | 315 | 0 | 0 | 1575 |
+| tap phases against k T / 8 (ps, own row 3) | 56.042 | none | 69.968 | none | none |
+| fastest period (ps) | 1175.49 | 1455.00 | 981.16 | 1406.47 | 1508.10 |
+| slowest period (ps) | 2359.12 | 2576.03 | 2175.94 | 3166.35 | 2908.14 |
+| N = 8 lock band | 30 | none | 16 | none | none |
+| N = 8 lock A | 252 | none | 271 | none | none |
 
-| figure | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| band cover margin (%) | 0 | 33.9 | 38.4 | 43.9 | 48.0 | 42.7 |
-| band overlap (%) | 20 | 39.7 | 42.1 | 36.2 | 36.8 | 40.5 |
-| fine range, least band (ps) | 187.5 | 135.4 | 122.9 | 136.8 | 203.4 | 28.2 |
-| largest fine step, every band and A (ps) | 1.2 | 0.74 | 0.71 | 0.76 | 1.26 | 0.86 |
-| non-monotonic steps | 0 | 0 | 252 | 0 | 0 | 1449 |
-| tap phases against k T / 8 (ps) | 3 (own row) | 27.0 | 83.4 | 71.6 | 64.2 | 31.2 |
+The line bench took 25 to 32 minutes a corner.
 
-The line bench now measures every code step of a band on one deck of copies of the line, one code apart, on one
-time grid, and a step no larger than its spread over the cycles counts against monotonic (the CI of 00f854c,
-with single runs, read 63 at ss and 751 at fs). At ss stage 1's rising-edge steps are about +0.003 ps and unresolved on its 3 ps
-grid, and at fs stage 1's rising edge has no fine control from about band 20 up (delay-cell note). The tap phases
-were tried four ways at the taps (branch taps2), none adopted ('Attempts at the tap phases').
-
-The line table that follows is from the CI of commit 7c91d67: the line before junction areas and the lvt
-pull-downs, with the earlier line bench.
-
-The line at every corner (CI: line_codes at each corner):
-
-| figure | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| band cover margin (%) | 0 | 46.6 | 48.8 | 42.5 | 47.8 | 39.5 |
-| band overlap (%) | 20 | 41.0 | 42.9 | 39.7 | 36.8 | 41.2 |
-| fine range, least band (ps) | 187.5 | 163.4 | 144.1 | 153.3 | 225.5 | 32.8 |
-| line period span (ps) |  | 916 to 2155 | 1096 to 2250 | 801 to 2071 | 1091 to 2795 | 1203 to 2640 |
-| non-starved delay an edge, fit over bands (ps) | 45 at ss (R7) | 83 | 106 | 66 | 92 | 87 |
-| stage 1 minus a plain stage, bands 0 / 16 / 31 (ps) | 3 | -78 / +9 / +35 | -54 / +40 / +64 | -93 / -10 / +15 | -125 / -6 / +28 | -112 / -19 / +12 |
-| stage t_R - t_F, stages 1 to 4, band 16 (ps) | 3 (R6) | 12.2 / 3.6 / 1.6 / 1.7 | 2.8 / -3.1 / -4.6 / -4.7 | 1.7 / 6.8 / 4.8 / 5.1 | 44.9 / 25.9 / 23.0 / 23.7 | 19.2 / 11.1 / 7.1 / 7.6 |
-| period step A = 0 to 1, largest band (ps) | 1.2 (all codes) | 0.46 | 0.21 | 2.60 | 0.56 | 0.57 |
+The schematic's figures of the previous landing (the line with 2 fF wire stand-ins) are in the README of commit
+7d41839 and the CI of 3051990; doc/layout.md compares the ring on the schematic and on the extraction at every
+corner.
 
 ![tuning range by band and corner](doc/tuning.png)
 ![loop from reset to lock, tt, N = 8, cold start (CI of 7c91d67)](doc/lock_tt.png)
 
 The two plots were generated by `doc/plots.py` from the folders of the CI run of commit 7c91d67 (line_codes at every
-corner, loop tt N = 8, then started from reset).
+corner, loop tt N = 8, then started from reset), on the schematic line; they have not been made again for the drawn
+line.
 
 ## Register map
 
@@ -170,17 +154,16 @@ locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop benc
 
 ## CI
 
-`.ci/run` on a clean clone of commit 3051990 (empty HOME, shared/ beside it, 8 cores, 2026-12-23, 18:40 to 19:42
-UTC): pytest 211 passed; the sign-off's last line SIGNOFF FAIL, its spec check 3679 s. Every failed item was on
-the pending list but one: the bandwidth at ss and sf, N = 8 (2.325 and 2.355 MHz), which the model's new lock
-timing moved (pending, bandwidth). The commits after it change the README, the pending list, the review table and the failures
-note only; the clean-clone CI of c3541da (20:29 to 21:35 UTC, 66 minutes) ended SIGNOFF OPEN, exit 0, with
-pytest 211 passed. Met in that CI: band_cover, band_overlap, lock (every
-corner and N), lock_tt (on a pull-in from the search's start), jitter, lock_time, mode_change, power (4.48 mW at
-tt, N = 8), logic_bench and the project's rows spe_tt_n8 (5.67 ps), injection_start and mode_relock. line_taps,
-duty and ripple are built but left out of the sign-off for their run time (signoff/pending, bench_budget).
-The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives, capped by a cgroup CPU quota where
-one is set.
+`.ci/run` on a clean clone of commit b78fe16 (empty HOME, shared/ beside it, 8 cores, 2026-12-24, make check 01:58
+to 02:52 UTC, 54 minutes): pytest 214 passed; `signoff run signoff/line.toml` SIGNOFF OPEN (DRC, LVS, extraction
+and the layout fault passed; tap90_drawn on the pending list); `signoff run signoff/mdll.toml` SIGNOFF OPEN, its
+spec check 3128 s, every failure on the pending list. Met there: band_overlap, lock_tt (tt pulls in from the search's
+start on the drawn line, N = 8 and 6), power (5.53 mW at tt, N = 8), logic_bench and the project's row
+injection_start. The commits after it change the README only. line_taps, duty and ripple are built but left out
+of the sign-off for their run time (signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at
+once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set. Minutes measured in that CI:
+line_codes 25 to 32 a corner, loop 17 to 28 a run, model 6 to 8 a run at one N (about 1 where N = 8 has no band),
+line_ring under 1 a corner.
 
 ## Set-up and use
 

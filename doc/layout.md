@@ -57,7 +57,7 @@ this commit):
 About 6 to 7 fF of each stage output is the channel's (its coupling to VSS, VDD and the neighbouring hops); the
 rest is the tiles'. Each hop's track is trimmed from the extraction so that the four stage outputs carry equal
 wire (R10), and REFB's track runs longer than S4's so that REFB carries what S4 does. The line's whole wiring is
-1499 fF (signoff's pex figure), most of it on the supplies and on VBPF's 504 unit gates.
+1506 fF (signoff's pex figure in the CI of b78fe16), most of it on the supplies and on VBPF's 504 unit gates.
 
 The multiplexer's select inverter is three times minimum in the drawn line: at minimum size selb's wire (6.1 fF,
 2.3 of it beside SEL) opened the select window late, and the model's injection excess at tt, N = 8 read 94.6 ps
