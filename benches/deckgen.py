@@ -67,10 +67,17 @@ def bias_and_line(band_nodes, en, ref_node, sel, code_nodes, taps, ina="INA", in
             f" {ina} {inb} VDD 0 {line}"]
 
 
+def line_extracted(e):
+    """True where signoff supplies the drawn line's flat extraction (with --schematic it supplies the line's
+    schematic, which holds its blocks' subcircuits too)."""
+    cells = supplied_cells(e)
+    return "line" in cells and "dcell" not in cells
+
+
 def line_net(e, instance, net):
     """A net inside one of the line's blocks as this run's line names it: xd2.v1 in the schematic, xd2_v1 in
     signoff's extraction of the drawn line (flat, with the path joined by '_')."""
-    return f"{instance}_{net}" if "line" in supplied_cells(e) else f"{instance}.{net}"
+    return f"{instance}_{net}" if line_extracted(e) else f"{instance}.{net}"
 
 
 def leaf(e, name):
@@ -88,7 +95,7 @@ def schematic_line(e):
     """(include lines, subcircuit name) of the line's schematic for a DC deck that probes its devices by name.
     Where signoff supplies the drawn line, its extraction holds capacitors only (no resistance), so the schematic
     has the same DC point; its netlist (make netlist) is copied into the run folder as line_schematic."""
-    if "line" not in supplied_cells(e):
+    if not line_extracted(e):
         return includes(e, parents=("line",)), "line"
     path = os.path.join(ROOT, "build", "netlist", "line_lvs.spice")
     if not os.path.isfile(path):
