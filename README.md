@@ -159,7 +159,7 @@ to 02:52 UTC, 54 minutes): pytest 214 passed; `signoff run signoff/line.toml` SI
 and the layout fault passed; tap90_drawn on the pending list); `signoff run signoff/mdll.toml` SIGNOFF OPEN, its
 spec check 3128 s, every failure on the pending list. Met there: band_overlap, lock_tt (tt pulls in from the search's
 start on the drawn line, N = 8 and 6), power (5.53 mW at tt, N = 8), logic_bench and the project's row
-injection_start. The commits after it change the README, the pending list's reasons and two notes only. line_taps, duty and ripple are built but left out
+injection_start. The commits after it change the README, the pending list's reasons and two notes, and how the benches tell the extraction from the schematic under `signoff sim --schematic`, a path that the sign-off does not take (pytest 214 passed on it). line_taps, duty and ripple are built but left out
 of the sign-off for their run time (signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at
 once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set. Minutes measured in that CI:
 line_codes 25 to 32 a corner, loop 17 to 28 a run, model 6 to 8 a run at one N (about 1 where N = 8 has no band),
