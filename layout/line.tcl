@@ -36,7 +36,7 @@ set wt [size tap_buf width]
 # levels with the stage hops, so the channel, which every stage output crosses to its tap, stays short
 set level {S1 0 SEL 0 S2 1 INB 1 S3 2 INA 2 S4 3 Y1 4 REFB 5}
 set pitch 1.0
-set hc [expr {0.9 + 5 * $pitch + 1.0}]
+set hc [expr {0.9 + [tcl::mathfunc::max {*}[dict values $level]] * $pitch + 1.0}]
 set ytap 0.0
 set ychan [expr {$ytap + $ht}]
 set yrow [expr {$ychan + $hc}]
@@ -183,11 +183,7 @@ set len(INB) [net INB [list [pin mux_front INB]] {} [list $xport]]
 set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport] [expr {$len(INB) + 2.0}] right]
 
 proc port {name layer x y} {
-    if {$layer eq "m2"} {
-        dev::label $name m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    } else {
-        dev::label $name m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
+    dev::label $name $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 foreach t {REFB SEL INA INB} {
     port $t m3 [expr {$xport + 0.2}] $ytrack($t)

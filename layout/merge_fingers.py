@@ -2,7 +2,6 @@
 
 Usage: python3 layout/merge_fingers.py IN.spice OUT.spice
 """
-import re
 import sys
 
 PARAMS = ("ad", "pd", "as", "ps")
