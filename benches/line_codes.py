@@ -1,4 +1,4 @@
-"""line_codes: the transistor line's bands and codes at one corner, in five ngspice sessions.
+"""line_codes: the transistor line's bands and codes at one corner, in its own ngspice sessions.
 
 The line runs as a free ring (SEL low, REF held low so REFB sits high), biased by bias_beta at each band, with
 the loop's loads (review R10): a 10 fF standard load on every tap output and the phase detector on mux_front's
@@ -14,10 +14,14 @@ that they share one time grid: separate runs started alike repeat to about 0.015
    over 8 cycles after 2. Then the step runs, compared cycle by cycle (cycles 1 and 2) on the edge delays in
    place: each edge's period step alone, its own delay change plus the change it makes in the next edge of the
    ring. The step runs of a band share one deck of copies of the line on one time grid, each copy with its own
-   reference buffer, bias and loads: copy a at all codes 0, copy b with stages 1 and 3 at 1, copy c with
-   stages 2 and 4 at 1. In band 16 also the same at every binary carry (all codes at 2^m - 1, m = 1..5); in
-   bands 0, 16 and 31 the sum check, a copy d with all codes at 1 (A = 8) against copy a less the eight
-   measured steps.
+   reference buffer, bias and loads: copy a at all codes c, copy b with stages 1 and 3 at c + 1, copy c with
+   stages 2 and 4 at c + 1; c = 0 in every band, and every binary carry c = 2^m - 1 (m = 1..5) in the carry
+   bands. The sum check: the ring at all codes c + 1 against the ring at all codes c less the eight steps
+   measured at c, at c = 0, 15 and 31 (A = 0, 120 and 248) in the sum bands; a run at all codes c + 1 that no
+   step set holds runs alone (separate runs started alike repeat to about 0.015 ps). A sum that misses by more
+   than 0.1 ps stops the bench before it prints any figure. SIGNOFF_STEPS chooses the bands: 'band16' (the
+   default) carries and three sum codes in band 16 and the sum at code 0 in bands 0 and 31; 'every' carries and
+   three sum codes in every band. SIGNOFF_STEP_SESSIONS step decks run at once (default 1).
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -37,11 +41,15 @@ whole range changed the edges two stages on as well (stage 3's step at band 0, s
 in runs one code apart).
 
 The figures fine_step_max_ps and nonmonotonic_steps cover all 504 steps of every band: fine_step_bound = 1
-says that the largest step is a scaled one; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504))
-and carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds. A
-measured step no larger than its spread over the two cycles does not show its sign: all the steps of that edge
-in that band count as non-monotonic, and unresolved_steps says how many. stage1_step_min_ps is the least of
-stage 1's steps at code 0.
+says that the largest step is a scaled one, nonmonotonic_scaled_steps how many of the counted steps are scaled
+ones; bandBB_steps_simulated, steps_simulated and steps_scaled say how many steps were simulated and how many
+rest on the scaling; step_sum_err_max_pct (the summed steps against T(b, 0) - T(b, 504)) and
+carry_scale_err_max_ps (code-0 scaling against the measured carries) show how well the scaling holds. The
+measured carries: bandBB_carry_min_ps and bandBB_carry_max_ps in each carry band, carry_step_min_ps and
+carry_step_max_ps over all; the sum check: sum_checks, sum_check_bands and sum_check_err_max_ps with its band
+and code. A measured step no larger than its spread over the two cycles does not show its sign: all the steps
+of that edge in that band count as non-monotonic, and unresolved_steps says how many. stage1_step_min_ps is the
+least of stage 1's steps at code 0.
 
 Prints cover_margin_pct, overlap_min_pct, fine_range_min_ps, fine_step_max_ps, nonmonotonic_steps (the
 specification's definitions), tap_phase_err_max_ps (largest |P_k - P0 - k T / 8|, rising and falling edges,
@@ -51,6 +59,7 @@ stage's t_R - t_F at the lock points (stageK_skew_ps at N = 8).
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import deckgen as dg  # noqa: E402
@@ -64,9 +73,13 @@ EDGE_CURRENT = {f"{e}{k}": f"@m.xline.xd{k}.{dev}.msky130_fd_pr__{fet}_01v8[id]"
                 for k in range(1, 5) for e, dev, fet in (("R", "xdr", "nfet"), ("F", "xdpf", "pfet"))}
 
 BANDS = range(32)
-CARRY_BANDS = (16,)
-SUM_BANDS = (0, 16, 31)
 CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
+SUM_CODES = (0, 15, 31)        # the sum check: all codes c against all codes c + 1
+# steps measured: 'band16' (the sign-off's, for its time) carries in band 16 and the sum check at its three codes
+# there and at code 0 in bands 0 and 31; 'every' carries and all three sum codes in every band (make sweeps)
+STEP_PLANS = {"band16": ((16,), {0: (0,), 16: SUM_CODES, 31: (0,)}),
+              "every": (tuple(BANDS), {b: SUM_CODES for b in BANDS})}
+SUM_TOL = 0.1e-12              # the specification's bound on the summed steps against the running ring
 TARGETS = {8: 1250e-12, 6: 1666.7e-12}
 STAGE_ODD = ["R1", "F1", "R3", "F3"]
 STAGE1 = ["R1", "F1"]
@@ -141,20 +154,53 @@ def band_runs(b):
     return [(name, codes, cycles, None, "period") for name, codes, cycles in runs]
 
 
-def band_sets(b):
-    """The step runs of band b, each set [(name, codes), ...] one deck of copies, copy a first: the base, stages
-    1 and 3 one code up, stages 2 and 4 one code up, and in the sum bands all codes at 1; the same at each carry
-    of band 16."""
-    first = [("base", uniform(0)), ("odd", uniform(0, STAGE_ODD)), ("even", uniform(0, STAGE_EVEN))]
-    if b in SUM_BANDS:
-        first.append(("a8", uniform(1)))
-    sets = [first]
-    if b in CARRY_BANDS:
-        for m in CARRIES:
-            c = 2 ** m - 1
-            sets.append([(f"c{c}", uniform(c)), (f"c{c}odd", uniform(c, STAGE_ODD)),
-                         (f"c{c}even", uniform(c, STAGE_EVEN))])
+def step_plan():
+    """(carry bands, {band: sum codes}, sessions) from the run's settings: SIGNOFF_STEPS names the plan
+    (STEP_PLANS, default 'band16'), SIGNOFF_STEP_SESSIONS how many step decks run at once (default 1)."""
+    name = os.environ.get("SIGNOFF_STEPS") or "band16"
+    if name not in STEP_PLANS:
+        raise dg.BenchError(f"SIGNOFF_STEPS = {name}: one of {', '.join(STEP_PLANS)} expected")
+    raw = os.environ.get("SIGNOFF_STEP_SESSIONS") or "1"
+    try:
+        sessions = int(float(raw))
+    except ValueError:
+        sessions = 0
+    if sessions < 1 or sessions != float(raw):
+        raise dg.BenchError(f"SIGNOFF_STEP_SESSIONS = {raw}: a whole number of at least 1 expected")
+    return STEP_PLANS[name] + (sessions,)
+
+
+def base_name(c):
+    return "base" if c == 0 else f"c{c}"
+
+
+def measured_codes(b, plan):
+    return [0] + ([2 ** m - 1 for m in CARRIES] if b in plan[0] else [])
+
+
+def band_sets(b, plan=STEP_PLANS["band16"]):
+    """The step runs of band b, each set [(name, codes), ...] one deck of copies, copy a first: the base,
+    stages 1 and 3 one code up, stages 2 and 4 one code up; at code 0, and in the plan's carry bands at each
+    carry."""
+    sets = []
+    for c in measured_codes(b, plan):
+        prefix = "" if c == 0 else base_name(c)
+        sets.append([(base_name(c), uniform(c)), (f"{prefix}odd", uniform(c, STAGE_ODD)),
+                     (f"{prefix}even", uniform(c, STAGE_EVEN))])
     return sets
+
+
+def sum_runs(b, plan=STEP_PLANS["band16"]):
+    """The runs the sum check of band b needs beyond its step sets: all codes at c + 1 for each sum code c, where
+    that is not a set's base. A sum code whose steps the plan does not measure is an error."""
+    measured = measured_codes(b, plan)
+    runs = []
+    for c in plan[1].get(b, ()):
+        if c not in measured:
+            raise dg.BenchError(f"band {b}: the sum check at code {c} needs the steps measured there")
+        if c + 1 not in measured:
+            runs.append((f"u{c + 1}", uniform(c + 1)))
+    return runs
 
 
 def period_lines(var, vdd, default):
@@ -238,14 +284,16 @@ def copy_node(node, tag):
     return f"{head}_{tag}.{tail}" if tail else f"{node}_{tag}"
 
 
-def copies_deck(e, bands_sets):
-    """One session with copies of the line on one time grid, as many as each set holds: every copy after the
-    first one code above copy a in the codes it moves, every other code alike. Each set starts alike and stops
-    after SHORT of the band's A = 0 period. bands_sets: [(band, period, [(name, codes), ...]), ...]."""
+def copies_deck(e, bands_sets, steps=True):
+    """One session with copies of the line on one time grid, as many as each set holds: in a step deck every
+    copy after the first one code above copy a in the codes it moves, every other code alike (steps=False: the
+    sum check's runs, any codes). Each set starts alike and stops after SHORT of the band's A = 0 period.
+    bands_sets: [(band, period, [(name, codes), ...]), ...]."""
     vdd = e["vdd"]
     count = len(bands_sets[0][2])
-    if not 2 <= count <= len(COPY_TAGS):
-        raise dg.BenchError(f"copies_deck: {count} copies, 2 to {len(COPY_TAGS)} expected")
+    least = 2 if steps else 1
+    if not least <= count <= len(COPY_TAGS):
+        raise dg.BenchError(f"copies_deck: {count} copies, {least} to {len(COPY_TAGS)} expected")
     tags = COPY_TAGS[:count]
     lines = circuit(e, dg.code_sources([0] * 8, vdd), 0)
     own = [x for x in lines if not x.startswith(".")]
@@ -265,7 +313,7 @@ def copies_deck(e, bands_sets):
         if len(runs) != count:
             raise dg.BenchError(f"band {b}: a set of {len(runs)} runs in a deck of {count} copies")
         base = runs[0][1]
-        for name, codes in runs[1:]:
+        for name, codes in runs[1:] if steps else []:
             moved = [x - y for x, y in zip(codes, base)]
             if any(d not in (0, 1) for d in moved) or not any(moved):
                 raise dg.BenchError(f"run {name}: each copy must lie one code above copy a in the codes it "
@@ -293,6 +341,33 @@ def read_ring(wd, name, vdd):
     return tab, mm.ring_cycles(tab["time"], [tab[f"v({s})"] for s in STAGES], vdd, min_gap=MIN_GAP)
 
 
+def run_step_decks(e, plan, T0, rings):
+    """The step sets and the sum check's runs of every band, grouped into decks by their copy count, each group
+    split over the plan's sessions, which run at once; their rings go into `rings`."""
+    wd, vdd = e["SIGNOFF_DIR"], e["vdd"]
+    sessions = plan[2]
+    groups = {}
+    for b in BANDS:
+        for runs in band_sets(b, plan):
+            groups.setdefault(("steps", len(runs)), []).append((b, T0[b], runs))
+        extra = sum_runs(b, plan)
+        if extra:
+            groups.setdefault(("sums", len(extra)), []).append((b, T0[b], extra))
+    decks = []
+    for (kind, count), sets in sorted(groups.items()):
+        parts = [sets[i::sessions] for i in range(min(sessions, len(sets)))]
+        for i, part in enumerate(parts):
+            name = f"line_{kind}{count}" + (f"_{i + 1}" if len(parts) > 1 else "")
+            text, names = copies_deck(e, part, steps=kind == "steps")
+            decks.append((text, name, count, names))
+    with ThreadPoolExecutor(max_workers=sessions) as pool:
+        list(pool.map(lambda d: dg.run_ngspice(d[0], wd, d[1]), decks))
+    for _, _, count, names in decks:
+        for b, run_names in names:
+            found = read_copies(os.path.join(wd, f"b{b:02d}_{run_names[0]}.txt"), vdd, count)
+            rings.update({(b, name): r for name, r in zip(run_names, found)})
+
+
 def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
@@ -314,16 +389,11 @@ def body():
     rings = {(b, name): read_ring(wd, f"b{b:02d}_{name}", vdd)[1] for b, name, _, _ in names}
     T0 = {b: mm.window_mean(rings[(b, "a0")], *LONG)[0] for b in BANDS}
     T504 = {b: mm.window_mean(rings[(b, "a504")], *LONG)[0] for b in BANDS}
-    groups = {}
-    for b in BANDS:
-        for runs in band_sets(b):
-            groups.setdefault(len(runs), []).append((b, T0[b], runs))
-    for count, sets in sorted(groups.items()):
-        text, sets_names = copies_deck(e, sets)
-        dg.run_ngspice(text, wd, f"line_steps{count}")
-        for b, run_names in sets_names:
-            found = read_copies(os.path.join(wd, f"b{b:02d}_{run_names[0]}.txt"), vdd, count)
-            rings.update({(b, name): r for name, r in zip(run_names, found)})
+    plan = step_plan()
+    run_step_decks(e, plan, T0, rings)
+    steps, measured_all, blind, sums, sum_err, carry_err = step_table(rings, current, T0, T504, plan)
+    check_sums(sums)
+
     ends = [(T0[b], T504[b]) for b in BANDS]
     cover = min(mm.cover_margin_pct(ends, t) for t in TARGETS.values())
     print(f"cover_margin_pct = {cover:.3f}")
@@ -332,21 +402,23 @@ def body():
     print(f"t_max_ps = {max(T0.values()) * 1e12:.2f}")
     print(f"t_min_ps = {min(T504.values()) * 1e12:.2f}")
 
-    steps, measured_all, blind, sum_err, carry_err, superpos = step_table(rings, current, T0, T504)
     worst = max(steps, key=lambda k: abs(steps[k][0]).max())
     s, bound = steps[worst]
     c = int(np.argmax(np.abs(s)))
     print(f"fine_step_max_ps = {abs(s[c]) * 1e12:.4f}")
     # a step whose sign the runs do not show counts against the row, like a negative one
     counted = {k: v.size if k in blind else int(np.sum(v < 0)) for k, (v, _) in steps.items()}
+    counted_scaled = {k: int(np.sum(bd)) if k in blind else int(np.sum((v < 0) & bd))
+                      for k, (v, bd) in steps.items()}
     print(f"nonmonotonic_steps = {sum(counted.values())}")
+    print(f"nonmonotonic_scaled_steps = {sum(counted_scaled.values())}")
     print(f"unresolved_steps = {sum(steps[k][0].size for k in blind)}")
     print(f"fine_step_bound = {int(bound[c])}")
     print(f"fine_step_max_band = {worst[0]}")
     print(f"fine_step_max_code = {c}")
     print(f"fine_step_max_edge = {dg.EDGES.index(worst[1])}")
-    print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all) * 1e12:.4f}")
-    print(f"fine_step_measured_min_ps = {min(measured_all) * 1e12:.4f}")
+    print(f"fine_step_measured_max_ps = {max(abs(x) for x in measured_all.values()) * 1e12:.4f}")
+    print(f"fine_step_measured_min_ps = {min(measured_all.values()) * 1e12:.4f}")
     first = {(b, x): steps[(b, x)][0][0] for b in BANDS for x in STAGE1}
     low = min(first, key=first.get)
     print(f"stage1_step_min_ps = {first[low] * 1e12:.4f}")
@@ -357,7 +429,30 @@ def body():
     print(f"current_nonmonotonic_codes = {sum(int(np.sum(np.diff(i) <= 0)) for i in current.values())}")
     print(f"step_sum_err_max_pct = {sum_err:.3f}")
     print(f"carry_scale_err_max_ps = {carry_err * 1e12:.4f}")
-    print(f"superposition_err_max_ps = {superpos * 1e12:.4f}")
+
+    # measured and scaled steps, the measured carries, the sum checks
+    simulated = {b: sum(1 for (bb, _, _) in measured_all if bb == b) for b in BANDS}
+    for b in BANDS:
+        print(f"band{b:02d}_steps_simulated = {simulated[b]}")
+    print(f"steps_simulated = {sum(simulated.values())}")
+    print(f"steps_scaled = {504 * len(BANDS) - sum(simulated.values())}")
+    carries = {}
+    for (b, _, c), step in measured_all.items():
+        if c > 0:
+            carries.setdefault(b, []).append(step)
+    for b in sorted(carries):
+        print(f"band{b:02d}_carry_min_ps = {min(carries[b]) * 1e12:.4f}")
+        print(f"band{b:02d}_carry_max_ps = {max(carries[b]) * 1e12:.4f}")
+    print(f"carry_bands = {len(carries)}")
+    every = [x for v in carries.values() for x in v]
+    print(f"carry_step_min_ps = {min(every) * 1e12:.4f}")
+    print(f"carry_step_max_ps = {max(every) * 1e12:.4f}")
+    b, c, x = max(sums, key=lambda z: z[2])
+    print(f"sum_checks = {len(sums)}")
+    print(f"sum_check_bands = {len({z[0] for z in sums})}")
+    print(f"sum_check_err_max_ps = {x * 1e12:.4f}")
+    print(f"sum_check_worst_band = {b}")
+    print(f"sum_check_worst_code = {c}")
 
     # non-starved and starved parts (review R7): T(b, 0) = T0 + K / (12 + b), the band current being (12 + b)
     # units; a least-squares fit over the 32 bands of this corner. T0 / 8 is the non-starved delay of an edge.
@@ -418,37 +513,51 @@ def unresolved(base, moved, edges):
     return {e for e in edges if not abs(mean[e]) > max(np.ptp([c[e] for c in per_cycle]), NO_STEP)}
 
 
-def step_table(rings, current, T0, T504):
-    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps, the
-    (band, edge) whose measured step the runs do not resolve, and the checks of the scaling and of the sum."""
-    steps, measured_all, blind = {}, [], set()
-    sum_err = carry_err = superpos = 0.0
+def step_table(rings, current, T0, T504, plan):
+    """Every edge's step at every code of every band: {(band, edge): (steps, bound)}, the measured steps
+    {(band, edge, code): step}, the (band, edge) whose measured step the runs do not resolve, the sum checks
+    [(band, code, error)] and the checks of the scaling."""
+    steps, measured_all, blind, sums = {}, {}, set(), []
+    sum_err = carry_err = 0.0
     for b in BANDS:
         runs = {name: r for (bb, name), r in rings.items() if bb == b}
         measured = {edge: {} for edge in dg.EDGES}
-        for c in [0] + ([2 ** m - 1 for m in CARRIES] if b in CARRY_BANDS else []):
-            base = runs["base"] if c == 0 else runs[f"c{c}"]
-            tag = "" if c == 0 else f"c{c}"
+        for c in measured_codes(b, plan):
+            base = runs[base_name(c)]
+            tag = "" if c == 0 else base_name(c)
             for moved, edges in ((f"{tag}odd", STAGE_ODD), (f"{tag}even", STAGE_EVEN)):
                 found = mm.single_edge_steps(base, runs[moved], edges, *SHORT, settle_tol=SETTLE_TOL)
                 blind |= {(b, edge) for edge in unresolved(base, runs[moved], edges)}
-                for edge, s in found.items():
-                    measured[edge][c] = s
-                    measured_all.append(s)
+                for edge, step in found.items():
+                    measured[edge][c] = step
+                    measured_all[(b, edge, c)] = step
         total = 0.0
         for edge in dg.EDGES:
             steps[(b, edge)] = mm.steps_from_currents(current[(b, edge)], measured[edge])
             total += steps[(b, edge)][0].sum()
             if len(measured[edge]) > 1:
                 scaled, _ = mm.steps_from_currents(current[(b, edge)], {0: measured[edge][0]})
-                for c, s in measured[edge].items():
-                    carry_err = max(carry_err, abs(scaled[c] - s))
+                for c, step in measured[edge].items():
+                    carry_err = max(carry_err, abs(scaled[c] - step))
         sum_err = max(sum_err, abs(total / (T0[b] - T504[b]) - 1) * 100)
-        if "a8" in runs:
-            t0 = mm.window_mean(runs["base"], *SHORT)[0]
-            t8 = mm.window_mean(runs["a8"], *SHORT)[0]
-            superpos = max(superpos, abs(t0 - sum(measured[x][0] for x in dg.EDGES) - t8))
-    return steps, measured_all, blind, sum_err, carry_err, superpos
+        # the ring at all codes c + 1 against the ring at all codes c less the eight steps measured there
+        for c in plan[1].get(b, ()):
+            after = runs[base_name(c + 1)] if base_name(c + 1) in runs else runs[f"u{c + 1}"]
+            t_c = mm.window_mean(runs[base_name(c)], *SHORT)[0]
+            t_after = mm.window_mean(after, *SHORT)[0]
+            sums.append((b, c, abs(t_c - sum(measured[x][c] for x in dg.EDGES) - t_after)))
+    return steps, measured_all, blind, sums, sum_err, carry_err
+
+
+def check_sums(sums):
+    """The sum check's gate: a sum that misses by more than SUM_TOL, or none at all, is an error."""
+    if not sums:
+        raise dg.BenchError("no sum check was run")
+    missed = [(b, c, x) for b, c, x in sums if not x <= SUM_TOL]
+    if missed:
+        raise dg.BenchError("the sum check misses in " + ", ".join(
+            f"band {b} at code {c} ({x * 1e12:.4f} ps)" for b, c, x in missed) +
+            f": the summed steps are not within {SUM_TOL * 1e12:g} ps of the running ring")
 
 
 def lock_point(steps, T0, T504, target):

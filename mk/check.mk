@@ -1,9 +1,11 @@
 # Tests and sign-off.
 #   make loop     the whole transistor loop at tt (N = 6 and 8), as the sign-off runs it; ends 0 when both lock
 #   make ripple   the locked loop under 20 mV of supply ripple at 1 MHz, tt, N = 8 (a stretch row, outside CI)
+#   make sweeps   outside CI: the tap and duty benches at every corner and sample, and the line bench with its
+#                 carries and sum check in every band; signoff sim exits 1 on a missed row, so neither stops it
 #   make check    the tests (pytest) and then the whole sign-off: the drawn line's configuration first (DRC, LVS,
 #                 extraction, its ring bench), then the core's; the last line is the core's verdict
-.PHONY: check test loop ripple signoff
+.PHONY: check test loop ripple sweeps signoff
 
 test: netlist rtl layout
 	python3 -m pytest -q tests
@@ -15,6 +17,10 @@ loop: netlist rtl layout
 
 ripple: netlist rtl layout
 	signoff sim mk/ripple.toml ripple --corner tt --at nmul=8 --out build/ripple
+
+sweeps: netlist rtl layout
+	-signoff sim mk/sweeps.toml line_taps duty -j $$(sh mk/jobs.sh) --out build/sweeps/taps
+	-signoff sim signoff/mdll.toml line_codes --at steps=every --at step_sessions=2 -j 5 --out build/sweeps/steps
 
 signoff: netlist rtl layout
 	signoff run signoff/line.toml -j $$(sh mk/jobs.sh)

@@ -75,11 +75,52 @@ def altered_codes(text, tag):
     return [sum(bits[(edge, j)] << j for j in range(6)) for edge in dg.EDGES]
 
 
-def test_sets_of_a_sum_band_and_the_carries():
-    first = lc.band_sets(16)[0]
-    assert [name for name, _ in first] == ["base", "odd", "even", "a8"]
+def test_sets_of_the_carry_band_and_the_sum_runs():
+    assert [name for name, _ in lc.band_sets(16)[0]] == ["base", "odd", "even"]
     assert len(lc.band_sets(16)) == 1 + len(lc.CARRIES) and len(lc.band_sets(5)) == 1
     assert [name for name, _ in lc.band_sets(5)[0]] == ["base", "odd", "even"]
+    # code 0's sum in band 16 reads the carry set at 1; codes 15 and 31 need runs of their own
+    assert [name for name, _ in lc.sum_runs(16)] == ["u16", "u32"]
+    assert lc.sum_runs(0) == [("u1", lc.uniform(1))] and lc.sum_runs(5) == []
+
+
+def test_every_band_plan():
+    plan = lc.STEP_PLANS["every"]
+    assert all(len(lc.band_sets(b, plan)) == 1 + len(lc.CARRIES) for b in lc.BANDS)
+    assert all([name for name, _ in lc.sum_runs(b, plan)] == ["u16", "u32"] for b in lc.BANDS)
+
+
+def test_sum_code_without_its_steps_is_refused():
+    with pytest.raises(dg.BenchError, match="needs the steps measured"):
+        lc.sum_runs(5, ((), {5: (15,)}))
+
+
+@pytest.mark.parametrize("steps, sessions, plan", [(None, None, "band16"), ("every", "3", "every")])
+def test_step_plan_from_the_settings(monkeypatch, steps, sessions, plan):
+    for name, value in (("SIGNOFF_STEPS", steps), ("SIGNOFF_STEP_SESSIONS", sessions)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    assert lc.step_plan() == lc.STEP_PLANS[plan] + (int(sessions or 1),)
+
+
+@pytest.mark.parametrize("steps, sessions", [("all", "1"), ("every", "0"), ("every", "1.5"), ("every", "two")])
+def test_step_plan_refuses_bad_settings(monkeypatch, steps, sessions):
+    monkeypatch.setenv("SIGNOFF_STEPS", steps)
+    monkeypatch.setenv("SIGNOFF_STEP_SESSIONS", sessions)
+    with pytest.raises(dg.BenchError, match="expected"):
+        lc.step_plan()
+
+
+def test_sum_deck_of_one_copy_at_any_codes(monkeypatch):
+    monkeypatch.setattr(lc.dg, "includes", lambda e, parents=(): [".include header", ".include cells"])
+    text, names = lc.copies_deck({"vdd": VDD}, [(0, 2e-9, lc.sum_runs(0))], steps=False)
+    assert names == [(0, ["u1"])] and altered_codes(text, "a") == [1] * 8 and "Xline_b " not in text
+    text, names = lc.copies_deck({"vdd": VDD}, [(16, 2e-9, lc.sum_runs(16))], steps=False)
+    assert altered_codes(text, "b") == [32] * 8
+    with pytest.raises(dg.BenchError, match="one code above"):
+        lc.copies_deck({"vdd": VDD}, [(16, 2e-9, lc.sum_runs(16))])
 
 
 def test_deck_known_codes(monkeypatch):
@@ -106,7 +147,7 @@ def test_deck_refuses_a_copy_not_one_code_above(monkeypatch, codes_b):
 
 def test_deck_refuses_sets_of_other_sizes(monkeypatch):
     with pytest.raises(dg.BenchError, match="a set of 3 runs in a deck of 4"):
-        deck(monkeypatch, [lc.band_sets(16)[0], lc.band_sets(5)[0]])
+        deck(monkeypatch, [lc.band_sets(16)[0] + [("a8", lc.uniform(1))], lc.band_sets(5)[0]])
 
 
 def test_pair_step_known_answer(tmp_path, wrdata):
@@ -134,3 +175,39 @@ def test_unresolved_step_is_named(tmp_path, wrdata):
     # an edge that did not move shows no sign either
     a, b = lc.read_copies(write_pair(tmp_path / "p3.txt", wrdata, BASE, with_change({"R3": -0.6})), VDD, 2)
     assert lc.unresolved(a, b, lc.STAGE_ODD) == {"R1", "F1", "F3"}
+
+
+def synthetic_rings(u1_changes):
+    """Rings of every band for a plan with the sum at code 0 alone: stages 1 and 3, then 2 and 4, 0.5 ps
+    faster an edge, and the ring at all codes 1 with u1_changes."""
+    t = np.arange(0, 6500 * PS, 3 * PS)
+
+    def ring(changes):
+        return lc.mm.ring_cycles(t, stage_waves(t, with_change(changes)), VDD, min_gap=lc.MIN_GAP)
+
+    found = {"base": ring({}), "odd": ring({e: -0.5 for e in lc.STAGE_ODD}),
+             "even": ring({e: -0.5 for e in lc.STAGE_EVEN}), "u1": ring(u1_changes)}
+    return {(b, name): r for b in lc.BANDS for name, r in found.items()}
+
+
+@pytest.mark.parametrize("u1_changes, error_ps", [({e: -0.5 for e in BASE}, 0.0),
+                                                   ({**{e: -0.5 for e in BASE}, "R1": -0.62}, 0.12)])
+def test_sum_check_gate(u1_changes, error_ps):
+    plan = ((), {b: (0,) for b in lc.BANDS})
+    current = {(b, e): np.linspace(1e-6, 2e-6, 64) for b in lc.BANDS for e in dg.EDGES}
+    T0 = {b: 1300 * PS for b in lc.BANDS}
+    T504 = {b: 1100 * PS for b in lc.BANDS}
+    steps, measured, _, sums, _, _ = lc.step_table(synthetic_rings(u1_changes), current, T0, T504, plan)
+    assert len(sums) == len(lc.BANDS) and len(measured) == 8 * len(lc.BANDS)
+    assert steps[(3, "R3")][0][0] == pytest.approx(0.5 * PS, abs=1e-5 * PS)
+    assert max(x for _, _, x in sums) == pytest.approx(error_ps * PS, abs=1e-4 * PS)
+    if error_ps < 0.1:
+        lc.check_sums(sums)
+    else:
+        with pytest.raises(dg.BenchError, match="the sum check misses in band 0 at code 0"):
+            lc.check_sums(sums)
+
+
+def test_no_sum_check_is_an_error():
+    with pytest.raises(dg.BenchError, match="no sum check"):
+        lc.check_sums([])
