@@ -19,9 +19,9 @@ that they share one time grid: separate runs started alike repeat to about 0.015
    bands. The sum check: the ring at all codes c + 1 against the ring at all codes c less the eight steps
    measured at c, at c = 0, 15 and 31 (A = 0, 120 and 248) in the sum bands; a run at all codes c + 1 that no
    step set holds runs alone (separate runs started alike repeat to about 0.015 ps). A sum that misses by more
-   than 0.1 ps stops the bench before it prints any figure. SIGNOFF_STEPS chooses the bands: 'band16' (the
-   default) carries and three sum codes in band 16 and the sum at code 0 in bands 0 and 31; 'every' carries and
-   three sum codes in every band. SIGNOFF_STEP_SESSIONS step decks run at once (default 1).
+   than 0.1 ps stops the bench before it prints any figure. By default (the sign-off's plan) band 16 has the
+   carries and three sum codes, bands 0 and 31 the sum at code 0; with SIGNOFF_EVERY_BAND = 1 (--at every_band=1)
+   every band has both. SIGNOFF_STEP_SESSIONS step decks run at once (default 1).
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -76,7 +76,7 @@ BANDS = range(32)
 CARRIES = range(1, 6)          # codes 2^m - 1 -> 2^m
 SUM_CODES = (0, 15, 31)        # the sum check: all codes c against all codes c + 1
 # steps measured: 'band16' (the sign-off's, for its time) carries in band 16 and the sum check at its three codes
-# there and at code 0 in bands 0 and 31; 'every' carries and all three sum codes in every band (make sweeps)
+# there and at code 0 in bands 0 and 31; 'every' (make sweeps) carries and all three sum codes in every band
 STEP_PLANS = {"band16": ((16,), {0: (0,), 16: SUM_CODES, 31: (0,)}),
               "every": (tuple(BANDS), {b: SUM_CODES for b in BANDS})}
 SUM_TOL = 0.1e-12              # the specification's bound on the summed steps against the running ring
@@ -155,19 +155,24 @@ def band_runs(b):
 
 
 def step_plan():
-    """(carry bands, {band: sum codes}, sessions) from the run's settings: SIGNOFF_STEPS names the plan
-    (STEP_PLANS, default 'band16'), SIGNOFF_STEP_SESSIONS how many step decks run at once (default 1)."""
-    name = os.environ.get("SIGNOFF_STEPS") or "band16"
-    if name not in STEP_PLANS:
-        raise dg.BenchError(f"SIGNOFF_STEPS = {name}: one of {', '.join(STEP_PLANS)} expected")
-    raw = os.environ.get("SIGNOFF_STEP_SESSIONS") or "1"
+    """(carry bands, {band: sum codes}, sessions) from the run's settings: SIGNOFF_EVERY_BAND 1 takes the plan
+    'every', 0 or unset 'band16'; SIGNOFF_STEP_SESSIONS says how many step decks run at once (default 1). Both
+    come from signoff's --at, which writes them into the deck's header as numbers."""
+    sessions, every = (whole(os.environ.get(name) or default, name, least)
+                       for name, default, least in (("SIGNOFF_STEP_SESSIONS", "1", 1), ("SIGNOFF_EVERY_BAND", "0", 0)))
+    if every > 1:
+        raise dg.BenchError(f"SIGNOFF_EVERY_BAND = {every}: 0 or 1 expected")
+    return STEP_PLANS["every" if every else "band16"] + (sessions,)
+
+
+def whole(raw, name, least):
     try:
-        sessions = int(float(raw))
+        value = float(raw)
     except ValueError:
-        sessions = 0
-    if sessions < 1 or sessions != float(raw):
-        raise dg.BenchError(f"SIGNOFF_STEP_SESSIONS = {raw}: a whole number of at least 1 expected")
-    return STEP_PLANS[name] + (sessions,)
+        value = None
+    if value is None or value != int(value) or value < least:
+        raise dg.BenchError(f"{name} = {raw}: a whole number of at least {least} expected")
+    return int(value)
 
 
 def base_name(c):

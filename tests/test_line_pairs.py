@@ -95,19 +95,20 @@ def test_sum_code_without_its_steps_is_refused():
         lc.sum_runs(5, ((), {5: (15,)}))
 
 
-@pytest.mark.parametrize("steps, sessions, plan", [(None, None, "band16"), ("every", "3", "every")])
-def test_step_plan_from_the_settings(monkeypatch, steps, sessions, plan):
-    for name, value in (("SIGNOFF_STEPS", steps), ("SIGNOFF_STEP_SESSIONS", sessions)):
+@pytest.mark.parametrize("every, sessions, plan", [(None, None, "band16"), ("0.0", "2.0", "band16"),
+                                                   ("1", "3", "every")])
+def test_step_plan_from_the_settings(monkeypatch, every, sessions, plan):
+    for name, value in (("SIGNOFF_EVERY_BAND", every), ("SIGNOFF_STEP_SESSIONS", sessions)):
         if value is None:
             monkeypatch.delenv(name, raising=False)
         else:
             monkeypatch.setenv(name, value)
-    assert lc.step_plan() == lc.STEP_PLANS[plan] + (int(sessions or 1),)
+    assert lc.step_plan() == lc.STEP_PLANS[plan] + (int(float(sessions or 1)),)
 
 
-@pytest.mark.parametrize("steps, sessions", [("all", "1"), ("every", "0"), ("every", "1.5"), ("every", "two")])
-def test_step_plan_refuses_bad_settings(monkeypatch, steps, sessions):
-    monkeypatch.setenv("SIGNOFF_STEPS", steps)
+@pytest.mark.parametrize("every, sessions", [("2", "1"), ("every", "1"), ("1", "0"), ("1", "1.5"), ("1", "two")])
+def test_step_plan_refuses_bad_settings(monkeypatch, every, sessions):
+    monkeypatch.setenv("SIGNOFF_EVERY_BAND", every)
     monkeypatch.setenv("SIGNOFF_STEP_SESSIONS", sessions)
     with pytest.raises(dg.BenchError, match="expected"):
         lc.step_plan()
