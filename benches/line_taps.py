@@ -7,6 +7,12 @@ over at least 16 cycles, t(P90) - t(P0) - T/4 for rising and falling edges apart
 
 Prints tap90_error_ps (the larger magnitude), tap90_rise_error_ps, tap90_fall_error_ps, period_ps of the final run
 (within 0.5 ps of 1250 ps, else the run fails), and the code used: band, code (A), and search_period_ps.
+
+Each edge's error is then split into parts that add up to it, from the stage outputs' edges over the same cycles
+(mdll_meas.tap90_split): tap90_EDGE_stage1_ps (stage 1's mean delay against the plain stages' mean, as it enters),
+tap90_EDGE_skew_ps (stages 2 and 3's t_R - t_F) and tap90_EDGE_rest_ps, which is tap90_EDGE_spread_ps (the plain
+stages' spread) plus tap90_EDGE_taps_ps (P90's tap buffer against P0's). Then stage1_offset_ps (stage 1's mean
+delay less the plain stages') and stage1_skew_ps .. stage4_skew_ps (t_R - t_F), over the rising edges' cycles.
 """
 import os
 import sys
@@ -20,6 +26,7 @@ TARGET_S = 1250e-12
 TOL_S = 0.5e-12
 CYCLES = 16
 SETTLE_NS = 3.0
+STAGES = [f"v(xcore.xline.s{k})" for k in range(1, 5)]
 
 
 def deck(e, title="line_taps", includes=None, circuit=None):
@@ -28,7 +35,7 @@ def deck(e, title="line_taps", includes=None, circuit=None):
     L += includes if includes is not None else dg.includes(e, parents=("line", "mdll_core"))
     L += circuit if circuit is not None else lc.free_core(e, nsel=True)
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
-    L += lc.search(e, TARGET_S, final=(CYCLES, "taps.txt", ["v(p0)", "v(p90)"], SETTLE_NS))
+    L += lc.search(e, TARGET_S, final=(CYCLES, "taps.txt", ["v(p0)", "v(p90)"] + STAGES, SETTLE_NS))
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -58,6 +65,20 @@ def measure(e, text, name):
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"search_period_ps = {t_search * 1e12:.3f}")
+
+    split = mm.tap90_split(t, [tab[x] for x in STAGES], tab["v(p0)"], tab["v(p90)"], vdd, CYCLES, start=start)
+    for edge, error in (("rise", rise), ("fall", fall)):
+        s = split[edge]
+        if abs(s.error_s - error) > 1e-15:
+            raise dg.BenchError(f"the split's {edge} error {s.error_s * 1e12:.4f} ps is not the bench's "
+                                f"{error * 1e12:.4f} ps")
+        for part in ("stage1", "skew", "rest", "spread", "taps"):
+            print(f"tap90_{edge}_{part}_ps = {getattr(s, part + '_s') * 1e12:.3f}")
+    d = split["rise"].delays_s
+    mean = [(d[f"R{k}"] + d[f"F{k}"]) / 2 for k in range(1, 5)]
+    print(f"stage1_offset_ps = {(mean[0] - sum(mean[1:]) / 3) * 1e12:.3f}")
+    for k in range(1, 5):
+        print(f"stage{k}_skew_ps = {(d[f'R{k}'] - d[f'F{k}']) * 1e12:.3f}")
 
 
 def body():

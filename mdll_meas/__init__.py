@@ -60,6 +60,7 @@ from .edges import (
     Duty,
     Period,
     Spacing,
+    TapSplit,
     crossings,
     duty,
     duty_from_edges,
@@ -68,6 +69,8 @@ from .edges import (
     period_from_edges,
     phases,
     tap90_error,
+    tap90_split,
+    tap90_split_from_edges,
 )
 from .steps import CHAIN, EDGES, RingCycles, next_edge, ring_cycles, single_edge_steps, window_mean
 from .table import MeasError, Table, read_table, read_wrdata
@@ -82,6 +85,7 @@ __all__ = [
     "RingCycles",
     "Spacing",
     "Table",
+    "TapSplit",
     "bands_from_table",
     "code_steps",
     "cover_margin_pct",
@@ -99,6 +103,8 @@ __all__ = [
     "single_edge_steps",
     "steps_from_currents",
     "tap90_error",
+    "tap90_split",
+    "tap90_split_from_edges",
     "trailing_ones",
     "window_mean",
     "next_edge",

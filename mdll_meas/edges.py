@@ -220,6 +220,125 @@ def tap90_error(t, p0, p90, vdd, k, start=None, window=None, level=None):
     return s.rise_err_s, s.fall_err_s, s.err_s
 
 
+@dataclass(frozen=True)
+class TapSplit:
+    """The 90-degree tap's error on one edge (s) and its parts, which add up to it exactly.
+
+    stage1_s: stage 1's mean delay against the plain stages' mean, o = m1 - (m2 + m3 + m4) / 3, as -o / 2.
+    skew_s: stages 2 and 3's t_R - t_F, as +(s2 + s3) / 2 on the rising edge and -(s2 + s3) / 2 on the falling.
+    spread_s: the plain stages' spread about their mean, (m2 + m3 - 2 m4) / 3.
+    taps_s: P90's tap buffer delay against P0's, plus a quarter of the ring's mean cycle over the pairs less T
+    (P0's buffer drift and the other edge's cycles, which the period reading does not see).
+    delays_s holds the eight mean edge delays of the ring over the pairs' cycles.
+    """
+
+    error_s: float
+    stage1_s: float
+    skew_s: float
+    spread_s: float
+    taps_s: float
+    delays_s: dict
+    pairs: int
+
+    @property
+    def rest_s(self):
+        """What is neither stage 1's offset nor skew: the plain stages' spread and the tap buffers."""
+        return self.spread_s + self.taps_s
+
+
+# chain of a ring cycle from stage 1's edge of one direction: (stage index, same direction), delay name
+_CHAIN_FROM = {
+    "rise": [(1, True, "R2"), (2, True, "R3"), (3, True, "R4"), (0, False, "F1"),
+             (1, False, "F2"), (2, False, "F3"), (3, False, "F4"), (0, True, "R1")],
+    "fall": [(1, True, "F2"), (2, True, "F3"), (3, True, "F4"), (0, False, "R1"),
+             (1, False, "R2"), (2, False, "R3"), (3, False, "R4"), (0, True, "F1")],
+}
+
+
+def tap90_split_from_edges(stages, p0, p90, k, t_end, start=None, window=None):
+    """The 90-degree tap's error split into stage 1's offset, skew, the plain stages' spread and the tap buffers.
+
+    stages holds four (rise, fall) pairs of sorted edge times (s), the ring's stage outputs in order; p0 and p90
+    are (rise, fall) of the taps of stages 1 and 3, in phase with them. The error is tap90_error's: T the mean
+    P0 period over its rising edges in [start, start + window], each P0 edge at least T before t_end paired with
+    the next P90 edge. Each pair is traced back to the stage 1 edge before its P0 edge, whose ring cycle gives
+    the eight edge delays, and to stage 3's edge of that cycle, which must be the last before its P90 edge.
+    Returns {"rise": TapSplit, "fall": TapSplit}; a missing or out-of-order edge is a MeasError.
+    """
+    _check_k(k)
+    if len(stages) != 4:
+        raise MeasError(f"a ring of four stages is needed, got {len(stages)}")
+    lo = -np.inf if start is None else start
+    hi = np.inf if window is None else lo + window
+
+    def kept(x, upper):
+        x = np.asarray(x, dtype=float)
+        return x[(x >= lo) & (x <= upper)]
+
+    ref_rise = kept(p0[0], hi)
+    T = period_from_edges(ref_rise, k).mean_s
+    out = {}
+    for i, edge in enumerate(("rise", "fall")):
+        ref = ref_rise if i == 0 else kept(p0[1], hi)
+        ref = ref[ref + T <= t_end]
+        tap = kept(p90[i], np.inf)
+        j = np.searchsorted(tap, ref, side="left")
+        q = np.append(tap, np.inf)[j]
+        late = np.flatnonzero(q - ref >= T)
+        if late.size:
+            raise MeasError(f"p90 {edge}: no edge within one period after the reference edge at {ref[late[0]]:.6e} s")
+        if ref.size < k:
+            raise MeasError(f"p90 {edge}: delay needs {k} edge pairs, found {ref.size}")
+        own = [np.asarray(s[i], dtype=float) for s in stages]
+        other = [np.asarray(s[1 - i], dtype=float) for s in stages]
+        delays = {name: [] for _, _, name in _CHAIN_FROM[edge]}
+        u_all, w_all = [], []
+        for r, qj in zip(ref, q):
+            a = np.searchsorted(own[0], r, side="right") - 1
+            if a < 0:
+                raise MeasError(f"split: no stage 1 {edge} before P0's edge at {r:.6e} s")
+            times = [own[0][a]]
+            for stage, same, name in _CHAIN_FROM[edge]:
+                x = own[stage] if same else other[stage]
+                b = np.searchsorted(x, times[-1], side="right")
+                if b >= x.size:
+                    raise MeasError(f"split: edge {name} missing in the cycle from {times[0]:.6e} s")
+                times.append(x[b])
+                delays[name].append(x[b] - times[-2])
+            if a + 1 >= own[0].size or times[-1] != own[0][a + 1]:
+                raise MeasError(f"split: the ring's edges are out of order in the cycle from {times[0]:.6e} s")
+            w = times[2]
+            last3 = np.searchsorted(own[2], qj, side="right") - 1
+            if last3 < 0 or own[2][last3] != w:
+                raise MeasError(f"split: P90's {edge} at {qj:.6e} s does not follow stage 3's edge of its cycle")
+            u_all.append(times[0])
+            w_all.append(w)
+        u, w = np.array(u_all), np.array(w_all)
+        d = {name: float(np.mean(v)) for name, v in delays.items()}
+        m = [(d[f"R{s}"] + d[f"F{s}"]) / 2 for s in range(1, 5)]
+        s = [d[f"R{s}"] - d[f"F{s}"] for s in range(1, 5)]
+        sign = 1 if edge == "rise" else -1
+        cycle = sum(d.values())
+        out[edge] = TapSplit(
+            error_s=float(np.mean(q - ref)) - T / 4,
+            stage1_s=-(m[0] - (m[1] + m[2] + m[3]) / 3) / 2,
+            skew_s=sign * (s[1] + s[2]) / 2,
+            spread_s=(m[1] + m[2] - 2 * m[3]) / 3,
+            taps_s=float(np.mean((q - w) - (ref - u))) + (cycle - T) / 4,
+            delays_s=d,
+            pairs=int(ref.size))
+    return out
+
+
+def tap90_split(t, stages, p0, p90, vdd, k, start=None, window=None, level=None, min_gap=None):
+    """tap90_split_from_edges on waveforms: the four stage outputs in ring order, P0 and P90."""
+    def both(v):
+        return tuple(crossings(t, v, vdd, edge, None, None, level, None, min_gap) for edge in ("rise", "fall"))
+
+    return tap90_split_from_edges([both(v) for v in stages], both(p0), both(p90), k, float(np.asarray(t)[-1]),
+                                  start, window)
+
+
 def _degrees(name, degrees):
     if degrees is not None and name in degrees:
         return float(degrees[name])
