@@ -12,9 +12,15 @@ REF's first low phase and holds d = 0 for its first step's wait, where settling 
 trimmed window starts one REF cycle after the search's done (the codes take the last d at the next REF edge).
 duty_cmp's averages start at VDD/2 (settled, the duty near 50%).
 
+SIGNOFF_ACODE (--at acode=A, 0 to 504) holds A: the search compares the bands at that A, so it keeps the band
+whose period there lies nearest REF / N, and the trim run runs at the held A, off the target period by what that
+band's code for it lies from A. A lock code near 128 or 376 leaves R1 and F4 too little room for the trim's 2d,
+which R2 and R3 then take.
+
 Prints duty_untrimmed_pct and duty_trimmed_pct (DQS high time / period, mean over 32 cycles or more), trim_code
-(d), band, code (A), period_ps (P0 in the trimmed window) and trimmed_period_shift_ps (its change from the
-untrimmed window: the trim holds the period).
+(d), band, code (A, the held one where A is held), period_ps (P0 in the trimmed window), trimmed_period_shift_ps
+(its change from the untrimmed window: the trim holds the period) and trim_done_ns; with A held, also
+search_code, the code the search found for REF / N in that band.
 """
 import math
 import os
@@ -33,7 +39,6 @@ TRIM_CYCLES = 48       # REF cycles allowed for the search: five steps of the lo
 WAIT = 8               # duty_trim's REF cycles a step (its parameter's default, as mdll_ctrl uses it)
 START_NS = 8.0         # the trim's start, on REF's first low phase (REF rises at 1 ns)
 CMP_SETTLE_NS = 60.0   # duty_cmp's settling to 0.1% (its budget)
-DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
 
 
 def core_lines(e):
@@ -45,14 +50,28 @@ def core_lines(e):
     return [f".include {path}"], (lc.DUTY_CORE, ports)
 
 
-def search_deck(e):
+def held_code(e):
+    """The held A from SIGNOFF_ACODE, or None; a value that is not a whole number within 0..504 is an error."""
+    text = os.environ.get("SIGNOFF_ACODE")
+    if not text:
+        return None
+    try:
+        value = float(text)   # '128.0' when set by signoff's --at
+    except ValueError:
+        raise dg.BenchError(f"SIGNOFF_ACODE = {text}: not a number") from None
+    if value != int(value) or not 0 <= value <= 504:
+        raise dg.BenchError(f"SIGNOFF_ACODE = {text}: A is a whole number within 0..504")
+    return int(value)
+
+
+def search_deck(e, acode=None):
     L = [f"* duty: code search at N = {e['nmul']}, {e['SIGNOFF_CORNER']}"]
     L += dg.includes(e, parents=("line",))
     inc, core = core_lines(e)
     L += inc
     L += lc.free_core(e, nsel=e["nmul"] == 8, core=core)
     L += [".control", "set num_threads=1", "option noinit"]
-    L += lc.search(e, REF_PERIOD / e["nmul"])
+    L += lc.search(e, REF_PERIOD / e["nmul"], acode=lc.SEARCH_A if acode is None else acode)
     L += ["quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -114,8 +133,7 @@ def trim_deck(e, band, code):
     L += cosim_lines(e, code)
     L.append(lc.core_instance({"REF": "ref", "NSEL": "NSEL", "DIV_RSTB": "RSTB", "SEL_EN": "SELEN",
                                "BIAS_EN": "BIASEN", "DUTY_HI": "duty_hi", "DQS": "dqs"}, core))
-    ic = " ".join(f"v(xcore.xduty.{n})={vdd / 2:g}" for n in DUTY_CMP_NODES)
-    L += [lc.CORE_IC, f".ic {ic}"]
+    L += [lc.CORE_IC, lc.duty_cmp_ic(vdd)]
     t_max = ts + TRIM_CYCLES * REF_PERIOD
     t_more = 2 * REF_PERIOD + (CYCLES + 3) * REF_PERIOD / e["nmul"]
     kept = ["v(dqs)", "v(p0)", "v(done)", "v(ref)"] + [f"v(d{j})" for j in range(6)]
@@ -139,8 +157,10 @@ def body():
     e = dg.env()
     wd = e["SIGNOFF_DIR"]
     vdd = e["vdd"]
-    log = dg.run_ngspice(search_deck(e), wd, "duty_search")
-    band, code, _ = lc.found(log)
+    held = held_code(e)
+    log = dg.run_ngspice(search_deck(e, held), wd, "duty_search")
+    band, found, _ = lc.found(log)
+    code = found if held is None else held
     text, ts = trim_deck(e, band, code)
     dg.run_ngspice(text, wd, "duty", stops=True)
     with open(os.path.join(wd, "duty.log")) as f:
@@ -169,6 +189,8 @@ def body():
     print(f"period_ps = {p_tr.mean_s * 1e12:.3f}")
     print(f"trimmed_period_shift_ps = {(p_tr.mean_s - p_un.mean_s) * 1e12:.3f}")
     print(f"trim_done_ns = {done[0] * 1e9:.1f}")
+    if held is not None:
+        print(f"search_code = {found}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 
 The core (mdll_core, every block as in the loop, so every tap carries the loop's own load) runs as a free ring:
 SEL_EN low holds SEL low, REF low leaves REFB high. The search is a control script: an interpolating search over
-the 32 bands at A = 252, then a secant search of A in the band whose period at A = 252 lies nearest the target.
+the 32 bands at A = 252 (or an A that the bench holds), then a secant search of A in the band whose period at
+that A lies nearest the target.
 Its periods are read in the script from short runs and serve only to choose the code; a bench measures the period
 of its own final run again with mdll_meas and fails when it is off the target.
 """
@@ -122,10 +123,19 @@ def free_core(e, nsel, code_sources=True, core=None):
     L.append(core_instance({"REF": "REF", "NSEL": "NSEL", "DIV_RSTB": "RSTB", "SEL_EN": "SELEN",
                             "BIAS_EN": "BIASEN"}, core))
     L.append(CORE_IC)
+    if core is None or core[0] == DUTY_CORE:
+        L.append(duty_cmp_ic(vdd))
     return L
 
 
 CORE_IC = ".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0"
+DUTY_CMP_NODES = ("n1a", "va", "n1b", "vb")
+
+
+def duty_cmp_ic(vdd):
+    """duty_cmp's averages started at VDD/2. Without them one mismatch sample's operating point (line_taps, tt,
+    sample 1) went through gmin stepping with an overflow in the ladder's poly resistor, an ngspice error."""
+    return ".ic " + " ".join(f"v(xcore.xduty.{n})={vdd / 2:g}" for n in DUTY_CMP_NODES)
 
 
 def set_band(var, vdd):
@@ -232,9 +242,11 @@ def measure(vdd, settle, save, step_ps=20):
     return L + [f"wrdata {save[0]} " + " ".join(save[1])]
 
 
-def search(e, target_s, final=None):
+def search(e, target_s, final=None, acode=SEARCH_A):
     """Control lines of the search; at the end the vectors ls_band and ls_code hold the code found and
-    ls_tfound its period, and the code sources are set to it. Each trial is echoed to the log.
+    ls_tfound its period, and the code sources are set to it. Each trial is echoed to the log. The bands are
+    compared at A = acode, and the code search starts there: a bench that holds A gets the band whose period at
+    that A lies nearest the target.
 
     The band search runs on the 20 ps step. Without final the code search does too, in at most PLAIN_TRIALS
     short runs: the 20 ps step reads periods 1 to 3 ps long and scatters them by about 1 ps from code to code
@@ -245,7 +257,7 @@ def search(e, target_s, final=None):
     (at most FINAL_RUNS in a band, then the other band of the pair)."""
     vdd = e["vdd"]
     L = ["let ls_tb = vector(32) * 0", f"let ls_target = {target_s:g}",
-         "let ls_goal = ls_target", f"let ls_tmax = {SLOWEST_PS}p", f"let ls_acode = {SEARCH_A}",
+         "let ls_goal = ls_target", f"let ls_tmax = {SLOWEST_PS}p", f"let ls_acode = {acode}",
          "let ls_tp = 0", "let ls_bb = 0", "let ls_band = 0", "let ls_code = 0", "let ls_tfound = 0",
          "let ls_tcoarse = 0", "let ls_a1 = 0", "let ls_t1 = 0", "let ls_next = 0", "let ls_k = 0",
          "let ls_up = 0", "let ls_dn = 0", "let ls_alo = 0", "let ls_ahi = 0", "let ls_tlo = 0", "let ls_thi = 0",
@@ -269,17 +281,17 @@ def search(e, target_s, final=None):
           "end"]
     if not final:
         L += set_band("ls_band", vdd)
-        L += [f"let ls_code = {SEARCH_A}", "let ls_tcoarse = ls_tb[ls_band]"]
+        L += [f"let ls_code = {acode}", "let ls_tcoarse = ls_tb[ls_band]"]
         L += codes(vdd, PLAIN_CYCLES, PLAIN_TRIALS)
         L += ["let ls_tfound = ls_tcoarse"]
     else:
-        L += final_search(vdd, *final)
+        L += final_search(vdd, *final, acode)
     L += set_code("ls_code", vdd)
     L.append("echo search found band $&ls_band code $&ls_code period $&ls_tfound")
     return L
 
 
-def final_search(vdd, cycles, path, vectors, settle):
+def final_search(vdd, cycles, path, vectors, settle, acode=SEARCH_A):
     """Control lines: the code search with measuring runs, in each band of the pair in turn, the nearer first (a
     code step of several ps, a carry under mismatch, can leave no code of a band within the tolerance).
 
@@ -296,8 +308,8 @@ def final_search(vdd, cycles, path, vectors, settle):
          "set ls_end = $&ls_end"]
     body = set_band("ls_band", vdd)
     body += ["let ls_live = -1"]
-    # first code from the band's period at A = 252 on the 20 ps step, less that step's usual lengthening
-    body += [f"let ls_a1 = floor({SEARCH_A} + (ls_tb[ls_band] * {1 - PLAIN_LONG:g} - ls_target) / "
+    # first code from the band's period at A = acode on the 20 ps step, less that step's usual lengthening
+    body += [f"let ls_a1 = floor({acode} + (ls_tb[ls_band] * {1 - PLAIN_LONG:g} - ls_target) / "
              f"{STEP_GUESS_PS}p + 0.5)"]
     body += clamp("ls_a1")
     body += ["let ls_tmax = 1.1 * ls_tb[ls_band]", "if ls_tmax lt 1.1 * ls_target",
