@@ -108,6 +108,42 @@ and gives its tt figures within 0.03 ps (attempts at the tap phases, runs of 202
 
 Nothing of this is adopted: the line and its taps are as landed.
 
+## The 90-degree tap's error, split
+line_taps splits each edge's error into parts that add up to it, from the stage outputs' edges over its own 16
+or more cycles. With m_k a stage's mean delay and s_k its t_R - t_F, t(P90) - t(P0) - T/4 is
+- stage 1's offset, o = m1 - (m2 + m3 + m4) / 3, entering as -o / 2,
+- the skew of stages 2 and 3, as +(s2 + s3) / 2 on the rising edge and -(s2 + s3) / 2 on the falling edge,
+- the plain stages' spread, (m2 + m3 - 2 m4) / 3,
+- the tap buffers, P90's delay from S3 less P0's from S1, each taken from the stage output's crossing of VDD/2,
+  so a tap's own input threshold against its stage's edge counts here.
+
+A sample's mismatch share is its figure less that of the run without mismatch. `signoff sim` gives that run with
+`--samples 0`, which leaves the row out but still runs the bench once, with the kit's mismatch switched off. It
+takes no `--samples 1`, so samples 1 and 2 ran together. The runs were `signoff sim mk/sweeps.toml line_taps
+--corner tt --samples 2` and the same with `--samples 0`, on the drawn line, 2026-12-24.
+
+| line_taps at tt (ps) | no mismatch | sample 1 | sample 2 |
+|---|---|---|---|
+| band, A | 30, 250 | 29, 246 | 31, 247 |
+| rising error | -31.304 | -21.825 | -13.786 |
+| stage 1's offset | -34.738 | -35.137 | -34.596 |
+| skew | -0.998 | 1.625 | -0.353 |
+| plain stages' spread | -0.691 | -1.072 | -1.328 |
+| tap buffers | 5.123 | 12.758 | 22.490 |
+| falling error | -32.695 | -31.289 | -23.235 |
+| stage 1's offset | -34.737 | -35.137 | -34.596 |
+| skew | 0.997 | -1.626 | 0.353 |
+| plain stages' spread | -0.692 | -1.072 | -1.327 |
+| tap buffers | 1.737 | 6.545 | 12.335 |
+
+Stage 1 runs 69.2 to 70.3 ps longer than a plain stage in all three runs, and that alone puts -34.7 ps into
+each edge, three times the row's 12 ps. Mismatch moves it by 0.4 ps at most. Without it the run without mismatch
+would leave 3.4 ps rising and 2.0 ps falling. The mismatch share lies mostly in the tap buffers, +7.6 and +17.4 ps
+on the rising edge and +4.8 and +10.6 ps on the falling edge for samples 1 and 2, against 2.6 ps at most from skew
+and 0.6 ps from the spread. These two draws make P90 late and so work against stage 1's offset; a draw of the
+other sign adds to it. The samples lock one band either side of the run without mismatch, so their share also
+holds that band's change.
+
 ## Bias spread and non-starved delay (review R7)
 line_codes fits T(b, 0) = T0 + K / (12 + b) over the 32 bands of its corner and prints T0 / 8, the non-starved
 delay of an edge, and the starved delay of an edge at band 16 (README results, each corner's run). At ss the fit

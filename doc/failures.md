@@ -654,3 +654,15 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Cause: INB's drop crossed INA's track, and the two tracks had different neighbours.
 - Fix: INA drops one level past INB's track, S4's stretch goes right, clear of them, and INA's track is 2 um
   longer than INB's: 6.38 and 6.37 fF.
+
+## line_taps: an ngspice error in one sample's operating point
+- Seen: line_taps at tt, sample 1 on the drawn line stopped with 'Error: 3.68013e+220, 2 out of range for ^' in
+  duty_cmp's poly resistor xr2b, after 'singular matrix: check node xcore.xduty.vb' in the dynamic gmin stepping
+  of an operating point. The search had found its code (band 29, A = 246); true gmin stepping went on, but the
+  error voids the run (signoff sim mk/sweeps.toml line_taps --corner tt --samples 2, 2026-12-24). Sample 2 and
+  the run without mismatch gave no such message.
+- Cause, read from the log and not probed: the free core gave duty_cmp's RC averages no starting value, so the
+  operating point's gmin stepping had to find them through 700 kohm of ladder, and under this sample's mismatch
+  it took VB far out of range, where the resistor model's power overflows.
+- Fix: the free core starts the four averages at VDD/2, as the duty trim run already did. Samples 1 and 2 then ran
+  without an error (31.289 and 23.235 ps, the second 0.009 ps from its run without the starting values).
