@@ -666,3 +666,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   it took VB far out of range, where the resistor model's power overflows.
 - Fix: the free core starts the four averages at VDD/2, as the duty trim run already did. Samples 1 and 2 then ran
   without an error (31.289 and 23.235 ps, the second 0.009 ps from its run without the starting values).
+
+## Duty trim: the period moves with the trim
+- Seen: at tt, N = 6 the trim at d = -16 lengthened the ring's period by 13.1 and 13.8 ps at the searched A, by
+  20.0 and 13.6 ps at A = 128 and by 5.5 and 3.7 ps at A = 376 (d = -16 and -14), samples 1 and 2 (signoff sim
+  mk/sweeps.toml duty --corner tt --at nmul=6 [--at acode=A] --samples 2, the drawn line, 2026-12-24). The codes'
+  sum held in every run.
+- Cause, not probed: the trim moves four edges by d and two by 2d the other way, which holds the period only if
+  one LSB is the same time on every edge and at every code (R12). Stage 1's edges (R1 takes 2d) and the low codes
+  that F1, F2, F3 and R4 reach likely step differently from the rest.
+- Fix: none yet. The loop takes the change back through A; the free-running duty bench shows it in full.

@@ -173,6 +173,31 @@ and R3 take the rest in equal shares, and the codes still sum to A for every A w
 steps d by 8, 4, 2, 1 and 1, each after 8 REF cycles. The codes take a new d at the next REF edge and
 DUTY_HI is taken one edge before the step, so the comparator has its 60 ns to settle.
 
+The duty bench holds A at a value given by `--at acode=A` (design review R23). The search then compares the bands
+at that A and keeps the one whose period there lies nearest 10 ns / N, and the trim runs at the held A. We ran
+`signoff sim mk/sweeps.toml duty --corner tt --at nmul=6 --at acode=A --samples 2` for A = 128 and 376, and the
+same without `acode` for the searched A, on the drawn line, 2026-12-24. `signoff sim` takes no `--samples 1`, so
+samples 1 and 2 ran together.
+
+| tt, N = 6, samples 1 / 2 | A = 128 | A = 376 | A searched |
+|---|---|---|---|
+| band | 10 / 10 | 7 / 8 | 8 / 9 |
+| A | 128 / 128 | 376 / 376 | 274 / 234 |
+| band's code for 1666.7 ps | 103 / 156 | 368 / 336 | 274 / 234 |
+| duty_untrimmed_pct | 48.240 / 48.428 | 48.189 / 48.618 | 48.165 / 48.485 |
+| duty_trimmed_pct | 49.678 / 49.969 | 49.743 / 49.947 | 49.583 / 49.889 |
+| trim_code | -16 / -16 | -16 / -14 | -16 / -16 |
+| period_ps | 1670.443 / 1688.733 | 1662.384 / 1646.906 | 1675.622 / 1675.240 |
+| trimmed_period_shift_ps | 19.955 / 13.616 | 5.542 / 3.652 | 13.065 / 13.841 |
+
+The trimmed duty stays within 48 to 52% at both extremes. The trim ends at or near its stop of -16 in every run.
+At A = 376 that is the case R23 names: R1 and F4 need 47 + 32 and hold 63, so R2 and R3 take 16 codes each
+(12 at d = -14). At A = 128 a negative d only takes F1, F2, F3 and R4 down to 0 and R1 and F4 up to 48, so these
+runs do not reach the clipped side there, which needs a positive d. The codes' sum holds in every run, but the
+period does not. It grows by 3.7 to 20.0 ps after the trim, and by 13.1 and 13.8 ps at the searched A too, so the
+shift is not the extremes' own. The likely cause, not probed, is that one LSB is not the same time on every edge
+and at every code, which the trim assumes (R12).
+
 ## Block models
 
 `model/*.sv` are real-number models of the analog blocks, timescale 1 ps, each with assertions on its inputs
