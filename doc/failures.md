@@ -675,4 +675,5 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Cause, not probed: the trim moves four edges by d and two by 2d the other way, which holds the period only if
   one LSB is the same time on every edge and at every code (R12). Stage 1's edges (R1 takes 2d) and the low codes
   that F1, F2, F3 and R4 reach likely step differently from the rest.
-- Fix: none yet. The loop takes the change back through A; the free-running duty bench shows it in full.
+- Fix: none yet. In the loop the detector would move A to take the change back (not run); the free-running duty
+  bench shows it in full.
