@@ -654,3 +654,26 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Cause: INB's drop crossed INA's track, and the two tracks had different neighbours.
 - Fix: INA drops one level past INB's track, S4's stretch goes right, clear of them, and INA's track is 2 um
   longer than INB's: 6.38 and 6.37 fF.
+
+## line_taps: an ngspice error in one sample's operating point
+- Seen: line_taps at tt, sample 1 on the drawn line stopped with 'Error: 3.68013e+220, 2 out of range for ^' in
+  duty_cmp's poly resistor xr2b, after 'singular matrix: check node xcore.xduty.vb' in the dynamic gmin stepping
+  of an operating point. The search had found its code (band 29, A = 246); true gmin stepping went on, but the
+  error voids the run (signoff sim mk/sweeps.toml line_taps --corner tt --samples 2, 2026-12-24). Sample 2 and
+  the run without mismatch gave no such message.
+- Cause, read from the log and not probed: the free core gave duty_cmp's RC averages no starting value, so the
+  operating point's gmin stepping had to find them through 700 kohm of ladder, and under this sample's mismatch
+  it took VB far out of range, where the resistor model's power overflows.
+- Fix: the free core starts the four averages at VDD/2, as the duty trim run already did. Samples 1 and 2 then ran
+  without an error (31.289 and 23.235 ps, the second 0.009 ps from its run without the starting values).
+
+## Duty trim: the period moves with the trim
+- Seen: at tt, N = 6 the trim at d = -16 lengthened the ring's period by 13.1 and 13.8 ps at the searched A, by
+  20.0 and 13.6 ps at A = 128 and by 5.5 and 3.7 ps at A = 376 (d = -16 and -14), samples 1 and 2 (signoff sim
+  mk/sweeps.toml duty --corner tt --at nmul=6 [--at acode=A] --samples 2, the drawn line, 2026-12-24). The codes'
+  sum held in every run.
+- Cause, not probed: the trim moves four edges by d and two by 2d the other way, which holds the period only if
+  one LSB is the same time on every edge and at every code (R12). Stage 1's edges (R1 takes 2d) and the low codes
+  that F1, F2, F3 and R4 reach likely step differently from the rest.
+- Fix: none yet. In the loop the detector would move A to take the change back (not run); the free-running duty
+  bench shows it in full.
