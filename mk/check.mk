@@ -1,8 +1,9 @@
 # Tests and sign-off.
 #   make loop     the whole transistor loop at tt (N = 6 and 8), as the sign-off runs it; ends 0 when both lock
 #   make ripple   the locked loop under 20 mV of supply ripple at 1 MHz, tt, N = 8 (a stretch row, outside CI)
-#   make sweeps   outside CI: the tap and duty benches at every corner and sample, and the line bench with its
-#                 carries and sum check in every band; signoff sim exits 1 on a missed row, so neither stops it
+#   make sweeps   outside CI: the tap and duty benches at every corner and sample, the tap bench without
+#                 mismatch, and the line bench with its carries and sum check in every band (signoff sim
+#                 exits 1 on a missed row, which does not stop the target)
 #   make check    the tests (pytest) and then the whole sign-off: the drawn line's configuration first (DRC, LVS,
 #                 extraction, its ring bench), then the core's; the last line is the core's verdict
 .PHONY: check test loop ripple sweeps signoff
@@ -20,6 +21,7 @@ ripple: netlist rtl layout
 
 sweeps: netlist rtl layout
 	-signoff sim mk/sweeps.toml line_taps duty -j $$(sh mk/jobs.sh) --out build/sweeps/taps
+	-signoff sim mk/sweeps.toml line_taps --samples 0 -j $$(sh mk/jobs.sh) --out build/sweeps/taps_nominal
 	-signoff sim signoff/mdll.toml line_codes --at every_band=1 --at step_sessions=2 -j 5 --out build/sweeps/steps
 
 signoff: netlist rtl layout
