@@ -59,3 +59,16 @@ def cases():
 @pytest.fixture
 def root():
     return ROOT
+
+
+def edges_wave(t, rises, falls, vdd, ramp):
+    """Piecewise-linear wave with ramp-long edges crossing vdd/2 at the given times, at the first edge's starting
+    level before it."""
+    pts = sorted([(r, 0.0, vdd) for r in rises] + [(f, vdd, 0.0) for f in falls])
+    xp, fp = [t[0]], [pts[0][1]]
+    for x, a, b in pts:
+        xp += [x - ramp / 2, x + ramp / 2]
+        fp += [a, b]
+    xp.append(t[-1])
+    fp.append(fp[-1])
+    return np.interp(t, xp, fp)

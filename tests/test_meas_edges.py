@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from conftest import edges_wave
 
 from mdll_meas import (
     MeasError,
@@ -33,18 +34,6 @@ def irregular_grid(stop, seed=1):
     steps = np.random.default_rng(seed).uniform(3 * PS, 50 * PS, int(stop / (3 * PS)))
     t = np.concatenate([[0.0], np.cumsum(steps)])
     return t[t < stop]
-
-
-def edges_wave(t, rises, falls):
-    """Piecewise-linear wave with RAMP-long edges crossing VDD/2 at the given times."""
-    pts = sorted([(r, 0.0, VDD) for r in rises] + [(f, VDD, 0.0) for f in falls])
-    xp, fp = [t[0]], [pts[0][1]]
-    for x, a, b in pts:
-        xp += [x - RAMP / 2, x + RAMP / 2]
-        fp += [a, b]
-    xp.append(t[-1])
-    fp.append(fp[-1])
-    return np.interp(t, xp, fp)
 
 
 @pytest.mark.parametrize("grid", [coarse_grid, irregular_grid])
@@ -83,7 +72,7 @@ def test_period_mean_and_per_cycle():
     t = coarse_grid(12 * T)
     rises = 200 * PS + T * np.arange(11)
     rises[5:] += 20 * PS  # cycle 4 is 20 ps long, as a replaced cycle
-    v = edges_wave(t, rises, rises + T / 2)
+    v = edges_wave(t, rises, rises + T / 2, VDD, RAMP)
     p = period(t, v, VDD, k=8)
     assert p.cycles == 10
     assert abs(p.mean_s - (T + 2 * PS)) < TOL
@@ -232,7 +221,7 @@ def test_ringing_through_level_is_one_crossing():
 
 def test_runt_is_an_error():
     t = np.arange(0, 3000 * PS, 5 * PS)
-    v = edges_wave(t, [500 * PS, 2000 * PS], [1500 * PS])
+    v = edges_wave(t, [500 * PS, 2000 * PS], [1500 * PS], VDD, RAMP)
     bump = (t > 1650 * PS) & (t < 1850 * PS)
     v[bump] = 0.95  # above VDD/2, below VDD/2 + VDD/20
     with pytest.raises(MeasError, match="runt"):
@@ -244,7 +233,7 @@ def test_runt_is_an_error():
 
 def test_glitch_caught_by_min_gap():
     t = np.arange(0, 3000 * PS, 1 * PS)
-    v = edges_wave(t, [500 * PS, 1200 * PS, 2000 * PS], [1000 * PS, 1230 * PS])
+    v = edges_wave(t, [500 * PS, 1200 * PS, 2000 * PS], [1000 * PS, 1230 * PS], VDD, RAMP)
     assert crossings(t, v, VDD, "rise").size == 3  # a full-swing glitch is two edges
     with pytest.raises(MeasError, match="glitch"):
         crossings(t, v, VDD, "rise", min_gap=50 * PS)
@@ -253,7 +242,7 @@ def test_glitch_caught_by_min_gap():
 
 def test_hysteresis_zero_is_plain_level_crossing():
     t = np.arange(0, 3000 * PS, 5 * PS)
-    v = edges_wave(t, [500 * PS, 2000 * PS], [1500 * PS])
+    v = edges_wave(t, [500 * PS, 2000 * PS], [1500 * PS], VDD, RAMP)
     bump = (t > 1650 * PS) & (t < 1850 * PS)
     v[bump] = 0.95
     assert crossings(t, v, VDD, "rise", hysteresis=0).size == 3

@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from conftest import edges_wave
 
 from mdll_meas import MeasError, tap90_error, tap90_split, tap90_split_from_edges
 
@@ -63,24 +64,12 @@ def test_parts_add_up_under_jitter():
         assert s.rest_s == pytest.approx(s.spread_s + s.taps_s)
 
 
-def edge_wave(t, rise, fall):
-    """Piecewise-linear wave with RAMP-long edges crossing VDD/2 at the given times, low before the first."""
-    pts = sorted([(r, 0.0, VDD) for r in rise] + [(f, VDD, 0.0) for f in fall])
-    xp, fp = [t[0]], [pts[0][1]]
-    for x, a, b in pts:
-        xp += [x - RAMP / 2, x + RAMP / 2]
-        fp += [a, b]
-    xp.append(t[-1])
-    fp.append(fp[-1])
-    return np.interp(t, xp, fp)
-
-
 def test_waves_match_tap90_error():
     jitter = np.random.default_rng(5).normal(0, 1, (30, 8))
     stages, p0, p90, t_end = ring_edges(DELAYS, 30, jitter=jitter)
     t = np.arange(0, t_end + 200 * PS, 5 * PS)
-    waves = [edge_wave(t, *s) for s in stages]
-    w0, w90 = edge_wave(t, *p0), edge_wave(t, *p90)
+    waves = [edges_wave(t, *s, VDD, RAMP) for s in stages]
+    w0, w90 = edges_wave(t, *p0, VDD, RAMP), edges_wave(t, *p90, VDD, RAMP)
     start = 2000 * PS
     split = tap90_split(t, waves, w0, w90, VDD, 16, start=start)
     rise, fall, _ = tap90_error(t, w0, w90, VDD, 16, start=start)
