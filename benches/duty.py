@@ -12,6 +12,7 @@ REF's first low phase and holds d = 0 for its first step's wait, where settling 
 trimmed window starts one REF cycle after the search's done (the codes take the last d at the next REF edge).
 duty_cmp's averages start at VDD/2 (settled, the duty near 50%).
 
+A code whose period the search reads more than 1% from REF / N (a line that cannot reach it) is an error.
 SIGNOFF_ACODE (--at acode=A, 0 to 504) holds A: the search compares the bands at that A, so it keeps the band
 whose period there lies nearest REF / N, and the trim run runs at the held A, off the target period by what that
 band's code for it lies from A. A lock code near 128 or 376 leaves R1 and F4 too little room for the trim's 2d,
@@ -39,6 +40,9 @@ TRIM_CYCLES = 48       # REF cycles allowed for the search: five steps of the lo
 WAIT = 8               # duty_trim's REF cycles a step (its parameter's default, as mdll_ctrl uses it)
 START_NS = 8.0         # the trim's start, on REF's first low phase (REF rises at 1 ns)
 CMP_SETTLE_NS = 60.0   # duty_cmp's settling to 0.1% (its budget)
+# the searched code's period against REF / N: the search on the 20 ps step reads a few ps long, one band is
+# about 2% of the period, and a line that cannot reach the target is off by more
+PERIOD_TOL = 0.01
 
 
 def core_lines(e):
@@ -62,6 +66,13 @@ def held_code(e):
     if value != int(value) or not 0 <= value <= 504:
         raise dg.BenchError(f"SIGNOFF_ACODE = {text}: A is a whole number within 0..504")
     return int(value)
+
+
+def check_search(band, code, t_search, target):
+    """A searched code whose period lies more than PERIOD_TOL from the target is an error."""
+    if not abs(t_search / target - 1) <= PERIOD_TOL:
+        raise dg.BenchError(f"the code found (band {band}, A = {code}) runs at {t_search * 1e12:.2f} ps, not "
+                            f"within {PERIOD_TOL:.0%} of {target * 1e12:.1f} ps")
 
 
 def search_deck(e, acode=None):
@@ -159,7 +170,9 @@ def body():
     vdd = e["vdd"]
     held = held_code(e)
     log = dg.run_ngspice(search_deck(e, held), wd, "duty_search")
-    band, found, _ = lc.found(log)
+    band, found, t_search = lc.found(log)
+    if held is None:
+        check_search(band, found, t_search, REF_PERIOD / e["nmul"])
     code = found if held is None else held
     text, ts = trim_deck(e, band, code)
     dg.run_ngspice(text, wd, "duty", stops=True)

@@ -1,4 +1,5 @@
-"""The duty bench's held lock code: its reading from the environment and the band the search keeps for it."""
+"""The duty bench's held lock code, its reading from the environment and the band the search keeps for it, and
+the searched period's check."""
 
 import pytest
 
@@ -53,3 +54,12 @@ def test_held_code_keeps_the_band_nearest_at_that_code(tmp_path, acode):
     (log := tmp_path / "run.log").write_text(ngspice(tmp_path, plain_deck(target_ns * 1e-9, acode)))
     got_band, _, _ = lc.found(str(log))
     assert got_band == band
+
+
+@pytest.mark.parametrize("t_search, ok", [(1.2510e-9, True), (1.2380e-9, True), (1.4490e-9, False), (float("nan"), False)])
+def test_search_period_check(t_search, ok):
+    if ok:
+        duty.check_search(31, 400, t_search, 1.25e-9)
+    else:
+        with pytest.raises(dg.BenchError, match="not within 1% of 1250.0 ps"):
+            duty.check_search(31, 504, t_search, 1.25e-9)
