@@ -156,8 +156,8 @@ trust.
      - duty trim's doubled edges clip
      - medium
      - R2 and R3 take the rest
-     - logic bench trim_a128, trim_a376
-     - failures = 0; duty run at A's extremes not built (duty_extremes)
+     - logic bench trim_a128, trim_a376; duty bench with A held (``--at acode=A``)
+     - failures = 0; duty at tt, N = 6, A = 128 and 376, samples 1 and 2 (signoff sim mk/sweeps.toml duty, the drawn line, 2026-12-24): trimmed 49.68 to 49.97%, at A = 376 R2 and R3 take 16 codes each; the period moved 3.7 to 20.0 ps with the trim, as at the searched A (duty_trim_period); A = 128 reached only the side that does not clip
    * - R24
      - loop run too short for the step
      - medium

@@ -198,6 +198,27 @@ period does not. It grows by 3.7 to 20.0 ps after the trim, and by 13.1 and 13.8
 shift is not the extremes' own. The likely cause, not probed, is that one LSB is not the same time on every edge
 and at every code, which the trim assumes (R12).
 
+`make sweeps` at 5cfc8f6 ran the duty bench at every corner, both N and five samples (`signoff sim mk/sweeps.toml
+line_taps duty`, the drawn line, 2026-12-24; the runs at sf and fs with the period check of 7dd1bce). Trimmed duty
+in %, least to largest of the five samples, with the untrimmed duty and the trim's codes:
+
+| N = 8 / 6 | trimmed | untrimmed | d | period's move with the trim (ps) |
+|---|---|---|---|---|
+| tt, 8 | 50.11 to 50.49 | 49.01 to 50.28 | -16 to 2 | -0.6 to 14.7 |
+| tt, 6 | 49.58 to 50.37 | 48.05 to 49.15 | -16 to -10 | 9.1 to 25.2 |
+| ss, 6 | 49.80 to 50.38 | 49.13 to 50.68 | -16 to 10 | -3.7 to 13.4 |
+| ff, 8 | 50.11 to 50.25 | 48.83 to 49.92 | -12 to -2 | 3.8 to 12.1 |
+| ff, 6 | 49.08 to 50.28 | 47.37 to 49.20 | -16 to -12 | 6.2 to 21.4 |
+| sf, 6 | 48.52 to 49.39 | 46.88 to 47.64 | -16 in all five | 12.2 to 27.7 |
+| fs, 6 | 48.27 to 49.60 | 48.06 to 49.32 | -16 in all five | -1.3 to 8.9 |
+
+Every trimmed figure lies within 48 to 52%. At ss, sf and fs, N = 8 the line reaches no 1250 ps (band_cover), so
+there is no figure: the runs at sf and fs stop at the search's period check, and those at ss, which ran before the
+check, found too few cycles in the window at 1450 ps. At sf and fs, N = 6 the trim ends on its stop of -16 in every
+sample: the trim's range, 16 codes of about 0.1% of duty each, is used up there, and at sf the trimmed duty ends
+only 0.5 to 1.4% above the row's lower limit. The period moves with the trim by up to
+27.7 ps ('Design failures', the duty trim's period).
+
 ## Block models
 
 `model/*.sv` are real-number models of the analog blocks, timescale 1 ps, each with assertions on its inputs
