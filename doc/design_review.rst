@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding of the project's four reviews (the review of the architecture, R1 to R11; of the first
 transistor loop, R12 to R19; of the amended plan, R20 to R25; of the whole logic, the model and the benches, R26 to
-R29, of which R28 is not yet built) and each case of the second review of the plan
+R29) and each case of the second review of the plan
 (C1 to C4), of the pseudo-differential plan (P1 to P11) and of the drawn line (L0 to L9, in its own table below): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
 its result. Runs: 'line_codes C' is ``signoff sim signoff/mdll.toml line_codes --corner C``, 'loop C' likewise;
 'CI' is the clean-clone ``.ci/run`` named in the README; block benches are in ``benches/blocks``. Severity:
@@ -182,6 +182,12 @@ trust.
      - at tt, both N, the transistors start where the count search leaves the loop (the model's search band and the code at which the line alone runs at the target period) with a 100 ps phase error of its own and the count live, and must pull in; at the other corners the model pulls in from the same start with its injection excess (line_model INJ_EXCESS_PS, measured on the injected core deck at the model's own code) and the transistors start at the model's lock code; both lock codes printed, and their period difference on the fitted line
      - loop at every corner and N (lock_code_diff_ps, pull_in), model bench (inj_excess_ps, model_lock_a)
      - CI of 3051990 (2026-12-23): every corner and N locked with the count and INJ live, lock_drops 0; tt pulled in from the search's start (band 13, A = 229 and band 2, A = 308, 100 ps off) and locked at A = 230.92 and 307.97, the flag at 409.9 and 399.9 ns; lock_code_diff_ps 0.025 to 0.652 at seven points, missed at sf, N = 6 (1.595), fs, N = 6 (1.130) and fs, N = 8 (1.023), listed as lock_code_agreement; the injected decks went from two a loop run to one or two a corner at the model's own code (inj_excess_ps -2.4 to 106.2)
+   * - R28
+     - fine_step and monotonic are mostly scaled: in 31 of 32 bands 8 of the 504 steps are simulated and the rest scaled from the DC current table on a 1/I law, which adds up to a band's range only within 3.7 to 7.1%; the sum check runs at one code in three bands and gates nothing
+     - low
+     - line_codes measures the binary carries of every edge on its copy decks and runs the sum check (the ring at all codes c + 1 against the ring at c less the eight measured steps) at c = 0, 15 and 31, gated at 0.1 ps before any figure is printed; it prints each band's simulated and scaled steps and which row figures rest on scaled steps. The sign-off runs this in band 16 (and the sum at code 0 in bands 0 and 31); with every band a corner takes about 224 step decks, 105 CPU-minutes, so the every-band plan runs in make sweeps (bench line_steps)
+     - line_codes at every corner (CI); line_steps with ``--at every_band=1`` (make sweeps); tests/test_line_pairs.py (plans, sum runs, the gate on synthetic rings)
+     - CI of 724006c (sign-off's plan): sum check within 0.0013 ps at its 5 codes at tt, figures of the rows unchanged; line_steps at 9d16361, tt, every band (2026-12-24): 1536 steps simulated, carries 0.0213 to 0.9505 ps in all 32 bands, the largest step a measured carry (0.9505 against 0.9491 ps), monotonic 0, the sum check within 0.0058 ps at 96 codes; at sf the same plan gave carries 0.0303 to 1.5456 ps, the largest step a measured carry (1.5456 against 1.5425, fine_step still missed there), monotonic 0, the sum within 0.0157 ps; ss, ff and fs not run to their end (carries_every_band)
    * - R29
      - settle_agreement agrees by construction: the model takes its LSB gain from the transistor line at the loop's own lock code, and the shared gear rule then fixes the settling
      - high

@@ -44,6 +44,58 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ### This landing
 
+Every code step and every tap, measured (design review R28). The line bench now measures its steps at the binary
+carries (codes 1, 3, 7, 15 and 31 to the next) on its copy decks and runs the specification's sum check: the ring
+at all codes c + 1 against the ring at all codes c less the eight edge steps measured there, gated at 0.1 ps, so
+that a band that misses stops the bench before it prints a figure. It prints how many of each band's 504 steps
+were simulated and how many rest on the scaling from the DC current table, and which of the rows' figures rest on
+scaled steps. In the sign-off it does this in band 16 (carries and three sum codes) and at code 0 in bands 0 and 31:
+with the carries in every band a corner takes about 224 step decks, some 105 CPU-minutes, which the sign-off's 90
+minutes cannot hold beside the loop. `make sweeps` runs that plan in every band (bench line_steps in
+`mk/sweeps.toml`, `--at every_band=1`), and the tap and duty benches at every corner and sample.
+
+The every-band plan ran at tt and sf in this session (bench line_steps at 9d16361, `signoff sim mk/sweeps.toml line_steps
+--corner tt --at every_band=1 --at step_sessions=3`, 2026-12-24); at sf likewise: carries in every band 0.0303 to
+1.5456 ps, the largest step a measured carry of 1.5456 ps (band 10, code 1 to 2, R4) against the sign-off's
+1.5425, no step turning the period back, the sum check within 0.0157 ps at 96 codes.
+
+| line bench at tt, the drawn line | sign-off's plan (CI of 724006c) | every band (make sweeps) |
+|---|---|---|
+| steps simulated / scaled, of 16128 | 296 / 15832 | 1536 / 14592 |
+| bands with measured carries | 1 | 32 |
+| largest fine step (ps, limit 1.2) | 0.9491, measured (band 12, code 0, R4) | 0.9505, measured (band 10, carry 1 to 2, R4) |
+| non-monotonic steps (limit 0) | 0 | 0 |
+| sum check: codes, largest error (ps, gate 0.1) | 5 in 3 bands, 0.0013 | 96 in 32 bands, 0.0058 |
+| measured carries, least / largest (ps) | 0.0374 / 0.9443 | 0.0213 / 0.9505 |
+| code-0 scaling against the measured carries (ps) | 0.0448 | 0.0525 |
+| scaled steps' sum against the band's range (%) | 5.735 | 4.411 |
+
+At tt and sf the carries confirm the scaled figures: the largest step moves by 0.0014 and 0.0031 ps onto a
+measured carry and no step turns the period back; fine_step still misses at sf. The every-band runs at ss, ff and
+fs were started in this session and stopped by the sign-off bench's 80-minute time-out (line_steps now has 300)
+or for time; they stay on the pending list (carries_every_band).
+
+| make sweeps at 5cfc8f6, the drawn line, 2026-12-24 | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| 90-degree tap error, ten samples, least to largest (ps) | 12 | 23.235 to 57.300 | none | 15.897 to 47.753 | none | none |
+| the same, no mismatch (ps) | | 32.695 | none | 22.085 | none | none |
+| DQS duty after trim, N = 8, five samples (%) | 48 to 52 | 50.107 to 50.490 | none | 50.113 to 50.249 | none | none |
+| DQS duty after trim, N = 6, five samples (%) | 48 to 52 | 49.583 to 50.372 | 49.801 to 50.376 | 49.084 to 50.279 | 48.524 to 49.392 | 48.267 to 49.600 |
+| DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
+
+'none': at ss, sf and fs no sample's fastest code reaches 1250 ps (band cover). The 90-degree tap misses at tt
+and ff in every sample. line_taps now splits each edge's error into stage 1's offset, the stages' skew, the plain
+stages' spread and the tap buffers, parts that add up to it: at tt stage 1's offset alone gives -34.7 ps on both
+edges in every sample, at ff the skew of stages 2 and 3 adds 14.2 ps, and most of mismatch's share lies in the tap
+buffers, 8.5 ps rms at tt ('Attempts at the row tap90_error'). The trimmed duty holds 48 to 52% at every point
+with a band; at sf and fs, N = 6 the trim ends on its stop in every sample. The duty bench can hold A
+(`--at acode=A`, review R23): at A = 128 and 376, tt, N = 6 the trimmed duty was 49.68 to 49.97%, and the trim
+moves the period by up to 27.7 ps over the runs (doc/logic.md, the duty trim; duty_trim_period). The tap and duty
+benches stay out of the sign-off: their 100 runs took about 240 run-minutes (73 and 167, four runs side by side
+beside the line sweep), which the sign-off cannot add within 90 minutes.
+
+### The drawn line (the previous landing)
+
 The line is drawn in Magic (`layout/`, doc/layout.md): the multiplexer, four stages in the order 1, 4, 2, 3 so
 that every hop spans two slots, a tap buffer under each stage, the bias rails shielded and decoupled, two guard
 rings. Its own configuration (`signoff/line.toml`) checks it with Magic's full rules and the kit's KLayout deck,
@@ -176,5 +228,8 @@ image). On a fresh machine:
 
 `make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss stay on the
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
-time, at tt, N = 8 (about an hour of one CPU). `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+time, at tt, N = 8 (about an hour of one CPU). `make sweeps` runs, outside the sign-off, the tap and duty benches at
+every corner and sample (about 240 run-minutes, four side by side), the tap bench without mismatch, and the line
+bench with its carries and sum check in every band (about 105 CPU-minutes a corner alone, five corners side by side
+with two step sessions each); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.

@@ -163,7 +163,8 @@ code, so line_codes measures each edge's step rather than 505 periods a band. We
   and 4, go one code up together. No two of those edges follow each other
   in the ring, so the step of an edge alone is the change of its own delay plus the change it makes in the next
   edge (through its output slope), and the four of a run add up exactly to the change of the period. This is
-  done at code 0 in every band, and at every binary carry (all codes at 2^m - 1, m = 1 to 5) in band 16.
+  done at code 0 in every band, and at every binary carry (all codes at 2^m - 1, m = 1 to 5) in band 16 in the
+  sign-off; `make sweeps` runs the carries in every band (bench line_steps).
   The step runs of a band are copies of the line in one deck, so that they share one time grid: separate runs
   repeat to about 0.015 ps, copies to about 0.005 ps at ss and 0.01 ps at fs. A step no larger than its spread
   over the two cycles does not show its sign, and all the steps of that edge in that band then count against
@@ -171,9 +172,13 @@ code, so line_codes measures each edge's step rather than 505 periods a band. We
 - Stage 1. Its steps are the smallest (about 0.003 ps at ss in the upper bands); at fs its rising edge is not
   starved in the upper bands, and its whole range moves the period by less than 0.005 ps there
   (Attempts at the row monotonic, items 2 to 4).
-- The sum check. With all eight codes at 1 (A = 8, a fourth copy in bands 0, 16 and 31), the ring's period must
-  equal T(b, 0) less the eight measured steps; this shows that an edge's step does not depend on its
-  neighbours' codes.
+- The sum check (the specification's condition for summing T(b, A) from the edges). With all eight codes at
+  c + 1, the ring's period must lie within 0.1 ps of the ring at all codes c less the eight steps measured at c.
+  It runs at c = 0, 15 and 31 (the ring at A = 8, 128 and 256) in band 16 and at c = 0 in bands 0 and 31 in the sign-off, at
+  the three codes in every band in `make sweeps`; a miss stops the bench before it prints a figure. The ring at
+  c + 1 is a step set's base where one exists (code 1) and otherwise a run of its own, one or two copies on one
+  grid, compared across runs that repeat to about 0.015 ps. It shows that an edge's step does not depend on its
+  neighbours' codes and that the eight steps are the whole change of the period.
 
 Why the measured steps bound the others. An edge's delay is its starved part, a charge over the edge current,
 plus a fixed part, so its step at code c is close to s(r) dI(c) / dI(r) x I(r) I(r + 1) / (I(c) I(c + 1)), with r
@@ -184,6 +189,14 @@ dI(c) > 0 the step has the sign of a shorter period. Codes whose carry is not me
 the current is least. The bench prints which figure rests on this scaling (fine_step_bound), how far the code-0
 scaling misses the measured carries (carry_scale_err_max_ps) and how well the 504 scaled steps of each band add
 up to T(b, 0) - T(b, 504) (step_sum_err_max_pct).
+
+The measured carries beside the argument (line_steps at 9d16361, every band, tt, 2026-12-24): in all 32 bands the
+carries of every edge were measured, 0.0213 to 0.9505 ps, every one positive and resolved; the code-0 scaling
+misses them by at most 0.0525 ps, and the largest step of the corner is a measured carry (band 10, code 1 to 2,
+edge R4, 0.9505 ps), 0.0014 ps above the sign-off's largest, a code-0 step. The sum check held at 96 codes within
+0.0058 ps. At sf likewise: carries 0.0303 to 1.5456 ps, the
+largest step a measured carry (band 10, code 1 to 2, R4), 0.0031 ps above the sign-off's, scaling within 0.0827
+ps of the carries, the sum within 0.0157 ps. The every-band plan has not yet run to its end at ss, ff and fs.
 
 Resolution. On a 20 ps grid the error control never acts and a band-16 ring at tt swings by 6.9 ps a cycle at
 constant codes. With reltol 1e-4 the cycles scatter by 0.15 ps and the mean of 8 lies within 0.1 ps of a run at a 0.5 ps step

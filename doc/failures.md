@@ -677,3 +677,15 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   that F1, F2, F3 and R4 reach likely step differently from the rest.
 - Fix: none yet. In the loop the detector would move A to take the change back (not run); the free-running duty
   bench shows it in full.
+
+## The every-band line sweep cut off by the bench's time-out
+- Seen: the first `make sweeps` run of the line bench with carries in every band (signoff sim signoff/mdll.toml
+  line_codes --at every_band=1, five corners side by side with two step sessions each, beside the tap and duty
+  sweep, 2026-12-24) gave no figure: tt and sf were stopped by the bench's 80-minute time-out, tt in its last sum
+  runs and sf after about 110 of its 224 step decks; ss, ff and fs had been stopped by hand for time. Fourteen ngspice runs of 0.8 to 1.3 GB on
+  8 cores ran each step deck about four times slower than alone (28 CPU-seconds a three-copy deck).
+- Cause: the every-band plan reused the sign-off bench's entry and its time-out, set for the sign-off's plan; the
+  decks appear bound by memory traffic (not probed), so running more of them side by side than there are cores
+  does not pay.
+- Fix: the plan runs as its own bench entry, line_steps in mk/sweeps.toml, with 300 minutes; tt and sf ran again,
+  those two corners only with three sessions each, and ended in 51 and 63 minutes beside the CI.
