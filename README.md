@@ -206,16 +206,25 @@ locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop benc
 
 ## CI
 
-`.ci/run` on a clean clone of commit b78fe16 (empty HOME, shared/ beside it, 8 cores, 2026-12-24, make check 01:58
-to 02:52 UTC, 54 minutes): pytest 214 passed; `signoff run signoff/line.toml` SIGNOFF OPEN (DRC, LVS, extraction
-and the layout fault passed; tap90_drawn on the pending list); `signoff run signoff/mdll.toml` SIGNOFF OPEN, its
-spec check 3128 s, every failure on the pending list. Met there: band_overlap, lock_tt (tt pulls in from the search's
-start on the drawn line, N = 8 and 6), power (5.53 mW at tt, N = 8), logic_bench and the project's row
-injection_start. The commits after it change the README, the pending list's reasons and two notes, and how the benches tell the extraction from the schematic under `signoff sim --schematic`, a path that the sign-off does not take (pytest 214 passed on it). line_taps, duty and ripple are built but left out
-of the sign-off for their run time (signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at
-once: the processors `nproc` gives, capped by a cgroup CPU quota where one is set. Minutes measured in that CI:
-line_codes 25 to 32 a corner, loop 17 to 28 a run, model 6 to 8 a run at one N (about 1 where N = 8 has no band),
-line_ring under 1 a corner.
+The last finished clean-clone `.ci/run` run alone is of commit b78fe16 (empty HOME, shared/ beside it, 8 cores,
+2026-12-24, make check 01:58 to 02:52 UTC, 54 minutes): pytest 214 passed; `signoff run signoff/line.toml`
+SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed; tap90_drawn on the pending list);
+`signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec check 3128 s, every failure on the pending list. Met there:
+band_overlap, lock_tt, power (5.53 mW at tt, N = 8), logic_bench and the project's row injection_start. Minutes
+measured in that CI: line_codes 25 to 32 a corner, loop 17 to 28 a run, model 6 to 8 a run at one N (about 1 where
+N = 8 has no band), line_ring under 1 a corner.
+
+Two clean-clone runs of this landing's commits were made. The first, of 724006c (06:51 to 08:28 UTC, 97 minutes),
+ran beside the line sweeps of make sweeps and is not a measure of the budget: pytest 250 passed, both sign-offs
+SIGNOFF OPEN, every failure on the pending list, and the loop and line figures equal to the CI of b78fe16 to the
+last digit, but all ten model runs passed their 15-minute time-out on the loaded machine, so jitter, lock_time,
+bandwidth, mode_change and mode_relock had no figure in it (their rows are pending for other points). The second,
+of 67b75c1, runs alone from 08:30 UTC; at 09:25 pytest had passed (250), signoff/line.toml was SIGNOFF OPEN and
+the core's loop figures so far equalled the CI of b78fe16; its end was not seen in this session. The sign-off's
+line_codes ran 26.5 minutes at tt alone (signoff sim, 2026-12-24) against 25 in the CI of b78fe16.
+line_taps, duty, ripple and the every-band line plan are built but left out of the sign-off for their run time
+(signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives,
+capped by a cgroup CPU quota where one is set.
 
 ## Set-up and use
 
