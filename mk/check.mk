@@ -22,7 +22,7 @@ ripple: netlist rtl layout
 sweeps: netlist rtl layout
 	-signoff sim mk/sweeps.toml line_taps duty -j $$(sh mk/jobs.sh) --out build/sweeps/taps
 	-signoff sim mk/sweeps.toml line_taps --samples 0 -j $$(sh mk/jobs.sh) --out build/sweeps/taps_nominal
-	-signoff sim mk/sweeps.toml line_steps --corner tt,ss,ff,sf,fs --at every_band=1 --at step_sessions=2 -j 5 --out build/sweeps/steps
+	-signoff sim mk/sweeps.toml line_steps --corner tt,ss,ff,sf,fs --at every_band=1 --at step_sessions=2 -j 4 --out build/sweeps/steps
 
 signoff: netlist rtl layout
 	signoff run signoff/line.toml -j $$(sh mk/jobs.sh)

@@ -214,14 +214,13 @@ band_overlap, lock_tt, power (5.53 mW at tt, N = 8), logic_bench and the project
 measured in that CI: line_codes 25 to 32 a corner, loop 17 to 28 a run, model 6 to 8 a run at one N (about 1 where
 N = 8 has no band), line_ring under 1 a corner.
 
-Two clean-clone runs of this landing's commits were made. The first, of 724006c (06:51 to 08:28 UTC, 97 minutes),
-ran beside the line sweeps of make sweeps and is not a measure of the budget: pytest 250 passed, both sign-offs
-SIGNOFF OPEN, every failure on the pending list, and the loop and line figures equal to the CI of b78fe16 to the
-last digit, but all ten model runs passed their 15-minute time-out on the loaded machine, so jitter, lock_time,
-bandwidth, mode_change and mode_relock had no figure in it (their rows are pending for other points). The second,
-of 67b75c1, runs alone from 08:30 UTC; at 09:25 pytest had passed (250), signoff/line.toml was SIGNOFF OPEN and
-the core's loop figures so far equalled the CI of b78fe16; its end was not seen in this session. The sign-off's
-line_codes ran 26.5 minutes at tt alone (signoff sim, 2026-12-24) against 25 in the CI of b78fe16.
+Two clean-clone runs of this landing's commits were made. The first, of 724006c (06:51 to 08:28 UTC), ran beside
+the line sweeps of make sweeps and is not a measure of the budget: both sign-offs SIGNOFF OPEN, but all ten model
+runs passed their 15-minute time-out on the loaded machine. The second, of 67b75c1, ran alone (empty HOME, shared/
+beside it, 8 cores, 2026-12-24, make check 08:30 to 09:30 UTC, 60 minutes): pytest 250 passed;
+`signoff run signoff/line.toml` SIGNOFF OPEN as before; `signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec
+check 3490 s, every failure on the pending list, and every loop, model and line figure in the tables above equal to
+the CI of b78fe16 to the last digit. The commits after it change the README and the sweep target's job count.
 line_taps, duty, ripple and the every-band line plan are built but left out of the sign-off for their run time
 (signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives,
 capped by a cgroup CPU quota where one is set.
@@ -239,6 +238,6 @@ image). On a fresh machine:
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
 time, at tt, N = 8 (about an hour of one CPU). `make sweeps` runs, outside the sign-off, the tap and duty benches at
 every corner and sample (about 240 run-minutes, four side by side), the tap bench without mismatch, and the line
-bench with its carries and sum check in every band (about 105 CPU-minutes a corner alone, five corners side by side
-with two step sessions each); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+bench with its carries and sum check in every band (about 105 CPU-minutes a corner alone; four corners at a time
+with two step sessions each, so that no more ngspice runs than cores share the machine); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.
