@@ -187,7 +187,7 @@ trust.
      - low
      - line_codes measures the binary carries of every edge on its copy decks and runs the sum check (the ring at all codes c + 1 against the ring at c less the eight measured steps) at c = 0, 15 and 31, gated at 0.1 ps before any figure is printed; it prints each band's simulated and scaled steps and which row figures rest on scaled steps. The sign-off runs this in band 16 (and the sum at code 0 in bands 0 and 31); with every band a corner takes about 224 step decks, 105 CPU-minutes, so the every-band plan runs in make sweeps (bench line_steps)
      - line_codes at every corner (CI); line_steps with ``--at every_band=1`` (make sweeps); tests/test_line_pairs.py (plans, sum runs, the gate on synthetic rings)
-     - CI of 724006c (sign-off's plan): sum check within 0.0013 ps at its 5 codes at tt, figures of the rows unchanged; line_steps at 9d16361, tt, every band (2026-12-24): 1536 steps simulated, carries 0.0213 to 0.9505 ps in all 32 bands, the largest step a measured carry (0.9505 against 0.9491 ps), monotonic 0, the sum check within 0.0058 ps at 96 codes; at sf the same plan gave carries 0.0303 to 1.5456 ps, the largest step a measured carry (1.5456 against 1.5425, fine_step still missed there), monotonic 0, the sum within 0.0157 ps; ss, ff and fs not run to their end (carries_every_band)
+     - CI of 67b75c1 (sign-off's plan): sum check within 0.0013 ps at its 5 codes at tt, figures of the rows unchanged; line_steps at 9d16361, tt, every band (2026-12-24): 1536 steps simulated, carries 0.0213 to 0.9505 ps in all 32 bands, the largest step a measured carry (0.9505 against 0.9491 ps), monotonic 0, the sum check within 0.0058 ps at 96 codes; at sf the same plan gave carries 0.0303 to 1.5456 ps, the largest step a measured carry (1.5456 against 1.5425, fine_step still missed there), monotonic 0, the sum within 0.0157 ps; ss, ff and fs not run to their end (carries_every_band)
    * - R29
      - settle_agreement agrees by construction: the model takes its LSB gain from the transistor line at the loop's own lock code, and the shared gear rule then fixes the settling
      - high

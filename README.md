@@ -59,7 +59,7 @@ The every-band plan ran at tt and sf in this session (bench line_steps at 9d1636
 1.5456 ps, the largest step a measured carry of 1.5456 ps (band 10, code 1 to 2, R4) against the sign-off's
 1.5425, no step turning the period back, the sum check within 0.0157 ps at 96 codes.
 
-| line bench at tt, the drawn line | sign-off's plan (CI of 724006c) | every band (make sweeps) |
+| line bench at tt, the drawn line | sign-off's plan (CI of 67b75c1) | every band (make sweeps) |
 |---|---|---|
 | steps simulated / scaled, of 16128 | 296 / 15832 | 1536 / 14592 |
 | bands with measured carries | 1 | 32 |
