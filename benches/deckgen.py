@@ -3,10 +3,13 @@
 A command bench starts in the project's root with SIGNOFF_HEADER (models, corner, seed), SIGNOFF_NETLIST
 (the leaf cells) and SIGNOFF_DIR (its own run folder) set; it writes its decks and waveforms there only.
 """
+import contextlib
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -150,11 +153,45 @@ def run_ngspice(deck, workdir, name, stops=False):
     return log
 
 
+# MINUTES
+PHASES = {}   # name: [CPU seconds, wall seconds] of this bench process and its children, in order of first use
+
+
+def cpu_seconds():
+    return sum(getattr(resource.getrusage(who), f) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for f in ("ru_utime", "ru_stime"))
+
+
+@contextlib.contextmanager
+def phase(name):
+    """Adds the CPU and wall time of the block to the bench's part NAME (printed by main)."""
+    c0, w0 = cpu_seconds(), time.monotonic()
+    try:
+        yield
+    finally:
+        part = PHASES.setdefault(name, [0.0, 0.0])
+        part[0] += cpu_seconds() - c0
+        part[1] += time.monotonic() - w0
+
+
+def print_minutes(w0):
+    """The bench's CPU and wall minutes, whole and by part; a child still running (step sessions started
+    together) is counted when it has been waited for."""
+    for name, (cpu, wall) in PHASES.items():
+        print(f"cpu_min_{name} = {cpu / 60:.2f}")
+        print(f"wall_min_{name} = {wall / 60:.2f}")
+    print(f"cpu_min = {cpu_seconds() / 60:.2f}")
+    print(f"wall_min = {(time.monotonic() - w0) / 60:.2f}")
+
+
 def main(body):
-    """Run a bench body; a BenchError or a measurement error ends it with exit code 1 and no figures."""
+    """Run a bench body; a BenchError or a measurement error ends it with exit code 1 and no figures. A run that
+    ends its body prints its minutes last."""
     from mdll_meas import MeasError
+    w0 = time.monotonic()
     try:
         body()
     except (BenchError, MeasError) as err:
         print(f"bench error: {err}", file=sys.stderr)
         sys.exit(1)
+    print_minutes(w0)

@@ -21,7 +21,9 @@ that they share one time grid: separate runs started alike repeat to about 0.015
    step set holds runs alone (separate runs started alike repeat to about 0.015 ps). A sum that misses by more
    than 0.1 ps stops the bench before it prints any figure. By default (the sign-off's plan) band 16 has the
    carries and three sum codes, bands 0 and 31 the sum at code 0; with SIGNOFF_EVERY_BAND = 1 (--at every_band=1)
-   every band has both. SIGNOFF_STEP_SESSIONS step decks run at once (default 1).
+   every band has both. SIGNOFF_STEP_SESSIONS step decks run at once (default 1): each set is its own
+   transient from its own operating point, and a set's waveform file is the same to the byte whichever set ran
+   before it in its session.
 3. Lock points: the band and A whose period is 1250 ps and 1666.7 ps (of the bands that hold it, the one whose
    A lies nearest mid, A from its own sweep), where it measures the eight tap phases against k T / 8, INB's
    delay and stage 1 against a plain stage.
@@ -379,7 +381,8 @@ def body():
     vdd = e["vdd"]
 
     # 1. edge currents
-    dg.run_ngspice(dc_deck(e), wd, "line_currents")
+    with dg.phase("currents"):
+        dg.run_ngspice(dc_deck(e), wd, "line_currents")
     current = {}
     for b in BANDS:
         tab = mm.read_table(os.path.join(wd, f"dc{b:02d}.txt"))
@@ -390,12 +393,14 @@ def body():
 
     # 2. codes
     text, names = tran_deck(e, [(b, band_runs(b)) for b in BANDS])
-    dg.run_ngspice(text, wd, "line_codes")
+    with dg.phase("periods"):
+        dg.run_ngspice(text, wd, "line_codes")
     rings = {(b, name): read_ring(wd, f"b{b:02d}_{name}", vdd)[1] for b, name, _, _ in names}
     T0 = {b: mm.window_mean(rings[(b, "a0")], *LONG)[0] for b in BANDS}
     T504 = {b: mm.window_mean(rings[(b, "a504")], *LONG)[0] for b in BANDS}
     plan = step_plan()
-    run_step_decks(e, plan, T0, rings)
+    with dg.phase("steps"):
+        run_step_decks(e, plan, T0, rings)
     steps, measured_all, blind, sums, sum_err, carry_err = step_table(rings, current, T0, T504, plan)
     check_sums(sums)
 
@@ -485,7 +490,8 @@ def body():
     taps = [f"v({t.lower()})" for t in dg.TAPS] + [f"v({INB})"]
     runs = [(b, [(f"n{n}", dg.spread(a), LOCK, 1.02 * TARGETS[n], "period")]) for n, (b, a) in points.items()]
     text, _ = tran_deck(e, runs, taps)
-    dg.run_ngspice(text, wd, "line_lock_points")
+    with dg.phase("lock_points"):
+        dg.run_ngspice(text, wd, "line_lock_points")
     errs, mism, deltas = [], [], []
     for n, (b, a) in points.items():
         tab, ring = read_ring(wd, f"b{b:02d}_n{n}", vdd)

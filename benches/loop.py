@@ -224,6 +224,8 @@ def deck(e, start, t_ref_ns, step_cycles):
           f"stop when time > {LOCK_MAX_US * 1e-6:g}",
           f"tran 20p {LOCK_MAX_US * 1e-6 + t_more + 1e-8:g} 0 20p",
           "let t_halt = time[length(time) - 1]",
+          # the transient's CPU seconds to the flag's rise (or the run's halt), for the bench's minutes
+          "rusage trantime",
           f"if t_halt < {LOCK_MAX_US * 1e-6 - 1e-9:g}",
           "  delete all",
           f"  let t_end = t_halt + {t_more:g}",
@@ -247,6 +249,17 @@ def deck(e, start, t_ref_ns, step_cycles):
           "end",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def print_deck_minutes(log):
+    """The transistor deck's analysis minutes to the lock flag's rise and after it (the step's record), from the
+    two 'Transient analysis time' lines of the deck's log; a log without both is an error."""
+    with open(log) as f:
+        times = [float(l.split("=")[1]) for l in f if l.startswith("Transient analysis time")]
+    if len(times) < 2:
+        raise dg.BenchError(f"{log}: {len(times)} 'Transient analysis time' lines, 2 expected")
+    print(f"cpu_min_deck_to_flag = {times[0] / 60:.2f}")
+    print(f"cpu_min_deck_record = {(times[-1] - times[0]) / 60:.2f}")
 
 
 def codes_from_log(log):
@@ -375,9 +388,12 @@ def model_runs(e):
     nmul = e["nmul"]
     errors = (dg.BenchError, fit.FitError, mr.ModelError, ms.SettleError, mm.MeasError)
     try:
-        ctx = mb.Context(e, [nmul])
-        search = mb.search_start(ctx, nmul)
-        lock = mb.model_lock(ctx, nmul, search)
+        with dg.phase("model_fit"):
+            ctx = mb.Context(e, [nmul])
+        with dg.phase("model_start"):
+            search = mb.search_start(ctx, nmul)
+        with dg.phase("model_runs"):
+            lock = mb.model_lock(ctx, nmul, search)
     except errors as err:
         raise dg.BenchError(f"the model's pull-in: {err}")
     if e["SIGNOFF_CORNER"] in PULL_IN:
@@ -386,7 +402,8 @@ def model_runs(e):
     else:
         start = {"band": lock["band"], "a": lock["a_int"], "frac": lock["frac"], "phase_ps": lock["phase_ps"]}
     try:
-        step = mb.settle_run(ctx, nmul, start)
+        with dg.phase("model_runs"):
+            step = mb.settle_run(ctx, nmul, start)
     except errors as err:
         step = None
         print(f"note: the model's settling not measured: {err}", file=sys.stderr)
@@ -424,7 +441,9 @@ def body():
     step_cycles = step_cycles_for(model_ns)
     print(f"step_cycles = {step_cycles}")
     t_ref = ref_delay_ns(start, refbuf_ps)
-    log = dg.run_ngspice(deck(e, start, t_ref, step_cycles), wd, "loop", stops=True)
+    with dg.phase("deck"):
+        log = dg.run_ngspice(deck(e, start, t_ref, step_cycles), wd, "loop", stops=True)
+    print_deck_minutes(log)
     with open(log) as f:
         if "co-simulator input counts" in f.read():
             raise dg.BenchError("the logic was not loaded by d_cosim (see loop.log)")

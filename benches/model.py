@@ -684,10 +684,13 @@ def mode_change(ctx):
 def body():
     e = dg.env()
     nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
-    ctx = Context(e, [nmul] if nmul else [8, 6])
+    with dg.phase("fit"):
+        ctx = Context(e, [nmul] if nmul else [8, 6])
     if nmul:
-        excess_ps(ctx, nmul)
-        f, s_rate, rates, isf, drift, period, gap = jitter_runs(ctx, nmul)
+        with dg.phase("start"):
+            excess_ps(ctx, nmul)
+        with dg.phase("jitter"):
+            f, s_rate, rates, isf, drift, period, gap = jitter_runs(ctx, nmul)
     for k, v in ctx.line.params().items():
         print(f"fit_{k} = {v:.4f}")
     print(f"fit_grid_err_max_ps = {ctx.grid_err * 1e12:.3f}")
@@ -716,7 +719,8 @@ def body():
     print("note: block parameters at the models' defaults (not measured here): " +
           ", ".join(k for k in ctx.blocks if k not in measured), file=sys.stderr)
     if not nmul:
-        glitches, fails = mode_change(ctx)
+        with dg.phase("mode_change"):
+            glitches, fails = mode_change(ctx)
         print(f"mode_glitches = {glitches}")
         print(f"mode_relock_failures = {fails}")
         return
@@ -725,7 +729,8 @@ def body():
     print(f"isf_period_drift_ps = {drift * 1e12:.4f}")
     print(f"isf_largest_gap = {gap:.4f}")
     print(f"model_edge_jitter_ps = {ctx.jit_ps:.4f}")
-    t_lock, rep = lock_us(ctx, nmul)
+    with dg.phase("lock_time"):
+        t_lock, rep = lock_us(ctx, nmul)
     print(f"lock_us = {t_lock:.3f}")
     print(f"searched_band = {ctx.searched[nmul][0]}")
     print(f"searched_a = {ctx.searched[nmul][1]:.2f}")
@@ -736,18 +741,21 @@ def body():
     print(f"start_a = {start['a']}")
     for k, v in ctx.start_code[nmul].items():
         print(f"{k if k.endswith('gain_ps_lsb') else 'start_' + k} = {v:.4f}")
-    lock = model_lock(ctx, nmul, start)
+    with dg.phase("pull_in"):
+        lock = model_lock(ctx, nmul, start)
     print(f"model_lock_band = {lock['band']}")
     print(f"model_lock_a = {lock['a']:.2f}")
     print(f"model_lock_phase_ps = {lock['phase_ps']:.2f}")
     print(f"model_lock_ns = {lock['lock_ns']:.1f}")
     print(f"model_lock_period_ps = {period_ps(ctx, lock['band'], lock['a']):.3f}")
-    settle = settle_run(ctx, nmul, start)[0]
+    with dg.phase("settle"):
+        settle = settle_run(ctx, nmul, start)[0]
     if settle is None:
         raise dg.BenchError(f"the model did not settle after the {STEP_PS:g} ps step (model/step_n{nmul}.log)")
     print(f"settle_ns = {settle:.1f}")
 
-    bw = bandwidth_mhz(ctx, nmul)
+    with dg.phase("bandwidth"):
+        bw = bandwidth_mhz(ctx, nmul)
     print(f"bw_mhz = {bw:.3f}")
     rj = mj.integrate_rj(f, s_rate, bw * 1e6, 1 / REF_PERIOD)
     print("note: rj_ps is an estimate from .noise and the impulse sensitivity function", file=sys.stderr)

@@ -4,8 +4,9 @@
 #   make sweeps   outside CI: the tap and duty benches at every corner and sample, the tap bench without
 #                 mismatch, and the line bench with its carries and sum check in every band (signoff sim
 #                 exits 1 on a missed row, which does not stop the target)
-#   make check    the tests (pytest) and then the whole sign-off: the drawn line's configuration first (DRC, LVS,
-#                 extraction, its ring bench), then the core's; the last line is the core's verdict
+#   make check    the tests (pytest) and the whole sign-off: the core's configuration started first, the tests and
+#                 the drawn line's configuration (DRC, LVS, extraction, its ring bench) beside it (mk/check.sh); the
+#                 last line is the core's verdict
 .PHONY: check test loop ripple sweeps signoff
 
 test: netlist rtl layout
@@ -28,4 +29,5 @@ signoff: netlist rtl layout
 	signoff run signoff/line.toml -j $$(sh mk/jobs.sh)
 	signoff run signoff/mdll.toml -j $$(sh mk/jobs.sh)
 
-check: test signoff
+check: netlist rtl layout
+	sh mk/check.sh

@@ -56,11 +56,12 @@ def test_icarus_bench(bench):
     assert "FAIL" not in out, out
 
 
-def test_makefile_fragment_builds_the_image():
+def test_makefile_fragment_builds_the_image(tmp_path):
+    # into a folder of its own: make check runs the tests beside the sign-off, whose loop decks read build/rtl
     tool("iverilog")
-    r = run([tool("make"), "-B", "-f", "mk/rtl.mk", "rtl"])
+    r = run([tool("make"), "-B", "-f", "mk/rtl.mk", "rtl", f"RTL_BUILD={tmp_path}"])
     assert r.returncode == 0, r.stdout + r.stderr
-    assert (BUILD / "mdll_cosim.vvp").is_file()
+    assert (tmp_path / "mdll_cosim.vvp").is_file()
 
 
 # ---------------------------------------------------------------- the smoke deck's model

@@ -152,8 +152,8 @@ The unpatched model lies within 1 ps of period at both. A fine exponent one step
 both. The model without the excess fails at ss, and at tt it cannot, the excess there being worth 0.46 ps of
 period. The ss model is shifted at the fit's code (A = 179), not at the line's, since that run held no line-alone
 run at the line's code. With the excess at A = 179 alone, the model locked at 220.2, 1.6 ps from the
-transistors, which is what the slope fixed. No transistor run from the search start (the lead's change to the loop
-bench) was made here.
+transistors, which is what the slope fixed. No transistor run from the search start (the loop bench's start at tt, review
+R27) was made here.
 
 ## Other blocks
 
