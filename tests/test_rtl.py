@@ -146,17 +146,23 @@ def crossings(t, y, level, rising=True):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-def test_cosim_smoke():
+def test_cosim_smoke(tmp_path):
+    # image and waveforms in a folder of its own: make check runs the tests beside the loop decks, which load
+    # build/rtl/mdll_cosim.vvp
     ngspice = tool("ngspice")
-    image = iverilog("mdll_cosim", COSIM_SRC, BUILD / "mdll_cosim.vvp")
+    image = iverilog("mdll_cosim", COSIM_SRC, tmp_path / "mdll_cosim.vvp")
     assert image.is_file()
-    out_file = BUILD / "cosim_smoke.txt"
-    out_file.unlink(missing_ok=True)
+    out_file = tmp_path / "cosim_smoke.txt"
+    deck = (ROOT / "tests" / "rtl" / "cosim_smoke.sp").read_text()
+    for name in ("mdll_cosim.vvp", "cosim_smoke.txt"):
+        assert f"build/rtl/{name}" in deck
+        deck = deck.replace(f"build/rtl/{name}", str(tmp_path / name))
+    (tmp_path / "cosim_smoke.sp").write_text(deck)
     t0 = time.monotonic()
-    r = run([ngspice, "-b", "tests/rtl/cosim_smoke.sp"], timeout=300)
+    r = run([ngspice, "-b", tmp_path / "cosim_smoke.sp"], timeout=300)
     wall = time.monotonic() - t0
     log = r.stdout + r.stderr
-    (BUILD / "cosim_smoke.log").write_text(log)
+    (tmp_path / "cosim_smoke.log").write_text(log)
     print(f"cosim_smoke: ngspice wall time {wall:.2f} s")
     assert r.returncode == 0, log
     assert not [ln for ln in log.splitlines() if "error" in ln.lower() or "warning" in ln.lower()], log

@@ -232,7 +232,8 @@ The project needs ngspice 45, Icarus Verilog, xschem, Magic, netgen, KLayout, th
 image). On a fresh machine:
 
     make loop      # the whole transistor loop at tt, N = 6 and 8, as the sign-off runs it
-    make check     # the tests: pytest, then the whole sign-off (signoff/line.toml, then signoff/mdll.toml)
+    make check     # the tests: the core's sign-off (signoff/mdll.toml) started first, pytest and the line's
+                   # sign-off (signoff/line.toml) beside it; the core's log and verdict last
 
 `make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss stay on the
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
