@@ -44,36 +44,47 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ### This landing
 
-Every code step and every tap, measured (design review R28). The line bench now measures its steps at the binary
-carries (codes 1, 3, 7, 15 and 31 to the next) on its copy decks and runs the specification's sum check: the ring
-at all codes c + 1 against the ring at all codes c less the eight edge steps measured there, gated at 0.1 ps, so
-that a band that misses stops the bench before it prints a figure. It prints how many of each band's 504 steps
-were simulated and how many rest on the scaling from the DC current table, and which of the rows' figures rest on
-scaled steps. In the sign-off it does this in band 16 (carries and three sum codes) and at code 0 in bands 0 and 31:
-with the carries in every band a corner takes about 224 step decks, some 105 CPU-minutes, which the sign-off's 90
-minutes cannot hold beside the loop. `make sweeps` runs that plan in every band (bench line_steps in
+Two issues: every code step and every tap measured (design review R28), and the sign-off's minutes on a slow day
+(its minutes table is below, under CI).
+
+The line bench measures its steps at the binary carries (codes 1, 3, 7, 15 and 31 to the next) on its copy decks
+and runs the specification's sum check: the ring at all codes c + 1 against the ring at all codes c less the
+eight edge steps measured there, gated at 0.1 ps, so that a band that misses stops the bench before it prints a
+figure. It prints how many of each band's 504 steps were simulated and how many rest on the scaling from the DC
+current table, and which of the rows' figures rest on scaled steps. In the sign-off it does this in band 16
+(carries and three sum codes) and at code 0 in bands 0 and 31; with the carries in every band a corner took 161
+to 176 CPU-minutes (three corners side by side, two step sessions each, wall 87 to 95 minutes), which the
+sign-off cannot hold within its budget. `make sweeps` runs that plan in every band (bench line_steps in
 `mk/sweeps.toml`, `--at every_band=1`), and the tap and duty benches at every corner and sample.
 
-The every-band plan ran at tt and sf in this session (bench line_steps at 9d16361, `signoff sim mk/sweeps.toml line_steps
---corner tt --at every_band=1 --at step_sessions=3`, 2026-12-24); at sf likewise: carries in every band 0.0303 to
-1.5456 ps, the largest step a measured carry of 1.5456 ps (band 10, code 1 to 2, R4) against the sign-off's
-1.5425, no step turning the period back, the sum check within 0.0157 ps at 96 codes.
+The every-band plan has now run at every corner: tt and sf with line_steps at 9d16361 (`signoff sim
+mk/sweeps.toml line_steps --corner tt --at every_band=1 --at step_sessions=3`, sf likewise, 2026-12-24), ss, ff
+and fs on the work tree of 68e46f7 (`signoff sim mk/sweeps.toml line_steps --corner ss,ff,fs --at every_band=1
+--at step_sessions=2 -j 3`, 2026-12-24, 19:58 to 21:33 UTC). Tables from `doc/results.py` on the run's folder,
+the tt and sf columns from the records of their runs (their folders were not kept).
 
-| line bench at tt, the drawn line | sign-off's plan (CI of 67b75c1) | every band (make sweeps) |
-|---|---|---|
-| steps simulated / scaled, of 16128 | 296 / 15832 | 1536 / 14592 |
-| bands with measured carries | 1 | 32 |
-| largest fine step (ps, limit 1.2) | 0.9491, measured (band 12, code 0, R4) | 0.9505, measured (band 10, carry 1 to 2, R4) |
-| non-monotonic steps (limit 0) | 0 | 0 |
-| sum check: codes, largest error (ps, gate 0.1) | 5 in 3 bands, 0.0013 | 96 in 32 bands, 0.0058 |
-| measured carries, least / largest (ps) | 0.0374 / 0.9443 | 0.0213 / 0.9505 |
-| code-0 scaling against the measured carries (ps) | 0.0448 | 0.0525 |
-| scaled steps' sum against the band's range (%) | 5.735 | 4.411 |
+| line bench, every band (make sweeps) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| steps simulated / scaled, of 16128 | 1536 / 14592 | 1536 / 14592 | 1536 / 14592 | 1536 / 14592 | 1536 / 14592 |
+| bands with measured carries | 32 | 32 | 32 | 32 | 32 |
+| sum check: codes, largest error (ps, gate 0.1) | 96, 0.0058 | 96, 0.0059 | 96, 0.0214 | 96, 0.0157 | 96, 0.0071 |
+| measured carries, least / largest (ps) | 0.0213 / 0.9505 | -0.0011 / 0.9325 | 0.0219 / 0.9657 | 0.0303 / 1.5456 | -0.0082 / 1.0567 |
+| largest fine step (ps, limit 1.2) | 0.9505 | 0.9410 | 0.9657 | 1.5456 | 1.0702 |
+| where, and measured or scaled | band 10, carry 1 to 2, R4, measured | band 15, code 0, R4, measured | band 10, carry 1 to 2, R4, measured | band 10, carry 1 to 2, R4, measured | band 4, code 0, R4, measured |
+| the same, sign-off's plan (CI of 67b75c1) | 0.9491 | 0.9410 | 0.9558 | 1.5425 | 1.0702 |
+| non-monotonic steps (limit 0) | 0 | 567 | 0 | 0 | 1890 |
+| the same, sign-off's plan (CI of 67b75c1) | 0 | 315 | 0 | 0 | 1575 |
+| code-0 scaling against the measured carries (ps) | 0.0525 | 0.0493 | 0.0673 | 0.0827 | 0.1301 |
+| scaled steps' sum against the band's range (%) | 4.411 | 3.860 | 4.813 | not recorded | 5.920 |
 
-At tt and sf the carries confirm the scaled figures: the largest step moves by 0.0014 and 0.0031 ps onto a
-measured carry and no step turns the period back; fine_step still misses at sf. The every-band runs at ss, ff and
-fs were started in this session and stopped by the sign-off bench's 80-minute time-out (line_steps now has 300)
-or for time; they stay on the pending list (carries_every_band).
+Every sum check at every corner passed its 0.1 ps gate. Where the carries are measured, the largest step moves by
+at most 0.0099 ps (ff) onto a measured carry, and fine_step keeps its verdict at every corner: met at tt, ss, ff and
+fs, missed at sf. At ss and fs the non-monotonic count grows with the measured sets (567 and 1890 against 315 and
+1575), every counted step in an edge and band whose measured step is no larger than its spread over the cycles
+(unresolved_steps equals the count), the least measured carries there being -0.0011 and -0.0082 ps: the row's
+rule counts such an edge whole ('Attempts at the row monotonic'). The tap and duty benches ran at every corner and
+sample by make sweeps (below); at ss, sf and fs, N = 8 no sample has a band, so tap90_error and duty_trimmed have
+no figure there, and the 90-degree tap misses at tt and ff in every sample.
 
 | make sweeps at 5cfc8f6, the drawn line, 2026-12-24 | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|

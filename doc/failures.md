@@ -689,3 +689,16 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   does not pay.
 - Fix: the plan runs as its own bench entry, line_steps in mk/sweeps.toml, with 300 minutes; tt and sf ran again,
   those two corners only with three sessions each, and ended in 51 and 63 minutes beside the CI.
+
+## The sign-off on a slow day: every bench past its time-out
+- Seen: a clean-clone `.ci/run` of d793c6e (8 cores, for its first hour beside two or three other ngspice runs)
+  took 170 minutes 52 seconds and ended SIGNOFF FAIL on time-outs alone: all five line_codes runs passed their
+  80 minutes, both tt loops their 90 and all ten model runs their 15. The loop decks that finished ran 2 to 3
+  times slower than in the CI of 67b75c1 and printed the same figures to the last digit.
+- Cause: the time-outs kept about twice the longest run measured, and the machine's speed moves about twofold
+  between days, before any other load. The run is bound by the CPU: its CPU-minutes over 8 cores come close to its
+  wall minutes (the README's minutes table), so no order of the runs can save more than a few minutes.
+- Fix: every bench prints its CPU and wall minutes by part (the README's minutes table), the time-outs are at
+  least 2.5 times the longest run of this landing's CI, and make check starts the core's sign-off first with the
+  tests and the line's sign-off beside it. No cut that keeps every figure was found beyond the step record's
+  sizing already in force (the README's CI section).
