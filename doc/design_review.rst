@@ -185,7 +185,7 @@ trust.
    * - R28
      - fine_step and monotonic are mostly scaled: in 31 of 32 bands 8 of the 504 steps are simulated and the rest scaled from the DC current table on a 1/I law, which adds up to a band's range only within 3.7 to 7.1%; the sum check runs at one code in three bands and gates nothing
      - low
-     - line_codes measures the binary carries of every edge on its copy decks and runs the sum check (the ring at all codes c + 1 against the ring at c less the eight measured steps) at c = 0, 15 and 31, gated at 0.1 ps before any figure is printed; it prints each band's simulated and scaled steps and which row figures rest on scaled steps. The sign-off runs this in band 16 (and the sum at code 0 in bands 0 and 31); with every band a corner takes about 224 step decks, 105 CPU-minutes, so the every-band plan runs in make sweeps (bench line_steps)
+     - line_codes measures the binary carries of every edge on its copy decks and runs the sum check (the ring at all codes c + 1 against the ring at c less the eight measured steps) at c = 0, 15 and 31, gated at 0.1 ps before any figure is printed; it prints each band's simulated and scaled steps and which row figures rest on scaled steps. The sign-off runs this in band 16 (and the sum at code 0 in bands 0 and 31); with every band a corner takes 224 step decks, 161 to 176 CPU-minutes (make sweeps, 2026-12-24), so the every-band plan runs in make sweeps (bench line_steps)
      - line_codes at every corner (CI); line_steps with ``--at every_band=1`` (make sweeps); tests/test_line_pairs.py (plans, sum runs, the gate on synthetic rings)
      - CI of 67b75c1 (sign-off's plan): sum check within 0.0013 ps at its 5 codes at tt, figures of the rows unchanged; line_steps at 9d16361, tt, every band (2026-12-24): 1536 steps simulated, carries 0.0213 to 0.9505 ps in all 32 bands, the largest step a measured carry (0.9505 against 0.9491 ps), monotonic 0, the sum check within 0.0058 ps at 96 codes; at sf the same plan gave carries 0.0303 to 1.5456 ps, the largest step a measured carry (1.5456 against 1.5425, fine_step still missed there), monotonic 0, the sum within 0.0157 ps; at ss, ff and fs (line_steps on the work tree of 68e46f7, 2026-12-24) the sum within 0.0059, 0.0214 and 0.0071 ps at 96 codes each, the largest step 0.9410 (code 0, as the sign-off's plan), 0.9657 (a measured carry, against 0.9558) and 1.0702 ps (code 0), monotonic 567 at ss and 1890 at fs against 315 and 1575 (every counted step in an edge whose measured step is no larger than its spread), 0 at ff; every sum check of every corner passed its 0.1 ps gate
    * - R29

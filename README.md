@@ -217,24 +217,86 @@ locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop benc
 
 ## CI
 
-The last finished clean-clone `.ci/run` run alone is of commit b78fe16 (empty HOME, shared/ beside it, 8 cores,
-2026-12-24, make check 01:58 to 02:52 UTC, 54 minutes): pytest 214 passed; `signoff run signoff/line.toml`
-SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed; tap90_drawn on the pending list);
-`signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec check 3128 s, every failure on the pending list. Met there:
-band_overlap, lock_tt, power (5.53 mW at tt, N = 8), logic_bench and the project's row injection_start. Minutes
-measured in that CI: line_codes 25 to 32 a corner, loop 17 to 28 a run, model 6 to 8 a run at one N (about 1 where
-N = 8 has no band), line_ring under 1 a corner.
+The last clean-clone `.ci/run` is of commit cf856e3, run alone (empty HOME, shared/ beside it, 8 cores, nothing
+else running, 2026-12-24, make check 22:56:40 to 00:01:32 UTC, 64 minutes 52 seconds): pytest 250 passed;
+`signoff run signoff/line.toml` SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed; tap90_drawn on the
+pending list); `signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec check 3887 s, every failure on the pending
+list. Every loop, model and line figure it printed equals the tables of this README (CI of b78fe16 and of 67b75c1)
+to the last digit; `python3 doc/results.py` on its folder gives them. Met there: band_overlap, lock_tt, power
+(5.53 mW at tt, N = 8), logic_bench and the project's row injection_start.
 
-Two clean-clone runs of this landing's commits were made. The first, of 724006c (06:51 to 08:28 UTC), ran beside
-the line sweeps of make sweeps and is not a measure of the budget: both sign-offs SIGNOFF OPEN, but all ten model
-runs passed their 15-minute time-out on the loaded machine. The second, of 67b75c1, ran alone (empty HOME, shared/
-beside it, 8 cores, 2026-12-24, make check 08:30 to 09:30 UTC, 60 minutes): pytest 250 passed;
-`signoff run signoff/line.toml` SIGNOFF OPEN as before; `signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec
-check 3490 s, every failure on the pending list, and every loop, model and line figure in the tables above equal to
-the CI of b78fe16 to the last digit. The commits after it change the README and the sweep target's job count.
-line_taps, duty, ripple and the every-band line plan are built but left out of the sign-off for their run time
-(signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at once: the processors `nproc` gives,
-capped by a cgroup CPU quota where one is set.
+Minutes of that CI, by run and part (`python3 doc/minutes.py` on its folder; CPU minutes of the run's own
+ngspice, Icarus and Python processes, wall minutes from the bench's start to its end, eight runs side by side):
+
+| bench | run | wall min | CPU min | CPU min by part |
+|---|---|---|---|---|
+| line_codes | ff | 33.0 | 32.2 | currents 1.1, periods 9.7, steps 21.1, lock_points 0.4 |
+| line_codes | fs | 35.2 | 34.4 | currents 0.4, periods 9.3, steps 24.5, lock_points 0.2 |
+| line_codes | sf | 38.8 | 38.0 | currents 1.1, periods 9.1, steps 27.6, lock_points 0.2 |
+| line_codes | ss | 31.3 | 30.4 | currents 0.6, periods 6.5, steps 23.2, lock_points 0.1 |
+| line_codes | tt | 31.3 | 30.6 | currents 0.5, periods 8.0, steps 21.8, lock_points 0.4 |
+| logic | tt | no minutes printed | | |
+| loop | ff_nmul_6 | 35.4 | 35.2 | model_fit 1.8, model_start 2.8, model_runs 0.0, deck 30.6, deck_to_flag 9.6, deck_record 20.9, record 91 REF cycles |
+| loop | ff_nmul_8 | 35.7 | 35.6 | model_fit 1.5, model_start 3.2, model_runs 0.0, deck 30.9, deck_to_flag 9.1, deck_record 21.6, record 90 REF cycles |
+| loop | fs_nmul_6 | 33.4 | 33.3 | model_fit 1.9, model_start 4.8, model_runs 0.0, deck 26.5, deck_to_flag 8.9, deck_record 17.5, record 100 REF cycles |
+| loop | fs_nmul_8 | no minutes printed | | |
+| loop | sf_nmul_6 | 27.6 | 27.6 | model_fit 2.1, model_start 2.6, model_runs 0.0, deck 22.8, deck_to_flag 6.7, deck_record 15.9, record 90 REF cycles |
+| loop | sf_nmul_8 | no minutes printed | | |
+| loop | ss_nmul_6 | 23.0 | 22.3 | model_fit 1.9, model_start 2.7, model_runs 0.0, deck 17.6, deck_to_flag 4.4, deck_record 13.1, record 100 REF cycles |
+| loop | ss_nmul_8 | no minutes printed | | |
+| loop | tt_nmul_6 | 27.4 | 26.7 | model_fit 1.9, model_start 3.0, model_runs 0.0, deck 21.8, deck_to_flag 7.4, deck_record 14.3, record 91 REF cycles |
+| loop | tt_nmul_8 | 30.0 | 29.3 | model_fit 1.9, model_start 3.2, model_runs 0.0, deck 24.2, deck_to_flag 7.1, deck_record 17.0, record 100 REF cycles |
+| model | ff | 2.1 | 2.0 | fit 1.9, mode_change 0.0 |
+| model | ff_nmul_6 | 7.5 | 7.5 | fit 1.6, start 3.8, jitter 1.4, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.7 |
+| model | ff_nmul_8 | 7.8 | 7.7 | fit 1.7, start 3.6, jitter 1.5, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.9 |
+| model | fs | no minutes printed | | |
+| model | fs_nmul_6 | 9.1 | 9.0 | fit 2.0, start 4.9, jitter 1.4, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.7 |
+| model | fs_nmul_8 | no minutes printed | | |
+| model | sf | no minutes printed | | |
+| model | sf_nmul_6 | 7.6 | 7.6 | fit 2.2, start 3.3, jitter 1.4, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | sf_nmul_8 | no minutes printed | | |
+| model | ss | no minutes printed | | |
+| model | ss_nmul_6 | 6.4 | 6.3 | fit 1.8, start 2.9, jitter 1.1, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | ss_nmul_8 | no minutes printed | | |
+| model | tt | 2.0 | 1.9 | fit 1.8, mode_change 0.0 |
+| model | tt_nmul_6 | 6.6 | 6.5 | fit 1.5, start 3.2, jitter 1.2, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | tt_nmul_8 | 6.9 | 6.8 | fit 1.6, start 3.3, jitter 1.2, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.7 |
+
+The runs that print no minutes end in a bench error where N = 8 has no band (loop and model at ss, sf and fs,
+N = 8, and the model's N change at ss, sf and fs): 1.3 to 1.8 minutes each from their folders' file times, 14.6
+in all with the logic bench's 0.3. The whole sign-off took about 446 CPU-minutes (431.2 printed, 14.6 not), 86%
+of its 8 cores over its 64.9 minutes; at this day's speed no order of the runs could end it before about 56
+minutes.
+
+The order of the runs is the tool's: it starts them in the order of the locked rows, whatever the order of the
+benches in `signoff/mdll.toml`, so every line_codes corner starts first, then the loops (tt, ss, ff, sf, fs, each
+N = 8 and 6), the models and the logic. In this CI the five line_codes runs and the tt and ss, N = 6 loops held the
+eight slots from the start; ff, N = 6 and 8, sf and fs, N = 6 started 24.5 to 31.5 minutes in, as slots freed,
+and ran 27.6 to 35.7 minutes, while the models and the logic filled the gaps and ended at 52.5 minutes. From there
+four, then fewer, loops ran alone on the eight cores: about 63 core-minutes idle, some 8 of the minutes by which
+the run exceeds its CPU over eight cores. make check starts the core's sign-off first and runs pytest and the
+line's sign-off beside it (2.3 minutes together).
+
+Each bench's time-out is at least 2.5 times its longest wall minutes in this CI and in the unfinished clean-clone
+CI of f4374ac (started 21:34 UTC the same day, lost with the machine's restart; line_codes 33.8 to 42.6, loop at
+tt, N = 8 33.9): line_codes 110 against 42.6, loop 110 against 35.7, model 30 against 9.1, logic 5 against 0.3, so
+that a machine twice as slow stops at CI's own 120 minutes before any bench's time-out.
+
+The sign-off's 60 minutes on 8 cores were not met on this day (64.9). Cuts kept from the issue's list: the step's
+record is sized from the model's settling (1.3 times it and the 34 cycles the settling must hold, at most 100): it
+came to 90 to 100 REF cycles, 13.1 to 21.6 CPU-minutes of each loop deck, so it saves little at these corners;
+the line's step decks run one set after another in one session, each set's waveform the same to the byte as alone,
+and two sessions at once cost the same CPU (`--at step_sessions`, make sweeps); no deck is run twice within a run
+(every deck of a loop and model run differs from the others). Not cuts, and not made: a looser trtol or xtrtol,
+KLU (whose step collapsed at ss), fewer corners, samples or N, a shorter lock window or a figure moved out of the
+sign-off. bench_budget on the pending list keeps the figures.
+
+Earlier clean-clone runs: b78fe16 (make check 54 minutes, pytest 214 passed, both sign-offs SIGNOFF OPEN;
+line_codes 25 to 32 minutes a corner, loop 17 to 28 a run) and 67b75c1 (60 minutes, the same figures to the last
+digit); d793c6e ran beside other ngspice runs and ended SIGNOFF FAIL on time-outs alone ('Design failures', the
+sign-off on a slow day). line_taps, duty, ripple and the every-band line plan are built but left out of the
+sign-off for their run time (signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at once: the
+processors `nproc` gives, capped by a cgroup CPU quota where one is set.
 
 ## Set-up and use
 
@@ -250,6 +312,6 @@ image). On a fresh machine:
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
 time, at tt, N = 8 (about an hour of one CPU). `make sweeps` runs, outside the sign-off, the tap and duty benches at
 every corner and sample (about 240 run-minutes, four side by side), the tap bench without mismatch, and the line
-bench with its carries and sum check in every band (about 105 CPU-minutes a corner alone; four corners at a time
+bench with its carries and sum check in every band (161 to 176 CPU-minutes a corner; three or four corners at a time
 with two step sessions each, so that no more ngspice runs than cores share the machine); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.

@@ -701,4 +701,6 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: every bench prints its CPU and wall minutes by part (the README's minutes table), the time-outs are at
   least 2.5 times the longest run of this landing's CI, and make check starts the core's sign-off first with the
   tests and the line's sign-off beside it. No cut that keeps every figure was found beyond the step record's
-  sizing already in force (the README's CI section).
+  sizing already in force (the README's CI section). The clean-clone CI of cf856e3, run alone, took 64.9 minutes
+  and about 446 CPU-minutes, with about 63 core-minutes idle at its end where the tool's order leaves four loops
+  to run last: the 60 minutes stay unmet on such a day (bench_budget).
