@@ -19,7 +19,7 @@ BENCH = ROOT / "benches" / "logic_tb.sv"
 PARAMETERS = {"fine": "LINE_FINE", "t_ns": "LINE_T_NS", "k": "LINE_K", "dqs_skew": "DQS_SKEW", "rj": "LINE_RJ"}
 PLUSARGS = {"nsel", "scale", "edge_band", "edge_code", "expect_range", "a_lo", "a_hi", "lock_us", "x_in_reset",
             "changes", "changes_after", "small_step", "big_step", "drift", "ovr", "warm", "period_off", "free_ring",
-            "no_lock_cycles", "stuck_early"}
+            "no_lock_cycles", "stuck_early", "inj_cut", "inj_forced"}
 RUN_SECONDS = 120
 
 

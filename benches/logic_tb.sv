@@ -33,6 +33,8 @@ module logic_tb #(
     int     free_ring = 0;        // stage 1 never takes INA: the ring runs free, no injection
     int     no_lock_cycles = 0;   // > 0: lock must not rise within this many REF cycles of reset's end
     int     stuck_early = 0;      // EARLY stuck from the first sign alternation on: lock must fall, counted
+    int     inj_cut = 0;          // INJ held low from the first lock on: lock must fall within a few REF cycles
+    int     inj_forced = 0;       // INJ held high throughout, whatever the window does
     int     failures = 0;
 
     task automatic fail(input string msg);
@@ -67,7 +69,8 @@ module logic_tb #(
     logic [3:0] div_state;
     logic       x_inputs = 1'b0;
     assign early     = x_inputs ? 1'bx : stuck ? stuck_vote : early_m;
-    assign inj       = x_inputs ? 1'bx : inj_m;
+    logic       inj_low = 1'b0;
+    assign inj       = x_inputs ? 1'bx : inj_low ? 1'b0 : inj_forced ? 1'b1 : inj_m;
     assign duty_hi   = x_inputs ? 1'bx : duty_hi_m;
     assign div_q     = x_inputs ? 1'bx : q;
     assign div_state = x_inputs ? 4'bxxxx : j;
@@ -326,6 +329,8 @@ module logic_tb #(
         void'($value$plusargs("free_ring=%d", free_ring));
         void'($value$plusargs("no_lock_cycles=%d", no_lock_cycles));
         void'($value$plusargs("stuck_early=%d", stuck_early));
+        void'($value$plusargs("inj_cut=%d", inj_cut));
+        void'($value$plusargs("inj_forced=%d", inj_forced));
 
         // the edge code is a whole edge's code; every edge the same
         if (edge_band >= 0) scale = scale_for(edge_band, edge_code / 8);
@@ -368,7 +373,8 @@ module logic_tb #(
                 check_locked("first lock", !ovr[1]);
                 if (ovr[1] && ctrl.trim != 0) fail("trim moved while held at 0");
                 check_registers();
-                events();
+                if (inj_cut) injection_lost();
+                else events();
             end
         end
 
@@ -461,6 +467,30 @@ module logic_tb #(
         end
         repeat (100) @(posedge ref_clk);
         if (lock) fail("lock rose again with EARLY stuck");
+    endtask
+
+    // INJ low from here on, the ring still on frequency: lock falls within INJ_DROP + 3 REF cycles (INJ taken
+    // on REF's falling edge, the run counted and the fall registered on rising ones), the fall counted, and it
+    // does not rise again
+    task automatic injection_lost();
+        int n, limit;
+        logic [7:0] drops0;
+        limit = int'(ctrl.u_lock.INJ_DROP) + 3;
+        drops0 = lock_drops;
+        drop_ok = 1'b1;
+        @(negedge ref_clk);
+        inj_low = 1'b1;
+        n = 0;
+        while (lock && n < limit + 200) begin @(posedge ref_clk); n++; end
+        if (lock) fail($sformatf("lock held %0d REF cycles without INJ", n));
+        else begin
+            $display("CASE %s lock fell %0d REF cycles after INJ was cut (limit %0d), drops %0d", name, n, limit,
+                     lock_drops);
+            if (n > limit) fail($sformatf("lock fell later than %0d REF cycles", limit));
+            if (lock_drops == drops0) fail("the fall was not counted");
+        end
+        repeat (300) @(posedge ref_clk);
+        if (lock) fail("lock rose again without INJ");
     endtask
 
     task automatic events();

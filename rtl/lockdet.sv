@@ -1,4 +1,4 @@
-// lockdet: lock flag on proof of injection; loss of lock on an end stop, a count off by > 1% or a stuck detector.
+// lockdet: lock flag on proof of injection; loss of lock on lost injection, an end stop, a count off by > 1% or a stuck detector.
 
 `timescale 1ns/1ps
 
@@ -21,14 +21,27 @@ module lockdet (
     output logic [7:0] lock_drops    // saturating
 );
 
+    // REF cycles in a row without INJ that drop the flag: a window that misses REFB's edge once (its close
+    // is marginal at ss, N = 8) is ridden out, and the flag falls 40 ns after injection ends, long before the
+    // free ring's count drifts past 1%
+    localparam logic [2:0] INJ_DROP = 3'd4;
+
     logic [5:0] lk_cnt;    // injected REF cycles in the locked gear since the last miss
     logic [6:0] fast_run;  // 1 LSB decisions in the locked gear since the last 1/16 LSB one, saturating
+    logic [2:0] no_inj;    // REF cycles in a row without INJ, saturating at INJ_DROP
+    logic       exact;     // a count of exactly 32 N completed in the present run
     logic       miss, stuck, fall;
 
     assign stuck = fast_run > drop_run;
     // a stuck run also holds the flag down, so that it does not rise again and fall at once
     assign miss  = !inj || (count_on && count_done && !count_exact) || stuck;
-    assign fall  = lock && (end_stop || (count_on && count_done && count_off) || stuck);
+    assign fall  = lock && (end_stop || (count_on && count_done && count_off) || stuck || no_inj == INJ_DROP);
+
+    // RUN WITHOUT INJECTION
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn)                     no_inj <= '0;
+        else if (clear || inj)         no_inj <= '0;
+        else if (no_inj != INJ_DROP)   no_inj <= no_inj + 3'd1;
 
     // RUN OF 1 LSB DECISIONS
     // A 1 LSB step in the locked gear is a same-sign one by the gear rule; any 1/16 LSB step ends the run.
@@ -39,24 +52,35 @@ module lockdet (
         else if (decision && fast_run != 7'h7f) fast_run <= fast_run + 7'd1;
 
     // FLAG
+    // Counts complete every 34 REF cycles, so a run of lock_cycles (32) may hold none: the flag waits, the run
+    // going on, for a completed count of exactly 32 N inside it (with count_on; without, the run alone).
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             lk_cnt     <= '0;
+            exact      <= 1'b0;
             lock       <= 1'b0;
             lock_drops <= '0;
         end else begin
             if (clear) begin
                 lk_cnt <= '0;
+                exact  <= 1'b0;
                 lock   <= 1'b0;
             end else if (end_stop || fall) begin
                 lk_cnt <= '0;
+                exact  <= 1'b0;
                 lock   <= 1'b0;
                 if (fall && lock_drops != 8'hff) lock_drops <= lock_drops + 8'd1;
-            end else if (locked && miss) begin
-                lk_cnt <= '0;
-            end else if (locked && lk_cnt != lock_cycles) begin
-                lk_cnt <= lk_cnt + 6'd1;
-                if (lk_cnt == lock_cycles - 6'd1) lock <= 1'b1;
+            end else if (!locked || miss) begin
+                if (locked) begin
+                    lk_cnt <= '0;
+                    exact  <= 1'b0;
+                end
+            end else begin
+                if (lk_cnt != lock_cycles) lk_cnt <= lk_cnt + 6'd1;
+                if (count_done && count_exact) exact <= 1'b1;
+                if (!lock && (lk_cnt == lock_cycles || lk_cnt == lock_cycles - 6'd1) &&
+                    (exact || (count_done && count_exact) || !count_on))
+                    lock <= 1'b1;
             end
         end
 

@@ -100,16 +100,22 @@ trim. The logic captures INJ on REF's falling edge, as it does EARLY, and uses i
 
 The flag rises after `lock_cycles` (32) consecutive REF cycles in the locked gear in each of which INJ read 1. A
 cycle without it restarts the count. While the count is live, every count that completes inside that span must
-read exactly 32·N (256 or 192), and any other value restarts the count as well. Once up, the flag falls, and the
-fall is counted, on
+read exactly 32·N (256 or 192), and any other value restarts the count as well; and the span must hold at least
+one such count (R33). Counts complete every 34 REF cycles, so a span of 32 can hold none: the flag then waits,
+the span going on, for the next count, up to 34 REF cycles more. Once up, the flag falls, and the fall is counted,
+on
 
+- four consecutive REF cycles without INJ (R33). In lock INJ reads 1 in every REF cycle. Four rides out a window
+  that misses REFB's edge once, which can happen where its close is marginal (ss, N = 8, `sel_window_margin` on
+  the pending list), and drops the flag 40 ns after injection ends; before this rule the flag stayed up until
+  the free ring's count drifted past 1%, 94 to 230 REF cycles in the review's cases,
 - an accumulator end stop,
 - a count off by more than 1%,
 - more than X consecutive 1 LSB decisions in the locked gear, all of one sign by the gear rule (a stuck detector).
   The run is counted from the first 1 LSB step after `run_fast` (32) same-sign 1/16 LSB steps, and any 1/16 LSB
   step ends it. While such a run lasts past X the flag cannot rise again.
 
-A missing INJ while the flag is up does not drop it. It only holds off the next rise.
+A single missing INJ while the flag is up does not drop it; it holds off the next rise.
 
 X is 96 by default, set in GEAR[15:12] in units of 8 decisions (reset value 12). The loop bench applies a 50 ps
 step to the detector's reference input after the flag's first rise and counts any fall of the flag after that
@@ -244,7 +250,7 @@ within 128…376, that P0 and DQS pulses stay above 40% of the period in force a
 count is within one cycle of the P0 edges in its window, and that lock never falls unless the case makes it.
 At lock it checks the period against 10 ns/N (0.1%), the DQS duty after trim (50 ± 0.5%) and the registers.
 
-Two cases test the lock flag's proof of injection (review R26):
+Four cases test the lock flag's proof of injection (reviews R26 and R33):
 
 - `free_ring_slow`: a warm start at the preset with the ring 0.5% slow and stage 1 never taking INA, so the ring
   runs free while the window and the detector work on. The count is live. The flag must not rise within 1000
@@ -253,6 +259,12 @@ Two cases test the lock flag's proof of injection (review R26):
 - `stuck_detector`: EARLY stuck at its vote from the first sign alternation on, with injection working and a
   quarter of the fine range, so that the ring stays injected through the run. The flag must rise, then fall
   within `lock_cycles` + `run_fast` + X + 8 REF cycles (168) of the onset, and the fall must be counted.
+- `injection_lost`: locked from the warm start, then INJ held low in every REF cycle with the ring still on
+  frequency, so that neither the count nor an end stop can drop the flag. It must fall within 4 + 3 REF cycles
+  (INJ taken on REF's falling edge, the run counted and the fall registered on rising ones), counted, and stay
+  down for 300 cycles.
+- `inj_forced_slow`: the ring free and 0.5% slow, INJ reading 1 in every REF cycle, so every count reads 254
+  or 255 and INJ alone proves nothing. The flag must not rise within 1000 REF cycles.
 
 Results (`signoff sim signoff/mdll.toml logic --out /tmp/lock/logic2`, 2026-12-23, 26 cases, failures = 0, 17 s of
 one CPU):
