@@ -188,6 +188,10 @@ def ref_delay_ns(start, refbuf_ps):
     return REF_PERIOD * 1e9 - (start["phase_ps"] + refbuf_ps) * 1e-3
 
 
+# the multiplexer's select inverter output in the drawn line's extraction (layout/mux_front.tcl)
+SELB = "xcore.xline.xmux_selb"
+
+
 def deck(e, start, t_ref_ns, step_cycles):
     vdd = e["vdd"]
     wd = e["SIGNOFF_DIR"]
@@ -212,8 +216,8 @@ def deck(e, start, t_ref_ns, step_cycles):
     # trtol stays at the 1 that ngspice sets with XSPICE devices. On the first 300 ns at tt, N = 8, xtrtol=7 cut
     # the CPU by 35% but put P0's edges 4.5 ps late on average, and xtrtol=2 changed the detector's decisions
     # from REF cycle 13 on ('Design failures', faster time-step options)
-    kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", "v(xcore.refb)", "v(ustep)",
-            "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
+    kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", f"v({SELB})", "v(xcore.refb)",
+            "v(ustep)", "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
     # Only the vectors read are saved. With every node kept, a run held about 4 GB by the lock flag's rise, and
     # the CI's parallel loop runs ran the machine out of memory ('Design failures').
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -535,6 +539,20 @@ def replaced_cycles(ends, refs, period):
     return replaced
 
 
+def injection_misses(t, tab, vdd, t0, t1):
+    """(REFB's edges between t0 and t1, how many of them found the multiplexer not switched to INA)."""
+    refb_edges = mm.crossings(t, tab["v(xcore.refb)"], vdd, "fall", start=t0, window=t1 - t0)
+    sel_up = mm.crossings(t, tab["v(xcore.sel)"], vdd, "rise")
+    selb_down = mm.crossings(t, tab[f"v({SELB})"], vdd, "fall")
+    late = 0
+    for r in refb_edges:
+        k = np.searchsorted(t, r)
+        opened = all(((x < r) & (x > r - REF_PERIOD / 2)).any() for x in (sel_up, selb_down))
+        if not opened or tab["v(xcore.sel)"][k] < vdd / 2 or tab[f"v({SELB})"][k] > vdd / 2:
+            late += 1
+    return refb_edges, late
+
+
 def lock_failure(e, t, tab, step_cycles):
     """Why the run is not locked, or '' when it is: the lock flag rose, the window (the lock flag's own 32 REF
     cycles before its rise) holds enough edges, the select window was open at REFB's edge in every REF cycle of
@@ -553,18 +571,14 @@ def lock_failure(e, t, tab, step_cycles):
     refs = mm.crossings(t, tab["v(ref)"], vdd, "rise", start=t0, window=t1 - t0)
     if refs.size < WINDOW_CYCLES - 1 or rises.size < e["nmul"] * (WINDOW_CYCLES - 1):
         return "too few REF or P0 edges in the locked window"
-    # injection: in every REF cycle of the window the select window must be open (SEL high) when REFB's edge
-    # (REF's rising edge through ref_buf) reaches mux_front; a window that opens after it, or not at all, lets the
-    # ring's own edge or SEL's rise make P0's edge instead, and the loop is not injection-locked
-    refb_edges = mm.crossings(t, tab["v(xcore.refb)"], vdd, "fall", start=t0, window=t1 - t0)
-    sel_up = mm.crossings(t, tab["v(xcore.sel)"], vdd, "rise")
+    # injection: in every REF cycle of the window the multiplexer must have switched to INA when REFB's edge
+    # (REF's rising edge through ref_buf) reaches it: SEL high and the multiplexer's own selb, 83 to 95 ps behind
+    # SEL through its inverter and drawn wire (review R34), low, each having moved within the half period before.
+    # A window that opens after it, or not at all, lets the ring's own edge or SEL's rise make P0's edge instead,
+    # and the loop is not injection-locked
+    refb_edges, late = injection_misses(t, tab, vdd, t0, t1)
     if refb_edges.size < WINDOW_CYCLES - 1:
         return f"too few REFB edges ({refb_edges.size}) in the locked window for the injection check"
-    late = 0
-    for r in refb_edges:
-        before = sel_up[(sel_up < r) & (sel_up > r - REF_PERIOD / 2)]
-        if before.size == 0 or tab["v(xcore.sel)"][np.searchsorted(t, r)] < vdd / 2:
-            late += 1
     if late:
         return (f"not injection-locked: in {late} of {refb_edges.size} REF cycles of the lock flag's window the "
                 "select window was not open at REFB's edge")

@@ -184,3 +184,23 @@ def test_trajectory_diff_too_little_before_the_step():
     model = model_record([150] * 40 + [160] * 40)
     with pytest.raises(MeasError):
         loop.trajectory_diff(t, acc, refs, refs[10] - 1e-9, model)
+
+
+def select_waves(selb_delay_ps, cycles=4, vdd=1.8):
+    """REFB falling 2.5 ns into each REF cycle, SEL rising 1 ns before it and the multiplexer's selb falling
+    selb_delay_ps after SEL, on a 1 ps grid."""
+    t = np.arange(0, cycles * T_REF, 1e-12)
+    phase = np.mod(t, T_REF)
+    sel = np.where((phase > 1.5e-9) & (phase < 5e-9), vdd, 0.0)
+    selb = np.where((phase > 1.5e-9 + selb_delay_ps * 1e-12) & (phase < 5e-9 + selb_delay_ps * 1e-12), 0.0, vdd)
+    refb = np.where(phase < 2.5e-9, vdd, 0.0)
+    return t, {"v(xcore.refb)": refb, "v(xcore.sel)": sel, f"v({loop.SELB})": selb}
+
+
+@pytest.mark.parametrize("delay_ps, late", [(95, 0), (900, 0), (1100, 4)])
+def test_injection_check_reads_the_multiplexer_select(delay_ps, late):
+    # the window counts as open at REFB's edge only once selb has fallen too (review R34)
+    t, tab = select_waves(delay_ps)
+    edges, misses = loop.injection_misses(t, tab, 1.8, 0.0, t[-1])
+    assert edges.size == 4
+    assert misses == late
