@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding of the project's four reviews (the review of the architecture, R1 to R11; of the first
 transistor loop, R12 to R19; of the amended plan, R20 to R25; of the whole logic, the model and the benches, R26 to
-R29) and each case of the second review of the plan
+R29; of the drawn line's loop and the lock flag, R30 to R34) and each case of the second review of the plan
 (C1 to C4), of the pseudo-differential plan (P1 to P11) and of the drawn line (L0 to L9, in its own table below): the failing case, its severity, the fix or the reason for none, the test or run that covers it, and
 its result. Runs: 'line_codes C' is ``signoff sim signoff/mdll.toml line_codes --corner C``, 'loop C' likewise;
 'CI' is the clean-clone ``.ci/run`` named in the README; block benches are in ``benches/blocks``. Severity:
@@ -194,6 +194,36 @@ trust.
      - the model's line is its block fit alone (match_gain and the shift to the loop's lock code removed), its excess from the injected core deck at its own code; the loop bench also prints the accumulator's trajectory after the step, transistors against the model, in LSB (step_traj_diff_lsb); a test applies a patch to a copy of the model
      - tests/test_model_patch.py (no injection excess, fine exponent one grid step low, on recorded tt and ss figures); loop at every corner (settle_mismatch_pct, step_traj_diff_lsb)
      - test_model_patch: the fine exponent one grid step low fails the 1 ps agreement at tt (2.84 ps) and ss (2.96); the excess removed fails at ss (13.88 ps) and cannot fail at tt, where the excess is worth 0.46 ps of period; CI of 3051990: settle mismatch 0.09 to 12.45% at eight points, 41.79% at fs, N = 6 (the fit's gain about half the line's, now listed), fs, N = 8 no figure as before; step_traj_diff_lsb 0.56 to 4.36, 23.14 at fs, N = 6
+   * - R30
+     - the injected edge reaches the detector 12.6 ps early: with SEL high INB drives the dummy YDB (4.39 fF) instead of Y1 (5.84 fF) and loses Y1's opposing coupling; INA and INB couple by 1.33 fF, REFB to S4 by 0.76 fF; INA to Y1 is 5.3 ps faster than INB to Y1; -17.9 ps on the replaced cycle at tt, N = 8
+     - high
+     - not built yet: INB's load the same in both select states and INA's path to Y1 matched to INB's (dummies with Y1's length and neighbours, a shield between INA and INB, or the detector fed from its own inverters off REFB and S4)
+     - a block bench of the injected core deck (S4 to INB and INA to Y1, injected against free cycles), not built
+     - open (inab_paths on the pending list)
+   * - R31
+     - the select window closes on the ring's next edge: selb falls 4 ps after INB's next falling edge has started to pull Y1, and the first free cycle runs 15.8 ps long at tt, N = 8
+     - high
+     - not built yet: SEL and SELB from sel_gen, the close early enough that selb settles at least 50 ps before INB's next edge
+     - the same block bench, not built
+     - open
+   * - R32
+     - at tt the transistors start 2 LSB from lock, while the count search stops anywhere within its tolerance, about 30 LSB on the drawn line
+     - medium
+     - not built yet: the tt starts from the search's worst accepted residual, slow and fast sides
+     - loop tt, not built
+     - open
+   * - R33
+     - after lock, with injection gone in every REF cycle, the flag stayed up 94 to 230 REF cycles until the free ring's count drifted past 1%; and a 32-cycle run can hold no completed count, so with INJ high and every count 254 or 255 at N = 8 the flag rose
+     - high
+     - the flag falls after four consecutive REF cycles without INJ (a single missed window ridden out), and its run must hold a completed count of exactly 32 N, waiting up to 34 REF cycles more for one (rtl/lockdet.sv; doc/logic.md, the lock flag)
+     - logic bench cases injection_lost and inj_forced_slow (stimuli of the project's own)
+     - logic bench: both cases pass with the new rule; with the old lockdet.sv on a copy, injection_lost failed 2 checks (the flag held 207 REF cycles without INJ) and inj_forced_slow 14 (the flag rose at 0.775 us)
+   * - R34
+     - the loop bench's injection check reads sel_gen's SEL, which the multiplexer sees as selb 83 to 95 ps later; REF is an ideal 50% pulse; the model's single injection excess is the net of three cycles, so its implied static phase error has the wrong sign
+     - medium
+     - the injection check reads the multiplexer's own selb beside SEL (benches/loop.py, injection_misses); REF's duty at 45% and 55% and the model's excess per cycle not built yet
+     - tests/test_loop_bench.py (selb 95, 900 and 1100 ps behind SEL on synthetic waves); loop at every corner
+     - the test passes; the CI result is in the README
    * - C1
      - stage 1 cannot match by KF
      - high

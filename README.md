@@ -183,9 +183,10 @@ round the block models (doc/logic.md).
 
 The lock flag (STATUS[0], the pin `lock`) rises after 32 consecutive REF cycles in the locked gear (GEAR[11:6]) in
 each of which sel_gen's INJ showed the select window open at REF's edge, every count completed in that span
-reading exactly 32·N, and then once the trim is in force. It falls, and STATUS[15:8] counts the fall, on an
-accumulator end stop, on a count off by more than 1%, or after more than 96 same-sign 1 LSB decisions in the
-locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop bench's 50 ps step, which needs about
+reading exactly 32·N with at least one such count completed in that span (up to 34 REF cycles more, review
+R33), and then once the trim is in force. It falls, and STATUS[15:8] counts the fall, after four consecutive REF
+cycles without INJ (R33), on an accumulator end stop, on a count off by more than 1%, or after more than 96
+same-sign 1 LSB decisions in the locked gear (GEAR[15:12], a stuck detector). The 96 is chosen over the loop bench's 50 ps step, which needs about
 76 such decisions at fs, N = 8 in band 30, and the flag held through the step at every corner and N in the CI of
 3051990; a stuck detector is dropped within about 1.7 µs (doc/logic.md).
 
