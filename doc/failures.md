@@ -689,3 +689,14 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   does not pay.
 - Fix: the plan runs as its own bench entry, line_steps in mk/sweeps.toml, with 300 minutes; tt and sf ran again,
   those two corners only with three sessions each, and ended in 51 and 63 minutes beside the CI.
+
+## The lock flag held without injection, and rose on counts one short
+- Seen (review R33, with stimuli kept outside the project): after lock, with injection gone in every REF cycle,
+  the flag stayed up for 94 to 230 REF cycles and fell only when the free ring's count drifted past 1%; with INJ
+  high and every count 254 or 255 at N = 8 the flag rose.
+- Cause: the fall had no INJ term, so a missing INJ only held off the next rise; and counts complete every 34 REF
+  cycles, so a run of 32 injected cycles could hold no completed count, and the exact-count condition could not
+  stop a rise.
+- Fix: the flag falls after four REF cycles in a row without INJ, and its run must hold a completed count of
+  exactly 32 N (rtl/lockdet.sv). The logic bench's cases injection_lost and inj_forced_slow, of the project's own,
+  fail on a copy with the old lockdet.sv (2 and 14 failed checks) and pass with the new one.
