@@ -62,7 +62,8 @@ RSTN_NS = 1.0
 WINDOW_CYCLES = 32     # the lock flag's count (the logic's GEAR register at reset)
 LOCK_MAX_US = 1.5      # the run ends here when the lock flag has not risen ('Design failures': the pull-in at ss)
 STEP_PS = 50.0
-STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge: the middle of INA's high time
+STEP_AT_NS = 4.5       # step-clock edge after REF's rising edge at 50% duty: the middle of INA's high time
+REF_EDGE_PS = 50.0     # REF's rise and fall at ref_buf's input
 STEP_CYCLES = 100      # at most this many REF cycles from the lock flag's rise to the run's end
 SETTLE_MARGIN = 1.3    # the run after the step covers the model's settling times this
 HAND_NS = 1.0          # the blocks' inputs go to the logic this long after its reset ends
@@ -157,11 +158,11 @@ def core_with_pd_step(wd):
     return out
 
 
-def pd_step_lines(vdd, t_ref_ns):
+def pd_step_lines(vdd, t_ref_ns, duty=50.0):
     """The detector's reference path: INA (loaded by a second bbpd_sa on its own supply, so its load is the
     detector's) copied to PDREF directly, or through an ideal 50 ps line from the step on. The step is set once,
-    at the first step-clock edge (STEP_AT_NS after REF's rise) after the lock flag rose."""
-    t_ck = t_ref_ns + STEP_AT_NS
+    at the first step-clock edge (STEP_AT_NS after REF's rise, scaled with REF's duty) after the lock flag rose."""
+    t_ck = t_ref_ns + STEP_AT_NS * duty / 50
     return [
         f"VDDL vddl 0 {vdd}",
         "Xpdload ina 0 pdload_early vddl 0 bbpd_sa",
@@ -192,16 +193,36 @@ def ref_delay_ns(start, refbuf_ps):
 SELB = "xcore.xline.xmux_selb"
 
 
+def ref_duty():
+    """REF's duty cycle in percent at its mid-swing, from SIGNOFF_REF_DUTY (--at ref_duty=D, default 50: the
+    sign-off's); 45 and 55 are the review's runs (R34)."""
+    raw = os.environ.get("SIGNOFF_REF_DUTY") or "50"
+    try:
+        duty = float(raw)
+    except ValueError:
+        duty = None
+    if duty is None or not 30 <= duty <= 70:
+        raise dg.BenchError(f"SIGNOFF_REF_DUTY = {raw}: a duty cycle of 30 to 70% expected")
+    return duty
+
+
+def ref_source(vdd, t_ref_ns, duty):
+    """REF at ref_buf's input: finite edges, high for duty % of the period between its mid-swing points."""
+    high_ns = duty / 100 * REF_PERIOD * 1e9 - REF_EDGE_PS * 1e-3
+    return f"VREF REF 0 PULSE(0 {vdd} {t_ref_ns:.4f}n {REF_EDGE_PS:g}p {REF_EDGE_PS:g}p {high_ns:.4g}n 10n)"
+
+
 def deck(e, start, t_ref_ns, step_cycles):
     vdd = e["vdd"]
     wd = e["SIGNOFF_DIR"]
+    duty = ref_duty()
     L = [f"* loop: transistor MDLL, {e['SIGNOFF_CORNER']}, N = {e['nmul']}"]
     L += dg.includes(e, parents=("line",))
     L.append(f".include {core_with_pd_step(wd)}")
-    L += [f"VDD VDD 0 {vdd}", f"VREF REF 0 PULSE(0 {vdd} {t_ref_ns:.4f}n 50p 50p 4.95n 10n)"]
+    L += [f"VDD VDD 0 {vdd}", ref_source(vdd, t_ref_ns, duty)]
     logic, t_hand = cosim_lines(e, start, t_ref_ns)
     L += logic
-    L += pd_step_lines(vdd, t_ref_ns)
+    L += pd_step_lines(vdd, t_ref_ns, duty)
     codes = [f"{edge}_{j}" for k in range(1, 5) for edge in (f"r{k}", f"f{k}") for j in range(6)]
     L.append("Xcore REF nsel div_rstb sel_en bias_en " + " ".join(f"band{j}" for j in range(5)) + " " +
              " ".join(codes) + " early duty_hi dj0 dj1 dj2 dj3 divq inj dqs dqsb " + " ".join(dg.TAPS) +
@@ -444,6 +465,7 @@ def body():
     print(f"start_phase_ps = {start['phase_ps']:.2f}")
     step_cycles = step_cycles_for(model_ns)
     print(f"step_cycles = {step_cycles}")
+    print(f"ref_duty_pct = {ref_duty():g}")
     t_ref = ref_delay_ns(start, refbuf_ps)
     with dg.phase("deck"):
         log = dg.run_ngspice(deck(e, start, t_ref, step_cycles), wd, "loop", stops=True)

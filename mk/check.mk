@@ -4,10 +4,12 @@
 #   make sweeps   outside CI: the tap and duty benches at every corner and sample, the tap bench without
 #                 mismatch, and the line bench with its carries and sum check in every band (signoff sim
 #                 exits 1 on a missed row, which does not stop the target)
+#   make ref_duty the loop at tt, N = 8 with REF at 45% and 55% duty (review R34), outside CI: two runs side by
+#                 side, about 35 minutes; signoff sim exits 1 on a missed row, which does not stop the target
 #   make check    the tests (pytest) and the whole sign-off: the core's configuration started first, the tests and
 #                 the drawn line's configuration (DRC, LVS, extraction, its ring bench) beside it (mk/check.sh); the
 #                 last line is the core's verdict
-.PHONY: check test loop ripple sweeps signoff
+.PHONY: check test loop ripple sweeps ref_duty signoff
 
 test: netlist rtl layout
 	python3 -m pytest -q tests
@@ -19,6 +21,11 @@ loop: netlist rtl layout
 
 ripple: netlist rtl layout
 	signoff sim mk/ripple.toml ripple --corner tt --at nmul=8 --out build/ripple
+
+ref_duty: netlist rtl layout
+	for d in 45 55; do signoff sim signoff/mdll.toml loop --corner tt --at nmul=8 --at ref_duty=$$d \
+	  --out build/ref_duty/$$d > build/ref_duty_$$d.log 2>&1 & done; wait
+	grep -H "spe_ps\|replaced\|locked\|a_mean\|ref_duty" build/ref_duty/*/spec/loop/*/command.log
 
 sweeps: netlist rtl layout
 	-signoff sim mk/sweeps.toml line_taps duty -j $$(sh mk/jobs.sh) --out build/sweeps/taps
