@@ -59,8 +59,8 @@ module band_search #(
     assign err_prev = $signed({1'b0, c_prev}) - $signed({1'b0, target});
     assign mag      = (err < 0) ? 11'(-err) : 11'(err);
     assign slow     = err < 0;
-    assign near1    = mag <= (nsel ? 11'd2 : 11'd1);  // within 1%: the code search stops early
-    assign near3    = mag <= (nsel ? 11'd7 : 11'd5);  // within 3%: injection may start
+    assign near1    = mag <= (nsel ? 11'd2 : 11'd1);  // within 1%: injection may start
+    assign near3    = mag <= (nsel ? 11'd7 : 11'd5);  // within 3%: the band reaches the target
 
     function automatic logic [10:0] distance(input logic signed [10:0] e);
         return (e < 0) ? 11'(-e) : 11'(e);
@@ -240,16 +240,18 @@ module band_search #(
                                 else
                                     code_search(band - 5'd1, A_MID, c_prev);
                             P_LOCAL:
-                                if (near3) finish(1'b1, 1'b0);
+                                if (near1) finish(1'b1, 1'b0);
                                 else       code_search(band, a, c_cur);
                             P_END:
                                 if (near3)                     finish(1'b1, 1'b0);
                                 else if (slow == (a == A_MAX)) finish(1'b0, 1'b1);
                                 else                           finish(1'b0, 1'b0);
                             P_CODE:
-                                // successive approximation in steps of 128 down to 16
-                                if (near1 || (near3 && step == 9'd8)) finish(1'b1, 1'b0);
-                                else if (step == 9'd8 || (slow && a == A_MAX) || (!slow && a == 9'd0))
+                                // successive approximation in steps of 128 down to 1; injection is handed a
+                                // count within 1%, since from 3% slow its windows miss and the count restarts
+                                // the search (review R32)
+                                if (near1 || (near3 && step == 9'd0)) finish(1'b1, 1'b0);
+                                else if (step == 9'd0 || (slow && a == A_MAX) || (!slow && a == 9'd0))
                                     out_of_band();
                                 else begin
                                     step <= step >> 1;
