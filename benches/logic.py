@@ -1,7 +1,9 @@
 """logic: the logic bench, mdll_ctrl closed round the block models in Icarus, one run a case of tests/cases/logic.
 
 Prints one line a case and failures = K, the failed checks of every case together. A case that does not
-finish (a compile error, a crash, a time-out, no closing line) counts as a failure and the bench exits 1.
+finish (a compile error, a crash, a time-out, no closing line) counts as a failure and the bench exits 1. A case
+with 'listed = KEY' is a known miss kept in: KEY must be a row of signoff/pending, its failed checks are printed
+and counted in listed_misses, not in failures.
 """
 import os
 import re
@@ -21,6 +23,15 @@ PLUSARGS = {"nsel", "scale", "edge_band", "edge_code", "expect_range", "a_lo", "
             "changes", "changes_after", "small_step", "big_step", "drift", "ovr", "warm", "period_off", "free_ring",
             "no_lock_cycles", "stuck_early", "inj_cut", "inj_forced"}
 RUN_SECONDS = 120
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending_keys():
+    keys = set()
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
 
 
 def read_case(path):
@@ -31,7 +42,7 @@ def read_case(path):
         if not line:
             continue
         key, sep, value = (part.strip() for part in line.partition("="))
-        if not sep or not value or (key not in PARAMETERS and key not in PLUSARGS):
+        if not sep or not value or (key not in PARAMETERS and key not in PLUSARGS and key != "listed"):
             raise ValueError(f"{path.name}:{number}: cannot read '{line}'")
         values[key] = value
     return values
@@ -75,12 +86,25 @@ def main():
         print(f"no cases in {CASES}")
         return 1
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_bench_")
-    total, all_finished = 0, True
+    total, listed_total, all_finished = 0, 0, True
+    keys = pending_keys()
     for path in cases:
         failures, finished, summary = run_case(path, workdir)
-        total += failures
+        listed = read_case(path).get("listed") if finished else None
+        if listed and listed not in keys:
+            summary += f"; listed as {listed}, which is not a row of signoff/pending"
+            failures += 1
+            listed = None
+        if listed:
+            listed_total += failures
+            if not failures:
+                summary += "; it passes now: take it off the list"
+            print(f"case {path.stem}: {failures} failed, a listed miss ({listed}); {summary}")
+        else:
+            total += failures
+            print(f"case {path.stem}: {failures} failed; {summary}")
         all_finished &= finished
-        print(f"case {path.stem}: {failures} failed; {summary}")
+    print(f"listed_misses = {listed_total}")
     print(f"failures = {total}")
     return 0 if all_finished else 1
 

@@ -36,11 +36,16 @@ Each trial of the search sets a band and a code, waits 20 REF cycles after a ban
    band above it and of the band itself have both been counted on the way, so the band whose count at mid code
    lies nearer 32·N is kept without another trial (its lock code lies nearest mid, R3). Only when no band is slow
    down to band 1 is band 0 counted as well.
-2. A successive approximation of A in steps of 128, 64, 32 and 16 follows, starting from the count in hand. It
-   stops as soon as a count is within 1% of 32·N.
-3. The result is accepted within 3% (7 cycles at N = 8, 5 at N = 6). Outside it the band cannot reach the
-   target: the search steps one band towards it with A reloaded at the equal period and searches the code
-   again. A step back the other way means the target lies between two bands (search failed). In band 31 or
+2. A successive approximation of A in steps of 128, 64 and so on down to 1 follows, starting from the count in
+   hand. It stops as soon as a count is within 1% of 32·N (2 cycles at N = 8, 1 at N = 6), and injection is
+   handed only such a count (review R32): from 3% slow at N = 8 the select windows miss REFB's edge, the
+   accumulator walks the wrong way and the count loses the lock again. Steps of 8 to 1 cost a count each (36
+   REF cycles) and run only where the steps down to 16 ended outside 1%; no logic case and no model run needs
+   them today (their lock times did not move). A local search (after a loss of lock by count, or one band on)
+   likewise hands over only within 1%, else it searches the code.
+3. A code search that ends outside 1% but within 3% (7 cycles at N = 8, 5 at N = 6) is accepted; outside 3% the
+   band cannot reach the target: the search steps one band towards it with A reloaded at the equal period and
+   searches the code again. A step back the other way means the target lies between two bands (search failed). In band 31 or
    band 0 one last trial at A = 504 or A = 0 decides: still slow (fast) there sets `range_err`, and the loop
    stays in free run without lock until `run` falls or N changes.
 
