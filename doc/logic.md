@@ -40,8 +40,8 @@ Each trial of the search sets a band and a code, waits 20 REF cycles after a ban
    hand. It stops as soon as a count is within 1% of 32·N (2 cycles at N = 8, 1 at N = 6), and injection is
    handed only such a count (review R32): from 3% slow at N = 8 the select windows miss REFB's edge, the
    accumulator walks the wrong way and the count loses the lock again. Steps of 8 to 1 cost a count each (36
-   REF cycles) and run only where the steps down to 16 ended outside 1%; no logic case and no model run needs
-   them today (their lock times did not move). A local search (after a loss of lock by count, or one band on)
+   REF cycles) and run only where the steps down to 16 ended outside 1%; no logic case needs them (the cases'
+   lock times did not move, logic bench, 2026-12-25). A local search (after a loss of lock by count, or one band on)
    likewise hands over only within 1%, else it searches the code.
 3. A code search that ends outside 1% but within 3% (7 cycles at N = 8, 5 at N = 6) is accepted; outside 3% the
    band cannot reach the target: the search steps one band towards it with A reloaded at the equal period and
