@@ -4,9 +4,10 @@ The model (benches/model.py) runs first at the corner: the blocks measured, the 
 alone, and the injection excess measured. It finds where the count search leaves the loop (the search's band and
 the code at which the free ring runs at the target period, search_band and search_a) and pulls in from there with
 the trim held at 0 (model_lock_*). At a PULL_IN corner (tt) mdll_core (every analog block as transistors) starts
-at that same search start with a phase error of its own (START_PHASE_PS), so that the transistor loop must pull in
-and lock within the run; at the other corners it starts at the model's lock code, with the model's INB - INA as
-its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
+in that band at the code where the search's worst accepted count leaves it, on the slow side (review R32:
+handover_period_ps, handover_lsb from the search's code), with a phase error of its own (START_PHASE_PS), so that
+the transistor loop must pull in and lock within the run; at the other corners it starts at the model's lock
+code, with the model's INB - INA as its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
 operating point holds the bias up and the start codes on the blocks' inputs, the ring is launched from its stage
 nodes, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the band search skipped, the trim
 held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset has ended, and the logic
@@ -69,6 +70,7 @@ SETTLE_MARGIN = 1.3    # the run after the step covers the model's settling time
 HAND_NS = 1.0          # the blocks' inputs go to the logic this long after its reset ends
 PULL_IN = ("tt",)      # corners whose transistor loop starts where the count search leaves it
 START_PHASE_PS = 100.0 # the pull-in start's own phase error: the ring's edge this much later than in lock
+HANDOVER_COUNTS = {8: 2, 6: 1}  # the search hands injection a count this close to 32 N (band_search, review R32)
 
 
 HANDED = ["nsel", "bias_en"] + [f"band{j}" for j in range(5)] + \
@@ -422,7 +424,7 @@ def model_runs(e):
     except errors as err:
         raise dg.BenchError(f"the model's pull-in: {err}")
     if e["SIGNOFF_CORNER"] in PULL_IN:
-        start = {"band": search["band"], "a": int(search["a"]), "frac": int(search["frac"]),
+        start = {"band": search["band"], "a": handover_code(ctx, nmul, search), "frac": int(search["frac"]),
                  "phase_ps": lock["phase_ps"] + START_PHASE_PS}
     else:
         start = {"band": lock["band"], "a": lock["a_int"], "frac": lock["frac"], "phase_ps": lock["phase_ps"]}
@@ -433,6 +435,24 @@ def model_runs(e):
         step = None
         print(f"note: the model's settling not measured: {err}", file=sys.stderr)
     return ctx, search, lock, start, step
+
+
+def handover_code(ctx, nmul, search):
+    """The code at which the search's worst accepted count leaves the loop on the slow side: the line alone's
+    code for REF / N in the search's band (search['a']) moved by the fitted line's codes between that period and
+    32 REF periods over (32 N - HANDOVER_COUNTS), the longest period such a count allows."""
+    band = search["band"]
+    slow = 32 * REF_PERIOD / (32 * nmul - HANDOVER_COUNTS[nmul])
+    a_target, a_slow = ctx.line.lock_code(band, REF_PERIOD / nmul), ctx.line.lock_code(band, slow)
+    if a_target is None or a_slow is None:
+        raise dg.BenchError(f"the fitted line holds no code for {slow * 1e12:.2f} ps in band {band}: "
+                            "no hand-over start")
+    a = int(round(search["a"] + a_slow - a_target))
+    if not 0 <= a <= 504:
+        raise dg.BenchError(f"the hand-over start A = {a} lies outside band {band}'s codes")
+    print(f"handover_period_ps = {slow * 1e12:.2f}")
+    print(f"handover_lsb = {a - int(search['a'])}")
+    return a
 
 
 def step_cycles_for(settle_model_ns):

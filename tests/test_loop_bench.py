@@ -204,3 +204,25 @@ def test_injection_check_reads_the_multiplexer_select(delay_ps, late):
     edges, misses = loop.injection_misses(t, tab, 1.8, 0.0, t[-1])
     assert edges.size == 4
     assert misses == late
+
+
+class _Line:
+    """A line whose period falls 0.3 ps a unit of A from 1300 ps at A = 0."""
+    def lock_code(self, band, target_s):
+        a = (1300e-12 - target_s) / 0.3e-12
+        return a if 0 <= a <= 504 else None
+
+
+class _Ctx:
+    line = _Line()
+
+
+def test_handover_code_slow_side():
+    # N = 8: 32 REF periods over 254 cycles is 1259.84 ps, 9.84 ps or 32.8 codes slower than 1250 ps
+    a = loop.handover_code(_Ctx(), 8, {"band": 30, "a": 200})
+    assert a == 200 - 33
+
+
+def test_handover_code_outside_band():
+    with pytest.raises(loop.dg.BenchError):
+        loop.handover_code(_Ctx(), 8, {"band": 30, "a": 10})
