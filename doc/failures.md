@@ -715,3 +715,17 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Fix: the flag falls after four REF cycles in a row without INJ, and its run must hold a completed count of
   exactly 32 N (rtl/lockdet.sv). The logic bench's cases injection_lost and inj_forced_slow, of the project's own,
   fail on a copy with the old lockdet.sv (2 and 14 failed checks) and pass with the new one.
+
+## The search handed injection a count 3% off, and a warm loop never relocked from there
+- Seen (review R32, logic bench, 2026-12-25): from a warm start 2.73% slow at N = 8 (7 counts, the bound the code
+  search accepted after its step of 16) with the count live, the select windows missed REFB's edge in every REF
+  cycle, the accumulator walked the wrong way, the count's loss of lock started a local search, and no lock came
+  within 30 us. From 2% slow, from 2.73% fast and at N = 6 the loop locked in 0.8 to 1.1 us.
+- Cause: the search accepted 3% while the injection holds only about 2% slow at N = 8, and the running count
+  drops the lock at 1%. With the search skipped by the strap (the transistor bench's warm start) the local search's
+  codes never reach the line, so the same start repeats.
+- Fix: the code search hands injection only a count within 1% (2 counts at N = 8, 1 at N = 6), going on to steps
+  of 8 down to 1 where the steps down to 16 end outside it; a local search hands over within 1% too. The logic
+  cases handover_slow and handover_fast lock from that bound in 0.47 to 0.64 us. The skipped search's relock
+  stays a listed miss (skip_search_relock): taking the search's codes there made the case inj_forced_slow tune its
+  free ring to exactly 32 N under a forced INJ, which raised the flag.
