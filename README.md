@@ -6,13 +6,17 @@ drives DQS from the 90-degree tap into 0.5 pF. One 1.8 V supply; bang-bang loop,
 registered round-robin spread of its code over the line's eight edges.
 
 Every analog block is a transistor circuit, the whole logic (`rtl/`) runs in SystemVerilog co-simulated in
-ngspice (d_cosim on Icarus), real-number models of every block close the loop round the same logic (`model/`,
-the `model` and `logic` benches), and the whole transistor loop injection-locks at every corner, at tt pulling in from where the
-count search leaves it. The line's repair asked for by the reviews (the multiplexer inside every cell and the rest)
-was built and measured as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note), and the
-pseudo-differential fallback was reviewed and not built (review table, P1 to P11). The line is drawn in Magic
-(`layout/`, doc/layout.md), checked on its own (`signoff/line.toml`) and simulated as its extraction in every line
-and loop bench; the open items and the logic's flow are on `signoff/pending`.
+ngspice (d_cosim on Icarus), and real-number models of every block close the loop round the same logic (`model/`,
+the `model` and `logic` benches). The line is drawn in Magic (`layout/`, doc/layout.md), checked on its own
+(`signoff/line.toml`) and simulated as its extraction in every line and loop bench. What holds on the drawn line:
+the whole transistor loop locks at N = 6 at every corner and at N = 8 at tt and ff only, since at ss, sf and fs the
+line's fastest code no longer reaches 800 MHz (band cover); at tt it starts where the count search's worst
+accepted count leaves it, on the slow side (review R32; the fast side is not run); its static phase error and
+replaced cycle miss their limits at every point, at tt, N = 8 most of it from the injected edge (review R30, R31, not
+yet repaired). The line's repair asked for by the earlier reviews (the multiplexer inside every cell and the rest) was
+built as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note); the pseudo-differential
+fallback was reviewed and not built (review table, P1 to P11). The open items and the logic's flow are on
+`signoff/pending`.
 
 ## Block diagram
 
@@ -42,26 +46,85 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ## Results
 
-### This landing
+Each table names its run: the bench tables are of the clean-clone CI of cf856e3 (2026-12-24, the drawn line
+extracted, the other blocks schematics), made by `python3 doc/results.py` from that run's folders; the tables of
+make targets outside the sign-off name theirs. 'none': no figure, where the line has no band for N = 8 (ss, sf
+and fs: band cover). The rows that miss are on `signoff/pending` with their best figures and attempts
+(`doc/attempts/`).
 
-Two issues: every code step and every tap measured (design review R28), and the sign-off's minutes on a slow day
-(its minutes table is below, under CI).
+### The drawn line (signoff/line.toml)
 
-The line bench measures its steps at the binary carries (codes 1, 3, 7, 15 and 31 to the next) on its copy decks
-and runs the specification's sum check: the ring at all codes c + 1 against the ring at all codes c less the
-eight edge steps measured there, gated at 0.1 ps, so that a band that misses stops the bench before it prints a
-figure. It prints how many of each band's 504 steps were simulated and how many rest on the scaling from the DC
-current table, and which of the rows' figures rest on scaled steps. In the sign-off it does this in band 16
-(carries and three sum codes) and at code 0 in bands 0 and 31; with the carries in every band a corner took 161
-to 176 CPU-minutes (three corners side by side, two step sessions each, wall 87 to 95 minutes), which the
-sign-off cannot hold within its budget. `make sweeps` runs that plan in every band (bench line_steps in
-`mk/sweeps.toml`, `--at every_band=1`), and the tap and duty benches at every corner and sample.
+| the drawn line | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| 90-degree tap error at 800 MHz, no mismatch (ps) | 12 | 31.98 (band 30, A = 250) | none: fastest 1452.2 ps | 21.73 (band 17, A = 221) | none: fastest 1404.7 ps | none: fastest 1508.0 ps |
+| DRC (Magic, KLayout), LVS, the layout fault | 0, match, caught | 0, match, caught (one check, no corner) | | | | |
+| area, wiring capacitance | | 9789 um2 (95.8 x 102.2 um), 1506 fF | | | | |
 
-The every-band plan has now run at every corner: tt and sf with line_steps at 9d16361 (`signoff sim
-mk/sweeps.toml line_steps --corner tt --at every_band=1 --at step_sessions=3`, sf likewise, 2026-12-24), ss, ff
-and fs on the work tree of 68e46f7 (`signoff sim mk/sweeps.toml line_steps --corner ss,ff,fs --at every_band=1
---at step_sessions=2 -j 3`, 2026-12-24, 19:58 to 21:33 UTC). Tables from `doc/results.py` on the run's folder,
-the tt and sf columns from the records of their runs (their folders were not kept).
+The multiplexer, four stages in the order 1, 4, 2, 3 so that every hop spans two slots, a tap buffer under each
+stage, the bias rails shielded and decoupled, two guard rings; Magic's full rules and the kit's KLayout deck, LVS
+by Magic and netgen, a capacitance-only extraction, and a planted layout fault (a via left out) that LVS must
+catch. The core's benches simulate that extraction with its parallel fingers merged (five times faster, the same
+period). The drawn line runs 15 to 25% slower than its schematic (doc/layout.md).
+
+![the drawn line](doc/layout.png)
+
+### The core's benches (signoff/mdll.toml)
+
+| loop bench, N = 8 / 6 (CI of cf856e3) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| locked (limit 1) | 1 / 1 | none / 1 | 1 / 1 | none / 1 | none / 1 |
+| static phase error (ps, limit 15) | 23.044 / 24.239 | none / 31.085 | 16.389 / 26.622 | none / 19.026 | none / 26.531 |
+| replaced cycle p-p (ps, limit 25) | 43.982 / 36.267 | none / 46.693 | 32.409 / 42.866 | none / 167.376 | none / 36.529 |
+| settle mismatch, model against transistors (%, limit 20) | 0.08 / 4.48 | none / 8.15 | 4.58 / 4.48 | none / 6.68 | none / none |
+| lock codes apart (ps) | 0.164 / 0.923 | none / 0.544 | 0.833 / 2.272 | none / 0.610 | none / 0.639 |
+| injection excess, model (ps) | 5.97 / -8.50 | none / 4.55 | -8.63 / -8.58 | none / -6.32 | none / -5.19 |
+| supply power of the blocks (mW, limit 8 at tt, N = 8) | 5.528 / 3.688 | none / 3.765 | 5.303 / 3.795 | none / 3.546 | none / 3.537 |
+| lock flag (ns from the deck's start) | 409.9 / 439.9 | none / 410.0 | 420.0 / 440.0 | none / 410.0 | none / 500.0 |
+| model's lock band | 30 / 9 | none / 17 | 16 / 5 | none / 21 | none / 21 |
+| step record (REF cycles) | 100 / 91 | none / 100 | 90 / 91 | none / 90 | none / 100 |
+
+| model bench, N = 8 / 6 (CI of cf856e3) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| random jitter, estimate (ps, limit 10) | 4.554 / 6.502 | none / 4.858 | 5.282 / 6.249 | none / 5.395 | none / 7.327 |
+| lock from preset with search and trim (us, limit 10) | 3.815 / 5.065 | none / 3.895 | 4.005 / 4.125 | none / 3.825 | none / 4.785 |
+| loop bandwidth (MHz, limit 2) | 0.748 / 0.669 | none / 0.413 | 0.954 / 0.754 | none / 0.711 | none / 0.089 |
+
+| model bench, N change (CI of cf856e3) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| N change 8 -> 6 -> 8: short pulses | 0 | none | 0 | none | none |
+| N change: relock failures | 0 | none | 0 | none | none |
+
+| line_codes (CI of cf856e3) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| band cover margin (%, limit 0) | 44.722 | -133.472 | 47.898 | -63.665 | -389.432 |
+| band overlap (%, limit 20) | 40.463 | 42.673 | 38.442 | 37.743 | 40.296 |
+| fine range, least band (ps, limit 187.5) | 166.602 | 148.610 | 162.970 | 245.350 | 28.960 |
+| largest fine step (ps, limit 1.2) | 0.9491 | 0.9410 | 0.9558 | 1.5425 | 1.0702 |
+| the largest step scaled (1) or measured (0) | 0 | 0 | 0 | 0 | 0 |
+| non-monotonic steps (limit 0) | 0 | 315 | 0 | 0 | 1575 |
+| steps simulated / scaled | 296 / 15832 | 296 / 15832 | 296 / 15832 | 296 / 15832 | 296 / 15832 |
+| bands with measured carries | 1 | 1 | 1 | 1 | 1 |
+| measured carries, least / largest (ps) | 0.0374 / 0.9443 | 0.0220 / 0.9292 | 0.0412 / 0.9247 | 0.0431 / 1.5159 | -0.0061 / 0.8376 |
+| sum check: codes / bands | 5 / 3 | 5 / 3 | 5 / 3 | 5 / 3 | 5 / 3 |
+| sum check, largest error (ps, gate 0.1) | 0.0013 | 0.0026 | 0.0124 | 0.0067 | 0.0065 |
+| code-0 scaling against the measured carries (ps) | 0.0448 | 0.0471 | 0.0390 | 0.0636 | 0.0531 |
+| scaled steps' sum against the band's range (%) | 5.735 | 4.506 | 7.102 | 5.107 | 6.377 |
+| tap phases against k T / 8 (ps, own row 3) | 56.042 | none | 69.968 | none | none |
+| fastest period (ps) | 1175.49 | 1455.00 | 981.16 | 1406.47 | 1508.10 |
+| slowest period (ps) | 2359.12 | 2576.03 | 2175.94 | 3166.35 | 2908.14 |
+| N = 8 lock band / A | 30 / 252 | none | 16 / 271 | none | none |
+
+The logic bench (`logic`): failures 0 over its 37 cases, one listed miss (residual_slow_n8, skip_search_relock on
+the pending list) (logic bench, 2026-12-25, on the work tree of this landing; the CI's figure is in the CI
+section).
+
+### Outside the sign-off
+
+The line bench with its carries and sum check in every band (bench line_steps in `mk/sweeps.toml`, `--at
+every_band=1`), tt and sf at 9d16361, ss, ff and fs on the work tree of 68e46f7 (make sweeps, 2026-12-24): every
+sum check passed its 0.1 ps gate; the largest step moved by at most 0.0099 ps onto a measured carry; at ss and fs
+every counted non-monotonic step lies in an edge whose measured step is no larger than its spread (the row's rule
+counts such an edge whole).
 
 | line bench, every band (make sweeps) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -77,14 +140,9 @@ the tt and sf columns from the records of their runs (their folders were not kep
 | code-0 scaling against the measured carries (ps) | 0.0525 | 0.0493 | 0.0673 | 0.0827 | 0.1301 |
 | scaled steps' sum against the band's range (%) | 4.411 | 3.860 | 4.813 | not recorded | 5.920 |
 
-Every sum check at every corner passed its 0.1 ps gate. Where the carries are measured, the largest step moves by
-at most 0.0099 ps (ff) onto a measured carry, and fine_step keeps its verdict at every corner: met at tt, ss, ff and
-fs, missed at sf. At ss and fs the non-monotonic count grows with the measured sets (567 and 1890 against 315 and
-1575), every counted step in an edge and band whose measured step is no larger than its spread over the cycles
-(unresolved_steps equals the count), the least measured carries there being -0.0011 and -0.0082 ps: the row's
-rule counts such an edge whole ('Attempts at the row monotonic'). The tap and duty benches ran at every corner and
-sample by make sweeps (below); at ss, sf and fs, N = 8 no sample has a band, so tap90_error and duty_trimmed have
-no figure there, and the 90-degree tap misses at tt and ff in every sample.
+The tap and duty benches at every corner and sample (make sweeps at 5cfc8f6, 2026-12-24); at tt stage 1's offset
+alone gives -34.7 ps of the 90-degree tap's error on both edges in every sample ('Attempts at the row
+tap90_error'); at sf and fs, N = 6 the duty trim ends on its stop.
 
 | make sweeps at 5cfc8f6, the drawn line, 2026-12-24 | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -94,94 +152,11 @@ no figure there, and the 90-degree tap misses at tt and ff in every sample.
 | DQS duty after trim, N = 6, five samples (%) | 48 to 52 | 49.583 to 50.372 | 49.801 to 50.376 | 49.084 to 50.279 | 48.524 to 49.392 | 48.267 to 49.600 |
 | DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
 
-'none': at ss, sf and fs no sample's fastest code reaches 1250 ps (band cover). The 90-degree tap misses at tt
-and ff in every sample. line_taps now splits each edge's error into stage 1's offset, the stages' skew, the plain
-stages' spread and the tap buffers, parts that add up to it: at tt stage 1's offset alone gives -34.7 ps on both
-edges in every sample, at ff the skew of stages 2 and 3 adds 14.2 ps, and most of mismatch's share lies in the tap
-buffers, 8.5 ps rms at tt ('Attempts at the row tap90_error'). The trimmed duty holds 48 to 52% at every point
-with a band; at sf and fs, N = 6 the trim ends on its stop in every sample. The duty bench can hold A
-(`--at acode=A`, review R23): at A = 128 and 376, tt, N = 6 the trimmed duty was 49.68 to 49.97%, and the trim
-moves the period by up to 27.7 ps over the runs (doc/logic.md, the duty trim; duty_trim_period). The tap and duty
-benches stay out of the sign-off: their 100 runs took about 240 run-minutes (73 and 167, four runs side by side
-beside the line sweep), which the sign-off cannot add within 90 minutes.
-
-### The drawn line (the previous landing)
-
-The line is drawn in Magic (`layout/`, doc/layout.md): the multiplexer, four stages in the order 1, 4, 2, 3 so
-that every hop spans two slots, a tap buffer under each stage, the bias rails shielded and decoupled, two guard
-rings. Its own configuration (`signoff/line.toml`) checks it with Magic's full rules and the kit's KLayout deck,
-LVS by Magic and netgen, and a capacitance-only extraction, and runs the ring bench `line_ring` at 800 MHz; a
-planted layout fault (a via left out) must be caught by LVS. The core's configuration simulates that extraction
-(its parallel fingers merged, which runs five times faster and gives the same period) in every line and loop
-bench, and the band cover, fine range, start codes and the model's fit come from it at each corner. Every figure
-below is of the extracted line (the other blocks are schematics), from the clean-clone CI of commit b78fe16
-(2026-12-24, make check 01:58 to 02:52 UTC, 8 cores, empty HOME), unless it says otherwise.
-
-| the drawn line (signoff/line.toml) | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| 90-degree tap error at 800 MHz, no mismatch (ps) | 12 | 31.98 (band 30, A = 250) | none: fastest 1452.2 ps | 21.73 (band 17, A = 221) | none: fastest 1404.7 ps | none: fastest 1508.0 ps |
-| DRC (Magic, KLayout), LVS, the layout fault | 0, match, caught | 0, match, caught (one check, no corner) | | | | |
-| area, wiring capacitance | | 9789 um2 (95.8 x 102.2 um), 1506 fF | | | | |
-
-![the drawn line](doc/layout.png)
-
-The drawn line is 15 to 25% slower than its schematic, and at ss, sf and fs its fastest code no longer reaches
-800 MHz (band cover below), so the loop and the model at N = 8 find no band there and give no figures; at N = 6
-every corner locks. The tiles were redrawn for their signal nodes after the first drawn line missed 800 MHz at tt
-itself, and the layout was reviewed (review table, L0 to L9) and repaired: supply bridges and shields, equal wire
-on the four stage outputs and on REFB, mult beside m for the kit's mismatch, and the multiplexer's select inverter
-three times minimum, because selb's drawn wire opened the select window late (the cycle after the injected edge
-ran 121 ps long at tt, N = 8, 44 ps with the larger inverter). The rows that the drawn line misses are on the
-pending list with their attempts; the remedy for 800 MHz at ss, sf and fs is the cell's speed, the next step of
-the architecture's order of work.
-
-| loop bench, extracted line, N = 8 / 6 | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| locked (limit 1) | 1 / 1 | none / 1 | 1 / 1 | none / 1 | none / 1 |
-| static phase error (ps, limit 15) | 23.044 / 24.239 | none / 31.085 | 16.389 / 26.622 | none / 19.026 | none / 26.531 |
-| replaced cycle p-p (ps, limit 25) | 43.982 / 36.267 | none / 46.693 | 32.409 / 42.866 | none / 167.376 | none / 36.529 |
-| settle mismatch, model against transistors (%, limit 20) | 0.08 / 4.48 | none / 8.15 | 4.58 / 4.48 | none / 6.68 | none / none |
-| lock codes apart (ps) | 0.164 / 0.923 | none / 0.544 | 0.833 / 2.272 | none / 0.610 | none / 0.639 |
-| injection excess, model (ps) | 5.97 / -8.50 | none / 4.55 | -8.63 / -8.58 | none / -6.32 | none / -5.19 |
-| supply power of the blocks (mW, limit 8 at tt, N = 8) | 5.528 / 3.688 | none / 3.765 | 5.303 / 3.795 | none / 3.546 | none / 3.537 |
-| model's lock band | 30 / 9 | none / 17 | 16 / 5 | none / 21 | none / 21 |
-
-'none': no figure; at ss, sf and fs, N = 8 the fitted line holds no band for 1250 ps. The loop decks took 17 to 28
-minutes each (command folders' times, eight runs side by side), those without a band about 1.
-
-| model bench, fitted to the extracted line, N = 8 / 6 | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| random jitter, estimate (ps, limit 10) | 4.554 / 6.502 | none / 4.858 | 5.282 / 6.249 | none / 5.395 | none / 7.327 |
-| lock from preset with search and trim (us, limit 10) | 3.815 / 5.065 | none / 3.895 | 4.005 / 4.125 | none / 3.825 | none / 4.785 |
-| loop bandwidth (MHz, limit 2) | 0.748 / 0.669 | none / 0.413 | 0.954 / 0.754 | none / 0.711 | none / 0.089 |
-| N change 8 -> 6 -> 8: short pulses | 0 | none | 0 | none | none |
-| N change: relock failures | 0 | none | 0 | none | none |
-
-| line bench, extracted line | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| band cover margin (%, limit 0) | 44.722 | -133.472 | 47.898 | -63.665 | -389.432 |
-| band overlap (%, limit 20) | 40.463 | 42.673 | 38.442 | 37.743 | 40.296 |
-| fine range, least band (ps, limit 187.5) | 166.602 | 148.610 | 162.970 | 245.350 | 28.960 |
-| largest fine step (ps, limit 1.2) | 0.9491 | 0.9410 | 0.9558 | 1.5425 | 1.0702 |
-| non-monotonic steps (limit 0) | 0 | 315 | 0 | 0 | 1575 |
-| tap phases against k T / 8 (ps, own row 3) | 56.042 | none | 69.968 | none | none |
-| fastest period (ps) | 1175.49 | 1455.00 | 981.16 | 1406.47 | 1508.10 |
-| slowest period (ps) | 2359.12 | 2576.03 | 2175.94 | 3166.35 | 2908.14 |
-| N = 8 lock band | 30 | none | 16 | none | none |
-| N = 8 lock A | 252 | none | 271 | none | none |
-
-The line bench took 25 to 32 minutes a corner.
-
-The schematic's figures of the previous landing (the line with 2 fF wire stand-ins) are in the README of commit
-7d41839 and the CI of 3051990; doc/layout.md compares the ring on the schematic and on the extraction at every
-corner.
-
 ![tuning range by band and corner](doc/tuning.png)
 ![loop from reset to lock, tt, N = 8, cold start (CI of 7c91d67)](doc/lock_tt.png)
 
-The two plots were generated by `doc/plots.py` from the folders of the CI run of commit 7c91d67 (line_codes at every
-corner, loop tt N = 8, then started from reset), on the schematic line; they have not been made again for the drawn
-line.
+The two plots were generated by `doc/plots.py` from the folders of the CI run of commit 7c91d67, on the schematic
+line; they have not been made again for the drawn line.
 
 ## Register map
 
