@@ -3,7 +3,8 @@
 The model (benches/model.py) runs first at the corner: the blocks measured, the line fitted from its block runs
 alone, and the injection excess measured. It finds where the count search leaves the loop (the search's band and
 the code at which the free ring runs at the target period, search_band and search_a) and pulls in from there with
-the trim held at 0 (model_lock_*). At a PULL_IN corner (tt) mdll_core (every analog block as transistors) starts
+the trim held at 0 (model_lock_*; model_spe_ps and model_replaced_pp_ps over its 32 REF cycles after the lock
+flag, read as spe_ps and dj_pp_ps below). At a PULL_IN corner (tt) mdll_core (every analog block as transistors) starts
 at that same search start with a phase error of its own (START_PHASE_PS), so that the transistor loop must pull in
 and lock within the run; at the other corners it starts at the model's lock code, with the model's INB - INA as
 its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
@@ -458,6 +459,8 @@ def body():
     print(f"model_lock_a = {lock['a']:.2f}")
     print(f"model_lock_ns = {lock['lock_ns']:.1f}")
     print(f"model_lock_phase_ps = {lock['phase_ps']:.2f}")
+    print(f"model_spe_ps = {lock['spe_ps']:.3f}")
+    print(f"model_replaced_pp_ps = {lock['replaced_pp_ps']:.3f}")
     print(f"pull_in = {int(e['SIGNOFF_CORNER'] in PULL_IN)}")
     print(f"start_band = {start['band']}")
     print(f"start_a = {start['a']}")

@@ -1,9 +1,11 @@
 """model: the loop's blocks measured at the corner, the model fitted to them and run with the logic.
 
-Prints the fitted line (fit_*), the lock point, the injection excess (inj_excess_ps), rj_ps (jitter estimate,
-model/jitter.py) with its parts by source (rj_*_ps), lock_us, bw_mhz, the model's lock from where the count search
-leaves the loop (model_lock_band, model_lock_a), settle_ns, mode_glitches and mode_relock_failures where the model
-run makes them.
+Prints the fitted line (fit_*), the lock point, the injection excess (inj_excess_ps) and its parts by cycle after
+the injected edge (inj_cycle0_excess_ps ..., cycle 0 the replaced one), rj_ps (jitter estimate, model/jitter.py)
+with its parts by source (rj_*_ps), lock_us, bw_mhz, the model's lock from where the count search leaves the loop
+(model_lock_band, model_lock_a) with its static phase error and replaced cycle there (model_spe_ps,
+model_replaced_pp_ps, as the loop bench's spe_ps and dj_pp_ps; model_lump_* the same with the single excess on the
+first free cycle), settle_ns, mode_glitches and mode_relock_failures where the model run makes them.
 """
 import os
 import sys
@@ -12,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import deckgen as dg  # noqa: E402
+from benches import loop as lb  # noqa: E402
 from benches import ring_runs as lc  # noqa: E402
 from model import fit  # noqa: E402
 from model import jitter as mj  # noqa: E402
@@ -38,8 +41,7 @@ LOCK_HOLD = 32              # REF cycles after the lock flag's rise that give th
 # block parameters not yet taken from a measurement at the corner keep the block models' defaults
 BLOCK_DEFAULTS = {"REFBUF_PS": 60.0, "TAP_PS": 60.0, "DIV_TCQ_PS": 270.0, "SEL_OPEN_PS": 180.0,
                   "SEL_CLOSE_PS": 120.0, "PD_OFFSET_PS": 0.0, "PD_APERTURE_PS": 1.0, "DQS_TR_PS": 250.0,
-                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0, "INJ_EXCESS_PS": 0.0,
-                  "INJ_EXCESS_A": 0.0, "INJ_EXCESS_SLOPE": 0.0}
+                  "DQS_TF_PS": 250.0, "DUTY_TAU_PS": 6500.0, "DUTY_OFFSET": 0.0}
 
 
 # LINE: free-running ring, as line_codes runs it
@@ -116,6 +118,10 @@ INJ_CYCLES = 2            # REF cycles read on the injected deck, after the rele
 # on 5 ps steps within 0.3 ps of them.
 INJ_STEP_PS = 5
 SEARCH_TRIES = 3
+# the cycles' excesses summed against the single excess, beside the spread of INB - INA over the REF cycles read:
+# while the deck still settles the replaced cycle's measured part moves with INB - INA from one REF cycle to the
+# next (tt, N = 8: 0.24 ps apart with a spread of 0.38)
+CYCLE_SUM_TOL_PS = 0.5
 EXCESS_SPAN = 8            # LSB between the excess's code and the model's lock code that asks for a second reading
 
 
@@ -130,8 +136,9 @@ def alone_periods(ctx, band, codes, name):
 
 
 def injected_phase(ctx, nmul, band, a, name):
-    """INB - INA at the detector (s), the mean over INJ_CYCLES REF cycles, and their spread: mdll_core with its
-    codes held at (band, a) and no logic. The ring starts from its stage nodes with its edge where REFB's falls,
+    """INB - INA at the detector (s), the mean over INJ_CYCLES REF cycles, their spread, and P0's cycles by
+    cycle after the injected edge, one row a REF cycle (cycle_lengths, s): mdll_core with its codes held at
+    (band, a) and no logic. The ring starts from its stage nodes with its edge where REFB's falls,
     and the divider and the select window are released just after REF's first rising edge, as the logic
     releases them on one; the first window's edge (the ring's free-running phase) is not read."""
     e = ctx.e
@@ -154,7 +161,7 @@ def injected_phase(ctx, nmul, band, a, name):
              " ".join(dg.CODE_NODES) + " EARLY DUTY_HI DJ0 DJ1 DJ2 DJ3 DIVQ INJ DQS DQSB " + " ".join(dg.TAPS) +
              " VDD 0 mdll_core")
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
-    kept = "v(ref) v(xcore.ina) v(xcore.inb) v(xcore.sel)"
+    kept = "v(ref) v(xcore.ina) v(xcore.inb) v(xcore.sel) v(p0)"
     # 1 Tohm from every node to ground: at tt, N = 6 (band 2, A = 251) the transient failed at its first time
     # point without it ('Design failures'); it draws 2 pA at most
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option rshunt=1e12",
@@ -166,7 +173,7 @@ def injected_phase(ctx, nmul, band, a, name):
     ina = mm.crossings(t, tab["v(xcore.ina)"], vdd, "rise")
     inb = mm.crossings(t, tab["v(xcore.inb)"], vdd, "rise")
     half = REF_PERIOD / nmul / 2
-    phases = []
+    phases, injected = [], []
     for r in refs:
         after = ina[(ina > r) & (ina < r + half)]
         if after.size != 1:
@@ -178,9 +185,75 @@ def injected_phase(ctx, nmul, band, a, name):
         if tab["v(xcore.sel)"][np.searchsorted(t, after[0])] < vdd / 2:
             raise dg.BenchError(f"injected deck: the select window closed at INA's rise at {after[0] * 1e9:.2f} ns")
         phases.append(near[0] - after[0])
+        injected.append(after[0])
     if len(phases) < INJ_CYCLES:
         raise dg.BenchError(f"injected deck: {len(phases)} REF cycles read, {INJ_CYCLES} run")
-    return float(np.mean(phases)), float(np.ptp(phases))
+    cycles = cycle_lengths(mm.crossings(t, tab["v(p0)"], vdd, "rise"), np.array(injected), np.array(phases),
+                           nmul, half)
+    return float(np.mean(phases)), float(np.ptp(phases)), cycles
+
+
+def cycle_lengths(p0, ina, phases, nmul, half):
+    """P0's cycles round each injected edge, one row an INA rise of ina: column 0 the replaced cycle, from the
+    P0 rise before the injected one to where the free ring's would have come (the injected P0 rise plus that
+    cycle's INB - INA of phases), columns 1 .. N-1 the cycles after the injected P0 rise (the first P0 rise
+    within half a period after INA's)."""
+    rows = []
+    for a, ph in zip(ina, phases):
+        i = int(np.searchsorted(p0, a))
+        if i == p0.size or p0[i] - a > half:
+            raise dg.BenchError(f"injected deck: no P0 rise within half a period after INA's at {a * 1e9:.3f} ns")
+        if i < 1 or i + nmul > p0.size:
+            raise dg.BenchError(f"injected deck: the P0 rises round INA's at {a * 1e9:.3f} ns do not hold "
+                                f"{nmul} cycles")
+        c = np.diff(p0[i - 1:i + nmul])
+        c[0] += ph
+        rows.append(c)
+    return np.array(rows)
+
+
+def cycle_excess(cycles, alone, excess, tol):
+    """Each cycle's excess (s): the mean over the REF cycles (rows) of cycle_lengths less the line-alone period.
+    Their sum must come within tol (s) of the single excess (s), else BenchError."""
+    x = np.asarray(cycles).mean(axis=0) - alone
+    if abs(x.sum() - excess) > tol:
+        raise dg.BenchError(f"injected deck: the cycles' excesses sum to {x.sum() * 1e12:.3f} ps, the single "
+                            f"excess is {excess * 1e12:.3f} ps (tolerance {tol * 1e12:.2f} ps)")
+    return x
+
+
+def cycle_params(excess, slopes, a0, nmul):
+    """The line model's injection parameters (ps, ps a unit of A) from each cycle's excess and slope (k = 0
+    the replaced cycle), held at code a0."""
+    if not 1 < nmul <= 8 or len(excess) != nmul or len(slopes) != nmul:
+        raise ValueError(f"{len(excess)} excesses and {len(slopes)} slopes for N = {nmul}")
+    p = {"INJ_N": int(nmul), "INJ_EXCESS_A": float(a0)}
+    for k in range(8):
+        p[f"INJ_EXCESS_K{k}"] = float(excess[k]) if k < nmul else 0.0
+        p[f"INJ_SLOPE_K{k}"] = float(slopes[k]) if k < nmul else 0.0
+    return p
+
+
+def lump_params(excess, slope, a0, nmul):
+    """The single excess as the model took it before review R34: all on the first free cycle."""
+    e, g = [0.0] * nmul, [0.0] * nmul
+    e[1], g[1] = excess, slope
+    return cycle_params(e, g, a0, nmul)
+
+
+def cycle_figures(rises, refs, t0, t1):
+    """The static phase error and the replaced cycle's peak to peak over [t0, t1] from P0's rising edges and
+    REF's, as the loop bench reads them: (mean period of the replaced cycles less the mean of the others, in
+    magnitude; largest less smallest period), in the times' unit."""
+    rises = rises[(rises >= t0) & (rises <= t1)]
+    refs = refs[(refs >= t0) & (refs <= t1)]
+    periods = np.diff(rises)
+    if periods.size < 2:
+        raise dg.BenchError("fewer than two P0 cycles in the window")
+    replaced = lb.replaced_cycles(rises[1:], refs, periods.mean())
+    if not replaced.any() or replaced.all():
+        raise dg.BenchError(f"{int(replaced.sum())} of {periods.size} P0 cycles in the window replaced")
+    return abs(periods[replaced].mean() - periods[~replaced].mean()), float(np.ptp(periods))
 
 
 def search_band(ctx, nmul):
@@ -287,22 +360,25 @@ def excess_ps(ctx, nmul):
     band, a0, alone = ctx.calibrated[nmul]
 
     def read(a, p, name):
-        phase, spread = injected_phase(ctx, nmul, band, a, name)
-        return (phase + REF_PERIOD - nmul * p) * 1e12, phase * 1e12, spread * 1e12
+        phase, spread, cycles = injected_phase(ctx, nmul, band, a, name)
+        value = phase + REF_PERIOD - nmul * p
+        tol = CYCLE_SUM_TOL_PS * 1e-12 + spread
+        return value * 1e12, phase * 1e12, spread * 1e12, cycle_excess(cycles, p, value, tol) * 1e12
 
-    value, phase, spread = read(a0, alone, f"inject_n{nmul}")
+    value, phase, spread, by_cycle = read(a0, alone, f"inject_n{nmul}")
     out = {"band": band, "a": a0, "phase_ps": phase, "phase_spread_ps": spread, "alone_period_ps": alone * 1e12,
-           "excess_ps": value, "slope_ps_lsb": 0.0}
+           "excess_ps": value, "slope_ps_lsb": 0.0, "cycles_ps": by_cycle, "cycle_slopes": np.zeros(nmul)}
     # at ss, N = 8 the excess rose from 99.8 to 107.7 ps between A = 179 and 218 of band 30, 1 ps of period
     a_model = ctx.line.lock_code(band, TARGETS[nmul] - value * 1e-12 / nmul)
     if a_model is not None and abs(round(a_model) - a0) >= EXCESS_SPAN:
         a1 = int(round(a_model))
         p1 = alone_periods(ctx, band, [a1], f"excess1_n{nmul}")[a1]
-        value1, phase1, _ = read(a1, p1, f"inject1_n{nmul}")
+        value1, phase1, _, by_cycle1 = read(a1, p1, f"inject1_n{nmul}")
         out.update({"a1": a1, "phase1_ps": phase1, "alone_period1_ps": p1 * 1e12, "excess1_ps": value1,
-                    "slope_ps_lsb": (value1 - value) / (a1 - a0)})
+                    "slope_ps_lsb": (value1 - value) / (a1 - a0), "cycles1_ps": by_cycle1,
+                    "cycle_slopes": (by_cycle1 - by_cycle) / (a1 - a0)})
     ctx.excess[nmul] = out
-    ctx.blocks.update({"INJ_EXCESS_PS": value, "INJ_EXCESS_A": float(a0), "INJ_EXCESS_SLOPE": out["slope_ps_lsb"]})
+    ctx.blocks.update(cycle_params(by_cycle, out["cycle_slopes"], a0, nmul))
     return value
 
 
@@ -424,12 +500,15 @@ def measure_blocks(ctx, nmul):
 # MODEL RUNS
 def sv_params(model, blocks):
     """The line model's parameters from the fit (stage 1's constant part and the calibration go to INB's
-    edges, which carry the ring's one extra stage), with the blocks' parameters."""
+    edges, which carry the ring's one extra stage), with the blocks' parameters (the injection excess's among
+    them)."""
     p = {"T_NS_R": model.d["R"] * 1e12, "T_NS_F": model.d["F"] * 1e12,
          "K_R": model.k["R"] * 1e12, "K_F": model.k["F"] * 1e12, "FINE": model.g["R"], "FINE_EXP": model.p,
          "FINE_EXP31": model.p31, "C0": model.c0,
          "DELTA_R": (model.s1["R"] + model.t_cal / 2) * 1e12, "DELTA_F": (model.s1["F"] + model.t_cal / 2) * 1e12,
          "Q1_R": model.q1["R"] * 1e12, "Q1_F": model.q1["F"] * 1e12}
+    # no excess until it is measured
+    p.update(cycle_params([0.0] * 8, [0.0] * 8, 0.0, 8))
     p.update(blocks)
     return p
 
@@ -460,11 +539,12 @@ class Context:
             self.measured = measure_blocks(self, nmul)
         return self.measured
 
-    def run(self, name, rj_ps=0.0, **args):
-        """One model run; rj_ps is the line's random jitter of each edge. One build for each set of parameters:
-        the calibration and the injection excess change after the search run."""
+    def run(self, name, rj_ps=0.0, params=None, **args):
+        """One model run; rj_ps is the line's random jitter of each edge, params overrides the build's
+        parameters. One build for each set of parameters: the calibration and the injection excess change after
+        the search run."""
         p = sv_params(self.line, self.blocks)
-        p.update({"RJ_PS": rj_ps, "LINE_SEED": 11})
+        p.update({"RJ_PS": rj_ps, "LINE_SEED": 11, **(params or {})})
         key = tuple(sorted(p.items()))
         if key not in self.images:
             sub = os.path.join(self.wd, f"build{len(self.images)}")
@@ -525,12 +605,18 @@ def lock_summary(rep, nmul, name):
             "frac": int(c[-1, 3]), "phase_ps": float(c[:, 8].mean()), "lock_ns": (t - RESET_PS) * 1e-3}
 
 
-def model_lock(ctx, nmul, start):
-    """The model with its injection excess, started warm from start with the trim held at 0, run until the lock
-    flag rises and LOCK_HOLD REF cycles more: its lock code (lock_summary)."""
+def model_lock(ctx, nmul, start, params=None, name=None):
+    """The model with its injection excess (params overriding the build's), started warm from start with the
+    trim held at 0, run until the lock flag rises and LOCK_HOLD REF cycles more: its lock code (lock_summary),
+    with spe_ps and replaced_pp_ps over the LOCK_HOLD REF cycles (cycle_figures)."""
     prepare(ctx, nmul)
-    name = f"model_lock_n{nmul}"
-    return lock_summary(ctx.run(name, **lock_args(nmul, start)), nmul, name)
+    name = name or f"model_lock_n{nmul}"
+    rep = ctx.run(name, params=params, p0_log=1, **lock_args(nmul, start))
+    out = lock_summary(rep, nmul, name)
+    t1 = rep.t_ps[-1]
+    spe, pp = cycle_figures(rep.p0, rep.t_ps, t1 - LOCK_HOLD * REF_PERIOD * 1e12, t1)
+    out.update({"spe_ps": spe, "replaced_pp_ps": pp})
+    return out
 
 
 def settle_run(ctx, nmul, start, step_ps=STEP_PS):
@@ -707,17 +793,22 @@ def body():
         for k in ("phase_ps", "phase_spread_ps", "alone_period_ps"):
             print(f"inj_{k} = {x[k]:.4f}")
         print(f"inj_excess_ps = {x['excess_ps']:.3f}")
+        for k, v in enumerate(x["cycles_ps"]):
+            print(f"inj_cycle{k}_excess_ps = {v:.3f}")
+        print(f"inj_cycle_sum_ps = {x['cycles_ps'].sum():.3f}")
         for k in ("a1", "phase1_ps", "alone_period1_ps", "excess1_ps"):
             if k in x:
                 print(f"inj_{k} = {x[k]:.4f}")
         print(f"inj_excess_slope_ps_lsb = {x['slope_ps_lsb']:.4f}")
+        if "cycles1_ps" in x:
+            for k, v in enumerate(x["cycle_slopes"]):
+                print(f"inj_cycle{k}_slope_ps_lsb = {v:.4f}")
     measured = ctx.measure(nmul or 8)
-    if nmul:
-        measured += ["INJ_EXCESS_PS", "INJ_EXCESS_A", "INJ_EXCESS_SLOPE"]
     for k, v in ctx.blocks.items():
-        print(f"block_{k.lower()} = {v:.4f}")
+        if not k.startswith("INJ_"):
+            print(f"block_{k.lower()} = {v:.4f}")
     print("note: block parameters at the models' defaults (not measured here): " +
-          ", ".join(k for k in ctx.blocks if k not in measured), file=sys.stderr)
+          ", ".join(k for k in ctx.blocks if k not in measured and not k.startswith("INJ_")), file=sys.stderr)
     if not nmul:
         with dg.phase("mode_change"):
             glitches, fails = mode_change(ctx)
@@ -748,6 +839,15 @@ def body():
     print(f"model_lock_phase_ps = {lock['phase_ps']:.2f}")
     print(f"model_lock_ns = {lock['lock_ns']:.1f}")
     print(f"model_lock_period_ps = {period_ps(ctx, lock['band'], lock['a']):.3f}")
+    print(f"model_spe_ps = {lock['spe_ps']:.3f}")
+    print(f"model_replaced_pp_ps = {lock['replaced_pp_ps']:.3f}")
+    with dg.phase("pull_in_lump"):
+        x = ctx.excess[nmul]
+        lump = model_lock(ctx, nmul, start, params=lump_params(x["excess_ps"], x["slope_ps_lsb"], x["a"], nmul),
+                          name=f"model_lump_n{nmul}")
+    print(f"model_lump_lock_a = {lump['a']:.2f}")
+    print(f"model_lump_spe_ps = {lump['spe_ps']:.3f}")
+    print(f"model_lump_replaced_pp_ps = {lump['replaced_pp_ps']:.3f}")
     with dg.phase("settle"):
         settle = settle_run(ctx, nmul, start)[0]
     if settle is None:

@@ -15,6 +15,7 @@ module model_tb;
     //   +scen=step    lock with the trim held at 0, then +step_ps in the detector's reference input
     //   +warm=1       start warm from +warm_band, +warm_a and +warm_frac with the transistor loop's straps (no
     //                 search, trim held at 0, no count), as the loop bench starts its logic
+    //   +p0_log=1     P0's rising edges in the report
     string scen = "lock";
     int    nsel_strap = 1;
     int    seed = 1;
@@ -79,8 +80,13 @@ module model_tb;
         .T_NS_R(T_NS_R), .T_NS_F(T_NS_F), .K_R(K_R), .K_F(K_F), .FINE(FINE), .FINE_EXP(FINE_EXP),
         .FINE_EXP31(FINE_EXP31), .C0(C0),
         .DELTA_R(DELTA_R), .DELTA_F(DELTA_F), .TAP_PS(TAP_PS), .Q1_R(Q1_R), .Q1_F(Q1_F), .RJ_PS(RJ_PS),
-        .SEED(LINE_SEED), .INJ_EXCESS_PS(INJ_EXCESS_PS),
-        .INJ_EXCESS_A(INJ_EXCESS_A), .INJ_EXCESS_SLOPE(INJ_EXCESS_SLOPE)
+        .SEED(LINE_SEED), .INJ_N(INJ_N), .INJ_EXCESS_A(INJ_EXCESS_A),
+        .INJ_EXCESS_K0(INJ_EXCESS_K0), .INJ_EXCESS_K1(INJ_EXCESS_K1), .INJ_EXCESS_K2(INJ_EXCESS_K2),
+        .INJ_EXCESS_K3(INJ_EXCESS_K3), .INJ_EXCESS_K4(INJ_EXCESS_K4), .INJ_EXCESS_K5(INJ_EXCESS_K5),
+        .INJ_EXCESS_K6(INJ_EXCESS_K6), .INJ_EXCESS_K7(INJ_EXCESS_K7),
+        .INJ_SLOPE_K0(INJ_SLOPE_K0), .INJ_SLOPE_K1(INJ_SLOPE_K1), .INJ_SLOPE_K2(INJ_SLOPE_K2),
+        .INJ_SLOPE_K3(INJ_SLOPE_K3), .INJ_SLOPE_K4(INJ_SLOPE_K4), .INJ_SLOPE_K5(INJ_SLOPE_K5),
+        .INJ_SLOPE_K6(INJ_SLOPE_K6), .INJ_SLOPE_K7(INJ_SLOPE_K7)
     ) u_line (
         .en(bias_en), .refb(refb), .sel(sel), .band(band), .codes(codes), .ina(ina), .inb(inb), .s(s),
         .p0(p0), .p45(p45), .p90(p90), .p135(p135), .p180(p180), .p225(p225), .p270(p270), .p315(p315)
@@ -105,6 +111,9 @@ module model_tb;
             $display("R %0.1f %0d %0d %0d %0d %0d %0d %0d %0.2f", $realtime, band, a, frac, lock, nsel, range_err,
                      $signed(u_ctrl.trim), u_pd.t_b - u_pd.t_a);
     always @(lock) $display("L %0.1f %0d", $realtime, lock);
+    int p0_log = 0;
+    initial void'($value$plusargs("p0_log=%d", p0_log));
+    always @(posedge p0) if (p0_log && rstn) $display("P %0.1f", $realtime);
 
     // PULSE MONITOR: high or low times under 40% of the period in force
     logic watch = 1'b0;

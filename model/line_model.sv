@@ -21,9 +21,25 @@ module line_model #(
     parameter int  SEED    = 1,
     parameter real Q1_R    = 0.0,      // stage 1's starved part beyond a plain stage's, rising (ps x band units)
     parameter real Q1_F    = 0.0,      // the same, falling
-    parameter real INJ_EXCESS_PS = 0.0, // a REF cycle with injection against N free cycles at the same code (ps)
-    parameter real INJ_EXCESS_A = 0.0,  // the code A (sum of the eight edge codes) where INJ_EXCESS_PS holds
-    parameter real INJ_EXCESS_SLOPE = 0.0 // its change a unit of A (ps)
+    // injection excess by cycle k after the injected edge, k = 0 the replaced cycle (to INB's edge)
+    parameter int  INJ_N = 8,           // cycles a REF cycle
+    parameter real INJ_EXCESS_A = 0.0,  // the code A (sum of the eight edge codes) where INJ_EXCESS_K* hold
+    parameter real INJ_EXCESS_K0 = 0.0, // cycle k against a free cycle at the same code (ps)
+    parameter real INJ_EXCESS_K1 = 0.0,
+    parameter real INJ_EXCESS_K2 = 0.0,
+    parameter real INJ_EXCESS_K3 = 0.0,
+    parameter real INJ_EXCESS_K4 = 0.0,
+    parameter real INJ_EXCESS_K5 = 0.0,
+    parameter real INJ_EXCESS_K6 = 0.0,
+    parameter real INJ_EXCESS_K7 = 0.0,
+    parameter real INJ_SLOPE_K0 = 0.0,  // its change a unit of A (ps)
+    parameter real INJ_SLOPE_K1 = 0.0,
+    parameter real INJ_SLOPE_K2 = 0.0,
+    parameter real INJ_SLOPE_K3 = 0.0,
+    parameter real INJ_SLOPE_K4 = 0.0,
+    parameter real INJ_SLOPE_K5 = 0.0,
+    parameter real INJ_SLOPE_K6 = 0.0,
+    parameter real INJ_SLOPE_K7 = 0.0
 ) (
     input  logic        en,            // bias on: the ring runs
     input  logic        refb,
@@ -83,23 +99,36 @@ module line_model #(
 
     // STAGES
     // Transport delays: an edge in flight is never dropped, as in the running ring.
-    // On transistors the cycle after the injected edge and the one that holds REF's fall run long. The whole
-    // excess goes on the ring's first own edge after the injected one, so the detector's zero moves as theirs.
+    // On transistors each cycle after the injected edge runs its own excess (the replaced cycle short, the first
+    // free one and the one that holds REF's fall long). Cycle k's goes on stage 1's falling edge in it, the
+    // replaced cycle's on the one before the INB edge that the injection replaces, so the detector's zero moves
+    // as theirs.
     logic x1;
-    logic injected = 1'b0;
+    int   falls = 1000;     // stage 1's falling edges since the injected one; none yet
     assign x1 = sel ? ina : inb;
 
-    function automatic real excess_ps(input logic [47:0] c);
-        real a;
+    function automatic real excess_ps(input int k, input logic [47:0] c);
+        real a, e, g;
         a = 0.0;
-        for (int k = 0; k < 8; k++) a += c[6*k +: 6];
-        return INJ_EXCESS_PS + INJ_EXCESS_SLOPE * (a - INJ_EXCESS_A);
+        for (int j = 0; j < 8; j++) a += c[6*j +: 6];
+        case (k)
+            0: begin e = INJ_EXCESS_K0; g = INJ_SLOPE_K0; end
+            1: begin e = INJ_EXCESS_K1; g = INJ_SLOPE_K1; end
+            2: begin e = INJ_EXCESS_K2; g = INJ_SLOPE_K2; end
+            3: begin e = INJ_EXCESS_K3; g = INJ_SLOPE_K3; end
+            4: begin e = INJ_EXCESS_K4; g = INJ_SLOPE_K4; end
+            5: begin e = INJ_EXCESS_K5; g = INJ_SLOPE_K5; end
+            6: begin e = INJ_EXCESS_K6; g = INJ_SLOPE_K6; end
+            default: begin e = INJ_EXCESS_K7; g = INJ_SLOPE_K7; end
+        endcase
+        return e + g * (a - INJ_EXCESS_A);
     endfunction
 
     always @(x1) begin
+        if (x1 && sel) falls = 0;
+        else if (!x1 && falls < 1000) falls = falls + 1;
         s[0] <= #(edge_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1) + stage1_ps(band, codes[6*(x1 ? 0 : 1) +: 6], x1)
-                  + jitter_ps() + (injected ? excess_ps(codes) : 0.0)) x1;
-        injected = sel && x1;
+                  + jitter_ps() + ((!x1 && falls <= INJ_N) ? excess_ps(falls % INJ_N, codes) : 0.0)) x1;
     end
     always @(s[0]) s[1] <= #(edge_ps(band, codes[6*(s[0] ? 2 : 3) +: 6], s[0]) + jitter_ps()) s[0];
     always @(s[1]) s[2] <= #(edge_ps(band, codes[6*(s[1] ? 4 : 5) +: 6], s[1]) + jitter_ps()) s[1];

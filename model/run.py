@@ -46,10 +46,10 @@ def build(wd, values, models=None):
 
 class Report:
     """A run's report: per REF cycle (t_ps, band, a, frac, lock, nsel, range_err, trim, INB - INA at the
-    detector in ps), events, glitches."""
+    detector in ps), events, glitches, P0's rising edges (ps, where the run logs them)."""
 
     def __init__(self, text):
-        rows, self.events, self.glitches, self.errors = [], [], [], []
+        rows, self.events, self.glitches, self.errors, p0 = [], [], [], [], []
         for line in text.splitlines():
             w = line.split()
             if not w:
@@ -58,11 +58,14 @@ class Report:
                 rows.append([float(x) for x in w[1:]])
             elif w[0] == "S":
                 self.events.append(w[1:])
+            elif w[0] == "P" and len(w) == 2:
+                p0.append(float(w[1]))
             elif w[0] == "G":
                 self.glitches.append((float(w[1]), int(w[2]), float(w[3])))
             elif line.startswith(("ERROR", "FATAL", "Error")):
                 self.errors.append(line)
         self.cycles = np.array(rows) if rows else np.zeros((0, 9))
+        self.p0 = np.array(p0)
         if not any(e[0] == "end" for e in self.events):
             raise ModelError("model run ended without its end line")
 

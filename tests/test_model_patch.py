@@ -34,8 +34,8 @@ def recorded_model(corner):
     line.t_cal = f["fit_t_cal_ps"] * 1e-12
     blocks = dict(mb.BLOCK_DEFAULTS)
     blocks.update({k[len("block_"):].upper(): v for k, v in f.items() if k.startswith("block_")})
-    blocks.update({"INJ_EXCESS_PS": f["inj_excess_ps"], "INJ_EXCESS_A": f["inj_a"],
-                   "INJ_EXCESS_SLOPE": f.get("inj_excess_slope_ps_lsb", 0.0)})
+    # recorded as the single excess, which the model took on the first free cycle
+    blocks.update(mb.lump_params(f["inj_excess_ps"], f.get("inj_excess_slope_ps_lsb", 0.0), f["inj_a"], NMUL))
     return line, blocks, f
 
 
