@@ -66,17 +66,51 @@ in the loop's run, 'Design failures'), and the injected edge has its own delay f
 injection excess. The detector reads zero where N free periods plus the excess make the REF period, so the
 transistor loop locks where the line alone runs the excess over N faster than the REF period over N.
 
-`line_model` carries it as INJ_EXCESS_PS at the code INJ_EXCESS_A, with a change of INJ_EXCESS_SLOPE a unit of
-A (A being the sum of the eight edge codes). The whole excess goes on the ring's first own edge after the injected
-one (stage 1's next edge, from INB). Only the sum counts for the detector, and splitting it between the two long
-cycles would need a second figure that no block bench reads apart.
+`line_model` carries it cycle by cycle after the injected edge: INJ_EXCESS_K0 to K7 (cycle 0 the replaced one,
+1 to N - 1 the free ones after the injected edge), each with its change a unit of A (INJ_SLOPE_K0 to K7) about
+the code INJ_EXCESS_A (A being the sum of the eight edge codes), for the N of INJ_N. Cycle k's excess goes on
+stage 1's falling edge in that cycle; the replaced cycle's goes on the one before the INB edge that the
+injection replaces, so the detector sees it as on transistors. Until review R34 the model took the single excess
+on the first free cycle: the detector's zero was the same, but the replaced cycle ran as long as the others, so
+the model's static phase error and replaced cycle were not the transistors'.
 
 The bench measures it where the fit was shifted last (`excess_ps`): mdll_core with its codes held there and no
 logic (the injected deck, 5 ps steps, INB - INA over 2 REF cycles after the first two windows). The excess is
 that INB - INA plus the REF period, less N periods of the line alone at the same code (the shift's own run). It
 does not include the detector's flip, which the detector model carries. Where that excess puts the model's own
 lock code on the fit 8 LSB or more away, the bench reads the excess there too (the line alone and the injected
-deck once more) and takes a straight line in A between the two codes. Each injected deck took under a minute; we
+deck once more) and takes a straight line in A between the two codes, each cycle's excess likewise.
+
+The same injected deck reads P0's rising edges too. Over the same REF cycles it gives each cycle's length less
+the line-alone period (`inj_cycle0_excess_ps` ...), averaged. The replaced cycle runs from the P0 edge before the
+injected one to where the free ring's would have come: the injected edge plus that cycle's INB - INA. The cycles
+then add up to the single excess but for the deck's own settling: the bench stops with an error where their sum
+(`inj_cycle_sum_ps`) and the single excess differ by more than 0.5 ps plus the spread of INB - INA over the REF
+cycles read. The model's lock run then gives its static phase error and replaced cycle over its 32 REF cycles
+after the lock flag (`model_spe_ps`, `model_replaced_pp_ps`, the loop bench's definitions of spe_ps and dj_pp_ps),
+and the same with the single excess on the first free cycle (`model_lump_*`).
+
+Figures of `signoff sim signoff/mdll.toml model --corner tt --at nmul=N` on commit b37b7db (2026-12-25, the
+drawn line), against the transistor loop on the drawn line (review R34):
+
+| figure (ps) | tt, 8 | tt, 6 |
+|---|---|---|
+| injection excess, `inj_excess_ps` | 5.97 | -8.50 |
+| cycle 0 (replaced) | -18.40 | -16.51 |
+| cycle 1 | 15.55 | 0.07 |
+| cycle 2, 3 | -0.31, -0.30 | -0.41, 8.93 |
+| cycle 4, 5 | 9.76, -0.19 | -0.30, -0.31 |
+| cycle 6, 7 | -0.19, -0.18 | |
+| sum of the cycles | 5.73 | -8.53 |
+| model's static phase error, per cycle / single excess | 21.95 / 1.27 | 15.61 / 4.19 |
+| model's replaced cycle p-p, per cycle / single excess | 35.80 / 8.10 | 26.10 / 12.20 |
+| transistors' spe_ps / dj_pp_ps | 23.04 / 43.98 | 24.24 / 36.27 |
+
+At tt, N = 8 the sum falls 0.24 ps short of the single excess (INB - INA spread 0.38 ps): the replaced cycle to
+the free ring's edge holds within 0.04 ps over the two REF cycles read while INB - INA still falls. The long
+cycle that holds REF's falling edge is cycle 4 at N = 8 and cycle 3 at N = 6; at N = 6 the first free cycle does
+not run long. The model's static phase error still falls short of the transistors' at N = 6 (15.6 against
+24.2 ps); why is not yet known (the deck runs with INB - INA at -9.5 ps, the locked loop near zero). Each injected deck took under a minute; we
 did not try a smaller deck of line, ref_buf, sel_gen and divider, which could save only part of that.
 
 How much it moves with the code:
