@@ -221,9 +221,9 @@ trust.
    * - R34
      - the loop bench's injection check reads sel_gen's SEL, which the multiplexer sees as selb 83 to 95 ps later; REF is an ideal 50% pulse; the model's single injection excess is the net of three cycles, so its implied static phase error has the wrong sign
      - medium
-     - the injection check reads the multiplexer's own selb beside SEL (benches/loop.py, injection_misses); REF's duty from ref_buf's input at 45% and 55% (loop, --at ref_duty); the model takes the injection excess cycle by cycle after the injected edge, measured on the injected deck, and prints its static phase error and replaced cycle at lock (benches/model.py, line_model; The loop's model, Injection excess)
+     - the injection check reads the multiplexer's own selb beside SEL (benches/loop.py, injection_misses); REF at ref_buf's input with 50 ps edges, its duty at 45% and 55% (loop, --at ref_duty; make ref_duty, outside CI); the model takes the injection excess cycle by cycle after the injected edge, measured on the injected deck, and prints its static phase error and replaced cycle at lock (benches/model.py, line_model; The loop's model, Injection excess)
      - tests/test_loop_bench.py (selb 95, 900 and 1100 ps behind SEL on synthetic waves); loop at every corner; tests/test_model_cycles.py (cycles, their sum and the spe on synthetic edges); model at tt, N = 8 and 6
-     - the test passes; the CI result is in the README; model at tt on commit b37b7db: cycles -18.40, +15.55, ..., +9.76 (cycle 4) ps at N = 8, sum 5.73 against 5.97; the model's spe 21.95 ps (1.27 with the single excess) against the transistors' 23.04, replaced cycle 35.80 against 43.98; at N = 6 spe 15.61 (4.19) against 24.24, still short
+     - the test passes; the CI result is in the README; model at tt on commit b37b7db: cycles -18.40, +15.55, ..., +9.76 (cycle 4) ps at N = 8, sum 5.73 against 5.97; the model's spe 21.95 ps (1.27 with the single excess) against the transistors' 23.04, replaced cycle 35.80 against 43.98; at N = 6 spe 15.61 (4.19) against 24.24, still short; make ref_duty (tt, N = 8, 2026-12-25): spe 19.234 ps at 45% and 19.683 at 55% against 23.044 at 50%, the lock code 2.4 to 2.5 LSB lower, locked with no drops
    * - C1
      - stage 1 cannot match by KF
      - high

@@ -152,6 +152,16 @@ tap90_error'); at sf and fs, N = 6 the duty trim ends on its stop.
 | DQS duty after trim, N = 6, five samples (%) | 48 to 52 | 49.583 to 50.372 | 49.801 to 50.376 | 49.084 to 50.279 | 48.524 to 49.392 | 48.267 to 49.600 |
 | DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
 
+REF's duty at ref_buf's input (make ref_duty: the loop at tt, N = 8, REF with 50 ps edges; review R34; the loop
+bench of 691eed5, 2026-12-25; the 50% column from the CI):
+
+| loop, tt, N = 8, REF duty | 45% | 50% | 55% |
+|---|---|---|---|
+| static phase error (ps, limit 15) | 19.234 | 23.044 | 19.683 |
+| replaced cycle p-p (ps, limit 25) | 40.189 | 43.982 | 41.415 |
+| lock code, window mean of A | 250.62 | 253.00 | 250.47 |
+| locked, lock drops | 1, 0 | 1, 0 | 1, 0 |
+
 ![tuning range by band and corner](doc/tuning.png)
 ![loop from reset to lock, tt, N = 8, cold start (CI of 7c91d67)](doc/lock_tt.png)
 
@@ -286,7 +296,8 @@ image). On a fresh machine:
 
 `make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss stay on the
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
-time, at tt, N = 8 (about an hour of one CPU). `make sweeps` runs, outside the sign-off, the tap and duty benches at
+time, at tt, N = 8 (about an hour of one CPU). `make ref_duty` runs the loop at tt, N = 8 with REF at 45% and
+55% duty, two runs side by side, about 35 minutes. `make sweeps` runs, outside the sign-off, the tap and duty benches at
 every corner and sample (about 240 run-minutes, four side by side), the tap bench without mismatch, and the line
 bench with its carries and sum check in every band (161 to 176 CPU-minutes a corner; three or four corners at a time
 with two step sessions each, so that no more ngspice runs than cores share the machine); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
