@@ -153,7 +153,7 @@ tap90_error'); at sf and fs, N = 6 the duty trim ends on its stop.
 | DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
 
 REF's duty at ref_buf's input (make ref_duty: the loop at tt, N = 8, REF with 50 ps edges; review R34; the loop
-bench of 691eed5, 2026-12-25; the 50% column from the CI):
+bench of 691eed5, 2026-12-25; the 50% column from the CI of cf856e3, the same start):
 
 | loop, tt, N = 8, REF duty | 45% | 50% | 55% |
 |---|---|---|---|
