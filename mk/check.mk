@@ -1,6 +1,8 @@
 # Tests and sign-off.
 #   make loop     the whole transistor loop at tt (N = 6 and 8), as the sign-off runs it; ends 0 when both lock
 #   make ripple   the locked loop under 20 mV of supply ripple at 1 MHz, tt, N = 8 (a stretch row, outside CI)
+#   make inject   the line's front in the injected cycle against the free ones, and selb's margin, at tt, N = 8
+#                 (reviews R30 and R31, outside CI)
 #   make sweeps   outside CI: the tap and duty benches at every corner and sample, the tap bench without
 #                 mismatch, and the line bench with its carries and sum check in every band (signoff sim
 #                 exits 1 on a missed row, which does not stop the target)
@@ -9,7 +11,7 @@
 #   make check    the tests (pytest) and the whole sign-off: the core's configuration started first, the tests and
 #                 the drawn line's configuration (DRC, LVS, extraction, its ring bench) beside it (mk/check.sh); the
 #                 last line is the core's verdict
-.PHONY: check test loop ripple sweeps ref_duty signoff
+.PHONY: check test loop ripple inject sweeps ref_duty signoff
 
 test: netlist rtl layout
 	python3 -m pytest -q tests
@@ -21,6 +23,9 @@ loop: netlist rtl layout
 
 ripple: netlist rtl layout
 	signoff sim mk/ripple.toml ripple --corner tt --at nmul=8 --out build/ripple
+
+inject: netlist rtl layout
+	signoff sim mk/inject.toml inject --corner tt --at nmul=8 --out build/inj
 
 ref_duty: netlist rtl layout
 	for d in 45 55; do signoff sim signoff/mdll.toml loop --corner tt --at nmul=8 --at ref_duty=$$d \
