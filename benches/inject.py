@@ -11,11 +11,13 @@ band is known but A is not, a fixed search of the line alone in that band (two c
 Prints, means over the cycles read: s4_inb_inj_ps and s4_inb_free_ps (S4's fall to INB's rise, in the
 injected cycle and in the free ones), s4_inb_diff_ps (injected less free), in_y1_inj_ps (INA's rise to Y1's) and
 in_y1_free_ps (INB's rise to Y1's), in_y1_diff_ps, front_diff_ps (the sum of both differences: what the front
-takes off the replaced cycle), free_spread_ps (the largest spread of S4 -> INB over the free cycles), then
-sel_fall_ps (SEL's fall after the injected P0 rise), selb_rise_ps (selb's mid-swing rise after SEL's fall),
-selb_margin_ps (INB's next fall less selb's mid-swing rise, both mid-swing) and selb_settle_margin_ps (INB's
-next fall less selb's 90% point), first_free_excess_ps (the cycle after the injected one less the mean of the
-later free cycles, at P0), band and acode.
+takes off the replaced cycle), ring_inj_ps, ring_free_ps and ring_diff_ps (Y1's fall to INB's next rise: the
+half period through the stages to the detector, S4 -> INB with it), free_spread_ps (the largest spread of
+S4 -> INB over the free cycles), then sel_fall_ps (SEL's fall after the injected P0 rise), selb_rise_ps (selb's
+mid-swing rise after SEL's fall), selb_margin_ps (INB's next fall less selb's mid-swing rise, both mid-swing;
+the least over the cycles) and selb_settle_margin_ps (INB's next fall less selb's 90% point, the least),
+first_free_excess_ps (the cycle after the injected one less the mean of the later free cycles, at P0), band and
+acode. Wanted (review R30, R31): the injected and free delays within 1 ps, selb settled 50 ps before INB's fall.
 """
 import os
 import sys
@@ -142,14 +144,14 @@ def body():
     if refs.size < CYCLES:
         raise dg.BenchError(f"{refs.size} REF cycles read, {CYCLES} run")
     ina, inb_r, inb_f = edges("ina", "rise"), edges("inb", "rise"), edges("inb", "fall")
-    s4_f, y1_r, p0_r = edges("s4", "fall"), edges("y1", "rise"), edges("p0", "rise")
+    s4_f, y1_r, y1_f, p0_r = edges("s4", "fall"), edges("y1", "rise"), edges("y1", "fall"), edges("p0", "rise")
     sel_f, selb_r = edges("sel", "fall"), edges("selb", "rise")
     selb_settled = edges("selb", "rise", level=SETTLE_LEVEL * vdd, hysteresis=0.05 * vdd)
 
-    def last_before(x, tt, what):
-        before = x[(x < tt) & (x > tt - period / 2)]
+    def last_before(x, tt, what, span=None):
+        before = x[(x < tt) & (x > tt - (span or period / 2))]
         if before.size == 0:
-            raise dg.BenchError(f"no {what} within half a period before {tt * 1e9:.3f} ns")
+            raise dg.BenchError(f"no {what} within {(span or period / 2) * 1e12:.0f} ps before {tt * 1e9:.3f} ns")
         return float(before[-1])
 
     def first_after(x, tt, what, span=None):
@@ -158,8 +160,8 @@ def body():
             raise dg.BenchError(f"no {what} within {(span or period) * 1e12:.0f} ps after {tt * 1e9:.3f} ns")
         return float(after[0])
 
-    f = {k: [] for k in ("s4_inj", "s4_free", "y1_inj", "y1_free", "spread", "sel", "selb", "margin",
-                          "settle", "excess")}
+    f = {k: [] for k in ("s4_inj", "s4_free", "y1_inj", "y1_free", "ring_inj", "ring_free", "spread", "sel",
+                          "selb", "margin", "settle", "excess")}
     for r in refs:
         t_ina = one(ina[(ina > r) & (ina < r + period / 2)], f"INA rises within half a period of REF's at "
                     f"{r * 1e9:.2f} ns")
@@ -167,6 +169,7 @@ def body():
         if tab[f"v({names['sel']})"][np.searchsorted(t, t_ina)] < vdd / 2:
             raise dg.BenchError(f"the select window closed at INA's rise at {t_ina * 1e9:.2f} ns")
         f["s4_inj"].append(t_inb - last_before(s4_f, t_inb, "S4 fall"))
+        f["ring_inj"].append(t_inb - last_before(y1_f, t_inb, "Y1 fall", period))
         f["y1_inj"].append(first_after(y1_r, t_ina, "Y1 rise") - t_ina)
         # free cycles: the INB rises after the injected one, up to the next REF edge
         free = inb_r[(inb_r > t_inb + period / 2) & (inb_r < r + REF_PERIOD - period / 2)]
@@ -176,6 +179,7 @@ def body():
         s4 = np.array([x - last_before(s4_f, x, "S4 fall") for x in free])
         f["s4_free"].append(s4.mean())
         f["spread"].append(np.ptp(s4))
+        f["ring_free"].append(np.mean([x - last_before(y1_f, x, "Y1 fall", period) for x in free]))
         f["y1_free"].append(np.mean([first_after(y1_r, x, "Y1 rise") - x for x in free]))
         t_p0 = first_after(p0_r, t_ina, "P0 rise")
         t_sel = first_after(sel_f, t_p0, "SEL fall", span=REF_PERIOD / 2)
@@ -201,6 +205,9 @@ def body():
     print(f"in_y1_free_ps = {ps['y1_free'].mean():.2f}")
     print(f"in_y1_diff_ps = {(ps['y1_inj'] - ps['y1_free']).mean():.2f}")
     print(f"front_diff_ps = {(ps['s4_inj'] - ps['s4_free'] + ps['y1_inj'] - ps['y1_free']).mean():.2f}")
+    print(f"ring_inj_ps = {ps['ring_inj'].mean():.2f}")
+    print(f"ring_free_ps = {ps['ring_free'].mean():.2f}")
+    print(f"ring_diff_ps = {(ps['ring_inj'] - ps['ring_free']).mean():.2f}")
     print(f"free_spread_ps = {ps['spread'].max():.2f}")
     print(f"sel_fall_ps = {ps['sel'].mean():.2f}")
     print(f"selb_rise_ps = {ps['selb'].mean():.2f}")

@@ -27,7 +27,8 @@ XDPA INA SEL  YDA VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58
 XDNB INB SEL  YDB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPB INB selb YDB VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummy stage inputs: the gate area and devices of a dcell input (XSN 1.5 lvt, XSP 3 um); in the layout each
-* dummy output carries a metal2 wire as long as Y's lane and pin, and no wire stand-in remains here
+* dummy output runs on into the line's channel on a track of Y1's length (YDB beside S4, as Y1 is), and no wire
+* stand-in remains here
 XLNA VSS YDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XLPA VDD YDA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLNB VSS YDB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

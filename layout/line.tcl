@@ -33,8 +33,10 @@ set ht [size tap_buf height]
 set wt [size tap_buf width]
 
 # channel tracks on metal3, levels from the stage row down: the multiplexer's own nets (left of the stages) share
-# levels with the stage hops, so the channel, which every stage output crosses to its tap, stays short
-set level {S1 0 SEL 0 S2 1 INB 1 S3 2 INA 2 S4 3 Y1 4 REFB 5}
+# levels with the stage hops, so the channel, which every stage output crosses to its tap, stays short. A VSS
+# shield runs between INB and INA, and each dummy output has a track of Y1's length: YDB beside S4 as Y1 is,
+# YDA beside REFB (review R30)
+set level {S1 0 SEL 0 S2 1 INB 1 S3 2 SHIELD 2 YDB 2 S4 3 INA 3 Y1 4 YDA 4 REFB 5}
 set pitch 1.0
 set hc [expr {0.9 + [tcl::mathfunc::max {*}[dict values $level]] * $pitch + 1.0}]
 set ytap 0.0
@@ -160,8 +162,9 @@ foreach k {1 2 3 4} {
     m2 $xo($k) $yrow $ychan
 }
 # trims (um) on the longest hop's length, set from the extraction so that the four stage outputs carry equal
-# wire: the hops' neighbours on the channel differ
-set trim {S1 4.8 S2 -3.1 S3 3.9 S4 -5.2}
+# wire: the hops' neighbours on the channel differ. S4's is 3 um shorter for YDB's track beside it; S4 still
+# carries 0.34 fF more than before that track (9.89 against 9.54 fF), its far end having no neighbour to give up
+set trim {S1 4.8 S2 -3.1 S3 3.9 S4 -8.2}
 set len(S1) [net S1 [list $xo(1) $xi(2)] {} {} [expr {$longest + [dict get $trim S1]}] right]
 set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} [expr {$longest + [dict get $trim S2]}] left]
 set len(S3) [net S3 [list $xo(3) $xi(4)] {} {} [expr {$longest + [dict get $trim S3]}] left]
@@ -176,11 +179,21 @@ set xport $xout1
 set xref_in [expr {$xtref + [pin tap_buf IN]}]
 set len(REFB) [net REFB [list [pin mux_front A]] [list $xref_in] [list $xport] [expr {$len(S4) + $refb_more}] right]
 set len(SEL) [net SEL [list [pin mux_front SEL]] {} [list $xport]]
-# INA drops one level further than INB, across INB's track (a crossing that both nets see alike). The two tracks
-# have other neighbours, and 2 um more on INA's gives the detector inputs equal totals (extraction: 6.38 and
-# 6.37 fF); what each drives through the multiplexer is not equal (Y1 against YDB)
+# INA drops two levels further than INB, across INB's track and the shield (a crossing that both nets see alike)
 set len(INB) [net INB [list [pin mux_front INB]] {} [list $xport]]
-set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport] [expr {$len(INB) + 2.0}] right]
+set len(INA) [net INA [list [pin mux_front INA]] {} [list $xport]]
+# the shield from the VSS ring past INB's pin, on a stack to the ring
+set xshield [expr {[lindex $pring 0] + 0.145}]
+net SHIELD {} {} [list $xshield [expr {[pin mux_front INB] + 0.5}]]
+dev::via2 $xshield $ytrack(SHIELD)
+dev::via1 $xshield $ytrack(SHIELD)
+# dummy outputs: Y1's track length each, from the dummy's plate outward, plus trims (um). At Y1's length YDB
+# carried 6.37 fF against Y1's 5.91 and INB still rose 3.9 ps early in the injected cycle (inject bench, tt,
+# N = 8): INB's load there also lacks Y1's floating share, so YDB runs 4.5 um longer. YDA, driven only by the
+# idle INA, runs under INA's track and is cut to about Y1's wire
+set dummy_trim {YDB 4.5 YDA -7.5}
+set len(YDB) [net YDB [list [pin mux_front YDB]] {} {} [expr {$len(Y1) + [dict get $dummy_trim YDB]}] right]
+set len(YDA) [net YDA [list [pin mux_front YDA]] {} {} [expr {$len(Y1) + [dict get $dummy_trim YDA]}] left]
 
 proc port {name layer x y} {
     dev::label $name $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]

@@ -174,18 +174,18 @@ proc mux_front::side {axis in out dummy gates} {
     dev::rect poly [expr {$lg - 0.075}] [expr {$yn + 1.5}] [expr {$lg + 0.075}] $yp
     poly_contact $lg $yd 1
     dev::rect m1 [expr {$dummy_x - 0.16}] [expr {$yd - 0.115}] [expr {$lg + 0.145}] [expr {$yd + 0.115}]
-    # A poly plate between the rows and a metal2 plate over the dummy stage input add to the dummy output,
-    # which carries less wire than Y does in the line.
+    # A poly plate between the rows and a metal2 plate over the dummy stage input add to the dummy output; the
+    # plate runs down to the tile's edge, where the line takes the dummy output into its channel beside Y's track.
     set x1 [expr {$axis + $inverter + 0.82}]
     set x2 [expr {$axis + $half_right - 0.7}]
     dev::rect poly $x1 [expr {$tn + 0.2}] $x2 [expr {$yp - 0.2}]
-    dev::rect m2 [expr {$x1 + 0.5}] $yn $x2 [expr {$yp + 3.0}]
+    dev::rect m2 [expr {$x1 + 0.5}] 0 $x2 [expr {$yp + 3.0}]
     dev::via1 [expr {$l1 + 0.2}] $yd
     foreach x [list $l1 $l2] {
         dev::rect li [expr {$x - 0.085}] 0.31 [expr {$x + 0.085}] [expr {$yn + 0.06}]
         dev::rect m1 [expr {$x - 0.115}] [expr {$yp + 3.0}] [expr {$x + 0.115}] [expr {$height - 0.24}]
     }
-    return [dict create in $in_x out $out_x]
+    return [dict create in $in_x out $out_x dummy [expr {($x1 + 0.5 + $x2) / 2.0}]]
 }
 
 proc mux_front::draw {name} {
@@ -254,5 +254,7 @@ proc mux_front::draw {name} {
         SEL [list [dev::q $sel_x] $input_pin metal2] \
         Y [list [dev::q $axis] [dev::q [expr {($yn + 0.32) / 2.0}]] metal2] \
         INA [list [dev::q [expr {2.0 * $axis - [dict get $a out]}]] $out_pin metal2] \
-        INB [list [dev::q [dict get $b out]] $out_pin metal2]]]
+        INB [list [dev::q [dict get $b out]] $out_pin metal2] \
+        YDA [list [dev::q [expr {2.0 * $axis - [dict get $a dummy]}]] $input_pin metal2] \
+        YDB [list [dev::q [dict get $b dummy]] $input_pin metal2]]]
 }
