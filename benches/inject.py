@@ -16,6 +16,7 @@ half period through the stages to the detector, S4 -> INB with it), free_spread_
 S4 -> INB over the free cycles), then sel_fall_ps (SEL's fall after the injected P0 rise), selb_rise_ps (selb's
 mid-swing rise after SEL's fall), selb_margin_ps (INB's next fall less selb's mid-swing rise, both mid-swing;
 the least over the cycles) and selb_settle_margin_ps (INB's next fall less selb's 90% point, the least),
+selb_open_ps (selb's mid-swing fall, the window's opening, before INA's injected rise, the least),
 first_free_excess_ps (the cycle after the injected one less the mean of the later free cycles, at P0), band and
 acode. Wanted (review R30, R31): the injected and free delays within 1 ps, selb settled 50 ps before INB's fall.
 """
@@ -145,7 +146,7 @@ def body():
         raise dg.BenchError(f"{refs.size} REF cycles read, {CYCLES} run")
     ina, inb_r, inb_f = edges("ina", "rise"), edges("inb", "rise"), edges("inb", "fall")
     s4_f, y1_r, y1_f, p0_r = edges("s4", "fall"), edges("y1", "rise"), edges("y1", "fall"), edges("p0", "rise")
-    sel_f, selb_r = edges("sel", "fall"), edges("selb", "rise")
+    sel_f, selb_r, selb_f = edges("sel", "fall"), edges("selb", "rise"), edges("selb", "fall")
     selb_settled = edges("selb", "rise", level=SETTLE_LEVEL * vdd, hysteresis=0.05 * vdd)
 
     def last_before(x, tt, what, span=None):
@@ -161,7 +162,7 @@ def body():
         return float(after[0])
 
     f = {k: [] for k in ("s4_inj", "s4_free", "y1_inj", "y1_free", "ring_inj", "ring_free", "spread", "sel",
-                          "selb", "margin", "settle", "excess")}
+                          "selb", "margin", "settle", "excess", "open")}
     for r in refs:
         t_ina = one(ina[(ina > r) & (ina < r + period / 2)], f"INA rises within half a period of REF's at "
                     f"{r * 1e9:.2f} ns")
@@ -169,6 +170,7 @@ def body():
         if tab[f"v({names['sel']})"][np.searchsorted(t, t_ina)] < vdd / 2:
             raise dg.BenchError(f"the select window closed at INA's rise at {t_ina * 1e9:.2f} ns")
         f["s4_inj"].append(t_inb - last_before(s4_f, t_inb, "S4 fall"))
+        f["open"].append(t_ina - last_before(selb_f, t_ina, "selb fall", REF_PERIOD / 2))
         f["ring_inj"].append(t_inb - last_before(y1_f, t_inb, "Y1 fall", period))
         f["y1_inj"].append(first_after(y1_r, t_ina, "Y1 rise") - t_ina)
         # free cycles: the INB rises after the injected one, up to the next REF edge
@@ -213,6 +215,7 @@ def body():
     print(f"selb_rise_ps = {ps['selb'].mean():.2f}")
     print(f"selb_margin_ps = {ps['margin'].min():.2f}")
     print(f"selb_settle_margin_ps = {ps['settle'].min():.2f}")
+    print(f"selb_open_ps = {ps['open'].min():.2f}")
     print(f"first_free_excess_ps = {ps['excess'].mean():.2f}")
 
 

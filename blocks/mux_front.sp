@@ -11,10 +11,11 @@ XNA INA A VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58
 XPA INA A VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNB INB B VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPB INB B VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* select inverter: SELB for the transmission gates; three times minimum: at minimum size selb's drawn wire (6 fF,
-* beside SEL) made the window open late and the injected cycle ran 95 ps long at tt, N = 8 (model's excess, 6 ps here)
-XNS selb SEL VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XPS selb SEL VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* select inverter: SELB for the transmission gates; 4.5 times minimum: at minimum size selb's drawn wire (6 fF,
+* beside SEL) made the window open late and the injected cycle ran 95 ps long at tt, N = 8 (model's excess, 6 ps
+* here); at three times, selb settled after INB's next fall had begun (review R31)
+XNS selb SEL VSS VSS sky130_fd_pr__nfet_01v8 W=1.89 L=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+XPS selb SEL VDD VDD sky130_fd_pr__pfet_01v8 W=3.78 L=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 * transmission gates into Y (the stage 1 dcell input, 4.5 um of gate): W 2 + 4 keeps the gate's resistance
 * below the inverters' so the pass adds little delay; N lvt for speed at ss
 XTNA INA SEL  Y VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

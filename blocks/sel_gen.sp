@@ -69,14 +69,17 @@ XMSFN seln FB ms1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 
 XMSCN seln P0B ms1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMS2N ms1 Q ms2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMS3N ms2 ENL VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* PMOS: Q || ENL || (FB in series with P0B); the series pair 1.68 each (two high) closes the window on P0's rise
-XMSFP seln FB msp VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMSCP msp P0B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* PMOS: Q || ENL || (FB in series with P0B); the series pair 5.04 each (two high) closes the window on P0's rise
+* fast enough for the output inverter below (review R31)
+XMSFP seln FB msp VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XMSCP msp P0B VDD VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 XMS2P seln Q VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMS3P seln ENL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* output inverter P/N 2.0/1.0: SEL drives mux_front's select (7.3 um of gate; 15 fF with wire) with ~45 ps edges
-XMSOP SEL seln VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSON SEL seln VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output inverter P/N 6.0/3.0: SEL drives mux_front's select (its pass gates, its select inverter and their
+* wire). At 2.0/1.0 SEL fell 168 ps after P0's injected rise and the multiplexer's selb rose 95 ps later, after
+* INB's next fall had begun, and the first free cycle ran 16 ps long (review R31)
+XMSOP SEL seln VDD VDD sky130_fd_pr__pfet_01v8 W=6.0 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSON SEL seln VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 *
 * ---- INJ: static master-slave flip-flop, SEL sampled on REF's rise ----
 * clock inverters ckb = NOT REF, ck = NOT ckb: minimum, they set the sampling instant near ref_buf's delay

@@ -220,7 +220,7 @@ proc mux_front::draw {name} {
 
     # select inverter, left of A's dummy stage input; its output rises across the tracks
     dev::mirror $axis {
-        set sel_x [inverter [expr {$axis + $select}] 1.26 2.52 1]
+        set sel_x [inverter [expr {$axis + $select}] 1.89 3.78 1]
         set drain [expr {$axis + $select}]
         via $drain [expr {$yn + 0.21}]
         via $drain [expr {$yp + 0.16}]
