@@ -163,7 +163,7 @@ foreach k {1 2 3 4} {
 }
 # trims (um) on the longest hop's length, set from the extraction so that the four stage outputs carry equal
 # wire: the hops' neighbours on the channel differ. S4's is 3 um shorter for YDB's track beside it; S4 still
-# carries 0.34 fF more than before that track (9.89 against 9.54 fF), its far end having no neighbour to give up
+# carries 0.46 fF more than before that track (10.00 against 9.54 fF), its far end having no neighbour to give up
 set trim {S1 4.8 S2 -3.1 S3 3.9 S4 -8.2}
 set len(S1) [net S1 [list $xo(1) $xi(2)] {} {} [expr {$longest + [dict get $trim S1]}] right]
 set len(S2) [net S2 [list $xo(2) $xi(3)] {} {} [expr {$longest + [dict get $trim S2]}] left]
@@ -189,9 +189,9 @@ dev::via2 $xshield $ytrack(SHIELD)
 dev::via1 $xshield $ytrack(SHIELD)
 # dummy outputs: Y1's track length each, from the dummy's plate outward, plus trims (um). At Y1's length YDB
 # carried 6.37 fF against Y1's 5.91 and INB still rose 3.9 ps early in the injected cycle (inject bench, tt,
-# N = 8): INB's load there also lacks Y1's floating share, so YDB runs 4.5 um longer. YDA, driven only by the
-# idle INA, runs under INA's track and is cut to about Y1's wire
-set dummy_trim {YDB 4.5 YDA -7.5}
+# N = 8): INB's load there also lacks Y1's floating share, so YDB runs 8 um longer (7.36 fF), short of S3's
+# track. YDA, driven only by the idle INA, runs under INA's track and is cut to about Y1's wire
+set dummy_trim {YDB 8.0 YDA -7.5}
 set len(YDB) [net YDB [list [pin mux_front YDB]] {} {} [expr {$len(Y1) + [dict get $dummy_trim YDB]}] right]
 set len(YDA) [net YDA [list [pin mux_front YDA]] {} {} [expr {$len(Y1) + [dict get $dummy_trim YDA]}] left]
 
