@@ -3,19 +3,13 @@
 The model (benches/model.py) runs first at the corner: the blocks measured, the line fitted from its block runs
 alone, and the injection excess measured. It finds where the count search leaves the loop (the search's band and
 the code at which the free ring runs at the target period, search_band and search_a) and pulls in from there with
-<<<<<<< HEAD
-the trim held at 0 (model_lock_*). At a PULL_IN corner (tt) mdll_core (every analog block as transistors) starts
-in that band at the code where the search's worst accepted count leaves it, on the slow side (review R32:
+the trim held at 0 (model_lock_*; model_spe_ps and model_replaced_pp_ps over its 32 REF cycles after the lock
+flag, read as spe_ps and dj_pp_ps below). At a PULL_IN corner (tt) mdll_core (every analog block as transistors)
+starts in that band at the code where the search's worst accepted count leaves it, on the slow side (review R32:
 handover_period_ps, handover_lsb from the search's code), with a phase error of its own (START_PHASE_PS), so that
 the transistor loop must pull in and lock within the run; at the other corners it starts at the model's lock
-code, with the model's INB - INA as its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
-=======
-the trim held at 0 (model_lock_*; model_spe_ps and model_replaced_pp_ps over its 32 REF cycles after the lock
-flag, read as spe_ps and dj_pp_ps below). At a PULL_IN corner (tt) mdll_core (every analog block as transistors) starts
-at that same search start with a phase error of its own (START_PHASE_PS), so that the transistor loop must pull in
-and lock within the run; at the other corners it starts at the model's lock code, with the model's INB - INA as
-its phase (the specification's two runs: the model's pull-in, the transistors started at the lock code). The DC
->>>>>>> r34m
+code, with the model's INB - INA as its phase (the specification's two runs: the model's pull-in, the transistors
+started at the lock code). The DC
 operating point holds the bias up and the start codes on the blocks' inputs, the ring is launched from its stage
 nodes, and the logic (mdll_ctrl) starts warm from the same codes (no bias settle, the band search skipped, the trim
 held at 0 by the straps). The deck hands the blocks' inputs to the logic once its reset has ended, and the logic
