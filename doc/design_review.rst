@@ -197,15 +197,15 @@ trust.
    * - R30
      - the injected edge reaches the detector 12.6 ps early: with SEL high INB drives the dummy YDB (4.39 fF) instead of Y1 (5.84 fF) and loses Y1's opposing coupling; INA and INB couple by 1.33 fF, REFB to S4 by 0.76 fF; INA to Y1 is 5.3 ps faster than INB to Y1; -17.9 ps on the replaced cycle at tt, N = 8
      - high
-     - not built yet: INB's load the same in both select states and INA's path to Y1 matched to INB's (dummies with Y1's length and neighbours, a shield between INA and INB, or the detector fed from its own inverters off REFB and S4)
-     - a block bench of the injected core deck (S4 to INB and INA to Y1, injected against free cycles), not built
-     - open (inab_paths on the pending list)
+     - the multiplexer kept; INB's load alike in both states: a VSS shield between the INA and INB tracks, each dummy output on a channel track of its own (YDB beside S4 as Y1 is, 8 um longer than Y1's for Y1's floating share), S4's hop 3 um shorter (layout/line.tcl, layout/mux_front.tcl; doc/layout.md, the injected edge)
+     - block bench inject (benches/inject.py, make inject, outside CI: S4 to INB and INA to Y1, injected against free cycles) at the seven points with a band; loop at tt, N = 8 and 6
+     - make inject on commit 53b9507 (2026-12-25): S4 to INB -0.73 ps at tt, N = 8 (was -11.5), -0.84 to -2.60 elsewhere, within 1 ps at four of the seven points; INA to Y1 still 1.56 to 5.18 ps faster than INB to Y1 (REFB's edge twice as steep as S4's; inab_paths, open); loop results in the README
    * - R31
      - the select window closes on the ring's next edge: selb falls 4 ps after INB's next falling edge has started to pull Y1, and the first free cycle runs 15.8 ps long at tt, N = 8
      - high
-     - not built yet: SEL and SELB from sel_gen, the close early enough that selb settles at least 50 ps before INB's next edge
-     - the same block bench, not built
-     - open
+     - sel_gen's output inverter (6/3 um) and closing pair (5.04 um) three times wider, the multiplexer's select inverter 4.5 times minimum (blocks/sel_gen.sp, blocks/mux_front.sp); selb from sel_gen on its own wire not drawn
+     - the same block bench (selb's 90% point against INB's next fall, the first free cycle's excess)
+     - make inject on commit 53b9507: selb settled 52.8 ps before INB's next fall at tt, N = 8 (was -3.3), 90.4 to 405.4 elsewhere; the first free cycle within 1.41 ps of the later ones (was 15.8); at ss with 156 ps stages about 11 ps by estimate, short of 50 (sel_window_margin, open)
    * - R32
      - at tt the transistors start 2 LSB from lock, while the count search stops anywhere within its tolerance, about 30 LSB on the drawn line
      - medium

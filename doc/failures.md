@@ -729,3 +729,16 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   cases handover_slow and handover_fast lock from that bound in 0.47 to 0.64 us. The skipped search's relock
   stays a listed miss (skip_search_relock): taking the search's codes there made the case inj_forced_slow tune its
   free ring to exactly 32 N under a forced INJ, which raised the flag.
+
+## The injected edge reached the detector early, and the window closed on the next edge
+- Seen (review R30 and R31; block bench inject at tt, N = 8 on the line of cf856e3, 2026-12-25): S4 to INB took
+  11.5 ps less in the injected cycle than in the free ones, and selb rose 3.3 ps after INB's next fall had begun,
+  so the first free cycle ran about 16 ps long.
+- Cause: with SEL high INB drove the dummy YDB, a stub of 4.39 fF, instead of Y1 (5.84 fF) and lost Y1's opposing
+  coupling; INA and INB lay side by side on the channel. The window's close went through sel_gen's minimum output
+  inverter, SEL's wire and the multiplexer's own select inverter, some 260 ps after P0's injected rise.
+- Fix: a VSS shield between INA and INB, each dummy output on a channel track of its own (YDB beside S4 and 8 um
+  longer than Y1's), sel_gen's output stage three times wider and the select inverter 4.5 times minimum: S4 to
+  INB within 0.73 ps and selb 52.8 ps ahead at tt, N = 8 (doc/layout.md, the injected edge). Left: INA to Y1 runs
+  1.6 to 5.2 ps faster than INB to Y1 on REFB's steeper edge (inab_paths), and the close's margin at ss
+  (sel_window_margin).

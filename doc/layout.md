@@ -47,21 +47,64 @@ this commit):
 
 | Net | Extracted (fF) | Schematic stand-in before the layout (fF) |
 |---|---|---|
-| S1, S2, S3, S4 | 9.43, 9.40, 9.51, 9.54 | 2 each |
-| Y1 | 5.84 | 2 |
-| REFB | 9.53 | 2 |
-| INA, INB | 6.38, 6.37 | none |
-| SEL | 6.99 | none |
+| S1, S2, S3, S4 | 9.54, 9.40, 9.49, 10.00 | 2 each |
+| Y1 | 5.91 | 2 |
+| YDA, YDB (the dummy stage inputs) | 6.32, 7.36 | none |
+| REFB | 9.76 | 2 |
+| INA, INB | 6.22, 6.36 | none |
+| SEL, selb | 6.98, 7.47 | none |
 | v1 of each stage | 1.88 to 1.89 | none |
 
 About 6 to 7 fF of each stage output is the channel's (its coupling to VSS, VDD and the neighbouring hops); the
 rest is the tiles'. Each hop's track is trimmed from the extraction so that the four stage outputs carry equal
 wire (R10), and REFB's track runs longer than S4's so that REFB carries what S4 does. The line's whole wiring is
-1506 fF (signoff's pex figure in the CI of b78fe16), most of it on the supplies and on VBPF's 504 unit gates.
+about 1510 fF, most of it on the supplies and on VBPF's 504 unit gates.
 
-The multiplexer's select inverter is three times minimum in the drawn line: at minimum size selb's wire (6.1 fF,
-2.3 of it beside SEL) opened the select window late, and the model's injection excess at tt, N = 8 read 94.6 ps
-against 6.0 with the larger inverter ('Attempts at the row spe').
+The multiplexer's select inverter is 4.5 times minimum in the drawn line: at minimum size selb's wire (about
+6 fF, a third of it beside SEL) opened the select window late, and the model's injection excess at tt, N = 8 read
+94.6 ps against 6.0 at three times minimum ('Attempts at the row spe'); at three times selb still rose after INB's
+next fall had begun (review R31).
+
+## The injected edge (review R30, R31)
+
+In the injected cycle the multiplexer passes INA to Y1 and INB drives the dummy stage input YDB; in the free
+cycles the roles swap. Drawn first with the dummies as short stubs, INB saw 1.45 fF less with SEL high and lost
+Y1's opposing coupling, and the ring's edge reached the detector 11.5 ps early in the injected cycle (block bench
+`make inject`, tt, N = 8). The choice: keep the multiplexer and make its two states alike on the wire, rather
+than feed the detector from its own inverters (which adds two cells and a delay the loop's phase would carry):
+
+- a VSS shield on the channel between INB's and INA's tracks (their coupling was 1.33 fF);
+- each dummy output runs into the channel on a track of its own, YDB beside S4 as Y1 is, YDA beside REFB. At
+  Y1's length YDB carried 6.37 fF against Y1's 5.91 and INB still rose 3.9 ps early: INB's load there also lacks
+  Y1's floating share, so YDB's track is 8 um longer (7.36 fF). S4's hop is 3 um shorter for YDB's track beside
+  it;
+- sel_gen's output inverter and closing pair three times wider and the multiplexer's select inverter 4.5 times
+  minimum, so that selb settles before INB's next fall (R31).
+
+`make inject` (benches/inject.py, the injected core deck with the codes at the lock point, three REF cycles read)
+on the merge of these changes (commit 53b9507, 2026-12-25), against the review's wants of 1 ps and 50 ps:
+
+| corner, N | S4 -> INB, injected less free (ps) | INA -> Y1 less INB -> Y1 (ps) | selb settled before INB's next fall (ps) | first free cycle's excess (ps) |
+|---|---|---|---|---|
+| tt, 8 (band 30, A = 252) | -0.73 | -2.99 | 52.8 | 1.36 |
+| tt, 6 (band 9, A = 225) | -1.99 | -3.06 | 266.5 | -1.41 |
+| ss, 6 (band 17, A = 265) | -0.84 | -3.66 | 90.4 | 1.10 |
+| ff, 8 (band 16, A = 271) | -0.95 | -1.56 | 190.6 | -0.86 |
+| ff, 6 (band 5, A = 230) | -2.60 | -2.21 | 405.4 | -1.24 |
+| sf, 6 (band 21, A = 257) | -2.07 | -5.18 | 198.4 | -1.41 |
+| fs, 6 (band 21, A = 504) | -0.88 | -4.76 | 238.6 | -1.30 |
+
+S4 to INB now matches within 1 ps at tt, N = 8, ff, N = 8, ss, N = 6 and fs, N = 6, and within 2.6 ps elsewhere
+(fs, N = 6 read at A = 504, the top of the range, where the bench's search ended). selb settles 52.8 ps or more
+before INB's next fall at every point, and the first free cycle runs within 1.4 ps of the later ones (15.8 ps long
+before, review R31). The margin at tt, N = 8 is the least, and it would not hold at ss with the line as fast as
+at tt (156 ps a stage): there SEL falls 29 ps and selb rises 13 ps later than at tt (143.3 and 69.8 ps against
+114.2 and 56.7), which leaves about 11 ps by estimate. The multiplexer's own select inverter (57 to 72 ps of it) is
+the part that selb driven from sel_gen on its own wire would take out; that is not drawn (sel_window_margin on the
+pending list). INA to Y1 stays 1.6 to 5.2 ps faster than INB to Y1: REFB's edge, from REF through ref_buf, falls in 24.7 ps (20 to 80%)
+against S4's 47.8 ps out of the starved stage, so INA rises in 80.4 ps against INB's 85.9 (tt, N = 8, a copy of
+the bench's deck with REFB saved). ref_buf already copies the stage's output devices; its input edge is REF's own,
+not a starved node's, and no change to it is made here (inab_paths on the pending list).
 
 The supplies: each row's VDD rail reaches the VDD ring through bridges of three cuts at both ends, the stages'
 metal3 VSS and VDD shields are tied to their rings at both ends, and each stage's VDD trunk is 0.39 um wide. The
