@@ -97,14 +97,14 @@ on the merge of these changes (commit 53b9507, 2026-12-25), against the review's
 S4 to INB now matches within 1 ps at tt, N = 8, ff, N = 8, ss, N = 6 and fs, N = 6, and within 2.6 ps elsewhere
 (fs, N = 6 read at A = 504, the top of the range, where the bench's search ended). selb settles 52.8 ps or more
 before INB's next fall at every point, and the first free cycle runs within 1.4 ps of the later ones (15.8 ps long
-before, review R31). The margin at tt, N = 8 is the least, and it would not hold at ss with the line as fast as
-at tt (156 ps a stage): there SEL falls 29 ps and selb rises 13 ps later than at tt (143.3 and 69.8 ps against
-114.2 and 56.7), which leaves about 11 ps by estimate. The multiplexer's own select inverter (57 to 72 ps of it) is
-the part that selb driven from sel_gen on its own wire would take out; that is not drawn (sel_window_margin on the
-pending list). INA to Y1 stays 1.6 to 5.2 ps faster than INB to Y1: REFB's edge, from REF through ref_buf, falls in 24.7 ps (20 to 80%)
-against S4's 47.8 ps out of the starved stage, so INA rises in 80.4 ps against INB's 85.9 (tt, N = 8, a copy of
-the bench's deck with REFB saved). ref_buf already copies the stage's output devices; its input edge is REF's own,
-not a starved node's, and no change to it is made here (inab_paths on the pending list).
+before, review R31). The margin at tt, N = 8 is the least, and it would not hold at ss with the line as fast as at
+tt (156 ps a stage): there SEL falls 29 ps and selb rises 13 ps later than at tt (143.3 and 69.8 ps against 114.2
+and 56.7), which leaves about 11 ps by estimate. The multiplexer's own select inverter (57 to 72 ps of it) is the
+part that selb driven from sel_gen on its own wire would take out; that is not drawn (sel_window_margin on the
+pending list). INA to Y1 stays 1.6 to 5.2 ps faster than INB to Y1: REFB's edge, from REF through ref_buf, falls in
+24.7 ps (20 to 80%) against S4's 47.8 ps out of the starved stage, so INA rises in 80.4 ps against INB's 85.9 (tt,
+N = 8, a copy of the bench's deck with REFB saved). ref_buf already copies the stage's output devices; its input
+edge is REF's own, not a starved node's, and no change to it is made here (inab_paths on the pending list).
 
 The supplies: each row's VDD rail reaches the VDD ring through bridges of three cuts at both ends, the stages'
 metal3 VSS and VDD shields are tied to their rings at both ends, and each stage's VDD trunk is 0.39 um wide. The
