@@ -197,7 +197,7 @@ trust.
    * - R30
      - the injected edge reaches the detector 12.6 ps early: with SEL high INB drives the dummy YDB (4.39 fF) instead of Y1 (5.84 fF) and loses Y1's opposing coupling; INA and INB couple by 1.33 fF, REFB to S4 by 0.76 fF; INA to Y1 is 5.3 ps faster than INB to Y1; -17.9 ps on the replaced cycle at tt, N = 8
      - high
-     - the multiplexer kept; INB's load alike in both states: a VSS shield between the INA and INB tracks, each dummy output on a channel track of its own (YDB beside S4 as Y1 is, 8 um longer than Y1's for Y1's floating share), S4's hop 3 um shorter (layout/line.tcl, layout/mux_front.tcl; doc/layout.md, the injected edge)
+     - the multiplexer kept; INB's load alike in both states: a VSS shield between the INA and INB tracks, each dummy output on a channel track of its own (YDB beside S4 as Y1 is, 8 um longer than Y1's for Y1's floating share), S4's hop 3 um shorter (layout/line.tcl, layout/mux_front.tcl; 'The drawn line', the injected edge)
      - block bench inject (benches/inject.py, make inject, outside CI: S4 to INB and INA to Y1, injected against free cycles) at the seven points with a band; loop at tt, N = 8 and 6
      - make inject on commit 53b9507 (2026-12-25): S4 to INB -0.73 ps at tt, N = 8 (was -11.5), -0.84 to -2.60 elsewhere, within 1 ps at four of the seven points; INA to Y1 still 1.56 to 5.18 ps faster than INB to Y1 (REFB's edge twice as steep as S4's; inab_paths, open); loop results in the README
    * - R31

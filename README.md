@@ -296,9 +296,13 @@ image). On a fresh machine:
 
 `make loop` runs both N at tt, prints every figure and ends 0 when both runs locked (rows that miss stay on the
 pending list and are judged by the sign-off). `make ripple` runs the ripple bench, outside the sign-off for its run
-time, at tt, N = 8 (about an hour of one CPU). `make ref_duty` runs the loop at tt, N = 8 with REF at 45% and
-55% duty, two runs side by side, about 35 minutes. `make sweeps` runs, outside the sign-off, the tap and duty benches at
-every corner and sample (about 240 run-minutes, four side by side), the tap bench without mismatch, and the line
-bench with its carries and sum check in every band (161 to 176 CPU-minutes a corner; three or four corners at a time
-with two step sessions each, so that no more ngspice runs than cores share the machine); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is on the pending list (`signoff/pending`), which `.ci/run` prints.
+time, at tt, N = 8 (about an hour of one CPU). `make ref_duty` runs the loop at tt, N = 8 with REF at 45% and 55%
+duty, two runs side by side, about 35 minutes. `make inject` runs the block bench of the injected edge at tt, N = 8
+(review R30 and R31; 1.6 CPU-minutes, 3.0 to 3.2 at N = 6; `signoff sim mk/inject.toml inject --corner C --at
+nmul=N --at band=B` at the other points; 'The drawn line', the injected edge). `make sweeps` runs, outside the
+sign-off, the tap and duty benches at every corner and sample (about 240 run-minutes, four side by side), the tap
+bench without mismatch, and the line bench with its carries and sum check in every band (161 to 176 CPU-minutes a
+corner; three or four corners at a time with two step sessions each, so that no more ngspice runs than cores share
+the machine); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
+`.ci/run` prints.

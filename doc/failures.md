@@ -739,6 +739,6 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   inverter, SEL's wire and the multiplexer's own select inverter, some 260 ps after P0's injected rise.
 - Fix: a VSS shield between INA and INB, each dummy output on a channel track of its own (YDB beside S4 and 8 um
   longer than Y1's), sel_gen's output stage three times wider and the select inverter 4.5 times minimum: S4 to
-  INB within 0.73 ps and selb 52.8 ps ahead at tt, N = 8 (doc/layout.md, the injected edge). Left: INA to Y1 runs
+  INB within 0.73 ps and selb 52.8 ps ahead at tt, N = 8 ('The drawn line', the injected edge). Left: INA to Y1 runs
   1.6 to 5.2 ps faster than INB to Y1 on REFB's steeper edge (inab_paths), and the close's margin at ss
   (sel_window_margin).
