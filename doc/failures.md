@@ -742,3 +742,13 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   INB within 0.73 ps and selb 52.8 ps ahead at tt, N = 8 ('The drawn line', the injected edge). Left: INA to Y1 runs
   1.6 to 5.2 ps faster than INB to Y1 on REFB's steeper edge (inab_paths), and the close's margin at ss
   (sel_window_margin).
+
+## A lock flag that waits out the fine gear's ramp: tried, not kept
+- Seen (loop tt, N = 8 on commit d8b294d, 2026-12-25, the start of review R32): the lock flag rose at 669.9 ns
+  with the accumulator climbing in 1/16 LSB steps from 256 to 257.875 over the 30 REF cycles before it, and the
+  static phase error read 23.685 ps over that window.
+- Tried: a 1 LSB step in the locked gear restarts the flag's run, with `run_fast` 16 instead of 32, so that the
+  flag waits until the ramp ends (rtl/lockdet.sv and rtl/regs.sv on a scratch branch).
+- Result: the logic bench failed 22 checks, most cases never locking: the line takes A's integer part only, so in
+  lock the accumulator walks 16 or more same-sign 1/16 LSB steps between two integer codes, and a run of 16 is
+  the locked loop's own limit cycle, not a slew. Reverted; the flag's rule stands as in review R33.
