@@ -530,6 +530,9 @@ module logic_tb #(
                 line.scale = line.scale * (1.0 + drift / 1.0e4);  // drift in % a microsecond
             end
             if (band == b0) fail("no band step within the run");
+            else if (band != ((drift > 0.0) ? b0 + 5'd1 : b0 - 5'd1))
+                fail($sformatf("end stop stepped band %0d to %0d, not one band %s", b0, band,
+                               (drift > 0.0) ? "up" : "down"));
             wait_lock(20.0, took);
             drop_ok = 1'b0;
             if (took < 0) fail("no relock after the band step");
