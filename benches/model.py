@@ -5,7 +5,8 @@ the injected edge (inj_cycle0_excess_ps ..., cycle 0 the replaced one), rj_ps (j
 with its parts by source (rj_*_ps), lock_us, bw_mhz, the model's lock from where the count search leaves the loop
 (model_lock_band, model_lock_a) with its static phase error and replaced cycle there (model_spe_ps,
 model_replaced_pp_ps, as the loop bench's spe_ps and dj_pp_ps; model_lump_* the same with the single excess on the
-first free cycle), settle_ns, mode_glitches and mode_relock_failures where the model run makes them.
+first free cycle), settle_ns, mode_glitches and mode_relock_failures where the model run makes them. A run at one N
+leaves jitter_psd.csv in its folder, the timing PSD by source for the datasheet's phase noise plot.
 """
 import os
 import sys
@@ -767,6 +768,25 @@ def mode_change(ctx):
     return int(g[0]), fails
 
 
+def write_spectra(wd, f, s_rate, rates, f_bw, points=61):
+    """The timing PSD (s^2/Hz) of the output's edges by source, as integrate_rj weights it (loop high-pass and
+    the reset at REF's edges), to jitter_psd.csv in the run's folder for the datasheet's plot. REF's own jitter
+    is a figure (rj_ref_ps), not a spectrum."""
+    g = np.logspace(np.log10(mj.F_LO), np.log10(mj.F_HI), points)
+    w = mj.highpass2(g, f_bw) * mj.reset_weight(g, REF_PERIOD) / (2 * np.pi * g) ** 2
+
+    def on_grid(s):
+        if s.max() <= 0:
+            return np.zeros_like(g)
+        return np.exp(np.interp(np.log(g), np.log(f), np.log(np.maximum(s, 1e-300)))) * w
+
+    cols = {"total": on_grid(s_rate)}
+    for (grp, k), s in rates.items():
+        cols[grp if k == "all" else f"{grp}_{k}"] = on_grid(s)
+    np.savetxt(os.path.join(wd, "jitter_psd.csv"), np.column_stack([g] + list(cols.values())), fmt="%.5e",
+               delimiter=",", header="f_hz," + ",".join(cols), comments="")
+
+
 def body():
     e = dg.env()
     nmul = int(float(os.environ.get("SIGNOFF_NMUL") or 0))
@@ -866,6 +886,7 @@ def body():
         print(f"rj_{name}_ps = {split[name] * 1e12:.3f}")
     total = np.sqrt(split["own"] ** 2 + split["bias"] ** 2 + split["ref"] ** 2)
     print(f"rj_parts_ps = {total * 1e12:.3f}")
+    write_spectra(e["SIGNOFF_DIR"], f, s_rate, rates, bw * 1e6)
     if abs(total / rj - 1) > mj.SPLIT_TOLERANCE:
         raise mj.JitterError(f"own, bias and REF add up to {total * 1e12:.3f} ps in power, not rj_ps")
 
