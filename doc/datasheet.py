@@ -18,6 +18,7 @@ NMULS = (8, 6)
 TARGET_PS = {8: 1250.0, 6: 1666.7}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 LOOSE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+NOT_MEASURED = re.compile(r"^note: ([A-Za-z_][A-Za-z0-9_]*) not measured: (.*)$")
 # benches that print their minutes only when they end their body
 TIMED = ("line_codes", "loop", "model")
 BLOCKS = ["line", "bias_beta", "div_tspc", "sel_gen", "bbpd_sa", "duty_cmp", "dqs_buf", "ref_buf"]
@@ -36,10 +37,11 @@ class Run:
     """One bench run's folder: its figures, the values it printed that are not numbers, its bench error and
     which cells it simulated as extracted layout or as schematic."""
 
-    def __init__(self, bench, point, figures, unparsed, error, cells):
+    def __init__(self, bench, point, figures, unparsed, error, cells, reasons=None):
         self.bench = bench
         self.point = point
         self.unparsed = unparsed
+        self.reasons = reasons or {}
         self.cells = cells
         self.error = error
         if error is None and bench in TIMED and "cpu_min" not in figures:
@@ -52,13 +54,18 @@ class Run:
 
 
 def parse_log(text):
-    """(figures, unparsed, bench error) of a command.log: 'name = number' lines are figures; a line of that
-    form whose value is not a finite number is kept apart, so that it never reads as a figure."""
-    figures, unparsed, error = {}, {}, None
+    """(figures, unparsed, bench error, reasons) of a command.log: 'name = number' lines are figures; a line of
+    that form whose value is not a finite number is kept apart, so that it never reads as a figure; reasons are
+    the bench's 'note: NAME not measured: why' lines."""
+    figures, unparsed, error, reasons = {}, {}, None, {}
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("bench error:"):
             error = line[len("bench error:"):].strip()
+            continue
+        m = NOT_MEASURED.match(line)
+        if m:
+            reasons[m.group(1)] = m.group(2).strip()
             continue
         m = FIGURE.match(line) or LOOSE.match(line)
         if not m:
@@ -73,7 +80,7 @@ def parse_log(text):
         else:
             figures[m.group(1)] = value
             unparsed.pop(m.group(1), None)
-    return figures, unparsed, error
+    return figures, unparsed, error, reasons
 
 
 def parse_cells(text):
@@ -119,7 +126,7 @@ def read_bench(spec, bench):
         if not os.path.isfile(log):
             continue
         with open(log, errors="replace") as f:
-            figures, unparsed, error = parse_log(f.read())
+            figures, unparsed, error, reasons = parse_log(f.read())
         cells = {}
         if os.path.isfile(os.path.join(path, "cells.spice")):
             with open(os.path.join(path, "cells.spice"), errors="replace") as f:
@@ -127,7 +134,7 @@ def read_bench(spec, bench):
         key = point_key(point)
         if key in out:
             raise DatasheetError(f"{bench}: folders {out[key].point} and {point} are the same point")
-        out[key] = Run(bench, point, figures, unparsed, error, cells)
+        out[key] = Run(bench, point, figures, unparsed, error, cells, reasons)
     return out
 
 
@@ -153,29 +160,35 @@ def read_corners(path=LIMITS):
 
 # TABLE CELLS
 class Notes:
-    """Numbered reasons for the cells of one table that hold no figure."""
+    """Numbered reasons for the cells of one table that hold no figure; runs with the same reason share one."""
 
     def __init__(self):
         self.items = []
 
-    def ref(self, text):
-        if text not in self.items:
-            self.items.append(text)
-        return f"no figure (note {self.items.index(text) + 1})"
+    def ref(self, label, reason):
+        for k, (text, labels) in enumerate(self.items):
+            if text == reason:
+                if label not in labels:
+                    labels.append(label)
+                return f"no figure (note {k + 1})"
+        self.items.append((reason, [label]))
+        return f"no figure (note {len(self.items)})"
 
     def lines(self):
-        return [f"Note {k + 1}: {t}" for k, t in enumerate(self.items)]
+        return [f"Note {k + 1} ({', '.join(labels)}): {text}" for k, (text, labels) in enumerate(self.items)]
 
 
 def why_missing(run, name, nmul=None):
     """Why a run printed no figure under name."""
     if run.error:
-        return f"{run.label()} failed, so its figures are void: {run.error}"
+        return f"the run failed, so its figures are void: {run.error}"
     if name in run.unparsed:
-        return f"{run.label()} printed {name} = {run.unparsed[name]}, not a number"
+        return f"printed {name} = {run.unparsed[name]}, not a number"
     if nmul is not None and run.figures.get(f"n{nmul}_lock_point_found") == 0:
-        return f"{run.label()}: no band holds {TARGET_PS[nmul]:g} ps at this corner (band cover)"
-    return f"{run.label()} printed no {name}"
+        return f"no band holds {TARGET_PS[nmul]:g} ps at this corner (band cover)"
+    if name in run.reasons:
+        return f"{name} not measured: {run.reasons[name]}"
+    return "the run printed no such figure"
 
 
 def cell(runs, key, name, fmt, notes, nmul=None):
@@ -185,7 +198,7 @@ def cell(runs, key, name, fmt, notes, nmul=None):
         return "no run"
     run = runs[key]
     if name not in run.figures:
-        return notes.ref(why_missing(run, name, nmul))
+        return notes.ref(run.label(), why_missing(run, name, nmul))
     return fmt.format(run.figures[name])
 
 
@@ -285,13 +298,13 @@ def tap_spacing(spec, run, nmul, vdd):
     """{tap: (rising, falling error in ps)} against k T / 8 from the lock point's waveform in line_codes' folder,
     measured over the bench's own window; or the reason (str) where there is none."""
     if run.figures.get(f"n{nmul}_lock_point_found") == 0:
-        return f"{run.label()}: no band holds {TARGET_PS[nmul]:g} ps at this corner (band cover)"
+        return f"no band holds {TARGET_PS[nmul]:g} ps at this corner (band cover)"
     if f"n{nmul}_band" not in run.figures or f"n{nmul}_tap_phase_err_ps" not in run.figures:
         return why_missing(run, f"n{nmul}_tap_phase_err_ps")
     name = f"b{int(run.figures[f'n{nmul}_band']):02d}_n{nmul}"
     folder = os.path.join(spec, "line_codes", run.point)
     if not os.path.isfile(os.path.join(folder, name + ".txt")):
-        return f"{run.label()} kept no {name}.txt"
+        return f"the run kept no {name}.txt"
     import mdll_meas as mm
     from benches import line_codes as bench
     try:
@@ -302,13 +315,13 @@ def tap_spacing(spec, run, nmul, vdd):
         waves = {x.lower(): tab[f"v({x.lower()})"] for x in TAPS}
         _, spacing = mm.phases(t, waves, "p0", vdd, bench.MIN_CYCLES, start=start)
     except (mm.MeasError, KeyError, ValueError) as err:
-        return f"{run.label()}, {name}.txt: {err}"
+        return f"{name}.txt: {err}"
     out = {x: (spacing[x.lower()].rise_err_s * 1e12, spacing[x.lower()].fall_err_s * 1e12) for x in TAPS[1:]}
     largest = max(max(abs(r), abs(f)) for r, f in out.values())
     printed = run.figures[f"n{nmul}_tap_phase_err_ps"]
     if abs(largest - printed) > AGREE_PS:
-        return (f"{run.label()}, {name}.txt: the taps read here give {largest:.3f} ps at most against the bench's "
-                f"{printed:.3f}, so they are not shown")
+        return (f"{name}.txt: the taps read here give {largest:.3f} ps at most against the bench's {printed:.3f}, "
+                "so they are not shown")
     return out
 
 
@@ -636,7 +649,7 @@ def build(spec, run_name, plots=None, out=HERE):
             if taps == "no run":
                 row += ["no run"] * 7
             elif isinstance(taps, str):
-                row += [notes.ref(taps)] * 7
+                row += [notes.ref(run.label(), taps)] * 7
             else:
                 row += [f"{taps[x][0]:.2f} / {taps[x][1]:.2f}" for x in TAPS[1:]]
             rows.append(row)
@@ -750,6 +763,8 @@ def area_rows(L, spec, logic):
     else:
         paragraph(L, "The blocks that are not drawn are not estimated here: the estimate scales their schematics by "
                      "the drawn line's area, which is not beside this run.")
+    if area and estimated is not None:
+        rows.append(("analog core", f"{area[0] + estimated:.0f}", "the drawn line and the estimates"))
     if area and g_area is not None and estimated is not None:
         rows.append(("total", f"{area[0] + g_area + estimated:.0f}", "drawn, routed and estimated"))
     else:

@@ -80,7 +80,7 @@ def lock(spec, run_name, out=HERE):
     ax1.plot(rises[1:] * 1e9, np.diff(rises) * 1e12, ".", ms=1.5, color="k")
     ax1.set_ylim(1100, 1400)
     ax1.set_ylabel("P0 cycle (ps)")
-    ax1.set_title(f"{run.label()} ({run_name}): from the deck's start to lock", fontsize=9)
+    ax1.set_title(f"{run.label()} ({run_name}): from the deck's start", fontsize=9)
     ax2.plot(t * 1e9, a, color="tab:blue", lw=1)
     locked = tab["v(lock)"] > vdd / 2
     ax2.fill_between(t * 1e9, a.min(), a.max(), where=locked, color="tab:green", alpha=0.15, lw=0, label="lock")

@@ -24,7 +24,8 @@ def spec(tmp_path):
                                           "power_mw = 5.528", "locked = 1", "cpu_min = 30.0"], cells)
     write_run(spec, "loop", "ss_nmul_8", ["model_lock_band = 31",
                                           "bench error: the fitted line holds no band for N = 8"], cells)
-    write_run(spec, "loop", "tt_nmul_6", ["spe_ps = 24.239", "power_mw = 3.688", "cpu_min = 27.0"], cells)
+    write_run(spec, "loop", "tt_nmul_6", ["spe_ps = 24.239", "power_mw = 3.688", "cpu_min = 27.0",
+                                          "note: settle_mismatch_pct not measured: the record is cut"], cells)
     write_run(spec, "loop", "ff_nmul_6", ["spe_ps = 26.622", "power_mw = 3.795"], cells)
     write_run(spec, "line_codes", "tt", ["n8_lock_point_found = 1", "n8_band = 30", "n8_code = 252",
                                          "n8_tap_phase_err_ps = 56.042", "n6_lock_point_found = 1",
@@ -38,15 +39,17 @@ def spec(tmp_path):
 
 
 def test_log_figures_unparsed_and_error():
-    figures, unparsed, error = ds.parse_log("a_ps = 1.5\nnote: x = 2\nb = abc\nc = inf\nd = 2 ps\n"
-                                            "bench error: no band\n")
+    figures, unparsed, error, reasons = ds.parse_log(
+        "a_ps = 1.5\nnote: x = 2\nb = abc\nc = inf\nd = 2 ps\nnote: settle_ns not measured: the record is cut\n"
+        "bench error: no band\n")
     assert figures == {"a_ps": 1.5}
     assert unparsed == {"b": "abc", "c": "inf", "d": "2 ps"}
     assert error == "no band"
+    assert reasons == {"settle_ns": "the record is cut"}
 
 
 def test_a_later_line_replaces_an_earlier_one():
-    figures, unparsed, _ = ds.parse_log("x = nan\nx = 3\ny = 1\ny = oops\n")
+    figures, unparsed, _, _ = ds.parse_log("x = nan\nx = 3\ny = 1\ny = oops\n")
     assert figures == {"x": 3.0} and unparsed == {"y": "oops"}
 
 
@@ -80,15 +83,20 @@ def test_cells_never_zero_for_a_missing_figure(spec):
     assert ds.cell(loop, ("ff", 8), "spe_ps", "{:.3f}", notes) == "no run"
     assert ds.cell(None, ("tt", 8), "spe_ps", "{:.3f}", notes) == "no run"
     assert ds.cell(loop, ("ss", 8), "spe_ps", "{:.3f}", notes) == "no figure (note 1)"
-    assert "no band for N = 8" in notes.items[0]
+    assert "no band for N = 8" in notes.items[0][0]
     assert ds.cell(lines, ("ss", None), "n8_tap_phase_err_ps", "{:.3f}", notes, 8) == "no figure (note 2)"
-    assert "no band holds 1250 ps" in notes.items[1]
+    assert "no band holds 1250 ps" in notes.items[1][0]
     assert ds.cell(model, ("tt", 8), "rj_ps", "{:.3f}", notes) == "no figure (note 3)"
-    assert "rj_ps = nan, not a number" in notes.items[2]
+    assert "rj_ps = nan, not a number" in notes.items[2][0]
     # the same reason keeps its number
     assert ds.cell(loop, ("ss", 8), "dj_pp_ps", "{:.3f}", notes) == "no figure (note 1)"
     assert ds.cell(model, ("tt", 8), "bw_mhz", "{:.3f}", notes) == "no figure (note 4)"
-    assert "bw_mhz = 0.9 MHz, not a number" in notes.items[3]
+    assert "bw_mhz = 0.9 MHz, not a number" in notes.items[3][0]
+    assert ds.cell(loop, ("tt", 6), "settle_mismatch_pct", "{:.2f}", notes) == "no figure (note 5)"
+    assert notes.items[4][0] == "settle_mismatch_pct not measured: the record is cut"
+    assert ds.cell(loop, ("tt", 6), "lock_time_ns", "{:.1f}", notes) == "no figure (note 6)"
+    assert ds.cell(loop, ("tt", 8), "lock_time_ns", "{:.1f}", notes) == "no figure (note 6)"
+    assert notes.lines()[5] == "Note 6 (loop/tt_nmul_6, loop/tt_nmul_8): the run printed no such figure"
 
 
 def test_a_failed_or_unfinished_run_gives_no_figure(spec):
@@ -97,7 +105,7 @@ def test_a_failed_or_unfinished_run_gives_no_figure(spec):
     # printed before its bench error, and void
     assert ds.cell(loop, ("ss", 8), "model_lock_band", "{:.0f}", notes) == "no figure (note 1)"
     assert ds.cell(loop, ("ff", 6), "spe_ps", "{:.3f}", notes) == "no figure (note 2)"
-    assert "did not finish" in notes.items[1]
+    assert "did not finish" in notes.items[1][0]
     logic = {("tt", None): ds.Run("logic", "tt", {"failures": 0.0}, {}, None, {})}
     assert ds.cell(logic, ("tt", None), "failures", "{:.0f}", notes) == "0"
 
@@ -198,7 +206,7 @@ def test_tap_spacing_refused_where_it_disagrees_with_the_bench(tmp_path, wave, w
     reason = ds.tap_spacing(str(tmp_path), run, 8, 1.8)
     assert isinstance(reason, str) and "not shown" in reason
     (tmp_path / "line_codes" / "tt" / "b30_n8.txt").unlink()
-    assert "kept no b30_n8.txt" in ds.tap_spacing(str(tmp_path), run, 8, 1.8)
+    assert ds.tap_spacing(str(tmp_path), run, 8, 1.8) == "the run kept no b30_n8.txt"
 
 
 def test_plots_from_a_fabricated_run(tmp_path, wrdata):
