@@ -371,25 +371,18 @@ def footprint(cells, name, params=None):
     scope.update(params or {})
     total = 0.0
     for words in lines:
-        kw = {}
-        for w in words[1:]:
-            if "=" in w:
-                k, v = w.split("=", 1)
-                kw[k.lower()] = v
-        plain = [w for w in words[1:] if "=" not in w]
-        model = plain[-1] if plain else ""
+        given = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        kw = {k.lower(): v for k, v in given.items()}
+        model = [w for w in words[1:] if "=" not in w][-1]
         count = number(kw.get("mult", kw.get("m", "1")), scope)
         if model in cells:
-            inner = {k: number(v, scope) for k, v in
-                     ((w.split("=", 1)) for w in words[1:] if "=" in w) if k in cells[model][0]}
+            inner = {k: number(v, scope) for k, v in given.items() if k in cells[model][0]}
             total += count * footprint(cells, model, inner)
         elif "fet" in model:
-            w, l = number(kw["w"], scope), number(kw["l"], scope)
-            total += count * w * (l + 2 * MOS_END_UM)
+            total += count * number(kw["w"], scope) * (number(kw["l"], scope) + 2 * MOS_END_UM)
         elif "res" in model or "cap" in model:
             w = number(kw.get("w", "0.35"), scope)
-            l = number(kw["l"], scope)
-            total += count * (w + BODY_MARGIN_UM) * (l + BODY_MARGIN_UM)
+            total += count * (w + BODY_MARGIN_UM) * (number(kw["l"], scope) + BODY_MARGIN_UM)
     return total
 
 
@@ -793,12 +786,15 @@ def add_plot(lines, plots, name, out=HERE):
 
 def make_plots(spec, run_name, out):
     """{name: (file or None, caption or reason)}."""
+    import mdll_meas as mm
     from doc import plots as pl
-    result = {
-        "tuning": pl.tuning(spec, run_name, out),
-        "lock": pl.lock(spec, run_name, out),
-        "phase_noise": pl.phase_noise(spec, run_name, out),
-    }
+    result = {}
+    for name, plot in (("tuning", pl.tuning), ("lock", pl.lock), ("phase_noise", pl.phase_noise)):
+        try:
+            result[name] = plot(spec, run_name, out)
+        except (mm.MeasError, ValueError, KeyError, OSError) as err:
+            print(f"datasheet: no {name} plot: {err}", file=sys.stderr)
+            result[name] = (None, f"the plot failed on the run's files ({err})")
     layout = os.path.join(HERE, "layout.png")
     if os.path.isfile(layout):
         result["layout"] = (layout, "The drawn line, made by doc/layout_png.py from the GDS of make layout "

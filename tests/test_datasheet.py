@@ -254,3 +254,13 @@ def test_the_model_bench_spectra_integrate_to_its_jitter(tmp_path):
     assert np.sqrt(np.trapezoid(psd[:, 1], psd[:, 0])) == pytest.approx(rj, rel=0.02)
     assert not psd[:, head.index("bias_flicker")].any()
     assert psd[:, head.index("own")] == pytest.approx(psd[:, 2] + psd[:, 3], rel=1e-3)
+
+
+def test_a_plot_that_fails_is_written_as_no_plot(tmp_path, capsys):
+    pytest.importorskip("doc.plots")
+    spec = tmp_path / "spec"
+    write_run(spec, "loop", "tt_nmul_8", ["spe_ps = 23.044", "cpu_min = 30"])
+    (spec / "loop" / "tt_nmul_8" / "loop.txt").write_text(" time v(p0)\n 0 0\n")
+    plots = ds.make_plots(str(spec), "CI of test", str(tmp_path))
+    assert plots["lock"][0] is None and "the plot failed" in plots["lock"][1]
+    assert "no lock plot" in capsys.readouterr().err
