@@ -1,3 +1,4 @@
+import importlib
 import json
 import math
 
@@ -166,7 +167,7 @@ def test_line_area_from_the_line_report(tmp_path):
 
 
 def test_phase_noise_conversion():
-    plots = pytest.importorskip("doc.plots")
+    plots = importlib.import_module("doc.plots")
     # 1 ps2/Hz of timing at 800 MHz: (2 pi 0.8e9 1e-12)^2 / 2, about -54 dBc/Hz
     assert plots.ssb_dbc(1e-24, 800e6) == pytest.approx(10 * math.log10((2 * math.pi * 0.8e9 * 1e-12) ** 2 / 2))
     assert plots.ssb_dbc(4e-24, 800e6) - plots.ssb_dbc(1e-24, 800e6) == pytest.approx(6.02, abs=0.01)
@@ -210,7 +211,7 @@ def test_tap_spacing_refused_where_it_disagrees_with_the_bench(tmp_path, wave, w
 
 
 def test_plots_from_a_fabricated_run(tmp_path, wrdata):
-    plots = pytest.importorskip("doc.plots")
+    plots = importlib.import_module("doc.plots")
     spec = tmp_path / "spec"
     bands = [f"band{b:02d}_t0_ps = {2400 - 30 * b}\nband{b:02d}_t504_ps = {2200 - 30 * b}" for b in range(32)]
     write_run(spec, "line_codes", "tt", bands + ["cpu_min = 30"])
@@ -230,7 +231,7 @@ def test_plots_from_a_fabricated_run(tmp_path, wrdata):
 
 
 def test_a_garbled_psd_file_fails(tmp_path):
-    plots = pytest.importorskip("doc.plots")
+    plots = importlib.import_module("doc.plots")
     path = tmp_path / "jitter_psd.csv"
     path.write_text("f_hz,own\n1e4,1e-32\n")
     with pytest.raises(ValueError):
@@ -257,7 +258,7 @@ def test_the_model_bench_spectra_integrate_to_its_jitter(tmp_path):
 
 
 def test_a_plot_that_fails_is_written_as_no_plot(tmp_path, capsys):
-    pytest.importorskip("doc.plots")
+    importlib.import_module("doc.plots")
     spec = tmp_path / "spec"
     write_run(spec, "loop", "tt_nmul_8", ["spe_ps = 23.044", "cpu_min = 30"])
     (spec / "loop" / "tt_nmul_8" / "loop.txt").write_text(" time v(p0)\n 0 0\n")

@@ -7,10 +7,10 @@ the figure moved with the start of the run more than with anything else.
 
 | run | start | tt, N = 8 | tt, N = 6 | ss, N = 8 | sf, N = 8 |
 |---|---|---|---|---|---|
-| 1. commit 104cfc2, lead's runs | from reset, preset codes | 625 / 445 ns, 28.9% | 465 / 445 ns, 4.4% | | |
-| 2. branch loopfast, helper's runs | warm, from the model's codes | 485 / 445 ns, 8.3% | 415 / 445 ns, 7.1% | 175 / 465 ns, 165% | 5.4 / 445 ns, 8112% |
-| 3. commit 00f854c (line with junction areas), lead's runs | warm, from the model's codes | 195 / 435 ns, 122.6% | 485 / 495 ns, 1.97% | | |
-| 4. branch warmgear, helper's runs | warm, 1 LSB gear to the first alternation | 465 / 435 ns, 6.54% | 525 / 495 ns, 5.79% | 565 / 505 ns, 10.69% | 455 / 435 ns, 4.48% |
+| 1. commit 104cfc2, loop bench | from reset, preset codes | 625 / 445 ns, 28.9% | 465 / 445 ns, 4.4% | | |
+| 2. branch loopfast, loop bench | warm, from the model's codes | 485 / 445 ns, 8.3% | 415 / 445 ns, 7.1% | 175 / 465 ns, 165% | 5.4 / 445 ns, 8112% |
+| 3. commit 00f854c (line with junction areas), loop bench | warm, from the model's codes | 195 / 435 ns, 122.6% | 485 / 495 ns, 1.97% | | |
+| 4. branch warmgear, loop bench | warm, 1 LSB gear to the first alternation | 465 / 435 ns, 6.54% | 525 / 495 ns, 5.79% | 565 / 505 ns, 10.69% | 455 / 435 ns, 4.48% |
 
 Figures are transistors / model; runs are `signoff sim signoff/mdll.toml loop --corner C` on 2026-12-22, and for
 run 4 `signoff sim signoff/mdll.toml loop --corner C --at nmul=N --out /tmp/warmgear/FOLDER` on 2026-12-23
