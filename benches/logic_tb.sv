@@ -32,7 +32,7 @@ module logic_tb #(
     real    period_off = 0.0;     // with edge_band: the ring this much slower than the target (relative)
     int     free_ring = 0;        // stage 1 never takes INA: the ring runs free, no injection
     int     no_lock_cycles = 0;   // > 0: lock must not rise within this many REF cycles of reset's end
-    int     stuck_early = 0;      // EARLY stuck from the first sign alternation on: lock must fall, counted
+    int     stuck_early = 0;      // EARLY stuck: 1 from the first sign alternation, 2 from the lock flag's rise
     int     inj_cut = 0;          // INJ held low from the first lock on: lock must fall within a few REF cycles
     int     inj_forced = 0;       // INJ held high throughout, whatever the window does
     int     failures = 0;
@@ -441,22 +441,29 @@ module logic_tb #(
         end
     endtask
 
-    // EARLY stuck at its vote from the first sign alternation on: lock rises, then falls on the run of 1 LSB
-    // decisions within lock_cycles + run_fast + the drop run + 8 REF cycles of the onset, and the fall is counted
+    // EARLY stuck at its vote from the first sign alternation on (stuck_early 1) or from the lock flag's rise
+    // (2). From the alternation the flag must not rise: its run holds decisions of one sign. From the rise it
+    // falls on the run of 1 LSB decisions within run_fast + the drop run + 8 REF cycles, and the fall is counted.
     task automatic stuck_detector();
         int onset, limit, n;
-        wait (ctrl.locked === 1'b1);
+        if (stuck_early == 2) wait (lock === 1'b1);
+        else wait (ctrl.locked === 1'b1);
         @(negedge ref_clk);
         stuck_vote = early_m;
         stuck = 1'b1;
         onset = cycles_run;
         limit = int'(ctrl.lock_cycles) + int'(ctrl.run_fast) + 8 * int'(ctrl.drop_run) + 8;
         drop_ok = 1'b1;
-        n = 0;
-        while (!lock && n < limit) begin @(posedge ref_clk); n++; end
-        if (!lock) fail("lock did not rise after the first alternation");
-        else $display("CASE %s lock rose %0d REF cycles after EARLY stuck at %b", name, cycles_run - onset,
-                      stuck_vote);
+        if (stuck_early != 2) begin
+            n = 0;
+            while (!lock && n < limit + 100) begin @(posedge ref_clk); n++; end
+            if (lock) fail($sformatf("lock rose %0d REF cycles after EARLY stuck at %b", cycles_run - onset,
+                                     stuck_vote));
+            else $display("CASE %s lock stayed low %0d REF cycles after EARLY stuck at %b, A %0d", name, n,
+                          stuck_vote, a);
+            return;
+        end
+        $display("CASE %s EARLY stuck at %b at the lock flag's rise", name, stuck_vote);
         while (lock && cycles_run - onset < limit + 100) @(posedge ref_clk);
         if (lock) fail($sformatf("lock held %0d REF cycles after EARLY stuck", cycles_run - onset));
         else begin

@@ -18,6 +18,7 @@ module accum #(
     output logic [8:0] a_nxt,      // A after the decision at the next REF rising edge
     output logic       gear_fast,  // 1: a decision of the present run's sign steps 1 LSB
     output logic       step_big,   // the decision at the next REF rising edge steps 1 LSB
+    output logic       down,       // that decision's sign: 1 = down
     output logic       locked,     // 1: past the first sign alternation (locked gear)
     output logic       end_stop    // 1 for the REF cycle after a decision that met a clamp
 );
@@ -91,5 +92,6 @@ module accum #(
         end
 
     assign gear_fast = !locked || (run >= run_fast);
+    assign down      = early_q;
 
 endmodule

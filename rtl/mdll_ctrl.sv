@@ -159,14 +159,14 @@ module mdll_ctrl #(
     // ACCUMULATOR AND REGISTERED SPREAD
     // A warm start loads the preset with its fraction; every load, warm or not, starts in the 1 LSB gear.
     logic [8:0] a_nxt;
-    logic       warm_load, step_big;
+    logic       warm_load, step_big, acc_down;
     assign warm_load = rstn_s ? warm && use_preset : strap_warm[0];
     accum u_accum (
         .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a),
         .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .load(acc_load),
         .run_fast(run_fast), .en(acc_en), .early(early),
-        .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .step_big(step_big), .locked(locked),
-        .end_stop(end_stop)
+        .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .step_big(step_big), .down(acc_down),
+        .locked(locked), .end_stop(end_stop)
     );
     spread u_spread (
         .clk(ref_clk), .a_nxt(a_nxt), .trim(trim), .codes(codes)
@@ -182,7 +182,8 @@ module mdll_ctrl #(
     // The flag rises once the loop has held injected lock and the trim is in force.
     lockdet u_lock (
         .clk(ref_clk), .rstn(rstn_s), .clear(ld_clear), .locked(locked && acc_en), .decision(acc_en),
-        .step_big(step_big), .inj(inj_q), .end_stop(end_stop), .count_on(count_on), .count_done(count_done),
+        .step_big(step_big), .down(acc_down), .inj(inj_q), .end_stop(end_stop), .count_on(count_on),
+        .count_done(count_done),
         .count_off(count_big), .count_exact(count_exact), .lock_cycles(lock_cycles),
         .drop_run({drop_run, 3'd0}), .lock(loop_lock), .lock_drops(lock_drops)
     );

@@ -82,7 +82,7 @@ def model(rstn_at_edge, early_at_fall, preset):
     def fresh():
         """The state at reset (and before the first edge)."""
         return SimpleNamespace(sync_m=0, sync_s=0, cnt=0, div=0, sel=0, acc=0, v=16 * preset, have=0, prev=0,
-                               run_len=0, locked=0, es=0, lk=0, lock=0, drops=0, early_q=0, fast=0)
+                               run_len=0, locked=0, es=0, lk=0, lock=0, drops=0, early_q=0, fast=0, moves=[])
 
     s = fresh()
     rows = []
@@ -100,14 +100,15 @@ def model(rstn_at_edge, early_at_fall, preset):
                 # lock flag, from the registered end_stop and locked of the last edge
                 # every count reads 32 N and INJ is high: only the end stop and the run of 1 LSB steps act
                 stuck = s.fast > DROP_RUN
+                # and the flag rises only where the last 32 decisions moved A by at most 1 LSB
                 if s.es or (s.lock and stuck):
                     s.lk, s.drops = 0, s.drops + (1 if s.lock else 0)
                     s.lock = 0
                 elif s.locked and s.acc and stuck:
                     s.lk = 0
-                elif s.locked and s.lk != LOCK_CYCLES:
-                    s.lk += 1
-                    if s.lk == LOCK_CYCLES:
+                elif s.locked:
+                    s.lk = min(s.lk + 1, LOCK_CYCLES)
+                    if s.lk == LOCK_CYCLES and abs(sum(s.moves[-32:])) <= 16:
                         s.lock = 1
                 # accumulator
                 new_es = 0
@@ -120,6 +121,7 @@ def model(rstn_at_edge, early_at_fall, preset):
                     vu = s.v - step if s.early_q else s.v + step
                     new_es = int(vu < 0 or vu > V_MAX)
                     s.v = min(max(vu, 0), V_MAX)
+                    s.moves.append(-step if s.early_q else step)
                     s.run_len = 1 if (not s.have or alt) else min(s.run_len + 1, RUN_FAST)
                     s.locked = 1 if alt else s.locked
                     s.have, s.prev = 1, s.early_q
