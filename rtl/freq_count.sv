@@ -21,15 +21,20 @@ module freq_count #(
     // Gray counters of Q's rises (count N-1 entered) and falls (count 0 entered). A sample at count 0 reads the
     // rise counter, which moved a ring period earlier; any other count reads the fall counter, so neither is
     // read while it may be moving. Both restart with the divider, so they stay in step with its count.
-    logic [7:0] rise_gray, fall_gray;
+    // A binary copy of each counter keeps the increment short; the Gray word still comes straight from flops.
+    logic [7:0] rise_gray, fall_gray, rise_bin, fall_bin;
 
-    function automatic logic [7:0] gray_inc(input logic [7:0] g);
-        logic [7:0] b;
-        b[7] = g[7];
-        for (int k = 6; k >= 0; k--) b[k] = b[k+1] ^ g[k];
-        b = b + 8'd1;
+    function automatic logic [7:0] gray_of(input logic [7:0] b);
         return b ^ (b >> 1);
     endfunction
+
+    always_ff @(posedge div_q or negedge ring_rstn)
+        if (!ring_rstn) {rise_bin, rise_gray} <= '0;
+        else            {rise_bin, rise_gray} <= {rise_bin + 8'd1, gray_of(rise_bin + 8'd1)};
+
+    always_ff @(negedge div_q or negedge ring_rstn)
+        if (!ring_rstn) {fall_bin, fall_gray} <= '0;
+        else            {fall_bin, fall_gray} <= {fall_bin + 8'd1, gray_of(fall_bin + 8'd1)};
 
     function automatic logic [7:0] bin_of(input logic [7:0] g);
         logic [7:0] b;
@@ -37,14 +42,6 @@ module freq_count #(
         for (int k = 6; k >= 0; k--) b[k] = b[k+1] ^ g[k];
         return b;
     endfunction
-
-    always_ff @(posedge div_q or negedge ring_rstn)
-        if (!ring_rstn) rise_gray <= '0;
-        else       rise_gray <= gray_inc(rise_gray);
-
-    always_ff @(negedge div_q or negedge ring_rstn)
-        if (!ring_rstn) fall_gray <= '0;
-        else       fall_gray <= gray_inc(fall_gray);
 
     // SYNCHRONISER
     // One bit of each word moves at a time, so a sample taken while it moves is the old or the new value.

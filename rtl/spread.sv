@@ -23,28 +23,34 @@ module spread (
     // DUTY TRIM
     // F1, F2, F3, R4 move by d, R1 and F4 by 2d the other way; what R1 or F4 cannot take for want of
     // room, R2 and R3 take in equal shares, so the sum of the codes (the period) holds (R23).
-    function automatic int clamp63(input int v);
-        return (v < 0) ? 0 : (v > 63) ? 63 : v;
+    // Nine-bit signed sums hold every value of a 6-bit d; halves truncate toward zero, as int division did.
+    function automatic logic [5:0] clamp63(input logic signed [8:0] v);
+        return (v < 0) ? 6'd0 : (v > 9'sd63) ? 6'd63 : v[5:0];
+    endfunction
+
+    function automatic logic signed [8:0] half(input logic signed [8:0] v);
+        return (v + $signed({8'd0, v[8]})) >>> 1;
     endfunction
 
     function automatic logic [47:0] trim_of(input logic [47:0] c, input logic signed [5:0] d);
-        int k, r1, f4, rest, r2, r3;
+        logic signed [8:0] dw, r1, f4, rest, r2, r3;
         logic [47:0] t;
-        t = c;
-        for (k = 0; k < 8; k++) begin
+        t  = c;
+        dw = 9'(d);
+        for (int k = 0; k < 8; k++) begin
             // k = 1:F1 3:F2 5:F3 6:R4
             if (k == 1 || k == 3 || k == 5 || k == 6)
-                t[6*k +: 6] = 6'(clamp63(int'(c[6*k +: 6]) + int'(d)));
+                t[6*k +: 6] = clamp63($signed({3'b000, c[6*k +: 6]}) + dw);
         end
-        r1   = int'(c[0 +: 6]) - 2 * int'(d);
-        f4   = int'(c[42 +: 6]) - 2 * int'(d);
-        rest = (r1 - clamp63(r1)) + (f4 - clamp63(f4));
-        r2   = int'(c[12 +: 6]) + rest / 2;
-        r3   = int'(c[24 +: 6]) + (rest - rest / 2);
-        t[0 +: 6]  = 6'(clamp63(r1));
-        t[42 +: 6] = 6'(clamp63(f4));
-        t[12 +: 6] = 6'(clamp63(r2));
-        t[24 +: 6] = 6'(clamp63(r3));
+        r1   = $signed({3'b000, c[0 +: 6]}) - 2 * dw;
+        f4   = $signed({3'b000, c[42 +: 6]}) - 2 * dw;
+        rest = (r1 - $signed({3'b000, clamp63(r1)})) + (f4 - $signed({3'b000, clamp63(f4)}));
+        r2   = $signed({3'b000, c[12 +: 6]}) + half(rest);
+        r3   = $signed({3'b000, c[24 +: 6]}) + (rest - half(rest));
+        t[0 +: 6]  = clamp63(r1);
+        t[42 +: 6] = clamp63(f4);
+        t[12 +: 6] = clamp63(r2);
+        t[24 +: 6] = clamp63(r3);
         return t;
     endfunction
 
