@@ -18,7 +18,7 @@ RTL_FLAGS     := -g2012 -Wall
 RTL_CTRL_SRC  := $(addprefix $(RTL_DIR)/,accum.sv spread.sv freq_count.sv band_search.sv duty_trim.sv lockdet.sv regs.sv seq.sv mdll_ctrl.sv)
 RTL_COSIM_SRC := $(RTL_CTRL_SRC) $(RTL_DIR)/mdll_cosim.sv
 RTL_DUTY_SRC  := $(addprefix $(RTL_DIR)/,duty_trim.sv spread.sv duty_cosim.sv)
-RTL_BENCHES   := tb_accum tb_spread tb_freq_count tb_mdll_ctrl tb_models
+RTL_BENCHES   := tb_accum tb_spread tb_spread_steps tb_freq_count tb_mdll_ctrl tb_models
 
 .PHONY: rtl rtl-bench rtl-smoke rtl-lint logic-bench
 
@@ -40,6 +40,10 @@ $(RTL_BUILD)/tb_accum.vvp: $(RTL_DIR)/accum.sv tests/rtl/tb_accum.sv mk/rtl.mk
 $(RTL_BUILD)/tb_spread.vvp: $(RTL_DIR)/spread.sv tests/rtl/tb_spread.sv mk/rtl.mk
 	@mkdir -p $(@D)
 	$(IVERILOG) $(RTL_FLAGS) -s tb_spread -o $@ $(RTL_DIR)/spread.sv tests/rtl/tb_spread.sv
+
+$(RTL_BUILD)/tb_spread_steps.vvp: $(RTL_DIR)/accum.sv $(RTL_DIR)/spread.sv tests/rtl/tb_spread_steps.sv mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) $(RTL_FLAGS) -s tb_spread_steps -o $@ $(RTL_DIR)/accum.sv $(RTL_DIR)/spread.sv tests/rtl/tb_spread_steps.sv
 
 $(RTL_BUILD)/tb_freq_count.vvp: $(RTL_DIR)/freq_count.sv model/div_model.sv tests/rtl/tb_freq_count.sv mk/rtl.mk
 	@mkdir -p $(@D)

@@ -16,6 +16,10 @@ module accum #(
     output logic [8:0] a,          // integer part
     output logic [3:0] frac,       // fraction, 1/16 LSB
     output logic [8:0] a_nxt,      // A after the decision at the next REF rising edge
+    output logic       load_nxt,   // at the next REF rising edge A takes the preset,
+    output logic       up_nxt,     // or steps one LSB up,
+    output logic       dn_nxt,     // or down,
+    output logic       zero_nxt,   // or wraps to 0 past the sum's width (A above A_MAX only)
     output logic       gear_fast,  // 1: a decision of the present run's sign steps 1 LSB
     output logic       step_big,   // the decision at the next REF rising edge steps 1 LSB
     output logic       locked,     // 1: past the first sign alternation (locked gear)
@@ -61,6 +65,11 @@ module accum #(
 
     assign v_trunc = v_un[12:0];
     assign a_nxt   = (!rstn || load) ? preset : en ? v_new[12:4] : a;
+    // a_nxt's steps without its sums: the PD vote comes half a REF cycle late
+    assign load_nxt = !rstn || load;
+    assign up_nxt   = !load_nxt && en && !early_q && a < 9'(A_MAX) && (step_big || frac == 4'd15);
+    assign dn_nxt   = !load_nxt && en && early_q && a != 9'd0 && a <= 9'(A_MAX) && (step_big || frac == 4'd0);
+    assign zero_nxt = !load_nxt && en && !early_q && a == 9'd511 && (step_big || frac == 4'd15);
 
     // The value: no asynchronous reset; the preset is loaded synchronously in reset.
     always_ff @(posedge clk)

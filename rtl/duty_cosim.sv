@@ -41,7 +41,8 @@ module duty_cosim (
     );
 
     spread u_spread (
-        .clk(ref_clk), .a_nxt(a), .trim(d), .codes(codes)
+        .clk(ref_clk), .a_lo(3'd0), .load(1'b1), .preset(a), .up(1'b0), .dn(1'b0), .zero(1'b0), .trim(d),
+        .codes(codes)
     );
 
     wire [55:0] dout = {done, busy, d, codes};

@@ -158,18 +158,23 @@ module mdll_ctrl #(
 
     // ACCUMULATOR AND REGISTERED SPREAD
     // A warm start loads the preset with its fraction; every load, warm or not, starts in the 1 LSB gear.
-    logic [8:0] a_nxt;
+    logic       a_load, a_up, a_dn, a_zero;
     logic       warm_load, step_big;
     assign warm_load = rstn_s ? warm && use_preset : strap_warm[0];
+    // a_nxt serves accum's own bench; the spread takes its steps
+    /* verilator lint_off PINCONNECTEMPTY */
     accum u_accum (
         .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a),
         .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .load(acc_load),
         .run_fast(run_fast), .en(acc_en), .early(early),
-        .a(a), .frac(frac), .a_nxt(a_nxt), .gear_fast(gear_fast), .step_big(step_big), .locked(locked),
+        .a(a), .frac(frac), .a_nxt(), .load_nxt(a_load), .up_nxt(a_up),
+        .dn_nxt(a_dn), .zero_nxt(a_zero), .gear_fast(gear_fast), .step_big(step_big), .locked(locked),
         .end_stop(end_stop)
     );
+    /* verilator lint_on PINCONNECTEMPTY */
     spread u_spread (
-        .clk(ref_clk), .a_nxt(a_nxt), .trim(trim), .codes(codes)
+        .clk(ref_clk), .a_lo(a[2:0]), .load(a_load), .preset(rstn_s ? acc_preset : preset_a), .up(a_up), .dn(a_dn),
+        .zero(a_zero), .trim(trim), .codes(codes)
     );
 
     // DUTY TRIM

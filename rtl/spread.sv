@@ -3,10 +3,15 @@
 `timescale 1ns/1ps
 
 module spread (
-    input  logic        clk,    // REF
-    input  logic [8:0]  a_nxt,  // A after this edge
+    input  logic        clk,     // REF
+    input  logic [2:0]  a_lo,    // A's low bits before this edge
+    input  logic        load,    // A takes the preset at this edge
+    input  logic [8:0]  preset,
+    input  logic        up,      // else A steps one LSB up,
+    input  logic        dn,      // or down,
+    input  logic        zero,    // or wraps to 0, at this edge, or its spread holds
     input  logic signed [5:0] trim,  // duty offset d, -16..16
-    output logic [47:0] codes   // code k (0:R1 .. 7:F4) at [6*k +: 6]
+    output logic [47:0] codes    // code k (0:R1 .. 7:F4) at [6*k +: 6]
 );
 
     // Round-robin spread; A is at most 504 = 8 x 63, so no code exceeds 63 (saturated for safety).
@@ -54,7 +59,24 @@ module spread (
         return t;
     endfunction
 
-    always_ff @(posedge clk)
-        codes <= trim_of(spread_of(a_nxt), trim);
+    // STEPS
+    // The spread of A is kept; one LSB up adds one to code A mod 8, one down takes one from code (A - 1) mod 8,
+    // so the codes after each outcome are ready before the late PD vote picks one (R9: EARLY is captured on
+    // REF's falling edge). A above 504 spreads as 504, all codes 63.
+    logic [47:0] base, base_up, base_dn, base_set;
+    logic [2:0]  k_dn;
+    assign k_dn = a_lo - 3'd1;
+    always_comb
+        for (int k = 0; k < 8; k++) begin
+            base_up[6*k +: 6] = base[6*k +: 6] + ((3'(k) == a_lo) ? 6'd1 : 6'd0);
+            base_dn[6*k +: 6] = base[6*k +: 6] - ((3'(k) == k_dn) ? 6'd1 : 6'd0);
+        end
+    assign base_set = spread_of(preset);
+
+    always_ff @(posedge clk) begin
+        base  <= load ? base_set : zero ? 48'd0 : up ? base_up : dn ? base_dn : base;
+        codes <= load ? trim_of(base_set, trim) : zero ? trim_of(48'd0, trim) : up ? trim_of(base_up, trim)
+                                                : dn ? trim_of(base_dn, trim) : trim_of(base, trim);
+    end
 
 endmodule

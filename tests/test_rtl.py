@@ -1,4 +1,4 @@
-"""The logic: Icarus benches of accum, spread, freq_count, mdll_ctrl and the block models, the Makefile fragment, and the ngspice
+"""The logic: Icarus benches of accum, spread, its steps, freq_count, mdll_ctrl and the block models, the Makefile fragment, and the ngspice
 co-simulation smoke deck (d_cosim on Icarus), whose waveforms are checked REF cycle by REF cycle
 against a model of the logic's rules written here. Missing tools fail; nothing is skipped."""
 
@@ -21,6 +21,7 @@ COSIM_SRC = CTRL_SRC + [RTL / "mdll_cosim.sv"]
 BENCH_SRC = {
     "tb_accum": [RTL / "accum.sv"],
     "tb_spread": [RTL / "spread.sv"],
+    "tb_spread_steps": [RTL / "accum.sv", RTL / "spread.sv"],
     "tb_freq_count": [RTL / "freq_count.sv", ROOT / "model" / "div_model.sv"],
     "tb_models": sorted((ROOT / "model").glob("*.sv")),
     "tb_mdll_ctrl": COSIM_SRC + [ROOT / "model" / "div_model.sv"],

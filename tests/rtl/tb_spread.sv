@@ -12,7 +12,9 @@ module tb_spread;
     logic [8:0]  a_nxt = 9'd0;
     logic [47:0] codes;
 
-    spread dut (.clk(clk), .a_nxt(a_nxt), .trim(6'sd0), .codes(codes));
+    // A loaded at every edge (tb_spread_steps: the steps)
+    spread dut (.clk(clk), .a_lo(3'd0), .load(1'b1), .preset(a_nxt), .up(1'b0), .dn(1'b0), .zero(1'b0), .trim(6'sd0),
+                .codes(codes));
 
     always #5 clk = ~clk;
 
