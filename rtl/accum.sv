@@ -40,36 +40,50 @@ module accum #(
         if (!rstn) early_q <= 1'b0;
         else       early_q <= early;
 
-    // The decision taken at the next rising edge.
-    logic                 alt;       // this decision's sign differs from the last one
-    logic signed [VW-1:0] v, v_un;
-    logic        [12:0]   v_new, v_trunc;
-    logic                 hit;       // this decision meets a clamp
+    // The decision taken at the next rising edge, worked out for both votes from the registers alone; the
+    // vote, half a REF cycle late, only picks one (R9).
+    logic [1:0]           alt_of, step_big_of, hit_of;  // index: the vote
+    logic signed [VW-1:0] v;
+    logic signed [VW-1:0] v_un [2];
+    logic        [12:0]   v_new_of [2];
+    logic [RW-1:0]        run_new_of [2];
+    logic [12:0]          v_new;
+    logic                 alt, hit;
     logic [RW-1:0]        run_new;
 
     always_comb begin
-        alt      = have_prev && (early_q != prev_dn);
-        // acquire: 1 LSB until the first alternation; locked: 1 LSB only after RUN_FAST same-sign ones
-        step_big = !alt && (!locked || run >= run_fast);
-        v        = VW'({a, frac});
-        v_un     = early_q ? v - (step_big ? VW'(16) : VW'(1))
-                           : v + (step_big ? VW'(16) : VW'(1));
-        hit      = (v_un < 0) || (v_un > VW'(V_MAX));
-        if (v_un < 0)               v_new = 13'd0;
-        else if (v_un > VW'(V_MAX)) v_new = 13'(V_MAX);
-        else                        v_new = v_trunc;
-        if (!have_prev || alt)        run_new = RW'(1);
-        else if (run < run_fast) run_new = run + RW'(1);
-        else                          run_new = run;
+        v = VW'({a, frac});
+        for (int e = 0; e < 2; e++) begin
+            alt_of[e]      = have_prev && (1'(e) != prev_dn);
+            // acquire: 1 LSB until the first alternation; locked: 1 LSB only after RUN_FAST same-sign ones
+            step_big_of[e] = !alt_of[e] && (!locked || run >= run_fast);
+            v_un[e]        = (e == 1) ? v - (step_big_of[e] ? VW'(16) : VW'(1))
+                                      : v + (step_big_of[e] ? VW'(16) : VW'(1));
+            hit_of[e]      = (v_un[e] < 0) || (v_un[e] > VW'(V_MAX));
+            if (v_un[e] < 0)               v_new_of[e] = 13'd0;
+            else if (v_un[e] > VW'(V_MAX)) v_new_of[e] = 13'(V_MAX);
+            else                           v_new_of[e] = v_un[e][12:0];
+            if (!have_prev || alt_of[e]) run_new_of[e] = RW'(1);
+            else if (run < run_fast)     run_new_of[e] = run + RW'(1);
+            else                         run_new_of[e] = run;
+        end
     end
 
-    assign v_trunc = v_un[12:0];
-    assign a_nxt   = (!rstn || load) ? preset : en ? v_new[12:4] : a;
-    // a_nxt's steps without its sums: the PD vote comes half a REF cycle late
-    assign load_nxt = !rstn || load;
-    assign up_nxt   = !load_nxt && en && !early_q && a < 9'(A_MAX) && (step_big || frac == 4'd15);
-    assign dn_nxt   = !load_nxt && en && early_q && a != 9'd0 && a <= 9'(A_MAX) && (step_big || frac == 4'd0);
-    assign zero_nxt = !load_nxt && en && !early_q && a == 9'd511 && (step_big || frac == 4'd15);
+    assign alt      = alt_of[early_q];
+    assign step_big = step_big_of[early_q];
+    assign hit      = hit_of[early_q];
+    assign v_new    = v_new_of[early_q];
+    assign run_new  = run_new_of[early_q];
+    assign a_nxt    = (!rstn || load) ? preset : en ? v_new[12:4] : a;
+    // a_nxt's steps without its sums
+    logic up_if_late, dn_if_early, zero_if_late;
+    assign load_nxt     = !rstn || load;
+    assign up_if_late   = !load_nxt && en && a < 9'(A_MAX) && (step_big_of[0] || frac == 4'd15);
+    assign dn_if_early  = !load_nxt && en && a != 9'd0 && a <= 9'(A_MAX) && (step_big_of[1] || frac == 4'd0);
+    assign zero_if_late = !load_nxt && en && a == 9'd511 && (step_big_of[0] || frac == 4'd15);
+    assign up_nxt   = !early_q && up_if_late;
+    assign dn_nxt   = early_q && dn_if_early;
+    assign zero_nxt = !early_q && zero_if_late;
 
     // The value: no asynchronous reset; the preset is loaded synchronously in reset.
     always_ff @(posedge clk)

@@ -49,22 +49,17 @@ module band_search #(
 
     // COUNT AGAINST 32 N
     logic [9:0]         target;
-    logic signed [10:0] err, err_slow, err_fast, err_prev;
     logic [10:0]        mag;
     logic               slow, near1, near3;
     assign target   = nsel ? 10'd256 : 10'd192;
-    assign err      = $signed({1'b0, c_cur}) - $signed({1'b0, target});
-    assign err_slow = $signed({1'b0, c_slow}) - $signed({1'b0, target});
-    assign err_fast = $signed({1'b0, c_fast}) - $signed({1'b0, target});
-    assign err_prev = $signed({1'b0, c_prev}) - $signed({1'b0, target});
-    assign mag      = (err < 0) ? 11'(-err) : 11'(err);
-    assign slow     = err < 0;
+    // distance(c - target), both differences side by side and picked by a compare
+    function automatic logic [10:0] dist_of(input logic [9:0] c);
+        return (c < target) ? 11'(target - c) : 11'(c - target);
+    endfunction
+    assign mag      = dist_of(c_cur);
+    assign slow     = c_cur < target;
     assign near1    = mag <= (nsel ? 11'd2 : 11'd1);  // within 1%: injection may start
     assign near3    = mag <= (nsel ? 11'd7 : 11'd5);  // within 3%: the band reaches the target
-
-    function automatic logic [10:0] distance(input logic signed [10:0] e);
-        return (e < 0) ? 11'(-e) : 11'(e);
-    endfunction
 
     // RELOAD CODE
     // A in the next band at the period of the end stop, the edge delay being K / (I_band + I_fine): up from
@@ -222,20 +217,20 @@ module band_search #(
                                     code_search(band, A_MID, c_cur);
                                 // of the two bands round the target, the one nearer it at mid code
                                 else if (slow)
-                                    code_search((distance(err) <= distance(err_fast)) ? band : band + 5'd1, A_MID,
-                                                (distance(err) <= distance(err_fast)) ? c_cur : c_fast);
+                                    code_search((dist_of(c_cur) <= dist_of(c_fast)) ? band : band + 5'd1, A_MID,
+                                                (dist_of(c_cur) <= dist_of(c_fast)) ? c_cur : c_fast);
                                 else
-                                    code_search((distance(err_slow) <= distance(err)) ? kept : band, A_MID,
-                                                (distance(err_slow) <= distance(err)) ? c_slow : c_cur);
+                                    code_search((dist_of(c_slow) <= dist_of(c_cur)) ? kept : band, A_MID,
+                                                (dist_of(c_slow) <= dist_of(c_cur)) ? c_slow : c_cur);
                             end
                             P_BAND0:
-                                if (!slow || distance(err) <= distance(err_fast)) code_search(5'd0, A_MID, c_cur);
+                                if (!slow || dist_of(c_cur) <= dist_of(c_fast)) code_search(5'd0, A_MID, c_cur);
                                 else                                      code_search(5'd1, A_MID, c_fast);
                             P_SCAN:
                                 if (slow && band != 5'd31) begin
                                     c_prev <= c_cur;
                                     trial(band + 5'd1, A_MID, P_SCAN);
-                                end else if (slow || band == 5'd0 || distance(err) <= distance(err_prev))
+                                end else if (slow || band == 5'd0 || dist_of(c_cur) <= dist_of(c_prev))
                                     code_search(band, A_MID, c_cur);
                                 else
                                     code_search(band - 5'd1, A_MID, c_prev);

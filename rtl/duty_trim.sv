@@ -5,7 +5,7 @@
 module duty_trim #(
     // REF cycles a step. The codes take d one edge after it moves and DUTY_HI is taken one edge before the
     // next step, so the comparator gets WAIT - 2 cycles, the 60 ns it needs to settle to 0.1%.
-    parameter int WAIT = 8
+    parameter int WAIT = 8  // at least 2: the step's sums are registered
 ) (
     input  logic              clk,      // REF
     input  logic              rstn,
@@ -21,6 +21,14 @@ module duty_trim #(
     logic [3:0] step;  // 8, 4, 2, 1, 1
     logic [2:0] n;     // steps taken
     logic [4:0] wait_cnt;
+
+    // both outcomes of a step, registered: d and step hold through the wait, so DUTY_HI, half a REF cycle late,
+    // only picks one
+    logic signed [5:0] d_hi, d_lo;
+    always_ff @(posedge clk) begin
+        d_hi <= d + 6'(step);
+        d_lo <= d - 6'(step);
+    end
 
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
@@ -46,7 +54,7 @@ module duty_trim #(
                     wait_cnt <= wait_cnt - 5'd1;
                 end else begin
                     // a larger d shortens the 90-degree tap's high time
-                    d        <= duty_hi ? d + 6'(step) : d - 6'(step);
+                    d        <= duty_hi ? d_hi : d_lo;
                     n        <= n + 3'd1;
                     step     <= (step == 4'd1) ? 4'd1 : step >> 1;
                     wait_cnt <= 5'(WAIT - 1);

@@ -36,10 +36,10 @@ module freq_count #(
         if (!ring_rstn) {fall_bin, fall_gray} <= '0;
         else            {fall_bin, fall_gray} <= {fall_bin + 8'd1, gray_of(fall_bin + 8'd1)};
 
+    // each bit the parity of the bits above it, no chain
     function automatic logic [7:0] bin_of(input logic [7:0] g);
         logic [7:0] b;
-        b[7] = g[7];
-        for (int k = 6; k >= 0; k--) b[k] = b[k+1] ^ g[k];
+        for (int k = 0; k < 8; k++) b[k] = ^(g >> k);
         return b;
     endfunction
 
@@ -51,25 +51,34 @@ module freq_count #(
         else       {sync_s, sync_m} <= {sync_m, rise_gray, fall_gray, div_state};
 
     // POSITION
-    // Ring cycles since reset modulo 256 N: wraps times N plus the count within the wrap.
+    // Ring cycles since reset modulo 256 N: wraps times N plus the count within the wrap. Both words are
+    // converted beside the count's index, which then picks one.
     logic [3:0]  st;
     logic [2:0]  ones8, ones6;
     logic [2:0]  index;
+    logic        at_zero;
     logic [7:0]  wraps;
-    logic [10:0] position;
     assign st    = sync_s[3:0];
     assign ones8 = 3'(st[0]) + 3'(st[1]) + 3'(st[2]) + 3'(st[3]);
     assign ones6 = 3'(st[1]) + 3'(st[2]) + 3'(st[3]);
     // N = 8: 0000 1000 1100 1110 1111 0111 0011 0001 (q0 first); N = 6: q1..q3 alone, q0 outside the ring
-    assign index    = nsel ? (st[0] ? ones8 : 3'(4'd8 - {1'b0, ones8}))
-                           : (st[1] ? ones6 : (ones6 == 3'd0) ? 3'd0 : 3'd6 - ones6);
-    assign wraps    = bin_of((index == 3'd0) ? sync_s[19:12] : sync_s[11:4]);
-    assign position = nsel ? {wraps, 3'd0} + 11'(index) : 11'({wraps, 2'd0}) + 11'({wraps, 1'b0}) + 11'(index);
+    assign index   = nsel ? (st[0] ? ones8 : 3'(4'd8 - {1'b0, ones8}))
+                          : (st[1] ? ones6 : (ones6 == 3'd0) ? 3'd0 : 3'd6 - ones6);
+    assign at_zero = nsel ? st == 4'd0 : st[3:1] == 3'd0;  // index == 0
+    assign wraps   = at_zero ? bin_of(sync_s[19:12]) : bin_of(sync_s[11:4]);
 
     // WINDOW
+    // span = position - first modulo 256 N, as one sum of four and its copy 1536 up (N = 6), picked by sign
     logic [10:0] first, span;
     logic [5:0]  left;  // REF cycles to the window's end
-    assign span = (position >= first || nsel) ? position - first : position + 11'd1536 - first;
+    logic signed [12:0] diff6, diff6_up;
+    logic [10:0] diff8;
+    assign diff8    = {wraps, index} - first;
+    assign diff6    = 13'({wraps, 2'd0}) + 13'({wraps, 1'b0}) + 13'(index) - 13'(first);
+    assign diff6_up = 13'({wraps, 2'd0}) + 13'({wraps, 1'b0}) + 13'(index) - 13'(first) + 13'sd1536;
+    assign span     = nsel ? diff8 : diff6[12] ? diff6_up[10:0] : diff6[10:0];
+    logic [10:0] position;
+    assign position = nsel ? {wraps, index} : 11'({wraps, 2'd0}) + 11'({wraps, 1'b0}) + 11'(index);
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             busy   <= 1'b0;

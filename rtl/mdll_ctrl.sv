@@ -50,6 +50,12 @@ module mdll_ctrl #(
     always_ff @(posedge ref_clk or negedge rstn)
         if (!rstn) {rstn_s, rstn_m} <= 2'b00;
         else       {rstn_s, rstn_m} <= {rstn_m, 1'b1};
+    // rstn_s's copy for the muxes between straps and registers, off the reset tree; it equals rstn_s, and its
+    // own hold term keeps synthesis from merging the two
+    logic rstn_d;
+    always_ff @(posedge ref_clk or negedge rstn)
+        if (!rstn) rstn_d <= 1'b0;
+        else       rstn_d <= rstn_m || rstn_d;
 
     // FALLING-EDGE CAPTURE
     // DUTY_HI settles within the first half of the REF cycle (R9), INJ within a few hundred ps of REF's rise;
@@ -94,21 +100,23 @@ module mdll_ctrl #(
     // COUNT
     logic count_start, count_busy, count_done, count_big, count_exact;
     logic seq_count_start, bs_count_start;
+    logic nsel_q;
     assign count_start = seq_count_start | bs_count_start;
+    // the count, search and lock take nsel_q: they are held in reset while nsel shows the strap
     freq_count u_count (
-        .clk(ref_clk), .rstn(rstn_s), .ring_rstn(rstn_s && div_rstb), .start(count_start), .nsel(nsel),
+        .clk(ref_clk), .rstn(rstn_s), .ring_rstn(rstn_s && div_rstb), .start(count_start), .nsel(nsel_q),
         .div_q(div_q), .div_state(div_state), .busy(count_busy), .done(count_done), .cycles(cycles)
     );
     // off by more than 1% of 32 N: 3 cycles at N = 8, 2 at N = 6
-    assign count_big = nsel ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
-    assign count_exact = cycles == (nsel ? 10'd256 : 10'd192);
+    assign count_big = nsel_q ? (cycles > 10'd258 || cycles < 10'd254) : (cycles > 10'd193 || cycles < 10'd191);
+    assign count_exact = cycles == (nsel_q ? 10'd256 : 10'd192);
 
     // SEARCH
     logic       bs_full, bs_scan, bs_local, bs_step, bs_set, bs_done, bs_ok, bs_range_err;
     logic [4:0] bs_band, bs_band_set;
     logic [8:0] bs_a, bs_a_set;
     band_search u_search (
-        .clk(ref_clk), .rstn(rstn_s), .nsel(nsel),
+        .clk(ref_clk), .rstn(rstn_s), .nsel(nsel_q),
         .cmd_full(bs_full), .cmd_scan(bs_scan), .cmd_local(bs_local), .cmd_step(bs_step), .cmd_set(bs_set),
         .set_band(bs_band_set), .set_a(bs_a_set), .count_done(count_done), .cycles(cycles),
         .count_start(bs_count_start), .band(bs_band), .a(bs_a), .done(bs_done), .ok(bs_ok),
@@ -117,7 +125,7 @@ module mdll_ctrl #(
 
     // SEQUENCE
     logic       acc_en, acc_load, use_preset, count_on, ld_clear, trim_start, trim_set;
-    logic       trim_busy, trim_done, locked, nsel_q, loop_lock, trim_ok, sel_rise;
+    logic       trim_busy, trim_done, locked, loop_lock, trim_ok, sel_rise;
     logic [8:0] acc_preset;
     logic signed [5:0] trim_value;
     seq #(.SETTLE(SETTLE), .DEC_DELAY(DEC_DELAY)) u_seq (
@@ -153,19 +161,19 @@ module mdll_ctrl #(
         if (!rstn_s)         band_q <= preset_band;
         else if (use_preset) band_q <= reg_band;
         else                 band_q <= bs_band;
-    assign band = rstn_s ? band_q : preset_band;
-    assign nsel = rstn_s ? nsel_q : nsel_in;
+    assign band = rstn_d ? band_q : preset_band;
+    assign nsel = rstn_d ? nsel_q : nsel_in;
 
     // ACCUMULATOR AND REGISTERED SPREAD
     // A warm start loads the preset with its fraction; every load, warm or not, starts in the 1 LSB gear.
     logic       a_load, a_up, a_dn, a_zero;
     logic       warm_load, step_big;
-    assign warm_load = rstn_s ? warm && use_preset : strap_warm[0];
+    assign warm_load = rstn_d ? warm && use_preset : strap_warm[0];
     // a_nxt serves accum's own bench; the spread takes its steps
     /* verilator lint_off PINCONNECTEMPTY */
     accum u_accum (
-        .clk(ref_clk), .rstn(rstn_s), .preset(rstn_s ? acc_preset : preset_a),
-        .preset_frac(warm_load ? (rstn_s ? warm_frac : strap_warm[4:1]) : 4'd0), .load(acc_load),
+        .clk(ref_clk), .rstn(rstn_s), .preset(rstn_d ? acc_preset : preset_a),
+        .preset_frac(warm_load ? (rstn_d ? warm_frac : strap_warm[4:1]) : 4'd0), .load(acc_load),
         .run_fast(run_fast), .en(acc_en), .early(early),
         .a(a), .frac(frac), .a_nxt(), .load_nxt(a_load), .up_nxt(a_up),
         .dn_nxt(a_dn), .zero_nxt(a_zero), .gear_fast(gear_fast), .step_big(step_big), .locked(locked),
@@ -173,7 +181,7 @@ module mdll_ctrl #(
     );
     /* verilator lint_on PINCONNECTEMPTY */
     spread u_spread (
-        .clk(ref_clk), .a_lo(a[2:0]), .load(a_load), .preset(rstn_s ? acc_preset : preset_a), .up(a_up), .dn(a_dn),
+        .clk(ref_clk), .a_lo(a[2:0]), .load(a_load), .preset(rstn_d ? acc_preset : preset_a), .up(a_up), .dn(a_dn),
         .zero(a_zero), .trim(trim), .codes(codes)
     );
 

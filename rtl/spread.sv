@@ -33,12 +33,17 @@ module spread (
         return (v < 0) ? 6'd0 : (v > 9'sd63) ? 6'd63 : v[5:0];
     endfunction
 
-    function automatic logic signed [8:0] half(input logic signed [8:0] v);
-        return (v + $signed({8'd0, v[8]})) >>> 1;
+    // what a clamp to 0..63 cuts off
+    function automatic logic signed [8:0] over(input logic signed [8:0] v);
+        return (v < 0) ? v : (v > 9'sd63) ? v - 9'sd63 : 9'sd0;
     endfunction
 
+    // R1 and F4 are cut off on one side only (below for d > 0, above for d < 0), so the rest's sign is known
+    // before its sum; each half is then one sum of three, halved: R2 + (rest + sign) / 2, R3 + (rest + !sign) / 2
     function automatic logic [47:0] trim_of(input logic [47:0] c, input logic signed [5:0] d);
-        logic signed [8:0] dw, r1, f4, rest, r2, r3;
+        logic signed [8:0] dw, r1, f4, o1, o4, r2, r3;
+        logic signed [9:0] s2, s3;
+        logic              neg;
         logic [47:0] t;
         t  = c;
         dw = 9'(d);
@@ -47,11 +52,15 @@ module spread (
             if (k == 1 || k == 3 || k == 5 || k == 6)
                 t[6*k +: 6] = clamp63($signed({3'b000, c[6*k +: 6]}) + dw);
         end
-        r1   = $signed({3'b000, c[0 +: 6]}) - 2 * dw;
-        f4   = $signed({3'b000, c[42 +: 6]}) - 2 * dw;
-        rest = (r1 - $signed({3'b000, clamp63(r1)})) + (f4 - $signed({3'b000, clamp63(f4)}));
-        r2   = $signed({3'b000, c[12 +: 6]}) + half(rest);
-        r3   = $signed({3'b000, c[24 +: 6]}) + (rest - half(rest));
+        r1  = $signed({3'b000, c[0 +: 6]}) - 2 * dw;
+        f4  = $signed({3'b000, c[42 +: 6]}) - 2 * dw;
+        o1  = over(r1);
+        o4  = over(f4);
+        neg = r1[8] || f4[8];
+        s2  = 10'sd2 * $signed({4'b0000, c[12 +: 6]}) + 10'(o1) + 10'(o4) + $signed({9'd0, neg});
+        s3  = 10'sd2 * $signed({4'b0000, c[24 +: 6]}) + 10'(o1) + 10'(o4) + $signed({9'd0, !neg});
+        r2  = 9'(s2 >>> 1);
+        r3  = 9'(s3 >>> 1);
         t[0 +: 6]  = clamp63(r1);
         t[42 +: 6] = clamp63(f4);
         t[12 +: 6] = clamp63(r2);
@@ -63,20 +72,30 @@ module spread (
     // The spread of A is kept; one LSB up adds one to code A mod 8, one down takes one from code (A - 1) mod 8,
     // so the codes after each outcome are ready before the late PD vote picks one (R9: EARLY is captured on
     // REF's falling edge). A above 504 spreads as 504, all codes 63.
-    logic [47:0] base, base_up, base_dn, base_set;
+    // Each code plus and minus one is kept beside it, so a step is a choice, not a sum.
+    logic [47:0] base, base_p, base_m, base_up, base_dn, base_set;
+    logic [47:0] p_up, m_up, p_dn, m_dn, p_set, m_set;
     logic [2:0]  k_dn;
     assign k_dn = a_lo - 3'd1;
+    assign base_set = spread_of(preset);
     always_comb
         for (int k = 0; k < 8; k++) begin
-            base_up[6*k +: 6] = base[6*k +: 6] + ((3'(k) == a_lo) ? 6'd1 : 6'd0);
-            base_dn[6*k +: 6] = base[6*k +: 6] - ((3'(k) == k_dn) ? 6'd1 : 6'd0);
+            base_up[6*k +: 6] = (3'(k) == a_lo) ? base_p[6*k +: 6] : base[6*k +: 6];
+            p_up[6*k +: 6]    = (3'(k) == a_lo) ? base[6*k +: 6] + 6'd2 : base_p[6*k +: 6];
+            m_up[6*k +: 6]    = (3'(k) == a_lo) ? base[6*k +: 6] : base_m[6*k +: 6];
+            base_dn[6*k +: 6] = (3'(k) == k_dn) ? base_m[6*k +: 6] : base[6*k +: 6];
+            p_dn[6*k +: 6]    = (3'(k) == k_dn) ? base[6*k +: 6] : base_p[6*k +: 6];
+            m_dn[6*k +: 6]    = (3'(k) == k_dn) ? base[6*k +: 6] - 6'd2 : base_m[6*k +: 6];
+            p_set[6*k +: 6]   = base_set[6*k +: 6] + 6'd1;
+            m_set[6*k +: 6]   = base_set[6*k +: 6] - 6'd1;
         end
-    assign base_set = spread_of(preset);
 
     always_ff @(posedge clk) begin
-        base  <= load ? base_set : zero ? 48'd0 : up ? base_up : dn ? base_dn : base;
-        codes <= load ? trim_of(base_set, trim) : zero ? trim_of(48'd0, trim) : up ? trim_of(base_up, trim)
-                                                : dn ? trim_of(base_dn, trim) : trim_of(base, trim);
+        base   <= load ? base_set : zero ? 48'd0 : up ? base_up : dn ? base_dn : base;
+        base_p <= load ? p_set : zero ? {8{6'd1}} : up ? p_up : dn ? p_dn : base_p;
+        base_m <= load ? m_set : zero ? {8{6'd63}} : up ? m_up : dn ? m_dn : base_m;
+        codes  <= load ? trim_of(base_set, trim) : zero ? trim_of(48'd0, trim) : up ? trim_of(base_up, trim)
+                                                 : dn ? trim_of(base_dn, trim) : trim_of(base, trim);
     end
 
 endmodule
