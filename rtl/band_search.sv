@@ -56,6 +56,16 @@ module band_search #(
     function automatic logic [10:0] dist_of(input logic [9:0] c);
         return (c < target) ? 11'(target - c) : 11'(c - target);
     endfunction
+    // dist_of(a) <= dist_of(b) without the distances: by the sides of the target a and b lie on
+    function automatic logic le_dist(input logic [9:0] a, input logic [9:0] b);
+        logic a_hi, b_hi;
+        logic [10:0] sum;
+        a_hi = a >= target;
+        b_hi = b >= target;
+        sum  = {1'b0, a} + {1'b0, b};
+        return (a_hi && b_hi) ? a <= b : (!a_hi && !b_hi) ? b <= a
+             : a_hi ? sum <= {target, 1'b0} : sum >= {target, 1'b0};
+    endfunction
     assign mag      = dist_of(c_cur);
     assign slow     = c_cur < target;
     assign near1    = mag <= (nsel ? 11'd2 : 11'd1);  // within 1%: injection may start
@@ -217,20 +227,20 @@ module band_search #(
                                     code_search(band, A_MID, c_cur);
                                 // of the two bands round the target, the one nearer it at mid code
                                 else if (slow)
-                                    code_search((dist_of(c_cur) <= dist_of(c_fast)) ? band : band + 5'd1, A_MID,
-                                                (dist_of(c_cur) <= dist_of(c_fast)) ? c_cur : c_fast);
+                                    code_search((le_dist(c_cur, c_fast)) ? band : band + 5'd1, A_MID,
+                                                (le_dist(c_cur, c_fast)) ? c_cur : c_fast);
                                 else
-                                    code_search((dist_of(c_slow) <= dist_of(c_cur)) ? kept : band, A_MID,
-                                                (dist_of(c_slow) <= dist_of(c_cur)) ? c_slow : c_cur);
+                                    code_search((le_dist(c_slow, c_cur)) ? kept : band, A_MID,
+                                                (le_dist(c_slow, c_cur)) ? c_slow : c_cur);
                             end
                             P_BAND0:
-                                if (!slow || dist_of(c_cur) <= dist_of(c_fast)) code_search(5'd0, A_MID, c_cur);
+                                if (!slow || le_dist(c_cur, c_fast)) code_search(5'd0, A_MID, c_cur);
                                 else                                      code_search(5'd1, A_MID, c_fast);
                             P_SCAN:
                                 if (slow && band != 5'd31) begin
                                     c_prev <= c_cur;
                                     trial(band + 5'd1, A_MID, P_SCAN);
-                                end else if (slow || band == 5'd0 || dist_of(c_cur) <= dist_of(c_prev))
+                                end else if (slow || band == 5'd0 || le_dist(c_cur, c_prev))
                                     code_search(band, A_MID, c_cur);
                                 else
                                     code_search(band - 5'd1, A_MID, c_prev);

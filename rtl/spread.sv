@@ -38,33 +38,55 @@ module spread (
         return (v < 0) ? v : (v > 9'sd63) ? v - 9'sd63 : 9'sd0;
     endfunction
 
-    // R1 and F4 are cut off on one side only (below for d > 0, above for d < 0), so the rest's sign is known
-    // before its sum; each half is then one sum of three, halved: R2 + (rest + sign) / 2, R3 + (rest + !sign) / 2
-    function automatic logic [47:0] trim_of(input logic [47:0] c, input logic signed [5:0] d);
-        logic signed [8:0] dw, r1, f4, o1, o4, r2, r3;
-        logic signed [9:0] s2, s3;
+    // one code's own share: F1, F2, F3, R4 move by d, R1 and F4 by -2d
+    function automatic logic [5:0] own(input int k, input logic [5:0] c, input logic signed [8:0] dw);
+        return (k == 0 || k == 7) ? clamp63($signed({3'b000, c}) - 2 * dw)
+             : (k == 2 || k == 4) ? c : clamp63($signed({3'b000, c}) + dw);
+    endfunction
+
+    // R2's (first) or R3's share of what R1 and F4 cannot take. R1 and F4 are cut off on one side only (below
+    // for d > 0, above for d < 0), so the rest's sign is known before its sum; each half is then one sum of
+    // three, halved: R2 + (rest + sign) / 2, R3 + (rest + !sign) / 2.
+    function automatic logic [5:0] share(input logic first, input logic [5:0] cx, input logic [5:0] c0,
+                                         input logic [5:0] c7, input logic signed [8:0] dw);
+        logic signed [8:0] r1, f4;
+        logic signed [9:0] sum;
         logic              neg;
-        logic [47:0] t;
-        t  = c;
-        dw = 9'(d);
-        for (int k = 0; k < 8; k++) begin
-            // k = 1:F1 3:F2 5:F3 6:R4
-            if (k == 1 || k == 3 || k == 5 || k == 6)
-                t[6*k +: 6] = clamp63($signed({3'b000, c[6*k +: 6]}) + dw);
-        end
-        r1  = $signed({3'b000, c[0 +: 6]}) - 2 * dw;
-        f4  = $signed({3'b000, c[42 +: 6]}) - 2 * dw;
-        o1  = over(r1);
-        o4  = over(f4);
+        r1  = $signed({3'b000, c0}) - 2 * dw;
+        f4  = $signed({3'b000, c7}) - 2 * dw;
         neg = r1[8] || f4[8];
-        s2  = 10'sd2 * $signed({4'b0000, c[12 +: 6]}) + 10'(o1) + 10'(o4) + $signed({9'd0, neg});
-        s3  = 10'sd2 * $signed({4'b0000, c[24 +: 6]}) + 10'(o1) + 10'(o4) + $signed({9'd0, !neg});
-        r2  = 9'(s2 >>> 1);
-        r3  = 9'(s3 >>> 1);
-        t[0 +: 6]  = clamp63(r1);
-        t[42 +: 6] = clamp63(f4);
-        t[12 +: 6] = clamp63(r2);
-        t[24 +: 6] = clamp63(r3);
+        sum = 10'sd2 * $signed({4'b0000, cx}) + 10'(over(r1)) + 10'(over(f4)) + $signed({9'd0, first ? neg : !neg});
+        return clamp63(9'(sum >>> 1));
+    endfunction
+
+    function automatic logic [47:0] trim_of(input logic [47:0] c, input logic signed [5:0] d);
+        logic [47:0] t;
+        for (int k = 0; k < 8; k++) t[6*k +: 6] = own(k, c[6*k +: 6], 9'(d));
+        t[12 +: 6] = share(1'b1, c[12 +: 6], c[0 +: 6], c[42 +: 6], 9'(d));
+        t[24 +: 6] = share(1'b0, c[24 +: 6], c[0 +: 6], c[42 +: 6], 9'(d));
+        return t;
+    endfunction
+
+    // trim_of(c) for c = b with the one code that sel marks taken from alt: every variant from the registers,
+    // the step's code picking one at the end
+    function automatic logic [47:0] trim_step(input logic [47:0] b, input logic [47:0] alt, input logic [7:0] sel,
+                                              input logic signed [5:0] d);
+        logic [47:0] t;
+        logic [5:0]  b0, b7, a0, a7;
+        b0 = b[0 +: 6];
+        b7 = b[42 +: 6];
+        a0 = alt[0 +: 6];
+        a7 = alt[42 +: 6];
+        for (int k = 0; k < 8; k++)
+            t[6*k +: 6] = sel[k] ? own(k, alt[6*k +: 6], 9'(d)) : own(k, b[6*k +: 6], 9'(d));
+        t[12 +: 6] = sel[0] ? share(1'b1, b[12 +: 6], a0, b7, 9'(d))
+                   : sel[7] ? share(1'b1, b[12 +: 6], b0, a7, 9'(d))
+                   : sel[2] ? share(1'b1, alt[12 +: 6], b0, b7, 9'(d))
+                   :          share(1'b1, b[12 +: 6], b0, b7, 9'(d));
+        t[24 +: 6] = sel[0] ? share(1'b0, b[24 +: 6], a0, b7, 9'(d))
+                   : sel[7] ? share(1'b0, b[24 +: 6], b0, a7, 9'(d))
+                   : sel[4] ? share(1'b0, alt[24 +: 6], b0, b7, 9'(d))
+                   :          share(1'b0, b[24 +: 6], b0, b7, 9'(d));
         return t;
     endfunction
 
@@ -76,7 +98,10 @@ module spread (
     logic [47:0] base, base_p, base_m, base_up, base_dn, base_set;
     logic [47:0] p_up, m_up, p_dn, m_dn, p_set, m_set;
     logic [2:0]  k_dn;
-    assign k_dn = a_lo - 3'd1;
+    logic [7:0]  sel_up, sel_dn;  // the code a step moves
+    assign k_dn   = a_lo - 3'd1;
+    assign sel_up = 8'd1 << a_lo;
+    assign sel_dn = 8'd1 << k_dn;
     assign base_set = spread_of(preset);
     always_comb
         for (int k = 0; k < 8; k++) begin
@@ -94,8 +119,9 @@ module spread (
         base   <= load ? base_set : zero ? 48'd0 : up ? base_up : dn ? base_dn : base;
         base_p <= load ? p_set : zero ? {8{6'd1}} : up ? p_up : dn ? p_dn : base_p;
         base_m <= load ? m_set : zero ? {8{6'd63}} : up ? m_up : dn ? m_dn : base_m;
-        codes  <= load ? trim_of(base_set, trim) : zero ? trim_of(48'd0, trim) : up ? trim_of(base_up, trim)
-                                                 : dn ? trim_of(base_dn, trim) : trim_of(base, trim);
+        codes  <= load ? trim_of(base_set, trim) : zero ? trim_of(48'd0, trim)
+                : up ? trim_step(base, base_p, sel_up, trim) : dn ? trim_step(base, base_m, sel_dn, trim)
+                : trim_of(base, trim);
     end
 
 endmodule
