@@ -90,6 +90,25 @@ module spread (
         return t;
     endfunction
 
+    // trim_of(spread_of(v)): every code is q = v / 8 or q + 1 (63 at most), so each share is worked out for
+    // both values from q and picked by v mod 8 at the end; F4 is always q
+    function automatic logic [47:0] spread_trim(input logic [8:0] v, input logic signed [5:0] d);
+        logic [47:0] t;
+        logic [5:0]  q, qp;
+        logic [7:0]  inc;  // code k is q + 1
+        q  = v[8:3];
+        qp = (q == 6'd63) ? 6'd63 : q + 6'd1;
+        for (int k = 0; k < 8; k++) begin
+            inc[k]      = 3'(k) < v[2:0];
+            t[6*k +: 6] = inc[k] ? own(k, qp, 9'(d)) : own(k, q, 9'(d));
+        end
+        t[12 +: 6] = inc[0] ? (inc[2] ? share(1'b1, qp, qp, q, 9'(d)) : share(1'b1, q, qp, q, 9'(d)))
+                            : (inc[2] ? share(1'b1, qp, q, q, 9'(d))  : share(1'b1, q, q, q, 9'(d)));
+        t[24 +: 6] = inc[0] ? (inc[4] ? share(1'b0, qp, qp, q, 9'(d)) : share(1'b0, q, qp, q, 9'(d)))
+                            : (inc[4] ? share(1'b0, qp, q, q, 9'(d))  : share(1'b0, q, q, q, 9'(d)));
+        return t;
+    endfunction
+
     // STEPS
     // The spread of A is kept; one LSB up adds one to code A mod 8, one down takes one from code (A - 1) mod 8,
     // so the codes after each outcome are ready before the late PD vote picks one (R9: EARLY is captured on
@@ -119,7 +138,7 @@ module spread (
         base   <= load ? base_set : zero ? 48'd0 : up ? base_up : dn ? base_dn : base;
         base_p <= load ? p_set : zero ? {8{6'd1}} : up ? p_up : dn ? p_dn : base_p;
         base_m <= load ? m_set : zero ? {8{6'd63}} : up ? m_up : dn ? m_dn : base_m;
-        codes  <= load ? trim_of(base_set, trim) : zero ? trim_of(48'd0, trim)
+        codes  <= load ? spread_trim(preset, trim) : zero ? trim_of(48'd0, trim)
                 : up ? trim_step(base, base_p, sel_up, trim) : dn ? trim_step(base, base_m, sel_dn, trim)
                 : trim_of(base, trim);
     end
