@@ -291,7 +291,7 @@ The project needs ngspice 45, Icarus Verilog, xschem, Magic, netgen, KLayout, th
 image). On a fresh machine:
 
     make loop      # the whole transistor loop at tt, N = 6 and 8, as the sign-off runs it
-    make flow      # the logic through OpenROAD on sky130hd: slack, DRC, LVS, power in build/flow/ (over 34 minutes, 2 threads)
+    make flow      # the logic through OpenROAD on sky130hd: slack, DRC, LVS, power in build/flow/ (over 35 minutes, 2 threads)
     make check     # the tests: the core's sign-off (signoff/mdll.toml) started first, pytest and the line's
                    # sign-off (signoff/line.toml) beside it; the core's log and verdict last
 
