@@ -107,12 +107,13 @@ The flag rises after `lock_cycles` (32) consecutive REF cycles in the locked gea
 cycle without it restarts the count. While the count is live, every count that completes inside that span must
 read exactly 32·N (256 or 192), and any other value restarts the count as well; and the span must hold at least
 one such count (R33). Counts complete every 34 REF cycles, so a span of 32 can hold none: the flag then waits,
-the span going on, for the next count, up to 34 REF cycles more. The span must also hold decisions of both signs:
-a locked bang-bang loop alternates, while a loop still ramping in the 1/16 LSB gear decides one way throughout.
-At tt, N = 8, started where the search's worst hand-over leaves it (R32), the transistor loop took its first
-alternation about 7 LSB short of its lock code, and without this rule the flag rose 30 REF cycles into the ramp
-that followed ('Design failures', the flag on a ramp). A detector stuck from the first alternation on cannot
-raise the flag either. Once up, the flag falls, and the fall is counted,
+the span going on, for the next count, up to 34 REF cycles more. The flag also waits until the last 32 decisions
+have moved A by at most 1 LSB: a locked bang-bang loop walks to and fro between two integer codes, while a loop
+still ramping in the 1/16 LSB gear moves about 2 LSB in 32 cycles. At tt, N = 8, started where the search's worst
+hand-over leaves it (R32), the transistor loop took its first alternation about 7 LSB short of its lock code, and
+without this rule the flag rose 30 REF cycles into the ramp that followed, 31 of its 32 decisions up ('Design
+failures', the flag on a ramp). A detector stuck from the first alternation on cannot raise the flag either. In
+the logic bench the rule moves the flag 6 to 17 REF cycles later. Once up, the flag falls, and the fall is counted,
 on
 
 - four consecutive REF cycles without INJ (R33). In lock INJ reads 1 in every REF cycle. Four rides out a window
