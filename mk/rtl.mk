@@ -20,7 +20,7 @@ RTL_COSIM_SRC := $(RTL_CTRL_SRC) $(RTL_DIR)/mdll_cosim.sv
 RTL_DUTY_SRC  := $(addprefix $(RTL_DIR)/,duty_trim.sv spread.sv duty_cosim.sv)
 RTL_BENCHES   := tb_accum tb_spread tb_spread_steps tb_freq_count tb_mdll_ctrl tb_models
 
-.PHONY: rtl rtl-bench rtl-smoke rtl-lint logic-bench
+.PHONY: rtl rtl-bench rtl-smoke rtl-lint logic-bench logic-check
 
 rtl: $(RTL_BUILD)/mdll_cosim.vvp $(RTL_BUILD)/duty_cosim.vvp
 
@@ -72,3 +72,9 @@ rtl-lint:
 
 logic-bench:
 	python3 benches/logic.py
+
+# the logic bench as a test: fails unless it prints failures = 0 (the planted logic fault's check)
+logic-check:
+	@mkdir -p $(RTL_BUILD)
+	@python3 benches/logic.py > $(RTL_BUILD)/logic_check.log 2>&1; status=$$?; cat $(RTL_BUILD)/logic_check.log; \
+	  test $$status -eq 0 && grep -qx 'failures = 0' $(RTL_BUILD)/logic_check.log
