@@ -211,7 +211,7 @@ trust.
      - medium
      - the code search hands injection only a count within 1% (2 counts at N = 8, 1 at N = 6), going on to steps of 8 down to 1 where the steps down to 16 end outside it (rtl/band_search.sv), since from 3% slow at N = 8 the select windows miss and the warm loop never relocked; the transistors at tt start at the code of that worst accepted count on the slow side (benches/loop.py, handover_code); the fast side is not run (budget)
      - logic cases handover_slow and handover_fast at N = 8 and 6, residual_* at the old 3% bound (residual_slow_n8 a listed miss, skip_search_relock); loop at tt, both N
-     - logic bench (2026-12-25): the handover cases lock in 0.47 to 0.64 us; from 3% slow at N = 8 no lock in 30 us with the old and the new search (the skipped search's codes never reach the line), 3% fast and N = 6 lock in 0.82 to 1.09 us; loop tt at 2d33140 (2026-12-25): from 32 LSB slow at N = 8 and 17 at N = 6 both locked with no drops and no short pulses, the flag at 719.9 and 499.9 ns, spe 27.482 and 27.866 ps against 23.044 and 24.239 from the old start
+     - logic bench (2026-12-25): the handover cases lock in 0.47 to 0.64 us; from 3% slow at N = 8 no lock in 30 us with the old and the new search (the skipped search's codes never reach the line), 3% fast and N = 6 lock in 0.82 to 1.09 us; loop tt at 2d33140 (2026-12-25): from 32 LSB slow at N = 8 and 17 at N = 6 both locked with no drops and no short pulses, the flag at 719.9 and 499.9 ns, spe 27.482 and 27.866 ps against 23.044 and 24.239 from the old start; on the line after R30 and R31 (loop tt on d8b294d) 23.685 / 11.384 ps, the N = 8 flag rising during a 1/16 LSB ramp 7 LSB short of lock ('Design failures', the flag on a ramp); with the flag's new rule, the last 32 decisions within 1 LSB (commit 3327a0b), 6.864 / 4.953 ps, the flag at 1079.9 / 899.9 ns, both within the limit; the logic cases stuck_detector and stuck_after_lock for the rule
    * - R33
      - after lock, with injection gone in every REF cycle, the flag stayed up 94 to 230 REF cycles until the free ring's count drifted past 1%; and a 32-cycle run can hold no completed count, so with INJ high and every count 254 or 255 at N = 8 the flag rose
      - high

@@ -8,15 +8,17 @@ registered round-robin spread of its code over the line's eight edges.
 Every analog block is a transistor circuit, the whole logic (`rtl/`) runs in SystemVerilog co-simulated in
 ngspice (d_cosim on Icarus), and real-number models of every block close the loop round the same logic (`model/`,
 the `model` and `logic` benches). The line is drawn in Magic (`layout/`, doc/layout.md), checked on its own
-(`signoff/line.toml`) and simulated as its extraction in every line and loop bench. What holds on the drawn line:
-the whole transistor loop locks at N = 6 at every corner and at N = 8 at tt and ff only, since at ss, sf and fs the
-line's fastest code no longer reaches 800 MHz (band cover); at tt it starts where the count search's worst
-accepted count leaves it, on the slow side (review R32; the fast side is not run); its static phase error and
-replaced cycle miss their limits at every point, at tt, N = 8 most of it from the injected edge (review R30, R31, not
-yet repaired). The line's repair asked for by the earlier reviews (the multiplexer inside every cell and the rest) was
-built as a candidate and not adopted, because it loses 800 MHz at ss (delay-cell note); the pseudo-differential
-fallback was reviewed and not built (review table, P1 to P11). The open items and the logic's flow are on
-`signoff/pending`.
+(`signoff/line.toml`) and simulated as its extraction in every line and loop bench. What holds on the drawn line
+(CI of 2de291a): the whole transistor loop locks at N = 6 at every corner and at N = 8 at tt and ff only, since at
+ss, sf and fs the line's fastest code no longer reaches 800 MHz (band cover); at tt it starts where the count
+search's worst accepted count leaves it, on the slow side (review R32; the fast side is not run). Where it locks,
+its static phase error meets the limit at every point, and its replaced cycle at every point but ff, N = 6; the
+lock flag rises only once the code has settled (the last 32 decisions within 1 LSB). The line's fine range and
+step, its tap phases and its 90-degree tap miss their limits, and the line's repair asked for by the earlier
+reviews (the multiplexer inside every cell and the rest) was built as a candidate and not adopted, because it
+loses 800 MHz at ss (delay-cell note); the pseudo-differential fallback was reviewed and not built (review table,
+P1 to P11). The logic's OpenROAD flow is built and not yet clean (setup at the slow corner, routing), and stays
+out of the sign-off. Every open item is on `signoff/pending`.
 
 ## Block diagram
 
@@ -46,19 +48,19 @@ Design notes: `doc/delay-cell.md` (the delay cell against its paper), `doc/logic
 
 ## Results
 
-Each table names its run: the bench tables are of the clean-clone CI of cf856e3 (2026-12-24, the drawn line
+Each table names its run: the bench tables are of the clean-clone CI of 2de291a (2026-12-25, the drawn line
 extracted, the other blocks schematics), made by `python3 doc/results.py` from that run's folders; the tables of
 make targets outside the sign-off name theirs. 'none': no figure, where the line has no band for N = 8 (ss, sf
 and fs: band cover). The rows that miss are on `signoff/pending` with their best figures and attempts
-(`doc/attempts/`).
+(`doc/attempts/`). The datasheet (doc/datasheet.md) is generated from the same run.
 
 ### The drawn line (signoff/line.toml)
 
 | the drawn line | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| 90-degree tap error at 800 MHz, no mismatch (ps) | 12 | 31.98 (band 30, A = 250) | none: fastest 1452.2 ps | 21.73 (band 17, A = 221) | none: fastest 1404.7 ps | none: fastest 1508.0 ps |
+| 90-degree tap error at 800 MHz, no mismatch (ps) | 12 | 33.17 (band 31, A = 231) | none: fastest 1455.9 ps | 22.66 (band 17, A = 228) | none: fastest 1408.4 ps | none: fastest 1511.4 ps |
 | DRC (Magic, KLayout), LVS, the layout fault | 0, match, caught | 0, match, caught (one check, no corner) | | | | |
-| area, wiring capacitance | | 9789 um2 (95.8 x 102.2 um), 1506 fF | | | | |
+| area, wiring capacitance | | 9789 um2 (95.8 x 102.2 um), 1510 fF | | | | |
 
 The multiplexer, four stages in the order 1, 4, 2, 3 so that every hop spans two slots, a tap buffer under each
 stage, the bias rails shielded and decoupled, two guard rings; Magic's full rules and the kit's KLayout deck, LVS
@@ -70,53 +72,53 @@ period). The drawn line runs 15 to 25% slower than its schematic (doc/layout.md)
 
 ### The core's benches (signoff/mdll.toml)
 
-| loop bench, N = 8 / 6 (CI of cf856e3) | tt | ss | ff | sf | fs |
+| loop bench, N = 8 / 6 (CI of 2de291a) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | locked (limit 1) | 1 / 1 | none / 1 | 1 / 1 | none / 1 | none / 1 |
-| static phase error (ps, limit 15) | 23.044 / 24.239 | none / 31.085 | 16.389 / 26.622 | none / 19.026 | none / 26.531 |
-| replaced cycle p-p (ps, limit 25) | 43.982 / 36.267 | none / 46.693 | 32.409 / 42.866 | none / 167.376 | none / 36.529 |
-| settle mismatch, model against transistors (%, limit 20) | 0.08 / 4.48 | none / 8.15 | 4.58 / 4.48 | none / 6.68 | none / none |
-| lock codes apart (ps) | 0.164 / 0.923 | none / 0.544 | 0.833 / 2.272 | none / 0.610 | none / 0.639 |
-| injection excess, model (ps) | 5.97 / -8.50 | none / 4.55 | -8.63 / -8.58 | none / -6.32 | none / -5.19 |
-| supply power of the blocks (mW, limit 8 at tt, N = 8) | 5.528 / 3.688 | none / 3.765 | 5.303 / 3.795 | none / 3.546 | none / 3.537 |
-| lock flag (ns from the deck's start) | 409.9 / 439.9 | none / 410.0 | 420.0 / 440.0 | none / 410.0 | none / 500.0 |
-| model's lock band | 30 / 9 | none / 17 | 16 / 5 | none / 21 | none / 21 |
-| step record (REF cycles) | 100 / 91 | none / 100 | 90 / 91 | none / 90 | none / 100 |
+| static phase error (ps, limit 15) | 6.864 / 4.953 | none / 8.109 | 4.203 / 4.607 | none / 6.137 | none / 8.516 |
+| replaced cycle p-p (ps, limit 25) | 13.678 / 13.870 | none / 15.950 | 12.282 / 35.979 | none / 17.495 | none / 15.204 |
+| settle mismatch, model against transistors (%, limit 20) | 6.09 / 2.20 | none / 48.26 | 2.15 / 4.40 | none / 6.79 | none / none |
+| lock codes apart (ps) | 0.996 / 1.460 | none / 1.123 | 0.535 / 0.518 | none / 1.225 | none / 0.659 |
+| injection excess, model (ps) | 2.79 / 1.21 | none / 3.57 | 0.27 / 0.49 | none / 3.38 | none / 2.40 |
+| supply power of the blocks (mW, limit 8 at tt, N = 8) | 5.569 / 3.720 | none / 3.793 | 5.359 / 3.827 | none / 3.571 | none / 3.571 |
+| lock flag (ns from the deck's start) | 1079.9 / 899.9 | none / 420.0 | 410.0 / 590.0 | none / 410.0 | none / 540.0 |
+| model's lock band | 30 / 9 | none / 17 | 17 / 5 | none / 21 | none / 22 |
+| step record (REF cycles) | 100 / 92 | none / 100 | 94 / 95 | none / 95 | none / 100 |
 
-| model bench, N = 8 / 6 (CI of cf856e3) | tt | ss | ff | sf | fs |
+| model bench, N = 8 / 6 (CI of 2de291a) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| random jitter, estimate (ps, limit 10) | 4.554 / 6.502 | none / 4.858 | 5.282 / 6.249 | none / 5.395 | none / 7.327 |
-| lock from preset with search and trim (us, limit 10) | 3.815 / 5.065 | none / 3.895 | 4.005 / 4.125 | none / 3.825 | none / 4.785 |
-| loop bandwidth (MHz, limit 2) | 0.748 / 0.669 | none / 0.413 | 0.954 / 0.754 | none / 0.711 | none / 0.089 |
+| random jitter, estimate (ps, limit 10) | 4.419 / 6.306 | none / 4.570 | 6.399 / 6.261 | none / 5.369 | none / 6.971 |
+| lock from preset with search and trim (us, limit 10) | 3.895 / 4.075 | none / 4.055 | 4.035 / 5.075 | none / 3.895 | none / 6.135 |
+| loop bandwidth (MHz, limit 2) | 0.930 / 0.849 | none / 0.736 | 0.545 / 0.707 | none / 0.790 | none / 0.219 |
 
-| model bench, N change (CI of cf856e3) | tt | ss | ff | sf | fs |
+| model bench, N change (CI of 2de291a) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | N change 8 -> 6 -> 8: short pulses | 0 | none | 0 | none | none |
 | N change: relock failures | 0 | none | 0 | none | none |
 
-| line_codes (CI of cf856e3) | tt | ss | ff | sf | fs |
+| line_codes (CI of 2de291a) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| band cover margin (%, limit 0) | 44.722 | -133.472 | 47.898 | -63.665 | -389.432 |
-| band overlap (%, limit 20) | 40.463 | 42.673 | 38.442 | 37.743 | 40.296 |
-| fine range, least band (ps, limit 187.5) | 166.602 | 148.610 | 162.970 | 245.350 | 28.960 |
-| largest fine step (ps, limit 1.2) | 0.9491 | 0.9410 | 0.9558 | 1.5425 | 1.0702 |
+| band cover margin (%, limit 0) | 42.831 | -135.195 | 46.535 | -65.173 | -390.514 |
+| band overlap (%, limit 20) | 40.439 | 42.715 | 38.447 | 37.837 | 40.308 |
+| fine range, least band (ps, limit 187.5) | 166.500 | 148.643 | 162.890 | 245.714 | 28.819 |
+| largest fine step (ps, limit 1.2) | 0.9561 | 0.9413 | 0.9588 | 1.5465 | 1.0738 |
 | the largest step scaled (1) or measured (0) | 0 | 0 | 0 | 0 | 0 |
-| non-monotonic steps (limit 0) | 0 | 315 | 0 | 0 | 1575 |
+| non-monotonic steps (limit 0) | 0 | 252 | 0 | 0 | 1701 |
 | steps simulated / scaled | 296 / 15832 | 296 / 15832 | 296 / 15832 | 296 / 15832 | 296 / 15832 |
 | bands with measured carries | 1 | 1 | 1 | 1 | 1 |
-| measured carries, least / largest (ps) | 0.0374 / 0.9443 | 0.0220 / 0.9292 | 0.0412 / 0.9247 | 0.0431 / 1.5159 | -0.0061 / 0.8376 |
+| measured carries, least / largest (ps) | 0.0333 / 0.9363 | 0.0241 / 0.9341 | 0.0426 / 0.9256 | 0.0448 / 1.5271 | -0.0043 / 0.8416 |
 | sum check: codes / bands | 5 / 3 | 5 / 3 | 5 / 3 | 5 / 3 | 5 / 3 |
-| sum check, largest error (ps, gate 0.1) | 0.0013 | 0.0026 | 0.0124 | 0.0067 | 0.0065 |
-| code-0 scaling against the measured carries (ps) | 0.0448 | 0.0471 | 0.0390 | 0.0636 | 0.0531 |
-| scaled steps' sum against the band's range (%) | 5.735 | 4.506 | 7.102 | 5.107 | 6.377 |
-| tap phases against k T / 8 (ps, own row 3) | 56.042 | none | 69.968 | none | none |
-| fastest period (ps) | 1175.49 | 1455.00 | 981.16 | 1406.47 | 1508.10 |
-| slowest period (ps) | 2359.12 | 2576.03 | 2175.94 | 3166.35 | 2908.14 |
-| N = 8 lock band / A | 30 / 252 | none | 16 / 271 | none | none |
+| sum check, largest error (ps, gate 0.1) | 0.0032 | 0.0028 | 0.0103 | 0.0091 | 0.0037 |
+| code-0 scaling against the measured carries (ps) | 0.0469 | 0.0445 | 0.0384 | 0.0625 | 0.0506 |
+| scaled steps' sum against the band's range (%) | 5.542 | 4.580 | 7.571 | 5.464 | 6.267 |
+| tap phases against k T / 8 (ps, own row 3) | 57.393 | none | 69.468 | none | none |
+| fastest period (ps) | 1178.69 | 1458.81 | 983.96 | 1410.17 | 1511.52 |
+| slowest period (ps) | 2363.17 | 2580.81 | 2179.83 | 3171.18 | 2912.35 |
+| N = 8 lock band / A | 30 / 262 | none | 16 / 279 | none | none |
 
-The logic bench (`logic`): failures 0 over its 37 cases, one listed miss (residual_slow_n8, skip_search_relock on
-the pending list) (logic bench, 2026-12-25, on the work tree of this landing; the CI's figure is in the CI
-section).
+The logic bench (`logic`): failures 0 over its 38 cases, one listed miss (residual_slow_n8, skip_search_relock on
+the pending list) (CI of 2de291a). The planted logic fault (the band search stepping up at the bottom end stop)
+was refused there by `make logic-check`, and the layout's (a via left out) by LVS.
 
 ### Outside the sign-off
 
@@ -153,7 +155,8 @@ tap90_error'); at sf and fs, N = 6 the duty trim ends on its stop.
 | DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
 
 REF's duty at ref_buf's input (make ref_duty: the loop at tt, N = 8, REF with 50 ps edges; review R34; the loop
-bench of 691eed5, 2026-12-25; the 50% column from the CI of cf856e3, the same start):
+bench of 691eed5, 2026-12-25; the 50% column from the CI of cf856e3, the same start; all three on the line before
+review R30 and R31 and before the lock flag's 32-decision rule, not run again since):
 
 | loop, tt, N = 8, REF duty | 45% | 50% | 55% |
 |---|---|---|---|
@@ -162,11 +165,12 @@ bench of 691eed5, 2026-12-25; the 50% column from the CI of cf856e3, the same st
 | lock code, window mean of A | 250.62 | 253.00 | 250.47 |
 | locked, lock drops | 1, 0 | 1, 0 | 1, 0 |
 
-![tuning range by band and corner](doc/tuning.png)
-![loop from reset to lock, tt, N = 8, cold start (CI of 7c91d67)](doc/lock_tt.png)
+![tuning range by band and corner (CI of 2de291a)](doc/tuning.png)
+![the transistor loop at tt, N = 8, from the search's worst hand-over to lock and the 50 ps step (CI of 2de291a)](doc/lock_tt.png)
+![phase noise at P0 by source, model estimate, tt (CI of 2de291a)](doc/phase_noise.png)
 
-The two plots were generated by `doc/plots.py` from the folders of the CI run of commit 7c91d67, on the schematic
-line; they have not been made again for the drawn line.
+The three plots and doc/datasheet.md were generated by `python3 doc/datasheet.py` from the folders of the CI run of
+commit 2de291a, on the drawn line; doc/layout.png by `doc/layout_png.py` from the layout build.
 
 ## Register map
 
@@ -203,95 +207,87 @@ same-sign 1 LSB decisions in the locked gear (GEAR[15:12], a stuck detector). Th
 
 ## CI
 
-The last clean-clone `.ci/run` is of commit cf856e3, run alone (empty HOME, shared/ beside it, 8 cores, nothing
-else running, 2026-12-24, make check 22:56:40 to 00:01:32 UTC, 64 minutes 52 seconds): pytest 250 passed;
+The last clean-clone `.ci/run` is of commit 2de291a, run alone (empty HOME, shared/ beside it, 8 cores, nothing
+else running, 2026-12-25, make check 04:32:30 to 05:30:43 UTC, 58 minutes 13 seconds): pytest 295 passed;
 `signoff run signoff/line.toml` SIGNOFF OPEN (DRC, LVS, extraction and the layout fault passed; tap90_drawn on the
-pending list); `signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec check 3887 s, every failure on the pending
-list. Every loop, model and line figure it printed equals the tables of this README (CI of b78fe16 and of 67b75c1)
-to the last digit; `python3 doc/results.py` on its folder gives them. Met there: band_overlap, lock_tt, power
-(5.53 mW at tt, N = 8), logic_bench and the project's row injection_start.
+pending list); `signoff run signoff/mdll.toml` SIGNOFF OPEN, its spec check 3443 s, every failure on the pending
+list, the planted logic fault refused in 44 s. Met there: band_overlap, lock_tt, power (5.569 mW at tt, N = 8),
+logic_bench and the project's rows spe_tt_n8 (6.864 ps) and injection_start. The loop figures at all seven points
+with a band equal, to the last digit, those of the loop runs on commit 3327a0b made before the flow's RTL timing
+changes were merged (`signoff sim signoff/mdll.toml loop --corner C --at nmul=N`, 2026-12-25).
 
 Minutes of that CI, by run and part (`python3 doc/minutes.py` on its folder; CPU minutes of the run's own
 ngspice, Icarus and Python processes, wall minutes from the bench's start to its end, eight runs side by side):
 
 | bench | run | wall min | CPU min | CPU min by part |
 |---|---|---|---|---|
-| line_codes | ff | 33.0 | 32.2 | currents 1.1, periods 9.7, steps 21.1, lock_points 0.4 |
-| line_codes | fs | 35.2 | 34.4 | currents 0.4, periods 9.3, steps 24.5, lock_points 0.2 |
-| line_codes | sf | 38.8 | 38.0 | currents 1.1, periods 9.1, steps 27.6, lock_points 0.2 |
-| line_codes | ss | 31.3 | 30.4 | currents 0.6, periods 6.5, steps 23.2, lock_points 0.1 |
-| line_codes | tt | 31.3 | 30.6 | currents 0.5, periods 8.0, steps 21.8, lock_points 0.4 |
+| line_codes | ff | 28.5 | 27.7 | currents 0.9, periods 8.5, steps 17.9, lock_points 0.3 |
+| line_codes | fs | 29.4 | 28.8 | currents 0.3, periods 8.4, steps 19.9, lock_points 0.2 |
+| line_codes | sf | 33.6 | 32.9 | currents 0.9, periods 8.6, steps 23.2, lock_points 0.2 |
+| line_codes | ss | 25.7 | 24.9 | currents 0.5, periods 5.6, steps 18.7, lock_points 0.1 |
+| line_codes | tt | 25.7 | 25.1 | currents 0.4, periods 7.3, steps 17.1, lock_points 0.3 |
 | logic | tt | no minutes printed | | |
-| loop | ff_nmul_6 | 35.4 | 35.2 | model_fit 1.8, model_start 2.8, model_runs 0.0, deck 30.6, deck_to_flag 9.6, deck_record 20.9, record 91 REF cycles |
-| loop | ff_nmul_8 | 35.7 | 35.6 | model_fit 1.5, model_start 3.2, model_runs 0.0, deck 30.9, deck_to_flag 9.1, deck_record 21.6, record 90 REF cycles |
-| loop | fs_nmul_6 | 33.4 | 33.3 | model_fit 1.9, model_start 4.8, model_runs 0.0, deck 26.5, deck_to_flag 8.9, deck_record 17.5, record 100 REF cycles |
+| loop | ff_nmul_6 | 32.8 | 32.6 | model_fit 1.6, model_start 3.0, model_runs 0.0, deck 27.9, deck_to_flag 10.4, deck_record 17.4, record 95 REF cycles |
+| loop | ff_nmul_8 | 30.1 | 30.0 | model_fit 1.5, model_start 2.6, model_runs 0.0, deck 25.9, deck_to_flag 8.0, deck_record 17.8, record 94 REF cycles |
+| loop | fs_nmul_6 | 27.9 | 27.8 | model_fit 1.6, model_start 3.1, model_runs 0.0, deck 23.1, deck_to_flag 8.0, deck_record 15.0, record 100 REF cycles |
 | loop | fs_nmul_8 | no minutes printed | | |
-| loop | sf_nmul_6 | 27.6 | 27.6 | model_fit 2.1, model_start 2.6, model_runs 0.0, deck 22.8, deck_to_flag 6.7, deck_record 15.9, record 90 REF cycles |
+| loop | sf_nmul_6 | 24.1 | 24.0 | model_fit 1.7, model_start 2.8, model_runs 0.0, deck 19.4, deck_to_flag 5.8, deck_record 13.6, record 95 REF cycles |
 | loop | sf_nmul_8 | no minutes printed | | |
-| loop | ss_nmul_6 | 23.0 | 22.3 | model_fit 1.9, model_start 2.7, model_runs 0.0, deck 17.6, deck_to_flag 4.4, deck_record 13.1, record 100 REF cycles |
+| loop | ss_nmul_6 | 19.0 | 18.4 | model_fit 1.6, model_start 2.5, model_runs 0.0, deck 14.3, deck_to_flag 4.4, deck_record 9.9, record 100 REF cycles |
 | loop | ss_nmul_8 | no minutes printed | | |
-| loop | tt_nmul_6 | 27.4 | 26.7 | model_fit 1.9, model_start 3.0, model_runs 0.0, deck 21.8, deck_to_flag 7.4, deck_record 14.3, record 91 REF cycles |
-| loop | tt_nmul_8 | 30.0 | 29.3 | model_fit 1.9, model_start 3.2, model_runs 0.0, deck 24.2, deck_to_flag 7.1, deck_record 17.0, record 100 REF cycles |
-| model | ff | 2.1 | 2.0 | fit 1.9, mode_change 0.0 |
-| model | ff_nmul_6 | 7.5 | 7.5 | fit 1.6, start 3.8, jitter 1.4, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.7 |
-| model | ff_nmul_8 | 7.8 | 7.7 | fit 1.7, start 3.6, jitter 1.5, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.9 |
+| loop | tt_nmul_6 | 29.5 | 28.9 | model_fit 1.7, model_start 2.5, model_runs 0.0, deck 24.6, deck_to_flag 11.9, deck_record 12.7, record 92 REF cycles |
+| loop | tt_nmul_8 | 35.8 | 35.1 | model_fit 1.6, model_start 2.4, model_runs 0.0, deck 31.1, deck_to_flag 15.7, deck_record 15.4, record 100 REF cycles |
+| model | ff | 1.6 | 1.6 | fit 1.4, mode_change 0.0 |
+| model | ff_nmul_6 | 6.7 | 6.7 | fit 1.8, start 3.0, jitter 1.2, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | ff_nmul_8 | 6.6 | 6.5 | fit 1.6, start 2.9, jitter 1.3, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.8 |
 | model | fs | no minutes printed | | |
-| model | fs_nmul_6 | 9.1 | 9.0 | fit 2.0, start 4.9, jitter 1.4, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.7 |
+| model | fs_nmul_6 | 6.7 | 6.7 | fit 1.7, start 3.1, jitter 1.2, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
 | model | fs_nmul_8 | no minutes printed | | |
 | model | sf | no minutes printed | | |
-| model | sf_nmul_6 | 7.6 | 7.6 | fit 2.2, start 3.3, jitter 1.4, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | sf_nmul_6 | 6.3 | 6.3 | fit 1.8, start 2.8, jitter 1.1, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
 | model | sf_nmul_8 | no minutes printed | | |
 | model | ss | no minutes printed | | |
-| model | ss_nmul_6 | 6.4 | 6.3 | fit 1.8, start 2.9, jitter 1.1, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | ss_nmul_6 | 6.2 | 6.2 | fit 1.7, start 2.8, jitter 1.0, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
 | model | ss_nmul_8 | no minutes printed | | |
-| model | tt | 2.0 | 1.9 | fit 1.8, mode_change 0.0 |
-| model | tt_nmul_6 | 6.6 | 6.5 | fit 1.5, start 3.2, jitter 1.2, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
-| model | tt_nmul_8 | 6.9 | 6.8 | fit 1.6, start 3.3, jitter 1.2, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.7 |
+| model | tt | 1.6 | 1.6 | fit 1.4, mode_change 0.0 |
+| model | tt_nmul_6 | 6.1 | 6.0 | fit 1.5, start 2.9, jitter 1.1, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.6 |
+| model | tt_nmul_8 | 6.0 | 6.0 | fit 1.4, start 2.8, jitter 1.0, lock_time 0.0, pull_in 0.0, settle 0.0, bandwidth 0.8 |
 
 The runs that print no minutes end in a bench error where N = 8 has no band (loop and model at ss, sf and fs,
-N = 8, and the model's N change at ss, sf and fs): 1.3 to 1.8 minutes each from their folders' file times, 14.6
-in all with the logic bench's 0.3. The whole sign-off took about 446 CPU-minutes (431.2 printed, 14.6 not), 86%
-of its 8 cores over its 64.9 minutes; at this day's speed no order of the runs could end it before about 56
-minutes.
+N = 8, and the model's N change at ss, sf and fs): 1.3 to 1.6 minutes each from their folders' file times, about
+12.5 in all with the logic bench's 0.3. The whole sign-off took about 396 CPU-minutes (383.9 printed), 85% of its
+8 cores over its 57.4 minutes of spec check.
 
 The order of the runs is the tool's: it starts them in the order of the locked rows, whatever the order of the
-benches in `signoff/mdll.toml`, so every line_codes corner starts first, then the loops (tt, ss, ff, sf, fs, each
-N = 8 and 6), the models and the logic. In this CI the five line_codes runs and the tt and ss, N = 6 loops held the
-eight slots from the start; ff, N = 6 and 8, sf and fs, N = 6 started 24.5 to 31.5 minutes in, as slots freed,
-and ran 27.6 to 35.7 minutes, while the models and the logic filled the gaps and ended at 52.5 minutes. From there
-four, then fewer, loops ran alone on the eight cores: about 63 core-minutes idle, some 8 of the minutes by which
-the run exceeds its CPU over eight cores. make check starts the core's sign-off first and runs pytest and the
-line's sign-off beside it (2.3 minutes together).
+benches in `signoff/mdll.toml`. In this CI the five line_codes runs and the tt (both N) and ss, N = 6 loops held
+the eight slots from the start (folder times); ff, N = 6 started at 20.3 minutes, ff, N = 8 and sf, N = 6 at 25.8,
+fs, N = 6 at 29.5; the models and the logic filled the gaps from 29.9 to 46.3 minutes, and from there the last
+three or four loops ran alone to 57.4 minutes (about 56 core-minutes idle). make check starts the core's sign-off
+first and runs pytest and the line's sign-off beside it (2.4 minutes together).
 
-Each bench's time-out is at least 2.5 times its longest wall minutes in this CI and in the unfinished clean-clone
-CI of f4374ac (started 21:34 UTC the same day, lost with the machine's restart; line_codes 33.8 to 42.6, loop at
-tt, N = 8 33.9): line_codes 110 against 42.6, loop 110 against 35.7, model 30 against 9.1, logic 5 against 0.3, so
+Each bench's time-out is at least 2.5 times its longest wall minutes in this CI and in the CI of cf856e3
+(2026-12-24): line_codes 110 against 38.8, loop 110 against 35.8, model 30 against 9.1, logic 5 against 0.3, so
 that a machine twice as slow stops at CI's own 120 minutes before any bench's time-out.
 
-The sign-off's 60 minutes on 8 cores were not met on this day (64.9). Cuts kept from the issue's list: the step's
-record is sized from the model's settling (1.3 times it and the 34 cycles the settling must hold, at most 100): it
-came to 90 to 100 REF cycles, 13.1 to 21.6 CPU-minutes of each loop deck, so it saves little at these corners;
-the line's step decks run one set after another in one session, each set's waveform the same to the byte as alone,
-and two sessions at once cost the same CPU (`--at step_sessions`, make sweeps); no deck is run twice within a run
-(every deck of a loop and model run differs from the others). Not cuts, and not made: a looser trtol or xtrtol,
-KLU (whose step collapsed at ss), fewer corners, samples or N, a shorter lock window or a figure moved out of the
-sign-off. bench_budget on the pending list keeps the figures.
-
-Earlier clean-clone runs: b78fe16 (make check 54 minutes, pytest 214 passed, both sign-offs SIGNOFF OPEN;
-line_codes 25 to 32 minutes a corner, loop 17 to 28 a run) and 67b75c1 (60 minutes, the same figures to the last
-digit); d793c6e ran beside other ngspice runs and ended SIGNOFF FAIL on time-outs alone ('Design failures', the
-sign-off on a slow day). line_taps, duty, ripple and the every-band line plan are built but left out of the
-sign-off for their run time (signoff/pending, bench_budget). The sign-off starts `sh mk/jobs.sh` runs at once: the
-processors `nproc` gives, capped by a cgroup CPU quota where one is set.
+The sign-off's 60 minutes on 8 cores were met on this day (58.2) and not on 2026-12-24 (64.9 for cf856e3, about
+446 CPU-minutes): the same line_codes decks took 25 to 34 minutes a corner here against 30 to 38 there, the
+machine's speed and not a cut, while the loop at tt, N = 8 grew to 35.1 CPU-minutes with the lock flag's
+32-decision rule, against 29.8 the same day with the earlier flag (the flag 1079.9 ns into the deck against
+669.9; loop tt on a scratch branch). On a day twice as slow this run would take
+about 116 minutes. The cut kept from the issue's list is the step's record sized from the model's settling (90
+to 100 REF cycles); faster time-step options, two step sessions and more runs than cores were tried and not kept
+('Attempts at the sign-off's budget'). bench_budget on the pending list keeps the figures. line_taps, duty,
+ripple, the every-band line plan and the logic's flow are built but left out of the sign-off for their run time
+(signoff/pending, bench_budget and logic_flow). The sign-off starts `sh mk/jobs.sh` runs at once: the processors
+`nproc` gives, capped by a cgroup CPU quota where one is set.
 
 ## Set-up and use
 
 The project needs ngspice 45, Icarus Verilog, xschem, Magic, netgen, KLayout, the sky130A kit in `$PDK_ROOT`
-(default /opt/pdk), Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool (on this machine
+(default /opt/pdk), Python 3 with numpy, matplotlib and pytest, OpenROAD and its flow in `$FLOW_HOME` for `make flow`, and `signoff`, the project's sign-off tool (on this machine
 image). On a fresh machine:
 
     make loop      # the whole transistor loop at tt, N = 6 and 8, as the sign-off runs it
-    make flow      # the logic through OpenROAD on sky130hd: slack, DRC, LVS, power in build/flow/ (over 35 minutes, 2 threads)
     make check     # the tests: the core's sign-off (signoff/mdll.toml) started first, pytest and the line's
                    # sign-off (signoff/line.toml) beside it; the core's log and verdict last
 
@@ -304,6 +300,11 @@ nmul=N --at band=B` at the other points; 'The drawn line', the injected edge). `
 sign-off, the tap and duty benches at every corner and sample (about 240 run-minutes, four side by side), the tap
 bench without mismatch, and the line bench with its carries and sum check in every band (161 to 176 CPU-minutes a
 corner; three or four corners at a time with two step sessions each, so that no more ngspice runs than cores share
-the machine); its folders are in `build/sweeps/`. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS
+the machine); its folders are in `build/sweeps/`. `make flow` takes the logic through the stock
+OpenROAD flow on sky130hd into `build/flow/` (slack at the slow and fast corners, DRC, LVS by Magic and netgen,
+power on the logic bench's nominal_n8 activity; its one run, two threads, was stopped unfinished after 35 minutes,
+outside the sign-off). `make logic-check` runs the logic bench as a test (about 25 s), as the planted logic fault
+uses it. `python3 doc/datasheet.py SPEC_DIR "RUN"` writes doc/datasheet.md and its plots from a sign-off run's
+folder. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
 `.ci/run` prints.

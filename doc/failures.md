@@ -752,3 +752,19 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 - Result: the logic bench failed 22 checks, most cases never locking: the line takes A's integer part only, so in
   lock the accumulator walks 16 or more same-sign 1/16 LSB steps between two integer codes, and a run of 16 is
   the locked loop's own limit cycle, not a slew. Reverted; the flag's rule stands as in review R33.
+
+## The flag on a ramp
+- Seen (loop tt, N = 8 on commit d8b294d, from the search's worst hand-over, 32 LSB slow, 2026-12-25): the
+  accumulator climbed in 1 LSB steps from 228 to 256, took one down decision there, and went on in the 1/16 LSB
+  gear; the flag's 32 cycles ended at 669.9 ns with A at 257.875, 31 of their 32 decisions up, and the static
+  phase error over that window read 23.685 ps. From the model's lock code (A = 260, the same deck otherwise, on a
+  scratch work tree) the loop settled at A = 263.56 and read 5.800 ps.
+- Cause: the flag's run asked for injection and an exact count, not for a settled code; one early alternation
+  put the loop into the fine gear about 7 LSB short of its lock code, and the run went on while the code ramped.
+  A first try, a run that a 1 LSB step restarts with `run_fast` 16, stopped the locked loop's own walk between
+  two integer codes (the entry above). A second, a run that must hold decisions of both signs, let the ramp
+  through on its single down decision (the same 23.685 ps, loop tt on a scratch branch).
+- Fix: the flag rises only where the last 32 decisions moved A by at most 1 LSB (rtl/lockdet.sv): at tt, N = 8
+  the flag rose at 1079.9 ns with A at 263.22 and the static phase error read 6.864 ps (loop tt on commit
+  3327a0b); in the logic bench the flag rises 6 to 17 REF cycles later than before; a detector stuck from the
+  first alternation on no longer raises the flag (logic case stuck_detector).

@@ -34,3 +34,14 @@
    N = 6. At ss, N = 8 the cycle after the injected edge runs about 1350 ps against 1240 to 1253 ps
    (attempt 4), and sf, N = 8 and 6 stay at 50.7 and 31.9 ps.
 
+
+## The drawn line
+
+6. On the drawn line (CI of b78fe16, 2026-12-24): 43.98 / 36.27 ps at tt (N = 8 / 6), 46.69 ss, N = 6, 32.41 /
+   42.87 ff, 167.38 sf, N = 6, 36.53 fs, N = 6; the injected edge reached the detector 12.6 ps early and the
+   window's close ran late (review R30, R31).
+7. The injected edge made symmetric and the close taken earlier (merge of branch r30, commit 53b9507), and the
+   lock flag's 32-decision rule (commit 3327a0b): 13.678 / 13.870 ps at tt, 15.950 ss, N = 6, 12.282 / 35.979
+   ff, 17.495 sf, N = 6, 15.204 fs, N = 6 (loop at each point, `signoff sim signoff/mdll.toml loop --corner C
+   --at nmul=N`, 2026-12-25): met at six of the seven points with a band; ff, N = 6 is left, not yet split by
+   cycle.

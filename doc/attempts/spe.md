@@ -64,3 +64,15 @@ cycle after the injected edge runs long, as at ss, N = 8 on the schematic (sel_w
    slowed by the drawn wire, open the window late.
 2. The multiplexer's select inverter three times minimum (N 1.26, P 2.52 um, drawn): excess 5.97 ps. Kept.
 3. Attempt 2 with sel_gen's SEL driver twice as wide as well: 5.70 ps. Not kept: no gain worth the load on seln.
+
+## The injected edge and the lock flag (reviews R30 to R32)
+
+4. The injected edge made symmetric (review R30, R31: INB's load alike in both select states, a shield between
+   INA and INB, sel_gen's output and the select inverter wider; merge of branch r30, commit 53b9507), with the
+   transistors at tt started where the search's worst hand-over leaves them (R32): 23.685 / 11.384 ps at tt
+   (N = 8 / 6) (loop tt on d8b294d, 2026-12-25). At N = 8 the flag rose during a 1/16 LSB ramp 7 LSB short of
+   lock; from the model's lock code the same deck read 5.800 ps ('Design failures', the flag on a ramp).
+5. The lock flag rises only where the last 32 decisions moved A by at most 1 LSB (commit 3327a0b): 6.864 / 4.953
+   ps at tt, 8.109 at ss, N = 6, 4.203 / 4.607 at ff, 6.137 at sf, N = 6, 8.516 at fs, N = 6, within the limit at
+   every point with a band (loop at each point, `signoff sim signoff/mdll.toml loop --corner C --at nmul=N`,
+   2026-12-25). The row stays unmet only at ss, sf and fs, N = 8, where the line has no band (band_cover).
