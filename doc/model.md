@@ -113,6 +113,18 @@ not run long. The model's static phase error still falls short of the transistor
 24.2 ps); why is not yet known (the deck runs with INB - INA at -9.5 ps, the locked loop near zero). Each injected deck took under a minute; we
 did not try a smaller deck of line, ref_buf, sel_gen and divider, which could save only part of that.
 
+On the line after review R30 and R31, with the lock flag's 32-decision rule (CI of 2de291a, 2026-12-25, the loop
+bench's model part against its transistor deck at each point with a band):
+
+| point | tt, 8 | tt, 6 | ss, 6 | ff, 8 | ff, 6 | sf, 6 | fs, 6 |
+|---|---|---|---|---|---|---|---|
+| model's injection excess (ps) | 2.79 | 1.21 | 3.57 | 0.27 | 0.49 | 3.38 | 2.40 |
+| model's spe / transistors' (ps) | 7.21 / 6.86 | 5.24 / 4.95 | 7.40 / 8.11 | 2.34 / 4.20 | 4.64 / 4.61 | 6.80 / 6.14 | 6.08 / 8.52 |
+| model's replaced cycle / transistors' (ps) | 13.4 / 13.7 | 9.8 / 13.9 | 12.0 / 16.0 | 8.7 / 12.3 | 9.6 / 36.0 | 15.8 / 17.5 | 11.1 / 15.2 |
+
+The static phase errors now agree within 2.5 ps at every point; the transistors' replaced cycle at ff, N = 6 is
+not in the model (36.0 against 9.6 ps), not yet split by cycle.
+
 How much it moves with the code:
 
 | corner, N, band | A, excess (ps) | A, excess (ps) | slope (ps an LSB) | of period over the pull-in |
