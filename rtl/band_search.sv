@@ -56,15 +56,15 @@ module band_search #(
     function automatic logic [10:0] dist_of(input logic [9:0] c);
         return (c < target) ? 11'(target - c) : 11'(c - target);
     endfunction
-    // dist_of(a) <= dist_of(b) without the distances: by the sides of the target a and b lie on
-    function automatic logic le_dist(input logic [9:0] a, input logic [9:0] b);
-        logic a_hi, b_hi;
+    // dist_of(x) <= dist_of(y) without the distances: by the sides of the target x and y lie on
+    function automatic logic le_dist(input logic [9:0] x, input logic [9:0] y);
+        logic x_hi, y_hi;
         logic [10:0] sum;
-        a_hi = a >= target;
-        b_hi = b >= target;
-        sum  = {1'b0, a} + {1'b0, b};
-        return (a_hi && b_hi) ? a <= b : (!a_hi && !b_hi) ? b <= a
-             : a_hi ? sum <= {target, 1'b0} : sum >= {target, 1'b0};
+        x_hi = x >= target;
+        y_hi = y >= target;
+        sum  = {1'b0, x} + {1'b0, y};
+        return (x_hi && y_hi) ? x <= y : (!x_hi && !y_hi) ? y <= x
+             : x_hi ? sum <= {target, 1'b0} : sum >= {target, 1'b0};
     endfunction
     assign mag      = dist_of(c_cur);
     assign slow     = c_cur < target;

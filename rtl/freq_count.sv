@@ -71,7 +71,9 @@ module freq_count #(
     // span = position - first modulo 256 N, as one sum of four and its copy 1536 up (N = 6), picked by sign
     logic [10:0] first, span;
     logic [5:0]  left;  // REF cycles to the window's end
-    logic signed [12:0] diff6, diff6_up;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [12:0] diff6, diff6_up;  // sign and low 11 bits used
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [10:0] diff8;
     assign diff8    = {wraps, index} - first;
     assign diff6    = 13'({wraps, 2'd0}) + 13'({wraps, 1'b0}) + 13'(index) - 13'(first);
