@@ -215,6 +215,10 @@ list, the planted logic fault refused in 44 s. Met there: band_overlap, lock_tt,
 logic_bench and the project's rows spe_tt_n8 (6.864 ps) and injection_start. The loop figures at all seven points
 with a band equal, to the last digit, those of the loop runs on commit 3327a0b made before the flow's RTL timing
 changes were merged (`signoff sim signoff/mdll.toml loop --corner C --at nmul=N`, 2026-12-25).
+A second clean-clone run, of a21281b (the RTL's lint: names and pragmas only; make check 05:38:43 to 06:32:58
+UTC, 54 minutes 15 seconds, spec check 3212 s, 365.4 CPU-minutes printed), ended SIGNOFF OPEN on both
+configurations, pytest 295 passed, with every loop, model and line figure equal to the CI of 2de291a to the last
+digit; the tables and minutes below are of the CI of 2de291a.
 
 Minutes of that CI, by run and part (`python3 doc/minutes.py` on its folder; CPU minutes of the run's own
 ngspice, Icarus and Python processes, wall minutes from the bench's start to its end, eight runs side by side):

@@ -65,6 +65,7 @@ clean-clone `.ci/run` run alone on this machine.
 | CI of d793c6e, 2026-12-24, beside other ngspice runs | 170.9 | 708 | SIGNOFF FAIL (time-outs) |
 | CI of cf856e3, 2026-12-24, attempt 1 | 64.9 | 446 | SIGNOFF OPEN |
 | CI of 2de291a, 2026-12-25, the lock flag's 32-decision rule | 58.2 | 396 | SIGNOFF OPEN |
+| CI of a21281b, 2026-12-25, the same figures | 54.3 | about 378 | SIGNOFF OPEN |
 
 The CI of 2de291a met the 60 minutes on its day: the same line_codes decks ran 25 to 34 minutes a corner against
 30 to 38 the day before, the machine's speed and not a cut, while the loop at tt, N = 8 grew to 35.1 CPU-minutes
