@@ -3,11 +3,12 @@
 run printed in its command.log; 'none' where a run printed no such figure (a run without a band, a failed
 measurement), 'no run' where the folder is missing."""
 import os
-import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet  # noqa: E402  the run folders' reader
+
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 LOOP = [
     ("locked (limit 1)", "locked", "{:.0f}"),
@@ -52,27 +53,9 @@ LINE = [
 
 
 def runs(spec, bench):
-    """{(corner, nmul or None): {figure: text}} of a bench's run folders; a folder name is the corner, then
-    key_value pairs (only nmul is read)."""
-    out = {}
-    folder = os.path.join(spec, bench)
-    if not os.path.isdir(folder):
-        return out
-    for point in os.listdir(folder):
-        log = os.path.join(folder, point, "command.log")
-        if not os.path.isfile(log):
-            continue
-        parts = point.split("_")
-        keys = dict(zip(parts[1::2], parts[2::2]))
-        nmul = int(float(keys["nmul"])) if "nmul" in keys else None
-        figures = {}
-        with open(log) as f:
-            for line in f:
-                m = FIGURE.match(line.strip())
-                if m:
-                    figures[m.group(1)] = m.group(2)
-        out[(parts[0], nmul)] = figures
-    return out
+    """{(corner, nmul or None): {figure: value}} of a bench's run folders, read as the datasheet reads them (a
+    failed run's figures void, as the sign-off treats them)."""
+    return {key: run.figures for key, run in (datasheet.read_bench(spec, bench) or {}).items()}
 
 
 def cell(figures, name, fmt):
