@@ -452,7 +452,8 @@ module logic_tb #(
         stuck_vote = early_m;
         stuck = 1'b1;
         onset = cycles_run;
-        limit = int'(ctrl.lock_cycles) + int'(ctrl.run_fast) + 8 * int'(ctrl.drop_run) + 8;
+        // from the rise the flag's own run is over: the bound drops lock_cycles
+        limit = (stuck_early == 2 ? 0 : int'(ctrl.lock_cycles)) + int'(ctrl.run_fast) + 8 * int'(ctrl.drop_run) + 8;
         drop_ok = 1'b1;
         if (stuck_early != 2) begin
             n = 0;
