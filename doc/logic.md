@@ -135,8 +135,9 @@ step an LSB at the lock code. With the gains measured on the line at the loop's 
 on the line') this is about 18 LSB at tt, N = 8 (g = 0.35 ps), 31 at fs, N = 6 (0.27 ps) and 76 at fs, N = 8
 (0.082 ps), the largest. X = 96 leaves about 25% over that. A bare reading of R26, a stuck detector dropped
 within about 40 REF cycles, would leave 8 fast decisions after the 32 slow ones, and the flag would fall on the
-step even at tt. A stuck detector is therefore dropped within `lock_cycles` + `run_fast` + X + a few REF cycles
-of its onset, about 1.7 µs, or sooner by an end stop.
+step even at tt. A detector that sticks while the flag is up therefore drops it within `run_fast` + X + a few REF
+cycles of its onset, about 1.4 µs (the logic case stuck_after_lock: 130 REF cycles), or sooner by an end stop;
+one stuck before the flag's rise never raises it (stuck_detector).
 
 sel_gen's block bench places six REF edges: in open windows 1 and 3 (the late one) and 8, where INJ must read
 1; 100 ps after FB's rise in window 4 with Q made 400 ps late there, so that the window opens after REF's edge;
