@@ -226,13 +226,13 @@ def period_lines(var, vdd, default):
             "end"]
 
 
-def tran_deck(e, bands_runs, extra_vecs=()):
+def tran_deck(e, bands_runs, extra_vecs=(), first_stop_ns=FIRST_STOP_NS):
     """One session: each run starts alike (DC bias, the ring's stage outputs at 0) and stops after its count of
     cycles of the band's A = 0 period (A = 504: scaled by the previous band's ratio), or of its own estimate.
     bands_runs: [(band, [(name, codes, (skip, count), period estimate or None, kind), ...]), ...], kind a key
     of TRAN."""
     vdd = e["vdd"]
-    first = FIRST_STOP_NS * 1e-9 / 11.5
+    first = first_stop_ns * 1e-9 / 11.5
     L = ["* line_codes: free-running line, bands and codes"] + circuit(e, dg.code_sources([0] * 8, vdd), 0)
     L.append(".ic " + " ".join(f"v({s})=0" for s in STAGES))
     vecs = " ".join(f"v({s})" for s in STAGES) + "".join(f" {v}" for v in extra_vecs)

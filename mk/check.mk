@@ -6,12 +6,16 @@
 #   make sweeps   outside CI: the tap and duty benches at every corner and sample, the tap bench without
 #                 mismatch, and the line bench with its carries and sum check in every band (signoff sim
 #                 exits 1 on a missed row, which does not stop the target)
+#   make crossings the line's band cover and overlap at the crossings of supply and temperature that the corners
+#                 leave out (typical and slow transistors at -40 C, 1.71 V; fast ones at 105 C, 1.71 and 1.89 V),
+#                 outside CI: four runs side by side, about 9 minutes; signoff sim exits 1 on a missed row, which
+#                 does not stop the target
 #   make ref_duty the loop at tt, N = 8 with REF at 45% and 55% duty (review R34), outside CI: two runs side by
 #                 side, about 35 minutes; signoff sim exits 1 on a missed row, which does not stop the target
 #   make check    the tests (pytest) and the whole sign-off: the core's configuration started first, the tests and
 #                 the drawn line's configuration (DRC, LVS, extraction, its ring bench) beside it (mk/check.sh); the
 #                 last line is the core's verdict
-.PHONY: check test loop ripple inject sweeps ref_duty signoff
+.PHONY: check test loop ripple inject sweeps crossings ref_duty signoff
 
 test: netlist rtl layout
 	python3 -m pytest -q tests
@@ -36,6 +40,9 @@ sweeps: netlist rtl layout
 	-signoff sim mk/sweeps.toml line_taps duty -j $$(sh mk/jobs.sh) --out build/sweeps/taps
 	-signoff sim mk/sweeps.toml line_taps --samples 0 -j $$(sh mk/jobs.sh) --out build/sweeps/taps_nominal
 	-signoff sim mk/sweeps.toml line_steps --corner tt,ss,ff,sf,fs --at every_band=1 --at step_sessions=2 -j 4 --out build/sweeps/steps
+
+crossings: netlist rtl layout
+	-signoff sim mk/crossings.toml line_span -j $$(sh mk/jobs.sh) --out build/crossings
 
 signoff: netlist rtl layout
 	signoff run signoff/line.toml -j $$(sh mk/jobs.sh)
