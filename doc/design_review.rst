@@ -314,6 +314,12 @@ trust.
      - wait 300 ns after a band step
      - hand estimate
      - lock from preset about 5.4 to 6.4 us, inside 10
+   * - T1
+     - no band for 800 MHz at tt, or 600 at ss, -40 C, 1.71 V
+     - high
+     - bias resistor and band span tried; reviewed, not adopted: fine range lost at tt, -40 C
+     - make crossings
+     - unmet, listed (corner_crossings)
 
 Second review of the plan: the cases
 ------------------------------------

@@ -154,6 +154,19 @@ tap90_error'); at sf and fs, N = 6 the duty trim ends on its stop.
 | DQS duty after trim, N = 6, five samples (%) | 48 to 52 | 49.583 to 50.372 | 49.801 to 50.376 | 49.084 to 50.279 | 48.524 to 49.392 | 48.267 to 49.600 |
 | DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
 
+The crossings of supply and temperature that the sign-off's corners leave out (make crossings on eac0a9c,
+2026-12-25: line_codes' period session on the drawn line, rows of `mk/crossings.toml`; about 7 to 9 CPU-minutes
+a point). The cold points miss, and stay on the pending list with three attempts on the bias ('Attempts at the
+band cover of the cold crossings').
+
+| make crossings on eac0a9c | limit | tt, -40 C, 1.71 V | ss, -40 C, 1.71 V | ff, 105 C, 1.71 V | ff, 105 C, 1.89 V |
+|---|---|---|---|---|---|
+| band cover, 800 / 600 MHz (%) | 0 | -67.19 / 45.77 | -271.61 / -120.45 | 47.76 / 34.38 | 49.86 / 38.05 |
+| fastest / slowest period (ps) | | 1383.1 / 3013.9 | 1774.7 / 3598.8 | 1065.9 / 1927.7 | 950.2 / 1847.0 |
+| band overlap (%) | 20 | 38.11 | 39.84 | 43.66 | 43.94 |
+| least band's fine range (ps) | 187.5 | 198.1 | 89.7 | 121.0 | 118.5 |
+| bias unit current at band 31 (uA) | | 4.097 | 3.681 | 6.266 | 6.429 |
+
 REF's duty at ref_buf's input (make ref_duty: the loop at tt, N = 8, REF with 50 ps edges; review R34; the loop
 bench of 691eed5, 2026-12-25; the 50% column from the CI of cf856e3, the same start; all three on the line before
 review R30 and R31 and before the lock flag's 32-decision rule, not run again since):
@@ -307,8 +320,9 @@ corner; three or four corners at a time with two step sessions each, so that no 
 the machine); its folders are in `build/sweeps/`. `make flow` takes the logic through the stock
 OpenROAD flow on sky130hd into `build/flow/` (slack at the slow and fast corners, DRC, LVS by Magic and netgen,
 power on the logic bench's nominal_n8 activity; its one run, two threads, was stopped unfinished after 35 minutes,
-outside the sign-off). `make logic-check` runs the logic bench as a test (about 25 s), as the planted logic fault
-uses it. `python3 doc/datasheet.py SPEC_DIR "RUN"` writes doc/datasheet.md and its plots from a sign-off run's
+outside the sign-off). `make crossings` runs the line's period session at the crossings of supply and
+temperature that the corners leave out (four runs side by side, about 9 minutes), outside the sign-off. `make
+logic-check` runs the logic bench as a test (about 25 s), as the planted logic fault uses it. `python3 doc/datasheet.py SPEC_DIR "RUN"` writes doc/datasheet.md and its plots from a sign-off run's
 folder. `make check` ends with the sign-off's verdict. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`), which
 `.ci/run` prints.

@@ -315,15 +315,22 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
   the row under the lock stays while fs, N = 8 does not lock within the run.
 
 ## Line: the band span misses the temperature crossings
-- The model bench run once outside CI at the crossings (2026-12-23): at ss, -40 C, 1.71 V the line's fastest
-  period is 1433.9 ps against the 1250 ps of N = 8; at ff, 105 C, 1.71 V its slowest is 1601.6 ps against the
-  1666.7 ps of N = 6. Both N lock at the passive crossings.
-- Cause, read from the periods and not probed: the line runs faster hot than cold at 1.71 V (the bias current's
-  rise with temperature outweighs the cells' own slowing), so its whole range moves by about 15% between the ends
-  of the temperature range, and the corners' own points already sit near the ends
-  of the bands (band 27 of 31 at ss for N = 8, band 1 at ff for N = 6).
-- Fix, not made: a bias whose current tracks the cell's delay over temperature, or a wider band span; until
-  then the crossings stay on the pending list.
+- Seen: on the drawn line, no band holds 800 MHz at tt, -40 C, 1.71 V, and none holds 600 or 800 MHz at ss,
+  -40 C, 1.71 V (make crossings on eac0a9c, 2026-12-25): the fastest setting runs at 1383.1 and 1774.7 ps. Fast
+  transistors hot keep both N inside a band (slowest setting 1927.7 ps at 105 C, 1.71 V and 1847.0 ps at 1.89 V).
+  The crossings had been run once before, with the model bench on the schematic line (2026-12-23); its figures
+  do not hold for the drawn line and are withdrawn.
+- Cause: the bias's unit current falls 15 to 16% from 27 C to -40 C at every process corner (4.905 to 4.10 uA
+  at tt, 1.71 V), and the cold, low supply slows the non-starved delay: at tt, -40 C, 1.71 V a unit current 38%
+  higher moves the fastest setting by only 69 ps, so about 1.2 ns of it does not depend on the bias. More
+  current in the cold also raises the edge diode's node vnr, under which the fine legs' NMOS switches choke
+  (review R14), so the top band's fine range shrinks.
+- Fix tried: an n+ diffusion resistor in the beta multiplier, a band span of 1.3 units a binary step, and both
+  ('Attempts at the band cover of the cold crossings'). Both together reached 600 MHz at ss, -40 C, but took the
+  fine range at tt, -40 C, 1.71 V from 198.1 to 132.3 ps against the row's 187.5; the change was reviewed and not
+  adopted. The crossings stay listed until the leg switches get headroom in the cold and the line's fixed delay
+  comes down (the line's code plan). The passive crossings (ff with high resistors and capacitors, ss with low
+  ones) were run only on the schematic line.
 
 ## Loop: the ff, N = 6 run was killed for memory, not for convergence
 - Seen: in the CI of 00f854c the loop at ff, N = 6 ended with 'ngspice failed on loop (exit -9)'. Its log ended
