@@ -507,6 +507,8 @@ CONDITIONS = [
     ("DQS load", "0.5 pF"),
     ("loop", "bang-bang, bandwidth under 2 MHz"),
 ]
+NO_BAND = ("The drawn line reaches no band for 800 MHz at the ss, sf and fs corners and at tt, -40 C, 1.71 V, and "
+           "for neither 600 nor 800 MHz at ss, -40 C, 1.71 V (make crossings).")
 
 LOOP_COLUMNS = [
     ("locked", "locked", "{:.0f}"),
@@ -592,7 +594,9 @@ def build(spec, run_name, plots=None, out=HERE):
     L += table(["addr", "name", "bits"], REGISTERS)
     L += ["", "## Operating conditions", ""]
     L += table(["parameter", "value"], CONDITIONS)
-    L += ["", "The figures below are taken at these corners:", ""]
+    L.append("")
+    paragraph(L, NO_BAND)
+    L += ["The figures below are taken at these corners:", ""]
     rows = [(c["name"], c["process"], f"{c['vdd']:.2f}", f"{c['temp']:g}",
              f"{c.get('res', 'typical')} / {c.get('cap', 'typical')}") for c in read_corners()]
     L += table(["corner", "process", "VDD (V)", "temperature (C)", "resistors / capacitors"], rows)

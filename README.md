@@ -9,7 +9,7 @@ Every analog block is a transistor circuit, the whole logic (`rtl/`) runs in Sys
 ngspice (d_cosim on Icarus), and real-number models of every block close the loop round the same logic (`model/`,
 the `model` and `logic` benches). The line is drawn in Magic (`layout/`, doc/layout.md), checked on its own
 (`signoff/line.toml`) and simulated as its extraction in every line and loop bench. What holds on the drawn line
-(CI of 2de291a): the whole transistor loop locks at N = 6 at every corner and at N = 8 at tt and ff only, since at
+(CI of 2de291a): the whole transistor loop locks at N = 6 at every sign-off corner and at N = 8 at tt and ff only, since at
 ss, sf and fs the line's fastest code no longer reaches 800 MHz (band cover); at tt it starts where the count
 search's worst accepted count leaves it, on the slow side (review R32; the fast side is not run). Where it locks,
 its static phase error meets the limit at every point, and its replaced cycle at every point but ff, N = 6; the

@@ -78,6 +78,9 @@ OVR, PRESET and WARM come from the straps.
 | DQS load | 0.5 pF |
 | loop | bang-bang, bandwidth under 2 MHz |
 
+The drawn line reaches no band for 800 MHz at the ss, sf and fs corners and at tt, -40 C, 1.71 V, and for neither
+600 nor 800 MHz at ss, -40 C, 1.71 V (make crossings).
+
 The figures below are taken at these corners:
 
 | corner | process | VDD (V) | temperature (C) | resistors / capacitors |
