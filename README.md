@@ -154,12 +154,12 @@ tap90_error'); at sf and fs, N = 6 the duty trim ends on its stop.
 | DQS duty after trim, N = 6, five samples (%) | 48 to 52 | 49.583 to 50.372 | 49.801 to 50.376 | 49.084 to 50.279 | 48.524 to 49.392 | 48.267 to 49.600 |
 | DQS duty before trim, N = 8 / 6 (%, printed) | | 49.011 to 50.275 / 48.052 to 49.147 | none / 49.130 to 50.679 | 48.833 to 49.923 / 47.372 to 49.201 | none / 46.882 to 47.637 | none / 48.061 to 49.319 |
 
-The crossings of supply and temperature that the sign-off's corners leave out (make crossings on eac0a9c,
+The crossings of supply and temperature that the sign-off's corners leave out (make crossings on ddcbea8,
 2026-12-25: line_codes' period session on the drawn line, rows of `mk/crossings.toml`; about 7 to 9 CPU-minutes
 a point). The cold points miss, and stay on the pending list with three attempts on the bias ('Attempts at the
 band cover of the cold crossings').
 
-| make crossings on eac0a9c | limit | tt, -40 C, 1.71 V | ss, -40 C, 1.71 V | ff, 105 C, 1.71 V | ff, 105 C, 1.89 V |
+| make crossings on ddcbea8 | limit | tt, -40 C, 1.71 V | ss, -40 C, 1.71 V | ff, 105 C, 1.71 V | ff, 105 C, 1.89 V |
 |---|---|---|---|---|---|
 | band cover, 800 / 600 MHz (%) | 0 | -67.19 / 45.77 | -271.61 / -120.45 | 47.76 / 34.38 | 49.86 / 38.05 |
 | fastest / slowest period (ps) | | 1383.1 / 3013.9 | 1774.7 / 3598.8 | 1065.9 / 1927.7 | 950.2 / 1847.0 |

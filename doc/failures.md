@@ -316,7 +316,7 @@ are plain ngspice decks at tt on the blocks named, with ideal bias sources where
 
 ## Line: the band span misses the temperature crossings
 - Seen: on the drawn line, no band holds 800 MHz at tt, -40 C, 1.71 V, and none holds 600 or 800 MHz at ss,
-  -40 C, 1.71 V (make crossings on eac0a9c, 2026-12-25): the fastest setting runs at 1383.1 and 1774.7 ps. Fast
+  -40 C, 1.71 V (make crossings on ddcbea8, 2026-12-25): the fastest setting runs at 1383.1 and 1774.7 ps. Fast
   transistors hot keep both N inside a band (slowest setting 1927.7 ps at 105 C, 1.71 V and 1847.0 ps at 1.89 V).
   The crossings had been run once before, with the model bench on the schematic line (2026-12-23); its figures
   do not hold for the drawn line and are withdrawn.

@@ -1,7 +1,7 @@
 # Attempts at the band cover of the cold crossings (make crossings: 800 MHz at tt and 600 MHz at ss, -40 C, 1.71 V)
 
 The rows are cold_cover_n8 and cold_cover_n6 of `mk/crossings.toml`. On the drawn line as committed (make crossings
-on eac0a9c, 2026-12-25) the fastest setting (band 31, A = 504) runs at 1383.1 ps at tt, -40 C, 1.71 V against the
+on ddcbea8, 2026-12-25) the fastest setting (band 31, A = 504) runs at 1383.1 ps at tt, -40 C, 1.71 V against the
 1250 ps of N = 8, and at 1774.7 ps at ss, -40 C, 1.71 V against the 1666.7 ps of N = 6. The bias's unit current u
 is 4.10 and 3.68 uA there, against 4.905 uA at tt, 27 C, 1.8 V.
 
