@@ -30,7 +30,8 @@ cycles after the flag's rise: the model's settling after the same step, 1.3 time
 must hold (model/settle.py), at most STEP_CYCLES. Without a rise the run ends at LOCK_MAX_US.
 
 Prints, over the window: spe_ps (mean period of the replaced cycles minus the mean of the others, magnitude),
-dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply power of the transistor blocks),
+dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply power of the transistor blocks) and
+power_NAME_mw for each of mdll_core's blocks (each on a supply net of its own behind a 0 V source),
 a_mean, period_ps, dither_err_ps (largest cycle's deviation from the window's mean period, only where an edge code
 crossed a binary boundary in the window), trim_code (the largest difference between an edge code and the plain
 spread of A, at the window's end and at the run's end: 0 while the duty trim is held at 0), locked, lock_drops
@@ -140,22 +141,35 @@ def cosim_lines(e, start, t_ref_ns):
 
 def core_with_pd_step(wd):
     """mdll_core's netlist with the detector's reference input brought out: a copy named mdll_core_pdstep in the
-    run folder, with INA and PDREF added to its ports and the detector's INA pin on PDREF."""
+    run folder, with INA and PDREF added to its ports and the detector's INA pin on PDREF, and each block's VDD pin
+    on a net of its own fed from VDD through a 0 V source Vpwr_NAME."""
     path = os.path.join(dg.ROOT, "build", "netlist", "mdll_core.spice")
     if not os.path.isfile(path):
         raise dg.BenchError(f"{path} is missing: run 'make netlist' first")
+    lines = []
     with open(path) as f:
-        lines = f.read().splitlines()
+        for line in f.read().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
     head = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt mdll_core ")]
     pd = [i for i, l in enumerate(lines) if l.split()[:3] == ["xpd", "INA", "INB"]]
     if len(head) != 1 or len(pd) != 1:
         raise dg.BenchError("mdll_core's netlist has no single .subckt line and detector 'xpd INA INB'")
     lines[pd[0]] = lines[pd[0]].replace("xpd INA INB", "xpd PDREF INB", 1)
-    end = head[0]
-    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
-        end += 1
-    lines[head[0]] = lines[head[0]].replace(".subckt mdll_core ", ".subckt mdll_core_pdstep ", 1)
-    lines[end] += " INA PDREF"
+    # each block on a supply net of its own, fed through a 0 V source: the power by block
+    blocks = []
+    for i, l in enumerate(lines):
+        tok = l.split()
+        if tok and tok[0].lower().startswith("x") and len(tok) > 3 and tok[-3] == "VDD":
+            name = tok[0][1:].lower()
+            lines[i] = " ".join(tok[:-3] + [f"VDD_{name}"] + tok[-2:])
+            blocks.append(name)
+    if sorted(blocks) != sorted(SUPPLY_BLOCKS):
+        raise dg.BenchError(f"mdll_core's blocks on VDD are {sorted(blocks)}, not {sorted(SUPPLY_BLOCKS)}")
+    lines[head[0]] = lines[head[0]].replace(".subckt mdll_core ", ".subckt mdll_core_pdstep ", 1) + " INA PDREF"
+    lines[head[0] + 1:head[0] + 1] = [f"Vpwr_{name} VDD VDD_{name} 0" for name in SUPPLY_BLOCKS]
     out = os.path.join(wd, "mdll_core_pdstep.spice")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -192,6 +206,12 @@ def ref_delay_ns(start, refbuf_ps):
     which follows REF by the REF buffer's delay. REF's edges are placed there, one REF period on."""
     return REF_PERIOD * 1e9 - (start["phase_ps"] + refbuf_ps) * 1e-3
 
+
+# mdll_core's blocks, each fed through its own 0 V source for the power by block
+SUPPLY_BLOCKS = ["ref", "bias", "line", "div", "sel", "pd", "dqs", "duty"]
+SUPPLY_CURRENTS = [f"i(v.xcore.vpwr_{name})" for name in SUPPLY_BLOCKS]
+# the blocks' sum against the supply's own current: the same charge, so only rounding may part them
+SUPPLY_SUM_TOL = 1e-3
 
 # the multiplexer's select inverter output in the drawn line's extraction (layout/mux_front.tcl)
 SELB = "xcore.xline.xmux_selb"
@@ -243,6 +263,7 @@ def deck(e, start, t_ref_ns, step_cycles):
     # from REF cycle 13 on ('Design failures', faster time-step options)
     kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", f"v({SELB})", "v(xcore.refb)",
             "v(ustep)", "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
+    kept += SUPPLY_CURRENTS
     # Only the vectors read are saved. With every node kept, a run held about 4 GB by the lock flag's rise, and
     # the CI's parallel loop runs ran the machine out of memory ('Design failures').
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -514,7 +535,13 @@ def body():
     replaced = replaced_cycles(rises[1:], refs, periods.mean())
     spe = abs(periods[replaced].mean() - periods[~replaced].mean())
     i = np.flatnonzero((t >= t0) & (t <= t1))
-    power = -np.trapezoid(tab["i(vdd)"][i], t[i]) / (t[i[-1]] - t[i[0]]) * vdd
+    span = t[i[-1]] - t[i[0]]
+    power = -np.trapezoid(tab["i(vdd)"][i], t[i]) / span * vdd
+    by_block = {name: np.trapezoid(tab[cur][i], t[i]) / span * vdd for name, cur in
+                zip(SUPPLY_BLOCKS, SUPPLY_CURRENTS)}
+    if abs(sum(by_block.values()) - power) > SUPPLY_SUM_TOL * power:
+        raise dg.BenchError(f"the blocks' supply power adds up to {sum(by_block.values()) * 1e3:.4f} mW, the "
+                            f"supply's to {power * 1e3:.4f} mW")
     a_all, acc = accumulator(t, tab, vdd)
     a_val = a_all[i]
     codes = codes_from_log(log)
@@ -523,6 +550,8 @@ def body():
     print(f"spe_ps = {spe * 1e12:.3f}")
     print(f"dj_pp_ps = {(periods.max() - periods.min()) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    for name, value in by_block.items():
+        print(f"power_{name}_mw = {value * 1e3:.3f}")
     print("locked = 1")
     print(f"lock_time_ns = {t1 * 1e9:.1f}")
     print(f"a_mean = {a_val.mean():.2f}")

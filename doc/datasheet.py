@@ -507,6 +507,9 @@ CONDITIONS = [
     ("DQS load", "0.5 pF"),
     ("loop", "bang-bang, bandwidth under 2 MHz"),
 ]
+# mdll_core's instances and their cells, as the loop bench prints their power (power_NAME_mw)
+POWER_BLOCKS = [("line", "line"), ("bias", "bias_beta"), ("ref", "ref_buf"), ("pd", "bbpd_sa"), ("div", "div_tspc"),
+                ("sel", "sel_gen"), ("dqs", "dqs_buf"), ("duty", "duty_cmp")]
 NO_BAND = ("The drawn line reaches no band for 800 MHz at the ss, sf and fs corners and at tt, -40 C, 1.71 V, and "
            "for neither 600 nor 800 MHz at ss, -40 C, 1.71 V (make crossings).")
 
@@ -699,9 +702,11 @@ def build(spec, run_name, plots=None, out=HERE):
 
     # POWER
     L += ["## Power", ""]
-    section_table(L, "loop", lp, [("supply power of the analog blocks (mW)", "power_mw", "{:.3f}")], points,
-                  f"Bench loop, {of}, mean supply power over the locked window, DQS into 0.5 pF, {basis(lp)}.")
-    paragraph(L, "Power by block is not measured: the loop deck feeds every analog block from one supply.")
+    section_table(L, "loop", lp, [("analog blocks (mW)", "power_mw", "{:.3f}")] +
+                  [(f"{cell} (mW)", f"power_{name}_mw", "{:.3f}") for name, cell in POWER_BLOCKS], points,
+                  f"Bench loop, {of}, mean supply power over the locked window, DQS into 0.5 pF, {basis(lp)}. "
+                  "Each block draws from a supply net of its own behind a 0 V source in the loop deck; the line "
+                  "holds its tap buffers and the injection multiplexer.")
     analog = lp.get(("tt", 8)) if lp else None
     logic = single(fl)
     a_mw = analog.figures.get("power_mw") if analog else None

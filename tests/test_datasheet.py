@@ -22,7 +22,8 @@ def spec(tmp_path):
     cells = ["* The cells of bench loop", "* line, extracted by the project", "* line", ".subckt line A B", ".ends",
              "* bias_beta", ".subckt bias_beta A B", "* bias", ".ends"]
     write_run(spec, "loop", "tt_nmul_8", ["note: started warm", "spe_ps = 23.044", "dj_pp_ps = 43.982",
-                                          "power_mw = 5.528", "locked = 1", "cpu_min = 30.0"], cells)
+                                          "power_mw = 5.528", "power_line_mw = 2.104", "locked = 1",
+                                          "cpu_min = 30.0"], cells)
     write_run(spec, "loop", "ss_nmul_8", ["model_lock_band = 31",
                                           "bench error: the fitted line holds no band for N = 8"], cells)
     write_run(spec, "loop", "tt_nmul_6", ["spe_ps = 24.239", "power_mw = 3.688", "cpu_min = 27.0",
@@ -127,6 +128,9 @@ def test_datasheet_text(spec):
     assert "| tt, N = 8 (line_codes/tt) | 30 / 252 | 56.042 |" in text
     assert "0.300 ps rms" in " ".join(text.split())
     assert "| ss, N = 8 (loop/ss_nmul_8) | no figure" in text
+    # power by block: the line's own figure, and no figure (never a zero) for a block the run did not print
+    power = [x for x in text.splitlines() if x.startswith("| tt, N = 8 (loop/tt_nmul_8) | 5.528 |")]
+    assert power and power[0].split(" | ")[2:4] == ["2.104", "no figure (note 1)"]
 
 
 def test_equal_figures_of_one_cell_both_shown():

@@ -121,16 +121,25 @@ def test_codes_from_log(tmp_path):
 def test_core_with_pd_step(tmp_path, monkeypatch):
     net = tmp_path / "build" / "netlist"
     net.mkdir(parents=True)
-    (net / "mdll_core.spice").write_text(
-        "** sch_path: x\n.subckt mdll_core REF NSEL\n+ VDD\n+ VSS\n*.PININFO REF:I\n"
-        "xpd INA INB EARLY VDD VSS bbpd_sa\nxsel Q P0 P135 REF SEL_EN SEL VDD VSS sel_gen\n.ends\n")
+    blocks = ["xref REF REFB VDD VSS ref_buf", "xbias B0 EN VBN VBPF VDD VSS bias_beta",
+              "xline REFB SEL\n+ INA INB VDD VSS line", "xdiv P0 NSEL Q VDD VSS div_tspc",
+              "xsel Q P0 P135 REF SEL_EN SEL VDD VSS sel_gen", "xpd INA INB EARLY VDD VSS bbpd_sa",
+              "xdqs P90 DQS DQSB VDD VSS dqs_buf", "xduty DQS DQSB REF HI VDD VSS duty_cmp"]
+    body = "** sch_path: x\n.subckt mdll_core REF NSEL\n+ VDD\n+ VSS\n*.PININFO REF:I\n"
+    (net / "mdll_core.spice").write_text(body + "\n".join(blocks) + "\nCL DQS VSS 0.5p\n.ends\n")
     monkeypatch.setattr(dg, "ROOT", str(tmp_path))
     out = loop.core_with_pd_step(str(tmp_path))
     text = open(out).read().splitlines()
-    assert text[1] == ".subckt mdll_core_pdstep REF NSEL"
-    assert text[3] == "+ VSS INA PDREF"
-    assert "xpd PDREF INB EARLY VDD VSS bbpd_sa" in text
-    # a netlist without the detector's line is an error
+    assert text[1] == ".subckt mdll_core_pdstep REF NSEL VDD VSS INA PDREF"
+    assert "xpd PDREF INB EARLY VDD_pd VSS bbpd_sa" in text
+    assert "xline REFB SEL INA INB VDD_line VSS line" in text
+    assert "CL DQS VSS 0.5p" in text
+    for name in loop.SUPPLY_BLOCKS:
+        assert f"Vpwr_{name} VDD VDD_{name} 0" in text
+    # a block missing from the netlist, or a netlist without the detector's line, is an error
+    (net / "mdll_core.spice").write_text(body + "\n".join(blocks[:-1]) + "\n.ends\n")
+    with pytest.raises(dg.BenchError):
+        loop.core_with_pd_step(str(tmp_path))
     (net / "mdll_core.spice").write_text(".subckt mdll_core REF\n.ends\n")
     with pytest.raises(dg.BenchError):
         loop.core_with_pd_step(str(tmp_path))
