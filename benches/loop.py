@@ -31,7 +31,7 @@ must hold (model/settle.py), at most STEP_CYCLES. Without a rise the run ends at
 
 Prints, over the window: spe_ps (mean period of the replaced cycles minus the mean of the others, magnitude),
 dj_pp_ps (largest minus smallest cycle period at P0), power_mw (mean supply power of the transistor blocks) and
-power_NAME_mw for each of mdll_core's blocks (each on a supply net of its own behind a 0 V source),
+power_NAME_mw for each of mdll_core's blocks (each fed by a supply source of its own),
 a_mean, period_ps, dither_err_ps (largest cycle's deviation from the window's mean period, only where an edge code
 crossed a binary boundary in the window), trim_code (the largest difference between an edge code and the plain
 spread of A, at the window's end and at the run's end: 0 while the duty trim is held at 0), locked, lock_drops
@@ -141,8 +141,8 @@ def cosim_lines(e, start, t_ref_ns):
 
 def core_with_pd_step(wd):
     """mdll_core's netlist with the detector's reference input brought out: a copy named mdll_core_pdstep in the
-    run folder, with INA and PDREF added to its ports and the detector's INA pin on PDREF, and each block's VDD pin
-    on a net of its own fed from VDD through a 0 V source Vpwr_NAME."""
+    run folder, with INA and PDREF added to its ports and the detector's INA pin on PDREF, and the VDD port split
+    into one port a block, VDD_NAME in the order of SUPPLY_BLOCKS."""
     path = os.path.join(dg.ROOT, "build", "netlist", "mdll_core.spice")
     if not os.path.isfile(path):
         raise dg.BenchError(f"{path} is missing: run 'make netlist' first")
@@ -158,7 +158,7 @@ def core_with_pd_step(wd):
     if len(head) != 1 or len(pd) != 1:
         raise dg.BenchError("mdll_core's netlist has no single .subckt line and detector 'xpd INA INB'")
     lines[pd[0]] = lines[pd[0]].replace("xpd INA INB", "xpd PDREF INB", 1)
-    # each block on a supply net of its own, fed through a 0 V source: the power by block
+    # each block on a supply port of its own, for the power by block
     blocks = []
     for i, l in enumerate(lines):
         tok = l.split()
@@ -168,8 +168,11 @@ def core_with_pd_step(wd):
             blocks.append(name)
     if sorted(blocks) != sorted(SUPPLY_BLOCKS):
         raise dg.BenchError(f"mdll_core's blocks on VDD are {sorted(blocks)}, not {sorted(SUPPLY_BLOCKS)}")
-    lines[head[0]] = lines[head[0]].replace(".subckt mdll_core ", ".subckt mdll_core_pdstep ", 1) + " INA PDREF"
-    lines[head[0] + 1:head[0] + 1] = [f"Vpwr_{name} VDD VDD_{name} 0" for name in SUPPLY_BLOCKS]
+    ports = lines[head[0]].split()
+    if ports.count("VDD") != 1:
+        raise dg.BenchError("mdll_core's ports hold no single VDD")
+    ports[ports.index("VDD"):ports.index("VDD") + 1] = [f"VDD_{name}" for name in SUPPLY_BLOCKS]
+    lines[head[0]] = " ".join([".subckt", "mdll_core_pdstep"] + ports[2:] + ["INA", "PDREF"])
     out = os.path.join(wd, "mdll_core_pdstep.spice")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -207,11 +210,11 @@ def ref_delay_ns(start, refbuf_ps):
     return REF_PERIOD * 1e9 - (start["phase_ps"] + refbuf_ps) * 1e-3
 
 
-# mdll_core's blocks, each fed through its own 0 V source for the power by block
+# mdll_core's blocks, each fed by a supply source of its own for the power by block. A 0 V source in series with
+# each block instead ran the deck 9% slower (the first 300 ns at tt, N = 8, the same iterations); separate sources
+# cost 1%.
 SUPPLY_BLOCKS = ["ref", "bias", "line", "div", "sel", "pd", "dqs", "duty"]
-SUPPLY_CURRENTS = [f"i(v.xcore.vpwr_{name})" for name in SUPPLY_BLOCKS]
-# the blocks' sum against the supply's own current: the same charge, so only rounding may part them
-SUPPLY_SUM_TOL = 1e-3
+SUPPLY_CURRENTS = [f"i(vdd_{name})" for name in SUPPLY_BLOCKS]
 
 # the multiplexer's select inverter output in the drawn line's extraction (layout/mux_front.tcl)
 SELB = "xcore.xline.xmux_selb"
@@ -236,21 +239,23 @@ def ref_source(vdd, t_ref_ns, duty):
     return f"VREF REF 0 PULSE(0 {vdd} {t_ref_ns:.4f}n {REF_EDGE_PS:g}p {REF_EDGE_PS:g}p {high_ns:.4g}n 10n)"
 
 
-def deck(e, start, t_ref_ns, step_cycles):
+def deck(e, start, t_ref_ns, step_cycles, supply=None):
+    """The loop deck; supply is the supply sources' value (default the corner's VDD)."""
     vdd = e["vdd"]
     wd = e["SIGNOFF_DIR"]
     duty = ref_duty()
     L = [f"* loop: transistor MDLL, {e['SIGNOFF_CORNER']}, N = {e['nmul']}"]
     L += dg.includes(e, parents=("line",))
     L.append(f".include {core_with_pd_step(wd)}")
-    L += [f"VDD VDD 0 {vdd}", ref_source(vdd, t_ref_ns, duty)]
+    L += [f"VDD_{name} vdd_{name} 0 {supply or vdd}" for name in SUPPLY_BLOCKS]
+    L.append(ref_source(vdd, t_ref_ns, duty))
     logic, t_hand = cosim_lines(e, start, t_ref_ns)
     L += logic
     L += pd_step_lines(vdd, t_ref_ns, duty)
     codes = [f"{edge}_{j}" for k in range(1, 5) for edge in (f"r{k}", f"f{k}") for j in range(6)]
     L.append("Xcore REF nsel div_rstb sel_en bias_en " + " ".join(f"band{j}" for j in range(5)) + " " +
              " ".join(codes) + " early duty_hi dj0 dj1 dj2 dj3 divq inj dqs dqsb " + " ".join(dg.TAPS) +
-             " VDD 0 ina pdref mdll_core_pdstep")
+             " " + " ".join(f"vdd_{name}" for name in SUPPLY_BLOCKS) + " 0 ina pdref mdll_core_pdstep")
     # the operating point with the stage outputs held low (stage 1's input high), released at t = 0
     L.append(".ic v(xcore.xline.s1)=0 v(xcore.xline.s2)=0 v(xcore.xline.s3)=0 v(xcore.xline.s4)=0")
     # The run ends by counts of REF cycles: at the lock flag's first rise the transient halts and resumes for
@@ -261,7 +266,7 @@ def deck(e, start, t_ref_ns, step_cycles):
     # trtol stays at the 1 that ngspice sets with XSPICE devices. On the first 300 ns at tt, N = 8, xtrtol=7 cut
     # the CPU by 35% but put P0's edges 4.5 ps late on average, and xtrtol=2 changed the detector's decisions
     # from REF cycle 13 on ('Design failures', faster time-step options)
-    kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "i(VDD)", "v(xcore.sel)", f"v({SELB})", "v(xcore.refb)",
+    kept = ["v(ref)", "v(p0)", "v(lock)", "v(sel_en)", "v(xcore.sel)", f"v({SELB})", "v(xcore.refb)",
             "v(ustep)", "v(hand)"] + [f"v(a{j})" for j in range(9)] + [f"v(frac{j})" for j in range(4)]
     kept += SUPPLY_CURRENTS
     # Only the vectors read are saved. With every node kept, a run held about 4 GB by the lock flag's rise, and
@@ -536,12 +541,9 @@ def body():
     spe = abs(periods[replaced].mean() - periods[~replaced].mean())
     i = np.flatnonzero((t >= t0) & (t <= t1))
     span = t[i[-1]] - t[i[0]]
-    power = -np.trapezoid(tab["i(vdd)"][i], t[i]) / span * vdd
-    by_block = {name: np.trapezoid(tab[cur][i], t[i]) / span * vdd for name, cur in
+    by_block = {name: -np.trapezoid(tab[cur][i], t[i]) / span * vdd for name, cur in
                 zip(SUPPLY_BLOCKS, SUPPLY_CURRENTS)}
-    if abs(sum(by_block.values()) - power) > SUPPLY_SUM_TOL * power:
-        raise dg.BenchError(f"the blocks' supply power adds up to {sum(by_block.values()) * 1e3:.4f} mW, the "
-                            f"supply's to {power * 1e3:.4f} mW")
+    power = sum(by_block.values())
     a_all, acc = accumulator(t, tab, vdd)
     a_val = a_all[i]
     codes = codes_from_log(log)

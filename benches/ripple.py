@@ -37,9 +37,7 @@ def deck(e, start, t_ref_ns):
     """The loop bench's deck run RUN_CYCLES REF cycles past the lock flag's rise, with the ripple on VDD from
     time 0 and the detector's reference path held at INA (no 50 ps step)."""
     vdd = e["vdd"]
-    text = loop.deck(e, start, t_ref_ns, RUN_CYCLES)
-    text = replace_once(text, f"VDD VDD 0 {vdd}\n", f"VDD VDD 0 SIN({vdd} {AMPLITUDE} {FREQUENCY:g} 0 0 0)\n",
-                        "supply")
+    text = loop.deck(e, start, t_ref_ns, RUN_CYCLES, supply=f"SIN({vdd} {AMPLITUDE} {FREQUENCY:g} 0 0 0)")
     return replace_once(text, "Bpdref pdref 0 V = (1 - v(ustep)) * v(ina) + v(ustep) * 2 * v(ina_d)",
                         "Bpdref pdref 0 V = v(ina)", "step")
 

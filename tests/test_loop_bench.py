@@ -130,12 +130,12 @@ def test_core_with_pd_step(tmp_path, monkeypatch):
     monkeypatch.setattr(dg, "ROOT", str(tmp_path))
     out = loop.core_with_pd_step(str(tmp_path))
     text = open(out).read().splitlines()
-    assert text[1] == ".subckt mdll_core_pdstep REF NSEL VDD VSS INA PDREF"
+    supplies = " ".join(f"VDD_{name}" for name in loop.SUPPLY_BLOCKS)
+    assert text[1] == f".subckt mdll_core_pdstep REF NSEL {supplies} VSS INA PDREF"
     assert "xpd PDREF INB EARLY VDD_pd VSS bbpd_sa" in text
     assert "xline REFB SEL INA INB VDD_line VSS line" in text
     assert "CL DQS VSS 0.5p" in text
-    for name in loop.SUPPLY_BLOCKS:
-        assert f"Vpwr_{name} VDD VDD_{name} 0" in text
+    assert not [x for x in text if " VDD " in f" {x} "]
     # a block missing from the netlist, or a netlist without the detector's line, is an error
     (net / "mdll_core.spice").write_text(body + "\n".join(blocks[:-1]) + "\n.ends\n")
     with pytest.raises(dg.BenchError):
